@@ -1,0 +1,88 @@
+# ---------------------------------------------------------------------------
+# Makefile  Build, benches and checks of the duty-cycle corrector
+# ---------------------------------------------------------------------------
+
+PYTHON   ?= python3
+CORNER   ?= typical
+FIN      ?= 500e6
+BUILD    := build
+RTL      := $(wildcard rtl/*.sv)
+VVP      := $(BUILD)/rtl/loop_logic.vvp
+CONFIGS  := $(wildcard signoff/*.toml)
+LIMITS   := $(wildcard signoff/*.limits.toml)
+
+.PHONY: all demo check test test-python test-rtl signoff tables rtl line loop behav clean
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+all: rtl
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+
+rtl: $(VVP)
+
+$(VVP): $(RTL) benches/loop/loop_logic.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s loop_logic -f rtl/dcc_logic.f benches/loop/loop_logic.sv
+
+tables:
+	$(PYTHON) tools/make_tables.py
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+demo: rtl
+	$(PYTHON) benches/loop.py --corner typical --fin 300e6 --folder $(BUILD)/demo/300
+	$(PYTHON) benches/loop.py --corner typical --fin 500e6 --folder $(BUILD)/demo/500
+
+loop: rtl
+	$(PYTHON) benches/loop.py --corner $(CORNER) --fin $(FIN) --folder $(BUILD)/loop/$(CORNER)_$(FIN)
+
+line:
+	$(PYTHON) benches/line.py --corner $(CORNER) --folder $(BUILD)/line/$(CORNER)
+
+# Behavioural closed loop: Icarus cases, then the deck with the logic in d_cosim
+BEHAV := $(wildcard benches/behav/behav_*.sv)
+
+behav:
+	mkdir -p $(BUILD)/behav
+	iverilog -g2012 -o $(BUILD)/behav/behav_tb.vvp -s behav_tb -f rtl/dcc_logic.f $(BEHAV)
+	vvp -n $(BUILD)/behav/behav_tb.vvp | tee $(BUILD)/behav/behav_tb.log
+	grep -q "^[0-9]* passed, 0 failed" $(BUILD)/behav/behav_tb.log
+	iverilog -g2012 -o $(BUILD)/behav/behav_dut.vvp -s behav_dut -f rtl/dcc_logic.f \
+	    $(filter-out benches/behav/behav_tb.sv,$(BEHAV))
+	sed 's#$$PDK_ROOT/$$PDK#$(PDK_ROOT)/ihp-sg13g2#' $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit \
+	    > $(BUILD)/behav/.spiceinit
+	echo "set num_threads=1" >> $(BUILD)/behav/.spiceinit
+	cd $(BUILD)/behav && ngspice -b ../../benches/behav/behav_loop.sp
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+
+test: test-python test-rtl
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-rtl:
+	tests/rtl/run.sh reset
+	tests/rtl/run.sh logic
+	tests/rtl/run.sh synth
+	tests/rtl/run.sh cosim
+
+signoff: rtl
+	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,169 @@
+// ---------------------------------------------------------------------------
+// loop_logic.sv  dcc_logic wrapper for the transistor loop bench
+// ---------------------------------------------------------------------------
+
+`timescale 1ps/1ps
+
+module loop_logic #(
+  parameter int OUT_DELAY_PS = 600
+) (
+  input  logic        clk_div4,
+  input  logic        rst_n,
+  input  logic        late,
+  input  logic        seen,
+  input  logic        done,
+  input  logic [3:0]  tdc_high,
+  input  logic [31:0] tdc_mid,
+  input  logic [31:0] tdc_low,
+  output logic [31:0] coarse   = '0,
+  output logic [15:0] fine     = '0,
+  output logic        load     = 1'b0,
+  output logic        load_now = 1'b0,
+  output logic        acquire  = 1'b0,
+  output logic        run      = 1'b0,
+  output logic        bias_en  = 1'b1
+);
+
+  // The ngspice Icarus shim keeps 32 bits a port, so the TDC arrives in
+  // three ports. Their bits are in the same order as tdc[67:0].
+  logic [67:0] tdc;
+  assign tdc = {tdc_high, tdc_mid, tdc_low};
+
+  logic [31:0] core_coarse;
+  logic [15:0] core_fine;
+  logic        core_load, core_load_now, core_acquire, core_run, core_bias_en;
+  logic [7:0]  bus_rdata;
+
+  // d_cosim sets every input to 0 before the processes start, so a reset
+  // held low from time 0 gives no falling edge. A 1 ps pulse resets the
+  // logic at start-up whatever rst_n does.
+  logic power_on_n = 1'b1;
+  initial begin
+    #1 power_on_n = 1'b0;
+    #1 power_on_n = 1'b1;
+  end
+
+  dcc_logic u_logic (
+    .clk_div4  (clk_div4),
+    .rst_n     (rst_n && power_on_n),
+    .late      (late),
+    .seen      (seen),
+    .done      (done),
+    .tdc       (tdc),
+    .bus_clk   (1'b0),
+    .bus_write (1'b0),
+    .bus_addr  (3'd0),
+    .bus_wdata (8'd0),
+    .bus_rdata (bus_rdata),
+    .coarse    (core_coarse),
+    .fine      (core_fine),
+    .load      (core_load),
+    .load_now  (core_load_now),
+    .acquire   (core_acquire),
+    .run       (core_run),
+    .bias_en   (core_bias_en)
+  );
+
+  // Clock tree, flop and kit buffer as one transport delay
+  always @(core_coarse)   coarse   <= #(OUT_DELAY_PS) core_coarse;
+  always @(core_fine)     fine     <= #(OUT_DELAY_PS) core_fine;
+  always @(core_load)     load     <= #(OUT_DELAY_PS) core_load;
+  always @(core_load_now) load_now <= #(OUT_DELAY_PS) core_load_now;
+  always @(core_acquire)  acquire  <= #(OUT_DELAY_PS) core_acquire;
+  always @(core_run)      run      <= #(OUT_DELAY_PS) core_run;
+  always @(core_bias_en)  bias_en  <= #(OUT_DELAY_PS) core_bias_en;
+
+  // -------------------------------------------------------------------------
+  // Preset codes, bench only
+  // -------------------------------------------------------------------------
+
+  // Plusargs come from the sim_args of the d_cosim model. A file named
+  // loop_preset.txt in the run folder ("coarse fine step") is read when no
+  // plusarg is given, for simulators that do not pass them on.
+  int   preset_coarse = 0;
+  int   preset_fine   = 8;
+  int   preset_step   = 8;
+  logic preset        = 1'b0;
+
+  initial begin
+    int file;
+    int count;
+
+    if ($value$plusargs("preset_coarse=%d", preset_coarse)) preset = 1'b1;
+    void'($value$plusargs("preset_fine=%d", preset_fine));
+    void'($value$plusargs("preset_step=%d", preset_step));
+
+    if (!preset) begin
+      file = $fopen("loop_preset.txt", "r");
+      if (file != 0) begin
+        count = $fscanf(file, "%d %d %d", preset_coarse, preset_fine, preset_step);
+        preset = (count == 3);
+        $fclose(file);
+      end
+    end
+
+    if (preset) begin
+      $display("loop_logic: preset coarse %0d fine %0d step %0d",
+               preset_coarse, preset_fine, preset_step);
+
+      // Release the reset synchroniser at once and hold the state registers
+      // through the first clock, so the acquisition never starts and the
+      // transistor run spends no cycles waiting for the synchroniser
+      @(posedge rst_n);
+      #1;
+      force u_logic.u_logic_reset.stage      = 1'b1;
+      force u_logic.u_logic_reset.reset_n    = 1'b1;
+      force u_logic.u_control.state          = dcc_pkg::SEARCH;
+      force u_logic.u_control.step           = 4'(preset_step);
+      force u_logic.u_control.tracking       = (preset_step == 1);
+      force u_logic.u_control.have_direction = 1'b0;
+      force u_logic.u_control.changes        = 2'd0;
+      force u_logic.u_control.same_count     = 3'd0;
+      force u_logic.u_control.end_count      = 3'd0;
+      force u_logic.u_control.manual_active  = 1'b0;
+      force u_logic.u_control.coarse_code    = 5'(preset_coarse);
+      force u_logic.u_control.fine_code      = 5'(preset_fine);
+      force u_logic.u_control.coarse         = thermometer(preset_coarse);
+      force u_logic.u_control.fine           = 16'(thermometer(preset_fine));
+      force u_logic.u_control.run            = 1'b1;
+      force u_logic.u_control.load           = 1'b1;
+      force u_logic.u_control.load_now       = 1'b0;
+      force u_logic.u_control.acquire        = 1'b0;
+      force u_logic.u_control.locked         = 1'b0;
+      force u_logic.u_control.acquiring      = 1'b0;
+      force u_logic.u_control.in_standby     = 1'b0;
+      force u_logic.u_control.cal_fail       = 1'b0;
+      @(posedge clk_div4);
+      #1;
+      release u_logic.u_logic_reset.stage;
+      release u_logic.u_logic_reset.reset_n;
+      release u_logic.u_control.state;
+      release u_logic.u_control.step;
+      release u_logic.u_control.tracking;
+      release u_logic.u_control.have_direction;
+      release u_logic.u_control.changes;
+      release u_logic.u_control.same_count;
+      release u_logic.u_control.end_count;
+      release u_logic.u_control.manual_active;
+      release u_logic.u_control.coarse_code;
+      release u_logic.u_control.fine_code;
+      release u_logic.u_control.coarse;
+      release u_logic.u_control.fine;
+      release u_logic.u_control.run;
+      release u_logic.u_control.load;
+      release u_logic.u_control.load_now;
+      release u_logic.u_control.acquire;
+      release u_logic.u_control.locked;
+      release u_logic.u_control.acquiring;
+      release u_logic.u_control.in_standby;
+      release u_logic.u_control.cal_fail;
+    end
+  end
+
+  function automatic logic [31:0] thermometer(input int code);
+    logic [31:0] bits;
+    for (int i = 0; i < 32; i++) bits[i] = (i < code);
+    return bits;
+  endfunction
+
+endmodule

@@ -1,0 +1,79 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst  Design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+=====================
+Design failure record
+=====================
+
+Each entry names the block, what failed and in which run, the cause, and the
+fix. Entries are in the order they were met.
+
+1 Blocks
+========
+
+dflop, clock-to-q too slow
+   The first sizing gave setup plus clock-to-q of 274 ps at the slow corner
+   (dflop_tb), against 250 ps. The slave node rose slowly. The input gate,
+   the master inverter and the slave pmos were widened and the output stage
+   given equal widths: 239 ps.
+
+dflop, operating point at the balance point
+   With the keepers' clock devices next to the output, the DC solution put q
+   at 0.57 V and the transient stayed there for about 1 ns. The clock devices
+   were moved to the rails in both keepers. toggle_flop uses the same
+   arrangement.
+
+toggle_flop, unequal edges
+   The first design had a NAND in the q path: about 200 ps clock-to-q and a
+   25 ps rise-fall difference (toggle_flop_tb, typical). It was replaced by a
+   design whose reset acts through the clock NAND, with the slave pmos stack
+   trimmed to 1.5 um: 0.08 ps at typical, 1.37 ps at slow.
+
+toggle_flop, weak reset
+   Through the minimum keeper the slave node reached only 0.54 V 0.4 ns after
+   reset. A direct 0.6 um reset pmos, with rst_n also opening the keeper
+   pull-down, fixed it.
+
+clock_div4, ripple too slow
+   As a ripple counter the divider took 460 ps from the input edge at the
+   slow corner. Both stages are now clocked by clk_in with an XNOR enable:
+   250 ps.
+
+steer, done before the TDC sampled
+   In steer_tb (typical, 1 ns stand-in line) done rose 0.5 ns after the
+   acquisition pulse left, before tdc_clk had fired, so the logic would have
+   read an empty TDC. done is now set only when a latch (taken) shows that the
+   TDC pulse has been sent since the request.
+
+pfd, decision latch closed too early
+   With two inverters of reset delay the decision latch closed before a 5 ps
+   decision had settled (pfd_tb). Six inverters hold it open long enough.
+
+2 Logic and co-simulation
+=========================
+
+d_cosim, ports wider than 32 bits
+   ngspice's Icarus shim keeps one 32-bit value a port, so bits 32 to 67 of a
+   68-bit TDC port arrived as unknown. The loop wrapper takes the TDC in three
+   ports of at most 32 bits.
+
+d_cosim, no reset edge at time zero
+   d_cosim sets every input to 0 before the Verilog processes start, so a
+   reset held low from time zero gave no falling edge and the logic stayed
+   unreset. The loop wrapper gives the logic a 1 ps power-on reset pulse.
+
+ngspice, global parameter named like a port
+   The first run of the whole core (line calibration, typical, stand-ins for
+   the unfinished interpolator) drew no supply current and every node of
+   coarse_line and code_latch stayed at 0 V. With a global ``.param vdd``, as
+   the sign-off header has, ngspice 45 renamed the vdd port of those two
+   parents to a node called ``{vdd}``, which nothing drove. The leaf blocks,
+   with short subcircuit headers, were not affected. The benches now drop the
+   header's ``.param vdd`` line and write the supply as a number.
+
+Benches, slow operating point
+   The operating point of the whole core with every supply at its full value
+   failed gmin stepping and took minutes of source stepping. The benches now
+   ramp both supplies from 0 V in 0.5 ns, so the operating point is the
+   trivial one and the blocks power up in the transient.

@@ -1,0 +1,211 @@
+# ---------------------------------------------------------------------------
+# measure.py  clock, delay, power and lock figures
+# ---------------------------------------------------------------------------
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+from marten.waveform import WaveformError, check_edges, check_trace, edge_times, in_window
+
+TO_NS = 1e9
+TO_PS = 1e12
+TO_MW = 1e3
+LOCK_CYCLES_MIN = 16
+
+
+class DutyCycle(NamedTuple):
+    cycles_pct: np.ndarray
+    mean_pct: float
+
+
+class Delay(NamedTuple):
+    delays_ns: np.ndarray
+    worst_ns: float
+    mean_ns: float
+
+
+class Lock(NamedTuple):
+    errors_s: np.ndarray
+    locked: int
+    settling_cycle: int
+    worst_error_s: float
+
+
+# ---------------------------------------------------------------------------
+# clock shape
+# ---------------------------------------------------------------------------
+
+def _whole_cycles(time, clock, level, start, stop):
+    rises = edge_times(time, clock, level, "rise", start, stop)
+    falls = edge_times(time, clock, level, "fall", start, stop)
+    if rises.size < 2:
+        raise WaveformError("fewer than two rising edges in the window")
+
+    position = np.searchsorted(falls, rises[:-1], side="right")
+    if np.any(position >= falls.size):
+        raise WaveformError("a cycle in the window has no falling edge")
+    fall = falls[position]
+    if np.any(fall >= rises[1:]):
+        raise WaveformError("a cycle in the window has no falling edge")
+    return rises, fall
+
+
+def duty_cycle(time, clock, level, start=None, stop=None):
+    """Duty cycle in percent, rising edge to rising edge.
+
+    Returns each whole cycle in the window and the mean over those cycles
+    (total high time over total time).
+    """
+    rises, falls = _whole_cycles(time, clock, level, start, stop)
+    high = falls - rises[:-1]
+    period = np.diff(rises)
+    mean = 100.0 * float(np.sum(high)) / float(rises[-1] - rises[0])
+    return DutyCycle(100.0 * high / period, mean)
+
+
+def high_times(time, clock, level, start=None, stop=None):
+    """High time in seconds of every pulse that rises and falls in the window."""
+    rises = edge_times(time, clock, level, "rise", start, stop)
+    falls = edge_times(time, clock, level, "fall", start, stop)
+    position = np.searchsorted(falls, rises, side="right")
+    complete = position < falls.size
+    return falls[position[complete]] - rises[complete]
+
+
+def high_time_wander_ps(time, clock, level, start=None, stop=None):
+    """Peak-to-peak of the high times in the window, in ps."""
+    high = high_times(time, clock, level, start, stop)
+    if high.size < 2:
+        raise WaveformError("fewer than two whole pulses in the window")
+    return float(np.max(high) - np.min(high)) * TO_PS
+
+
+# ---------------------------------------------------------------------------
+# delays
+# ---------------------------------------------------------------------------
+
+def insertion_delay(time, clock_in, clock_out, level, start=None, stop=None):
+    """Input rising edge to the next output rising edge, in ns.
+
+    Every input rising edge in the window that has a later input rising edge
+    is measured, and its output edge must come before that later edge.
+    """
+    inputs = edge_times(time, clock_in, level, "rise")
+    outputs = edge_times(time, clock_out, level, "rise")
+    index = np.flatnonzero(in_window(inputs[:-1], start, stop))
+    if index.size == 0:
+        raise WaveformError("no whole input cycle starts in the window")
+
+    edge = inputs[index]
+    following = inputs[index + 1]
+    position = np.searchsorted(outputs, edge, side="right")
+    output = np.append(outputs, np.inf)[position]
+    late = output >= following
+    if np.any(late):
+        first = edge[np.flatnonzero(late)[0]]
+        raise WaveformError(f"no output rising edge after the input edge at {first:.6g} s")
+
+    delays = (output - edge) * TO_NS
+    return Delay(delays, float(np.max(delays)), float(np.mean(delays)))
+
+
+def pass_delays_ns(m_edges, x_edges):
+    """Delay from each rising edge at m to the next rising edge at x, in ns."""
+    m_edges = check_edges(m_edges, "m edges")
+    x_edges = check_edges(x_edges, "x edges")
+    position = np.searchsorted(x_edges, m_edges, side="right")
+    if np.any(position >= x_edges.size):
+        raise WaveformError("an m edge has no x edge after it")
+
+    # Two m edges that claim one x edge mean a pass was lost in the line.
+    if np.any(np.diff(position) == 0):
+        raise WaveformError("two m edges share one x edge")
+    return (x_edges[position] - m_edges) * TO_NS
+
+
+# ---------------------------------------------------------------------------
+# supply power
+# ---------------------------------------------------------------------------
+
+def supply_power_mw(time, voltage, current, period, start=None, stop=None):
+    """Mean power drawn from a supply source over whole periods, in mW.
+
+    current is the ngspice branch current of the source, which is negative
+    while the source delivers power, so the result is positive for a load.
+    The mean is taken from start over as many whole periods as fit before stop.
+    """
+    time, voltage = check_trace(time, voltage)
+    _, current = check_trace(time, current)
+    if not period > 0:
+        raise ValueError("period must be positive")
+    start = time[0] if start is None else float(start)
+    stop = time[-1] if stop is None else float(stop)
+    if start < time[0] or stop > time[-1]:
+        raise WaveformError("power window lies outside the trace")
+
+    # Round the period count to absorb float error when the window is exact.
+    count = math.floor((stop - start) / period * (1 + 1e-9))
+    if count < 1:
+        raise WaveformError("power window is shorter than one period")
+    end = min(start + count * period, time[-1])
+
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    power = np.interp(grid, time, voltage) * np.interp(grid, time, current)
+    energy = float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid)))
+    return -energy / (end - start) * TO_MW
+
+
+# ---------------------------------------------------------------------------
+# pulse count and lock
+# ---------------------------------------------------------------------------
+
+def count_pulses(time, signal, level, start=None, stop=None):
+    """Number of rising crossings of level in the window."""
+    return int(edge_times(time, signal, level, "rise", start, stop).size)
+
+
+def lock_check(ref_edges, fb_edges, period, bound, cycles):
+    """Per-cycle phase error t_fb - t_ref and the lock verdict.
+
+    Each reference edge is paired with the nearest feedback edge less than
+    half a period away. A reference edge without one gets NaN. locked is 1
+    when every one of the last `cycles` errors is within +-bound, and
+    settling_cycle is the first cycle from which all errors stay within it
+    (-1 if the last one does not). worst_error_s is the signed error of
+    largest magnitude over the last `cycles` cycles, NaN if one is missing.
+    """
+    if cycles < LOCK_CYCLES_MIN:
+        raise ValueError(f"lock needs at least {LOCK_CYCLES_MIN} cycles, not {cycles}")
+    if not (period > 0 and bound > 0):
+        raise ValueError("period and bound must be positive")
+    ref_edges = check_edges(ref_edges, "ref edges")
+    fb_edges = check_edges(fb_edges, "fb edges")
+
+    # pair ref with nearest fb
+    errors = np.full(ref_edges.size, np.nan)
+    if fb_edges.size:
+        position = np.searchsorted(fb_edges, ref_edges)
+        before = fb_edges[np.maximum(position - 1, 0)] - ref_edges
+        after = fb_edges[np.minimum(position, fb_edges.size - 1)] - ref_edges
+        nearest = np.where(np.abs(before) <= np.abs(after), before, after)
+        paired = np.abs(nearest) < 0.5 * period
+        errors[paired] = nearest[paired]
+
+    # settling and verdict
+    within = np.abs(np.nan_to_num(errors, nan=np.inf)) <= bound
+    if within.size == 0 or not within[-1]:
+        settling = -1
+    else:
+        outside = np.flatnonzero(~within)
+        settling = int(outside[-1]) + 1 if outside.size else 0
+    locked = int(errors.size >= cycles and settling != -1
+                 and settling <= errors.size - cycles)
+
+    tail = errors[-cycles:]
+    if tail.size == 0 or np.any(np.isnan(tail)):
+        worst = math.nan
+    else:
+        worst = float(tail[np.argmax(np.abs(tail))])
+    return Lock(errors, locked, settling, worst)

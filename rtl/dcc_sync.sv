@@ -1,0 +1,26 @@
+// ---------------------------------------------------------------------------
+// dcc_sync.sv  Two-flop synchroniser, one per bit
+// ---------------------------------------------------------------------------
+
+module dcc_sync #(
+  parameter int WIDTH = 1
+) (
+  input  logic             clk,
+  input  logic             reset_n,
+  input  logic [WIDTH-1:0] d,
+  output logic [WIDTH-1:0] q
+);
+
+  logic [WIDTH-1:0] meta;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      meta <= '0;
+      q    <= '0;
+    end else begin
+      meta <= d;
+      q    <= meta;
+    end
+  end
+
+endmodule

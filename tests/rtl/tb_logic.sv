@@ -1,0 +1,605 @@
+// ---------------------------------------------------------------------------
+// tb_logic.sv  dcc_logic against a behavioural delay-line model
+// ---------------------------------------------------------------------------
+
+`timescale 1ps/1ps
+
+module tb_logic;
+
+  // -------------------------------------------------------------------------
+  // Model settings
+  // -------------------------------------------------------------------------
+
+  localparam int ACQ_TIMEOUT   = 8;
+  localparam int FAIL_RETRY    = 64;
+  localparam int LOCK_BUDGET   = 9;
+  localparam int LOCK_MARGIN   = 2;
+  localparam int RELOCK_BUDGET = 6;
+  localparam int RELOCK_MARGIN = 3;
+  localparam int STROBE_DELAY  = 500;
+  localparam int BUS_PERIOD    = 20000;
+
+  int  period     = 3333;
+  real pass_zero  = 400.0;
+  real coarse_ps  = 105.0;
+  real pulse_ps   = 300.0;
+
+  // Fault modes
+  logic no_pulse  = 1'b0;
+  logic no_done   = 1'b0;
+  logic no_seen   = 1'b0;
+  logic stopped   = 1'b0;
+
+  // -------------------------------------------------------------------------
+  // Device
+  // -------------------------------------------------------------------------
+
+  logic        clk_in    = 1'b0;
+  logic        clk_div4  = 1'b0;
+  logic        bus_clk   = 1'b0;
+  logic        rst_n     = 1'b0;
+  logic        late      = 1'b0;
+  logic        seen      = 1'b0;
+  logic        done      = 1'b0;
+  logic [67:0] tdc       = '0;
+  logic        bus_write = 1'b0;
+  logic [2:0]  bus_addr  = '0;
+  logic [7:0]  bus_wdata = '0;
+
+  logic [7:0]  bus_rdata;
+  logic [31:0] coarse;
+  logic [15:0] fine;
+  logic        load, load_now, acquire, run, bias_en;
+
+  dcc_logic #(.ACQ_TIMEOUT(ACQ_TIMEOUT)) dut (.*);
+
+  // -------------------------------------------------------------------------
+  // Clocks
+  // -------------------------------------------------------------------------
+
+  always begin
+    wait (!stopped);
+    clk_in = 1'b1;
+    #(period / 2);
+    clk_in = 1'b0;
+    #(period - period / 2);
+  end
+
+  logic divider = 1'b0;
+  always @(posedge clk_in) begin
+    divider <= !divider;
+    if (divider) clk_div4 <= !clk_div4;
+  end
+
+  always #(BUS_PERIOD / 2) bus_clk = !bus_clk;
+
+  int cycle = 0;
+  always @(posedge clk_div4) cycle <= cycle + 1;
+
+  // -------------------------------------------------------------------------
+  // Line model
+  // -------------------------------------------------------------------------
+
+  int applied_coarse = 0;
+  int applied_fine   = 0;
+
+  function automatic int ones(input logic [31:0] bits);
+    int n = 0;
+    for (int i = 0; i < 32; i++) n += bits[i];
+    return n;
+  endfunction
+
+  function automatic real pass_ps(input int c, input int k);
+    return pass_zero + c * coarse_ps + k * coarse_ps / 16.0;
+  endfunction
+
+  function automatic logic hit(input real ts, input real tap, input real loop);
+    return (ts >= tap && ts < tap + pulse_ps) ||
+           (ts >= tap + loop && ts < tap + loop + pulse_ps);
+  endfunction
+
+  // TDC sampled one input period after the admitted pulse entered m
+  function automatic logic [67:0] tdc_pattern(input real ts, input int c, input int k);
+    logic [67:0] bits;
+    real half, loop;
+    half = coarse_ps / 2.0;
+    loop = pass_ps(c, k);
+    bits = '0;
+    bits[0] = hit(ts, 0.0, loop);
+    for (int j = 0; j < 32; j++) begin
+      if (j <= c) begin
+        bits[1 + j]  = hit(ts, (j + 1) * half, loop);
+        bits[33 + j] = hit(ts, (2 * c + 1 - j) * half, loop);
+      end
+    end
+    bits[65] = hit(ts, (2 * c + 1) * half, loop);
+    bits[66] = hit(ts, loop - half, loop);
+    bits[67] = (ts >= pulse_ps) && (ts < loop + pulse_ps);
+    return bits;
+  endfunction
+
+  // code_latch: load_now at once, load on each strobe while running
+  always @(posedge clk_in) begin
+    #(STROBE_DELAY);
+    if (load_now || (load && run)) begin
+      applied_coarse = ones(coarse);
+      applied_fine   = ones({16'd0, fine});
+    end
+  end
+
+  // pfd: late retimed half a period after the reference
+  always @(posedge clk_in) begin
+    #(period / 2);
+    if (run) late = 2.0 * pass_ps(applied_coarse, applied_fine) > period;
+  end
+
+  // pfd: seen set by feedback while clk_div4 is low
+  always @(posedge clk_in) begin
+    #100;
+    if (!clk_div4 && run && !no_seen) seen = 1'b1;
+  end
+  always @(posedge clk_div4) #100 seen = 1'b0;
+
+  // steer: admit the next pulse, clock the TDC a period later, then done
+  int acquisitions = 0;
+  int acquired_coarse [$];
+  always @(posedge acquire) begin
+    real loop;
+    int  c, k;
+    acquisitions++;
+    @(posedge clk_in);
+    done = 1'b0;
+    c    = applied_coarse;
+    k    = applied_fine;
+    acquired_coarse.push_back(c);
+    loop = pass_ps(c, k);
+    #(period);
+    tdc = no_pulse ? '0 : tdc_pattern(real'(period), c, k);
+    if (2.0 * loop + pulse_ps > period) #(2.0 * loop + pulse_ps - period);
+    #100;
+    if (!no_done) done = 1'b1;
+  end
+
+  // -------------------------------------------------------------------------
+  // Scoreboard
+  // -------------------------------------------------------------------------
+
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input logic ok, input string name);
+    if (ok) passed++;
+    else begin
+      failed++;
+      $display("FAIL %s (t=%0t cycle=%0d)", name, $time, cycle);
+    end
+  endtask
+
+  function automatic logic is_thermometer(input logic [31:0] bits);
+    return ((bits + 32'd1) & bits) == 32'd0;
+  endfunction
+
+  function automatic logic is_step(input int move);
+    int size;
+    size = (move < 0) ? -move : move;
+    return size == 1 || size == 2 || size == 4 || size == 8;
+  endfunction
+
+  // Code moves while searching and tracking
+  int  out_delay;
+  int  previous_delay = 0;
+  int  previous_coarse = 0;
+  int  moves [$];
+  int  carries = 0;
+  int  bad_moves = 0;
+  int  bad_codes = 0;
+  int  lock_cycle = -1;
+  int  good_since = -1;
+  int  run_low_streak = 0;
+  int  run_low_max = 0;
+  int  run_drops = 0;
+
+  function automatic string move_list();
+    string text;
+    int    value;
+    text = "";
+    for (int i = 0; i < moves.size(); i++) begin
+      value = moves[i];
+      text  = {text, $sformatf("%0d ", value)};
+    end
+    return text;
+  endfunction
+
+  always @(posedge clk_div4) begin
+    #1;
+    if (!is_thermometer(coarse) || !is_thermometer({16'd0, fine}) || ones({16'd0, fine}) > 16)
+      bad_codes++;
+    out_delay = 16 * ones(coarse) + ones({16'd0, fine});
+    if (load && !load_now && out_delay != previous_delay) begin
+      moves.push_back(out_delay - previous_delay);
+      if (!is_step(out_delay - previous_delay)) bad_moves++;
+      if (ones(coarse) != previous_coarse) carries++;
+    end
+    previous_delay  = out_delay;
+    previous_coarse = ones(coarse);
+
+    // Pass error within two fine steps
+    if ($abs(2.0 * pass_ps(applied_coarse, applied_fine) - period) <= coarse_ps / 4.0 && run) begin
+      if (good_since < 0) good_since = cycle;
+    end else begin
+      good_since = -1;
+    end
+
+    if (!run && (dut.u_control.state == dcc_pkg::SEARCH || dut.u_control.state == dcc_pkg::LOCKED)) begin
+      run_low_streak++;
+      if (run_low_streak > run_low_max) run_low_max = run_low_streak;
+    end else begin
+      if (run_low_streak > 0) run_drops++;
+      run_low_streak = 0;
+    end
+  end
+
+  // -------------------------------------------------------------------------
+  // Bus
+  // -------------------------------------------------------------------------
+
+  task automatic bus_write_reg(input logic [2:0] addr, input logic [7:0] data);
+    @(posedge bus_clk);
+    #1;
+    bus_write = 1'b1;
+    bus_addr  = addr;
+    bus_wdata = data;
+    @(posedge bus_clk);
+    #1;
+    bus_write = 1'b0;
+  endtask
+
+  task automatic bus_read_reg(input logic [2:0] addr, output logic [7:0] data);
+    @(negedge bus_clk);
+    bus_addr = addr;
+    #1;
+    data = bus_rdata;
+  endtask
+
+  // -------------------------------------------------------------------------
+  // Scenario helpers
+  // -------------------------------------------------------------------------
+
+  int start_cycle;
+
+  task automatic restart(input int new_period, input real new_pass_zero, input real new_coarse_ps);
+    rst_n     = 1'b0;
+    period    = new_period;
+    pass_zero = new_pass_zero;
+    coarse_ps = new_coarse_ps;
+    no_pulse  = 1'b0;
+    no_done   = 1'b0;
+    no_seen   = 1'b0;
+    late      = 1'b0;
+    done      = 1'b0;
+    tdc       = '0;
+    applied_coarse = 0;
+    applied_fine   = 0;
+    acquired_coarse.delete();
+    acquisitions = 0;
+    repeat (3) @(posedge clk_div4);
+    @(negedge clk_div4);
+    rst_n = 1'b1;
+    clear_log();
+  endtask
+
+  task automatic clear_log();
+    moves.delete();
+    carries    = 0;
+    bad_moves  = 0;
+    bad_codes  = 0;
+    good_since = -1;
+    run_drops  = 0;
+    run_low_max = 0;
+  endtask
+
+  // Cycles from the first load_now to a pass error that stays within two
+  // fine steps for the next 16 cycles
+  task automatic measure_lock(input int limit, output int cycles, output int locked_after);
+    int load_cycle;
+    int locked_at;
+    @(posedge load_now);
+    load_cycle = cycle;
+    locked_at  = -1;
+    cycles     = -1;
+    repeat (limit + 16) begin
+      @(posedge clk_div4);
+      #2;
+      if (dut.u_control.locked && locked_at < 0) locked_at = cycle;
+    end
+    if (good_since >= 0 && cycle - good_since >= 16) cycles = good_since - load_cycle;
+    locked_after = (locked_at < 0) ? -1 : locked_at - load_cycle;
+  endtask
+
+  // -------------------------------------------------------------------------
+  // Scenarios
+  // -------------------------------------------------------------------------
+
+  task automatic lock_from_reset(input int new_period, input string name);
+    int cycles, locked_after;
+    restart(new_period, 400.0, 105.0);
+    measure_lock(LOCK_BUDGET + LOCK_MARGIN, cycles, locked_after);
+    $display("INFO %s: pass error within two fine steps after %0d cycles, LOCKED after %0d, final code %0d/%0d",
+             name, cycles, locked_after, applied_coarse, applied_fine);
+    check(cycles >= 0 && cycles <= LOCK_BUDGET + LOCK_MARGIN, {name, " lock within budget"});
+    check(locked_after >= 0, {name, " LOCKED declared"});
+    check(bad_moves == 0 && bad_codes == 0, {name, " code moves and thermometers"});
+    check(acquired_coarse.size() == 1 && acquired_coarse[0] == 31, {name, " acquired at coarse 31"});
+  endtask
+
+  task automatic carry_across_boundary();
+    int cycles, locked_after;
+    restart(2686, 400.0, 105.0);
+    measure_lock(LOCK_BUDGET + LOCK_MARGIN, cycles, locked_after);
+    $display("INFO carry: %0d carries, moves %s, lock after %0d, code %0d/%0d",
+             carries, move_list(), cycles, applied_coarse, applied_fine);
+    check(carries >= 1, "carry seen");
+    check(bad_moves == 0 && bad_codes == 0, "carry moves coarse and fine on one edge");
+    check(cycles >= 0 && cycles <= LOCK_BUDGET + LOCK_MARGIN, "carry lock within budget");
+  endtask
+
+  task automatic loss_of_lock();
+    int cycles, locked_after, index;
+    logic [7:0] status;
+    logic       found;
+    restart(2500, 400.0, 105.0);
+    measure_lock(LOCK_BUDGET + LOCK_MARGIN, cycles, locked_after);
+    check(dut.u_control.locked, "loss: locked before step");
+    bus_read_reg(3'd1, status);
+    check(status[0] && !status[1], "loss: STATUS locked, no lock_lost");
+
+    // 5% frequency step up
+    clear_log();
+    period = 2381;
+    repeat (30) @(posedge clk_div4);
+    #2;
+    $display("INFO loss: moves after the step %s, code %0d/%0d", move_list(), applied_coarse, applied_fine);
+    found = 1'b0;
+    for (int i = 0; i + 4 < moves.size(); i++)
+      if (moves[i] == -1 && moves[i+1] == -1 && moves[i+2] == -1 && moves[i+3] == -1 &&
+          (moves[i+4] == 4 || moves[i+4] == -4)) found = 1'b1;
+    check(found, "loss: four tracking steps then a step of 4");
+    check(dut.u_control.locked, "loss: locked again");
+    check($abs(2.0 * pass_ps(applied_coarse, applied_fine) - period) <= coarse_ps / 4.0,
+          "loss: pass error within two fine steps after relock");
+    bus_read_reg(3'd1, status);
+    check(status[1] && status[0], "loss: lock_lost sticky and locked");
+    bus_write_reg(3'd1, 8'h02);
+    bus_read_reg(3'd1, status);
+    check(!status[1], "loss: lock_lost cleared by writing 1");
+  endtask
+
+  task automatic calibration_failure();
+    int fail_edge, retry_edge;
+    logic [7:0] status;
+    restart(3333, 400.0, 105.0);
+    no_pulse = 1'b1;
+    wait (acquisitions == 2);
+    @(posedge done);
+    @(posedge clk_div4);
+    #2;
+    fail_edge = cycle;
+    check(dut.u_control.state == dcc_pkg::FAIL, "no pulse: FAIL after two acquisitions");
+    check(acquired_coarse.size() == 2 && acquired_coarse[0] == 31 && acquired_coarse[1] == 23,
+          "no pulse: second acquisition 8 codes lower");
+    check(!run && !load, "no pulse: run and load low in FAIL");
+    repeat (4) @(posedge clk_div4);
+    bus_read_reg(3'd1, status);
+    check(status[2], "no pulse: STATUS cal_fail");
+    bus_read_reg(3'd4, status);
+    check(status == 8'd0, "no pulse: TDC register reads 0");
+    @(posedge load_now);
+    retry_edge = cycle;
+    $display("INFO no pulse: retry %0d cycles after FAIL", retry_edge - fail_edge);
+    check(retry_edge - fail_edge == FAIL_RETRY, "no pulse: retry after 64 cycles");
+    check(ones(coarse) == 31 && fine == '0, "no pulse: retry at coarse 31");
+    wait (acquisitions == 3);
+    check(1'b1, "no pulse: retry acquires");
+  endtask
+
+  task automatic acquisition_timeout();
+    int acquire_edge, retry_edge;
+    restart(3333, 400.0, 105.0);
+    no_done = 1'b1;
+    @(posedge acquire);
+    acquire_edge = cycle;
+    @(posedge load_now);
+    retry_edge = cycle;
+    $display("INFO timeout: retry load %0d cycles after acquire", retry_edge - acquire_edge);
+    check(retry_edge - acquire_edge == ACQ_TIMEOUT, "timeout: retry after ACQ_TIMEOUT cycles");
+    check(ones(coarse) == 23, "timeout: retry at coarse 23");
+    @(posedge acquire);
+    acquire_edge = cycle;
+    repeat (ACQ_TIMEOUT) @(posedge clk_div4);
+    #2;
+    check(dut.u_control.state == dcc_pkg::FAIL && dut.u_control.cal_fail, "timeout: FAIL after second timeout");
+  endtask
+
+  task automatic missing_feedback();
+    int cycles, locked_after;
+    int before_coarse, before_fine;
+    restart(2500, 400.0, 105.0);
+    measure_lock(LOCK_BUDGET + LOCK_MARGIN, cycles, locked_after);
+    before_coarse = ones(coarse);
+    before_fine   = ones({16'd0, fine});
+    clear_log();
+    no_seen = 1'b1;
+    repeat (12) @(posedge clk_div4);
+    #2;
+    $display("INFO missing feedback: %0d run drops, longest %0d cycle", run_drops, run_low_max);
+    check(run_drops >= 5 && run_low_max == 1, "seen 0: run dropped for one cycle at a time");
+    check(ones(coarse) == before_coarse && ones({16'd0, fine}) == before_fine, "seen 0: code held");
+    no_seen = 1'b0;
+    repeat (8) @(posedge clk_div4);
+    #2;
+    check(run && dut.u_control.locked, "seen 0: running and locked after feedback returns");
+  endtask
+
+  task automatic second_pass_near_m();
+    int cycles, locked_after;
+    logic [7:0] value;
+    // Fast corner at 350 MHz: the sample finds the pulse back at m with the
+    // pass bit still saying first pass
+    restart(2857, 300.0, 80.0);
+    wait (acquisitions == 1);
+    @(posedge done);
+    #2;
+    check(tdc[0] && tdc[1] && tdc[67], "near m: pattern has m, forward tap 0 and pass 1");
+    @(posedge clk_div4);
+    #2;
+    check(ones(coarse) == 14 && ones({16'd0, fine}) == 8, "near m: read as second pass, coarse 14 fine 8");
+    repeat (20) @(posedge clk_div4);
+    bus_read_reg(3'd4, value);
+    check(value == 8'd70, "near m: TDC register 70 half-steps");
+    check(dut.u_control.locked, "near m: locks");
+  endtask
+
+  task automatic standby_exit();
+    int cycles, locked_after;
+    int kept_coarse, kept_fine;
+    logic [7:0] status;
+    restart(2500, 400.0, 105.0);
+    measure_lock(LOCK_BUDGET + LOCK_MARGIN, cycles, locked_after);
+
+    bus_write_reg(3'd0, 8'h03);
+    repeat (4) @(posedge clk_div4);
+    #2;
+    kept_coarse = ones(coarse);
+    kept_fine   = ones({16'd0, fine});
+    check(!run && !load && bias_en, "standby: run low, bias on");
+    repeat (20) @(posedge clk_div4);
+    #2;
+    check(ones(coarse) == kept_coarse && ones({16'd0, fine}) == kept_fine && !run,
+          "standby: codes kept");
+    bus_read_reg(3'd1, status);
+    check(status[5] && !status[0], "standby: STATUS standby");
+
+    clear_log();
+    fork
+      bus_write_reg(3'd0, 8'h01);
+      measure_lock(RELOCK_BUDGET + RELOCK_MARGIN, cycles, locked_after);
+    join
+    $display("INFO standby exit: kept %0d/%0d, moves %s, relock after %0d, LOCKED after %0d",
+             kept_coarse, kept_fine, move_list(), cycles, locked_after);
+    check(acquired_coarse.size() == 2, "standby: one acquisition on exit");
+    check(moves.size() > 0 && (moves[0] == 4 || moves[0] == -4), "standby: search from a step of 4");
+    check(cycles >= 0 && cycles <= RELOCK_BUDGET + RELOCK_MARGIN, "standby: relock within budget");
+    check(locked_after >= 0, "standby: LOCKED again");
+  endtask
+
+  task automatic kept_fine_code();
+    int first_fine;
+    // The search after standby must start from the kept fine code
+    restart(2500, 400.0, 105.0);
+    repeat (30) @(posedge clk_div4);
+    bus_write_reg(3'd0, 8'h03);
+    repeat (10) @(posedge clk_div4);
+    bus_write_reg(3'd0, 8'h01);
+    wait (acquisitions == 2);
+    @(posedge run);
+    #2;
+    first_fine = ones({16'd0, fine});
+    check(ones(coarse) == 8 && first_fine == dut.u_control.kept_fine, "standby: same coarse keeps fine");
+  endtask
+
+  task automatic range_end();
+    // 2L at code 0 is 800 ps, longer than this period, so the code runs down
+    // to coarse 0 fine 0 and holds there
+    restart(700, 400.0, 105.0);
+    wait (dut.u_control.state == dcc_pkg::FAIL);
+    #2;
+    check(ones(coarse) == 0 && fine == '0, "range end: FAIL held at coarse 0 fine 0");
+    check(dut.u_control.cal_fail && !run, "range end: cal_fail set and run low");
+  endtask
+
+  task automatic manual_and_hold();
+    int cycles, locked_after;
+    int held_coarse, held_fine;
+    logic [7:0] value;
+    restart(2500, 400.0, 105.0);
+    measure_lock(LOCK_BUDGET + LOCK_MARGIN, cycles, locked_after);
+
+    bus_write_reg(3'd2, 8'd8);
+    bus_write_reg(3'd3, 8'd10);
+    bus_write_reg(3'd0, 8'h11);
+    repeat (30) @(posedge clk_div4);
+    #2;
+    check(applied_coarse == 8 && applied_fine == 10, "manual: code applied");
+    bus_read_reg(3'd2, value);
+    check(value == 8'd8, "manual: COARSE reads the manual code");
+    bus_read_reg(3'd3, value);
+    check(value == 8'd10, "manual: FINE reads the manual code");
+
+    clear_log();
+    bus_write_reg(3'd0, 8'h01);
+    repeat (30) @(posedge clk_div4);
+    #2;
+    $display("INFO manual release: moves %s", move_list());
+    check(moves.size() > 0 && (moves[0] == 4 || moves[0] == -4), "manual: release searches from a step of 4");
+    check($abs(2.0 * pass_ps(applied_coarse, applied_fine) - period) <= coarse_ps / 4.0,
+          "manual: relocked after release");
+
+    bus_write_reg(3'd0, 8'h09);
+    repeat (4) @(posedge clk_div4);
+    held_coarse = applied_coarse;
+    held_fine   = applied_fine;
+    period = 2400;
+    repeat (10) @(posedge clk_div4);
+    #2;
+    check(applied_coarse == held_coarse && applied_fine == held_fine && run, "hold: code frozen, running");
+    bus_write_reg(3'd0, 8'h01);
+  endtask
+
+  task automatic clock_monitor();
+    logic [7:0] status;
+    restart(2500, 400.0, 105.0);
+    repeat (40) @(posedge clk_div4);
+    bus_read_reg(3'd1, status);
+    check(!status[3], "clock monitor: no clock_lost while running");
+    stopped = 1'b1;
+    repeat (64 + 8 + 4) @(posedge bus_clk);
+    bus_read_reg(3'd1, status);
+    check(status[3], "clock monitor: clock_lost after the input stops");
+    stopped = 1'b0;
+    repeat (20) @(posedge clk_div4);
+    bus_read_reg(3'd1, status);
+    check(!status[3], "clock monitor: clock_lost clears when the clock returns");
+  endtask
+
+  // -------------------------------------------------------------------------
+  // Run
+  // -------------------------------------------------------------------------
+
+  initial begin
+    lock_from_reset(3333, "lock 300 MHz");
+    lock_from_reset(2000, "lock 500 MHz");
+    carry_across_boundary();
+    loss_of_lock();
+    calibration_failure();
+    acquisition_timeout();
+    missing_feedback();
+    second_pass_near_m();
+    standby_exit();
+    kept_fine_code();
+    range_end();
+    manual_and_hold();
+    clock_monitor();
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "logic test failed");
+    $finish;
+  end
+
+  initial begin
+    #5ms;
+    $display("FAIL watchdog");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $fatal(1, "logic test hung");
+  end
+
+endmodule
