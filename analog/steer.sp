@@ -120,8 +120,11 @@ xfb     fb_b fb vdd vss steer_invx
 * symmetric merge into the line
 xmerge  gin_b xr_b m vdd vss steer_merge
 
-* strobe: the second pass leaving the lattice
-xstb    a pass_b strobe_b vdd vss steer_nand2
+* Strobe: the second pass leaving the lattice. It is gated by the source
+* latch, which changes as a pulse enters m, and not by the pass state, which
+* changes only after the pulse's falling edge and a flop delay and so comes
+* too late for the short codes (at code 0 the pulse reaches a 130 ps after m).
+xstb    a src_r strobe_b vdd vss steer_nand2
 xstbi   strobe_b strobe vdd vss steer_inv
 
 * estimated wire loads

@@ -60,8 +60,9 @@ has its cover on the pending list (signoff/pending).
        and the pass state follows on the next fall of m. The logic drops run
        for one logic cycle when no feedback pulse was seen in a logic cycle
        (seen, from the pfd). FAIL retries every 64 logic cycles.
-     - Loop bench case stuck (m started high with the gate open), and the
-       logic's testbench (watchdog).
+     - The logic's testbench (watchdog) and pfd_tb (seen). The loop bench
+       case that starts with m high and the gate open is not built yet
+       (pending).
    * - R5
      - Relock took about 36 input cycles against 32 at the slow corner and
        500 MHz.
@@ -159,4 +160,5 @@ with what the design does about each.
      - The pfd has an output seen, set by fb while clk_div4 is low and
        cleared while it is high, sampled by the logic on the rising edge of
        clk_div4. A logic cycle with seen low drops run for one cycle.
-     - Loop bench case stuck, and the logic's testbench (seen low).
+     - The logic's testbench (seen low) and pfd_tb. The loop bench case
+       with m held high is not built yet (pending).

@@ -77,3 +77,37 @@ Benches, slow operating point
    failed gmin stepping and took minutes of source stepping. The benches now
    ramp both supplies from 0 V in 0.5 ns, so the operating point is the
    trivial one and the blocks power up in the transient.
+
+Loop bench, preset codes never loaded
+   In the first closed loop from preset codes (typical, 500 MHz) only P0
+   reached m: no pulse came back and the watchdog dropped run every few
+   cycles. code_latch powers up with any code, and without a turning unit no
+   second pass and so no strobe ever comes to load the preset. The loop
+   wrapper now raises load_now for the cycle in which it places the preset,
+   as the logic does itself before every acquisition.
+
+Loop bench, bias switched off by an unknown enable
+   In the next run x stayed low: bias_en from the logic read as unknown, the
+   bias reference was held off and vbn fell to 0 V, which starves the fine
+   line completely. The logic's flops were never reset, because the analog
+   divider gives no clock while rst_n is low and the co-simulation gives no
+   edge at time zero. The loop wrapper now makes its own power-on reset edge.
+
+Benches, bias start-up
+   bias_ref takes 71 ns at the typical corner to settle from a supply ramp
+   (bias_ref_tb), longer than a whole loop run. The benches find vbn and vbp
+   from bias_ref's own operating point at the corner and start from them.
+
+steer, strobe lost at the short codes
+   The line bench (typical) measured codes 1 and 16 to 31 at the wrong
+   delays. At code 0 the pulse reaches a 130 ps after m, before the pass
+   state has changed on its falling edge (pulse width and a flop delay, about
+   370 ps), so the strobe missed the second pass and fired on the next first
+   pass instead, and codes were loaded late or not at all. The strobe is now
+   gated by the source latch, which changes as each pulse enters m.
+
+Loop wrapper, an output that starts at 1
+   bias_en still read 0 V after the power-on fix, while the same wrapper in
+   Icarus alone gave 1. d_cosim passes output changes only, and bias_en was
+   declared with an initial value of 1 and never changed. Every wrapper
+   output now starts at 0, and the co-simulation smoke test checks bias_en.

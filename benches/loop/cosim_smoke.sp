@@ -79,21 +79,23 @@ bfine   fine_code   0 V = (v(fine0) + v(fine1) + v(fine2) + v(fine3) + v(fine4) 
 * Measurements
 * ---------------------------------------------------------------------------
 
-* The preset is forced at the second clock after reset (12 ns) and shows
-* 600 ps later. The first decision (late low, step 4) is taken at 28 ns.
+* The preset is forced from the release of reset (3 ns) to the first clock
+* (4 ns) and shows 600 ps later. The first decision (late low, step 4) is
+* taken at 12 ns.
 .meas tran run_rise_ns    when v(run)=0.6 rise=1
-.meas tran preset_coarse  find v(coarse_code) at=25n
-.meas tran preset_fine    find v(fine_code)   at=25n
-.meas tran preset_run     find v(run)         at=25n
-.meas tran preset_load    find v(load)        at=25n
-.meas tran preset_acquire find v(acquire)     at=25n
-.meas tran coarse_bit0    find v(coarse0)     at=25n
-.meas tran coarse_bit8    find v(coarse8)     at=25n
-.meas tran coarse_bit9    find v(coarse9)     at=25n
-.meas tran coarse_bit31   find v(coarse31)    at=25n
-.meas tran decided_coarse find v(coarse_code) at=35n
-.meas tran decided_fine   find v(fine_code)   at=35n
-.meas tran decided_run    find v(run)         at=35n
+.meas tran preset_coarse  find v(coarse_code) at=8n
+.meas tran preset_fine    find v(fine_code)   at=8n
+.meas tran preset_run     find v(run)         at=8n
+.meas tran preset_load    find v(load)        at=8n
+.meas tran preset_acquire find v(acquire)     at=8n
+.meas tran preset_bias    find v(bias_en)     at=8n
+.meas tran coarse_bit0    find v(coarse0)     at=8n
+.meas tran coarse_bit8    find v(coarse8)     at=8n
+.meas tran coarse_bit9    find v(coarse9)     at=8n
+.meas tran coarse_bit31   find v(coarse31)    at=8n
+.meas tran decided_coarse find v(coarse_code) at=15n
+.meas tran decided_fine   find v(fine_code)   at=15n
+.meas tran decided_run    find v(run)         at=15n
 
 .tran 5p 36n
 

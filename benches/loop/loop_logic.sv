@@ -21,7 +21,7 @@ module loop_logic #(
   output logic        load_now = 1'b0,
   output logic        acquire  = 1'b0,
   output logic        run      = 1'b0,
-  output logic        bias_en  = 1'b1
+  output logic        bias_en  = 1'b0
 );
 
   // The ngspice Icarus shim keeps 32 bits a port, so the TDC arrives in
@@ -35,17 +35,19 @@ module loop_logic #(
   logic [7:0]  bus_rdata;
 
   // d_cosim sets every input to 0 before the processes start, so a reset
-  // held low from time 0 gives no falling edge. A 1 ps pulse resets the
-  // logic at start-up whatever rst_n does.
-  logic power_on_n = 1'b1;
+  // held low from time 0 gives no falling edge, and the analog divider gives
+  // no clock while reset is low. The logic gets its own power-on edge: reset
+  // released for the first picosecond, then asserted for one, then rst_n.
+  logic [1:0] power_on = 2'b01;
   initial begin
-    #1 power_on_n = 1'b0;
-    #1 power_on_n = 1'b1;
+    #1 power_on = 2'b10;
+    #1 power_on = 2'b00;
   end
+  wire reset_n = power_on[0] | (!power_on[1] && rst_n);
 
   dcc_logic u_logic (
     .clk_div4  (clk_div4),
-    .rst_n     (rst_n && power_on_n),
+    .rst_n     (reset_n),
     .late      (late),
     .seen      (seen),
     .done      (done),
@@ -64,7 +66,9 @@ module loop_logic #(
     .bias_en   (core_bias_en)
   );
 
-  // Clock tree, flop and kit buffer as one transport delay
+  // Clock tree, flop and kit buffer as one transport delay. Every output
+  // starts at 0, because d_cosim passes on changes only: an output that
+  // starts at 1 and stays there reads as 0 on the analog side.
   always @(core_coarse)   coarse   <= #(OUT_DELAY_PS) core_coarse;
   always @(core_fine)     fine     <= #(OUT_DELAY_PS) core_fine;
   always @(core_load)     load     <= #(OUT_DELAY_PS) core_load;
@@ -127,13 +131,18 @@ module loop_logic #(
       force u_logic.u_control.fine           = 16'(thermometer(preset_fine));
       force u_logic.u_control.run            = 1'b1;
       force u_logic.u_control.load           = 1'b1;
-      force u_logic.u_control.load_now       = 1'b0;
+      force u_logic.u_control.load_now       = 1'b1;
       force u_logic.u_control.acquire        = 1'b0;
       force u_logic.u_control.locked         = 1'b0;
       force u_logic.u_control.acquiring      = 1'b0;
       force u_logic.u_control.in_standby     = 1'b0;
       force u_logic.u_control.cal_fail       = 1'b0;
       @(posedge clk_div4);
+      #1;
+      // The code latch powers up with any code, perhaps one with no turning
+      // unit, and then no strobe would ever load the preset. load_now high
+      // for the forced cycle loads it on its falling edge with the line empty.
+      force u_logic.u_control.load_now       = 1'b0;
       #1;
       release u_logic.u_logic_reset.stage;
       release u_logic.u_logic_reset.reset_n;

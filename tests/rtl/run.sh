@@ -33,11 +33,12 @@ case "$1" in
     cd build/rtl
     ngspice -b ../../benches/loop/cosim_smoke.sp > cosim_smoke.log 2>&1
     grep -E "^(preset|decided)_[a-z]+ +=" cosim_smoke.log
-    awk '/^preset_coarse /  { ok += ($3 == 9) }
+    awk '/^preset_bias /    { ok += ($3 > 1.0) }
+         /^preset_coarse /  { ok += ($3 == 9) }
          /^preset_fine /    { ok += ($3 == 12) }
          /^decided_coarse / { ok += ($3 == 9) }
          /^decided_fine /   { ok += ($3 == 16) }
-         END { printf "%d passed, %d failed\n", ok, 4 - ok; exit (ok != 4) }' cosim_smoke.log
+         END { printf "%d passed, %d failed\n", ok, 5 - ok; exit (ok != 5) }' cosim_smoke.log
     ;;
 
   *)
