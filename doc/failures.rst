@@ -111,3 +111,13 @@ Loop wrapper, an output that starts at 1
    Icarus alone gave 1. d_cosim passes output changes only, and bias_en was
    declared with an initial value of 1 and never changed. Every wrapper
    output now starts at 0, and the co-simulation smoke test checks bias_en.
+
+steer and code_latch, strobe too narrow at the long codes (open)
+   In the line bench (typical) the codes above 15 were never loaded. The
+   pulse at a narrows to about 170 ps at code 15, and code_latch's clock tree
+   then gave its flops only an 80 ps low phase, too short to load them. A
+   one-shot strobe in steer (a set-dominant latch cleared five inverter delays
+   after it rises, 270 ps wide in steer_tb) loads them, but it moves the code
+   change later, towards the next pulse at the short codes that the loop uses
+   at 500 MHz, so it is not in the design yet. The fix belongs in
+   code_latch's clock tree, which must take a 150 ps strobe.
