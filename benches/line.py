@@ -40,10 +40,10 @@ def codes():
     return order
 
 
-def plan(corner):
+def plan(corner, order=None):
     """Input edges (one a code) and the time each code is presented."""
     offset, step = PASS_ESTIMATE.get(corner, PASS_ESTIMATE["slow"])
-    order = codes()
+    order = order or codes()
     edges, when = [], START
     for coarse, fine in order:
         edges.append(when)
@@ -64,7 +64,7 @@ def input_clock(vdd, edges):
             "cw_clk clk_in 0 10f\n")
 
 
-def schedule(vdd, order, edges, running_end):
+def schedule(vdd, order, edges, running_end, idle_steps=True):
     """Codes: the first by load_now, each next one presented after the previous pulse entered.
 
     Then idle: run low, every coarse code stepped up and back down by load_now.
@@ -74,7 +74,7 @@ def schedule(vdd, order, edges, running_end):
     for index in range(1, len(order)):
         code_times.append((edges[index - 1] + 0.3e-9, *order[index]))
     idle_start = running_end
-    idle = [(c, 0) for c in range(1, 32)] + [(c, 0) for c in range(30, -1, -1)]
+    idle = [(c, 0) for c in range(1, 32)] + [(c, 0) for c in range(30, -1, -1)] if idle_steps else []
     load_now = [(0, 0), (1e-9, 1), (2e-9, 0)]
     for index, (coarse, fine) in enumerate(idle):
         when = idle_start + index * IDLE_STEP

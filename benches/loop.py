@@ -18,58 +18,61 @@ from marten.deck import (RESET, bias_point, clock_source, code_sources,     # no
                          core_instance, fixture, logic_instance, preset_bias)
 from marten.waveform import edge_times, read_wrdata                       # noqa: E402
 
+import line                                                               # noqa: E402
+
 # ---------------------------------------------------------------------------
 # Line calibration for the preset
 # ---------------------------------------------------------------------------
 
-CAL_PERIOD = 6e-9        # long enough that no second pass meets the next input pulse
+# Coarse step from codes 2 and 8, and the shape of the fine interpolation
+# (its steps are not equal) from a fine sweep at coarse 2, one input pulse a code.
+CAL_CODES = [(2, 0), (2, 4), (2, 8), (2, 12), (3, 0), (8, 0)]
 TMAX = "40p"           # max step, about 50 a cycle at 500 MHz
-CAL_CODES = [(2, 0), (8, 0)]
-CAL_CYCLES = 2
 
 
 def calibrate(setup, bias):
-    """Pass at two coarse codes, open loop, then the offset and the coarse step."""
+    """Pass at each calibration code, open loop; returns offset, coarse step and fine shape."""
     vdd = setup.vdd
-    span = CAL_CYCLES * CAL_PERIOD
-    schedule = [(index * span + 0.6 * CAL_PERIOD, coarse, fine)
-                for index, (coarse, fine) in enumerate(CAL_CODES)]
-    controls = {"load": [(0, 1)], "run": [(0, 1)], "acquire": [(0, 0)], "bias_en": [(0, 1)],
-                "load_now": [(0, 0), (1e-9, 1), (2e-9, 0)]}
-    stop = span * len(CAL_CODES) + 0.5 * CAL_PERIOD
+    _, edges, running_end = line.plan(setup.corner, CAL_CODES)
+    code_times, controls, _, _ = line.schedule(vdd, CAL_CODES, edges, running_end, idle_steps=False)
     deck = "\n".join([
         "line calibration for the loop preset",
         setup.header(), setup.cells(), fixture(vdd),
-        clock_source(vdd, 1 / CAL_PERIOD, 0.5, 0.5 * CAL_PERIOD),
-        core_instance(), code_sources(vdd, schedule, controls), preset_bias(vdd, *bias),
+        line.input_clock(vdd, edges),
+        core_instance(), code_sources(vdd, code_times, controls), preset_bias(vdd, *bias),
         ".option method=trap klu",
-        f".tran 2p {stop:.4e} 0 {TMAX}",
+        f".tran 2p {running_end:.4e} 0 {TMAX}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
         "wrdata calibrate.txt v(xdut.m)",
         ".endc", ".end", ""])
     setup.run("calibrate", deck)
     wave = read_wrdata(setup.folder / "calibrate.txt")
-    passes = []
-    for index, _ in enumerate(CAL_CODES):
-        # from just before the second input pulse of the segment, when the new code is in
-        start = index * span + 1.5 * CAL_PERIOD - 0.2e-9
-        rises = edge_times(wave["time"], wave["v(xdut.m)"], vdd / 2, "rise", start, (index + 1) * span)
-        if rises.size < 2 or rises.size % 2:
-            raise BenchError(f"calibration: {rises.size} pulses at m for code {CAL_CODES[index]}")
-        # each input pulse (P0) is followed by its recirculated copy (P1)
-        pairs = rises[1::2] - rises[0::2]
-        passes.append(float(pairs.mean()))
-    (c0, _), (c1, _) = CAL_CODES
-    step = (passes[1] - passes[0]) / (c1 - c0)
-    offset = passes[0] - c0 * step
-    if not (step > 0 and offset > 0):
+    passes = dict(zip(CAL_CODES, line.passes(wave, vdd, CAL_CODES, edges, running_end) * 1e-9))
+    step = (passes[(8, 0)] - passes[(2, 0)]) / 6
+    offset = passes[(2, 0)] - 2 * step
+    local = passes[(3, 0)] - passes[(2, 0)]
+    shape = [(passes[(2, fine)] - passes[(2, 0)]) / local for fine in (0, 4, 8, 12)] + [1.0]
+    if not (step > 0 and offset > 0 and local > 0):
         raise BenchError(f"calibration: step {step:.3e} offset {offset:.3e}")
-    return offset, step
+    return offset, step, shape
 
 
-def preset(offset, step, fin, error_steps):
-    """Codes error_steps fine steps away from the lock code."""
-    target = round((0.5 / fin - offset) / step * 16) + error_steps
+def preset(offset, step, shape, fin, error_steps):
+    """Codes error_steps fine steps longer than the lock code.
+
+    The fine code is found on the measured interpolation shape, piecewise
+    linear between fine codes 0, 4, 8, 12 and 16.
+    """
+    position = (0.5 / fin - offset) / step
+    coarse = int(position)
+    fraction = position - coarse
+    fine = 16.0
+    for index in range(4):
+        low, high = shape[index], shape[index + 1]
+        if low <= fraction <= high and high > low:
+            fine = 4 * index + 4 * (fraction - low) / (high - low)
+            break
+    target = coarse * 16 + round(fine) + error_steps
     target = min(max(target, 0), 30 * 16 + 15)
     return target // 16, target % 16
 
@@ -139,7 +142,7 @@ def main():
     setup = Setup(args.corner, args.folder)
     started = time.time()
     bias = bias_point(setup)
-    offset, step = calibrate(setup, bias)
+    offset, step, shape = calibrate(setup, bias)
     note = ""
 
     if args.case == "acquire":
@@ -149,10 +152,11 @@ def main():
     else:
         if args.case == "carry":
             fin, boundary = carry_point(offset, step, fin)
-            coarse, fine = boundary - 1, 16 - args.error_steps
+            # start long, above the boundary, so that the first decisions cross it downwards
+            coarse, fine = boundary, args.error_steps
             note = f"carry boundary {boundary} fin_used {fin:.5e} "
         else:
-            coarse, fine = preset(offset, step, fin, args.error_steps)
+            coarse, fine = preset(offset, step, shape, fin, args.error_steps)
         plusargs = [f"+preset_coarse={coarse}", f"+preset_fine={fine}", "+preset_step=1"]
         wave = closed_loop(setup, bias, fin, args.duty, args.cycles, plusargs)
         result = figures(wave, setup.vdd, fin, step)
