@@ -105,7 +105,9 @@ def figures(wave, vdd, fin, step):
     t = wave["time"]
     ref = edge_times(t, wave["v(xdut.ref)"], vdd / 2, "rise", RESET)
     fb = edge_times(t, wave["v(xdut.fb)"], vdd / 2, "rise", RESET)
-    lock = measure.lock_check(ref, fb, period, 2 * step / 16, 16)
+    # fb - ref is 2L - T, twice the pass error, so two fine steps of pass
+    # error are four fine steps of fb - ref
+    lock = measure.lock_check(ref, fb, period, 2 * 2 * step / 16, 16)
     window = (t[-1] - 16.5 * period, t[-1] - 0.25 * period)
     clk_out = wave["v(clk_out)"]
     return {

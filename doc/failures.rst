@@ -121,3 +121,9 @@ steer and code_latch, strobe too narrow at the long codes (open)
    change later, towards the next pulse at the short codes that the loop uses
    at 500 MHz, so it is not in the design yet. The fix belongs in
    code_latch's clock tree, which must take a 150 ps strobe.
+
+Loop bench, lock bound in the wrong quantity
+   The typical loop at 500 MHz read unlocked although it dithered by one fine
+   step. The bench held fb - ref to two fine steps, but fb - ref is 2L - T,
+   twice the pass error, and lock is defined on the pass error. The bound on
+   fb - ref is now four fine steps (two of pass error).
