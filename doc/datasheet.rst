@@ -101,7 +101,69 @@ corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast
        180 / 250 / 135 ps
      - clock_div4_tb
 
-3 Design notes
+3 Closed loop
+=============
+
+The loop bench runs the whole clock path on transistors with the logic in
+ngspice's d_cosim, from preset codes three fine steps long of lock, for 24
+input cycles at 30 % input duty. The table below gives its figures from one
+sign-off run (schematic, every corner). A dash marks a run that stopped
+before its figures were taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Figure
+     - typical 300
+     - typical 500
+     - slow 300
+     - slow 500
+     - fast 300
+     - fast 500
+   * - locked
+     - 1
+     - 1
+     - \-
+     - 0
+     - 0
+     - 1
+   * - duty (%)
+     - 49.71
+     - 49.64
+     - \-
+     - 49.02
+     - 48.22
+     - 49.59
+   * - wander (ps)
+     - 17.4
+     - 24.1
+     - \-
+     - 42.5
+     - 43.4
+     - 16.3
+   * - insertion (ns)
+     - 0.620
+     - 0.619
+     - \-
+     - 0.886
+     - 0.450
+     - 0.449
+   * - power (mW)
+     - 1.27
+     - 1.72
+     - \-
+     - 1.44
+     - 1.63
+     - 2.22
+
+The coarse step measured by the bench's own line calibration is 177 ps at
+the typical corner, 243 ps at the slow corner and 139 ps at the fast corner.
+The fine interpolation is not linear. At the typical corner fine codes
+0 to 4 cover 7 % of a coarse step and codes 12 to 16 cover 38 %, so the
+largest fine step is about 17 ps.
+
+4 Design notes
 ==============
 
 The lattice unit differs from the plan. A unit of the usual three NAND gates
@@ -120,7 +182,7 @@ one shared pmos recharges once the pulse is over. Nothing fights, so the delay
 follows the charge drawn and the steps are in order with fast input edges. A
 NOR of the node and its delayed complement gives x a fixed width.
 
-4 Logic
+5 Logic
 =======
 
 The logic (rtl/, top dcc_logic) runs on clk_div4 with an asynchronous

@@ -162,3 +162,54 @@ with what the design does about each.
        clk_div4. A logic cycle with seen low drops run for one cycle.
      - The logic's testbench (seen low) and pfd_tb. The loop bench case
        with m held high is not built yet (pending).
+
+3 Findings from the first closed loops
+======================================
+
+Closing the loop, first on behavioural blocks and then on transistors, found
+the cases below. Each is open and stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - A line that starts short (first feedback pulse before its reference)
+       leaves up set in the pfd, so each reference is paired with the next
+       feedback pulse and every decision reads late. The behavioural loop
+       ran away to a code near 0 (32 % duty) when the encoder was made to
+       round down.
+     - serious
+     - Not fixed. The encoder and the loop bench start the line long, which
+       hides it. The detector needs a window that pairs each feedback pulse
+       with its own reference.
+     - Not covered yet (pending).
+   * - L2
+     - At the short codes the code changes as the next pulse is already in
+       the lattice. In the typical loop at 500 MHz one feedback pulse was
+       missing in the cycle of the first coarse change.
+     - serious
+     - Not fixed. The strobe-to-code delay (about 0.4 ns) is longer than the
+       time the next pulse takes to reach unit 2.
+     - Not covered yet (pending).
+   * - L3
+     - The pulse at a narrows at the long codes (170 ps at code 15, typical),
+       and code_latch's clock tree then gives its flops only 80 ps, so codes
+       above 15 are not loaded on a strobe.
+     - serious
+     - Not fixed. A one-shot strobe loads them but makes L2 worse; the clock
+       tree must take a 150 ps strobe.
+     - Line bench (fails at the typical corner, pending).
+   * - L4
+     - At the slow corner and 500 MHz the tracking crossed lock, took one
+       more step the same way, and the fourth decision in one direction
+       restarted the search with a step of 4 (loop bench).
+     - moderate
+     - Not fixed. The decision sees the code of two cycles before at that
+       corner.
+     - Loop bench at the slow corner (pending).

@@ -20,8 +20,8 @@ module behav_tb;
   localparam int  RESET_CYCLES  = 20;
   localparam real BUS_HALF      = 5000.0;
 
-  // Logic outputs are delayed to 1.0 ns after the input edge (the plan's
-  // bound), less the divider's two flops.
+  // Logic outputs change 1.0 ns after the input edge at the latest, less
+  // the divider's two flops.
   localparam real OUTPUT_DELAY  = 1000.0 - 2.0 * 112.0;
 
   // ---------------------------------------------------------------------------

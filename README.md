@@ -25,13 +25,38 @@ divided by four.
 
 ## 2 Results
 
-The table below gives the figures of the present design. Each names the run
-that made it: the bench, the corner and whether it is the schematic
-(transistors with junction areas and estimated wire loads) or the model.
-Rows that are not met, and every part of the specification that is not built
-yet, are listed in signoff/pending with their reasons.
+The table below gives the figures of the present design at the typical
+corner (tt, 1.2 V, 25 °C). Every figure is from the schematic (transistors
+with junction areas and estimated wire loads) and names its bench and input
+frequency; all come from one `signoff run signoff/dcc.toml` of `.ci/run` on a
+clean clone. Rows that are not met, the slow and fast corners, and every part
+of the specification that is not built yet are listed in signoff/pending with
+their reasons, and CI prints that list.
 
-RESULTS_TABLE
+| Row | Limit | 300 MHz | 500 MHz | Run |
+|---|---|---|---|---|
+| lock_typical (locked) | 1 | 1 | 1 | loop bench, typical, schematic |
+| duty | 48 to 52 % | 49.71 % | 49.64 % | loop bench, typical, schematic |
+| wander | at most 25 ps | 17.4 ps | 24.1 ps | loop bench, typical, schematic |
+| insertion | at most 1.0 ns | 0.620 ns | 0.619 ns | loop bench, typical, schematic |
+| power | at most 5 mW | 1.27 mW | 1.72 mW | loop bench, typical, schematic |
+| pass_min, pass_max, split, monotonic | 1.0 ns, 1.667 ns, 8, 1 | not measured: the line bench stops at the typical corner (codes above 15 are not loaded, finding L3) | | line bench, typical, schematic |
+| idle_pulses | 0 | not measured (same run) | | line bench, typical, schematic |
+| carry_lock, carry_wander | 1, at most 25 ps | 1 and 13.5 ps at 404 MHz, lock code on a coarse boundary | | loop bench case carry, typical, schematic |
+| acquire_pulses | 2 | | 2 (done 14.1 ns after acquire) | loop bench case acquire, typical, schematic |
+| CI time | | 2322 s (38.7 min) | | .ci/run on a clean clone, 8 cores, SIGNOFF OPEN |
+
+Each loop run took 18 to 25 minutes (typical 500 MHz 1076 s, typical
+300 MHz 1503 s), against a budget of 15 minutes a run.
+
+The loop bench starts from preset codes three fine steps long of lock,
+found by measuring the line at six codes first, and runs 24 input cycles
+after reset. The lock transient below is from the typical run at 500 MHz.
+
+![Lock transient, loop bench, typical, 500 MHz, schematic](doc/plots/lock_typical_500.png)
+
+The other figures of the corners and of the blocks are in the datasheet,
+doc/datasheet.rst, each with the testbench and corner that made it.
 
 ## 3 Set-up
 
