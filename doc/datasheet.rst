@@ -59,8 +59,10 @@ corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast
    * - coarse_line
      - 2166 with 68 TDC flops
      - pass m to a at code 0 132 / 174 / 97 ps; coarse step 168 ps
-       (typical), 123 ps (fast); the pulse is lost beyond about 12 units at
-       the slow corner
+       (typical), 123 ps (fast); in this testbench the pulse is lost beyond
+       about 12 units at the slow corner, while the line bench at the slow
+       corner passed code 31 (8.24 ns), so the loss depends on the drive and
+       is not settled yet
      - coarse_line_tb
    * - dflop
      - 18
