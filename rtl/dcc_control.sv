@@ -14,18 +14,18 @@ module dcc_control
   input  logic        late,
   input  logic        seen,
   input  logic        done,
-  input  logic [67:0] tdc,
+  input  logic [38:0] tdc,
 
   input  logic        cfg_enable,
   input  logic        cfg_standby,
   input  logic        cfg_hold,
   input  logic        cfg_manual,
   input  logic        relock_request,
-  input  logic [4:0]  manual_coarse,
+  input  logic [3:0]  manual_coarse,
   input  logic [4:0]  manual_fine,
   input  logic [7:0]  fixed,
 
-  output logic [31:0] coarse,
+  output logic [15:0] coarse,
   output logic [15:0] fine,
   output logic        load,
   output logic        load_now,
@@ -33,7 +33,7 @@ module dcc_control
   output logic        run,
   output logic        bias_en,
 
-  output logic [4:0]  coarse_code,
+  output logic [3:0]  coarse_code,
   output logic [4:0]  fine_code,
   output logic [7:0]  tdc_position,
   output logic        locked,
@@ -43,8 +43,6 @@ module dcc_control
   output logic        lock_lost_toggle
 );
 
-  localparam logic [9:0] DELAY_TOP = 10'(COARSE_TOP * 16 + FINE_TOP);
-
   // -------------------------------------------------------------------------
   // State
   // -------------------------------------------------------------------------
@@ -53,21 +51,24 @@ module dcc_control
   acq_phase_t acq_phase,      acq_phase_next;
   logic [7:0] acq_timer,      acq_timer_next;
   logic       acq_retry,      acq_retry_next;
-  logic [4:0] acq_coarse,     acq_coarse_next;
+  logic [3:0] acq_coarse,     acq_coarse_next;
   logic       resume,         resume_next;
-  logic [4:0] kept_coarse,    kept_coarse_next;
+  logic       kept_valid,     kept_valid_next;
+  logic [3:0] kept_coarse,    kept_coarse_next;
   logic [4:0] kept_fine,      kept_fine_next;
   logic [3:0] step,           step_next;
   logic       tracking,       tracking_next;
+  logic       hold,           hold_next;
+  logic       paced,          paced_next;
   logic       last_up,        last_up_next;
   logic       have_direction, have_direction_next;
-  logic [1:0] changes,        changes_next;
-  logic [2:0] same_count,     same_count_next;
+  logic [1:0] reversals,      reversals_next;
+  logic [2:0] run_length,     run_length_next;
   logic [2:0] end_count,      end_count_next;
   logic [6:0] fail_timer,     fail_timer_next;
   logic       manual_active,  manual_active_next;
 
-  logic [4:0] coarse_code_next;
+  logic [3:0] coarse_code_next;
   logic [4:0] fine_code_next;
   logic [7:0] tdc_position_next;
   logic       load_next;
@@ -82,8 +83,9 @@ module dcc_control
   // -------------------------------------------------------------------------
 
   logic        found;
-  logic [10:0] elapsed;
-  logic [4:0]  coarse_found;
+  logic [11:0] elapsed;
+  logic [3:0]  coarse_found;
+  logic [4:0]  fine_found;
 
   dcc_encoder u_encoder (
     .tdc        (tdc),
@@ -91,8 +93,17 @@ module dcc_control
     .fixed      (fixed),
     .found      (found),
     .elapsed    (elapsed),
-    .coarse     (coarse_found)
+    .coarse     (coarse_found),
+    .fine       (fine_found)
   );
+
+  // Kept fine code against the encoder's remainder
+  logic [4:0] kept_distance;
+  logic       kept_fine_near;
+
+  assign kept_distance  = (kept_fine > fine_found) ? kept_fine - fine_found
+                                                   : fine_found - kept_fine;
+  assign kept_fine_near = kept_distance <= 5'(KEPT_WINDOW);
 
   // -------------------------------------------------------------------------
   // Next state
@@ -105,12 +116,11 @@ module dcc_control
   logic       go_standby;
   logic       decide;
   logic       up;
+  logic       at_end;
+  logic       moved;
   logic       changed;
-  logic [9:0] delay;
-  logic [5:0] fine_sum;
-  logic [5:0] fine_diff;
-  logic [2:0] same_step;
-  logic [1:0] changes_step;
+  logic [8:0] delay;
+  logic [9:0] delay_moved;
 
   always_comb begin
     state_next          = state;
@@ -119,24 +129,27 @@ module dcc_control
     acq_retry_next      = acq_retry;
     acq_coarse_next     = acq_coarse;
     resume_next         = resume;
+    kept_valid_next     = kept_valid;
     kept_coarse_next    = kept_coarse;
     kept_fine_next      = kept_fine;
     step_next           = step;
     tracking_next       = tracking;
+    hold_next           = hold;
+    paced_next          = paced;
     last_up_next        = last_up;
     have_direction_next = have_direction;
-    changes_next        = changes;
-    same_count_next     = same_count;
+    reversals_next      = reversals;
+    run_length_next     = run_length;
     end_count_next      = end_count;
     fail_timer_next     = fail_timer;
     manual_active_next  = manual_active;
     coarse_code_next    = coarse_code;
     fine_code_next      = fine_code;
     tdc_position_next   = tdc_position;
-    load_next           = load;
     run_next            = run;
     cal_fail_next       = cal_fail;
     lock_lost_next      = lock_lost_toggle;
+    load_next           = 1'b0;
     load_now_next       = 1'b0;
     acquire_next        = 1'b0;
 
@@ -147,12 +160,11 @@ module dcc_control
     go_standby   = 1'b0;
     decide       = 1'b0;
     up           = !late;
+    at_end       = 1'b0;
+    moved        = 1'b0;
     changed      = 1'b0;
-    delay        = {1'b0, coarse_code, 4'd0} + {5'd0, fine_code};
-    fine_sum     = '0;
-    fine_diff    = '0;
-    same_step    = '0;
-    changes_step = '0;
+    delay        = {coarse_code, fine_code};
+    delay_moved  = '0;
 
     // Mode control
     case (state)
@@ -182,13 +194,20 @@ module dcc_control
                 if (found) begin
                   state_next        = SEARCH;
                   coarse_code_next  = coarse_found;
-                  fine_code_next    = (resume && coarse_found == kept_coarse)
-                                      ? kept_fine : 5'(FINE_START);
-                  step_next         = resume ? 4'd4 : 4'd8;
-                  tdc_position_next = (elapsed > 11'd255) ? 8'd255 : 8'(elapsed);
+                  fine_code_next    = fine_found;
+                  step_next         = 4'd8;
+                  tdc_position_next = (elapsed > 12'd2047) ? 8'd255 : 8'(elapsed >> 3);
                   load_now_next     = 1'b1;
-                  load_next         = 1'b1;
                   run_next          = 1'b1;
+
+                  // Relock at an unchanged coarse code searches from a step
+                  // of 4, and from the kept fine code only while it lies near
+                  // the remainder, because a drift of one coarse step moves
+                  // the fine target by a whole step.
+                  if (resume && coarse_found == kept_coarse) begin
+                    step_next = 4'd4;
+                    if (kept_fine_near) fine_code_next = kept_fine;
+                  end
                 end else begin
                   no_pulse = 1'b1;
                 end
@@ -213,22 +232,22 @@ module dcc_control
           run_next = 1'b0;
         else if (cfg_manual) begin
           coarse_code_next   = manual_coarse;
-          fine_code_next     = (manual_fine > 5'(FINE_TOP)) ? 5'(FINE_TOP) : manual_fine;
+          fine_code_next     = manual_fine;
           manual_active_next = 1'b1;
+          load_next          = {manual_coarse, manual_fine} != delay;
         end else if (manual_active) begin
-          manual_active_next  = 1'b0;
-          state_next          = SEARCH;
-          step_next           = 4'd4;
-          tracking_next       = 1'b0;
-          have_direction_next = 1'b0;
-          changes_next        = '0;
-          same_count_next     = '0;
+          // A manual code can lie anywhere, so its release acquires afresh
+          manual_active_next = 1'b0;
+          start_full         = 1'b1;
         end else if (!cfg_hold)
           decide = 1'b1;
       end
 
       STANDBY: begin
-        if (!cfg_standby) start_resume = 1'b1;
+        if (!cfg_standby) begin
+          if (kept_valid) start_resume = 1'b1;
+          else            start_full   = 1'b1;
+        end
       end
 
       FAIL: begin
@@ -243,71 +262,70 @@ module dcc_control
       default: start_full = 1'b1;
     endcase
 
-    // Fine and coarse decision
-    if (decide) begin
-      if (up ? (delay >= DELAY_TOP) : (delay == '0)) begin
+    // Decision
+    if (decide && (tracking || paced) && hold) begin
+      // The move of the last decision has not been judged yet
+      hold_next = 1'b0;
+    end else if (decide) begin
+      at_end = up ? (delay == 9'(DELAY_TOP)) : (delay == '0);
+      if (at_end) begin
         end_count_next = end_count + 3'd1;
-        if (end_count == 3'd3) fail_now = 1'b1;
+        if (end_count == 3'(END_HOLDS - 1)) fail_now = 1'b1;
       end else begin
         end_count_next = '0;
-        if (up) begin
-          fine_sum = {1'b0, fine_code} + {2'd0, step};
-          if (delay + {6'd0, step} > DELAY_TOP) begin
-            coarse_code_next = 5'(COARSE_TOP);
-            fine_code_next   = 5'(FINE_TOP);
-          end else if (fine_sum > 6'(FINE_TOP)) begin
-            coarse_code_next = coarse_code + 5'd1;
-            fine_code_next   = 5'(fine_sum - 6'(FINE_TOP));
-          end else begin
-            fine_code_next   = 5'(fine_sum);
-          end
-        end else begin
-          fine_diff = {1'b0, fine_code} - {2'd0, step};
-          if (fine_code >= 5'(step)) begin
-            fine_code_next   = 5'(fine_diff);
-          end else if (coarse_code == '0) begin
-            fine_code_next   = '0;
-          end else begin
-            coarse_code_next = coarse_code - 5'd1;
-            fine_code_next   = 5'(fine_diff + 6'(FINE_TOP));
-          end
-        end
+        moved          = 1'b1;
+        load_next      = 1'b1;
+        if (up)
+          delay_moved = {1'b0, delay} + {6'd0, step};
+        else
+          delay_moved = {1'b0, delay} - {6'd0, step};
+        if (up && delay_moved > 10'(DELAY_TOP))
+          delay_moved = 10'(DELAY_TOP);
+        if (!up && {1'b0, delay} < {6'd0, step})
+          delay_moved = '0;
+        {coarse_code_next, fine_code_next} = 9'(delay_moved);
       end
 
-      // Search progress, lock and loss of lock
+      // Search steps 8, 4, 2, 1, then tracking
       if (!tracking) begin
         if (step == 4'd1) tracking_next = 1'b1;
         else              step_next     = step >> 1;
-      end else begin
-        changed      = have_direction && (up != last_up);
-        same_step    = (same_count == '0 || changed) ? 3'd1 : same_count + 3'd1;
-        changes_step = (changed && changes != 2'd2) ? changes + 2'd1 : changes;
-        same_count_next = same_step;
-        changes_next    = changes_step;
+        hold_next = paced && moved;
+      end else if (moved) begin
+        hold_next       = 1'b1;
+        changed         = have_direction && (up != last_up);
+        run_length_next = changed ? 3'd1 : run_length + 3'd1;
+        if (changed && reversals != 2'd2) reversals_next = reversals + 2'd1;
+        last_up_next        = up;
+        have_direction_next = 1'b1;
 
-        if (same_step == 3'd4) begin
+        // Six moves one way: the search restarts, holding a decision after
+        // each move, because a code that acts a cycle late has already
+        // misled the first search.
+        if (run_length_next == 3'(LOSS_MOVES)) begin
           if (state == LOCKED) lock_lost_next = !lock_lost_toggle;
-          state_next      = SEARCH;
-          step_next       = 4'd4;
-          tracking_next   = 1'b0;
-          same_count_next = '0;
-          changes_next    = '0;
-        end else if (state == SEARCH && changes_step == 2'd2) begin
+          state_next          = SEARCH;
+          step_next           = 4'd8;
+          tracking_next       = 1'b0;
+          paced_next          = 1'b1;
+          hold_next           = 1'b1;
+          have_direction_next = 1'b0;
+          reversals_next      = '0;
+          run_length_next     = '0;
+        end else if (state == SEARCH && reversals_next == 2'd2) begin
           state_next    = LOCKED;
           cal_fail_next = 1'b0;
         end
       end
-      last_up_next        = up;
-      have_direction_next = 1'b1;
     end
 
-    // Acquisition with no pulse
+    // Acquisition with no pulse: once more from the top, then FAIL
     if (no_pulse) begin
       tdc_position_next = '0;
       if (!acq_retry) begin
         acq_retry_next   = 1'b1;
-        acq_coarse_next  = 5'(COARSE_RETRY);
-        coarse_code_next = 5'(COARSE_RETRY);
+        acq_coarse_next  = 4'(COARSE_TOP);
+        coarse_code_next = 4'(COARSE_TOP);
         fine_code_next   = '0;
         load_now_next    = 1'b1;
         acq_phase_next   = ACQ_REQUEST;
@@ -316,24 +334,21 @@ module dcc_control
       end
     end
 
-    // New acquisition
+    // New acquisition, from the top or four codes above the kept code
     if (start_full || start_resume) begin
       state_next       = ACQUIRE;
       acq_phase_next   = ACQ_REQUEST;
       acq_retry_next   = 1'b0;
-      acq_coarse_next  = 5'(COARSE_ACQUIRE);
-      coarse_code_next = 5'(COARSE_ACQUIRE);
+      acq_coarse_next  = 4'(COARSE_TOP);
+      if (start_resume && kept_coarse < 4'(COARSE_TOP - RELOCK_ABOVE))
+        acq_coarse_next = kept_coarse + 4'(RELOCK_ABOVE);
+      coarse_code_next = acq_coarse_next;
       fine_code_next   = '0;
       load_now_next    = 1'b1;
-      load_next        = 1'b0;
       run_next         = 1'b0;
       resume_next      = start_resume;
       fail_timer_next  = '0;
       end_count_next   = '0;
-      if (start_resume) begin
-        kept_coarse_next = coarse_code;
-        kept_fine_next   = fine_code;
-      end
     end
 
     if (fail_now) begin
@@ -345,27 +360,38 @@ module dcc_control
       end_count_next  = '0;
     end
 
+    // Standby keeps the codes, which serve the relock only if locked
     if (go_standby) begin
-      state_next = STANDBY;
-      run_next   = 1'b0;
-      load_next  = 1'b0;
+      state_next       = STANDBY;
+      run_next         = 1'b0;
+      load_next        = 1'b0;
+      kept_valid_next  = (state == LOCKED);
+      kept_coarse_next = coarse_code;
+      kept_fine_next   = fine_code;
+      coarse_code_next = coarse_code;
+      fine_code_next   = fine_code;
     end
 
     // Disabled corrector idles in RESET with its codes kept
     if (!cfg_enable) begin
-      state_next    = RESET;
-      run_next      = 1'b0;
-      load_next     = 1'b0;
-      load_now_next = 1'b0;
-      acquire_next  = 1'b0;
+      state_next       = RESET;
+      run_next         = 1'b0;
+      load_next        = 1'b0;
+      load_now_next    = 1'b0;
+      acquire_next     = 1'b0;
+      kept_valid_next  = 1'b0;
+      coarse_code_next = coarse_code;
+      fine_code_next   = fine_code;
     end
 
     // Every search entry clears the decision history
     if (state_next == SEARCH && state != SEARCH && state != LOCKED) begin
       tracking_next       = 1'b0;
+      hold_next           = 1'b0;
+      paced_next          = 1'b0;
       have_direction_next = 1'b0;
-      changes_next        = '0;
-      same_count_next     = '0;
+      reversals_next      = '0;
+      run_length_next     = '0;
       end_count_next      = '0;
       manual_active_next  = 1'b0;
     end
@@ -381,16 +407,19 @@ module dcc_control
       acq_phase        <= ACQ_REQUEST;
       acq_timer        <= '0;
       acq_retry        <= 1'b0;
-      acq_coarse       <= 5'(COARSE_ACQUIRE);
+      acq_coarse       <= 4'(COARSE_TOP);
       resume           <= 1'b0;
+      kept_valid       <= 1'b0;
       kept_coarse      <= '0;
       kept_fine        <= '0;
       step             <= 4'd8;
       tracking         <= 1'b0;
+      hold             <= 1'b0;
+      paced            <= 1'b0;
       last_up          <= 1'b0;
       have_direction   <= 1'b0;
-      changes          <= '0;
-      same_count       <= '0;
+      reversals        <= '0;
+      run_length       <= '0;
       end_count        <= '0;
       fail_timer       <= '0;
       manual_active    <= 1'b0;
@@ -416,22 +445,25 @@ module dcc_control
       acq_retry        <= acq_retry_next;
       acq_coarse       <= acq_coarse_next;
       resume           <= resume_next;
+      kept_valid       <= kept_valid_next;
       kept_coarse      <= kept_coarse_next;
       kept_fine        <= kept_fine_next;
       step             <= step_next;
       tracking         <= tracking_next;
+      hold             <= hold_next;
+      paced            <= paced_next;
       last_up          <= last_up_next;
       have_direction   <= have_direction_next;
-      changes          <= changes_next;
-      same_count       <= same_count_next;
+      reversals        <= reversals_next;
+      run_length       <= run_length_next;
       end_count        <= end_count_next;
       fail_timer       <= fail_timer_next;
       manual_active    <= manual_active_next;
       coarse_code      <= coarse_code_next;
       fine_code        <= fine_code_next;
       tdc_position     <= tdc_position_next;
-      coarse           <= thermometer32(coarse_code_next);
-      fine             <= thermometer16(fine_code_next);
+      coarse           <= coarse_bus(coarse_code_next);
+      fine             <= fine_bus(fine_code_next);
       load             <= load_next;
       load_now         <= load_now_next;
       acquire          <= acquire_next;
@@ -446,18 +478,21 @@ module dcc_control
   end
 
   // -------------------------------------------------------------------------
-  // Thermometer codes
+  // Code buses
   // -------------------------------------------------------------------------
 
-  function automatic logic [31:0] thermometer32(input logic [4:0] code);
-    logic [31:0] bits;
-    for (int i = 0; i < 32; i++) bits[i] = (i < int'(code));
+  // coarse[j] = (c > j), so coarse[15] is always 0
+  function automatic logic [15:0] coarse_bus(input logic [3:0] code);
+    logic [15:0] bits;
+    for (int i = 0; i < 16; i++) bits[i] = (i < int'(code));
     return bits;
   endfunction
 
-  function automatic logic [15:0] thermometer16(input logic [4:0] code);
+  // fine[15] picks the pair, fine[14:0] is a thermometer of f mod 16
+  function automatic logic [15:0] fine_bus(input logic [4:0] code);
     logic [15:0] bits;
-    for (int i = 0; i < 16; i++) bits[i] = (i < int'(code));
+    bits[15] = code[4];
+    for (int i = 0; i < 15; i++) bits[i] = (i < int'(code[3:0]));
     return bits;
   endfunction
 

@@ -1,92 +1,124 @@
 // ---------------------------------------------------------------------------
-// dcc_encoder.sv  TDC pattern to period and coarse code
+// dcc_encoder.sv  TDC word to period and starting delay code
 // ---------------------------------------------------------------------------
 
 module dcc_encoder
   import dcc_pkg::*;
 (
-  input  logic [67:0] tdc,
-  input  logic [4:0]  acq_coarse,
+  input  logic [38:0] tdc,
+  input  logic [3:0]  acq_coarse,
   input  logic [7:0]  fixed,
   output logic        found,
-  output logic [10:0] elapsed,
-  output logic [4:0]  coarse
+  output logic [11:0] elapsed,
+  output logic [3:0]  coarse,
+  output logic [4:0]  fine
 );
 
-  // Positions are in half-steps from the pulse entering m
-  localparam logic [10:0] LOW_LIMIT = 11'd16;
+  // Positions are in fine steps (1/32 of a coarse step) from the pulse's
+  // leading edge entering m, with FIXED the pass at code 0. A lattice unit
+  // adds half a step out and half a step back, so at acquisition code c the
+  // forward tap j lies at ENTRY + 16 j, the return tap j at ENTRY + TURN +
+  // 16 (2 c - j), a at A0 + 32 c, h and b 16 and 32 after a, and x a return
+  // of X_RETURN before the pass ends at FIXED + 32 c. The fixed segments are
+  // the split of the code-0 pass measured in the first loop (m to a 0.237,
+  // x to m 0.321 of the pass), taken as fractions of FIXED because every
+  // segment is gate delay and scales with it.
+  localparam int TAPS = 40;
 
-  logic [10:0] turn;
-  logic [10:0] pass_length;
-  logic [10:0] tap_position;
-  logic [10:0] lead_all;
-  logic [10:0] lead_low;
-  logic [10:0] position;
-  logic [10:0] target;
-  logic        second_pass;
-
-  // Named taps
-  logic        tap_m, tap_a, tap_x, tap_pass;
-  logic [31:0] tap_forward;
-  logic [31:0] tap_return;
+  logic        tap_m;
+  logic [15:0] tap_forward;
+  logic [3:0]  tap_tail;
+  logic        tap_pass;
+  logic [37:0] taps;
 
   assign tap_m       = tdc[0];
-  assign tap_forward = tdc[32:1];
-  assign tap_return  = tdc[64:33];
-  assign tap_a       = tdc[65];
-  assign tap_x       = tdc[66];
-  assign tap_pass    = tdc[67];
+  assign tap_forward = tdc[16:1];
+  assign tap_tail    = tdc[37:34];
+  assign tap_pass    = tdc[38];
+  assign taps        = tdc[37:0];
+
+  logic [11:0] entry, turn, a_offset, x_return;
+  logic [11:0] pass_length;
+
+  assign entry       = {8'd0, fixed[7:4]};
+  assign turn        = {7'd0, fixed[7:3]};
+  assign a_offset    = {6'd0, fixed[7:2]};
+  assign x_return    = {6'd0, fixed[7:2]} + {8'd0, fixed[7:4]};
+  assign pass_length = {4'd0, fixed} + {3'd0, acq_coarse, 5'd0};
+
+  logic [11:0] position [TAPS];
+  logic        high     [TAPS];
+  logic        head     [TAPS];
+  logic        valid    [TAPS];
+
+  logic        head_seen;
+  logic        wrap;
+  logic        second_pass;
+  logic [11:0] lead;
+  logic [11:0] next;
+  logic [11:0] middle;
+  logic signed [12:0] target;
 
   always_comb begin
-    turn        = {5'd0, acq_coarse, 1'b0} + 11'd1;
-    pass_length = turn + {3'd0, fixed};
-    found       = tap_m;
-    lead_all    = '0;
-    lead_low    = '0;
-
-    // Lattice taps up to the turning unit
-    for (int j = 0; j < 32; j++) begin
-      if (j <= int'(acq_coarse)) begin
-        if (tap_forward[j]) begin
-          tap_position = 11'(j + 1);
-          found        = 1'b1;
-          if (tap_position > lead_all) lead_all = tap_position;
-          if (tap_position < LOW_LIMIT && tap_position > lead_low) lead_low = tap_position;
-        end
-        if (tap_return[j]) begin
-          tap_position = turn - 11'(j);
-          found        = 1'b1;
-          if (tap_position > lead_all) lead_all = tap_position;
-          if (tap_position < LOW_LIMIT && tap_position > lead_low) lead_low = tap_position;
-        end
-      end
+    // Tap list: m, forward, return, a, la, lh, lb, x, and m of the next pass
+    for (int i = 0; i < TAPS; i++) begin
+      position[i] = '0;
+      high[i]     = (i < 38) ? taps[i] : 1'b0;
+      head[i]     = 1'b0;
+      valid[i]    = 1'b0;
     end
-
-    // a and x
-    if (tap_a) begin
-      found = 1'b1;
-      if (turn > lead_all) lead_all = turn;
+    position[0] = '0;
+    head[0]     = 1'b1;
+    valid[0]    = 1'b1;
+    for (int j = 0; j < 16; j++) begin
+      valid[1 + j]     = (j <= int'(acq_coarse));
+      position[1 + j]  = entry + 12'(16 * j);
+      high[1 + j]      = high[1 + j] && valid[1 + j];
+      head[1 + j]      = 1'b1;
+      valid[17 + j]    = (j <= int'(acq_coarse));
+      position[17 + j] = entry + turn + {3'd0, acq_coarse, 5'd0} - 12'(16 * j);
+      high[17 + j]     = high[17 + j] && valid[17 + j];
     end
-    if (tap_x) begin
-      found = 1'b1;
-      if (pass_length - 11'd1 > lead_all) lead_all = pass_length - 11'd1;
-    end
+    position[33] = a_offset + {3'd0, acq_coarse, 5'd0};
+    position[34] = position[33];
+    position[35] = position[33] + 12'd16;
+    position[36] = position[33] + 12'd32;
+    position[37] = pass_length - x_return;
+    position[38] = pass_length;
+    for (int i = 33; i < 39; i++) valid[i] = 1'b1;
 
-    // A pulse that straddles m has just begun a new pass, so its lead is
-    // the furthest low position, not the tail left at a or x.
-    position = tap_m ? lead_low : lead_all;
+    found = 1'b0;
+    for (int i = 0; i < 38; i++) found |= high[i];
 
-    // The pass bit only toggles on the falling edge at m, and no first
-    // pass can still be this close to m one period (2 ns) after entry.
-    second_pass = (position < LOW_LIMIT) || !tap_pass;
-    elapsed     = position + (second_pass ? pass_length : 11'd0);
+    // la, lh and lb stay high until the precharge after x, so a pulse back
+    // at the head of the line can still show its tail at the far end. Its
+    // lead is then the furthest head tap, and it is on its second pass
+    // although the pass bit toggles only on the fall at m.
+    head_seen   = tap_m || (|tap_forward);
+    wrap        = tap_m || (head_seen && (|tap_tail));
+    second_pass = wrap || !tap_pass;
 
-    // c = round((T/2 - F - 1) / 2) with T = elapsed
-    if (elapsed > {2'd0, fixed, 1'b0})
-      target = (elapsed - {2'd0, fixed, 1'b0}) >> 2;
+    // Leading edge lies between the furthest tap reached and the next one
+    lead = '0;
+    for (int i = 0; i < 38; i++)
+      if (high[i] && (head[i] || !wrap) && position[i] > lead) lead = position[i];
+    next = pass_length;
+    for (int i = 1; i < 39; i++)
+      if (valid[i] && position[i] > lead && position[i] < next) next = position[i];
+
+    // Period estimate at the middle of that bin
+    middle  = (lead + next) >> 1;
+    elapsed = middle + (second_pass ? pass_length : 12'd0);
+
+    // Lock wants 2 (FIXED + D) = T, so D = T / 2 - FIXED. The coarse code
+    // and the fine start are the quotient and remainder of D by 32.
+    target = $signed({1'b0, elapsed >> 1}) - $signed({5'd0, fixed});
+    if (target < 0)
+      {coarse, fine} = '0;
+    else if (target > 13'sd511)
+      {coarse, fine} = 9'(DELAY_TOP);
     else
-      target = '0;
-    coarse = (target > 11'(COARSE_TOP)) ? 5'(COARSE_TOP) : 5'(target);
+      {coarse, fine} = 9'(target);
   end
 
 endmodule

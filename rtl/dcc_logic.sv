@@ -4,20 +4,20 @@
 
 module dcc_logic #(
   parameter int         ACQ_TIMEOUT   = 8,
-  parameter logic [7:0] FIXED_DEFAULT = 8'd6
+  parameter logic [7:0] FIXED_DEFAULT = 8'd104
 ) (
   input  logic        clk_div4,
   input  logic        rst_n,
   input  logic        late,
   input  logic        seen,
   input  logic        done,
-  input  logic [67:0] tdc,
+  input  logic [38:0] tdc,
   input  logic        bus_clk,
   input  logic        bus_write,
   input  logic [2:0]  bus_addr,
   input  logic [7:0]  bus_wdata,
   output logic [7:0]  bus_rdata,
-  output logic [31:0] coarse,
+  output logic [15:0] coarse,
   output logic [15:0] fine,
   output logic        load,
   output logic        load_now,
@@ -34,11 +34,11 @@ module dcc_logic #(
   logic       cfg_hold;
   logic       cfg_manual;
   logic       relock_request;
-  logic [4:0] manual_coarse;
+  logic [3:0] manual_coarse;
   logic [4:0] manual_fine;
   logic [7:0] fixed;
 
-  logic [4:0] coarse_code;
+  logic [3:0] coarse_code;
   logic [4:0] fine_code;
   logic [7:0] tdc_position;
   logic       locked;
@@ -46,7 +46,7 @@ module dcc_logic #(
   logic       acquiring;
   logic       in_standby;
   logic       lock_lost_toggle;
-  logic       clock_lost;
+  logic       clock_timeout;
 
   // Resets
   dcc_reset_sync u_logic_reset (
@@ -106,7 +106,7 @@ module dcc_logic #(
     .bus_addr         (bus_addr),
     .bus_wdata        (bus_wdata),
     .bus_rdata        (bus_rdata),
-    .clock_lost       (clock_lost),
+    .clock_timeout    (clock_timeout),
     .clk              (clk_div4),
     .reset_n          (logic_reset_n),
     .cfg_enable       (cfg_enable),
@@ -133,7 +133,7 @@ module dcc_logic #(
     .reset_n     (logic_reset_n),
     .bus_clk     (bus_clk),
     .bus_reset_n (bus_reset_n),
-    .clock_lost  (clock_lost)
+    .timeout     (clock_timeout)
   );
 
 endmodule

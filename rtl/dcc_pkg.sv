@@ -19,10 +19,14 @@ package dcc_pkg;
     ACQ_WAIT    = 1'b1
   } acq_phase_t;
 
-  localparam int unsigned COARSE_ACQUIRE = 31;
-  localparam int unsigned COARSE_RETRY   = 23;
-  localparam int unsigned COARSE_TOP     = 30;
-  localparam int unsigned FINE_TOP       = 16;
-  localparam int unsigned FINE_START     = 8;
+  // Codes: coarse 0..15, fine 0..31, delay code 32 c + f
+  localparam int unsigned COARSE_TOP   = 15;
+  localparam int unsigned DELAY_TOP    = 511;
+  localparam int unsigned RELOCK_ABOVE = 4;
+  localparam int unsigned KEPT_WINDOW  = 4;
+
+  // Tracking
+  localparam int unsigned LOSS_MOVES   = 6;
+  localparam int unsigned END_HOLDS    = 4;
 
 endpackage

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 module dcc_regs #(
-  parameter logic [7:0] FIXED_DEFAULT = 8'd6
+  parameter logic [7:0] FIXED_DEFAULT = 8'd104
 ) (
   input  logic       bus_clk,
   input  logic       bus_reset_n,
@@ -11,7 +11,7 @@ module dcc_regs #(
   input  logic [2:0] bus_addr,
   input  logic [7:0] bus_wdata,
   output logic [7:0] bus_rdata,
-  input  logic       clock_lost,
+  input  logic       clock_timeout,
 
   input  logic       clk,
   input  logic       reset_n,
@@ -20,7 +20,7 @@ module dcc_regs #(
   output logic       cfg_hold,
   output logic       cfg_manual,
   output logic       relock_request,
-  output logic [4:0] manual_coarse,
+  output logic [3:0] manual_coarse,
   output logic [4:0] manual_fine,
   output logic [7:0] fixed,
 
@@ -29,7 +29,7 @@ module dcc_regs #(
   input  logic       acquiring,
   input  logic       in_standby,
   input  logic       lock_lost_toggle,
-  input  logic [4:0] coarse_code,
+  input  logic [3:0] coarse_code,
   input  logic [4:0] fine_code,
   input  logic [7:0] tdc_position
 );
@@ -41,19 +41,20 @@ module dcc_regs #(
   localparam logic [2:0] ADDR_TDC    = 3'd4;
   localparam logic [2:0] ADDR_FIXED  = 3'd5;
 
-  localparam int CONFIG_BITS = 23;
-  localparam int STATUS_BITS = 18;
+  localparam int CONFIG_BITS = 22;
+  localparam int STATUS_BITS = 17;
 
   // -------------------------------------------------------------------------
   // Bus-side registers
   // -------------------------------------------------------------------------
 
   logic       ctrl_enable, ctrl_standby, ctrl_relock, ctrl_hold, ctrl_manual;
-  logic [4:0] bus_manual_coarse;
+  logic [3:0] bus_manual_coarse;
   logic [4:0] bus_manual_fine;
   logic [7:0] bus_fixed;
   logic       lock_lost_sticky;
-  logic [4:0] status_coarse;
+  logic       clock_lost;
+  logic [3:0] status_coarse;
   logic [4:0] status_fine;
   logic [7:0] status_tdc;
 
@@ -89,9 +90,9 @@ module dcc_regs #(
                    bus_manual_coarse, bus_manual_fine, bus_fixed};
     if (bus_write) begin
       case (bus_addr)
-        ADDR_CTRL:   config_next[22:18] = wdata_ctrl;
-        ADDR_COARSE: config_next[17:13] = wdata_code;
-        ADDR_FINE:   config_next[12:8]  = (wdata_code > 5'd16) ? 5'd16 : wdata_code;
+        ADDR_CTRL:   config_next[21:17] = wdata_ctrl;
+        ADDR_COARSE: config_next[16:13] = 4'(wdata_code);
+        ADDR_FINE:   config_next[12:8]  = wdata_code;
         ADDR_FIXED:  config_next[7:0]   = bus_wdata;
         default: ;
       endcase
@@ -108,8 +109,9 @@ module dcc_regs #(
       bus_fixed         <= FIXED_DEFAULT;
       config_pending    <= 1'b0;
       write_toggle      <= 1'b0;
-      config_transfer   <= {5'b10000, 5'd0, 5'd0, FIXED_DEFAULT};
+      config_transfer   <= {5'b10000, 4'd0, 5'd0, FIXED_DEFAULT};
       lock_lost_sticky  <= 1'b0;
+      clock_lost        <= 1'b0;
       lost_previous     <= 1'b0;
     end else begin
       {ctrl_enable, ctrl_standby, ctrl_relock, ctrl_hold, ctrl_manual,
@@ -130,6 +132,12 @@ module dcc_regs #(
         lock_lost_sticky <= 1'b1;
       else if (write_status && bus_wdata[1])
         lock_lost_sticky <= 1'b0;
+
+      // Sticky until a 1 is written, and set again while the clock stays away
+      if (clock_timeout)
+        clock_lost <= 1'b1;
+      else if (write_status && bus_wdata[3])
+        clock_lost <= 1'b0;
     end
   end
 
@@ -155,26 +163,31 @@ module dcc_regs #(
     .q       (write_ack)
   );
 
+  // config_transfer has been stable since the toggle was launched, so the
+  // logic uses it in the cycle the toggle arrives rather than one later.
+  // This keeps the standby exit to two synchroniser cycles.
+  logic                   write_arrived;
+  logic [CONFIG_BITS-1:0] config_in_use;
+
+  assign write_arrived = write_toggle_sync != write_seen;
+  assign config_in_use = write_arrived ? config_transfer : config_logic;
+
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      write_seen     <= 1'b0;
-      config_logic   <= {5'b10000, 5'd0, 5'd0, FIXED_DEFAULT};
-      relock_request <= 1'b0;
-    end else begin
-      relock_request <= 1'b0;
-      if (write_toggle_sync != write_seen) begin
-        write_seen     <= write_toggle_sync;
-        config_logic   <= config_transfer;
-        relock_request <= config_transfer[20];
-      end
+      write_seen   <= 1'b0;
+      config_logic <= {5'b10000, 4'd0, 5'd0, FIXED_DEFAULT};
+    end else if (write_arrived) begin
+      write_seen   <= write_toggle_sync;
+      config_logic <= config_transfer;
     end
   end
 
-  assign {cfg_enable, cfg_standby} = config_logic[22:21];
-  assign {cfg_hold, cfg_manual}    = config_logic[19:18];
-  assign manual_coarse             = config_logic[17:13];
-  assign manual_fine               = config_logic[12:8];
-  assign fixed                     = config_logic[7:0];
+  assign {cfg_enable, cfg_standby} = config_in_use[21:20];
+  assign relock_request            = write_arrived && config_transfer[19];
+  assign {cfg_hold, cfg_manual}    = config_in_use[18:17];
+  assign manual_coarse             = config_in_use[16:13];
+  assign manual_fine               = config_in_use[12:8];
+  assign fixed                     = config_in_use[7:0];
 
   // -------------------------------------------------------------------------
   // Status into the bus clock
@@ -236,7 +249,7 @@ module dcc_regs #(
       ADDR_CTRL:   bus_rdata = {3'd0, ctrl_manual, ctrl_hold, ctrl_relock, ctrl_standby, ctrl_enable};
       ADDR_STATUS: bus_rdata = {2'd0, flag_standby, flag_acquiring, clock_lost,
                                 flag_cal_fail, lock_lost_sticky, flag_locked};
-      ADDR_COARSE: bus_rdata = {3'd0, status_coarse};
+      ADDR_COARSE: bus_rdata = {4'd0, status_coarse};
       ADDR_FINE:   bus_rdata = {3'd0, status_fine};
       ADDR_TDC:    bus_rdata = status_tdc;
       ADDR_FIXED:  bus_rdata = bus_fixed;
