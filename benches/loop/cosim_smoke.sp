@@ -1,4 +1,4 @@
-loop_logic preset codes through d_cosim
+loop_logic preset codes read back through d_cosim
 * ---------------------------------------------------------------------------
 * cosim_smoke.sp  loop_logic preset codes read back through d_cosim
 * ---------------------------------------------------------------------------
@@ -28,20 +28,17 @@ vzero  zero     0 0
 .model to_analog  dac_bridge out_low=0 out_high={vsupply} out_undef=0.6
 + input_load=1f t_rise=20p t_fall=20p
 .model logic_model d_cosim simulation="ivlng" delay=1p
-+ sim_args=["loop_logic.vvp" "+preset_coarse=9" "+preset_fine=12" "+preset_step=4"]
++ sim_args=["loop_logic.vvp" "+preset_coarse=9" "+preset_fine=12" "+preset_locked=1" "+trace_logic=1"]
 
 ain [clk_div4 rst_n late seen done zero]
 + [d_clk_div4 d_rst_n d_late d_seen d_done d_zero] to_digital
 
-* Inputs clk_div4, rst_n, late, seen, done and tdc67 down to tdc0, then outputs
+* Inputs clk_div4, rst_n, late, seen, done and tdc38 down to tdc0, then outputs
 alogic [d_clk_div4 d_rst_n d_late d_seen d_done
-+ d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero
-+ d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero
-+ d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero
-+ d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero]
++ d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero
++ d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero
++ d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero]
 + [
-+ d_coarse31 d_coarse30 d_coarse29 d_coarse28 d_coarse27 d_coarse26 d_coarse25 d_coarse24
-+ d_coarse23 d_coarse22 d_coarse21 d_coarse20 d_coarse19 d_coarse18 d_coarse17 d_coarse16
 + d_coarse15 d_coarse14 d_coarse13 d_coarse12 d_coarse11 d_coarse10 d_coarse9 d_coarse8
 + d_coarse7 d_coarse6 d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0
 + d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8
@@ -50,16 +47,12 @@ alogic [d_clk_div4 d_rst_n d_late d_seen d_done
 + logic_model
 
 aout [
-+ d_coarse31 d_coarse30 d_coarse29 d_coarse28 d_coarse27 d_coarse26 d_coarse25 d_coarse24
-+ d_coarse23 d_coarse22 d_coarse21 d_coarse20 d_coarse19 d_coarse18 d_coarse17 d_coarse16
 + d_coarse15 d_coarse14 d_coarse13 d_coarse12 d_coarse11 d_coarse10 d_coarse9 d_coarse8
 + d_coarse7 d_coarse6 d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0
 + d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8
 + d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 + d_load d_load_now d_acquire d_run d_bias_en]
 + [
-+ coarse31 coarse30 coarse29 coarse28 coarse27 coarse26 coarse25 coarse24
-+ coarse23 coarse22 coarse21 coarse20 coarse19 coarse18 coarse17 coarse16
 + coarse15 coarse14 coarse13 coarse12 coarse11 coarse10 coarse9 coarse8
 + coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8
@@ -67,21 +60,20 @@ aout [
 + load load_now acquire run bias_en]
 + to_analog
 
-* Codes as numbers
+* Codes as numbers: fine15 picks the pair, 16 codes apart
 bcoarse coarse_code 0 V = (v(coarse0) + v(coarse1) + v(coarse2) + v(coarse3) + v(coarse4) + v(coarse5) + v(coarse6) + v(coarse7)
-+ + v(coarse8) + v(coarse9) + v(coarse10) + v(coarse11) + v(coarse12) + v(coarse13) + v(coarse14) + v(coarse15)
-+ + v(coarse16) + v(coarse17) + v(coarse18) + v(coarse19) + v(coarse20) + v(coarse21) + v(coarse22) + v(coarse23)
-+ + v(coarse24) + v(coarse25) + v(coarse26) + v(coarse27) + v(coarse28) + v(coarse29) + v(coarse30) + v(coarse31)) / {vsupply}
++ + v(coarse8) + v(coarse9) + v(coarse10) + v(coarse11) + v(coarse12) + v(coarse13) + v(coarse14) + v(coarse15)) / {vsupply}
 bfine   fine_code   0 V = (v(fine0) + v(fine1) + v(fine2) + v(fine3) + v(fine4) + v(fine5) + v(fine6) + v(fine7)
-+ + v(fine8) + v(fine9) + v(fine10) + v(fine11) + v(fine12) + v(fine13) + v(fine14) + v(fine15)) / {vsupply}
++ + v(fine8) + v(fine9) + v(fine10) + v(fine11) + v(fine12) + v(fine13) + v(fine14) + 16 * v(fine15)) / {vsupply}
 
 * ---------------------------------------------------------------------------
 * Measurements
 * ---------------------------------------------------------------------------
 
 * The preset is forced from the release of reset (3 ns) to the first clock
-* (4 ns) and shows 600 ps later. The first decision (late low, step 4) is
-* taken at 12 ns.
+* (4 ns) and shows 600 ps later. The logic starts in LOCKED with no decision
+* held, so the first decision (late low) moves the fine code up by one at
+* 12 ns, and the next one is held.
 .meas tran run_rise_ns    when v(run)=0.6 rise=1
 .meas tran preset_coarse  find v(coarse_code) at=8n
 .meas tran preset_fine    find v(fine_code)   at=8n
@@ -92,9 +84,11 @@ bfine   fine_code   0 V = (v(fine0) + v(fine1) + v(fine2) + v(fine3) + v(fine4) 
 .meas tran coarse_bit0    find v(coarse0)     at=8n
 .meas tran coarse_bit8    find v(coarse8)     at=8n
 .meas tran coarse_bit9    find v(coarse9)     at=8n
-.meas tran coarse_bit31   find v(coarse31)    at=8n
+.meas tran fine_bit15     find v(fine15)      at=8n
 .meas tran decided_coarse find v(coarse_code) at=15n
 .meas tran decided_fine   find v(fine_code)   at=15n
+.meas tran decided_load   find v(load)        at=15n
+.meas tran held_fine      find v(fine_code)   at=23n
 .meas tran decided_run    find v(run)         at=15n
 
 .tran 5p 36n

@@ -12,10 +12,9 @@ module loop_logic #(
   input  logic        late,
   input  logic        seen,
   input  logic        done,
-  input  logic [3:0]  tdc_high,
-  input  logic [31:0] tdc_mid,
+  input  logic [6:0]  tdc_high,
   input  logic [31:0] tdc_low,
-  output logic [31:0] coarse   = '0,
+  output logic [15:0] coarse   = '0,
   output logic [15:0] fine     = '0,
   output logic        load     = 1'b0,
   output logic        load_now = 1'b0,
@@ -25,11 +24,11 @@ module loop_logic #(
 );
 
   // The ngspice Icarus shim keeps 32 bits a port, so the TDC arrives in
-  // three ports. Their bits are in the same order as tdc[67:0].
-  logic [67:0] tdc;
-  assign tdc = {tdc_high, tdc_mid, tdc_low};
+  // two ports. Their bits are in the same order as tdc[38:0].
+  logic [38:0] tdc;
+  assign tdc = {tdc_high, tdc_low};
 
-  logic [31:0] core_coarse;
+  logic [15:0] core_coarse;
   logic [15:0] core_fine;
   logic        core_load, core_load_now, core_acquire, core_run, core_bias_en;
   logic [7:0]  bus_rdata;
@@ -78,15 +77,43 @@ module loop_logic #(
   always @(core_bias_en)  bias_en  <= #(OUT_DELAY_PS) core_bias_en;
 
   // -------------------------------------------------------------------------
+  // State trace, bench only
+  // -------------------------------------------------------------------------
+
+  // With +trace_logic=1 every logic cycle prints one record, for example
+  //   loop_logic: cycle 12 state LOCKED locked 1 coarse 3 fine 17 load 0
+  // taken 1 ps after the rising edge of clk_div4, so it shows the state and
+  // codes that the edge has just registered. ngspice's progress output has
+  // no newline and can precede a record on the same line of the log, so a
+  // reader must find the record anywhere in a line.
+  int trace_logic = 0;
+  int cycle       = 0;
+
+  initial void'($value$plusargs("trace_logic=%d", trace_logic));
+
+  always @(posedge clk_div4) begin
+    cycle <= cycle + 1;
+    if (trace_logic != 0) begin
+      #1;
+      $display("loop_logic: cycle %0d state %s locked %0d coarse %0d fine %0d load %0d",
+               cycle, u_logic.u_control.state.name(), u_logic.u_control.locked,
+               u_logic.u_control.coarse_code, u_logic.u_control.fine_code, u_logic.u_control.load);
+    end
+  end
+
+  // -------------------------------------------------------------------------
   // Preset codes, bench only
   // -------------------------------------------------------------------------
 
   // Plusargs come from the sim_args of the d_cosim model. A file named
-  // loop_preset.txt in the run folder ("coarse fine step") is read when no
-  // plusarg is given, for simulators that do not pass them on.
+  // loop_preset.txt in the run folder ("coarse fine step locked") is read
+  // when no plusarg is given, for simulators that do not pass them on.
+  // With locked set the logic starts in LOCKED, tracking, with no decision
+  // held; otherwise it starts in SEARCH at the given step.
   int   preset_coarse = 0;
-  int   preset_fine   = 8;
+  int   preset_fine   = 16;
   int   preset_step   = 8;
+  int   preset_locked = 0;
   logic preset        = 1'b0;
 
   initial begin
@@ -96,19 +123,22 @@ module loop_logic #(
     if ($value$plusargs("preset_coarse=%d", preset_coarse)) preset = 1'b1;
     void'($value$plusargs("preset_fine=%d", preset_fine));
     void'($value$plusargs("preset_step=%d", preset_step));
+    void'($value$plusargs("preset_locked=%d", preset_locked));
+    if (preset_locked != 0) preset_step = 1;
 
     if (!preset) begin
       file = $fopen("loop_preset.txt", "r");
       if (file != 0) begin
-        count = $fscanf(file, "%d %d %d", preset_coarse, preset_fine, preset_step);
-        preset = (count == 3);
+        count = $fscanf(file, "%d %d %d %d", preset_coarse, preset_fine, preset_step, preset_locked);
+        preset = (count >= 3);
+        if (count < 4) preset_locked = 0;
         $fclose(file);
       end
     end
 
     if (preset) begin
-      $display("loop_logic: preset coarse %0d fine %0d step %0d",
-               preset_coarse, preset_fine, preset_step);
+      $display("loop_logic: preset coarse %0d fine %0d step %0d locked %0d",
+               preset_coarse, preset_fine, preset_step, preset_locked);
 
       // Release the reset synchroniser at once and hold the state registers
       // through the first clock, so the acquisition never starts and the
@@ -117,23 +147,25 @@ module loop_logic #(
       #1;
       force u_logic.u_logic_reset.stage      = 1'b1;
       force u_logic.u_logic_reset.reset_n    = 1'b1;
-      force u_logic.u_control.state          = dcc_pkg::SEARCH;
+      force u_logic.u_control.state          = preset_locked ? dcc_pkg::LOCKED : dcc_pkg::SEARCH;
       force u_logic.u_control.step           = 4'(preset_step);
       force u_logic.u_control.tracking       = (preset_step == 1);
+      force u_logic.u_control.hold           = 1'b0;
+      force u_logic.u_control.paced          = 1'b0;
       force u_logic.u_control.have_direction = 1'b0;
-      force u_logic.u_control.changes        = 2'd0;
-      force u_logic.u_control.same_count     = 3'd0;
+      force u_logic.u_control.reversals      = preset_locked ? 2'd2 : 2'd0;
+      force u_logic.u_control.run_length     = 3'd0;
       force u_logic.u_control.end_count      = 3'd0;
       force u_logic.u_control.manual_active  = 1'b0;
-      force u_logic.u_control.coarse_code    = 5'(preset_coarse);
+      force u_logic.u_control.coarse_code    = 4'(preset_coarse);
       force u_logic.u_control.fine_code      = 5'(preset_fine);
-      force u_logic.u_control.coarse         = thermometer(preset_coarse);
-      force u_logic.u_control.fine           = 16'(thermometer(preset_fine));
+      force u_logic.u_control.coarse         = coarse_bus(preset_coarse);
+      force u_logic.u_control.fine           = fine_bus(preset_fine);
       force u_logic.u_control.run            = 1'b1;
-      force u_logic.u_control.load           = 1'b1;
+      force u_logic.u_control.load           = 1'b0;
       force u_logic.u_control.load_now       = 1'b1;
       force u_logic.u_control.acquire        = 1'b0;
-      force u_logic.u_control.locked         = 1'b0;
+      force u_logic.u_control.locked         = (preset_locked != 0);
       force u_logic.u_control.acquiring      = 1'b0;
       force u_logic.u_control.in_standby     = 1'b0;
       force u_logic.u_control.cal_fail       = 1'b0;
@@ -149,9 +181,11 @@ module loop_logic #(
       release u_logic.u_control.state;
       release u_logic.u_control.step;
       release u_logic.u_control.tracking;
+      release u_logic.u_control.hold;
+      release u_logic.u_control.paced;
       release u_logic.u_control.have_direction;
-      release u_logic.u_control.changes;
-      release u_logic.u_control.same_count;
+      release u_logic.u_control.reversals;
+      release u_logic.u_control.run_length;
       release u_logic.u_control.end_count;
       release u_logic.u_control.manual_active;
       release u_logic.u_control.coarse_code;
@@ -169,9 +203,16 @@ module loop_logic #(
     end
   end
 
-  function automatic logic [31:0] thermometer(input int code);
-    logic [31:0] bits;
-    for (int i = 0; i < 32; i++) bits[i] = (i < code);
+  function automatic logic [15:0] coarse_bus(input int code);
+    logic [15:0] bits;
+    for (int i = 0; i < 16; i++) bits[i] = (i < code);
+    return bits;
+  endfunction
+
+  function automatic logic [15:0] fine_bus(input int code);
+    logic [15:0] bits;
+    bits[15] = (code >= 16);
+    for (int i = 0; i < 15; i++) bits[i] = (i < code % 16);
     return bits;
   endfunction
 

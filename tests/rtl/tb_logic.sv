@@ -12,17 +12,15 @@ module tb_logic;
 
   localparam int ACQ_TIMEOUT   = 8;
   localparam int FAIL_RETRY    = 64;
-  localparam int LOCK_BUDGET   = 9;
-  localparam int LOCK_MARGIN   = 2;
-  localparam int RELOCK_BUDGET = 6;
-  localparam int RELOCK_MARGIN = 3;
+  localparam int LOCK_BUDGET   = 16;
+  localparam int RELOCK_BUDGET = 8;
   localparam int STROBE_DELAY  = 500;
   localparam int BUS_PERIOD    = 20000;
+  localparam int CLOCK_TIMEOUT = 192;
 
   int  period     = 3333;
-  real pass_zero  = 400.0;
-  real coarse_ps  = 105.0;
-  real pulse_ps   = 300.0;
+  real pass_zero  = 570.0;
+  real coarse_ps  = 177.0;
 
   // Fault modes
   logic no_pulse  = 1'b0;
@@ -41,13 +39,13 @@ module tb_logic;
   logic        late      = 1'b0;
   logic        seen      = 1'b0;
   logic        done      = 1'b0;
-  logic [67:0] tdc       = '0;
+  logic [38:0] tdc       = '0;
   logic        bus_write = 1'b0;
   logic [2:0]  bus_addr  = '0;
   logic [7:0]  bus_wdata = '0;
 
   logic [7:0]  bus_rdata;
-  logic [31:0] coarse;
+  logic [15:0] coarse;
   logic [15:0] fine;
   logic        load, load_now, acquire, run, bias_en;
 
@@ -83,38 +81,56 @@ module tb_logic;
   int applied_coarse = 0;
   int applied_fine   = 0;
 
-  function automatic int ones(input logic [31:0] bits);
+  function automatic int ones(input logic [15:0] bits);
     int n = 0;
-    for (int i = 0; i < 32; i++) n += bits[i];
+    for (int i = 0; i < 16; i++) n += bits[i];
     return n;
   endfunction
 
-  function automatic real pass_ps(input int c, input int k);
-    return pass_zero + c * coarse_ps + k * coarse_ps / 16.0;
+  function automatic int coarse_of(input logic [15:0] bits);
+    return ones(bits);
   endfunction
 
-  function automatic logic hit(input real ts, input real tap, input real loop);
-    return (ts >= tap && ts < tap + pulse_ps) ||
-           (ts >= tap + loop && ts < tap + loop + pulse_ps);
+  function automatic int fine_of(input logic [15:0] bits);
+    return 16 * bits[15] + ones({1'b0, bits[14:0]});
   endfunction
 
-  // TDC sampled one input period after the admitted pulse entered m
-  function automatic logic [67:0] tdc_pattern(input real ts, input int c, input int k);
-    logic [67:0] bits;
-    real half, loop;
-    half = coarse_ps / 2.0;
-    loop = pass_ps(c, k);
-    bits = '0;
-    bits[0] = hit(ts, 0.0, loop);
-    for (int j = 0; j < 32; j++) begin
+  function automatic real pass_ps(input int c, input int f);
+    return pass_zero + c * coarse_ps + f * coarse_ps / 32.0;
+  endfunction
+
+  // A node is high from arrival to leave on either pass on both passes
+  function automatic logic hit(input real ts, input real arrival, input real leave, input real loop);
+    return (ts >= arrival && ts < leave) || (ts >= arrival + loop && ts < leave + loop);
+  endfunction
+
+  // TDC sampled one input period after the admitted pulse entered m, with
+  // the split of the code-0 pass used by the model
+  function automatic logic [38:0] tdc_pattern(input real ts, input int c, input int f);
+    logic [38:0] bits;
+    real half, loop, width, entry, turn, a, x;
+    half  = coarse_ps / 2.0;
+    width = 1.3 * coarse_ps;
+    loop  = pass_ps(c, f);
+    entry = 0.25 * 0.237 * pass_zero;
+    turn  = 0.5 * 0.237 * pass_zero;
+    a     = 0.237 * pass_zero + c * coarse_ps;
+    x     = loop - 0.321 * pass_zero;
+    bits  = '0;
+    bits[0] = hit(ts, 0.0, width, loop);
+    for (int j = 0; j < 16; j++) begin
       if (j <= c) begin
-        bits[1 + j]  = hit(ts, (j + 1) * half, loop);
-        bits[33 + j] = hit(ts, (2 * c + 1 - j) * half, loop);
+        bits[1 + j]  = hit(ts, entry + j * half, entry + j * half + width, loop);
+        bits[17 + j] = hit(ts, entry + turn + (2 * c - j) * half,
+                           entry + turn + (2 * c - j) * half + width, loop);
       end
     end
-    bits[65] = hit(ts, (2 * c + 1) * half, loop);
-    bits[66] = hit(ts, loop - half, loop);
-    bits[67] = (ts >= pulse_ps) && (ts < loop + pulse_ps);
+    bits[33] = hit(ts, a, a + width, loop);
+    bits[34] = hit(ts, a, x + width, loop);
+    bits[35] = hit(ts, a + half, x + width, loop);
+    bits[36] = hit(ts, a + coarse_ps, x + width, loop);
+    bits[37] = hit(ts, x, x + width, loop);
+    bits[38] = (ts >= width) && (ts < loop + width);
     return bits;
   endfunction
 
@@ -122,8 +138,8 @@ module tb_logic;
   always @(posedge clk_in) begin
     #(STROBE_DELAY);
     if (load_now || (load && run)) begin
-      applied_coarse = ones(coarse);
-      applied_fine   = ones({16'd0, fine});
+      applied_coarse = coarse_of(coarse);
+      applied_fine   = fine_of(fine);
     end
   end
 
@@ -155,7 +171,7 @@ module tb_logic;
     loop = pass_ps(c, k);
     #(period);
     tdc = no_pulse ? '0 : tdc_pattern(real'(period), c, k);
-    if (2.0 * loop + pulse_ps > period) #(2.0 * loop + pulse_ps - period);
+    if (2.0 * loop > period) #(2.0 * loop - period);
     #100;
     if (!no_done) done = 1'b1;
   end
@@ -175,8 +191,8 @@ module tb_logic;
     end
   endtask
 
-  function automatic logic is_thermometer(input logic [31:0] bits);
-    return ((bits + 32'd1) & bits) == 32'd0;
+  function automatic logic is_thermometer(input logic [15:0] bits);
+    return ((bits + 16'd1) & bits) == 16'd0;
   endfunction
 
   function automatic logic is_step(input int move);
@@ -212,19 +228,20 @@ module tb_logic;
 
   always @(posedge clk_div4) begin
     #1;
-    if (!is_thermometer(coarse) || !is_thermometer({16'd0, fine}) || ones({16'd0, fine}) > 16)
+    if (!is_thermometer(coarse) || coarse[15] || !is_thermometer({1'b0, fine[14:0]}))
       bad_codes++;
-    out_delay = 16 * ones(coarse) + ones({16'd0, fine});
-    if (load && !load_now && out_delay != previous_delay) begin
+    out_delay = 32 * coarse_of(coarse) + fine_of(fine);
+    if (!load_now && out_delay != previous_delay) begin
       moves.push_back(out_delay - previous_delay);
-      if (!is_step(out_delay - previous_delay)) bad_moves++;
-      if (ones(coarse) != previous_coarse) carries++;
+      if (!is_step(out_delay - previous_delay) || !load) bad_moves++;
+      if (coarse_of(coarse) != previous_coarse) carries++;
     end
+    if (load && !load_now && out_delay == previous_delay) bad_moves++;
     previous_delay  = out_delay;
-    previous_coarse = ones(coarse);
+    previous_coarse = coarse_of(coarse);
 
     // Pass error within two fine steps
-    if ($abs(2.0 * pass_ps(applied_coarse, applied_fine) - period) <= coarse_ps / 4.0 && run) begin
+    if ($abs(pass_ps(applied_coarse, applied_fine) - period / 2.0) <= coarse_ps / 16.0 && run) begin
       if (good_since < 0) good_since = cycle;
     end else begin
       good_since = -1;
@@ -265,7 +282,7 @@ module tb_logic;
   // Scenario helpers
   // -------------------------------------------------------------------------
 
-  int start_cycle;
+  int release_cycle;
 
   task automatic restart(input int new_period, input real new_pass_zero, input real new_coarse_ps);
     rst_n     = 1'b0;
@@ -285,88 +302,97 @@ module tb_logic;
     repeat (3) @(posedge clk_div4);
     @(negedge clk_div4);
     rst_n = 1'b1;
+    release_cycle = cycle;
     clear_log();
   endtask
 
   task automatic clear_log();
     moves.delete();
-    carries    = 0;
-    bad_moves  = 0;
-    bad_codes  = 0;
-    good_since = -1;
-    run_drops  = 0;
+    carries     = 0;
+    bad_moves   = 0;
+    bad_codes   = 0;
+    good_since  = -1;
+    run_drops   = 0;
     run_low_max = 0;
   endtask
 
-  // Cycles from the first load_now to a pass error that stays within two
-  // fine steps for the next 16 cycles
-  task automatic measure_lock(input int limit, output int cycles, output int locked_after);
-    int load_cycle;
+  // Logic cycles from a start cycle to a pass error that stays within two
+  // fine steps for the next 24 cycles
+  task automatic measure_lock(input int from, output int cycles, output int locked_after);
     int locked_at;
-    @(posedge load_now);
-    load_cycle = cycle;
-    locked_at  = -1;
-    cycles     = -1;
-    repeat (limit + 16) begin
+    locked_at = -1;
+    cycles    = -1;
+    while (cycle < from + 40) begin
       @(posedge clk_div4);
       #2;
       if (dut.u_control.locked && locked_at < 0) locked_at = cycle;
     end
-    if (good_since >= 0 && cycle - good_since >= 16) cycles = good_since - load_cycle;
-    locked_after = (locked_at < 0) ? -1 : locked_at - load_cycle;
+    if (good_since >= 0 && cycle - good_since >= 24) cycles = good_since - from;
+    locked_after = (locked_at < 0) ? -1 : locked_at - from;
   endtask
+
+  function automatic logic settled();
+    return $abs(pass_ps(applied_coarse, applied_fine) - period / 2.0) <= coarse_ps / 16.0;
+  endfunction
 
   // -------------------------------------------------------------------------
   // Scenarios
   // -------------------------------------------------------------------------
 
-  task automatic lock_from_reset(input int new_period, input string name);
+  task automatic lock_from_reset(input int new_period, input real zero, input real step, input string name);
     int cycles, locked_after;
-    restart(new_period, 400.0, 105.0);
-    measure_lock(LOCK_BUDGET + LOCK_MARGIN, cycles, locked_after);
-    $display("INFO %s: pass error within two fine steps after %0d cycles, LOCKED after %0d, final code %0d/%0d",
+    restart(new_period, zero, step);
+    measure_lock(release_cycle, cycles, locked_after);
+    $display("INFO %s: pass error within two fine steps after %0d cycles, LOCKED after %0d, code %0d/%0d",
              name, cycles, locked_after, applied_coarse, applied_fine);
-    check(cycles >= 0 && cycles <= LOCK_BUDGET + LOCK_MARGIN, {name, " lock within budget"});
+    check(cycles >= 0 && cycles <= LOCK_BUDGET, {name, " lock within 16 cycles of reset release"});
     check(locked_after >= 0, {name, " LOCKED declared"});
-    check(bad_moves == 0 && bad_codes == 0, {name, " code moves and thermometers"});
-    check(acquired_coarse.size() == 1 && acquired_coarse[0] == 31, {name, " acquired at coarse 31"});
+    check(bad_moves == 0 && bad_codes == 0, {name, " code moves, load and code buses"});
+    check(acquired_coarse.size() == 1 && acquired_coarse[0] == 15, {name, " acquired at coarse 15"});
   endtask
 
   task automatic carry_across_boundary();
     int cycles, locked_after;
-    restart(2686, 400.0, 105.0);
-    measure_lock(LOCK_BUDGET + LOCK_MARGIN, cycles, locked_after);
+    // Lock code on a coarse boundary, (3, 31) and (4, 0)
+    restart(2553, 570.0, 177.0);
+    measure_lock(release_cycle, cycles, locked_after);
+    repeat (16) @(posedge clk_div4);
+    #2;
     $display("INFO carry: %0d carries, moves %s, lock after %0d, code %0d/%0d",
              carries, move_list(), cycles, applied_coarse, applied_fine);
     check(carries >= 1, "carry seen");
     check(bad_moves == 0 && bad_codes == 0, "carry moves coarse and fine on one edge");
-    check(cycles >= 0 && cycles <= LOCK_BUDGET + LOCK_MARGIN, "carry lock within budget");
+    check(cycles >= 0 && cycles <= LOCK_BUDGET, "carry lock within budget");
+    check(dut.u_control.locked, "carry: LOCKED held");
   endtask
 
   task automatic loss_of_lock();
-    int cycles, locked_after, index;
+    int cycles, locked_after, run, longest;
+    int eights;
     logic [7:0] status;
-    logic       found;
-    restart(2500, 400.0, 105.0);
-    measure_lock(LOCK_BUDGET + LOCK_MARGIN, cycles, locked_after);
+    restart(2500, 570.0, 177.0);
+    measure_lock(release_cycle, cycles, locked_after);
     check(dut.u_control.locked, "loss: locked before step");
     bus_read_reg(3'd1, status);
     check(status[0] && !status[1], "loss: STATUS locked, no lock_lost");
 
-    // 5% frequency step up
+    // 5% frequency step up: six moves down with a held decision between them
     clear_log();
     period = 2381;
-    repeat (30) @(posedge clk_div4);
+    repeat (40) @(posedge clk_div4);
     #2;
     $display("INFO loss: moves after the step %s, code %0d/%0d", move_list(), applied_coarse, applied_fine);
-    found = 1'b0;
-    for (int i = 0; i + 4 < moves.size(); i++)
-      if (moves[i] == -1 && moves[i+1] == -1 && moves[i+2] == -1 && moves[i+3] == -1 &&
-          (moves[i+4] == 4 || moves[i+4] == -4)) found = 1'b1;
-    check(found, "loss: four tracking steps then a step of 4");
+    run = 0;
+    longest = 0;
+    eights = 0;
+    for (int i = 0; i < moves.size(); i++) begin
+      run = (moves[i] == -1) ? run + 1 : 0;
+      if (run > longest) longest = run;
+      if (moves[i] == 8 || moves[i] == -8) eights++;
+    end
+    check(longest >= 5 && longest <= 6 && eights >= 1, "loss: tracking steps then a step of 8");
     check(dut.u_control.locked, "loss: locked again");
-    check($abs(2.0 * pass_ps(applied_coarse, applied_fine) - period) <= coarse_ps / 4.0,
-          "loss: pass error within two fine steps after relock");
+    check(settled(), "loss: pass error within two fine steps after relock");
     bus_read_reg(3'd1, status);
     check(status[1] && status[0], "loss: lock_lost sticky and locked");
     bus_write_reg(3'd1, 8'h02);
@@ -377,7 +403,7 @@ module tb_logic;
   task automatic calibration_failure();
     int fail_edge, retry_edge;
     logic [7:0] status;
-    restart(3333, 400.0, 105.0);
+    restart(3333, 570.0, 177.0);
     no_pulse = 1'b1;
     wait (acquisitions == 2);
     @(posedge done);
@@ -385,8 +411,8 @@ module tb_logic;
     #2;
     fail_edge = cycle;
     check(dut.u_control.state == dcc_pkg::FAIL, "no pulse: FAIL after two acquisitions");
-    check(acquired_coarse.size() == 2 && acquired_coarse[0] == 31 && acquired_coarse[1] == 23,
-          "no pulse: second acquisition 8 codes lower");
+    check(acquired_coarse.size() == 2 && acquired_coarse[0] == 15 && acquired_coarse[1] == 15,
+          "no pulse: both acquisitions at the top code");
     check(!run && !load, "no pulse: run and load low in FAIL");
     repeat (4) @(posedge clk_div4);
     bus_read_reg(3'd1, status);
@@ -397,14 +423,14 @@ module tb_logic;
     retry_edge = cycle;
     $display("INFO no pulse: retry %0d cycles after FAIL", retry_edge - fail_edge);
     check(retry_edge - fail_edge == FAIL_RETRY, "no pulse: retry after 64 cycles");
-    check(ones(coarse) == 31 && fine == '0, "no pulse: retry at coarse 31");
+    check(coarse_of(coarse) == 15 && fine == '0, "no pulse: retry at coarse 15");
     wait (acquisitions == 3);
-    check(1'b1, "no pulse: retry acquires");
+    check(acquisitions == 3, "no pulse: retry acquires");
   endtask
 
   task automatic acquisition_timeout();
     int acquire_edge, retry_edge;
-    restart(3333, 400.0, 105.0);
+    restart(3333, 570.0, 177.0);
     no_done = 1'b1;
     @(posedge acquire);
     acquire_edge = cycle;
@@ -412,7 +438,7 @@ module tb_logic;
     retry_edge = cycle;
     $display("INFO timeout: retry load %0d cycles after acquire", retry_edge - acquire_edge);
     check(retry_edge - acquire_edge == ACQ_TIMEOUT, "timeout: retry after ACQ_TIMEOUT cycles");
-    check(ones(coarse) == 23, "timeout: retry at coarse 23");
+    check(coarse_of(coarse) == 15, "timeout: retry at coarse 15");
     @(posedge acquire);
     acquire_edge = cycle;
     repeat (ACQ_TIMEOUT) @(posedge clk_div4);
@@ -423,126 +449,128 @@ module tb_logic;
   task automatic missing_feedback();
     int cycles, locked_after;
     int before_coarse, before_fine;
-    restart(2500, 400.0, 105.0);
-    measure_lock(LOCK_BUDGET + LOCK_MARGIN, cycles, locked_after);
-    before_coarse = ones(coarse);
-    before_fine   = ones({16'd0, fine});
+    restart(2500, 570.0, 177.0);
+    measure_lock(release_cycle, cycles, locked_after);
+    before_coarse = coarse_of(coarse);
+    before_fine   = fine_of(fine);
     clear_log();
     no_seen = 1'b1;
     repeat (12) @(posedge clk_div4);
     #2;
     $display("INFO missing feedback: %0d run drops, longest %0d cycle", run_drops, run_low_max);
     check(run_drops >= 5 && run_low_max == 1, "seen 0: run dropped for one cycle at a time");
-    check(ones(coarse) == before_coarse && ones({16'd0, fine}) == before_fine, "seen 0: code held");
+    check(coarse_of(coarse) == before_coarse && fine_of(fine) == before_fine, "seen 0: code held");
     no_seen = 1'b0;
     repeat (8) @(posedge clk_div4);
     #2;
     check(run && dut.u_control.locked, "seen 0: running and locked after feedback returns");
   endtask
 
-  task automatic second_pass_near_m();
-    int cycles, locked_after;
+  task automatic pulse_back_at_m();
+    int target;
     logic [7:0] value;
-    // Fast corner at 350 MHz: the sample finds the pulse back at m with the
-    // pass bit still saying first pass
-    restart(2857, 300.0, 80.0);
+    // Fast corner at 393 MHz: the sample finds the pulse back at m with the
+    // pass bit still set and the latched edges of its first pass high
+    restart(2545, 450.0, 139.0);
     wait (acquisitions == 1);
     @(posedge done);
     #2;
-    check(tdc[0] && tdc[1] && tdc[67], "near m: pattern has m, forward tap 0 and pass 1");
+    check(tdc[0] && tdc[38] && tdc[34], "near m: m, pass bit and la high together");
     @(posedge clk_div4);
     #2;
-    check(ones(coarse) == 14 && ones({16'd0, fine}) == 8, "near m: read as second pass, coarse 14 fine 8");
+    target = int'((period / 2.0 - pass_zero) / (coarse_ps / 32.0));
+    $display("INFO near m: start %0d/%0d, target %0d", coarse_of(coarse), fine_of(fine), target);
+    check($abs(32 * coarse_of(coarse) + fine_of(fine) - target) <= 8, "near m: read as second pass");
     repeat (20) @(posedge clk_div4);
     bus_read_reg(3'd4, value);
-    check(value == 8'd70, "near m: TDC register 70 half-steps");
+    check(value == dut.u_control.tdc_position && value != 0, "near m: TDC register");
     check(dut.u_control.locked, "near m: locks");
   endtask
 
   task automatic standby_exit();
-    int cycles, locked_after;
+    int cycles, locked_after, exit_cycle;
     int kept_coarse, kept_fine;
     logic [7:0] status;
-    restart(2500, 400.0, 105.0);
-    measure_lock(LOCK_BUDGET + LOCK_MARGIN, cycles, locked_after);
+    restart(2500, 570.0, 177.0);
+    measure_lock(release_cycle, cycles, locked_after);
 
     bus_write_reg(3'd0, 8'h03);
     repeat (4) @(posedge clk_div4);
     #2;
-    kept_coarse = ones(coarse);
-    kept_fine   = ones({16'd0, fine});
+    kept_coarse = coarse_of(coarse);
+    kept_fine   = fine_of(fine);
     check(!run && !load && bias_en, "standby: run low, bias on");
     repeat (20) @(posedge clk_div4);
     #2;
-    check(ones(coarse) == kept_coarse && ones({16'd0, fine}) == kept_fine && !run,
-          "standby: codes kept");
+    check(coarse_of(coarse) == kept_coarse && fine_of(fine) == kept_fine && !run, "standby: codes kept");
     bus_read_reg(3'd1, status);
     check(status[5] && !status[0], "standby: STATUS standby");
 
     clear_log();
-    fork
-      bus_write_reg(3'd0, 8'h01);
-      measure_lock(RELOCK_BUDGET + RELOCK_MARGIN, cycles, locked_after);
-    join
+    bus_write_reg(3'd0, 8'h01);
+    exit_cycle = cycle;
+    measure_lock(exit_cycle, cycles, locked_after);
     $display("INFO standby exit: kept %0d/%0d, moves %s, relock after %0d, LOCKED after %0d",
              kept_coarse, kept_fine, move_list(), cycles, locked_after);
-    check(acquired_coarse.size() == 2, "standby: one acquisition on exit");
-    check(moves.size() > 0 && (moves[0] == 4 || moves[0] == -4), "standby: search from a step of 4");
-    check(cycles >= 0 && cycles <= RELOCK_BUDGET + RELOCK_MARGIN, "standby: relock within budget");
+    check(acquired_coarse.size() == 2 && acquired_coarse[1] == kept_coarse + 4,
+          "standby: one acquisition on exit, four codes above the kept code");
+    check(moves.size() > 0 && (moves[0] == 4 || moves[0] == -4), "standby: unchanged coarse searches from 4");
+    check(cycles >= 0 && cycles <= RELOCK_BUDGET, "standby: relock within 8 cycles");
     check(locked_after >= 0, "standby: LOCKED again");
   endtask
 
-  task automatic kept_fine_code();
-    int first_fine;
-    // The search after standby must start from the kept fine code
-    restart(2500, 400.0, 105.0);
+  task automatic disabled_keeps_codes();
+    int kept;
+    restart(2500, 570.0, 177.0);
     repeat (30) @(posedge clk_div4);
+    bus_write_reg(3'd0, 8'h00);
+    repeat (4) @(posedge clk_div4);
+    #2;
+    kept = 32 * coarse_of(coarse) + fine_of(fine);
+    repeat (20) @(posedge clk_div4);
+    #2;
+    check(32 * coarse_of(coarse) + fine_of(fine) == kept && !run && !bias_en, "disabled: codes kept, run and bias off");
     bus_write_reg(3'd0, 8'h03);
     repeat (10) @(posedge clk_div4);
     bus_write_reg(3'd0, 8'h01);
-    wait (acquisitions == 2);
-    @(posedge run);
-    #2;
-    first_fine = ones({16'd0, fine});
-    check(ones(coarse) == 8 && first_fine == dut.u_control.kept_fine, "standby: same coarse keeps fine");
+    while (acquired_coarse.size() < 2) @(posedge clk_div4);
+    check(acquired_coarse[1] == 15, "disabled: standby from RESET acquires from the top");
   endtask
 
   task automatic range_end();
-    // 2L at code 0 is 800 ps, longer than this period, so the code runs down
-    // to coarse 0 fine 0 and holds there
-    restart(700, 400.0, 105.0);
+    // 2L at code 0 is 1140 ps, longer than this period, so the code runs
+    // down to coarse 0 fine 0 and holds there
+    restart(1000, 570.0, 177.0);
     wait (dut.u_control.state == dcc_pkg::FAIL);
     #2;
-    check(ones(coarse) == 0 && fine == '0, "range end: FAIL held at coarse 0 fine 0");
+    check(coarse_of(coarse) == 0 && fine == '0, "range end: FAIL held at coarse 0 fine 0");
     check(dut.u_control.cal_fail && !run, "range end: cal_fail set and run low");
   endtask
 
   task automatic manual_and_hold();
-    int cycles, locked_after;
-    int held_coarse, held_fine;
+    int cycles, locked_after, held_coarse, held_fine;
     logic [7:0] value;
-    restart(2500, 400.0, 105.0);
-    measure_lock(LOCK_BUDGET + LOCK_MARGIN, cycles, locked_after);
+    restart(2500, 570.0, 177.0);
+    measure_lock(release_cycle, cycles, locked_after);
 
     bus_write_reg(3'd2, 8'd8);
-    bus_write_reg(3'd3, 8'd10);
+    bus_write_reg(3'd3, 8'd20);
     bus_write_reg(3'd0, 8'h11);
     repeat (30) @(posedge clk_div4);
     #2;
-    check(applied_coarse == 8 && applied_fine == 10, "manual: code applied");
+    check(applied_coarse == 8 && applied_fine == 20, "manual: code applied");
     bus_read_reg(3'd2, value);
     check(value == 8'd8, "manual: COARSE reads the manual code");
     bus_read_reg(3'd3, value);
-    check(value == 8'd10, "manual: FINE reads the manual code");
+    check(value == 8'd20, "manual: FINE reads the manual code");
 
     clear_log();
     bus_write_reg(3'd0, 8'h01);
+    while (acquired_coarse.size() < 2) @(posedge clk_div4);
+    check(acquired_coarse[1] == 15, "manual: release acquires from the top");
     repeat (30) @(posedge clk_div4);
     #2;
-    $display("INFO manual release: moves %s", move_list());
-    check(moves.size() > 0 && (moves[0] == 4 || moves[0] == -4), "manual: release searches from a step of 4");
-    check($abs(2.0 * pass_ps(applied_coarse, applied_fine) - period) <= coarse_ps / 4.0,
-          "manual: relocked after release");
+    check(settled(), "manual: relocked after release");
 
     bus_write_reg(3'd0, 8'h09);
     repeat (4) @(posedge clk_div4);
@@ -557,18 +585,21 @@ module tb_logic;
 
   task automatic clock_monitor();
     logic [7:0] status;
-    restart(2500, 400.0, 105.0);
+    restart(3333, 570.0, 177.0);
     repeat (40) @(posedge clk_div4);
     bus_read_reg(3'd1, status);
     check(!status[3], "clock monitor: no clock_lost while running");
     stopped = 1'b1;
-    repeat (64 + 8 + 4) @(posedge bus_clk);
+    repeat (CLOCK_TIMEOUT + 8) @(posedge bus_clk);
     bus_read_reg(3'd1, status);
     check(status[3], "clock monitor: clock_lost after the input stops");
     stopped = 1'b0;
     repeat (20) @(posedge clk_div4);
     bus_read_reg(3'd1, status);
-    check(!status[3], "clock monitor: clock_lost clears when the clock returns");
+    check(status[3], "clock monitor: clock_lost sticky when the clock returns");
+    bus_write_reg(3'd1, 8'h08);
+    bus_read_reg(3'd1, status);
+    check(!status[3], "clock monitor: clock_lost cleared by writing 1");
   endtask
 
   // -------------------------------------------------------------------------
@@ -576,16 +607,20 @@ module tb_logic;
   // -------------------------------------------------------------------------
 
   initial begin
-    lock_from_reset(3333, "lock 300 MHz");
-    lock_from_reset(2000, "lock 500 MHz");
+    lock_from_reset(3333, 800.0, 243.0, "lock slow 300 MHz");
+    lock_from_reset(2000, 800.0, 243.0, "lock slow 500 MHz");
+    lock_from_reset(3333, 570.0, 177.0, "lock typical 300 MHz");
+    lock_from_reset(2000, 570.0, 177.0, "lock typical 500 MHz");
+    lock_from_reset(3333, 450.0, 139.0, "lock fast 300 MHz");
+    lock_from_reset(2000, 450.0, 139.0, "lock fast 500 MHz");
     carry_across_boundary();
     loss_of_lock();
     calibration_failure();
     acquisition_timeout();
     missing_feedback();
-    second_pass_near_m();
+    pulse_back_at_m();
     standby_exit();
-    kept_fine_code();
+    disabled_keeps_codes();
     range_end();
     manual_and_hold();
     clock_monitor();

@@ -15,13 +15,13 @@ module tb_reset;
   logic        late      = 1'b0;
   logic        seen      = 1'b0;
   logic        done      = 1'b0;
-  logic [67:0] tdc       = '0;
+  logic [38:0] tdc       = '0;
   logic        bus_write = 1'b0;
   logic [2:0]  bus_addr  = '0;
   logic [7:0]  bus_wdata = '0;
 
   logic [7:0]  bus_rdata;
-  logic [31:0] coarse;
+  logic [15:0] coarse;
   logic [15:0] fine;
   logic        load, load_now, acquire, run, bias_en;
 
@@ -35,7 +35,7 @@ module tb_reset;
   always #(BUS_PERIOD / 2)   bus_clk  = !bus_clk;
 
   // Outputs as one vector
-  logic [62:0] outputs;
+  logic [44:0] outputs;
   assign outputs = {bus_rdata, coarse, fine, load, load_now, acquire, run, bias_en};
 
   task automatic check(input string where);
