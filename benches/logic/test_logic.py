@@ -592,13 +592,14 @@ async def cases_registers(bench):
     await bench.reset()
     await bench.cycles(40)
 
-    # Codes in use and the acquisition's TDC position
+    # Codes in use, frozen by hold, and the acquisition's TDC position
+    await bench.write(ADDR_CTRL, ENABLE | HOLD)
+    await bench.cycles(12)
     code = bench.trace[-1]["code"]
-    await bench.cycles(4)
     coarse = await bench.read(ADDR_COARSE)
     fine = await bench.read(ADDR_FINE)
-    now = bench.trace[-1]["code"]
-    bench.expect(case, (coarse, fine) in (code, now), f"COARSE/FINE read {coarse}/{fine}, code {code} or {now}")
+    bench.expect(case, (coarse, fine) == code, f"COARSE/FINE read {coarse}/{fine}, code {code}")
+    await bench.write(ADDR_CTRL, ENABLE)
     position = await bench.read(ADDR_TDC)
     bench.expect(case, position == int(bench.dut.u_control.tdc_position.value) and position,
                  f"TDC reads {position}")
