@@ -20,9 +20,10 @@ module dcc_encoder
   // forward tap j lies at ENTRY + 16 j, the return tap j at ENTRY + TURN +
   // 16 (2 c - j), a at A0 + 32 c, h and b 16 and 32 after a, and x a return
   // of X_RETURN before the pass ends at FIXED + 32 c. The fixed segments are
-  // the split of the code-0 pass measured in the first loop (m to a 0.237,
-  // x to m 0.321 of the pass), taken as fractions of FIXED because every
-  // segment is gate delay and scales with it.
+  // fractions of FIXED, because each is gate delay and scales with it: A0
+  // (m to a) a quarter and X_RETURN five sixteenths, near the split measured
+  // in the first loop (0.237 and 0.321 of the pass), with ENTRY and TURN a
+  // quarter and a half of A0.
   localparam int TAPS = 40;
 
   logic        tap_m;

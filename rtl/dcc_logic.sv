@@ -2,6 +2,8 @@
 // dcc_logic.sv  Corrector control logic, top level
 // ---------------------------------------------------------------------------
 
+// FIXED_DEFAULT is the pass at code 0 in fine steps, about 3.25 coarse
+// steps at every corner because the whole pass is gate delay
 module dcc_logic #(
   parameter int         ACQ_TIMEOUT   = 8,
   parameter logic [7:0] FIXED_DEFAULT = 8'd104

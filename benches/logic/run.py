@@ -69,6 +69,9 @@ def main():
         print(f"FAIL {line}")
     for line in unknown:
         print(f"UNKNOWN {line}")
+    for name in ("lock_cycles_max", "relock_cycles_max", "start_error_min", "start_error_max"):
+        if cases.get(name) is not None:
+            print(f"{name} = {cases[name]}")
     print(f"cases = {count}")
     print(f"failures = {len(failures)}")
     print(f"unknown_outputs = {len(unknown)}")

@@ -79,6 +79,8 @@ class Bench:
         self.failures = []
         self.cases = 0
         self.start_errors = []
+        self.lock_times = []
+        self.relock_times = []
         self.edge = 0
         self.trace = []
         self.stopped = False
@@ -332,6 +334,8 @@ async def case_lock(bench, case, line, period, latency=1, offset=0.0, bound=LOCK
                     if entry["load_now"] and entry["state"] == 2), None)
     start_error = None if encoded is None else round(encoded["error"], 1)
     bench.start_errors.append((case, start_error))
+    if latency == 1 and cycles is not None:
+        bench.lock_times.append(cycles)
     bench.dut._log.info("%s: start error %s fine steps, lock after %s logic cycles, code %s",
                         case, start_error, cycles, bench.applied)
     return cycles
@@ -370,6 +374,8 @@ async def case_relock(bench, case, line, period, scale, kept_check=None):
                  f"acquisition at {first_load and first_load['code']}, expected ({expected}, 0)")
     bench.check_trace(case, start)
     cycles = bench.lock_figures(case, start, RELOCK_BOUND)
+    if cycles is not None:
+        bench.relock_times.append(cycles)
     target = (period / 2 / scale - line.offset_s) / bench.fine_step_s * scale
     bench.dut._log.info("%s: kept %s, relock after %s logic cycles, code %s, target %.1f",
                         case, kept, cycles, bench.applied, target)
@@ -402,8 +408,8 @@ async def cases_latency(bench):
 
 async def cases_drift(bench):
     for corner in CORNERS:
-        for frequency in (300e6, 400e6, 500e6):
-            for scale in (1.1, 0.9):
+        for frequency in FREQUENCIES:
+            for scale in (1.2, 1.1, 0.9, 0.85):
                 await case_relock(bench, f"relock x{scale} {corner} {frequency / 1e6:.0f} MHz",
                                   corner_line(corner), 1 / frequency, scale)
 
@@ -681,7 +687,9 @@ async def run_cases(dut, groups):
 
     known = [error for _, error in bench.start_errors if error is not None]
     result = {"cases": bench.cases, "failures": bench.failures,
-              "start_error_min": min(known, default=None), "start_error_max": max(known, default=None)}
+              "start_error_min": min(known, default=None), "start_error_max": max(known, default=None),
+              "lock_cycles_max": max(bench.lock_times, default=None),
+              "relock_cycles_max": max(bench.relock_times, default=None)}
     folder = pathlib.Path(os.environ.get("LOGIC_BENCH_DIR", "."))
     (folder / "logic_cases.json").write_text(json.dumps(result, indent=1))
     assert not bench.failures, f"{len(bench.failures)} failing checks"
