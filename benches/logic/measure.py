@@ -19,6 +19,24 @@ def _checked(errors):
     return values
 
 
+def decode(coarse_bits, fine_bits):
+    """(c, f) from the coarse and fine buses, or None for an illegal bus.
+
+    coarse[j] = (c > j) with coarse[15] always 0; fine[15] picks the pair and
+    fine[14:0] is a thermometer of f mod 16.
+    """
+    if not (0 <= coarse_bits < 1 << 16 and 0 <= fine_bits < 1 << 16):
+        return None
+    coarse = bin(coarse_bits).count("1")
+    if coarse_bits != (1 << coarse) - 1 or coarse > 15:
+        return None
+    low = fine_bits & 0x7FFF
+    count = bin(low).count("1")
+    if low != (1 << count) - 1:
+        return None
+    return coarse, 16 * (fine_bits >> 15) + count
+
+
 def lock_cycle(errors, bound, start=0):
     """Cycles from start until the pass error stays within bound.
 

@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 sys.path.insert(0, str(ROOT))
 
-from measure import code_span, lock_cycle, moves_in_a_row  # noqa: E402
+from measure import code_span, decode, lock_cycle, moves_in_a_row  # noqa: E402
 from model.line import Line  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
@@ -44,10 +44,10 @@ CLOCK_TIMEOUT  = 192
 
 ADDR_CTRL, ADDR_STATUS, ADDR_COARSE, ADDR_FINE, ADDR_TDC, ADDR_FIXED = range(6)
 ENABLE, STANDBY, RELOCK, HOLD, MANUAL = 1, 2, 4, 8, 16
-LOCKED_BIT, LOST_BIT, FAIL_BIT, CLOCK_BIT, ACQUIRING_BIT, STANDBY_BIT = 1, 2, 4, 8, 16, 32
+LOCKED_BIT, LOST_BIT, FAIL_BIT, CLOCK_BIT, STANDBY_BIT = 1, 2, 4, 8, 32
 
 STATE_NAMES = {0: "RESET", 1: "ACQUIRE", 2: "SEARCH", 3: "LOCKED", 4: "STANDBY", 5: "FAIL"}
-STATE_LOCKED, STATE_FAIL, STATE_STANDBY = 3, 5, 4
+STATE_SEARCH, STATE_LOCKED, STATE_STANDBY, STATE_FAIL = 2, 3, 4, 5
 
 OUTPUTS = ["coarse", "fine", "load", "load_now", "acquire", "run", "bias_en", "bus_rdata"]
 
@@ -55,18 +55,6 @@ OUTPUTS = ["coarse", "fine", "load", "load_now", "acquire", "run", "bias_en", "b
 def corner_line(corner, offset_scale=1.0):
     step, offset = CORNERS[corner]
     return Line(step, offset * offset_scale)
-
-
-def decode(coarse_bits, fine_bits):
-    """Codes from the buses, or None when a bus is not a legal code."""
-    coarse = bin(coarse_bits).count("1")
-    if coarse_bits != (1 << coarse) - 1 or coarse > 15:
-        return None
-    low = fine_bits & 0x7FFF
-    count = bin(low).count("1")
-    if low != (1 << count) - 1:
-        return None
-    return coarse, 16 * (fine_bits >> 15) + count
 
 
 # ---------------------------------------------------------------------------
@@ -284,7 +272,7 @@ class Bench:
                 self.fail(case, f"edge {entry['edge']}: coarse or fine bus is not a legal code")
                 return
             code = entry["code"]
-            if previous is not None and entry["state"] in (2, 3) and not entry["load_now"]:
+            if previous is not None and entry["state"] in (STATE_SEARCH, STATE_LOCKED) and not entry["load_now"]:
                 if (code != previous) != entry["load"]:
                     self.fail(case, f"edge {entry['edge']}: code {previous} to {code} with load {int(entry['load'])}")
                     return
@@ -331,7 +319,7 @@ async def case_lock(bench, case, line, period, latency=1, offset=0.0, bound=LOCK
     bench.check_trace(case)
     cycles = bench.lock_figures(case, start, bound)
     encoded = next((entry for entry in bench.trace[start:]
-                    if entry["load_now"] and entry["state"] == 2), None)
+                    if entry["load_now"] and entry["state"] == STATE_SEARCH), None)
     start_error = None if encoded is None else round(encoded["error"], 1)
     bench.start_errors.append((case, start_error))
     if latency == 1 and cycles is not None:

@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "benches" / "logic"))
 
-from measure import TraceError, code_span, lock_cycle, moves_in_a_row  # noqa: E402
+from measure import TraceError, code_span, decode, lock_cycle, moves_in_a_row  # noqa: E402
 
 
 def test_lock_cycle_known_answer():
@@ -55,3 +55,19 @@ def test_moves_in_a_row():
     assert moves_in_a_row([0, 1, 0, 1]) == 1
     with pytest.raises(TraceError):
         moves_in_a_row([0, float("inf")])
+
+
+def test_decode_known_codes():
+    assert decode(0x0000, 0x0000) == (0, 0)
+    assert decode(0x01FF, 0x007F) == (9, 7)
+    assert decode(0x01FF, 0x807F) == (9, 23)
+    assert decode(0x7FFF, 0xFFFF) == (15, 31)
+    assert decode(0x0007, 0x8000) == (3, 16)
+
+
+def test_decode_refuses_illegal_buses():
+    assert decode(0xFFFF, 0) is None        # coarse[15] set
+    assert decode(0x0005, 0) is None        # not a thermometer
+    assert decode(0x0001, 0x0006) is None   # fine thermometer broken
+    assert decode(-1, 0) is None
+    assert decode(1 << 16, 0) is None
