@@ -321,7 +321,6 @@ async def case_lock(bench, case, line, period, latency=1, offset=0.0, bound=LOCK
     encoded = next((entry for entry in bench.trace[start:]
                     if entry["load_now"] and entry["state"] == STATE_SEARCH), None)
     start_error = None if encoded is None else round(encoded["error"], 1)
-    bench.start_errors.append((case, start_error))
     if latency == 1 and cycles is not None:
         bench.lock_times.append(cycles)
     bench.dut._log.info("%s: start error %s fine steps, lock after %s logic cycles, code %s",
@@ -368,6 +367,58 @@ async def case_relock(bench, case, line, period, scale, kept_check=None):
     bench.dut._log.info("%s: kept %s, relock after %s logic cycles, code %s, target %.1f",
                         case, kept, cycles, bench.applied, target)
     return cycles
+
+
+async def cases_encoder(bench):
+    """Encoder alone: TDC words of the plant over a period sweep, logic held in reset.
+
+    A lattice or fine-line bin is half a coarse step of the period, so the
+    start lies within 4 fine steps of the target plus the error of FIXED
+    against the line's own pass at code 0, and 1 for the rounding of the
+    segment split. From x back to m there is no tap, so that bin is the whole
+    return and its allowance is 8.5 fine steps.
+    """
+    dut = bench.dut
+    bench.stopped = True
+    dut.rst_n.value = 0
+    await Timer(20, unit="ns")
+    fixed = int(dut.u_regs.fixed.value)
+    for corner in CORNERS:
+        bench.cases += 1
+        case = f"encoder {corner}"
+        line = corner_line(corner)
+        plant = Plant(line)
+        step = line.fine_step_s()
+        fixed_error = abs(line.pass_delay(0, 0) / step - fixed)
+        errors = []
+        inside = []
+        for acquisition in (15, 11, 7, 4):
+            dut.u_control.acq_coarse.value = acquisition
+            for index in range(400):
+                period = 2.0e-9 + index * 3.33e-12
+                if plant.passes_in_window(period, acquisition) > 2:
+                    continue
+                target = (period / 2 - line.pass_delay(0, 0)) / step
+                if not 0 <= target <= 511:
+                    continue
+                word = plant.tdc_word(period, acquisition)
+                dut.tdc.value = word
+                await Timer(1, unit="ps")
+                found = 32 * int(dut.u_control.coarse_found.value) + int(dut.u_control.fine_found.value)
+                returning = (word >> 37) & 1 and not word & 1
+                allowance = (8.5 if returning else 4.0) + fixed_error + 1.0
+                errors.append(found - target)
+                if not returning:
+                    inside.append(found - target)
+                if abs(found - target) > allowance:
+                    bench.fail(case, f"start {found - target:.1f} fine steps off at {period * 1e9:.3f} ns, "
+                                     f"acquisition code {acquisition}, allowance {allowance:.1f}")
+        bench.start_errors += [(case, round(min(errors), 1)), (case, round(max(errors), 1))]
+        dut._log.info("%s: start error %.1f to %.1f fine steps over %d words (%.1f to %.1f outside "
+                      "the return from x), FIXED off by %.1f", case, min(errors), max(errors), len(errors),
+                      min(inside), max(inside), fixed_error)
+    dut.tdc.value = 0
+    bench.stopped = False
 
 
 async def cases_frequency(bench):
@@ -688,6 +739,7 @@ async def run_cases(dut, groups):
 # ---------------------------------------------------------------------------
 
 GROUPS = {
+    "encoder":   cases_encoder,
     "frequency": cases_frequency,
     "offsets":   cases_offsets,
     "latency":   cases_latency,
