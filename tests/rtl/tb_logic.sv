@@ -424,8 +424,8 @@ module tb_logic;
     $display("INFO no pulse: retry %0d cycles after FAIL", retry_edge - fail_edge);
     check(retry_edge - fail_edge == FAIL_RETRY, "no pulse: retry after 64 cycles");
     check(coarse_of(coarse) == 15 && fine == '0, "no pulse: retry at coarse 15");
-    wait (acquisitions == 3);
-    check(acquisitions == 3, "no pulse: retry acquires");
+    while (acquired_coarse.size() < 3) @(posedge clk_div4);
+    check(acquired_coarse[2] == 15, "no pulse: retry acquires at the top code");
   endtask
 
   task automatic acquisition_timeout();
