@@ -72,6 +72,8 @@ module dcc_control
   logic [4:0] fine_code_next;
   logic [7:0] tdc_position_next;
   logic       load_next;
+  logic       load_set;
+  logic       load_clear;
   logic       load_now_next;
   logic       acquire_next;
   logic       run_next;
@@ -428,7 +430,7 @@ module dcc_control
       tdc_position     <= '0;
       coarse           <= '0;
       fine             <= '0;
-      load             <= 1'b0;
+      load_set         <= 1'b0;
       load_now         <= 1'b0;
       acquire          <= 1'b0;
       run              <= 1'b0;
@@ -464,7 +466,7 @@ module dcc_control
       tdc_position     <= tdc_position_next;
       coarse           <= coarse_bus(coarse_code_next);
       fine             <= fine_bus(fine_code_next);
-      load             <= load_next;
+      load_set         <= load_set ^ load_next;
       load_now         <= load_now_next;
       acquire          <= acquire_next;
       run              <= run_next;
@@ -495,5 +497,17 @@ module dcc_control
     for (int i = 0; i < 15; i++) bits[i] = (i < int'(code[3:0]));
     return bits;
   endfunction
+
+  // Load pulse
+  // A code changed in several logic cycles in a row would keep a registered
+  // load high, and the code latch arms only on a load seen low first. Each
+  // request is therefore a pulse over the first half of its logic cycle: a
+  // toggle set on the rising edge and followed on the falling edge, so the
+  // XOR of the two never glitches.
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) load_clear <= 1'b0;
+    else          load_clear <= load_set;
+
+  assign load = load_set ^ load_clear;
 
 endmodule
