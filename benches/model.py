@@ -1,0 +1,451 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model.py  Block measurements at the corner, then the loop model
+# ---------------------------------------------------------------------------
+
+import argparse
+import os
+import pathlib
+import re
+import sys
+import time
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import numpy as np                                                       # noqa: E402
+
+from marten.bench import ROOT, BenchError, Setup                         # noqa: E402
+from marten.deck import EDGE, bias_point, fixture, preset_bias          # noqa: E402
+from marten.waveform import WaveformError, edge_times, read_wrdata      # noqa: E402
+from model import cases                                                  # noqa: E402
+from model.corner import Corner, CornerError                             # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Measurement plan
+# ---------------------------------------------------------------------------
+
+# (coarse, fine) in codes of 32 fine steps a coarse step
+LINE_CODES = [(0, 0), (0, 8), (0, 16), (0, 24), (1, 0), (8, 0), (15, 0)]
+START = 5e-9
+GAP = 0.5e-9
+LOAD_LEAD = 0.8e-9
+PASS_UPPER = (1.15e-9, 0.30e-9)                # offset and coarse step above every corner
+BURST_PERIOD = 2e-9                            # 500 MHz
+BURST_DUTIES = (0.25, 0.75)
+BURST_PULSES = 4
+DRIFT = 100.0                                  # degrees
+TEMP_RANGE = (-40.0, 125.0)
+
+# detector sweep: fb minus ref from -11.5 to +11.5 ps, 1 ps a cycle
+SWEEP_FIRST = -11.5e-12
+SWEEP_STEP = 1e-12
+SWEEP_CYCLES = 24
+SWEEP_PERIOD = 2e-9
+
+
+# ---------------------------------------------------------------------------
+# Core ports
+# ---------------------------------------------------------------------------
+
+def subckt_ports(text, name):
+    """Port names of one .subckt, with its continuation lines."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            for follow in lines[index + 1:]:
+                if not follow.startswith("+"):
+                    break
+                ports += follow[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise BenchError(f"no .subckt {name}")
+
+
+class Core:
+    """Bus widths and code encoding of the dcc_core in the tree."""
+
+    def __init__(self, ports):
+        self.ports = ports
+        self.coarse_bits = sum(1 for p in ports if re.fullmatch(r"coarse\d+", p))
+        self.fine_bits = sum(1 for p in ports if re.fullmatch(r"fine\d+", p))
+        self.tdc_bits = sum(1 for p in ports if re.fullmatch(r"tdc\d+", p))
+        # Revision 2: 16 units, fine[15] picks the pair, 32 fine codes a step.
+        # The first loop's core: 32 units, a thermometer of 16 fine codes.
+        self.paired = self.coarse_bits == 16
+        if (self.coarse_bits, self.fine_bits) not in ((16, 16), (32, 16)):
+            raise BenchError(f"dcc_core with {self.coarse_bits} coarse and {self.fine_bits} fine bits")
+
+    def fine_bits_of(self, fine):
+        if self.paired:
+            low = fine % 16
+            return [low > j for j in range(15)] + [fine >= 16]
+        if fine % 2:
+            raise BenchError(f"fine code {fine} has no equal on a line of 16 fine codes")
+        return [fine // 2 > j for j in range(16)]
+
+    def coarse_bits_of(self, coarse):
+        return [coarse > j for j in range(self.coarse_bits)]
+
+    def instance(self):
+        nets = {"vss": "0"}
+        for port in self.ports:
+            if re.fullmatch(r"(coarse|fine)\d+|bias_en|run|acquire|load|load_now", port):
+                nets[port] = "b_" + port
+        return "xdut " + " ".join(nets.get(port, port) for port in self.ports) + " dcc_core\n"
+
+    def controls(self):
+        return [p for p in self.ports if re.fullmatch(r"(coarse|fine)\d+|bias_en|run|acquire|load|load_now", p)]
+
+
+def pwl(points, vdd):
+    out, level = [], None
+    for when, bit in points:
+        value = vdd if bit else 0.0
+        if level is None:
+            out.append(f"0 {value}")
+        elif value != level:
+            out += [f"{when:.5e} {level}", f"{when + EDGE:.5e} {value}"]
+        level = value
+    return " ".join(out)
+
+
+def sources(core, vdd, codes, levels):
+    """Codes and controls from pwl sources through kit buffers.
+
+    codes is [(time, coarse, fine)], levels maps a control to [(time, bit)].
+    """
+    lines = []
+    for bit in range(core.coarse_bits):
+        points = [(when, core.coarse_bits_of(c)[bit]) for when, c, _ in codes]
+        lines.append(f"vs_coarse{bit} s_coarse{bit} 0 pwl({pwl(points, vdd)})")
+    for bit in range(core.fine_bits):
+        points = [(when, core.fine_bits_of(f)[bit]) for when, _, f in codes]
+        lines.append(f"vs_fine{bit} s_fine{bit} 0 pwl({pwl(points, vdd)})")
+    for name, points in levels.items():
+        lines.append(f"vs_{name} s_{name} 0 pwl({pwl(points, vdd)})")
+    for name in core.controls():
+        lines.append(f"xb_{name} b_{name} s_{name} vddl 0 sg13g2_buf_1")
+    return "\n".join(lines) + "\n"
+
+
+def clock_edges(vdd, edges):
+    """Input clock from [(rise, high)] through a source impedance and a kit buffer."""
+    points = ["0 0"]
+    for rise, high in edges:
+        points += [f"{rise:.5e} 0", f"{rise + EDGE:.5e} {vdd}",
+                   f"{rise + high:.5e} {vdd}", f"{rise + high + EDGE:.5e} 0"]
+    return (f"vclk clk_src 0 pwl({' '.join(points)})\n"
+            "rclk clk_src clk_drv 100\n"
+            "xclkbuf clk_in clk_drv vddl 0 sg13g2_buf_8\n"
+            "cw_clk clk_in 0 10f\n")
+
+
+# ---------------------------------------------------------------------------
+# Line deck
+# ---------------------------------------------------------------------------
+
+def line_plan(bursts):
+    """Input edges, code windows and the code schedule of one line run."""
+    edges, windows = [], []
+    when = START
+    if bursts:
+        for duty in BURST_DUTIES:
+            first = when
+            for _ in range(BURST_PULSES):
+                edges.append((when, duty * BURST_PERIOD))
+                when += BURST_PERIOD
+            windows.append(("burst", duty, first, when))
+        when += GAP
+    run_from = when - GAP / 2
+    codes = [(0.0, 0, 0)]
+    load_now = [(0.0, 0)]
+    for coarse, fine in LINE_CODES:
+        when += LOAD_LEAD
+        codes.append((when - LOAD_LEAD, coarse, fine))
+        load_now += [(when - 0.6e-9, 1), (when - 0.3e-9, 0)]
+        upper = PASS_UPPER[0] + (coarse + fine / 32) * PASS_UPPER[1]
+        edges.append((when, 0.4e-9))
+        stop = when + 2 * upper + GAP
+        windows.append(("code", (coarse, fine), when, stop))
+        when = stop
+    levels = {"run": [(0.0, 0), (run_from, 1)], "load": [(0.0, 0)], "acquire": [(0.0, 0)],
+              "bias_en": [(0.0, 1)], "load_now": load_now}
+    return edges, windows, codes, levels, when
+
+
+def line_deck(setup, core, header, bias, bursts):
+    vdd = setup.vdd
+    edges, windows, codes, levels, stop = line_plan(bursts)
+    deck = "\n".join([
+        "model bench: line at seven codes and the pulse at 25 and 75 percent duty",
+        header, setup.cells(), fixture(vdd), clock_edges(vdd, edges),
+        core.instance(), sources(core, vdd, codes, levels), preset_bias(vdd, *bias),
+        ".option method=trap klu",
+        f".tran 2p {stop:.4e} 0 20p",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        "wrdata line.txt v(clk_in) v(xdut.m) v(xdut.a) v(xdut.x)",
+        ".endc", ".end", ""])
+    return deck, windows
+
+
+def widths(time, signal, level, start, stop):
+    rises = edge_times(time, signal, level, "rise", start, stop)
+    falls = edge_times(time, signal, level, "fall", start, stop)
+    result = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            result.append(after[0] - rise)
+    return rises, np.array(result)
+
+
+def line_figures(wave, vdd, windows):
+    """Pass at each code, the split at code 0 and the pulse widths."""
+    t = wave["time"]
+    m, a, x = wave["v(xdut.m)"], wave["v(xdut.a)"], wave["v(xdut.x)"]
+    half = vdd / 2
+    rows, figures = [], {}
+    m_widths, x_widths = [], []
+    for kind, label, start, stop in windows:
+        rises, spans = widths(t, m, half, start, stop)
+        if kind == "burst":
+            if rises.size != BURST_PULSES or spans.size != BURST_PULSES:
+                raise BenchError(f"burst at {label:.2f} duty: {rises.size} pulses at m, "
+                                 f"{BURST_PULSES} expected")
+            figures[f"pulse_d{round(label * 100)}_s"] = float(spans[-1])
+            continue
+        coarse, fine = label
+        if rises.size != 2 or spans.size != 2:
+            raise BenchError(f"code ({coarse}, {fine}): {rises.size} pulses at m, two expected")
+        rows.append((coarse, fine, float(rises[1] - rises[0])))
+        m_widths.append(spans[0])
+        x_rises, x_spans = widths(t, x, half, start, stop)
+        if x_rises.size < 1 or x_spans.size < 1:
+            raise BenchError(f"code ({coarse}, {fine}): no pulse at x")
+        x_widths.append(x_spans[0])
+        if (coarse, fine) == (0, 0):
+            a_rises = edge_times(t, a, half, "rise", start, stop)
+            if a_rises.size < 1:
+                raise BenchError("code (0, 0): no pulse at a")
+            clk = edge_times(t, wave["v(clk_in)"], half, "rise", start - 0.1e-9, stop)
+            if clk.size < 1:
+                raise BenchError("code (0, 0): no input edge")
+            figures["entry_s"] = float(rises[0] - clk[0])
+            figures["m_to_a_s"] = float(a_rises[0] - rises[0])
+            figures["x_to_m_s"] = float(rises[1] - x_rises[0])
+    figures["pulse_s"] = float(np.mean(m_widths))
+    figures["x_pulse_s"] = float(np.mean(x_widths))
+    return rows, figures
+
+
+# ---------------------------------------------------------------------------
+# Detector and logic path deck
+# ---------------------------------------------------------------------------
+
+def detector_deck(setup, header, pfd_ports):
+    """pfd offset sweep and the logic path through clock_div4, one run."""
+    vdd = setup.vdd
+    cycles = SWEEP_CYCLES
+    stop = (cycles + 1) * SWEEP_PERIOD
+    ref, fb, retime, clear = ["0 0"], ["0 0"], ["0 0"], ["0 0"]
+    for k in range(cycles):
+        base = 0.5e-9 + k * SWEEP_PERIOD
+        shift = SWEEP_FIRST + k * SWEEP_STEP
+        for points, rise, high in ((ref, base, 0.2e-9), (fb, base + shift, 0.2e-9),
+                                   (retime, base + 0.3e-9, 0.9e-9), (clear, base + 1.35e-9, 0.15e-9)):
+            points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd}",
+                       f"{rise + high:.6e} {vdd}", f"{rise + high + EDGE:.6e} 0"]
+    nets = {"ref": "ref", "fb": "fb", "rst_n": "rst_n", "retime": "retime", "clear": "clear",
+            "clk_div4": "div_ref", "late": "late", "seen": "seen", "up": "up", "dn": "dn",
+            "vdd": "vdd", "vss": "0"}
+    unknown = [p for p in pfd_ports if p not in nets]
+    if unknown:
+        raise BenchError(f"pfd ports not known to the bench: {unknown}")
+    period = 2e-9
+    deck = "\n".join([
+        "model bench: detector offset and logic path",
+        header, setup.cells(),
+        f"vdd vdd 0 pwl(0 0 0.3n {vdd})",
+        f"vddl vddl 0 pwl(0 0 0.3n {vdd})",
+        f"vrst rst_src 0 pwl(0 0 0.4n 0 0.45n {vdd})",
+        "xrstbuf rst_n rst_src vddl 0 sg13g2_buf_1",
+        "* ref and fb from equal kit drivers and wires",
+        f"vref ref_src 0 pwl({' '.join(ref)})",
+        f"vfb fb_src 0 pwl({' '.join(fb)})",
+        "rref ref_src ref_drv 100", "rfb fb_src fb_drv 100",
+        "xbref ref ref_drv vddl 0 sg13g2_buf_2", "xbfb fb fb_drv vddl 0 sg13g2_buf_2",
+        "cwref ref 0 3f", "cwfb fb 0 3f",
+        f"vrt rt_src 0 pwl({' '.join(retime)})", "xbrt retime rt_src vddl 0 sg13g2_buf_1",
+        f"vcl cl_src 0 pwl({' '.join(clear)})", "xbcl clear cl_src vddl 0 sg13g2_buf_1",
+        f"vdv dv_src 0 pulse(0 {vdd} 0.2n {EDGE} {EDGE} 3.9n 8n)",
+        "xbdv div_ref dv_src vddl 0 sg13g2_buf_1",
+        "xpfd " + " ".join(nets[p] for p in pfd_ports) + " pfd",
+        "cup up 0 2f", "cdn dn 0 2f", "xblate late_b late vddl 0 sg13g2_buf_1",
+        "xbseen seen_b seen vddl 0 sg13g2_buf_1",
+        "* logic path: divider, clock tree buffer, kit flop, kit buffer, code_latch input",
+        f"vclk clk_src 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})",
+        "rclk clk_src clk_drv 100", "xclkbuf clk_in clk_drv vddl 0 sg13g2_buf_8", "cw_clk clk_in 0 10f",
+        "xdiv clk_in rst_n clk_div4 vdd 0 clock_div4",
+        "xtree tree clk_div4 vdd 0 sg13g2_buf_4", "ctree tree 0 30f",
+        "xflop tog_d tree rst_n flop_q tog_d vdd 0 sg13g2_dfrbp_1",
+        "xout code flop_q vdd 0 sg13g2_buf_1", "ccode code 0 20f",
+        ".option method=trap klu",
+        f".tran 1p {stop:.4e}",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        "wrdata detector.txt v(late) v(clk_in) v(code)",
+        ".endc", ".end", ""])
+    return deck
+
+
+def detector_offset(wave, vdd):
+    """fb lead at which the decision flips, from the sweep; t_off = -flip."""
+    t, late = wave["time"], wave["v(late)"]
+    decisions = []
+    for k in range(SWEEP_CYCLES):
+        at = 0.5e-9 + k * SWEEP_PERIOD + 1.3e-9 + 0.6e-9
+        value = float(np.interp(at, t, late))
+        if 0.2 * vdd < value < 0.8 * vdd:
+            raise BenchError(f"detector sweep cycle {k}: late at {value:.3f} V, not a level")
+        decisions.append(value > vdd / 2)
+    flips = [k for k in range(1, SWEEP_CYCLES) if decisions[k] != decisions[k - 1]]
+    if len(flips) != 1 or decisions[0] or not decisions[-1]:
+        raise BenchError(f"detector sweep is not one flip from early to late: {decisions}")
+    k = flips[0]
+    flip = SWEEP_FIRST + (k - 0.5) * SWEEP_STEP
+    return -flip
+
+
+def logic_delay(wave, vdd):
+    """Worst clk_in rise to code edge over the flop's toggles."""
+    t = wave["time"]
+    clk = edge_times(t, wave["v(clk_in)"], vdd / 2, "rise")
+    code = np.sort(np.concatenate([edge_times(t, wave["v(code)"], vdd / 2, "rise"),
+                                   edge_times(t, wave["v(code)"], vdd / 2, "fall")]))
+    if code.size < 3:
+        raise BenchError(f"logic path: {code.size} edges at the flop's buffer, three or more expected")
+    delays = []
+    for edge in code:
+        before = clk[clk < edge]
+        if not before.size:
+            raise BenchError("logic path: an output edge before the first input edge")
+        delays.append(edge - before[-1])
+    return float(max(delays))
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def drift_temperature(temp):
+    low, high = TEMP_RANGE
+    return temp + DRIFT if temp + DRIFT <= high else temp - DRIFT
+
+
+def header_at(header, temp):
+    lines, found = [], False
+    for line in header.splitlines():
+        words = line.lower().split()
+        if words and words[0] == ".temp":
+            lines.append(f".temp {temp:g}")
+            found = True
+        elif words and words[0] == ".option" and "temp=" in line.lower():
+            lines.append(re.sub(r"(?i)\btemp\s*=\s*[-+0-9.eE]+", f"temp={temp:g}", line))
+            found = True
+        else:
+            lines.append(line)
+    if not found:
+        raise BenchError("no temperature line in the corner header")
+    return "\n".join(lines) + "\n"
+
+
+def cpu():
+    own, children = os.times()[0:2], os.times()[2:4]
+    return sum(own) + sum(children)
+
+
+def measure(setup, profile):
+    cells = (ROOT / "analog" / "dcc_core.sp").read_text()
+    core = Core(subckt_ports(cells, "dcc_core"))
+    pfd_ports = subckt_ports(setup.cells(), "pfd")
+    header = setup.header()
+    other = drift_temperature(setup.temp)
+
+    started = cpu()
+    bias = bias_point(setup)
+    profile.append(("bias point", cpu() - started))
+
+    values = {"temp": setup.temp, "drift_temp": other}
+    for label, temp, bursts in (("", setup.temp, True), ("drift_", other, False)):
+        started = cpu()
+        deck, windows = line_deck(setup, core, header_at(header, temp), bias, bursts)
+        setup.run(f"line_{label or 'corner'}", deck)
+        wave = read_wrdata(setup.folder / "line.txt")
+        rows, figures = line_figures(wave, setup.vdd, windows)
+        values[f"{label}rows"] = rows
+        for name, value in figures.items():
+            values[f"{label}{name}"] = value
+        profile.append((f"line at {temp:g} C", cpu() - started))
+
+    started = cpu()
+    setup.run("detector", detector_deck(setup, header, pfd_ports))
+    wave = read_wrdata(setup.folder / "detector.txt")
+    values["detector_offset_s"] = detector_offset(wave, setup.vdd)
+    values["logic_s"] = logic_delay(wave, setup.vdd)
+    profile.append(("detector and logic path", cpu() - started))
+    return values
+
+
+def write_measured(path, values):
+    lines = []
+    for key, value in values.items():
+        if key.endswith("rows"):
+            for coarse, fine, delay in value:
+                lines.append(f"{key[:-4]}pass {coarse} {fine} {delay:.6e}")
+        else:
+            lines.append(f"{key} {value:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model bench")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--measured", default=None, help="reuse a measured file, no simulation")
+    args = parser.parse_args()
+
+    profile = []
+    started = cpu()
+    try:
+        if args.measured:
+            path = pathlib.Path(args.measured)
+            folder = path.parent
+        else:
+            setup = Setup(args.corner, args.folder)
+            folder = setup.folder
+            path = folder / "model_measured.txt"
+            write_measured(path, measure(setup, profile))
+        corner = Corner.from_file(path)
+        model_started = cpu()
+        result = cases.all_cases(corner)
+        profile.append(("model", cpu() - model_started))
+    except (BenchError, WaveformError, CornerError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    with open(folder / "model_profile.txt", "w") as handle:
+        for name, seconds in profile:
+            handle.write(f"{name:28s} {seconds:8.1f} s\n")
+        handle.write(f"{'total':28s} {cpu() - started:8.1f} s\n")
+    for name, value in corner.figures().items():
+        print(f"{name} = {value:.6g}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    missing = [name for name in cases.ROWS if name not in result]
+    if missing:
+        print(f"model bench: no figure for {missing}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
