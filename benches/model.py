@@ -15,7 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import numpy as np                                                       # noqa: E402
 
 from marten.bench import ROOT, BenchError, Setup                         # noqa: E402
-from marten.deck import EDGE, bias_point, fixture, preset_bias          # noqa: E402
+from marten.deck import EDGE, bias_point                                # noqa: E402
 from marten.waveform import WaveformError, edge_times, read_wrdata      # noqa: E402
 from model import cases                                                  # noqa: E402
 from model.corner import Corner, CornerError                             # noqa: E402
@@ -24,22 +24,31 @@ from model.corner import Corner, CornerError                             # noqa:
 # Measurement plan
 # ---------------------------------------------------------------------------
 
-# (coarse, fine) in codes of 32 fine steps a coarse step
-LINE_CODES = [(0, 0), (0, 8), (0, 16), (0, 24), (1, 0), (8, 0), (15, 0)]
-START = 5e-9
+# (coarse, fine) in codes of 32 fine steps a coarse step. Every unit is the
+# same cell, so codes 0, 1 and 8 fit the step, and a long code would cost a
+# minute of the budget for a figure that the fit gives.
+LINE_CODES = [(0, 0), (0, 8), (0, 16), (0, 24), (1, 0), (8, 0)]
+DRIFT_CODES = [(0, 0), (8, 0)]
+START = 1.5e-9
+RESET = 0.8e-9
 GAP = 0.5e-9
-LOAD_LEAD = 0.8e-9
-PASS_UPPER = (1.15e-9, 0.30e-9)                # offset and coarse step above every corner
+LOAD_LEAD = 0.5e-9
+
+# Pass at code 0 and coarse step, about 1.3 times the budgets, for spacing
+# the input pulses. A window that is too short shows as a pulse count.
+PASS_UPPER = {"typical": (1.05e-9, 0.23e-9), "slow": (1.3e-9, 0.32e-9), "fast": (0.95e-9, 0.18e-9)}
+HOT_SCALE = 1.3                                # a drift of 100 degrees upwards
+
 BURST_PERIOD = 2e-9                            # 500 MHz
 BURST_DUTIES = (0.25, 0.75)
-BURST_PULSES = 4
+BURST_PULSES = 3
 DRIFT = 100.0                                  # degrees
 TEMP_RANGE = (-40.0, 125.0)
 
-# detector sweep: fb minus ref from -11.5 to +11.5 ps, 1 ps a cycle
-SWEEP_FIRST = -11.5e-12
-SWEEP_STEP = 1e-12
-SWEEP_CYCLES = 24
+# detector sweep: fb minus ref, one a cycle, in ps; the half picoseconds keep
+# the two edges apart, where a coincidence stops the fast corner
+SWEEP_SHIFTS = [-40.5, -20.5, -10.5, -6.5, -4.5, -3.5, -2.5, -1.5, -0.5,
+                0.5, 1.5, 2.5, 3.5, 4.5, 6.5, 10.5, 20.5, 40.5]
 SWEEP_PERIOD = 2e-9
 
 
@@ -63,18 +72,19 @@ def subckt_ports(text, name):
 
 
 class Core:
-    """Bus widths and code encoding of the dcc_core in the tree."""
+    """Bus widths and code encoding of the line in the tree."""
 
-    def __init__(self, ports):
-        self.ports = ports
-        self.coarse_bits = sum(1 for p in ports if re.fullmatch(r"coarse\d+", p))
-        self.fine_bits = sum(1 for p in ports if re.fullmatch(r"fine\d+", p))
-        self.tdc_bits = sum(1 for p in ports if re.fullmatch(r"tdc\d+", p))
+    def __init__(self, coarse_ports, fine_ports):
+        self.coarse_ports = coarse_ports
+        self.fine_ports = fine_ports
+        self.coarse_bits = sum(1 for p in coarse_ports if re.fullmatch(r"sel\d+", p))
+        self.fine_bits = sum(1 for p in fine_ports if re.fullmatch(r"en\d+", p))
+        self.tdc_bits = sum(1 for p in coarse_ports if re.fullmatch(r"tdc\d+", p))
         # Revision 2: 16 units, fine[15] picks the pair, 32 fine codes a step.
-        # The first loop's core: 32 units, a thermometer of 16 fine codes.
+        # The first loop's line: 32 units, a thermometer of 16 fine codes.
         self.paired = self.coarse_bits == 16
         if (self.coarse_bits, self.fine_bits) not in ((16, 16), (32, 16)):
-            raise BenchError(f"dcc_core with {self.coarse_bits} coarse and {self.fine_bits} fine bits")
+            raise BenchError(f"line with {self.coarse_bits} coarse and {self.fine_bits} fine bits")
 
     def fine_bits_of(self, fine):
         if self.paired:
@@ -87,15 +97,54 @@ class Core:
     def coarse_bits_of(self, coarse):
         return [coarse > j for j in range(self.coarse_bits)]
 
-    def instance(self):
-        nets = {"vss": "0"}
-        for port in self.ports:
-            if re.fullmatch(r"(coarse|fine)\d+|bias_en|run|acquire|load|load_now", port):
-                nets[port] = "b_" + port
-        return "xdut " + " ".join(nets.get(port, port) for port in self.ports) + " dcc_core\n"
+    def code_nets(self):
+        return ([f"sel{j}" for j in range(self.coarse_bits)]
+                + [f"en{j}" for j in range(self.fine_bits)])
 
-    def controls(self):
-        return [p for p in self.ports if re.fullmatch(r"(coarse|fine)\d+|bias_en|run|acquire|load|load_now", p)]
+
+# nets of the line's blocks by port name, as dcc_core wires them
+NETS = {
+    "clk_in": "clk_in", "p_in": "p_in", "x": "x", "a": "a", "h": "h", "b": "b",
+    "la": "la", "lh": "lh", "lb": "lb", "acquire": "acquire", "run": "run",
+    "rst_n": "rst_n", "m": "m", "ref": "ref", "fb": "fb", "pass": "pass",
+    "first": "first", "strobe": "first", "clear": "clear", "tdc_clk": "tdc_clk",
+    "done": "done", "vbp": "vbp", "vbn": "vbn", "en": "bias_en", "retime": "q",
+    "clk_div4": "clk_div4", "late": "late", "seen": "seen", "up": "up", "dn": "dn",
+    "q": "q", "clk_out": "clk_out", "vdd": "vdd", "vss": "0",
+}
+
+
+def instance(name, cell, ports):
+    nets = []
+    for port in ports:
+        if re.fullmatch(r"(sel|en|tdc)\d+", port):
+            nets.append(port)
+        elif port in NETS:
+            nets.append(NETS[port])
+        else:
+            raise BenchError(f"{cell} port {port} is not known to the bench")
+    return f"{name} " + " ".join(nets) + f" {cell}\n"
+
+
+def line_circuit(core, leaves):
+    """dcc_core without the code latch and the divider; codes come from sources.
+
+    The code latch's inputs on a, x and first are estimated loads.
+    """
+    lines = [
+        instance("xpulse", "pulse_gen", subckt_ports(leaves, "pulse_gen")),
+        instance("xsteer", "steer", subckt_ports(leaves, "steer")),
+        instance("xcoarse", "coarse_line", core.coarse_ports),
+        instance("xfine", "fine_line", core.fine_ports),
+        instance("xbias", "bias_ref", subckt_ports(leaves, "bias_ref")),
+        instance("xpfd", "pfd", subckt_ports(leaves, "pfd")),
+        instance("xtoggle", "toggle_flop", subckt_ports(leaves, "toggle_flop")),
+        instance("xout", "out_buffer", subckt_ports(leaves, "out_buffer")),
+        "* code latch inputs, output pin",
+        "clat_a a 0 2f", "clat_x x 0 2f", "clat_first first 0 2f",
+        "rwire clk_out out_far 100", "cwire clk_out 0 20f", "cload out_far 0 300f",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def pwl(points, vdd):
@@ -118,14 +167,15 @@ def sources(core, vdd, codes, levels):
     lines = []
     for bit in range(core.coarse_bits):
         points = [(when, core.coarse_bits_of(c)[bit]) for when, c, _ in codes]
-        lines.append(f"vs_coarse{bit} s_coarse{bit} 0 pwl({pwl(points, vdd)})")
+        lines.append(f"vs_sel{bit} s_sel{bit} 0 pwl({pwl(points, vdd)})")
     for bit in range(core.fine_bits):
         points = [(when, core.fine_bits_of(f)[bit]) for when, _, f in codes]
-        lines.append(f"vs_fine{bit} s_fine{bit} 0 pwl({pwl(points, vdd)})")
+        lines.append(f"vs_en{bit} s_en{bit} 0 pwl({pwl(points, vdd)})")
     for name, points in levels.items():
         lines.append(f"vs_{name} s_{name} 0 pwl({pwl(points, vdd)})")
-    for name in core.controls():
-        lines.append(f"xb_{name} b_{name} s_{name} vddl 0 sg13g2_buf_1")
+    for name in core.code_nets() + list(levels):
+        target = NETS.get(name, name)
+        lines.append(f"xb_{name} {target} s_{name} vddl 0 sg13g2_buf_1")
     return "\n".join(lines) + "\n"
 
 
@@ -145,46 +195,53 @@ def clock_edges(vdd, edges):
 # Line deck
 # ---------------------------------------------------------------------------
 
-def line_plan(bursts):
+def line_plan(codes_to_measure, upper):
     """Input edges, code windows and the code schedule of one line run."""
+    offset, step = upper
     edges, windows = [], []
     when = START
-    if bursts:
-        for duty in BURST_DUTIES:
-            first = when
-            for _ in range(BURST_PULSES):
-                edges.append((when, duty * BURST_PERIOD))
-                when += BURST_PERIOD
-            windows.append(("burst", duty, first, when))
-        when += GAP
-    run_from = when - GAP / 2
-    codes = [(0.0, 0, 0)]
-    load_now = [(0.0, 0)]
-    for coarse, fine in LINE_CODES:
-        when += LOAD_LEAD
-        codes.append((when - LOAD_LEAD, coarse, fine))
-        load_now += [(when - 0.6e-9, 1), (when - 0.3e-9, 0)]
-        upper = PASS_UPPER[0] + (coarse + fine / 32) * PASS_UPPER[1]
+    codes = [(0.0, *codes_to_measure[0])]
+    for index, (coarse, fine) in enumerate(codes_to_measure):
+        if index:
+            codes.append((when - LOAD_LEAD, coarse, fine))
         edges.append((when, 0.4e-9))
-        stop = when + 2 * upper + GAP
-        windows.append(("code", (coarse, fine), when, stop))
-        when = stop
-    levels = {"run": [(0.0, 0), (run_from, 1)], "load": [(0.0, 0)], "acquire": [(0.0, 0)],
-              "bias_en": [(0.0, 1)], "load_now": load_now}
+        stop = when + 2 * (offset + (coarse + fine / 32) * step) + GAP
+        windows.append(((coarse, fine), when, stop))
+        when = stop + LOAD_LEAD
+    levels = {"run": [(0.0, 1)], "acquire": [(0.0, 0)], "bias_en": [(0.0, 1)],
+              "clk_div4": [(0.0, 0)], "clear": [(0.0, 0)]}
     return edges, windows, codes, levels, when
 
 
-def line_deck(setup, core, header, bias, bursts):
+def pass_upper(corner, hotter):
+    offset, step = PASS_UPPER.get(corner, PASS_UPPER["slow"])
+    scale = HOT_SCALE if hotter else 1.0
+    return offset * scale, step * scale
+
+
+def supplies(vdd):
+    """Supplies from 0 V, so the operating point is the trivial one, and reset."""
+    return "\n".join([
+        f"vdd vdd 0 pwl(0 0 0.3n {vdd})",
+        "* kit buffers and sources on their own supply",
+        f"vddl vddl 0 pwl(0 0 0.3n {vdd})",
+        f"vrst rst_src 0 pwl(0 0 {RESET:.3e} 0 {RESET + EDGE:.3e} {vdd})",
+        "xrstbuf rst_n rst_src vddl 0 sg13g2_buf_1",
+    ]) + "\n"
+
+
+def line_deck(setup, core, leaves, header, bias, codes_to_measure, upper):
     vdd = setup.vdd
-    edges, windows, codes, levels, stop = line_plan(bursts)
+    edges, windows, codes, levels, stop = line_plan(codes_to_measure, upper)
     deck = "\n".join([
-        "model bench: line at seven codes and the pulse at 25 and 75 percent duty",
-        header, setup.cells(), fixture(vdd), clock_edges(vdd, edges),
-        core.instance(), sources(core, vdd, codes, levels), preset_bias(vdd, *bias),
+        "model bench: pass of the line at a few codes, one input pulse a code",
+        header, setup.cells(), supplies(vdd), clock_edges(vdd, edges),
+        line_circuit(core, leaves), sources(core, vdd, codes, levels),
+        f".ic v(vbn)={bias[0]:.4f} v(vbp)={bias[1] - vdd:.4f}",
         ".option method=trap klu",
-        f".tran 2p {stop:.4e} 0 20p",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata line.txt v(clk_in) v(xdut.m) v(xdut.a) v(xdut.x)",
+        f".tran 2p {stop:.4e} 0 100p",
+        ".control", "run", "rusage time", "set wr_singlescale", "set wr_vecnames",
+        "wrdata line.txt v(clk_in) v(m) v(a) v(x)",
         ".endc", ".end", ""])
     return deck, windows
 
@@ -203,19 +260,12 @@ def widths(time, signal, level, start, stop):
 def line_figures(wave, vdd, windows):
     """Pass at each code, the split at code 0 and the pulse widths."""
     t = wave["time"]
-    m, a, x = wave["v(xdut.m)"], wave["v(xdut.a)"], wave["v(xdut.x)"]
+    m, a, x = wave["v(m)"], wave["v(a)"], wave["v(x)"]
     half = vdd / 2
     rows, figures = [], {}
     m_widths, x_widths = [], []
-    for kind, label, start, stop in windows:
+    for (coarse, fine), start, stop in windows:
         rises, spans = widths(t, m, half, start, stop)
-        if kind == "burst":
-            if rises.size != BURST_PULSES or spans.size != BURST_PULSES:
-                raise BenchError(f"burst at {label:.2f} duty: {rises.size} pulses at m, "
-                                 f"{BURST_PULSES} expected")
-            figures[f"pulse_d{round(label * 100)}_s"] = float(spans[-1])
-            continue
-        coarse, fine = label
         if rises.size != 2 or spans.size != 2:
             raise BenchError(f"code ({coarse}, {fine}): {rises.size} pulses at m, two expected")
         rows.append((coarse, fine, float(rises[1] - rises[0])))
@@ -226,11 +276,9 @@ def line_figures(wave, vdd, windows):
         x_widths.append(x_spans[0])
         if (coarse, fine) == (0, 0):
             a_rises = edge_times(t, a, half, "rise", start, stop)
-            if a_rises.size < 1:
-                raise BenchError("code (0, 0): no pulse at a")
             clk = edge_times(t, wave["v(clk_in)"], half, "rise", start - 0.1e-9, stop)
-            if clk.size < 1:
-                raise BenchError("code (0, 0): no input edge")
+            if a_rises.size < 1 or clk.size < 1:
+                raise BenchError("code (0, 0): no pulse at a or no input edge")
             figures["entry_s"] = float(rises[0] - clk[0])
             figures["m_to_a_s"] = float(a_rises[0] - rises[0])
             figures["x_to_m_s"] = float(rises[1] - x_rises[0])
@@ -240,18 +288,66 @@ def line_figures(wave, vdd, windows):
 
 
 # ---------------------------------------------------------------------------
+# Pulse deck
+# ---------------------------------------------------------------------------
+
+def pulse_deck(setup, header, steer_ports):
+    """pulse_gen and steer at 500 MHz, 25 then 75 % duty, m loaded as in the line."""
+    vdd = setup.vdd
+    edges, windows, when = [], [], 1e-9
+    for duty in BURST_DUTIES:
+        first = when
+        for _ in range(BURST_PULSES):
+            edges.append((when, duty * BURST_PERIOD))
+            when += BURST_PERIOD
+        windows.append((duty, first, when))
+    nets = {"p_in": "p_in", "x": "0", "a": "0", "acquire": "0", "run": "vdd", "rst_n": "rst_n",
+            "m": "m", "ref": "ref", "fb": "fb", "pass": "pass", "first": "first", "strobe": "first",
+            "clear": "clear", "tdc_clk": "tdc_clk", "done": "done", "vdd": "vdd", "vss": "0"}
+    unknown = [p for p in steer_ports if p not in nets]
+    if unknown:
+        raise BenchError(f"steer ports not known to the bench: {unknown}")
+    deck = "\n".join([
+        "model bench: pulse at m at 25 and 75 percent duty",
+        header, setup.cells(), supplies(vdd),
+        clock_edges(vdd, edges),
+        "xpulse clk_in p_in vdd 0 pulse_gen",
+        "xsteer " + " ".join(nets[p] for p in steer_ports) + " steer",
+        "* m drives the first lattice unit, turning, the toggle flop and a TDC flop",
+        "xunit m 0 0 unit_f unit_r unit_tf unit_tr vdd 0 lattice_unit",
+        "xtog m pass rst_n q vdd 0 toggle_flop",
+        "xtdc m 0 tdc_m vdd 0 dflop",
+        "cq q 0 5f", "cw_m m 0 5f", "cref ref 0 5f", "cfb fb 0 5f",
+        ".option method=trap klu",
+        f".tran 1p {when:.4e} 0 20p",
+        ".control", "run", "rusage time", "set wr_singlescale", "set wr_vecnames",
+        "wrdata pulse.txt v(m)",
+        ".endc", ".end", ""])
+    return deck, windows
+
+
+def pulse_figures(wave, vdd, windows):
+    figures = {}
+    for duty, start, stop in windows:
+        rises, spans = widths(wave["time"], wave["v(m)"], vdd / 2, start, stop)
+        if rises.size != BURST_PULSES or spans.size != BURST_PULSES:
+            raise BenchError(f"{duty:.2f} duty: {rises.size} pulses at m, {BURST_PULSES} expected")
+        figures[f"pulse_d{round(duty * 100)}_s"] = float(spans[-1])
+    return figures
+
+
+# ---------------------------------------------------------------------------
 # Detector and logic path deck
 # ---------------------------------------------------------------------------
 
 def detector_deck(setup, header, pfd_ports):
     """pfd offset sweep and the logic path through clock_div4, one run."""
     vdd = setup.vdd
-    cycles = SWEEP_CYCLES
-    stop = (cycles + 1) * SWEEP_PERIOD
+    stop = (len(SWEEP_SHIFTS) + 0.5) * SWEEP_PERIOD
     ref, fb, retime, clear = ["0 0"], ["0 0"], ["0 0"], ["0 0"]
-    for k in range(cycles):
+    for k, shift in enumerate(SWEEP_SHIFTS):
         base = 0.5e-9 + k * SWEEP_PERIOD
-        shift = SWEEP_FIRST + k * SWEEP_STEP
+        shift *= 1e-12
         for points, rise, high in ((ref, base, 0.2e-9), (fb, base + shift, 0.2e-9),
                                    (retime, base + 0.3e-9, 0.9e-9), (clear, base + 1.35e-9, 0.15e-9)):
             points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd}",
@@ -265,11 +361,7 @@ def detector_deck(setup, header, pfd_ports):
     period = 2e-9
     deck = "\n".join([
         "model bench: detector offset and logic path",
-        header, setup.cells(),
-        f"vdd vdd 0 pwl(0 0 0.3n {vdd})",
-        f"vddl vddl 0 pwl(0 0 0.3n {vdd})",
-        f"vrst rst_src 0 pwl(0 0 0.4n 0 0.45n {vdd})",
-        "xrstbuf rst_n rst_src vddl 0 sg13g2_buf_1",
+        header, setup.cells(), supplies(vdd),
         "* ref and fb from equal kit drivers and wires",
         f"vref ref_src 0 pwl({' '.join(ref)})",
         f"vfb fb_src 0 pwl({' '.join(fb)})",
@@ -288,31 +380,31 @@ def detector_deck(setup, header, pfd_ports):
         "rclk clk_src clk_drv 100", "xclkbuf clk_in clk_drv vddl 0 sg13g2_buf_8", "cw_clk clk_in 0 10f",
         "xdiv clk_in rst_n clk_div4 vdd 0 clock_div4",
         "xtree tree clk_div4 vdd 0 sg13g2_buf_4", "ctree tree 0 30f",
-        "xflop tog_d tree rst_n flop_q tog_d vdd 0 sg13g2_dfrbp_1",
+        "xflop flop_q tog_d tree tog_d rst_n vdd 0 sg13g2_dfrbp_1",
         "xout code flop_q vdd 0 sg13g2_buf_1", "ccode code 0 20f",
         ".option method=trap klu",
-        f".tran 1p {stop:.4e}",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        f".tran 1p {stop:.4e} 0 20p",
+        ".control", "run", "rusage time", "set wr_singlescale", "set wr_vecnames",
         "wrdata detector.txt v(late) v(clk_in) v(code)",
         ".endc", ".end", ""])
     return deck
 
 
 def detector_offset(wave, vdd):
-    """fb lead at which the decision flips, from the sweep; t_off = -flip."""
+    """Offset t_off of the model: the decision flips at fb - ref = -t_off."""
     t, late = wave["time"], wave["v(late)"]
     decisions = []
-    for k in range(SWEEP_CYCLES):
-        at = 0.5e-9 + k * SWEEP_PERIOD + 1.3e-9 + 0.6e-9
+    for k, shift in enumerate(SWEEP_SHIFTS):
+        at = 0.5e-9 + k * SWEEP_PERIOD + 1.3e-9 + 0.3e-9
         value = float(np.interp(at, t, late))
         if 0.2 * vdd < value < 0.8 * vdd:
-            raise BenchError(f"detector sweep cycle {k}: late at {value:.3f} V, not a level")
+            raise BenchError(f"detector at fb - ref = {shift} ps: late at {value:.3f} V, not a level")
         decisions.append(value > vdd / 2)
-    flips = [k for k in range(1, SWEEP_CYCLES) if decisions[k] != decisions[k - 1]]
+    flips = [k for k in range(1, len(decisions)) if decisions[k] != decisions[k - 1]]
     if len(flips) != 1 or decisions[0] or not decisions[-1]:
         raise BenchError(f"detector sweep is not one flip from early to late: {decisions}")
     k = flips[0]
-    flip = SWEEP_FIRST + (k - 0.5) * SWEEP_STEP
+    flip = 0.5 * (SWEEP_SHIFTS[k - 1] + SWEEP_SHIFTS[k]) * 1e-12
     return -flip
 
 
@@ -365,9 +457,9 @@ def cpu():
 
 
 def measure(setup, profile):
-    cells = (ROOT / "analog" / "dcc_core.sp").read_text()
-    core = Core(subckt_ports(cells, "dcc_core"))
-    pfd_ports = subckt_ports(setup.cells(), "pfd")
+    leaves = setup.cells()
+    core = Core(subckt_ports((ROOT / "analog" / "coarse_line.sp").read_text(), "coarse_line"),
+                subckt_ports(leaves, "fine_line"))
     header = setup.header()
     other = drift_temperature(setup.temp)
 
@@ -376,19 +468,30 @@ def measure(setup, profile):
     profile.append(("bias point", cpu() - started))
 
     values = {"temp": setup.temp, "drift_temp": other}
-    for label, temp, bursts in (("", setup.temp, True), ("drift_", other, False)):
+    runs = (("", setup.temp, LINE_CODES, False), ("drift_", other, DRIFT_CODES, other > setup.temp))
+    for prefix, temp, codes_to_measure, hotter in runs:
         started = cpu()
-        deck, windows = line_deck(setup, core, header_at(header, temp), bias, bursts)
-        setup.run(f"line_{label or 'corner'}", deck)
+        upper = pass_upper(setup.corner, hotter)
+        deck, windows = line_deck(setup, core, leaves, header_at(header, temp), bias,
+                                  codes_to_measure, upper)
+        setup.run(f"line_{prefix or 'corner'}", deck)
         wave = read_wrdata(setup.folder / "line.txt")
         rows, figures = line_figures(wave, setup.vdd, windows)
-        values[f"{label}rows"] = rows
+        values[f"{prefix}rows"] = rows
         for name, value in figures.items():
-            values[f"{label}{name}"] = value
+            if prefix and name == "entry_s":
+                continue
+            values[f"{prefix}{name}"] = value
         profile.append((f"line at {temp:g} C", cpu() - started))
 
     started = cpu()
-    setup.run("detector", detector_deck(setup, header, pfd_ports))
+    deck, windows = pulse_deck(setup, header, subckt_ports(leaves, "steer"))
+    setup.run("pulse", deck)
+    values.update(pulse_figures(read_wrdata(setup.folder / "pulse.txt"), setup.vdd, windows))
+    profile.append(("pulse widths", cpu() - started))
+
+    started = cpu()
+    setup.run("detector", detector_deck(setup, header, subckt_ports(leaves, "pfd")))
     wave = read_wrdata(setup.folder / "detector.txt")
     values["detector_offset_s"] = detector_offset(wave, setup.vdd)
     values["logic_s"] = logic_delay(wave, setup.vdd)

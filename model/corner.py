@@ -45,7 +45,12 @@ class Corner:
         self.values = dict(values)
         try:
             self.line = Line.from_table(rows, self._segments(""))
-            self.drift_line = Line.from_table(drift_rows, self._segments("drift_"))
+            drift = Line.from_table(drift_rows, self._segments("drift_"))
+            if all(fine == 0 for _, fine, _ in drift_rows):
+                # the fine shape is taken as the corner's, scaled with the step
+                drift = Line(drift.coarse_step_s, drift.offset_s, self.line.fine_shape,
+                             drift.code_delays, self._segments("drift_"))
+            self.drift_line = drift
         except LineError as error:
             raise CornerError(str(error)) from None
         self.code_latency = code_latency

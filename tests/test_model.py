@@ -226,25 +226,26 @@ def staircase(times, levels, stop):
 
 def sweep_wave(module, flip_cycle, vdd=1.2):
     times, levels = [], []
-    for k in range(module.SWEEP_CYCLES):
+    for k in range(len(module.SWEEP_SHIFTS)):
         times.append(0.5 * NS + k * module.SWEEP_PERIOD + 1.25 * NS)
         levels.append(vdd if k >= flip_cycle else 0.0)
-    time, late = staircase(times, levels, (module.SWEEP_CYCLES + 1) * module.SWEEP_PERIOD)
+    time, late = staircase(times, levels, (len(module.SWEEP_SHIFTS) + 1) * module.SWEEP_PERIOD)
     return {"time": time, "v(late)": late}
 
 
 def test_detector_offset_known_flip():
     module = bench()
-    # flip between fb - ref = -1.5 ps and -0.5 ps: the detector reads fb 1 ps early as late
-    wave = sweep_wave(module, flip_cycle=11)
-    assert module.detector_offset(wave, 1.2) == pytest.approx(1.0 * PS)
-    wave = sweep_wave(module, flip_cycle=14)
+    shifts = module.SWEEP_SHIFTS
+    # late from fb - ref = -1.5 ps on: the detector reads fb 2 ps early as late
+    wave = sweep_wave(module, flip_cycle=shifts.index(-1.5))
+    assert module.detector_offset(wave, 1.2) == pytest.approx(2.0 * PS)
+    wave = sweep_wave(module, flip_cycle=shifts.index(2.5))
     assert module.detector_offset(wave, 1.2) == pytest.approx(-2.0 * PS)
 
 
 def test_detector_offset_refuses_a_wrong_sign():
     module = bench()
-    wave = sweep_wave(module, flip_cycle=11)
+    wave = sweep_wave(module, flip_cycle=9)
     wave["v(late)"] = 1.2 - wave["v(late)"]
     with pytest.raises(module.BenchError):
         module.detector_offset(wave, 1.2)
@@ -277,15 +278,17 @@ def test_logic_delay_needs_edges():
 
 def test_core_ports_and_codes():
     module = bench()
-    ports = (["clk_in", "rst_n", "bias_en", "run", "acquire", "load", "load_now"]
-             + [f"coarse{j}" for j in range(16)] + [f"fine{j}" for j in range(16)]
-             + ["clk_out", "clk_div4", "late", "seen", "done"] + [f"tdc{j}" for j in range(39)]
-             + ["vdd", "vss"])
-    core = module.Core(ports)
+    ports = (["m", "x", "pass", "tdc_clk"] + [f"sel{j}" for j in range(16)]
+             + ["la", "lh", "lb", "a", "h", "b"] + [f"tdc{j}" for j in range(39)] + ["vdd", "vss"])
+    fine = ["a", "h", "b"] + [f"en{j}" for j in range(16)] + ["vbp", "vbn", "x", "la", "lh", "lb", "vdd", "vss"]
+    core = module.Core(ports, fine)
     assert core.tdc_bits == 39 and core.paired
     assert core.fine_bits_of(0) == [False] * 16
     assert core.fine_bits_of(17) == [True] + [False] * 14 + [True]
     assert core.fine_bits_of(15) == [True] * 15 + [False]
     assert sum(core.coarse_bits_of(15)) == 15
     with pytest.raises(module.BenchError):
-        module.Core(ports[:10] + ports[12:])
+        module.Core(ports[:10] + ports[12:], fine)
+    assert module.instance("xfine", "fine_line", fine).split()[4:6] == ["en0", "en1"]
+    with pytest.raises(module.BenchError):
+        module.instance("xfine", "fine_line", fine + ["spare"])
