@@ -28,7 +28,7 @@ from model.corner import Corner, CornerError                             # noqa:
 # same cell, so codes 0, 1 and 8 fit the step, and a long code would cost a
 # minute of the budget for a figure that the fit gives.
 LINE_CODES = [(0, 0), (0, 8), (0, 16), (0, 24), (1, 0), (8, 0)]
-DRIFT_CODES = [(0, 0), (8, 0)]
+DRIFT_CODES = [(0, 0), (4, 0)]
 START = 1.5e-9
 RESET = 0.8e-9
 GAP = 0.5e-9
@@ -47,8 +47,7 @@ TEMP_RANGE = (-40.0, 125.0)
 
 # detector sweep: fb minus ref, one a cycle, in ps; the half picoseconds keep
 # the two edges apart, where a coincidence stops the fast corner
-SWEEP_SHIFTS = [-40.5, -20.5, -10.5, -6.5, -4.5, -3.5, -2.5, -1.5, -0.5,
-                0.5, 1.5, 2.5, 3.5, 4.5, 6.5, 10.5, 20.5, 40.5]
+SWEEP_SHIFTS = [-40.5, -10.5, -4.5, -2.5, -1.5, -0.5, 0.5, 1.5, 2.5, 4.5, 10.5, 40.5]
 SWEEP_PERIOD = 2e-9
 
 
@@ -230,7 +229,7 @@ def supplies(vdd):
     ]) + "\n"
 
 
-def line_deck(setup, core, leaves, header, bias, codes_to_measure, upper):
+def line_deck(setup, core, leaves, header, bias, codes_to_measure, upper, output):
     vdd = setup.vdd
     edges, windows, codes, levels, stop = line_plan(codes_to_measure, upper)
     deck = "\n".join([
@@ -241,7 +240,7 @@ def line_deck(setup, core, leaves, header, bias, codes_to_measure, upper):
         ".option method=trap klu",
         f".tran 2p {stop:.4e} 0 100p",
         ".control", "run", "rusage time", "set wr_singlescale", "set wr_vecnames",
-        "wrdata line.txt v(clk_in) v(m) v(a) v(x)",
+        f"wrdata {output} v(clk_in) v(m) v(a) v(x)",
         ".endc", ".end", ""])
     return deck, windows
 
@@ -414,8 +413,8 @@ def logic_delay(wave, vdd):
     clk = edge_times(t, wave["v(clk_in)"], vdd / 2, "rise")
     code = np.sort(np.concatenate([edge_times(t, wave["v(code)"], vdd / 2, "rise"),
                                    edge_times(t, wave["v(code)"], vdd / 2, "fall")]))
-    if code.size < 3:
-        raise BenchError(f"logic path: {code.size} edges at the flop's buffer, three or more expected")
+    if code.size < 2:
+        raise BenchError(f"logic path: {code.size} edges at the flop's buffer, a rise and a fall expected")
     delays = []
     for edge in code:
         before = clk[clk < edge]
@@ -473,9 +472,9 @@ def measure(setup, profile):
         started = cpu()
         upper = pass_upper(setup.corner, hotter)
         deck, windows = line_deck(setup, core, leaves, header_at(header, temp), bias,
-                                  codes_to_measure, upper)
+                                  codes_to_measure, upper, f"line_{prefix or 'corner'}.txt")
         setup.run(f"line_{prefix or 'corner'}", deck)
-        wave = read_wrdata(setup.folder / "line.txt")
+        wave = read_wrdata(setup.folder / f"line_{prefix or 'corner'}.txt")
         rows, figures = line_figures(wave, setup.vdd, windows)
         values[f"{prefix}rows"] = rows
         for name, value in figures.items():

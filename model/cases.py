@@ -12,14 +12,15 @@ counts as the run's length, so that it fails its limit.
 
 import numpy as np
 
-from model.loop import frequency_step, lock_from_reset, relock
+from model.line import CODE_TOP
+from model.loop import frequency_step, lock_from_reset, relock, relock_from
 
 FREQUENCIES = np.arange(300e6, 500e6 + 1, 5e6)
 RELOCK_FREQUENCIES = np.arange(300e6, 500e6 + 1, 4e6)
 FIXED_ERRORS = (-4, -2, 0, 2, 4)
 DUTIES = (0.25, 0.75)
 CYCLES = 400
-END = 3                     # fine codes from an end of the range
+END = 3                     # fine codes from an end of the range, G1
 STEP = (300e6, 360e6)
 S3_POINTS = 9
 
@@ -44,29 +45,57 @@ def lock_rows(corner, frequencies=FREQUENCIES, errors=FIXED_ERRORS, code_latency
     return result
 
 
-def relock_rows(corner, frequencies=RELOCK_FREQUENCIES):
-    """Worst relock over the drift both ways, and over the cases of G1 alone.
+def nearest_code(line, period):
+    table = line.table()
+    return int(np.argmin(np.abs(table - period / 2)))
 
-    A case of G1 keeps a fine code within END of one end of its range and
-    locks after the drift within END of the other end.
+
+def relock_rows(corner, frequencies=RELOCK_FREQUENCIES):
+    """Relock after the drift both ways, and the cases of G1.
+
+    In a drift case the logic locks at one end of the drift, enters standby
+    and leaves it at the other end. FIXED keeps the value set at the corner's
+    temperature; relock_cycles_fixed_rewritten gives the same cases with
+    FIXED set again at the drift temperature. In a case of G1 the kept code
+    (from LOCKED) is on the target's coarse code with its fine code at the
+    other end of the range (0 or 2 against 29 to 31, 31 or 29 against 0 to 2).
     """
     encoder = corner.encoder(0)
-    worst, worst_ends, ends = 0, 0, 0
+    rewritten = corner.encoder(0, drifted=True)
+    worst, worst_rewritten, worst_ends, ends = 0, 0, 0, 0
     for duty in DUTIES:
         near = corner.plant(duty)
         far = corner.plant(duty, drifted=True)
-        for before, after in ((near, far), (far, near)):
+        for before, after, after_encoder in ((near, far, rewritten), (far, near, encoder)):
             for frequency in frequencies:
-                first, second = relock(before, after, encoder, encoder, 1 / frequency,
-                                       CYCLES, corner.timing())
-                cycles = counted(second.lock_cycle) if first.lock_cycle is not None else CYCLES
-                worst = max(worst, cycles)
-                kept = first.code_in_line % 32
-                target = second.code_in_line % 32
-                if (kept <= END and target >= 31 - END) or (kept >= 31 - END and target <= END):
+                for use, name in ((encoder, "kept"), (after_encoder, "rewritten")):
+                    first, second = relock(before, after, encoder, use, 1 / frequency,
+                                           CYCLES, corner.timing())
+                    cycles = counted(second.lock_cycle) if first.lock_cycle is not None else CYCLES
+                    if name == "kept":
+                        worst = max(worst, cycles)
+                    else:
+                        worst_rewritten = max(worst_rewritten, cycles)
+
+        # cases of G1 on both lines
+        for plant, use in ((near, encoder), (far, encoder)):
+            for frequency in frequencies:
+                target = nearest_code(plant.line, 1 / frequency)
+                coarse, fine = divmod(target, 32)
+                if fine <= END - 1:
+                    kept_fines = (31, 29)
+                elif fine >= 32 - END:
+                    kept_fines = (0, 2)
+                else:
+                    continue
+                for kept_fine in kept_fines:
+                    kept = min(coarse * 32 + kept_fine, CODE_TOP)
+                    run = relock_from(plant, use, 1 / frequency, kept, CYCLES, corner.timing())
                     ends += 1
-                    worst_ends = max(worst_ends, cycles)
-    return {"relock_cycles": worst, "relock_cycles_g1": worst_ends, "relock_g1_cases": ends}
+                    worst_ends = max(worst_ends, counted(run.lock_cycle))
+    return {"relock_cycles": max(worst, worst_ends), "relock_cycles_drift": worst,
+            "relock_cycles_g1": worst_ends, "relock_g1_cases": ends,
+            "relock_cycles_fixed_rewritten": worst_rewritten}
 
 
 def step_rows(corner):

@@ -119,9 +119,13 @@ class Corner:
                      code_latency=code_latency or self.code_latency,
                      x_pulse_s=self.values[prefix + "x_pulse_s"])
 
-    def encoder(self, fixed_error=0):
+    def encoder(self, fixed_error=0, drifted=False):
+        """The logic's encoder; drifted sets FIXED again from the line after the drift."""
         step = self.fine_step_s
-        return Encoder(self.fixed + fixed_error, self.values["pulse_s"] / step,
+        fixed = self.fixed
+        if drifted:
+            fixed = round(self.drift_line.pass_delay(0, 0) / self.drift_line.fine_step_s())
+        return Encoder(fixed + fixed_error, self.values["pulse_s"] / step,
                        self.values["x_pulse_s"] / step)
 
     def timing(self):

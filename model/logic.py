@@ -38,10 +38,11 @@ with the coarse code 8 lower. A second failure enters FAIL, which drops run and
 retries from the top code every FAIL_RETRY cycles.
 
 Relock. Leaving STANDBY acquires from the kept coarse code plus 4 (kept codes
-are valid only from LOCKED). The search starts from the encoder's code with a
-step of 8, unless its coarse code equals the kept one and the kept fine code
-lies within 4 of the encoder's fine remainder. Then it starts from the kept
-code with a step of 4.
+are valid only from LOCKED). When the encoder returns the kept coarse code
+and the kept fine code lies within 4 of the encoder's fine remainder, the
+search starts from the kept code with a step of 4. Otherwise it starts from
+the encoder's code with a step of 8, because a drift of one coarse step moves
+the fine target by a whole step even when the coarse code comes back the same.
 """
 
 import math

@@ -199,6 +199,16 @@ def relock(plant_before, plant_after, encoder_before, encoder_after, period,
     return first, second
 
 
+def relock_from(plant, encoder, period, kept, cycles=400, timing=Timing()):
+    """Leave standby with a kept code from LOCKED, the line empty at that code."""
+    logic = Logic(encoder)
+    logic.code = kept
+    logic.locked = True
+    logic.enter_standby()
+    logic.leave_standby()
+    return Loop(plant, encoder, timing).run(np.full(cycles, period), logic=logic, code_in_line=kept)
+
+
 def frequency_step(plant, encoder, period_before, period_after, cycles_before=300,
                    cycles_after=600, timing=Timing()):
     """Lock at period_before, then step the input; counts from the step."""
