@@ -24,11 +24,12 @@ from model.corner import Corner, CornerError                             # noqa:
 # Measurement plan
 # ---------------------------------------------------------------------------
 
-# (coarse, fine) in codes of 32 fine steps a coarse step. Every unit is the
-# same cell, so codes 0, 1 and 8 fit the step, and a long code would cost a
-# minute of the budget for a figure that the fit gives.
-LINE_CODES = [(0, 0), (0, 8), (0, 16), (0, 24), (1, 0), (8, 0)]
-DRIFT_CODES = [(0, 0), (4, 0)]
+# (coarse, fine) in codes of 32 fine steps a coarse step
+LINE_CODES = [(0, 0), (0, 8), (0, 16), (0, 24), (1, 0), (8, 0), (15, 0)]
+DRIFT_CODES = [(0, 0), (8, 0)]
+# The first loop's line loses the pulse at code 15 after a long idle (see the
+# failure record), so on that line the fit stops at code 8.
+FIRST_LOOP_CODES = LINE_CODES[:-1]
 START = 1.5e-9
 RESET = 0.8e-9
 GAP = 0.5e-9
@@ -43,6 +44,7 @@ BURST_PERIOD = 2e-9                            # 500 MHz
 BURST_DUTIES = (0.25, 0.75)
 BURST_PULSES = 3
 DRIFT = 100.0                                  # degrees
+COMPARE_FREQUENCY = 400e6
 TEMP_RANGE = (-40.0, 125.0)
 
 # detector sweep: fb minus ref, one a cycle, in ps; the half picoseconds keep
@@ -467,7 +469,8 @@ def measure(setup, profile):
     profile.append(("bias point", cpu() - started))
 
     values = {"temp": setup.temp, "drift_temp": other}
-    runs = (("", setup.temp, LINE_CODES, False), ("drift_", other, DRIFT_CODES, other > setup.temp))
+    line_codes = LINE_CODES if core.paired else FIRST_LOOP_CODES
+    runs = (("", setup.temp, line_codes, False), ("drift_", other, DRIFT_CODES, other > setup.temp))
     for prefix, temp, codes_to_measure, hotter in runs:
         started = cpu()
         upper = pass_upper(setup.corner, hotter)
@@ -514,6 +517,8 @@ def main():
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--measured", default=None, help="reuse a measured file, no simulation")
+    parser.add_argument("--compare", action="store_true",
+                        help="compare bench: model side of the 5 %% step, then the transistor run")
     args = parser.parse_args()
 
     profile = []
@@ -546,6 +551,14 @@ def main():
     missing = [name for name in cases.ROWS if name not in result]
     if missing:
         print(f"model bench: no figure for {missing}", file=sys.stderr)
+        sys.exit(1)
+
+    if args.compare:
+        for name, value in cases.step_prediction(corner, COMPARE_FREQUENCY).items():
+            print(f"{name} = {value:.6g}")
+        # The transistor settling run needs the revision-2 core and the logic
+        # wrapper in d_cosim, so it fails here rather than print a figure.
+        print("compare bench: the transistor settling run is not built", file=sys.stderr)
         sys.exit(1)
 
 

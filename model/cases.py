@@ -13,7 +13,7 @@ counts as the run's length, so that it fails its limit.
 import numpy as np
 
 from model.line import CODE_TOP
-from model.loop import frequency_step, lock_from_reset, relock, relock_from
+from model.loop import frequency_step, lock_from_reset, relock, relock_from, step_from_lock
 
 FREQUENCIES = np.arange(300e6, 500e6 + 1, 5e6)
 RELOCK_FREQUENCIES = np.arange(300e6, 500e6 + 1, 4e6)
@@ -71,7 +71,7 @@ def relock_rows(corner, frequencies=RELOCK_FREQUENCIES):
                 for use, name in ((encoder, "kept"), (after_encoder, "rewritten")):
                     first, second = relock(before, after, encoder, use, 1 / frequency,
                                            CYCLES, corner.timing())
-                    cycles = counted(second.lock_cycle) if first.lock_cycle is not None else CYCLES
+                    cycles = counted(second.lock_cycle) if first.logic.locked else CYCLES
                     if name == "kept":
                         worst = max(worst, cycles)
                     else:
@@ -117,6 +117,27 @@ def top_pass_rows(corner):
         run = lock_from_reset(plant, corner.encoder(0), period, CYCLES, corner.timing())
         worst = max(worst, counted(run.lock_cycle))
     return {"s3_lock_cycles": worst, "s3_period_ns": length * 1e9}
+
+
+def step_prediction(corner, frequency, step=0.05, duty=0.25):
+    """Model side of the compare bench: from lock at frequency, a step of +5 %.
+
+    Returns the lock code before the step, the input cycles from the step to
+    lock, and the final code (the mean of the codes over the last 40 cycles).
+    """
+    plant = corner.plant(duty)
+    code = nearest_code(plant.line, 1 / frequency)
+    run = step_from_lock(plant, corner.encoder(0), code, 1 / (frequency * (1 + step)),
+                         CYCLES, corner.timing())
+    return {"start_code": code, "model_cycles": counted(run.lock_cycle),
+            "model_code": float(np.mean(run.codes[-40:]))}
+
+
+def percent_error(model, transistor):
+    """|model - transistor| in percent of the transistor figure."""
+    if not (np.isfinite(model) and np.isfinite(transistor)) or transistor <= 0:
+        raise ValueError(f"no error of {model!r} against {transistor!r}")
+    return 100.0 * abs(model - transistor) / transistor
 
 
 def all_cases(corner):

@@ -38,7 +38,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from model.logic import FAIL, Logic
+from model.logic import FAIL, TRACK, Logic
 
 SYNC_CYCLES = 2
 DECISION_AGE = 2
@@ -207,6 +207,26 @@ def relock_from(plant, encoder, period, kept, cycles=400, timing=Timing()):
     logic.enter_standby()
     logic.leave_standby()
     return Loop(plant, encoder, timing).run(np.full(cycles, period), logic=logic, code_in_line=kept)
+
+
+def locked_logic(encoder, code):
+    """Logic started in lock at a code, its tracking hold cleared."""
+    logic = Logic(encoder)
+    logic.code = code
+    logic.state = TRACK
+    logic.locked = True
+    logic.run = True
+    logic.step = 1
+    return logic
+
+
+def step_from_lock(plant, encoder, code, period_after, cycles=400, timing=Timing()):
+    """From lock at code, the input at its new period from the first cycle.
+
+    Returns the run; its lock count is the cycles from the step to lock.
+    """
+    return Loop(plant, encoder, timing).run(np.full(cycles, period_after),
+                                            logic=locked_logic(encoder, code), code_in_line=code)
 
 
 def frequency_step(plant, encoder, period_before, period_after, cycles_before=300,

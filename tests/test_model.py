@@ -146,6 +146,17 @@ def test_known_line_locks_at_known_code():
     assert abs(run.code_in_line - (5 * 32 + 16)) <= 1
 
 
+def test_no_pulse_twice_enters_fail():
+    line = known_line()
+    step = line.fine_step_s()
+    plant = Plant(line, pulse_s=250 * PS)
+    period = 2 * line.pass_delay(15, 31) + 1 * NS          # the pulse has left before the sample
+    run = lock_from_reset(plant, Encoder(0.8 * NS / step, 250 * PS / step), period, cycles=80)
+    assert "FAIL" in run.states and run.logic.cal_fail
+    assert run.lock_cycle is None
+    assert run.states.index("FAIL") > run.states.index("ARM")
+
+
 def test_step_twice_too_large_misses_the_code():
     true_line = known_line()
     wrong = known_line(step=400 * PS)
@@ -162,6 +173,16 @@ def test_lock_cycle_counts_from_the_last_excursion():
     assert lock_cycle(errors, [False] * 9, band) is None
     assert lock_cycle(errors[:-1] + [2.5], [True] * 9, band) is None
     assert lock_cycle(errors, [False] * 6 + [True, False, True], band) is None
+
+
+def test_percent_error_against_transistors():
+    from model.cases import percent_error
+    assert percent_error(48, 40) == pytest.approx(20.0)
+    assert percent_error(40, 48) == pytest.approx(100 * 8 / 48)
+    with pytest.raises(ValueError):
+        percent_error(40, 0)
+    with pytest.raises(ValueError):
+        percent_error(float("nan"), 40)
 
 
 # ---------------------------------------------------------------------------
