@@ -1,0 +1,151 @@
+# ---------------------------------------------------------------------------
+# cases.py  Lock, relock and step cases of the model bench
+# ---------------------------------------------------------------------------
+"""The model bench's cases at one corner.
+
+Lock from reset runs over 300 to 500 MHz, at 25 and 75 % input duty (the
+pulse width of each), and over FIXED errors of -4 to +4 fine steps. Relock
+locks at one end of the drift, enters standby, and leaves it at the other
+end, both ways, over 300 to 500 MHz. A case that does not lock within its run
+counts as the run's length, so that it fails its limit.
+"""
+
+import numpy as np
+
+from model.line import CODE_TOP
+from model.loop import frequency_step, lock_from_reset, relock, relock_from, step_from_lock
+
+FREQUENCIES = np.arange(300e6, 500e6 + 1, 5e6)
+RELOCK_FREQUENCIES = np.arange(300e6, 500e6 + 1, 4e6)
+FIXED_ERRORS = (-4, -2, 0, 2, 4)
+DUTIES = (0.25, 0.75)
+CYCLES = 400
+END = 3                     # fine codes from an end of the range, G1
+STEP = (300e6, 360e6)
+S3_POINTS = 9
+
+ROWS = ("lock_cycles_d25", "lock_cycles_d75", "relock_cycles")
+
+
+def counted(run_lock):
+    return CYCLES if run_lock is None else run_lock
+
+
+def lock_rows(corner, frequencies=FREQUENCIES, errors=FIXED_ERRORS, code_latency=None):
+    result = {}
+    for duty in DUTIES:
+        plant = corner.plant(duty, code_latency=code_latency)
+        worst = 0
+        for error in errors:
+            encoder = corner.encoder(error)
+            for frequency in frequencies:
+                run = lock_from_reset(plant, encoder, 1 / frequency, CYCLES, corner.timing())
+                worst = max(worst, counted(run.lock_cycle))
+        result[f"lock_cycles_d{round(duty * 100)}"] = worst
+    return result
+
+
+def nearest_code(line, period):
+    table = line.table()
+    return int(np.argmin(np.abs(table - period / 2)))
+
+
+def relock_rows(corner, frequencies=RELOCK_FREQUENCIES):
+    """Relock after the drift both ways, and the cases of G1.
+
+    In a drift case the logic locks at one end of the drift, enters standby
+    and leaves it at the other end. FIXED keeps the value set at the corner's
+    temperature; relock_cycles_fixed_rewritten gives the same cases with
+    FIXED set again at the drift temperature. In a case of G1 the kept code
+    (from LOCKED) is on the target's coarse code with its fine code at the
+    other end of the range (0 or 2 against 29 to 31, 31 or 29 against 0 to 2).
+    """
+    encoder = corner.encoder(0)
+    rewritten = corner.encoder(0, drifted=True)
+    worst, worst_rewritten, worst_ends, ends = 0, 0, 0, 0
+    for duty in DUTIES:
+        near = corner.plant(duty)
+        far = corner.plant(duty, drifted=True)
+        for before, after, after_encoder in ((near, far, rewritten), (far, near, encoder)):
+            for frequency in frequencies:
+                for use, name in ((encoder, "kept"), (after_encoder, "rewritten")):
+                    first, second = relock(before, after, encoder, use, 1 / frequency,
+                                           CYCLES, corner.timing())
+                    cycles = counted(second.lock_cycle) if first.logic.locked else CYCLES
+                    if name == "kept":
+                        worst = max(worst, cycles)
+                    else:
+                        worst_rewritten = max(worst_rewritten, cycles)
+
+        # cases of G1 on both lines
+        for plant, use in ((near, encoder), (far, encoder)):
+            for frequency in frequencies:
+                target = nearest_code(plant.line, 1 / frequency)
+                coarse, fine = divmod(target, 32)
+                if fine <= END - 1:
+                    kept_fines = (31, 29)
+                elif fine >= 32 - END:
+                    kept_fines = (0, 2)
+                else:
+                    continue
+                for kept_fine in kept_fines:
+                    kept = min(coarse * 32 + kept_fine, CODE_TOP)
+                    run = relock_from(plant, use, 1 / frequency, kept, CYCLES, corner.timing())
+                    ends += 1
+                    worst_ends = max(worst_ends, counted(run.lock_cycle))
+    return {"relock_cycles": max(worst, worst_ends), "relock_cycles_drift": worst,
+            "relock_cycles_g1": worst_ends, "relock_g1_cases": ends,
+            "relock_cycles_fixed_rewritten": worst_rewritten}
+
+
+def step_rows(corner):
+    """S1: lock at 300 MHz, step to 360 MHz; cycles from the step to lock."""
+    plant = corner.plant(0.25)
+    before, after, failed, _ = frequency_step(plant, corner.encoder(0), 1 / STEP[0], 1 / STEP[1],
+                                              timing=corner.timing())
+    return {"s1_step_cycles": counted(after) if before is not None else CYCLES,
+            "s1_fail": float(failed)}
+
+
+def top_pass_rows(corner):
+    """S3: the TDC sample just after the pulse re-enters m at the top code."""
+    plant = corner.plant(0.25)
+    length = plant.line.pass_delay(15, 0)
+    worst = 0
+    for k in range(S3_POINTS):
+        period = length - plant.tdc_delay_s + plant.pulse_s * k / (S3_POINTS - 1)
+        run = lock_from_reset(plant, corner.encoder(0), period, CYCLES, corner.timing())
+        worst = max(worst, counted(run.lock_cycle))
+    return {"s3_lock_cycles": worst, "s3_period_ns": length * 1e9}
+
+
+def step_prediction(corner, frequency, step=0.05, duty=0.25):
+    """Model side of the compare bench: from lock at frequency, a step of +5 %.
+
+    Returns the lock code before the step, the input cycles from the step to
+    lock, and the final code (the mean of the codes over the last 40 cycles).
+    """
+    plant = corner.plant(duty)
+    code = nearest_code(plant.line, 1 / frequency)
+    run = step_from_lock(plant, corner.encoder(0), code, 1 / (frequency * (1 + step)),
+                         CYCLES, corner.timing())
+    return {"start_code": code, "model_cycles": counted(run.lock_cycle),
+            "model_code": float(np.mean(run.codes[-40:]))}
+
+
+def percent_error(model, transistor):
+    """|model - transistor| in percent of the transistor figure."""
+    if not (np.isfinite(model) and np.isfinite(transistor)) or transistor <= 0:
+        raise ValueError(f"no error of {model!r} against {transistor!r}")
+    return 100.0 * abs(model - transistor) / transistor
+
+
+def all_cases(corner):
+    result = {}
+    result.update(lock_rows(corner))
+    result.update(relock_rows(corner))
+    result.update(step_rows(corner))
+    result.update(top_pass_rows(corner))
+    latency = lock_rows(corner, errors=(0,), code_latency=2)
+    result.update({f"{name}_latency2": value for name, value in latency.items()})
+    return result
