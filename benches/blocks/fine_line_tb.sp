@@ -1,180 +1,257 @@
-fine_line characterisation
+fine_line signoff testbench
 * ---------------------------------------------------------------------------
-* fine_line_tb.sp  Delay, steps and split over fine codes 0 to 16
+* fine_line_tb.sp  Fine codes, carry, width, recovery and bias load
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
-* Corner
+* Corner figures
 * ---------------------------------------------------------------------------
-* typical: mos_tt res_typ 25 C  vsup 1.20  step 150p  width 200p
-* slow:    mos_ss res_wcs 125 C vsup 1.14  step 230p  width 280p
-* fast:    mos_ff res_bcs -40 C vsup 1.26  step 100p  width 200p
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.option temp=25
-.param vsup=1.20 step=150p width=200p
-.param code=0
-.csparam half={vsup/2}
-.csparam coarse={step}
+* The deck only sees the supply of the sign-off header, which tells the three
+* corners apart. step is the coarse step measured in the first closed loop and
+* width the pulse that pulse_gen makes at that corner.
+.param corner = {vdd < 1.17 ? 2 : (vdd > 1.23 ? 0 : 1)}
+.param step   = {corner > 1.5 ? 243p : (corner > 0.5 ? 177p : 139p)}
+.param width  = {corner > 1.5 ? 301p : (corner > 0.5 ? 214p : 155p)}
+.param period = 1.2n
+.param start  = 0.5n
+.param edge   = 40p
+.csparam half = {vdd/2}
+.csparam near = 0.01
+.csparam fast = {corner < 0.5 ? 1 : 0}
 
 .option method=trap
-.include ../../analog/bias_ref.sp
-.include ../../analog/fine_line.sp
-.include sg13g2_stdcell.spice
+
+Vdd vdd 0 {vdd}
 
 * ---------------------------------------------------------------------------
-* Drivers and loads
+* Lattice outputs
 * ---------------------------------------------------------------------------
-* lattice output gate, NAND2 0.84/0.84 with one input tied high
-.subckt lattice_out y in vdd vss
-XMP0 y in vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMP1 y vdd vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMN0 y in mid vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMN1 mid vdd vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+* The same NAND2 as the lattice's return gate (ro), fed from a source through
+* 1 kohm with 40 ps edges. h leaves half a step after a and b a whole step.
+.subckt lattice_gate y in vdd vss
+XMPA y   in  vdd vdd sg13_lv_pmos w=1.4u  l=0.13u ad=0.476p  as=0.476p  pd=3.48u ps=3.48u
+XMPB y   vdd vdd vdd sg13_lv_pmos w=1.4u  l=0.13u ad=0.476p  as=0.476p  pd=3.48u ps=3.48u
+XMNA y   in  mid vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u  ps=3.2u
+XMNB mid vdd vss vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u  ps=3.2u
+.ends
+
+* one TDC tap inverter
+.subckt tap in vdd vss
+XMP y in vdd vdd sg13_lv_pmos w=0.3u  l=0.15u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN y in vss vss sg13_lv_nmos w=0.15u l=0.15u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 .ends
 
 * one NAND2 input of steer, other input high
-.subckt nand_load in vdd vss
-XMP0 y in vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMP1 y vdd vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMN0 y in mid vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+.subckt nand_input in vdd vss
+XMP0 y   in  vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMP1 y   vdd vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMN0 y   in  mid vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMN1 mid vdd vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 .ends
 
-Vdd vdd 0 {vsup}
+* 34 pulses: one after idle at code 0, then codes 0 to 31, one a period
+Vpa pa 0 pulse({vdd} 0 {start}          {edge} {edge} {width-edge} {period} 33)
+Vph ph 0 pulse({vdd} 0 {start+step/2}   {edge} {edge} {width-edge} {period} 33)
+Vpb pb 0 pulse({vdd} 0 {start+step}     {edge} {edge} {width-edge} {period} 33)
+Rpa pa ia 1k
+Rph ph ih 1k
+Rpb pb ib 1k
+Xga a ia vdd 0 lattice_gate
+Xgh h ih vdd 0 lattice_gate
+Xgb b ib vdd 0 lattice_gate
 
-* three pulses 1 ns apart, as at 500 MHz where a pass is 1 ns
-Vpa pa 0 pulse({vsup} 0 0.3n 50p 50p {width} 1.0n 3)
-Vpb pb 0 pulse({vsup} 0 {0.3n+step} 50p 50p {width} 1.0n 3)
-Rsa pa ia 200
-Rsb pb ib 200
-Xda a ia vdd 0 lattice_out
-Xdb b ib vdd 0 lattice_out
+* a, h and b are loaded alike, so the carry can be built from b
+Xta a vdd 0 tap
+Xth h vdd 0 tap
+Xtb b vdd 0 tap
+Cwa a 0 3f
+Cwh h 0 3f
+Cwb b 0 3f
 
-* estimated wire loads and the steer and TDC inputs on a and b
-Cwa a 0 4f
-Cwb b 0 4f
+* ---------------------------------------------------------------------------
+* Fine code
+* ---------------------------------------------------------------------------
+* Each enable changes at idle, half a period before the pulse of its code.
+* en0 to en14 hold the thermometer of the code modulo 16, en15 the pair.
+Ve0  c0  0 pulse(0 {vdd} {start+(0+1.5)*period} {edge} {edge} {(15)*period-edge} {16*period} 2)
+Ve1  c1  0 pulse(0 {vdd} {start+(1+1.5)*period} {edge} {edge} {(14)*period-edge} {16*period} 2)
+Ve2  c2  0 pulse(0 {vdd} {start+(2+1.5)*period} {edge} {edge} {(13)*period-edge} {16*period} 2)
+Ve3  c3  0 pulse(0 {vdd} {start+(3+1.5)*period} {edge} {edge} {(12)*period-edge} {16*period} 2)
+Ve4  c4  0 pulse(0 {vdd} {start+(4+1.5)*period} {edge} {edge} {(11)*period-edge} {16*period} 2)
+Ve5  c5  0 pulse(0 {vdd} {start+(5+1.5)*period} {edge} {edge} {(10)*period-edge} {16*period} 2)
+Ve6  c6  0 pulse(0 {vdd} {start+(6+1.5)*period} {edge} {edge} {(9)*period-edge} {16*period} 2)
+Ve7  c7  0 pulse(0 {vdd} {start+(7+1.5)*period} {edge} {edge} {(8)*period-edge} {16*period} 2)
+Ve8  c8  0 pulse(0 {vdd} {start+(8+1.5)*period} {edge} {edge} {(7)*period-edge} {16*period} 2)
+Ve9  c9  0 pulse(0 {vdd} {start+(9+1.5)*period} {edge} {edge} {(6)*period-edge} {16*period} 2)
+Ve10 c10 0 pulse(0 {vdd} {start+(10+1.5)*period} {edge} {edge} {(5)*period-edge} {16*period} 2)
+Ve11 c11 0 pulse(0 {vdd} {start+(11+1.5)*period} {edge} {edge} {(4)*period-edge} {16*period} 2)
+Ve12 c12 0 pulse(0 {vdd} {start+(12+1.5)*period} {edge} {edge} {(3)*period-edge} {16*period} 2)
+Ve13 c13 0 pulse(0 {vdd} {start+(13+1.5)*period} {edge} {edge} {(2)*period-edge} {16*period} 2)
+Ve14 c14 0 pulse(0 {vdd} {start+(14+1.5)*period} {edge} {edge} {(1)*period-edge} {16*period} 2)
+Ve15 c15 0 pulse(0 {vdd} {start+16.5*period} {edge} {edge} {20*period} {40*period} 1)
+Re0  c0  en0  1k
+Re1  c1  en1  1k
+Re2  c2  en2  1k
+Re3  c3  en3  1k
+Re4  c4  en4  1k
+Re5  c5  en5  1k
+Re6  c6  en6  1k
+Re7  c7  en7  1k
+Re8  c8  en8  1k
+Re9  c9  en9  1k
+Re10 c10 en10 1k
+Re11 c11 en11 1k
+Re12 c12 en12 1k
+Re13 c13 en13 1k
+Re14 c14 en14 1k
+Re15 c15 en15 1k
 
-* fine code through kit buffers
-.func level(i) {code > i ? vsup : 0}
-Vc0  c0  0 {level(0)}
-Vc1  c1  0 {level(1)}
-Vc2  c2  0 {level(2)}
-Vc3  c3  0 {level(3)}
-Vc4  c4  0 {level(4)}
-Vc5  c5  0 {level(5)}
-Vc6  c6  0 {level(6)}
-Vc7  c7  0 {level(7)}
-Vc8  c8  0 {level(8)}
-Vc9  c9  0 {level(9)}
-Vc10 c10 0 {level(10)}
-Vc11 c11 0 {level(11)}
-Vc12 c12 0 {level(12)}
-Vc13 c13 0 {level(13)}
-Vc14 c14 0 {level(14)}
-Vc15 c15 0 {level(15)}
-Xe0  en0  c0  vdd 0 sg13g2_buf_1
-Xe1  en1  c1  vdd 0 sg13g2_buf_1
-Xe2  en2  c2  vdd 0 sg13g2_buf_1
-Xe3  en3  c3  vdd 0 sg13g2_buf_1
-Xe4  en4  c4  vdd 0 sg13g2_buf_1
-Xe5  en5  c5  vdd 0 sg13g2_buf_1
-Xe6  en6  c6  vdd 0 sg13g2_buf_1
-Xe7  en7  c7  vdd 0 sg13g2_buf_1
-Xe8  en8  c8  vdd 0 sg13g2_buf_1
-Xe9  en9  c9  vdd 0 sg13g2_buf_1
-Xe10 en10 c10 vdd 0 sg13g2_buf_1
-Xe11 en11 c11 vdd 0 sg13g2_buf_1
-Xe12 en12 c12 vdd 0 sg13g2_buf_1
-Xe13 en13 c13 vdd 0 sg13g2_buf_1
-Xe14 en14 c14 vdd 0 sg13g2_buf_1
-Xe15 en15 c15 vdd 0 sg13g2_buf_1
-
+* ---------------------------------------------------------------------------
+* Bias and line
+* ---------------------------------------------------------------------------
 Xbias vdd vbp vbn vdd 0 bias_ref
 
-Xdut a b en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
-+ vbp vbn x vdd 0 fine_line
+Xdut a h b en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
++ vbp vbn x la lh lb vdd 0 fine_line
 
-* steer recirculation and feedback gates, TDC flop input and wire
-Xrecirc x vdd 0 nand_load
-Xfeedback x vdd 0 nand_load
-Cflop x 0 2f
-Cwx x 0 2f
+* latched edges to the coarse line's TDC, 10 um of wire each
+Xtla la vdd 0 tap
+Xtlh lh vdd 0 tap
+Xtlb lb vdd 0 tap
+Cwla la 0 1f
+Cwlh lh 0 1f
+Cwlb lb 0 1f
+
+* x to steer's recirculation and feedback gates, a TDC tap and 40 um of wire
+Xrecirc x vdd 0 nand_input
+Xfeedback x vdd 0 nand_input
+Xtx x vdd 0 tap
+Cwx x 0 4f
+
+* start with the latches clear and the precharge released
+.ic v(xdut.sen)={vdd} v(xdut.sln)={vdd} v(xdut.tan)={vdd} v(xdut.thn)={vdd} v(xdut.tbn)={vdd}
++ v(xdut.sum)=0 v(xdut.rstn)={vdd}
 
 * ---------------------------------------------------------------------------
-* Code sweep
+* Measurements
 * ---------------------------------------------------------------------------
-* The delay is taken on the second pulse, which follows another pulse 1 ns earlier as
-* in the running loop. The first pulse after a long idle is reported as an offset.
 .control
-let delay = vector(17)
-let first = vector(17)
-let width = vector(17)
-let kick = vector(17)
-let k = 0
-while k < 17
-  alterparam code = $&k
-  reset
-  tran 2p 3.4n
-  meas tran ta1 when v(a)=$&half rise=1
-  meas tran ta2 when v(a)=$&half rise=2
-  meas tran tb2 when v(b)=$&half rise=2
-  meas tran tx1 when v(x)=$&half rise=1
-  meas tran tx2 when v(x)=$&half rise=2
-  meas tran tf2 when v(x)=$&half fall=2
-  meas tran tx3 when v(x)=$&half rise=3
-  meas tran vbnmax max v(vbn) from=1.3n to=2.3n
-  meas tran vbnmin min v(vbn) from=1.3n to=2.3n
-  let delay[k] = (tx2 - ta2)*1e12
-  let first[k] = (tx1 - ta1)*1e12 - delay[k]
-  let width[k] = (tf2 - tx2)*1e12
-  let kick[k] = (vbnmax - vbnmin)*1e3
-  let separation = (tb2 - ta2)*1e12
-  let this = delay[k]
-  echo "delay_ps_$&k = $&this"
-  let k = k + 1
+set num_threads=1
+let runs = 1
+if fast > 0
+  let runs = 2
 end
+let run = 0
+while run < runs
+  if run = 1
+    alterparam width = 300p
+    reset
+  end
+  tran 5p 40.2n
+  rusage time
 
-let largest = 0
-let smallest = 1e9
-let i = 0
-while i < 16
-  let j = i + 1
-  let stepsize = delay[j] - delay[i]
-  echo "step_ps_$&i = $&stepsize"
-  if stepsize > largest
-    let largest = stepsize
+  * per code delay, width and recovery; the first pulse comes after idle
+  let delay = vector(32)
+  let xwidth = vector(32)
+  let ready = vector(32)
+  meas tran ta1 when v(a)=$&half rise=1
+  meas tran tx1 when v(x)=$&half rise=1
+  let first = (tx1 - ta1)*1e12
+  let i = 0
+  while i < 32
+    let n = i + 2
+    meas tran ta when v(a)=$&half rise=$&n
+    meas tran tx when v(x)=$&half rise=$&n
+    meas tran tf when v(x)=$&half fall=$&n
+    meas tran ts when v(xdut.sum)=$&near fall=$&n
+    meas tran tr when v(xdut.rstn)=$&half rise=$&n
+    let delay[i] = (tx - ta)*1e12
+    let xwidth[i] = (tf - tx)*1e12
+    let ready[i] = tr - tx
+    if ts > tr
+      let ready[i] = ts - tx
+    end
+    let i = i + 1
   end
-  if stepsize < smallest
-    let smallest = stepsize
+
+  * edges at the inputs and the ramp at code 0
+  meas tran th when v(h)=$&half rise=2
+  meas tran tb when v(b)=$&half rise=2
+  meas tran ta when v(a)=$&half rise=2
+  meas tran te when v(xdut.sen)=$&half fall=2
+  meas tran tsum when v(xdut.sum)=$&half rise=2
+  let span = (th - ta)*1e12
+  let coarse = (tb - ta)*1e12
+  let ramp = (tsum - te)*1e12
+  let ramp_ratio = ramp/span
+
+  * steps, the last one over the carry to the next coarse code
+  let steps = vector(32)
+  let i = 0
+  while i < 31
+    let steps[i] = delay[i+1] - delay[i]
+    let i = i + 1
   end
-  let i = i + 1
+  let steps[31] = coarse + delay[0] - delay[31]
+  let largest = maximum(abs(steps))
+  let smallest = minimum(steps)
+  let split = coarse/largest
+  let monotonic = 0
+  if smallest > 0
+    let monotonic = 1
+  end
+  let code0 = delay[0]*1e-3
+  let offset = first - delay[0]
+  let width_min = minimum(xwidth)
+  let width_max = maximum(xwidth)
+  let recovery = maximum(ready)*1e9
+
+  meas tran vbnmax max v(vbn) from=1n to=40n
+  meas tran vbnmin min v(vbn) from=1n to=40n
+  meas tran vbpmax max v(vbp) from=1n to=40n
+  meas tran vbpmin min v(vbp) from=1n to=40n
+  let vbn_kick = (vbnmax - vbnmin)*1e3
+  let vbp_kick = (vbpmax - vbpmin)*1e3
+  meas tran vbnmean avg v(vbn) from=1n to=40n
+  meas tran vbpmean avg v(vbp) from=1n to=40n
+
+  if run = 0
+    let narrow = delay
+    set tag = ""
+  else
+    set tag = "_w300"
+  end
+  let i = 0
+  while i < 32
+    let d = delay[i]
+    let s = steps[i]
+    echo "delay_ps_$&i$tag = $&d"
+    echo "step_ps_$&i$tag = $&s"
+    let i = i + 1
+  end
+  echo "coarse_step_ps$tag = $&coarse"
+  echo "span_ps$tag = $&span"
+  echo "ramp_ps$tag = $&ramp"
+  echo "ramp_ratio$tag = $&ramp_ratio"
+  echo "largest_step_ps$tag = $&largest"
+  echo "smallest_step_ps$tag = $&smallest"
+  echo "split$tag = $&split"
+  echo "monotonic$tag = $&monotonic"
+  echo "delay_code0_ns$tag = $&code0"
+  echo "first_pulse_offset_ps$tag = $&offset"
+  echo "x_width_min_ps$tag = $&width_min"
+  echo "x_width_max_ps$tag = $&width_max"
+  echo "recovery_ns$tag = $&recovery"
+  echo "vbn_v$tag = $&vbnmean"
+  echo "vbp_v$tag = $&vbpmean"
+  echo "vbn_kick_mv$tag = $&vbn_kick"
+  echo "vbp_kick_mv$tag = $&vbp_kick"
+  if run = 1
+    let change = maximum(abs(delay - narrow))
+    echo "width_shift_ps = $&change"
+  end
+  let run = run + 1
 end
-let split = separation / largest
-let monotonic = 0
-if smallest > 0
-  let monotonic = 1
-end
-let fixed = delay[0]
-let span = delay[16] - fixed
-let code16_error = span - separation
-let first_max = maximum(first)
-let first_min = minimum(first)
-let width_max = maximum(width)
-let width_min = minimum(width)
-let kick_max = maximum(kick)
-echo "coarse_step_ps = $&separation"
-echo "split = $&split"
-echo "monotonic = $&monotonic"
-echo "fixed_delay_ps = $&fixed"
-echo "largest_step_ps = $&largest"
-echo "smallest_step_ps = $&smallest"
-echo "code16_minus_step_ps = $&code16_error"
-echo "first_pulse_offset_min_ps = $&first_min"
-echo "first_pulse_offset_max_ps = $&first_max"
-echo "width_min_ps = $&width_min"
-echo "width_max_ps = $&width_max"
-echo "vbn_kick_mv = $&kick_max"
 .endc
 
 .end
