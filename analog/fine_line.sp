@@ -17,7 +17,7 @@ XMP_ps     ps      pb      vdd     vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as
 XMN_e0     sen     a       e0      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_e1     e0      pb      vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN_e2     sen     h       e2      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMN_e3     e2      ps      vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMN_e3     e2      ps      vss     vss  sg13_lv_nmos w=2.3u l=0.13u ad=0.782p as=0.782p pd=5.28u ps=5.28u
 XMP_er     sen     rstn    vdd     vdd  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMP_ef     eq      sen     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_ef     eq      sen     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -27,15 +27,17 @@ XMN_ek     sen     eq      vss     vss  sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as
 XMN_l0     sln     h       l0      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_l1     l0      pb      vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN_l2     sln     b       l2      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMN_l3     l2      ps      vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMN_l3     l2      ps      vss     vss  sg13_lv_nmos w=2.3u l=0.13u ad=0.782p as=0.782p pd=5.28u ps=5.28u
 XMP_lr     sln     rstn    vdd     vdd  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMP_lf     lq      sln     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_lf     lq      sln     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_lk     sln     lq      vdd     vdd  sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_lk     sln     lq      vss     vss  sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * a and b carry the second set input that h has
-XMN_da     vss     a       vss     vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMN_db     vss     b       vss     vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMN_da     vdd     a       dx      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMN_dx     dx      vss     vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMN_db     vss     b       dy      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMN_dy     dy      vss     vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * ---------------------------------------------------------------------------
 * TDC copies
@@ -63,7 +65,7 @@ XMN_tbk    tbn     lb      vss     vss  sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as
 * Slices
 * ---------------------------------------------------------------------------
 * slice 0
-XMP_u0     pu0     vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u0     pu0     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i0     enb0    en0     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i0     enb0    en0     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c0     pe0     en0     pu0     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -72,7 +74,7 @@ XMP_b0     pl0     enb0    pu0     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_w0     sum     sln     pl0     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d0     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 1
-XMP_u1     pu1     vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u1     pu1     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i1     enb1    en1     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i1     enb1    en1     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c1     pe1     en1     pu1     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -81,7 +83,7 @@ XMP_b1     pl1     enb1    pu1     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_w1     sum     sln     pl1     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d1     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 2
-XMP_u2     pu2     vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u2     pu2     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i2     enb2    en2     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i2     enb2    en2     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c2     pe2     en2     pu2     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -90,7 +92,7 @@ XMP_b2     pl2     enb2    pu2     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_w2     sum     sln     pl2     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d2     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 3
-XMP_u3     pu3     vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u3     pu3     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i3     enb3    en3     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i3     enb3    en3     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c3     pe3     en3     pu3     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -99,7 +101,7 @@ XMP_b3     pl3     enb3    pu3     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_w3     sum     sln     pl3     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d3     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 4
-XMP_u4     pu4     vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u4     pu4     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i4     enb4    en4     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i4     enb4    en4     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c4     pe4     en4     pu4     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -108,7 +110,7 @@ XMP_b4     pl4     enb4    pu4     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_w4     sum     sln     pl4     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d4     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 5
-XMP_u5     pu5     vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u5     pu5     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i5     enb5    en5     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i5     enb5    en5     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c5     pe5     en5     pu5     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -117,7 +119,7 @@ XMP_b5     pl5     enb5    pu5     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_w5     sum     sln     pl5     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d5     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 6
-XMP_u6     pu6     vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u6     pu6     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i6     enb6    en6     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i6     enb6    en6     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c6     pe6     en6     pu6     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -126,7 +128,7 @@ XMP_b6     pl6     enb6    pu6     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_w6     sum     sln     pl6     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d6     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 7
-XMP_u7     pu7     vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u7     pu7     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i7     enb7    en7     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i7     enb7    en7     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c7     pe7     en7     pu7     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -135,7 +137,7 @@ XMP_b7     pl7     enb7    pu7     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_w7     sum     sln     pl7     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d7     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 8
-XMP_u8     pu8     vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u8     pu8     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i8     enb8    en8     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i8     enb8    en8     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c8     pe8     en8     pu8     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -144,7 +146,7 @@ XMP_b8     pl8     enb8    pu8     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_w8     sum     sln     pl8     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d8     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 9
-XMP_u9     pu9     vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u9     pu9     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i9     enb9    en9     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i9     enb9    en9     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c9     pe9     en9     pu9     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -153,7 +155,7 @@ XMP_b9     pl9     enb9    pu9     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_w9     sum     sln     pl9     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d9     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 10
-XMP_u10    pu10    vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u10    pu10    vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i10    enb10   en10    vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i10    enb10   en10    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c10    pe10    en10    pu10    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -162,7 +164,7 @@ XMP_b10    pl10    enb10   pu10    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_w10    sum     sln     pl10    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d10    sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 11
-XMP_u11    pu11    vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u11    pu11    vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i11    enb11   en11    vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i11    enb11   en11    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c11    pe11    en11    pu11    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -171,7 +173,7 @@ XMP_b11    pl11    enb11   pu11    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_w11    sum     sln     pl11    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d11    sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 12
-XMP_u12    pu12    vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u12    pu12    vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i12    enb12   en12    vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i12    enb12   en12    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c12    pe12    en12    pu12    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -180,7 +182,7 @@ XMP_b12    pl12    enb12   pu12    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_w12    sum     sln     pl12    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d12    sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 13
-XMP_u13    pu13    vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u13    pu13    vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i13    enb13   en13    vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i13    enb13   en13    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c13    pe13    en13    pu13    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -189,7 +191,7 @@ XMP_b13    pl13    enb13   pu13    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_w13    sum     sln     pl13    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d13    sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 14
-XMP_u14    pu14    vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u14    pu14    vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i14    enb14   en14    vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i14    enb14   en14    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c14    pe14    en14    pu14    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -198,7 +200,7 @@ XMP_b14    pl14    enb14   pu14    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_w14    sum     sln     pl14    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d14    sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 15
-XMP_u15    pu15    vbp     vdd     vdd  sg13_lv_pmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XMP_u15    pu15    vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_c15    pe15    vss     pu15    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v15    sum     sen     pe15    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b15    pl15    vdd     pu15    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -217,16 +219,18 @@ XMP_xa     xp      wide    vdd     vdd  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.
 XMP_xb     x       fire    xp      vdd  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMN_xa     x       fire    vss     vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMN_xb     x       wide    vss     vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMP_d      late    fire    vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMP_d      lr      fire    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR_w       lr      late    vss     rppd w=0.5u l=8.2u
 XMN_d      late    fire    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMP_r      rstn    late    vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_r      rstn    late    vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_w      wide    rstn    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMN_w      wide    rstn    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-CW_sum     sum     vss     4f
+CW_sum     sum     vss     8f
 CW_sen     sen     vss     3f
 CW_sln     sln     vss     3f
 CW_rstn    rstn    vss     2f
+CD_late    late    vss     1f
 
 .ends fine_line

@@ -180,10 +180,12 @@ while run < runs
   meas tran ta when v(a)=$&half rise=2
   meas tran te when v(xdut.sen)=$&half fall=2
   meas tran tsum when v(xdut.sum)=$&half rise=2
+  meas tran tfire when v(xdut.fire)=$&half fall=2
   let span = (th - ta)*1e12
   let coarse = (tb - ta)*1e12
-  let ramp = (tsum - te)*1e12
+  let ramp = (tfire - te)*1e12
   let ramp_ratio = ramp/span
+  let half_ramp = (tsum - te)*1e12
 
   * steps, the last one over the carry to the next coarse code
   let steps = vector(32)
@@ -233,6 +235,7 @@ while run < runs
   echo "span_ps$tag = $&span"
   echo "ramp_ps$tag = $&ramp"
   echo "ramp_ratio$tag = $&ramp_ratio"
+  echo "ramp_to_half_ps$tag = $&half_ramp"
   echo "largest_step_ps$tag = $&largest"
   echo "smallest_step_ps$tag = $&smallest"
   echo "split$tag = $&split"
@@ -247,8 +250,8 @@ while run < runs
   echo "vbn_kick_mv$tag = $&vbn_kick"
   echo "vbp_kick_mv$tag = $&vbp_kick"
   if run = 1
-    let change = maximum(abs(delay - narrow))
-    echo "width_shift_ps = $&change"
+    let shift = maximum(abs(delay - tran1.narrow))
+    echo "width_shift_ps = $&shift"
   end
   let run = run + 1
 end
