@@ -9,31 +9,40 @@
 * ---------------------------------------------------------------------------
 * Edge latches
 * ---------------------------------------------------------------------------
+* pair select, buffered here so that both branches see a stiff gate
 XMN_pb     pb      en15    vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_pb     pb      en15    vdd     vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMN_ps     ps      pb      vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_ps     ps      pb      vdd     vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-* e: a with en15 low, h with en15 high
+* e: set by a with en15 low, by h with en15 high
+* The select device sits at vss, so its gate is not kicked when the latch falls.
+* The en15 branch is narrower because h reaches it with the lighter load, and
+* 2.3u brings code 16 in line with code 15 at the slow corner.
 XMN_e0     sen     a       e0      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_e1     e0      pb      vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN_e2     sen     h       e2      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_e3     e2      ps      vss     vss  sg13_lv_nmos w=2.3u l=0.13u ad=0.782p as=0.782p pd=5.28u ps=5.28u
+* reset, weaker than the set stack so that a late input still wins
 XMP_er     sen     rstn    vdd     vdd  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* keeper
 XMP_ef     eq      sen     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_ef     eq      sen     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_ek     sen     eq      vdd     vdd  sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_ek     sen     eq      vss     vss  sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* l: h with en15 low, b with en15 high
+* l: set by h with en15 low, by b with en15 high
 XMN_l0     sln     h       l0      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_l1     l0      pb      vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN_l2     sln     b       l2      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_l3     l2      ps      vss     vss  sg13_lv_nmos w=2.3u l=0.13u ad=0.782p as=0.782p pd=5.28u ps=5.28u
+* reset, weaker than the set stack so that a late input still wins
 XMP_lr     sln     rstn    vdd     vdd  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* keeper
 XMP_lf     lq      sln     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_lf     lq      sln     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_lk     sln     lq      vdd     vdd  sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_lk     sln     lq      vss     vss  sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* a and b carry the second set input that h has
+* a and b carry the second set input that h has, a with its drain high as the
+* idle l latch that h sees with en15 high, b with it low as the set e latch
 XMN_da     vdd     a       dx      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_dx     dx      vss     vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN_db     vss     b       dy      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -42,18 +51,21 @@ XMN_dy     dy      vss     vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.
 * ---------------------------------------------------------------------------
 * TDC copies
 * ---------------------------------------------------------------------------
+* la, one TDC tap inverter and 10 um of wire
 XMN_tas    tan     a       vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_tar    tan     rstn    vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMP_taf    la      tan     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMN_taf    la      tan     vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMP_tak    tan     la      vdd     vdd  sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_tak    tan     la      vss     vss  sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* lh, one TDC tap inverter and 10 um of wire
 XMN_ths    thn     h       vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_thr    thn     rstn    vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMP_thf    lh      thn     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMN_thf    lh      thn     vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMP_thk    thn     lh      vdd     vdd  sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_thk    thn     lh      vss     vss  sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* lb, one TDC tap inverter and 10 um of wire
 XMN_tbs    tbn     b       vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_tbr    tbn     rstn    vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMP_tbf    lb      tbn     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -64,6 +76,10 @@ XMN_tbk    tbn     lb      vss     vss  sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as
 * ---------------------------------------------------------------------------
 * Slices
 * ---------------------------------------------------------------------------
+* Every slice charges sum from one path at a time (early or late), so the
+* late edge adds exactly the current of the slices it moves. The 0.15u switches
+* set most of the current, and the 0.6u bias device keeps vbp in control.
+* Slice 15 always follows the early edge.
 * slice 0
 XMP_u0     pu0     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_i0     enb0    en0     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -206,28 +222,39 @@ XMP_v15    sum     sen     pe15    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMP_b15    pl15    vdd     pu15    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w15    sum     sln     pl15    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_d15    sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* restore switch, open from the first latched edge until both latches clear
+* restore switch, off from the first latched edge until both latches clear, so
+* sum is only pulled low once the whole pass has left the line
 XMN_ra     pd      sen     pr      vss  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMN_rb     pr      sln     vss     vss  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ---------------------------------------------------------------------------
 * Output pulse and precharge
 * ---------------------------------------------------------------------------
+* detector, trips near half supply
 XMP_f      fire    sum     vdd     vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMN_f      fire    sum     vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* x = NOR(fire, wide), 2u series pull-up for two NAND2 inputs, a tap and 4 fF
 XMP_xa     xp      wide    vdd     vdd  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMP_xb     x       fire    xp      vdd  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMN_xa     x       fire    vss     vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMN_xb     x       wide    vss     vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* width delay. The pull-up runs through rppd, whose corner spread partly offsets
+* the transistors, so x stays within 1.2 coarse steps and 320 ps at every
+* corner. The pull-down bypasses it, so the precharge ends quickly.
 XMP_d      lr      fire    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR_w       lr      late    vss     rppd w=0.5u l=8.2u
 XMN_d      late    fire    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* rstn clears both latches and the TDC copies, and ends x through wide
 XMP_r      rstn    late    vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_r      rstn    late    vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_w      wide    rstn    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMN_w      wide    rstn    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-CW_sum     sum     vss     8f
+* MIM capacitor, 4 fF, sets the ramp with the slice current
+XC_sum     sum     vss     cap_cmim w=1.65u l=1.65u
+
+* estimated wire loads, sum runs 40 um of Metal2 across the slices
+CW_sum     sum     vss     4f
 CW_sen     sen     vss     3f
 CW_sln     sln     vss     3f
 CW_rstn    rstn    vss     2f
