@@ -128,7 +128,7 @@ Xfeedback x vdd 0 nand_input
 Xtx x vdd 0 tap
 Cwx x 0 4f
 
-* start with the latches clear and the precharge released
+* latches clear and sum restored at the start
 .ic v(xdut.sen)={vdd} v(xdut.sln)={vdd} v(xdut.tan)={vdd} v(xdut.thn)={vdd} v(xdut.tbn)={vdd}
 + v(xdut.sum)=0 v(xdut.rstn)={vdd}
 
@@ -150,7 +150,8 @@ while run < runs
   tran 5p 40.2n
   rusage time
 
-  * per code delay, width and recovery; the first pulse comes after idle
+  * delay, x width and recovery of every code
+  * The line is ready again once rstn is high and sum is within 10 mV of ground.
   let delay = vector(32)
   let xwidth = vector(32)
   let ready = vector(32)
@@ -174,7 +175,10 @@ while run < runs
     let i = i + 1
   end
 
-  * edges at the inputs and the ramp at code 0
+  * ramp at code 0
+  * The ramp runs from the early edge at the slices (sen) to the detector's
+  * decision (fire), because the late slices must join before that instant.
+  * The time to half supply on sum is printed as well.
   meas tran th when v(h)=$&half rise=2
   meas tran tb when v(b)=$&half rise=2
   meas tran ta when v(a)=$&half rise=2
@@ -187,7 +191,9 @@ while run < runs
   let ramp_ratio = ramp/span
   let half_ramp = (tsum - te)*1e12
 
-  * steps, the last one over the carry to the next coarse code
+  * steps
+  * The last step is the carry to (c+1, 0), built from b, which is loaded as a
+  * and leaves one coarse step after it as the lattice's next unit would.
   let steps = vector(32)
   let i = 0
   while i < 31
@@ -208,6 +214,7 @@ while run < runs
   let width_max = maximum(xwidth)
   let recovery = maximum(ready)*1e9
 
+  * bias levels and the kick the line puts on them
   meas tran vbnmax max v(vbn) from=1n to=40n
   meas tran vbnmin min v(vbn) from=1n to=40n
   meas tran vbpmax max v(vbp) from=1n to=40n
@@ -217,6 +224,7 @@ while run < runs
   meas tran vbnmean avg v(vbn) from=1n to=40n
   meas tran vbpmean avg v(vbp) from=1n to=40n
 
+  * figures, with the wide pulse as a second set at the fast corner
   if run = 0
     let narrow = delay
     set tag = ""
