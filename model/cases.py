@@ -4,7 +4,7 @@
 """The model bench's cases at one corner.
 
 Lock from reset runs over 300 to 500 MHz, at 25 and 75 % input duty (the
-pulse width of each), and over FIXED errors of -4 to +4 fine steps. Relock
+pulse width of each), and over FIXED errors of -8 to +8 fine steps. Relock
 locks at one end of the drift, enters standby, and leaves it at the other
 end, both ways, over 300 to 500 MHz. A case that does not lock within its run
 counts as the run's length, so that it fails its limit.
@@ -17,7 +17,7 @@ from model.loop import frequency_step, lock_from_reset, relock, relock_from, ste
 
 FREQUENCIES = np.arange(300e6, 500e6 + 1, 5e6)
 RELOCK_FREQUENCIES = np.arange(300e6, 500e6 + 1, 4e6)
-FIXED_ERRORS = (-4, -2, 0, 2, 4)
+FIXED_ERRORS = (-8, -4, 0, 4, 8)
 DUTIES = (0.25, 0.75)
 CYCLES = 400
 END = 3                     # fine codes from an end of the range, G1

@@ -175,6 +175,21 @@ def test_lock_cycle_counts_from_the_last_excursion():
     assert lock_cycle(errors, [False] * 6 + [True, False, True], band) is None
 
 
+@pytest.mark.parametrize("counts", [(30, 50, None), (None, 50, 30), (50, 30, 41)])
+def test_lock_rows_take_the_worst(tmp_path, monkeypatch, counts):
+    from types import SimpleNamespace
+    from model import cases
+    path = tmp_path / "measured.txt"
+    write_measured(path, measured_values(), measured_rows(), measured_rows(scale=1.2))
+    corner = Corner.from_file(path)
+    answers = iter(counts * 2)
+    monkeypatch.setattr(cases, "lock_from_reset",
+                        lambda *args, **kwargs: SimpleNamespace(lock_cycle=next(answers)))
+    result = cases.lock_rows(corner, frequencies=[300e6, 400e6, 500e6], errors=(0,))
+    expected = cases.CYCLES if None in counts else max(counts)
+    assert result == {"lock_cycles_d25": expected, "lock_cycles_d75": expected}
+
+
 def test_percent_error_against_transistors():
     from model.cases import percent_error
     assert percent_error(48, 40) == pytest.approx(20.0)
