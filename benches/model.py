@@ -30,8 +30,9 @@ DRIFT_CODES = [(0, 0), (8, 0)]
 # The first loop's line loses the pulse at code 15 after a long idle (see the
 # failure record), so on that line the fit stops at code 8.
 FIRST_LOOP_CODES = LINE_CODES[:-1]
-START = 1.5e-9
-RESET = 0.8e-9
+START = 1.6e-9
+RESET = 1.0e-9
+RAMP = 0.5e-9
 GAP = 0.5e-9
 LOAD_LEAD = 0.5e-9
 
@@ -51,6 +52,7 @@ TEMP_RANGE = (-40.0, 125.0)
 # the two edges apart, where a coincidence stops the fast corner
 SWEEP_SHIFTS = [-40.5, -10.5, -4.5, -2.5, -1.5, -0.5, 0.5, 1.5, 2.5, 4.5, 10.5, 40.5]
 SWEEP_PERIOD = 2e-9
+SWEEP_START = 1.5e-9
 
 
 # ---------------------------------------------------------------------------
@@ -223,9 +225,9 @@ def pass_upper(corner, hotter):
 def supplies(vdd):
     """Supplies from 0 V, so the operating point is the trivial one, and reset."""
     return "\n".join([
-        f"vdd vdd 0 pwl(0 0 0.3n {vdd})",
+        f"vdd vdd 0 pwl(0 0 {RAMP:.3e} {vdd})",
         "* kit buffers and sources on their own supply",
-        f"vddl vddl 0 pwl(0 0 0.3n {vdd})",
+        f"vddl vddl 0 pwl(0 0 {RAMP:.3e} {vdd})",
         f"vrst rst_src 0 pwl(0 0 {RESET:.3e} 0 {RESET + EDGE:.3e} {vdd})",
         "xrstbuf rst_n rst_src vddl 0 sg13g2_buf_1",
     ]) + "\n"
@@ -295,7 +297,7 @@ def line_figures(wave, vdd, windows):
 def pulse_deck(setup, header, steer_ports):
     """pulse_gen and steer at 500 MHz, 25 then 75 % duty, m loaded as in the line."""
     vdd = setup.vdd
-    edges, windows, when = [], [], 1e-9
+    edges, windows, when = [], [], START
     for duty in BURST_DUTIES:
         first = when
         for _ in range(BURST_PULSES):
@@ -344,10 +346,10 @@ def pulse_figures(wave, vdd, windows):
 def detector_deck(setup, header, pfd_ports):
     """pfd offset sweep and the logic path through clock_div4, one run."""
     vdd = setup.vdd
-    stop = (len(SWEEP_SHIFTS) + 0.5) * SWEEP_PERIOD
+    stop = SWEEP_START + len(SWEEP_SHIFTS) * SWEEP_PERIOD
     ref, fb, retime, clear = ["0 0"], ["0 0"], ["0 0"], ["0 0"]
     for k, shift in enumerate(SWEEP_SHIFTS):
-        base = 0.5e-9 + k * SWEEP_PERIOD
+        base = SWEEP_START + k * SWEEP_PERIOD
         shift *= 1e-12
         for points, rise, high in ((ref, base, 0.2e-9), (fb, base + shift, 0.2e-9),
                                    (retime, base + 0.3e-9, 0.9e-9), (clear, base + 1.35e-9, 0.15e-9)):
@@ -377,7 +379,7 @@ def detector_deck(setup, header, pfd_ports):
         "cup up 0 2f", "cdn dn 0 2f", "xblate late_b late vddl 0 sg13g2_buf_1",
         "xbseen seen_b seen vddl 0 sg13g2_buf_1",
         "* logic path: divider, clock tree buffer, kit flop, kit buffer, code_latch input",
-        f"vclk clk_src 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})",
+        f"vclk clk_src 0 pulse(0 {vdd} {START:.3e} {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})",
         "rclk clk_src clk_drv 100", "xclkbuf clk_in clk_drv vddl 0 sg13g2_buf_8", "cw_clk clk_in 0 10f",
         "xdiv clk_in rst_n clk_div4 vdd 0 clock_div4",
         "xtree tree clk_div4 vdd 0 sg13g2_buf_4", "ctree tree 0 30f",
@@ -396,7 +398,7 @@ def detector_offset(wave, vdd):
     t, late = wave["time"], wave["v(late)"]
     decisions = []
     for k, shift in enumerate(SWEEP_SHIFTS):
-        at = 0.5e-9 + k * SWEEP_PERIOD + 1.3e-9 + 0.3e-9
+        at = SWEEP_START + k * SWEEP_PERIOD + 1.6e-9
         value = float(np.interp(at, t, late))
         if 0.2 * vdd < value < 0.8 * vdd:
             raise BenchError(f"detector at fb - ref = {shift} ps: late at {value:.3f} V, not a level")
@@ -540,7 +542,8 @@ def main():
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)
 
-    with open(folder / "model_profile.txt", "w") as handle:
+    name = "model_profile_rerun.txt" if args.measured else "model_profile.txt"
+    with open(folder / name, "w") as handle:
         for name, seconds in profile:
             handle.write(f"{name:28s} {seconds:8.1f} s\n")
         handle.write(f"{'total':28s} {cpu() - started:8.1f} s\n")

@@ -263,9 +263,9 @@ def staircase(times, levels, stop):
 def sweep_wave(module, flip_cycle, vdd=1.2):
     times, levels = [], []
     for k in range(len(module.SWEEP_SHIFTS)):
-        times.append(0.5 * NS + k * module.SWEEP_PERIOD + 1.25 * NS)
+        times.append(module.SWEEP_START + k * module.SWEEP_PERIOD + 1.25 * NS)
         levels.append(vdd if k >= flip_cycle else 0.0)
-    time, late = staircase(times, levels, (len(module.SWEEP_SHIFTS) + 1) * module.SWEEP_PERIOD)
+    time, late = staircase(times, levels, module.SWEEP_START + (len(module.SWEEP_SHIFTS) + 1) * module.SWEEP_PERIOD)
     return {"time": time, "v(late)": late}
 
 
