@@ -15,7 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import numpy as np                                                       # noqa: E402
 
 from marten.bench import ROOT, BenchError, Setup                         # noqa: E402
-from marten.deck import EDGE, bias_point                                # noqa: E402
+from marten.deck import EDGE                                            # noqa: E402
 from marten.waveform import WaveformError, edge_times, read_wrdata      # noqa: E402
 from model import cases                                                  # noqa: E402
 from model.corner import Corner, CornerError                             # noqa: E402
@@ -50,8 +50,9 @@ TEMP_RANGE = (-40.0, 125.0)
 
 # detector sweep: fb minus ref, one a cycle, in ps; the half picoseconds keep
 # the two edges apart, where a coincidence stops the fast corner
-SWEEP_SHIFTS = [-40.5, -10.5, -4.5, -2.5, -1.5, -0.5, 0.5, 1.5, 2.5, 4.5, 10.5, 40.5]
-SWEEP_PERIOD = 2e-9
+SWEEP_SHIFTS = [-30.5, -12.5, -7.5, -5.5, -4.5, -3.5, -2.5, -1.5, -0.5,
+                0.5, 1.5, 2.5, 3.5, 4.5, 5.5, 7.5, 12.5, 30.5]
+SWEEP_PERIOD = 1.8e-9
 SWEEP_START = 1.5e-9
 
 
@@ -432,6 +433,27 @@ def logic_delay(wave, vdd):
 # Runs
 # ---------------------------------------------------------------------------
 
+def bias_point(setup, header):
+    """vbn and vbp of bias_ref alone, at the header's temperature."""
+    vdd = setup.vdd
+    deck = "\n".join([
+        "model bench: bias reference operating point", header, setup.cells(),
+        f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}",
+        "xbias en vbp vbn vdd 0 bias_ref",
+        "* the fine line's starving gates and keeper as loads",
+        "cvbn vbn 0 20f", "cvbp vbp 0 2f",
+        ".op", ".control", "run", "print v(vbn) v(vbp)", ".endc", ".end", ""])
+    text = setup.run("bias_point", deck)
+    values = {}
+    for line in text.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 2 and words[0] in ("v(vbn)", "v(vbp)"):
+            values[words[0]] = float(words[1])
+    if len(values) != 2:
+        raise BenchError("bias point: vbn or vbp not printed")
+    return values["v(vbn)"], values["v(vbp)"]
+
+
 def drift_temperature(temp):
     low, high = TEMP_RANGE
     return temp + DRIFT if temp + DRIFT <= high else temp - DRIFT
@@ -466,16 +488,14 @@ def measure(setup, profile):
     header = setup.header()
     other = drift_temperature(setup.temp)
 
-    started = cpu()
-    bias = bias_point(setup)
-    profile.append(("bias point", cpu() - started))
-
     values = {"temp": setup.temp, "drift_temp": other}
     line_codes = LINE_CODES if core.paired else FIRST_LOOP_CODES
     runs = (("", setup.temp, line_codes, False), ("drift_", other, DRIFT_CODES, other > setup.temp))
     for prefix, temp, codes_to_measure, hotter in runs:
         started = cpu()
         upper = pass_upper(setup.corner, hotter)
+        # the bias starts at its own operating point at each temperature
+        bias = bias_point(setup, header_at(header, temp))
         deck, windows = line_deck(setup, core, leaves, header_at(header, temp), bias,
                                   codes_to_measure, upper, f"line_{prefix or 'corner'}.txt")
         setup.run(f"line_{prefix or 'corner'}", deck)
