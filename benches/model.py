@@ -50,8 +50,8 @@ TEMP_RANGE = (-40.0, 125.0)
 
 # detector sweep: fb minus ref, one a cycle, in ps; the half picoseconds keep
 # the two edges apart, where a coincidence stops the fast corner
-SWEEP_SHIFTS = [-30.5, -12.5, -7.5, -5.5, -4.5, -3.5, -2.5, -1.5, -0.5,
-                0.5, 1.5, 2.5, 3.5, 4.5, 5.5, 7.5, 12.5, 30.5]
+SWEEP_SHIFTS = [-30.5, -12.5, -9.5, -7.5, -6.5, -5.5, -4.5, -3.5, -2.5, -1.5, -0.5,
+                0.5, 1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5, 9.5, 12.5, 30.5]
 SWEEP_PERIOD = 1.8e-9
 SWEEP_START = 1.5e-9
 
