@@ -1,80 +1,171 @@
-bias_ref characterisation
+bias_ref start-up, levels, supply current and supply steps
 * ---------------------------------------------------------------------------
-* bias_ref_tb.sp  Bias levels, current, start-up and off state
+* bias_ref_tb.sp  Start-up and levels of the fine line's bias
 * ---------------------------------------------------------------------------
-
-* ---------------------------------------------------------------------------
-* Corner
-* ---------------------------------------------------------------------------
-* typical: mos_tt res_typ 25 C  vsup 1.20
-* slow:    mos_ss res_wcs 125 C vsup 1.14
-* fast:    mos_ff res_bcs -40 C vsup 1.26
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.option temp=25
-.param vsup=1.20
-.csparam supply={vsup}
 
 .option method=trap
-.include ../../analog/bias_ref.sp
-.include sg13g2_stdcell.spice
 
-* supply ramps from 0 over 10 ns starting at 1 ns
-Vdd vdd 0 pwl(0 0 1n 0 11n {vsup})
-* separate feed for the reference so that only its current is measured
-Vref vdd_ref 0 pwl(0 0 1n 0 11n {vsup})
+* ---------------------------------------------------------------------------
+* Supply and enable
+* ---------------------------------------------------------------------------
+* Ramp from 0 V, enable at 30 ns, then +5 % at 200 ns, nominal at 300 ns, -5 % at
+* 400 ns, and enable low at 500 ns. Each block has its own ammeter.
+Vsup       sup_src  0        pwl(0 0 10n {vdd} 200n {vdd} 201n {1.05*vdd} 300n {1.05*vdd}
++                                301n {vdd} 400n {vdd} 401n {0.95*vdd})
+Rsup       sup_src  sup      0.5
+Vlight     sup      vdd_l    0
+Vheavy     sup      vdd_h    0
 
-* enable follows the supply, drops at 120 ns
-Ven en_in 0 pwl(0 0 1n 0 11n {vsup} 120n {vsup} 120.05n 0)
-Xen en en_in vdd 0 sg13g2_buf_1
+Ven        en_in    0        pwl(0 0 30n 0 30.1n {vdd} 500n {vdd} 500.1n 0)
+Xen        en en_in sup 0 sg13g2_buf_1
 
-Xdut en vbp vbn vdd_ref 0 bias_ref
+* ---------------------------------------------------------------------------
+* Devices under test
+* ---------------------------------------------------------------------------
+* The present fine line loads vbn with 32 starve gates and vbp with the keeper gate,
+* about 20 fF and 2 fF with their wires. A line with starved PMOS as well may reach
+* 60 fF and 30 fF.
+Xlight     en vbp_l vbn_l vdd_l 0 bias_ref
+Cload_nl   vbn_l    0        20f
+Cload_pl   vbp_l    0        2f
 
-* fine line load: 32 starve gates, the keeper gate and 100 um of wire on each line
-Cload_n vbn 0 20f
-Cload_p vbp 0 15f
+Xheavy     en vbp_h vbn_h vdd_h 0 bias_ref
+Cload_nh   vbn_h    0        60f
+Cload_ph   vbp_h    0        30f
 
 .control
-tran 10p 140n
-meas tran vbn_final find v(vbn) at=115n
-meas tran vbp_final find v(vbp) at=115n
-meas tran current avg i(Vref) from=110n to=115n
-let supply_ua = -current*1e6
-* settled when the last crossing of a 1% band round the final value has passed
-let vbn_high = 1.01*vbn_final
-let vbn_low = 0.99*vbn_final
-let vbp_high = 1.01*vbp_final
-let vbp_low = 0.99*vbp_final
-let n_up = 0
-let n_down = 0
-let p_up = 0
-let p_down = 0
-meas tran n_up when v(vbn)=$&vbn_high cross=last from=1n to=115n
-meas tran n_down when v(vbn)=$&vbn_low cross=last from=1n to=115n
-meas tran p_up when v(vbp)=$&vbp_high cross=last from=1n to=115n
-meas tran p_down when v(vbp)=$&vbp_low cross=last from=1n to=115n
-let settle = n_up
-if n_down > settle
-  let settle = n_down
+tran 10p 560n 0 100p
+
+* ---------------------------------------------------------------------------
+* Levels and current
+* ---------------------------------------------------------------------------
+meas tran t_en when v(en)=0.6 rise=1
+meas tran vbn_final find v(vbn_l) at=195n
+meas tran vbp_final find v(vbp_l) at=195n
+meas tran vbn_hfinal find v(vbn_h) at=195n
+meas tran vbp_hfinal find v(vbp_h) at=195n
+meas tran i_on avg i(Vlight) from=190n to=195n
+meas tran i_off avg i(Vlight) from=25n to=29n
+meas tran i_peak max i(Vlight) from=29n to=195n
+meas tran i_boost avg i(Vlight) from=30n to=40n
+meas tran t_cut when v(xlight.cut)=0.6 rise=last from=30n to=195n
+
+* ---------------------------------------------------------------------------
+* Start-up
+* ---------------------------------------------------------------------------
+* settled after the last exit from a band of 1 % round the final level
+let err_nl = abs(v(vbn_l)/vbn_final - 1)
+let err_pl = abs(v(vbp_l)/vbp_final - 1)
+let err_nh = abs(v(vbn_h)/vbn_hfinal - 1)
+let err_ph = abs(v(vbp_h)/vbp_hfinal - 1)
+meas tran t_nl when err_nl=0.01 cross=last from=30n to=195n
+meas tran t_pl when err_pl=0.01 cross=last from=30n to=195n
+meas tran t_nh when err_nh=0.01 cross=last from=30n to=195n
+meas tran t_ph when err_ph=0.01 cross=last from=30n to=195n
+
+* largest excursion once the boost is off
+let cut_start = t_cut + 1n
+meas tran kick_n max err_nl from=$&cut_start to=195n
+meas tran kick_p max err_pl from=$&cut_start to=195n
+
+* ---------------------------------------------------------------------------
+* Supply steps
+* ---------------------------------------------------------------------------
+meas tran vbn_up find v(vbn_l) at=295n
+meas tran vbp_up find v(vbp_l) at=295n
+meas tran vbn_down find v(vbn_l) at=495n
+meas tran vbp_down find v(vbp_l) at=495n
+meas tran i_up avg i(Vlight) from=290n to=295n
+meas tran i_down avg i(Vlight) from=490n to=495n
+let err_nu = abs(v(vbn_l)/vbn_up - 1)
+let err_pu = abs(v(vbp_l)/vbp_up - 1)
+let err_nd = abs(v(vbn_l)/vbn_down - 1)
+let err_pd = abs(v(vbp_l)/vbp_down - 1)
+
+* A step that never leaves the band has no crossing to measure, so it counts as
+* settled at once.
+let step_settle = vector(4)*0
+meas tran worst_nu max err_nu from=200n to=295n
+meas tran worst_pu max err_pu from=200n to=295n
+meas tran worst_nd max err_nd from=400n to=495n
+meas tran worst_pd max err_pd from=400n to=495n
+if worst_nu > 0.01
+  meas tran t_step when err_nu=0.01 cross=last from=200n to=295n
+  let step_settle[0] = t_step - 200n
 end
-if p_up > settle
-  let settle = p_up
+if worst_pu > 0.01
+  meas tran t_step when err_pu=0.01 cross=last from=200n to=295n
+  let step_settle[1] = t_step - 200n
 end
-if p_down > settle
-  let settle = p_down
+if worst_nd > 0.01
+  meas tran t_step when err_nd=0.01 cross=last from=400n to=495n
+  let step_settle[2] = t_step - 400n
 end
-let startup_ns = (settle - 1n)*1e9
-meas tran vbn_off find v(vbn) at=135n
-meas tran vbp_off find v(vbp) at=135n
-meas tran current_off avg i(Vref) from=134n to=135n
-let off_ua = -current_off*1e6
+if worst_pd > 0.01
+  meas tran t_step when err_pd=0.01 cross=last from=400n to=495n
+  let step_settle[3] = t_step - 400n
+end
+
+* ---------------------------------------------------------------------------
+* Off state
+* ---------------------------------------------------------------------------
+meas tran vbn_off find v(vbn_l) at=555n
+meas tran vbp_off find v(vbp_l) at=555n
+meas tran i_disabled avg i(Vlight) from=550n to=555n
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+let settle_vbn_ns       = (t_nl - t_en)*1e9
+let settle_vbp_ns       = (t_pl - t_en)*1e9
+let heavy_settle_vbn_ns = (t_nh - t_en)*1e9
+let heavy_settle_vbp_ns = (t_ph - t_en)*1e9
+let supply_ua           = i_on*1e6
+let boost_ua            = i_boost*1e6
+let boost_peak_ua       = i_peak*1e6
+let boost_ns            = (t_cut - t_en)*1e9
+let kick_vbn_pct        = kick_n*100
+let kick_vbp_pct        = kick_p*100
+let up_vbn_mv           = (vbn_up - vbn_final)*1e3
+let up_vbp_mv           = (vbp_up - vbp_final)*1e3
+let up_vbn_settle_ns    = step_settle[0]*1e9
+let up_vbp_settle_ns    = step_settle[1]*1e9
+let up_supply_ua        = i_up*1e6
+let down_vbn_mv         = (vbn_down - vbn_final)*1e3
+let down_vbp_mv         = (vbp_down - vbp_final)*1e3
+let down_vbn_settle_ns  = step_settle[2]*1e9
+let down_vbp_settle_ns  = step_settle[3]*1e9
+let down_supply_ua      = i_down*1e6
+let off_ua              = i_disabled*1e6
+let before_enable_ua    = i_off*1e6
+echo "settle_vbn_ns = $&settle_vbn_ns"
+echo "settle_vbp_ns = $&settle_vbp_ns"
+echo "supply_ua = $&supply_ua"
 echo "vbn_v = $&vbn_final"
 echo "vbp_v = $&vbp_final"
-echo "supply_ua = $&supply_ua"
-echo "startup_ns = $&startup_ns"
+echo "heavy_settle_vbn_ns = $&heavy_settle_vbn_ns"
+echo "heavy_settle_vbp_ns = $&heavy_settle_vbp_ns"
+echo "heavy_vbn_v = $&vbn_hfinal"
+echo "heavy_vbp_v = $&vbp_hfinal"
+echo "boost_ns = $&boost_ns"
+echo "boost_ua = $&boost_ua"
+echo "boost_peak_ua = $&boost_peak_ua"
+echo "kick_vbn_pct = $&kick_vbn_pct"
+echo "kick_vbp_pct = $&kick_vbp_pct"
+echo "up_vbn_mv = $&up_vbn_mv"
+echo "up_vbp_mv = $&up_vbp_mv"
+echo "up_vbn_settle_ns = $&up_vbn_settle_ns"
+echo "up_vbp_settle_ns = $&up_vbp_settle_ns"
+echo "up_supply_ua = $&up_supply_ua"
+echo "down_vbn_mv = $&down_vbn_mv"
+echo "down_vbp_mv = $&down_vbp_mv"
+echo "down_vbn_settle_ns = $&down_vbn_settle_ns"
+echo "down_vbp_settle_ns = $&down_vbp_settle_ns"
+echo "down_supply_ua = $&down_supply_ua"
+echo "before_enable_ua = $&before_enable_ua"
+echo "off_ua = $&off_ua"
 echo "vbn_off_v = $&vbn_off"
 echo "vbp_off_v = $&vbp_off"
-echo "off_ua = $&off_ua"
 .endc
 
 .end
