@@ -11,7 +11,7 @@ VVP      := $(BUILD)/rtl/loop_logic.vvp
 CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all demo check test test-python test-rtl signoff tables rtl line loop behav clean
+.PHONY: all demo check test test-python test-rtl signoff tables rtl line loop behav crossings clean
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -59,6 +59,10 @@ behav:
 	    > $(BUILD)/behav/.spiceinit
 	echo "set num_threads=1" >> $(BUILD)/behav/.spiceinit
 	cd $(BUILD)/behav && ngspice -b ../../benches/behav/behav_loop.sp
+
+# Block benches at the crossing corners of benches/blocks/blocks.toml, outside CI
+crossings:
+	$(PYTHON) tools/crossings.py --config benches/blocks/blocks.toml --folder $(BUILD)/crossings
 
 # ---------------------------------------------------------------------------
 # Checks
