@@ -10,7 +10,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import crossings  # noqa: E402
-from crossings import CrossingError, format_figures, read_config, read_figures, run_one  # noqa: E402
+from crossings import (CrossingError, format_figures, read_config, read_figures,  # noqa: E402
+                       run_one, supply_source)
 
 LOG = """\
 Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
@@ -80,7 +81,7 @@ def test_config_lists_own_benches_and_corners(tmp_path):
     path = tmp_path / "blocks.toml"
     path.write_text(CONFIG)
     benches, corners = read_config(path)
-    assert benches == ["bias_ref_tb", "dflop_tb"]
+    assert [bench["name"] for bench in benches] == ["bias_ref_tb", "dflop_tb"]
     assert [corner["name"] for corner in corners] == ["slow_cold", "fast_hot_low"]
     assert corners[1]["temp"] == 125
 
@@ -133,3 +134,13 @@ def test_failed_run_is_recorded(monkeypatch, tmp_path, returncode, log_text):
     figures, failure = run_one("blocks.toml", "bias_ref_tb", "slow_cold", tmp_path)
     assert figures is None
     assert failure
+
+
+def test_supply_source(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    (tmp_path / "own_tb.sp").write_text("own\nVdd vdd 0 1.2\n")
+    (tmp_path / "signoff_tb.sp").write_text("signoff\nVdd vdd 0 {vdd}\n")
+    assert supply_source({"deck": "signoff_tb.sp"}) == "{vdd}"
+    assert supply_source({"deck": "own_tb.sp"}) == "own"
+    assert supply_source({"deck": "missing_tb.sp"}) == "no deck"
+    assert supply_source({"command": "python3 benches/line.py"}) == "command"

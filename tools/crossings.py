@@ -40,18 +40,31 @@ def read_config(path):
     except tomllib.TOMLDecodeError as error:
         raise CrossingError(f"{path}: {error}") from None
 
-    benches = [entry.get("name") for entry in data.get("bench", [])]
+    benches = data.get("bench", [])
     corners = data.get("corner", [])
     if not benches:
         raise CrossingError(f"{path}: no [[bench]]")
     if not corners:
         raise CrossingError(f"{path}: no [[corner]] of its own")
-    for kind, names in (("bench", benches), ("corner", [corner.get("name") for corner in corners])):
+    for kind, entries in (("bench", benches), ("corner", corners)):
+        names = [entry.get("name") for entry in entries]
         if any(not isinstance(name, str) or not name for name in names):
             raise CrossingError(f"{path}: a [[{kind}]] has no name")
         if len(set(names)) != len(names):
             raise CrossingError(f"{path}: a [[{kind}]] name is repeated")
     return benches, corners
+
+
+def supply_source(bench):
+    """How a bench gets its supply: a deck that never uses {vdd} keeps its own
+    supply at every corner, so its crossing figures are not at the corner's supply."""
+    if "deck" not in bench:
+        return "command"
+    try:
+        text = (ROOT / bench["deck"]).read_text()
+    except OSError:
+        return "no deck"
+    return "{vdd}" if "{vdd}" in text else "own"
 
 
 # ---------------------------------------------------------------------------
@@ -109,6 +122,8 @@ def write_table(path, config, corners, rows):
         "",
         f"Every bench of {config} was run once with signoff sim at each crossing corner",
         "below, on the schematics. A run that failed is given with its first line of output.",
+        "A bench whose supply is its own, not {vdd}, ran at the corner's devices but not",
+        "at its supply.",
         "",
         "The crossing corners are listed below.",
         "",
@@ -122,14 +137,15 @@ def write_table(path, config, corners, rows):
         "",
         "The results are listed below, one row for each bench and corner.",
         "",
-        "| Bench | Corner | Result | Figures |",
-        "|---|---|---|---|",
+        "| Bench | Corner | Supply | Result | Figures |",
+        "|---|---|---|---|---|",
     ]
     for bench, corner, figures, failure in rows:
+        start = f"| {bench['name']} | {corner} | {supply_source(bench)} |"
         if failure is None:
-            lines.append(f"| {bench} | {corner} | ran | {format_figures(figures)} |")
+            lines.append(f"{start} ran | {format_figures(figures)} |")
         else:
-            lines.append(f"| {bench} | {corner} | failed | {failure.replace('|', '/')} |")
+            lines.append(f"{start} failed | {failure.replace('|', '/')} |")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -151,10 +167,10 @@ def main(argv=None):
     rows = []
     for bench in benches:
         for corner in corners:
-            print(f"crossings: {bench} at {corner['name']}", flush=True)
-            figures, failure = run_one(config, bench, corner["name"], folder)
+            print(f"crossings: {bench['name']} at {corner['name']}", flush=True)
+            figures, failure = run_one(config, bench["name"], corner["name"], folder)
             if failure is not None:
-                print(f"crossings: {bench} at {corner['name']} failed: {failure}", flush=True)
+                print(f"crossings: {bench['name']} at {corner['name']} failed: {failure}", flush=True)
             rows.append((bench, corner["name"], figures, failure))
 
     write_table(folder / "results.md", config, corners, rows)
