@@ -121,12 +121,10 @@ class Corner:
 
     def encoder(self, fixed_error=0, drifted=False):
         """The logic's encoder; drifted sets FIXED again from the line after the drift."""
-        step = self.fine_step_s
         fixed = self.fixed
         if drifted:
             fixed = round(self.drift_line.pass_delay(0, 0) / self.drift_line.fine_step_s())
-        return Encoder(fixed + fixed_error, self.values["pulse_s"] / step,
-                       self.values["x_pulse_s"] / step)
+        return Encoder(fixed + fixed_error)
 
     def timing(self):
         return Timing(logic_s=self.values["logic_s"], entry_s=self.values["entry_s"])

@@ -1,77 +1,46 @@
 # ---------------------------------------------------------------------------
-# logic.py  Logic behaviour at clk_div4, state by state
+# logic.py  dcc_control and dcc_encoder, one clk_div4 edge at a time
 # ---------------------------------------------------------------------------
-"""The logic as the architecture gives it (sections 5 and 6), one clk_div4 edge
-at a time. Codes are total codes D = 32 c + f, counted in fine steps.
+"""The logic's control, register for register as the RTL states it.
 
-Encoder. The TDC word fixes the pulse's elapsed time at the sample, D_s, to an
-interval [D_lo, D_hi) of fine steps (a word that the nominal line never gives
-takes the nearest one, by the number of differing bits). The encoder inverts a nominal line of
-its own, with a coarse step of 32 fine steps, a pass at code 0 of FIXED fine
-steps, the nominal pulse width and the tdc_clk lead, so that
+Codes are total codes D = 32 c + f. Each call of Logic.edge is one rising
+edge of clk_div4 after the reset synchroniser: it takes the inputs present
+before the edge (late, seen, done, tdc and the control fields from the
+register block) and returns the registered outputs after it. The cocotb
+logic bench runs this class in lockstep with dcc_logic and counts any
+difference in state, codes or outputs as a failure.
 
-    T       = D_s - t_clk
-    L*      = T / 2                                    (lock target)
-    L_lo    = (D_lo - t_clk) / 2 - FIXED,   L_hi = (D_hi - t_clk) / 2 - FIXED
-    D_start = ceil(min(L_hi, (L_lo + L_hi) / 2 + 2))
-
-The start lies 0 to 4 fine steps above the target when the interval in L is
-at most 4 fine steps wide, which the pulse's leading and trailing taps give
-in the lattice. While the pulse is between x and m no tap follows it, the
-interval is a pulse width, and the start is centred on it (2 steps long).
-
-Search. Each decision moves the code by the step, up when early and down when
-late, and halves it: 8, 4, 2, 1 (D carries across coarse codes at either end
-and is held within 0..511). Four decisions held at an end of the range enter
-FAIL. After the step of 1 the logic tracks.
-
-Tracking (state TRACK). A move of one fine step on each decision, and the
-decision after every move is skipped, because it still sees the code before
-the move. Two reversals of direction declare lock (the LOCKED state of the
-architecture is TRACK with the locked flag set). Six moves in one direction
-drop the lock and restart the search with a step of 8.
-
-Acquisition. One cycle after reset (RESET) the top code (15, 0) is loaded
-with load_now (LOAD), acquire is raised for one cycle (ARM), and done is awaited for at most ACQ_TIMEOUT
-cycles. No pulse, or a pass beyond the second, repeats the acquisition once
-with the coarse code 8 lower. A second failure enters FAIL, which drops run and
-retries from the top code every FAIL_RETRY cycles.
-
-Relock. Leaving STANDBY acquires from the kept coarse code plus 4 (kept codes
-are valid only from LOCKED). When the encoder returns the kept coarse code
-and the kept fine code lies within 4 of the encoder's fine remainder, the
-search starts from the kept code with a step of 4. Otherwise it starts from
-the encoder's code with a step of 8, because a drift of one coarse step moves
-the fine target by a whole step even when the coarse code comes back the same.
+The encoder is the RTL's integer arithmetic in fine steps. It places the TDC
+taps on a nominal line whose segments are fractions of FIXED (the pass at
+code 0), takes the middle of the bin between the furthest tap reached and
+the next one as the pulse's position, and starts the search at
+D = elapsed / 2 - FIXED.
 """
 
-import math
-
-from model.line import CODE_TOP, FINE_CODES, UNITS, Line, split_code, total_code
-from model.plant import BIT_PASS, Plant
+from model.line import CODE_TOP, UNITS
 
 # ---------------------------------------------------------------------------
 # Constants
 # ---------------------------------------------------------------------------
 
-ACQ_TIMEOUT = 8
-FAIL_RETRY = 64
-SEARCH_STEP = 8
-RELOCK_STEP = 4
-KEPT_WINDOW = 4
-LOST_MOVES = 6
-LOCK_REVERSALS = 2
-END_HOLDS = 4
+ACQ_TIMEOUT  = 8
+FAIL_RETRY   = 64
+SEARCH_STEP  = 8
+RELOCK_STEP  = 4
 RELOCK_ABOVE = 4
-RETRY_BELOW = 8
-ACQ_CODE = total_code(UNITS - 1, 0)
+KEPT_WINDOW  = 4
+LOSS_MOVES   = 6
+END_HOLDS    = 4
+COARSE_TOP   = UNITS - 1
+FIXED_DEFAULT = 104
 
-RESET, LOAD, ARM, ACQUIRE, SEARCH, TRACK, STANDBY, FAIL = (
-    "RESET", "LOAD", "ARM", "ACQUIRE", "SEARCH", "TRACK", "STANDBY", "FAIL")
+RESET, ACQUIRE, SEARCH, LOCKED, STANDBY, FAIL = (
+    "RESET", "ACQUIRE", "SEARCH", "LOCKED", "STANDBY", "FAIL")
+STATE_CODES = {RESET: 0, ACQUIRE: 1, SEARCH: 2, LOCKED: 3, STANDBY: 4, FAIL: 5}
+REQUEST, WAIT = "REQUEST", "WAIT"
 
-POSITION_MASK = (1 << BIT_PASS) - 1
-GRID = 4                   # encoder table points a fine step
-START_LONG = 4             # fine steps
+TAPS = 40
+MASK12 = 0xFFF
 
 
 # ---------------------------------------------------------------------------
@@ -79,228 +48,352 @@ START_LONG = 4             # fine steps
 # ---------------------------------------------------------------------------
 
 class Encoder:
-    """TDC word to start code, through a nominal line in fine steps."""
+    """TDC word to the starting code, with the RTL's 12-bit arithmetic."""
 
-    _tables = {}
+    def __init__(self, fixed=FIXED_DEFAULT):
+        fixed = int(round(fixed))
+        if not 0 <= fixed <= 255:
+            raise ValueError(f"FIXED {fixed} does not fit its 8-bit register")
+        self.fixed = fixed
 
-    def __init__(self, fixed, pulse, x_pulse=None, tdc_delay=0.0):
-        self.fixed = float(fixed)
-        self.pulse = float(pulse)
-        self.x_pulse = float(x_pulse if x_pulse is not None else pulse)
-        self.tdc_delay = float(tdc_delay)
-        nominal = Line(FINE_CODES, self.fixed)
-        self.nominal = Plant(nominal, pulse_s=self.pulse, x_pulse_s=self.x_pulse, tdc_delay_s=0.0)
+    def positions(self, acq_coarse):
+        """Tap positions (fine steps from m) and their valid flags."""
+        fixed = self.fixed
+        entry = fixed >> 4
+        turn = fixed >> 3
+        a_offset = fixed >> 2
+        x_return = (fixed >> 2) + (fixed >> 4)
+        length = fixed + 32 * acq_coarse
+        position = [0] * TAPS
+        valid = [False] * TAPS
+        head = [False] * TAPS
+        valid[0] = head[0] = True
+        for j in range(UNITS):
+            valid[1 + j] = valid[17 + j] = j <= acq_coarse
+            head[1 + j] = True
+            position[1 + j] = (entry + 16 * j) & MASK12
+            position[17 + j] = (entry + turn + 32 * acq_coarse - 16 * j) & MASK12
+        position[33] = (a_offset + 32 * acq_coarse) & MASK12
+        position[34] = position[33]
+        position[35] = (position[33] + 16) & MASK12
+        position[36] = (position[33] + 32) & MASK12
+        position[37] = (length - x_return) & MASK12
+        position[38] = length & MASK12
+        for i in range(33, 39):
+            valid[i] = True
+        return position, valid, head, length
 
-    def _table(self, coarse):
-        key = (self.fixed, self.pulse, self.x_pulse, coarse)
-        if key not in Encoder._tables:
-            length = self.nominal.line.pass_delay(coarse, 0)
-            words = {}
-            for index in range(int(GRID * (2 * length + 2 * self.pulse)) + 1):
-                word = self.nominal.tdc_word(index / GRID, coarse)
-                words.setdefault(word, []).append(index)
-            Encoder._tables[key] = words
-        return Encoder._tables[key]
+    def encode(self, tdc, acq_coarse):
+        """(found, elapsed, start code D) of one TDC word at an acquisition code."""
+        position, valid, head, length = self.positions(acq_coarse)
+        high = [bool((tdc >> i) & 1) and valid[i] for i in range(38)] + [False, False]
+        found = any(high[:38])
 
-    def interval(self, word, coarse):
-        """Elapsed fine steps consistent with the word, or None if it shows no pulse."""
-        if not word & POSITION_MASK:
-            return None
-        table = self._table(coarse)
-        if word in table:
-            times = table[word]
-        else:
-            best = min((bin(key ^ word).count("1"), key) for key in table if key & POSITION_MASK)
-            times = table[best[1]]
-        runs, run = [], [times[0]]
-        for value in times[1:]:
-            if value == run[-1] + 1:
-                run.append(value)
-            else:
-                runs.append(run)
-                run = [value]
-        runs.append(run)
-        widest = max(runs, key=len)
-        return widest[0] / GRID, (widest[-1] + 1) / GRID
+        tap_m = tdc & 1
+        forward = (tdc >> 1) & 0xFFFF
+        tail = (tdc >> 34) & 0xF
+        tap_pass = (tdc >> 38) & 1
+        head_seen = bool(tap_m or forward)
+        wrap = bool(tap_m or (head_seen and tail))
+        second_pass = wrap or not tap_pass
 
-    def encode(self, word, coarse):
-        """(found, start code D) of one acquisition at coarse code coarse."""
-        span = self.interval(word, coarse)
-        if span is None:
-            return False, None
-        low = (span[0] - self.tdc_delay) / 2 - self.fixed
-        high = (span[1] - self.tdc_delay) / 2 - self.fixed
-        target = min(high, (low + high) / 2 + START_LONG / 2)
-        return True, min(max(math.ceil(target - 1e-9), 0), CODE_TOP)
+        lead = 0
+        for i in range(38):
+            if high[i] and (head[i] or not wrap) and position[i] > lead:
+                lead = position[i]
+        upper = length
+        for i in range(1, 39):
+            if valid[i] and lead < position[i] < upper:
+                upper = position[i]
+
+        middle = ((lead + upper) & MASK12) >> 1
+        elapsed = (middle + (length if second_pass else 0)) & MASK12
+        target = (elapsed >> 1) - self.fixed
+        start = min(max(target, 0), CODE_TOP)
+        return found, elapsed, start
 
 
 # ---------------------------------------------------------------------------
-# State machine
+# Control
 # ---------------------------------------------------------------------------
 
 class Logic:
-    """dcc_logic's control at clk_div4, after the reset synchroniser."""
+    """dcc_control's registers after reset."""
 
-    def __init__(self, encoder):
-        self.encoder = encoder
+    REGISTERS = ("state", "acq_phase", "acq_timer", "acq_retry", "acq_coarse", "resume",
+                 "kept_valid", "kept_coarse", "kept_fine", "step", "tracking", "hold",
+                 "paced", "last_up", "have_direction", "reversals", "run_length",
+                 "end_count", "fail_timer", "manual_active", "coarse_code", "fine_code",
+                 "tdc_position", "run", "cal_fail", "lock_lost_toggle")
+
+    def __init__(self, encoder=None):
+        self.encoder = encoder or Encoder()
         self.state = RESET
-        self.code = 0
-        self.run = False
-        self.locked = False
-        self.cal_fail = False
-        self.kept = None
+        self.acq_phase = REQUEST
+        self.acq_timer = 0
+        self.acq_retry = False
+        self.acq_coarse = COARSE_TOP
         self.resume = False
-        self.acq_coarse = UNITS - 1
-        self.retried = False
-        self.timer = 0
+        self.kept_valid = False
+        self.kept_coarse = 0
+        self.kept_fine = 0
         self.step = SEARCH_STEP
+        self.tracking = False
         self.hold = False
-        self.direction = 0
+        self.paced = False
+        self.last_up = False
+        self.have_direction = False
         self.reversals = 0
-        self.same = 0
-        self.end_holds = 0
-        self.lock_lost = 0
-        self.restarts = 0
-        self.history = []
-
-    # outputs of one edge
-    def _outputs(self, load=False, load_now=False, acquire=False):
-        return {"code": self.code, "load": load, "load_now": load_now,
-                "acquire": acquire, "run": self.run}
-
-    def _start_acquisition(self, coarse):
-        self.acq_coarse = coarse
-        self.code = total_code(coarse, 0)
+        self.run_length = 0
+        self.end_count = 0
+        self.fail_timer = 0
+        self.manual_active = False
+        self.coarse_code = 0
+        self.fine_code = 0
+        self.tdc_position = 0
         self.run = False
-        self.state = ARM
-        return self._outputs(load_now=True)
-
-    def _start_search(self, code, step):
-        self.code = code
-        self.step = step
-        self.hold = False
-        self.direction = 0
-        self.reversals = 0
-        self.same = 0
-        self.end_holds = 0
-        self.run = True
-        self.state = SEARCH
-        return self._outputs(load_now=True)
-
-    def enter_standby(self):
-        self.kept = self.code if self.locked else None
+        self.cal_fail = False
+        self.lock_lost_toggle = False
+        self.load = False
+        self.load_now = False
+        self.acquire = False
         self.locked = False
-        self.run = False
-        self.state = STANDBY
+        self.bias_en = True
 
-    def leave_standby(self):
-        """Standby exit: acquire from four coarse codes above the kept code."""
-        self.resume = self.kept is not None
-        self.retried = False
-        self.acq_coarse = UNITS - 1
-        if self.resume:
-            self.acq_coarse = min(split_code(self.kept)[0] + RELOCK_ABOVE, UNITS - 1)
-        self.state = LOAD
+        # control fields from the register block
+        self.enable = True
+        self.standby = False
+        self.hold_request = False
+        self.manual = False
+        self.manual_code = 0
 
-    def edge(self, late=False, seen=True, done=False, tdc=0):
-        """One clk_div4 edge; returns the outputs it sets."""
-        self.history.append(self.state)
-        state = self.state
+    # -----------------------------------------------------------------------
+    # Views
+    # -----------------------------------------------------------------------
 
+    @property
+    def code(self):
+        return 32 * self.coarse_code + self.fine_code
+
+    @code.setter
+    def code(self, value):
+        self.coarse_code, self.fine_code = divmod(int(value), 32)
+
+    def outputs(self):
+        return {"code": self.code, "load": self.load, "load_now": self.load_now,
+                "acquire": self.acquire, "run": self.run, "bias_en": self.bias_en,
+                "state": self.state, "locked": self.locked}
+
+    def preset_locked(self, code):
+        """Start in LOCKED, tracking with no decision held, as the loop wrapper does."""
+        self.state = LOCKED
+        self.step = 1
+        self.tracking = True
+        self.hold = False
+        self.paced = False
+        self.have_direction = False
+        self.reversals = 2
+        self.run_length = 0
+        self.end_count = 0
+        self.code = code
+        self.run = True
+        self.locked = True
+
+    # -----------------------------------------------------------------------
+    # One edge
+    # -----------------------------------------------------------------------
+
+    def edge(self, late=False, seen=True, done=False, tdc=0, relock_request=False):
+        now = {name: getattr(self, name) for name in self.REGISTERS}
+        nxt = dict(now)
+        load_next = load_now_next = acquire_next = False
+
+        start_full = start_resume = no_pulse = fail_now = go_standby = decide = False
+        up = not late
+        moved = False
+        delay = 32 * now["coarse_code"] + now["fine_code"]
+        found, elapsed, start = self.encoder.encode(tdc, now["acq_coarse"])
+        fine_found = start % 32
+        coarse_found = start // 32
+        kept_near = abs(now["kept_fine"] - fine_found) <= KEPT_WINDOW
+        state = now["state"]
+
+        # mode control
         if state == RESET:
-            self.retried = False
-            self.resume = False
-            self.acq_coarse = UNITS - 1
-            self.state = LOAD
-            return self._outputs()
+            if self.standby:
+                go_standby = True
+            else:
+                start_full = True
+        elif state == ACQUIRE:
+            if self.standby:
+                go_standby = True
+            elif relock_request:
+                start_full = True
+            elif now["acq_phase"] == REQUEST:
+                acquire_next = True
+                nxt["acq_timer"] = 0
+                nxt["acq_phase"] = WAIT
+            elif done:
+                if found:
+                    nxt["state"] = SEARCH
+                    nxt["coarse_code"], nxt["fine_code"] = coarse_found, fine_found
+                    nxt["step"] = SEARCH_STEP
+                    nxt["tdc_position"] = 255 if elapsed > 2047 else elapsed >> 3
+                    load_now_next = True
+                    nxt["run"] = True
+                    if now["resume"] and coarse_found == now["kept_coarse"]:
+                        nxt["step"] = RELOCK_STEP
+                        if kept_near:
+                            nxt["fine_code"] = now["kept_fine"]
+                else:
+                    no_pulse = True
+            elif now["acq_timer"] == ACQ_TIMEOUT - 1:
+                no_pulse = True
+            else:
+                nxt["acq_timer"] = now["acq_timer"] + 1
+        elif state in (SEARCH, LOCKED):
+            if self.standby:
+                go_standby = True
+            elif relock_request:
+                start_full = True
+            elif not now["run"]:
+                nxt["run"] = True
+            elif not seen:
+                nxt["run"] = False
+            elif self.manual:
+                nxt["coarse_code"], nxt["fine_code"] = divmod(self.manual_code, 32)
+                nxt["manual_active"] = True
+                load_next = self.manual_code != delay
+            elif now["manual_active"]:
+                nxt["manual_active"] = False
+                start_full = True
+            elif not self.hold_request:
+                decide = True
+        elif state == STANDBY:
+            if not self.standby:
+                if now["kept_valid"]:
+                    start_resume = True
+                else:
+                    start_full = True
+        elif state == FAIL:
+            if self.standby:
+                go_standby = True
+            elif relock_request or now["fail_timer"] == FAIL_RETRY - 1:
+                start_full = True
+            else:
+                nxt["fail_timer"] = now["fail_timer"] + 1
 
-        if state == LOAD:
-            return self._start_acquisition(self.acq_coarse)
+        # decision
+        if decide and (now["tracking"] or now["paced"]) and now["hold"]:
+            nxt["hold"] = False
+        elif decide:
+            at_end = delay == CODE_TOP if up else delay == 0
+            if at_end:
+                nxt["end_count"] = (now["end_count"] + 1) & 7
+                if now["end_count"] == END_HOLDS - 1:
+                    fail_now = True
+            else:
+                nxt["end_count"] = 0
+                moved = True
+                load_next = True
+                moved_to = min(delay + now["step"], CODE_TOP) if up else max(delay - now["step"], 0)
+                nxt["coarse_code"], nxt["fine_code"] = divmod(moved_to, 32)
 
-        if state == ARM:
-            self.state = ACQUIRE
-            self.timer = 0
-            return self._outputs(acquire=True)
+            # steps 8, 4, 2, 1, then tracking
+            if not now["tracking"]:
+                if now["step"] == 1:
+                    nxt["tracking"] = True
+                else:
+                    nxt["step"] = now["step"] >> 1
+                nxt["hold"] = now["paced"] and moved
+            elif moved:
+                nxt["hold"] = True
+                changed = now["have_direction"] and up != now["last_up"]
+                nxt["run_length"] = 1 if changed else (now["run_length"] + 1) & 7
+                if changed and now["reversals"] != 2:
+                    nxt["reversals"] = now["reversals"] + 1
+                nxt["last_up"] = up
+                nxt["have_direction"] = True
 
-        if state == ACQUIRE:
-            self.timer += 1
-            if not done and self.timer < ACQ_TIMEOUT:
-                return self._outputs()
-            found, start = self.encoder.encode(tdc, self.acq_coarse) if done else (False, None)
-            if not found:
-                if not self.retried:
-                    self.retried = True
-                    coarse = max(self.acq_coarse - RETRY_BELOW, 0)
-                    return self._start_acquisition(coarse)
-                self.state = FAIL
-                self.cal_fail = True
-                self.run = False
-                self.timer = 0
-                return self._outputs()
-            self.cal_fail = False
-            if self.resume and self.kept is not None:
-                kept_coarse, kept_fine = split_code(self.kept)
-                start_coarse, start_fine = split_code(start)
-                self.resume = False
-                if kept_coarse == start_coarse and abs(kept_fine - start_fine) <= KEPT_WINDOW:
-                    return self._start_search(self.kept, RELOCK_STEP)
-            self.resume = False
-            return self._start_search(start, SEARCH_STEP)
+                # six moves one way restart the search, paced by a held decision
+                if nxt["run_length"] == LOSS_MOVES:
+                    if state == LOCKED:
+                        nxt["lock_lost_toggle"] = not now["lock_lost_toggle"]
+                    nxt["state"] = SEARCH
+                    nxt["step"] = SEARCH_STEP
+                    nxt["tracking"] = False
+                    nxt["paced"] = True
+                    nxt["hold"] = True
+                    nxt["have_direction"] = False
+                    nxt["reversals"] = 0
+                    nxt["run_length"] = 0
+                elif state == SEARCH and nxt["reversals"] == 2:
+                    nxt["state"] = LOCKED
+                    nxt["cal_fail"] = False
 
-        if state == FAIL:
-            self.timer += 1
-            if self.timer >= FAIL_RETRY:
-                self.resume = False
-                return self._start_acquisition(UNITS - 1)
-            return self._outputs()
+        # no pulse: once more from the top, then FAIL
+        if no_pulse:
+            nxt["tdc_position"] = 0
+            if not now["acq_retry"]:
+                nxt["acq_retry"] = True
+                nxt["acq_coarse"] = COARSE_TOP
+                nxt["coarse_code"], nxt["fine_code"] = COARSE_TOP, 0
+                load_now_next = True
+                nxt["acq_phase"] = REQUEST
+            else:
+                fail_now = True
 
-        if state == STANDBY:
-            return self._outputs()
+        # new acquisition, from the top or four codes above the kept code
+        if start_full or start_resume:
+            nxt["state"] = ACQUIRE
+            nxt["acq_phase"] = REQUEST
+            nxt["acq_retry"] = False
+            nxt["acq_coarse"] = COARSE_TOP
+            if start_resume and now["kept_coarse"] < COARSE_TOP - RELOCK_ABOVE:
+                nxt["acq_coarse"] = now["kept_coarse"] + RELOCK_ABOVE
+            nxt["coarse_code"], nxt["fine_code"] = nxt["acq_coarse"], 0
+            load_now_next = True
+            nxt["run"] = False
+            nxt["resume"] = start_resume
+            nxt["fail_timer"] = 0
+            nxt["end_count"] = 0
 
-        # SEARCH and TRACK both move the code on late
-        if not seen:
-            return self._outputs()
-        if state == SEARCH:
-            move = -self.step if late else self.step
-            wanted = self.code + move
-            self.code = min(max(wanted, 0), CODE_TOP)
-            self.end_holds = self.end_holds + 1 if wanted != self.code else 0
-            if self.end_holds >= END_HOLDS:
-                self.state = FAIL
-                self.cal_fail = True
-                self.run = False
-                self.timer = 0
-                return self._outputs()
-            if self.step == 1:
-                self.state = TRACK
-                self.hold = True
-                self.direction = 1 if move > 0 else -1
-                self.same = 1
-            self.step = max(self.step // 2, 1)
-            return self._outputs(load=True)
+        if fail_now:
+            nxt["state"] = FAIL
+            nxt["run"] = False
+            load_next = False
+            nxt["cal_fail"] = True
+            nxt["fail_timer"] = 0
+            nxt["end_count"] = 0
 
-        # tracking
-        if self.hold:
-            self.hold = False
-            return self._outputs()
-        direction = -1 if late else 1
-        if direction == self.direction:
-            self.same += 1
-        else:
-            self.reversals += 1
-            self.same = 1
-        self.direction = direction
-        self.code = min(max(self.code + direction, 0), CODE_TOP)
-        self.hold = True
-        if self.reversals >= LOCK_REVERSALS:
-            self.locked = True
-        if self.same >= LOST_MOVES:
-            if self.locked:
-                self.lock_lost += 1
-            self.locked = False
-            self.restarts += 1
-            self.state = SEARCH
-            self.step = SEARCH_STEP
-            self.reversals = 0
-            self.same = 0
-        return self._outputs(load=True)
+        # standby keeps the codes, valid for the relock only from LOCKED
+        if go_standby:
+            nxt["state"] = STANDBY
+            nxt["run"] = False
+            load_next = False
+            nxt["kept_valid"] = state == LOCKED
+            nxt["kept_coarse"] = now["coarse_code"]
+            nxt["kept_fine"] = now["fine_code"]
+            nxt["coarse_code"], nxt["fine_code"] = now["coarse_code"], now["fine_code"]
+
+        if not self.enable:
+            nxt["state"] = RESET
+            nxt["run"] = False
+            load_next = load_now_next = acquire_next = False
+            nxt["kept_valid"] = False
+            nxt["coarse_code"], nxt["fine_code"] = now["coarse_code"], now["fine_code"]
+
+        # every search entry clears the decision history
+        if nxt["state"] == SEARCH and state not in (SEARCH, LOCKED):
+            for name in ("tracking", "hold", "paced", "have_direction", "manual_active"):
+                nxt[name] = False
+            nxt["reversals"] = nxt["run_length"] = nxt["end_count"] = 0
+
+        for name, value in nxt.items():
+            setattr(self, name, value)
+        self.load = load_next
+        self.load_now = load_now_next
+        self.acquire = acquire_next
+        self.bias_en = self.enable
+        self.locked = nxt["state"] == LOCKED
+        return self.outputs()

@@ -27,22 +27,26 @@ next input pulse clocks the TDC, and done rises when the sample is taken and
 the pulse has left the line (two passes and its width), plus the sequencer's
 delay.
 
-Lock. The pass error is e_n = L1_n - T_n / 2. The lock count is the first
-input cycle, counted from reset release (or from the standby exit request),
-from which |e_n| <= 2 s / 32 holds in every later cycle of the run, with the
-logic's lock flag set at the end of the run and never dropped after that
-cycle. A run that does not meet this has no lock count (None).
+Lock. The count is the shared one of model.count, over the pass error of
+the first pass, e_n = L1_n - T_n / 2, within two fine steps.
+
+Start. After reset release the first SYNC_CYCLES logic edges are taken by
+the reset synchroniser. After a standby exit request the logic runs on, and
+sees standby cleared only after SYNC_CYCLES edges of the register block's
+synchroniser. A preset run starts in LOCKED at once, as the loop wrapper
+starts the RTL.
 """
 
 from typing import NamedTuple
 
 import numpy as np
 
-from model.logic import FAIL, TRACK, Logic
+from model.count import LOCK_BAND_STEPS, lock_count
+from model.logic import FAIL, Logic
 
 SYNC_CYCLES = 2
 DECISION_AGE = 2
-LOCK_BAND_STEPS = 2
+RESET_START, STANDBY_EXIT, PRESET = "reset", "standby", "preset"
 
 
 class Timing(NamedTuple):
@@ -70,7 +74,8 @@ class Loop:
         self.encoder = encoder
         self.timing = timing
 
-    def run(self, periods, logic=None, code_in_line=0, events=None, plant_at=None):
+    def run(self, periods, logic=None, code_in_line=0, events=None, plant_at=None,
+            start=RESET_START):
         """Run len(periods) input cycles.
 
         logic is a fresh Logic when None (a reset release at cycle 0).
@@ -111,11 +116,18 @@ class Loop:
             # logic edge
             if n % 4 == 0:
                 edges += 1
-                if edges > SYNC_CYCLES:
+                if start == STANDBY_EXIT and edges > SYNC_CYCLES:
+                    logic.standby = False
+                if edges > SYNC_CYCLES or start != RESET_START:
                     age = n - DECISION_AGE - 4 * (plant.code_latency - 1)
                     window = [decisions[i] for i in range(max(age - 3, 0), age + 1) if i >= 0]
                     late = bool(decisions[age]) if age >= 0 and decisions[age] is not None else False
                     seen = any(value is not None for value in window)
+                    if start == PRESET and age < 0:
+                        # the line ran at the preset code before the run
+                        steady = line.pass_of_code(code)
+                        late = plant.decision(periods[0], steady, steady)
+                        seen = True
                     done = done_at is not None and done_at <= now
                     out = logic.edge(late=late, seen=seen, done=done,
                                      tdc=acq_word if acq_word is not None else 0)
@@ -155,24 +167,10 @@ class Loop:
             states.append(logic.state)
 
         band = LOCK_BAND_STEPS * plant.line.fine_step_s() * (1 + 1e-9)
-        return Run(lock_cycle(errors, locked, band), errors, codes, locked, states, logic, code)
+        return Run(lock_count(errors, locked, band), errors, codes, locked, states, logic, code)
 
 
-def lock_cycle(errors, locked, band):
-    """First cycle from which |error| <= band to the end, with the lock flag held."""
-    if not errors or not locked[-1]:
-        return None
-    first = None
-    for n in range(len(errors) - 1, -1, -1):
-        if errors[n] is None or abs(errors[n]) > band:
-            break
-        first = n
-    if first is None:
-        return None
-    drop = [n for n in range(first, len(locked) - 1) if locked[n] and not locked[n + 1]]
-    if drop:
-        return None
-    return first
+lock_cycle = lock_count
 
 
 # ---------------------------------------------------------------------------
@@ -191,32 +189,32 @@ def relock(plant_before, plant_after, encoder_before, encoder_after, period,
     """
     first = lock_from_reset(plant_before, encoder_before, period, cycles, timing)
     logic = first.logic
-    logic.enter_standby()
+    enter_standby(logic)
     logic.encoder = encoder_after
-    logic.leave_standby()
+    logic.standby = True
     second = Loop(plant_after, encoder_after, timing).run(
-        np.full(cycles, period), logic=logic, code_in_line=first.code_in_line)
+        np.full(cycles, period), logic=logic, code_in_line=first.code_in_line, start=STANDBY_EXIT)
     return first, second
+
+
+def enter_standby(logic):
+    """Standby request seen by the logic on its next edge, the line stopped."""
+    logic.standby = True
+    logic.edge(seen=False)
 
 
 def relock_from(plant, encoder, period, kept, cycles=400, timing=Timing()):
     """Leave standby with a kept code from LOCKED, the line empty at that code."""
-    logic = Logic(encoder)
-    logic.code = kept
-    logic.locked = True
-    logic.enter_standby()
-    logic.leave_standby()
-    return Loop(plant, encoder, timing).run(np.full(cycles, period), logic=logic, code_in_line=kept)
+    logic = locked_logic(encoder, kept)
+    enter_standby(logic)
+    return Loop(plant, encoder, timing).run(np.full(cycles, period), logic=logic, code_in_line=kept,
+                                            start=STANDBY_EXIT)
 
 
 def locked_logic(encoder, code):
     """Logic started in lock at a code, its tracking hold cleared."""
     logic = Logic(encoder)
-    logic.code = code
-    logic.state = TRACK
-    logic.locked = True
-    logic.run = True
-    logic.step = 1
+    logic.preset_locked(code)
     return logic
 
 
@@ -226,7 +224,8 @@ def step_from_lock(plant, encoder, code, period_after, cycles=400, timing=Timing
     Returns the run; its lock count is the cycles from the step to lock.
     """
     return Loop(plant, encoder, timing).run(np.full(cycles, period_after),
-                                            logic=locked_logic(encoder, code), code_in_line=code)
+                                            logic=locked_logic(encoder, code), code_in_line=code,
+                                            start=PRESET)
 
 
 def frequency_step(plant, encoder, period_before, period_after, cycles_before=300,
@@ -234,10 +233,8 @@ def frequency_step(plant, encoder, period_before, period_after, cycles_before=30
     """Lock at period_before, then step the input; counts from the step."""
     periods = np.concatenate((np.full(cycles_before, period_before), np.full(cycles_after, period_after)))
     whole = Loop(plant, encoder, timing).run(periods)
-    before = lock_cycle(whole.errors_s[:cycles_before], whole.locked[:cycles_before],
-                        2 * plant.line.fine_step_s() * (1 + 1e-9))
-    after = whole.errors_s[cycles_before:]
-    band = 2 * plant.line.fine_step_s() * (1 + 1e-9)
-    settle = lock_cycle(after, whole.locked[cycles_before:], band)
+    band = LOCK_BAND_STEPS * plant.line.fine_step_s() * (1 + 1e-9)
+    before = lock_count(whole.errors_s[:cycles_before], whole.locked[:cycles_before], band)
+    settle = lock_count(whole.errors_s[cycles_before:], whole.locked[cycles_before:], band)
     failed = FAIL in whole.states[cycles_before:]
     return before, settle, failed, whole

@@ -120,16 +120,16 @@ def test_tdc_word_second_pass_at_m():
     assert plant.tdc_word(2 * length + 0.5 * NS, 15) == 0
 
 
-def test_encoder_start_is_a_few_steps_long():
+def test_encoder_start_within_a_quarter_step():
     line = known_line()
     step = line.fine_step_s()
     plant = Plant(line, pulse_s=250 * PS)
-    encoder = Encoder(0.8 * NS / step, 250 * PS / step)
+    encoder = Encoder(round(0.8 * NS / step))
     for period in np.arange(1.7, 3.1, 0.037) * NS:           # pulse in the lattice
-        found, start = encoder.encode(plant.tdc_word(period, 15), 15)
+        found, _, start = encoder.encode(plant.tdc_word(period, 15), 15)
         assert found
         target = (period / 2 - 0.8 * NS) / step
-        assert -0.5 <= start - target <= 4.5, period
+        assert -5.0 <= start - target <= 5.0, period
 
 
 # ---------------------------------------------------------------------------
@@ -141,7 +141,7 @@ def test_known_line_locks_at_known_code():
     step = line.fine_step_s()
     plant = Plant(line, pulse_s=250 * PS)
     period = 2 * line.pass_delay(5, 16)
-    run = lock_from_reset(plant, Encoder(0.8 * NS / step, 250 * PS / step), period)
+    run = lock_from_reset(plant, Encoder(round(0.8 * NS / step)), period)
     assert run.lock_cycle is not None and run.lock_cycle < 64
     assert abs(run.code_in_line - (5 * 32 + 16)) <= 1
 
@@ -151,10 +151,10 @@ def test_no_pulse_twice_enters_fail():
     step = line.fine_step_s()
     plant = Plant(line, pulse_s=250 * PS)
     period = 2 * line.pass_delay(15, 31) + 1 * NS          # the pulse has left before the sample
-    run = lock_from_reset(plant, Encoder(0.8 * NS / step, 250 * PS / step), period, cycles=80)
+    run = lock_from_reset(plant, Encoder(round(0.8 * NS / step)), period, cycles=80)
     assert "FAIL" in run.states and run.logic.cal_fail
     assert run.lock_cycle is None
-    assert run.states.index("FAIL") > run.states.index("ARM")
+    assert run.states.index("FAIL") > run.states.index("ACQUIRE")
 
 
 def test_step_twice_too_large_misses_the_code():
@@ -162,7 +162,7 @@ def test_step_twice_too_large_misses_the_code():
     wrong = known_line(step=400 * PS)
     period = 2 * true_line.pass_delay(5, 16)
     step = wrong.fine_step_s()
-    run = lock_from_reset(Plant(wrong, pulse_s=250 * PS), Encoder(0.8 * NS / step, 250 * PS / step), period)
+    run = lock_from_reset(Plant(wrong, pulse_s=250 * PS), Encoder(round(0.8 * NS / step)), period)
     assert abs(run.code_in_line - (5 * 32 + 16)) > 32
 
 
@@ -328,3 +328,62 @@ def test_core_ports_and_codes():
     assert module.instance("xfine", "fine_line", fine).split()[4:6] == ["en0", "en1"]
     with pytest.raises(module.BenchError):
         module.instance("xfine", "fine_line", fine + ["spare"])
+
+
+# ---------------------------------------------------------------------------
+# shared count and the logic
+# ---------------------------------------------------------------------------
+
+def test_lock_count_refuses_garbled_traces():
+    from model.count import CountError, lock_count
+    with pytest.raises(CountError):
+        lock_count([1.0, 0.5], [True], 2.0)
+    with pytest.raises(CountError):
+        lock_count([1.0, float("nan")], [True, True], 2.0)
+    with pytest.raises(CountError):
+        lock_count([1.0], [True], -1.0)
+
+
+def test_input_cycles_expand_logic_edges():
+    from model.count import input_cycles, lock_count
+    errors, locked = input_cycles([(9.0, False), (1.0, False), (0.5, True)], offset=3)
+    assert errors == [None] * 3 + [9.0] * 4 + [1.0] * 4 + [0.5] * 4
+    assert lock_count(errors, locked, 2.0) == 7
+
+
+def test_encoder_known_forward_tap():
+    from model.logic import Encoder
+    encoder = Encoder(104)
+    # forward tap 5 high, pass bit set: lead 6 + 80, next tap 6 + 96, middle 94
+    word = (1 << (1 + 5)) | (1 << 38)
+    found, elapsed, start = encoder.encode(word, 15)
+    assert found and elapsed == 94
+    assert start == 0                       # 47 - 104 clamps at 0
+    # the same tap on the second pass adds the pass at code 15
+    found, elapsed, start = encoder.encode(1 << (1 + 5), 15)
+    assert elapsed == 94 + 104 + 480 and start == (elapsed >> 1) - 104
+
+
+def test_logic_reset_timeline():
+    from model.logic import ACQUIRE, SEARCH, Encoder, Logic
+    logic = Logic(Encoder(104))
+    out = logic.edge()
+    assert out["state"] == ACQUIRE and out["load_now"] and out["code"] == 15 * 32
+    assert logic.edge()["acquire"]
+    word = (1 << (1 + 5))                                       # second pass, forward tap 5
+    out = logic.edge(done=True, tdc=word)
+    assert out["state"] == SEARCH and out["load_now"] and out["run"]
+    assert out["code"] == ((94 + 584) >> 1) - 104
+    codes = [logic.edge(late=late)["code"] for late in (False, True, True, False)]
+    assert [b - a for a, b in zip([out["code"]] + codes, codes)] == [8, -4, -2, 1]
+
+
+def test_logic_six_moves_one_way_restart_the_search():
+    from model.logic import LOCKED, SEARCH, Encoder, Logic
+    logic = Logic(Encoder(104))
+    logic.preset_locked(200)
+    states = []
+    for _ in range(12):
+        states.append(logic.edge(late=True)["state"])
+    assert states[:10].count(LOCKED) == 10 and states[10] == SEARCH
+    assert logic.code == 200 - 6

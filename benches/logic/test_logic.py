@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import json
+import math
 import os
 import pathlib
 import sys
@@ -16,8 +17,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 sys.path.insert(0, str(ROOT))
 
-from measure import code_span, decode, lock_cycle, moves_in_a_row  # noqa: E402
+from measure import code_span, decode, moves_in_a_row  # noqa: E402
+from model.count import input_cycles, lock_count  # noqa: E402
 from model.line import Line  # noqa: E402
+from model.logic import STATE_CODES, Encoder, Logic  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -33,8 +36,8 @@ CORNERS = {
 
 FREQUENCIES = [300e6, 327e6, 354e6, 381e6, 408e6, 435e6, 462e6, 473e6, 500e6]
 
-LOCK_BOUND     = 16      # logic cycles from reset release
-RELOCK_BOUND   = 8       # logic cycles from standby exit
+LOCK_BOUND     = 64      # input cycles from reset release
+RELOCK_BOUND   = 32      # input cycles from standby exit
 ERROR_BOUND    = 2       # fine steps of pass error
 BUS_PERIOD_PS  = 1666    # fastest bus clock, 600 MHz
 DONE_DELAY_S   = 0.2e-9  # sequencer, from the pulse leaving to done
@@ -73,6 +76,12 @@ class Bench:
         self.trace = []
         self.stopped = False
         self.no_return = False
+        self.mirror = None
+        self.mirror_inputs = None
+        self.lockstep_edges = 0
+        self.lockstep_misses = 0
+        self.case = "start"
+        self.origin = 0.0
         self.configure(corner_line("typical"), 2.5e-9)
 
     def configure(self, line, period_s, latency=1, offset_s=0.0):
@@ -145,7 +154,9 @@ class Bench:
             unknown = [name for name, text in values.items() if set(text) - {"0", "1"}]
             if unknown:
                 self.trace.append({"edge": self.edge, "unknown": unknown})
+                self.mirror_inputs = None
                 continue
+            self.lockstep()
             coarse_bits = int(values["coarse"], 2)
             fine_bits = int(values["fine"], 2)
             load = values["load"] == "1"
@@ -190,6 +201,7 @@ class Bench:
             dut.seen.value = int(seen)
             dut.done.value = self.done
             dut.tdc.value = self.tdc
+            self.mirror_inputs = self.control_inputs(late, seen)
 
             state = int(dut.u_control.state.value)
             self.trace.append({
@@ -206,6 +218,68 @@ class Bench:
                 "run": run,
                 "bias_en": values["bias_en"] == "1",
             })
+
+    # -----------------------------------------------------------------------
+    # Lockstep with the model's logic
+    # -----------------------------------------------------------------------
+
+    def control_inputs(self, late, seen):
+        """What dcc_control will see at the next edge."""
+        control = self.dut.u_control
+        return {
+            "active": str(control.reset_n.value) == "1",
+            "late": bool(late), "seen": bool(seen), "done": bool(self.done), "tdc": int(self.tdc),
+            "enable": str(control.cfg_enable.value) == "1",
+            "standby": str(control.cfg_standby.value) == "1",
+            "hold": str(control.cfg_hold.value) == "1",
+            "manual": str(control.cfg_manual.value) == "1",
+            "relock": str(control.relock_request.value) == "1",
+            "manual_code": 32 * int(control.manual_coarse.value) + int(control.manual_fine.value),
+            "fixed": int(control.fixed.value),
+        }
+
+    def lockstep(self):
+        """Step model.logic with the inputs of the last edge and compare every output.
+
+        The first edge after a reset starts the model afresh. Any difference
+        is a failure of the case in progress, reported once a case.
+        """
+        inputs, self.mirror_inputs = self.mirror_inputs, None
+        in_reset = str(self.dut.u_control.reset_n.value) != "1"
+        if inputs is None or not inputs["active"] or in_reset:
+            self.mirror = None
+            return
+        if self.mirror is None:
+            self.mirror = Logic(Encoder(inputs["fixed"]))
+        mirror = self.mirror
+        mirror.encoder = Encoder(inputs["fixed"])
+        mirror.enable, mirror.standby = inputs["enable"], inputs["standby"]
+        mirror.hold_request, mirror.manual = inputs["hold"], inputs["manual"]
+        mirror.manual_code = inputs["manual_code"]
+        out = mirror.edge(late=inputs["late"], seen=inputs["seen"], done=inputs["done"],
+                          tdc=inputs["tdc"], relock_request=inputs["relock"])
+
+        dut, control = self.dut, self.dut.u_control
+        rtl = {
+            "state": int(control.state.value),
+            "code": 32 * int(control.coarse_code.value) + int(control.fine_code.value),
+            "load": str(dut.load.value) == "1",
+            "load_now": str(dut.load_now.value) == "1",
+            "acquire": str(dut.acquire.value) == "1",
+            "run": str(dut.run.value) == "1",
+            "locked": str(control.locked.value) == "1",
+        }
+        model = dict(out, state=STATE_CODES[out["state"]])
+        self.lockstep_edges += 1
+        differ = [name for name in rtl if rtl[name] != model[name]]
+        if differ:
+            self.lockstep_misses += 1
+            if self.lockstep_misses_in_case == 0:
+                detail = ", ".join(f"{name} rtl {rtl[name]} model {model[name]}" for name in differ)
+                self.fail(self.case, f"lockstep edge {self.edge}: {detail}")
+            self.lockstep_misses_in_case += 1
+            # follow the RTL from here, so one slip is reported once
+            self.mirror = None
 
     # -----------------------------------------------------------------------
     # Bus
@@ -251,8 +325,14 @@ class Bench:
         await self.cycles(3)
         await Timer(round(self.period_s * 1e12), unit="ps")
         dut.rst_n.value = 1
+        self.origin = get_sim_time("ps") * 1e-12
         self.trace = []
         return 0
+
+    def begin(self, case):
+        self.cases += 1
+        self.case = case
+        self.lockstep_misses_in_case = 0
 
     def after(self, time):
         """Trace index of the first logic edge after a time."""
@@ -278,24 +358,27 @@ class Bench:
                     return
             previous = code
 
-    def lock_figures(self, case, start, bound, observe_from=None):
-        """Lock time, LOCKED flag and dither over the trace from start."""
+    def lock_figures(self, case, start, bound, origin=None):
+        """Lock time in input cycles from origin, LOCKED flag and dither from start."""
         entries = [entry for entry in self.trace[start:] if "error" in entry]
         if not entries:
             self.fail(case, "no trace")
             return None
-        errors = [entry["error"] for entry in entries]
-        cycles = lock_cycle(errors, ERROR_BOUND)
+        origin = self.origin if origin is None else origin
+        offset = max(0, math.ceil((entries[0]["time"] - origin) / self.period_s - 1e-3))
         # A lock held over from before the start does not count
         fresh = next((i for i, entry in enumerate(entries) if not entry["locked"]), len(entries))
         locked_at = next((i for i, entry in enumerate(entries) if i > fresh and entry["locked"]), None)
+        flags = [entry["locked"] and i > fresh for i, entry in enumerate(entries)]
+        errors, locked = input_cycles(zip((entry["error"] for entry in entries), flags), offset)
+        cycles = lock_count(errors, locked, ERROR_BOUND)
         final = entries[-1]
         if cycles is None:
-            self.fail(case, f"pass error {final['error']:.1f} fine steps at the end, code {final['applied']}")
+            self.fail(case, f"no lock: pass error {final['error']:.1f} fine steps at the end, "
+                            f"code {final['applied']}, locked {int(final['locked'])}")
             return None
-        cycles += 1
         if bound is not None:
-            self.expect(case, cycles <= bound, f"lock after {cycles} logic cycles, bound {bound}")
+            self.expect(case, cycles <= bound, f"lock after {cycles} input cycles, bound {bound}")
         if not self.expect(case, locked_at is not None, "LOCKED never declared"):
             return cycles
         held = all(entry["locked"] for entry in entries[locked_at:])
@@ -312,7 +395,7 @@ class Bench:
 # ---------------------------------------------------------------------------
 
 async def case_lock(bench, case, line, period, latency=1, offset=0.0, bound=LOCK_BOUND, length=48):
-    bench.cases += 1
+    bench.begin(case)
     bench.configure(line, period, latency, offset)
     start = await bench.reset()
     await bench.cycles(length)
@@ -330,7 +413,7 @@ async def case_lock(bench, case, line, period, latency=1, offset=0.0, bound=LOCK
 
 async def case_relock(bench, case, line, period, scale, kept_check=None):
     """Lock, standby, drift, exit; relock counted from the exit write."""
-    bench.cases += 1
+    bench.begin(case)
     bench.configure(line, period)
     await bench.reset()
     await bench.cycles(40)
@@ -353,6 +436,7 @@ async def case_relock(bench, case, line, period, scale, kept_check=None):
 
     written = await bench.write(ADDR_CTRL, ENABLE)
     start = bench.after(written)
+    bench.origin = written
     await bench.cycles(40)
     entries = bench.trace[start:]
     first_load = next((entry for entry in entries if entry["load_now"]), None)
@@ -384,8 +468,8 @@ async def cases_encoder(bench):
     await Timer(20, unit="ns")
     fixed = int(dut.u_regs.fixed.value)
     for corner in CORNERS:
-        bench.cases += 1
         case = f"encoder {corner}"
+        bench.begin(case)
         line = corner_line(corner)
         plant = Plant(line)
         step = line.fine_step_s()
@@ -463,8 +547,8 @@ async def cases_drift(bench):
     await case_relock(bench, "relock kept fine 29, target 3, slow", line, period, scale)
 
     # Slow drift while locked
-    bench.cases += 1
     case = "drift while locked, typical 400 MHz"
+    bench.begin(case)
     line = corner_line("typical")
     bench.configure(line, 2.5e-9)
     await bench.reset()
@@ -482,8 +566,8 @@ async def cases_drift(bench):
 
 async def cases_standby(bench):
     # Standby entered before lock keeps no valid code
-    bench.cases += 1
     case = "standby before lock"
+    bench.begin(case)
     bench.configure(corner_line("typical"), 2.5e-9)
     await bench.reset()
     await bench.cycles(7)
@@ -491,6 +575,7 @@ async def cases_standby(bench):
     await bench.cycles(8)
     written = await bench.write(ADDR_CTRL, ENABLE)
     start = bench.after(written)
+    bench.origin = written
     await bench.cycles(40)
     first_load = next((entry for entry in bench.trace[start:] if entry["load_now"]), None)
     bench.expect(case, first_load is not None and first_load["code"] == (15, 0),
@@ -498,8 +583,8 @@ async def cases_standby(bench):
     bench.lock_figures(case, start, LOCK_BOUND)
 
     # Standby entered from RESET (disabled) after a lock keeps no valid code
-    bench.cases += 1
     case = "standby from reset"
+    bench.begin(case)
     bench.configure(corner_line("typical"), 2.5e-9)
     await bench.reset()
     await bench.cycles(40)
@@ -510,6 +595,7 @@ async def cases_standby(bench):
     bench.expect(case, bench.trace[-1]["state"] == STATE_STANDBY, "not in STANDBY")
     written = await bench.write(ADDR_CTRL, ENABLE)
     start = bench.after(written)
+    bench.origin = written
     await bench.cycles(40)
     first_load = next((entry for entry in bench.trace[start:] if entry["load_now"]), None)
     bench.expect(case, first_load is not None and first_load["code"] == (15, 0),
@@ -518,8 +604,8 @@ async def cases_standby(bench):
 
 
 async def cases_loss(bench):
-    bench.cases += 1
     case = "loss of lock after a 5% step"
+    bench.begin(case)
     bench.configure(corner_line("typical"), 2.5e-9)
     await bench.reset()
     await bench.cycles(40)
@@ -555,8 +641,8 @@ async def cases_failure(bench):
     dut = bench.dut
 
     # Input too slow for the line: the pulse has left before the sample
-    bench.cases += 1
     case = "input too slow for the line"
+    bench.begin(case)
     bench.configure(Line(40e-12, 0.3e-9), 1 / 300e6)
     await bench.reset()
     await bench.cycles(40)
@@ -576,8 +662,8 @@ async def cases_failure(bench):
                      f"retry {None if retry is None else retry - fail_at} cycles after FAIL, expected {FAIL_RETRY}")
 
     # No pulse returned: done never comes
-    bench.cases += 1
     case = "no pulse returned"
+    bench.begin(case)
     bench.configure(corner_line("typical"), 2.5e-9)
     await bench.reset()
     bench.no_return = True
@@ -594,8 +680,8 @@ async def cases_failure(bench):
     bench.no_return = False
 
     # Line too long for the input: the search holds at code 0
-    bench.cases += 1
     case = "input too fast for the line"
+    bench.begin(case)
     bench.configure(corner_line("slow"), 1.4e-9)
     await bench.reset()
     await bench.cycles(30)
@@ -605,8 +691,8 @@ async def cases_failure(bench):
     bench.expect(case, entries[-1]["code"] == (0, 0), f"code {entries[-1]['code']} held in FAIL")
 
     # Stopped clock
-    bench.cases += 1
     case = "stopped clock"
+    bench.begin(case)
     bench.configure(corner_line("typical"), 1 / 300e6)
     await bench.reset()
     await bench.cycles(120)
@@ -630,8 +716,8 @@ async def cases_failure(bench):
 
 
 async def cases_registers(bench):
-    bench.cases += 1
     case = "registers"
+    bench.begin(case)
     line = corner_line("typical")
     bench.configure(line, 2.5e-9)
     await bench.reset()
@@ -664,6 +750,7 @@ async def cases_registers(bench):
     bench.expect(case, (coarse, fine) == (5, 20), f"COARSE/FINE read {coarse}/{fine} in manual")
     written = await bench.write(ADDR_CTRL, ENABLE)
     start = bench.after(written)
+    bench.origin = written
     await bench.cycles(40)
     bench.check_trace(case, start)
     bench.lock_figures(case + ", manual release", start, LOCK_BOUND)
@@ -705,6 +792,7 @@ async def cases_registers(bench):
     bench.expect(case, not bench.trace[-1]["bias_en"], "bias_en high while disabled")
     written = await bench.write(ADDR_CTRL, ENABLE)
     start = bench.after(written)
+    bench.origin = written
     await bench.cycles(40)
     bench.lock_figures(case + ", enable again", start, LOCK_BOUND)
 
@@ -728,7 +816,8 @@ async def run_cases(dut, groups):
     result = {"cases": bench.cases, "failures": bench.failures,
               "start_error_min": min(known, default=None), "start_error_max": max(known, default=None),
               "lock_cycles_max": max(bench.lock_times, default=None),
-              "relock_cycles_max": max(bench.relock_times, default=None)}
+              "relock_cycles_max": max(bench.relock_times, default=None),
+              "lockstep_edges": bench.lockstep_edges, "lockstep_misses": bench.lockstep_misses}
     folder = pathlib.Path(os.environ.get("LOGIC_BENCH_DIR", "."))
     (folder / "logic_cases.json").write_text(json.dumps(result, indent=1))
     assert not bench.failures, f"{len(bench.failures)} failing checks"
