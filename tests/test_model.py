@@ -387,3 +387,98 @@ def test_logic_six_moves_one_way_restart_the_search():
         states.append(logic.edge(late=True)["state"])
     assert states[:10].count(LOCKED) == 10 and states[10] == SEARCH
     assert logic.code == 200 - 6
+
+
+# ---------------------------------------------------------------------------
+# compare bench
+# ---------------------------------------------------------------------------
+
+TRACE = """ngspice progress 12%loop_logic: cycle 1 state LOCKED locked 1 coarse 9 fine 12 load 0
+loop_logic: cycle 2 state LOCKED locked 1 coarse 9 fine 13 load 1
+some other line
+loop_logic: cycle 3 state SEARCH locked 0 coarse 10 fine 5 load 1
+"""
+
+
+def test_trace_known_records():
+    from model.compare import parse_trace
+    records = parse_trace(TRACE)
+    assert [r["cycle"] for r in records] == [1, 2, 3]
+    assert [r["code"] for r in records] == [300, 301, 325]
+    assert [r["locked"] for r in records] == [True, True, False]
+    assert records[2]["state"] == "SEARCH" and records[1]["load"]
+
+
+@pytest.mark.parametrize("damage", [
+    lambda t: t.replace("fine 13", "fine x3"),
+    lambda t: t.replace("state SEARCH", "state SLEEP"),
+    lambda t: t.replace("cycle 3", "cycle 5"),
+    lambda t: t.replace("coarse 10", "coarse 16"),
+    lambda t: "no records here\n",
+    lambda t: t[:t.index("locked 0")],
+])
+def test_trace_refuses_damage(damage):
+    from model.compare import CompareError, parse_trace
+    with pytest.raises(CompareError):
+        parse_trace(damage(TRACE))
+
+
+def settle_case(errors_steps, locked_edges, step=5 * PS, period=2 * NS, first=4):
+    """A run of input cycles with known pass errors and a lock flag a logic edge."""
+    edges = np.arange(len(errors_steps)) * period
+    highs = period / 2 + np.asarray(errors_steps) * step
+    logic = edges[::4] + 0.3 * NS
+    records = [{"cycle": k + 1, "locked": flag, "code": 200 + k, "state": "LOCKED", "load": False}
+               for k, flag in enumerate(locked_edges)]
+    return records, logic[:len(records)], edges, highs, period, first * period, 2 * step
+
+
+def test_settling_known_answer():
+    from model.compare import settling
+    errors = [0] * 4 + [9, 7, 5, 3, 3, 3, 1, 1, 1, 0, -1, 0, 1, 0, -1, 0]
+    locked = [True, False, False, True, True]
+    cycles, code = settling(*settle_case(errors, locked))
+    assert cycles == 6                        # error within 2 steps from input cycle 10
+    assert code == np.mean([201, 202, 203, 204])
+
+
+def test_settling_needs_a_held_lock_flag():
+    from model.compare import settling
+    errors = [0] * 4 + [1] * 16
+    assert settling(*settle_case(errors, [True, True, True, True, False]))[0] is None
+
+
+def test_settling_refuses_short_or_garbled_runs():
+    from model.compare import CompareError, settling
+    args = list(settle_case([0] * 20, [True] * 5))
+    bad = list(args)
+    bad[3] = bad[3][:-1]                       # a high time missing
+    with pytest.raises(CompareError):
+        settling(*bad)
+    bad = list(args)
+    bad[0] = bad[0][:2]                        # trace ends early
+    with pytest.raises(CompareError):
+        settling(*bad)
+    bad = list(args)
+    bad[3] = np.where(np.arange(20) == 7, np.nan, bad[3])
+    with pytest.raises(CompareError):
+        settling(*bad)
+
+
+def test_compare_known_answer_both_orders():
+    from model.compare import compare
+    # transistor 40 cycles and a move of 10 codes, model 44 cycles and a move of 9
+    one = compare({"cycles": 44, "code": 209.0}, {"cycles": 40, "code": 210.0}, 200)
+    assert one["cycles_error_pct"] == pytest.approx(10.0)
+    assert one["code_error_pct"] == pytest.approx(10.0)
+    other = compare({"cycles": 40, "code": 210.0}, {"cycles": 44, "code": 209.0}, 200)
+    assert other["cycles_error_pct"] == pytest.approx(100 * 4 / 44)
+    assert other["code_error_pct"] == pytest.approx(100 / 9)
+
+
+def test_compare_refuses_unlocked_runs():
+    from model.compare import CompareError, compare
+    with pytest.raises(CompareError):
+        compare({"cycles": None, "code": 209.0}, {"cycles": 40, "code": 210.0}, 200)
+    with pytest.raises(CompareError):
+        compare({"cycles": 40, "code": 209.0}, {"cycles": 40, "code": 200.0}, 200)
