@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -15,9 +16,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import numpy as np                                                       # noqa: E402
 
 from marten.bench import ROOT, BenchError, Setup                         # noqa: E402
-from marten.deck import EDGE                                            # noqa: E402
+from marten.deck import EDGE, RESET as CORE_RESET, fixture              # noqa: E402
 from marten.waveform import WaveformError, edge_times, read_wrdata      # noqa: E402
 from model import cases                                                  # noqa: E402
+from model.compare import CompareError, compare, parse_trace, settling  # noqa: E402
 from model.corner import Corner, CornerError                             # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -45,7 +47,16 @@ BURST_PERIOD = 2e-9                            # 500 MHz
 BURST_DUTIES = (0.25, 0.75)
 BURST_PULSES = 3
 DRIFT = 100.0                                  # degrees
-COMPARE_FREQUENCY = 400e6
+
+# Compare run: lock at 500 MHz, then the input 5 % slower. The highest
+# frequency has the shortest cycle to simulate and the smallest error in fine
+# steps, and the step down stays inside 300 to 500 MHz.
+COMPARE_FREQUENCY = 500e6
+COMPARE_STEP = -0.05
+COMPARE_DUTY = 0.25
+COMPARE_BEFORE = 8                             # input cycles before the step
+COMPARE_MARGIN = (1.25, 16)                    # times the prediction, plus cycles
+COMPARE_TMAX = "20p"
 TEMP_RANGE = (-40.0, 125.0)
 
 # detector sweep: fb minus ref, one a cycle, in ps; the half picoseconds keep
@@ -430,6 +441,134 @@ def logic_delay(wave, vdd):
 
 
 # ---------------------------------------------------------------------------
+# Compare run: the whole core with the logic, through a frequency step
+# ---------------------------------------------------------------------------
+
+def stepped_clock(vdd, start, before, after, period_before, period_after, duty):
+    """Input clock whose period changes after before cycles, from one pwl source."""
+    points, edges, when = ["0 0"], [], start
+    for index in range(before + after):
+        period = period_before if index < before else period_after
+        high = duty * period
+        points += [f"{when:.6e} 0", f"{when + EDGE:.6e} {vdd}",
+                   f"{when + high:.6e} {vdd}", f"{when + high + EDGE:.6e} 0"]
+        edges.append(when)
+        when += period
+    return (f"vclk clk_src 0 pwl({' '.join(points)})\n"
+            "rclk clk_src clk_drv 100\n"
+            "xclkbuf clk_in clk_drv vddl 0 sg13g2_buf_8\n"
+            "cw_clk clk_in 0 10f\n"), edges, when
+
+
+def core_logic(core_ports, plusargs):
+    """dcc_core with dcc_logic in d_cosim through the loop wrapper.
+
+    The wrapper's ports are clk_div4, rst_n, late, seen, done, tdc_high[6:0]
+    and tdc_low[31:0] in, coarse[15:0], fine[15:0], load, load_now, acquire,
+    run and bias_en out; vectors go most significant bit first.
+    """
+    coarse = [p for p in core_ports if p.startswith("coarse")]
+    fine = [p for p in core_ports if p.startswith("fine")]
+    tdc = [p for p in core_ports if p.startswith("tdc")]
+    if (len(coarse), len(fine), len(tdc)) != (16, 16, 39):
+        raise BenchError(f"dcc_core has {len(coarse)} coarse, {len(fine)} fine and {len(tdc)} TDC ports, "
+                         "the revision-2 core has 16, 16 and 39")
+    controls = ["load", "load_now", "acquire", "run", "bias_en"]
+    outputs = [f"coarse{i}" for i in reversed(range(16))] + [f"fine{i}" for i in reversed(range(16))] + controls
+    inputs = ["clk_div4", "rst_n", "late", "seen", "done"] + [f"tdc{i}" for i in reversed(range(39))]
+    nets = {port: port for port in core_ports}
+    nets.update({name: f"k_{name}" for name in outputs})
+    nets["vss"] = "0"
+    lines = ["xdut " + " ".join(nets[p] for p in core_ports) + " dcc_core",
+             f"aadc [{' '.join(inputs)}] [{' '.join('d_' + n for n in inputs)}] to_logic",
+             f"alogic [{' '.join('d_' + n for n in inputs)}] [{' '.join('q_' + n for n in outputs)}] logic",
+             f"adac [{' '.join('q_' + n for n in outputs)}] [{' '.join('l_' + n for n in outputs)}] to_block"]
+    lines += [f"xb_{name} k_{name} l_{name} vddl 0 sg13g2_buf_1" for name in outputs]
+    vvp = ROOT / "build" / "rtl" / "loop_logic.vvp"
+    extra = "".join(f', "{arg}"' for arg in plusargs)
+    lines.append(f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"{extra}]')
+    return "\n".join(lines) + "\n"
+
+
+def compare_deck(setup, core_ports, bias, code, before, after):
+    vdd = setup.vdd
+    period_before = 1 / COMPARE_FREQUENCY
+    period_after = 1 / (COMPARE_FREQUENCY * (1 + COMPARE_STEP))
+    start = CORE_RESET + 4 * period_before
+    clock, edges, stop = stepped_clock(vdd, start, before, after, period_before, period_after, COMPARE_DUTY)
+    plusargs = [f"+preset_coarse={code // 32}", f"+preset_fine={code % 32}", "+preset_locked=1",
+                "+trace_logic=1"]
+    deck = "\n".join([
+        "compare bench: whole core from lock through a 5 percent input frequency step",
+        setup.header(), setup.cells(), fixture(vdd), clock,
+        core_logic(core_ports, plusargs),
+        f".ic v(xdut.vbn)={bias[0]:.4f} v(xdut.vbp)={bias[1] - vdd:.4f}",
+        ".option method=trap klu",
+        f".tran 2p {stop:.4e} 0 {COMPARE_TMAX}",
+        ".control", "run", "rusage time", "set wr_singlescale", "set wr_vecnames",
+        "wrdata compare.txt v(clk_in) v(xdut.q) v(clk_div4)",
+        ".endc", ".end", ""])
+    return deck, edges[before], stop
+
+
+def transistor_step(setup, corner, code, before, after):
+    """Lock cycles after the step and the final code of the transistor run."""
+    core_ports = subckt_ports((ROOT / "analog" / "dcc_core.sp").read_text(), "dcc_core")
+    vvp = ROOT / "build" / "rtl" / "loop_logic.vvp"
+    if not vvp.is_file():
+        raise BenchError(f"{vvp} is not built (make rtl)")
+    bias = bias_point(setup, setup.header())
+    deck, step_at, stop = compare_deck(setup, core_ports, bias, code, before, after)
+    text = setup.run("compare", deck)
+    records = parse_trace(text)
+    wave = read_wrdata(setup.folder / "compare.txt")
+    t, half = wave["time"], setup.vdd / 2
+    clk = edge_times(t, wave["v(clk_in)"], half, "rise", CORE_RESET)
+    rises = edge_times(t, wave["v(xdut.q)"], half, "rise", CORE_RESET)
+    falls = edge_times(t, wave["v(xdut.q)"], half, "fall", CORE_RESET)
+    logic = edge_times(t, wave["v(clk_div4)"], half, "rise")
+
+    # one output pulse an input cycle, the last cycle left out as it may be cut
+    cycle_starts, highs = [], []
+    for index, edge in enumerate(clk[:-1]):
+        rise = rises[(rises > edge) & (rises < clk[index + 1])]
+        if rise.size != 1:
+            raise BenchError(f"input cycle at {edge * 1e9:.2f} ns has {rise.size} output pulses")
+        fall = falls[falls > rise[0]]
+        if not fall.size:
+            raise BenchError(f"output pulse at {rise[0] * 1e9:.2f} ns does not end")
+        cycle_starts.append(edge)
+        highs.append(fall[0] - rise[0])
+    band = 2 * corner.fine_step_s
+    cycles, final = settling(records, logic, cycle_starts, highs, 1 / (COMPARE_FREQUENCY * (1 + COMPARE_STEP)),
+                             step_at, band)
+    return {"transistor_cycles": cycles, "transistor_code": final, "records": len(records)}
+
+
+def compare_run(setup, corner, profile):
+    started = cpu()
+    predicted = cases.step_prediction(corner, COMPARE_FREQUENCY, COMPARE_STEP, COMPARE_DUTY, COMPARE_BEFORE)
+    if predicted["model_cycles"] is None:
+        raise BenchError("the model does not settle after the step, so the run has no length")
+    scale, extra = COMPARE_MARGIN
+    after = math.ceil(scale * predicted["model_cycles"]) + extra
+    profile.append(("compare model", cpu() - started))
+
+    started = cpu()
+    measured = transistor_step(setup, corner, predicted["start_code"], COMPARE_BEFORE, after)
+    profile.append((f"compare transistors, {COMPARE_BEFORE + after} cycles", cpu() - started))
+    result = {"start_code": predicted["start_code"], "model_cycles": predicted["model_cycles"],
+              "model_code": predicted["model_code"], "run_cycles": after,
+              "transistor_code": measured["transistor_code"]}
+    if measured["transistor_cycles"] is not None:
+        result["transistor_cycles"] = measured["transistor_cycles"]
+    result.update(compare({"cycles": predicted["model_cycles"], "code": predicted["model_code"]},
+                          {"cycles": measured["transistor_cycles"], "code": measured["transistor_code"]},
+                          predicted["start_code"]))
+    return result
+
+
+# ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
@@ -540,15 +679,18 @@ def main():
     parser.add_argument("--folder", default=None)
     parser.add_argument("--measured", default=None, help="reuse a measured file, no simulation")
     parser.add_argument("--compare", action="store_true",
-                        help="compare bench: model side of the 5 %% step, then the transistor run")
+                        help="compare bench: then the whole core through a 5 %% step, against the model")
     args = parser.parse_args()
 
     profile = []
     started = cpu()
+    compared = None
     try:
         if args.measured:
             path = pathlib.Path(args.measured)
             folder = path.parent
+            if args.compare:
+                raise BenchError("the compare run needs the corner's simulations, not a measured file")
         else:
             setup = Setup(args.corner, args.folder)
             folder = setup.folder
@@ -558,31 +700,34 @@ def main():
         model_started = cpu()
         result = cases.all_cases(corner)
         profile.append(("model", cpu() - model_started))
-    except (BenchError, WaveformError, CornerError) as error:
+        if args.compare:
+            compared = compare_run(setup, corner, profile)
+    except (BenchError, WaveformError, CornerError, CompareError) as error:
         print(f"model bench: {error}", file=sys.stderr)
+        write_profile(folder if "folder" in locals() else None, profile, started, args)
         sys.exit(1)
 
-    name = "model_profile_rerun.txt" if args.measured else "model_profile.txt"
-    with open(folder / name, "w") as handle:
-        for name, seconds in profile:
-            handle.write(f"{name:28s} {seconds:8.1f} s\n")
-        handle.write(f"{'total':28s} {cpu() - started:8.1f} s\n")
+    write_profile(folder, profile, started, args)
     for name, value in corner.figures().items():
         print(f"{name} = {value:.6g}")
     for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in (compared or {}).items():
         print(f"{name} = {value:.6g}")
     missing = [name for name in cases.ROWS if name not in result]
     if missing:
         print(f"model bench: no figure for {missing}", file=sys.stderr)
         sys.exit(1)
 
-    if args.compare:
-        for name, value in cases.step_prediction(corner, COMPARE_FREQUENCY).items():
-            print(f"{name} = {value:.6g}")
-        # The transistor settling run needs the revision-2 core and the logic
-        # wrapper in d_cosim, so it fails here rather than print a figure.
-        print("compare bench: the transistor settling run is not built", file=sys.stderr)
-        sys.exit(1)
+
+def write_profile(folder, profile, started, args):
+    if folder is None:
+        return
+    name = "model_profile_rerun.txt" if args.measured else "model_profile.txt"
+    with open(pathlib.Path(folder) / name, "w") as handle:
+        for step, seconds in profile:
+            handle.write(f"{step:36s} {seconds:8.1f} s\n")
+        handle.write(f"{'total':36s} {cpu() - started:8.1f} s\n")
 
 
 if __name__ == "__main__":

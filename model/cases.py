@@ -13,7 +13,8 @@ counts as the run's length, so that it fails its limit.
 import numpy as np
 
 from model.line import CODE_TOP
-from model.loop import frequency_step, lock_from_reset, relock, relock_from, step_from_lock
+from model.count import LOCK_BAND_STEPS, lock_count
+from model.loop import PRESET, Loop, frequency_step, lock_from_reset, locked_logic, relock, relock_from
 
 FREQUENCIES = np.arange(300e6, 500e6 + 1, 5e6)
 RELOCK_FREQUENCIES = np.arange(300e6, 500e6 + 1, 4e6)
@@ -119,18 +120,23 @@ def top_pass_rows(corner):
     return {"s3_lock_cycles": worst, "s3_period_ns": length * 1e9}
 
 
-def step_prediction(corner, frequency, step=0.05, duty=0.25):
-    """Model side of the compare bench: from lock at frequency, a step of +5 %.
+def step_prediction(corner, frequency, step=-0.05, duty=0.25, before=8, after=CYCLES):
+    """Model side of the compare bench: from lock at frequency, a step of the input.
 
-    Returns the lock code before the step, the input cycles from the step to
-    lock, and the final code (the mean of the codes over the last 40 cycles).
+    The logic starts in LOCKED at the lock code, as the transistor run does,
+    sees before input cycles at frequency and then the step. Returns the
+    start code, the input cycles from the step to lock, and the final code
+    (the mean over the last four logic cycles).
     """
     plant = corner.plant(duty)
     code = nearest_code(plant.line, 1 / frequency)
-    run = step_from_lock(plant, corner.encoder(0), code, 1 / (frequency * (1 + step)),
-                         CYCLES, corner.timing())
-    return {"start_code": code, "model_cycles": counted(run.lock_cycle),
-            "model_code": float(np.mean(run.codes[-40:]))}
+    periods = np.concatenate((np.full(before, 1 / frequency), np.full(after, 1 / (frequency * (1 + step)))))
+    run = Loop(plant, corner.encoder(0), corner.timing()).run(
+        periods, logic=locked_logic(corner.encoder(0), code), code_in_line=code, start=PRESET)
+    band = LOCK_BAND_STEPS * plant.line.fine_step_s() * (1 + 1e-9)
+    cycles = lock_count(run.errors_s[before:], run.locked[before:], band)
+    return {"start_code": code, "model_cycles": cycles,
+            "model_code": float(np.mean(run.codes[-16:]))}
 
 
 def percent_error(model, transistor):
