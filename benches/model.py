@@ -494,7 +494,7 @@ def compare_deck(setup, core_ports, bias, code, before, after):
     vdd = setup.vdd
     period_before = 1 / COMPARE_FREQUENCY
     period_after = 1 / (COMPARE_FREQUENCY * (1 + COMPARE_STEP))
-    start = CORE_RESET + 4 * period_before
+    start = CORE_RESET + 0.5 * period_before
     clock, edges, stop = stepped_clock(vdd, start, before, after, period_before, period_after, COMPARE_DUTY)
     plusargs = [f"+preset_coarse={code // 32}", f"+preset_fine={code % 32}", "+preset_locked=1",
                 "+trace_logic=1"]
