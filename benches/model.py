@@ -37,6 +37,7 @@ RESET = 1.0e-9
 RAMP = 0.5e-9
 GAP = 0.5e-9
 LOAD_LEAD = 0.5e-9
+WARM_UP = 2                                    # input pulses before the first window
 
 # Pass at code 0 and coarse step, about 1.3 times the budgets, for spacing
 # the input pulses. A window that is too short shows as a pulse count.
@@ -216,6 +217,12 @@ def line_plan(codes_to_measure, upper):
     edges, windows = [], []
     when = START
     codes = [(0.0, *codes_to_measure[0])]
+
+    # steer samples run on the fall of p_in, so the first pulses after reset
+    # are not recirculated; they only warm it up
+    for _ in range(WARM_UP):
+        edges.append((when, 0.4e-9))
+        when += 2 * offset + GAP
     for index, (coarse, fine) in enumerate(codes_to_measure):
         if index:
             codes.append((when - LOAD_LEAD, coarse, fine))
@@ -224,7 +231,7 @@ def line_plan(codes_to_measure, upper):
         windows.append(((coarse, fine), when, stop))
         when = stop + LOAD_LEAD
     levels = {"run": [(0.0, 1)], "acquire": [(0.0, 0)], "bias_en": [(0.0, 1)],
-              "clk_div4": [(0.0, 0)], "clear": [(0.0, 0)]}
+              "clk_div4": [(0.0, 0)]}
     return edges, windows, codes, levels, when
 
 
