@@ -411,12 +411,12 @@ async def case_lock(bench, case, line, period, latency=1, offset=0.0, bound=LOCK
     return cycles
 
 
-async def case_relock(bench, case, line, period, scale, kept_check=None):
+async def case_relock(bench, case, line, period, scale, kept_check=None, latency=1):
     """Lock, standby, drift, exit; relock counted from the exit write."""
     bench.begin(case)
-    bench.configure(line, period)
+    bench.configure(line, period, latency)
     await bench.reset()
-    await bench.cycles(40)
+    await bench.cycles(80 if latency > 1 else 40)
     if not bench.expect(case, bench.trace[-1]["locked"], "not locked before standby"):
         return None
     await bench.write(ADDR_CTRL, ENABLE | STANDBY)
@@ -428,7 +428,7 @@ async def case_relock(bench, case, line, period, scale, kept_check=None):
     bench.expect(case, not bench.trace[-1]["run"] and bench.trace[-1]["bias_en"],
                  "run high or bias_en low in standby")
     drifted = line.scaled(scale)
-    bench.configure(drifted, period)
+    bench.configure(drifted, period, latency)
     await bench.cycles(4)
     bench.expect(case, bench.trace[-1]["code"] == kept, "codes not kept in standby")
     if kept_check:
@@ -444,8 +444,8 @@ async def case_relock(bench, case, line, period, scale, kept_check=None):
     bench.expect(case, first_load is not None and first_load["code"] == (expected, 0),
                  f"acquisition at {first_load and first_load['code']}, expected ({expected}, 0)")
     bench.check_trace(case, start)
-    cycles = bench.lock_figures(case, start, RELOCK_BOUND)
-    if cycles is not None:
+    cycles = bench.lock_figures(case, start, RELOCK_BOUND if latency == 1 else None)
+    if cycles is not None and latency == 1:
         bench.relock_times.append(cycles)
     target = (period / 2 / scale - line.offset_s) / bench.fine_step_s * scale
     bench.dut._log.info("%s: kept %s, relock after %s logic cycles, code %s, target %.1f",
@@ -562,6 +562,15 @@ async def cases_drift(bench):
     bench.expect(case, all(entry["locked"] for entry in entries), "lock lost while drifting 4.8%")
     bench.expect(case, abs(entries[-1]["error"]) <= ERROR_BOUND,
                  f"pass error {entries[-1]['error']:.1f} fine steps after the drift")
+
+
+async def cases_lockstep(bench):
+    """Relock with a code latency of two logic cycles, the model's logic in lockstep."""
+    for corner in CORNERS:
+        for frequency in (300e6, 500e6):
+            for scale in (1.1, 0.9):
+                await case_relock(bench, f"lockstep latency 2 relock x{scale} {corner} {frequency / 1e6:.0f} MHz",
+                                  corner_line(corner), 1 / frequency, scale, latency=2)
 
 
 async def cases_standby(bench):
@@ -833,6 +842,7 @@ GROUPS = {
     "offsets":   cases_offsets,
     "latency":   cases_latency,
     "drift":     cases_drift,
+    "lockstep":  cases_lockstep,
     "standby":   cases_standby,
     "loss":      cases_loss,
     "failure":   cases_failure,
