@@ -527,17 +527,26 @@ def transistor_step(setup, corner, code, before, after):
     bias = bias_point(setup, setup.header())
     deck, step_at, stop = compare_deck(setup, core_ports, bias, code, before, after)
     text = setup.run("compare", deck)
-    records = parse_trace(text)
     wave = read_wrdata(setup.folder / "compare.txt")
-    t, half = wave["time"], setup.vdd / 2
+    return step_figures(text, wave, setup.vdd, step_at, 2 * corner.fine_step_s)
+
+
+def step_figures(text, wave, vdd, step_at, band):
+    """Lock cycles after the step and final code from the run's log and waveform."""
+    records = parse_trace(text)
+    t, half = wave["time"], vdd / 2
     clk = edge_times(t, wave["v(clk_in)"], half, "rise", CORE_RESET)
     rises = edge_times(t, wave["v(xdut.q)"], half, "rise", CORE_RESET)
     falls = edge_times(t, wave["v(xdut.q)"], half, "fall", CORE_RESET)
     logic = edge_times(t, wave["v(clk_div4)"], half, "rise")
 
-    # one output pulse an input cycle, the last cycle left out as it may be cut
+    # one output pulse an input cycle from the step on, the last cycle left
+    # out as it may be cut
     cycle_starts, highs = [], []
+    period_after = 1 / (COMPARE_FREQUENCY * (1 + COMPARE_STEP))
     for index, edge in enumerate(clk[:-1]):
+        if edge < step_at - 0.01 * period_after:
+            continue
         rise = rises[(rises > edge) & (rises < clk[index + 1])]
         if rise.size != 1:
             raise BenchError(f"input cycle at {edge * 1e9:.2f} ns has {rise.size} output pulses")
@@ -546,9 +555,7 @@ def transistor_step(setup, corner, code, before, after):
             raise BenchError(f"output pulse at {rise[0] * 1e9:.2f} ns does not end")
         cycle_starts.append(edge)
         highs.append(fall[0] - rise[0])
-    band = 2 * corner.fine_step_s
-    cycles, final = settling(records, logic, cycle_starts, highs, 1 / (COMPARE_FREQUENCY * (1 + COMPARE_STEP)),
-                             step_at, band)
+    cycles, final = settling(records, logic, cycle_starts, highs, period_after, step_at, band)
     return {"transistor_cycles": cycles, "transistor_code": final, "records": len(records)}
 
 

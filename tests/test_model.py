@@ -482,3 +482,52 @@ def test_compare_refuses_unlocked_runs():
         compare({"cycles": None, "code": 209.0}, {"cycles": 40, "code": 210.0}, 200)
     with pytest.raises(CompareError):
         compare({"cycles": 40, "code": 209.0}, {"cycles": 40, "code": 200.0}, 200)
+
+
+def step_wave(module, errors_steps, step=5 * PS, vdd=1.2, drop=None):
+    """Input, toggle-flop output and clk_div4 around a step, with known high times."""
+    period = 1 / (module.COMPARE_FREQUENCY * (1 + module.COMPARE_STEP))
+    start = module.CORE_RESET + 1 * NS
+    edges = start + period * np.arange(len(errors_steps) + 1)
+    times, clk, q, div = [], [], [], []
+    rises, falls = [], []
+    for n, edge in enumerate(edges[:-1]):
+        if n == drop:
+            continue
+        rises.append(edge + 0.4 * NS)
+        falls.append(edge + 0.4 * NS + period / 2 + errors_steps[n] * step)
+    grid = np.arange(module.CORE_RESET, edges[-1] + period, 2 * PS)
+    clk = np.zeros_like(grid)
+    for edge in edges:
+        clk[(grid >= edge) & (grid < edge + period / 2)] = vdd
+    q = np.zeros_like(grid)
+    for rise, fall in zip(rises, falls):
+        q[(grid >= rise) & (grid < fall)] = vdd
+    div = np.zeros_like(grid)
+    for edge in edges[::4]:
+        div[(grid >= edge + 0.15 * NS) & (grid < edge + 0.15 * NS + 2 * period)] = vdd
+    wave = {"time": grid, "v(clk_in)": clk, "v(xdut.q)": q, "v(clk_div4)": div}
+    logic_edges = len(edges[::4])
+    return wave, edges[0], logic_edges
+
+
+def test_step_figures_known_answer():
+    module = bench()
+    errors = [6, 6, 6, 6, 5, 5, 3, 3, 1, 1, 1, 1, 0, 0, -1, -1, 0, 0, 1, 1]
+    wave, step_at, logic_edges = step_wave(module, errors)
+    flags = [1, 0, 0, 1, 1, 1]
+    text = "\n".join(f"loop_logic: cycle {k + 1} state {'LOCKED' if f else 'SEARCH'} locked {f} "
+                     f"coarse 4 fine {10 + k} load 0" for k, f in zip(range(logic_edges), flags))
+    result = module.step_figures(text, wave, 1.2, step_at, 10 * PS)
+    assert result["transistor_cycles"] == 8
+    assert result["transistor_code"] == pytest.approx(128 + np.mean([12, 13, 14, 15]))
+
+
+def test_step_figures_missing_pulse_fails():
+    module = bench()
+    errors = [0] * 20
+    wave, step_at, logic_edges = step_wave(module, errors, drop=9)
+    text = "\n".join(f"loop_logic: cycle {k + 1} state LOCKED locked 1 coarse 4 fine 10 load 0"
+                     for k in range(logic_edges))
+    with pytest.raises(module.BenchError):
+        module.step_figures(text, wave, 1.2, step_at, 10 * PS)
