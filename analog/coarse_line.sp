@@ -1,17 +1,13 @@
 * ---------------------------------------------------------------------------
-* coarse_line.sp  32-unit NAND lattice, replica step and TDC
+* coarse_line.sp  16-unit NAND lattice, replica points and TDC
 * ---------------------------------------------------------------------------
 .subckt coarse_line m x pass tdc_clk
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-+ a b
++ la lh lb a h b
 + tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 tdc8 tdc9
 + tdc10 tdc11 tdc12 tdc13 tdc14 tdc15 tdc16 tdc17 tdc18 tdc19
 + tdc20 tdc21 tdc22 tdc23 tdc24 tdc25 tdc26 tdc27 tdc28 tdc29
-+ tdc30 tdc31 tdc32 tdc33 tdc34 tdc35 tdc36 tdc37 tdc38 tdc39
-+ tdc40 tdc41 tdc42 tdc43 tdc44 tdc45 tdc46 tdc47 tdc48 tdc49
-+ tdc50 tdc51 tdc52 tdc53 tdc54 tdc55 tdc56 tdc57 tdc58 tdc59
-+ tdc60 tdc61 tdc62 tdc63 tdc64 tdc65 tdc66 tdc67
++ tdc30 tdc31 tdc32 tdc33 tdc34 tdc35 tdc36 tdc37 tdc38
 + vdd vss
 
 * ---------------------------------------------------------------------------
@@ -19,7 +15,7 @@
 * ---------------------------------------------------------------------------
 
 * f<j> and r<j> are the forward and return outputs of unit j, and r0 is a.
-* The last unit returns nothing, so its ri is tied low.
+* The last unit always turns, so its ri is tied low.
 
 XU0   m    r1   sel0   f0   a    tapf0   tapr0   vdd vss lattice_unit
 XU1   f0   r2   sel1   f1   r1   tapf1   tapr1   vdd vss lattice_unit
@@ -36,52 +32,84 @@ XU11  f10  r12  sel11  f11  r11  tapf11  tapr11  vdd vss lattice_unit
 XU12  f11  r13  sel12  f12  r12  tapf12  tapr12  vdd vss lattice_unit
 XU13  f12  r14  sel13  f13  r13  tapf13  tapr13  vdd vss lattice_unit
 XU14  f13  r15  sel14  f14  r14  tapf14  tapr14  vdd vss lattice_unit
-XU15  f14  r16  sel15  f15  r15  tapf15  tapr15  vdd vss lattice_unit
-XU16  f15  r17  sel16  f16  r16  tapf16  tapr16  vdd vss lattice_unit
-XU17  f16  r18  sel17  f17  r17  tapf17  tapr17  vdd vss lattice_unit
-XU18  f17  r19  sel18  f18  r18  tapf18  tapr18  vdd vss lattice_unit
-XU19  f18  r20  sel19  f19  r19  tapf19  tapr19  vdd vss lattice_unit
-XU20  f19  r21  sel20  f20  r20  tapf20  tapr20  vdd vss lattice_unit
-XU21  f20  r22  sel21  f21  r21  tapf21  tapr21  vdd vss lattice_unit
-XU22  f21  r23  sel22  f22  r22  tapf22  tapr22  vdd vss lattice_unit
-XU23  f22  r24  sel23  f23  r23  tapf23  tapr23  vdd vss lattice_unit
-XU24  f23  r25  sel24  f24  r24  tapf24  tapr24  vdd vss lattice_unit
-XU25  f24  r26  sel25  f25  r25  tapf25  tapr25  vdd vss lattice_unit
-XU26  f25  r27  sel26  f26  r26  tapf26  tapr26  vdd vss lattice_unit
-XU27  f26  r28  sel27  f27  r27  tapf27  tapr27  vdd vss lattice_unit
-XU28  f27  r29  sel28  f28  r28  tapf28  tapr28  vdd vss lattice_unit
-XU29  f28  r30  sel29  f29  r29  tapf29  tapr29  vdd vss lattice_unit
-XU30  f29  r31  sel30  f30  r30  tapf30  tapr30  vdd vss lattice_unit
-XU31  f30  vss  sel31  f31  r31  tapf31  tapr31  vdd vss lattice_unit
+XU15  f14  vss  sel15  f15  r15  tapf15  tapr15  vdd vss lattice_unit
 
-* ---- replica step ---------------------------------------------------------
-* Passing unit folded on itself, so b follows a by exactly one step. Its taps
-* are left open and serve only as the loads a line unit carries.
-XUREP a    frep vdd    frep b    taprepf  taprepr  vdd vss lattice_unit
+* ---- replica points ---------------------------------------------------------
+* Four NAND2 with the lattice's stacking and one input tied high, a to hf to h
+* to bf to b, so h follows a by half a unit and b by a whole one. a carries
+* the fine line, the strobe gate and the TDC tap, about three times the load
+* of a return node, and its slow edge made a plain copy of a passing unit
+* 27 ps late at h. Only rising edges matter here (the fine line latches
+* them), so the first pair is skewed for a fast rising h, the second pair
+* is near the lattice's own sizes, and all four were set by simulation to
+* put h and b within 1 ps of a half and a whole step at every corner.
+* rising a, strong nmos
+XMPR1A    hf    a     vdd   vdd  sg13_lv_pmos w=0.7u  l=0.13u ad=0.238p  as=0.238p  pd=2.08u ps=2.08u
+XMPR1B    hf    vdd   vdd   vdd  sg13_lv_pmos w=0.7u  l=0.13u ad=0.238p  as=0.238p  pd=2.08u ps=2.08u
+XMNR1A    hf    a     nr1   vss  sg13_lv_nmos w=1.8u  l=0.13u ad=0.612p  as=0.612p  pd=4.28u ps=4.28u
+XMNR1B    nr1   vdd   vss   vss  sg13_lv_nmos w=1.8u  l=0.13u ad=0.612p  as=0.612p  pd=4.28u ps=4.28u
+* falling hf, strong pmos
+XMPR2A    h     hf    vdd   vdd  sg13_lv_pmos w=2.8u  l=0.13u ad=0.952p  as=0.952p  pd=6.28u ps=6.28u
+XMPR2B    h     vdd   vdd   vdd  sg13_lv_pmos w=2.8u  l=0.13u ad=0.952p  as=0.952p  pd=6.28u ps=6.28u
+XMNR2A    h     hf    nr2   vss  sg13_lv_nmos w=0.7u  l=0.13u ad=0.238p  as=0.238p  pd=2.08u ps=2.08u
+XMNR2B    nr2   vdd   vss   vss  sg13_lv_nmos w=0.7u  l=0.13u ad=0.238p  as=0.238p  pd=2.08u ps=2.08u
+* lattice f1 with a lighter pull-up
+XMPR3A    bf    h     vdd   vdd  sg13_lv_pmos w=1.3u  l=0.13u ad=0.442p  as=0.442p  pd=3.28u ps=3.28u
+XMPR3B    bf    vdd   vdd   vdd  sg13_lv_pmos w=1.3u  l=0.13u ad=0.442p  as=0.442p  pd=3.28u ps=3.28u
+XMNR3A    bf    h     nr3   vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+XMNR3B    nr3   vdd   vss   vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+* drives the fine line's latch on b
+XMPR4A    b     bf    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ad=0.544p  as=0.544p  pd=3.88u ps=3.88u
+XMPR4B    b     vdd   vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ad=0.544p  as=0.544p  pd=3.88u ps=3.88u
+XMNR4A    b     bf    nr4   vss  sg13_lv_nmos w=1.2u  l=0.13u ad=0.408p  as=0.408p  pd=3.08u ps=3.08u
+XMNR4B    nr4   vdd   vss   vss  sg13_lv_nmos w=1.2u  l=0.13u ad=0.408p  as=0.408p  pd=3.08u ps=3.08u
 
 * ---------------------------------------------------------------------------
 * TDC
 * ---------------------------------------------------------------------------
 
-* ---- taps on m and x -------------------------------------------------------
-* Two minimum inverters each, as on a return tap, so every sampled node reaches
-* its flop through a like delay and the flops never load the pulse path.
-XMPM1     mtb    m      vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNM1     mtb    m      vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPM2     mtap   mtb    vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNM2     mtap   mtb    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPX1     xtb    x      vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNX1     xtb    x      vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPX2     xtap   xtb    vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNX2     xtap   xtb    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+* ---- taps off the lattice ---------------------------------------------------
+* Two minimum inverters on every other sampled node, as on a return tap, so
+* that each bit reaches its flop through a like delay and no flop loads the
+* pulse path. a gets its own tap beside the return tap of unit 0, so that no
+* tap drives two flops.
+XMPM1     mtb      m       vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNM1     mtb      m       vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPM2     mtap     mtb     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNM2     mtap     mtb     vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPA1     atb      a       vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNA1     atb      a       vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPA2     atap     atb     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNA2     atap     atb     vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPLA1    latb     la      vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNLA1    latb     la      vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPLA2    latap    latb    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNLA2    latap    latb    vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPLH1    lhtb     lh      vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNLH1    lhtb     lh      vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPLH2    lhtap    lhtb    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNLH2    lhtap    lhtb    vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPLB1    lbtb     lb      vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNLB1    lbtb     lb      vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPLB2    lbtap    lbtb    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNLB2    lbtap    lbtb    vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPX1     xtb      x       vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNX1     xtb      x       vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPX2     xtap     xtb     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNX2     xtap     xtb     vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPPASS1  passtb   pass    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNPASS1  passtb   pass    vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPPASS2  passtap  passtb  vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNPASS2  passtap  passtb  vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
 
-* ---- clock tree -----------------------------------------------------------
-* A driver at mid-line feeds four branch inverters, each about 17 flops (60 fF
-* of clock pins and wire). Two inversions keep the sampling edge on the rising
-* edge of tdc_clk. Edges are kept under about 60 ps because the tdc_clk pulse
-* is only as wide as an input pulse.
-XMPCK    ckb    tdc_clk vdd   vdd  sg13_lv_pmos w=5u    l=0.13u ad=1.7p    as=1.7p    pd=10.68u ps=10.68u
-XMNCK    ckb    tdc_clk vss   vss  sg13_lv_nmos w=2.5u  l=0.13u ad=0.85p   as=0.85p   pd=5.68u ps=5.68u
+* ---- clock tree -------------------------------------------------------------
+* One driver feeds four branch inverters of at most 10 flops each (about 34 fF
+* of clock pins and 6 fF of wire). Two inversions keep the sampling edge on
+* the rising edge of tdc_clk. Its pulse is only as wide as an input pulse, and
+* with three branches and a driver of a third this width it reached the flops
+* as a 0.9 V runt.
+XMPCK    ckb    tdc_clk vdd   vdd  sg13_lv_pmos w=6.72u l=0.13u ad=2.285p  as=2.285p  pd=14.12u ps=14.12u
+XMNCK    ckb    tdc_clk vss   vss  sg13_lv_nmos w=3.36u l=0.13u ad=1.142p  as=1.142p  pd=7.4u  ps=7.4u
 XMPCK0   ck0    ckb    vdd    vdd  sg13_lv_pmos w=5u    l=0.13u ad=1.7p    as=1.7p    pd=10.68u ps=10.68u
 XMNCK0   ck0    ckb    vss    vss  sg13_lv_nmos w=2.5u  l=0.13u ad=0.85p   as=0.85p   pd=5.68u ps=5.68u
 XMPCK1   ck1    ckb    vdd    vdd  sg13_lv_pmos w=5u    l=0.13u ad=1.7p    as=1.7p    pd=10.68u ps=10.68u
@@ -91,77 +119,48 @@ XMNCK2   ck2    ckb    vss    vss  sg13_lv_nmos w=2.5u  l=0.13u ad=0.85p   as=0.
 XMPCK3   ck3    ckb    vdd    vdd  sg13_lv_pmos w=5u    l=0.13u ad=1.7p    as=1.7p    pd=10.68u ps=10.68u
 XMNCK3   ck3    ckb    vss    vss  sg13_lv_nmos w=2.5u  l=0.13u ad=0.85p   as=0.85p   pd=5.68u ps=5.68u
 
-* ---- flops, bit = 1 where the pulse was high ------------------------------
-* a is taken from the buffered return tap of unit 0. pass is a static level
-* while a pulse is in the line and needs no tap.
-XTDC0   mtap    ck0  tdc0   vdd vss dflop
-XTDC1   tapf0   ck0  tdc1   vdd vss dflop
-XTDC2   tapf1   ck0  tdc2   vdd vss dflop
-XTDC3   tapf2   ck0  tdc3   vdd vss dflop
-XTDC4   tapf3   ck0  tdc4   vdd vss dflop
-XTDC5   tapf4   ck0  tdc5   vdd vss dflop
-XTDC6   tapf5   ck0  tdc6   vdd vss dflop
-XTDC7   tapf6   ck0  tdc7   vdd vss dflop
-XTDC8   tapf7   ck1  tdc8   vdd vss dflop
-XTDC9   tapf8   ck1  tdc9   vdd vss dflop
-XTDC10  tapf9   ck1  tdc10  vdd vss dflop
-XTDC11  tapf10  ck1  tdc11  vdd vss dflop
-XTDC12  tapf11  ck1  tdc12  vdd vss dflop
-XTDC13  tapf12  ck1  tdc13  vdd vss dflop
-XTDC14  tapf13  ck1  tdc14  vdd vss dflop
-XTDC15  tapf14  ck1  tdc15  vdd vss dflop
-XTDC16  tapf15  ck2  tdc16  vdd vss dflop
-XTDC17  tapf16  ck2  tdc17  vdd vss dflop
-XTDC18  tapf17  ck2  tdc18  vdd vss dflop
-XTDC19  tapf18  ck2  tdc19  vdd vss dflop
-XTDC20  tapf19  ck2  tdc20  vdd vss dflop
-XTDC21  tapf20  ck2  tdc21  vdd vss dflop
-XTDC22  tapf21  ck2  tdc22  vdd vss dflop
-XTDC23  tapf22  ck2  tdc23  vdd vss dflop
-XTDC24  tapf23  ck3  tdc24  vdd vss dflop
-XTDC25  tapf24  ck3  tdc25  vdd vss dflop
-XTDC26  tapf25  ck3  tdc26  vdd vss dflop
-XTDC27  tapf26  ck3  tdc27  vdd vss dflop
-XTDC28  tapf27  ck3  tdc28  vdd vss dflop
-XTDC29  tapf28  ck3  tdc29  vdd vss dflop
-XTDC30  tapf29  ck3  tdc30  vdd vss dflop
-XTDC31  tapf30  ck3  tdc31  vdd vss dflop
-XTDC32  tapf31  ck3  tdc32  vdd vss dflop
-XTDC33  tapr0   ck0  tdc33  vdd vss dflop
-XTDC34  tapr1   ck0  tdc34  vdd vss dflop
-XTDC35  tapr2   ck0  tdc35  vdd vss dflop
-XTDC36  tapr3   ck0  tdc36  vdd vss dflop
-XTDC37  tapr4   ck0  tdc37  vdd vss dflop
-XTDC38  tapr5   ck0  tdc38  vdd vss dflop
-XTDC39  tapr6   ck0  tdc39  vdd vss dflop
-XTDC40  tapr7   ck1  tdc40  vdd vss dflop
-XTDC41  tapr8   ck1  tdc41  vdd vss dflop
-XTDC42  tapr9   ck1  tdc42  vdd vss dflop
-XTDC43  tapr10  ck1  tdc43  vdd vss dflop
-XTDC44  tapr11  ck1  tdc44  vdd vss dflop
-XTDC45  tapr12  ck1  tdc45  vdd vss dflop
-XTDC46  tapr13  ck1  tdc46  vdd vss dflop
-XTDC47  tapr14  ck1  tdc47  vdd vss dflop
-XTDC48  tapr15  ck2  tdc48  vdd vss dflop
-XTDC49  tapr16  ck2  tdc49  vdd vss dflop
-XTDC50  tapr17  ck2  tdc50  vdd vss dflop
-XTDC51  tapr18  ck2  tdc51  vdd vss dflop
-XTDC52  tapr19  ck2  tdc52  vdd vss dflop
-XTDC53  tapr20  ck2  tdc53  vdd vss dflop
-XTDC54  tapr21  ck2  tdc54  vdd vss dflop
-XTDC55  tapr22  ck2  tdc55  vdd vss dflop
-XTDC56  tapr23  ck3  tdc56  vdd vss dflop
-XTDC57  tapr24  ck3  tdc57  vdd vss dflop
-XTDC58  tapr25  ck3  tdc58  vdd vss dflop
-XTDC59  tapr26  ck3  tdc59  vdd vss dflop
-XTDC60  tapr27  ck3  tdc60  vdd vss dflop
-XTDC61  tapr28  ck3  tdc61  vdd vss dflop
-XTDC62  tapr29  ck3  tdc62  vdd vss dflop
-XTDC63  tapr30  ck3  tdc63  vdd vss dflop
-XTDC64  tapr31  ck3  tdc64  vdd vss dflop
-XTDC65  tapr0   ck0  tdc65  vdd vss dflop
-XTDC66  xtap    ck0  tdc66  vdd vss dflop
-XTDC67  pass    ck0  tdc67  vdd vss dflop
+* ---- flops, bit = 1 where the pulse was high ----------------------------------
+* Branch 0 serves the nodes beside the line's input and output and unit 0,
+* branches 1 to 3 units 1 to 5, 6 to 10 and 11 to 15.
+XTDC0   mtap    ck0  tdc0   vdd vss tdc_flop
+XTDC1   tapf0   ck0  tdc1   vdd vss tdc_flop
+XTDC2   tapf1   ck1  tdc2   vdd vss tdc_flop
+XTDC3   tapf2   ck1  tdc3   vdd vss tdc_flop
+XTDC4   tapf3   ck1  tdc4   vdd vss tdc_flop
+XTDC5   tapf4   ck1  tdc5   vdd vss tdc_flop
+XTDC6   tapf5   ck1  tdc6   vdd vss tdc_flop
+XTDC7   tapf6   ck2  tdc7   vdd vss tdc_flop
+XTDC8   tapf7   ck2  tdc8   vdd vss tdc_flop
+XTDC9   tapf8   ck2  tdc9   vdd vss tdc_flop
+XTDC10  tapf9   ck2  tdc10  vdd vss tdc_flop
+XTDC11  tapf10  ck2  tdc11  vdd vss tdc_flop
+XTDC12  tapf11  ck3  tdc12  vdd vss tdc_flop
+XTDC13  tapf12  ck3  tdc13  vdd vss tdc_flop
+XTDC14  tapf13  ck3  tdc14  vdd vss tdc_flop
+XTDC15  tapf14  ck3  tdc15  vdd vss tdc_flop
+XTDC16  tapf15  ck3  tdc16  vdd vss tdc_flop
+XTDC17  tapr0   ck0  tdc17  vdd vss tdc_flop
+XTDC18  tapr1   ck1  tdc18  vdd vss tdc_flop
+XTDC19  tapr2   ck1  tdc19  vdd vss tdc_flop
+XTDC20  tapr3   ck1  tdc20  vdd vss tdc_flop
+XTDC21  tapr4   ck1  tdc21  vdd vss tdc_flop
+XTDC22  tapr5   ck1  tdc22  vdd vss tdc_flop
+XTDC23  tapr6   ck2  tdc23  vdd vss tdc_flop
+XTDC24  tapr7   ck2  tdc24  vdd vss tdc_flop
+XTDC25  tapr8   ck2  tdc25  vdd vss tdc_flop
+XTDC26  tapr9   ck2  tdc26  vdd vss tdc_flop
+XTDC27  tapr10  ck2  tdc27  vdd vss tdc_flop
+XTDC28  tapr11  ck3  tdc28  vdd vss tdc_flop
+XTDC29  tapr12  ck3  tdc29  vdd vss tdc_flop
+XTDC30  tapr13  ck3  tdc30  vdd vss tdc_flop
+XTDC31  tapr14  ck3  tdc31  vdd vss tdc_flop
+XTDC32  tapr15  ck3  tdc32  vdd vss tdc_flop
+XTDC33  atap    ck0  tdc33  vdd vss tdc_flop
+XTDC34  latap   ck0  tdc34  vdd vss tdc_flop
+XTDC35  lhtap   ck0  tdc35  vdd vss tdc_flop
+XTDC36  lbtap   ck0  tdc36  vdd vss tdc_flop
+XTDC37  xtap    ck0  tdc37  vdd vss tdc_flop
+XTDC38  passtap ck0  tdc38  vdd vss tdc_flop
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
@@ -183,22 +182,6 @@ CW_f11  f11  vss 1f
 CW_f12  f12  vss 1f
 CW_f13  f13  vss 1f
 CW_f14  f14  vss 1f
-CW_f15  f15  vss 1f
-CW_f16  f16  vss 1f
-CW_f17  f17  vss 1f
-CW_f18  f18  vss 1f
-CW_f19  f19  vss 1f
-CW_f20  f20  vss 1f
-CW_f21  f21  vss 1f
-CW_f22  f22  vss 1f
-CW_f23  f23  vss 1f
-CW_f24  f24  vss 1f
-CW_f25  f25  vss 1f
-CW_f26  f26  vss 1f
-CW_f27  f27  vss 1f
-CW_f28  f28  vss 1f
-CW_f29  f29  vss 1f
-CW_f30  f30  vss 1f
 CW_r1   r1   vss 1f
 CW_r2   r2   vss 1f
 CW_r3   r3   vss 1f
@@ -214,36 +197,29 @@ CW_r12  r12  vss 1f
 CW_r13  r13  vss 1f
 CW_r14  r14  vss 1f
 CW_r15  r15  vss 1f
-CW_r16  r16  vss 1f
-CW_r17  r17  vss 1f
-CW_r18  r18  vss 1f
-CW_r19  r19  vss 1f
-CW_r20  r20  vss 1f
-CW_r21  r21  vss 1f
-CW_r22  r22  vss 1f
-CW_r23  r23  vss 1f
-CW_r24  r24  vss 1f
-CW_r25  r25  vss 1f
-CW_r26  r26  vss 1f
-CW_r27  r27  vss 1f
-CW_r28  r28  vss 1f
-CW_r29  r29  vss 1f
-CW_r30  r30  vss 1f
-CW_r31  r31  vss 1f
 
-* a runs about 30 um to the replica, interpolator and steer, b about 20 um
+* a runs about 30 um to the replica, its tap, steer and the fine line, h and b
+* about 10 um each inside the block, hf and bf about 10 um in the replica
 CW_a     a      vss 3f
-CW_b     b      vss 2f
-CW_frep  frep   vss 1f
+CW_h     h      vss 1f
+CW_b     b      vss 1f
+CW_hf    hf     vss 1f
+CW_bf    bf     vss 1f
 
-* clock spine along the line, about 250 um, and four branches of about 60 um
-CW_ckb   ckb    vss 25f
+* clock spine along the line, about 150 um, and four branches of about 60 um
+CW_ckb   ckb    vss 15f
 CW_ck0   ck0    vss 6f
 CW_ck1   ck1    vss 6f
 CW_ck2   ck2    vss 6f
 CW_ck3   ck3    vss 6f
 
-* pass runs about 20 um from steer to its flop
-CW_pass  pass   vss 2f
+* taps near the input and output, about 20 um from their nodes to the flops
+CW_mtap  mtap   vss 2f
+CW_atap  atap   vss 2f
+CW_latap latap  vss 2f
+CW_lhtap lhtap  vss 2f
+CW_lbtap lbtap  vss 2f
+CW_xtap  xtap   vss 2f
+CW_ptap  passtap vss 2f
 
 .ends coarse_line

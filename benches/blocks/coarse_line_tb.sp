@@ -1,496 +1,438 @@
-coarse_line characterisation: pass, step, width and one TDC capture
+coarse_line signoff: delay curve, replica points, erosion and TDC coverage
 * ---------------------------------------------------------------------------
-* coarse_line_tb.sp  Lattice pass, coarse step and TDC capture
+* coarse_line_tb.sp  Lattice delays, replicas, erosion and TDC scan
 * ---------------------------------------------------------------------------
 
-.lib cornerMOSlv.lib mos_tt
-.option temp=25
-.include sg13g2_stdcell.spice
-.include ../../analog/dflop.sp
-.include ../../analog/lattice_unit.sp
 .include ../../analog/coarse_line.sp
 
-.param vsupply = 1.2
-.param tedge   = 50p
-.param width   = 200p
+.param tedge = 40p
+
+* Window c of the code sweep starts at tsweep(c) and lasts 0.8 ns plus 0.27 ns
+* a unit, enough for code 15 at the slow corner. The control block repeats this.
+.func tsweep(c) {11n + c*0.8n + 0.135n*c*(c+1)}
 
 .option method=trap
 
-* ---- supply -----------------------------------------------------------------
-Vdd      vdd    0      {vsupply}
+* ---------------------------------------------------------------------------
+* Testbench gates
+* ---------------------------------------------------------------------------
+
+.subckt tb_inv a y vdd vss wn=0.42u wp=0.84u
+xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={0.34p*wp/1u} as={0.34p*wp/1u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ad={0.34p*wn/1u} as={0.34p*wn/1u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+.ends tb_inv
+
+.subckt tb_nand2 a b y vdd vss wn=0.84u wp=0.84u
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={0.34p*wp/1u} as={0.34p*wp/1u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={0.34p*wp/1u} as={0.34p*wp/1u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+xna y a n1 vss sg13_lv_nmos w={wn} l=0.13u ad={0.34p*wn/1u} as={0.34p*wn/1u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+xnb n1 b vss vss sg13_lv_nmos w={wn} l=0.13u ad={0.34p*wn/1u} as={0.34p*wn/1u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+.ends tb_nand2
+
+.subckt tb_nor2 a b y vdd vss wn=0.42u wp=1.68u
+xpa n1 a vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={0.34p*wp/1u} as={0.34p*wp/1u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+xpb y b n1 vdd sg13_lv_pmos w={wp} l=0.13u ad={0.34p*wp/1u} as={0.34p*wp/1u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+xna y a vss vss sg13_lv_nmos w={wn} l=0.13u ad={0.34p*wn/1u} as={0.34p*wn/1u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u ad={0.34p*wn/1u} as={0.34p*wn/1u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+.ends tb_nor2
+
+* Edge latch standing in for the fine line's input latch: set by its input
+* through a NOR input of about 3 fF, cleared by the precharge.
+.subckt tb_edge_latch set clear q vdd vss
+xs set q qb vdd vss tb_nor2 wn=1u wp=2u
+xr clear qb q vdd vss tb_nor2
+.ends tb_edge_latch
+
+* ---------------------------------------------------------------------------
+* Supply
+* ---------------------------------------------------------------------------
+* ramped, so that the operating point is the trivial one at 0 V
+Vdd      vdd    0      PWL(0 0 0.3n {vdd})
 Vss      vss    0      0
 
-* ---- line input -------------------------------------------------------------
-* one 200 ps pulse at each code, through two kit buffers as from the merge gate
-Vm       m_src  0      PWL(0 0 0.5n 0 {0.5n+tedge} {vsupply} {0.5n+width} {vsupply} {0.5n+width+tedge} 0
-+                          1.6n 0 {1.6n+tedge} {vsupply} {1.6n+width} {vsupply} {1.6n+width+tedge} 0
-+                          3.0n 0 {3.0n+tedge} {vsupply} {3.0n+width} {vsupply} {3.0n+width+tedge} 0
-+                          8.2n 0 {8.2n+tedge} {vsupply} {8.2n+width} {vsupply} {8.2n+width+tedge} 0
-+                          13.6n 0 {13.6n+tedge} {vsupply} {13.6n+width} {vsupply} {13.6n+width+tedge} 0)
-Xmb1     m_mid  m_src  vdd    vss  sg13g2_buf_1
-Xmb2     m      m_mid  vdd    vss  sg13g2_buf_1
+* ---------------------------------------------------------------------------
+* Input pulses
+* ---------------------------------------------------------------------------
 
-* ---- codes ------------------------------------------------------------------
-* Thermometer groups, each switched at idle between pulses. Each sel sees 300 ohm
-* and a 50 ps edge, as from a latch flop.
-Vcode_a  code_a 0      PWL(0 0 1.2n 0 {1.2n+tedge} {vsupply})
-Vcode_b  code_b 0      PWL(0 0 2.5n 0 {2.5n+tedge} {vsupply})
-Vcode_c  code_c 0      PWL(0 0 7.8n 0 {7.8n+tedge} {vsupply})
-Vcode_d  code_d 0      PWL(0 0 13.2n 0 {13.2n+tedge} {vsupply})
+* One clock edge for the TDC scan at 2 ns, then one in each sweep window,
+* through pulse_gen and the input and merge gates of steer's sizes.
+Vclk     clk_src 0     PWL(0 0 2n 0 {2n+tedge} {vdd} 3n {vdd} {3n+tedge} 0
++ {tsweep(0)+0.3n} 0 {tsweep(0)+0.3n+tedge} {vdd} {tsweep(0)+0.3n+0.6n} {vdd} {tsweep(0)+0.3n+0.6n+tedge} 0
++ {tsweep(1)+0.3n} 0 {tsweep(1)+0.3n+tedge} {vdd} {tsweep(1)+0.3n+0.6n} {vdd} {tsweep(1)+0.3n+0.6n+tedge} 0
++ {tsweep(2)+0.3n} 0 {tsweep(2)+0.3n+tedge} {vdd} {tsweep(2)+0.3n+0.6n} {vdd} {tsweep(2)+0.3n+0.6n+tedge} 0
++ {tsweep(3)+0.3n} 0 {tsweep(3)+0.3n+tedge} {vdd} {tsweep(3)+0.3n+0.6n} {vdd} {tsweep(3)+0.3n+0.6n+tedge} 0
++ {tsweep(4)+0.3n} 0 {tsweep(4)+0.3n+tedge} {vdd} {tsweep(4)+0.3n+0.6n} {vdd} {tsweep(4)+0.3n+0.6n+tedge} 0
++ {tsweep(5)+0.3n} 0 {tsweep(5)+0.3n+tedge} {vdd} {tsweep(5)+0.3n+0.6n} {vdd} {tsweep(5)+0.3n+0.6n+tedge} 0
++ {tsweep(6)+0.3n} 0 {tsweep(6)+0.3n+tedge} {vdd} {tsweep(6)+0.3n+0.6n} {vdd} {tsweep(6)+0.3n+0.6n+tedge} 0
++ {tsweep(7)+0.3n} 0 {tsweep(7)+0.3n+tedge} {vdd} {tsweep(7)+0.3n+0.6n} {vdd} {tsweep(7)+0.3n+0.6n+tedge} 0
++ {tsweep(8)+0.3n} 0 {tsweep(8)+0.3n+tedge} {vdd} {tsweep(8)+0.3n+0.6n} {vdd} {tsweep(8)+0.3n+0.6n+tedge} 0
++ {tsweep(9)+0.3n} 0 {tsweep(9)+0.3n+tedge} {vdd} {tsweep(9)+0.3n+0.6n} {vdd} {tsweep(9)+0.3n+0.6n+tedge} 0
++ {tsweep(10)+0.3n} 0 {tsweep(10)+0.3n+tedge} {vdd} {tsweep(10)+0.3n+0.6n} {vdd} {tsweep(10)+0.3n+0.6n+tedge} 0
++ {tsweep(11)+0.3n} 0 {tsweep(11)+0.3n+tedge} {vdd} {tsweep(11)+0.3n+0.6n} {vdd} {tsweep(11)+0.3n+0.6n+tedge} 0
++ {tsweep(12)+0.3n} 0 {tsweep(12)+0.3n+tedge} {vdd} {tsweep(12)+0.3n+0.6n} {vdd} {tsweep(12)+0.3n+0.6n+tedge} 0
++ {tsweep(13)+0.3n} 0 {tsweep(13)+0.3n+tedge} {vdd} {tsweep(13)+0.3n+0.6n} {vdd} {tsweep(13)+0.3n+0.6n+tedge} 0
++ {tsweep(14)+0.3n} 0 {tsweep(14)+0.3n+tedge} {vdd} {tsweep(14)+0.3n+0.6n} {vdd} {tsweep(14)+0.3n+0.6n+tedge} 0
++ {tsweep(15)+0.3n} 0 {tsweep(15)+0.3n+tedge} {vdd} {tsweep(15)+0.3n+0.6n} {vdd} {tsweep(15)+0.3n+0.6n+tedge} 0)
+Rclk     clk_in clk_src 300
+Xpulse   clk_in p_in   vdd vss pulse_gen
+CW_pin   p_in   vss    2f
 
-Rsel0    sel0    code_a 300
-Rsel1    sel1    code_b 300
-Rsel2    sel2    code_b 300
-Rsel3    sel3    code_b 300
-Rsel4    sel4    code_b 300
-Rsel5    sel5    code_b 300
-Rsel6    sel6    code_b 300
-Rsel7    sel7    code_b 300
-Rsel8    sel8    code_b 300
-Rsel9    sel9    code_b 300
-Rsel10   sel10   code_b 300
-Rsel11   sel11   code_b 300
-Rsel12   sel12   code_b 300
-Rsel13   sel13   code_b 300
-Rsel14   sel14   code_b 300
-Rsel15   sel15   code_c 300
-Rsel16   sel16   code_d 300
-Rsel17   sel17   code_d 300
-Rsel18   sel18   code_d 300
-Rsel19   sel19   code_d 300
-Rsel20   sel20   code_d 300
-Rsel21   sel21   code_d 300
-Rsel22   sel22   code_d 300
-Rsel23   sel23   code_d 300
-Rsel24   sel24   code_d 300
-Rsel25   sel25   code_d 300
-Rsel26   sel26   code_d 300
-Rsel27   sel27   code_d 300
-Rsel28   sel28   code_d 300
-Rsel29   sel29   code_d 300
-Rsel30   sel30   code_d 300
-Rsel31   sel31   vss    300
+* The lattice settles from the end unit after the supply ramp, and a stays
+* high for about 0.7 ns meanwhile, so the input and the loop open at 1.8 ns.
+Vadmit   admit_src 0   PWL(0 0 1.8n 0 {1.8n+tedge} {vdd})
+Radmit   admit  admit_src 300
+Xgin     p_in   admit  gin_b  vdd vss tb_nand2
+Xmerge1  gin_b  xr_b   m      vdd vss tb_nand2 wn=1.68u wp=1.68u
+CW_m     m      vss    3f
 
-* ---- pass, x and the TDC clock ----------------------------------------------
-* pass held high as on a first pass, x idle, and one tdc_clk pulse during the
-* code 31 pass through a buffer like the one in steer
-Rpass    pass   pass_src 300
-Vpass    pass_src 0    PWL(0 0 0.2n 0 {0.2n+tedge} {vsupply})
-Rx       x      vss    300
-Vck      ck_src 0      PWL(0 0 15.6n 0 {15.6n+tedge} {vsupply} 15.9n {vsupply} {15.9n+tedge} 0)
-Xckb     tdc_clk ck_src vdd   vss  sg13g2_buf_2
+* m also drives steer's pass inverter and the toggle flop
+Xmload1  m      m_b    vdd vss tb_inv
+Xmload2  m      m_tog  vdd vss tb_inv
 
-* ---- device under test ------------------------------------------------------
+* ---------------------------------------------------------------------------
+* Recirculation and pass state, as in steer
+* ---------------------------------------------------------------------------
+
+* The loop is closed for the TDC scan only, so each sweep window has one pass.
+Vloop    loop_src 0    PWL(0 0 1.8n 0 {1.8n+tedge} {vdd} 10n {vdd} {10n+tedge} 0)
+Rloop    loop_en loop_src 300
+Xrce     pass   loop_en rc_en_b vdd vss tb_nand2
+Xrcei    rc_en_b rc_en  vdd vss tb_inv
+Xgrc     x      rc_en  xr_b   vdd vss tb_nand2
+Xgfb     x      vdd    fb_b   vdd vss tb_nand2
+
+* first: set as a pulse enters from the input, cleared as it comes back
+Xsrc     gin_b  src_r  first  vdd vss tb_nand2
+Xsrcr    xr_b   first  src_r  vdd vss tb_nand2
+Xpass    first  m_b    pass   vdd vss dflop
+CW_pass  pass   vss    2f
+
+* ---------------------------------------------------------------------------
+* Codes
+* ---------------------------------------------------------------------------
+
+* Thermometer code 8 for the scan, then codes 0 to 15 in turn, each sel
+* changed at idle 0.3 ns before its window's pulse and driven by an inverter
+* as from a latch output. sel15 stays low, as coarse[15] always is.
+Vsel0    sb0_src  0 PWL(0 0 10.5n 0 {10.5n+tedge} {vdd} {tsweep(1)} {vdd} {tsweep(1)+tedge} 0)
+Rsel0    sb0      sb0_src 300
+Xsel0    sb0      sel0 vdd vss tb_inv
+Vsel1    sb1_src  0 PWL(0 0 10.5n 0 {10.5n+tedge} {vdd} {tsweep(2)} {vdd} {tsweep(2)+tedge} 0)
+Rsel1    sb1      sb1_src 300
+Xsel1    sb1      sel1 vdd vss tb_inv
+Vsel2    sb2_src  0 PWL(0 0 10.5n 0 {10.5n+tedge} {vdd} {tsweep(3)} {vdd} {tsweep(3)+tedge} 0)
+Rsel2    sb2      sb2_src 300
+Xsel2    sb2      sel2 vdd vss tb_inv
+Vsel3    sb3_src  0 PWL(0 0 10.5n 0 {10.5n+tedge} {vdd} {tsweep(4)} {vdd} {tsweep(4)+tedge} 0)
+Rsel3    sb3      sb3_src 300
+Xsel3    sb3      sel3 vdd vss tb_inv
+Vsel4    sb4_src  0 PWL(0 0 10.5n 0 {10.5n+tedge} {vdd} {tsweep(5)} {vdd} {tsweep(5)+tedge} 0)
+Rsel4    sb4      sb4_src 300
+Xsel4    sb4      sel4 vdd vss tb_inv
+Vsel5    sb5_src  0 PWL(0 0 10.5n 0 {10.5n+tedge} {vdd} {tsweep(6)} {vdd} {tsweep(6)+tedge} 0)
+Rsel5    sb5      sb5_src 300
+Xsel5    sb5      sel5 vdd vss tb_inv
+Vsel6    sb6_src  0 PWL(0 0 10.5n 0 {10.5n+tedge} {vdd} {tsweep(7)} {vdd} {tsweep(7)+tedge} 0)
+Rsel6    sb6      sb6_src 300
+Xsel6    sb6      sel6 vdd vss tb_inv
+Vsel7    sb7_src  0 PWL(0 0 10.5n 0 {10.5n+tedge} {vdd} {tsweep(8)} {vdd} {tsweep(8)+tedge} 0)
+Rsel7    sb7      sb7_src 300
+Xsel7    sb7      sel7 vdd vss tb_inv
+Vsel8    sb8_src  0 PWL(0 {vdd} {tsweep(9)} {vdd} {tsweep(9)+tedge} 0)
+Rsel8    sb8      sb8_src 300
+Xsel8    sb8      sel8 vdd vss tb_inv
+Vsel9    sb9_src  0 PWL(0 {vdd} {tsweep(10)} {vdd} {tsweep(10)+tedge} 0)
+Rsel9    sb9      sb9_src 300
+Xsel9    sb9      sel9 vdd vss tb_inv
+Vsel10   sb10_src 0 PWL(0 {vdd} {tsweep(11)} {vdd} {tsweep(11)+tedge} 0)
+Rsel10   sb10     sb10_src 300
+Xsel10   sb10     sel10 vdd vss tb_inv
+Vsel11   sb11_src 0 PWL(0 {vdd} {tsweep(12)} {vdd} {tsweep(12)+tedge} 0)
+Rsel11   sb11     sb11_src 300
+Xsel11   sb11     sel11 vdd vss tb_inv
+Vsel12   sb12_src 0 PWL(0 {vdd} {tsweep(13)} {vdd} {tsweep(13)+tedge} 0)
+Rsel12   sb12     sb12_src 300
+Xsel12   sb12     sel12 vdd vss tb_inv
+Vsel13   sb13_src 0 PWL(0 {vdd} {tsweep(14)} {vdd} {tsweep(14)+tedge} 0)
+Rsel13   sb13     sb13_src 300
+Xsel13   sb13     sel13 vdd vss tb_inv
+Vsel14   sb14_src 0 PWL(0 {vdd} {tsweep(15)} {vdd} {tsweep(15)+tedge} 0)
+Rsel14   sb14     sb14_src 300
+Xsel14   sb14     sel14 vdd vss tb_inv
+Xsel15   vdd      sel15 vdd vss tb_inv
+
+* ---------------------------------------------------------------------------
+* Fine line stand-in
+* ---------------------------------------------------------------------------
+
+* a, h and b each drive an edge latch (about 3 fF) over 10 um of wire. x is
+* regenerated from la through four inverters, and the precharge follows x by
+* four more and clears the latches, so x has a fixed width and la stays high
+* from a until after x has risen.
+CW_a     a      vss    1f
+CW_h     h      vss    1f
+CW_b     b      vss    1f
+Xla      a      pre    la     vdd vss tb_edge_latch
+Xlh      h      pre    lh     vdd vss tb_edge_latch
+Xlb      b      pre    lb     vdd vss tb_edge_latch
+Xx1      la     x1     vdd vss tb_inv
+Xx2      x1     x2     vdd vss tb_inv
+Xx3      x2     x3     vdd vss tb_inv
+Xx4      x3     x      vdd vss tb_inv wn=0.84u wp=1.68u
+CW_x     x      vss    4f
+Xp1      x      p1     vdd vss tb_inv
+Xp2      p1     p2     vdd vss tb_inv
+Xp3      p2     p3     vdd vss tb_inv
+Xp4      p3     pre    vdd vss tb_inv
+
+* code_latch's strobe gate on a
+Xstrobe  a      first  strobe_b vdd vss tb_nand2
+
+* ---------------------------------------------------------------------------
+* TDC clock
+* ---------------------------------------------------------------------------
+
+* 10 pulses 0.8 ns apart from 2.2 ns. tdc_clk is a copy of an input pulse, so
+* two pulse_gen cells, clocked in turn, set its width at each corner, and
+* steer's gate and driver sizes follow. At 0.5 ns apart the slow corner's
+* pulses merged in the clock tree.
+Vtck1    tck1_src 0 PWL(0 0 2.2n 0 {2.2n+tedge} {vdd} {2.2n+0.6n} {vdd} {2.2n+0.6n+tedge} 0
++ 3.8n 0 {3.8n+tedge} {vdd} {3.8n+0.6n} {vdd} {3.8n+0.6n+tedge} 0
++ 5.4n 0 {5.4n+tedge} {vdd} {5.4n+0.6n} {vdd} {5.4n+0.6n+tedge} 0
++ 7.0n 0 {7.0n+tedge} {vdd} {7.0n+0.6n} {vdd} {7.0n+0.6n+tedge} 0
++ 8.6n 0 {8.6n+tedge} {vdd} {8.6n+0.6n} {vdd} {8.6n+0.6n+tedge} 0)
+Vtck2    tck2_src 0 PWL(0 0 3.0n 0 {3.0n+tedge} {vdd} {3.0n+0.6n} {vdd} {3.0n+0.6n+tedge} 0
++ 4.6n 0 {4.6n+tedge} {vdd} {4.6n+0.6n} {vdd} {4.6n+0.6n+tedge} 0
++ 6.2n 0 {6.2n+tedge} {vdd} {6.2n+0.6n} {vdd} {6.2n+0.6n+tedge} 0
++ 7.8n 0 {7.8n+tedge} {vdd} {7.8n+0.6n} {vdd} {7.8n+0.6n+tedge} 0
++ 9.4n 0 {9.4n+tedge} {vdd} {9.4n+0.6n} {vdd} {9.4n+0.6n+tedge} 0)
+Rtck1    tck1   tck1_src 300
+Rtck2    tck2   tck2_src 300
+Xtpulse1 tck1   tp1    vdd vss pulse_gen
+Xtpulse2 tck2   tp2    vdd vss pulse_gen
+Xckg     tp1    tp2    ck_b   vdd vss tb_nor2
+Xckd     ck_b   tdc_clk vdd vss tb_inv wn=0.84u wp=1.68u
+CW_ck    tdc_clk vss   3f
+
+* ---------------------------------------------------------------------------
+* Device under test
+* ---------------------------------------------------------------------------
 Xdut     m x pass tdc_clk
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-+ a b
++ la lh lb a h b
 + tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 tdc8 tdc9
 + tdc10 tdc11 tdc12 tdc13 tdc14 tdc15 tdc16 tdc17 tdc18 tdc19
 + tdc20 tdc21 tdc22 tdc23 tdc24 tdc25 tdc26 tdc27 tdc28 tdc29
-+ tdc30 tdc31 tdc32 tdc33 tdc34 tdc35 tdc36 tdc37 tdc38 tdc39
-+ tdc40 tdc41 tdc42 tdc43 tdc44 tdc45 tdc46 tdc47 tdc48 tdc49
-+ tdc50 tdc51 tdc52 tdc53 tdc54 tdc55 tdc56 tdc57 tdc58 tdc59
-+ tdc60 tdc61 tdc62 tdc63 tdc64 tdc65 tdc66 tdc67
++ tdc30 tdc31 tdc32 tdc33 tdc34 tdc35 tdc36 tdc37 tdc38
 + vdd vss coarse_line
 
-* ---- loads ------------------------------------------------------------------
-* a: interpolator input inverter (about 2.5 fF) and the strobe nand in steer
-* (about 2.2 fF); b: interpolator input inverter only
-Ca       a      vss    4.7f
-Cb       b      vss    2.5f
-* each TDC bit: a logic input pin
-Ctdc0   tdc0   vss 2f
-Ctdc1   tdc1   vss 2f
-Ctdc2   tdc2   vss 2f
-Ctdc3   tdc3   vss 2f
-Ctdc4   tdc4   vss 2f
-Ctdc5   tdc5   vss 2f
-Ctdc6   tdc6   vss 2f
-Ctdc7   tdc7   vss 2f
-Ctdc8   tdc8   vss 2f
-Ctdc9   tdc9   vss 2f
-Ctdc10  tdc10  vss 2f
-Ctdc11  tdc11  vss 2f
-Ctdc12  tdc12  vss 2f
-Ctdc13  tdc13  vss 2f
-Ctdc14  tdc14  vss 2f
-Ctdc15  tdc15  vss 2f
-Ctdc16  tdc16  vss 2f
-Ctdc17  tdc17  vss 2f
-Ctdc18  tdc18  vss 2f
-Ctdc19  tdc19  vss 2f
-Ctdc20  tdc20  vss 2f
-Ctdc21  tdc21  vss 2f
-Ctdc22  tdc22  vss 2f
-Ctdc23  tdc23  vss 2f
-Ctdc24  tdc24  vss 2f
-Ctdc25  tdc25  vss 2f
-Ctdc26  tdc26  vss 2f
-Ctdc27  tdc27  vss 2f
-Ctdc28  tdc28  vss 2f
-Ctdc29  tdc29  vss 2f
-Ctdc30  tdc30  vss 2f
-Ctdc31  tdc31  vss 2f
-Ctdc32  tdc32  vss 2f
-Ctdc33  tdc33  vss 2f
-Ctdc34  tdc34  vss 2f
-Ctdc35  tdc35  vss 2f
-Ctdc36  tdc36  vss 2f
-Ctdc37  tdc37  vss 2f
-Ctdc38  tdc38  vss 2f
-Ctdc39  tdc39  vss 2f
-Ctdc40  tdc40  vss 2f
-Ctdc41  tdc41  vss 2f
-Ctdc42  tdc42  vss 2f
-Ctdc43  tdc43  vss 2f
-Ctdc44  tdc44  vss 2f
-Ctdc45  tdc45  vss 2f
-Ctdc46  tdc46  vss 2f
-Ctdc47  tdc47  vss 2f
-Ctdc48  tdc48  vss 2f
-Ctdc49  tdc49  vss 2f
-Ctdc50  tdc50  vss 2f
-Ctdc51  tdc51  vss 2f
-Ctdc52  tdc52  vss 2f
-Ctdc53  tdc53  vss 2f
-Ctdc54  tdc54  vss 2f
-Ctdc55  tdc55  vss 2f
-Ctdc56  tdc56  vss 2f
-Ctdc57  tdc57  vss 2f
-Ctdc58  tdc58  vss 2f
-Ctdc59  tdc59  vss 2f
-Ctdc60  tdc60  vss 2f
-Ctdc61  tdc61  vss 2f
-Ctdc62  tdc62  vss 2f
-Ctdc63  tdc63  vss 2f
-Ctdc64  tdc64  vss 2f
-Ctdc65  tdc65  vss 2f
-Ctdc66  tdc66  vss 2f
-Ctdc67  tdc67  vss 2f
-
-* ---- analysis ---------------------------------------------------------------
-.tran 5p 22.6n
+* each TDC bit drives a logic input
+Ctdc0    tdc0   vss 2f
+Ctdc1    tdc1   vss 2f
+Ctdc2    tdc2   vss 2f
+Ctdc3    tdc3   vss 2f
+Ctdc4    tdc4   vss 2f
+Ctdc5    tdc5   vss 2f
+Ctdc6    tdc6   vss 2f
+Ctdc7    tdc7   vss 2f
+Ctdc8    tdc8   vss 2f
+Ctdc9    tdc9   vss 2f
+Ctdc10   tdc10  vss 2f
+Ctdc11   tdc11  vss 2f
+Ctdc12   tdc12  vss 2f
+Ctdc13   tdc13  vss 2f
+Ctdc14   tdc14  vss 2f
+Ctdc15   tdc15  vss 2f
+Ctdc16   tdc16  vss 2f
+Ctdc17   tdc17  vss 2f
+Ctdc18   tdc18  vss 2f
+Ctdc19   tdc19  vss 2f
+Ctdc20   tdc20  vss 2f
+Ctdc21   tdc21  vss 2f
+Ctdc22   tdc22  vss 2f
+Ctdc23   tdc23  vss 2f
+Ctdc24   tdc24  vss 2f
+Ctdc25   tdc25  vss 2f
+Ctdc26   tdc26  vss 2f
+Ctdc27   tdc27  vss 2f
+Ctdc28   tdc28  vss 2f
+Ctdc29   tdc29  vss 2f
+Ctdc30   tdc30  vss 2f
+Ctdc31   tdc31  vss 2f
+Ctdc32   tdc32  vss 2f
+Ctdc33   tdc33  vss 2f
+Ctdc34   tdc34  vss 2f
+Ctdc35   tdc35  vss 2f
+Ctdc36   tdc36  vss 2f
+Ctdc37   tdc37  vss 2f
+Ctdc38   tdc38  vss 2f
 
 .control
-run
-meas tran vsup find v(vdd) at=0.1n
-let half = vsup / 2
+set noaskquit
+tran 5p 61n
+let vmid = 0.5 * v(vdd)[length(v(vdd)) - 1]
 
-meas tran m_r1 when v(m)=half rise=1
-meas tran m_f1 when v(m)=half fall=1
-meas tran a_r1 when v(a)=half rise=1
-meas tran a_f1 when v(a)=half fall=1
-meas tran b_r1 when v(b)=half rise=1
-meas tran b_f1 when v(b)=half fall=1
-let pass_c0_rise_ps = (a_r1 - m_r1) * 1e12
-let pass_c0_fall_ps = (a_f1 - m_f1) * 1e12
-let ab_c0_rise_ps = (b_r1 - a_r1) * 1e12
-let ab_c0_fall_ps = (b_f1 - a_f1) * 1e12
-let width_m_c0_ps = (m_f1 - m_r1) * 1e12
-let width_a_c0_ps = (a_f1 - a_r1) * 1e12
-echo pass_c0_rise_ps = $&pass_c0_rise_ps
-echo pass_c0_fall_ps = $&pass_c0_fall_ps
-echo ab_c0_rise_ps = $&ab_c0_rise_ps
-echo ab_c0_fall_ps = $&ab_c0_fall_ps
-echo width_m_c0_ps = $&width_m_c0_ps
-echo width_a_c0_ps = $&width_a_c0_ps
+* ---------------------------------------------------------------------------
+* Code sweep
+* ---------------------------------------------------------------------------
 
-meas tran m_r2 when v(m)=half rise=2
-meas tran m_f2 when v(m)=half fall=2
-meas tran a_r2 when v(a)=half rise=2
-meas tran a_f2 when v(a)=half fall=2
-meas tran b_r2 when v(b)=half rise=2
-meas tran b_f2 when v(b)=half fall=2
-let pass_c1_rise_ps = (a_r2 - m_r2) * 1e12
-let pass_c1_fall_ps = (a_f2 - m_f2) * 1e12
-let ab_c1_rise_ps = (b_r2 - a_r2) * 1e12
-let ab_c1_fall_ps = (b_f2 - a_f2) * 1e12
-let width_m_c1_ps = (m_f2 - m_r2) * 1e12
-let width_a_c1_ps = (a_f2 - a_r2) * 1e12
-echo pass_c1_rise_ps = $&pass_c1_rise_ps
-echo pass_c1_fall_ps = $&pass_c1_fall_ps
-echo ab_c1_rise_ps = $&ab_c1_rise_ps
-echo ab_c1_fall_ps = $&ab_c1_fall_ps
-echo width_m_c1_ps = $&width_m_c1_ps
-echo width_a_c1_ps = $&width_a_c1_ps
+* window starts as in tsweep()
+let delay = vector(16)
+let hdelay = vector(16)
+let bdelay = vector(16)
+let width_m = vector(16)
+let width_a = vector(16)
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let code = $c
+  let t0 = 11e-9 + code * 0.8e-9 + 0.135e-9 * code * (code + 1)
+  meas tran tmr when v(m)=$&vmid rise=1 from=$&t0
+  meas tran tmf when v(m)=$&vmid fall=1 from=$&t0
+  meas tran tar when v(a)=$&vmid rise=1 from=$&t0
+  meas tran taf when v(a)=$&vmid fall=1 from=$&t0
+  meas tran thr when v(h)=$&vmid rise=1 from=$&t0
+  meas tran tbr when v(b)=$&vmid rise=1 from=$&t0
+  let delay[code] = (tar - tmr) * 1e12
+  let hdelay[code] = (thr - tar) * 1e12
+  let bdelay[code] = (tbr - tar) * 1e12
+  let width_m[code] = (tmf - tmr) * 1e12
+  let width_a[code] = (taf - tar) * 1e12
+  let value = delay[code]
+  echo "m_to_a_ps_c$c = $&value"
+end
 
-meas tran m_r3 when v(m)=half rise=3
-meas tran m_f3 when v(m)=half fall=3
-meas tran a_r3 when v(a)=half rise=3
-meas tran a_f3 when v(a)=half fall=3
-meas tran b_r3 when v(b)=half rise=3
-meas tran b_f3 when v(b)=half fall=3
-let pass_c15_rise_ps = (a_r3 - m_r3) * 1e12
-let pass_c15_fall_ps = (a_f3 - m_f3) * 1e12
-let ab_c15_rise_ps = (b_r3 - a_r3) * 1e12
-let ab_c15_fall_ps = (b_f3 - a_f3) * 1e12
-let width_m_c15_ps = (m_f3 - m_r3) * 1e12
-let width_a_c15_ps = (a_f3 - a_r3) * 1e12
-echo pass_c15_rise_ps = $&pass_c15_rise_ps
-echo pass_c15_fall_ps = $&pass_c15_fall_ps
-echo ab_c15_rise_ps = $&ab_c15_rise_ps
-echo ab_c15_fall_ps = $&ab_c15_fall_ps
-echo width_m_c15_ps = $&width_m_c15_ps
-echo width_a_c15_ps = $&width_a_c15_ps
+* The step at code c is a(c+1) - a(c). h must sit half of it after a, and b
+* all of it, so that the fine codes join across the pair switch and the carry.
+let step = delay[1,15] - delay[0,14]
+let herr = floor((hdelay[0,14] - step / 2) * 100 + 0.5) / 100
+let berr = floor((bdelay[0,14] - step) * 100 + 0.5) / 100
+let coarse_step_ps = (delay[15] - delay[0]) / 15
+let step_min_ps = vecmin(step)
+let step_max_ps = vecmax(step)
+let h_error_min_ps = vecmin(herr)
+let h_error_max_ps = vecmax(herr)
+let b_error_min_ps = vecmin(berr)
+let b_error_max_ps = vecmax(berr)
+let m_to_a_c0_ps = delay[0]
+let m_to_a_c15_ps = delay[15]
+let m_to_b_c15_ps = delay[15] + bdelay[15]
+let width_m_ps = width_m[15]
+let width_a_c0_ps = width_a[0]
+let width_a_c15_ps = width_a[15]
+let erosion_c15_ps = width_m[15] - width_a[15]
+echo "coarse_step_ps = $&coarse_step_ps"
+echo "step_min_ps = $&step_min_ps"
+echo "step_max_ps = $&step_max_ps"
+echo "h_error_min_ps = $&h_error_min_ps"
+echo "h_error_max_ps = $&h_error_max_ps"
+echo "b_error_min_ps = $&b_error_min_ps"
+echo "b_error_max_ps = $&b_error_max_ps"
+echo "m_to_a_c0_ps = $&m_to_a_c0_ps"
+echo "m_to_a_c15_ps = $&m_to_a_c15_ps"
+echo "m_to_b_c15_ps = $&m_to_b_c15_ps"
+echo "width_m_ps = $&width_m_ps"
+echo "width_a_c0_ps = $&width_a_c0_ps"
+echo "width_a_c15_ps = $&width_a_c15_ps"
+echo "erosion_c15_ps = $&erosion_c15_ps"
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let code = $c
+  let hv = herr[code]
+  let bv = berr[code]
+  let sv = step[code]
+  echo "step_ps_c$c = $&sv"
+  echo "h_error_ps_c$c = $&hv"
+  echo "b_error_ps_c$c = $&bv"
+end
 
-meas tran m_r4 when v(m)=half rise=4
-meas tran m_f4 when v(m)=half fall=4
-meas tran a_r4 when v(a)=half rise=4
-meas tran a_f4 when v(a)=half fall=4
-meas tran b_r4 when v(b)=half rise=4
-meas tran b_f4 when v(b)=half fall=4
-let pass_c16_rise_ps = (a_r4 - m_r4) * 1e12
-let pass_c16_fall_ps = (a_f4 - m_f4) * 1e12
-let ab_c16_rise_ps = (b_r4 - a_r4) * 1e12
-let ab_c16_fall_ps = (b_f4 - a_f4) * 1e12
-let width_m_c16_ps = (m_f4 - m_r4) * 1e12
-let width_a_c16_ps = (a_f4 - a_r4) * 1e12
-echo pass_c16_rise_ps = $&pass_c16_rise_ps
-echo pass_c16_fall_ps = $&pass_c16_fall_ps
-echo ab_c16_rise_ps = $&ab_c16_rise_ps
-echo ab_c16_fall_ps = $&ab_c16_fall_ps
-echo width_m_c16_ps = $&width_m_c16_ps
-echo width_a_c16_ps = $&width_a_c16_ps
+* ---------------------------------------------------------------------------
+* TDC coverage at code 8
+* ---------------------------------------------------------------------------
 
-meas tran m_r5 when v(m)=half rise=5
-meas tran m_f5 when v(m)=half fall=5
-meas tran a_r5 when v(a)=half rise=5
-meas tran a_f5 when v(a)=half fall=5
-meas tran b_r5 when v(b)=half rise=5
-meas tran b_f5 when v(b)=half fall=5
-let pass_c31_rise_ps = (a_r5 - m_r5) * 1e12
-let pass_c31_fall_ps = (a_f5 - m_f5) * 1e12
-let ab_c31_rise_ps = (b_r5 - a_r5) * 1e12
-let ab_c31_fall_ps = (b_f5 - a_f5) * 1e12
-let width_m_c31_ps = (m_f5 - m_r5) * 1e12
-let width_a_c31_ps = (a_f5 - a_r5) * 1e12
-echo pass_c31_rise_ps = $&pass_c31_rise_ps
-echo pass_c31_fall_ps = $&pass_c31_fall_ps
-echo ab_c31_rise_ps = $&ab_c31_rise_ps
-echo ab_c31_fall_ps = $&ab_c31_fall_ps
-echo width_m_c31_ps = $&width_m_c31_ps
-echo width_a_c31_ps = $&width_a_c31_ps
+* Sampled nodes in the order the pulse reaches them on each pass. The overlap
+* of two neighbours is the time both are high, so a negative one is a blind
+* segment.
+set sequence = ( mtap tapf0 tapf1 tapf2 tapf3 tapf4 tapf5 tapf6 tapf7 tapr8 tapr7 tapr6 tapr5 tapr4 tapr3 tapr2 tapr1 tapr0 atap latap xtap )
+let overlap_min = 1
+let first_rise = 0
+let last_fall = 0
+let index = 0
+foreach round 1 2
+  foreach node $sequence
+    meas tran trise when v(xdut.$node)=$&vmid rise=$round from=1.9n to=10.5n
+    meas tran tfall when v(xdut.$node)=$&vmid fall=$round from=1.9n to=10.5n
+    if index gt 0
+      let gap = tlast - trise
+      if gap lt overlap_min
+        let overlap_min = gap
+        set worst = "$previous to $node, pass $round"
+      end
+    end
+    let index = index + 1
+    if first_rise eq 0
+      let first_rise = trise
+    end
+    let tlast = tfall
+    let last_fall = tfall
+    set previous = $node
+  end
+end
+let tdc_min_overlap_ps = overlap_min * 1e12
+echo "tdc_min_overlap_ps = $&tdc_min_overlap_ps"
+echo "tightest overlap: $worst"
 
-* coarse step from the ends and from the middle pair
-let step_ps = (pass_c31_rise_ps + pass_c31_fall_ps - pass_c0_rise_ps - pass_c0_fall_ps) / 62
-let step_mid_ps = (pass_c16_rise_ps + pass_c16_fall_ps - pass_c15_rise_ps - pass_c15_fall_ps) / 2
-let width_ratio_c31 = width_a_c31_ps / width_m_c31_ps
-echo step_ps = $&step_ps
-echo step_mid_ps = $&step_mid_ps
-echo width_ratio_c31 = $&width_ratio_c31
-
-* TDC capture, tdc0 first
-meas tran ck_r when v(tdc_clk)=half rise=1
-let capture_ns = ck_r * 1e9
-echo capture_ns = $&capture_ns
-let ones = 0
-meas tran q0 find v(tdc0) at=16.6n
-let bit0 = q0 gt half
-let ones = ones + bit0
-meas tran q1 find v(tdc1) at=16.6n
-let bit1 = q1 gt half
-let ones = ones + bit1
-meas tran q2 find v(tdc2) at=16.6n
-let bit2 = q2 gt half
-let ones = ones + bit2
-meas tran q3 find v(tdc3) at=16.6n
-let bit3 = q3 gt half
-let ones = ones + bit3
-meas tran q4 find v(tdc4) at=16.6n
-let bit4 = q4 gt half
-let ones = ones + bit4
-meas tran q5 find v(tdc5) at=16.6n
-let bit5 = q5 gt half
-let ones = ones + bit5
-meas tran q6 find v(tdc6) at=16.6n
-let bit6 = q6 gt half
-let ones = ones + bit6
-meas tran q7 find v(tdc7) at=16.6n
-let bit7 = q7 gt half
-let ones = ones + bit7
-meas tran q8 find v(tdc8) at=16.6n
-let bit8 = q8 gt half
-let ones = ones + bit8
-meas tran q9 find v(tdc9) at=16.6n
-let bit9 = q9 gt half
-let ones = ones + bit9
-meas tran q10 find v(tdc10) at=16.6n
-let bit10 = q10 gt half
-let ones = ones + bit10
-meas tran q11 find v(tdc11) at=16.6n
-let bit11 = q11 gt half
-let ones = ones + bit11
-meas tran q12 find v(tdc12) at=16.6n
-let bit12 = q12 gt half
-let ones = ones + bit12
-meas tran q13 find v(tdc13) at=16.6n
-let bit13 = q13 gt half
-let ones = ones + bit13
-meas tran q14 find v(tdc14) at=16.6n
-let bit14 = q14 gt half
-let ones = ones + bit14
-meas tran q15 find v(tdc15) at=16.6n
-let bit15 = q15 gt half
-let ones = ones + bit15
-meas tran q16 find v(tdc16) at=16.6n
-let bit16 = q16 gt half
-let ones = ones + bit16
-meas tran q17 find v(tdc17) at=16.6n
-let bit17 = q17 gt half
-let ones = ones + bit17
-meas tran q18 find v(tdc18) at=16.6n
-let bit18 = q18 gt half
-let ones = ones + bit18
-meas tran q19 find v(tdc19) at=16.6n
-let bit19 = q19 gt half
-let ones = ones + bit19
-meas tran q20 find v(tdc20) at=16.6n
-let bit20 = q20 gt half
-let ones = ones + bit20
-meas tran q21 find v(tdc21) at=16.6n
-let bit21 = q21 gt half
-let ones = ones + bit21
-meas tran q22 find v(tdc22) at=16.6n
-let bit22 = q22 gt half
-let ones = ones + bit22
-meas tran q23 find v(tdc23) at=16.6n
-let bit23 = q23 gt half
-let ones = ones + bit23
-meas tran q24 find v(tdc24) at=16.6n
-let bit24 = q24 gt half
-let ones = ones + bit24
-meas tran q25 find v(tdc25) at=16.6n
-let bit25 = q25 gt half
-let ones = ones + bit25
-meas tran q26 find v(tdc26) at=16.6n
-let bit26 = q26 gt half
-let ones = ones + bit26
-meas tran q27 find v(tdc27) at=16.6n
-let bit27 = q27 gt half
-let ones = ones + bit27
-meas tran q28 find v(tdc28) at=16.6n
-let bit28 = q28 gt half
-let ones = ones + bit28
-meas tran q29 find v(tdc29) at=16.6n
-let bit29 = q29 gt half
-let ones = ones + bit29
-meas tran q30 find v(tdc30) at=16.6n
-let bit30 = q30 gt half
-let ones = ones + bit30
-meas tran q31 find v(tdc31) at=16.6n
-let bit31 = q31 gt half
-let ones = ones + bit31
-meas tran q32 find v(tdc32) at=16.6n
-let bit32 = q32 gt half
-let ones = ones + bit32
-meas tran q33 find v(tdc33) at=16.6n
-let bit33 = q33 gt half
-let ones = ones + bit33
-meas tran q34 find v(tdc34) at=16.6n
-let bit34 = q34 gt half
-let ones = ones + bit34
-meas tran q35 find v(tdc35) at=16.6n
-let bit35 = q35 gt half
-let ones = ones + bit35
-meas tran q36 find v(tdc36) at=16.6n
-let bit36 = q36 gt half
-let ones = ones + bit36
-meas tran q37 find v(tdc37) at=16.6n
-let bit37 = q37 gt half
-let ones = ones + bit37
-meas tran q38 find v(tdc38) at=16.6n
-let bit38 = q38 gt half
-let ones = ones + bit38
-meas tran q39 find v(tdc39) at=16.6n
-let bit39 = q39 gt half
-let ones = ones + bit39
-meas tran q40 find v(tdc40) at=16.6n
-let bit40 = q40 gt half
-let ones = ones + bit40
-meas tran q41 find v(tdc41) at=16.6n
-let bit41 = q41 gt half
-let ones = ones + bit41
-meas tran q42 find v(tdc42) at=16.6n
-let bit42 = q42 gt half
-let ones = ones + bit42
-meas tran q43 find v(tdc43) at=16.6n
-let bit43 = q43 gt half
-let ones = ones + bit43
-meas tran q44 find v(tdc44) at=16.6n
-let bit44 = q44 gt half
-let ones = ones + bit44
-meas tran q45 find v(tdc45) at=16.6n
-let bit45 = q45 gt half
-let ones = ones + bit45
-meas tran q46 find v(tdc46) at=16.6n
-let bit46 = q46 gt half
-let ones = ones + bit46
-meas tran q47 find v(tdc47) at=16.6n
-let bit47 = q47 gt half
-let ones = ones + bit47
-meas tran q48 find v(tdc48) at=16.6n
-let bit48 = q48 gt half
-let ones = ones + bit48
-meas tran q49 find v(tdc49) at=16.6n
-let bit49 = q49 gt half
-let ones = ones + bit49
-meas tran q50 find v(tdc50) at=16.6n
-let bit50 = q50 gt half
-let ones = ones + bit50
-meas tran q51 find v(tdc51) at=16.6n
-let bit51 = q51 gt half
-let ones = ones + bit51
-meas tran q52 find v(tdc52) at=16.6n
-let bit52 = q52 gt half
-let ones = ones + bit52
-meas tran q53 find v(tdc53) at=16.6n
-let bit53 = q53 gt half
-let ones = ones + bit53
-meas tran q54 find v(tdc54) at=16.6n
-let bit54 = q54 gt half
-let ones = ones + bit54
-meas tran q55 find v(tdc55) at=16.6n
-let bit55 = q55 gt half
-let ones = ones + bit55
-meas tran q56 find v(tdc56) at=16.6n
-let bit56 = q56 gt half
-let ones = ones + bit56
-meas tran q57 find v(tdc57) at=16.6n
-let bit57 = q57 gt half
-let ones = ones + bit57
-meas tran q58 find v(tdc58) at=16.6n
-let bit58 = q58 gt half
-let ones = ones + bit58
-meas tran q59 find v(tdc59) at=16.6n
-let bit59 = q59 gt half
-let ones = ones + bit59
-meas tran q60 find v(tdc60) at=16.6n
-let bit60 = q60 gt half
-let ones = ones + bit60
-meas tran q61 find v(tdc61) at=16.6n
-let bit61 = q61 gt half
-let ones = ones + bit61
-meas tran q62 find v(tdc62) at=16.6n
-let bit62 = q62 gt half
-let ones = ones + bit62
-meas tran q63 find v(tdc63) at=16.6n
-let bit63 = q63 gt half
-let ones = ones + bit63
-meas tran q64 find v(tdc64) at=16.6n
-let bit64 = q64 gt half
-let ones = ones + bit64
-meas tran q65 find v(tdc65) at=16.6n
-let bit65 = q65 gt half
-let ones = ones + bit65
-meas tran q66 find v(tdc66) at=16.6n
-let bit66 = q66 gt half
-let ones = ones + bit66
-meas tran q67 find v(tdc67) at=16.6n
-let bit67 = q67 gt half
-let ones = ones + bit67
-echo tdc_bits = $&bit0$&bit1$&bit2$&bit3$&bit4$&bit5$&bit6$&bit7$&bit8$&bit9$&bit10$&bit11$&bit12$&bit13$&bit14$&bit15$&bit16$&bit17$&bit18$&bit19$&bit20$&bit21$&bit22$&bit23$&bit24$&bit25$&bit26$&bit27$&bit28$&bit29$&bit30$&bit31$&bit32$&bit33$&bit34$&bit35$&bit36$&bit37$&bit38$&bit39$&bit40$&bit41$&bit42$&bit43$&bit44$&bit45$&bit46$&bit47$&bit48$&bit49$&bit50$&bit51$&bit52$&bit53$&bit54$&bit55$&bit56$&bit57$&bit58$&bit59$&bit60$&bit61$&bit62$&bit63$&bit64$&bit65$&bit66$&bit67
-echo tdc_ones = $&ones
+* 10 words, each read 0.25 ns after its sampling edge at the flops, printed as
+* m | forward 0-15 | return 0-15 | a la lh lb x pass
+let empty = 0
+let sampled = 0
+foreach k 0 1 2 3 4 5 6 7 8 9
+  let tk = 2.2e-9 + $k * 0.8e-9
+  meas tran tsample when v(xdut.ck0)=$&vmid rise=1 from=$&tk
+  let tread = tsample + 0.25e-9
+  set group0 = ""
+  set group1 = ""
+  set group2 = ""
+  set group3 = ""
+  let ones = 0
+  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38
+    meas tran qbit find v(tdc$i) at=$&tread
+    set bit = 0
+    if qbit gt vmid
+      set bit = 1
+      if $i lt 38
+        let ones = ones + 1
+      end
+    end
+    if $i eq 0
+      set group0 = "$bit"
+    end
+    if $i gt 0
+      if $i lt 17
+        set group1 = "$group1$bit"
+      end
+    end
+    if $i gt 16
+      if $i lt 33
+        set group2 = "$group2$bit"
+      end
+    end
+    if $i gt 32
+      set group3 = "$group3$bit"
+    end
+  end
+  let tns = tsample * 1e9
+  echo "tdc word $k at $&tns ns: $group0 | $group1 | $group2 | $group3"
+  if tsample gt first_rise
+    if tsample lt last_fall
+      let sampled = sampled + 1
+      if ones eq 0
+        let empty = empty + 1
+      end
+    end
+  end
+end
+let tdc_samples_in_loop = sampled
+let tdc_empty_words = empty
+echo "tdc_samples_in_loop = $&tdc_samples_in_loop"
+echo "tdc_empty_words = $&tdc_empty_words"
 .endc
 
 .end
