@@ -106,7 +106,7 @@ XMNPASS2  passtap  passtb  vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=
 * One driver feeds four branch inverters of at most 10 flops each (about 34 fF
 * of clock pins and 6 fF of wire). Two inversions keep the sampling edge on
 * the rising edge of tdc_clk. Its pulse is only as wide as an input pulse, and
-* with three branches and a driver of a third this width it reached the flops
+* with three branches and a driver of half this width it reached the flops
 * as a 0.9 V runt.
 XMPCK    ckb    tdc_clk vdd   vdd  sg13_lv_pmos w=6.72u l=0.13u ad=2.285p  as=2.285p  pd=14.12u ps=14.12u
 XMNCK    ckb    tdc_clk vss   vss  sg13_lv_nmos w=3.36u l=0.13u ad=1.142p  as=1.142p  pd=7.4u  ps=7.4u

@@ -276,7 +276,8 @@ let vmid = 0.5 * v(vdd)[length(v(vdd)) - 1]
 * Code sweep
 * ---------------------------------------------------------------------------
 
-* window starts as in tsweep()
+* Edges are searched from each window's clock edge, 0.3 ns after its start,
+* because at the slow corner b of code 0 rises after the next window starts.
 let delay = vector(16)
 let hdelay = vector(16)
 let bdelay = vector(16)
@@ -284,7 +285,7 @@ let width_m = vector(16)
 let width_a = vector(16)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let code = $c
-  let t0 = 11e-9 + code * 0.8e-9 + 0.135e-9 * code * (code + 1)
+  let t0 = 11e-9 + code * 0.8e-9 + 0.135e-9 * code * (code + 1) + 0.3e-9
   meas tran tmr when v(m)=$&vmid rise=1 from=$&t0
   meas tran tmf when v(m)=$&vmid fall=1 from=$&t0
   meas tran tar when v(a)=$&vmid rise=1 from=$&t0
