@@ -2,11 +2,11 @@
 * pfd.sp  Phase detector with order latch and retimed decision
 * ---------------------------------------------------------------------------
 
-.subckt pfd ref fb rst_n retime clk_div4 late seen up dn vdd vss
+.subckt pfd ref fb rst_n retime clear clk_div4 late seen up dn vdd vss
 
 * ---- reset flops ----------------------------------------------------------
 * Each flop is a master latch that arms while its input is low and a
-* slave latch set by the input edge, both cleared by clear_n. NAND2 at
+* slave latch set by the input edge, both cleared by flop_clear_n. NAND2 at
 * 0.84u/0.84u (over four times minimum area) on both sides for matching.
 * up side, armed while ref is low
 XMUAP1 arm_up ref vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
@@ -14,9 +14,9 @@ XMUAP2 arm_up hold_arm_up vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2
 XMUAN1 arm_up ref ua_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMUAN2 ua_x hold_arm_up vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMUBP1 hold_arm_up arm_up vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMUBP2 hold_arm_up clear_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMUBP2 hold_arm_up flop_clear_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMUBN1 hold_arm_up arm_up ub_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMUBN2 ub_x clear_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMUBN2 ub_x flop_clear_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 * up side, set on the rising edge of ref
 XMUSP1 set_up_n ref vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMUSP2 set_up_n arm_up vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
@@ -27,9 +27,9 @@ XMUQP2 up hold_up vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=
 XMUQN1 up set_up_n uq_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMUQN2 uq_x hold_up vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMUHP1 hold_up up vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMUHP2 hold_up clear_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMUHP2 hold_up flop_clear_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMUHN1 hold_up up uh_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMUHN2 uh_x clear_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMUHN2 uh_x flop_clear_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 
 * dn side, armed while fb is low
 XMDAP1 arm_dn fb vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
@@ -37,9 +37,9 @@ XMDAP2 arm_dn hold_arm_dn vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2
 XMDAN1 arm_dn fb da_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMDAN2 da_x hold_arm_dn vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMDBP1 hold_arm_dn arm_dn vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMDBP2 hold_arm_dn clear_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMDBP2 hold_arm_dn flop_clear_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMDBN1 hold_arm_dn arm_dn db_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMDBN2 db_x clear_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMDBN2 db_x flop_clear_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 * dn side, set on the rising edge of fb
 XMDSP1 set_dn_n fb vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMDSP2 set_dn_n arm_dn vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
@@ -50,9 +50,9 @@ XMDQP2 dn hold_dn vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=
 XMDQN1 dn set_dn_n dq_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMDQN2 dq_x hold_dn vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMDHP1 hold_dn dn vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMDHP2 hold_dn clear_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMDHP2 hold_dn flop_clear_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMDHN1 hold_dn dn dh_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMDHN2 dh_x clear_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMDHN2 dh_x flop_clear_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 
 * ---- reset path -----------------------------------------------------------
 * Both flops high
@@ -78,14 +78,22 @@ XMRD6N both_dn both_d5 vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428
 * External reset
 XMRNP rst rst_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMRNN rst rst_n vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-* clear is high during the flop reset and during rst_n
-XMRCP1 clear both_dn vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMRCP2 clear rst_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMRCN1 clear both_dn rc_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMRCN2 rc_x rst_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-* clear_n drives four NAND2 inputs
-XMRIP clear_n clear vdd vdd sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-XMRIN clear_n clear vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+* The flops are cleared when both are set, in reset, and once a cycle by the
+* clear input (the recirculated pulse entering m). The cycle clear drops a flop
+* set by a reference or feedback pulse that had no partner, so every cycle
+* starts with both flops low and one lost pulse corrupts one decision only.
+XMRKP clear_b clear vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMRKN clear_b clear vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+* NAND3, 1.26u stack for a fall time near the NAND2 it replaces
+XMRCP1 flop_clear both_dn vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMRCP2 flop_clear rst_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMRCP3 flop_clear clear_b vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMRCN1 flop_clear both_dn rc_x vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+XMRCN2 rc_x rst_n rc_y vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+XMRCN3 rc_y clear_b vss vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+* flop_clear_n drives four NAND2 inputs
+XMRIP flop_clear_n flop_clear vdd vdd sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+XMRIN flop_clear_n flop_clear vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 
 * ---- order arbiter --------------------------------------------------------
 * Cross-coupled pair: the first of up and dn pulls its own output low and
@@ -101,16 +109,16 @@ XMA2N1 won_dn_n dn a2_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p p
 XMA2N2 a2_x won_up_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 
 * ---- decision latch -------------------------------------------------------
-* The winner is written only while clear is low. During the flop reset up
+* The winner is written only while flop_clear is low. During the flop reset up
 * and dn fall in either order, and the loser can then win for a moment.
 XMLSP1 ls_x won_up_n vdd vdd sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-XMLSP2 decide_late clear ls_x vdd sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+XMLSP2 decide_late flop_clear ls_x vdd sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 XMLSN1 decide_late won_up_n vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMLSN2 decide_late clear vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMLSN2 decide_late flop_clear vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 XMLRP1 lr_x won_dn_n vdd vdd sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-XMLRP2 decide_early clear lr_x vdd sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+XMLRP2 decide_early flop_clear lr_x vdd sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 XMLRN1 decide_early won_dn_n vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMLRN2 decide_early clear vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMLRN2 decide_early flop_clear vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 * Cross-coupled NOR latch, cleared by rst
 XMLNP1 ln_x decide_late vdd vdd sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 XMLNP2 decision_n decision ln_x vdd sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
@@ -171,6 +179,15 @@ XMSQP1 seen seen_set_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856
 XMSQP2 seen seen_hold vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMSQN1 seen seen_set_n sq_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMSQN2 sq_x seen_hold vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+* Dummy of the set gate on ref, loaded like seen_set_n, so that ref and fb
+* carry the same gates and the same Miller charge
+XMSDP1 dummy_set_n ref vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMSDP2 dummy_set_n div_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMSDN1 dummy_set_n ref sd_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMSDN2 sd_x div_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMSLP dummy_q dummy_set_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMSLN dummy_q dummy_set_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+
 * holds seen while clk_div4 is low, cleared by rst_n as well
 XMSHP1 seen_hold seen vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMSHP2 seen_hold div_late_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
@@ -180,7 +197,9 @@ XMSHN2 sh_x div_late_n sh_y vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.428
 XMSHN3 sh_y rst_n vss vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
 
 * ---- estimated wire loads -------------------------------------------------
-* estimated wire load, clear_n runs to both flops (about 20 um)
-CW_clear_n clear_n vss 2f
+* flop_clear_n runs to both flops, about 20 um
+CW_clear_n flop_clear_n vss 2f
+* clear arrives from steer, about 30 um
+CW_clear   clear        vss 3f
 
 .ends pfd

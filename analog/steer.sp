@@ -36,6 +36,17 @@ xnb n1 b n2 vss sg13_lv_nmos w=0.63u l=0.13u ad=0.2142p as=0.2142p pd=1.94u ps=1
 xnc n2 c vss vss sg13_lv_nmos w=0.63u l=0.13u ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
 .ends steer_nand3
 
+.subckt steer_nand3x a b c y vdd vss
+* first-pass latch: first must rise before P0 reaches a at code 0 (about
+* 130 ps at the typical corner), so 0.84u pmos and a 1.26u stack
+xpa y a vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpb y b vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpc y c vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xna y a n1 vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+xnb n1 b n2 vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+xnc n2 c vss vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+.ends steer_nand3x
+
 .subckt steer_merge a b y vdd vss
 * Two half stacks with the input order swapped, so that P0 (on a) and P1 (on b)
 * see the same delay through the merge. Each half is 0.84u, twice the 0.42u
@@ -54,7 +65,61 @@ xna2 n2 a vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps
 * Steering
 * ---------------------------------------------------------------------------
 
-.subckt steer p_in x a acquire run rst_n m ref fb pass strobe tdc_clk done vdd vss
+.subckt steer_flop d clk reset q vdd vss
+* the project dflop with an active-high clear
+
+
+* local clock
+* five gates on each phase, about 35 ps at the slow corner
+XMPC     clkb   clk    vdd    vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMNC     clkb   clk    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* master, transparent while clk is low
+* small input gate, so the tap inverter sees under 1 fF of diffusion
+XMNI     d      clkb   mb     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPI     d      clk    mb     vdd  sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+
+* drives the slave pass gate and node s, so it is part of clock-to-q
+XMPM     m      mb     vdd    vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNM     m      mb     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* keeper of minimum devices, holds mb only. The clock devices sit at the
+* rails because with them at the output the operating point of an idle flop
+* converged to the balance point (q near 0.57 V) instead of a rail.
+XMPK1    mkp    clkb   vdd    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPK2    mb     m      mkp    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMNK2    mb     m      mkn    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMNK1    mkn    clk    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* slave, transparent while clk is high
+* pmos wide because s rises only after clkb falls
+XMNT     m      clk    s      vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPT     m      clkb   s      vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+
+* equal widths lower the trip point to meet the slow rise of s,
+* and drive about 10 fF of logic input and wire
+XMPQ     q      s      vdd    vdd  sg13_lv_pmos w=0.74u l=0.13u ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
+XMNQ     q      s      vss    vss  sg13_lv_nmos w=0.74u l=0.13u ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
+
+* keeper of minimum devices, holds s only, clock devices at the rails
+XMPS1    skp    clk    vdd    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPS2    s      q      skp    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMNS2    s      q      skn    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMNS1    skn    clkb   vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* clear: pulls the master node low, which wins over the minimum keeper.
+* Callers hold d low in reset, so the input gate never fights it.
+XMNR     mb     reset  vss    vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+.ends steer_flop
+
+* ---------------------------------------------------------------------------
+* Steering
+* ---------------------------------------------------------------------------
+
+.subckt steer p_in x a acquire run rst_n m ref fb pass first clear tdc_clk done vdd vss
+
+* a is not used inside steer since code_latch makes its own strobe. The port
+* stays so that the core netlist keeps one form.
 
 * control sampled on the falling edge of p_in, so the gates change between pulses
 xpinv   p_in p_inb vdd vss steer_inv
@@ -65,6 +130,7 @@ xacq3   acq2 p_inb acq3 vdd vss dflop
 xacq2i  acq2 acq2b vdd vss steer_inv
 xacq3i  acq3 acq3b vdd vss steer_inv
 xrunqi  run_q run_qb vdd vss steer_inv
+xrsti   rst_n rst vdd vss steer_inv
 
 * request: the first cycle after acquire is seen
 xreq    acq1 acq2b req_b vdd vss steer_nand2
@@ -85,57 +151,77 @@ xfbset  fb busy taken fbset_b vdd vss steer_nand3
 xdone   fbset_b done_r done vdd vss steer_nand2
 xdoner  done req_b rst_n done_r vdd vss steer_nand3
 
-* line enabled while running or acquiring
-xenl    run_qb busy_b en_line vdd vss steer_nand2
+* Dummy of the gate above on ref. Same inputs, so its Miller charge follows
+* the real one and ref and fb stay equally loaded in every mode.
+xrefdum ref busy taken refdum_b vdd vss steer_nand3
 
-* input and reference gates, matched
+* line enabled while running or acquiring, never in reset
+xenl    run_qb busy_b en_line vdd vss steer_nand2
+xenr    en_line rst_n en_b vdd vss steer_nand2
+xenri   en_b en_ok vdd vss steer_inv
+
+* ---- input, reference and TDC gates, matched --------------------------------
 xgin    p_in admit gin_b vdd vss steer_nand2
 xgref   p_in vdd ref_b vdd vss steer_nand2
 xref    ref_b ref vdd vss steer_invx
 
-* TDC clock: the reference pulse after the admitted one, through a matched gate
+* TDC clock: the reference pulse after the admitted one
 xtdce   acq2 acq3b tdce_b vdd vss steer_nand2
 xtdcei  tdce_b tdc_en vdd vss steer_inv
 xgtdc   p_in tdc_en tdc_b vdd vss steer_nand2
 xtdc    tdc_b tdc_clk vdd vss steer_invx
 
-* source latch: set by an input pulse, cleared by a recirculated one
-xsrc    gin_b src_r src vdd vss steer_nand2
-xsrcr   xr_b src src_r vdd vss steer_nand2
+* ---- first pass ------------------------------------------------------------
+* Set by an input pulse entering m, cleared by its recirculated copy. first
+* is taken straight from gin_b as well as from the latch, so that it rises
+* with m rather than two gates later. gin_b and xr_b drive the same gates
+* (merge, NAND3 and NAND2), so the merge stays symmetric.
+xsrc    gin_b src_r vdd src vdd vss steer_nand3x
+xsrcr   xr_b src rst_n src_r vdd vss steer_nand3x
+xfirst  gin_b src_r first vdd vss steer_nand2
 
-* pass state taken on the falling edge of each pulse at m
+* detector clear, the recirculated pulse entering m
+xclear  xr_b vdd clear vdd vss steer_nand2
+
+* ---- pass state ------------------------------------------------------------
+* taken on the falling edge of each pulse at m
 xmi     m m_b vdd vss steer_inv
-xpd     src en_line passd_b vdd vss steer_nand2
+xpd     src en_ok passd_b vdd vss steer_nand2
 xpdi    passd_b passd vdd vss steer_inv
-xpass   passd m_b pass vdd vss dflop
-xpassi  pass pass_b vdd vss steer_inv
+xpass   passd m_b rst pass vdd vss steer_flop
 
-* recirculation and feedback gates, matched
-xrce    pass en_line rce_b vdd vss steer_nand2
+* Second pass due: set as the recirculated pulse leaves x, cleared as the
+* feedback pulse leaves x. It is clocked on the falling edge of x so that the
+* route never changes under a pulse. While it is set, x goes to fb even when
+* the next input pulse has already entered m, which happens when 2L > T.
+xxi     x x_b vdd vss steer_inv
+xdue    rc_en x_b rst due vdd vss steer_flop
+xduei   due due_b vdd vss steer_inv
+
+* route: recirculate the first pass unless a second pass is still due
+xrce    pass due_b en_ok rce_b vdd vss steer_nand3
 xrcei   rce_b rc_en vdd vss steer_inv
+
+* ---- recirculation and feedback gates, matched -----------------------------
 xgrc    x rc_en xr_b vdd vss steer_nand2
-xgfb    x pass_b fb_b vdd vss steer_nand2
+xgfb    x rce_b fb_b vdd vss steer_nand2
 xfb     fb_b fb vdd vss steer_invx
 
 * symmetric merge into the line
 xmerge  gin_b xr_b m vdd vss steer_merge
 
-* Strobe: the second pass leaving the lattice. It is gated by the source
-* latch, which changes as a pulse enters m, and not by the pass state, which
-* changes only after the pulse's falling edge and a flop delay and so comes
-* too late for the short codes (at code 0 the pulse reaches a 130 ps after m).
-xstb    a src_r strobe_b vdd vss steer_nand2
-xstbi   strobe_b strobe vdd vss steer_inv
-
-* estimated wire loads
+* ---- estimated wire loads --------------------------------------------------
 * m runs about 30 um to the lattice, toggle flop and TDC
-cw_m     m     vss 3f
+cw_m     m       vss 3f
 * x returns about 40 um from the end of the interpolator
-cw_x     x     vss 4f
+cw_x     x       vss 4f
 * ref and fb run about 20 um to the pfd, equal lengths
-cw_ref   ref   vss 2f
-cw_fb    fb    vss 2f
-cw_pin   p_in  vss 2f
+cw_ref   ref     vss 2f
+cw_fb    fb      vss 2f
+cw_pin   p_in    vss 2f
 cw_tdc   tdc_clk vss 3f
+cw_first first   vss 3f
+cw_clear clear   vss 2f
+cw_pass  pass    vss 3f
 
 .ends steer
