@@ -198,7 +198,11 @@ xxi     x x_b vdd vss steer_inv
 xdue    rc_en x_b rst due vdd vss steer_flop
 xduei   due due_b vdd vss steer_inv
 
-* route: recirculate the first pass unless a second pass is still due
+* Route: recirculate the first pass unless a second pass is still due. The
+* route settles about 0.2 ns after x falls (typical), and the next pulse at x
+* comes no sooner than T - L less its width, 0.4 ns at 500 MHz with 2L - T at
+* +0.6 ns. A lost second pass leaves due set, so the next first pass goes to
+* fb and the line stays empty for one cycle.
 xrce    pass due_b en_ok rce_b vdd vss steer_nand3
 xrcei   rce_b rc_en vdd vss steer_inv
 

@@ -59,7 +59,7 @@ XPIN2 pin_b   p_in  vdd 0 tb_inv wp=1.68u wn=0.84u
 * with a pass L: P1 at L, P2 at 2L. Cycles 0 to 5 start short (2L - T = -61 ps,
 * twice the lock bound at the slow corner), 6 to 26 sweep 2L - T from -10.5 to
 * +9.5 ps (plus shift), 27 is short by 0.6 ns, 28 to 34 short by 50 ps with
-* the second pass of cycle 30 lost, and 35 to 37 long by 0.6 ns. The long
+* the second pass of cycle 30 lost, and 35 to 38 long by 0.6 ns. The long
 * cycles come last because a pass that shortens by 0.3 ns in one cycle, which
 * no code step does, would bring the next first pass within 0.1 ns of the
 * late second pass, before the route has settled.
@@ -139,7 +139,9 @@ VX    x_src 0 PWL(
 + 76300.0p 0 76340.0p {vdd} 76550.0p {vdd} 76590.0p 0
 + 77600.0p 0 77640.0p {vdd} 77850.0p {vdd} 77890.0p 0
 + 78300.0p 0 78340.0p {vdd} 78550.0p {vdd} 78590.0p 0
-+ 79600.0p 0 79640.0p {vdd} 79850.0p {vdd} 79890.0p 0 )
++ 79600.0p 0 79640.0p {vdd} 79850.0p {vdd} 79890.0p 0
++ 80300.0p 0 80340.0p {vdd} 80550.0p {vdd} 80590.0p 0
++ 81600.0p 0 81640.0p {vdd} 81850.0p {vdd} 81890.0p 0 )
 RX    x_src x_s 100
 XX1   x_s   x_b vdd 0 tb_inv wp=0.6u wn=0.3u
 XX2   x_b   x   vdd 0 tb_xdriver
@@ -194,12 +196,14 @@ alterparam shift = $&centre
 reset
 
 * ---- full run ---------------------------------------------------------------
-tran 5p 81.5n
+tran 5p 82n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
+* Decision j is retimed as P1 of cycle j enters m, up to 2.3 ns after ref j at
+* the slow corner with a 1.3 ns pass, and read 2.7 ns after ref j.
 let decisions = vector(39)
 let index = 0
 while index < 39
-  let sample = 3e-9 + 2e-9 * index + 1.9e-9
+  let sample = 3e-9 + 2e-9 * index + 2.7e-9
   meas tran late_now find v(late) at=$&sample
   let decisions[index] = late_now gt half
   let index = index + 1
@@ -253,8 +257,8 @@ meas tran t_x   when v(x)=half rise=1 from=$&window_start to=$&window_end
 meas tran t_ref when v(ref)=half rise=1 from=$&window_start to=$&window_end
 meas tran t_fb  when v(fb)=half rise=1 from=$&window_start to=$&window_end
 meas tran t_m0  when v(m)=half rise=1 from=$&window_start to=$&window_end
-let window_start = window_start + 0.6e-9
-let window_end = window_start + 1e-9
+let window_start = window_start + 1.2e-9
+let window_end = window_start + 1.2e-9
 meas tran t_x1  when v(x)=half rise=1 from=$&window_start to=$&window_end
 meas tran t_m1  when v(m)=half rise=1 from=$&window_start to=$&window_end
 let ref_delay = (t_ref - t_pin) * 1e12

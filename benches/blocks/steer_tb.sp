@@ -248,6 +248,13 @@ meas tran m_8b   when v(m)=half rise=1 from=20.1n to=20.8n
 let q_high_ps = (q_fall - q_rise) * 1e12
 let pass_ps = (m_8b - m_8a) * 1e12
 
+* seen: set by fb while clk_div4 is low (6.5 to 10.5 ns), held clear while it
+* is high (10.5 to 14.5 ns) although fb pulses then too
+meas tran seen_low  find v(seen) at=10.4n
+meas tran seen_high find v(seen) at=14.4n
+let seen_set = seen_low gt half
+let seen_held_clear = 1 - (seen_high gt half)
+
 * ---- run low ----------------------------------------------------------------
 let window = (later ge 24.5e-9) * (later lt 32.9e-9)
 let idle_m = floor(mean(m_up * window) * length(window) + 0.5)
@@ -303,6 +310,8 @@ echo "due_fb_pulses = $&due_fb"
 echo "due_m_pulses = $&due_m"
 echo "due_pass_ps = $&pass_ps"
 echo "due_output_high_ps = $&q_high_ps"
+echo "seen_set_by_fb = $&seen_set"
+echo "seen_clear_while_high = $&seen_held_clear"
 echo "run_low_m_pulses = $&idle_m"
 echo "run_low_fb_pulses = $&idle_fb"
 echo "acquire_m_pulses = $&acq_m"
