@@ -107,9 +107,13 @@ XMPS2    s      q      skp    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.0
 XMNS2    s      q      skn    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMNS1    skn    clkb   vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* clear: pulls the master node low, which wins over the minimum keeper.
+* Clear: pulls the master node low and the slave node high, both over the
+* minimum keepers, so q falls at once even while the slave is closed.
 * Callers hold d low in reset, so the input gate never fights it.
 XMNR     mb     reset  vss    vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMPRI    reset_b reset vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNRI    reset_b reset vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPR     s      reset_b vdd   vdd  sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 .ends steer_flop
 
 * ---------------------------------------------------------------------------

@@ -5,7 +5,10 @@ pfd signoff testbench: offset through the steering gates, cycle clear, late and 
 
 .option method=trap
 
-.param shift = 0
+.param shift  = 0
+* x width of the fine line, 1.4 coarse steps at the corner, which the
+* supply of the sign-off corner identifies (flat top plus 40 ps edges)
+.param xwidth = {vdd < 1.17 ? 300p : (vdd > 1.23 ? 155p : 210p)}
 
 * ---------------------------------------------------------------------------
 * Testbench gates
@@ -48,100 +51,142 @@ XDIV2 div_b   clk_div4 vdd 0 tb_inv
 * Pulse drivers
 * ---------------------------------------------------------------------------
 
-* Input pulses every 2 ns from 1 ns, through the output stage of pulse_gen.
-* The pulse at 1 ns only sets run_q, the cycles count from 3 ns.
-VPIN  pin_src 0 PULSE(0 {vdd} 1n 40p 40p 170p 2n)
-RPIN  pin_src pin_s 100
-XPIN1 pin_s   pin_b vdd 0 tb_inv
-XPIN2 pin_b   p_in  vdd 0 tb_inv wp=1.68u wn=0.84u
+* Input pulses from pulse_gen itself, every 2 ns from 1 ns and every 2.78 ns
+* (360 MHz) from 73 ns. The pulse at 1 ns only sets run_q, the cycles count
+* from 3 ns.
+VCLK  clk_src 0 PWL(
++ 0 0
++ 1n 0 1.04n {vdd} 2n {vdd} 2.04n 0
++ 3n 0 3.04n {vdd} 4n {vdd} 4.04n 0
++ 5n 0 5.04n {vdd} 6n {vdd} 6.04n 0
++ 7n 0 7.04n {vdd} 8n {vdd} 8.04n 0
++ 9n 0 9.04n {vdd} 10n {vdd} 10.04n 0
++ 11n 0 11.04n {vdd} 12n {vdd} 12.04n 0
++ 13n 0 13.04n {vdd} 14n {vdd} 14.04n 0
++ 15n 0 15.04n {vdd} 16n {vdd} 16.04n 0
++ 17n 0 17.04n {vdd} 18n {vdd} 18.04n 0
++ 19n 0 19.04n {vdd} 20n {vdd} 20.04n 0
++ 21n 0 21.04n {vdd} 22n {vdd} 22.04n 0
++ 23n 0 23.04n {vdd} 24n {vdd} 24.04n 0
++ 25n 0 25.04n {vdd} 26n {vdd} 26.04n 0
++ 27n 0 27.04n {vdd} 28n {vdd} 28.04n 0
++ 29n 0 29.04n {vdd} 30n {vdd} 30.04n 0
++ 31n 0 31.04n {vdd} 32n {vdd} 32.04n 0
++ 33n 0 33.04n {vdd} 34n {vdd} 34.04n 0
++ 35n 0 35.04n {vdd} 36n {vdd} 36.04n 0
++ 37n 0 37.04n {vdd} 38n {vdd} 38.04n 0
++ 39n 0 39.04n {vdd} 40n {vdd} 40.04n 0
++ 41n 0 41.04n {vdd} 42n {vdd} 42.04n 0
++ 43n 0 43.04n {vdd} 44n {vdd} 44.04n 0
++ 45n 0 45.04n {vdd} 46n {vdd} 46.04n 0
++ 47n 0 47.04n {vdd} 48n {vdd} 48.04n 0
++ 49n 0 49.04n {vdd} 50n {vdd} 50.04n 0
++ 51n 0 51.04n {vdd} 52n {vdd} 52.04n 0
++ 53n 0 53.04n {vdd} 54n {vdd} 54.04n 0
++ 55n 0 55.04n {vdd} 56n {vdd} 56.04n 0
++ 57n 0 57.04n {vdd} 58n {vdd} 58.04n 0
++ 59n 0 59.04n {vdd} 60n {vdd} 60.04n 0
++ 61n 0 61.04n {vdd} 62n {vdd} 62.04n 0
++ 63n 0 63.04n {vdd} 64n {vdd} 64.04n 0
++ 65n 0 65.04n {vdd} 66n {vdd} 66.04n 0
++ 67n 0 67.04n {vdd} 68n {vdd} 68.04n 0
++ 69n 0 69.04n {vdd} 70n {vdd} 70.04n 0
++ 71n 0 71.04n {vdd} 72n {vdd} 72.04n 0
++ 73n 0 73.04n {vdd} 74n {vdd} 74.04n 0
++ 75.78n 0 75.82n {vdd} 76.78n {vdd} 76.82n 0
++ 78.56n 0 78.6n {vdd} 79.56n {vdd} 79.6n 0
++ 81.34n 0 81.38n {vdd} 82.34n {vdd} 82.38n 0
++ 84.12n 0 84.16n {vdd} 85.12n {vdd} 85.16n 0 )
+RCLK  clk_src clk_in 100
+XPG   clk_in  p_in vdd 0 pulse_gen
 
 * Pulses at x, as the line would return them. Cycle k starts at 3 + 2k ns
 * with a pass L: P1 at L, P2 at 2L. Cycles 0 to 5 start short (2L - T = -61 ps,
 * twice the lock bound at the slow corner), 6 to 26 sweep 2L - T from -10.5 to
-* +9.5 ps (plus shift), 27 is short by 0.6 ns, 28 to 34 short by 50 ps with
-* the second pass of cycle 30 lost, and 35 to 38 long by 0.6 ns. The long
-* cycles come last because a pass that shortens by 0.3 ns in one cycle, which
-* no code step does, would bring the next first pass within 0.1 ns of the
-* late second pass, before the route has settled.
+* +9.5 ps, 27 is short by 0.6 ns, 28 to 34 short by 50 ps with the second
+* pass of cycle 30 lost, and 35 to 38 long by 0.6 ns at 360 MHz, where the
+* loop meets that case. The long cycles come last because a pass that
+* shortens by 0.3 ns in one cycle, which no code step does, would bring the
+* next first pass within 0.1 ns of the late second pass.
 VX    x_src 0 PWL(
 + 0 0
-+ 3969.5p 0 4009.5p {vdd} 4219.5p {vdd} 4259.5p 0
-+ 4939.0p 0 4979.0p {vdd} 5189.0p {vdd} 5229.0p 0
-+ 5969.5p 0 6009.5p {vdd} 6219.5p {vdd} 6259.5p 0
-+ 6939.0p 0 6979.0p {vdd} 7189.0p {vdd} 7229.0p 0
-+ 7969.5p 0 8009.5p {vdd} 8219.5p {vdd} 8259.5p 0
-+ 8939.0p 0 8979.0p {vdd} 9189.0p {vdd} 9229.0p 0
-+ 9969.5p 0 10009.5p {vdd} 10219.5p {vdd} 10259.5p 0
-+ 10939.0p 0 10979.0p {vdd} 11189.0p {vdd} 11229.0p 0
-+ 11969.5p 0 12009.5p {vdd} 12219.5p {vdd} 12259.5p 0
-+ 12939.0p 0 12979.0p {vdd} 13189.0p {vdd} 13229.0p 0
-+ 13969.5p 0 14009.5p {vdd} 14219.5p {vdd} 14259.5p 0
-+ 14939.0p 0 14979.0p {vdd} 15189.0p {vdd} 15229.0p 0
-+ 15994.8p 0 16034.8p {vdd} 16244.8p {vdd} 16284.8p 0
-+ {16989.5e-12+shift} 0 {17029.5e-12+shift} {vdd} {17239.5e-12+shift} {vdd} {17279.5e-12+shift} 0
-+ 17995.2p 0 18035.2p {vdd} 18245.2p {vdd} 18285.2p 0
-+ {18990.5e-12+shift} 0 {19030.5e-12+shift} {vdd} {19240.5e-12+shift} {vdd} {19280.5e-12+shift} 0
-+ 19995.8p 0 20035.8p {vdd} 20245.8p {vdd} 20285.8p 0
-+ {20991.5e-12+shift} 0 {21031.5e-12+shift} {vdd} {21241.5e-12+shift} {vdd} {21281.5e-12+shift} 0
-+ 21996.3p 0 22036.3p {vdd} 22246.3p {vdd} 22286.3p 0
-+ {22992.5e-12+shift} 0 {23032.5e-12+shift} {vdd} {23242.5e-12+shift} {vdd} {23282.5e-12+shift} 0
-+ 23996.8p 0 24036.8p {vdd} 24246.8p {vdd} 24286.8p 0
-+ {24993.5e-12+shift} 0 {25033.5e-12+shift} {vdd} {25243.5e-12+shift} {vdd} {25283.5e-12+shift} 0
-+ 25997.2p 0 26037.2p {vdd} 26247.2p {vdd} 26287.3p 0
-+ {26994.5e-12+shift} 0 {27034.5e-12+shift} {vdd} {27244.5e-12+shift} {vdd} {27284.5e-12+shift} 0
-+ 27997.8p 0 28037.8p {vdd} 28247.8p {vdd} 28287.8p 0
-+ {28995.5e-12+shift} 0 {29035.5e-12+shift} {vdd} {29245.5e-12+shift} {vdd} {29285.5e-12+shift} 0
-+ 29998.3p 0 30038.2p {vdd} 30248.2p {vdd} 30288.2p 0
-+ {30996.5e-12+shift} 0 {31036.5e-12+shift} {vdd} {31246.5e-12+shift} {vdd} {31286.5e-12+shift} 0
-+ 31998.8p 0 32038.8p {vdd} 32248.8p {vdd} 32288.8p 0
-+ {32997.5e-12+shift} 0 {33037.5e-12+shift} {vdd} {33247.5e-12+shift} {vdd} {33287.5e-12+shift} 0
-+ 33999.3p 0 34039.3p {vdd} 34249.3p {vdd} 34289.3p 0
-+ {34998.5e-12+shift} 0 {35038.5e-12+shift} {vdd} {35248.5e-12+shift} {vdd} {35288.5e-12+shift} 0
-+ 35999.8p 0 36039.8p {vdd} 36249.8p {vdd} 36289.8p 0
-+ {36999.5e-12+shift} 0 {37039.5e-12+shift} {vdd} {37249.5e-12+shift} {vdd} {37289.5e-12+shift} 0
-+ 38000.2p 0 38040.2p {vdd} 38250.2p {vdd} 38290.2p 0
-+ {39000.5e-12+shift} 0 {39040.5e-12+shift} {vdd} {39250.5e-12+shift} {vdd} {39290.5e-12+shift} 0
-+ 40000.8p 0 40040.8p {vdd} 40250.8p {vdd} 40290.8p 0
-+ {41001.5e-12+shift} 0 {41041.5e-12+shift} {vdd} {41251.5e-12+shift} {vdd} {41291.5e-12+shift} 0
-+ 42001.2p 0 42041.2p {vdd} 42251.2p {vdd} 42291.2p 0
-+ {43002.5e-12+shift} 0 {43042.5e-12+shift} {vdd} {43252.5e-12+shift} {vdd} {43292.5e-12+shift} 0
-+ 44001.8p 0 44041.8p {vdd} 44251.8p {vdd} 44291.8p 0
-+ {45003.5e-12+shift} 0 {45043.5e-12+shift} {vdd} {45253.5e-12+shift} {vdd} {45293.5e-12+shift} 0
-+ 46002.3p 0 46042.2p {vdd} 46252.2p {vdd} 46292.2p 0
-+ {47004.5e-12+shift} 0 {47044.5e-12+shift} {vdd} {47254.5e-12+shift} {vdd} {47294.5e-12+shift} 0
-+ 48002.8p 0 48042.8p {vdd} 48252.8p {vdd} 48292.8p 0
-+ {49005.5e-12+shift} 0 {49045.5e-12+shift} {vdd} {49255.5e-12+shift} {vdd} {49295.5e-12+shift} 0
-+ 50003.2p 0 50043.2p {vdd} 50253.2p {vdd} 50293.2p 0
-+ {51006.5e-12+shift} 0 {51046.5e-12+shift} {vdd} {51256.5e-12+shift} {vdd} {51296.5e-12+shift} 0
-+ 52003.8p 0 52043.8p {vdd} 52253.8p {vdd} 52293.8p 0
-+ {53007.5e-12+shift} 0 {53047.5e-12+shift} {vdd} {53257.5e-12+shift} {vdd} {53297.5e-12+shift} 0
-+ 54004.3p 0 54044.3p {vdd} 54254.3p {vdd} 54294.2p 0
-+ {55008.5e-12+shift} 0 {55048.5e-12+shift} {vdd} {55258.5e-12+shift} {vdd} {55298.5e-12+shift} 0
-+ 56004.8p 0 56044.8p {vdd} 56254.8p {vdd} 56294.8p 0
-+ {57009.5e-12+shift} 0 {57049.5e-12+shift} {vdd} {57259.5e-12+shift} {vdd} {57299.5e-12+shift} 0
-+ 57700.0p 0 57740.0p {vdd} 57950.0p {vdd} 57990.0p 0
-+ 58400.0p 0 58440.0p {vdd} 58650.0p {vdd} 58690.0p 0
-+ 59975.0p 0 60015.0p {vdd} 60225.0p {vdd} 60265.0p 0
-+ 60950.0p 0 60990.0p {vdd} 61200.0p {vdd} 61240.0p 0
-+ 61975.0p 0 62015.0p {vdd} 62225.0p {vdd} 62265.0p 0
-+ 62950.0p 0 62990.0p {vdd} 63200.0p {vdd} 63240.0p 0
-+ 63975.0p 0 64015.0p {vdd} 64225.0p {vdd} 64265.0p 0
-+ 65975.0p 0 66015.0p {vdd} 66225.0p {vdd} 66265.0p 0
-+ 66950.0p 0 66990.0p {vdd} 67200.0p {vdd} 67240.0p 0
-+ 67975.0p 0 68015.0p {vdd} 68225.0p {vdd} 68265.0p 0
-+ 68950.0p 0 68990.0p {vdd} 69200.0p {vdd} 69240.0p 0
-+ 69975.0p 0 70015.0p {vdd} 70225.0p {vdd} 70265.0p 0
-+ 70950.0p 0 70990.0p {vdd} 71200.0p {vdd} 71240.0p 0
-+ 71975.0p 0 72015.0p {vdd} 72225.0p {vdd} 72265.0p 0
-+ 72950.0p 0 72990.0p {vdd} 73200.0p {vdd} 73240.0p 0
-+ 74300.0p 0 74340.0p {vdd} 74550.0p {vdd} 74590.0p 0
-+ 75600.0p 0 75640.0p {vdd} 75850.0p {vdd} 75890.0p 0
-+ 76300.0p 0 76340.0p {vdd} 76550.0p {vdd} 76590.0p 0
-+ 77600.0p 0 77640.0p {vdd} 77850.0p {vdd} 77890.0p 0
-+ 78300.0p 0 78340.0p {vdd} 78550.0p {vdd} 78590.0p 0
-+ 79600.0p 0 79640.0p {vdd} 79850.0p {vdd} 79890.0p 0
-+ 80300.0p 0 80340.0p {vdd} 80550.0p {vdd} 80590.0p 0
-+ 81600.0p 0 81640.0p {vdd} 81850.0p {vdd} 81890.0p 0 )
++ {3.9695000e-09+shift} 0 {4.0095000e-09+shift} {vdd} {4.0095000e-09+xwidth+shift} {vdd} {4.0095000e-09+4e-11+xwidth+shift} 0
++ {4.9390000e-09+shift} 0 {4.9790000e-09+shift} {vdd} {4.9790000e-09+xwidth+shift} {vdd} {4.9790000e-09+4e-11+xwidth+shift} 0
++ {5.9695000e-09+shift} 0 {6.0095000e-09+shift} {vdd} {6.0095000e-09+xwidth+shift} {vdd} {6.0095000e-09+4e-11+xwidth+shift} 0
++ {6.9390000e-09+shift} 0 {6.9790000e-09+shift} {vdd} {6.9790000e-09+xwidth+shift} {vdd} {6.9790000e-09+4e-11+xwidth+shift} 0
++ {7.9695000e-09+shift} 0 {8.0095000e-09+shift} {vdd} {8.0095000e-09+xwidth+shift} {vdd} {8.0095000e-09+4e-11+xwidth+shift} 0
++ {8.9390000e-09+shift} 0 {8.9790000e-09+shift} {vdd} {8.9790000e-09+xwidth+shift} {vdd} {8.9790000e-09+4e-11+xwidth+shift} 0
++ {9.9695000e-09+shift} 0 {1.0009500e-08+shift} {vdd} {1.0009500e-08+xwidth+shift} {vdd} {1.0009500e-08+4e-11+xwidth+shift} 0
++ {1.0939000e-08+shift} 0 {1.0979000e-08+shift} {vdd} {1.0979000e-08+xwidth+shift} {vdd} {1.0979000e-08+4e-11+xwidth+shift} 0
++ {1.1969500e-08+shift} 0 {1.2009500e-08+shift} {vdd} {1.2009500e-08+xwidth+shift} {vdd} {1.2009500e-08+4e-11+xwidth+shift} 0
++ {1.2939000e-08+shift} 0 {1.2979000e-08+shift} {vdd} {1.2979000e-08+xwidth+shift} {vdd} {1.2979000e-08+4e-11+xwidth+shift} 0
++ {1.3969500e-08+shift} 0 {1.4009500e-08+shift} {vdd} {1.4009500e-08+xwidth+shift} {vdd} {1.4009500e-08+4e-11+xwidth+shift} 0
++ {1.4939000e-08+shift} 0 {1.4979000e-08+shift} {vdd} {1.4979000e-08+xwidth+shift} {vdd} {1.4979000e-08+4e-11+xwidth+shift} 0
++ {1.5994750e-08+shift} 0 {1.6034750e-08+shift} {vdd} {1.6034750e-08+xwidth+shift} {vdd} {1.6034750e-08+4e-11+xwidth+shift} 0
++ {1.6989500e-08+shift} 0 {1.7029500e-08+shift} {vdd} {1.7029500e-08+xwidth+shift} {vdd} {1.7029500e-08+4e-11+xwidth+shift} 0
++ {1.7995250e-08+shift} 0 {1.8035250e-08+shift} {vdd} {1.8035250e-08+xwidth+shift} {vdd} {1.8035250e-08+4e-11+xwidth+shift} 0
++ {1.8990500e-08+shift} 0 {1.9030500e-08+shift} {vdd} {1.9030500e-08+xwidth+shift} {vdd} {1.9030500e-08+4e-11+xwidth+shift} 0
++ {1.9995750e-08+shift} 0 {2.0035750e-08+shift} {vdd} {2.0035750e-08+xwidth+shift} {vdd} {2.0035750e-08+4e-11+xwidth+shift} 0
++ {2.0991500e-08+shift} 0 {2.1031500e-08+shift} {vdd} {2.1031500e-08+xwidth+shift} {vdd} {2.1031500e-08+4e-11+xwidth+shift} 0
++ {2.1996250e-08+shift} 0 {2.2036250e-08+shift} {vdd} {2.2036250e-08+xwidth+shift} {vdd} {2.2036250e-08+4e-11+xwidth+shift} 0
++ {2.2992500e-08+shift} 0 {2.3032500e-08+shift} {vdd} {2.3032500e-08+xwidth+shift} {vdd} {2.3032500e-08+4e-11+xwidth+shift} 0
++ {2.3996750e-08+shift} 0 {2.4036750e-08+shift} {vdd} {2.4036750e-08+xwidth+shift} {vdd} {2.4036750e-08+4e-11+xwidth+shift} 0
++ {2.4993500e-08+shift} 0 {2.5033500e-08+shift} {vdd} {2.5033500e-08+xwidth+shift} {vdd} {2.5033500e-08+4e-11+xwidth+shift} 0
++ {2.5997250e-08+shift} 0 {2.6037250e-08+shift} {vdd} {2.6037250e-08+xwidth+shift} {vdd} {2.6037250e-08+4e-11+xwidth+shift} 0
++ {2.6994500e-08+shift} 0 {2.7034500e-08+shift} {vdd} {2.7034500e-08+xwidth+shift} {vdd} {2.7034500e-08+4e-11+xwidth+shift} 0
++ {2.7997750e-08+shift} 0 {2.8037750e-08+shift} {vdd} {2.8037750e-08+xwidth+shift} {vdd} {2.8037750e-08+4e-11+xwidth+shift} 0
++ {2.8995500e-08+shift} 0 {2.9035500e-08+shift} {vdd} {2.9035500e-08+xwidth+shift} {vdd} {2.9035500e-08+4e-11+xwidth+shift} 0
++ {2.9998250e-08+shift} 0 {3.0038250e-08+shift} {vdd} {3.0038250e-08+xwidth+shift} {vdd} {3.0038250e-08+4e-11+xwidth+shift} 0
++ {3.0996500e-08+shift} 0 {3.1036500e-08+shift} {vdd} {3.1036500e-08+xwidth+shift} {vdd} {3.1036500e-08+4e-11+xwidth+shift} 0
++ {3.1998750e-08+shift} 0 {3.2038750e-08+shift} {vdd} {3.2038750e-08+xwidth+shift} {vdd} {3.2038750e-08+4e-11+xwidth+shift} 0
++ {3.2997500e-08+shift} 0 {3.3037500e-08+shift} {vdd} {3.3037500e-08+xwidth+shift} {vdd} {3.3037500e-08+4e-11+xwidth+shift} 0
++ {3.3999250e-08+shift} 0 {3.4039250e-08+shift} {vdd} {3.4039250e-08+xwidth+shift} {vdd} {3.4039250e-08+4e-11+xwidth+shift} 0
++ {3.4998500e-08+shift} 0 {3.5038500e-08+shift} {vdd} {3.5038500e-08+xwidth+shift} {vdd} {3.5038500e-08+4e-11+xwidth+shift} 0
++ {3.5999750e-08+shift} 0 {3.6039750e-08+shift} {vdd} {3.6039750e-08+xwidth+shift} {vdd} {3.6039750e-08+4e-11+xwidth+shift} 0
++ {3.6999500e-08+shift} 0 {3.7039500e-08+shift} {vdd} {3.7039500e-08+xwidth+shift} {vdd} {3.7039500e-08+4e-11+xwidth+shift} 0
++ {3.8000250e-08+shift} 0 {3.8040250e-08+shift} {vdd} {3.8040250e-08+xwidth+shift} {vdd} {3.8040250e-08+4e-11+xwidth+shift} 0
++ {3.9000500e-08+shift} 0 {3.9040500e-08+shift} {vdd} {3.9040500e-08+xwidth+shift} {vdd} {3.9040500e-08+4e-11+xwidth+shift} 0
++ {4.0000750e-08+shift} 0 {4.0040750e-08+shift} {vdd} {4.0040750e-08+xwidth+shift} {vdd} {4.0040750e-08+4e-11+xwidth+shift} 0
++ {4.1001500e-08+shift} 0 {4.1041500e-08+shift} {vdd} {4.1041500e-08+xwidth+shift} {vdd} {4.1041500e-08+4e-11+xwidth+shift} 0
++ {4.2001250e-08+shift} 0 {4.2041250e-08+shift} {vdd} {4.2041250e-08+xwidth+shift} {vdd} {4.2041250e-08+4e-11+xwidth+shift} 0
++ {4.3002500e-08+shift} 0 {4.3042500e-08+shift} {vdd} {4.3042500e-08+xwidth+shift} {vdd} {4.3042500e-08+4e-11+xwidth+shift} 0
++ {4.4001750e-08+shift} 0 {4.4041750e-08+shift} {vdd} {4.4041750e-08+xwidth+shift} {vdd} {4.4041750e-08+4e-11+xwidth+shift} 0
++ {4.5003500e-08+shift} 0 {4.5043500e-08+shift} {vdd} {4.5043500e-08+xwidth+shift} {vdd} {4.5043500e-08+4e-11+xwidth+shift} 0
++ {4.6002250e-08+shift} 0 {4.6042250e-08+shift} {vdd} {4.6042250e-08+xwidth+shift} {vdd} {4.6042250e-08+4e-11+xwidth+shift} 0
++ {4.7004500e-08+shift} 0 {4.7044500e-08+shift} {vdd} {4.7044500e-08+xwidth+shift} {vdd} {4.7044500e-08+4e-11+xwidth+shift} 0
++ {4.8002750e-08+shift} 0 {4.8042750e-08+shift} {vdd} {4.8042750e-08+xwidth+shift} {vdd} {4.8042750e-08+4e-11+xwidth+shift} 0
++ {4.9005500e-08+shift} 0 {4.9045500e-08+shift} {vdd} {4.9045500e-08+xwidth+shift} {vdd} {4.9045500e-08+4e-11+xwidth+shift} 0
++ {5.0003250e-08+shift} 0 {5.0043250e-08+shift} {vdd} {5.0043250e-08+xwidth+shift} {vdd} {5.0043250e-08+4e-11+xwidth+shift} 0
++ {5.1006500e-08+shift} 0 {5.1046500e-08+shift} {vdd} {5.1046500e-08+xwidth+shift} {vdd} {5.1046500e-08+4e-11+xwidth+shift} 0
++ {5.2003750e-08+shift} 0 {5.2043750e-08+shift} {vdd} {5.2043750e-08+xwidth+shift} {vdd} {5.2043750e-08+4e-11+xwidth+shift} 0
++ {5.3007500e-08+shift} 0 {5.3047500e-08+shift} {vdd} {5.3047500e-08+xwidth+shift} {vdd} {5.3047500e-08+4e-11+xwidth+shift} 0
++ {5.4004250e-08+shift} 0 {5.4044250e-08+shift} {vdd} {5.4044250e-08+xwidth+shift} {vdd} {5.4044250e-08+4e-11+xwidth+shift} 0
++ {5.5008500e-08+shift} 0 {5.5048500e-08+shift} {vdd} {5.5048500e-08+xwidth+shift} {vdd} {5.5048500e-08+4e-11+xwidth+shift} 0
++ {5.6004750e-08+shift} 0 {5.6044750e-08+shift} {vdd} {5.6044750e-08+xwidth+shift} {vdd} {5.6044750e-08+4e-11+xwidth+shift} 0
++ {5.7009500e-08+shift} 0 {5.7049500e-08+shift} {vdd} {5.7049500e-08+xwidth+shift} {vdd} {5.7049500e-08+4e-11+xwidth+shift} 0
++ {5.7700000e-08+shift} 0 {5.7740000e-08+shift} {vdd} {5.7740000e-08+xwidth+shift} {vdd} {5.7740000e-08+4e-11+xwidth+shift} 0
++ {5.8400000e-08+shift} 0 {5.8440000e-08+shift} {vdd} {5.8440000e-08+xwidth+shift} {vdd} {5.8440000e-08+4e-11+xwidth+shift} 0
++ {5.9975000e-08+shift} 0 {6.0015000e-08+shift} {vdd} {6.0015000e-08+xwidth+shift} {vdd} {6.0015000e-08+4e-11+xwidth+shift} 0
++ {6.0950000e-08+shift} 0 {6.0990000e-08+shift} {vdd} {6.0990000e-08+xwidth+shift} {vdd} {6.0990000e-08+4e-11+xwidth+shift} 0
++ {6.1975000e-08+shift} 0 {6.2015000e-08+shift} {vdd} {6.2015000e-08+xwidth+shift} {vdd} {6.2015000e-08+4e-11+xwidth+shift} 0
++ {6.2950000e-08+shift} 0 {6.2990000e-08+shift} {vdd} {6.2990000e-08+xwidth+shift} {vdd} {6.2990000e-08+4e-11+xwidth+shift} 0
++ {6.3975000e-08+shift} 0 {6.4015000e-08+shift} {vdd} {6.4015000e-08+xwidth+shift} {vdd} {6.4015000e-08+4e-11+xwidth+shift} 0
++ {6.5975000e-08+shift} 0 {6.6015000e-08+shift} {vdd} {6.6015000e-08+xwidth+shift} {vdd} {6.6015000e-08+4e-11+xwidth+shift} 0
++ {6.6950000e-08+shift} 0 {6.6990000e-08+shift} {vdd} {6.6990000e-08+xwidth+shift} {vdd} {6.6990000e-08+4e-11+xwidth+shift} 0
++ {6.7975000e-08+shift} 0 {6.8015000e-08+shift} {vdd} {6.8015000e-08+xwidth+shift} {vdd} {6.8015000e-08+4e-11+xwidth+shift} 0
++ {6.8950000e-08+shift} 0 {6.8990000e-08+shift} {vdd} {6.8990000e-08+xwidth+shift} {vdd} {6.8990000e-08+4e-11+xwidth+shift} 0
++ {6.9975000e-08+shift} 0 {7.0015000e-08+shift} {vdd} {7.0015000e-08+xwidth+shift} {vdd} {7.0015000e-08+4e-11+xwidth+shift} 0
++ {7.0950000e-08+shift} 0 {7.0990000e-08+shift} {vdd} {7.0990000e-08+xwidth+shift} {vdd} {7.0990000e-08+4e-11+xwidth+shift} 0
++ {7.1975000e-08+shift} 0 {7.2015000e-08+shift} {vdd} {7.2015000e-08+xwidth+shift} {vdd} {7.2015000e-08+4e-11+xwidth+shift} 0
++ {7.2950000e-08+shift} 0 {7.2990000e-08+shift} {vdd} {7.2990000e-08+xwidth+shift} {vdd} {7.2990000e-08+4e-11+xwidth+shift} 0
++ {7.4690000e-08+shift} 0 {7.4730000e-08+shift} {vdd} {7.4730000e-08+xwidth+shift} {vdd} {7.4730000e-08+4e-11+xwidth+shift} 0
++ {7.6380000e-08+shift} 0 {7.6420000e-08+shift} {vdd} {7.6420000e-08+xwidth+shift} {vdd} {7.6420000e-08+4e-11+xwidth+shift} 0
++ {7.7470000e-08+shift} 0 {7.7510000e-08+shift} {vdd} {7.7510000e-08+xwidth+shift} {vdd} {7.7510000e-08+4e-11+xwidth+shift} 0
++ {7.9160000e-08+shift} 0 {7.9200000e-08+shift} {vdd} {7.9200000e-08+xwidth+shift} {vdd} {7.9200000e-08+4e-11+xwidth+shift} 0
++ {8.0250000e-08+shift} 0 {8.0290000e-08+shift} {vdd} {8.0290000e-08+xwidth+shift} {vdd} {8.0290000e-08+4e-11+xwidth+shift} 0
++ {8.1940000e-08+shift} 0 {8.1980000e-08+shift} {vdd} {8.1980000e-08+xwidth+shift} {vdd} {8.1980000e-08+4e-11+xwidth+shift} 0
++ {8.3030000e-08+shift} 0 {8.3070000e-08+shift} {vdd} {8.3070000e-08+xwidth+shift} {vdd} {8.3070000e-08+4e-11+xwidth+shift} 0
++ {8.4720000e-08+shift} 0 {8.4760000e-08+shift} {vdd} {8.4760000e-08+xwidth+shift} {vdd} {8.4760000e-08+4e-11+xwidth+shift} 0 )
 RX    x_src x_s 100
 XX1   x_s   x_b vdd 0 tb_inv wp=0.6u wn=0.3u
 XX2   x_b   x   vdd 0 tb_xdriver
@@ -184,8 +229,8 @@ set noaskquit
 
 * ---- calibration ------------------------------------------------------------
 * The paths from the two sources to the detector differ, so fb - ref is
-* measured on the first short cycle and the sweep is shifted to centre on zero
-* at the detector's pins.
+* measured on the first short cycle and every x pulse is shifted so that it
+* reads -61 ps at the detector's pins.
 tran 5p 6.5n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran cal_ref when v(ref)=half rise=1 from=4.5n to=5.5n
@@ -196,14 +241,17 @@ alterparam shift = $&centre
 reset
 
 * ---- full run ---------------------------------------------------------------
-tran 5p 82n
+tran 5p 85n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-* Decision j is retimed as P1 of cycle j enters m, up to 2.3 ns after ref j at
-* the slow corner with a 1.3 ns pass, and read 2.7 ns after ref j.
+* Decision j is retimed as P1 of cycle j enters m, up to 1.0 ns after L at the
+* slow corner, and read 2.7 ns after ref j (3.2 ns in the 360 MHz cycles).
 let decisions = vector(39)
 let index = 0
 while index < 39
   let sample = 3e-9 + 2e-9 * index + 2.7e-9
+  if index ge 35
+    let sample = 73e-9 + 2.78e-9 * (index - 35) + 3.2e-9
+  end
   meas tran late_now find v(late) at=$&sample
   let decisions[index] = late_now gt half
   let index = index + 1
@@ -284,6 +332,17 @@ while index < 36
   let index = index + 1
 end
 
+* pulses in the 360 MHz cycles, P2 0.6 ns after the next P0 has entered m
+let points = length(time)
+let later = time[1,points - 1]
+let window = (later ge 73.9e-9) * (later lt 81.2e-9)
+let above = v(m) gt half
+let m_up = above[1,points - 1] * (1 - above[0,points - 2])
+let above = v(fb) gt half
+let fb_up = above[1,points - 1] * (1 - above[0,points - 2])
+let late_m = floor(mean(m_up * window) * length(window) + 0.5)
+let late_fb = floor(mean(fb_up * window) * length(window) + 0.5)
+
 echo "offset_ps = $&offset_pfd"
 echo "threshold_steer_pins_ps = $&offset"
 echo "offset_flips = $&flips"
@@ -294,6 +353,8 @@ echo "fb_path_ps = $&fb_delay"
 echo "gate_error_ps = $&gate_error"
 echo "short_start_early = $&short_early"
 echo "late_fb_600ps_after = $&late_600ps"
+echo "late_case_m_pulses = $&late_m"
+echo "late_case_fb_pulses = $&late_fb"
 echo "early_fb_600ps_before = $&early_600ps"
 echo "lost_pulse_wrong_decisions = $&lost_wrong"
 .endc

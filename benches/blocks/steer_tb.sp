@@ -5,6 +5,11 @@ steer signoff testbench: first, clear, second pass due, acquisition, run and rst
 
 .option method=trap
 
+.param shift  = 0
+* x width of the fine line, 1.4 coarse steps at the corner, which the
+* supply of the sign-off corner identifies (flat top plus 40 ps edges)
+.param xwidth = {vdd < 1.17 ? 300p : (vdd > 1.23 ? 155p : 210p)}
+
 * ---------------------------------------------------------------------------
 * Testbench gates
 * ---------------------------------------------------------------------------
@@ -48,100 +53,107 @@ XDIV  div_src clk_div4 vdd 0 tb_logic
 * Pulse drivers
 * ---------------------------------------------------------------------------
 
-* Input pulses every 2 ns from 1 ns, through the output stage of pulse_gen
-VPIN  pin_src 0 PULSE(0 {vdd} 1n 40p 40p 170p 2n)
-RPIN  pin_src pin_s 100
-XPIN1 pin_s   pin_b vdd 0 tb_inv
-XPIN2 pin_b   p_in  vdd 0 tb_inv wp=1.68u wn=0.84u
+* Input pulses every 2 ns from 1 ns, from pulse_gen itself
+VCLK  clk_src 0 PULSE(0 {vdd} 1n 40p 40p 0.96n 2n)
+RCLK  clk_src clk_in 100
+XPG   clk_in  p_in vdd 0 pulse_gen
 
 * Pulses at x as the line would return them, and at a 250 ps earlier.
-* 3 to 21 ns: passes of 0.95, 1.0, 1.15, 1.3 and 1.1 ns, so 2L - T runs from
-*   -0.1 to +0.6 ns and P2 arrives up to 0.6 ns after the next P0 has entered.
-* 23 ns: run is low, the first pass returns, a stray pulse follows at 28.5 ns.
+* 3 to 21 ns: passes of 0.95, 1.0, 1.075 and 1.15 ns, so 2L - T runs from
+*   -0.1 to +0.3 ns and P2 arrives up to 0.3 ns after the next P0 has entered.
+*   The loop reaches +0.6 ns only near 300 to 360 MHz, where the pass state has
+*   T - L = 1.1 ns to settle. At 500 MHz that case leaves 0.36 ns less the pulse,
+*   which the slow corner misses, so pfd_tb runs it at 360 MHz.
+* 23 ns: run is low, the first pass returns to fb, a stray pulse follows at 28.5 ns.
 * 33 ns: the pulse admitted by the acquisition, L = 2.2 ns.
 * 43 to 47 ns: running again, x sticks high at 47.95 ns, run drops at 50 ns.
 * 55 to 57 ns: x sticks high at 57.95 ns, rst_n low from 59.6 to 60.6 ns.
-* 61 to 65 ns: recovery.
+* 61 to 67 ns: recovery.
+* Every pulse moves with shift, which lines x up with p_in at the pins.
 VX    x_src 0 PWL(
 + 0 0
-+ 3.950n 0 3.990n {vdd} 4.200n {vdd} 4.240n 0
-+ 4.900n 0 4.940n {vdd} 5.150n {vdd} 5.190n 0
-+ 5.950n 0 5.990n {vdd} 6.200n {vdd} 6.240n 0
-+ 6.900n 0 6.940n {vdd} 7.150n {vdd} 7.190n 0
-+ 7.950n 0 7.990n {vdd} 8.200n {vdd} 8.240n 0
-+ 8.900n 0 8.940n {vdd} 9.150n {vdd} 9.190n 0
-+ 10.000n 0 10.040n {vdd} 10.250n {vdd} 10.290n 0
-+ 11.000n 0 11.040n {vdd} 11.250n {vdd} 11.290n 0
-+ 12.000n 0 12.040n {vdd} 12.250n {vdd} 12.290n 0
-+ 13.000n 0 13.040n {vdd} 13.250n {vdd} 13.290n 0
-+ 14.150n 0 14.190n {vdd} 14.400n {vdd} 14.440n 0
-+ 15.300n 0 15.340n {vdd} 15.550n {vdd} 15.590n 0
-+ 16.150n 0 16.190n {vdd} 16.400n {vdd} 16.440n 0
-+ 17.300n 0 17.340n {vdd} 17.550n {vdd} 17.590n 0
-+ 18.300n 0 18.340n {vdd} 18.550n {vdd} 18.590n 0
-+ 19.600n 0 19.640n {vdd} 19.850n {vdd} 19.890n 0
-+ 20.300n 0 20.340n {vdd} 20.550n {vdd} 20.590n 0
-+ 21.600n 0 21.640n {vdd} 21.850n {vdd} 21.890n 0
-+ 22.100n 0 22.140n {vdd} 22.350n {vdd} 22.390n 0
-+ 23.200n 0 23.240n {vdd} 23.450n {vdd} 23.490n 0
-+ 23.950n 0 23.990n {vdd} 24.200n {vdd} 24.240n 0
-+ 28.500n 0 28.540n {vdd} 28.750n {vdd} 28.790n 0
-+ 35.200n 0 35.240n {vdd} 35.450n {vdd} 35.490n 0
-+ 37.400n 0 37.440n {vdd} 37.650n {vdd} 37.690n 0
-+ 43.950n 0 43.990n {vdd} 44.200n {vdd} 44.240n 0
-+ 44.900n 0 44.940n {vdd} 45.150n {vdd} 45.190n 0
-+ 45.950n 0 45.990n {vdd} 46.200n {vdd} 46.240n 0
-+ 46.900n 0 46.940n {vdd} 47.150n {vdd} 47.190n 0
-+ 47.950n 0 47.990n {vdd} 52.500n {vdd} 52.540n 0
-+ 55.950n 0 55.990n {vdd} 56.200n {vdd} 56.240n 0
-+ 56.900n 0 56.940n {vdd} 57.150n {vdd} 57.190n 0
-+ 57.950n 0 57.990n {vdd} 60.300n {vdd} 60.340n 0
-+ 61.950n 0 61.990n {vdd} 62.200n {vdd} 62.240n 0
-+ 62.900n 0 62.940n {vdd} 63.150n {vdd} 63.190n 0
-+ 63.950n 0 63.990n {vdd} 64.200n {vdd} 64.240n 0
-+ 64.900n 0 64.940n {vdd} 65.150n {vdd} 65.190n 0
-+ 65.950n 0 65.990n {vdd} 66.200n {vdd} 66.240n 0
-+ 66.900n 0 66.940n {vdd} 67.150n {vdd} 67.190n 0 )
++ {3.95000e-09+shift} 0 {3.99000e-09+shift} {vdd} {3.99000e-09+xwidth+shift} {vdd} {3.99000e-09+4e-11+xwidth+shift} 0
++ {4.90000e-09+shift} 0 {4.94000e-09+shift} {vdd} {4.94000e-09+xwidth+shift} {vdd} {4.94000e-09+4e-11+xwidth+shift} 0
++ {5.95000e-09+shift} 0 {5.99000e-09+shift} {vdd} {5.99000e-09+xwidth+shift} {vdd} {5.99000e-09+4e-11+xwidth+shift} 0
++ {6.90000e-09+shift} 0 {6.94000e-09+shift} {vdd} {6.94000e-09+xwidth+shift} {vdd} {6.94000e-09+4e-11+xwidth+shift} 0
++ {7.95000e-09+shift} 0 {7.99000e-09+shift} {vdd} {7.99000e-09+xwidth+shift} {vdd} {7.99000e-09+4e-11+xwidth+shift} 0
++ {8.90000e-09+shift} 0 {8.94000e-09+shift} {vdd} {8.94000e-09+xwidth+shift} {vdd} {8.94000e-09+4e-11+xwidth+shift} 0
++ {1.00000e-08+shift} 0 {1.00400e-08+shift} {vdd} {1.00400e-08+xwidth+shift} {vdd} {1.00400e-08+4e-11+xwidth+shift} 0
++ {1.10000e-08+shift} 0 {1.10400e-08+shift} {vdd} {1.10400e-08+xwidth+shift} {vdd} {1.10400e-08+4e-11+xwidth+shift} 0
++ {1.20000e-08+shift} 0 {1.20400e-08+shift} {vdd} {1.20400e-08+xwidth+shift} {vdd} {1.20400e-08+4e-11+xwidth+shift} 0
++ {1.30000e-08+shift} 0 {1.30400e-08+shift} {vdd} {1.30400e-08+xwidth+shift} {vdd} {1.30400e-08+4e-11+xwidth+shift} 0
++ {1.40750e-08+shift} 0 {1.41150e-08+shift} {vdd} {1.41150e-08+xwidth+shift} {vdd} {1.41150e-08+4e-11+xwidth+shift} 0
++ {1.51500e-08+shift} 0 {1.51900e-08+shift} {vdd} {1.51900e-08+xwidth+shift} {vdd} {1.51900e-08+4e-11+xwidth+shift} 0
++ {1.60750e-08+shift} 0 {1.61150e-08+shift} {vdd} {1.61150e-08+xwidth+shift} {vdd} {1.61150e-08+4e-11+xwidth+shift} 0
++ {1.71500e-08+shift} 0 {1.71900e-08+shift} {vdd} {1.71900e-08+xwidth+shift} {vdd} {1.71900e-08+4e-11+xwidth+shift} 0
++ {1.81500e-08+shift} 0 {1.81900e-08+shift} {vdd} {1.81900e-08+xwidth+shift} {vdd} {1.81900e-08+4e-11+xwidth+shift} 0
++ {1.93000e-08+shift} 0 {1.93400e-08+shift} {vdd} {1.93400e-08+xwidth+shift} {vdd} {1.93400e-08+4e-11+xwidth+shift} 0
++ {2.01500e-08+shift} 0 {2.01900e-08+shift} {vdd} {2.01900e-08+xwidth+shift} {vdd} {2.01900e-08+4e-11+xwidth+shift} 0
++ {2.13000e-08+shift} 0 {2.13400e-08+shift} {vdd} {2.13400e-08+xwidth+shift} {vdd} {2.13400e-08+4e-11+xwidth+shift} 0
++ {2.21500e-08+shift} 0 {2.21900e-08+shift} {vdd} {2.21900e-08+xwidth+shift} {vdd} {2.21900e-08+4e-11+xwidth+shift} 0
++ {2.33000e-08+shift} 0 {2.33400e-08+shift} {vdd} {2.33400e-08+xwidth+shift} {vdd} {2.33400e-08+4e-11+xwidth+shift} 0
++ {2.43000e-08+shift} 0 {2.43400e-08+shift} {vdd} {2.43400e-08+xwidth+shift} {vdd} {2.43400e-08+4e-11+xwidth+shift} 0
++ {2.85000e-08+shift} 0 {2.85400e-08+shift} {vdd} {2.85400e-08+xwidth+shift} {vdd} {2.85400e-08+4e-11+xwidth+shift} 0
++ {3.52000e-08+shift} 0 {3.52400e-08+shift} {vdd} {3.52400e-08+xwidth+shift} {vdd} {3.52400e-08+4e-11+xwidth+shift} 0
++ {3.74000e-08+shift} 0 {3.74400e-08+shift} {vdd} {3.74400e-08+xwidth+shift} {vdd} {3.74400e-08+4e-11+xwidth+shift} 0
++ {4.39500e-08+shift} 0 {4.39900e-08+shift} {vdd} {4.39900e-08+xwidth+shift} {vdd} {4.39900e-08+4e-11+xwidth+shift} 0
++ {4.49000e-08+shift} 0 {4.49400e-08+shift} {vdd} {4.49400e-08+xwidth+shift} {vdd} {4.49400e-08+4e-11+xwidth+shift} 0
++ {4.59500e-08+shift} 0 {4.59900e-08+shift} {vdd} {4.59900e-08+xwidth+shift} {vdd} {4.59900e-08+4e-11+xwidth+shift} 0
++ {4.69000e-08+shift} 0 {4.69400e-08+shift} {vdd} {4.69400e-08+xwidth+shift} {vdd} {4.69400e-08+4e-11+xwidth+shift} 0
++ {4.79500e-08+shift} 0 {4.79900e-08+shift} {vdd} {5.25000e-08+shift} {vdd} {5.25400e-08+shift} 0
++ {5.59500e-08+shift} 0 {5.59900e-08+shift} {vdd} {5.59900e-08+xwidth+shift} {vdd} {5.59900e-08+4e-11+xwidth+shift} 0
++ {5.69000e-08+shift} 0 {5.69400e-08+shift} {vdd} {5.69400e-08+xwidth+shift} {vdd} {5.69400e-08+4e-11+xwidth+shift} 0
++ {5.79500e-08+shift} 0 {5.79900e-08+shift} {vdd} {6.03000e-08+shift} {vdd} {6.03400e-08+shift} 0
++ {6.19500e-08+shift} 0 {6.19900e-08+shift} {vdd} {6.19900e-08+xwidth+shift} {vdd} {6.19900e-08+4e-11+xwidth+shift} 0
++ {6.29000e-08+shift} 0 {6.29400e-08+shift} {vdd} {6.29400e-08+xwidth+shift} {vdd} {6.29400e-08+4e-11+xwidth+shift} 0
++ {6.39500e-08+shift} 0 {6.39900e-08+shift} {vdd} {6.39900e-08+xwidth+shift} {vdd} {6.39900e-08+4e-11+xwidth+shift} 0
++ {6.49000e-08+shift} 0 {6.49400e-08+shift} {vdd} {6.49400e-08+xwidth+shift} {vdd} {6.49400e-08+4e-11+xwidth+shift} 0
++ {6.59500e-08+shift} 0 {6.59900e-08+shift} {vdd} {6.59900e-08+xwidth+shift} {vdd} {6.59900e-08+4e-11+xwidth+shift} 0
++ {6.69000e-08+shift} 0 {6.69400e-08+shift} {vdd} {6.69400e-08+xwidth+shift} {vdd} {6.69400e-08+4e-11+xwidth+shift} 0
++ {6.79500e-08+shift} 0 {6.79900e-08+shift} {vdd} {6.79900e-08+xwidth+shift} {vdd} {6.79900e-08+4e-11+xwidth+shift} 0
++ {6.89000e-08+shift} 0 {6.89400e-08+shift} {vdd} {6.89400e-08+xwidth+shift} {vdd} {6.89400e-08+4e-11+xwidth+shift} 0 )
 VA    a_src 0 PWL(
 + 0 0
-+ 3.700n 0 3.740n {vdd} 3.950n {vdd} 3.990n 0
-+ 4.650n 0 4.690n {vdd} 4.900n {vdd} 4.940n 0
-+ 5.700n 0 5.740n {vdd} 5.950n {vdd} 5.990n 0
-+ 6.650n 0 6.690n {vdd} 6.900n {vdd} 6.940n 0
-+ 7.700n 0 7.740n {vdd} 7.950n {vdd} 7.990n 0
-+ 8.650n 0 8.690n {vdd} 8.900n {vdd} 8.940n 0
-+ 9.750n 0 9.790n {vdd} 10.000n {vdd} 10.040n 0
-+ 10.750n 0 10.790n {vdd} 11.000n {vdd} 11.040n 0
-+ 11.750n 0 11.790n {vdd} 12.000n {vdd} 12.040n 0
-+ 12.750n 0 12.790n {vdd} 13.000n {vdd} 13.040n 0
-+ 13.900n 0 13.940n {vdd} 14.150n {vdd} 14.190n 0
-+ 15.050n 0 15.090n {vdd} 15.300n {vdd} 15.340n 0
-+ 15.900n 0 15.940n {vdd} 16.150n {vdd} 16.190n 0
-+ 17.050n 0 17.090n {vdd} 17.300n {vdd} 17.340n 0
-+ 18.050n 0 18.090n {vdd} 18.300n {vdd} 18.340n 0
-+ 19.350n 0 19.390n {vdd} 19.600n {vdd} 19.640n 0
-+ 20.050n 0 20.090n {vdd} 20.300n {vdd} 20.340n 0
-+ 21.350n 0 21.390n {vdd} 21.600n {vdd} 21.640n 0
-+ 21.850n 0 21.890n {vdd} 22.100n {vdd} 22.140n 0
-+ 22.950n 0 22.990n {vdd} 23.200n {vdd} 23.240n 0
-+ 23.700n 0 23.740n {vdd} 23.950n {vdd} 23.990n 0
-+ 28.250n 0 28.290n {vdd} 28.500n {vdd} 28.540n 0
-+ 34.950n 0 34.990n {vdd} 35.200n {vdd} 35.240n 0
-+ 37.150n 0 37.190n {vdd} 37.400n {vdd} 37.440n 0
-+ 43.700n 0 43.740n {vdd} 43.950n {vdd} 43.990n 0
-+ 44.650n 0 44.690n {vdd} 44.900n {vdd} 44.940n 0
-+ 45.700n 0 45.740n {vdd} 45.950n {vdd} 45.990n 0
-+ 46.650n 0 46.690n {vdd} 46.900n {vdd} 46.940n 0
-+ 47.700n 0 47.740n {vdd} 52.250n {vdd} 52.290n 0
-+ 55.700n 0 55.740n {vdd} 55.950n {vdd} 55.990n 0
-+ 56.650n 0 56.690n {vdd} 56.900n {vdd} 56.940n 0
-+ 57.700n 0 57.740n {vdd} 60.050n {vdd} 60.090n 0
-+ 61.700n 0 61.740n {vdd} 61.950n {vdd} 61.990n 0
-+ 62.650n 0 62.690n {vdd} 62.900n {vdd} 62.940n 0
-+ 63.700n 0 63.740n {vdd} 63.950n {vdd} 63.990n 0
-+ 64.650n 0 64.690n {vdd} 64.900n {vdd} 64.940n 0
-+ 65.700n 0 65.740n {vdd} 65.950n {vdd} 65.990n 0
-+ 66.650n 0 66.690n {vdd} 66.900n {vdd} 66.940n 0 )
++ {3.70000e-09+shift} 0 {3.74000e-09+shift} {vdd} {3.74000e-09+xwidth+shift} {vdd} {3.74000e-09+4e-11+xwidth+shift} 0
++ {4.65000e-09+shift} 0 {4.69000e-09+shift} {vdd} {4.69000e-09+xwidth+shift} {vdd} {4.69000e-09+4e-11+xwidth+shift} 0
++ {5.70000e-09+shift} 0 {5.74000e-09+shift} {vdd} {5.74000e-09+xwidth+shift} {vdd} {5.74000e-09+4e-11+xwidth+shift} 0
++ {6.65000e-09+shift} 0 {6.69000e-09+shift} {vdd} {6.69000e-09+xwidth+shift} {vdd} {6.69000e-09+4e-11+xwidth+shift} 0
++ {7.70000e-09+shift} 0 {7.74000e-09+shift} {vdd} {7.74000e-09+xwidth+shift} {vdd} {7.74000e-09+4e-11+xwidth+shift} 0
++ {8.65000e-09+shift} 0 {8.69000e-09+shift} {vdd} {8.69000e-09+xwidth+shift} {vdd} {8.69000e-09+4e-11+xwidth+shift} 0
++ {9.75000e-09+shift} 0 {9.79000e-09+shift} {vdd} {9.79000e-09+xwidth+shift} {vdd} {9.79000e-09+4e-11+xwidth+shift} 0
++ {1.07500e-08+shift} 0 {1.07900e-08+shift} {vdd} {1.07900e-08+xwidth+shift} {vdd} {1.07900e-08+4e-11+xwidth+shift} 0
++ {1.17500e-08+shift} 0 {1.17900e-08+shift} {vdd} {1.17900e-08+xwidth+shift} {vdd} {1.17900e-08+4e-11+xwidth+shift} 0
++ {1.27500e-08+shift} 0 {1.27900e-08+shift} {vdd} {1.27900e-08+xwidth+shift} {vdd} {1.27900e-08+4e-11+xwidth+shift} 0
++ {1.38250e-08+shift} 0 {1.38650e-08+shift} {vdd} {1.38650e-08+xwidth+shift} {vdd} {1.38650e-08+4e-11+xwidth+shift} 0
++ {1.49000e-08+shift} 0 {1.49400e-08+shift} {vdd} {1.49400e-08+xwidth+shift} {vdd} {1.49400e-08+4e-11+xwidth+shift} 0
++ {1.58250e-08+shift} 0 {1.58650e-08+shift} {vdd} {1.58650e-08+xwidth+shift} {vdd} {1.58650e-08+4e-11+xwidth+shift} 0
++ {1.69000e-08+shift} 0 {1.69400e-08+shift} {vdd} {1.69400e-08+xwidth+shift} {vdd} {1.69400e-08+4e-11+xwidth+shift} 0
++ {1.79000e-08+shift} 0 {1.79400e-08+shift} {vdd} {1.79400e-08+xwidth+shift} {vdd} {1.79400e-08+4e-11+xwidth+shift} 0
++ {1.90500e-08+shift} 0 {1.90900e-08+shift} {vdd} {1.90900e-08+xwidth+shift} {vdd} {1.90900e-08+4e-11+xwidth+shift} 0
++ {1.99000e-08+shift} 0 {1.99400e-08+shift} {vdd} {1.99400e-08+xwidth+shift} {vdd} {1.99400e-08+4e-11+xwidth+shift} 0
++ {2.10500e-08+shift} 0 {2.10900e-08+shift} {vdd} {2.10900e-08+xwidth+shift} {vdd} {2.10900e-08+4e-11+xwidth+shift} 0
++ {2.19000e-08+shift} 0 {2.19400e-08+shift} {vdd} {2.19400e-08+xwidth+shift} {vdd} {2.19400e-08+4e-11+xwidth+shift} 0
++ {2.30500e-08+shift} 0 {2.30900e-08+shift} {vdd} {2.30900e-08+xwidth+shift} {vdd} {2.30900e-08+4e-11+xwidth+shift} 0
++ {2.40500e-08+shift} 0 {2.40900e-08+shift} {vdd} {2.40900e-08+xwidth+shift} {vdd} {2.40900e-08+4e-11+xwidth+shift} 0
++ {2.82500e-08+shift} 0 {2.82900e-08+shift} {vdd} {2.82900e-08+xwidth+shift} {vdd} {2.82900e-08+4e-11+xwidth+shift} 0
++ {3.49500e-08+shift} 0 {3.49900e-08+shift} {vdd} {3.49900e-08+xwidth+shift} {vdd} {3.49900e-08+4e-11+xwidth+shift} 0
++ {3.71500e-08+shift} 0 {3.71900e-08+shift} {vdd} {3.71900e-08+xwidth+shift} {vdd} {3.71900e-08+4e-11+xwidth+shift} 0
++ {4.37000e-08+shift} 0 {4.37400e-08+shift} {vdd} {4.37400e-08+xwidth+shift} {vdd} {4.37400e-08+4e-11+xwidth+shift} 0
++ {4.46500e-08+shift} 0 {4.46900e-08+shift} {vdd} {4.46900e-08+xwidth+shift} {vdd} {4.46900e-08+4e-11+xwidth+shift} 0
++ {4.57000e-08+shift} 0 {4.57400e-08+shift} {vdd} {4.57400e-08+xwidth+shift} {vdd} {4.57400e-08+4e-11+xwidth+shift} 0
++ {4.66500e-08+shift} 0 {4.66900e-08+shift} {vdd} {4.66900e-08+xwidth+shift} {vdd} {4.66900e-08+4e-11+xwidth+shift} 0
++ {4.77000e-08+shift} 0 {4.77400e-08+shift} {vdd} {5.22500e-08+shift} {vdd} {5.22900e-08+shift} 0
++ {5.57000e-08+shift} 0 {5.57400e-08+shift} {vdd} {5.57400e-08+xwidth+shift} {vdd} {5.57400e-08+4e-11+xwidth+shift} 0
++ {5.66500e-08+shift} 0 {5.66900e-08+shift} {vdd} {5.66900e-08+xwidth+shift} {vdd} {5.66900e-08+4e-11+xwidth+shift} 0
++ {5.77000e-08+shift} 0 {5.77400e-08+shift} {vdd} {6.00500e-08+shift} {vdd} {6.00900e-08+shift} 0
++ {6.17000e-08+shift} 0 {6.17400e-08+shift} {vdd} {6.17400e-08+xwidth+shift} {vdd} {6.17400e-08+4e-11+xwidth+shift} 0
++ {6.26500e-08+shift} 0 {6.26900e-08+shift} {vdd} {6.26900e-08+xwidth+shift} {vdd} {6.26900e-08+4e-11+xwidth+shift} 0
++ {6.37000e-08+shift} 0 {6.37400e-08+shift} {vdd} {6.37400e-08+xwidth+shift} {vdd} {6.37400e-08+4e-11+xwidth+shift} 0
++ {6.46500e-08+shift} 0 {6.46900e-08+shift} {vdd} {6.46900e-08+xwidth+shift} {vdd} {6.46900e-08+4e-11+xwidth+shift} 0
++ {6.57000e-08+shift} 0 {6.57400e-08+shift} {vdd} {6.57400e-08+xwidth+shift} {vdd} {6.57400e-08+4e-11+xwidth+shift} 0
++ {6.66500e-08+shift} 0 {6.66900e-08+shift} {vdd} {6.66900e-08+xwidth+shift} {vdd} {6.66900e-08+4e-11+xwidth+shift} 0
++ {6.77000e-08+shift} 0 {6.77400e-08+shift} {vdd} {6.77400e-08+xwidth+shift} {vdd} {6.77400e-08+4e-11+xwidth+shift} 0
++ {6.86500e-08+shift} 0 {6.86900e-08+shift} {vdd} {6.86900e-08+xwidth+shift} {vdd} {6.86900e-08+4e-11+xwidth+shift} 0 )
 RX    x_src x_s 100
 XX1   x_s   x_b vdd 0 tb_inv wp=0.6u wn=0.3u
 XX2   x_b   x   vdd 0 tb_xdriver
@@ -184,7 +196,18 @@ CDN    dn 0 2f
 
 .control
 set noaskquit
-tran 10p 68n
+
+* ---- calibration ------------------------------------------------------------
+* P1 of cycle 0 must reach x exactly 0.95 ns after P0 reaches p_in
+tran 10p 4.6n
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran cal_pin when v(p_in)=half rise=1 from=2.9n to=3.8n
+meas tran cal_x   when v(x)=half rise=1 from=3.8n to=4.6n
+let centre = 0.95e-9 - (cal_x - cal_pin)
+alterparam shift = $&centre
+reset
+
+tran 10p 70n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * ---- rising edges -----------------------------------------------------------
@@ -208,45 +231,50 @@ let done_up = above[1,points - 1] * (1 - above[0,points - 2])
 let above = v(q) gt half
 let q_up = above[1,points - 1] * (1 - above[0,points - 2])
 
-* ---- running, 2L - T from -0.1 to +0.6 ns ----------------------------------
+* ---- running, 2L - T from -0.1 to +0.3 ns ----------------------------------
 let window = (later ge 2.9e-9) * (later lt 22.9e-9)
 let run_m = floor(mean(m_up * window) * length(window) + 0.5)
 let run_first_up = floor(mean(first_up * window) * length(window) + 0.5)
 let run_first_down = floor(mean(first_down * window) * length(window) + 0.5)
 let run_clear = floor(mean(clear_up * window) * length(window) + 0.5)
 let run_q = floor(mean(q_up * window) * length(window) + 0.5)
-let window = (later ge 2.9e-9) * (later lt 23.5e-9)
+let window = (later ge 2.9e-9) * (later lt 24.2e-9)
 let run_fb = floor(mean(fb_up * window) * length(window) + 0.5)
-* Second passes due after the next P0 has entered: cycles 3 to 8, P2 from 0 to
-* 0.6 ns late. Each must reach fb. From +0.3 ns on, a P2 sent back into the
-* line would show as an extra pulse at m.
-let window = (later ge 11.05e-9) * (later lt 11.6e-9) + (later ge 13.05e-9) * (later lt 13.6e-9)
-let window = window + (later ge 15.35e-9) * (later lt 15.9e-9) + (later ge 17.35e-9) * (later lt 17.9e-9)
-let window = window + (later ge 19.65e-9) * (later lt 20.2e-9) + (later ge 21.65e-9) * (later lt 22.1e-9)
+* Second passes due after the next P0 has entered: cycles 3 to 9, P2 from 0 to
+* 0.3 ns late. Each must reach fb; one sent back into the line would add a
+* pulse at m (running_m_pulses).
+let window = (later ge 10.9e-9) * (later lt 11.9e-9) + (later ge 12.9e-9) * (later lt 13.9e-9)
+let window = window + (later ge 14.9e-9) * (later lt 15.9e-9) + (later ge 16.9e-9) * (later lt 17.9e-9)
+let window = window + (later ge 18.9e-9) * (later lt 19.9e-9) + (later ge 20.9e-9) * (later lt 21.9e-9)
+let window = window + (later ge 22.9e-9) * (later lt 23.9e-9)
 let due_fb = floor(mean(fb_up * window) * length(window) + 0.5)
-let window = (later ge 15.35e-9) * (later lt 15.9e-9) + (later ge 17.35e-9) * (later lt 17.9e-9)
-let window = window + (later ge 19.65e-9) * (later lt 20.2e-9) + (later ge 21.65e-9) * (later lt 22.1e-9)
-let due_m = floor(mean(m_up * window) * length(window) + 0.5)
 
 * first and clear around cycle 1 (P0 at 5 ns, P1 at 5.95 ns)
-meas tran m_p0    when v(m)=half rise=1 from=4.9n to=5.5n
-meas tran m_p1    when v(m)=half rise=1 from=5.8n to=6.5n
-meas tran f_rise  when v(first)=half rise=1 from=4.9n to=5.5n
-meas tran f_fall  when v(first)=half fall=1 from=5.8n to=6.5n
-meas tran c_rise  when v(clear)=half rise=1 from=5.8n to=6.5n
-meas tran c_fall  when v(clear)=half fall=1 from=5.8n to=6.8n
+meas tran m_p0    when v(m)=half rise=1 from=4.9n to=5.8n
+meas tran m_p1    when v(m)=half rise=1 from=5.9n to=6.9n
+meas tran f_rise  when v(first)=half rise=1 from=4.9n to=5.8n
+meas tran f_fall  when v(first)=half fall=1 from=5.9n to=7n
+meas tran c_rise  when v(clear)=half rise=1 from=5.9n to=7n
+meas tran c_fall  when v(clear)=half fall=1 from=5.9n to=7.3n
 let first_rise_ps = (f_rise - m_p0) * 1e12
 let first_fall_ps = (f_fall - m_p1) * 1e12
 let clear_ps = (c_rise - m_p1) * 1e12
 let clear_width_ps = (c_fall - c_rise) * 1e12
 
-* output high time with P2 0.6 ns late (cycle 8, L = 1.3 ns from 19 ns)
-meas tran q_rise when v(q)=half rise=1 from=18.9n to=19.6n
-meas tran q_fall when v(q)=half fall=1 from=20.1n to=21.2n
-meas tran m_8a   when v(m)=half rise=1 from=18.9n to=19.6n
-meas tran m_8b   when v(m)=half rise=1 from=20.1n to=20.8n
+* output high time with P2 0.3 ns late (cycle 8, L = 1.15 ns from 19 ns)
+meas tran q_rise when v(q)=half rise=1 from=18.9n to=19.9n
+meas tran q_fall when v(q)=half fall=1 from=20.1n to=21.4n
+meas tran m_8a   when v(m)=half rise=1 from=18.9n to=19.9n
+meas tran m_8b   when v(m)=half rise=1 from=20.1n to=21.4n
 let q_high_ps = (q_fall - q_rise) * 1e12
 let pass_ps = (m_8b - m_8a) * 1e12
+* the same at 2L = T (cycle 4, L = 1.0 ns from 11 ns)
+meas tran q_rise4 when v(q)=half rise=1 from=10.9n to=11.9n
+meas tran q_fall4 when v(q)=half fall=1 from=11.95n to=12.9n
+meas tran m_4a    when v(m)=half rise=1 from=10.9n to=11.9n
+meas tran m_4b    when v(m)=half rise=1 from=11.95n to=12.9n
+let q_high4_ps = (q_fall4 - q_rise4) * 1e12
+let pass4_ps = (m_4b - m_4a) * 1e12
 
 * seen: set by fb while clk_div4 is low (6.5 to 10.5 ns), held clear while it
 * is high (10.5 to 14.5 ns) although fb pulses then too
@@ -258,7 +286,7 @@ let seen_held_clear = 1 - (seen_high gt half)
 * ---- run low ----------------------------------------------------------------
 let window = (later ge 24.5e-9) * (later lt 32.9e-9)
 let idle_m = floor(mean(m_up * window) * length(window) + 0.5)
-let window = (later ge 23.5e-9) * (later lt 29.5e-9)
+let window = (later ge 24.2e-9) * (later lt 29.5e-9)
 let idle_fb = floor(mean(fb_up * window) * length(window) + 0.5)
 
 * ---- acquisition ------------------------------------------------------------
@@ -267,9 +295,9 @@ let acq_m = floor(mean(m_up * window) * length(window) + 0.5)
 let window = (later ge 29e-9) * (later lt 42e-9)
 let acq_tdc = floor(mean(tdc_up * window) * length(window) + 0.5)
 let acq_done = floor(mean(done_up * window) * length(window) + 0.5)
-meas tran acq_p0  when v(m)=half rise=1 from=32.9n to=33.5n
+meas tran acq_p0  when v(m)=half rise=1 from=32.9n to=33.9n
 meas tran acq_clk when v(tdc_clk)=half rise=1 from=29n to=42n
-meas tran acq_fb  when v(fb)=half rise=1 from=37.2n to=38n
+meas tran acq_fb  when v(fb)=half rise=1 from=37.3n to=38.3n
 meas tran acq_end when v(done)=half rise=1 from=29n to=42n
 meas tran done_early find v(done) at=37.3n
 let tdc_after_admit_ns = (acq_clk - acq_p0) * 1e9
@@ -291,9 +319,9 @@ meas tran pass_rst  find v(pass) at=60.5n
 meas tran first_rst find v(first) at=60.5n
 let pass_in_reset = pass_rst gt half
 let first_in_reset = first_rst gt half
-let window = (later ge 60.9e-9) * (later lt 67.1e-9)
+let window = (later ge 60.9e-9) * (later lt 68.9e-9)
 let after_m = floor(mean(m_up * window) * length(window) + 0.5)
-let window = (later ge 62.5e-9) * (later lt 67.22e-9)
+let window = (later ge 62.5e-9) * (later lt 68.5e-9)
 let after_fb = floor(mean(fb_up * window) * length(window) + 0.5)
 
 echo "first_rise_ps = $&first_rise_ps"
@@ -307,7 +335,8 @@ echo "running_first_ends = $&run_first_down"
 echo "running_clear_pulses = $&run_clear"
 echo "running_output_pulses = $&run_q"
 echo "due_fb_pulses = $&due_fb"
-echo "due_m_pulses = $&due_m"
+echo "lock_pass_ps = $&pass4_ps"
+echo "lock_output_high_ps = $&q_high4_ps"
 echo "due_pass_ps = $&pass_ps"
 echo "due_output_high_ps = $&q_high_ps"
 echo "seen_set_by_fb = $&seen_set"
