@@ -104,7 +104,8 @@ XPG   clk_in  p_in vdd 0 pulse_gen
 * with a pass L: P1 at L, P2 at 2L. Cycles 0 to 5 start short (2L - T = -61 ps,
 * twice the lock bound at the slow corner), 6 to 26 sweep 2L - T from -10.5 to
 * +9.5 ps, 27 is short by 0.6 ns, 28 to 34 short by 50 ps with the second
-* pass of cycle 30 lost, and 35 to 38 long by 0.6 ns at 360 MHz, where the
+* pass of cycle 30 lost (steer then sends the first pass of cycle 31 to fb,
+* so that pulse has no second pass either), and 35 to 38 long by 0.6 ns at 360 MHz, where the
 * loop meets that case. The long cycles come last because a pass that
 * shortens by 0.3 ns in one cycle, which no code step does, would bring the
 * next first pass within 0.1 ns of the late second pass.
@@ -172,7 +173,6 @@ VX    x_src 0 PWL(
 + {6.2950000e-08+shift} 0 {6.2990000e-08+shift} {vdd} {6.2990000e-08+xwidth+shift} {vdd} {6.2990000e-08+4e-11+xwidth+shift} 0
 + {6.3975000e-08+shift} 0 {6.4015000e-08+shift} {vdd} {6.4015000e-08+xwidth+shift} {vdd} {6.4015000e-08+4e-11+xwidth+shift} 0
 + {6.5975000e-08+shift} 0 {6.6015000e-08+shift} {vdd} {6.6015000e-08+xwidth+shift} {vdd} {6.6015000e-08+4e-11+xwidth+shift} 0
-+ {6.6950000e-08+shift} 0 {6.6990000e-08+shift} {vdd} {6.6990000e-08+xwidth+shift} {vdd} {6.6990000e-08+4e-11+xwidth+shift} 0
 + {6.7975000e-08+shift} 0 {6.8015000e-08+shift} {vdd} {6.8015000e-08+xwidth+shift} {vdd} {6.8015000e-08+4e-11+xwidth+shift} 0
 + {6.8950000e-08+shift} 0 {6.8990000e-08+shift} {vdd} {6.8990000e-08+xwidth+shift} {vdd} {6.8990000e-08+4e-11+xwidth+shift} 0
 + {6.9975000e-08+shift} 0 {7.0015000e-08+shift} {vdd} {7.0015000e-08+xwidth+shift} {vdd} {7.0015000e-08+4e-11+xwidth+shift} 0
@@ -267,8 +267,8 @@ let pfd_skew = vector(21)
 let index = 0
 while index < 21
   let decision = index + 7
-  let window_start = 3e-9 + 2e-9 * decision - 0.4e-9
-  let window_end = window_start + 0.8e-9
+  let window_start = 3e-9 + 2e-9 * decision - 0.3e-9
+  let window_end = window_start + 1.2e-9
   meas tran t_pin when v(p_in)=half rise=1 from=$&window_start to=$&window_end
   meas tran t_x   when v(x)=half rise=1 from=$&window_start to=$&window_end
   meas tran t_ref when v(ref)=half rise=1 from=$&window_start to=$&window_end
@@ -298,8 +298,8 @@ let early_at_start = 1 - decisions[7]
 
 * Gate error on sweep cycle 17: 2L - T at lock is the detector offset plus
 * (x to m - x to fb) - (p_in to m - p_in to ref).
-let window_start = 3e-9 + 2e-9 * 17 - 0.4e-9
-let window_end = window_start + 0.8e-9
+let window_start = 3e-9 + 2e-9 * 17 - 0.3e-9
+let window_end = window_start + 1.2e-9
 meas tran t_pin when v(p_in)=half rise=1 from=$&window_start to=$&window_end
 meas tran t_x   when v(x)=half rise=1 from=$&window_start to=$&window_end
 meas tran t_ref when v(ref)=half rise=1 from=$&window_start to=$&window_end
