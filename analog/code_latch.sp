@@ -1,164 +1,295 @@
 * ---------------------------------------------------------------------------
-* code_latch.sp  Coarse and fine code register, loaded at idle
+* code_latch.sp  Code register with its own load strobe
 * ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Gates private to code_latch
+* ---------------------------------------------------------------------------
+
+.subckt code_latch_inv a y vdd vss
+* delay table inverter row, wp = 2 wn
+xp    y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xn    y    a      vss  vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+.ends code_latch_inv
+
+.subckt code_latch_inv2 a y vdd vss
+* enable of three bits and a short wire
+xp    y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xn    y    a      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+.ends code_latch_inv2
+
+.subckt code_latch_inv4 a y vdd vss
+* nmos enable into twelve or sixteen bits and their wire, about 30 fF
+xp    y    a      vdd  vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+xn    y    a      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+.ends code_latch_inv4
+
+.subckt code_latch_nand2 a b y vdd vss
+* a next to the output; equal edges at wn = wp in the delay table
+xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpb   y    b      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xna   y    a      n1   vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+.ends code_latch_nand2
+
+.subckt code_latch_nand2x a b y vdd vss
+* on the loading edge from x, twice the table width
+xpa   y    a      vdd  vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xpb   y    b      vdd  vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+.ends code_latch_nand2x
+
+.subckt code_latch_nand3 a b c y vdd vss
+* state gate, off the loading edges
+xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpb   y    b      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpc   y    c      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xna   y    a      n1   vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+xnb   n1   b      n2   vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+xnc   n2   c      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+.ends code_latch_nand3
+
+.subckt code_latch_nand3x a b c y vdd vss
+* en enable into sixteen bits and their wire, about 30 fF; a is the fast input
+xpa   y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xpb   y    b      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xpc   y    c      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xna   y    a      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xnb   n1   b      n2   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xnc   n2   c      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+.ends code_latch_nand3x
+
+.subckt code_latch_nand4 a b c d y vdd vss
+* arming gate, off the loading edges
+xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpb   y    b      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpc   y    c      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpd   y    d      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xnb   n1   b      n2   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xnc   n2   c      n3   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xnd   n3   d      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+.ends code_latch_nand4
+
+.subckt code_latch_nor2 a b y vdd vss
+* stacked pmos at four times the nmos, into up to 12 um of gate
+xpa   y    a      p1   vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+xpb   p1   b      vdd  vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+xna   y    a      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xnb   y    b      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+.ends code_latch_nor2
+
+.subckt code_latch_aoi21 a b c y vdd vss
+* y = not (a and b or c); a sits next to the output
+xpa   y    a      p1   vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xpb   y    b      p1   vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xpc   p1   c      vdd  vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xnc   y    c      vss  vss  sg13_lv_nmos w=0.63u l=0.13u ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+.ends code_latch_aoi21
+
+.subckt code_latch_aoi21x a b c y vdd vss
+* as code_latch_aoi21, into the pmos enables of twelve bits and their wire,
+* about 35 fF
+xpa   y    a      p1   vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+xpb   y    b      p1   vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+xpc   p1   c      vdd  vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+xna   y    a      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xnc   y    c      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+.ends code_latch_aoi21x
+
+.subckt code_latch_oai21 a b c y vdd vss
+* y = not ((a or b) and c); a sits next to the output in the pmos stack
+xpa   y    a      p1   vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+xpb   p1   b      vdd  vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+xpc   y    c      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xna   y    a      n1   vss  sg13_lv_nmos w=0.63u l=0.13u ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+xnb   y    b      n1   vss  sg13_lv_nmos w=0.63u l=0.13u ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+xnc   n1   c      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+.ends code_latch_oai21
+
+* ---------------------------------------------------------------------------
+* Code latch
+* ---------------------------------------------------------------------------
+
 .subckt code_latch
-+ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 coarse15
-+ coarse16 coarse17 coarse18 coarse19 coarse20 coarse21 coarse22 coarse23 coarse24 coarse25 coarse26 coarse27 coarse28 coarse29 coarse30 coarse31
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
-+ load load_now strobe
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-+ en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
++ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
++ coarse8 coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 coarse15
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
++ fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
++ load load_now a x first
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ en0 en1 en2 en3 en4 en5 en6 en7
++ en8 en9 en10 en11 en12 en13 en14 en15
 + vdd vss
 
+* The lattice is free from the moment the first pass has left a until P1
+* enters m, whatever the period, and the fine line from the first pass at x
+* until P1 reaches a. sel is written on the falling edge of the first pass
+* at a, en on its rising edge at x. A second pass still in the line when P0
+* enters (2L above T) is tracked by due and never taken for a first pass.
+
+* ---- inputs -------------------------------------------------------------------
+* a drives take_b, open_sel0 and a_b only (about 8 fF of gate), x drives
+* takex_set_b only (about 3.5 fF)
+xfirsti  first      first_b    vdd vss code_latch_inv
+xnowi    load_now   now_b      vdd vss code_latch_inv
+xai      a          a_b        vdd vss code_latch_inv2
+xad      a_b        a_d        vdd vss code_latch_inv
+xabb     a_d        a_bb       vdd vss code_latch_inv2
+
+* ---- load taken as P0 enters m ----------------------------------------------------
+xlq      load first_b first lq  vdd vss code_bit
+
+* ---- first pass past a, every cycle --------------------------------------------------
+xpas     a_d first due_b pass_set_b   vdd vss code_latch_nand3
+xpa      pass_set_b passed_b passed   vdd vss code_latch_nand2
+xpab     passed due_b passed_b        vdd vss code_latch_nand2
+
+* ---- P1 in the lattice -----------------------------------------------------------------
+* set as first falls (P1 enters m), cleared once P1 has left a
+xdues    first_b passed due_set_b     vdd vss code_latch_nand2
+xdue     due_set_b due_b due          vdd vss code_latch_nand2
+xdueb    due due_clear_b due_b        vdd vss code_latch_nand2
+xduec    exit a_bb due_clear_b        vdd vss code_latch_nand2
+
+* ---- P1 at a ---------------------------------------------------------------------------
+xexs     a_d due exit_set_b           vdd vss code_latch_nand2
+xex      exit_set_b exit_b exit       vdd vss code_latch_nand2
+xexb     exit due exit_b              vdd vss code_latch_nand2
+
+* ---- armed: load seen as P0 entered, no P1 left in the lattice --------------------------
+xarms    first lq due_b done_b arm_set_b  vdd vss code_latch_nand4
+xarm     arm_set_b arm_b arm          vdd vss code_latch_nand2
+xarmb    arm done_b arm_b             vdd vss code_latch_nand2
+
+* ---- armed first pass at a ----------------------------------------------------------
+* take_b falls one stage after a rises, well before the first pass has left
+xtakeb   a arm take take_b            vdd vss code_latch_aoi21
+xtake    take_b arm_b take            vdd vss code_latch_nor2
+* a copy for the x gate alone, which must be ready when the first pass reaches x
+xtakex   take_b arm_b take_x          vdd vss code_latch_nor2
+
+* ---- armed first pass past x ----------------------------------------------------------
+xtxs     x take_x takex_set_b         vdd vss code_latch_nand2x
+xtx      takex_set_b takex_b takex    vdd vss code_latch_nand2
+xtxb     takex arm takex_b            vdd vss code_latch_nand2
+
+* ---- loaded: P1 reached a after an armed first pass -------------------------------------
+* cleared only once load has been seen low as a P0 entered
+xdones   exit take done_set_b         vdd vss code_latch_nand2
+xdone    done_set_b done_b done       vdd vss code_latch_nand2
+xdoneb   done lq done_b               vdd vss code_latch_nand2
+
+* ---- enables ---------------------------------------------------------------------------
+* Unit 0's bits are enabled one stage after a falls. Units 1 and up empty
+* one return step earlier and fill one forward step later a unit, so theirs
+* may take two stages more, with units 1 to 3 on a lighter pair. en opens as the armed first pass reaches x. Every
+* enable stays open until load is done, while the codes cannot move.
+xen0n    a take_b now_b open_sel0     vdd vss code_latch_oai21
+xen0p    open_sel0 open_sel0_b        vdd vss code_latch_inv2
+xen1p    a_b take load_now open_sel1_b  vdd vss code_latch_aoi21
+xen1n    open_sel1_b open_sel1        vdd vss code_latch_inv2
+xenrp    a_bb take load_now open_sel_b  vdd vss code_latch_aoi21x
+xenrn    open_sel_b open_sel          vdd vss code_latch_inv4
+xenen    takex_set_b takex_b now_b open_en  vdd vss code_latch_nand3x
+xenep    open_en open_en_b            vdd vss code_latch_inv4
+
 * ---------------------------------------------------------------------------
-* Clock gate
+* Register
 * ---------------------------------------------------------------------------
 
-* gate = not(load and strobe or load_now). It idles high and rises at the end
-* of a strobe taken while load is high, or at the end of load_now, and the
-* flops load on that rising edge. With strobe low a change of load cannot move
-* the gate, and load_now only lowers it until its own falling edge.
+* three bits in parallel drive unit 0, whose window is the shortest
+xsel0a   coarse0  open_sel0 open_sel0_b sel0  vdd vss code_bit
+xsel0b   coarse0  open_sel0 open_sel0_b sel0  vdd vss code_bit
+xsel0c   coarse0  open_sel0 open_sel0_b sel0  vdd vss code_bit
+xsel1    coarse1  open_sel1 open_sel1_b sel1  vdd vss code_bit
+xsel2    coarse2  open_sel1 open_sel1_b sel2  vdd vss code_bit
+xsel3    coarse3  open_sel1 open_sel1_b sel3  vdd vss code_bit
+xsel4    coarse4  open_sel  open_sel_b  sel4  vdd vss code_bit
+xsel5    coarse5  open_sel  open_sel_b  sel5  vdd vss code_bit
+xsel6    coarse6  open_sel  open_sel_b  sel6  vdd vss code_bit
+xsel7    coarse7  open_sel  open_sel_b  sel7  vdd vss code_bit
+xsel8    coarse8  open_sel  open_sel_b  sel8  vdd vss code_bit
+xsel9    coarse9  open_sel  open_sel_b  sel9  vdd vss code_bit
+xsel10   coarse10 open_sel  open_sel_b  sel10 vdd vss code_bit
+xsel11   coarse11 open_sel  open_sel_b  sel11 vdd vss code_bit
+xsel12   coarse12 open_sel  open_sel_b  sel12 vdd vss code_bit
+xsel13   coarse13 open_sel  open_sel_b  sel13 vdd vss code_bit
+xsel14   coarse14 open_sel  open_sel_b  sel14 vdd vss code_bit
+xsel15   coarse15 open_sel  open_sel_b  sel15 vdd vss code_bit
 
-* ---- pull-down: strobe stacked on load, load_now alone ---------------------
-* strobe next to the output so its rising edge starts the low phase quickly
-XMNST    gate   strobe ngs    vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u  ps=3.2u
-XMNLD    ngs    load   vss    vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u  ps=3.2u
-XMNLN    gate   load_now vss  vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-
-* ---- pull-up: strobe or load in series with load_now -----------------------
-* two in series on the loading edge, so twice the nmos width
-XMPST    pgs    strobe vdd    vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-XMPLD    pgs    load   vdd    vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-XMPLN    gate   load_now pgs  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-
-* ---- clock buffers ----------------------------------------------------------
-* Driver into three branch inverters of 16 flops each (about 55 fF of clock
-* pins and wire). Two inversions keep the loading edge rising. The strobe is
-* only 200 ps wide, so every stage is sized for edges well under 100 ps (a
-* first cut at less than half these widths lost the low phase and never loaded).
-XMPCK    ckb    gate   vdd    vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.1424p as=1.1424p pd=7.4u  ps=7.4u
-XMNCK    ckb    gate   vss    vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-* branch inverters: ck0 for sel0-15, ck1 for sel16-31, ck2 for en0-15
-XMPCK0   ck0    ckb    vdd    vdd  sg13_lv_pmos w=6u    l=0.13u ad=2.04p   as=2.04p   pd=12.68u ps=12.68u
-XMNCK0   ck0    ckb    vss    vss  sg13_lv_nmos w=3u    l=0.13u ad=1.02p   as=1.02p   pd=6.68u ps=6.68u
-XMPCK1   ck1    ckb    vdd    vdd  sg13_lv_pmos w=6u    l=0.13u ad=2.04p   as=2.04p   pd=12.68u ps=12.68u
-XMNCK1   ck1    ckb    vss    vss  sg13_lv_nmos w=3u    l=0.13u ad=1.02p   as=1.02p   pd=6.68u ps=6.68u
-XMPCK2   ck2    ckb    vdd    vdd  sg13_lv_pmos w=6u    l=0.13u ad=2.04p   as=2.04p   pd=12.68u ps=12.68u
-XMNCK2   ck2    ckb    vss    vss  sg13_lv_nmos w=3u    l=0.13u ad=1.02p   as=1.02p   pd=6.68u ps=6.68u
-
-* ---------------------------------------------------------------------------
-* Code flops
-* ---------------------------------------------------------------------------
-
-XSEL0   coarse0   ck0  sel0   vdd vss dflop
-XSEL1   coarse1   ck0  sel1   vdd vss dflop
-XSEL2   coarse2   ck0  sel2   vdd vss dflop
-XSEL3   coarse3   ck0  sel3   vdd vss dflop
-XSEL4   coarse4   ck0  sel4   vdd vss dflop
-XSEL5   coarse5   ck0  sel5   vdd vss dflop
-XSEL6   coarse6   ck0  sel6   vdd vss dflop
-XSEL7   coarse7   ck0  sel7   vdd vss dflop
-XSEL8   coarse8   ck0  sel8   vdd vss dflop
-XSEL9   coarse9   ck0  sel9   vdd vss dflop
-XSEL10  coarse10  ck0  sel10  vdd vss dflop
-XSEL11  coarse11  ck0  sel11  vdd vss dflop
-XSEL12  coarse12  ck0  sel12  vdd vss dflop
-XSEL13  coarse13  ck0  sel13  vdd vss dflop
-XSEL14  coarse14  ck0  sel14  vdd vss dflop
-XSEL15  coarse15  ck0  sel15  vdd vss dflop
-XSEL16  coarse16  ck1  sel16  vdd vss dflop
-XSEL17  coarse17  ck1  sel17  vdd vss dflop
-XSEL18  coarse18  ck1  sel18  vdd vss dflop
-XSEL19  coarse19  ck1  sel19  vdd vss dflop
-XSEL20  coarse20  ck1  sel20  vdd vss dflop
-XSEL21  coarse21  ck1  sel21  vdd vss dflop
-XSEL22  coarse22  ck1  sel22  vdd vss dflop
-XSEL23  coarse23  ck1  sel23  vdd vss dflop
-XSEL24  coarse24  ck1  sel24  vdd vss dflop
-XSEL25  coarse25  ck1  sel25  vdd vss dflop
-XSEL26  coarse26  ck1  sel26  vdd vss dflop
-XSEL27  coarse27  ck1  sel27  vdd vss dflop
-XSEL28  coarse28  ck1  sel28  vdd vss dflop
-XSEL29  coarse29  ck1  sel29  vdd vss dflop
-XSEL30  coarse30  ck1  sel30  vdd vss dflop
-XSEL31  coarse31  ck1  sel31  vdd vss dflop
-
-XEN0    fine0     ck2  en0    vdd vss dflop
-XEN1    fine1     ck2  en1    vdd vss dflop
-XEN2    fine2     ck2  en2    vdd vss dflop
-XEN3    fine3     ck2  en3    vdd vss dflop
-XEN4    fine4     ck2  en4    vdd vss dflop
-XEN5    fine5     ck2  en5    vdd vss dflop
-XEN6    fine6     ck2  en6    vdd vss dflop
-XEN7    fine7     ck2  en7    vdd vss dflop
-XEN8    fine8     ck2  en8    vdd vss dflop
-XEN9    fine9     ck2  en9    vdd vss dflop
-XEN10   fine10    ck2  en10   vdd vss dflop
-XEN11   fine11    ck2  en11   vdd vss dflop
-XEN12   fine12    ck2  en12   vdd vss dflop
-XEN13   fine13    ck2  en13   vdd vss dflop
-XEN14   fine14    ck2  en14   vdd vss dflop
-XEN15   fine15    ck2  en15   vdd vss dflop
+xen0     fine0    open_en   open_en_b   en0   vdd vss code_bit
+xen1     fine1    open_en   open_en_b   en1   vdd vss code_bit
+xen2     fine2    open_en   open_en_b   en2   vdd vss code_bit
+xen3     fine3    open_en   open_en_b   en3   vdd vss code_bit
+xen4     fine4    open_en   open_en_b   en4   vdd vss code_bit
+xen5     fine5    open_en   open_en_b   en5   vdd vss code_bit
+xen6     fine6    open_en   open_en_b   en6   vdd vss code_bit
+xen7     fine7    open_en   open_en_b   en7   vdd vss code_bit
+xen8     fine8    open_en   open_en_b   en8   vdd vss code_bit
+xen9     fine9    open_en   open_en_b   en9   vdd vss code_bit
+xen10    fine10   open_en   open_en_b   en10  vdd vss code_bit
+xen11    fine11   open_en   open_en_b   en11  vdd vss code_bit
+xen12    fine12   open_en   open_en_b   en12  vdd vss code_bit
+xen13    fine13   open_en   open_en_b   en13  vdd vss code_bit
+xen14    fine14   open_en   open_en_b   en14  vdd vss code_bit
+xen15    fine15   open_en   open_en_b   en15  vdd vss code_bit
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
 
-* clock nets, about 50 um each
-CW_ckb   ckb    vss 5f
-CW_ck0   ck0    vss 5f
-CW_ck1   ck1    vss 5f
-CW_ck2   ck2    vss 5f
-
-* code nets, about 30 um from the register to the lattice or interpolator
-CW_sel0   sel0   vss 3f
-CW_sel1   sel1   vss 3f
-CW_sel2   sel2   vss 3f
-CW_sel3   sel3   vss 3f
-CW_sel4   sel4   vss 3f
-CW_sel5   sel5   vss 3f
-CW_sel6   sel6   vss 3f
-CW_sel7   sel7   vss 3f
-CW_sel8   sel8   vss 3f
-CW_sel9   sel9   vss 3f
-CW_sel10  sel10  vss 3f
-CW_sel11  sel11  vss 3f
-CW_sel12  sel12  vss 3f
-CW_sel13  sel13  vss 3f
-CW_sel14  sel14  vss 3f
-CW_sel15  sel15  vss 3f
-CW_sel16  sel16  vss 3f
-CW_sel17  sel17  vss 3f
-CW_sel18  sel18  vss 3f
-CW_sel19  sel19  vss 3f
-CW_sel20  sel20  vss 3f
-CW_sel21  sel21  vss 3f
-CW_sel22  sel22  vss 3f
-CW_sel23  sel23  vss 3f
-CW_sel24  sel24  vss 3f
-CW_sel25  sel25  vss 3f
-CW_sel26  sel26  vss 3f
-CW_sel27  sel27  vss 3f
-CW_sel28  sel28  vss 3f
-CW_sel29  sel29  vss 3f
-CW_sel30  sel30  vss 3f
-CW_sel31  sel31  vss 3f
-CW_en0    en0    vss 3f
-CW_en1    en1    vss 3f
-CW_en2    en2    vss 3f
-CW_en3    en3    vss 3f
-CW_en4    en4    vss 3f
-CW_en5    en5    vss 3f
-CW_en6    en6    vss 3f
-CW_en7    en7    vss 3f
-CW_en8    en8    vss 3f
-CW_en9    en9    vss 3f
-CW_en10   en10   vss 3f
-CW_en11   en11   vss 3f
-CW_en12   en12   vss 3f
-CW_en13   en13   vss 3f
-CW_en14   en14   vss 3f
-CW_en15   en15   vss 3f
+* enables: unit 0's bits sit beside unit 0, the rest run along the lattice
+cw_en0n    open_sel0    vss 2f
+cw_en0p    open_sel0_b  vss 2f
+cw_en1n    open_sel1    vss 3f
+cw_en1p    open_sel1_b  vss 3f
+cw_enrn    open_sel     vss 12f
+cw_enrp    open_sel_b   vss 12f
+cw_enen    open_en      vss 5f
+cw_enep    open_en_b    vss 5f
+* stubs of a, x and first to the taps here
+cw_a       a            vss 1f
+cw_x       x            vss 1f
+cw_first   first        vss 1f
+* sel: about 30 um from each bit to its unit
+cw_sel0    sel0    vss 3f
+cw_sel1    sel1    vss 3f
+cw_sel2    sel2    vss 3f
+cw_sel3    sel3    vss 3f
+cw_sel4    sel4    vss 3f
+cw_sel5    sel5    vss 3f
+cw_sel6    sel6    vss 3f
+cw_sel7    sel7    vss 3f
+cw_sel8    sel8    vss 3f
+cw_sel9    sel9    vss 3f
+cw_sel10   sel10   vss 3f
+cw_sel11   sel11   vss 3f
+cw_sel12   sel12   vss 3f
+cw_sel13   sel13   vss 3f
+cw_sel14   sel14   vss 3f
+cw_sel15   sel15   vss 3f
+* en: about 20 um from each bit to the fine line's slice inputs
+cw_en0     en0     vss 2f
+cw_en1     en1     vss 2f
+cw_en2     en2     vss 2f
+cw_en3     en3     vss 2f
+cw_en4     en4     vss 2f
+cw_en5     en5     vss 2f
+cw_en6     en6     vss 2f
+cw_en7     en7     vss 2f
+cw_en8     en8     vss 2f
+cw_en9     en9     vss 2f
+cw_en10    en10    vss 2f
+cw_en11    en11    vss 2f
+cw_en12    en12    vss 2f
+cw_en13    en13    vss 2f
+cw_en14    en14    vss 2f
+cw_en15    en15    vss 2f
 
 .ends code_latch
