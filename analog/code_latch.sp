@@ -81,14 +81,25 @@ xnb   y    b      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p p
 .ends code_latch_nor2
 
 .subckt code_latch_aoi21 a b c y vdd vss
-* y = not (a and b or c); a sits next to the output
-xpa   y    a      p1   vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-xpb   y    b      p1   vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-xpc   p1   c      vdd  vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-xnb   n1   b      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-xnc   y    c      vss  vss  sg13_lv_nmos w=0.63u l=0.13u ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+* y = not (a and b or c); a sits next to the output. Drives four nor2
+* inputs and the unit 0 enable, about 20 fF
+xpa   y    a      p1   vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xpb   y    b      p1   vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xpc   p1   c      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xna   y    a      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xnc   y    c      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 .ends code_latch_aoi21
+
+.subckt code_latch_aoi21s a b c y vdd vss
+* as code_latch_aoi21, into the pmos enables of unit 0's three bits
+xpa   y    a      p1   vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xpb   y    b      p1   vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xpc   p1   c      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xna   y    a      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xnc   y    c      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+.ends code_latch_aoi21s
 
 .subckt code_latch_aoi21x a b c y vdd vss
 * as code_latch_aoi21, into the pmos enables of twelve bits and their wire,
@@ -134,7 +145,7 @@ xnc   n1   c      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p p
 * enters (2L above T) is tracked by due and never taken for a first pass.
 
 * ---- inputs -------------------------------------------------------------------
-* a drives take_b, open_sel0 and a_b only (about 8 fF of gate), x drives
+* a drives take_b, open_sel0 and a_b only (about 10 fF of gate), x drives
 * takex_set_b only (about 3.5 fF)
 xfirsti  first      first_b    vdd vss code_latch_inv
 xnowi    load_now   now_b      vdd vss code_latch_inv
@@ -171,7 +182,10 @@ xarmb    arm done_b arm_b             vdd vss code_latch_nand2
 * take_b falls one stage after a rises, well before the first pass has left
 xtakeb   a arm take take_b            vdd vss code_latch_aoi21
 xtake    take_b arm_b take            vdd vss code_latch_nor2
-* a copy for the x gate alone, which must be ready when the first pass reaches x
+* copies for the enables of units 0 to 3 and for the x gate, each of which
+* must be ready before the first pass leaves a or reaches x
+xtake0   take_b arm_b take0           vdd vss code_latch_nor2
+xtake1   take_b arm_b take1           vdd vss code_latch_nor2
 xtakex   take_b arm_b take_x          vdd vss code_latch_nor2
 
 * ---- armed first pass past x ----------------------------------------------------------
@@ -186,13 +200,13 @@ xdone    done_set_b done_b done       vdd vss code_latch_nand2
 xdoneb   done lq done_b               vdd vss code_latch_nand2
 
 * ---- enables ---------------------------------------------------------------------------
-* Unit 0's bits are enabled one stage after a falls. Units 1 and up empty
+* Unit 0's nmos enable follows a in one stage, its pmos enable in two. Units 1 and up empty
 * one return step earlier and fill one forward step later a unit, so theirs
 * may take two stages more, with units 1 to 3 on a lighter pair. en opens as the armed first pass reaches x. Every
 * enable stays open until load is done, while the codes cannot move.
 xen0n    a take_b now_b open_sel0     vdd vss code_latch_oai21
-xen0p    open_sel0 open_sel0_b        vdd vss code_latch_inv2
-xen1p    a_b take load_now open_sel1_b  vdd vss code_latch_aoi21
+xen0p    a_b take0 load_now open_sel0_b vdd vss code_latch_aoi21s
+xen1p    a_b take1 load_now open_sel1_b vdd vss code_latch_aoi21s
 xen1n    open_sel1_b open_sel1        vdd vss code_latch_inv2
 xenrp    a_bb take load_now open_sel_b  vdd vss code_latch_aoi21x
 xenrn    open_sel_b open_sel          vdd vss code_latch_inv4
