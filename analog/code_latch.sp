@@ -144,8 +144,8 @@ xnc   n1   c      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p p
 * at a, en on its rising edge at x. A second pass still in the line when P0
 * enters (2L above T) is tracked by due and never taken for a first pass.
 
-* ---- inputs -------------------------------------------------------------------
-* a drives take_b, open_sel0 and a_b only (about 10 fF of gate), x drives
+* ---- inputs -----------------------------------------------------------------
+* a drives take_b, open_sel0 and a_b only (about 14 fF of gate), x drives
 * takex_set_b only (about 3.5 fF)
 xfirsti  first      first_b    vdd vss code_latch_inv
 xnowi    load_now   now_b      vdd vss code_latch_inv
@@ -153,32 +153,32 @@ xai      a          a_b        vdd vss code_latch_inv2
 xad      a_b        a_d        vdd vss code_latch_inv
 xabb     a_d        a_bb       vdd vss code_latch_inv2
 
-* ---- load taken as P0 enters m ----------------------------------------------------
+* ---- load taken as P0 enters m ----------------------------------------------
 xlq      load first_b first lq  vdd vss code_bit
 
-* ---- first pass past a, every cycle --------------------------------------------------
+* ---- first pass past a, every cycle -----------------------------------------
 xpas     a_d first due_b pass_set_b   vdd vss code_latch_nand3
 xpa      pass_set_b passed_b passed   vdd vss code_latch_nand2
 xpab     passed due_b passed_b        vdd vss code_latch_nand2
 
-* ---- P1 in the lattice -----------------------------------------------------------------
+* ---- P1 in the lattice ------------------------------------------------------
 * set as first falls (P1 enters m), cleared once P1 has left a
 xdues    first_b passed due_set_b     vdd vss code_latch_nand2
 xdue     due_set_b due_b due          vdd vss code_latch_nand2
 xdueb    due due_clear_b due_b        vdd vss code_latch_nand2
 xduec    exit a_bb due_clear_b        vdd vss code_latch_nand2
 
-* ---- P1 at a ---------------------------------------------------------------------------
+* ---- P1 at a ----------------------------------------------------------------
 xexs     a_d due exit_set_b           vdd vss code_latch_nand2
 xex      exit_set_b exit_b exit       vdd vss code_latch_nand2
 xexb     exit due exit_b              vdd vss code_latch_nand2
 
-* ---- armed: load seen as P0 entered, no P1 left in the lattice --------------------------
+* ---- armed: load seen as P0 entered, no P1 left in the lattice --------------
 xarms    first lq due_b done_b arm_set_b  vdd vss code_latch_nand4
 xarm     arm_set_b arm_b arm          vdd vss code_latch_nand2
 xarmb    arm done_b arm_b             vdd vss code_latch_nand2
 
-* ---- armed first pass at a ----------------------------------------------------------
+* ---- armed first pass at a --------------------------------------------------
 * take_b falls one stage after a rises, well before the first pass has left
 xtakeb   a arm take take_b            vdd vss code_latch_aoi21
 xtake    take_b arm_b take            vdd vss code_latch_nor2
@@ -188,22 +188,23 @@ xtake0   take_b arm_b take0           vdd vss code_latch_nor2
 xtake1   take_b arm_b take1           vdd vss code_latch_nor2
 xtakex   take_b arm_b take_x          vdd vss code_latch_nor2
 
-* ---- armed first pass past x ----------------------------------------------------------
+* ---- armed first pass past x ------------------------------------------------
 xtxs     x take_x takex_set_b         vdd vss code_latch_nand2x
 xtx      takex_set_b takex_b takex    vdd vss code_latch_nand2
 xtxb     takex arm takex_b            vdd vss code_latch_nand2
 
-* ---- loaded: P1 reached a after an armed first pass -------------------------------------
+* ---- loaded: P1 reached a after an armed first pass -------------------------
 * cleared only once load has been seen low as a P0 entered
 xdones   exit take done_set_b         vdd vss code_latch_nand2
 xdone    done_set_b done_b done       vdd vss code_latch_nand2
 xdoneb   done lq done_b               vdd vss code_latch_nand2
 
-* ---- enables ---------------------------------------------------------------------------
-* Unit 0's nmos enable follows a in one stage, its pmos enable in two. Units 1 and up empty
-* one return step earlier and fill one forward step later a unit, so theirs
-* may take two stages more, with units 1 to 3 on a lighter pair. en opens as the armed first pass reaches x. Every
-* enable stays open until load is done, while the codes cannot move.
+* ---- enables ----------------------------------------------------------------
+* Unit 0's nmos enable follows a in one stage, its pmos enable in two.
+* Each further unit empties one return step earlier and fills one forward
+* step later, so units 1 to 3 share a lighter pair and units 4 to 15 a
+* slower one. en opens as the armed first pass reaches x. Every enable stays
+* open until the load is done, while the codes cannot move.
 xen0n    a take_b now_b open_sel0     vdd vss code_latch_oai21
 xen0p    a_b take0 load_now open_sel0_b vdd vss code_latch_aoi21s
 xen1p    a_b take1 load_now open_sel1_b vdd vss code_latch_aoi21s
