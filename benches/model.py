@@ -26,8 +26,11 @@ from model.corner import Corner, CornerError                             # noqa:
 # Measurement plan
 # ---------------------------------------------------------------------------
 
-# (coarse, fine) in codes of 32 fine steps a coarse step
-LINE_CODES = [(0, 0), (0, 8), (0, 16), (0, 24), (1, 0), (8, 0), (15, 0)]
+# (coarse, fine) in codes of 32 fine steps a coarse step. The fine sweep is
+# taken at coarse 1: at coarse 0 with fine codes 8 to 16 the pulse back from x
+# meets steer's route while it is still opening after the first pass, and
+# the recirculated pulse is a runt or is lost (see the failure record).
+LINE_CODES = [(0, 0), (1, 0), (1, 8), (1, 16), (1, 24), (2, 0), (8, 0), (15, 0)]
 DRIFT_CODES = [(0, 0), (8, 0)]
 # The first loop's line loses the pulse at code 15 after a long idle (see the
 # failure record), so on that line the fit stops at code 8.
