@@ -13,25 +13,18 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import numpy as np                                                       # noqa: E402
 
 from marten import measure                                               # noqa: E402
-from marten.bench import BenchError, Setup                               # noqa: E402
-from marten.deck import (EDGE, bias_point, code_sources, core_instance,  # noqa: E402
+from marten.bench import Setup                                          # noqa: E402
+from marten.deck import (bias_point, code_sources, core_instance,        # noqa: E402
                          fixture, preset_bias)
-from marten.waveform import edge_times, read_wrdata                      # noqa: E402
+from marten.line import input_clock, passes, plan, schedule             # noqa: E402
+from marten.waveform import read_wrdata                                  # noqa: E402
 
 # ---------------------------------------------------------------------------
-# Codes and timing
+# Codes
 # ---------------------------------------------------------------------------
 
 COARSE = [0, 1, 2, 15, 16, 29, 30, 31]        # ends and middle of the range, each with its step
 FINE_AT = 0                                    # coarse code of the fine sweep
-START = 5e-9                                   # first input edge
-GAP = 0.4e-9                                   # idle time after a pulse's second pass
-IDLE_STEP = 0.8e-9                             # time between code steps at idle
-
-# Upper estimates of the pass (offset, coarse step) for spacing the input
-# pulses, so that every second pass leaves before the next pulse enters.
-# A pulse that meets another is caught by the pulse count at m.
-PASS_ESTIMATE = {"typical": (0.55e-9, 0.19e-9), "slow": (0.80e-9, 0.27e-9), "fast": (0.45e-9, 0.14e-9)}
 
 
 def codes():
@@ -40,73 +33,9 @@ def codes():
     return order
 
 
-def plan(corner, order=None):
-    """Input edges (one a code) and the time each code is presented."""
-    offset, step = PASS_ESTIMATE.get(corner, PASS_ESTIMATE["slow"])
-    order = order or codes()
-    edges, when = [], START
-    for coarse, fine in order:
-        edges.append(when)
-        estimate = 1.3 * (offset + (coarse + fine / 16) * step)
-        when += 2 * estimate + GAP + 0.3e-9
-    return order, edges, when
-
-
-def input_clock(vdd, edges):
-    """One input pulse a code, from a pwl source through the same fixture as the loop."""
-    points = ["0 0"]
-    for edge in edges:
-        points += [f"{edge:.5e} 0", f"{edge + EDGE:.5e} {vdd}",
-                   f"{edge + 0.4e-9:.5e} {vdd}", f"{edge + 0.4e-9 + EDGE:.5e} 0"]
-    return (f"vclk clk_src 0 pwl({' '.join(points)})\n"
-            "rclk clk_src clk_drv 100\n"
-            "xclkbuf clk_in clk_drv vddl 0 sg13g2_buf_8\n"
-            "cw_clk clk_in 0 10f\n")
-
-
-def schedule(vdd, order, edges, running_end, idle_steps=True):
-    """Codes: the first by load_now, each next one presented after the previous pulse entered.
-
-    Then idle: run low, every coarse code stepped up and back down by load_now.
-    """
-    first = order[0]
-    code_times = [(0.0, *first)]
-    for index in range(1, len(order)):
-        code_times.append((edges[index - 1] + 0.3e-9, *order[index]))
-    idle_start = running_end
-    idle = [(c, 0) for c in range(1, 32)] + [(c, 0) for c in range(30, -1, -1)] if idle_steps else []
-    load_now = [(0, 0), (1e-9, 1), (2e-9, 0)]
-    for index, (coarse, fine) in enumerate(idle):
-        when = idle_start + index * IDLE_STEP
-        code_times.append((when, coarse, fine))
-        load_now += [(when + 0.2e-9, 1), (when + 0.5e-9, 0)]
-    controls = {
-        "load":     [(0, 1), (idle_start - 0.2e-9, 0)],
-        "run":      [(0, 1), (idle_start - 0.2e-9, 0)],
-        "acquire":  [(0, 0)],
-        "bias_en":  [(0, 1)],
-        "load_now": load_now,
-    }
-    stop = idle_start + len(idle) * IDLE_STEP + 0.5e-9
-    return code_times, controls, (idle_start, stop), stop
-
-
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-
-def passes(wave, vdd, order, edges, running_end):
-    """Loop delay m to m (P0 to P1) of each input pulse, in ns."""
-    t, m = wave["time"], wave["v(xdut.m)"]
-    bounds = list(edges) + [running_end]
-    result = []
-    for index, (coarse, fine) in enumerate(order):
-        rises = edge_times(t, m, vdd / 2, "rise", bounds[index], bounds[index + 1])
-        if rises.size != 2:
-            raise BenchError(f"code ({coarse}, {fine}): {rises.size} pulses at m, two expected")
-        result.append((rises[1] - rises[0]) * 1e9)
-    return np.array(result)
-
 
 def figures(order, delays):
     table = dict(zip(order, delays))
@@ -135,8 +64,8 @@ def main():
     started = time.time()
     vdd = setup.vdd
 
-    order, edges, running_end = plan(setup.corner)
-    code_times, controls, idle_window, stop = schedule(vdd, order, edges, running_end)
+    order, edges, running_end = plan(setup.corner, codes())
+    code_times, controls, idle_window, stop = schedule(order, edges, running_end)
     deck = "\n".join([
         "delay line at its codes, then code steps at idle",
         setup.header(), setup.cells(), fixture(vdd),

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# loop.py  Closed loop on transistors from preset codes
+# loop.py  Closed loop: measured line, settling run, transistor cycles
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -12,129 +12,189 @@ import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from marten import measure                                                # noqa: E402
-from marten.bench import BenchError, Setup                                # noqa: E402
-from marten.deck import (RESET, bias_point, clock_source, code_sources,     # noqa: E402
+import numpy as np                                                          # noqa: E402
+
+from marten import measure                                                  # noqa: E402
+from marten.bench import BenchError, Setup                                  # noqa: E402
+from marten.calibrate import LineFit, codes_near_lock, measure_line, profile  # noqa: E402
+from marten.core import CORE, decode_fine, split_code, total_code           # noqa: E402
+from marten.deck import (RESET, bias_point, clock_source, compile_logic,    # noqa: E402
                          core_instance, fixture, logic_instance, preset_bias)
-from marten.waveform import edge_times, read_wrdata                       # noqa: E402
+from marten.settle import settling_run                                      # noqa: E402
+from marten.waveform import WaveformError, edge_times, read_wrdata          # noqa: E402
 
-import line                                                               # noqa: E402
-
-# ---------------------------------------------------------------------------
-# Line calibration for the preset
-# ---------------------------------------------------------------------------
-
-# Coarse step from codes 2 and 8, and the shape of the fine interpolation
-# (its steps are not equal) from a fine sweep at coarse 2, one input pulse a code.
-CAL_CODES = [(2, 0), (2, 4), (2, 8), (2, 12), (3, 0), (8, 0)]
-TMAX = "40p"           # max step, about 50 a cycle at 500 MHz
+SETTLE_CYCLES = 120       # input cycles of each behavioural settling run
+LEAD_CYCLES = 4           # input cycles before the preset code is in the line
+DECISIONS = 4             # logic cycles held within bound after LOCKED
 
 
-def calibrate(setup, bias):
-    """Pass at each calibration code, open loop; returns offset, coarse step and fine shape."""
-    vdd = setup.vdd
-    _, edges, running_end = line.plan(setup.corner, CAL_CODES)
-    code_times, controls, _, _ = line.schedule(vdd, CAL_CODES, edges, running_end, idle_steps=False)
-    deck = "\n".join([
-        "line calibration for the loop preset",
-        setup.header(), setup.cells(), fixture(vdd),
-        line.input_clock(vdd, edges),
-        core_instance(), code_sources(vdd, code_times, controls), preset_bias(vdd, *bias),
-        ".option method=trap klu",
-        f".tran 2p {running_end:.4e} 0 {TMAX}",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata calibrate.txt v(xdut.m)",
-        ".endc", ".end", ""])
-    setup.run("calibrate", deck)
-    wave = read_wrdata(setup.folder / "calibrate.txt")
-    passes = dict(zip(CAL_CODES, line.passes(wave, vdd, CAL_CODES, edges, running_end) * 1e-9))
-    step = (passes[(8, 0)] - passes[(2, 0)]) / 6
-    offset = passes[(2, 0)] - 2 * step
-    local = passes[(3, 0)] - passes[(2, 0)]
-    shape = [(passes[(2, fine)] - passes[(2, 0)]) / local for fine in (0, 4, 8, 12)] + [1.0]
-    if not (step > 0 and offset > 0 and local > 0):
-        raise BenchError(f"calibration: step {step:.3e} offset {offset:.3e}")
-    return offset, step, shape
-
-
-def preset(offset, step, shape, fin, error_steps):
-    """Codes error_steps fine steps longer than the lock code.
-
-    The fine code is found on the measured interpolation shape, piecewise
-    linear between fine codes 0, 4, 8, 12 and 16.
-    """
-    position = (0.5 / fin - offset) / step
-    coarse = int(position)
-    fraction = position - coarse
-    fine = 16.0
-    for index in range(4):
-        low, high = shape[index], shape[index + 1]
-        if low <= fraction <= high and high > low:
-            fine = 4 * index + 4 * (fraction - low) / (high - low)
-            break
-    target = coarse * 16 + round(fine) + error_steps
-    target = min(max(target, 0), 30 * 16 + 15)
-    return target // 16, target % 16
+def step_limit(fin):
+    """Largest time step: 50 a cycle of the input."""
+    return f"{1.0 / (50 * fin) * 1e12:.0f}p"
 
 
 # ---------------------------------------------------------------------------
-# Closed loop
+# Transistor cycles
 # ---------------------------------------------------------------------------
 
-def closed_loop(setup, bias, fin, duty, cycles, plusargs, extra=""):
+def transistor_deck(setup, bias, fin, duty, cycles, plusargs, vvp, extra_lines="", with_bias=True):
     vdd = setup.vdd
     stop = RESET + (cycles + 1) / fin
+    logic, extra = logic_instance(vvp.name, plusargs)
+    probes = ["v(clk_in)", "v(clk_out)", "v(xdut.ref)", "v(xdut.fb)", "v(xdut.m)", "v(vdd)", "i(vdd)",
+              "v(l_load_now)", "v(l_acquire)", "v(l_run)", "v(l_bias_en)", "v(done)", "v(xdut.vbn)"]
+    probes += [f"v(l_coarse{i})" for i in range(CORE.units)] + [f"v(l_fine{i})" for i in range(CORE.fine_bits)]
+    probes += [f"v(l_{name})" for name in extra]
     deck = "\n".join([
-        "closed loop from preset codes",
+        "closed loop on transistors, logic in d_cosim",
         setup.header(), setup.cells(), fixture(vdd),
         clock_source(vdd, fin, duty, RESET),
-        core_instance(), logic_instance(plusargs), preset_bias(vdd, *bias),
+        core_instance(), logic, preset_bias(vdd, *bias) if with_bias else "", extra_lines,
         ".option method=trap klu",
-        f".tran 2p {stop:.4e} 0 {TMAX}",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata loop.txt v(clk_in) v(clk_out) v(xdut.ref) v(xdut.fb) v(xdut.m) v(vdd) i(vdd) "
-        "v(acquire) v(done) v(run)" + extra,
+        f".tran 2p {stop:.4e} 0 {step_limit(fin)}",
+        ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+        "wrdata transistor.txt " + " ".join(probes),
         ".endc", ".end", ""])
-    setup.run("loop", deck)
-    return read_wrdata(setup.folder / "loop.txt")
+    return deck, extra
 
 
-def figures(wave, vdd, fin, step):
-    """Lock over the last 16 cycles, and the output figures over the same window."""
+def decode_codes(wave, vdd):
+    """Total delay code on the logic's output lines at every time point."""
+    level = vdd / 2
+    coarse = np.sum([wave[f"v(l_coarse{i})"] > level for i in range(CORE.units)], axis=0)
+    fine_lines = np.array([wave[f"v(l_fine{i})"] > level for i in range(CORE.fine_bits)])
+    fine = np.array([decode_fine(column) for column in fine_lines.T])
+    return coarse * CORE.fine_codes + fine
+
+
+def transistor_cycles(wave, vdd, fin, cycles, extra):
+    """Verdict and figures of the transistor cycles started in lock."""
     period = 1.0 / fin
+    level = vdd / 2
     t = wave["time"]
-    ref = edge_times(t, wave["v(xdut.ref)"], vdd / 2, "rise", RESET)
-    fb = edge_times(t, wave["v(xdut.fb)"], vdd / 2, "rise", RESET)
-    # fb - ref is 2L - T, twice the pass error, so two fine steps of pass
-    # error are four fine steps of fb - ref
-    lock = measure.lock_check(ref, fb, period, 2 * 2 * step / 16, 16)
-    window = (t[-1] - 16.5 * period, t[-1] - 0.25 * period)
+    clock = edge_times(t, wave["v(clk_in)"], level, "rise", RESET)
+    loaded = edge_times(t, wave["v(l_load_now)"], level, "fall", RESET)
+    if loaded.size == 0:
+        raise BenchError("transistor run: the wrapper never placed the preset code (no load_now)")
+    after = clock[clock > loaded[0]]
+    if after.size < cycles + 1:
+        raise BenchError(f"transistor run: {after.size - 1} whole input cycles after the preset, "
+                         f"{cycles} needed")
+    start, stop = after[0], after[cycles]
+
+    out_rise = edge_times(t, wave["v(clk_out)"], level, "rise")
+    missing = measure.missing_pulses(clock, out_rise, start, stop - 0.5 * period)
+    ref = edge_times(t, wave["v(xdut.ref)"], level, "rise", start, stop)
+    fb = edge_times(t, wave["v(xdut.fb)"], level, "rise", start - 0.5 * period, stop + 0.5 * period)
+    errors = measure.phase_errors(ref, fb, period)
+    codes = decode_codes(wave, vdd)
+    moves = [move for move in measure.code_moves(t, codes) if move[0] > start]
+    first_move = moves[0][0] if moves else stop
+    before = errors[ref < first_move - period]
+    correction = measure.correction_check(moves, before, missing, start)
+
+    flag_low = 0
+    if "locked" in extra:
+        inside = (t >= start) & (t <= stop)
+        flag_low = int(np.any(wave["v(l_locked)"][inside] < level))
+
+    result = {"correction": correction, "flag_low": flag_low, "window": (start, stop),
+              "start_code": int(codes[np.searchsorted(t, start)]), "moves": moves, "errors": errors}
     clk_out = wave["v(clk_out)"]
-    return {
-        "locked": lock.locked,
-        "duty_pct": measure.duty_cycle(t, clk_out, vdd / 2, *window).mean_pct,
-        "wander_ps": measure.high_time_wander_ps(t, clk_out, vdd / 2, *window),
-        "insertion_ns": measure.insertion_delay(t, wave["v(clk_in)"], clk_out, vdd / 2, *window).worst_ns,
-        "power_mw": measure.supply_power_mw(t, wave["v(vdd)"], wave["i(vdd)"], period, *window),
-        "settle_cycle": lock.settling_cycle,
-        "worst_error_ps": lock.worst_error_s * 1e12,
+    try:
+        result["duty_pct"] = measure.duty_cycle(t, clk_out, level, start, stop).mean_pct
+        result["wander_ps"] = measure.high_time_wander_ps(t, clk_out, level, start, stop)
+        result["insertion_ns"] = measure.insertion_delay(t, wave["v(clk_in)"], clk_out, level,
+                                                         start, stop - 0.5 * period).worst_ns
+    except WaveformError as error:
+        result["shape_error"] = str(error)
+    result["power_mw"] = measure.supply_power_mw(t, wave["v(vdd)"], wave["i(vdd)"], period, start, stop)
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+def lock_case(setup, fin, args, notes):
+    period = 1.0 / fin
+    bias = bias_point(setup)
+
+    # line at the corner
+    started = time.process_time()
+    pulses, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias)
+    fit = LineFit(pulses)
+    bound = 4 * fit.fine_step()
+    notes.append(fit.notes().rstrip())
+    notes.append(f"run line  transistors, open loop  {len(pulses)} codes  {format_profile(line_profile)}")
+
+    # behavioural settling, long and short
+    settled = {}
+    for side, sign in (("long", 1), ("short", -1)):
+        code = fit.preset(period, sign * 2 * bound)
+        (edges, samples), log = settling_run(setup, fit, fin, args.duty, SETTLE_CYCLES,
+                                             split_code(code), f"settle_{side}")
+        verdict = measure.settling_check(edges["ref"], edges["fb"], samples, period, bound, DECISIONS)
+        settled[side] = verdict
+        predicted = fit.fb_minus_ref(code, period)
+        notes.append(f"run settle_{side}  behavioural fit, logic in d_cosim  preset {split_code(code)} "
+                     f"predicted_fb_ref_ps {predicted * 1e12:.1f} bound_ps {bound * 1e12:.1f}  "
+                     f"locked {verdict.locked} lock_ns {verdict.lock_time * 1e9:.1f} "
+                     f"restart {verdict.restart} worst_ps {verdict.worst_error_s * 1e12:.1f} "
+                     f"lock_code {verdict.lock_code} {verdict.reason}  {format_profile(profile(log))}")
+
+    # transistor cycles from the settled code, a few fine steps long on purpose
+    found = [v.lock_code for v in settled.values() if v.lock_code[0] >= 0]
+    lock = total_code(*found[0]) if found else fit.lock_code(period)
+    start_code = split_code(lock + args.offset)
+    plusargs = [f"+preset_coarse={start_code[0]}", f"+preset_fine={start_code[1]}",
+                "+preset_locked=1", "+preset_step=1"]
+    vvp = compile_logic(setup.folder)
+    deck, extra = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp)
+    log = setup.run("transistor", deck)
+    wave = read_wrdata(setup.folder / "transistor.txt")
+    cycles = transistor_cycles(wave, setup.vdd, fin, args.cycles, extra)
+    correction = cycles["correction"]
+    passed = correction.passed and not cycles["flag_low"] and "shape_error" not in cycles
+    notes.append(f"run transistor  every block on transistors, logic in d_cosim  start {start_code} "
+                 f"(lock {split_code(lock)} + {args.offset})  cycles {args.cycles}  "
+                 f"fb_ref_before_ps {correction.start_error_s * 1e12:.1f} first_move {correction.first_move} "
+                 f"expected {correction.expected} missing {correction.missing_pulses} "
+                 f"locked_flag_low {cycles['flag_low'] if 'locked' in extra else 'not brought out'} "
+                 f"{correction.reason} {cycles.get('shape_error', '')}  {format_profile(profile(log))}")
+    notes.append(f"cpu_s {time.process_time() - started:.0f} (this process; ngspice times above)")
+
+    locked = int(settled["long"].locked and settled["short"].locked and passed)
+    figures = {
+        "locked":         (locked, "settle_long, settle_short and transistor"),
+        "missing_pulses": (correction.missing_pulses, "transistor"),
     }
+    for name in ("duty_pct", "wander_ps", "insertion_ns", "power_mw"):
+        figures[name] = (cycles.get(name, math.nan), "transistor")
+    return figures
 
 
-def carry_point(offset, step, fin):
-    """Frequency near fin at which the lock code lies on a coarse boundary."""
-    boundary = round((0.5 / fin - offset) / step)
-    return 1.0 / (2 * (offset + boundary * step)), boundary
+def format_profile(values):
+    if not values:
+        return "rusage missing"
+    return (f"transient_s {values.get('transient_s', math.nan):.1f} load_s {values.get('load_s', math.nan):.1f} "
+            f"points {values.get('points', math.nan):.0f} iterations {values.get('iterations', math.nan):.0f} "
+            f"rejected {values.get('rejected', math.nan):.0f}")
 
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="closed loop on transistors")
+    parser = argparse.ArgumentParser(description="closed loop: measured line, settling run, transistor cycles")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--fin", type=float, default=None)
     parser.add_argument("--duty", type=float, default=0.30)
-    parser.add_argument("--cycles", type=int, default=24)
-    parser.add_argument("--error-steps", type=int, default=3)
-    parser.add_argument("--case", choices=["preset", "carry", "acquire"], default="preset")
+    parser.add_argument("--cycles", type=int, default=10, help="transistor input cycles from lock")
+    parser.add_argument("--offset", type=int, default=CORE.fine_codes // 8,
+                        help="fine codes the transistor run starts long of the settled code")
+    parser.add_argument("--case", choices=["lock"], default="lock")
     parser.add_argument("--folder", default=None)
     args = parser.parse_args()
     fin = args.fin or float(os.environ.get("SIGNOFF_FIN", "0"))
@@ -143,56 +203,19 @@ def main():
 
     setup = Setup(args.corner, args.folder)
     started = time.time()
-    bias = bias_point(setup)
-    offset, step, shape = calibrate(setup, bias)
-    note = ""
+    notes = [f"case {args.case} corner {setup.corner} fin {fin:.5e} duty {args.duty} core_units {CORE.units} "
+             f"fine_codes {CORE.fine_codes}"]
+    figures = lock_case(setup, fin, args, notes)
+    notes.append(f"wall_s {time.time() - started:.0f}")
+    for name, (value, run) in figures.items():
+        notes.append(f"figure {name} = {float(value):.6g}  from {run}")
+    (setup.folder / "loop_notes.txt").write_text("\n".join(notes) + "\n")
 
-    if args.case == "acquire":
-        # from reset: acquisition, encoder, search
-        wave = closed_loop(setup, bias, fin, args.duty, args.cycles, [])
-        figures_out = acquisition(wave, setup.vdd)
-    else:
-        if args.case == "carry":
-            fin, boundary = carry_point(offset, step, fin)
-            # start long, above the boundary, so that the first decisions cross it downwards
-            coarse, fine = boundary, args.error_steps
-            note = f"carry boundary {boundary} fin_used {fin:.5e} "
-        else:
-            coarse, fine = preset(offset, step, shape, fin, args.error_steps)
-        plusargs = [f"+preset_coarse={coarse}", f"+preset_fine={fine}", "+preset_step=1"]
-        wave = closed_loop(setup, bias, fin, args.duty, args.cycles, plusargs)
-        result = figures(wave, setup.vdd, fin, step)
-        note += (f"preset {coarse} {fine} settle_cycle {result['settle_cycle']} "
-                 f"worst_error_ps {result['worst_error_ps']:.2f} ")
-        names = ("locked", "duty_pct", "wander_ps", "insertion_ns", "power_mw")
-        if args.case == "carry":
-            names = ("locked", "wander_ps")
-        figures_out = {name: result[name] for name in names}
-    elapsed = time.time() - started
-
-    # figures on stdout, the rest in the run folder
-    (setup.folder / "loop_notes.txt").write_text(
-        f"case {args.case} corner {setup.corner} fin {fin:.5e} duty {args.duty} "
-        f"offset_ns {offset * 1e9:.4f} step_ps {step * 1e12:.2f} {note}run_s {elapsed:.0f}\n")
-    for name, value in figures_out.items():
+    for name, (value, _) in figures.items():
         value = float(value)
         if math.isnan(value):
             raise SystemExit(f"{name} could not be measured")
         print(f"{name} = {value:.6g}")
-
-
-def acquisition(wave, vdd):
-    """Pulses at m from the first acquire to done, and whether done came at all."""
-    t = wave["time"]
-    acquire = edge_times(t, wave["v(acquire)"], vdd / 2, "rise", RESET)
-    done = edge_times(t, wave["v(done)"], vdd / 2, "rise", RESET)
-    if acquire.size == 0:
-        raise BenchError("acquisition: the logic never raised acquire")
-    later = done[done > acquire[0]]
-    if later.size == 0:
-        raise BenchError("acquisition: done never rose after acquire")
-    pulses = measure.count_pulses(t, wave["v(xdut.m)"], vdd / 2, acquire[0], later[0])
-    return {"acquire_pulses": pulses, "done_ns": (later[0] - acquire[0]) * 1e9}
 
 
 if __name__ == "__main__":

@@ -2,9 +2,14 @@
 # deck.py  Deck pieces around dcc_core: sources, load, logic
 # ---------------------------------------------------------------------------
 
-from marten.bench import ROOT, BenchError, bus
+import re
+import subprocess
 
-VVP = ROOT / "build" / "rtl" / "loop_logic.vvp"
+from marten.bench import ROOT, BenchError, bus
+from marten.core import CORE, coarse_bits, fine_bits
+
+WRAPPER = ROOT / "benches" / "loop" / "loop_logic.sv"
+LOGIC_FILES = ROOT / "rtl" / "dcc_logic.f"
 
 EDGE = 50e-12            # source edge
 RESET = 3e-9             # reset released after this
@@ -12,8 +17,9 @@ RAMP = 0.5e-9            # supply ramp at start-up
 OUT_LOAD = "300f"        # output pin load
 OUT_WIRE = ("100", "20f")
 
-CODE_OUTPUTS = ([f"coarse{i}" for i in range(32)] + [f"fine{i}" for i in range(16)]
-                + ["load", "load_now", "acquire", "run", "bias_en"])
+CONTROLS = ["load", "load_now", "acquire", "run", "bias_en"]
+CODE_OUTPUTS = ([f"coarse{i}" for i in range(CORE.units)] + [f"fine{i}" for i in range(CORE.fine_bits)]
+                + CONTROLS)
 
 
 def clock_source(vdd, fin, duty, delay):
@@ -48,9 +54,9 @@ def fixture(vdd):
 
 def core_instance():
     return ("xdut clk_in rst_n bias_en run acquire load load_now\n"
-            f"+ {bus('coarse', 32)}\n+ {bus('fine', 16)}\n"
+            f"+ {bus('coarse', CORE.units)}\n+ {bus('fine', CORE.fine_bits)}\n"
             "+ clk_out clk_div4 late seen done\n"
-            f"+ {bus('tdc', 68)}\n+ vdd 0 dcc_core\n")
+            f"+ {bus('tdc', CORE.tdc_bits)}\n+ vdd 0 dcc_core\n")
 
 
 def buffers():
@@ -58,19 +64,86 @@ def buffers():
     return "\n".join(f"xb_{name} {name} l_{name} vddl 0 sg13g2_buf_1" for name in CODE_OUTPUTS) + "\n"
 
 
-def logic_instance(plusargs):
-    """The logic in d_cosim with its bridges; vectors go most significant bit first."""
-    inputs = ["clk_div4", "rst_n", "late", "seen", "done"] + [f"tdc{i}" for i in reversed(range(68))]
-    outputs = ([f"coarse{i}" for i in reversed(range(32))] + [f"fine{i}" for i in reversed(range(16))]
-               + ["load", "load_now", "acquire", "run", "bias_en"])
+# ---------------------------------------------------------------------------
+# Logic in d_cosim
+# ---------------------------------------------------------------------------
+
+def wrapper_ports(path=WRAPPER):
+    """Ports of the loop wrapper in order: (direction, name, width)."""
+    text = re.sub(r"//[^\n]*", "", path.read_text())
+    header = re.search(r"module\s+loop_logic\s*(?:#\s*\((?:[^()]|\([^()]*\))*\))?\s*\((.*?)\);", text, re.S)
+    if not header:
+        raise BenchError(f"{path.name}: no loop_logic port list")
+    ports = []
+    for match in re.finditer(r"(input|output)\s+(?:logic|wire|reg)?\s*(?:\[(\d+)\s*:\s*0\])?\s*(\w+)",
+                             header.group(1)):
+        direction, top, name = match.groups()
+        ports.append((direction, name, int(top) + 1 if top else 1))
+    return ports
+
+
+def logic_nets(ports=None, core=CORE):
+    """Analog nets of the wrapper's input and output vectors, most significant bit first.
+
+    The TDC arrives in chunks of at most 32 bits (the ngspice Icarus shim
+    keeps 32 bits a port); their concatenation in port order is tdc[N-1:0].
+    Outputs other than the codes and controls (a lock flag) come out on
+    their own nets, named l_NAME.
+    """
+    ports = wrapper_ports() if ports is None else ports
+    inputs, outputs, extra = [], [], []
+    tdc_bits, tdc_at = 0, None
+    widths = {"coarse": core.units, "fine": core.fine_bits}
+    for direction, name, width in ports:
+        if direction == "input":
+            if name.startswith("tdc"):
+                if tdc_at is not None and inputs[tdc_at:]:
+                    raise BenchError("wrapper TDC ports are not next to each other")
+                tdc_at = len(inputs) if tdc_at is None else tdc_at
+                tdc_bits += width
+                continue
+            if width != 1:
+                raise BenchError(f"wrapper input {name} is {width} bits wide")
+            inputs.append(name)
+        elif name in widths:
+            if width != widths[name]:
+                raise BenchError(f"wrapper output {name} is {width} bits, the core table says {widths[name]}")
+            outputs += [f"{name}{i}" for i in reversed(range(width))]
+        else:
+            if width != 1:
+                raise BenchError(f"wrapper output {name} is {width} bits wide")
+            outputs.append(name)
+            if name not in CONTROLS:
+                extra.append(name)
+    if tdc_bits != core.tdc_bits:
+        raise BenchError(f"wrapper TDC ports hold {tdc_bits} bits, the core table says {core.tdc_bits}")
+    inputs[tdc_at:tdc_at] = [f"tdc{i}" for i in reversed(range(core.tdc_bits))]
+    return inputs, outputs, extra
+
+
+def compile_logic(folder):
+    """The logic and its loop wrapper for Icarus, built into the run folder."""
+    target = folder / "loop_logic.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "loop_logic",
+                             "-f", str(LOGIC_FILES.relative_to(ROOT)), str(WRAPPER.relative_to(ROOT))],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed on the loop wrapper: " + result.stderr.strip()[-400:])
+    return target
+
+
+def logic_instance(vvp, plusargs, ports=None):
+    """The logic in d_cosim with its bridges; returns the deck lines and the extra outputs."""
+    inputs, outputs, extra = logic_nets(ports)
     lines = [
         f"aadc [{' '.join(inputs)}] [{' '.join('d_' + n for n in inputs)}] to_logic",
         f"alogic [{' '.join('d_' + n for n in inputs)}] [{' '.join('q_' + n for n in outputs)}] logic",
         f"adac [{' '.join('q_' + n for n in outputs)}] [{' '.join('l_' + n for n in outputs)}] to_block",
     ]
-    extra = "".join(f', "{arg}"' for arg in plusargs)
-    lines.append(f'.model logic d_cosim simulation="ivlng" sim_args=["{VVP}"{extra}]')
-    return "\n".join(lines) + "\n" + buffers()
+    arguments = "".join(f', "{arg}"' for arg in plusargs)
+    lines.append(f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"{arguments}]')
+    lines += [f"c_{name} l_{name} 0 5f" for name in extra]
+    return "\n".join(lines) + "\n" + buffers(), extra
 
 
 def pwl(points, vdd):
@@ -95,11 +168,13 @@ def code_sources(vdd, schedule, controls):
     run and bias_en to [(time, bit)].
     """
     lines = []
-    for bit in range(32):
-        points = [(when, coarse > bit) for when, coarse, _ in schedule]
+    coarse = [coarse_bits(c) for _, c, _ in schedule]
+    fine = [fine_bits(f) for _, _, f in schedule]
+    for bit in range(CORE.units):
+        points = [(when, bits[bit]) for (when, _, _), bits in zip(schedule, coarse)]
         lines.append(f"vc{bit} l_coarse{bit} 0 pwl({pwl(points, vdd)})")
-    for bit in range(16):
-        points = [(when, fine > bit) for when, _, fine in schedule]
+    for bit in range(CORE.fine_bits):
+        points = [(when, bits[bit]) for (when, _, _), bits in zip(schedule, fine)]
         lines.append(f"vf{bit} l_fine{bit} 0 pwl({pwl(points, vdd)})")
     for name, points in controls.items():
         lines.append(f"v_{name} l_{name} 0 pwl({pwl(points, vdd)})")

@@ -183,15 +183,7 @@ def lock_check(ref_edges, fb_edges, period, bound, cycles):
     ref_edges = check_edges(ref_edges, "ref edges")
     fb_edges = check_edges(fb_edges, "fb edges")
 
-    # pair ref with nearest fb
-    errors = np.full(ref_edges.size, np.nan)
-    if fb_edges.size:
-        position = np.searchsorted(fb_edges, ref_edges)
-        before = fb_edges[np.maximum(position - 1, 0)] - ref_edges
-        after = fb_edges[np.minimum(position, fb_edges.size - 1)] - ref_edges
-        nearest = np.where(np.abs(before) <= np.abs(after), before, after)
-        paired = np.abs(nearest) < 0.5 * period
-        errors[paired] = nearest[paired]
+    errors = phase_errors(ref_edges, fb_edges, period)
 
     # settling and verdict
     within = np.abs(np.nan_to_num(errors, nan=np.inf)) <= bound
@@ -209,3 +201,138 @@ def lock_check(ref_edges, fb_edges, period, bound, cycles):
     else:
         worst = float(tail[np.argmax(np.abs(tail))])
     return Lock(errors, locked, settling, worst)
+
+
+# ---------------------------------------------------------------------------
+# settling run and transistor cycles
+# ---------------------------------------------------------------------------
+
+class LogicSample(NamedTuple):
+    time: float
+    state: int
+    coarse: int
+    fine: int
+    locked: int
+
+
+class Settling(NamedTuple):
+    locked: int
+    lock_time: float
+    restart: int
+    errors_s: np.ndarray
+    worst_error_s: float
+    lock_code: tuple
+    reason: str
+
+
+class Correction(NamedTuple):
+    passed: int
+    missing_pulses: int
+    first_move: int
+    expected: int
+    start_error_s: float
+    reason: str
+
+
+def phase_errors(ref_edges, fb_edges, period):
+    """fb - ref at each reference edge, nearest feedback edge within half a period, else NaN."""
+    ref_edges = check_edges(ref_edges, "ref edges")
+    fb_edges = check_edges(fb_edges, "fb edges")
+    errors = np.full(ref_edges.size, np.nan)
+    if fb_edges.size:
+        position = np.searchsorted(fb_edges, ref_edges)
+        before = fb_edges[np.maximum(position - 1, 0)] - ref_edges
+        after = fb_edges[np.minimum(position, fb_edges.size - 1)] - ref_edges
+        nearest = np.where(np.abs(before) <= np.abs(after), before, after)
+        paired = np.abs(nearest) < 0.5 * period
+        errors[paired] = nearest[paired]
+    return errors
+
+
+def settling_check(ref_edges, fb_edges, samples, period, bound, decisions=4):
+    """Verdict of a settling run from the logic's own LOCKED flag.
+
+    Locked when the flag rises, stays high to the end of the run (no
+    restart), and every fb - ref over the next `decisions` logic cycles is
+    within +-bound with no feedback pulse missing. The lock code is the
+    code held most often after the flag rose.
+    """
+    if not (period > 0 and bound > 0 and decisions >= 1):
+        raise ValueError("period, bound and decisions must be positive")
+    if len(samples) < 2:
+        raise WaveformError("fewer than two logic samples")
+    ref_edges = check_edges(ref_edges, "ref edges")
+    errors = phase_errors(ref_edges, fb_edges, period)
+    times = np.array([sample.time for sample in samples])
+    if np.any(np.diff(times) <= 0):
+        raise WaveformError("logic samples do not increase in time")
+
+    flags = np.array([sample.locked for sample in samples])
+    rising = np.flatnonzero(flags == 1)
+    if rising.size == 0:
+        return Settling(0, math.nan, 0, errors, math.nan, (-1, -1), "LOCKED never set")
+    first = int(rising[0])
+    restart = int(np.any(flags[first:] == 0))
+    codes = [(sample.coarse, sample.fine) for sample in samples[first:]]
+    lock_code = max(set(codes), key=codes.count)
+    if first + decisions >= len(samples):
+        return Settling(0, times[first], restart, errors, math.nan, lock_code,
+                        "run ends before four decisions after lock")
+
+    window = (ref_edges >= times[first]) & (ref_edges < times[first + decisions])
+    tail = errors[window]
+    if tail.size == 0 or np.any(np.isnan(tail)):
+        return Settling(0, times[first], restart, errors, math.nan, lock_code,
+                        "a feedback pulse is missing after lock")
+    worst = float(tail[np.argmax(np.abs(tail))])
+    within = abs(worst) <= bound
+    reason = "restart after lock" if restart else ("" if within else "pass error beyond bound after lock")
+    return Settling(int(within and not restart), times[first], restart, errors, worst, lock_code, reason)
+
+
+def missing_pulses(input_rises, output_rises, start=None, stop=None):
+    """Input cycles in the window (rise to next rise) with no output rising edge."""
+    input_rises = check_edges(input_rises, "input edges")
+    output_rises = check_edges(output_rises, "output edges")
+    index = np.flatnonzero(in_window(input_rises[:-1], start, stop))
+    if index.size == 0:
+        raise WaveformError("no whole input cycle in the window")
+    begin, end = input_rises[index], input_rises[index + 1]
+    counts = np.searchsorted(output_rises, end) - np.searchsorted(output_rises, begin)
+    return int(np.sum(counts == 0))
+
+
+def code_moves(time, codes):
+    """(time, old, new) at every change of a sampled code trace."""
+    time = np.asarray(time, dtype=float)
+    codes = np.asarray(codes)
+    if time.shape != codes.shape or time.size < 2:
+        raise WaveformError("code trace and time differ in length or are too short")
+    change = np.flatnonzero(codes[1:] != codes[:-1]) + 1
+    return [(float(time[i]), int(codes[i - 1]), int(codes[i])) for i in change]
+
+
+def correction_check(moves, errors_before, missing, start):
+    """Verdict of the transistor cycles: every output pulse there, first move against the error.
+
+    moves are the code changes of the run, errors_before the fb - ref values
+    measured from start until the first move. A line that is long (fb after
+    ref) must be shortened, so the first move after start must have the
+    opposite sign of the error.
+    """
+    moves = [move for move in moves if move[0] > start]
+    errors = np.asarray(errors_before, dtype=float)
+    errors = errors[np.isfinite(errors)]
+    if errors.size == 0:
+        return Correction(0, missing, 0, 0, math.nan, "no fb - ref measured before the first move")
+    error = float(np.mean(errors))
+    expected = -1 if error > 0 else 1
+    if not moves:
+        return Correction(0, missing, 0, expected, error, "the code never moved")
+    first = 1 if moves[0][2] > moves[0][1] else -1
+    reasons = []
+    if first != expected:
+        reasons.append("first correction of the wrong sign")
+    if missing:
+        reasons.append(f"{missing} output pulses missing")
+    return Correction(int(not reasons), missing, first, expected, error, "; ".join(reasons))

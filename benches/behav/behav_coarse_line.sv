@@ -5,31 +5,66 @@
 `timescale 1ps/1ps
 
 module behav_coarse_line #(
-  parameter real HALF_STEP = 52.5,
-  parameter real MIN_WIDTH = 52.5,
-  parameter real CLK_TO_Q  = 112.0
+  parameter int  COARSE_UNITS = 32,
+  parameter int  TDC_BITS     = 68,
+  parameter real HALF_STEP    = 52.5,
+  parameter real MIN_WIDTH    = 52.5,
+  parameter real CLK_TO_Q     = 112.0
 ) (
-  input  logic        m,
-  input  logic        x,
-  input  logic        pass,
-  input  logic        tdc_clk,
-  input  logic [31:0] sel,
-  output logic        a,
-  output logic        b,
-  output logic [67:0] tdc
+  input  logic                    m,
+  input  logic                    x,
+  input  logic                    pass,
+  input  logic                    tdc_clk,
+  input  logic [COARSE_UNITS-1:0] sel,
+  output logic                    a,
+  output logic                    b,
+  output logic [TDC_BITS-1:0]     tdc
 );
 
   localparam int  HISTORY = 16;
   localparam real NEVER   = 1.0e30;
 
+  // Bits after the taps: a, then the fine line's latched edges where the
+  // word has room for them, then x and the pass state.
+  localparam int  A_BIT     = 1 + 2 * COARSE_UNITS;
+  localparam int  EDGE_BITS = TDC_BITS - A_BIT - 3;
+
+  // ---------------------------------------------------------------------------
+  // Delay table
+  // ---------------------------------------------------------------------------
+
+  // m to a at each coarse code, from the line measured at the corner when
+  // the run asks for its table (+line, behav_line.txt in the run folder), else (2c+1) half steps.
+  real m_to_a [COARSE_UNITS];
+
+  initial begin
+    string  path;
+    string  key;
+    int     file, count, coarse, fine;
+    real    value;
+
+    for (int c = 0; c < COARSE_UNITS; c++) m_to_a[c] = (2 * c + 1) * HALF_STEP;
+    if ($test$plusargs("line")) begin
+      path = "behav_line.txt";
+      file = $fopen(path, "r");
+      if (file == 0) $fatal(1, "behav_coarse_line: cannot open %s", path);
+      while (!$feof(file)) begin
+        count = $fscanf(file, "%s %d %d %f\n", key, coarse, fine, value);
+        if (count == 4 && key == "m_to_a" && coarse >= 0 && coarse < COARSE_UNITS)
+          m_to_a[coarse] = value;
+      end
+      $fclose(file);
+    end
+  end
+
   // ---------------------------------------------------------------------------
   // Turning unit
   // ---------------------------------------------------------------------------
 
-  function automatic int turning_unit(input logic [31:0] bits);
-    for (int i = 0; i < 31; i++)
+  function automatic int turning_unit(input logic [COARSE_UNITS-1:0] bits);
+    for (int i = 0; i < COARSE_UNITS - 1; i++)
       if (!bits[i]) return i;
-    return 31;
+    return COARSE_UNITS - 1;
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -62,7 +97,6 @@ module behav_coarse_line #(
     return fall_time[slot] - rise_time[slot] >= MIN_WIDTH;
   endfunction
 
-  // (4c+2) NAND delays from m to a, and one step more to b
   task automatic leave(input int slot, input real delay, input logic level);
     #(delay);
     if (kept(slot)) a = level;
@@ -75,7 +109,7 @@ module behav_coarse_line #(
     code_used[newest] = turning_unit(sel);
     rise_time[newest] = $realtime;
     fall_time[newest] = NEVER;
-    lattice_delay     = (2 * code_used[newest] + 1) * HALF_STEP;
+    lattice_delay     = m_to_a[code_used[newest]];
     fork
       leave(newest, lattice_delay, 1'b1);
     join_none
@@ -107,16 +141,26 @@ module behav_coarse_line #(
     return 1'b0;
   endfunction
 
+  // latched edge at a plus a fraction of a step, held until x falls
+  function automatic logic edge_high(input int index);
+    real now;
+    real offset;
+    now    = $realtime;
+    offset = m_to_a[code_used[newest]] + index * HALF_STEP;
+    return kept(newest) && now >= rise_time[newest] + offset && (x || !pass);
+  endfunction
+
   always @(posedge tdc_clk) begin
-    logic [67:0] sample;
+    logic [TDC_BITS-1:0] sample;
     sample[0] = m;
-    for (int j = 0; j < 32; j++) begin
-      sample[1 + j]  = tap_high(j, 1'b0);
-      sample[33 + j] = tap_high(j, 1'b1);
+    for (int j = 0; j < COARSE_UNITS; j++) begin
+      sample[1 + j]                = tap_high(j, 1'b0);
+      sample[1 + COARSE_UNITS + j] = tap_high(j, 1'b1);
     end
-    sample[65] = a;
-    sample[66] = x;
-    sample[67] = pass;
+    sample[A_BIT] = a;
+    for (int k = 0; k < EDGE_BITS; k++) sample[A_BIT + 1 + k] = edge_high(k);
+    sample[TDC_BITS - 2] = x;
+    sample[TDC_BITS - 1] = pass;
     tdc <= #(CLK_TO_Q) sample;
   end
 

@@ -5,15 +5,17 @@
 `timescale 1ps/1ps
 
 module behav_code_latch #(
-  parameter real CLK_TO_Q = 112.0
+  parameter int  COARSE_UNITS = 32,
+  parameter int  FINE_BITS    = 16,
+  parameter real CLK_TO_Q     = 112.0
 ) (
-  input  logic [31:0] coarse,
-  input  logic [15:0] fine,
-  input  logic        load,
-  input  logic        load_now,
-  input  logic        strobe,
-  output logic [31:0] sel,
-  output logic [15:0] en
+  input  logic [COARSE_UNITS-1:0] coarse,
+  input  logic [FINE_BITS-1:0]    fine,
+  input  logic                    load,
+  input  logic                    load_now,
+  input  logic                    strobe,
+  output logic [COARSE_UNITS-1:0] sel,
+  output logic [FINE_BITS-1:0]    en
 );
 
   initial begin

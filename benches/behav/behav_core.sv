@@ -5,40 +5,50 @@
 `timescale 1ps/1ps
 
 module behav_core #(
-  parameter real STEP     = 105.0,
-  parameter real PASS_MIN = 400.0
+  parameter int  COARSE_UNITS = 32,
+  parameter int  FINE_CODES   = 16,
+  parameter int  FINE_BITS    = 16,
+  parameter int  TDC_BITS     = 68,
+  parameter bit  PAIR_BIT     = 1'b0,
+  parameter real STEP         = 105.0,
+  parameter real PASS_MIN     = 400.0,
+
+  // Gate delays, fitted to steer_tb at the typical corner unless the bench
+  // sets them from the line measured at its corner. T_INV and T_NAND3 are
+  // off the timing path.
+  parameter real T_INV        = 25.0,
+  parameter real T_INVX       = 37.0,
+  parameter real T_NAND2      = 50.0,
+  parameter real T_NAND3      = 60.0,
+  parameter real T_MERGE      = 86.0,
+  parameter real T_GREF       = 50.0,
+  parameter real CLK_TO_Q     = 112.0,
+  parameter real PULSE_DELAY  = 139.0,
+  parameter real PULSE_WIDTH  = 214.0,
+  parameter real Q_RISE       = 112.0,
+  parameter real Q_FALL       = 112.0,
+  parameter real OUT_RISE     = 144.0,
+  parameter real OUT_FALL     = 145.5,
+  parameter real DIV_DELAY    = 112.0
 ) (
-  input  logic        clk_in,
-  input  logic        rst_n,
-  input  logic        bias_en,
-  input  logic        run,
-  input  logic        acquire,
-  input  logic        load,
-  input  logic        load_now,
-  input  logic [31:0] coarse,
-  input  logic [15:0] fine,
-  output logic        clk_out,
-  output logic        clk_div4,
-  output logic        late,
-  output logic        seen,
-  output logic        done,
-  output logic [67:0] tdc
+  input  logic                    clk_in,
+  input  logic                    rst_n,
+  input  logic                    bias_en,
+  input  logic                    run,
+  input  logic                    acquire,
+  input  logic                    load,
+  input  logic                    load_now,
+  input  logic [COARSE_UNITS-1:0] coarse,
+  input  logic [FINE_BITS-1:0]    fine,
+  output logic                    clk_out,
+  output logic                    clk_div4,
+  output logic                    late,
+  output logic                    seen,
+  output logic                    done,
+  output logic [TDC_BITS-1:0]     tdc
 );
 
-  // ---------------------------------------------------------------------------
-  // Delays, typical corner
-  // ---------------------------------------------------------------------------
-
-  // Gate delays are fitted to steer_tb (p_in to m 135 ps, x to m 137 ps,
-  // p_in to ref 88 ps, x to fb 86 ps). T_INV and T_NAND3 are off the
-  // timing path and estimated.
   localparam real HALF_STEP = STEP / 2.0;
-  localparam real T_INV     = 25.0;
-  localparam real T_INVX    = 37.0;
-  localparam real T_NAND2   = 50.0;
-  localparam real T_NAND3   = 60.0;
-  localparam real T_MERGE   = 86.0;
-  localparam real CLK_TO_Q  = 112.0;
 
   // The interpolator takes what is left of the pass at code 0 after the
   // recirculation gate, the merge and one turn of the lattice.
@@ -48,17 +58,20 @@ module behav_core #(
   // Nets
   // ---------------------------------------------------------------------------
 
-  logic        p_in, x, a, b, m, ref_pulse, fb, pass, strobe, tdc_clk, q;
-  logic        vbp, vbn, up, dn;
-  logic [31:0] sel;
-  logic [15:0] en;
+  logic                    p_in, x, a, b, m, ref_pulse, fb, pass, strobe, tdc_clk, q;
+  logic                    vbp, vbn, up, dn;
+  logic [COARSE_UNITS-1:0] sel;
+  logic [FINE_BITS-1:0]    en;
 
   // ---------------------------------------------------------------------------
   // Blocks
   // ---------------------------------------------------------------------------
 
   // pulse source and steering
-  behav_pulse_gen u_pulse (
+  behav_pulse_gen #(
+    .DELAY (PULSE_DELAY),
+    .WIDTH (PULSE_WIDTH)
+  ) u_pulse (
     .clk_in (clk_in),
     .p_in   (p_in)
   );
@@ -69,6 +82,7 @@ module behav_core #(
     .T_NAND2  (T_NAND2),
     .T_NAND3  (T_NAND3),
     .T_MERGE  (T_MERGE),
+    .T_GREF   (T_GREF),
     .CLK_TO_Q (CLK_TO_Q)
   ) u_steer (
     .p_in    (p_in),
@@ -88,8 +102,10 @@ module behav_core #(
 
   // coarse lattice with its TDC
   behav_coarse_line #(
-    .HALF_STEP (HALF_STEP),
-    .CLK_TO_Q  (CLK_TO_Q)
+    .COARSE_UNITS (COARSE_UNITS),
+    .TDC_BITS     (TDC_BITS),
+    .HALF_STEP    (HALF_STEP),
+    .CLK_TO_Q     (CLK_TO_Q)
   ) u_coarse (
     .m       (m),
     .x       (x),
@@ -103,7 +119,9 @@ module behav_core #(
 
   // codes, loaded together on the strobe
   behav_code_latch #(
-    .CLK_TO_Q (CLK_TO_Q)
+    .COARSE_UNITS (COARSE_UNITS),
+    .FINE_BITS    (FINE_BITS),
+    .CLK_TO_Q     (CLK_TO_Q)
   ) u_latch (
     .coarse   (coarse),
     .fine     (fine),
@@ -116,10 +134,15 @@ module behav_core #(
 
   // interpolator and its bias
   behav_fine_line #(
-    .INTRINSIC (FINE_INTRINSIC)
+    .COARSE_UNITS (COARSE_UNITS),
+    .FINE_CODES   (FINE_CODES),
+    .FINE_BITS    (FINE_BITS),
+    .PAIR_BIT     (PAIR_BIT),
+    .STEP         (STEP),
+    .INTRINSIC    (FINE_INTRINSIC)
   ) u_fine (
     .a   (a),
-    .b   (b),
+    .sel (sel),
     .en  (en),
     .vbp (vbp),
     .vbn (vbn),
@@ -146,7 +169,8 @@ module behav_core #(
   );
 
   behav_toggle_flop #(
-    .CLK_TO_Q (CLK_TO_Q)
+    .RISE_DELAY (Q_RISE),
+    .FALL_DELAY (Q_FALL)
   ) u_toggle (
     .m     (m),
     .pass  (pass),
@@ -154,13 +178,16 @@ module behav_core #(
     .q     (q)
   );
 
-  behav_out_buffer u_out (
+  behav_out_buffer #(
+    .RISE_DELAY (OUT_RISE),
+    .FALL_DELAY (OUT_FALL)
+  ) u_out (
     .q       (q),
     .clk_out (clk_out)
   );
 
   behav_clock_div4 #(
-    .CLK_TO_Q (CLK_TO_Q)
+    .CLK_TO_Q (DIV_DELAY)
   ) u_div (
     .clk_in   (clk_in),
     .rst_n    (rst_n),

@@ -53,6 +53,7 @@ module behav_steer #(
   parameter real T_NAND2  = 25.0,
   parameter real T_NAND3  = 35.0,
   parameter real T_MERGE  = 25.0,
+  parameter real T_GREF   = 25.0,
   parameter real CLK_TO_Q = 112.0
 ) (
   input  logic p_in,
@@ -111,7 +112,7 @@ module behav_steer #(
 
   // matched input and reference gates
   behav_steer_nand2 #(T_NAND2)   u_gin    (p_in, admit, gin_b);
-  behav_steer_nand2 #(T_NAND2)   u_gref   (p_in, tie_high, ref_b);
+  behav_steer_nand2 #(T_GREF)    u_gref   (p_in, tie_high, ref_b);
   behav_steer_inv   #(T_INVX)    u_ref    (ref_b, \ref );
 
   // TDC clock

@@ -4,7 +4,11 @@
 
 `timescale 1ps/1ps
 
-module behav_tb;
+module behav_tb #(
+  parameter int COARSE_UNITS = 32,
+  parameter int FINE_BITS    = 16,
+  parameter int TDC_BITS     = 68
+);
 
   // ---------------------------------------------------------------------------
   // Settings
@@ -32,11 +36,11 @@ module behav_tb;
   logic        rst_n    = 1'b1;
   logic        bus_clk  = 1'b0;
   logic        clk_out, clk_div4, late, seen, done;
-  logic [67:0] tdc;
+  logic [TDC_BITS-1:0] tdc;
   logic [7:0]  bus_rdata;
 
-  logic [31:0] coarse,   coarse_d   = '0;
-  logic [15:0] fine,     fine_d     = '0;
+  logic [COARSE_UNITS-1:0] coarse,   coarse_d   = '0;
+  logic [FINE_BITS-1:0]    fine,     fine_d     = '0;
   logic        load,     load_d     = 1'b0;
   logic        load_now, load_now_d = 1'b0;
   logic        acquire,  acquire_d  = 1'b0;

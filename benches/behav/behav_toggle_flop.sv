@@ -5,7 +5,8 @@
 `timescale 1ps/1ps
 
 module behav_toggle_flop #(
-  parameter real CLK_TO_Q = 112.0
+  parameter real RISE_DELAY = 112.0,
+  parameter real FALL_DELAY = 112.0
 ) (
   input  logic m,
   input  logic pass,
@@ -17,8 +18,11 @@ module behav_toggle_flop #(
 
   // set by the input pulse (pass low), reset by the recirculated one
   always @(posedge m)
-    if (rst_n) q <= #(CLK_TO_Q) ~pass;
+    if (rst_n) begin
+      if (!pass) q <= #(RISE_DELAY) 1'b1;
+      else       q <= #(FALL_DELAY) 1'b0;
+    end
 
-  always @(negedge rst_n) q <= #(CLK_TO_Q) 1'b0;
+  always @(negedge rst_n) q <= #(FALL_DELAY) 1'b0;
 
 endmodule

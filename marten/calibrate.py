@@ -1,0 +1,270 @@
+# ---------------------------------------------------------------------------
+# calibrate.py  Line measured at a few codes, and its fit
+# ---------------------------------------------------------------------------
+
+from typing import NamedTuple
+
+import numpy as np
+
+from marten.bench import BenchError
+from marten.core import CORE, split_code, total_code
+from marten.deck import bias_point, code_sources, core_instance, fixture, preset_bias
+from marten.line import PASS_ESTIMATE, input_clock, plan, pulse_windows, schedule
+from marten.waveform import WaveformError, edge_times, read_wrdata
+
+TMAX = "40p"           # max step, about 50 a cycle at 500 MHz
+PROBES = ["clk_in", "clk_out", "clk_div4", "xdut.p_in", "xdut.m", "xdut.a", "xdut.x",
+          "xdut.ref", "xdut.fb", "xdut.q"]
+
+# Fixed segments of the clock path, each the mean over every measured pulse
+SEGMENTS = ("clk_to_m", "clk_to_ref", "x_to_m", "x_to_fb", "pulse_width",
+            "m_to_q_rise", "m_to_q_fall", "q_to_out_rise", "q_to_out_fall", "clk_to_div4")
+
+
+class Pulse(NamedTuple):
+    coarse: int
+    fine: int
+    passes: float            # m to m, P0 to P1
+    m_to_a: float
+    a_to_x: float
+    segments: dict
+
+
+# ---------------------------------------------------------------------------
+# Codes to measure
+# ---------------------------------------------------------------------------
+
+def codes_near_lock(corner, fin, core=CORE):
+    """Coarse code below the estimated lock, its fine quarters, and the next two coarse codes."""
+    offset, step = PASS_ESTIMATE.get(corner, PASS_ESTIMATE["slow"])
+    coarse = int((0.5 / fin - offset) / step)
+    coarse = min(max(coarse, 1), core.units - 3)
+    quarter = core.fine_codes // 4
+    return [(coarse, 0), (coarse, quarter), (coarse, 2 * quarter), (coarse, 3 * quarter),
+            (coarse + 1, 0), (coarse + 2, 0)]
+
+
+# ---------------------------------------------------------------------------
+# Waveform to pulses
+# ---------------------------------------------------------------------------
+
+def _first(edges, after, name, code):
+    later = edges[edges > after]
+    if later.size == 0:
+        raise WaveformError(f"code {code}: no {name} edge after {after:.4e} s")
+    return float(later[0])
+
+
+def pulses(wave, vdd, order, edges, running_end):
+    """Delays of every pulse of an open-loop run, one pulse a code."""
+    level = vdd / 2
+    t = wave["time"]
+    rise = {name: edge_times(t, wave[f"v({name})"], level, "rise") for name in PROBES}
+    fall = {name: edge_times(t, wave[f"v({name})"], level, "fall") for name in PROBES}
+
+    result = []
+    for code, (start, stop) in zip(order, pulse_windows(edges, running_end)):
+        inside = lambda e: e[(e >= start) & (e < stop)]                  # noqa: E731
+        m = inside(rise["xdut.m"])
+        if m.size != 2:
+            raise BenchError(f"code {code}: {m.size} pulses at m, two expected")
+        clock = _first(rise["clk_in"], start - 1e-12, "clk_in", code)
+        p0, p1 = m
+        a1 = _first(rise["xdut.a"], p0, "a", code)
+        x1 = _first(rise["xdut.x"], a1, "x", code)
+        a2 = _first(rise["xdut.a"], p1, "a", code)
+        x2 = _first(rise["xdut.x"], a2, "x", code)
+        fb = _first(rise["xdut.fb"], x2, "fb", code)
+        p_rise = _first(rise["xdut.p_in"], clock, "p_in", code)
+        p_fall = _first(fall["xdut.p_in"], p_rise, "p_in", code)
+        q_rise = _first(rise["xdut.q"], p0, "q", code)
+        q_fall = _first(fall["xdut.q"], p1, "q", code)
+        segments = {
+            "clk_to_m":      p0 - clock,
+            "clk_to_ref":    _first(rise["xdut.ref"], clock, "ref", code) - clock,
+            "x_to_m":        p1 - x1,
+            "x_to_fb":       fb - x2,
+            "pulse_width":   p_fall - p_rise,
+            "m_to_q_rise":   q_rise - p0,
+            "m_to_q_fall":   q_fall - p1,
+            "q_to_out_rise": _first(rise["clk_out"], q_rise, "clk_out", code) - q_rise,
+            "q_to_out_fall": _first(fall["clk_out"], q_fall, "clk_out", code) - q_fall,
+        }
+        divider = rise["clk_div4"][(rise["clk_div4"] > clock) & (rise["clk_div4"] < clock + 1.5e-9)]
+        if divider.size:
+            segments["clk_to_div4"] = float(divider[0]) - clock
+        result.append(Pulse(code[0], code[1], p1 - p0, a1 - p0, x1 - a1, segments))
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Fit
+# ---------------------------------------------------------------------------
+
+class LineFit:
+    """Pass, lattice and interpolator delays at every code from a few measured ones.
+
+    The lattice delay (m to a) is piecewise linear in the coarse code through
+    the measured coarse codes and extended with the end slopes. The
+    interpolator's shape over a coarse step is measured at one coarse code
+    and carried to the others in proportion to their own coarse step.
+    """
+
+    def __init__(self, measured, core=CORE):
+        self.core = core
+        self.measured = list(measured)
+        if not self.measured:
+            raise BenchError("line fit: no measured pulse")
+
+        # lattice
+        plain = {}
+        for pulse in self.measured:
+            if pulse.fine == 0:
+                plain.setdefault(pulse.coarse, []).append(pulse)
+        if len(plain) < 2:
+            raise BenchError("line fit: fewer than two coarse codes at fine 0")
+        self.coarse_codes = np.array(sorted(plain), dtype=float)
+        self.lattice = np.array([np.mean([p.m_to_a for p in plain[c]]) for c in sorted(plain)])
+        if np.any(np.diff(self.lattice) <= 0):
+            raise BenchError("line fit: lattice delay does not grow with the coarse code")
+        self.fine_zero = float(np.mean([p.a_to_x for group in plain.values() for p in group]))
+
+        # interpolator shape at the coarse code with the most fine codes
+        counts = {}
+        for pulse in self.measured:
+            counts[pulse.coarse] = counts.get(pulse.coarse, 0) + 1
+        self.shape_coarse = max((c for c in counts if c + 1 in plain and c in plain),
+                                key=lambda c: counts[c], default=None)
+        if self.shape_coarse is None:
+            raise BenchError("line fit: no fine sweep with its next coarse code")
+        base = np.mean([p.passes for p in plain[self.shape_coarse]])
+        local = np.mean([p.passes for p in plain[self.shape_coarse + 1]]) - base
+        points = {0: 0.0, core.fine_codes: 1.0}
+        for pulse in self.measured:
+            if pulse.coarse == self.shape_coarse and pulse.fine:
+                points[pulse.fine] = (pulse.passes - base) / local
+        self.shape_codes = np.array(sorted(points), dtype=float)
+        self.shape = np.array([points[f] for f in sorted(points)])
+        if np.any(np.diff(self.shape) <= 0):
+            raise BenchError("line fit: fine codes not monotonic at coarse "
+                             f"{self.shape_coarse}: {np.round(self.shape, 3).tolist()}")
+
+        # fixed segments
+        self.segments = {}
+        for name in SEGMENTS:
+            values = [p.segments[name] for p in self.measured if name in p.segments]
+            if not values:
+                raise BenchError(f"line fit: segment {name} never measured")
+            self.segments[name] = float(np.mean(values))
+
+    # -- delays ---------------------------------------------------------------
+
+    def m_to_a(self, coarse):
+        c, d = self.coarse_codes, self.lattice
+        if coarse <= c[0]:
+            return float(d[0] + (coarse - c[0]) * (d[1] - d[0]) / (c[1] - c[0]))
+        if coarse >= c[-1]:
+            return float(d[-1] + (coarse - c[-1]) * (d[-1] - d[-2]) / (c[-1] - c[-2]))
+        return float(np.interp(coarse, c, d))
+
+    def coarse_step(self, coarse):
+        return self.m_to_a(coarse + 1) - self.m_to_a(coarse)
+
+    def a_to_x(self, coarse, fine):
+        fraction = float(np.interp(fine, self.shape_codes, self.shape))
+        return self.fine_zero + fraction * self.coarse_step(coarse)
+
+    def passes(self, coarse, fine):
+        return self.m_to_a(coarse) + self.a_to_x(coarse, fine) + self.segments["x_to_m"]
+
+    def fine_step(self):
+        """Nominal fine step near the measured codes: local coarse step over the codes a step."""
+        return self.coarse_step(self.shape_coarse) / self.core.fine_codes
+
+    def detector_offset(self):
+        """fb - ref less 2L - T, from the input, return, reference and feedback paths."""
+        s = self.segments
+        return (s["clk_to_m"] - s["x_to_m"]) - (s["clk_to_ref"] - s["x_to_fb"])
+
+    def fb_minus_ref(self, code, period):
+        coarse, fine = split_code(code, self.core)
+        return 2 * self.passes(coarse, fine) + self.detector_offset() - period
+
+    def codes(self):
+        top = total_code(*split_code(10 ** 6, self.core), self.core)
+        return range(top + 1)
+
+    # -- presets --------------------------------------------------------------
+
+    def lock_code(self, period):
+        """Delay code whose fb - ref is nearest zero."""
+        return min(self.codes(), key=lambda code: abs(self.fb_minus_ref(code, period)))
+
+    def preset(self, period, error):
+        """Code nearest lock whose fb - ref is at least |error| on the side of error's sign."""
+        if error > 0:
+            found = [code for code in self.codes() if self.fb_minus_ref(code, period) >= error]
+            code = min(found) if found else None
+        else:
+            found = [code for code in self.codes() if self.fb_minus_ref(code, period) <= error]
+            code = max(found) if found else None
+        if code is None:
+            raise BenchError(f"no code with fb - ref beyond {error * 1e12:.1f} ps at this period")
+        return code
+
+    def notes(self):
+        lines = [f"line_fit shape_coarse {self.shape_coarse} fine_zero_ps {self.fine_zero * 1e12:.2f} "
+                 f"fine_step_ps {self.fine_step() * 1e12:.3f} "
+                 f"detector_offset_ps {self.detector_offset() * 1e12:.2f}"]
+        for code, delay in zip(self.coarse_codes, self.lattice):
+            lines.append(f"line_fit m_to_a {int(code)} {delay * 1e12:.2f} ps")
+        for code, value in zip(self.shape_codes, self.shape):
+            lines.append(f"line_fit shape {int(code)} {value:.4f}")
+        for name, value in self.segments.items():
+            lines.append(f"line_fit {name} {value * 1e12:.2f} ps")
+        for pulse in self.measured:
+            lines.append(f"line_measured {pulse.coarse} {pulse.fine} pass_ps {pulse.passes * 1e12:.2f} "
+                         f"fit_ps {self.passes(pulse.coarse, pulse.fine) * 1e12:.2f}")
+        return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Transistor run
+# ---------------------------------------------------------------------------
+
+def measure_line(setup, order, bias=None, name="calibrate", start=None):
+    """Open-loop run of the whole core at the given codes; returns the pulses and the run's profile."""
+    vdd = setup.vdd
+    bias = bias or bias_point(setup)
+    kwargs = {} if start is None else {"start": start}
+    _, edges, running_end = plan(setup.corner, order, **kwargs)
+    code_times, controls, _, _ = schedule(order, edges, running_end, idle_steps=False)
+    deck = "\n".join([
+        "line at a few codes, open loop",
+        setup.header(), setup.cells(), fixture(vdd),
+        input_clock(vdd, edges),
+        core_instance(), code_sources(vdd, code_times, controls), preset_bias(vdd, *bias),
+        ".option method=trap klu",
+        f".tran 2p {running_end:.4e} 0 {TMAX}",
+        ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {name}.txt " + " ".join(f"v({probe})" for probe in PROBES),
+        ".endc", ".end", ""])
+    log = setup.run(name, deck)
+    wave = read_wrdata(setup.folder / f"{name}.txt")
+    return pulses(wave, vdd, order, edges, running_end), profile(log)
+
+
+def profile(log):
+    """Transient time, load time, time points and iterations from ngspice's rusage."""
+    keys = {"Transient analysis time": "transient_s", "Transient load time": "load_s",
+            "Transient timepoints": "points", "Transient iterations": "iterations",
+            "Rejected timepoints": "rejected"}
+    found = {}
+    for line in log.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in keys:
+            try:
+                found[keys[name.strip()]] = float(value)
+            except ValueError:
+                pass
+    return found
