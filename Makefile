@@ -11,7 +11,7 @@ VVP      := $(BUILD)/rtl/loop_logic.vvp
 CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all demo check test test-python test-rtl signoff tables rtl line loop behav clean
+.PHONY: all demo check test test-python test-rtl signoff tables rtl line loop behav settle-full clean
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -35,12 +35,38 @@ tables:
 # Benches
 # ---------------------------------------------------------------------------
 
-demo: rtl
-	$(PYTHON) benches/loop.py --corner typical --fin 300e6 --folder $(BUILD)/demo/300
-	$(PYTHON) benches/loop.py --corner typical --fin 500e6 --folder $(BUILD)/demo/500
+# Both typical points at once, figures side by side
+demo:
+	mkdir -p $(BUILD)/demo
+	@$(PYTHON) benches/loop.py --corner typical --fin 300e6 --folder $(BUILD)/demo/300 \
+	    > $(BUILD)/demo/300.out 2>&1 & first=$$!; \
+	$(PYTHON) benches/loop.py --corner typical --fin 500e6 --folder $(BUILD)/demo/500 \
+	    > $(BUILD)/demo/500.out 2>&1; second=$$?; \
+	wait $$first; first=$$?; \
+	printf '%-40s %s\n' "typical 300 MHz" "typical 500 MHz"; \
+	pr -m -t -w 82 $(BUILD)/demo/300.out $(BUILD)/demo/500.out; \
+	test $$first -eq 0 -a $$second -eq 0
 
-loop: rtl
+loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --fin $(FIN) --folder $(BUILD)/loop/$(CORNER)_$(FIN)
+
+# Whole settling run on transistors at the six loop points, two at a time
+SETTLE := $(BUILD)/settle-full
+
+settle-full:
+	mkdir -p $(SETTLE)
+	printf '%s\n\n%s\n%s\n' "# Full transistor settling runs" \
+	    "| Corner | Input | Preset | Final code | Locked | Judged by | CPU |" \
+	    "|---|---|---|---|---|---|---|" > $(SETTLE)/results.md
+	@for corner in typical slow fast; do \
+	    for fin in 300e6 500e6; do \
+	        $(PYTHON) benches/loop.py --case settle --cycles 64 --corner $$corner --fin $$fin \
+	            --folder $(SETTLE)/$${corner}_$$fin --results $(SETTLE)/results.md \
+	            > $(SETTLE)/$${corner}_$$fin.out 2>&1 & \
+	    done; \
+	    wait; \
+	done
+	cat $(SETTLE)/results.md
 
 line:
 	$(PYTHON) benches/line.py --corner $(CORNER) --folder $(BUILD)/line/$(CORNER)

@@ -41,7 +41,7 @@ def transistor_deck(setup, bias, fin, duty, cycles, plusargs, vvp, extra_lines="
     vdd = setup.vdd
     stop = RESET + (cycles + 1) / fin
     logic, extra = logic_instance(vvp.name, plusargs)
-    probes = ["v(clk_in)", "v(clk_out)", "v(xdut.ref)", "v(xdut.fb)", "v(xdut.m)", "v(vdd)", "i(vdd)",
+    probes = ["v(clk_in)", "v(clk_out)", "v(clk_div4)", "v(xdut.ref)", "v(xdut.fb)", "v(xdut.m)", "v(vdd)", "i(vdd)",
               "v(l_load_now)", "v(l_acquire)", "v(l_run)", "v(l_bias_en)", "v(done)", "v(xdut.vbn)"]
     probes += [f"v(l_coarse{i})" for i in range(CORE.units)] + [f"v(l_fine{i})" for i in range(CORE.fine_bits)]
     probes += [f"v(l_{name})" for name in extra]
@@ -116,17 +116,26 @@ def transistor_cycles(wave, vdd, fin, cycles, extra):
 # Cases
 # ---------------------------------------------------------------------------
 
-def lock_case(setup, fin, args, notes):
-    period = 1.0 / fin
+def carry_frequency(fit, fin):
+    """Input frequency near fin whose lock code lies on a coarse boundary."""
+    boundary = max(round(fit.lock_code(1.0 / fin) / CORE.fine_codes), 1)
+    period = 2 * fit.passes(boundary, 0) + fit.detector_offset()
+    return 1.0 / period, boundary
+
+
+def lock_case(setup, fin, args, notes, carry=False):
     bias = bias_point(setup)
 
     # line at the corner
-    started = time.process_time()
     pulses, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias)
     fit = LineFit(pulses)
     bound = 4 * fit.fine_step()
     notes.append(fit.notes().rstrip())
     notes.append(f"run line  transistors, open loop  {len(pulses)} codes  {format_profile(line_profile)}")
+    if carry:
+        fin, boundary = carry_frequency(fit, fin)
+        notes.append(f"carry  boundary {boundary}  fin_used {fin:.6e}")
+    period = 1.0 / fin
 
     # behavioural settling, long and short
     settled = {}
@@ -162,7 +171,6 @@ def lock_case(setup, fin, args, notes):
                  f"expected {correction.expected} missing {correction.missing_pulses} "
                  f"locked_flag_low {cycles['flag_low'] if 'locked' in extra else 'not brought out'} "
                  f"{correction.reason} {cycles.get('shape_error', '')}  {format_profile(profile(log))}")
-    notes.append(f"cpu_s {time.process_time() - started:.0f} (this process; ngspice times above)")
 
     locked = int(settled["long"].locked and settled["short"].locked and passed)
     figures = {
@@ -171,7 +179,151 @@ def lock_case(setup, fin, args, notes):
     }
     for name in ("duty_pct", "wander_ps", "insertion_ns", "power_mw"):
         figures[name] = (cycles.get(name, math.nan), "transistor")
+    if carry:
+        return {name: figures[name] for name in ("locked", "wander_ps")}
     return figures
+
+
+def acquire_case(setup, fin, args, notes):
+    """From reset, with the bias starting from 0 V: acquisition pulses and the bias start-up."""
+    vdd = setup.vdd
+    vbn_final, _ = bias_point(setup)
+    vvp = compile_logic(setup.folder)
+    deck, _ = transistor_deck(setup, None, fin, args.duty, args.cycles, [], vvp, with_bias=False)
+    log = setup.run("transistor", deck)
+    wave = read_wrdata(setup.folder / "transistor.txt")
+    t = wave["time"]
+    level = vdd / 2
+
+    enable = edge_times(t, wave["v(l_bias_en)"], level, "rise")
+    vbn = wave["v(xdut.vbn)"]
+    if enable.size == 0:
+        raise BenchError("acquisition: the logic never enabled the bias")
+    # settled from the last sample outside 2% of the operating point; never
+    # settled by the end of the run leaves the figure out
+    outside = np.flatnonzero((t > enable[0]) & (np.abs(vbn - vbn_final) > 0.02 * vbn_final))
+    if outside.size == 0:
+        settled = enable[0]
+    elif outside[-1] + 1 < t.size and t[-1] - t[outside[-1]] > 2 / fin:
+        settled = t[outside[-1] + 1]
+    else:
+        settled = math.nan
+
+    acquire = edge_times(t, wave["v(l_acquire)"], level, "rise", RESET)
+    done = edge_times(t, wave["v(done)"], level, "rise", RESET)
+    pulses, done_ns = math.nan, math.nan
+    if acquire.size:
+        later = done[done > acquire[0]]
+        if later.size:
+            pulses = measure.count_pulses(t, wave["v(xdut.m)"], level, acquire[0], later[0])
+            done_ns = (later[0] - acquire[0]) * 1e9
+    notes.append(f"run transistor  every block on transistors, logic in d_cosim, from reset, bias from 0 V  "
+                 f"vbn_final {vbn_final:.4f} V  bias_en_ns {enable[0] * 1e9:.2f}  "
+                 f"acquire_ns {acquire[0] * 1e9 if acquire.size else math.nan:.2f}  done_after_ns {done_ns:.2f}  "
+                 f"{format_profile(profile(log))}")
+    return {
+        "acquire_pulses": (pulses, "transistor"),
+        "bias_settle_ns": ((settled - enable[0]) * 1e9, "transistor"),
+    }
+
+
+def stuck_case(setup, fin, args, notes):
+    """m pushed high with the recirculation gate open, from lock; input cycles until the output recovers."""
+    vdd = setup.vdd
+    period = 1.0 / fin
+    bias = bias_point(setup)
+    pulses, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias)
+    notes.append(f"run line  transistors, open loop  {len(pulses)} codes  {format_profile(line_profile)}")
+    fit = LineFit(pulses)
+    lock = split_code(fit.lock_code(period))
+    plusargs = [f"+preset_coarse={lock[0]}", f"+preset_fine={lock[1]}", "+preset_locked=1", "+preset_step=1"]
+
+    # The push starts as the first pass leaves m, while the recirculation gate
+    # is open, and lasts one and a half passes, so that x is high before it ends
+    # and the loop holds m high by itself.
+    first = RESET + (LEAD_CYCLES + 1) * period
+    begin = first + fit.segments["clk_to_m"] + fit.segments["pulse_width"] + 20e-12
+    end = begin + 1.5 * fit.passes(*lock)
+    push = (f"* push on m through the source's own edges\n"
+            f"ipush 0 xdut.m pwl(0 0 {begin:.4e} 0 {begin + 50e-12:.4e} 3m {end:.4e} 3m "
+            f"{end + 50e-12:.4e} 0)\n")
+    vvp = compile_logic(setup.folder)
+    deck, _ = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp, push)
+    log = setup.run("transistor", deck)
+    wave = read_wrdata(setup.folder / "transistor.txt")
+    t = wave["time"]
+    level = vdd / 2
+
+    m = wave["v(xdut.m)"]
+    after = (t > end + 50e-12) & (t < end + 50e-12 + period)
+    stuck = int(np.all(m[after] > level))
+    clock = edge_times(t, wave["v(clk_in)"], level, "rise", end)
+    out_rise = edge_times(t, wave["v(clk_out)"], level, "rise")
+    recovered = math.nan
+    for index in range(clock.size - 4):
+        if measure.missing_pulses(clock, out_rise, clock[index], clock[index + 3]) == 0:
+            recovered = index
+            break
+    notes.append(f"run transistor  every block on transistors, logic in d_cosim  lock {lock}  "
+                 f"push_ns {begin * 1e9:.3f} to {end * 1e9:.3f}  stuck {stuck}  "
+                 f"recovery_cycles {recovered}  {format_profile(profile(log))}")
+    return {
+        "stuck": (stuck, "transistor"),
+        "recovery_cycles": (recovered, "transistor"),
+    }
+
+
+def settle_case(setup, fin, args, notes):
+    """The whole settling run on transistors, from a preset twice the lock bound long."""
+    vdd = setup.vdd
+    period = 1.0 / fin
+    bias = bias_point(setup)
+    pulses, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias)
+    notes.append(f"run line  transistors, open loop  {len(pulses)} codes  {format_profile(line_profile)}")
+    fit = LineFit(pulses)
+    bound = 4 * fit.fine_step()
+    code = split_code(fit.preset(period, 2 * bound))
+    plusargs = [f"+preset_coarse={code[0]}", f"+preset_fine={code[1]}", f"+preset_step={CORE.search_step}"]
+    vvp = compile_logic(setup.folder)
+    deck, extra = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp)
+    log = setup.run("transistor", deck)
+    wave = read_wrdata(setup.folder / "transistor.txt")
+    t = wave["time"]
+    level = vdd / 2
+
+    ref = edge_times(t, wave["v(xdut.ref)"], level, "rise", RESET)
+    fb = edge_times(t, wave["v(xdut.fb)"], level, "rise", RESET)
+    codes = decode_codes(wave, vdd)
+    if "locked" in extra:
+        ticks = edge_times(t, wave["v(clk_div4)"], level, "rise", RESET)
+        flag = wave["v(l_locked)"]
+        samples = [measure.LogicSample(tick, 0, *split_code(codes[np.searchsorted(t, tick)]),
+                                       int(np.interp(tick, t, flag) > level)) for tick in ticks]
+        verdict = measure.settling_check(ref, fb, samples, period, bound, DECISIONS)
+        locked, how = verdict.locked, f"LOCKED flag, {verdict.reason or 'held'}"
+    else:
+        verdict = measure.lock_check(ref, fb, period, bound, 16)
+        locked, how = verdict.locked, "fb - ref over the last 16 cycles (the wrapper brings out no LOCKED flag)"
+    moves = len(measure.code_moves(t, codes))
+    notes.append(f"run transistor  every block on transistors, logic in d_cosim, full settling  preset {code}  "
+                 f"final {split_code(codes[-1])}  code_moves {moves}  locked {locked} by {how}  "
+                 f"{format_profile(profile(log))}")
+    return {"locked": (locked, "transistor, full settling")}
+
+
+def record(path, setup, fin, notes, outcome):
+    """One row of the settling table, written in one piece so that two runs can share the file."""
+    detail = next((line for line in notes if line.startswith("run transistor")), "")
+
+    def field(key):
+        return detail.partition(key + " ")[2].partition("  ")[0]
+
+    words = " ".join(notes).split()
+    cpu = sum(float(words[i + 1]) for i, word in enumerate(words[:-1]) if word == "transient_s")
+    row = (f"| {setup.corner} | {fin / 1e6:.0f} MHz | {field('preset')} | {field('final')} | {outcome} | "
+           f"{field('by')} | {cpu / 60:.1f} min |\n")
+    with open(path, "a") as handle:
+        handle.write(row)
 
 
 def format_profile(values):
@@ -194,8 +346,9 @@ def main():
     parser.add_argument("--cycles", type=int, default=10, help="transistor input cycles from lock")
     parser.add_argument("--offset", type=int, default=CORE.fine_codes // 8,
                         help="fine codes the transistor run starts long of the settled code")
-    parser.add_argument("--case", choices=["lock"], default="lock")
+    parser.add_argument("--case", choices=["lock", "carry", "acquire", "stuck", "settle"], default="lock")
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--results", default=None, help="table to which the settling run adds its row")
     args = parser.parse_args()
     fin = args.fin or float(os.environ.get("SIGNOFF_FIN", "0"))
     if not fin:
@@ -205,17 +358,32 @@ def main():
     started = time.time()
     notes = [f"case {args.case} corner {setup.corner} fin {fin:.5e} duty {args.duty} core_units {CORE.units} "
              f"fine_codes {CORE.fine_codes}"]
-    figures = lock_case(setup, fin, args, notes)
+    case = {"lock": lock_case, "acquire": acquire_case, "stuck": stuck_case, "settle": settle_case,
+            "carry": lambda *rest: lock_case(*rest, carry=True)}[args.case]
+    try:
+        figures = case(setup, fin, args, notes)
+    except Exception as error:
+        # The recorded runs keep their failures too.
+        if args.results:
+            record(args.results, setup, fin, notes, f"failed: {error}")
+        raise
+    if args.results:
+        record(args.results, setup, fin, notes, figures["locked"][0])
     notes.append(f"wall_s {time.time() - started:.0f}")
     for name, (value, run) in figures.items():
         notes.append(f"figure {name} = {float(value):.6g}  from {run}")
     (setup.folder / "loop_notes.txt").write_text("\n".join(notes) + "\n")
 
+    # A figure that could not be measured is left out, so its row fails.
+    unmeasured = []
     for name, (value, _) in figures.items():
         value = float(value)
         if math.isnan(value):
-            raise SystemExit(f"{name} could not be measured")
+            unmeasured.append(name)
+            continue
         print(f"{name} = {value:.6g}")
+    if unmeasured:
+        raise SystemExit("could not be measured: " + ", ".join(unmeasured))
 
 
 if __name__ == "__main__":
