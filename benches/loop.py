@@ -76,7 +76,11 @@ def transistor_cycles(wave, vdd, fin, cycles, extra):
     loaded = edge_times(t, wave["v(l_load_now)"], level, "fall", RESET)
     if loaded.size == 0:
         raise BenchError("transistor run: the wrapper never placed the preset code (no load_now)")
-    after = clock[clock > loaded[0]]
+    # The pulse that entered before the preset was loaded can be lost in a
+    # line with no turning unit and leave the pass state one pass behind, so
+    # the first input pulse after the load only re-establishes it and the
+    # ten cycles start with the next one.
+    after = clock[clock > loaded[0]][1:]
     if after.size < cycles + 1:
         raise BenchError(f"transistor run: {after.size - 1} whole input cycles after the preset, "
                          f"{cycles} needed")
@@ -84,13 +88,15 @@ def transistor_cycles(wave, vdd, fin, cycles, extra):
 
     out_rise = edge_times(t, wave["v(clk_out)"], level, "rise")
     missing = measure.missing_pulses(clock, out_rise, start, stop - 0.5 * period)
-    ref = edge_times(t, wave["v(xdut.ref)"], level, "rise", start, stop)
-    fb = edge_times(t, wave["v(xdut.fb)"], level, "rise", start - 0.5 * period, stop + 0.5 * period)
+    # The first decision may already judge the cycle in which the preset was
+    # loaded, so the error before the first move is taken from there.
+    ref = edge_times(t, wave["v(xdut.ref)"], level, "rise", loaded[0], stop)
+    fb = edge_times(t, wave["v(xdut.fb)"], level, "rise", loaded[0] - 0.5 * period, stop + 0.5 * period)
     errors = measure.phase_errors(ref, fb, period)
     codes = decode_codes(wave, vdd)
     moves = [move for move in measure.code_moves(t, codes) if move[0] > start]
     first_move = moves[0][0] if moves else stop
-    before = errors[ref < first_move - period]
+    before = errors[ref < first_move - 0.5 * period]
     correction = measure.correction_check(moves, before, missing, start)
 
     flag_low = 0

@@ -12,7 +12,11 @@ from marten.deck import bias_point, code_sources, core_instance, fixture, preset
 from marten.line import PASS_ESTIMATE, input_clock, plan, pulse_windows, schedule
 from marten.waveform import WaveformError, edge_times, read_wrdata
 
-TMAX = "40p"           # max step, about 50 a cycle at 500 MHz
+# Open loop, so the step only needs to resolve the edges, which the truncation
+# error control does by itself. The first pulse enters once load_now has
+# placed the first code.
+TMAX = "80p"
+START = 2.5e-9
 PROBES = ["clk_in", "clk_out", "clk_div4", "xdut.p_in", "xdut.m", "xdut.a", "xdut.x",
           "xdut.ref", "xdut.fb", "xdut.q"]
 
@@ -232,12 +236,11 @@ class LineFit:
 # Transistor run
 # ---------------------------------------------------------------------------
 
-def measure_line(setup, order, bias=None, name="calibrate", start=None):
+def measure_line(setup, order, bias=None, name="calibrate", start=START):
     """Open-loop run of the whole core at the given codes; returns the pulses and the run's profile."""
     vdd = setup.vdd
     bias = bias or bias_point(setup)
-    kwargs = {} if start is None else {"start": start}
-    _, edges, running_end = plan(setup.corner, order, **kwargs)
+    _, edges, running_end = plan(setup.corner, order, start=start)
     code_times, controls, _, _ = schedule(order, edges, running_end, idle_steps=False)
     deck = "\n".join([
         "line at a few codes, open loop",

@@ -19,13 +19,13 @@ from marten.waveform import edge_times, read_wrdata      # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description="lock transient of one loop run")
-    parser.add_argument("folder", help="loop bench run folder holding loop.txt")
+    parser.add_argument("folder", help="loop bench run folder holding transistor.txt")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--title", default="")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
 
-    wave = read_wrdata(pathlib.Path(args.folder) / "loop.txt")
+    wave = read_wrdata(pathlib.Path(args.folder) / "transistor.txt")
     t = wave["time"]
     level = args.vdd / 2
     ref = edge_times(t, wave["v(xdut.ref)"], level, "rise")
