@@ -14,9 +14,12 @@ from marten.waveform import WaveformError, edge_times, read_wrdata
 
 # Open loop, so the step only needs to resolve the edges, which the truncation
 # error control does by itself. The first pulse enters once load_now has
-# placed the first code.
+# placed the first code, and the pulses follow each other with a smaller
+# margin on the pass estimate than the line bench's, because these codes lie
+# near the lock code where the estimate is closest.
 TMAX = "80p"
 START = 2.5e-9
+MARGIN = 1.15
 PROBES = ["clk_in", "clk_out", "clk_div4", "xdut.p_in", "xdut.m", "xdut.a", "xdut.x",
           "xdut.ref", "xdut.fb", "xdut.q"]
 
@@ -240,14 +243,16 @@ def measure_line(setup, order, bias=None, name="calibrate", start=START):
     """Open-loop run of the whole core at the given codes; returns the pulses and the run's profile."""
     vdd = setup.vdd
     bias = bias or bias_point(setup)
-    _, edges, running_end = plan(setup.corner, order, start=start)
+    _, edges, running_end = plan(setup.corner, order, start=start, margin=MARGIN)
     code_times, controls, _, _ = schedule(order, edges, running_end, idle_steps=False)
     deck = "\n".join([
         "line at a few codes, open loop",
         setup.header(), setup.cells(), fixture(vdd),
         input_clock(vdd, edges),
         core_instance(), code_sources(vdd, code_times, controls), preset_bias(vdd, *bias),
-        ".option method=trap klu",
+        "* trtol as ngspice sets it for the loop runs with the logic's bridges: at its",
+        "* default of 7 the loop's fb - ref came out 40 ps later at the same code",
+        ".option method=trap klu trtol=1",
         f".tran 2p {running_end:.4e} 0 {TMAX}",
         ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
         f"wrdata {name}.txt " + " ".join(f"v({probe})" for probe in PROBES),

@@ -24,17 +24,17 @@ PASS_ESTIMATE = {"typical": (0.55e-9, 0.19e-9), "slow": (0.80e-9, 0.27e-9), "fas
 # Input edges and codes
 # ---------------------------------------------------------------------------
 
-def estimate(corner, coarse, fine, core=CORE):
+def estimate(corner, coarse, fine, margin=1.3, core=CORE):
     offset, step = PASS_ESTIMATE.get(corner, PASS_ESTIMATE["slow"])
-    return 1.3 * (offset + (coarse + fine / core.fine_codes) * step)
+    return margin * (offset + (coarse + fine / core.fine_codes) * step)
 
 
-def plan(corner, order, start=START, core=CORE):
+def plan(corner, order, start=START, margin=1.3, core=CORE):
     """Input edges (one a code) and the end of the last code's second pass."""
     edges, when = [], start
     for coarse, fine in order:
         edges.append(when)
-        when += 2 * estimate(corner, coarse, fine, core) + GAP + 0.3e-9
+        when += 2 * estimate(corner, coarse, fine, margin, core) + GAP + 0.3e-9
     return order, edges, when
 
 
