@@ -110,8 +110,13 @@ def transistor_cycles(wave, vdd, fin, cycles, extra):
     try:
         result["duty_pct"] = measure.duty_cycle(t, clk_out, level, start, stop).mean_pct
         result["wander_ps"] = measure.high_time_wander_ps(t, clk_out, level, start, stop)
-        result["insertion_ns"] = measure.insertion_delay(t, wave["v(clk_in)"], clk_out, level,
-                                                         start, stop - 0.5 * period).worst_ns
+        # cycles without an output pulse are counted as missing, not timed
+        inputs = clock[(clock >= start) & (clock < stop - 0.5 * period)]
+        following = out_rise[np.minimum(np.searchsorted(out_rise, inputs), out_rise.size - 1)]
+        timed = (following > inputs) & (following < inputs + period)
+        if not np.any(timed):
+            raise WaveformError("no input cycle in the window has an output pulse")
+        result["insertion_ns"] = float(np.max(following[timed] - inputs[timed])) * 1e9
     except WaveformError as error:
         result["shape_error"] = str(error)
     result["power_mw"] = measure.supply_power_mw(t, wave["v(vdd)"], wave["i(vdd)"], period, start, stop)
@@ -244,10 +249,11 @@ def stuck_case(setup, fin, args, notes):
     lock = split_code(fit.lock_code(period))
     plusargs = [f"+preset_coarse={lock[0]}", f"+preset_fine={lock[1]}", "+preset_locked=1", "+preset_step=1"]
 
-    # The push starts as the first pass leaves m, while the recirculation gate
-    # is open, and lasts one and a half passes, so that x is high before it ends
-    # and the loop holds m high by itself.
-    first = RESET + (LEAD_CYCLES + 1) * period
+    # The push starts as an input pulse leaves m and lasts one and a half
+    # passes, so that x is high when it ends and, with the recirculation gate
+    # open, the loop holds m high by itself. The clock buffer ahead of clk_in
+    # is taken as 100 ps.
+    first = RESET + (LEAD_CYCLES + 1) * period + 100e-12
     begin = first + fit.segments["clk_to_m"] + fit.segments["pulse_width"] + 20e-12
     end = begin + 1.5 * fit.passes(*lock)
     push = (f"* push on m through the source's own edges\n"

@@ -277,8 +277,9 @@ def test_transistor_cycles_short_line_expects_up():
 
 def test_transistor_cycles_missing_pulse_counted():
     wave = synthetic_run(move=-1, skip_output=3 * NS + 6 * PERIOD)
-    correction = loop.transistor_cycles(wave, VDD, FIN, 10, [])["correction"]
-    assert correction.missing_pulses == 1 and correction.passed == 0
+    result = loop.transistor_cycles(wave, VDD, FIN, 10, [])
+    assert result["correction"].missing_pulses == 1 and result["correction"].passed == 0
+    assert result["insertion_ns"] == pytest.approx(0.8, abs=0.01)
 
 
 def test_transistor_cycles_without_preset_fails():
