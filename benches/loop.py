@@ -109,7 +109,10 @@ def transistor_cycles(wave, vdd, fin, cycles, extra):
     clk_out = wave["v(clk_out)"]
     try:
         result["duty_pct"] = measure.duty_cycle(t, clk_out, level, start, stop).mean_pct
-        result["wander_ps"] = measure.high_time_wander_ps(t, clk_out, level, start, stop)
+        # Wander is taken once the first correction has reached the line, so
+        # that it holds the dither alone and not the offset placed on purpose.
+        steady = first_move + period if moves else start
+        result["wander_ps"] = measure.high_time_wander_ps(t, clk_out, level, min(steady, stop - 3 * period), stop)
         # cycles without an output pulse are counted as missing, not timed
         inputs = clock[(clock >= start) & (clock < stop - 0.5 * period)]
         following = out_rise[np.minimum(np.searchsorted(out_rise, inputs), out_rise.size - 1)]
