@@ -191,8 +191,10 @@ def lock_case(setup, fin, args, notes, carry=False):
         "locked":         (locked, "settle_long, settle_short and transistor"),
         "missing_pulses": (correction.missing_pulses, "transistor"),
     }
-    for name in ("duty_pct", "wander_ps", "insertion_ns", "power_mw"):
-        figures[name] = (cycles.get(name, math.nan), "transistor")
+    windows = {"duty_pct": "all ten cycles", "wander_ps": "cycles after the first correction",
+               "insertion_ns": "cycles with their output pulse", "power_mw": "all ten cycles"}
+    for name, window in windows.items():
+        figures[name] = (cycles.get(name, math.nan), f"transistor, {window}")
     if carry:
         return {name: figures[name] for name in ("locked", "wander_ps")}
     return figures
