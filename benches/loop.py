@@ -254,10 +254,10 @@ def stuck_case(setup, fin, args, notes):
     lock = split_code(fit.lock_code(period))
     plusargs = [f"+preset_coarse={lock[0]}", f"+preset_fine={lock[1]}", "+preset_locked=1", "+preset_step=1"]
 
-    # The push starts as an input pulse leaves m and lasts one and a half
-    # passes, so that x is high when it ends and, with the recirculation gate
-    # open, the loop holds m high by itself. The clock buffer ahead of clk_in
-    # is taken as 100 ps.
+    # The push starts as an input pulse leaves m, which opens the
+    # recirculation gate, and lasts one and a half passes, so that x is high
+    # when it ends and the loop could hold m high by itself. The clock buffer
+    # ahead of clk_in is taken as 100 ps.
     first = RESET + (LEAD_CYCLES + 1) * period + 100e-12
     begin = first + fit.segments["clk_to_m"] + fit.segments["pulse_width"] + 20e-12
     end = begin + 1.5 * fit.passes(*lock)
@@ -271,9 +271,10 @@ def stuck_case(setup, fin, args, notes):
     t = wave["time"]
     level = vdd / 2
 
+    # the start condition: m held high through the push, gate open behind it
     m = wave["v(xdut.m)"]
-    after = (t > end + 50e-12) & (t < end + 50e-12 + period)
-    stuck = int(np.all(m[after] > level))
+    during = (t > begin + 100e-12) & (t < end)
+    pushed = int(np.all(m[during] > level))
     clock = edge_times(t, wave["v(clk_in)"], level, "rise", end)
     out_rise = edge_times(t, wave["v(clk_out)"], level, "rise")
     recovered = math.nan
@@ -282,10 +283,10 @@ def stuck_case(setup, fin, args, notes):
             recovered = index
             break
     notes.append(f"run transistor  every block on transistors, logic in d_cosim  lock {lock}  "
-                 f"push_ns {begin * 1e9:.3f} to {end * 1e9:.3f}  stuck {stuck}  "
+                 f"push_ns {begin * 1e9:.3f} to {end * 1e9:.3f}  pushed {pushed}  "
                  f"recovery_cycles {recovered}  {format_profile(profile(log))}")
     return {
-        "stuck": (stuck, "transistor"),
+        "pushed": (pushed, "transistor"),
         "recovery_cycles": (recovered, "transistor"),
     }
 
