@@ -257,12 +257,13 @@ def stuck_case(setup, fin, args, notes):
     # The push starts as an input pulse leaves m, which opens the
     # recirculation gate, and lasts one and a half passes, so that x is high
     # when it ends and the loop could hold m high by itself. The clock buffer
-    # ahead of clk_in is taken as 100 ps.
+    # ahead of clk_in is taken as 100 ps. At 3 mA the push took m to 2.2 V,
+    # above the supply, so it is held to 1 mA.
     first = RESET + (LEAD_CYCLES + 1) * period + 100e-12
     begin = first + fit.segments["clk_to_m"] + fit.segments["pulse_width"] + 20e-12
     end = begin + 1.5 * fit.passes(*lock)
     push = (f"* push on m through the source's own edges\n"
-            f"ipush 0 xdut.m pwl(0 0 {begin:.4e} 0 {begin + 50e-12:.4e} 3m {end:.4e} 3m "
+            f"ipush 0 xdut.m pwl(0 0 {begin:.4e} 0 {begin + 50e-12:.4e} 1m {end:.4e} 1m "
             f"{end + 50e-12:.4e} 0)\n")
     vvp = compile_logic(setup.folder)
     deck, _ = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp, push)
