@@ -88,8 +88,11 @@ def compile_behav(folder, params, core=CORE):
 # ---------------------------------------------------------------------------
 
 def settling_deck(setup, vvp, fin, duty, cycles, plusargs):
+    # The Icarus shim keeps whole picoseconds and stops the run with a time
+    # reversal when an input edge falls between two of them, so the period
+    # is rounded to a whole picosecond.
     vdd = setup.vdd
-    period = 1.0 / fin
+    period = round(1e12 / fin) * 1e-12
     stop = RESET + (cycles + 1) * period
     arguments = "".join(f', "{arg}"' for arg in plusargs)
     return "\n".join([
