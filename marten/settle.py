@@ -116,7 +116,8 @@ def settling_deck(setup, vvp, fin, duty, cycles, plusargs):
         "cload clk_out 0 300f",
         "clock locked_out 0 5f",
         ".option method=trap",
-        f".tran 5p {stop:.4e} 0 20p uic",
+        "* a 20 ps step limit let the Icarus shim see a time reversal at some periods",
+        f".tran 5p {stop:.4e} 0 10p uic",
         ".control", "run", "rusage all", ".endc", ".end", ""])
 
 
