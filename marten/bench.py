@@ -20,8 +20,8 @@ CORNERS = {
     "fast":    ("ff", 1.26, -40, "bcs"),
 }
 
-LEAVES = ["pulse_gen", "steer", "lattice_unit", "dflop", "fine_line", "bias_ref",
-          "pfd", "toggle_flop", "out_buffer", "clock_div4"]
+LEAVES = ["pulse_gen", "steer", "lattice_unit", "dflop", "tdc_flop", "code_bit", "fine_line",
+          "bias_ref", "pfd", "toggle_flop", "out_buffer", "clock_div4"]
 PARENTS = ["coarse_line", "code_latch", "dcc_core"]
 
 PASSIVE = {"typ": ("res_typ", "cap_typ"), "wcs": ("res_wcs", "cap_wcs"), "bcs": ("res_bcs", "cap_bcs")}

@@ -29,7 +29,7 @@ REVISIONS = {
 
 # The revision that analog/dcc_core.sp and rtl/ implement. Every bench takes
 # its widths and encodings from here.
-REVISION = 1
+REVISION = 2
 CORE = REVISIONS[REVISION]
 
 
