@@ -167,7 +167,8 @@ with what the design does about each.
 ======================================
 
 Closing the loop, first on behavioural blocks and then on transistors, found
-the cases below. Each is open and stands on the pending list.
+the cases below. Their status after revision 2 is given at the end of
+section 4.
 
 .. list-table::
    :header-rows: 1
@@ -213,3 +214,174 @@ the cases below. Each is open and stands on the pending list.
      - Not fixed. The decision sees the code of two cycles before at that
        corner.
      - Loop bench at the slow corner (pending).
+
+4 Review after the first closed loop
+====================================
+
+The first closed loop was reviewed from its netlists, its benches and the
+waveforms of a whole sign-off run, and the revised plan was read once more.
+The findings are F1 to F13 and G1 to G5. The table below gives, for each,
+the fix in the design and the bench case that covers it. Figures are from
+the block testbenches on the schematic (benches/blocks/blocks.toml, run with
+signoff sim at each corner) unless another run is named. A finding that is
+open stands on the pending list with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - F1
+     - The fine line did not interpolate: its steps grew from 4.9 to
+       26.2 ps at the slow corner.
+     - serious
+     - Fixed. A current-starved tri-state interpolator over half a coarse
+       step, 32 codes a step, with the pair picked by the top fine bit.
+       Largest step 8.77, 6.08 and 5.00 ps (slow, typical, fast), split
+       28.2, 29.6 and 28.2, ramp 1.62, 1.39 and 1.18 times the span.
+     - fine_line_tb; line bench split and monotonic at every corner.
+   * - F2
+     - The interpolator's delay followed the pulse width, and P0 and P1
+       differ in width.
+     - serious
+     - Fixed. a, h and b are latched into edges at the fine line's input
+       and cleared with its precharge. From 155 to 300 ps of pulse width no
+       code moves by more than 1.88 ps at the fast corner.
+     - fine_line_tb at two widths.
+   * - F3
+     - The code loaded on the strobe's trailing edge, after the next P0 had
+       entered, and P1 was lost at the first coarse change.
+     - serious
+     - Partly fixed. code_latch loads both codes once per request, sel on
+       the first pass leaving a and en on it reaching x. sel0 still settles
+       4 to 116 ps after P1 reaches unit 0 at codes 0 and 1 (open).
+     - code_latch_tb margins; line bench loads in flight; the loop's
+       missing output pulses.
+   * - F4
+     - One lost feedback pulse left up set and every later reference paired
+       with the previous feedback pulse.
+     - serious
+     - Fixed for pairing and sign: steer's clear resets the detector as P1
+       enters m, and a feedback pulse after its reference reads late. A lost
+       second pass still corrupts two decisions at the typical and fast
+       corners (open).
+     - pfd_tb short start, late feedback by 0.6 ns and lost pulse cases.
+   * - F5
+     - fb carried more gates than ref, a systematic 8.5 to 23 ps of high
+       time.
+     - serious
+     - Detector fixed: dummy gates on ref, offset 0.05, 0.89 and 0.02 ps
+       (typical, slow, fast). The steering gates still differ by 5 to 11 ps
+       against 4 ps (open).
+     - pfd_tb offset_ps and gate_error_ps; duty at every loop point.
+   * - F6
+     - Lock from reset took 76 input cycles: the search started up to 16
+       fine steps long.
+     - serious
+     - Fixed in the logic: fine start from the encoder's remainder and the
+       timeline counted from reset release. The start is within 4 fine
+       steps except while the pulse is between x and m, where no tap can
+       follow it (up to 9.4 steps).
+     - logic bench (lock within 16 logic cycles); model bench lock rows.
+   * - F7
+     - Relock after a 100 C drift took up to 80 input cycles.
+     - serious
+     - Fixed in the logic: search step 8 unless the coarse code is
+       unchanged, acquisition from four codes above the kept code, kept code
+       valid only from LOCKED.
+     - logic bench (relock within 8 logic cycles); model bench relock row.
+   * - F8
+     - Tracking with a decision a cycle late swung over three codes and
+       still declared LOCKED.
+     - serious
+     - Fixed: one decision held after every move in tracking, loss of lock
+       after six moves in one direction.
+     - logic bench with a code latency of 1 and 2 logic cycles; wander at
+       every loop point.
+   * - F9
+     - The loop bench's lock figure could pass a frozen logic.
+     - serious
+     - Fixed: locked needs the logic's LOCKED flag, the pass error within
+       bound over four decisions and no restart, from presets at least twice
+       the bound away, and on transistors one output pulse an input cycle
+       and a first correction of the right sign.
+     - loop bench; tests/test_loop.py (a frozen logic fails).
+   * - F10
+     - The logic's own testbench could not fail the specification's rows.
+     - serious
+     - Fixed: a cocotb bench on Icarus with the model's plant, bounds from
+       reset release and standby exit, sweeps of frequency, corner lines,
+       drift and code latency, calibration failures and register accesses.
+     - logic bench (rows logic_bench and logic_reset).
+   * - F11
+     - bias_ref took 58 to 93 ns to settle, most of the lock budget.
+     - serious
+     - Fixed on the schematic: a start-up boost from matched copies of the
+       reference settles vbn and vbp in 6.5, 8.7 and 5.1 ns (typical, slow,
+       fast). Under mismatch vbp took up to 42 ns in 12 of 16 samples (open).
+     - bias_ref_tb; loop bench case acquire from reset without the bias
+       preset.
+   * - F12
+     - The clock monitor's time-out equalled a heartbeat at 300 MHz, and
+       codes were overwritten while disabled.
+     - moderate
+     - Fixed: a time-out of 192 bus cycles, clock_lost sticky until
+       written, codes kept while disabled.
+     - logic bench cases (stopped clock, registers).
+   * - F13
+     - CI took 38.7 minutes on eight cores; 32 units and 68 TDC flops made
+       a third of the loop's devices.
+     - serious
+     - Fixed in the line: 16 units and a 13-device TDC flop take
+       coarse_line from 2,166 to 1,009 devices, and the code latch from 878
+       to 500. The CI time is in the README.
+     - .ci/run's printed CPU time.
+   * - G1
+     - Relock with the coarse code unchanged kept a fine code 26 steps from
+       the target.
+     - serious
+     - Fixed in the logic: the kept fine code is used only within four
+       codes of the encoder's remainder.
+     - logic bench (kept fine code at one end, target at the other); model
+       bench relock cases.
+   * - G2
+     - With the fine line drawn, the pass at code 0 at the slow corner would
+       exceed 1.0 ns.
+     - serious
+     - Open. The fine line with its latch takes 0.364 ns at the slow corner
+       against 0.31 ns, because the ramp that the fast corner needs forces a
+       long ramp at the slow corner.
+     - fine_line_tb delay_code0_ns; line bench pass_min_ns.
+   * - G3
+     - CI did not fit 200 core-minutes.
+     - serious
+     - The loop rows take the two-run form at every corner (line measured
+       in the run, behavioural settling run, ten transistor cycles), and the
+       full settling runs and sweeps are make targets.
+     - .ci/run's printed CPU time.
+   * - G4
+     - After an upward frequency step the strobe vanished and no code
+       loaded.
+     - serious
+     - Fixed at the typical and fast corners: the code loads once over 2L - T
+       from -0.6 to +0.6 ns. At the slow corner and 500 MHz with 2L - T of
+       +0.3 and +0.6 ns the load came one period late (open).
+     - code_latch_tb; line bench loads in flight; model case of the step
+       from 300 to 360 MHz.
+   * - G5
+     - No tap saw the pulse in the fine line for 51 to 104 ps of each pass.
+     - serious
+     - Fixed: TDC flops on the fine line's latched edges la, lh and lb,
+       which stay high until its precharge. Neighbouring taps overlap by at
+       least 13.4 ps at every corner.
+     - coarse_line_tb TDC scan; line bench TDC case over two passes.
+
+The project's own findings L1 to L4 close as follows. L1 is fixed by the
+detector's clear (pfd_tb, short start). L2 is the short-code margin of F3 and
+stays open with it. L3 is fixed, because the code latch no longer depends on
+the strobe's width. L4 is replaced by the tracking hold of F8. S1 is fixed by
+steer's second-pass-due bit (steer_tb, seven of seven due passes sent to fb).

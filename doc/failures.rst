@@ -127,3 +127,147 @@ Loop bench, lock bound in the wrong quantity
    step. The bench held fb - ref to two fine steps, but fb - ref is 2L - T,
    twice the pass error, and lock is defined on the pass error. The bound on
    fb - ref is now four fine steps (two of pass error).
+
+3 Revision 2
+============
+
+The entries below were met while the blocks, the logic and the benches were
+rebuilt after the review of the first closed loop. Each names the testbench
+that showed it, on the schematic.
+
+fine_line, too slow from a to x
+   The first interpolator took 0.43 to 0.63 ns from a to x at the slow
+   corner (fine_line_tb), against 0.31 ns. Three stages stood between a and
+   the slices and a NOR detector judged a slow ramp. The latch node now
+   drives the slices, the pair select sits in the set stack and the slices
+   charge the summing node: 0.364 ns, still over the budget (open).
+
+fine_line, dead time at the summing node
+   The bias device next to the summing node added 65 ps while the switch
+   node charged. The bias device was moved to vdd and the switches to the
+   summing node.
+
+fine_line, late pair select
+   A minimum pair-select inverter at the top of the set stack had its gate
+   pulled down by the latch, and pair 0 set 9 ps late. Local buffers were
+   added and the select device moved to vss.
+
+fine_line, LSB at 0.7 of its value
+   Each slice had parallel early and late paths, so the late edge added
+   current to every slice. Each slice now has one path at a time, selected
+   by its enable and the local inverse.
+
+fine_line, low codes compressed
+   A low-trip detector decided before the late edge at the fast corner. A
+   balanced detector replaced it, and the ramp is judged to its decision.
+
+fine_line, output width over the corners
+   A width delay of weak pmos devices spread by two over the corners (158 ps
+   at the fast corner, below 1.2 coarse steps). The pull-up now runs through
+   a kit rppd resistor, with the pull-down bypassing it.
+
+fine_line, code 16 before code 15
+   a and h carried unequal loads while switching, and code 16 came 2 ps
+   before code 15. A dummy drain on a and an en15 select device of 2.3 um
+   restored the order.
+
+coarse_line, late replicas
+   A folded passing unit as the replica put h 27 ps and b 30 ps late
+   (coarse_line_tb, typical), because a carries about three times the load
+   of a return node. The replicas are now four NAND2 stages, the first pair
+   skewed for rising edges, sized by simulation.
+
+coarse_line, TDC clock runt
+   tdc_clk reached the flops as a 0.9 V runt at the typical corner (0.28 V
+   at the slow corner) through three branches and a half-width driver. It
+   now has four branches of at most ten flops and a 6.72/3.36 um driver.
+
+tdc_flop, setup plus clock-to-q
+   The first sizing gave 282 ps at the slow corner (tdc_flop_tb). A 0.84 um
+   series pmos pair with the clock device at the rail and a wider precharge
+   stack give 242 ps, against 250 ps.
+
+code_latch, bit written at its own output
+   The output driver's pull-up held q near 0.3 V and the old value returned
+   when the enable closed (code_latch_tb). A clocked inverter now drives q,
+   with weak hold devices.
+
+code_latch, late arming
+   Arming took four to five stages after a rose, so the load window opened
+   after the first pass had left a. take_b is now set from a in one AOI21.
+
+code_latch, overloaded a_b
+   About 10 um of gate on the a_b inverter kept P1 at a from registering,
+   the latch stayed transparent and the codes followed load at once. The
+   inverter was widened and the slow enables moved to a later copy of a.
+
+code_latch, fine enables never loaded
+   A window taken from x alone closed before the 40 fF enable line had
+   switched. The window is now latched and closes when P1 reaches a.
+
+code_latch, first pass window too short (open)
+   sel0 settles 4 to 116 ps after P1 reaches unit 0 at every corner
+   (code_latch_tb, codes 0 and 1), because the first pass leaving a and P1
+   entering m are only 125 to 245 ps apart. At the slow corner and 500 MHz
+   with 2L - T of +0.3 and +0.6 ns the load also came one period late.
+
+steer, first too late
+   first rose 173 ps after m, later than P0 reaching a at code 0
+   (steer_tb). It is now taken from the input gate as well as the latch.
+
+steer, stale pass state in reset
+   The pass and due flops kept their state in reset while m was held high.
+   They now clear at their outputs on rst_n.
+
+bias_ref, start-up step at turn-off
+   Start-up copies switched at their gates onto vbn, and vbn fell 50 mV when
+   they turned off (bias_ref_tb), because the resistor and diode copies
+   never switch at the same instant. Self-contained copies now drive vbn and
+   vbp through transmission gates, opened over 5 ns by an RC timer.
+
+bias_ref, charge kick
+   A sharp turn-off of the gates kicked vbp by 5.3 mV. Equal nmos and pmos
+   widths on each node and 5 ns gate ramps from long-channel drivers fixed
+   it.
+
+Logic, endless search at a code latency of two
+   With the code acting two logic cycles late, stale decisions left the
+   search nine steps off and six moves restarted the same stale search
+   (logic bench). After six moves the search now restarts at step 8, with a
+   decision held after every move.
+
+Logic, relock in nine logic cycles
+   A register stage after the synchroniser of the configuration added one
+   cycle to relock (logic bench). The synchronised configuration is used in
+   the cycle that its toggle arrives.
+
+Logic, load held high over consecutive moves
+   During the search the code moves every logic cycle, so a registered load
+   stayed high, and the code latch, which arms only after seeing load low,
+   would have loaded the first code only. load is now a pulse over the first
+   half of each logic cycle that presents a code.
+
+Model bench, encoder start off by a pass
+   The model's encoder fell back to the nearest TDC word without its pass
+   bit and matched the second pass: 325 fine steps off at 350 MHz. The pass
+   bit is now part of the match.
+
+Model bench, bias preset at the wrong temperature
+   The drift relock read 82 cycles because the bias was preset at the
+   corner's temperature in the drifted run. The bias point is now taken at
+   each temperature.
+
+Loop bench, preset before reset
+   d_cosim raised rst_n at time 0, so the preset codes were forced into a
+   logic that was never reset and the line stayed silent. The preset now
+   waits for a real reset, and the clock runs through reset.
+
+Loop bench, line measured at another tolerance
+   The logic's bridges make ngspice cut trtol to 1. The line measurement ran
+   at the default of 7 and read the same code 40 ps later in fb - ref, so the
+   behavioural lock came out one code low. The line run uses trtol=1 too.
+
+Loop bench, first transistor pulse lost
+   The pulse that entered before the preset load left the pass state one
+   pass behind, and one output pulse was missing. The ten cycles now start at
+   the second input pulse after the load.
