@@ -11,7 +11,7 @@ VVP      := $(BUILD)/rtl/loop_logic.vvp
 CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all demo check test test-python test-rtl signoff tables rtl line loop behav settle-full clean
+.PHONY: all demo check test test-python test-rtl signoff tables rtl line line-full loop behav settle-full clean
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -70,6 +70,13 @@ settle-full:
 
 line:
 	$(PYTHON) benches/line.py --corner $(CORNER) --folder $(BUILD)/line/$(CORNER)
+
+# Every fine code at every coarse code, one deck a coarse code
+LINE_FULL := $(BUILD)/line-full
+
+line-full:
+	mkdir -p $(LINE_FULL)
+	$(PYTHON) benches/line.py --corner $(CORNER) --folder $(LINE_FULL)/$(CORNER) --full $(LINE_FULL)/$(CORNER).md
 
 # Behavioural closed loop: Icarus cases, then the deck with the logic in d_cosim
 BEHAV := $(wildcard benches/behav/behav_*.sv)

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# line.py  Delay line: pass at each code, carry, idle code steps
+# line.py  Delay line: passes, idle steps, loads in flight, TDC
 # ---------------------------------------------------------------------------
 
 import argparse
 import pathlib
+import re
 import sys
 import time
 
@@ -12,92 +13,296 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import numpy as np                                                       # noqa: E402
 
-from marten import measure                                               # noqa: E402
-from marten.bench import Setup                                          # noqa: E402
-from marten.deck import (bias_point, code_sources, core_instance,        # noqa: E402
+from marten import line_judge as judge                                   # noqa: E402
+from marten import line_plan as plan                                     # noqa: E402
+from marten.bench import ROOT, BenchError, Setup                         # noqa: E402
+from marten.core import CORE, REVISION                                   # noqa: E402
+from marten.deck import (EDGE, bias_point, code_sources, core_instance,  # noqa: E402
                          fixture, preset_bias)
-from marten.line import input_clock, passes, plan, schedule             # noqa: E402
-from marten.waveform import read_wrdata                                  # noqa: E402
+from marten.line import passes                                           # noqa: E402
+from marten.waveform import edge_times, read_wrdata                      # noqa: E402
 
-# ---------------------------------------------------------------------------
-# Codes
-# ---------------------------------------------------------------------------
-
-COARSE = [0, 1, 2, 15, 16, 29, 30, 31]        # ends and middle of the range, each with its step
-FINE_AT = 0                                    # coarse code of the fine sweep
-
-
-def codes():
-    order = [(coarse, 0) for coarse in COARSE]
-    order += [(FINE_AT, fine) for fine in range(1, 17)]
-    return order
+UNCERTAIN = 25e-12        # a TDC node this close to its sampling edge may read either way
+MAX_STEP = "40p"
+WINDOW_SHIFT = 0.1e-9
 
 
 # ---------------------------------------------------------------------------
-# Figures
+# Decks
 # ---------------------------------------------------------------------------
 
-def figures(order, delays):
-    table = dict(zip(order, delays))
-    coarse_steps = {c: table[(c + 1, 0)] - table[(c, 0)] for c in COARSE if (c + 1, 0) in table}
-    sweep = [table[(FINE_AT, 0)]] + [table[(FINE_AT, fine)] for fine in range(1, 17)]
-    fine_steps = np.diff(sweep)
-    carry = table[(FINE_AT, 16)] - table[(FINE_AT + 1, 0)]
-    steps = list(coarse_steps.values()) + list(fine_steps)
-    return {
-        "pass_min_ns": float(delays.min()),
-        "pass_max_ns": float(delays.max()),
-        "split": float(coarse_steps[FINE_AT] / fine_steps.max()),
-        "monotonic": int(min(steps) > 0),
-        "coarse_steps_ps": {c: v * 1e3 for c, v in coarse_steps.items()},
-        "fine_steps_ps": fine_steps * 1e3,
-        "carry_ps": carry * 1e3,
-    }
+def input_clock(vdd, edges, highs):
+    points = ["0 0"]
+    for edge, high in zip(edges, highs):
+        points += [f"{edge:.5e} 0", f"{edge + EDGE:.5e} {vdd}",
+                   f"{edge + high:.5e} {vdd}", f"{edge + high + EDGE:.5e} 0"]
+    return (f"vclk clk_src 0 pwl({' '.join(points)})\n"
+            "* source impedance, then a kit clock buffer for real edges\n"
+            "rclk clk_src clk_drv 100\n"
+            "xclkbuf clk_in clk_drv vddl 0 sg13g2_buf_8\n"
+            "cw_clk clk_in 0 10f\n")
+
+
+def run_deck(setup, bias, name, title, timing, vectors):
+    vdd = setup.vdd
+    deck = "\n".join([
+        title,
+        setup.header(), setup.cells(), fixture(vdd),
+        input_clock(vdd, timing.edges, timing.highs),
+        core_instance(), code_sources(vdd, timing.codes, timing.controls), preset_bias(vdd, *bias),
+        ".option method=trap klu",
+        f".tran 2p {timing.stop:.4e} 0 {MAX_STEP}",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {name}.txt " + " ".join(vectors),
+        "rusage time", ".endc", ".end", ""])
+    started = time.process_time()
+    log = setup.run(name, deck)
+    seconds = _ngspice_seconds(log)
+    wave = read_wrdata(setup.folder / f"{name}.txt")
+    return wave, seconds if seconds is not None else time.process_time() - started
+
+
+def _ngspice_seconds(log):
+    match = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
+    return float(match.group(1)) if match else None
+
+
+# ---------------------------------------------------------------------------
+# Static passes and idle steps
+# ---------------------------------------------------------------------------
+
+def static_case(setup, bias, order, idle=True, name="passes"):
+    timing = plan.static_timing(setup.corner, order, idle=idle)
+    wave, seconds = run_deck(setup, bias, name, "delay line at isolated codes, then code steps at idle",
+                             timing, ["v(xdut.m)", "v(xdut.x)"])
+    running_end = timing.windows[len(order) - 1][1]
+    delays = passes(wave, setup.vdd, order, timing.edges, running_end)
+    table = {code: delay for code, delay in zip(order, delays)}
+    idle_pulses = None
+    if idle:
+        start, stop = timing.windows[-1]
+        idle_pulses = int(edge_times(wave["time"], wave["v(xdut.x)"], setup.vdd / 2, "rise", start, stop).size)
+    return table, idle_pulses, seconds
+
+
+# ---------------------------------------------------------------------------
+# Loads in flight
+# ---------------------------------------------------------------------------
+
+def flight_case(setup, bias, table_ns):
+    table = {code: value * 1e-9 for code, value in table_ns.items()}
+    timing, loads = plan.flight_timing(table)
+    wave, seconds = run_deck(setup, bias, "flight", "delay line with loads in flight at the short codes",
+                             timing, ["v(xdut.m)", "v(xdut.fb)"])
+    t, level = wave["time"], setup.vdd / 2
+    m_rises = edge_times(t, wave["v(xdut.m)"], level, "rise")
+    fb_rises = edge_times(t, wave["v(xdut.fb)"], level, "rise")
+
+    lost, rows, first_passes = 0, [], {}
+    for start, stop, first, last in timing.windows:
+        # windows start just after each input edge, before its P0 reaches m
+        edges = [edge + WINDOW_SHIFT for edge in timing.edges[first:last]] + [stop]
+        counts = []
+        for index, (begin, end) in enumerate(zip(edges, edges[1:])):
+            inside = m_rises[(m_rises >= begin) & (m_rises < end)]
+            counts.append(inside.size)
+            first_passes[first + index] = (inside[1] - inside[0]) if inside.size == 2 else np.nan
+        lost += judge.pulse_errors(counts, expected=2)
+        fb = int(((fb_rises >= start) & (fb_rises < stop)).sum())
+        lost += abs(fb - (last - first))
+
+    bad = 0
+    for load in loads:
+        around = [first_passes.get(cycle, np.nan)
+                  for cycle in range(load.cycle - 1, load.cycle + plan.LOAD_CYCLES + plan.LOAD_GAP)]
+        verdict = judge.judge_load(around, table[load.old], table[load.new])
+        bad += not verdict.good
+        offset = 2 * table[load.old] - (timing.edges[load.cycle + 1] - timing.edges[load.cycle])
+        rows.append((load, offset, verdict))
+    return bad, lost, rows, seconds
+
+
+# ---------------------------------------------------------------------------
+# TDC at each position
+# ---------------------------------------------------------------------------
+
+def tdc_nodes(core=CORE):
+    """Node sampled by each TDC bit, from the flops in coarse_line."""
+    text = (ROOT / "analog" / "coarse_line.sp").read_text()
+    text = re.sub(r"\n\+", " ", text)
+    header = re.search(r"^\.subckt\s+coarse_line\s+(.*)$", text, re.M | re.I)
+    if not header:
+        raise BenchError("coarse_line.sp holds no coarse_line subcircuit")
+    ports = header.group(1).split()
+    nodes = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 7 and words[0].lower().startswith("x") and re.fullmatch(r"tdc\d+", words[3]) \
+                and "flop" in words[6].lower():
+            nodes[int(words[3][3:])] = words[1]
+    missing = [bit for bit in range(core.tdc_bits) if bit not in nodes]
+    if missing:
+        raise BenchError(f"coarse_line: no flop drives TDC bits {missing[:6]}")
+    return {bit: f"xdut.{node}" if node in ports else f"xdut.xcoarse.{node}" for bit, node in nodes.items()}
+
+
+def tdc_case(setup, bias, table_ns, coarse_step_ns, core=CORE):
+    table = {code: value * 1e-9 for code, value in table_ns.items()}
+    nodes = tdc_nodes(core)
+    timing, samples, code = plan.tdc_timing(table, coarse_step_ns * 1e-9)
+    vectors = ["v(xdut.m)", "v(xdut.tdc_clk)"] + [f"v(tdc{bit})" for bit in range(core.tdc_bits)]
+    vectors += [f"v({nodes[bit]})" for bit in range(core.tdc_bits - 1)]
+    wave, seconds = run_deck(setup, bias, "tdc", "TDC sampled over both passes of one pulse", timing, vectors)
+    t, level = wave["time"], setup.vdd / 2
+
+    bad, rows = 0, []
+    for sample in samples:
+        start, stop = sample.window
+        clocks = edge_times(t, wave["v(xdut.tdc_clk)"], level, "rise", start, stop)
+        rises = edge_times(t, wave["v(xdut.m)"], level, "rise", start, stop)
+        falls = edge_times(t, wave["v(xdut.m)"], level, "fall", start, stop)
+        if clocks.size != 1:
+            bad += 1
+            rows.append((sample, None, "", f"{clocks.size} tdc_clk edges"))
+            continue
+        instant = clocks[0]
+        try:
+            passing = judge.expected_pass(instant, rises, falls)
+        except judge.JudgeError as error:
+            bad += 1
+            rows.append((sample, instant - rises[0] if rises.size else None, "", str(error)))
+            continue
+        at = np.searchsorted(t, sample.read)
+        word = [int(wave[f"v(tdc{bit})"][at] > level) for bit in range(core.tdc_bits)]
+        levels, uncertain = [], []
+        for bit in range(core.tdc_bits):
+            if bit == core.tdc_bits - 1:
+                levels.append(0)
+                uncertain.append(True)
+                continue
+            trace = wave[f"v({nodes[bit]})"]
+            levels.append(int(np.interp(instant, t, trace) > level))
+            edges = np.concatenate([edge_times(t, trace, level, "rise", instant - UNCERTAIN, instant + UNCERTAIN),
+                                    edge_times(t, trace, level, "fall", instant - UNCERTAIN, instant + UNCERTAIN)])
+            uncertain.append(bool(edges.size))
+        reading = judge.judge_word(word, levels, uncertain, passing, code[0], core)
+        bad += not reading.good
+        text = "".join(str(bit) for bit in reversed(word))
+        rows.append((sample, instant - rises[0], text, reading.reason))
+    return bad, rows, seconds
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+def write_table(path, corner, table, figures, extra):
+    with open(path, "w") as handle:
+        handle.write(f"corner {corner} revision {REVISION}\n")
+        for (coarse, fine), value in sorted(table.items()):
+            handle.write(f"pass {coarse:3d} {fine:3d} {value:.5f} ns\n")
+        for step in judge.steps(table, plan.chains()):
+            handle.write(f"step {step.kind:7s} {step.low} {step.high} {step.step * 1e3:8.2f} ps\n")
+        for key, value in figures.items():
+            handle.write(f"{key} {value}\n")
+        for line in extra:
+            handle.write(line + "\n")
+
+
+def full_sweep(setup, bias, path):
+    """Every fine code at every coarse code, one deck a coarse code."""
+    table, spent = {}, 0.0
+    with open(path, "w") as handle:
+        handle.write(f"# Line, every code, {setup.corner} corner (schematic, revision {REVISION})\n\n")
+        handle.write("Passes in ns, one row a coarse code, with the largest fine step of the row.\n\n")
+        handle.write("| Coarse | " + " | ".join(str(f) for f in range(CORE.fine_codes)) + " | Largest step (ps) |\n")
+        handle.write("|---" * (CORE.fine_codes + 2) + "|\n")
+        for coarse in range(CORE.units):
+            order = [(coarse, fine) for fine in range(CORE.fine_codes)]
+            if coarse + 1 < CORE.units:
+                order.append((coarse + 1, 0))
+            row, _, seconds = static_case(setup, bias, order, idle=False, name=f"full_{coarse}")
+            spent += seconds
+            table.update(row)
+            values = [row[code] for code in order]
+            largest = max(np.diff(values)) * 1e3
+            handle.write(f"| {coarse} | " + " | ".join(f"{row[(coarse, f)]:.4f}" for f in range(CORE.fine_codes))
+                         + f" | {largest:.2f} |\n")
+            handle.flush()
+        deltas = [table[(c, f + 1)] - table[(c, f)] for c in range(CORE.units) for f in range(CORE.fine_codes - 1)]
+        deltas += [table[(c + 1, 0)] - table[(c, CORE.fine_codes - 1)] for c in range(CORE.units - 1)]
+        coarse_step = (table[(CORE.units - 1, 0)] - table[(0, 0)]) / (CORE.units - 1)
+        handle.write(f"\nCoarse step {coarse_step * 1e3:.2f} ps, largest fine step {max(deltas) * 1e3:.2f} ps, "
+                     f"smallest {min(deltas) * 1e3:.2f} ps, split {coarse_step / max(deltas):.2f}, "
+                     f"monotonic {int(min(deltas) > 0)}. Simulation time {spent / 60:.1f} minutes.\n")
 
 
 def main():
     parser = argparse.ArgumentParser(description="delay line bench")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--full", default=None, help="write the every-code table to this file")
+    parser.add_argument("--cases", default="flight,tdc", help="cases after the passes, comma-separated")
+    parser.add_argument("--short", action="store_true",
+                        help="passes of the flight and TDC codes only, no line figures (design runs)")
     args = parser.parse_args()
     setup = Setup(args.corner, args.folder)
-    started = time.time()
-    vdd = setup.vdd
+    bias = bias_point(setup)
 
-    order, edges, running_end = plan(setup.corner, codes())
-    code_times, controls, idle_window, stop = schedule(order, edges, running_end)
-    deck = "\n".join([
-        "delay line at its codes, then code steps at idle",
-        setup.header(), setup.cells(), fixture(vdd),
-        input_clock(vdd, edges),
-        core_instance(), code_sources(vdd, code_times, controls), preset_bias(vdd, *bias_point(setup)),
-        ".option method=trap klu",
-        f".tran 2p {stop:.4e} 0 40p",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata line.txt v(xdut.m) v(xdut.x)",
-        ".endc", ".end", ""])
-    setup.run("line", deck)
-    wave = read_wrdata(setup.folder / "line.txt")
+    if args.full:
+        path = pathlib.Path(args.full)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        full_sweep(setup, bias, path)
+        print(path.read_text())
+        return
 
-    delays = passes(wave, vdd, order, edges, running_end)
-    result = figures(order, delays)
-    idle_pulses = measure.count_pulses(wave["time"], wave["v(xdut.x)"], vdd / 2, *idle_window)
-    step = result["coarse_steps_ps"][FINE_AT]
-    fixed_half_steps = result["pass_min_ns"] * 1e3 / (step / 2) - 1
+    cases = set(filter(None, args.cases.split(",")))
+    if args.short:
+        order = sorted({code for coarse in plan.FLIGHT_CODES for code in plan.flight_pair(coarse)}
+                       | {(plan.TDC_CODE_COARSE, CORE.fine_codes - 1), (0, 0), (1, 0)})
+        table, _, seconds = static_case(setup, bias, order, idle=False)
+        figures = {"coarse_step": table[(1, 0)] - table[(0, 0)]}
+        printed = {"coarse_step_ps": figures["coarse_step"] * 1e3}
+        extra = []
+    else:
+        table, idle_pulses, seconds = static_case(setup, bias, plan.pass_codes())
+        figures = judge.line_figures(table, plan.chains())
+        extra = [f"idle_pulses {idle_pulses}"]
+        printed = {
+            "pass_min_ns": figures["pass_min"],
+            "pass_max_ns": figures["pass_max"],
+            "split": figures["split"],
+            "monotonic": figures["monotonic"],
+            "largest_step_ps": figures["largest_step"] * 1e3,
+            "coarse_step_ps": figures["coarse_step"] * 1e3,
+            "idle_pulses": idle_pulses,
+        }
+    spent = {"passes": seconds}
 
-    with open(setup.folder / "line_table.txt", "w") as handle:
-        handle.write(f"corner {setup.corner} run_s {time.time() - started:.0f}\n")
-        for (coarse, fine), delay in zip(order, delays):
-            handle.write(f"pass {coarse:3d} {fine:3d} {delay:.5f} ns\n")
-        for coarse, value in result["coarse_steps_ps"].items():
-            handle.write(f"coarse_step {coarse} {value:.2f} ps\n")
-        handle.write("fine_steps_ps " + " ".join(f"{v:.2f}" for v in result["fine_steps_ps"]) + "\n")
-        handle.write(f"carry_ps {result['carry_ps']:.2f}\n")
-        handle.write(f"fixed_half_steps {fixed_half_steps:.3f}\n")
+    if "flight" in cases:
+        bad, lost, rows, spent["flight"] = flight_case(setup, bias, table)
+        printed["bad_loads"], printed["lost_pulses"] = bad, lost
+        for load, offset, verdict in rows:
+            extra.append(f"load {load.old}->{load.new} offset {load.offset * 1e9:+.2f} "
+                         f"(2L-T {offset * 1e9:+.3f}) delay {load.delay * 1e9:.1f} ns "
+                         f"{verdict.labels} {'ok' if verdict.good else verdict.reason}")
+    if "tdc" in cases:
+        bad, rows, spent["tdc"] = tdc_case(setup, bias, table, figures["coarse_step"])
+        printed["tdc_bad_samples"] = bad
+        for sample, position, word, reason in rows:
+            where = f"{position * 1e9:.3f}" if position is not None else "-"
+            extra.append(f"tdc at {where} ns {word} {reason or 'ok'}")
 
-    for name in ("pass_min_ns", "pass_max_ns", "split", "monotonic"):
-        print(f"{name} = {float(result[name]):.6g}")
-    print(f"idle_pulses = {idle_pulses}")
+    extra += [f"seconds {name} {value:.0f}" for name, value in spent.items()]
+    if not args.short:
+        write_table(setup.folder / "line_table.txt", setup.corner, table,
+                    {k: v for k, v in figures.items() if k != "shortest"}, extra)
+    else:
+        (setup.folder / "line_table.txt").write_text(
+            "".join(f"pass {c} {f} {v:.5f} ns\n" for (c, f), v in sorted(table.items())) + "\n".join(extra) + "\n")
+    for name, value in printed.items():
+        print(f"{name} = {float(value):.6g}")
+    print(f"line bench simulation {sum(spent.values()) / 60:.1f} minutes", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,246 @@
+# ---------------------------------------------------------------------------
+# line_judge.py  Line figures, loads in flight and TDC words
+# ---------------------------------------------------------------------------
+
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+from marten.core import CORE
+
+
+class JudgeError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Passes and steps
+# ---------------------------------------------------------------------------
+
+class Step(NamedTuple):
+    kind: str
+    low: tuple
+    high: tuple
+    step: float
+
+
+def _pass(table, code):
+    if code not in table:
+        raise JudgeError(f"no pass measured at code {code}")
+    value = table[code]
+    if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) or value <= 0:
+        raise JudgeError(f"pass at code {code} is {value!r}")
+    return float(value)
+
+
+def steps(table, chains):
+    """Every adjacent step of the chains, lower code first."""
+    result = []
+    for kind, runs in chains.items():
+        for run in runs:
+            for low, high in zip(run, run[1:]):
+                result.append(Step(kind, low, high, _pass(table, high) - _pass(table, low)))
+    return result
+
+
+def line_figures(table, chains, core=CORE):
+    """pass_min, pass_max, split, monotonic and the largest fine step.
+
+    The coarse step is the mean over the coarse sweep. The largest step is
+    taken over the fine chains (pair switch and carry), which hold every
+    step between adjacent codes that the bench measures below a coarse step.
+    """
+    coarse = chains["coarse"][0]
+    if len(coarse) < 2:
+        raise JudgeError("coarse sweep holds fewer than two codes")
+    every = steps(table, chains)
+    fine = [step for step in every if step.kind != "coarse"]
+    if not fine:
+        raise JudgeError("no fine step measured")
+    coarse_step = (_pass(table, coarse[-1]) - _pass(table, coarse[0])) / (len(coarse) - 1)
+    largest = max(fine, key=lambda step: step.step)
+    top = (core.units - 1, core.fine_codes - 1)
+    return {
+        "pass_min": _pass(table, (0, 0)),
+        "pass_max": _pass(table, top),
+        "coarse_step": coarse_step,
+        "largest_step": largest.step,
+        "largest_at": largest.low,
+        "split": coarse_step / largest.step if largest.step > 0 else 0.0,
+        "monotonic": int(all(step.step > 0 for step in every)),
+        "shortest": min(every, key=lambda step: step.step),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Loads in flight
+# ---------------------------------------------------------------------------
+
+class Verdict(NamedTuple):
+    good: bool
+    switch: int            # first cycle at the new code, counted from the load, or -1
+    labels: str            # o old, n new, ? neither, - no pass
+    reason: str
+
+
+def judge_load(passes, old, new, tolerance=0.25, high_cycles=4):
+    """A load in flight from the passes of the cycles around it.
+
+    passes holds the first pass of each cycle, from the cycle before load
+    rises (then the cycle in which it rises, and so on) to the last one measured, NaN where no pass was measured. Each
+    must match the old or the new code's pass to within tolerance times
+    their difference, the line must switch exactly once, while load is
+    high, and end at the new code.
+    """
+    if not math.isfinite(old) or not math.isfinite(new) or old == new:
+        raise JudgeError(f"old and new passes {old!r}, {new!r} do not tell the codes apart")
+    if len(passes) < high_cycles + 2:
+        raise JudgeError(f"{len(passes)} cycles around the load, {high_cycles + 2} needed")
+    limit = tolerance * abs(new - old)
+    labels = ""
+    for value in passes:
+        if value is None or not math.isfinite(value):
+            labels += "-"
+        elif abs(value - old) <= limit:
+            labels += "o"
+        elif abs(value - new) <= limit:
+            labels += "n"
+        else:
+            labels += "?"
+    if labels[0] != "o":
+        return Verdict(False, -1, labels, "the cycle before the load is not at the old code")
+    if "-" in labels:
+        return Verdict(False, -1, labels, "a cycle without a pass")
+    if "?" in labels:
+        return Verdict(False, -1, labels, "a pass at neither code")
+    switch = labels.find("n")
+    if switch < 0:
+        return Verdict(False, -1, labels, "never loaded")
+    if "o" in labels[switch:]:
+        return Verdict(False, switch - 1, labels, "back at the old code after loading")
+    # a strobe in the last cycle with load high shows in the cycle after
+    if switch > high_cycles + 1:
+        return Verdict(False, switch - 1, labels, "loaded after load fell")
+    return Verdict(True, switch - 1, labels, "")
+
+
+def pulse_errors(rises_per_cycle, expected=2):
+    """Pulses lost or doubled: the distance of each cycle's count from expected."""
+    counts = list(rises_per_cycle)
+    if not counts:
+        raise JudgeError("no cycles counted")
+    if any(int(count) != count or count < 0 for count in counts):
+        raise JudgeError(f"pulse counts {counts!r} are not whole numbers")
+    return int(sum(abs(int(count) - expected) for count in counts))
+
+
+# ---------------------------------------------------------------------------
+# TDC words
+# ---------------------------------------------------------------------------
+
+FIRST_PASS = 1            # pass bit while the pulse is on its first pass
+
+
+def tdc_path(coarse, core=CORE):
+    """Bits of the TDC word in the order the pulse meets them, at coarse code c.
+
+    m, the forward taps up to the turning unit, the return taps back, a,
+    the latched edges la, lh, lb, and x, after which the pulse is back at m.
+    """
+    units = core.units
+    forward = [1 + j for j in range(coarse + 1)]
+    back = [1 + units + j for j in range(coarse, -1, -1)]
+    tail = [2 * units + 1 + k for k in range(5)]
+    return [0] + forward + back + tail
+
+
+def word_bits(word, core=CORE):
+    if isinstance(word, str):
+        if len(word) != core.tdc_bits or set(word) - {"0", "1"}:
+            raise JudgeError(f"TDC word {word!r} is not {core.tdc_bits} binary digits")
+        return [int(digit) for digit in reversed(word)]
+    bits = list(word)
+    if len(bits) != core.tdc_bits or any(bit not in (0, 1, True, False) for bit in bits):
+        raise JudgeError(f"TDC word of {len(bits)} bits, {core.tdc_bits} expected")
+    return [int(bit) for bit in bits]
+
+
+def segments(bits, path):
+    """Runs of high bits along the circular path, each a list of bit numbers."""
+    high = [bits[bit] == 1 for bit in path]
+    if all(high):
+        return [list(path)]
+    start = high.index(False)
+    order = path[start:] + path[:start]
+    runs, current = [], []
+    for bit in order:
+        if bits[bit]:
+            current.append(bit)
+        elif current:
+            runs.append(current)
+            current = []
+    if current:
+        runs.append(current)
+    return runs
+
+
+class Reading(NamedTuple):
+    good: bool
+    reason: str
+
+
+def judge_word(word, levels, uncertain, expected_pass, coarse, core=CORE):
+    """One TDC word against the nodes it sampled.
+
+    levels are the node levels at the sampling instant and uncertain marks
+    nodes with an edge too close to it to be judged, both by bit number.
+    The word must show one covered segment (a stale run of the latched
+    edges is allowed beside a pulse back at the head of the line, as the
+    encoder reads it), agree with every node that was settled, and carry
+    the pass bit of the pulse's pass. expected_pass is None while the
+    pulse is at m, where the pass state changes by design.
+    """
+    bits = word_bits(word, core)
+    if len(levels) != core.tdc_bits or len(uncertain) != core.tdc_bits:
+        raise JudgeError("levels or uncertain marks do not cover the word")
+    units = core.units
+    path = tdc_path(coarse, core)
+    latched = {2 * units + 2, 2 * units + 3, 2 * units + 4}
+    head = {0} | {1 + j for j in range(units)}
+
+    outside = [bit for bit in range(2 * units + 6) if bits[bit] and bit not in path]
+    if outside:
+        return Reading(False, f"bits {outside} beyond the turning unit")
+    runs = segments(bits, path)
+    if not runs:
+        return Reading(False, "blind")
+    if len(runs) > 1:
+        live = [run for run in runs if not set(run) <= latched]
+        stale = [run for run in runs if set(run) <= latched]
+        if not (len(live) == 1 and len(stale) == 1 and set(live[0]) & head):
+            return Reading(False, f"{len(runs)} covered segments")
+    wrong = [bit for bit in range(core.tdc_bits - 1)
+             if not uncertain[bit] and bits[bit] != int(bool(levels[bit]))]
+    if wrong:
+        return Reading(False, f"bits {wrong} differ from their nodes")
+    if expected_pass is not None and bits[core.tdc_bits - 1] != expected_pass:
+        return Reading(False, "pass bit wrong")
+    return Reading(True, "")
+
+
+def expected_pass(instant, m_rises, m_falls):
+    """Pass bit of the admitted pulse at an instant, from its two visits to m.
+
+    None before the first fall at m and during the second visit, where the
+    pass state is changing.
+    """
+    if len(m_rises) < 2 or len(m_falls) < 2:
+        raise JudgeError(f"{len(m_rises)} rises and {len(m_falls)} falls at m, two of each expected")
+    if not m_rises[0] < m_falls[0] < m_rises[1] < m_falls[1]:
+        raise JudgeError("edges at m out of order")
+    if m_falls[0] < instant < m_rises[1]:
+        return FIRST_PASS
+    if instant > m_falls[1]:
+        return 1 - FIRST_PASS
+    return None

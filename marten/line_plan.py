@@ -1,0 +1,259 @@
+# ---------------------------------------------------------------------------
+# line_plan.py  Cases of the line bench and their input timing
+# ---------------------------------------------------------------------------
+
+from typing import NamedTuple
+
+from marten.core import CORE
+from marten.line import estimate
+
+START = 5e-9                       # first input edge of a run
+CODE_LEAD = 0.8e-9                 # code bus set this long before its pulse
+NOW_WIDTH = 0.3e-9                 # load_now pulse
+GAP = 0.5e-9                       # idle after a pulse's second pass
+IDLE_STEP = 0.6e-9                 # code steps at idle
+LOAD_CYCLES = 4                    # load held for one logic cycle
+LOAD_GAP = 2                       # cycles with load low between requests
+FLIGHT_CODES = (0, 1, 2)
+FLIGHT_OFFSETS = (-0.6e-9, -0.3e-9, 0.0, 0.3e-9, 0.6e-9)
+LOAD_DELAYS = (0.1e-9, 0.5e-9, 0.9e-9)     # load after the input edge, up to the logic's 1.0 ns
+
+# P0 of the next cycle must clear m before the same m carries P1 of this one,
+# so a period is never shorter than the pass plus this.
+MERGE_CLEARANCE = 0.4e-9
+
+TDC_CODE_COARSE = 1
+TDC_STEP_FRACTION = 0.4            # sample spacing, in coarse steps
+TDC_FIRST = 0.3e-9                 # earliest sample after the admitted edge
+TDC_HIGH = 0.15e-9                 # input high time in the TDC case
+ACQUIRE_LEAD = 0.3e-9
+
+
+# ---------------------------------------------------------------------------
+# Codes
+# ---------------------------------------------------------------------------
+
+def anchors(core=CORE):
+    """Lowest, middle and top coarse codes of the fine cases."""
+    return 0, core.units // 2 - 1, core.units - 1
+
+
+def chains(core=CORE):
+    """Runs of adjacent codes whose steps are judged, by kind."""
+    low, middle, top = anchors(core)
+    switch = core.fine_codes // 2
+    last = core.fine_codes - 1
+    result = {"coarse": [[(c, 0) for c in range(core.units)]]}
+    result["switch"] = [[(c, f) for f in range(switch - 2, switch + 2)] for c in (low, middle, top)]
+    result["carry"] = [[(c, last - 1), (c, last), (c + 1, 0)] for c in (low, middle, top - 1)]
+    return result
+
+
+def flight_pair(coarse, core=CORE):
+    """Old and new code of a load in flight.
+
+    Every fine bit and one coarse bit change, and the codes lie a coarse
+    step apart, so a coarse or fine code loaded alone reads a step away
+    from both.
+    """
+    return (coarse, core.fine_codes - 1), (coarse + 2, 0)
+
+
+def pass_codes(core=CORE):
+    """Every code whose pass the bench measures, in the order run."""
+    codes = set()
+    for runs in chains(core).values():
+        for run in runs:
+            codes.update(run)
+    for coarse in FLIGHT_CODES:
+        codes.update(flight_pair(coarse, core))
+    codes.add(top_code(core))
+    return sorted(codes)
+
+
+def top_code(core=CORE):
+    return core.units - 1, core.fine_codes - 1
+
+
+def full_codes(core=CORE):
+    return [(c, f) for c in range(core.units) for f in range(core.fine_codes)]
+
+
+# ---------------------------------------------------------------------------
+# Static passes and idle steps
+# ---------------------------------------------------------------------------
+
+class Timing(NamedTuple):
+    edges: list            # input rising edges
+    highs: list            # input high time of each edge
+    codes: list            # (time, coarse, fine) on the code bus
+    controls: dict         # load, load_now, acquire, run, bias_en: [(time, bit)]
+    windows: list          # (start, stop) of each case
+    stop: float
+
+
+def static_timing(corner, order, idle=True, start=START, core=CORE):
+    """One isolated pulse a code, each code loaded by load_now while the line is empty.
+
+    Then run falls, and every coarse code is stepped up and back down at idle.
+    """
+    edges, codes, now = [], [], [(0.0, 0)]
+    when = start
+    for coarse, fine in order:
+        codes.append((when - CODE_LEAD, coarse, fine))
+        now += [(when - CODE_LEAD + 0.2e-9, 1), (when - CODE_LEAD + 0.2e-9 + NOW_WIDTH, 0)]
+        edges.append(when)
+        when += 2 * estimate(corner, coarse, fine, core=core) + GAP + CODE_LEAD
+    windows = list(zip(edges, edges[1:] + [when]))
+    running_end = when
+
+    steps = []
+    if idle:
+        top = core.units - 1
+        steps = [(c, 0) for c in range(1, top + 1)] + [(c, 0) for c in range(top - 1, -1, -1)]
+    for index, (coarse, fine) in enumerate(steps):
+        at = running_end + index * IDLE_STEP
+        codes.append((at, coarse, fine))
+        now += [(at + 0.1e-9, 1), (at + 0.1e-9 + NOW_WIDTH, 0)]
+    tail = estimate(corner, core.units - 1, 0, core=core)
+    stop = running_end + len(steps) * IDLE_STEP + tail
+    windows.append((running_end - 0.1e-9, stop))
+
+    controls = {
+        "load":     [(0.0, 0)],
+        "load_now": now,
+        "run":      [(0.0, 1), (running_end - 0.2e-9, 0)],
+        "acquire":  [(0.0, 0)],
+        "bias_en":  [(0.0, 1)],
+    }
+    return Timing(edges, [0.4e-9] * len(edges), codes, controls, windows, stop)
+
+
+# ---------------------------------------------------------------------------
+# Loads in flight
+# ---------------------------------------------------------------------------
+
+class Load(NamedTuple):
+    coarse: int            # short code of the pair
+    offset: float          # 2L - T asked for
+    delay: float           # load after the input edge
+    old: tuple
+    new: tuple
+    cycle: int             # index of the input edge after which load rises
+
+
+def flight_events(codes=FLIGHT_CODES, offsets=FLIGHT_OFFSETS):
+    """(coarse, offset, up) of every load, each offset once up and once down.
+
+    The directions alternate through the list, and the list is shared out
+    among the short codes, so no code runs every offset.
+    """
+    events = []
+    for index in range(2 * len(offsets)):
+        events.append((offsets[index % len(offsets)], index % 2 == 0))
+    share, extra = divmod(len(events), len(codes))
+    result, at = [], 0
+    for rank, coarse in enumerate(codes):
+        count = share + (1 if rank < extra else 0)
+        result += [(coarse, offset, up) for offset, up in events[at:at + count]]
+        at += count
+    return result
+
+
+def flight_timing(passes, start=START, core=CORE):
+    """Bursts of input cycles at each short code with loads in flight.
+
+    passes maps codes to their measured pass in seconds. The period of
+    each cycle is 2L - offset for the code expected in the line, held
+    above the merge clearance. load is high for four cycles and low for
+    LOAD_GAP cycles, so every request is a pulse of its own.
+    """
+    edges, codes, loads = [], [], []
+    load_points, now = [(0.0, 0)], [(0.0, 0)]
+    windows = []
+    when = start
+    events = flight_events()
+    for coarse in FLIGHT_CODES:
+        mine = [event for event in events if event[0] == coarse]
+        low, high = flight_pair(coarse, core)
+        line = low if mine[0][2] else high
+        codes.append((when - CODE_LEAD, *line))
+        now += [(when - CODE_LEAD + 0.2e-9, 1), (when - CODE_LEAD + 0.2e-9 + NOW_WIDTH, 0)]
+        first = len(edges)
+        burst_start = when
+
+        # one cycle at the loaded code, then the loads
+        edges.append(when)
+        when += period(passes[line], mine[0][1])
+        for index, (_, offset, up) in enumerate(mine):
+            old, new = line, (high if up else low)
+            delay = LOAD_DELAYS[len(loads) % len(LOAD_DELAYS)]
+            loads.append(Load(coarse, offset, delay, old, new, len(edges)))
+            codes.append((when + delay, *new))
+            load_points.append((when + delay, 1))
+            for step in range(LOAD_CYCLES + LOAD_GAP):
+                if step == LOAD_CYCLES:
+                    load_points.append((when + delay, 0))
+                edges.append(when)
+                # the new code is in the line from the cycle after load rises
+                when += period(passes[old if step == 0 else new], offset)
+            line = new
+        when += 2 * passes[line] + GAP + CODE_LEAD
+        windows.append((burst_start, when - CODE_LEAD, first, len(edges)))
+
+    controls = {
+        "load":     load_points,
+        "load_now": now,
+        "run":      [(0.0, 1)],
+        "acquire":  [(0.0, 0)],
+        "bias_en":  [(0.0, 1)],
+    }
+    return Timing(edges, [0.4e-9] * len(edges), codes, controls, windows, when), loads
+
+
+def period(pass_s, offset):
+    return max(2 * pass_s - offset, pass_s + MERGE_CLEARANCE)
+
+
+# ---------------------------------------------------------------------------
+# TDC samples
+# ---------------------------------------------------------------------------
+
+class Sample(NamedTuple):
+    admitted: float        # input edge of the pulse let into the line
+    sampling: float        # input edge that clocks the TDC
+    read: float            # instant the word is read
+    window: tuple
+
+
+def tdc_timing(passes, coarse_step, start=START, core=CORE):
+    """One acquisition a sample, the sampling edge swept over both passes."""
+    code = (TDC_CODE_COARSE, core.fine_codes - 1)
+    journey = 2 * passes[code]
+    spacing = TDC_STEP_FRACTION * coarse_step
+    offsets = []
+    offset = TDC_FIRST
+    while offset < journey + 0.1e-9:
+        offsets.append(offset)
+        offset += spacing
+
+    edges, highs, samples = [], [], []
+    acquire = [(0.0, 0)]
+    when = start
+    for offset in offsets:
+        acquire += [(when - ACQUIRE_LEAD, 1), (when + offset + 0.2e-9, 0)]
+        edges += [when, when + offset]
+        highs += [TDC_HIGH, TDC_HIGH]
+        finish = when + max(offset, journey) + GAP + 0.5e-9
+        samples.append(Sample(when, when + offset, finish - 0.05e-9, (when - ACQUIRE_LEAD, finish)))
+        when = finish + ACQUIRE_LEAD + 0.1e-9
+
+    controls = {
+        "load":     [(0.0, 0)],
+        "load_now": [(0.0, 0), (start - CODE_LEAD + 0.2e-9, 1), (start - CODE_LEAD + 0.2e-9 + NOW_WIDTH, 0)],
+        "run":      [(0.0, 1)],
+        "acquire":  acquire,
+        "bias_en":  [(0.0, 1)],
+    }
+    codes = [(start - CODE_LEAD, *code)]
+    return Timing(edges, highs, codes, controls, [s.window for s in samples], when), samples, code

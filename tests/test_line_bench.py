@@ -1,0 +1,230 @@
+# ---------------------------------------------------------------------------
+# test_line_bench.py  Line bench cases and measurements
+# ---------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from marten.core import REVISIONS
+from marten import line_judge as judge
+from marten import line_plan as plan
+
+REV2 = REVISIONS[2]
+
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+def test_chains_cover_switch_and_carries():
+    chains = plan.chains(REV2)
+    assert chains["coarse"][0] == [(c, 0) for c in range(16)]
+    assert [(0, 14), (0, 15), (0, 16), (0, 17)] in chains["switch"]
+    assert [(15, 14), (15, 15), (15, 16), (15, 17)] in chains["switch"]
+    assert [(14, 30), (14, 31), (15, 0)] in chains["carry"]
+    assert (15, 31) in plan.pass_codes(REV2)
+
+
+def test_flight_events_meet_every_offset_both_ways():
+    events = plan.flight_events()
+    for offset in plan.FLIGHT_OFFSETS:
+        assert sorted(up for _, o, up in events if o == offset) == [False, True]
+    for coarse in plan.FLIGHT_CODES:
+        mine = [up for c, _, up in events if c == coarse]
+        assert all(a != b for a, b in zip(mine, mine[1:]))
+
+
+def test_flight_periods_and_load_pulses():
+    passes = {code: 0.6e-9 + 0.18e-9 * (code[0] + code[1] / 32) for code in plan.pass_codes(REV2)}
+    timing, loads = plan.flight_timing(passes, core=REV2)
+    gaps = [b - a for a, b in zip(timing.edges, timing.edges[1:])]
+    assert min(gaps) >= 0.6e-9 + plan.MERGE_CLEARANCE - 1e-15
+    load = timing.controls["load"]
+    rises = [when for (when, bit), (_, before) in zip(load[1:], load) if bit and not before]
+    assert len(rises) == len(loads) == 10
+    first = loads[0]
+    assert timing.edges[first.cycle] + first.delay == pytest.approx(rises[0])
+    # 2L - T at the cycle of the first load
+    assert 2 * passes[first.old] - gaps[first.cycle] == pytest.approx(first.offset)
+
+
+def test_tdc_samples_cover_two_passes():
+    passes = {(1, 31): 0.9e-9}
+    timing, samples, code = plan.tdc_timing(passes, 0.18e-9, core=REV2)
+    offsets = [s.sampling - s.admitted for s in samples]
+    assert code == (1, 31)
+    assert offsets[0] == pytest.approx(plan.TDC_FIRST)
+    assert offsets[-1] >= 1.8e-9
+    assert max(b - a for a, b in zip(offsets, offsets[1:])) == pytest.approx(0.4 * 0.18e-9)
+
+
+# ---------------------------------------------------------------------------
+# Line figures
+# ---------------------------------------------------------------------------
+
+def linear_table(step=0.18, offset=0.6, fine_codes=32):
+    return {code: offset + step * (code[0] + code[1] / fine_codes) for code in plan.pass_codes(REV2)}
+
+
+def test_figures_known_answer():
+    figures = judge.line_figures(linear_table(), plan.chains(REV2), REV2)
+    assert figures["pass_min"] == pytest.approx(0.6)
+    assert figures["pass_max"] == pytest.approx(0.6 + 0.18 * (15 + 31 / 32))
+    assert figures["coarse_step"] == pytest.approx(0.18)
+    assert figures["split"] == pytest.approx(32)
+    assert figures["monotonic"] == 1
+
+
+@pytest.mark.parametrize("first, second", [((0, 15), (7, 30)), ((7, 30), (0, 15))])
+def test_largest_step_either_order(first, second):
+    table = linear_table()
+    chains = plan.chains(REV2)
+    # lengthen the step above each code by 5 and 10 ps, in both orders
+    for code, extra in ((first, 0.005), (second, 0.010)):
+        following = next(run[run.index(code) + 1] for kind in ("switch", "carry")
+                         for run in chains[kind] if code in run[:-1])
+        table[following] += extra
+    figures = judge.line_figures(table, chains, REV2)
+    assert figures["largest_at"] == second
+    assert figures["largest_step"] == pytest.approx(0.18 / 32 + 0.010, abs=1e-9)
+
+
+def test_swapped_codes_break_monotonic():
+    table = linear_table()
+    table[(0, 16)], table[(0, 15)] = table[(0, 15)], table[(0, 16)]
+    figures = judge.line_figures(table, plan.chains(REV2), REV2)
+    assert figures["monotonic"] == 0
+    assert figures["shortest"].low == (0, 15)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "negative"])
+def test_figures_garbled_table_fails(garble):
+    table = linear_table()
+    if garble == "missing":
+        del table[(7, 16)]
+    else:
+        table[(7, 16)] = math.nan if garble == "nan" else -0.1
+    with pytest.raises(judge.JudgeError):
+        judge.line_figures(table, plan.chains(REV2), REV2)
+
+
+# ---------------------------------------------------------------------------
+# Loads in flight
+# ---------------------------------------------------------------------------
+
+def test_clean_load():
+    verdict = judge.judge_load([1.0, 1.0, 1.2, 1.2, 1.2, 1.2], 1.0, 1.2)
+    assert verdict.good and verdict.switch == 1 and verdict.labels == "oonnnn"
+
+
+@pytest.mark.parametrize("passes, reason", [
+    ([1.0, 1.0, 1.0, 1.0, 1.0, 1.0], "never loaded"),
+    ([1.0, 1.4, 1.2, 1.2, 1.2, 1.2], "a pass at neither code"),
+    ([1.0, 1.2, 1.0, 1.2, 1.2, 1.2], "back at the old code after loading"),
+    ([1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.2], "loaded after load fell"),
+    ([1.0, 1.2, math.nan, 1.2, 1.2, 1.2], "a cycle without a pass"),
+])
+def test_bad_loads(passes, reason):
+    verdict = judge.judge_load(passes, 1.0, 1.2)
+    assert not verdict.good and verdict.reason == reason
+
+
+def test_load_direction_down():
+    assert judge.judge_load([1.2, 1.2, 1.2, 1.2, 1.2, 1.0], 1.2, 1.0).good
+    assert not judge.judge_load([1.0, 1.0, 1.0, 1.0, 1.0, 1.0], 1.2, 1.0).good
+
+
+def test_load_garbled_fails():
+    with pytest.raises(judge.JudgeError):
+        judge.judge_load([1.0, 1.0, 1.2, 1.2, 1.2], 1.0, 1.2)
+    with pytest.raises(judge.JudgeError):
+        judge.judge_load([1.0] * 6, 1.0, 1.0)
+
+
+def test_pulse_errors():
+    assert judge.pulse_errors([2, 2, 2]) == 0
+    assert judge.pulse_errors([2, 1, 3, 2]) == 2
+    assert judge.pulse_errors([1, 1], expected=1) == 0
+    with pytest.raises(judge.JudgeError):
+        judge.pulse_errors([])
+    with pytest.raises(judge.JudgeError):
+        judge.pulse_errors([2, 1.5])
+
+
+# ---------------------------------------------------------------------------
+# TDC words
+# ---------------------------------------------------------------------------
+
+def word(*high):
+    bits = [0] * 39
+    for bit in high:
+        bits[bit] = 1
+    return bits
+
+
+def settled(bits):
+    return bits, [False] * 39
+
+
+def test_tdc_path_order():
+    assert judge.tdc_path(1, REV2) == [0, 1, 2, 18, 17, 33, 34, 35, 36, 37]
+
+
+def test_word_in_the_return_row():
+    bits = word(18, 17, 38)
+    levels, uncertain = settled(bits)
+    assert judge.judge_word(bits, levels, uncertain, 1, 1, REV2).good
+
+
+def test_word_wrapping_round_x_and_m():
+    bits = word(36, 37, 0)
+    levels, uncertain = settled(bits)
+    assert judge.judge_word(bits, levels, uncertain, None, 1, REV2).good
+
+
+def test_stale_latched_edges_beside_the_head():
+    bits = word(34, 35, 36, 1, 2)
+    levels, uncertain = settled(bits)
+    assert judge.judge_word(bits, levels, uncertain, 0, 1, REV2).good
+    bits = word(34, 35, 36, 17)
+    levels, uncertain = settled(bits)
+    assert judge.judge_word(bits, levels, uncertain, 0, 1, REV2).reason == "2 covered segments"
+
+
+def test_blind_and_split_words():
+    bits = word(38)
+    assert judge.judge_word(bits, *settled(bits), 1, 1, REV2).reason == "blind"
+    bits = word(1, 33)
+    assert not judge.judge_word(bits, *settled(bits), 1, 1, REV2).good
+
+
+def test_word_against_nodes_and_pass():
+    bits = word(2, 18)
+    levels = word(18, 17)
+    uncertain = [False] * 39
+    assert "differ" in judge.judge_word(bits, levels, uncertain, 0, 1, REV2).reason
+    uncertain[2] = uncertain[17] = True
+    assert judge.judge_word(bits, levels, uncertain, 0, 1, REV2).good
+    assert judge.judge_word(bits, levels, uncertain, 1, 1, REV2).reason == "pass bit wrong"
+    bits = word(5)
+    assert "beyond" in judge.judge_word(bits, *settled(bits), 1, 1, REV2).reason
+
+
+def test_word_garbled_fails():
+    with pytest.raises(judge.JudgeError):
+        judge.word_bits("0101", REV2)
+    with pytest.raises(judge.JudgeError):
+        judge.word_bits([0, 2] + [0] * 37, REV2)
+    assert judge.word_bits("1" + "0" * 38, REV2)[38] == 1
+
+
+def test_expected_pass():
+    rises, falls = [1.0, 2.0], [1.2, 2.2]
+    assert judge.expected_pass(1.5, rises, falls) == judge.FIRST_PASS
+    assert judge.expected_pass(2.5, rises, falls) == 1 - judge.FIRST_PASS
+    assert judge.expected_pass(2.1, rises, falls) is None
+    with pytest.raises(judge.JudgeError):
+        judge.expected_pass(1.5, [1.0], [1.2])
+    with pytest.raises(judge.JudgeError):
+        judge.expected_pass(1.5, rises, [2.2, 1.2])
