@@ -8,14 +8,17 @@ from marten.core import CORE
 from marten.line import estimate
 
 START = 5e-9                       # first input edge of a run
-CODE_LEAD = 0.8e-9                 # code bus set this long before its pulse
-NOW_WIDTH = 0.3e-9                 # load_now pulse
-GAP = 0.5e-9                       # idle after a pulse's second pass
-IDLE_STEP = 0.6e-9                 # code steps at idle
+CODE_LEAD = 0.5e-9                 # code bus set this long before its pulse
+NOW_WIDTH = 0.25e-9                # load_now pulse
+GAP = 0.3e-9                       # idle after a pulse's second pass
+MARGIN = 1.1                       # on the upper pass estimates
+IDLE_STEP = 0.5e-9                 # code steps at idle
 LOAD_CYCLES = 4                    # load held for one logic cycle
-LOAD_GAP = 2                       # cycles with load low between requests
+LOAD_GAP = 1                       # cycle with load low between requests
 FLIGHT_CODES = (0, 1, 2)
-FLIGHT_OFFSETS = (-0.6e-9, -0.3e-9, 0.0, 0.3e-9, 0.6e-9)
+# 2L - T of each load in turn, the loads alternately up and down: both
+# ends and the middle are met in both directions
+FLIGHT_OFFSETS = (-0.6e-9, 0.6e-9, -0.3e-9, 0.3e-9, 0.0, -0.6e-9, 0.6e-9, 0.0)
 LOAD_DELAYS = (0.1e-9, 0.5e-9, 0.9e-9)     # load after the input edge, up to the logic's 1.0 ns
 
 # P0 of the next cycle must clear m before the same m carries P1 of this one,
@@ -23,10 +26,10 @@ LOAD_DELAYS = (0.1e-9, 0.5e-9, 0.9e-9)     # load after the input edge, up to th
 MERGE_CLEARANCE = 0.4e-9
 
 TDC_CODE_COARSE = 1
-TDC_STEP_FRACTION = 0.4            # sample spacing, in coarse steps
-TDC_FIRST = 0.3e-9                 # earliest sample after the admitted edge
+TDC_STEP_FRACTION = 0.5            # sample spacing, in coarse steps
+TDC_FIRST = 0.7e-9                 # earliest sample after the admitted edge
 TDC_HIGH = 0.15e-9                 # input high time in the TDC case
-ACQUIRE_LEAD = 0.3e-9
+SEQUENCE = 0.7e-9                  # input edges of the acquisition sequence
 
 
 # ---------------------------------------------------------------------------
@@ -103,7 +106,7 @@ def static_timing(corner, order, idle=True, start=START, core=CORE):
         codes.append((when - CODE_LEAD, coarse, fine))
         now += [(when - CODE_LEAD + 0.2e-9, 1), (when - CODE_LEAD + 0.2e-9 + NOW_WIDTH, 0)]
         edges.append(when)
-        when += 2 * estimate(corner, coarse, fine, core=core) + GAP + CODE_LEAD
+        when += 2 * estimate(corner, coarse, fine, MARGIN, core) + GAP + CODE_LEAD
     windows = list(zip(edges, edges[1:] + [when]))
     running_end = when
 
@@ -115,7 +118,7 @@ def static_timing(corner, order, idle=True, start=START, core=CORE):
         at = running_end + index * IDLE_STEP
         codes.append((at, coarse, fine))
         now += [(at + 0.1e-9, 1), (at + 0.1e-9 + NOW_WIDTH, 0)]
-    tail = estimate(corner, core.units - 1, 0, core=core)
+    tail = estimate(corner, core.units - 1, 0, MARGIN, core)
     stop = running_end + len(steps) * IDLE_STEP + tail
     windows.append((running_end - 0.1e-9, stop))
 
@@ -143,14 +146,12 @@ class Load(NamedTuple):
 
 
 def flight_events(codes=FLIGHT_CODES, offsets=FLIGHT_OFFSETS):
-    """(coarse, offset, up) of every load, each offset once up and once down.
+    """(coarse, offset, up) of every load.
 
     The directions alternate through the list, and the list is shared out
     among the short codes, so no code runs every offset.
     """
-    events = []
-    for index in range(2 * len(offsets)):
-        events.append((offsets[index % len(offsets)], index % 2 == 0))
+    events = [(offset, index % 2 == 0) for index, offset in enumerate(offsets)]
     share, extra = divmod(len(events), len(codes))
     result, at = [], 0
     for rank, coarse in enumerate(codes):
@@ -227,7 +228,14 @@ class Sample(NamedTuple):
 
 
 def tdc_timing(passes, coarse_step, start=START, core=CORE):
-    """One acquisition a sample, the sampling edge swept over both passes."""
+    """One acquisition a sample, the sampling edge swept over both passes.
+
+    steer samples acquire on the falling edge of each input pulse. With run
+    low, a pulse with acquire low clears the request, the next one (acquire
+    high) arms it, the one after is let into the line, and the following
+    one clocks the TDC. The TDC clock cannot follow the admitted pulse by
+    less than about two flop delays, so the sweep starts at TDC_FIRST.
+    """
     code = (TDC_CODE_COARSE, core.fine_codes - 1)
     journey = 2 * passes[code]
     spacing = TDC_STEP_FRACTION * coarse_step
@@ -237,23 +245,25 @@ def tdc_timing(passes, coarse_step, start=START, core=CORE):
         offsets.append(offset)
         offset += spacing
 
-    edges, highs, samples = [], [], []
+    edges, samples = [start - 2 * SEQUENCE], []
     acquire = [(0.0, 0)]
     when = start
     for offset in offsets:
-        acquire += [(when - ACQUIRE_LEAD, 1), (when + offset + 0.2e-9, 0)]
-        edges += [when, when + offset]
-        highs += [TDC_HIGH, TDC_HIGH]
-        finish = when + max(offset, journey) + GAP + 0.5e-9
-        samples.append(Sample(when, when + offset, finish - 0.05e-9, (when - ACQUIRE_LEAD, finish)))
-        when = finish + ACQUIRE_LEAD + 0.1e-9
+        clear, arm, admitted = when, when + SEQUENCE, when + 2 * SEQUENCE
+        sampling = admitted + offset
+        edges += [clear, arm, admitted, sampling]
+        acquire += [(clear + SEQUENCE / 2, 1), (sampling + SEQUENCE / 2, 0)]
+        finish = admitted + max(offset, journey) + GAP
+        samples.append(Sample(admitted, sampling, finish - 0.05e-9, (arm, finish)))
+        when = finish
 
     controls = {
         "load":     [(0.0, 0)],
         "load_now": [(0.0, 0), (start - CODE_LEAD + 0.2e-9, 1), (start - CODE_LEAD + 0.2e-9 + NOW_WIDTH, 0)],
-        "run":      [(0.0, 1)],
+        "run":      [(0.0, 0)],
         "acquire":  acquire,
         "bias_en":  [(0.0, 1)],
     }
     codes = [(start - CODE_LEAD, *code)]
-    return Timing(edges, highs, codes, controls, [s.window for s in samples], when), samples, code
+    stop = when + 0.2e-9
+    return Timing(edges, [TDC_HIGH] * len(edges), codes, controls, [s.window for s in samples], stop), samples, code

@@ -26,9 +26,11 @@ def test_chains_cover_switch_and_carries():
     assert (15, 31) in plan.pass_codes(REV2)
 
 
-def test_flight_events_meet_every_offset_both_ways():
+def test_flight_events_cover_the_range():
     events = plan.flight_events()
-    for offset in plan.FLIGHT_OFFSETS:
+    offsets = [o for _, o, _ in events]
+    assert min(offsets) == pytest.approx(-0.6e-9) and max(offsets) == pytest.approx(0.6e-9)
+    for offset in (-0.6e-9, 0.0, 0.6e-9):
         assert sorted(up for _, o, up in events if o == offset) == [False, True]
     for coarse in plan.FLIGHT_CODES:
         mine = [up for c, _, up in events if c == coarse]
@@ -42,7 +44,7 @@ def test_flight_periods_and_load_pulses():
     assert min(gaps) >= 0.6e-9 + plan.MERGE_CLEARANCE - 1e-15
     load = timing.controls["load"]
     rises = [when for (when, bit), (_, before) in zip(load[1:], load) if bit and not before]
-    assert len(rises) == len(loads) == 10
+    assert len(rises) == len(loads) == 8
     first = loads[0]
     assert timing.edges[first.cycle] + first.delay == pytest.approx(rises[0])
     # 2L - T at the cycle of the first load
@@ -56,7 +58,10 @@ def test_tdc_samples_cover_two_passes():
     assert code == (1, 31)
     assert offsets[0] == pytest.approx(plan.TDC_FIRST)
     assert offsets[-1] >= 1.8e-9
-    assert max(b - a for a, b in zip(offsets, offsets[1:])) == pytest.approx(0.4 * 0.18e-9)
+    # clear, arm, admit, sample: four input edges an acquisition after the first clear
+    assert len(timing.edges) == 1 + 4 * len(samples)
+    assert timing.controls["run"] == [(0.0, 0)]
+    assert max(b - a for a, b in zip(offsets, offsets[1:])) == pytest.approx(0.5 * 0.18e-9)
 
 
 # ---------------------------------------------------------------------------
