@@ -98,7 +98,10 @@ class Timing(NamedTuple):
 def static_timing(corner, order, idle=True, start=START, core=CORE):
     """One isolated pulse a code, each code loaded by load_now while the line is empty.
 
-    Then run falls, and every coarse code is stepped up and back down at idle.
+    Then run falls, and every coarse code is stepped up and back down at
+    idle. steer takes run on the falling edge of an input pulse, so one more
+    pulse at code 0 follows the fall of run, and the steps start once it has
+    left the line.
     """
     edges, codes, now = [], [], [(0.0, 0)]
     when = start
@@ -111,16 +114,21 @@ def static_timing(corner, order, idle=True, start=START, core=CORE):
     running_end = when
 
     steps = []
+    idle_start = running_end
     if idle:
         top = core.units - 1
         steps = [(c, 0) for c in range(1, top + 1)] + [(c, 0) for c in range(top - 1, -1, -1)]
+        codes.append((running_end - CODE_LEAD, 0, 0))
+        now += [(running_end - CODE_LEAD + 0.2e-9, 1), (running_end - CODE_LEAD + 0.2e-9 + NOW_WIDTH, 0)]
+        edges.append(running_end)
+        idle_start = running_end + 2 * estimate(corner, 0, 0, MARGIN, core) + GAP
     for index, (coarse, fine) in enumerate(steps):
-        at = running_end + index * IDLE_STEP
+        at = idle_start + index * IDLE_STEP
         codes.append((at, coarse, fine))
         now += [(at + 0.1e-9, 1), (at + 0.1e-9 + NOW_WIDTH, 0)]
     tail = estimate(corner, core.units - 1, 0, MARGIN, core)
-    stop = running_end + len(steps) * IDLE_STEP + tail
-    windows.append((running_end - 0.1e-9, stop))
+    stop = idle_start + len(steps) * IDLE_STEP + tail
+    windows.append((idle_start - 0.05e-9, stop))
 
     controls = {
         "load":     [(0.0, 0)],

@@ -233,3 +233,18 @@ def test_expected_pass():
         judge.expected_pass(1.5, [1.0], [1.2])
     with pytest.raises(judge.JudgeError):
         judge.expected_pass(1.5, rises, [2.2, 1.2])
+
+
+def test_static_timing_idle_after_the_run_pulse():
+    order = [(0, 0), (3, 0), (15, 31)]
+    timing = plan.static_timing("typical", order, core=REV2)
+    assert len(timing.edges) == len(order) + 1
+    run_falls = timing.controls["run"][1][0]
+    assert timing.edges[len(order) - 1] < run_falls < timing.edges[-1]
+    idle_start, stop = timing.windows[-1]
+    assert idle_start > timing.edges[-1] + 2 * 0.55e-9
+    steps = [code for when, *code in timing.codes if when > idle_start]
+    assert steps[0] == [1, 0] and steps[14] == [15, 0] and steps[-1] == [0, 0] and len(steps) == 30
+    # every code loaded once the line is empty, before its pulse
+    for (when, *code), edge in zip(timing.codes, timing.edges):
+        assert edge - when == pytest.approx(plan.CODE_LEAD)
