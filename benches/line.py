@@ -115,7 +115,7 @@ def flight_case(setup, bias, table_ns):
     for load in loads:
         around = [first_passes.get(cycle, np.nan)
                   for cycle in range(load.cycle - 1, load.cycle + plan.LOAD_CYCLES + plan.LOAD_GAP)]
-        verdict = judge.judge_load(around, table[load.old], table[load.new])
+        verdict = judge.judge_load(around, table[load.old], table[load.new], high_cycles=plan.LOAD_CYCLES)
         bad += not verdict.good
         offset = 2 * table[load.old] - (timing.edges[load.cycle + 1] - timing.edges[load.cycle])
         rows.append((load, offset, verdict))

@@ -13,8 +13,8 @@ NOW_WIDTH = 0.25e-9                # load_now pulse
 GAP = 0.3e-9                       # idle after a pulse's second pass
 MARGIN = 1.1                       # on the upper pass estimates
 IDLE_STEP = 0.5e-9                 # code steps at idle
-LOAD_CYCLES = 4                    # load held for one logic cycle
-LOAD_GAP = 1                       # cycle with load low between requests
+LOAD_CYCLES = 2                    # load high over half a logic cycle, as the logic drives it
+LOAD_GAP = 2                       # and low over the other half
 FLIGHT_CODES = (0, 1, 2)
 # 2L - T of each load in turn, the loads alternately up and down: both
 # ends and the middle are met in both directions
@@ -174,8 +174,8 @@ def flight_timing(passes, start=START, core=CORE):
 
     passes maps codes to their measured pass in seconds. The period of
     each cycle is 2L - offset for the code expected in the line, held
-    above the merge clearance. load is high for four cycles and low for
-    LOAD_GAP cycles, so every request is a pulse of its own.
+    above the merge clearance. Each request is a load pulse of its own,
+    high for the first half of a logic cycle.
     """
     edges, codes, loads = [], [], []
     load_points, now = [(0.0, 0)], [(0.0, 0)]

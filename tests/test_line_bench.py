@@ -140,6 +140,12 @@ def test_load_direction_down():
     assert not judge.judge_load([1.0, 1.0, 1.0, 1.0, 1.0, 1.0], 1.2, 1.0).good
 
 
+def test_load_within_a_half_cycle_pulse():
+    assert judge.judge_load([1.0, 1.0, 1.0, 1.2, 1.2], 1.0, 1.2, high_cycles=2).good
+    verdict = judge.judge_load([1.0, 1.0, 1.0, 1.0, 1.2], 1.0, 1.2, high_cycles=2)
+    assert verdict.reason == "loaded after load fell"
+
+
 def test_load_garbled_fails():
     with pytest.raises(judge.JudgeError):
         judge.judge_load([1.0, 1.0, 1.2, 1.2, 1.2], 1.0, 1.2)
