@@ -242,9 +242,7 @@ def main():
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--full", default=None, help="write the every-code table to this file")
-    parser.add_argument("--cases", default="flight,tdc", help="cases after the passes, comma-separated")
-    parser.add_argument("--short", action="store_true",
-                        help="passes of the flight and TDC codes only, no line figures (design runs)")
+    parser.add_argument("--cases", default="passes,flight,tdc", help="cases to run, comma-separated")
     args = parser.parse_args()
     setup = Setup(args.corner, args.folder)
     bias = bias_point(setup)
@@ -257,14 +255,10 @@ def main():
         return
 
     cases = set(filter(None, args.cases.split(",")))
-    if args.short:
-        order = sorted({code for coarse in plan.FLIGHT_CODES for code in plan.flight_pair(coarse)}
-                       | {(plan.TDC_CODE_COARSE, CORE.fine_codes - 1), (0, 0), (1, 0)})
-        table, _, seconds = static_case(setup, bias, order, idle=False)
-        figures = {"coarse_step": table[(1, 0)] - table[(0, 0)]}
-        printed = {"coarse_step_ps": figures["coarse_step"] * 1e3}
-        extra = []
-    else:
+    unknown = cases - {"passes", "flight", "tdc"}
+    if unknown or not cases:
+        raise BenchError(f"unknown cases {sorted(unknown)}" if unknown else "no case asked for")
+    if "passes" in cases:
         table, idle_pulses, seconds = static_case(setup, bias, plan.pass_codes())
         figures = judge.line_figures(table, plan.chains())
         extra = [f"idle_pulses {idle_pulses}"]
@@ -277,6 +271,16 @@ def main():
             "coarse_step_ps": figures["coarse_step"] * 1e3,
             "idle_pulses": idle_pulses,
         }
+    else:
+        # the passes that the other cases need, measured in this run
+        order = {(0, 0), (1, 0)}
+        if "flight" in cases:
+            order |= {code for coarse in plan.FLIGHT_CODES for code in plan.flight_pair(coarse)}
+        if "tdc" in cases:
+            order.add((plan.TDC_CODE_COARSE, CORE.fine_codes - 1))
+        table, _, seconds = static_case(setup, bias, sorted(order), idle=False)
+        figures = {"coarse_step": table[(1, 0)] - table[(0, 0)]}
+        printed, extra = {}, [f"coarse_step {figures['coarse_step'] * 1e3:.2f} ps"]
     spent = {"passes": seconds}
 
     if "flight" in cases:
@@ -294,7 +298,7 @@ def main():
             extra.append(f"tdc at {where} ns {word} {reason or 'ok'}")
 
     extra += [f"seconds {name} {value:.0f}" for name, value in spent.items()]
-    if not args.short:
+    if "passes" in cases:
         write_table(setup.folder / "line_table.txt", setup.corner, table,
                     {k: v for k, v in figures.items() if k != "shortest"}, extra)
     else:
