@@ -21,9 +21,9 @@ FLIGHT_CODES = (0, 1, 2)
 FLIGHT_OFFSETS = (-0.6e-9, 0.6e-9, -0.3e-9, 0.3e-9, 0.0, -0.6e-9, 0.6e-9, 0.0)
 LOAD_DELAYS = (0.1e-9, 0.5e-9, 0.9e-9)     # load after the input edge, up to the logic's 1.0 ns
 
-# P0 of the next cycle must clear m before the same m carries P1 of this one,
-# so a period is never shorter than the pass plus this.
-MERGE_CLEARANCE = 0.4e-9
+# P1 of a cycle must have left m before P0 of the next one enters, so a
+# period is never shorter than the longer pass of a load plus this.
+MERGE_CLEARANCE = 0.45e-9
 
 TDC_CODE_COARSE = 1
 TDC_STEP_FRACTION = 0.5            # sample spacing, in coarse steps
@@ -200,12 +200,14 @@ def flight_timing(passes, start=START, core=CORE):
             loads.append(Load(coarse, offset, delay, old, new, len(edges)))
             codes.append((when + delay, *new))
             load_points.append((when + delay, 1))
+            longer = max(passes[old], passes[new])
             for step in range(LOAD_CYCLES + LOAD_GAP):
                 if step == LOAD_CYCLES:
                     load_points.append((when + delay, 0))
                 edges.append(when)
-                # the new code is in the line from the cycle after load rises
-                when += period(passes[old if step == 0 else new], offset)
+                # the new code is expected from the cycle after load rises,
+                # but either code may be in the line until it has loaded
+                when += period(passes[old if step == 0 else new], offset, longer)
             line = new
         when += 2 * passes[line] + GAP + CODE_LEAD
         windows.append((burst_start, when - CODE_LEAD, first, len(edges)))
@@ -220,8 +222,8 @@ def flight_timing(passes, start=START, core=CORE):
     return Timing(edges, [0.4e-9] * len(edges), codes, controls, windows, when), loads
 
 
-def period(pass_s, offset):
-    return max(2 * pass_s - offset, pass_s + MERGE_CLEARANCE)
+def period(pass_s, offset, longest=0.0):
+    return max(2 * pass_s - offset, max(pass_s, longest) + MERGE_CLEARANCE)
 
 
 # ---------------------------------------------------------------------------
