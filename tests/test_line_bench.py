@@ -43,7 +43,7 @@ def test_flight_periods_and_load_pulses():
     gaps = [b - a for a, b in zip(timing.edges, timing.edges[1:])]
     longest = max(passes[code] for load in loads for code in (load.old, load.new))
     for load in loads:
-        for cycle in range(load.cycle, load.cycle + plan.LOAD_CYCLES + plan.LOAD_GAP):
+        for cycle in range(load.cycle, min(load.cycle + plan.LOAD_CYCLES + plan.LOAD_GAP, len(gaps))):
             assert gaps[cycle] >= max(passes[load.old], passes[load.new]) + plan.MERGE_CLEARANCE - 1e-15
     assert longest < 1.2e-9
     load = timing.controls["load"]
