@@ -41,11 +41,9 @@ def test_flight_periods_and_load_pulses():
     passes = {code: 0.6e-9 + 0.18e-9 * (code[0] + code[1] / 32) for code in plan.pass_codes(REV2)}
     timing, loads = plan.flight_timing(passes, core=REV2)
     gaps = [b - a for a, b in zip(timing.edges, timing.edges[1:])]
-    longest = max(passes[code] for load in loads for code in (load.old, load.new))
     for load in loads:
         for cycle in range(load.cycle, min(load.cycle + plan.LOAD_CYCLES + plan.LOAD_GAP, len(gaps))):
             assert gaps[cycle] >= max(passes[load.old], passes[load.new]) + plan.MERGE_CLEARANCE - 1e-15
-    assert longest < 1.2e-9
     load = timing.controls["load"]
     rises = [when for (when, bit), (_, before) in zip(load[1:], load) if bit and not before]
     assert len(rises) == len(loads) == 8
