@@ -126,29 +126,12 @@ def flight_case(setup, bias, table_ns):
 # TDC at each position
 # ---------------------------------------------------------------------------
 
-def tdc_nodes(core=CORE):
-    """Node sampled by each TDC bit, from the flops in coarse_line."""
-    text = (ROOT / "analog" / "coarse_line.sp").read_text()
-    text = re.sub(r"\n\+", " ", text)
-    header = re.search(r"^\.subckt\s+coarse_line\s+(.*)$", text, re.M | re.I)
-    if not header:
-        raise BenchError("coarse_line.sp holds no coarse_line subcircuit")
-    ports = header.group(1).split()
-    nodes = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 7 and words[0].lower().startswith("x") and re.fullmatch(r"tdc\d+", words[3]) \
-                and "flop" in words[6].lower():
-            nodes[int(words[3][3:])] = words[1]
-    missing = [bit for bit in range(core.tdc_bits) if bit not in nodes]
-    if missing:
-        raise BenchError(f"coarse_line: no flop drives TDC bits {missing[:6]}")
-    return {bit: f"xdut.{node}" if node in ports else f"xdut.xcoarse.{node}" for bit, node in nodes.items()}
-
-
 def tdc_case(setup, bias, table_ns, coarse_step_ns, core=CORE):
     table = {code: value * 1e-9 for code, value in table_ns.items()}
-    nodes = tdc_nodes(core)
+    try:
+        nodes = judge.tdc_nodes((ROOT / "analog" / "coarse_line.sp").read_text(), core)
+    except judge.JudgeError as error:
+        raise BenchError(str(error)) from error
     timing, samples, code = plan.tdc_timing(table, coarse_step_ns * 1e-9)
     vectors = ["v(xdut.m)", "v(xdut.tdc_clk)"] + [f"v(tdc{bit})" for bit in range(core.tdc_bits)]
     vectors += [f"v({nodes[bit]})" for bit in range(core.tdc_bits - 1)]

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
 from typing import NamedTuple
 
 import numpy as np
@@ -227,6 +228,33 @@ def judge_word(word, levels, uncertain, expected_pass, coarse, core=CORE):
     if expected_pass is not None and bits[core.tdc_bits - 1] != expected_pass:
         return Reading(False, "pass bit wrong")
     return Reading(True, "")
+
+
+def tdc_nodes(netlist, core=CORE):
+    """Node sampled by each TDC bit, as a vector name under the core instance.
+
+    The flops of coarse_line are found by their q net (tdcN); their ports
+    are d, clk, q, vdd, vss. A d net that is a port of coarse_line is named
+    at the core's level, anything else inside the coarse_line instance.
+    """
+    text = re.sub(r"\n\+", " ", netlist)
+    header = re.search(r"^\.subckt\s+coarse_line\s+(.*)$", text, re.M | re.I)
+    if not header:
+        raise JudgeError("no coarse_line subcircuit in the netlist")
+    ports = header.group(1).split()
+    body = text[header.end():]
+    ends = re.search(r"^\.ends", body, re.M | re.I)
+    body = body[:ends.start()] if ends else body
+    nodes = {}
+    for line in body.splitlines():
+        words = line.split()
+        if (len(words) >= 7 and words[0].lower().startswith("x") and re.fullmatch(r"tdc\d+", words[3])
+                and "flop" in words[6].lower()):
+            nodes[int(words[3][3:])] = words[1]
+    missing = [bit for bit in range(core.tdc_bits) if bit not in nodes]
+    if missing:
+        raise JudgeError(f"no flop drives TDC bits {missing[:6]}")
+    return {bit: f"xdut.{node}" if node in ports else f"xdut.xcoarse.{node}" for bit, node in nodes.items()}
 
 
 def expected_pass(instant, m_rises, m_falls):

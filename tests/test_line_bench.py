@@ -256,3 +256,25 @@ def test_static_timing_idle_after_the_run_pulse():
     # every code loaded once the line is empty, before its pulse
     for (when, *code), edge in zip(timing.codes, timing.edges):
         assert edge - when == pytest.approx(plan.CODE_LEAD)
+
+
+def flop_netlist(bits=39, skip=None):
+    lines = [".subckt coarse_line m x pass tdc_clk la lh lb a h b vdd vss"]
+    for bit in range(bits):
+        if bit != skip:
+            d = {0: "m", 37: "x", 38: "pass"}.get(bit, f"tap{bit}")
+            lines.append(f"xq{bit} {d} tdc_clk tdc{bit}\n+ vdd vss tdc_flop")
+    return "\n".join(lines + [".ends coarse_line", "xq99 m tdc_clk tdc7 vdd vss tdc_flop"])
+
+
+def test_tdc_nodes_from_the_flops():
+    nodes = judge.tdc_nodes(flop_netlist(), REV2)
+    assert nodes[0] == "xdut.m" and nodes[37] == "xdut.x"
+    assert nodes[7] == "xdut.xcoarse.tap7"
+
+
+def test_tdc_nodes_missing_flop_fails():
+    with pytest.raises(judge.JudgeError):
+        judge.tdc_nodes(flop_netlist(skip=12), REV2)
+    with pytest.raises(judge.JudgeError):
+        judge.tdc_nodes("* nothing here", REV2)
