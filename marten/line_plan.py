@@ -55,9 +55,9 @@ def chains(core=CORE):
 def flight_pair(coarse, core=CORE):
     """Old and new code of a load in flight.
 
-    Every fine bit and one coarse bit change, and the codes lie a coarse
-    step apart, so a coarse or fine code loaded alone reads a step away
-    from both.
+    Every fine bit and two coarse bits change, and the codes lie 33 fine
+    codes apart, so a coarse or fine code loaded alone reads about a
+    coarse step away from both.
     """
     return (coarse, core.fine_codes - 1), (coarse + 2, 0)
 
