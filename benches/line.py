@@ -135,6 +135,7 @@ def tdc_case(setup, bias, table_ns, coarse_step_ns, core=CORE):
     timing, samples, code = plan.tdc_timing(table, coarse_step_ns * 1e-9)
     vectors = ["v(xdut.m)", "v(xdut.tdc_clk)"] + [f"v(tdc{bit})" for bit in range(core.tdc_bits)]
     vectors += [f"v({nodes[bit]})" for bit in range(core.tdc_bits - 1)]
+    vectors = list(dict.fromkeys(vectors))
     wave, seconds = run_deck(setup, bias, "tdc", "TDC sampled over both passes of one pulse", timing, vectors)
     t, level = wave["time"], setup.vdd / 2
 
