@@ -19,7 +19,6 @@ from marten.bench import ROOT, BenchError, Setup                         # noqa:
 from marten.core import CORE, REVISION                                   # noqa: E402
 from marten.deck import (EDGE, bias_point, code_sources, core_instance,  # noqa: E402
                          fixture, preset_bias)
-from marten.line import passes                                           # noqa: E402
 from marten.waveform import edge_times, read_wrdata                      # noqa: E402
 
 UNCERTAIN = 25e-12        # a TDC node this close to its sampling edge may read either way
@@ -75,9 +74,12 @@ def static_case(setup, bias, order, idle=True, name="passes"):
     timing = plan.static_timing(setup.corner, order, idle=idle)
     wave, seconds = run_deck(setup, bias, name, "delay line at isolated codes, then code steps at idle",
                              timing, ["v(xdut.m)", "v(xdut.x)"])
-    running_end = timing.windows[len(order) - 1][1]
-    delays = passes(wave, setup.vdd, order, timing.edges, running_end)
-    table = {code: delay for code, delay in zip(order, delays)}
+    rises = edge_times(wave["time"], wave["v(xdut.m)"], setup.vdd / 2, "rise")
+    delays = judge.window_passes(rises, timing.windows[:len(order)])
+    lost = [code for code, delay in zip(order, delays) if not np.isfinite(delay)]
+    if lost:
+        raise BenchError(f"{name}: no second visit to m, or an extra one, at codes {lost}")
+    table = {code: delay * 1e9 for code, delay in zip(order, delays)}
     idle_pulses = None
     if idle:
         start, stop = timing.windows[-1]

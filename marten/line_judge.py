@@ -45,6 +45,20 @@ def steps(table, chains):
     return result
 
 
+def window_passes(m_rises, windows):
+    """First pass (P0 to P1 at m) in each window, NaN where m did not rise twice."""
+    rises = np.asarray(m_rises, dtype=float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise JudgeError("rises at m must be finite and increasing")
+    result = []
+    for start, stop in windows:
+        if not stop > start:
+            raise JudgeError(f"window {start!r} to {stop!r} is empty")
+        inside = rises[(rises >= start) & (rises < stop)]
+        result.append(inside[1] - inside[0] if inside.size == 2 else math.nan)
+    return result
+
+
 def line_figures(table, chains, core=CORE):
     """pass_min, pass_max, split, monotonic and the largest fine step.
 

@@ -278,3 +278,14 @@ def test_tdc_nodes_missing_flop_fails():
         judge.tdc_nodes(flop_netlist(skip=12), REV2)
     with pytest.raises(judge.JudgeError):
         judge.tdc_nodes("* nothing here", REV2)
+
+
+def test_window_passes():
+    rises = [1.0, 1.7, 3.0, 3.9, 5.0]
+    passes = judge.window_passes(rises, [(0.5, 2.5), (2.5, 4.5), (4.5, 6.0)])
+    assert passes[:2] == [pytest.approx(0.7), pytest.approx(0.9)]
+    assert math.isnan(passes[2])
+    with pytest.raises(judge.JudgeError):
+        judge.window_passes([1.0, 0.5], [(0.0, 2.0)])
+    with pytest.raises(judge.JudgeError):
+        judge.window_passes(rises, [(2.0, 2.0)])
