@@ -25,6 +25,10 @@ LOAD_DELAYS = (0.1e-9, 0.5e-9, 0.9e-9)     # load after the input edge, up to th
 # period is never shorter than the longer pass of a load plus this.
 MERGE_CLEARANCE = 0.45e-9
 
+# The input never runs faster than 500 MHz plus a 5% step, so 2L - T is
+# taken only as far as this period allows. The table gives what was reached.
+PERIOD_MIN = 1.9e-9
+
 TDC_CODE_COARSE = 1
 TDC_STEP_FRACTION = 0.5            # sample spacing, in coarse steps
 TDC_FIRST = 0.7e-9                 # earliest sample after the admitted edge
@@ -223,7 +227,7 @@ def flight_timing(passes, start=START, core=CORE):
 
 
 def period(pass_s, offset, longest=0.0):
-    return max(2 * pass_s - offset, max(pass_s, longest) + MERGE_CLEARANCE)
+    return max(2 * pass_s - offset, max(pass_s, longest) + MERGE_CLEARANCE, PERIOD_MIN)
 
 
 # ---------------------------------------------------------------------------

@@ -49,8 +49,15 @@ def test_flight_periods_and_load_pulses():
     assert len(rises) == len(loads) == 8
     first = loads[0]
     assert timing.edges[first.cycle] + first.delay == pytest.approx(rises[0])
-    # 2L - T at the cycle of the first load
-    assert 2 * passes[first.old] - gaps[first.cycle] == pytest.approx(first.offset)
+    # 2L - T at the cycle of the first load, where the period allows it
+    reached = 2 * passes[first.old] - gaps[first.cycle]
+    assert reached == pytest.approx(min(first.offset, 2 * passes[first.old] - plan.PERIOD_MIN))
+    assert min(gaps) >= plan.PERIOD_MIN - 1e-15
+    long = {code: 1.3e-9 + 0.18e-9 * (code[0] + code[1] / 32) for code in plan.pass_codes(REV2)}
+    timing, loads = plan.flight_timing(long, core=REV2)
+    load = loads[0]
+    assert 2 * long[load.old] - (timing.edges[load.cycle + 1] - timing.edges[load.cycle]) \
+        == pytest.approx(load.offset)
 
 
 def test_tdc_samples_cover_two_passes():
