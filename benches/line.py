@@ -259,13 +259,13 @@ def main():
         }
     else:
         # the passes that the other cases need, measured in this run
-        order = {(0, 0), (1, 0)}
+        order = {(1, 0), (2, 0)}
         if "flight" in cases:
             order |= {code for coarse in plan.FLIGHT_CODES for code in plan.flight_pair(coarse)}
         if "tdc" in cases:
             order.add((plan.TDC_CODE_COARSE, CORE.fine_codes - 1))
         table, _, seconds = static_case(setup, bias, sorted(order), idle=False)
-        figures = {"coarse_step": table[(1, 0)] - table[(0, 0)]}
+        figures = {"coarse_step": table[(2, 0)] - table[(1, 0)]}
         printed, extra = {}, [f"coarse_step {figures['coarse_step'] * 1e3:.2f} ps"]
     spent = {"passes": seconds}
 

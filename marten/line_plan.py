@@ -29,11 +29,13 @@ MERGE_CLEARANCE = 0.45e-9
 # taken only as far as this period allows. The table gives what was reached.
 PERIOD_MIN = 1.9e-9
 
-TDC_CODE_COARSE = 1
+TDC_CODE_COARSE = 2
 TDC_STEP_FRACTION = 0.5            # sample spacing, in coarse steps
-TDC_FIRST = 0.7e-9                 # earliest sample after the admitted edge
-TDC_HIGH = 0.15e-9                 # input high time in the TDC case
-SEQUENCE = 0.7e-9                  # input edges of the acquisition sequence
+TDC_FIRST = 0.8e-9                 # earliest sample after the admitted edge
+# steer's sequencer flops are transparent only while p_in is high, so every
+# input pulse keeps the full pulse_gen width
+TDC_HIGH = 0.4e-9
+SEQUENCE = 0.8e-9                  # input edges of the acquisition sequence
 
 
 # ---------------------------------------------------------------------------

@@ -61,10 +61,10 @@ def test_flight_periods_and_load_pulses():
 
 
 def test_tdc_samples_cover_two_passes():
-    passes = {(1, 31): 0.9e-9}
+    passes = {(2, 31): 0.9e-9}
     timing, samples, code = plan.tdc_timing(passes, 0.18e-9, core=REV2)
     offsets = [s.sampling - s.admitted for s in samples]
-    assert code == (1, 31)
+    assert code == (2, 31)
     assert offsets[0] == pytest.approx(plan.TDC_FIRST)
     assert offsets[-1] >= 1.8e-9
     # clear, arm, admit, sample: four input edges an acquisition after the first clear
