@@ -136,7 +136,8 @@ def tdc_case(setup, bias, table_ns, coarse_step_ns, core=CORE):
         raise BenchError(str(error)) from error
     timing, samples, code = plan.tdc_timing(table, coarse_step_ns * 1e-9)
     vectors = ["v(xdut.m)", "v(xdut.tdc_clk)"] + [f"v(tdc{bit})" for bit in range(core.tdc_bits)]
-    vectors += [f"v({nodes[bit]})" for bit in range(core.tdc_bits - 1)]
+    vectors += [f"v({nodes[bit][0]})" for bit in range(core.tdc_bits - 1)]
+    vectors += [f"v({nodes[bit][1]})" for bit in range(core.tdc_bits)]
     vectors = list(dict.fromkeys(vectors))
     wave, seconds = run_deck(setup, bias, "tdc", "TDC sampled over both passes of one pulse", timing, vectors)
     t, level = wave["time"], setup.vdd / 2
@@ -160,17 +161,21 @@ def tdc_case(setup, bias, table_ns, coarse_step_ns, core=CORE):
             continue
         at = np.searchsorted(t, sample.read)
         word = [int(wave[f"v(tdc{bit})"][at] > level) for bit in range(core.tdc_bits)]
+        # each bit is judged at the clock edge of its own flop, behind the clock tree
         levels, uncertain = [], []
         for bit in range(core.tdc_bits):
             if bit == core.tdc_bits - 1:
                 levels.append(0)
                 uncertain.append(True)
                 continue
-            trace = wave[f"v({nodes[bit]})"]
-            levels.append(int(np.interp(instant, t, trace) > level))
-            edges = np.concatenate([edge_times(t, trace, level, "rise", instant - UNCERTAIN, instant + UNCERTAIN),
-                                    edge_times(t, trace, level, "fall", instant - UNCERTAIN, instant + UNCERTAIN)])
-            uncertain.append(bool(edges.size))
+            edge = edge_times(t, wave[f"v({nodes[bit][1]})"], level, "rise", instant - 0.05e-9, stop)
+            if edge.size == 0:
+                raise BenchError(f"TDC bit {bit}: its flop clock never rose after tdc_clk")
+            trace = wave[f"v({nodes[bit][0]})"]
+            levels.append(int(np.interp(edge[0], t, trace) > level))
+            near = np.concatenate([edge_times(t, trace, level, "rise", edge[0] - UNCERTAIN, edge[0] + UNCERTAIN),
+                                   edge_times(t, trace, level, "fall", edge[0] - UNCERTAIN, edge[0] + UNCERTAIN)])
+            uncertain.append(bool(near.size))
         reading = judge.judge_word(word, levels, uncertain, passing, code[0], core)
         bad += not reading.good
         text = "".join(str(bit) for bit in reversed(word))

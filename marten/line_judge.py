@@ -245,7 +245,7 @@ def judge_word(word, levels, uncertain, expected_pass, coarse, core=CORE):
 
 
 def tdc_nodes(netlist, core=CORE):
-    """Node sampled by each TDC bit, as a vector name under the core instance.
+    """Node sampled by each TDC bit and the clock of its flop, as vector names.
 
     The flops of coarse_line are found by their q net (tdcN); their ports
     are d, clk, q, vdd, vss. A d net that is a port of coarse_line is named
@@ -264,11 +264,14 @@ def tdc_nodes(netlist, core=CORE):
         words = line.split()
         if (len(words) >= 7 and words[0].lower().startswith("x") and re.fullmatch(r"tdc\d+", words[3])
                 and "flop" in words[6].lower()):
-            nodes[int(words[3][3:])] = words[1]
+            nodes[int(words[3][3:])] = (words[1], words[2])
     missing = [bit for bit in range(core.tdc_bits) if bit not in nodes]
     if missing:
         raise JudgeError(f"no flop drives TDC bits {missing[:6]}")
-    return {bit: f"xdut.{node}" if node in ports else f"xdut.xcoarse.{node}" for bit, node in nodes.items()}
+
+    def vector(node):
+        return f"xdut.{node}" if node in ports else f"xdut.xcoarse.{node}"
+    return {bit: (vector(d), vector(clock)) for bit, (d, clock) in nodes.items()}
 
 
 def expected_pass(instant, m_rises, m_falls):

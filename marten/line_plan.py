@@ -36,6 +36,7 @@ TDC_FIRST = 0.8e-9                 # earliest sample after the admitted edge
 # input pulse keeps the full pulse_gen width
 TDC_HIGH = 0.4e-9
 SEQUENCE = 0.8e-9                  # input edges of the acquisition sequence
+TDC_LAST_CLEAR = 0.1e-9            # last sample this far before the second pass ends at m
 
 
 # ---------------------------------------------------------------------------
@@ -257,7 +258,7 @@ def tdc_timing(passes, coarse_step, start=START, core=CORE):
     spacing = TDC_STEP_FRACTION * coarse_step
     offsets = []
     offset = TDC_FIRST
-    while offset < journey + 0.1e-9:
+    while offset < journey - TDC_LAST_CLEAR:
         offsets.append(offset)
         offset += spacing
 

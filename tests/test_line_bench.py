@@ -66,7 +66,8 @@ def test_tdc_samples_cover_two_passes():
     offsets = [s.sampling - s.admitted for s in samples]
     assert code == (2, 31)
     assert offsets[0] == pytest.approx(plan.TDC_FIRST)
-    assert offsets[-1] >= 1.8e-9
+    limit = 1.8e-9 - plan.TDC_LAST_CLEAR
+    assert limit - 0.5 * 0.18e-9 - 1e-15 <= offsets[-1] <= limit + 1e-15
     # clear, arm, admit, sample: four input edges an acquisition after the first clear
     assert len(timing.edges) == 1 + 4 * len(samples)
     assert timing.controls["run"] == [(0.0, 0)]
@@ -270,14 +271,14 @@ def flop_netlist(bits=39, skip=None):
     for bit in range(bits):
         if bit != skip:
             d = {0: "m", 37: "x", 38: "pass"}.get(bit, f"tap{bit}")
-            lines.append(f"xq{bit} {d} tdc_clk tdc{bit}\n+ vdd vss tdc_flop")
+            lines.append(f"xq{bit} {d} ck{bit % 2} tdc{bit}\n+ vdd vss tdc_flop")
     return "\n".join(lines + [".ends coarse_line", "xq99 m tdc_clk tdc7 vdd vss tdc_flop"])
 
 
 def test_tdc_nodes_from_the_flops():
     nodes = judge.tdc_nodes(flop_netlist(), REV2)
-    assert nodes[0] == "xdut.m" and nodes[37] == "xdut.x"
-    assert nodes[7] == "xdut.xcoarse.tap7"
+    assert nodes[0] == ("xdut.m", "xdut.xcoarse.ck0") and nodes[37][0] == "xdut.x"
+    assert nodes[7] == ("xdut.xcoarse.tap7", "xdut.xcoarse.ck1")
 
 
 def test_tdc_nodes_missing_flop_fails():
