@@ -1,0 +1,299 @@
+# ---------------------------------------------------------------------------
+# test_line_bench.py  Line bench cases and measurements
+# ---------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from marten.core import REVISIONS
+from marten import line_judge as judge
+from marten import line_plan as plan
+
+REV2 = REVISIONS[2]
+
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+def test_chains_cover_switch_and_carries():
+    chains = plan.chains(REV2)
+    assert chains["coarse"][0] == [(c, 0) for c in range(16)]
+    assert [(0, 14), (0, 15), (0, 16), (0, 17)] in chains["switch"]
+    assert [(15, 14), (15, 15), (15, 16), (15, 17)] in chains["switch"]
+    assert [(14, 30), (14, 31), (15, 0)] in chains["carry"]
+    assert (15, 31) in plan.pass_codes(REV2)
+
+
+def test_flight_events_cover_the_range():
+    events = plan.flight_events()
+    offsets = [o for _, o, _ in events]
+    assert min(offsets) == pytest.approx(-0.6e-9) and max(offsets) == pytest.approx(0.6e-9)
+    for offset in (-0.6e-9, 0.0, 0.6e-9):
+        assert sorted(up for _, o, up in events if o == offset) == [False, True]
+    for coarse in plan.FLIGHT_CODES:
+        mine = [up for c, _, up in events if c == coarse]
+        assert all(a != b for a, b in zip(mine, mine[1:]))
+
+
+def test_flight_periods_and_load_pulses():
+    passes = {code: 0.6e-9 + 0.18e-9 * (code[0] + code[1] / 32) for code in plan.pass_codes(REV2)}
+    timing, loads = plan.flight_timing(passes, core=REV2)
+    gaps = [b - a for a, b in zip(timing.edges, timing.edges[1:])]
+    for load in loads:
+        for cycle in range(load.cycle, min(load.cycle + plan.LOAD_CYCLES + plan.LOAD_GAP, len(gaps))):
+            assert gaps[cycle] >= max(passes[load.old], passes[load.new]) + plan.MERGE_CLEARANCE - 1e-15
+    load = timing.controls["load"]
+    rises = [when for (when, bit), (_, before) in zip(load[1:], load) if bit and not before]
+    assert len(rises) == len(loads) == 8
+    first = loads[0]
+    assert timing.edges[first.cycle] + first.delay == pytest.approx(rises[0])
+    # 2L - T at the cycle of the first load, where the period allows it
+    reached = 2 * passes[first.old] - gaps[first.cycle]
+    assert reached == pytest.approx(min(first.offset, 2 * passes[first.old] - plan.PERIOD_MIN))
+    assert min(gaps) >= plan.PERIOD_MIN - 1e-15
+    long = {code: 1.3e-9 + 0.18e-9 * (code[0] + code[1] / 32) for code in plan.pass_codes(REV2)}
+    timing, loads = plan.flight_timing(long, core=REV2)
+    load = loads[0]
+    assert 2 * long[load.old] - (timing.edges[load.cycle + 1] - timing.edges[load.cycle]) \
+        == pytest.approx(load.offset)
+
+
+def test_tdc_samples_cover_two_passes():
+    passes = {(2, 31): 0.9e-9}
+    timing, samples, code = plan.tdc_timing(passes, 0.18e-9, core=REV2)
+    offsets = [s.sampling - s.admitted for s in samples]
+    assert code == (2, 31)
+    assert offsets[0] == pytest.approx(plan.TDC_FIRST)
+    limit = 1.8e-9 - plan.TDC_LAST_CLEAR
+    assert limit - 0.5 * 0.18e-9 - 1e-15 <= offsets[-1] <= limit + 1e-15
+    # clear, arm, admit, sample: four input edges an acquisition after the first clear
+    assert len(timing.edges) == 1 + 4 * len(samples)
+    assert timing.controls["run"] == [(0.0, 0)]
+    assert max(b - a for a, b in zip(offsets, offsets[1:])) == pytest.approx(0.5 * 0.18e-9)
+
+
+# ---------------------------------------------------------------------------
+# Line figures
+# ---------------------------------------------------------------------------
+
+def linear_table(step=0.18, offset=0.6, fine_codes=32):
+    return {code: offset + step * (code[0] + code[1] / fine_codes) for code in plan.pass_codes(REV2)}
+
+
+def test_figures_known_answer():
+    figures = judge.line_figures(linear_table(), plan.chains(REV2), REV2)
+    assert figures["pass_min"] == pytest.approx(0.6)
+    assert figures["pass_max"] == pytest.approx(0.6 + 0.18 * (15 + 31 / 32))
+    assert figures["coarse_step"] == pytest.approx(0.18)
+    assert figures["split"] == pytest.approx(32)
+    assert figures["monotonic"] == 1
+
+
+@pytest.mark.parametrize("first, second", [((0, 15), (7, 30)), ((7, 30), (0, 15))])
+def test_largest_step_either_order(first, second):
+    table = linear_table()
+    chains = plan.chains(REV2)
+    # lengthen the step above each code by 5 and 10 ps, in both orders
+    for code, extra in ((first, 0.005), (second, 0.010)):
+        following = next(run[run.index(code) + 1] for kind in ("switch", "carry")
+                         for run in chains[kind] if code in run[:-1])
+        table[following] += extra
+    figures = judge.line_figures(table, chains, REV2)
+    assert figures["largest_at"] == second
+    assert figures["largest_step"] == pytest.approx(0.18 / 32 + 0.010, abs=1e-9)
+
+
+def test_swapped_codes_break_monotonic():
+    table = linear_table()
+    table[(0, 16)], table[(0, 15)] = table[(0, 15)], table[(0, 16)]
+    figures = judge.line_figures(table, plan.chains(REV2), REV2)
+    assert figures["monotonic"] == 0
+    assert figures["shortest"].low == (0, 15)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "negative"])
+def test_figures_garbled_table_fails(garble):
+    table = linear_table()
+    if garble == "missing":
+        del table[(7, 16)]
+    else:
+        table[(7, 16)] = math.nan if garble == "nan" else -0.1
+    with pytest.raises(judge.JudgeError):
+        judge.line_figures(table, plan.chains(REV2), REV2)
+
+
+# ---------------------------------------------------------------------------
+# Loads in flight
+# ---------------------------------------------------------------------------
+
+def test_clean_load():
+    verdict = judge.judge_load([1.0, 1.0, 1.2, 1.2, 1.2, 1.2], 1.0, 1.2)
+    assert verdict.good and verdict.switch == 1 and verdict.labels == "oonnnn"
+
+
+@pytest.mark.parametrize("passes, reason", [
+    ([1.0, 1.0, 1.0, 1.0, 1.0, 1.0], "never loaded"),
+    ([1.0, 1.4, 1.2, 1.2, 1.2, 1.2], "a pass at neither code"),
+    ([1.0, 1.2, 1.0, 1.2, 1.2, 1.2], "back at the old code after loading"),
+    ([1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.2], "loaded after load fell"),
+    ([1.0, 1.2, math.nan, 1.2, 1.2, 1.2], "a cycle without a pass"),
+])
+def test_bad_loads(passes, reason):
+    verdict = judge.judge_load(passes, 1.0, 1.2)
+    assert not verdict.good and verdict.reason == reason
+
+
+def test_load_direction_down():
+    assert judge.judge_load([1.2, 1.2, 1.2, 1.2, 1.2, 1.0], 1.2, 1.0).good
+    assert not judge.judge_load([1.0, 1.0, 1.0, 1.0, 1.0, 1.0], 1.2, 1.0).good
+
+
+def test_load_within_a_half_cycle_pulse():
+    assert judge.judge_load([1.0, 1.0, 1.0, 1.2, 1.2], 1.0, 1.2, high_cycles=2).good
+    verdict = judge.judge_load([1.0, 1.0, 1.0, 1.0, 1.2], 1.0, 1.2, high_cycles=2)
+    assert verdict.reason == "loaded after load fell"
+
+
+def test_load_garbled_fails():
+    with pytest.raises(judge.JudgeError):
+        judge.judge_load([1.0, 1.0, 1.2, 1.2, 1.2], 1.0, 1.2)
+    with pytest.raises(judge.JudgeError):
+        judge.judge_load([1.0] * 6, 1.0, 1.0)
+
+
+def test_pulse_errors():
+    assert judge.pulse_errors([2, 2, 2]) == 0
+    assert judge.pulse_errors([2, 1, 3, 2]) == 2
+    assert judge.pulse_errors([1, 1], expected=1) == 0
+    with pytest.raises(judge.JudgeError):
+        judge.pulse_errors([])
+    with pytest.raises(judge.JudgeError):
+        judge.pulse_errors([2, 1.5])
+
+
+# ---------------------------------------------------------------------------
+# TDC words
+# ---------------------------------------------------------------------------
+
+def word(*high):
+    bits = [0] * 39
+    for bit in high:
+        bits[bit] = 1
+    return bits
+
+
+def settled(bits):
+    return bits, [False] * 39
+
+
+def test_tdc_path_order():
+    assert judge.tdc_path(1, REV2) == [0, 1, 2, 18, 17, 33, 34, 35, 36, 37]
+
+
+def test_word_in_the_return_row():
+    bits = word(18, 17, 38)
+    levels, uncertain = settled(bits)
+    assert judge.judge_word(bits, levels, uncertain, 1, 1, REV2).good
+
+
+def test_word_wrapping_round_x_and_m():
+    bits = word(36, 37, 0)
+    levels, uncertain = settled(bits)
+    assert judge.judge_word(bits, levels, uncertain, None, 1, REV2).good
+
+
+def test_stale_latched_edges_beside_the_head():
+    bits = word(34, 35, 36, 1, 2)
+    levels, uncertain = settled(bits)
+    assert judge.judge_word(bits, levels, uncertain, 0, 1, REV2).good
+    bits = word(34, 35, 36, 17)
+    levels, uncertain = settled(bits)
+    assert judge.judge_word(bits, levels, uncertain, 0, 1, REV2).reason == "2 covered segments"
+
+
+def test_blind_and_split_words():
+    bits = word(38)
+    assert judge.judge_word(bits, *settled(bits), 1, 1, REV2).reason == "blind"
+    bits = word(1, 33)
+    assert not judge.judge_word(bits, *settled(bits), 1, 1, REV2).good
+
+
+def test_word_against_nodes_and_pass():
+    bits = word(2, 18)
+    levels = word(18, 17)
+    uncertain = [False] * 39
+    assert "differ" in judge.judge_word(bits, levels, uncertain, 0, 1, REV2).reason
+    uncertain[2] = uncertain[17] = True
+    assert judge.judge_word(bits, levels, uncertain, 0, 1, REV2).good
+    assert judge.judge_word(bits, levels, uncertain, 1, 1, REV2).reason == "pass bit wrong"
+    bits = word(5)
+    assert "beyond" in judge.judge_word(bits, *settled(bits), 1, 1, REV2).reason
+
+
+def test_word_garbled_fails():
+    with pytest.raises(judge.JudgeError):
+        judge.word_bits("0101", REV2)
+    with pytest.raises(judge.JudgeError):
+        judge.word_bits([0, 2] + [0] * 37, REV2)
+    assert judge.word_bits("1" + "0" * 38, REV2)[38] == 1
+
+
+def test_expected_pass():
+    rises, falls = [1.0, 2.0], [1.2, 2.2]
+    assert judge.expected_pass(1.5, rises, falls) == judge.FIRST_PASS
+    assert judge.expected_pass(2.5, rises, falls) == 1 - judge.FIRST_PASS
+    assert judge.expected_pass(2.1, rises, falls) is None
+    with pytest.raises(judge.JudgeError):
+        judge.expected_pass(1.5, [1.0], [1.2])
+    with pytest.raises(judge.JudgeError):
+        judge.expected_pass(1.5, rises, [2.2, 1.2])
+
+
+def test_static_timing_idle_after_the_run_pulse():
+    order = [(0, 0), (3, 0), (15, 31)]
+    timing = plan.static_timing("typical", order, core=REV2)
+    assert len(timing.edges) == len(order) + 1
+    run_falls = timing.controls["run"][1][0]
+    assert timing.edges[len(order) - 1] < run_falls < timing.edges[-1]
+    idle_start, stop = timing.windows[-1]
+    assert idle_start > timing.edges[-1] + 2 * 0.55e-9
+    steps = [code for when, *code in timing.codes if when > idle_start]
+    assert steps[0] == [1, 0] and steps[14] == [15, 0] and steps[-1] == [0, 0] and len(steps) == 30
+    # every code loaded once the line is empty, before its pulse
+    for (when, *code), edge in zip(timing.codes, timing.edges):
+        assert edge - when == pytest.approx(plan.CODE_LEAD)
+
+
+def flop_netlist(bits=39, skip=None):
+    lines = [".subckt coarse_line m x pass tdc_clk la lh lb a h b vdd vss"]
+    for bit in range(bits):
+        if bit != skip:
+            d = {0: "m", 37: "x", 38: "pass"}.get(bit, f"tap{bit}")
+            lines.append(f"xq{bit} {d} ck{bit % 2} tdc{bit}\n+ vdd vss tdc_flop")
+    return "\n".join(lines + [".ends coarse_line", "xq99 m tdc_clk tdc7 vdd vss tdc_flop"])
+
+
+def test_tdc_nodes_from_the_flops():
+    nodes = judge.tdc_nodes(flop_netlist(), REV2)
+    assert nodes[0] == ("xdut.m", "xdut.xcoarse.ck0") and nodes[37][0] == "xdut.x"
+    assert nodes[7] == ("xdut.xcoarse.tap7", "xdut.xcoarse.ck1")
+
+
+def test_tdc_nodes_missing_flop_fails():
+    with pytest.raises(judge.JudgeError):
+        judge.tdc_nodes(flop_netlist(skip=12), REV2)
+    with pytest.raises(judge.JudgeError):
+        judge.tdc_nodes("* nothing here", REV2)
+
+
+def test_window_passes():
+    rises = [1.0, 1.7, 3.0, 3.9, 5.0]
+    passes = judge.window_passes(rises, [(0.5, 2.5), (2.5, 4.5), (4.5, 6.0)])
+    assert passes[:2] == [pytest.approx(0.7), pytest.approx(0.9)]
+    assert math.isnan(passes[2])
+    with pytest.raises(judge.JudgeError):
+        judge.window_passes([1.0, 0.5], [(0.0, 2.0)])
+    with pytest.raises(judge.JudgeError):
+        judge.window_passes(rises, [(2.0, 2.0)])
