@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# loop.py  Closed loop on transistors from preset codes
+# loop.py  Closed loop: measured line, settling run, transistor cycles
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -12,130 +12,362 @@ import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from marten import measure                                                # noqa: E402
-from marten.bench import BenchError, Setup                                # noqa: E402
-from marten.deck import (RESET, bias_point, clock_source, code_sources,     # noqa: E402
+import numpy as np                                                          # noqa: E402
+
+from marten import measure                                                  # noqa: E402
+from marten.bench import BenchError, Setup                                  # noqa: E402
+from marten.calibrate import LineFit, codes_near_lock, measure_line, profile  # noqa: E402
+from marten.core import CORE, decode_fine, split_code, total_code           # noqa: E402
+from marten.deck import (RESET, bias_point, clock_source, compile_logic,    # noqa: E402
                          core_instance, fixture, logic_instance, preset_bias)
-from marten.waveform import edge_times, read_wrdata                       # noqa: E402
+from marten.settle import settling_run                                      # noqa: E402
+from marten.waveform import WaveformError, edge_times, read_wrdata          # noqa: E402
 
-import line                                                               # noqa: E402
-
-# ---------------------------------------------------------------------------
-# Line calibration for the preset
-# ---------------------------------------------------------------------------
-
-# Coarse step from codes 2 and 8, and the shape of the fine interpolation
-# (its steps are not equal) from a fine sweep at coarse 2, one input pulse a code.
-CAL_CODES = [(2, 0), (2, 4), (2, 8), (2, 12), (3, 0), (8, 0)]
-TMAX = "40p"           # max step, about 50 a cycle at 500 MHz
+SETTLE_CYCLES = 120       # input cycles of each behavioural settling run
+LEAD_CYCLES = 4           # input cycles before the preset code is in the line
+DECISIONS = 4             # logic cycles held within bound after LOCKED
 
 
-def calibrate(setup, bias):
-    """Pass at each calibration code, open loop; returns offset, coarse step and fine shape."""
-    vdd = setup.vdd
-    _, edges, running_end = line.plan(setup.corner, CAL_CODES)
-    code_times, controls, _, _ = line.schedule(vdd, CAL_CODES, edges, running_end, idle_steps=False)
-    deck = "\n".join([
-        "line calibration for the loop preset",
-        setup.header(), setup.cells(), fixture(vdd),
-        line.input_clock(vdd, edges),
-        core_instance(), code_sources(vdd, code_times, controls), preset_bias(vdd, *bias),
-        ".option method=trap klu",
-        f".tran 2p {running_end:.4e} 0 {TMAX}",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata calibrate.txt v(xdut.m)",
-        ".endc", ".end", ""])
-    setup.run("calibrate", deck)
-    wave = read_wrdata(setup.folder / "calibrate.txt")
-    passes = dict(zip(CAL_CODES, line.passes(wave, vdd, CAL_CODES, edges, running_end) * 1e-9))
-    step = (passes[(8, 0)] - passes[(2, 0)]) / 6
-    offset = passes[(2, 0)] - 2 * step
-    local = passes[(3, 0)] - passes[(2, 0)]
-    shape = [(passes[(2, fine)] - passes[(2, 0)]) / local for fine in (0, 4, 8, 12)] + [1.0]
-    if not (step > 0 and offset > 0 and local > 0):
-        raise BenchError(f"calibration: step {step:.3e} offset {offset:.3e}")
-    return offset, step, shape
-
-
-def preset(offset, step, shape, fin, error_steps):
-    """Codes error_steps fine steps longer than the lock code.
-
-    The fine code is found on the measured interpolation shape, piecewise
-    linear between fine codes 0, 4, 8, 12 and 16.
-    """
-    position = (0.5 / fin - offset) / step
-    coarse = int(position)
-    fraction = position - coarse
-    fine = 16.0
-    for index in range(4):
-        low, high = shape[index], shape[index + 1]
-        if low <= fraction <= high and high > low:
-            fine = 4 * index + 4 * (fraction - low) / (high - low)
-            break
-    target = coarse * 16 + round(fine) + error_steps
-    target = min(max(target, 0), 30 * 16 + 15)
-    return target // 16, target % 16
+def step_limit(fin):
+    """Largest time step: 50 a cycle of the input."""
+    return f"{1.0 / (50 * fin) * 1e12:.0f}p"
 
 
 # ---------------------------------------------------------------------------
-# Closed loop
+# Transistor cycles
 # ---------------------------------------------------------------------------
 
-def closed_loop(setup, bias, fin, duty, cycles, plusargs, extra=""):
+def transistor_deck(setup, bias, fin, duty, cycles, plusargs, vvp, extra_lines="", with_bias=True):
     vdd = setup.vdd
     stop = RESET + (cycles + 1) / fin
+    logic, extra = logic_instance(vvp.name, plusargs)
+    probes = ["v(clk_in)", "v(clk_out)", "v(clk_div4)", "v(xdut.ref)", "v(xdut.fb)", "v(xdut.m)", "v(vdd)", "i(vdd)",
+              "v(l_load_now)", "v(l_acquire)", "v(l_run)", "v(l_bias_en)", "v(done)", "v(xdut.vbn)"]
+    probes += [f"v(l_coarse{i})" for i in range(CORE.units)] + [f"v(l_fine{i})" for i in range(CORE.fine_bits)]
+    probes += [f"v(l_{name})" for name in extra]
     deck = "\n".join([
-        "closed loop from preset codes",
+        "closed loop on transistors, logic in d_cosim",
         setup.header(), setup.cells(), fixture(vdd),
         clock_source(vdd, fin, duty, RESET),
-        core_instance(), logic_instance(plusargs), preset_bias(vdd, *bias),
+        core_instance(), logic, preset_bias(vdd, *bias) if with_bias else "", extra_lines,
         ".option method=trap klu",
-        f".tran 2p {stop:.4e} 0 {TMAX}",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata loop.txt v(clk_in) v(clk_out) v(xdut.ref) v(xdut.fb) v(xdut.m) v(vdd) i(vdd) "
-        "v(acquire) v(done) v(run)" + extra,
+        f".tran 2p {stop:.4e} 0 {step_limit(fin)}",
+        ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+        "wrdata transistor.txt " + " ".join(probes),
         ".endc", ".end", ""])
-    setup.run("loop", deck)
-    return read_wrdata(setup.folder / "loop.txt")
+    return deck, extra
 
 
-def figures(wave, vdd, fin, step):
-    """Lock over the last 16 cycles, and the output figures over the same window."""
+def decode_codes(wave, vdd):
+    """Total delay code on the logic's output lines at every time point."""
+    level = vdd / 2
+    coarse = np.sum([wave[f"v(l_coarse{i})"] > level for i in range(CORE.units)], axis=0)
+    fine_lines = np.array([wave[f"v(l_fine{i})"] > level for i in range(CORE.fine_bits)])
+    fine = np.array([decode_fine(column) for column in fine_lines.T])
+    return coarse * CORE.fine_codes + fine
+
+
+def transistor_cycles(wave, vdd, fin, cycles, extra):
+    """Verdict and figures of the transistor cycles started in lock."""
     period = 1.0 / fin
+    level = vdd / 2
     t = wave["time"]
-    ref = edge_times(t, wave["v(xdut.ref)"], vdd / 2, "rise", RESET)
-    fb = edge_times(t, wave["v(xdut.fb)"], vdd / 2, "rise", RESET)
-    # fb - ref is 2L - T, twice the pass error, so two fine steps of pass
-    # error are four fine steps of fb - ref
-    lock = measure.lock_check(ref, fb, period, 2 * 2 * step / 16, 16)
-    window = (t[-1] - 16.5 * period, t[-1] - 0.25 * period)
+    clock = edge_times(t, wave["v(clk_in)"], level, "rise", RESET)
+    loaded = edge_times(t, wave["v(l_load_now)"], level, "fall", RESET)
+    if loaded.size == 0:
+        raise BenchError("transistor run: the wrapper never placed the preset code (no load_now)")
+    # The pulse that entered before the preset was loaded can be lost in a
+    # line with no turning unit and leave the pass state one pass behind, so
+    # the first input pulse after the load only re-establishes it and the
+    # ten cycles start with the next one.
+    after = clock[clock > loaded[0]][1:]
+    if after.size < cycles + 1:
+        raise BenchError(f"transistor run: {after.size - 1} whole input cycles after the preset, "
+                         f"{cycles} needed")
+    start, stop = after[0], after[cycles]
+
+    out_rise = edge_times(t, wave["v(clk_out)"], level, "rise")
+    missing = measure.missing_pulses(clock, out_rise, start, stop - 0.5 * period)
+    # The first decision may already judge the cycle in which the preset was
+    # loaded, so the error before the first move is taken from there.
+    ref = edge_times(t, wave["v(xdut.ref)"], level, "rise", loaded[0], stop)
+    fb = edge_times(t, wave["v(xdut.fb)"], level, "rise", loaded[0] - 0.5 * period, stop + 0.5 * period)
+    errors = measure.phase_errors(ref, fb, period)
+    codes = decode_codes(wave, vdd)
+    moves = [move for move in measure.code_moves(t, codes) if move[0] > start]
+    first_move = moves[0][0] if moves else stop
+    before = errors[ref < first_move - 0.5 * period]
+    correction = measure.correction_check(moves, before, missing, start)
+
+    flag_low = 0
+    if "locked" in extra:
+        inside = (t >= start) & (t <= stop)
+        flag_low = int(np.any(wave["v(l_locked)"][inside] < level))
+
+    result = {"correction": correction, "flag_low": flag_low, "window": (start, stop),
+              "start_code": int(codes[np.searchsorted(t, start)]), "moves": moves, "errors": errors}
     clk_out = wave["v(clk_out)"]
+    try:
+        result["duty_pct"] = measure.duty_cycle(t, clk_out, level, start, stop).mean_pct
+        # Wander is taken once the first correction has reached the line, so
+        # that it holds the dither alone and not the offset placed on purpose.
+        steady = first_move + period if moves else start
+        result["wander_ps"] = measure.high_time_wander_ps(t, clk_out, level, min(steady, stop - 3 * period), stop)
+        # cycles without an output pulse are counted as missing, not timed
+        inputs = clock[(clock >= start) & (clock < stop - 0.5 * period)]
+        following = out_rise[np.minimum(np.searchsorted(out_rise, inputs), out_rise.size - 1)]
+        timed = (following > inputs) & (following < inputs + period)
+        if not np.any(timed):
+            raise WaveformError("no input cycle in the window has an output pulse")
+        result["insertion_ns"] = float(np.max(following[timed] - inputs[timed])) * 1e9
+    except WaveformError as error:
+        result["shape_error"] = str(error)
+    result["power_mw"] = measure.supply_power_mw(t, wave["v(vdd)"], wave["i(vdd)"], period, start, stop)
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+def carry_frequency(fit, fin):
+    """Input frequency near fin whose lock code lies on a coarse boundary."""
+    boundary = max(round(fit.lock_code(1.0 / fin) / CORE.fine_codes), 1)
+    period = 2 * fit.passes(boundary, 0) + fit.detector_offset()
+    return 1.0 / period, boundary
+
+
+def lock_case(setup, fin, args, notes, carry=False):
+    bias = bias_point(setup)
+
+    # line at the corner
+    pulses, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias)
+    fit = LineFit(pulses)
+    bound = 4 * fit.fine_step()
+    notes.append(fit.notes().rstrip())
+    notes.append(f"run line  transistors, open loop  {len(pulses)} codes  {format_profile(line_profile)}")
+    if carry:
+        fin, boundary = carry_frequency(fit, fin)
+        notes.append(f"carry  boundary {boundary}  fin_used {fin:.6e}")
+    period = 1.0 / fin
+
+    # behavioural settling, long and short
+    settled = {}
+    for side, sign in (("long", 1), ("short", -1)):
+        code = fit.preset(period, sign * 2 * bound)
+        (edges, samples), log = settling_run(setup, fit, fin, args.duty, SETTLE_CYCLES,
+                                             split_code(code), f"settle_{side}")
+        verdict = measure.settling_check(edges["ref"], edges["fb"], samples, period, bound, DECISIONS)
+        settled[side] = verdict
+        predicted = fit.fb_minus_ref(code, period)
+        notes.append(f"run settle_{side}  behavioural fit, logic in d_cosim  preset {split_code(code)} "
+                     f"predicted_fb_ref_ps {predicted * 1e12:.1f} bound_ps {bound * 1e12:.1f}  "
+                     f"locked {verdict.locked} lock_ns {verdict.lock_time * 1e9:.1f} "
+                     f"restart {verdict.restart} worst_ps {verdict.worst_error_s * 1e12:.1f} "
+                     f"lock_code {verdict.lock_code} {verdict.reason}  {format_profile(profile(log))}")
+
+    # transistor cycles from the settled code, a few fine steps long on purpose
+    found = [v.lock_code for v in settled.values() if v.lock_code[0] >= 0]
+    lock = total_code(*found[0]) if found else fit.lock_code(period)
+    start_code = split_code(lock + args.offset)
+    plusargs = [f"+preset_coarse={start_code[0]}", f"+preset_fine={start_code[1]}",
+                "+preset_locked=1", "+preset_step=1"]
+    vvp = compile_logic(setup.folder)
+    deck, extra = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp)
+    log = setup.run("transistor", deck)
+    wave = read_wrdata(setup.folder / "transistor.txt")
+    cycles = transistor_cycles(wave, setup.vdd, fin, args.cycles, extra)
+    correction = cycles["correction"]
+    passed = correction.passed and not cycles["flag_low"] and "shape_error" not in cycles
+    notes.append(f"run transistor  every block on transistors, logic in d_cosim  start {start_code} "
+                 f"(lock {split_code(lock)} + {args.offset})  cycles {args.cycles}  "
+                 f"fb_ref_before_ps {correction.start_error_s * 1e12:.1f} first_move {correction.first_move} "
+                 f"expected {correction.expected} missing {correction.missing_pulses} "
+                 f"locked_flag_low {cycles['flag_low'] if 'locked' in extra else 'not brought out'} "
+                 f"{correction.reason} {cycles.get('shape_error', '')}  {format_profile(profile(log))}")
+
+    locked = int(settled["long"].locked and settled["short"].locked and passed)
+    figures = {
+        "locked":         (locked, "settle_long, settle_short and transistor"),
+        "missing_pulses": (correction.missing_pulses, "transistor"),
+    }
+    windows = {"duty_pct": "all ten cycles", "wander_ps": "cycles after the first correction",
+               "insertion_ns": "cycles with their output pulse", "power_mw": "all ten cycles"}
+    for name, window in windows.items():
+        figures[name] = (cycles.get(name, math.nan), f"transistor, {window}")
+    if carry:
+        return {name: figures[name] for name in ("locked", "wander_ps")}
+    return figures
+
+
+def acquire_case(setup, fin, args, notes):
+    """From reset, with the bias starting from 0 V: acquisition pulses and the bias start-up."""
+    vdd = setup.vdd
+    vbn_final, _ = bias_point(setup)
+    vvp = compile_logic(setup.folder)
+    deck, _ = transistor_deck(setup, None, fin, args.duty, args.cycles, [], vvp, with_bias=False)
+    log = setup.run("transistor", deck)
+    wave = read_wrdata(setup.folder / "transistor.txt")
+    t = wave["time"]
+    level = vdd / 2
+
+    enable = edge_times(t, wave["v(l_bias_en)"], level, "rise")
+    vbn = wave["v(xdut.vbn)"]
+    if enable.size == 0:
+        raise BenchError("acquisition: the logic never enabled the bias")
+    # settled from the last sample outside 2% of the operating point; never
+    # settled by the end of the run leaves the figure out
+    outside = np.flatnonzero((t > enable[0]) & (np.abs(vbn - vbn_final) > 0.02 * vbn_final))
+    if outside.size == 0:
+        settled = enable[0]
+    elif outside[-1] + 1 < t.size and t[-1] - t[outside[-1]] > 2 / fin:
+        settled = t[outside[-1] + 1]
+    else:
+        settled = math.nan
+
+    acquire = edge_times(t, wave["v(l_acquire)"], level, "rise", RESET)
+    done = edge_times(t, wave["v(done)"], level, "rise", RESET)
+    pulses, done_ns = math.nan, math.nan
+    if acquire.size:
+        later = done[done > acquire[0]]
+        if later.size:
+            pulses = measure.count_pulses(t, wave["v(xdut.m)"], level, acquire[0], later[0])
+            done_ns = (later[0] - acquire[0]) * 1e9
+    notes.append(f"run transistor  every block on transistors, logic in d_cosim, from reset, bias from 0 V  "
+                 f"vbn_final {vbn_final:.4f} V  bias_en_ns {enable[0] * 1e9:.2f}  "
+                 f"acquire_ns {acquire[0] * 1e9 if acquire.size else math.nan:.2f}  done_after_ns {done_ns:.2f}  "
+                 f"{format_profile(profile(log))}")
     return {
-        "locked": lock.locked,
-        "duty_pct": measure.duty_cycle(t, clk_out, vdd / 2, *window).mean_pct,
-        "wander_ps": measure.high_time_wander_ps(t, clk_out, vdd / 2, *window),
-        "insertion_ns": measure.insertion_delay(t, wave["v(clk_in)"], clk_out, vdd / 2, *window).worst_ns,
-        "power_mw": measure.supply_power_mw(t, wave["v(vdd)"], wave["i(vdd)"], period, *window),
-        "settle_cycle": lock.settling_cycle,
-        "worst_error_ps": lock.worst_error_s * 1e12,
+        "acquire_pulses": (pulses, "transistor"),
+        "bias_settle_ns": ((settled - enable[0]) * 1e9, "transistor"),
     }
 
 
-def carry_point(offset, step, fin):
-    """Frequency near fin at which the lock code lies on a coarse boundary."""
-    boundary = round((0.5 / fin - offset) / step)
-    return 1.0 / (2 * (offset + boundary * step)), boundary
+def stuck_case(setup, fin, args, notes):
+    """m pushed high with the recirculation gate open, from lock; input cycles until the output recovers."""
+    vdd = setup.vdd
+    period = 1.0 / fin
+    bias = bias_point(setup)
+    pulses, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias)
+    notes.append(f"run line  transistors, open loop  {len(pulses)} codes  {format_profile(line_profile)}")
+    fit = LineFit(pulses)
+    lock = split_code(fit.lock_code(period))
+    plusargs = [f"+preset_coarse={lock[0]}", f"+preset_fine={lock[1]}", "+preset_locked=1", "+preset_step=1"]
 
+    # The push starts as an input pulse leaves m, which opens the
+    # recirculation gate, and lasts one and a half passes, so that x is high
+    # when it ends and the loop could hold m high by itself. The clock buffer
+    # ahead of clk_in is taken as 100 ps. At 3 mA the push took m to 2.2 V,
+    # above the supply, so it is held to 1 mA.
+    first = RESET + (LEAD_CYCLES + 1) * period + 100e-12
+    begin = first + fit.segments["clk_to_m"] + fit.segments["pulse_width"] + 20e-12
+    end = begin + 1.5 * fit.passes(*lock)
+    push = (f"* push on m through the source's own edges\n"
+            f"ipush 0 xdut.m pwl(0 0 {begin:.4e} 0 {begin + 50e-12:.4e} 1m {end:.4e} 1m "
+            f"{end + 50e-12:.4e} 0)\n")
+    vvp = compile_logic(setup.folder)
+    deck, _ = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp, push)
+    log = setup.run("transistor", deck)
+    wave = read_wrdata(setup.folder / "transistor.txt")
+    t = wave["time"]
+    level = vdd / 2
+
+    # the start condition: m held high through the push, gate open behind it
+    m = wave["v(xdut.m)"]
+    during = (t > begin + 100e-12) & (t < end)
+    pushed = int(np.all(m[during] > level))
+    clock = edge_times(t, wave["v(clk_in)"], level, "rise", end)
+    out_rise = edge_times(t, wave["v(clk_out)"], level, "rise")
+    recovered = math.nan
+    for index in range(clock.size - 4):
+        if measure.missing_pulses(clock, out_rise, clock[index], clock[index + 3]) == 0:
+            recovered = index
+            break
+    notes.append(f"run transistor  every block on transistors, logic in d_cosim  lock {lock}  "
+                 f"push_ns {begin * 1e9:.3f} to {end * 1e9:.3f}  pushed {pushed}  "
+                 f"recovery_cycles {recovered}  {format_profile(profile(log))}")
+    return {
+        "pushed": (pushed, "transistor"),
+        "recovery_cycles": (recovered, "transistor"),
+    }
+
+
+def settle_case(setup, fin, args, notes):
+    """The whole settling run on transistors, from a preset twice the lock bound long."""
+    vdd = setup.vdd
+    period = 1.0 / fin
+    bias = bias_point(setup)
+    pulses, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias)
+    notes.append(f"run line  transistors, open loop  {len(pulses)} codes  {format_profile(line_profile)}")
+    fit = LineFit(pulses)
+    bound = 4 * fit.fine_step()
+    code = split_code(fit.preset(period, 2 * bound))
+    plusargs = [f"+preset_coarse={code[0]}", f"+preset_fine={code[1]}", f"+preset_step={CORE.search_step}"]
+    vvp = compile_logic(setup.folder)
+    deck, extra = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp)
+    log = setup.run("transistor", deck)
+    wave = read_wrdata(setup.folder / "transistor.txt")
+    t = wave["time"]
+    level = vdd / 2
+
+    ref = edge_times(t, wave["v(xdut.ref)"], level, "rise", RESET)
+    fb = edge_times(t, wave["v(xdut.fb)"], level, "rise", RESET)
+    codes = decode_codes(wave, vdd)
+    if "locked" in extra:
+        ticks = edge_times(t, wave["v(clk_div4)"], level, "rise", RESET)
+        flag = wave["v(l_locked)"]
+        samples = [measure.LogicSample(tick, 0, *split_code(codes[np.searchsorted(t, tick)]),
+                                       int(np.interp(tick, t, flag) > level)) for tick in ticks]
+        verdict = measure.settling_check(ref, fb, samples, period, bound, DECISIONS)
+        locked, how = verdict.locked, f"LOCKED flag, {verdict.reason or 'held'}"
+    else:
+        verdict = measure.lock_check(ref, fb, period, bound, 16)
+        locked, how = verdict.locked, "fb - ref over the last 16 cycles (the wrapper brings out no LOCKED flag)"
+    moves = len(measure.code_moves(t, codes))
+    notes.append(f"run transistor  every block on transistors, logic in d_cosim, full settling  preset {code}  "
+                 f"final {split_code(codes[-1])}  code_moves {moves}  locked {locked} by {how}  "
+                 f"{format_profile(profile(log))}")
+    return {"locked": (locked, "transistor, full settling")}
+
+
+def record(path, setup, fin, notes, outcome):
+    """One row of the settling table, written in one piece so that two runs can share the file."""
+    detail = next((line for line in notes if line.startswith("run transistor")), "")
+
+    def field(key):
+        return detail.partition(key + " ")[2].partition("  ")[0]
+
+    words = " ".join(notes).split()
+    cpu = sum(float(words[i + 1]) for i, word in enumerate(words[:-1]) if word == "transient_s")
+    row = (f"| {setup.corner} | {fin / 1e6:.0f} MHz | {field('preset')} | {field('final')} | {outcome} | "
+           f"{field('by')} | {cpu / 60:.1f} min |\n")
+    with open(path, "a") as handle:
+        handle.write(row)
+
+
+def format_profile(values):
+    if not values:
+        return "rusage missing"
+    return (f"transient_s {values.get('transient_s', math.nan):.1f} load_s {values.get('load_s', math.nan):.1f} "
+            f"points {values.get('points', math.nan):.0f} iterations {values.get('iterations', math.nan):.0f} "
+            f"rejected {values.get('rejected', math.nan):.0f}")
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="closed loop on transistors")
+    parser = argparse.ArgumentParser(description="closed loop: measured line, settling run, transistor cycles")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--fin", type=float, default=None)
     parser.add_argument("--duty", type=float, default=0.30)
-    parser.add_argument("--cycles", type=int, default=24)
-    parser.add_argument("--error-steps", type=int, default=3)
-    parser.add_argument("--case", choices=["preset", "carry", "acquire"], default="preset")
+    parser.add_argument("--cycles", type=int, default=10, help="transistor input cycles from lock")
+    parser.add_argument("--offset", type=int, default=CORE.fine_codes // 8,
+                        help="fine codes the transistor run starts long of the settled code")
+    parser.add_argument("--case", choices=["lock", "carry", "acquire", "stuck", "settle"], default="lock")
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--results", default=None, help="table to which the settling run adds its row")
     args = parser.parse_args()
     fin = args.fin or float(os.environ.get("SIGNOFF_FIN", "0"))
     if not fin:
@@ -143,56 +375,34 @@ def main():
 
     setup = Setup(args.corner, args.folder)
     started = time.time()
-    bias = bias_point(setup)
-    offset, step, shape = calibrate(setup, bias)
-    note = ""
+    notes = [f"case {args.case} corner {setup.corner} fin {fin:.5e} duty {args.duty} core_units {CORE.units} "
+             f"fine_codes {CORE.fine_codes}"]
+    case = {"lock": lock_case, "acquire": acquire_case, "stuck": stuck_case, "settle": settle_case,
+            "carry": lambda *rest: lock_case(*rest, carry=True)}[args.case]
+    try:
+        figures = case(setup, fin, args, notes)
+    except Exception as error:
+        # The recorded runs keep their failures too.
+        if args.results:
+            record(args.results, setup, fin, notes, f"failed: {error}")
+        raise
+    if args.results:
+        record(args.results, setup, fin, notes, figures["locked"][0])
+    notes.append(f"wall_s {time.time() - started:.0f}")
+    for name, (value, run) in figures.items():
+        notes.append(f"figure {name} = {float(value):.6g}  from {run}")
+    (setup.folder / "loop_notes.txt").write_text("\n".join(notes) + "\n")
 
-    if args.case == "acquire":
-        # from reset: acquisition, encoder, search
-        wave = closed_loop(setup, bias, fin, args.duty, args.cycles, [])
-        figures_out = acquisition(wave, setup.vdd)
-    else:
-        if args.case == "carry":
-            fin, boundary = carry_point(offset, step, fin)
-            # start long, above the boundary, so that the first decisions cross it downwards
-            coarse, fine = boundary, args.error_steps
-            note = f"carry boundary {boundary} fin_used {fin:.5e} "
-        else:
-            coarse, fine = preset(offset, step, shape, fin, args.error_steps)
-        plusargs = [f"+preset_coarse={coarse}", f"+preset_fine={fine}", "+preset_step=1"]
-        wave = closed_loop(setup, bias, fin, args.duty, args.cycles, plusargs)
-        result = figures(wave, setup.vdd, fin, step)
-        note += (f"preset {coarse} {fine} settle_cycle {result['settle_cycle']} "
-                 f"worst_error_ps {result['worst_error_ps']:.2f} ")
-        names = ("locked", "duty_pct", "wander_ps", "insertion_ns", "power_mw")
-        if args.case == "carry":
-            names = ("locked", "wander_ps")
-        figures_out = {name: result[name] for name in names}
-    elapsed = time.time() - started
-
-    # figures on stdout, the rest in the run folder
-    (setup.folder / "loop_notes.txt").write_text(
-        f"case {args.case} corner {setup.corner} fin {fin:.5e} duty {args.duty} "
-        f"offset_ns {offset * 1e9:.4f} step_ps {step * 1e12:.2f} {note}run_s {elapsed:.0f}\n")
-    for name, value in figures_out.items():
+    # A figure that could not be measured is left out, so its row fails.
+    unmeasured = []
+    for name, (value, _) in figures.items():
         value = float(value)
         if math.isnan(value):
-            raise SystemExit(f"{name} could not be measured")
+            unmeasured.append(name)
+            continue
         print(f"{name} = {value:.6g}")
-
-
-def acquisition(wave, vdd):
-    """Pulses at m from the first acquire to done, and whether done came at all."""
-    t = wave["time"]
-    acquire = edge_times(t, wave["v(acquire)"], vdd / 2, "rise", RESET)
-    done = edge_times(t, wave["v(done)"], vdd / 2, "rise", RESET)
-    if acquire.size == 0:
-        raise BenchError("acquisition: the logic never raised acquire")
-    later = done[done > acquire[0]]
-    if later.size == 0:
-        raise BenchError("acquisition: done never rose after acquire")
-    pulses = measure.count_pulses(t, wave["v(xdut.m)"], vdd / 2, acquire[0], later[0])
-    return {"acquire_pulses": pulses, "done_ns": (later[0] - acquire[0]) * 1e9}
+    if unmeasured:
+        raise SystemExit("could not be measured: " + ", ".join(unmeasured))
 
 
 if __name__ == "__main__":

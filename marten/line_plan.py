@@ -1,0 +1,286 @@
+# ---------------------------------------------------------------------------
+# line_plan.py  Cases of the line bench and their input timing
+# ---------------------------------------------------------------------------
+
+from typing import NamedTuple
+
+from marten.core import CORE
+from marten.line import estimate
+
+START = 5e-9                       # first input edge of a run
+CODE_LEAD = 0.5e-9                 # code bus set this long before its pulse
+NOW_WIDTH = 0.25e-9                # load_now pulse
+GAP = 0.3e-9                       # idle after a pulse's second pass
+MARGIN = 1.1                       # on the upper pass estimates
+IDLE_STEP = 0.5e-9                 # code steps at idle
+LOAD_CYCLES = 2                    # load high over half a logic cycle, as the logic drives it
+LOAD_GAP = 2                       # and low over the other half
+FLIGHT_CODES = (0, 1, 2)
+# 2L - T of each load in turn, the loads alternately up and down: both
+# ends and the middle are met in both directions
+FLIGHT_OFFSETS = (-0.6e-9, 0.6e-9, -0.3e-9, 0.3e-9, 0.0, -0.6e-9, 0.6e-9, 0.0)
+LOAD_DELAYS = (0.1e-9, 0.5e-9, 0.9e-9)     # load after the input edge, up to the logic's 1.0 ns
+
+# P1 of a cycle must have left m before P0 of the next one enters, so a
+# period is never shorter than the longer pass of a load plus this.
+MERGE_CLEARANCE = 0.45e-9
+
+# The input never runs faster than 500 MHz plus a 5% step, so 2L - T is
+# taken only as far as this period allows. The table gives what was reached.
+PERIOD_MIN = 1.9e-9
+
+TDC_CODE_COARSE = 2
+TDC_STEP_FRACTION = 0.5            # sample spacing, in coarse steps
+TDC_FIRST = 0.8e-9                 # earliest sample after the admitted edge
+# steer's sequencer flops are transparent only while p_in is high, so every
+# input pulse keeps the full pulse_gen width
+TDC_HIGH = 0.4e-9
+SEQUENCE = 0.8e-9                  # input edges of the acquisition sequence
+TDC_LAST_CLEAR = 0.1e-9            # last sample this far before the second pass ends at m
+
+
+# ---------------------------------------------------------------------------
+# Codes
+# ---------------------------------------------------------------------------
+
+def anchors(core=CORE):
+    """Lowest, middle and top coarse codes of the fine cases."""
+    return 0, core.units // 2 - 1, core.units - 1
+
+
+def chains(core=CORE):
+    """Runs of adjacent codes whose steps are judged, by kind."""
+    low, middle, top = anchors(core)
+    switch = core.fine_codes // 2
+    last = core.fine_codes - 1
+    result = {"coarse": [[(c, 0) for c in range(core.units)]]}
+    result["switch"] = [[(c, f) for f in range(switch - 2, switch + 2)] for c in (low, middle, top)]
+    result["carry"] = [[(c, last - 1), (c, last), (c + 1, 0)] for c in (low, middle, top - 1)]
+    return result
+
+
+def flight_pair(coarse, core=CORE):
+    """Old and new code of a load in flight.
+
+    Every fine bit and two coarse bits change, and the codes lie 33 fine
+    codes apart, so a coarse or fine code loaded alone reads about a
+    coarse step away from both.
+    """
+    return (coarse, core.fine_codes - 1), (coarse + 2, 0)
+
+
+def pass_codes(core=CORE):
+    """Every code whose pass the bench measures, in the order run."""
+    codes = set()
+    for runs in chains(core).values():
+        for run in runs:
+            codes.update(run)
+    for coarse in FLIGHT_CODES:
+        codes.update(flight_pair(coarse, core))
+    codes.add(top_code(core))
+    return sorted(codes)
+
+
+def top_code(core=CORE):
+    return core.units - 1, core.fine_codes - 1
+
+
+def full_codes(core=CORE):
+    return [(c, f) for c in range(core.units) for f in range(core.fine_codes)]
+
+
+# ---------------------------------------------------------------------------
+# Static passes and idle steps
+# ---------------------------------------------------------------------------
+
+class Timing(NamedTuple):
+    edges: list            # input rising edges
+    highs: list            # input high time of each edge
+    codes: list            # (time, coarse, fine) on the code bus
+    controls: dict         # load, load_now, acquire, run, bias_en: [(time, bit)]
+    windows: list          # (start, stop) of each case
+    stop: float
+
+
+def static_timing(corner, order, idle=True, start=START, core=CORE):
+    """One isolated pulse a code, each code loaded by load_now while the line is empty.
+
+    Then run falls, and every coarse code is stepped up and back down at
+    idle. steer takes run on the falling edge of an input pulse, so one more
+    pulse at code 0 follows the fall of run, and the steps start once it has
+    left the line.
+    """
+    edges, codes, now = [], [], [(0.0, 0)]
+    when = start
+    for coarse, fine in order:
+        codes.append((when - CODE_LEAD, coarse, fine))
+        now += [(when - CODE_LEAD + 0.2e-9, 1), (when - CODE_LEAD + 0.2e-9 + NOW_WIDTH, 0)]
+        edges.append(when)
+        when += 2 * estimate(corner, coarse, fine, MARGIN, core) + GAP + CODE_LEAD
+    windows = list(zip(edges, edges[1:] + [when]))
+    running_end = when
+
+    steps = []
+    idle_start = running_end
+    if idle:
+        top = core.units - 1
+        steps = [(c, 0) for c in range(1, top + 1)] + [(c, 0) for c in range(top - 1, -1, -1)]
+        codes.append((running_end - CODE_LEAD, 0, 0))
+        now += [(running_end - CODE_LEAD + 0.2e-9, 1), (running_end - CODE_LEAD + 0.2e-9 + NOW_WIDTH, 0)]
+        edges.append(running_end)
+        idle_start = running_end + 2 * estimate(corner, 0, 0, MARGIN, core) + GAP
+    for index, (coarse, fine) in enumerate(steps):
+        at = idle_start + index * IDLE_STEP
+        codes.append((at, coarse, fine))
+        now += [(at + 0.1e-9, 1), (at + 0.1e-9 + NOW_WIDTH, 0)]
+    tail = estimate(corner, core.units - 1, 0, MARGIN, core)
+    stop = idle_start + len(steps) * IDLE_STEP + tail
+    windows.append((idle_start - 0.05e-9, stop))
+
+    controls = {
+        "load":     [(0.0, 0)],
+        "load_now": now,
+        "run":      [(0.0, 1), (running_end - 0.2e-9, 0)],
+        "acquire":  [(0.0, 0)],
+        "bias_en":  [(0.0, 1)],
+    }
+    return Timing(edges, [0.4e-9] * len(edges), codes, controls, windows, stop)
+
+
+# ---------------------------------------------------------------------------
+# Loads in flight
+# ---------------------------------------------------------------------------
+
+class Load(NamedTuple):
+    coarse: int            # short code of the pair
+    offset: float          # 2L - T asked for
+    delay: float           # load after the input edge
+    old: tuple
+    new: tuple
+    cycle: int             # index of the input edge after which load rises
+
+
+def flight_events(codes=FLIGHT_CODES, offsets=FLIGHT_OFFSETS):
+    """(coarse, offset, up) of every load.
+
+    The directions alternate through the list, and the list is shared out
+    among the short codes, so no code runs every offset.
+    """
+    events = [(offset, index % 2 == 0) for index, offset in enumerate(offsets)]
+    share, extra = divmod(len(events), len(codes))
+    result, at = [], 0
+    for rank, coarse in enumerate(codes):
+        count = share + (1 if rank < extra else 0)
+        result += [(coarse, offset, up) for offset, up in events[at:at + count]]
+        at += count
+    return result
+
+
+def flight_timing(passes, start=START, core=CORE):
+    """Bursts of input cycles at each short code with loads in flight.
+
+    passes maps codes to their measured pass in seconds. The period of
+    each cycle is 2L - offset for the code expected in the line, held
+    above the merge clearance. Each request is a load pulse of its own,
+    high for the first half of a logic cycle.
+    """
+    edges, codes, loads = [], [], []
+    load_points, now = [(0.0, 0)], [(0.0, 0)]
+    windows = []
+    when = start
+    events = flight_events()
+    for coarse in FLIGHT_CODES:
+        mine = [event for event in events if event[0] == coarse]
+        low, high = flight_pair(coarse, core)
+        line = low if mine[0][2] else high
+        codes.append((when - CODE_LEAD, *line))
+        now += [(when - CODE_LEAD + 0.2e-9, 1), (when - CODE_LEAD + 0.2e-9 + NOW_WIDTH, 0)]
+        first = len(edges)
+        burst_start = when
+
+        # one cycle at the loaded code, then the loads
+        edges.append(when)
+        when += period(passes[line], mine[0][1])
+        for index, (_, offset, up) in enumerate(mine):
+            old, new = line, (high if up else low)
+            delay = LOAD_DELAYS[len(loads) % len(LOAD_DELAYS)]
+            loads.append(Load(coarse, offset, delay, old, new, len(edges)))
+            codes.append((when + delay, *new))
+            load_points.append((when + delay, 1))
+            longer = max(passes[old], passes[new])
+            for step in range(LOAD_CYCLES + LOAD_GAP):
+                if step == LOAD_CYCLES:
+                    load_points.append((when + delay, 0))
+                edges.append(when)
+                # the new code is expected from the cycle after load rises,
+                # but either code may be in the line until it has loaded
+                when += period(passes[old if step == 0 else new], offset, longer)
+            line = new
+        when += 2 * passes[line] + GAP + CODE_LEAD
+        windows.append((burst_start, when - CODE_LEAD, first, len(edges)))
+
+    controls = {
+        "load":     load_points,
+        "load_now": now,
+        "run":      [(0.0, 1)],
+        "acquire":  [(0.0, 0)],
+        "bias_en":  [(0.0, 1)],
+    }
+    return Timing(edges, [0.4e-9] * len(edges), codes, controls, windows, when), loads
+
+
+def period(pass_s, offset, longest=0.0):
+    return max(2 * pass_s - offset, max(pass_s, longest) + MERGE_CLEARANCE, PERIOD_MIN)
+
+
+# ---------------------------------------------------------------------------
+# TDC samples
+# ---------------------------------------------------------------------------
+
+class Sample(NamedTuple):
+    admitted: float        # input edge of the pulse let into the line
+    sampling: float        # input edge that clocks the TDC
+    read: float            # instant the word is read
+    window: tuple
+
+
+def tdc_timing(passes, coarse_step, start=START, core=CORE):
+    """One acquisition a sample, the sampling edge swept over both passes.
+
+    steer samples acquire on the falling edge of each input pulse. With run
+    low, a pulse with acquire low clears the request, the next one (acquire
+    high) arms it, the one after is let into the line, and the following
+    one clocks the TDC. The TDC clock cannot follow the admitted pulse by
+    less than about two flop delays, so the sweep starts at TDC_FIRST.
+    """
+    code = (TDC_CODE_COARSE, core.fine_codes - 1)
+    journey = 2 * passes[code]
+    spacing = TDC_STEP_FRACTION * coarse_step
+    offsets = []
+    offset = TDC_FIRST
+    while offset < journey - TDC_LAST_CLEAR:
+        offsets.append(offset)
+        offset += spacing
+
+    edges, samples = [start - 2 * SEQUENCE], []
+    acquire = [(0.0, 0)]
+    when = start
+    for offset in offsets:
+        clear, arm, admitted = when, when + SEQUENCE, when + 2 * SEQUENCE
+        sampling = admitted + offset
+        edges += [clear, arm, admitted, sampling]
+        acquire += [(clear + SEQUENCE / 2, 1), (sampling + SEQUENCE / 2, 0)]
+        finish = admitted + max(offset, journey) + GAP
+        samples.append(Sample(admitted, sampling, finish - 0.05e-9, (arm, finish)))
+        when = finish
+
+    controls = {
+        "load":     [(0.0, 0)],
+        "load_now": [(0.0, 0), (start - CODE_LEAD + 0.2e-9, 1), (start - CODE_LEAD + 0.2e-9 + NOW_WIDTH, 0)],
+        "run":      [(0.0, 0)],
+        "acquire":  acquire,
+        "bias_en":  [(0.0, 1)],
+    }
+    codes = [(start - CODE_LEAD, *code)]
+    stop = when + 0.2e-9
+    return Timing(edges, [TDC_HIGH] * len(edges), codes, controls, [s.window for s in samples], stop), samples, code
