@@ -16,20 +16,22 @@ the line and reset when it enters again, so its high time is one pass. The
 logic tunes the line until two passes equal one input period, comparing the
 pulse leaving its second pass with the next input pulse.
 
-The line is a coarse NAND lattice of 32 units with an embedded TDC, followed
-by an interpolating fine line that splits a coarse step into 16. The logic
-runs at the input clock divided by four and sets the initial coarse code from
-the TDC, then searches and tracks the fine code.
+The line is a coarse NAND lattice of 16 units with an embedded TDC, followed
+by a current-starved tri-state interpolator over half a coarse step, with
+32 fine codes a coarse step. The logic runs at the input clock divided by
+four. It sets the coarse code and a fine start from the TDC, then searches
+and tracks the fine code.
 
 2 Blocks
 ========
 
 Every block that runs at the clock rate is a hand-written SPICE subcircuit in
-analog/. The table below gives each block's devices and its first figures.
-Each figure names the testbench in benches/blocks/ and the corner that made
-it, on the schematic with junction areas and estimated wire loads. The
-corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast
-(ff, 1.26 V, -40 C).
+analog/. The table below gives each block's devices and its figures. Each
+figure names the testbench in benches/blocks/ that made it, run by
+``signoff sim benches/blocks/blocks.toml BENCH --corner NAME`` on the
+schematic with junction areas and estimated wire loads. The corners are
+typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast
+(ff, 1.26 V, -40 C, bcs passives).
 
 .. list-table::
    :header-rows: 1
@@ -42,66 +44,78 @@ corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast
    * - pulse_gen
      - 34
      - width 214 / 301 / 155 ps at 25 % duty and 500 MHz; clk_in to p_in
-       139 / 192 / 106 ps
+       139 / 192 / 106 ps (first closed loop, unchanged block)
      - pulse_gen_tb
    * - steer
-     - 220 with its five dflops
-     - loop delay with a 32-buffer stand-in line 2.17 ns, fb against ref
-       matched within the 2L - T error (typical); exactly two pulses at m
-       for one acquisition
+     - 270 with its dflops
+     - first rises with m within 1.2 ps; clear 260 / 340 / 201 ps wide;
+       seven of seven second passes due after the next input pulse sent to
+       fb; high time against the pass at 2L = T 1015.5 against 1014.2 /
+       1011.1 against 1022.2 / 1009.8 against 1010.3 ps
      - steer_tb
    * - lattice_unit
      - 28
-     - step of a passing unit 169 / 236 / 124 ps; turn 115 / 157 / 84 ps
-       (mean of both edges); 15.5 / 14.0 / 17.9 mV at any node when sel is
-       changed at idle
+     - step of a passing unit 169 / 236 / 124 ps (first closed loop,
+       unchanged block)
      - lattice_unit_tb
    * - coarse_line
-     - 2166 with 68 TDC flops
-     - pass m to a at code 0 132 / 174 / 97 ps; coarse step 168 ps
-       (typical), 123 ps (fast); in this testbench the pulse is lost beyond
-       about 12 units at the slow corner, while the line bench at the slow
-       corner passed code 31 (8.24 ns), so the loss depends on the drive and
-       is not settled yet
+     - 1009 with 39 tdc_flops
+     - m to a at code 0 143 / 200 / 105 ps, at code 15 2666 / 3737 /
+       1952 ps; coarse step 168 / 236 / 123 ps; m to b at code 15 at the
+       fast corner 2075 ps; replica errors h and b within 3.6 ps; narrowest
+       overlap of neighbouring TDC taps 19.9 / 28.8 / 13.4 ps
      - coarse_line_tb
-   * - dflop
-     - 18
-     - setup 56 / 80 / 39 ps; clock to q 112 / 159 / 81 ps
-     - dflop_tb
+   * - tdc_flop
+     - 13
+     - setup plus clock to q 170 / 242 / 123 ps; holds both values over
+       30 ns at 125 C
+     - tdc_flop_tb
    * - code_latch
-     - 878 with 48 flops
-     - strobe to sel 335 ps (typical), 257 ps (fast); the strobe does not
-       clock the flops at the slow corner
+     - 500 with 35 code_bits
+     - loads exactly once in 40 of 40 cases at every corner over 2L - T from
+       -0.6 to +0.6 ns; sel0 settles after P1 reaches unit 0 at codes 0 and
+       1 (worst -97 / -116 / -60 ps, open)
      - code_latch_tb
    * - fine_line
-     - 158
-     - split 10.6 / 10.2 / 11.3, monotonic at every corner, fixed delay a to
-       x at code 0 231 / 325 / 167 ps
+     - 184, one rppd, one MIM
+     - largest step 6.08 / 8.77 / 5.00 ps; split 29.6 / 28.2 / 28.2;
+       monotonic; a to x at code 0 0.240 / 0.364 / 0.165 ns; ramp 1.39 /
+       1.62 / 1.18 times the span; x 229 / 319 / 171 ps wide
      - fine_line_tb
    * - bias_ref
-     - 10 and one rppd
-     - vbn 0.900 / 0.919 / 0.882 V, 30 / 19 / 45 uA, start-up 71 / 93 / 58 ns
+     - 45 and 11 rppd, one rhigh
+     - vbn 0.900 / 0.919 / 0.882 V; vbn and vbp within 1 % in 6.5 / 8.7 /
+       5.1 ns after enable; 30.6 / 19.3 / 45.4 uA settled, 442 / 285 /
+       659 uA on average over the start-up boost
      - bias_ref_tb
    * - pfd
-     - 134
-     - offset 0 / 1 / 0 ps; seen cleared 233 / 331 / 168 ps after clk_div4
-       rises
+     - 144
+     - offset -0.05 / 0.89 / 0.02 ps with steer's drivers; steering-gate
+       error 6.9 / 11.0 / 5.0 ps (open, 4 ps budgeted)
      - pfd_tb
    * - toggle_flop
      - 28
-     - clock to q 168 / 232 / 126 ps; rise and fall differ by
-       0.08 / 1.37 / 1.17 ps
+     - rise and fall differ by 0.08 / 1.37 / 1.17 ps (first closed loop,
+       unchanged block)
      - toggle_flop_tb
    * - out_buffer
      - 4
-     - into 300 fF and a wire: rise and fall delays differ by
-       -1.4 / +2.6 / -1.7 ps
+     - rise and fall delays differ by -1.4 / +2.6 / -1.7 ps (first closed
+       loop, unchanged block)
      - out_buffer_tb
    * - clock_div4
      - 66
-     - divides by 4 at 500 MHz and 25 % duty; input to output
-       180 / 250 / 135 ps
+     - input to output 180 / 250 / 135 ps (first closed loop, unchanged
+       block)
      - clock_div4_tb
+
+The block testbenches were also run once at the crossings of the ranges
+(``make crossings``: slow and cold, fast and hot at 1.14 V, ss devices with
+bcs passives, ff devices with wcs passives). bias_ref settled within 9.1 ns
+at every crossing. The first-loop testbenches of the other blocks ran at the
+crossings with their own supply, and steer's failed its operating point at
+the slow and cold crossing. The revision-2 testbenches have not been run at
+the crossings yet, and that review stays on the pending list.
 
 3 Closed loop
 =============
@@ -170,19 +184,27 @@ largest fine step is about 17 ps.
 
 The lattice unit differs from the plan. A unit of the usual three NAND gates
 alternates its idle levels from unit to unit, so a code change at idle can
-launch a pulse. Each unit here is non-inverting both ways
-(fo = fi and sel, ro = fi when turning, ri when passing), so every node of the
-line idles low whatever the code and a code change at idle moves no node. It
-costs four NAND delays a step instead of two, which is why the coarse step is
-about 170 ps at the typical corner.
+launch a pulse. Each unit here is non-inverting both ways, so every node of
+the line idles low whatever the code and a code change at idle moves no node.
+It costs four NAND delays a step, which is why the coarse step is about
+170 ps at the typical corner. Sixteen units cover the longest pass at the
+fast corner and 300 MHz with margin (m to b at code 15 is 2.08 ns).
 
-The fine line differs from the plan too. Two banks of tri-state inverters
-into one node fight, and slowing their input edges cannot keep a pulse that is
-only about 1.3 coarse steps wide. The fine line is made of 32 current-starved
-pull-down units (16 on a, 16 on b, selected by the fine code) into a node that
-one shared pmos recharges once the pulse is over. Nothing fights, so the delay
-follows the charge drawn and the steps are in order with fast input edges. A
-NOR of the node and its delayed complement gives x a fixed width.
+The fine line interpolates over half a coarse step. Its inputs a, h and b are
+latched into edges (la, lh, lb), so its delay does not follow the pulse width,
+and the latches are cleared by a self-timed precharge. The top fine bit picks
+the pair (a, h) or (h, b), and the other fifteen bits set how many of the 16
+starved slices are driven by the later edge of the pair. The slices charge
+one summing node whose ramp lasts longer than the span, so both edges
+conduct together and the steps stay in order. The coarse line's TDC samples
+la, lh and lb as well as its own taps, so no part of a pass is blind.
+
+The code latch makes its own load instant from the first pass (first, from
+steer): sel is written as the first pass leaves a and en as it reaches x, so
+a high time is always one pass at one code, whatever 2L - T is. steer clears
+the detector once a cycle, as P1 enters m, and sends a second pass that is
+still due when the next input pulse enters to fb instead of back into the
+line.
 
 5 Logic
 =======
@@ -200,30 +222,31 @@ table below.
    * - RESET
      - run low; leaves on the first clock after reset is released.
    * - ACQUIRE
-     - loads coarse 31 with load_now, raises acquire for one cycle and waits
-       for done for up to eight cycles. A failed acquisition repeats once at
-       coarse 23, and a second failure enters FAIL.
+     - loads the top coarse code (after reset) or four codes above the kept
+       code (on relock) with load_now, raises acquire for one cycle and waits
+       for done for up to eight cycles. Two acquisitions without a pulse, or
+       with too many passes, enter FAIL.
    * - SEARCH
-     - loads the encoded coarse code with fine 8, raises run and searches
-       with steps 8, 4, 2, 1, carrying into the coarse code at either end.
+     - loads the encoded coarse code with the fine start taken from the
+       encoder's remainder, raises run and searches with steps 8, 4, 2, 1
+       (4 when the coarse code is unchanged on relock), carrying into the
+       coarse code at either end.
    * - LOCKED
-     - tracks by one fine step a decision. Four decisions in one direction
-       set lock_lost and restart the search with a step of 4.
+     - tracks by one fine step, holding one decision after every move. Six
+       moves in one direction set lock_lost and restart the search with a
+       step of 8.
    * - STANDBY
-     - run low, codes kept, bias on. Leaving runs one acquisition and
-       searches from a step of 4.
+     - run low, codes kept, bias on. The codes are kept for relock only if
+       they came from LOCKED, and the kept fine code is used only within four
+       codes of the encoder's remainder.
    * - FAIL
      - codes kept, run low, cal_fail set; acquisition is retried every 64
        cycles.
 
 A logic cycle in which no feedback pulse was seen drops run for one cycle, so
-a line latched high is cleared.
-
-The encoder takes the leading edge of the pulse in the TDC, in half-steps from
-the line input (m 0, forward tap j at j + 1, return tap j at 2C + 1 - j, a at
-2C + 1, x at 2C + F, with C the acquisition code and F the FIXED register). A
-pulse found below position 16 is in its second pass whatever the latched pass
-bit says. The coarse code is floor((e - 2F) / 4), clamped to 0 to 30.
+a line latched high is cleared. load is a pulse over the first half of each
+logic cycle that presents a new code, so the code latch sees it low between
+requests. While disabled the logic keeps its codes.
 
 The registers are listed in the table below.
 
@@ -239,17 +262,18 @@ The registers are listed in the table below.
      - enable (reset 1), standby, relock, hold, manual
    * - 1
      - STATUS
-     - locked, lock_lost (sticky, write 1 to clear), cal_fail, clock_lost,
-       acquiring, standby
+     - locked, lock_lost (sticky, write 1 to clear), cal_fail, clock_lost
+       (sticky, write 1 to clear; set after 192 bus cycles without a
+       heartbeat), acquiring, standby
    * - 2
      - COARSE
-     - code in use; manual code when written
+     - code in use, 0 to 15; manual code when written
    * - 3
      - FINE
-     - code in use; manual code when written
+     - code in use, 0 to 31; manual code when written
    * - 4
      - TDC
-     - elapsed position of the last acquisition
+     - period estimate of the last acquisition, in quarter coarse steps
    * - 5
      - FIXED
-     - fixed part of a pass in half-steps (reset 6)
+     - fixed part of a pass in fine steps (reset 104)
