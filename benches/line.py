@@ -22,6 +22,7 @@ from marten.deck import (EDGE, bias_point, code_sources, core_instance,  # noqa:
 from marten.waveform import edge_times, read_wrdata                      # noqa: E402
 
 UNCERTAIN = 25e-12        # a TDC node this close to its sampling edge may read either way
+TREE_LIMIT = 1.0e-9       # longest clock tree delay from tdc_clk to a flop
 MAX_STEP = "40p"
 WINDOW_SHIFT = 0.1e-9
 
@@ -168,7 +169,9 @@ def tdc_case(setup, bias, table_ns, coarse_step_ns, core=CORE):
                 levels.append(0)
                 uncertain.append(True)
                 continue
-            edge = edge_times(t, wave[f"v({nodes[bit][1]})"], level, "rise", instant - 0.05e-9, stop)
+            # the flop's clock follows tdc_clk through the tree, which may end after the window
+            edge = edge_times(t, wave[f"v({nodes[bit][1]})"], level, "rise", instant - 0.05e-9,
+                              instant + TREE_LIMIT)
             if edge.size == 0:
                 raise BenchError(f"TDC bit {bit}: its flop clock never rose after tdc_clk")
             trace = wave[f"v({nodes[bit][0]})"]
