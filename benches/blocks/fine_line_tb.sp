@@ -7,10 +7,10 @@ fine_line signoff testbench
 * Corner figures
 * ---------------------------------------------------------------------------
 * The deck only sees the supply of the sign-off header, which tells the three
-* corners apart. step is the coarse step measured in the first closed loop and
-* width the pulse that pulse_gen makes at that corner.
+* corners apart. step is the coarse step of the integrated lattice and width
+* the pulse that pulse_gen makes at that corner.
 .param corner = {vdd < 1.17 ? 2 : (vdd > 1.23 ? 0 : 1)}
-.param step   = {corner > 1.5 ? 243p : (corner > 0.5 ? 177p : 139p)}
+.param step   = {corner > 1.5 ? 236p : (corner > 0.5 ? 168p : 123p)}
 .param width  = {corner > 1.5 ? 301p : (corner > 0.5 ? 214p : 155p)}
 .param period = 1.2n
 .param start  = 0.5n
@@ -24,15 +24,16 @@ fine_line signoff testbench
 Vdd vdd 0 {vdd}
 
 * ---------------------------------------------------------------------------
-* Lattice outputs
+* Lattice outputs and their loads
 * ---------------------------------------------------------------------------
-* The same NAND2 as the lattice's return gate (ro), fed from a source through
-* 1 kohm with 40 ps edges. h leaves half a step after a and b a whole step.
-.subckt lattice_gate y in vdd vss
-XMPA y   in  vdd vdd sg13_lv_pmos w=1.4u  l=0.13u ad=0.476p  as=0.476p  pd=3.48u ps=3.48u
-XMPB y   vdd vdd vdd sg13_lv_pmos w=1.4u  l=0.13u ad=0.476p  as=0.476p  pd=3.48u ps=3.48u
-XMNA y   in  mid vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u  ps=3.2u
-XMNB mid vdd vss vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u  ps=3.2u
+* a comes from the return gate (ro) of lattice unit 0, fed from a source
+* through 1 kohm with 40 ps edges, and h and b from a copy of the coarse
+* line's replica, which puts them half a step and a whole step after a.
+.subckt nand_high y in vdd vss wp=1.4u wn=1.26u
+XMPA y   in  vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMPB y   vdd vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMNA y   in  mid vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMNB mid vdd vss vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*wn+0.68u} ps={2*wn+0.68u}
 .ends
 
 * one TDC tap inverter
@@ -41,32 +42,34 @@ XMP y in vdd vdd sg13_lv_pmos w=0.3u  l=0.15u ad=0.102p as=0.102p pd=1.28u ps=1.
 XMN y in vss vss sg13_lv_nmos w=0.15u l=0.15u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 .ends
 
-* one NAND2 input of steer, other input high
-.subckt nand_input in vdd vss
-XMP0 y   in  vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMP1 y   vdd vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMN0 y   in  mid vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMN1 mid vdd vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+* one gate input, other inputs held so that the output can move
+.subckt gate_input in vdd vss wp=0.84u wn=0.84u
+XMP y   in  vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMN y   in  vss vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*wn+0.68u} ps={2*wn+0.68u}
+Cy  y   vss 0.5f
 .ends
 
-* 34 pulses: one after idle at code 0, then codes 0 to 31, one a period
-Vpa pa 0 pulse({vdd} 0 {start}          {edge} {edge} {width-edge} {period} 33)
-Vph ph 0 pulse({vdd} 0 {start+step/2}   {edge} {edge} {width-edge} {period} 33)
-Vpb pb 0 pulse({vdd} 0 {start+step}     {edge} {edge} {width-edge} {period} 33)
-Rpa pa ia 1k
-Rph ph ih 1k
-Rpb pb ib 1k
-Xga a ia vdd 0 lattice_gate
-Xgh h ih vdd 0 lattice_gate
-Xgb b ib vdd 0 lattice_gate
+* a also drives code_latch's inverter, AOI21 and OAI21 inputs and a tap
+Xca1  a vdd 0 gate_input wp=2.52u wn=1.26u
+Xca2  a vdd 0 gate_input wp=2.52u wn=2.52u
+Xca3  a vdd 0 gate_input wp=3.36u wn=0.63u
+Xta   a vdd 0 tap
 
-* a, h and b are loaded alike, so the carry can be built from b
-Xta a vdd 0 tap
-Xth h vdd 0 tap
-Xtb b vdd 0 tap
-Cwa a 0 3f
-Cwh h 0 3f
-Cwb b 0 3f
+* wire, a about 30 um, the others about 10 um
+Cwa   a  0 3f
+Cwhf  hf 0 1f
+Cwh   h  0 1f
+Cwbf  bf 0 1f
+Cwb   b  0 1f
+
+* 34 pulses: one after idle at code 0, then codes 0 to 31, one a period
+Vpa pa 0 pulse({vdd} 0 {start} {edge} {edge} {width-edge} {period} 33)
+Rpa pa ia 1k
+Xga a  ia vdd 0 nand_high
+Xr1 hf a  vdd 0 nand_high wp=0.7u wn=1.8u
+Xr2 h  hf vdd 0 nand_high wp=2.8u wn=0.7u
+Xr3 bf h  vdd 0 nand_high wp=1.3u wn=1.26u
+Xr4 b  bf vdd 0 nand_high wp=1.6u wn=1.2u
 
 * ---------------------------------------------------------------------------
 * Fine code
@@ -122,11 +125,14 @@ Cwla la 0 1f
 Cwlh lh 0 1f
 Cwlb lb 0 1f
 
-* x to steer's recirculation and feedback gates, a TDC tap and 40 um of wire
-Xrecirc x vdd 0 nand_input
-Xfeedback x vdd 0 nand_input
-Xtx x vdd 0 tap
-Cwx x 0 4f
+* x to steer's inverter and recirculation and feedback gates, code_latch's
+* NAND2, a TDC tap and 40 um of wire
+Xsx     x vdd 0 gate_input wp=0.84u wn=0.42u
+Xrecirc x vdd 0 gate_input
+Xfeed   x vdd 0 gate_input
+Xcx     x vdd 0 gate_input wp=1.68u wn=1.68u
+Xtx     x vdd 0 tap
+Cwx     x 0 4f
 
 * latches clear and sum restored at the start
 .ic v(xdut.sen)={vdd} v(xdut.sln)={vdd} v(xdut.tan)={vdd} v(xdut.thn)={vdd} v(xdut.tbn)={vdd}
@@ -151,7 +157,8 @@ while run < runs
   rusage time
 
   * delay, x width and recovery of every code
-  * The line is ready again once rstn is high and sum is within 10 mV of ground.
+  * The line is ready again once rstn is high, sum is within 10 mV of ground
+  * and la, lh and lb are low, each taken at its first crossing after x rises.
   let delay = vector(32)
   let xwidth = vector(32)
   let ready = vector(32)
@@ -164,14 +171,20 @@ while run < runs
     meas tran ta when v(a)=$&half rise=$&n
     meas tran tx when v(x)=$&half rise=$&n
     meas tran tf when v(x)=$&half fall=$&n
-    meas tran ts when v(xdut.sum)=$&near fall=$&n
-    meas tran tr when v(xdut.rstn)=$&half rise=$&n
+    meas tran ts when v(xdut.sum)=$&near fall=1 td=$&tx
+    meas tran tr when v(xdut.rstn)=$&half rise=1 td=$&tx
+    meas tran tla when v(la)=$&half fall=1 td=$&tx
+    meas tran tlh when v(lh)=$&half fall=1 td=$&tx
+    meas tran tlb when v(lb)=$&half fall=1 td=$&tx
     let delay[i] = (tx - ta)*1e12
     let xwidth[i] = (tf - tx)*1e12
-    let ready[i] = tr - tx
-    if ts > tr
-      let ready[i] = ts - tx
-    end
+    let last = vector(5)
+    let last[0] = ts
+    let last[1] = tr
+    let last[2] = tla
+    let last[3] = tlh
+    let last[4] = tlb
+    let ready[i] = maximum(last) - tx
     let i = i + 1
   end
 
@@ -213,6 +226,8 @@ while run < runs
   let width_min = minimum(xwidth)
   let width_max = maximum(xwidth)
   let recovery = maximum(ready)*1e9
+  let recovery0 = ready[0]*1e9
+  let recovery31 = ready[31]*1e9
 
   * bias levels and the kick the line puts on them
   meas tran vbnmax max v(vbn) from=1n to=40n
@@ -253,6 +268,8 @@ while run < runs
   echo "x_width_min_ps$tag = $&width_min"
   echo "x_width_max_ps$tag = $&width_max"
   echo "recovery_ns$tag = $&recovery"
+  echo "recovery_code0_ns$tag = $&recovery0"
+  echo "recovery_code31_ns$tag = $&recovery31"
   echo "vbn_v$tag = $&vbnmean"
   echo "vbp_v$tag = $&vbpmean"
   echo "vbn_kick_mv$tag = $&vbn_kick"
