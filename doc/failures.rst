@@ -271,3 +271,21 @@ Loop bench, first transistor pulse lost
    The pulse that entered before the preset load left the pass state one
    pass behind, and one output pulse was missing. The ten cycles now start at
    the second input pulse after the load.
+
+fine_line, second pass lost at coarse code 0 (open)
+   On the integrated core at coarse 0, P1 reached a while the fine line's
+   reset still held (line bench, typical: reset until 6.291 ns, P1 at a at
+   6.289 ns), so the second pass was lost. The recovery from x (0.42 /
+   0.58 / 0.31 ns, typical / slow / fast) is longer than the return from x
+   to a at code 0 (about 0.31 / 0.44 / 0.24 ns). A reset pulse started by
+   the detector brought the recovery to 0.22 / 0.30 / 0.17 ns, but with
+   the input buffers it needed, the steps lost their order (split 2.2 to
+   2.5), so that version was not taken.
+
+fine_line, steps under the core's loads (open)
+   fine_line_tb with the loads that the core puts on a (code_latch's gates,
+   the replica chain, a TDC tap) and with h and b from the replica chain
+   shows a peaking at about 0.91 V with a slow edge at the typical corner.
+   The step from code 15 to 16 then goes back by 3 ps and the pass at code
+   0 grows to 0.334 ns. The load on a must come down or a must be buffered
+   before the fine line, without unequal spans of the two pairs.
