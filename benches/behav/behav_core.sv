@@ -5,11 +5,11 @@
 `timescale 1ps/1ps
 
 module behav_core #(
-  parameter int  COARSE_UNITS = 32,
-  parameter int  FINE_CODES   = 16,
+  parameter int  COARSE_UNITS = 16,
+  parameter int  FINE_CODES   = 32,
   parameter int  FINE_BITS    = 16,
-  parameter int  TDC_BITS     = 68,
-  parameter bit  PAIR_BIT     = 1'b0,
+  parameter int  TDC_BITS     = 39,
+  parameter bit  PAIR_BIT     = 1'b1,
   parameter real STEP         = 105.0,
   parameter real PASS_MIN     = 400.0,
 
@@ -58,7 +58,7 @@ module behav_core #(
   // Nets
   // ---------------------------------------------------------------------------
 
-  logic                    p_in, x, a, b, m, ref_pulse, fb, pass, strobe, tdc_clk, q;
+  logic                    p_in, x, a, b, m, ref_pulse, fb, pass, first, clear, tdc_clk, q;
   logic                    vbp, vbn, up, dn;
   logic [COARSE_UNITS-1:0] sel;
   logic [FINE_BITS-1:0]    en;
@@ -95,7 +95,8 @@ module behav_core #(
     .\ref    (ref_pulse),
     .fb      (fb),
     .pass    (pass),
-    .strobe  (strobe),
+    .first   (first),
+    .clear   (clear),
     .tdc_clk (tdc_clk),
     .done    (done)
   );
@@ -117,7 +118,7 @@ module behav_core #(
     .tdc     (tdc)
   );
 
-  // codes, loaded together on the strobe
+  // codes, loaded together by the first pass
   behav_code_latch #(
     .COARSE_UNITS (COARSE_UNITS),
     .FINE_BITS    (FINE_BITS),
@@ -127,7 +128,9 @@ module behav_core #(
     .fine     (fine),
     .load     (load),
     .load_now (load_now),
-    .strobe   (strobe),
+    .a        (a),
+    .x        (x),
+    .first    (first),
     .sel      (sel),
     .en       (en)
   );
@@ -161,6 +164,7 @@ module behav_core #(
     .fb       (fb),
     .rst_n    (rst_n),
     .retime   (q),
+    .clear    (clear),
     .clk_div4 (clk_div4),
     .late     (late),
     .seen     (seen),

@@ -5,13 +5,13 @@
 `timescale 1ps/1ps
 
 module behav_dut #(
-  parameter int  COARSE_UNITS = 32,
-  parameter int  FINE_CODES   = 16,
-  parameter int  FINE_TOP     = 16,
+  parameter int  COARSE_UNITS = 16,
+  parameter int  FINE_CODES   = 32,
+  parameter int  FINE_TOP     = 31,
   parameter int  FINE_BITS    = 16,
-  parameter int  TDC_BITS     = 68,
-  parameter bit  PAIR_BIT     = 1'b0,
-  parameter int  SEARCH_STEP  = 4,
+  parameter int  TDC_BITS     = 39,
+  parameter bit  PAIR_BIT     = 1'b1,
+  parameter int  SEARCH_STEP  = 8,
   parameter real BUS_HALF     = 5000.0,
   parameter real OUTPUT_DELAY = 1000.0 - 2.0 * 112.0,
 
@@ -150,18 +150,21 @@ module behav_dut #(
   // Preset codes (+preset_coarse=C +preset_fine=F), bench only
   // ---------------------------------------------------------------------------
 
-  // The registers that the transistor bench's wrapper sets are forced
+  // The same registers as the transistor bench's wrapper sets, forced
   // through the first logic cycle after reset: the search starts at the
-  // preset code with its first step, and load_now places the code while the
-  // line is empty.
+  // preset code with its first step (or in LOCKED with +preset_locked=1),
+  // and load_now places the code while the line is empty.
   int   preset_coarse = 0;
   int   preset_fine   = 0;
   int   preset_step   = SEARCH_STEP;
+  int   preset_locked = 0;
 
   initial begin
     if ($value$plusargs("preset_coarse=%d", preset_coarse)) begin
       void'($value$plusargs("preset_fine=%d", preset_fine));
       void'($value$plusargs("preset_step=%d", preset_step));
+      void'($value$plusargs("preset_locked=%d", preset_locked));
+      if (preset_locked != 0) preset_step = 1;
       // d_cosim raises rst_n from its initial 0 at time zero, so the preset
       // waits for the end of a real reset
       @(negedge rst_n);
@@ -169,23 +172,25 @@ module behav_dut #(
       #1;
       force u_logic.u_logic_reset.stage      = 1'b1;
       force u_logic.u_logic_reset.reset_n    = 1'b1;
-      force u_logic.u_control.state          = dcc_pkg::SEARCH;
+      force u_logic.u_control.state          = preset_locked ? dcc_pkg::LOCKED : dcc_pkg::SEARCH;
       force u_logic.u_control.step           = 4'(preset_step);
       force u_logic.u_control.tracking       = (preset_step == 1);
+      force u_logic.u_control.hold           = 1'b0;
+      force u_logic.u_control.paced          = 1'b0;
       force u_logic.u_control.have_direction = 1'b0;
-      force u_logic.u_control.changes        = 2'd0;
-      force u_logic.u_control.same_count     = 3'd0;
+      force u_logic.u_control.reversals      = preset_locked ? 2'd2 : 2'd0;
+      force u_logic.u_control.run_length     = 3'd0;
       force u_logic.u_control.end_count      = 3'd0;
       force u_logic.u_control.manual_active  = 1'b0;
-      force u_logic.u_control.coarse_code    = 5'(preset_coarse);
+      force u_logic.u_control.coarse_code    = 4'(preset_coarse);
       force u_logic.u_control.fine_code      = 5'(preset_fine);
       force u_logic.u_control.coarse         = coarse_bits(preset_coarse);
       force u_logic.u_control.fine           = fine_bits(preset_fine);
       force u_logic.u_control.run            = 1'b1;
-      force u_logic.u_control.load           = 1'b1;
+      force u_logic.u_control.load           = 1'b0;
       force u_logic.u_control.load_now       = 1'b1;
       force u_logic.u_control.acquire        = 1'b0;
-      force u_logic.u_control.locked         = 1'b0;
+      force u_logic.u_control.locked         = (preset_locked != 0);
       force u_logic.u_control.acquiring      = 1'b0;
       force u_logic.u_control.in_standby     = 1'b0;
       force u_logic.u_control.cal_fail       = 1'b0;
@@ -198,9 +203,11 @@ module behav_dut #(
       release u_logic.u_control.state;
       release u_logic.u_control.step;
       release u_logic.u_control.tracking;
+      release u_logic.u_control.hold;
+      release u_logic.u_control.paced;
       release u_logic.u_control.have_direction;
-      release u_logic.u_control.changes;
-      release u_logic.u_control.same_count;
+      release u_logic.u_control.reversals;
+      release u_logic.u_control.run_length;
       release u_logic.u_control.end_count;
       release u_logic.u_control.manual_active;
       release u_logic.u_control.coarse_code;

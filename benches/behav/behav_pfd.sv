@@ -16,6 +16,7 @@ module behav_pfd #(
   input  logic fb,
   input  logic rst_n,
   input  logic retime,
+  input  logic clear,
   input  logic clk_div4,
   output logic late,
   output logic seen,
@@ -44,6 +45,14 @@ module behav_pfd #(
     if (up && dn) begin
       up <= #(T_RESET) 1'b0;
       dn <= #(T_RESET) 1'b0;
+    end
+
+  // Once a cycle, as the recirculated pulse enters m, a flop left set by a
+  // pulse with no partner is dropped.
+  always @(posedge clear)
+    if (!(up && dn)) begin
+      up <= #(T_SET) 1'b0;
+      dn <= #(T_SET) 1'b0;
     end
 
   // ---------------------------------------------------------------------------

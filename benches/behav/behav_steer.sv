@@ -66,7 +66,8 @@ module behav_steer #(
   output logic \ref ,
   output logic fb,
   output logic pass,
-  output logic strobe,
+  output logic first,
+  output logic clear,
   output logic tdc_clk,
   output logic done
 );
@@ -76,7 +77,7 @@ module behav_steer #(
   logic taken, taken_r, fbset_b, en_line;
   logic gin_b, ref_b, tdce_b, tdc_en, tdc_b;
   logic src, src_r, m_b, passd_b, passd, pass_b;
-  logic rce_b, rc_en, xr_b, fb_b, strobe_b;
+  logic rce_b, rc_en, xr_b, fb_b;
   logic tie_high = 1'b1;
 
   // control sampled on the falling edge of p_in
@@ -142,8 +143,8 @@ module behav_steer #(
   // symmetric merge, equal delay from either input
   behav_steer_nand2 #(T_MERGE)   u_merge  (gin_b, xr_b, m);
 
-  // strobe
-  behav_steer_nand2 #(T_NAND2)   u_stb    (a, pass_b, strobe_b);
-  behav_steer_inv   #(T_INV)     u_stbi   (strobe_b, strobe);
+  // first pass and the detector's cycle clear
+  assign first = src;
+  behav_steer_nand2 #(T_NAND2)   u_clear  (xr_b, tie_high, clear);
 
 endmodule

@@ -5,9 +5,9 @@
 `timescale 1ps/1ps
 
 module behav_tb #(
-  parameter int COARSE_UNITS = 32,
+  parameter int COARSE_UNITS = 16,
   parameter int FINE_BITS    = 16,
-  parameter int TDC_BITS     = 68
+  parameter int TDC_BITS     = 39
 );
 
   // ---------------------------------------------------------------------------
@@ -15,7 +15,7 @@ module behav_tb #(
   // ---------------------------------------------------------------------------
 
   localparam real STEP          = 105.0;
-  localparam real FINE_STEP     = STEP / 16.0;
+  localparam real FINE_STEP     = STEP / 32.0;
   // two fine steps, plus the 1 ps to which the models round every edge
   localparam real LOCK_ERROR    = 2.0 * FINE_STEP + 1.0;
   localparam int  LOCK_HOLD     = 16;
