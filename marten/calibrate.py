@@ -9,16 +9,21 @@ import numpy as np
 from marten.bench import BenchError
 from marten.core import CORE, split_code, total_code
 from marten.deck import bias_point, code_sources, core_instance, fixture, preset_bias
-from marten.line import PASS_ESTIMATE, input_clock, plan, pulse_windows, schedule
+from marten.line import EMPTY_LEAD, GAP, PASS_ESTIMATE, input_clock, plan, pulse_windows, schedule
 from marten.waveform import WaveformError, edge_times, read_wrdata
 
 # Open loop, so the step only needs to resolve the edges, which the truncation
-# error control does by itself. The first pulse enters once load_now has
-# placed the first code, and the pulses follow each other with a smaller
+# error control does by itself. The first pulse enters once reset has been
+# released, because steer holds the recirculation gate shut in reset and
+# would send that pulse to fb. The pulses follow each other with a smaller
 # margin on the pass estimate than the line bench's, because these codes lie
 # near the lock code where the estimate is closest.
+#
+# Each code is placed by load_now in the gap before its pulse. The code
+# latch loads on load once a load pulse, so a load held high would keep the
+# first code for the whole run.
 TMAX = "80p"
-START = 2.5e-9
+START = 3.8e-9
 MARGIN = 1.15
 PROBES = ["clk_in", "clk_out", "clk_div4", "xdut.p_in", "xdut.m", "xdut.a", "xdut.x",
           "xdut.ref", "xdut.fb", "xdut.q"]
@@ -243,8 +248,8 @@ def measure_line(setup, order, bias=None, name="calibrate", start=START):
     """Open-loop run of the whole core at the given codes; returns the pulses and the run's profile."""
     vdd = setup.vdd
     bias = bias or bias_point(setup)
-    _, edges, running_end = plan(setup.corner, order, start=start, margin=MARGIN)
-    code_times, controls, _, _ = schedule(order, edges, running_end, idle_steps=False)
+    _, edges, running_end = plan(setup.corner, order, start=start, margin=MARGIN, gap=GAP + EMPTY_LEAD)
+    code_times, controls, _, _ = schedule(order, edges, running_end, idle_steps=False, empty_loads=True)
     deck = "\n".join([
         "line at a few codes, open loop",
         setup.header(), setup.cells(), fixture(vdd),

@@ -13,6 +13,7 @@ START = 5e-9                                   # first input edge
 GAP = 0.4e-9                                   # idle time after a pulse's second pass
 IDLE_STEP = 0.8e-9                             # time between code steps at idle
 HIGH = 0.4e-9                                  # input high time
+EMPTY_LEAD = 0.55e-9                           # code placed by load_now before its pulse
 
 # Upper estimates of the pass (offset, coarse step) for spacing the input
 # pulses, so that every second pass leaves before the next pulse enters.
@@ -29,12 +30,12 @@ def estimate(corner, coarse, fine, margin=1.3, core=CORE):
     return margin * (offset + (coarse + fine / core.fine_codes) * step)
 
 
-def plan(corner, order, start=START, margin=1.3, core=CORE):
+def plan(corner, order, start=START, margin=1.3, gap=GAP, core=CORE):
     """Input edges (one a code) and the end of the last code's second pass."""
     edges, when = [], start
     for coarse, fine in order:
         edges.append(when)
-        when += 2 * estimate(corner, coarse, fine, margin, core) + GAP + 0.3e-9
+        when += 2 * estimate(corner, coarse, fine, margin, core) + gap + 0.3e-9
     return order, edges, when
 
 
@@ -50,28 +51,35 @@ def input_clock(vdd, edges):
             "cw_clk clk_in 0 10f\n")
 
 
-def schedule(order, edges, running_end, idle_steps=True, core=CORE):
+def schedule(order, edges, running_end, idle_steps=True, empty_loads=False, core=CORE):
     """Codes: the first by load_now, each next one presented after the previous pulse entered.
 
-    Then idle: run low, every coarse code stepped up and back down by load_now.
+    With empty_loads each next code is placed by load_now instead, in the
+    gap before its pulse, while the line is empty. Then idle: run low, every
+    coarse code stepped up and back down by load_now.
     """
     code_times = [(0.0, *order[0])]
+    load_now = [(0, 0), (1e-9, 1), (2e-9, 0)]
     for index in range(1, len(order)):
-        code_times.append((edges[index - 1] + 0.3e-9, *order[index]))
+        if empty_loads:
+            when = edges[index] - EMPTY_LEAD
+            code_times.append((when, *order[index]))
+            load_now += [(when + 0.1e-9, 1), (when + 0.4e-9, 0)]
+        else:
+            code_times.append((edges[index - 1] + 0.3e-9, *order[index]))
 
     idle_start = running_end
     idle = []
     if idle_steps:
         top = core.units - 1
         idle = [(c, 0) for c in range(1, top + 1)] + [(c, 0) for c in range(top - 1, -1, -1)]
-    load_now = [(0, 0), (1e-9, 1), (2e-9, 0)]
     for index, (coarse, fine) in enumerate(idle):
         when = idle_start + index * IDLE_STEP
         code_times.append((when, coarse, fine))
         load_now += [(when + 0.2e-9, 1), (when + 0.5e-9, 0)]
 
     controls = {
-        "load":     [(0, 1), (idle_start - 0.2e-9, 0)],
+        "load":     [(0, 0)] if empty_loads else [(0, 1), (idle_start - 0.2e-9, 0)],
         "run":      [(0, 1), (idle_start - 0.2e-9, 0)],
         "acquire":  [(0, 0)],
         "bias_en":  [(0, 1)],
