@@ -24,7 +24,7 @@ from marten.settle import settling_run                                      # no
 from marten.waveform import WaveformError, edge_times, read_wrdata          # noqa: E402
 
 SETTLE_CYCLES = 120       # input cycles of each behavioural settling run
-LEAD_CYCLES = 4           # input cycles before the preset code is in the line
+LEAD_CYCLES = 3           # input cycles before the first whole cycle at the preset code
 DECISIONS = 4             # logic cycles held within bound after LOCKED
 
 
@@ -166,12 +166,13 @@ def lock_case(setup, fin, args, notes, carry=False):
                      f"restart {verdict.restart} worst_ps {verdict.worst_error_s * 1e12:.1f} "
                      f"lock_code {verdict.lock_code} {verdict.reason}  {format_profile(profile(log))}")
 
-    # transistor cycles from the settled code, a few fine steps long on purpose
-    found = [v.lock_code for v in settled.values() if v.lock_code[0] >= 0]
-    lock = total_code(*found[0]) if found else fit.lock_code(period)
+    # Transistor cycles from the fit's lock code, a few fine steps long on
+    # purpose. The behavioural blocks take both passes alike, so the fit,
+    # which holds the measured second pass, gives the start.
+    lock = fit.lock_code(period)
     start_code = split_code(lock + args.offset)
     plusargs = [f"+preset_coarse={start_code[0]}", f"+preset_fine={start_code[1]}",
-                "+preset_locked=1", "+preset_step=1"]
+                "+preset_locked=1", "+preset_step=1", "+trace_logic=1"]
     vvp = compile_logic(setup.folder)
     deck, extra = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp)
     log = setup.run("transistor", deck)

@@ -40,6 +40,7 @@ class Pulse(NamedTuple):
     m_to_a: float
     a_to_x: float
     segments: dict
+    second_excess: float = 0.0   # m to x of the second pass less that of the first
 
 
 # ---------------------------------------------------------------------------
@@ -47,13 +48,13 @@ class Pulse(NamedTuple):
 # ---------------------------------------------------------------------------
 
 def codes_near_lock(corner, fin, core=CORE):
-    """Coarse code below the estimated lock, its fine quarters, and the next two coarse codes."""
+    """Coarse code below the estimated lock, its fine quarters, and the next coarse code."""
     offset, step = PASS_ESTIMATE.get(corner, PASS_ESTIMATE["slow"])
     coarse = int((0.5 / fin - offset) / step)
     coarse = min(max(coarse, 1), core.units - 3)
     quarter = core.fine_codes // 4
     return [(coarse, 0), (coarse, quarter), (coarse, 2 * quarter), (coarse, 3 * quarter),
-            (coarse + 1, 0), (coarse + 2, 0)]
+            (coarse + 1, 0)]
 
 
 # ---------------------------------------------------------------------------
@@ -105,7 +106,7 @@ def pulses(wave, vdd, order, edges, running_end):
         divider = rise["clk_div4"][(rise["clk_div4"] > clock) & (rise["clk_div4"] < clock + 1.5e-9)]
         if divider.size:
             segments["clk_to_div4"] = float(divider[0]) - clock
-        result.append(Pulse(code[0], code[1], p1 - p0, a1 - p0, x1 - a1, segments))
+        result.append(Pulse(code[0], code[1], p1 - p0, a1 - p0, x1 - a1, segments, (x2 - p1) - (x1 - p0)))
     return result
 
 
@@ -161,6 +162,17 @@ class LineFit:
             raise BenchError("line fit: fine codes not monotonic at coarse "
                              f"{self.shape_coarse}: {np.round(self.shape, 3).tolist()}")
 
+        # The second pass can run slower than the first at the same code, so
+        # its excess is kept a fine code, from the measured codes, and taken
+        # to repeat every coarse step.
+        excess = {}
+        for pulse in self.measured:
+            excess.setdefault(pulse.fine, []).append(pulse.second_excess)
+        if 0 in excess:
+            excess.setdefault(core.fine_codes, excess[0])
+        self.excess_codes = np.array(sorted(excess), dtype=float)
+        self.excess = np.array([np.mean(excess[f]) for f in sorted(excess)])
+
         # fixed segments
         self.segments = {}
         for name in SEGMENTS:
@@ -189,6 +201,9 @@ class LineFit:
     def passes(self, coarse, fine):
         return self.m_to_a(coarse) + self.a_to_x(coarse, fine) + self.segments["x_to_m"]
 
+    def second_excess(self, fine):
+        return float(np.interp(fine, self.excess_codes, self.excess))
+
     def fine_step(self):
         """Nominal fine step near the measured codes: local coarse step over the codes a step."""
         return self.coarse_step(self.shape_coarse) / self.core.fine_codes
@@ -200,7 +215,7 @@ class LineFit:
 
     def fb_minus_ref(self, code, period):
         coarse, fine = split_code(code, self.core)
-        return 2 * self.passes(coarse, fine) + self.detector_offset() - period
+        return 2 * self.passes(coarse, fine) + self.second_excess(fine) + self.detector_offset() - period
 
     def codes(self):
         top = total_code(*split_code(10 ** 6, self.core), self.core)
@@ -232,6 +247,8 @@ class LineFit:
             lines.append(f"line_fit m_to_a {int(code)} {delay * 1e12:.2f} ps")
         for code, value in zip(self.shape_codes, self.shape):
             lines.append(f"line_fit shape {int(code)} {value:.4f}")
+        for code, value in zip(self.excess_codes, self.excess):
+            lines.append(f"line_fit second_excess {int(code)} {value * 1e12:.2f} ps")
         for name, value in self.segments.items():
             lines.append(f"line_fit {name} {value * 1e12:.2f} ps")
         for pulse in self.measured:

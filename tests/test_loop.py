@@ -110,6 +110,21 @@ def test_line_fit_known_answer():
     assert fit.detector_offset() == pytest.approx(-4 * PS)
 
 
+def test_line_fit_second_pass_excess():
+    quarter = CORE.fine_codes // 4
+    slow = [pulse(5, 0)._replace(second_excess=120 * PS), pulse(5, quarter)._replace(second_excess=40 * PS),
+            pulse(5, 2 * quarter), pulse(5, 3 * quarter), pulse(6, 0)._replace(second_excess=120 * PS),
+            pulse(7, 0)._replace(second_excess=120 * PS)]
+    fit, plain = LineFit(slow), line()
+    assert fit.second_excess(0) == pytest.approx(120 * PS)
+    assert fit.second_excess(quarter // 2) == pytest.approx(80 * PS)
+    assert fit.second_excess(CORE.fine_codes) == pytest.approx(120 * PS)
+    # the excess enters fb - ref once, on the slow side
+    code = 6 * CORE.fine_codes
+    assert fit.fb_minus_ref(code, PERIOD) - plain.fb_minus_ref(code, PERIOD) == pytest.approx(120 * PS)
+    assert fit.lock_code(PERIOD) <= plain.lock_code(PERIOD)
+
+
 def test_line_fit_presets_on_their_side():
     fit = line()
     bound = 4 * fit.fine_step()
