@@ -164,12 +164,12 @@ class LineFit:
 
         # The second pass can run slower than the first at the same code, so
         # its excess is kept a fine code, from the measured codes, and taken
-        # to repeat every coarse step.
+        # to repeat every coarse step. It belongs to the pair that the fine
+        # code picks, so the last measured code holds to the top of the step
+        # rather than ramping into the next step's code 0.
         excess = {}
         for pulse in self.measured:
             excess.setdefault(pulse.fine, []).append(pulse.second_excess)
-        if 0 in excess:
-            excess.setdefault(core.fine_codes, excess[0])
         self.excess_codes = np.array(sorted(excess), dtype=float)
         self.excess = np.array([np.mean(excess[f]) for f in sorted(excess)])
 

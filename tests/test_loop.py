@@ -118,7 +118,7 @@ def test_line_fit_second_pass_excess():
     fit, plain = LineFit(slow), line()
     assert fit.second_excess(0) == pytest.approx(120 * PS)
     assert fit.second_excess(quarter // 2) == pytest.approx(80 * PS)
-    assert fit.second_excess(CORE.fine_codes) == pytest.approx(120 * PS)
+    assert fit.second_excess(CORE.fine_codes - 1) == pytest.approx(0.0)
     # the excess enters fb - ref once, on the slow side
     code = 6 * CORE.fine_codes
     assert fit.fb_minus_ref(code, PERIOD) - plain.fb_minus_ref(code, PERIOD) == pytest.approx(120 * PS)
