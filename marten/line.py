@@ -13,7 +13,7 @@ START = 5e-9                                   # first input edge
 GAP = 0.4e-9                                   # idle time after a pulse's second pass
 IDLE_STEP = 0.8e-9                             # time between code steps at idle
 HIGH = 0.4e-9                                  # input high time
-EMPTY_LEAD = 0.55e-9                           # code placed by load_now before its pulse
+EMPTY_LEAD = 0.9e-9                            # code placed by load_now before its pulse
 
 # Upper estimates of the pass (offset, coarse step) for spacing the input
 # pulses, so that every second pass leaves before the next pulse enters.
@@ -64,7 +64,8 @@ def schedule(order, edges, running_end, idle_steps=True, empty_loads=False, core
         if empty_loads:
             when = edges[index] - EMPTY_LEAD
             code_times.append((when, *order[index]))
-            load_now += [(when + 0.1e-9, 1), (when + 0.4e-9, 0)]
+            # 0.3 ns of load_now left the slow corner's latch at the first code
+            load_now += [(when + 0.1e-9, 1), (when + 0.7e-9, 0)]
         else:
             code_times.append((edges[index - 1] + 0.3e-9, *order[index]))
 
