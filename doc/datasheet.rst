@@ -120,11 +120,19 @@ the crossings yet, and that review stays on the pending list.
 3 Closed loop
 =============
 
-The loop bench runs the whole clock path on transistors with the logic in
-ngspice's d_cosim, from preset codes three fine steps long of lock, for 24
-input cycles at 30 % input duty. The table below gives its figures from one
-sign-off run (schematic, every corner). A dash marks a run that stopped
-before its figures were taken.
+The loop bench takes the specification's two-run form at every corner. It
+measures the line at the corner in the same run (five codes, open loop,
+transistors), runs a settling run with behavioural blocks fitted to that line
+and the logic in d_cosim from preset codes at least twice the lock bound away
+(a long and a short start), and then runs ten input cycles on transistors
+alone, started in lock a few fine steps off with the logic acting. Locked
+means the logic's own LOCKED flag with the pass error within bound over four
+decisions after lock and no restart, and, on transistors, one output pulse an
+input cycle and a first correction of the right sign. Duty, wander,
+insertion and power come from the transistor cycles. The table below gives
+the figures of the sign-off run of .ci/run on a clean clone (schematic,
+revision-2 core, 30 % input duty). A dash marks a run that stopped before its
+figures were taken.
 
 .. list-table::
    :header-rows: 1
@@ -138,46 +146,66 @@ before its figures were taken.
      - fast 300
      - fast 500
    * - locked
-     - 1
-     - 1
+     - 0
+     - 0
+     - 0
      - \-
      - 0
-     - 0
      - 1
+   * - missing output pulses
+     - 4
+     - 4
+     - 4
+     - \-
+     - 3
+     - 0
    * - duty (%)
-     - 49.71
-     - 49.64
+     - 33.78
+     - 33.87
+     - 33.62
      - \-
-     - 49.02
-     - 48.22
-     - 49.59
+     - 39.18
+     - 50.91
    * - wander (ps)
-     - 17.4
-     - 24.1
+     - 1.39
+     - 1.84
+     - 1.81
      - \-
-     - 42.5
-     - 43.4
-     - 16.3
+     - 0.12
+     - 0.17
    * - insertion (ns)
-     - 0.620
-     - 0.619
+     - 0.642
+     - 0.642
+     - 0.911
      - \-
-     - 0.886
-     - 0.450
-     - 0.449
+     - 0.467
+     - 0.466
    * - power (mW)
-     - 1.27
-     - 1.72
+     - 1.30
+     - 1.80
+     - 1.01
      - \-
-     - 1.44
-     - 1.63
-     - 2.22
+     - 1.72
+     - 2.92
 
-The coarse step measured by the bench's own line calibration is 177 ps at
-the typical corner, 243 ps at the slow corner and 139 ps at the fast corner.
-The fine interpolation is not linear. At the typical corner fine codes
-0 to 4 cover 7 % of a coarse step and codes 12 to 16 cover 38 %, so the
-largest fine step is about 17 ps.
+The behavioural settling runs lock at every point where the line covers the
+period. The loop is locked on transistors only at the fast corner and
+500 MHz. Elsewhere two faults of the revision-2 core show. The pulse on its
+second pass reaches a as a runt (125 ps and 0.88 V at the typical corner,
+against 176 ps and 0.99 V on the first pass), so the fine line's input latch
+sets late and the second pass is up to 125 ps (typical) and 200 ps (slow)
+longer than the first at fine code 0. And when the feedback pulse and the
+next input pulse coincide, which is lock, a second pass is lost and its
+output pulse is missing. At the slow corner and 500 MHz the shortest code
+gives fb - ref of +26 ps, so the line cannot reach the period. With output
+pulses missing, the duty figures above measure the missing pulses and not the
+calibration. Both faults stand on the pending list.
+
+The first closed loop (revision 1, 32 units) read locked at the typical
+corner with a lock figure that the review found able to pass a frozen logic
+(finding F9). Run through the corrected bench, that core did not lock at the
+typical corner either (pass error after lock 24.5 to 26.5 ps against a bound
+of 21.4 ps, and one lost pulse at 500 MHz).
 
 4 Design notes
 ==============

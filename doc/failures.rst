@@ -289,3 +289,10 @@ fine_line, steps under the core's loads (open)
    The step from code 15 to 16 then goes back by 3 ps and the pass at code
    0 grows to 0.334 ns. The load on a must come down or a must be buffered
    before the fine line, without unequal spans of the two pairs.
+
+Model fault, bench stopped instead of a missed row
+   The first model fault drew the detector's ref-side set stack at the
+   minimum width. The offset left the model bench's sweep, so the bench
+   stopped with no figure, and signoff does not count a row that gives no
+   value as caught (sign-off run of .ci/run). The fault was withdrawn and a
+   slip that moves a lock row with a value is still to be aimed.
