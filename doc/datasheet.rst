@@ -305,3 +305,78 @@ The registers are listed in the table below.
    * - 5
      - FIXED
      - fixed part of a pass in fine steps (reset 104)
+
+6 Model and logic bench
+=======================
+
+The edge-by-edge model (model/) computes each input cycle's two passes from
+the line's delay table, the detector's decision with its offset, the toggle
+flop and the TDC's reading, and runs the logic as model/logic.py states it,
+register for register with rtl/. The model bench measures the blocks at the
+corner (line delay at a few codes, at the corner's temperature and 100 C
+towards the other end of the range, pulse widths, the detector's offset and
+the logic path) and runs the model. The table below gives its figures from
+the sign-off run of .ci/run (model on the schematic's measured blocks). Lock
+counts input cycles from reset release (or standby exit) until the logic is
+LOCKED and the pass error stays within two fine steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - pass at code 0 (ns), top pass (ns)
+     - 0.611, 3.810
+     - 0.891, 5.286
+     - 0.434, 2.794
+   * - coarse step, mean fine step, largest fine step (ps)
+     - 201.7, 6.27, 9.98
+     - 276.5, 8.61, 13.03
+     - 148.9, 4.62, 7.46
+   * - detector offset (ps), logic path (ns)
+     - 0, 0.567
+     - -1, 0.792
+     - 0, 0.413
+   * - lock from reset at 25 % and 75 % duty, worst over 300 to 500 MHz and the FIXED error (cycles, limit 64)
+     - 57, 57
+     - 50, 50
+     - 53, 53
+   * - relock after a 100 C drift, worst case (cycles, limit 32)
+     - 97
+     - 50
+     - 105
+   * - relock, kept fine code at one end and target at the other (cycles)
+     - 33
+     - 30
+     - 41
+   * - step from 300 to 360 MHz, cycles to lock again (no FAIL)
+     - 241
+     - 134
+     - 225
+   * - just above one top-code pass, lock (cycles)
+     - 29
+     - 29
+     - 33
+
+Relock misses its limit because the last eight fine codes before a carry
+span 44 % of a coarse step on the integrated line (typical), so the
+encoder's fine start comes out up to 13 codes short and a search with a step
+of 4 ends in tracking and loss of lock.
+
+The logic bench runs dcc_logic in Icarus under cocotb, with the model's
+plant closing its loops and model/logic.py run in lockstep. In the sign-off
+run it passed 189 cases with no failure and no unknown output after reset,
+and compared 15,001 logic edges with the model without a difference. The
+worst lock took 35 input cycles from reset release and the worst relock 32
+from standby exit, over sweeps of frequency, corner lines, drift and a code
+latency of one and two logic cycles, with calibration cases that cannot
+succeed (an input too slow for the line, a stopped clock, no pulse returned)
+and register accesses. Its planted tracking-hold fault is caught (205
+failures).
+
+The compare bench (model against the whole transistor loop after a 5 %
+step) is built as ``make compare`` and has not been run; it is out of the
+sign-off run until it fits the CI time.

@@ -32,8 +32,9 @@ has its cover on the pending list (signoff/pending).
      - TDC flops on m, a and x as well, and the pass state latched on the
        same tdc_clk edge. An acquisition that finds no pulse repeats once
        with the coarse code 8 lower.
-     - Not covered yet: the acquisition sweep of the model bench and a TDC
-       case of the line bench are still to be built.
+     - The line bench's TDC case over two passes (line_tdc, open: 6 and 3
+       inconsistent samples at the typical and fast corners) and the model
+       bench's acquisitions over 300 to 500 MHz.
    * - R2
      - admit and tdc_arm on clk_div4 let four pulses into the line, and
        pulse 1 merged with pulse 2 at the fast corner and 500 MHz.
@@ -60,9 +61,9 @@ has its cover on the pending list (signoff/pending).
        and the pass state follows on the next fall of m. The logic drops run
        for one logic cycle when no feedback pulse was seen in a logic cycle
        (seen, from the pfd). FAIL retries every 64 logic cycles.
-     - The logic's testbench (watchdog) and pfd_tb (seen). The loop bench
-       case that starts with m high and the gate open is not built yet
-       (pending).
+     - The logic bench (watchdog), pfd_tb (seen) and the loop bench case
+       stuck (m pushed high with the gate open; its recovery count is not
+       measured yet, pending).
    * - R5
      - Relock took about 36 input cycles against 32 at the slow corner and
        500 MHz.
@@ -131,10 +132,10 @@ with what the design does about each.
        recirculation gate, is recirculated, and the decision alternates
        between early and late every cycle.
      - serious
-     - Not fixed yet. steer must remember a second pass still due when an
-       input pulse enters and send the next arrival to fb before it opens
-       the recirculation gate.
-     - Not covered yet (pending).
+     - Fixed. steer keeps a second-pass-due bit, clocked by x, and sends
+       the due pass to fb.
+     - steer_tb (seven of seven due passes to fb) and the model bench's
+       step from 300 to 360 MHz.
    * - S2
      - A pulse lost during acquisition (bias still settling) never raises
        done, and the logic waits in ACQUIRE for ever with cal_fail clear.
@@ -151,8 +152,8 @@ with what the design does about each.
      - The encoder takes a pulse found at a position below 16 half-steps as
        the second pass whatever the latched pass bit, because the period is
        at least 2.0 ns.
-     - The logic's testbench (early position). A model case just above one
-       maximum-code pass is not covered yet.
+     - The logic's testbench (early position) and the model bench's case
+       just above one top-code pass (lock in 29 to 33 cycles).
    * - S4
      - The logic had no input that shows missing feedback, so the stuck-high
        recovery could not work.
