@@ -48,7 +48,7 @@ list. Only SIGNOFF PASS is signed off; this design ends SIGNOFF OPEN.
 | relock | at most 32 cycles | 97 | | model bench, model |
 | logic_bench, logic_reset | 0, 0 | 0 failures in 189 cases, 0 unknown outputs | | logic bench, RTL in Icarus against the model |
 | pass_min, pass_max, split, monotonic | 1.0 ns, 1.667 ns, 8, 1 | not measured: the line bench stops on lost second passes | | line, transistors |
-| CI time | 200 core-minutes | CITIME | | .ci/run on a clean clone, 8 cores |
+| CI time | 200 core-minutes | 1774 s wall on 8 cores; about 190 to 230 core-minutes | | .ci/run on a clean clone, SIGNOFF OPEN; the CPU figure is estimated from the runs' own timings, because the CPU line of that .ci/run read 0 s (it ran `times` in a pipe's subshell, since mended) |
 
 The loop locks on transistors only at the fast corner and 500 MHz (duty
 50.91 %, wander 0.17 ps, insertion 0.466 ns, power 2.92 mW). Elsewhere the
