@@ -16,7 +16,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import numpy as np                                                       # noqa: E402
 
 from marten.bench import ROOT, BenchError, Setup                         # noqa: E402
-from marten.deck import EDGE, RESET as CORE_RESET, fixture              # noqa: E402
+from marten.deck import EDGE, RESET as CORE_RESET, bias_point, fixture  # noqa: E402
 from marten.waveform import WaveformError, edge_times, read_wrdata      # noqa: E402
 from model import cases                                                  # noqa: E402
 from model.compare import CompareError, compare, parse_trace, settling  # noqa: E402
@@ -588,27 +588,6 @@ def compare_run(setup, corner, profile):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-
-def bias_point(setup, header):
-    """vbn and vbp of bias_ref alone, at the header's temperature."""
-    vdd = setup.vdd
-    deck = "\n".join([
-        "model bench: bias reference operating point", header, setup.cells(),
-        f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}",
-        "xbias en vbp vbn vdd 0 bias_ref",
-        "* the fine line's starving gates and keeper as loads",
-        "cvbn vbn 0 20f", "cvbp vbp 0 2f",
-        ".op", ".control", "run", "print v(vbn) v(vbp)", ".endc", ".end", ""])
-    text = setup.run("bias_point", deck)
-    values = {}
-    for line in text.splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) == 2 and words[0] in ("v(vbn)", "v(vbp)"):
-            values[words[0]] = float(words[1])
-    if len(values) != 2:
-        raise BenchError("bias point: vbn or vbp not printed")
-    return values["v(vbn)"], values["v(vbp)"]
-
 
 def drift_temperature(temp):
     low, high = TEMP_RANGE

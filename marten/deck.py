@@ -181,11 +181,15 @@ def code_sources(vdd, schedule, controls):
     return "\n".join(lines) + "\n" + buffers()
 
 
-def bias_point(setup):
-    """vbn and vbp of bias_ref alone at the corner, from its operating point."""
+def bias_point(setup, header=None):
+    """vbn and vbp of bias_ref alone, from its operating point.
+
+    header defaults to the corner's; the model bench passes one at another
+    temperature for its drift cases.
+    """
     vdd = setup.vdd
     deck = "\n".join([
-        "bias reference operating point", setup.header(), setup.cells(),
+        "bias reference operating point", header or setup.header(), setup.cells(),
         f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}",
         "xbias en vbp vbn vdd 0 bias_ref",
         "* the fine line's starving gates and keeper as loads",
