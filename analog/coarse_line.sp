@@ -37,22 +37,26 @@ XU15  f14  vss  sel15  f15  r15  tapf15  tapr15  vdd vss lattice_unit
 * ---- replica points ---------------------------------------------------------
 * Four NAND2 with the lattice's stacking and one input tied high, a to hf to h
 * to bf to b, so h follows a by half a unit and b by a whole one. a carries
-* the fine line, the strobe gate and the TDC tap, about three times the load
-* of a return node, and its slow edge made a plain copy of a passing unit
-* 27 ps late at h. Only rising edges matter here (the fine line latches
-* them), so the first pair is skewed for a fast rising h, the second pair
-* is near the lattice's own sizes, and all four were set by simulation to
-* put h and b within 1 ps of a half and a whole step at every corner.
-* rising a, strong nmos
-XMPR1A    hf    a     vdd   vdd  sg13_lv_pmos w=0.7u  l=0.13u ad=0.238p  as=0.238p  pd=2.08u ps=2.08u
-XMPR1B    hf    vdd   vdd   vdd  sg13_lv_pmos w=0.7u  l=0.13u ad=0.238p  as=0.238p  pd=2.08u ps=2.08u
-XMNR1A    hf    a     nr1   vss  sg13_lv_nmos w=1.8u  l=0.13u ad=0.612p  as=0.612p  pd=4.28u ps=4.28u
-XMNR1B    nr1   vdd   vss   vss  sg13_lv_nmos w=1.8u  l=0.13u ad=0.612p  as=0.612p  pd=4.28u ps=4.28u
-* falling hf, strong pmos
+* the fine line, code_latch's input and the TDC tap, about twice the load
+* of a return node, so the fine line's latch on a fires later after a's
+* crossing than the latches on h and b after theirs. The rising edges set
+* the fine line's steps: the replicas are sized by fine_line_tb so that the
+* first pair interpolates as far as the second and the carry from code 31 to
+* the next unit's code 0 is about one fine step, which puts h and b about 108
+* and 194 ps after a's crossing at the typical corner. The falling edges set
+* how soon the fine line can clear its latches: with 0.7u on the falling
+* side of hf and h, h and b stayed high 100 to 140 ps longer than a.
+* rising a, 1.3u; 1.8u put h 30 ps early at the latches (first pair 52 ps
+* against 82, carry 33 ps, typical)
+XMPR1A    hf    a     vdd   vdd  sg13_lv_pmos w=1.4u  l=0.13u ad=0.476p  as=0.476p  pd=3.48u ps=3.48u
+XMPR1B    hf    vdd   vdd   vdd  sg13_lv_pmos w=1.4u  l=0.13u ad=0.476p  as=0.476p  pd=3.48u ps=3.48u
+XMNR1A    hf    a     nr1   vss  sg13_lv_nmos w=1.3u  l=0.13u ad=0.442p  as=0.442p  pd=3.28u ps=3.28u
+XMNR1B    nr1   vdd   vss   vss  sg13_lv_nmos w=1.3u  l=0.13u ad=0.442p  as=0.442p  pd=3.28u ps=3.28u
+* falling hf, strong pmos; 1.4u nmos for h's falling edge
 XMPR2A    h     hf    vdd   vdd  sg13_lv_pmos w=2.8u  l=0.13u ad=0.952p  as=0.952p  pd=6.28u ps=6.28u
 XMPR2B    h     vdd   vdd   vdd  sg13_lv_pmos w=2.8u  l=0.13u ad=0.952p  as=0.952p  pd=6.28u ps=6.28u
-XMNR2A    h     hf    nr2   vss  sg13_lv_nmos w=0.7u  l=0.13u ad=0.238p  as=0.238p  pd=2.08u ps=2.08u
-XMNR2B    nr2   vdd   vss   vss  sg13_lv_nmos w=0.7u  l=0.13u ad=0.238p  as=0.238p  pd=2.08u ps=2.08u
+XMNR2A    h     hf    nr2   vss  sg13_lv_nmos w=1.4u  l=0.13u ad=0.476p  as=0.476p  pd=3.48u ps=3.48u
+XMNR2B    nr2   vdd   vss   vss  sg13_lv_nmos w=1.4u  l=0.13u ad=0.476p  as=0.476p  pd=3.48u ps=3.48u
 * lattice f1 with a lighter pull-up
 XMPR3A    bf    h     vdd   vdd  sg13_lv_pmos w=1.3u  l=0.13u ad=0.442p  as=0.442p  pd=3.28u ps=3.28u
 XMPR3B    bf    vdd   vdd   vdd  sg13_lv_pmos w=1.3u  l=0.13u ad=0.442p  as=0.442p  pd=3.28u ps=3.28u

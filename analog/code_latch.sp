@@ -12,6 +12,12 @@ xp    y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p p
 xn    y    a      vss  vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 .ends code_latch_inv
 
+.subckt code_latch_ina a y vdd vss
+* the only load that code_latch puts on a; fanout of three into a_p's driver
+xp    y    a      vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xn    y    a      vss  vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+.ends code_latch_ina
+
 .subckt code_latch_inv2 a y vdd vss
 * enable of three bits and a short wire
 xp    y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
@@ -145,11 +151,18 @@ xnc   n1   c      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p p
 * enters (2L above T) is tracked by due and never taken for a first pass.
 
 * ---- inputs -----------------------------------------------------------------
-* a drives take_b, open_sel0 and a_b only (about 14 fF of gate), x drives
-* takex_set_b only (about 3.5 fF)
+* a is the lattice's output and carries the fine line, the replicas and a TDC
+* tap. Taken straight onto take_b, open_sel0 and a_b (12.8 um of gate) it
+* slowed a so much that the fine line's latch on a fired 55 ps late against h
+* (half the fine codes spanned 21 ps, the carry 89 ps) and the pass at code 0
+* grew by 66 ps (fine_line_tb, typical). a now sees one 1.8 um inverter; the
+* positive copy a_p and a_b follow it, and a's own edge comes earlier by
+* about as much as the two stages add.
 xfirsti  first      first_b    vdd vss code_latch_inv
 xnowi    load_now   now_b      vdd vss code_latch_inv
-xai      a          a_b        vdd vss code_latch_inv2
+xai      a          a_b0       vdd vss code_latch_ina
+xap      a_b0       a_p        vdd vss code_latch_inv4
+xabn     a_p        a_b        vdd vss code_latch_inv4
 xad      a_b        a_d        vdd vss code_latch_inv
 xabb     a_d        a_bb       vdd vss code_latch_inv2
 
@@ -179,8 +192,8 @@ xarm     arm_set_b arm_b arm          vdd vss code_latch_nand2
 xarmb    arm done_b arm_b             vdd vss code_latch_nand2
 
 * ---- armed first pass at a --------------------------------------------------
-* take_b falls one stage after a rises, well before the first pass has left
-xtakeb   a arm take take_b            vdd vss code_latch_aoi21
+* take_b falls three stages after a rises, well before the first pass has left
+xtakeb   a_p arm take take_b            vdd vss code_latch_aoi21
 xtake    take_b arm_b take            vdd vss code_latch_nor2
 * copies for the enables of units 0 to 3 and for the x gate, each of which
 * must be ready before the first pass leaves a or reaches x
@@ -200,12 +213,12 @@ xdone    done_set_b done_b done       vdd vss code_latch_nand2
 xdoneb   done lq done_b               vdd vss code_latch_nand2
 
 * ---- enables ----------------------------------------------------------------
-* Unit 0's nmos enable follows a in one stage, its pmos enable in two.
+* Unit 0's nmos enable follows a in three stages, its pmos enable in four.
 * Each further unit empties one return step earlier and fills one forward
 * step later, so units 1 to 3 share a lighter pair and units 4 to 15 a
 * slower one. en opens as the armed first pass reaches x. Every enable stays
 * open until the load is done, while the codes cannot move.
-xen0n    a take_b now_b open_sel0     vdd vss code_latch_oai21
+xen0n    a_p take_b now_b open_sel0     vdd vss code_latch_oai21
 xen0p    a_b take0 load_now open_sel0_b vdd vss code_latch_aoi21s
 xen1p    a_b take1 load_now open_sel1_b vdd vss code_latch_aoi21s
 xen1n    open_sel1_b open_sel1        vdd vss code_latch_inv2
@@ -270,6 +283,7 @@ cw_enen    open_en      vss 5f
 cw_enep    open_en_b    vss 5f
 * stubs of a, x and first to the taps here
 cw_a       a            vss 1f
+cw_ap      a_p          vss 1f
 cw_x       x            vss 1f
 cw_first   first        vss 1f
 * sel: about 30 um from each bit to its unit

@@ -23,24 +23,26 @@ XMN_e1     e0      pb      vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.
 XMN_e2     sen     h       e2      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_e3     e2      ps      vss     vss  sg13_lv_nmos w=2.3u l=0.13u ad=0.782p as=0.782p pd=5.28u ps=5.28u
 * reset, weaker than the set stack so that a late input still wins
-XMP_er     sen     rstn    vdd     vdd  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* keeper
+XMP_er     sen     rstn    vdd     vdd  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* keeper. The nmos half regenerates: a narrow input that takes sen only
+* part way down (0.4 V at the typical corner with 0.15/0.5 keepers) is
+* completed in one keeper delay instead of leaving the slices half on.
 XMP_ef     eq      sen     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_ef     eq      sen     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMP_ek     sen     eq      vdd     vdd  sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_ek     sen     eq      vss     vss  sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMP_ek     sen     eq      vdd     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMN_ek     sen     eq      vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * l: set by h with en15 low, by b with en15 high
 XMN_l0     sln     h       l0      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_l1     l0      pb      vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN_l2     sln     b       l2      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_l3     l2      ps      vss     vss  sg13_lv_nmos w=2.3u l=0.13u ad=0.782p as=0.782p pd=5.28u ps=5.28u
 * reset, weaker than the set stack so that a late input still wins
-XMP_lr     sln     rstn    vdd     vdd  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* keeper
+XMP_lr     sln     rstn    vdd     vdd  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* keeper, regenerating as the e latch's
 XMP_lf     lq      sln     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_lf     lq      sln     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMP_lk     sln     lq      vdd     vdd  sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_lk     sln     lq      vss     vss  sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMP_lk     sln     lq      vdd     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMN_lk     sln     lq      vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * a and b carry the second set input that h has, a with its drain high as the
 * idle l latch that h sees with en15 high, b with it low as the set e latch
 XMN_da     vdd     a       dx      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -51,25 +53,28 @@ XMN_dy     dy      vss     vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.
 * ---------------------------------------------------------------------------
 * TDC copies
 * ---------------------------------------------------------------------------
+* The 1u reset and 0.6u pull-down turn a copy round within the recovery: with
+* 0.5u and 0.3u, lb was still high when rstn ended at the fast corner and its
+* keeper set it again for three periods (fine_line_tb, fast).
 * la, one TDC tap inverter and 10 um of wire
 XMN_tas    tan     a       vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMP_tar    tan     rstn    vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMP_tar    tan     rstn    vdd     vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMP_taf    la      tan     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMN_taf    la      tan     vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN_taf    la      tan     vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_tak    tan     la      vdd     vdd  sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_tak    tan     la      vss     vss  sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * lh, one TDC tap inverter and 10 um of wire
 XMN_ths    thn     h       vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMP_thr    thn     rstn    vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMP_thr    thn     rstn    vdd     vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMP_thf    lh      thn     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMN_thf    lh      thn     vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN_thf    lh      thn     vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_thk    thn     lh      vdd     vdd  sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_thk    thn     lh      vss     vss  sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * lb, one TDC tap inverter and 10 um of wire
 XMN_tbs    tbn     b       vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMP_tbr    tbn     rstn    vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMP_tbr    tbn     rstn    vdd     vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMP_tbf    lb      tbn     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMN_tbf    lb      tbn     vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN_tbf    lb      tbn     vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_tbk    tbn     lb      vdd     vdd  sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_tbk    tbn     lb      vss     vss  sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
@@ -224,34 +229,67 @@ XMP_w15    sum     sln     pl15    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p a
 XMN_d15    sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * restore switch, off from the first latched edge until both latches clear, so
 * sum is only pulled low once the whole pass has left the line
-XMN_ra     pd      sen     pr      vss  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMN_rb     pr      sln     vss     vss  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN_ra     pd      sen     pr      vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMN_rb     pr      sln     vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* discharge past the starved slices while wide is high, through the restore
+* switch, so that sum falls only once both latches have cleared and rstn
+* ends no sooner: through the slices alone sum took 115 ps to fall, and the
+* recovery from x (0.42 ns typical) outlasted the return from x to a at
+* coarse code 0
+XMN_rs     sum     wide    pd      vss  sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---------------------------------------------------------------------------
 * Output pulse and precharge
 * ---------------------------------------------------------------------------
-* detector, trips near half supply
-XMP_f      fire    sum     vdd     vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMN_f      fire    sum     vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* x = NOR(fire, wide), 2u series pull-up for two NAND2 inputs, a tap and 4 fF
-XMP_xa     xp      wide    vdd     vdd  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMP_xb     x       fire    xp      vdd  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMN_xa     x       fire    vss     vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMN_xb     x       wide    vss     vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* width delay. The pull-up runs through rppd, whose corner spread partly offsets
-* the transistors, so x stays within 1.2 coarse steps and 320 ps at every
-* corner. The pull-down bypasses it, so the precharge ends quickly.
-XMP_d      lr      fire    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XR_w       lr      late    vss     rppd w=0.5u l=8.2u
-XMN_d      late    fire    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* rstn clears both latches and the TDC copies, and ends x through wide
-XMP_r      rstn    late    vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMN_r      rstn    late    vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMP_w      wide    rstn    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMN_w      wide    rstn    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* The output x and the precharge run apart. x rises as the detector fires
+* and falls a fixed width later, so that every pass leaves as a full pulse. The precharge starts two stages after the detector
+* fires and holds until both input latches have cleared and sum is low, so
+* it ends as soon as the inputs allow. A TDC copy clears within it. With the precharge started from the
+* end of x, the line needed 0.42 ns after x to take a new edge (typical),
+* longer than the return from x to a at coarse code 0 (about 0.32 ns).
 
-* MIM capacitor, 4 fF, sets the ramp with the slice current
-XC_sum     sum     vss     cap_cmim w=1.65u l=1.65u
+* detector, trips near half supply; drives x's gates, the width delay and
+* the wide inverter, about 12 um. 2.4u for the rise as sum is discharged.
+XMP_f      fire    sum     vdd     vdd  sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+XMN_f      fire    sum     vss     vss  sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+
+* ---- x and its width ---------------------------------------------------------
+* x = NOR(fire, lt) into two NAND2 inputs, an inverter, code_latch's x gate,
+* a tap and 5 fF, about 15 fF. With 2u series pull-ups x peaked at 1.12 V and
+* rose 100 ps late at steer's gates (typical), so the recirculated pulse
+* reached a as a runt (second pass 117 ps slow at fine code 0); 4u series
+* pull-ups give full edges at the slow corner too.
+XMP_xa     xp      lt      vdd     vdd  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMP_xb     x       fire    xp      vdd  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMN_xa     x       fire    vss     vss  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMN_xb     x       lt      vss     vss  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+* width delay, started by the detector and ended with it. The pull-up runs
+* through rppd, whose corner spread partly offsets the transistors, so x stays
+* within 1.2 coarse steps and 320 ps at every corner. The pull-down bypasses
+* it, so the delay is ready again as soon as sum is low. Two inverters square
+* the ramp: with late on x's gate directly, its slow rise starved x's pull-up
+* and x peaked at 0.9 V at the slow corner, and the second pass was lost.
+XMP_d      lr      fire    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR_w       lr      late    vss     rppd w=0.5u l=16u
+XMN_d      late    fire    vss     vss  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMP_li     li      late    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMN_li     li      late    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMP_lt     lt      li      vdd     vdd  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN_lt     lt      li      vss     vss  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* ---- precharge -------------------------------------------------------------
+* wide is high from the detector's decision until sum is low again. It drives
+* the sum discharge (4u) and rstn's inverter, about 11 um.
+XMP_w      wide    fire    vdd     vdd  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMN_w      wide    fire    vss     vss  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* rstn clears both latches and the TDC copies, about 9 um of gate and 2 fF
+XMP_r      rstn    wide    vdd     vdd  sg13_lv_pmos w=4.5u l=0.13u ad=1.53p as=1.53p pd=9.68u ps=9.68u
+XMN_r      rstn    wide    vss     vss  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* MIM capacitor, about 1.2 fF, sets the ramp with the slice current and the
+* devices on sum. 1.65 um square (4 fF) gave a ramp of 2.2 times the span and
+* 11 ps more delay at code 0 (typical); 1.1 times is the floor.
+XC_sum     sum     vss     cap_cmim w=0.9u l=0.9u
 
 * estimated wire loads, sum runs 40 um of Metal2 across the slices
 CW_sum     sum     vss     4f

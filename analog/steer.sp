@@ -202,12 +202,15 @@ xxi     x x_b vdd vss steer_inv
 xdue    rc_en x_b rst due vdd vss steer_flop
 xduei   due due_b vdd vss steer_inv
 
-* Route: recirculate the first pass unless a second pass is still due. The
-* route settles about 0.2 ns after x falls (typical), and the next pulse at x
-* comes no sooner than T - L less its width, 0.4 ns at 500 MHz with 2L - T at
-* +0.6 ns. A lost second pass leaves due set, so the next first pass goes to
-* fb and the line stays empty for one cycle.
-xrce    pass due_b en_ok rce_b vdd vss steer_nand3
+* Route: recirculate unless a second pass is due, so the pulses at x take
+* turns. The route settles about 0.2 ns after x falls (typical), and the next
+* pulse at x comes no sooner than T - L less its width, 0.4 ns at 500 MHz with
+* 2L - T at +0.6 ns. A lost second pass leaves due set, so the next first
+* pass goes to fb and the line stays empty for one cycle. The pass state is
+* not in the route: it settles about 0.28 ns after P0 leaves m (typical), and
+* at coarse code 0 the first pass reached x before it, so P1 entered m late
+* and narrow and was lost.
+xrce    due_b en_ok rce_b vdd vss steer_nand2
 xrcei   rce_b rc_en vdd vss steer_inv
 
 * ---- recirculation and feedback gates, matched -----------------------------

@@ -272,23 +272,73 @@ Loop bench, first transistor pulse lost
    pass behind, and one output pulse was missing. The ten cycles now start at
    the second input pulse after the load.
 
-fine_line, second pass lost at coarse code 0 (open)
+fine_line, second pass lost at coarse code 0
    On the integrated core at coarse 0, P1 reached a while the fine line's
    reset still held (line bench, typical: reset until 6.291 ns, P1 at a at
    6.289 ns), so the second pass was lost. The recovery from x (0.42 /
-   0.58 / 0.31 ns, typical / slow / fast) is longer than the return from x
-   to a at code 0 (about 0.31 / 0.44 / 0.24 ns). A reset pulse started by
-   the detector brought the recovery to 0.22 / 0.30 / 0.17 ns, but with
-   the input buffers it needed, the steps lost their order (split 2.2 to
-   2.5), so that version was not taken.
+   0.58 / 0.31 ns, typical / slow / fast) was longer than the return from x
+   to a at code 0 (about 0.31 / 0.44 / 0.24 ns), because the precharge
+   started only at the end of x and sum then drained through the starved
+   slices. A reset pulse started by the detector with input buffers broke
+   the steps (split 2.2 to 2.5). Fixed by running x and the precharge
+   apart: x rises as the detector fires and falls a fixed width later; the
+   precharge starts two stages after the detector fires, drains sum through
+   the restore switch once both latches have cleared, and ends one stage
+   after sum is low. Recovery 0.27 / 0.37 / 0.20 ns in fine_line_tb; on the
+   core at code 0 the reset ends 49 ps (typical) and 68 ps (slow) before P1
+   reaches a, and the second pass is 9 and 13 ps longer than the first
+   (probe decks of the line at coarse 0, typical and slow).
 
-fine_line, steps under the core's loads (open)
+fine_line, steps under the core's loads
    fine_line_tb with the loads that the core puts on a (code_latch's gates,
    the replica chain, a TDC tap) and with h and b from the replica chain
-   shows a peaking at about 0.91 V with a slow edge at the typical corner.
-   The step from code 15 to 16 then goes back by 3 ps and the pass at code
-   0 grows to 0.334 ns. The load on a must come down or a must be buffered
-   before the fine line, without unequal spans of the two pairs.
+   showed the first pair spanning 31 ps against 86 for the second, the step
+   from code 15 to 16 going back by 3 ps, a carry of 80 ps and 0.334 ns at
+   code 0 (typical). code_latch's 12.8 um of gate on a slowed a's edge, and
+   the fine line's latch on a fired about 55 ps later after a's crossing
+   than the latches on h and b. code_latch now takes a through one 1.8 um
+   inverter (code 0 at 0.27 ns), and the replicas are sized from the fine
+   line's own steps rather than from the crossings of h and b (h and b now
+   108 and 194 ps after a at the typical corner). fine_line_tb takes its
+   carry against the lattice's coarse step instead of b - a, and the span
+   as the delay that the first pair interpolates.
+
+fine_line, second pass 117 ps slow at fine code 0
+   The loop bench's line fit found the second pass 117 ps (typical) and
+   200 ps (slow) longer than the first at fine code 0, and the loop did not
+   lock. x was a NOR with 2u series pull-ups under about 15 fF: it peaked
+   at 1.12 V and steer's gates switched 100 ps after it rose, so P1 entered
+   m 23 ps narrower than P0 and reached a as a 0.86 V runt. The fine
+   line's latch on a then stopped at 0.4 V on its weak keeper and the
+   slices charged at part current. x now has 4u series pull-ups, and the
+   latch keepers regenerate (0.3u nmos at minimum length). Second-pass
+   excess at fine code 0: 4 ps (loop bench, typical 500 MHz, first run
+   after the x change).
+
+fine_line, x starved by the width ramp at the slow corner
+   With the width delay's rppd ramp on x's pull-up gate, the pull-up was
+   already half off when x rose, x peaked at 0.9 V at the slow corner and
+   the recirculated pulse was lost (probe deck at coarse 0, slow). Two
+   inverters now square the ramp before x's gate.
+
+fine_line, TDC copy set again after the reset
+   With the shorter precharge, lb was still high when rstn ended at the
+   fast corner and its keeper set it again for three periods
+   (fine_line_tb, fast). The copies' reset pmos went to 1u and their
+   pull-down to 0.6u.
+
+coarse_line, replica pulses longer than a
+   h and b stayed high 100 to 140 ps longer than a (fine_line_tb, typical)
+   through 0.7u devices on the falling side of hf and h, and the fine
+   line's precharge had to wait for them. Both are now 1.4u.
+
+steer, route set by the pass state too late at coarse code 0
+   The recirculation gate was opened by the pass state, which settles about
+   0.28 ns after P0 leaves m (typical). At coarse code 0 the first pass
+   reached x 0.42 ns after P0 entered m, before the gate opened, so P1
+   entered late and narrow and was lost (probe deck at coarse 0, typical).
+   The route now follows the second-pass-due bit alone, so the pulses at x
+   take turns between the line and fb.
 
 Model fault, bench stopped instead of a missed row
    The first model fault drew the detector's ref-side set stack at the

@@ -18,6 +18,7 @@ fine_line signoff testbench
 .csparam half = {vdd/2}
 .csparam near = 0.01
 .csparam fast = {corner < 0.5 ? 1 : 0}
+.csparam coarse_step = {step}
 
 .option method=trap
 
@@ -49,10 +50,8 @@ XMN y   in  vss vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} 
 Cy  y   vss 0.5f
 .ends
 
-* a also drives code_latch's inverter, AOI21 and OAI21 inputs and a tap
-Xca1  a vdd 0 gate_input wp=2.52u wn=1.26u
-Xca2  a vdd 0 gate_input wp=2.52u wn=2.52u
-Xca3  a vdd 0 gate_input wp=3.36u wn=0.63u
+* a also drives code_latch's input inverter and a tap
+Xca1  a vdd 0 gate_input wp=1.2u wn=0.6u
 Xta   a vdd 0 tap
 
 * wire, a about 30 um, the others about 10 um
@@ -66,8 +65,8 @@ Cwb   b  0 1f
 Vpa pa 0 pulse({vdd} 0 {start} {edge} {edge} {width-edge} {period} 33)
 Rpa pa ia 1k
 Xga a  ia vdd 0 nand_high
-Xr1 hf a  vdd 0 nand_high wp=0.7u wn=1.8u
-Xr2 h  hf vdd 0 nand_high wp=2.8u wn=0.7u
+Xr1 hf a  vdd 0 nand_high wp=1.4u wn=1.3u
+Xr2 h  hf vdd 0 nand_high wp=2.8u wn=1.4u
 Xr3 bf h  vdd 0 nand_high wp=1.3u wn=1.26u
 Xr4 b  bf vdd 0 nand_high wp=1.6u wn=1.2u
 
@@ -198,15 +197,22 @@ while run < runs
   meas tran te when v(xdut.sen)=$&half fall=2
   meas tran tsum when v(xdut.sum)=$&half rise=2
   meas tran tfire when v(xdut.fire)=$&half fall=2
-  let span = (th - ta)*1e12
-  let coarse = (tb - ta)*1e12
+  * The lattice's next unit adds one coarse step to a, so the carry and the
+  * split are taken against step, and the span against the delay that the
+  * first pair interpolates. h and b are placed by their replicas where the
+  * fine line's latches fire a half and a whole step after a's latch, which
+  * is later than a's crossing because a carries the heavier load; their own
+  * crossings are printed as th_ps and tb_ps.
+  let coarse = coarse_step*1e12
+  let span = delay[16] - delay[0]
+  let th_ps = (th - ta)*1e12
+  let tb_ps = (tb - ta)*1e12
   let ramp = (tfire - te)*1e12
   let ramp_ratio = ramp/span
   let half_ramp = (tsum - te)*1e12
 
   * steps
-  * The last step is the carry to (c+1, 0), built from b, which is loaded as a
-  * and leaves one coarse step after it as the lattice's next unit would.
+  * The last step is the carry to (c+1, 0): code 0 one coarse step later.
   let steps = vector(32)
   let i = 0
   while i < 31
@@ -246,6 +252,8 @@ while run < runs
   else
     set tag = "_w300"
   end
+  echo "th_ps$tag = $&th_ps"
+  echo "tb_ps$tag = $&tb_ps"
   let i = 0
   while i < 32
     let d = delay[i]
