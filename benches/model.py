@@ -264,7 +264,9 @@ def line_deck(setup, core, leaves, header, bias, codes_to_measure, upper, output
         line_circuit(core, leaves), sources(core, vdd, codes, levels),
         f".ic v(vbn)={bias[0]:.4f} v(vbp)={bias[1] - vdd:.4f}",
         ".option method=trap klu",
-        f".tran 2p {stop:.4e} 0 100p",
+        # 40 ps as in the line and loop benches: with 100 ps the trapezoidal
+        # steps failed (timestep too small) as x rose at the typical corner
+        f".tran 2p {stop:.4e} 0 40p",
         ".control", "run", "rusage time", "set wr_singlescale", "set wr_vecnames",
         f"wrdata {output} v(clk_in) v(m) v(a) v(x)",
         ".endc", ".end", ""])

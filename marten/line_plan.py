@@ -8,8 +8,12 @@ from marten.core import CORE
 from marten.line import estimate
 
 START = 5e-9                       # first input edge of a run
-CODE_LEAD = 0.5e-9                 # code bus set this long before its pulse
-NOW_WIDTH = 0.25e-9                # load_now pulse
+CODE_LEAD = 0.9e-9                 # code bus set this long before its pulse
+NOW_DELAY = 0.1e-9                 # load_now after the code bus
+# load_now pulse: the code latch takes 0.49 ns from load_now to the fine
+# enables at the typical corner (code_latch_tb), and a 0.2 ns pulse left the
+# fine codes and the coarse codes above 8 unloaded (line bench, typical)
+NOW_WIDTH = 0.65e-9
 GAP = 0.3e-9                       # idle after a pulse's second pass
 MARGIN = 1.1                       # on the upper pass estimates
 IDLE_STEP = 0.5e-9                 # code steps at idle
@@ -114,7 +118,7 @@ def static_timing(corner, order, idle=True, start=START, core=CORE):
     when = start
     for coarse, fine in order:
         codes.append((when - CODE_LEAD, coarse, fine))
-        now += [(when - CODE_LEAD + 0.2e-9, 1), (when - CODE_LEAD + 0.2e-9 + NOW_WIDTH, 0)]
+        now += [(when - CODE_LEAD + NOW_DELAY, 1), (when - CODE_LEAD + NOW_DELAY + NOW_WIDTH, 0)]
         edges.append(when)
         when += 2 * estimate(corner, coarse, fine, MARGIN, core) + GAP + CODE_LEAD
     windows = list(zip(edges, edges[1:] + [when]))
@@ -126,15 +130,18 @@ def static_timing(corner, order, idle=True, start=START, core=CORE):
         top = core.units - 1
         steps = [(c, 0) for c in range(1, top + 1)] + [(c, 0) for c in range(top - 1, -1, -1)]
         codes.append((running_end - CODE_LEAD, 0, 0))
-        now += [(running_end - CODE_LEAD + 0.2e-9, 1), (running_end - CODE_LEAD + 0.2e-9 + NOW_WIDTH, 0)]
+        now += [(running_end - CODE_LEAD + NOW_DELAY, 1), (running_end - CODE_LEAD + NOW_DELAY + NOW_WIDTH, 0)]
         edges.append(running_end)
         idle_start = running_end + 2 * estimate(corner, 0, 0, MARGIN, core) + GAP
+    # load_now is held high over the whole stepping, so each step reaches the
+    # line as soon as the latch passes it
     for index, (coarse, fine) in enumerate(steps):
         at = idle_start + index * IDLE_STEP
         codes.append((at, coarse, fine))
-        now += [(at + 0.1e-9, 1), (at + 0.1e-9 + NOW_WIDTH, 0)]
     tail = estimate(corner, core.units - 1, 0, MARGIN, core)
     stop = idle_start + len(steps) * IDLE_STEP + tail
+    if steps:
+        now += [(idle_start - NOW_DELAY, 1), (stop - NOW_DELAY, 0)]
     windows.append((idle_start - 0.05e-9, stop))
 
     controls = {
@@ -194,7 +201,7 @@ def flight_timing(passes, start=START, core=CORE):
         low, high = flight_pair(coarse, core)
         line = low if mine[0][2] else high
         codes.append((when - CODE_LEAD, *line))
-        now += [(when - CODE_LEAD + 0.2e-9, 1), (when - CODE_LEAD + 0.2e-9 + NOW_WIDTH, 0)]
+        now += [(when - CODE_LEAD + NOW_DELAY, 1), (when - CODE_LEAD + NOW_DELAY + NOW_WIDTH, 0)]
         first = len(edges)
         burst_start = when
 
@@ -276,7 +283,7 @@ def tdc_timing(passes, coarse_step, start=START, core=CORE):
 
     controls = {
         "load":     [(0.0, 0)],
-        "load_now": [(0.0, 0), (start - CODE_LEAD + 0.2e-9, 1), (start - CODE_LEAD + 0.2e-9 + NOW_WIDTH, 0)],
+        "load_now": [(0.0, 0), (start - CODE_LEAD + NOW_DELAY, 1), (start - CODE_LEAD + NOW_DELAY + NOW_WIDTH, 0)],
         "run":      [(0.0, 0)],
         "acquire":  acquire,
         "bias_en":  [(0.0, 1)],
