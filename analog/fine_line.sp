@@ -16,12 +16,13 @@ XMN_ps     ps      pb      vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as
 XMP_ps     ps      pb      vdd     vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 * e: set by a with en15 low, by h with en15 high
 * The select device sits at vss, so its gate is not kicked when the latch falls.
-* The en15 branch is narrower because h reaches it with the lighter load, and
-* 2.3u brings code 16 in line with code 15 at the slow corner.
+* The en15 branch is narrower because h reaches it with the lighter load.
+* With 2.3u, code 16 came 1 to 3.5 ps before code 15 on the core (line bench,
+* typical and fast) once a was lightened; 1.8u puts it 2 to 4 ps after.
 XMN_e0     sen     a       e0      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_e1     e0      pb      vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN_e2     sen     h       e2      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMN_e3     e2      ps      vss     vss  sg13_lv_nmos w=2.3u l=0.13u ad=0.782p as=0.782p pd=5.28u ps=5.28u
+XMN_e3     e2      ps      vss     vss  sg13_lv_nmos w=1.8u l=0.13u ad=0.612p as=0.612p pd=4.28u ps=4.28u
 * reset, weaker than the set stack so that a late input still wins
 XMP_er     sen     rstn    vdd     vdd  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * keeper. The nmos half regenerates: a narrow input that takes sen only
