@@ -18,12 +18,15 @@ XMP_ps     ps      pb      vdd     vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as
 * The select device sits at vss, so its gate is not kicked when the latch falls.
 * The en15 branch is narrower because h reaches it with the lighter load.
 * With 2.3u, code 16 came 1 to 3.5 ps before code 15 on the core (line bench,
-* typical and fast) once a was lightened; 1.8u puts it 2 to 4 ps after.
+* typical and fast) once a was lightened; 1.8u moves code 16 later by 3.6 to
+* 4.6 ps (fine_line_tb, fast and typical).
 XMN_e0     sen     a       e0      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_e1     e0      pb      vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN_e2     sen     h       e2      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_e3     e2      ps      vss     vss  sg13_lv_nmos w=1.8u l=0.13u ad=0.612p as=0.612p pd=4.28u ps=4.28u
-* reset, weaker than the set stack so that a late input still wins
+* reset; 3u clears sen sooner in the precharge (2u took 58 ps, typical).
+* Every input has fallen before rstn ends, which is at least 0.2 ns after
+* the detector fires, so the set stack need not win against it.
 XMP_er     sen     rstn    vdd     vdd  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * keeper. The nmos half regenerates: a narrow input that takes sen only
 * part way down (0.4 V at the typical corner with 0.15/0.5 keepers) is
@@ -37,7 +40,7 @@ XMN_l0     sln     h       l0      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=
 XMN_l1     l0      pb      vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN_l2     sln     b       l2      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_l3     l2      ps      vss     vss  sg13_lv_nmos w=2.3u l=0.13u ad=0.782p as=0.782p pd=5.28u ps=5.28u
-* reset, weaker than the set stack so that a late input still wins
+* reset, as the e latch's
 XMP_lr     sln     rstn    vdd     vdd  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * keeper, regenerating as the e latch's
 XMP_lf     lq      sln     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
