@@ -48,10 +48,10 @@ typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast
      - pulse_gen_tb
    * - steer
      - 270 with its dflops
-     - first rises with m within 1.2 ps; clear 260 / 340 / 201 ps wide;
+     - first rises with m within 1.2 ps; clear 260 / 345 / 201 ps wide;
        seven of seven second passes due after the next input pulse sent to
-       fb; high time against the pass at 2L = T 1015.5 against 1014.2 /
-       1011.1 against 1022.2 / 1009.8 against 1010.3 ps
+       fb (route by the due bit alone); pass at 2L = T 1014.2 / 1019.7 /
+       1010.3 ps
      - steer_tb
    * - lattice_unit
      - 28
@@ -60,10 +60,12 @@ typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast
      - lattice_unit_tb
    * - coarse_line
      - 1009 with 39 tdc_flops
-     - m to a at code 0 143 / 200 / 105 ps, at code 15 2666 / 3737 /
-       1952 ps; coarse step 168 / 236 / 123 ps; m to b at code 15 at the
-       fast corner 2075 ps; replica errors h and b within 3.6 ps; narrowest
-       overlap of neighbouring TDC taps 19.9 / 28.8 / 13.4 ps
+     - m to a at code 0 144 / 201 / 105 ps, at code 15 2668 / 3739 /
+       1953 ps; coarse step 168 / 236 / 123 ps; m to b at code 15 at the
+       fast corner 2096 ps; h and b 26 to 31 / 35 to 42 / 18 to 22 ps past
+       a half and a whole step from a's crossing, where the fine line's
+       latches need them; narrowest overlap of neighbouring TDC taps 19.9 /
+       28.8 / 13.4 ps
      - coarse_line_tb
    * - tdc_flop
      - 13
@@ -71,16 +73,18 @@ typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast
        30 ns at 125 C
      - tdc_flop_tb
    * - code_latch
-     - 500 with 35 code_bits
+     - 504 with 35 code_bits
      - loads exactly once in 40 of 40 cases at every corner over 2L - T from
        -0.6 to +0.6 ns; sel0 settles after P1 reaches unit 0 at codes 0 and
        1 (worst -97 / -116 / -60 ps, open)
      - code_latch_tb
    * - fine_line
-     - 184, one rppd, one MIM
-     - largest step 6.08 / 8.77 / 5.00 ps; split 29.6 / 28.2 / 28.2;
-       monotonic; a to x at code 0 0.240 / 0.364 / 0.165 ns; ramp 1.39 /
-       1.62 / 1.18 times the span; x 229 / 319 / 171 ps wide
+     - 189, one rppd, one MIM
+     - largest step 6.53 / 10.96 / 4.85 ps against the lattice's step;
+       split 25.7 / 21.5 / 25.4; monotonic; a to x at code 0 0.304 / 0.454 /
+       0.213 ns with code_latch's and the replicas' loads on a; ramp 1.93 /
+       2.13 / 1.77 times the first pair's span; x 212 / 297 / 158 ps wide;
+       ready for the next edge 0.267 / 0.373 / 0.198 ns after x
      - fine_line_tb
    * - bias_ref
      - 45 and 11 rppd, one rhigh
@@ -130,9 +134,9 @@ means the logic's own LOCKED flag with the pass error within bound over four
 decisions after lock and no restart, and, on transistors, one output pulse an
 input cycle and a first correction of the right sign. Duty, wander,
 insertion and power come from the transistor cycles. The table below gives
-the figures of the sign-off run of .ci/run on a clean clone (schematic,
-revision-2 core, 30 % input duty). A dash marks a run that stopped before its
-figures were taken.
+the figures of the run of .ci/run on a clean clone of this revision (2663 s
+on eight cores; schematic, 30 % input duty), which ended SIGNOFF FAIL only
+because the pending list still held rows that now pass.
 
 .. list-table::
    :header-rows: 1
@@ -146,60 +150,68 @@ figures were taken.
      - fast 300
      - fast 500
    * - locked
-     - 0
-     - 0
-     - 0
-     - \-
-     - 0
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
      - 1
    * - missing output pulses
-     - 4
-     - 4
-     - 4
-     - \-
-     - 3
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
      - 0
    * - duty (%)
-     - 33.78
-     - 33.87
-     - 33.62
-     - \-
-     - 39.18
-     - 50.91
+     - 50.64
+     - 51.03
+     - 50.62
+     - 51.26
+     - 50.45
+     - 50.69
    * - wander (ps)
-     - 1.39
-     - 1.84
-     - 1.81
-     - \-
-     - 0.12
-     - 0.17
+     - 0.64
+     - 0.66
+     - 5.75
+     - 8.62
+     - 0.43
+     - 0.25
    * - insertion (ns)
-     - 0.642
-     - 0.642
-     - 0.911
-     - \-
-     - 0.467
-     - 0.466
+     - 0.641
+     - 0.640
+     - 0.910
+     - 0.906
+     - 0.465
+     - 0.465
    * - power (mW)
-     - 1.30
-     - 1.80
-     - 1.01
-     - \-
-     - 1.72
-     - 2.92
+     - 1.69
+     - 2.43
+     - 1.31
+     - 1.77
+     - 2.16
+     - 3.17
 
-The behavioural settling runs lock at every point where the line covers the
-period. The loop is locked on transistors only at the fast corner and
-500 MHz. Elsewhere two faults of the revision-2 core show. The pulse on its
-second pass reaches a as a runt (125 ps and 0.88 V at the typical corner,
-against 176 ps and 0.99 V on the first pass), so the fine line's input latch
-sets late and the second pass is up to 125 ps (typical) and 200 ps (slow)
-longer than the first at fine code 0. And when the feedback pulse and the
-next input pulse coincide, which is lock, a second pass is lost and its
-output pulse is missing. At the slow corner and 500 MHz the shortest code
-gives fb - ref of +26 ps, so the line cannot reach the period. With output
-pulses missing, the duty figures above measure the missing pulses and not the
-calibration. Both faults stand on the pending list.
+The loop locks at all six points on transistors. The ten transistor cycles
+start four fine codes long, so the duty above carries that start (at the
+slow corner and 500 MHz fb - ref stays between 55 and 75 ps over the ten
+cycles while the code comes down one fine step a decision). The lock codes
+fitted from the line are (6, 6) and (2, 8) at the typical corner, (3, 8) and
+(0, 14) at the slow corner and (9, 27) and (4, 15) at the fast corner (300
+and 500 MHz); at the slow corner and
+500 MHz the loop runs at coarse code 0. The other loop cases of the same run:
+the lock with the code on a coarse boundary at 400 MHz (loop_carry, typical)
+holds with 1.08 ps of wander; the acquisition from reset with the bias from
+0 V (loop_acquire, slow, 500 MHz) sees two pulses at m and the bias settles in
+5.09 ns; with m pushed high behind an open recirculation gate (loop_stuck,
+typical, 500 MHz) the output has its pulse in every cycle from the first after
+the push.
+
+The revision-2 core first locked only at the fast corner and 500 MHz (duty
+50.91 %): the recirculated pulse reached a as a runt (0.86 V) and its second
+pass ran up to 125 ps (typical) and 200 ps (slow) long, and at coarse code 0
+the fine line was still in its precharge when the second pass arrived. The
+fixes are in section 4 and doc/failures.rst.
 
 The first closed loop (revision 1, 32 units) read locked at the typical
 corner with a lock figure that the review found able to pass a frozen logic
@@ -219,20 +231,37 @@ It costs four NAND delays a step, which is why the coarse step is about
 fast corner and 300 MHz with margin (m to b at code 15 is 2.08 ns).
 
 The fine line interpolates over half a coarse step. Its inputs a, h and b are
-latched into edges (la, lh, lb), so its delay does not follow the pulse width,
-and the latches are cleared by a self-timed precharge. The top fine bit picks
-the pair (a, h) or (h, b), and the other fifteen bits set how many of the 16
-starved slices are driven by the later edge of the pair. The slices charge
-one summing node whose ramp lasts longer than the span, so both edges
-conduct together and the steps stay in order. The coarse line's TDC samples
-la, lh and lb as well as its own taps, so no part of a pass is blind.
+latched into edges (la, lh, lb), so its delay does not follow the pulse width.
+The top fine bit picks the pair (a, h) or (h, b), and the other fifteen bits
+set how many of the 16 starved slices are driven by the later edge of the
+pair. The slices charge one summing node whose ramp lasts longer than the
+span, so both edges conduct together and the steps stay in order. The coarse
+line's TDC samples la, lh and lb as well as its own taps, so no part of a
+pass is blind.
+
+The fine line's output and its precharge run apart. x rises as the detector
+fires and falls a fixed width later (a rppd delay squared by two inverters),
+so every pass leaves as a full pulse. The precharge starts two stages after
+the detector fires, drains the summing node through the restore switch once
+both input latches have cleared, and ends one stage after the node is low.
+The line can therefore take the next edge about 0.27 / 0.37 / 0.20 ns after x
+rises (typical / slow / fast, fine_line_tb), less than the return from x to a
+at coarse code 0, and both passes of a pulse at coarse 0 are whole.
+
+a is the lattice's output and carries the fine line, the replica chain, a TDC
+tap and the code latch. The code latch takes it through one small inverter,
+because a heavy load on a made the fine line's latch on a fire late against
+h and b. The replicas that make h and b are sized from the fine line's own
+steps, so they sit where the latches on h and b fire a half and a whole step
+after the latch on a, not where their crossings would.
 
 The code latch makes its own load instant from the first pass (first, from
 steer): sel is written as the first pass leaves a and en as it reaches x, so
 a high time is always one pass at one code, whatever 2L - T is. steer clears
-the detector once a cycle, as P1 enters m, and sends a second pass that is
-still due when the next input pulse enters to fb instead of back into the
-line.
+the detector once a cycle, as P1 enters m. Its route follows the
+second-pass-due bit alone, so the pulses at x take turns between the line and
+fb, and a second pass that is still due when the next input pulse enters goes
+to fb instead of back into the line.
 
 5 Logic
 =======

@@ -240,26 +240,37 @@ open stands on the pending list with its best figure.
      - The fine line did not interpolate: its steps grew from 4.9 to
        26.2 ps at the slow corner.
      - serious
-     - Fixed. A current-starved tri-state interpolator over half a coarse
-       step, 32 codes a step, with the pair picked by the top fine bit.
-       Largest step 8.77, 6.08 and 5.00 ps (slow, typical, fast), split
-       28.2, 29.6 and 28.2, ramp 1.62, 1.39 and 1.18 times the span.
-     - fine_line_tb; line bench split and monotonic at every corner.
+     - Fixed in the interpolation, open in the largest step. A
+       current-starved tri-state interpolator over half a coarse step, 32
+       codes a step, with the pair picked by the top fine bit. On the core
+       the line is monotonic at every corner with split 15.0, 19.1 and 12.6
+       (typical, slow, fast), but the largest step is 11.8, 12.7 and
+       11.0 ps against 10 ps: a carry after a long coarse unit, and at the
+       slow corner the first step after the pair switch (open, line bench
+       of the run of .ci/run named in the README).
+     - fine_line_tb; line bench split, monotonic and largest step at every
+       corner.
    * - F2
      - The interpolator's delay followed the pulse width, and P0 and P1
        differ in width.
      - serious
      - Fixed. a, h and b are latched into edges at the fine line's input
        and cleared with its precharge. From 155 to 300 ps of pulse width no
-       code moves by more than 1.88 ps at the fast corner.
+       code moves by more than 3.3 ps at the fast corner. On the core the
+       second pass is within 5.4 ps of the first at every loop point and
+       fitted code (loop bench's line fit), after x was given full edges and
+       the latches a regenerating keeper (it was up to 200 ps).
      - fine_line_tb at two widths.
    * - F3
      - The code loaded on the strobe's trailing edge, after the next P0 had
        entered, and P1 was lost at the first coarse change.
      - serious
      - Partly fixed. code_latch loads both codes once per request, sel on
-       the first pass leaving a and en on it reaching x. sel0 still settles
-       4 to 116 ps after P1 reaches unit 0 at codes 0 and 1 (open).
+       the first pass leaving a and en on it reaching x. On the core the
+       loads in flight pass at the typical and fast corners and miss twice
+       at the slow corner (line_flight); code_latch_tb, whose a and x are
+       placed by the first loop's timing, still shows sel0 settling after
+       P1 reaches unit 0 (open).
      - code_latch_tb margins; line bench loads in flight; the loop's
        missing output pulses.
    * - F4
@@ -323,7 +334,9 @@ open stands on the pending list with its best figure.
      - serious
      - Fixed on the schematic: a start-up boost from matched copies of the
        reference settles vbn and vbp in 6.5, 8.7 and 5.1 ns (typical, slow,
-       fast). Under mismatch vbp took up to 42 ns in 12 of 16 samples (open).
+       fast); from reset on the whole loop the bias settles in 5.09 ns and
+       the acquisition sees two pulses (loop_acquire, slow, 500 MHz). Under
+       mismatch vbp took up to 42 ns in 12 of 16 samples (open).
      - bias_ref_tb; loop bench case acquire from reset without the bias
        preset.
    * - F12
@@ -346,16 +359,20 @@ open stands on the pending list with its best figure.
        the target.
      - serious
      - Fixed in the logic: the kept fine code is used only within four
-       codes of the encoder's remainder.
+       codes of the encoder's remainder. Model bench relock 30, 30 and 33
+       input cycles (typical, slow, fast) against 32; the fast corner is
+       open by one cycle.
      - logic bench (kept fine code at one end, target at the other); model
        bench relock cases.
    * - G2
      - With the fine line drawn, the pass at code 0 at the slow corner would
        exceed 1.0 ns.
      - serious
-     - Open. The fine line with its latch takes 0.364 ns at the slow corner
-       against 0.31 ns, because the ramp that the fast corner needs forces a
-       long ramp at the slow corner.
+     - Open. The fine line with its latch takes 0.454 ns from a to x at
+       code 0 at the slow corner against 0.31 ns (fine_line_tb); the faster
+       precharge that coarse code 0 needs put more devices on the summing
+       node. On the schematic the pass at code 0 is 0.905 ns at the slow
+       corner (line bench).
      - fine_line_tb delay_code0_ns; line bench pass_min_ns.
    * - G3
      - CI did not fit 200 core-minutes.
@@ -376,9 +393,10 @@ open stands on the pending list with its best figure.
    * - G5
      - No tap saw the pulse in the fine line for 51 to 104 ps of each pass.
      - serious
-     - Fixed: TDC flops on the fine line's latched edges la, lh and lb,
-       which stay high until its precharge. Neighbouring taps overlap by at
-       least 13.4 ps at every corner.
+     - Fixed in the block: TDC flops on the fine line's latched edges la,
+       lh and lb, which stay high until its precharge. Neighbouring taps
+       overlap by at least 13.4 ps at every corner. On the core 6, 2 and 3
+       samples over two passes read a wrong bit (line_tdc; open).
      - coarse_line_tb TDC scan; line bench TDC case over two passes.
 
 The project's own findings L1 to L4 close as follows. L1 is fixed by the

@@ -340,6 +340,25 @@ steer, route set by the pass state too late at coarse code 0
    The route now follows the second-pass-due bit alone, so the pulses at x
    take turns between the line and fb.
 
+Line bench, codes not loaded by a short load_now
+   The line bench presented each code with a 0.2 ns load_now. The fine
+   codes and the coarse codes above 8 never reached the line, and the passes
+   stayed at 2.04 ns from coarse 8 up (line bench, typical); code_latch
+   takes 0.49 ns from load_now to the fine enables (code_latch_tb). load_now
+   is now 0.65 ns, 0.9 ns ahead of the pulse, and held high over the idle
+   code steps, as the logic holds it for a whole logic cycle.
+
+Model bench, time step too small
+   With the revised fine line, the model bench's line deck stopped at
+   26 ns with a time step too small (typical), at a maximum step of 100 ps.
+   The same deck runs at 40 ps, the step of the line and loop benches.
+
+fine_line, code 16 before code 15 on the core
+   Once a was lightened, code 16 (pair h, b, every slice on h) came 1 to
+   3.5 ps before code 15 on the core (line bench, typical and fast), and the
+   line was not monotonic at the pair switch. The e latch's h branch went
+   from 2.3u to 1.8u.
+
 Model fault, bench stopped instead of a missed row
    The first model fault drew the detector's ref-side set stack at the
    minimum width. The offset left the model bench's sweep, so the bench

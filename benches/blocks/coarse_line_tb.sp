@@ -301,8 +301,12 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "m_to_a_ps_c$c = $&value"
 end
 
-* The step at code c is a(c+1) - a(c). h must sit half of it after a, and b
-* all of it, so that the fine codes join across the pair switch and the carry.
+* The step at code c is a(c+1) - a(c). h and b are printed against half of it
+* and all of it. They are not meant to be zero: the replicas put h and b where
+* the fine line's latches fire a half and a whole step after its latch on a,
+* which fires later after a's crossing than the others after theirs because
+* a carries the heavier load. The fine line's steps across the pair switch and
+* the carry are the figure that judges them (fine_line_tb, line bench).
 let step = delay[1,15] - delay[0,14]
 let herr = floor((hdelay[0,14] - step / 2) * 100 + 0.5) / 100
 let berr = floor((bdelay[0,14] - step) * 100 + 0.5) / 100

@@ -28,41 +28,52 @@ interpolates over half a coarse step, 32 fine codes a step.
 
 ## 2 Results
 
-The table below gives the figures of the revision-2 design at the typical
-corner (tt, 1.2 V, 25 °C), from the sign-off run of `.ci/run` on a clean
-clone. Transistor figures are from the schematic (junction areas and
-estimated wire loads), and each names its bench. Rows that are not met, the
-slow and fast corners, and every part of the specification that is not built
-yet are listed in signoff/pending with their reasons, and CI prints that
-list. Only SIGNOFF PASS is signed off; this design ends SIGNOFF OPEN.
+The table below gives the figures of the revision-2 design from the run of
+`.ci/run` on a clean clone of this revision (2663 s on eight cores, 248.4
+core-minutes), which ended SIGNOFF FAIL only because the pending list still
+held rows that now pass; the list was brought up to date from that run's
+report. Transistor figures are from the schematic (junction areas and
+estimated wire loads), and each names its bench. Rows that are not met and
+every part of the specification that is not built yet are listed in
+signoff/pending with their reasons, and CI prints that list. Only SIGNOFF
+PASS is signed off; this design ends SIGNOFF OPEN.
 
-| Row | Limit | 300 MHz | 500 MHz | Bench and source |
-|---|---|---|---|---|
-| lock_typical (locked) | 1 | 0 | 0 | loop, ten transistor cycles after a behavioural settling run |
-| missing output pulses | 0 | 4 | 4 | loop, transistor cycles |
-| duty | 48 to 52 % | 33.78 % | 33.87 % | loop, transistor cycles (missing pulses included) |
-| wander | at most 25 ps | 1.39 ps | 1.84 ps | loop, transistor cycles |
-| insertion | at most 1.0 ns | 0.642 ns | 0.642 ns | loop, transistor cycles |
-| power | at most 5 mW | 1.30 mW | 1.80 mW | loop, transistor cycles |
-| lock_time_d25, lock_time_d75 | at most 64 cycles | 57 (worst over 300 to 500 MHz) | | model bench, model on the blocks measured at the corner |
-| relock | at most 32 cycles | 97 | | model bench, model |
-| logic_bench, logic_reset | 0, 0 | 0 failures in 189 cases, 0 unknown outputs | | logic bench, RTL in Icarus against the model |
-| pass_min, pass_max, split, monotonic | 1.0 ns, 1.667 ns, 8, 1 | not measured: the line bench stops on lost second passes | | line, transistors |
-| CI time | 200 core-minutes | 1774 s wall on 8 cores; about 190 to 230 core-minutes | | .ci/run on a clean clone, SIGNOFF OPEN; the CPU figure is estimated from the runs' own timings, because the CPU line of that .ci/run read 0 s (it ran `times` in a pipe's subshell, since mended) |
+| Row | Limit | Typical | Slow | Fast | Bench and source |
+|---|---|---|---|---|---|
+| lock_typical, lock_corners (locked, 300 / 500 MHz) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, behavioural settling runs and ten transistor cycles |
+| missing output pulses (300 / 500 MHz) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | loop, transistor cycles |
+| duty (300 / 500 MHz) | 48 to 52 % | 50.64 / 51.03 % | 50.62 / 51.26 % | 50.45 / 50.69 % | loop, transistor cycles, started four fine codes long |
+| wander (300 / 500 MHz) | at most 25 ps | 0.64 / 0.66 ps | 5.75 / 8.62 ps | 0.43 / 0.25 ps | loop, transistor cycles |
+| insertion (300 / 500 MHz) | at most 1.0 ns | 0.641 / 0.640 ns | 0.910 / 0.906 ns | 0.465 / 0.465 ns | loop, transistor cycles |
+| power (500 MHz) | at most 5 mW | 2.43 mW | | | loop, transistor cycles |
+| pass_min, pass_max | 1.0 ns, 1.667 ns | 0.628, 3.451 ns | 0.905, 4.767 ns | 0.455, 2.655 ns | line, transistors |
+| fine_split, monotonic | 8, 1 | 15.0, 1 | 19.1, 1 | 12.6, 1 | line, transistors |
+| idle_pulses, flight_loads, flight_pulses | 0, 0, 0 | 0, 0, 0 | 0, 2, 2 | 0, 0, 0 | line and line_flight, transistors |
+| tdc_positions | 0 | 6 | 2 | 3 | line_tdc, transistors |
+| carry_lock, carry_wander (400 MHz) | 1, 25 ps | 1, 1.08 ps | | | loop_carry |
+| acquire_pulses, bias_startup (500 MHz) | 2, 10 ns | | 2, 5.09 ns | | loop_acquire, from reset, bias from 0 V |
+| stuck_start, stuck_recovery (500 MHz) | 1, 12 cycles | 1, 0 cycles | | | loop_stuck |
+| lock_time_d25, lock_time_d75 | at most 64 cycles | 37, 37 | 38, 38 | 33, 33 | model bench, model on the blocks measured at the corner |
+| relock | at most 32 cycles | 30 | 30 | 33 | model bench, model |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic bench, RTL in Icarus against the model |
+| CI time | 200 core-minutes | 248.4 core-minutes, 2663 s on 8 cores | | | .ci/run on a clean clone |
 
-The loop locks on transistors only at the fast corner and 500 MHz (duty
-50.91 %, wander 0.17 ps, insertion 0.466 ns, power 2.92 mW). Elsewhere the
-second pass reaches the lattice's output as a runt and runs up to 125 ps
-slower than the first, and a second pass is lost when the feedback pulse and
-the next input pulse coincide. The ten transistor cycles below show it: the
-4 ns and 2 ns high times are cycles whose output pulse is missing.
+The loop locks on transistors at all six points. The revision-2 core first
+did not: the recirculated pulse reached the lattice's output as a runt and
+its second pass ran up to 200 ps slow, and at coarse code 0 the fine line was
+still in its precharge when the second pass arrived. The fine line's output
+and precharge now run apart, its latches regenerate, x has full edges, the
+code latch no longer loads a, and steer routes by the second-pass-due bit
+(doc/failures.rst). The ten transistor cycles below start four fine codes
+long: at the slow corner fb - ref stays between 55 and 75 ps over the ten
+cycles while the logic takes the code down one fine step a decision.
 
 ![Ten transistor cycles, loop bench, typical, 500 MHz, schematic](doc/plots/lock_typical_500.png)
 
-![Ten transistor cycles, loop bench, fast, 500 MHz, schematic](doc/plots/lock_fast_500.png)
+![Ten transistor cycles, loop bench, slow, 500 MHz, schematic](doc/plots/lock_slow_500.png)
 
 Both plots are generated by tools/plot_loop.py (matplotlib) from the run
-folders of that sign-off run. The other figures of the corners and of the
+folders of that run of .ci/run. The other figures of the corners and of the
 blocks are in the datasheet, doc/datasheet.rst, each with the bench and
 corner that made it.
 
