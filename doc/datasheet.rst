@@ -74,9 +74,13 @@ typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast
      - tdc_flop_tb
    * - code_latch
      - 504 with 35 code_bits
-     - loads exactly once in 40 of 40 cases at every corner over 2L - T from
-       -0.6 to +0.6 ns; sel0 settles after P1 reaches unit 0 at codes 0 and
-       1 (worst -97 / -116 / -60 ps, open)
+     - loads exactly once in 40 / 39 / 40 of 40 cases over 2L - T from
+       -0.6 to +0.6 ns; at the slow corner and 500 MHz with 2L - T of +0.3
+       and +0.6 ns the loads come a period late; sel settles after the next
+       pass reaches its unit (worst -135 / -1320 / -93 ps) and the fine
+       enables after the next pass reaches the fine line (worst -161 / -294
+       / +5 ps), with a and x placed by the first loop's timing (open);
+       load_now to code 487 / 678 / 359 ps
      - code_latch_tb
    * - fine_line
      - 189, one rppd, one MIM
