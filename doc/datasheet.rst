@@ -138,9 +138,8 @@ means the logic's own LOCKED flag with the pass error within bound over four
 decisions after lock and no restart, and, on transistors, one output pulse an
 input cycle and a first correction of the right sign. Duty, wander,
 insertion and power come from the transistor cycles. The table below gives
-the figures of the run of .ci/run on a clean clone of this revision (2663 s
-on eight cores; schematic, 30 % input duty), which ended SIGNOFF FAIL only
-because the pending list still held rows that now pass.
+the figures of the sign-off run of .ci/run on a clean clone (SIGNOFF OPEN,
+2662 s on eight cores; schematic, 30 % input duty).
 
 .. list-table::
    :header-rows: 1

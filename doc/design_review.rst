@@ -247,7 +247,7 @@ open stands on the pending list with its best figure.
        (typical, slow, fast), but the largest step is 11.8, 12.7 and
        11.0 ps against 10 ps: a carry after a long coarse unit, and at the
        slow corner the first step after the pair switch (open, line bench
-       of the run of .ci/run named in the README).
+       of the sign-off run named in the README).
      - fine_line_tb; line bench split, monotonic and largest step at every
        corner.
    * - F2
