@@ -78,6 +78,7 @@ module behav_steer #(
   logic gin_b, ref_b, tdce_b, tdc_en, tdc_b;
   logic src, src_r, m_b, passd_b, passd, pass_b;
   logic rce_b, rc_en, xr_b, fb_b;
+  logic en_b, en_ok, x_b, due, due_b;
   logic tie_high = 1'b1;
 
   // control sampled on the falling edge of p_in
@@ -110,6 +111,8 @@ module behav_steer #(
   behav_steer_nand3 #(T_NAND3)   u_doner  (done, req_b, rst_n, done_r);
 
   behav_steer_nand2 #(T_NAND2)   u_enl    (run_qb, busy_b, en_line);
+  behav_steer_nand2 #(T_NAND2)   u_enr    (en_line, rst_n, en_b);
+  behav_steer_inv   #(T_INV)     u_enri   (en_b, en_ok);
 
   // matched input and reference gates
   behav_steer_nand2 #(T_NAND2)   u_gin    (p_in, admit, gin_b);
@@ -128,16 +131,25 @@ module behav_steer #(
 
   // pass flop on the falling edge of m
   behav_steer_inv   #(T_INV)     u_mi     (m, m_b);
-  behav_steer_nand2 #(T_NAND2)   u_pd     (src, en_line, passd_b);
+  behav_steer_nand2 #(T_NAND2)   u_pd     (src, en_ok, passd_b);
   behav_steer_inv   #(T_INV)     u_pdi    (passd_b, passd);
   behav_dflop       #(CLK_TO_Q)  u_pass   (passd, m_b, pass);
   behav_steer_inv   #(T_INV)     u_passi  (pass, pass_b);
 
-  // matched recirculation and feedback gates
-  behav_steer_nand2 #(T_NAND2)   u_rce    (pass, en_line, rce_b);
+  // second pass due, as in analog/steer.sp: set as the recirculated pulse
+  // leaves x, cleared as the feedback pulse leaves x, cleared in reset
+  behav_steer_inv   #(T_INV)     u_xi     (x, x_b);
+  always @(posedge x_b or negedge rst_n)
+    if (!rst_n) due <= 1'b0;
+    else        due <= #(CLK_TO_Q) rc_en;
+  initial due = 1'b0;
+  behav_steer_inv   #(T_INV)     u_duei   (due, due_b);
+
+  // route by the due bit alone, and matched recirculation and feedback gates
+  behav_steer_nand2 #(T_NAND2)   u_rce    (due_b, en_ok, rce_b);
   behav_steer_inv   #(T_INV)     u_rcei   (rce_b, rc_en);
   behav_steer_nand2 #(T_NAND2)   u_grc    (x, rc_en, xr_b);
-  behav_steer_nand2 #(T_NAND2)   u_gfb    (x, pass_b, fb_b);
+  behav_steer_nand2 #(T_NAND2)   u_gfb    (x, rce_b, fb_b);
   behav_steer_inv   #(T_INVX)    u_fb     (fb_b, fb);
 
   // symmetric merge, equal delay from either input
