@@ -76,7 +76,7 @@ module behav_steer #(
   logic req_b, admit, busy, busy_r, busy_b, done_b, done_r;
   logic taken, taken_r, fbset_b, en_line;
   logic gin_b, ref_b, tdce_b, tdc_en, tdc_b;
-  logic src, src_r, m_b, passd_b, passd, pass_b;
+  logic src, src_r, m_b, passd_b, passd;
   logic rce_b, rc_en, xr_b, fb_b;
   logic en_b, en_ok, x_b, due, due_b;
   logic tie_high = 1'b1;
@@ -134,7 +134,6 @@ module behav_steer #(
   behav_steer_nand2 #(T_NAND2)   u_pd     (src, en_ok, passd_b);
   behav_steer_inv   #(T_INV)     u_pdi    (passd_b, passd);
   behav_dflop       #(CLK_TO_Q)  u_pass   (passd, m_b, pass);
-  behav_steer_inv   #(T_INV)     u_passi  (pass, pass_b);
 
   // second pass due, as in analog/steer.sp: set as the recirculated pulse
   // leaves x, cleared as the feedback pulse leaves x, cleared in reset
