@@ -246,11 +246,14 @@ XMN_rs     sum     wide    pd      vss  sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.
 * Output pulse and precharge
 * ---------------------------------------------------------------------------
 * The output x and the precharge run apart. x rises as the detector fires
-* and falls a fixed width later, so that every pass leaves as a full pulse. The precharge starts two stages after the detector
-* fires and holds until both input latches have cleared and sum is low, so
-* it ends as soon as the inputs allow. A TDC copy clears within it. With the precharge started from the
-* end of x, the line needed 0.42 ns after x to take a new edge (typical),
-* longer than the return from x to a at coarse code 0 (about 0.32 ns).
+* and falls a fixed width later, so that every pass leaves as a full pulse.
+* The precharge (rstn low) starts two stages after the detector fires. sum
+* drains only once both input latches have cleared, and rstn ends three
+* stages after sum is low, so the precharge ends as soon as the inputs
+* allow, and a TDC copy clears within it. With the precharge started from
+* the end of x, the line needed 0.42 ns after x to take a new edge
+* (typical), longer than the return from x to a at coarse code 0 (about
+* 0.32 ns); now 0.27 ns (fine_line_tb, typical).
 
 * detector, trips near half supply; drives x's gates, the width delay and
 * the wide inverter, about 12 um. 2.4u for the rise as sum is discharged.

@@ -246,7 +246,8 @@ The fine line's output and its precharge run apart. x rises as the detector
 fires and falls a fixed width later (a rppd delay squared by two inverters),
 so every pass leaves as a full pulse. The precharge starts two stages after
 the detector fires, drains the summing node through the restore switch once
-both input latches have cleared, and ends one stage after the node is low.
+both input latches have cleared, and ends three stages after the node is
+low (the detector and two inverters).
 The line can therefore take the next edge about 0.27 / 0.37 / 0.20 ns after x
 rises (typical / slow / fast, fine_line_tb), less than the return from x to a
 at coarse code 0, and both passes of a pulse at coarse 0 are whole.

@@ -283,8 +283,8 @@ fine_line, second pass lost at coarse code 0
    the steps (split 2.2 to 2.5). Fixed by running x and the precharge
    apart: x rises as the detector fires and falls a fixed width later; the
    precharge starts two stages after the detector fires, drains sum through
-   the restore switch once both latches have cleared, and ends one stage
-   after sum is low. Recovery 0.27 / 0.37 / 0.20 ns in fine_line_tb; on the
+   the restore switch once both latches have cleared, and ends three
+   stages after sum is low. Recovery 0.27 / 0.37 / 0.20 ns in fine_line_tb; on the
    core at code 0 the reset ends 49 ps (typical) and 68 ps (slow) before P1
    reaches a, and the second pass is 9 and 13 ps longer than the first
    (probe decks of the line at coarse 0, typical and slow).
