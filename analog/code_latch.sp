@@ -161,6 +161,10 @@ xnc   n1   c      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p p
 xfirsti  first      first_b    vdd vss code_latch_inv
 xnowi    load_now   now_b      vdd vss code_latch_inv
 xai      a          a_b0       vdd vss code_latch_ina
+* a_p drives take_b's AOI21, open_sel0's OAI21 and a_b's driver, about 14 um
+* of gate; a_b drives the pmos enables of units 0 and 1 and a_d, about 11 um.
+* Both take the 3.36/1.68 inverter, so that each of the two stages added on
+* a's path stays near a fanout of three.
 xap      a_b0       a_p        vdd vss code_latch_inv4
 xabn     a_p        a_b        vdd vss code_latch_inv4
 xad      a_b        a_d        vdd vss code_latch_inv

@@ -237,9 +237,10 @@ XMN_ra     pd      sen     pr      vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.
 XMN_rb     pr      sln     vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * discharge past the starved slices while wide is high, through the restore
 * switch, so that sum falls only once both latches have cleared and rstn
-* ends no sooner: through the slices alone sum took 115 ps to fall, and the
-* recovery from x (0.42 ns typical) outlasted the return from x to a at
-* coarse code 0
+* ends no sooner: through the slices alone sum took 115 ps to fall (line at
+* coarse 2, typical), and the recovery from x (0.42 ns typical) outlasted the
+* return from x to a at coarse code 0. While a latch is still set, pd only
+* shares charge with sum, which has already tripped the detector.
 XMN_rs     sum     wide    pd      vss  sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---------------------------------------------------------------------------
@@ -271,9 +272,10 @@ XMP_xb     x       fire    xp      vdd  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.
 XMN_xa     x       fire    vss     vss  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XMN_xb     x       lt      vss     vss  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 * width delay, started by the detector and ended with it. The pull-up runs
-* through rppd, whose corner spread partly offsets the transistors, so x stays
-* within 1.2 coarse steps and 320 ps at every corner. The pull-down bypasses
-* it, so the delay is ready again as soon as sum is low. Two inverters square
+* through rppd, whose corner spread partly offsets the transistors, so x is at
+* least 1.2 coarse steps and at most 320 ps wide at every corner (212 / 297 /
+* 158 ps, typical / slow / fast, fine_line_tb); l = 16u sets it. The
+* pull-down bypasses it, so the delay is ready again as soon as sum is low. Two inverters square
 * the ramp: with late on x's gate directly, its slow rise starved x's pull-up
 * and x peaked at 0.9 V at the slow corner, and the second pass was lost.
 XMP_d      lr      fire    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
