@@ -275,9 +275,10 @@ XMN_xb     x       lt      vss     vss  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as
 * through rppd, whose corner spread partly offsets the transistors, so x is at
 * least 1.2 coarse steps and at most 320 ps wide at every corner (212 / 297 /
 * 158 ps, typical / slow / fast, fine_line_tb); l = 16u sets it. The
-* pull-down bypasses it, so the delay is ready again as soon as sum is low. Two inverters square
-* the ramp: with late on x's gate directly, its slow rise starved x's pull-up
-* and x peaked at 0.9 V at the slow corner, and the second pass was lost.
+* pull-down bypasses it, so the delay is ready again as soon as sum is low.
+* Two inverters square the ramp: with late on x's gate directly, its slow
+* rise starved x's pull-up and x peaked at 0.9 V at the slow corner, and the
+* second pass was lost.
 XMP_d      lr      fire    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR_w       lr      late    vss     rppd w=0.5u l=16u
 XMN_d      late    fire    vss     vss  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
