@@ -42,10 +42,12 @@ GAP = 0.5e-9
 LOAD_LEAD = 0.5e-9
 WARM_UP = 2                                    # input pulses before the first window
 
-# Pass at code 0 and coarse step, about 1.3 times the budgets, for spacing
-# the input pulses. A window that is too short shows as a pulse count.
-PASS_UPPER = {"typical": (1.05e-9, 0.23e-9), "slow": (1.3e-9, 0.32e-9), "fast": (0.95e-9, 0.18e-9)}
-HOT_SCALE = 1.3                                # a drift of 100 degrees upwards
+# Pass at code 0 and coarse step, about 1.15 times those measured by this
+# bench in the sign-off run of .ci/run (0.612 / 0.883 / 0.441 ns and 177 /
+# 242 / 138 ps), for spacing the input pulses. A window that is too short
+# shows as a pulse count.
+PASS_UPPER = {"typical": (0.70e-9, 0.20e-9), "slow": (1.0e-9, 0.275e-9), "fast": (0.50e-9, 0.16e-9)}
+HOT_SCALE = 1.15                               # a drift of 100 degrees upwards (measured 1.035 to 1.06)
 
 BURST_PERIOD = 2e-9                            # 500 MHz
 BURST_DUTIES = (0.25, 0.75)
@@ -64,9 +66,11 @@ COMPARE_TMAX = "20p"
 TEMP_RANGE = (-40.0, 125.0)
 
 # detector sweep: fb minus ref, one a cycle, in ps; the half picoseconds keep
-# the two edges apart, where a coincidence stops the fast corner
-SWEEP_SHIFTS = [-30.5, -12.5, -9.5, -7.5, -6.5, -5.5, -4.5, -3.5, -2.5, -1.5, -0.5,
-                0.5, 1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5, 9.5, 12.5, 30.5]
+# the two edges apart, where a coincidence stops the fast corner. The outer
+# points reach 60 ps, so that a detector whose offset is several times its
+# budget is still measured, and the model shows what it does to lock.
+SWEEP_SHIFTS = [-60.5, -45.5, -30.5, -20.5, -12.5, -9.5, -7.5, -6.5, -5.5, -4.5, -3.5, -2.5, -1.5, -0.5,
+                0.5, 1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5, 9.5, 12.5, 20.5, 30.5, 45.5, 60.5]
 SWEEP_PERIOD = 1.8e-9
 SWEEP_START = 1.5e-9
 
