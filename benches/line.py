@@ -154,6 +154,12 @@ def tdc_case(setup, bias, table_ns, coarse_step_ns, core=CORE):
             rows.append((sample, None, "", f"{clocks.size} tdc_clk edges"))
             continue
         instant = clocks[0]
+        if not sample.sampling < instant < sample.sampling + TREE_LIMIT:
+            # a clock from another edge means the sequence ran off its edges
+            bad += 1
+            rows.append((sample, instant - rises[0] if rises.size else None, "",
+                         f"tdc_clk {(instant - sample.sampling) * 1e9:+.3f} ns from its sampling edge"))
+            continue
         try:
             passing = judge.expected_pass(instant, rises, falls)
         except judge.JudgeError as error:

@@ -7,7 +7,7 @@ from typing import NamedTuple
 from marten.core import CORE
 from marten.line import estimate
 
-START = 5e-9                       # first input edge of a run
+START = 3.5e-9                     # first input edge of a run, 2 ns after reset release
 CODE_LEAD = 0.9e-9                 # code bus set this long before its pulse
 NOW_DELAY = 0.1e-9                 # load_now after the code bus
 # load_now pulse: the code latch takes 0.49 ns from load_now to the fine
@@ -15,7 +15,17 @@ NOW_DELAY = 0.1e-9                 # load_now after the code bus
 # fine codes and the coarse codes above 8 unloaded (line bench, typical)
 NOW_WIDTH = 0.65e-9
 GAP = 0.3e-9                       # idle after a pulse's second pass
-MARGIN = 1.1                       # on the upper pass estimates
+MARGIN = 1.1                       # on the upper pass estimates of marten.line
+
+# Pass at code 0 and coarse step of a straight line through every pass that
+# the line bench measured in the sign-off run of .ci/run (schematic); the
+# passes lie within 1.1 / 0.7 / 2.3 % of it (typical / slow / fast). The
+# input pulses are spaced by it with LINE_MARGIN, and a corner that it does
+# not list falls back to marten.line's wider estimate. A line that has
+# become slower shows as a pulse count at m.
+LINE_ESTIMATE = {"typical": (0.624e-9, 0.1768e-9), "slow": (0.901e-9, 0.2420e-9),
+                 "fast": (0.444e-9, 0.1382e-9)}
+LINE_MARGIN = 1.05
 IDLE_STEP = 0.5e-9                 # code steps at idle
 LOAD_CYCLES = 2                    # load high over half a logic cycle, as the logic drives it
 LOAD_GAP = 2                       # and low over the other half
@@ -41,6 +51,13 @@ TDC_FIRST = 0.8e-9                 # earliest sample after the admitted edge
 TDC_HIGH = 0.4e-9
 SEQUENCE = 0.8e-9                  # input edges of the acquisition sequence
 TDC_LAST_CLEAR = 0.1e-9            # last sample this far before the second pass ends at m
+# steer's sequencer takes acquire while p_in is high: 0.10 to 0.26 ns (fast),
+# 0.14 to 0.36 ns (typical) and 0.20 to 0.50 ns (slow) after clk_in, which
+# follows the source edge through the clock buffer (the loop bench's line
+# runs). acquire is changed 0.65 ns after the source edge, between that p_in
+# and the next one: at 0.4 ns it changed inside the slow corner's p_in, the
+# clear edge armed, and every later sample was one edge early (line bench).
+ACQUIRE_SHIFT = 0.65e-9
 
 
 # ---------------------------------------------------------------------------
@@ -97,6 +114,14 @@ def full_codes(core=CORE):
 # Static passes and idle steps
 # ---------------------------------------------------------------------------
 
+def upper_pass(corner, coarse, fine, core=CORE):
+    """Upper estimate of the pass at a code, for spacing the input pulses."""
+    if corner not in LINE_ESTIMATE:
+        return estimate(corner, coarse, fine, MARGIN, core)
+    offset, step = LINE_ESTIMATE[corner]
+    return LINE_MARGIN * (offset + (coarse + fine / core.fine_codes) * step)
+
+
 class Timing(NamedTuple):
     edges: list            # input rising edges
     highs: list            # input high time of each edge
@@ -120,7 +145,7 @@ def static_timing(corner, order, idle=True, start=START, core=CORE):
         codes.append((when - CODE_LEAD, coarse, fine))
         now += [(when - CODE_LEAD + NOW_DELAY, 1), (when - CODE_LEAD + NOW_DELAY + NOW_WIDTH, 0)]
         edges.append(when)
-        when += 2 * estimate(corner, coarse, fine, MARGIN, core) + GAP + CODE_LEAD
+        when += 2 * upper_pass(corner, coarse, fine, core) + GAP + CODE_LEAD
     windows = list(zip(edges, edges[1:] + [when]))
     running_end = when
 
@@ -132,13 +157,13 @@ def static_timing(corner, order, idle=True, start=START, core=CORE):
         codes.append((running_end - CODE_LEAD, 0, 0))
         now += [(running_end - CODE_LEAD + NOW_DELAY, 1), (running_end - CODE_LEAD + NOW_DELAY + NOW_WIDTH, 0)]
         edges.append(running_end)
-        idle_start = running_end + 2 * estimate(corner, 0, 0, MARGIN, core) + GAP
+        idle_start = running_end + 2 * upper_pass(corner, 0, 0, core) + GAP
     # load_now is held high over the whole stepping, so each step reaches the
     # line as soon as the latch passes it
     for index, (coarse, fine) in enumerate(steps):
         at = idle_start + index * IDLE_STEP
         codes.append((at, coarse, fine))
-    tail = estimate(corner, core.units - 1, 0, MARGIN, core)
+    tail = upper_pass(corner, core.units - 1, 0, core)
     stop = idle_start + len(steps) * IDLE_STEP + tail
     if steps:
         now += [(idle_start - NOW_DELAY, 1), (stop - NOW_DELAY, 0)]
@@ -276,8 +301,10 @@ def tdc_timing(passes, coarse_step, start=START, core=CORE):
         clear, arm, admitted = when, when + SEQUENCE, when + 2 * SEQUENCE
         sampling = admitted + offset
         edges += [clear, arm, admitted, sampling]
-        acquire += [(clear + SEQUENCE / 2, 1), (sampling + SEQUENCE / 2, 0)]
-        finish = admitted + max(offset, journey) + GAP
+        acquire += [(clear + ACQUIRE_SHIFT, 1), (sampling + ACQUIRE_SHIFT, 0)]
+        # the next clear edge waits for the second pass, and for acquire to
+        # fall after the sampling edge's own p_in
+        finish = max(admitted + max(offset, journey) + GAP, sampling + SEQUENCE)
         samples.append(Sample(admitted, sampling, finish - 0.05e-9, (arm, finish)))
         when = finish
 

@@ -74,6 +74,26 @@ def test_tdc_samples_cover_two_passes():
     assert max(b - a for a, b in zip(offsets, offsets[1:])) == pytest.approx(0.5 * 0.18e-9)
 
 
+def test_tdc_acquire_changes_between_pulses():
+    # acquire must not change while steer's sequencer is open (p_in high, up
+    # to 0.55 ns after an edge at the slow corner) nor just before the next
+    # edge, including after a sampling edge late in the second pass
+    passes = {(2, 31): 1.6e-9}
+    timing, samples, _ = plan.tdc_timing(passes, 0.24e-9, core=REV2)
+    edges = sorted(timing.edges)
+    changes = [when for when, _ in timing.controls["acquire"][1:]]
+    assert len(changes) == 2 * len(samples)
+    for when in changes:
+        before = max(edge for edge in edges if edge <= when)
+        after = min((edge for edge in edges if edge > when), default=math.inf)
+        assert when - before >= 0.6e-9 - 1e-15
+        assert after - when >= 0.15e-9 - 1e-15
+    # the last sample, 0.1 ns before the second pass ends, still leaves a
+    # whole sequence step before the next clear edge
+    last = samples[-1]
+    assert last.window[1] - last.sampling >= plan.SEQUENCE - 1e-15
+
+
 # ---------------------------------------------------------------------------
 # Line figures
 # ---------------------------------------------------------------------------
@@ -297,3 +317,14 @@ def test_window_passes():
         judge.window_passes([1.0, 0.5], [(0.0, 2.0)])
     with pytest.raises(judge.JudgeError):
         judge.window_passes(rises, [(2.0, 2.0)])
+
+
+def test_upper_pass_known_answer_and_fallback():
+    # typical (3, 16): 1.05 * (0.624 + 3.5 * 0.1768) ns
+    assert plan.upper_pass("typical", 3, 16, REV2) == pytest.approx(1.305e-9, rel=1e-3)
+    # a longer code is spaced longer, and the slow corner wider than the fast
+    assert plan.upper_pass("typical", 15, 31, REV2) > plan.upper_pass("typical", 15, 0, REV2)
+    assert plan.upper_pass("slow", 4, 0, REV2) > plan.upper_pass("fast", 4, 0, REV2)
+    # a corner not in the table takes marten.line's wider estimate
+    from marten.line import estimate
+    assert plan.upper_pass("nocorner", 2, 0, REV2) == pytest.approx(estimate("nocorner", 2, 0, plan.MARGIN, REV2))
