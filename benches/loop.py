@@ -16,7 +16,7 @@ import numpy as np                                                          # no
 
 from marten import measure                                                  # noqa: E402
 from marten.bench import BenchError, Setup                                  # noqa: E402
-from marten.calibrate import LineFit, codes_near_lock, measure_line, profile  # noqa: E402
+from marten.calibrate import TRTOL, LineFit, codes_near_lock, measure_line, profile  # noqa: E402
 from marten.core import CORE, decode_fine, split_code, total_code           # noqa: E402
 from marten.deck import (RESET, bias_point, clock_source, compile_logic,    # noqa: E402
                          core_instance, fixture, logic_instance, preset_bias)
@@ -26,6 +26,17 @@ from marten.waveform import WaveformError, edge_times, read_wrdata          # no
 SETTLE_CYCLES = 120       # input cycles of each behavioural settling run
 LEAD_CYCLES = 3           # input cycles before the first whole cycle at the preset code
 DECISIONS = 4             # logic cycles held within bound after LOCKED
+
+
+# ngspice lowers trtol from its default of 7 to 1 in any deck with XSPICE
+# devices (the logic's bridges), which takes 2.2 times the time points of
+# the default. At 7 the passes came out 5 to 13 ps long, and the loop read
+# 47.9 % duty against 50.5 % at the fast corner and 300 MHz. At 3 the passes
+# lie within 5 ps of those at 1 for 0.61 of the time points, and the high
+# time at one code varies by up to 13 ps from cycle to cycle, which the
+# wander figure includes. The line measurement of this bench runs at the
+# same setting (datasheet, section Numerical settings and CI time).
+XTRTOL = f"set xtrtol={TRTOL}"
 
 
 def step_limit(fin):
@@ -52,7 +63,7 @@ def transistor_deck(setup, bias, fin, duty, cycles, plusargs, vvp, extra_lines="
         core_instance(), logic, preset_bias(vdd, *bias) if with_bias else "", extra_lines,
         ".option method=trap klu",
         f".tran 2p {stop:.4e} 0 {step_limit(fin)}",
-        ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+        ".control", XTRTOL, "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
         "wrdata transistor.txt " + " ".join(probes),
         ".endc", ".end", ""])
     return deck, extra

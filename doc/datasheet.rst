@@ -129,7 +129,7 @@ the crossings yet, and that review stays on the pending list.
 =============
 
 The loop bench takes the specification's two-run form at every corner. It
-measures the line at the corner in the same run (five codes, open loop,
+measures the line at the corner in the same run (four codes, open loop,
 transistors), runs a settling run with behavioural blocks fitted to that line
 and the logic in d_cosim from preset codes at least twice the lock bound away
 (a long and a short start), and then runs ten input cycles on transistors
@@ -413,3 +413,95 @@ failures).
 The compare bench (model against the whole transistor loop after a 5 %
 step) is built as ``make compare`` and has not been run; it is out of the
 sign-off run until it fits the CI time.
+
+7 Numerical settings and CI time
+================================
+
+Every transistor run integrates with the trapezoidal rule and KLU, one
+thread, at a maximum step of 40 ps for the line, 50 steps an input cycle for
+the loop (40 or 67 ps), and 20 ps for the small block decks. ngspice cuts
+trtol from its default of 7 to 1 in any deck with XSPICE devices, which
+here are the logic's bridges in the loop's transistor runs. The line deck of
+the line bench (typical corner, its first eight codes, 25 ns) was run at
+four settings, with these passes against trtol 1:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Setting
+     - time points
+     - passes against trtol 1 (ps)
+     - fine steps against trtol 1 (ps)
+   * - trtol 1
+     - 2268
+     - 0
+     - 0
+   * - trtol 1 by chgtol 1e-15 at trtol 7
+     - 2068
+     - -0.1 to +0.8
+     - -0.9 to +0.7
+   * - trtol 2
+     - 1683
+     - +0.1 to +2.2
+     - -0.7 to +1.3
+   * - trtol 3
+     - 1392
+     - +2.3 to +4.8
+     - -0.7 to +1.4
+   * - trtol 7 (default)
+     - 1015
+     - +5.3 to +12.7
+     - -0.7 to +1.3
+
+Two different tightenings agree with trtol 1 within 0.8 ps, so trtol 1 is
+taken as converged. The line bench runs at the default: its rows are passes
+in nanoseconds and fine steps, whose errors stay within 1.4 ps. The loop
+reads duty from one pass against half a period, and at trtol 7 (line
+measurement and transistor cycles alike) it read 47.9 % at the fast corner
+and 300 MHz against 50.5 % at trtol 1, so the loop's transistor runs set
+``xtrtol=3`` and its line measurement ``trtol=3``. At four loop points the
+figures at trtol 3 against those of the sign-off run at trtol 1 were:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Point
+     - duty (%)
+     - wander (ps)
+     - insertion (ns)
+     - core-minutes
+   * - typical 500 MHz
+     - 51.14 / 51.03
+     - 4.16 / 0.66
+     - 0.646 / 0.640
+     - 7.2 / 14.1
+   * - slow 300 MHz
+     - 50.24 / 50.62
+     - 6.17 / 5.75
+     - 0.917 / 0.910
+     - 7.8 / 14.8
+   * - slow 500 MHz
+     - 51.54 / 51.26
+     - 7.58 / 8.62
+     - 0.911 / 0.906
+     - 5.5 / 11.4
+   * - fast 300 MHz
+     - 49.96 / 50.45
+     - 8.07 / 0.43
+     - 0.470 / 0.465
+     - 11.7 / 20.8
+
+Each run starts four fine codes long of the lock code that its own line
+measurement gives, and the two settings' lines put that code up to 13 fine
+codes apart at the fast corner and 300 MHz, so the ten cycles start from
+different errors (fb - ref before the first move 12.9 against 29.4 ps
+there). The duty follows that start: half of fb - ref over the period
+predicts 50.2 against 50.4 %, and the runs read 49.96 and 50.45 %. The
+wander differs more (8.07 against 0.43 ps at that point): at trtol 3 the
+high time at one code varies from cycle to cycle by up to 13 ps (1664 to
+1677 ps between the moves at 21.5 and 48.2 ns, against 1684.6 to 1685.0 ps
+at trtol 1), so the wander figures of the loop bench carry a numerical
+spread of that size on top of the dither. They stay within the 25 ps limit
+at every point, as upper bounds.

@@ -365,3 +365,51 @@ Model fault, bench stopped instead of a missed row
    stopped with no figure, and signoff does not count a row that gives no
    value as caught (sign-off run of .ci/run). The fault was withdrawn and a
    slip that moves a lock row with a value is still to be aimed.
+
+CI time, loop runs at trtol 1
+   ngspice cuts trtol to 1 in every deck with XSPICE devices, here the
+   logic's bridges, so each loop point's transistor cycles took 2.2 times
+   the time points of the same deck at the default of 7, and .ci/run used
+   251.5 core-minutes against 200. At trtol 7 the line's passes came out 5
+   to 13 ps long against trtol 1 (line deck, typical), and the loop at the
+   fast corner and 300 MHz read 47.9 % duty against 50.5 % (loop bench,
+   both the line measurement and the transistor cycles at 7). The
+   transistor cycles now set xtrtol=3 and the loop's line measurement
+   trtol=3: the passes lie within 5 ps of those at trtol 1, and a loop point
+   takes 0.49 to 0.56 of its former time (loop bench, four points).
+
+Line bench, the same passes run three times
+   line, line_flight and line_tdc each ran the static passes that its case
+   needed, so about 15 core-minutes of a sign-off run went into passes
+   measured twice. One line bench a corner now runs the three cases from one
+   run of the passes, and its pulses are spaced by a straight-line estimate
+   of the measured passes with 5 % margin instead of 10 % on a wider one.
+
+Line bench, TDC sequence one edge early at the slow corner
+   acquire changed 0.4 ns after an input edge, inside the slow corner's p_in
+   (about 0.25 to 0.55 ns after the edge), so each clear edge armed steer's
+   sequencer and the pulse entered one edge early. tdc_clk then followed the
+   admitted edge, not the sampling edge: 19 of the 20 samples at the slow
+   corner were taken 0.73 to 0.76 ns after the pulse entered m, whatever
+   their sampling edge, and 18 of them were judged good; the last saw no
+   tdc_clk in its window (sign-off run of .ci/run before this change). acquire
+   now changes 0.65 ns after an edge, the next clear edge waits a whole
+   sequence step after the sampling edge, and a tdc_clk that does not follow
+   its own sampling edge counts as a bad sample.
+
+Model fault, aimed again
+   The model bench's detector sweep reaches 60 ps each way, so a detector
+   several times its budget off is still measured. The fault draws the
+   ref-side set stack at 0.42 um: the bench measures an offset of 38 / 53 /
+   25.5 ps (typical / slow / fast) and every lock and relock row reads the
+   model's run length of 400 cycles (model bench, run on the patched copy).
+
+Loop bench, behavioural settling run off its bound by the bridge's jitter
+   With the line measured at trtol 3, the behavioural settling run at the
+   fast corner and 500 MHz read a pass error of -18 ps after lock against a
+   bound of 16.3 ps (four fine steps). The adc_bridge takes the input clock
+   at the first time point past its threshold, and at a 10 ps step limit
+   the input edges wandered by up to 8 ps, so fb - ref jumped by 13 ps
+   between two codes 8.4 ps apart in the fit. The settling runs now step at
+   2 ps at most: the input edges stay within 1 ps and fb - ref dithers
+   between -2 and +6 ps at the same point (deck rerun in its run folder).

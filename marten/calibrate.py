@@ -23,7 +23,10 @@ from marten.waveform import WaveformError, edge_times, read_wrdata
 # latch loads on load once a load pulse, so a load held high would keep the
 # first code for the whole run.
 TMAX = "80p"
-START = 3.8e-9
+# Truncation-error tolerance of the loop's transistor runs and of this line
+# measurement (see benches/loop.py)
+TRTOL = 3
+START = 2.3e-9                 # 0.8 ns after reset release
 MARGIN = 1.15
 PROBES = ["clk_in", "clk_out", "clk_div4", "xdut.p_in", "xdut.m", "xdut.a", "xdut.x",
           "xdut.ref", "xdut.fb", "xdut.q"]
@@ -48,13 +51,18 @@ class Pulse(NamedTuple):
 # ---------------------------------------------------------------------------
 
 def codes_near_lock(corner, fin, core=CORE):
-    """Coarse code below the estimated lock, its fine quarters, and the next coarse code."""
+    """Coarse code below the estimated lock, fine codes 0, 8 and 16, and the next coarse code.
+
+    The fine code 24 was measured too until the CI time was cut: refitted
+    without it, the sign-off runs' lines put the lock code at most one fine
+    code away and fb - ref at the old lock code within 7 ps. The second
+    input pulse is the one after which clock_div4 rises, which the fit needs.
+    """
     offset, step = PASS_ESTIMATE.get(corner, PASS_ESTIMATE["slow"])
     coarse = int((0.5 / fin - offset) / step)
     coarse = min(max(coarse, 1), core.units - 3)
     quarter = core.fine_codes // 4
-    return [(coarse, 0), (coarse, quarter), (coarse, 2 * quarter), (coarse, 3 * quarter),
-            (coarse + 1, 0)]
+    return [(coarse, 0), (coarse, quarter), (coarse, 2 * quarter), (coarse + 1, 0)]
 
 
 # ---------------------------------------------------------------------------
@@ -272,9 +280,10 @@ def measure_line(setup, order, bias=None, name="calibrate", start=START):
         setup.header(), setup.cells(), fixture(vdd),
         input_clock(vdd, edges),
         core_instance(), code_sources(vdd, code_times, controls), preset_bias(vdd, *bias),
-        "* trtol as ngspice sets it for the loop runs with the logic's bridges: at its",
-        "* default of 7 the loop's fb - ref came out 40 ps later at the same code",
-        ".option method=trap klu trtol=1",
+        "* trtol as the loop's transistor runs set it through xtrtol: with the line",
+        "* at one setting and the loop at another, the loop's fb - ref came out",
+        "* 40 ps away from the fit's at the same code",
+        f".option method=trap klu trtol={TRTOL}",
         f".tran 2p {running_end:.4e} 0 {TMAX}",
         ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
         f"wrdata {name}.txt " + " ".join(f"v({probe})" for probe in PROBES),

@@ -12,7 +12,7 @@ WRAPPER = ROOT / "benches" / "loop" / "loop_logic.sv"
 LOGIC_FILES = ROOT / "rtl" / "dcc_logic.f"
 
 EDGE = 50e-12            # source edge
-RESET = 3e-9             # reset released after this
+RESET = 1.5e-9           # reset released after this, 1 ns after the supply ramp
 RAMP = 0.5e-9            # supply ramp at start-up
 OUT_LOAD = "300f"        # output pin load
 OUT_WIRE = ("100", "20f")

@@ -116,8 +116,11 @@ def settling_deck(setup, vvp, fin, duty, cycles, plusargs):
         "cload clk_out 0 300f",
         "clock locked_out 0 5f",
         ".option method=trap",
-        "* a 20 ps step limit let the Icarus shim see a time reversal at some periods",
-        f".tran 5p {stop:.4e} 0 10p uic",
+        "* a 20 ps step limit let the Icarus shim see a time reversal at some periods;",
+        "* the bridge takes the clock edge at the first time point past it, so at a",
+        "* 10 ps limit the input edges wandered by up to 8 ps and fb - ref by up to",
+        "* 18 ps against a bound of 16 ps at the fast corner; at 2 ps they stay within 1 ps",
+        f".tran 1p {stop:.4e} 0 2p uic",
         ".control", "run", "rusage all", ".endc", ".end", ""])
 
 
