@@ -99,8 +99,10 @@ behav:
 	cd $(BUILD)/behav && ngspice -b ../../benches/behav/behav_loop.sp
 
 # Block benches at the crossing corners of benches/blocks/blocks.toml, outside CI
+JOBS     ?= 1
+
 crossings:
-	$(PYTHON) tools/crossings.py --config benches/blocks/blocks.toml --folder $(BUILD)/crossings
+	$(PYTHON) tools/crossings.py --config benches/blocks/blocks.toml --folder $(BUILD)/crossings --jobs $(JOBS)
 
 # ---------------------------------------------------------------------------
 # Checks

@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import pathlib
 import re
 import subprocess
@@ -154,7 +155,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run every block bench at every crossing corner.")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--folder", default=FOLDER)
+    parser.add_argument("--jobs", type=int, default=1,
+                        help="runs at once, each in its own folder with one ngspice thread")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        print(f"crossings: --jobs {args.jobs}", file=sys.stderr)
+        return 2
 
     config = pathlib.Path(args.config)
     folder = ROOT / args.folder
@@ -164,14 +170,19 @@ def main(argv=None):
         print(f"crossings: {error}", file=sys.stderr)
         return 2
 
-    rows = []
-    for bench in benches:
-        for corner in corners:
-            print(f"crossings: {bench['name']} at {corner['name']}", flush=True)
-            figures, failure = run_one(config, bench["name"], corner["name"], folder)
-            if failure is not None:
-                print(f"crossings: {bench['name']} at {corner['name']} failed: {failure}", flush=True)
-            rows.append((bench, corner["name"], figures, failure))
+    pairs = [(bench, corner) for bench in benches for corner in corners]
+
+    def one(pair):
+        bench, corner = pair
+        print(f"crossings: {bench['name']} at {corner['name']}", flush=True)
+        figures, failure = run_one(config, bench["name"], corner["name"], folder)
+        if failure is not None:
+            print(f"crossings: {bench['name']} at {corner['name']} failed: {failure}", flush=True)
+        return bench, corner["name"], figures, failure
+
+    # the table keeps the order of the configuration whatever order the runs end in
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        rows = list(pool.map(one, pairs))
 
     write_table(folder / "results.md", config, corners, rows)
     failed = sum(1 for row in rows if row[3] is not None)

@@ -31,7 +31,9 @@ xn2 y vss vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps
 * Supply and controls
 * ---------------------------------------------------------------------------
 
-VDD   vdd     0 {vdd}
+* supply from 0 V, so the operating point is the trivial one: at full supply
+* it failed at ss, 1.14 V and -40 C (make crossings)
+VDD   vdd     0 PWL(0 0 0.5n {vdd})
 VRST  rst_src 0 PWL(0 0 1.5n 0 1.55n {vdd})
 RRST  rst_src rst_s 100
 XRST1 rst_s   rst_b vdd 0 tb_inv

@@ -38,7 +38,9 @@ x2 b y vdd vss tb_inv
 * Supply and controls
 * ---------------------------------------------------------------------------
 
-VDD   vdd     0 {vdd}
+* supply from 0 V, so the operating point is the trivial one: at full supply
+* it failed at ss, 1.14 V and -40 C (make crossings)
+VDD   vdd     0 PWL(0 0 0.5n {vdd})
 VRST  rst_src 0 PWL(0 0 1.5n 0 1.55n {vdd} 59.6n {vdd} 59.65n 0 60.6n 0 60.65n {vdd})
 XRST  rst_src rst_n vdd 0 tb_logic
 VRUN  run_src 0 PWL(0 {vdd} 22.5n {vdd} 22.55n 0 40n 0 40.05n {vdd} 50n {vdd} 50.05n 0
