@@ -117,13 +117,85 @@ typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast
        block)
      - clock_div4_tb
 
-The block testbenches were also run once at the crossings of the ranges
-(``make crossings``: slow and cold, fast and hot at 1.14 V, ss devices with
-bcs passives, ff devices with wcs passives). bias_ref settled within 9.1 ns
-at every crossing. The first-loop testbenches of the other blocks ran at the
-crossings with their own supply, and steer's failed its operating point at
-the slow and cold crossing. The revision-2 testbenches have not been run at
-the crossings yet, and that review stays on the pending list.
+The block testbenches were run once at the crossings of the ranges,
+outside CI (``make crossings JOBS=6``: slow devices at 1.14 V and -40 C, fast
+devices at 1.14 V and 125 C, ss devices with bcs passives at 125 C and ff
+devices with wcs passives at -40 C; every result is in
+build/crossings/results.md of that run, and the figures below are read from
+it). All 28 runs but two ran; pfd_tb and steer_tb found no operating point
+at the slow and cold crossing because they held their supply at full voltage
+from time 0, and with the supply ramped from 0 V, as the core's benches do,
+both ran there (pfd offset 2.9 ps, gate error 9.56 ps, one wrong decision
+after a lost pulse; steer 20 running pulses at m, 7 due passes sent to fb, 2
+acquisition pulses, no pass state in reset). Both were run again with the
+ramp at the other three crossings: pfd_tb's offset and gate error moved by
+at most 0.02 ps, steer_tb's counts are the same, and at the typical corner
+steer_tb gives the same clear width (260.0 ps) and pass (1014.2 ps) as
+before; the table gives the ramped runs for pfd_tb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 20
+
+   * - Figure
+     - slow, cold
+     - fast, hot, 1.14 V
+     - ss, bcs
+     - ff, wcs
+   * - fine_line_tb: a to x at code 0 (ns), monotonic
+     - 0.423, 1
+     - 0.285, 1
+     - 0.453, 1
+     - 0.213, 1
+   * - fine_line_tb: largest step inside the 32 codes, pair switch (ps)
+     - 9.37
+     - 9.69
+     - 9.36
+     - 4.86
+   * - fine_line_tb: carry step against the testbench's coarse step (ps)
+     - 16.59
+     - 82.69 (see below)
+     - 11.01
+     - 2.67
+   * - bias_ref_tb: vbn, vbp settled after enable (ns); boost current (mA)
+     - 6.5, 7.7; 0.36
+     - 5.2, 6.7; 0.40
+     - 6.3, 8.2; 0.30
+     - 4.6, 5.5; 0.61
+   * - tdc_flop_tb: setup plus clock to q (ps)
+     - 236.4
+     - 154.6
+     - 242.1
+     - 122.6
+   * - coarse_line_tb: coarse step (ps), narrowest TDC tap overlap (ps)
+     - 228.5, 23.8
+     - 157.0, 15.5
+     - 235.8, 28.8
+     - 123.2, 13.4
+   * - pfd_tb: offset (ps), steering-gate error (ps)
+     - 2.9, 9.56
+     - 0.005, 6.26
+     - -0.08, 9.34
+     - -0.005, 5.01
+   * - code_latch_tb: cases loaded exactly once (of 40)
+     - 40
+     - 40
+     - 39
+     - 40
+
+The fine line's testbench places h and b by the sign-off corner that its
+supply names, so at 1.14 V it takes the slow corner's 236 ps coarse step. At
+the fast and hot crossing, whose lattice step is 157 ps, its carry step of
+82.7 ps is that mismatch and not a step of the line; at the slow and cold
+crossing the 7.5 ps between 236 ps and the lattice's own 228.5 ps is part of
+its 16.6 ps. Inside the 32 codes every crossing stays within 9.7 ps and
+monotonic. The crossings show no block that stops working. They repeat the
+open rows of the corners: the fine line's a to x at code 0 (0.42 to 0.45 ns
+against 0.31, finding G2), the steering gates (5 to 9.6 ps against 4), the
+bias boost's current (0.30 to 0.61 mA against 150 uA), and the code
+latch's late loads with the testbench's first-loop timing (one case of 40 at
+ss with bcs passives, as at the slow corner). The detector's offset reaches
+2.9 ps at the slow and cold crossing, within its budget of 3 ps.
 
 3 Closed loop
 =============
@@ -139,7 +211,8 @@ decisions after lock and no restart, and, on transistors, one output pulse an
 input cycle and a first correction of the right sign. Duty, wander,
 insertion and power come from the transistor cycles. The table below gives
 the figures of the sign-off run of .ci/run on a clean clone (SIGNOFF OPEN,
-2662 s on eight cores; schematic, 30 % input duty).
+3454 s on eight cores, 231.6 core-minutes; schematic, 30 % input duty). The
+transistor cycles and the line measurement run at trtol 3 (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -167,48 +240,105 @@ the figures of the sign-off run of .ci/run on a clean clone (SIGNOFF OPEN,
      - 0
      - 0
    * - duty (%)
-     - 50.64
-     - 51.03
-     - 50.62
-     - 51.26
-     - 50.45
-     - 50.69
+     - 50.38
+     - 51.08
+     - 50.25
+     - 51.55
+     - 49.89
+     - 50.42
    * - wander (ps)
-     - 0.64
-     - 0.66
-     - 5.75
-     - 8.62
-     - 0.43
-     - 0.25
+     - 5.09
+     - 2.39
+     - 6.17
+     - 7.96
+     - 7.08
+     - 3.82
    * - insertion (ns)
-     - 0.641
-     - 0.640
-     - 0.910
-     - 0.906
-     - 0.465
-     - 0.465
+     - 0.646
+     - 0.646
+     - 0.917
+     - 0.911
+     - 0.470
+     - 0.469
    * - power (mW)
-     - 1.69
-     - 2.43
-     - 1.31
+     - 1.74
+     - 2.44
+     - 1.36
      - 1.77
      - 2.16
-     - 3.17
+     - 3.22
 
 The loop locks at all six points on transistors. The ten transistor cycles
-start four fine codes long, so the duty above carries that start (at the
-slow corner and 500 MHz fb - ref stays between 55 and 75 ps over the ten
-cycles while the code comes down one fine step a decision). The lock codes
-fitted from the line are (6, 6) and (2, 8) at the typical corner, (3, 8) and
-(0, 14) at the slow corner and (9, 27) and (4, 15) at the fast corner (300
-and 500 MHz); at the slow corner and
-500 MHz the loop runs at coarse code 0. The other loop cases of the same run:
-the lock with the code on a coarse boundary at 400 MHz (loop_carry, typical)
-holds with 1.08 ps of wander; the acquisition from reset with the bias from
-0 V (loop_acquire, slow, 500 MHz) sees two pulses at m and the bias settles in
+start four fine codes long, so the duty above carries that start: fb - ref
+before the first move is 54.9 / 53.4 ps (typical, 300 / 500 MHz), 50.5 /
+75.1 ps (slow) and 7.9 / 30.1 ps (fast), and at the slow corner and 500 MHz
+the code comes down one fine step at 13.5 and at 29.5 ns. The lock codes
+fitted from the line are (6, 0) and (2, 7) at the typical corner, (3, 4) and
+(0, 14) at the slow corner and (9, 14) and (4, 11) at the fast corner (300
+and 500 MHz); at the slow corner and 500 MHz the loop runs at coarse code 0.
+The wander includes up to 13 ps of numerical spread from the integration
+setting (section 7). The other loop cases of the same run: the lock with the
+code on a coarse boundary at 400 MHz (loop_carry, typical) holds with
+2.68 ps of wander; the acquisition from reset with the bias from 0 V
+(loop_acquire, slow, 500 MHz) sees two pulses at m and the bias settles in
 5.09 ns; with m pushed high behind an open recirculation gate (loop_stuck,
-typical, 500 MHz) the output has its pulse in every cycle from the first after
-the push.
+typical, 500 MHz) the output has its pulse in every cycle from the first
+after the push.
+
+The line bench runs once a corner in the same sign-off run, on the whole
+core with code sources in place of the logic (trtol 7, section 7): every
+coarse code, the fine codes across the pair switch and each carry at coarse
+0, 7 and 15, every coarse code stepped up and down at idle, eight loads in
+flight at coarse 0 to 2 over 2L - T of -0.6 to +0.6 ns, and the TDC sampled
+every half coarse step over both passes of one pulse at code (2, 31).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - pass at code 0, pass at the top code (ns)
+     - 0.628, 3.451
+     - 0.905, 4.767
+     - 0.455, 2.655
+   * - coarse step (ps), split
+     - 176.8, 15.2
+     - 241.7, 19.0
+     - 137.8, 12.5
+   * - largest fine step (ps) and where
+     - 11.6, carry (14, 31) to (15, 0)
+     - 12.7, (7, 16) to (7, 17)
+     - 11.0, carry (14, 31) to (15, 0)
+   * - monotonic, pulses at x over the idle code steps
+     - 1, 0
+     - 1, 0
+     - 1, 0
+   * - loads in flight: bad loads, lost pulses (of 8 loads)
+     - 0, 0
+     - 2, 2
+     - 0, 0
+   * - TDC over two passes: bad samples (of 16 / 20 / 12)
+     - 3
+     - 7
+     - 2
+   * - core-minutes (passes, loads in flight, TDC)
+     - 22.6, 9.4, 8.6
+     - 23.8, 9.4, 10.2
+     - 21.2, 10.6, 7.0
+
+The slow corner's two bad loads are the load from (2, 0) to (0, 31) at
+2L - T of +0.6 ns, which left a cycle without a pass, and the load from
+(0, 31) to (2, 0) at -0.3 ns, which found the cycle before it off the old
+code. The TDC's bad samples are two words with two covered segments and one
+word whose first taps read against their nodes (typical), seven words with
+one or two bits against their node at the first forward taps, x, la, lb and
+the return (slow), and two words whose pass bit still reads 1 while the
+second pass is at the first forward taps (fast). Before this run the slow
+corner's TDC case sampled one position only, because its sequence ran one
+input edge early (doc/failures.rst).
 
 The revision-2 core first locked only at the fast corner and 500 MHz (duty
 50.91 %): the recirculated pulse reached a as a runt (0.86 V) and its second
@@ -349,9 +479,10 @@ register for register with rtl/. The model bench measures the blocks at the
 corner (line delay at a few codes, at the corner's temperature and 100 C
 towards the other end of the range, pulse widths, the detector's offset and
 the logic path) and runs the model. The table below gives its figures from
-the sign-off run of .ci/run (model on the schematic's measured blocks). Lock
-counts input cycles from reset release (or standby exit) until the logic is
-LOCKED and the pass error stays within two fine steps.
+the sign-off run of .ci/run (SIGNOFF OPEN, 231.6 core-minutes; model on the
+schematic's measured blocks). Lock counts input cycles from reset release
+(or standby exit) until the logic is LOCKED and the pass error stays within
+two fine steps.
 
 .. list-table::
    :header-rows: 1
@@ -362,42 +493,49 @@ LOCKED and the pass error stays within two fine steps.
      - slow
      - fast
    * - pass at code 0 (ns), top pass (ns)
-     - 0.611, 3.810
-     - 0.891, 5.286
-     - 0.434, 2.794
+     - 0.613, 3.431
+     - 0.883, 4.743
+     - 0.441, 2.638
    * - coarse step, mean fine step, largest fine step (ps)
-     - 201.7, 6.27, 9.98
-     - 276.5, 8.61, 13.03
-     - 148.9, 4.62, 7.46
+     - 176.8, 5.51, 5.80
+     - 241.9, 7.55, 7.74
+     - 138.0, 4.30, 4.95
    * - detector offset (ps), logic path (ns)
      - 0, 0.567
      - -1, 0.792
      - 0, 0.413
    * - lock from reset at 25 % and 75 % duty, worst over 300 to 500 MHz and the FIXED error (cycles, limit 64)
-     - 57, 57
-     - 50, 50
-     - 53, 53
+     - 37, 37
+     - 38, 38
+     - 33, 33
    * - relock after a 100 C drift, worst case (cycles, limit 32)
-     - 97
-     - 50
-     - 105
-   * - relock, kept fine code at one end and target at the other (cycles)
      - 33
      - 30
-     - 41
+     - 33
+   * - relock, kept fine code at one end and target at the other (cycles)
+     - 29
+     - 26
+     - 25
+   * - lock from reset with a code latency of two logic cycles (cycles)
+     - 121
+     - 114
+     - 109
    * - step from 300 to 360 MHz, cycles to lock again (no FAIL)
-     - 241
-     - 134
      - 225
+     - 153
+     - 241
    * - just above one top-code pass, lock (cycles)
      - 29
      - 29
-     - 33
+     - 29
 
-Relock misses its limit because the last eight fine codes before a carry
-span 44 % of a coarse step on the integrated line (typical), so the
-encoder's fine start comes out up to 13 codes short and a search with a step
-of 4 ends in tracking and loss of lock.
+Relock misses its limit by one input cycle at the typical and fast corners:
+the worst drift case needs one input cycle beyond the eight logic cycles of
+the budget. At the typical corner it read 30 in the run before, when the
+bench spaced its line pulses wider; the measured passes moved by under 1 ps,
+so the count sits on the edge of its budget. The mean fine step in this
+table is the line's own (fine codes 0 to 24 at coarse 1); the largest step of
+the whole line is the line bench's (section 3).
 
 The logic bench runs dcc_logic in Icarus under cocotb, with the model's
 plant closing its loops and model/logic.py run in lockstep. In the sign-off

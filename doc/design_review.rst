@@ -2,9 +2,9 @@
 .. design_review.rst  Findings of the plan reviews and their cover
 .. ---------------------------------------------------------------------------
 
-=============================
+==============================
 Design review of the corrector
-=============================
+==============================
 
 1 Findings of the first review
 ==============================
@@ -32,8 +32,8 @@ has its cover on the pending list (signoff/pending).
      - TDC flops on m, a and x as well, and the pass state latched on the
        same tdc_clk edge. An acquisition that finds no pulse repeats once
        with the coarse code 8 lower.
-     - The line bench's TDC case over two passes (line_tdc, open: 6 and 3
-       inconsistent samples at the typical and fast corners) and the model
+     - The line bench's TDC case over two passes (open: 3, 7 and 2 bad
+       samples at the typical, slow and fast corners) and the model
        bench's acquisitions over 300 to 500 MHz.
    * - R2
      - admit and tdc_arm on clk_div4 let four pulses into the line, and
@@ -243,8 +243,8 @@ open stands on the pending list with its best figure.
      - Fixed in the interpolation, open in the largest step. A
        current-starved tri-state interpolator over half a coarse step, 32
        codes a step, with the pair picked by the top fine bit. On the core
-       the line is monotonic at every corner with split 15.0, 19.1 and 12.6
-       (typical, slow, fast), but the largest step is 11.8, 12.7 and
+       the line is monotonic at every corner with split 15.2, 19.0 and 12.5
+       (typical, slow, fast), but the largest step is 11.6, 12.7 and
        11.0 ps against 10 ps: a carry after a long coarse unit, and at the
        slow corner the first step after the pair switch (open, line bench
        of the sign-off run named in the README).
@@ -268,7 +268,7 @@ open stands on the pending list with its best figure.
      - Partly fixed. code_latch loads both codes once per request, sel on
        the first pass leaving a and en on it reaching x. On the core the
        loads in flight pass at the typical and fast corners and miss twice
-       at the slow corner (line_flight); code_latch_tb, whose a and x are
+       at the slow corner (line bench); code_latch_tb, whose a and x are
        placed by the first loop's timing, still shows sel0 settling after
        P1 reaches unit 0 (open).
      - code_latch_tb margins; line bench loads in flight; the loop's
@@ -289,7 +289,9 @@ open stands on the pending list with its best figure.
      - Detector fixed: dummy gates on ref, offset 0.05, 0.89 and 0.02 ps
        (typical, slow, fast). The steering gates still differ by 5 to 11 ps
        against 4 ps (open).
-     - pfd_tb offset_ps and gate_error_ps; duty at every loop point.
+     - pfd_tb offset_ps and gate_error_ps; duty at every loop point; the
+       model fault pfd_ref_stack (the ref-side set stack at 0.42 um, offset
+       38 / 53 / 25.5 ps) moves every model lock row to 400 cycles.
    * - F6
      - Lock from reset took 76 input cycles: the search started up to 16
        fine steps long.
@@ -338,7 +340,8 @@ open stands on the pending list with its best figure.
        the acquisition sees two pulses (loop_acquire, slow, 500 MHz). Under
        mismatch vbp took up to 42 ns in 12 of 16 samples (open).
      - bias_ref_tb; loop bench case acquire from reset without the bias
-       preset.
+       preset; the transistor fault bias_boost_gate (the boost gate on vbn
+       at 0.6 um) moves bias_startup to 12.6 ns.
    * - F12
      - The clock monitor's time-out equalled a heartbeat at 300 MHz, and
        codes were overwritten while disabled.
@@ -352,16 +355,16 @@ open stands on the pending list with its best figure.
      - serious
      - Fixed in the line: 16 units and a 13-device TDC flop take
        coarse_line from 2,166 to 1,009 devices, and the code latch from 878
-       to 500. The CI time is in the README.
+       to 500. The whole CI is still over its time (see G3).
      - .ci/run's printed CPU time.
    * - G1
      - Relock with the coarse code unchanged kept a fine code 26 steps from
        the target.
      - serious
      - Fixed in the logic: the kept fine code is used only within four
-       codes of the encoder's remainder. Model bench relock 30, 30 and 33
-       input cycles (typical, slow, fast) against 32; the fast corner is
-       open by one cycle.
+       codes of the encoder's remainder. Model bench relock 33, 30 and 33
+       input cycles (typical, slow, fast) against 32, open by one cycle at
+       the typical and fast corners; the G1 cases alone take 29, 26 and 25.
      - logic bench (kept fine code at one end, target at the other); model
        bench relock cases.
    * - G2
@@ -377,9 +380,14 @@ open stands on the pending list with its best figure.
    * - G3
      - CI did not fit 200 core-minutes.
      - serious
-     - The loop rows take the two-run form at every corner (line measured
-       in the run, behavioural settling run, ten transistor cycles), and the
-       full settling runs and sweeps are make targets.
+     - Open. The loop rows take the two-run form at every corner (line
+       measured in the run, behavioural settling run, ten transistor
+       cycles), and the full settling runs and sweeps are make targets. The
+       loop's transistor runs integrate at trtol 3 instead of the 1 that
+       ngspice forces with the logic's bridges (half the time, passes
+       within 5 ps), and the line's three cases share one run of the
+       passes: .ci/run took 231.6 core-minutes against 200 (251.5 before).
+       The line bench alone takes 41 a corner.
      - .ci/run's printed CPU time.
    * - G4
      - After an upward frequency step the strobe vanished and no code
@@ -395,8 +403,8 @@ open stands on the pending list with its best figure.
      - serious
      - Fixed in the block: TDC flops on the fine line's latched edges la,
        lh and lb, which stay high until its precharge. Neighbouring taps
-       overlap by at least 13.4 ps at every corner. On the core 6, 2 and 3
-       samples over two passes read a wrong bit (line_tdc; open).
+       overlap by at least 13.4 ps at every corner. On the core 3, 7 and 2
+       samples over two passes read a wrong bit or word (line bench; open).
      - coarse_line_tb TDC scan; line bench TDC case over two passes.
 
 The project's own findings L1 to L4 close as follows. L1 is fixed by the

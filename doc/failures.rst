@@ -413,3 +413,10 @@ Loop bench, behavioural settling run off its bound by the bridge's jitter
    between two codes 8.4 ps apart in the fit. The settling runs now step at
    2 ps at most: the input edges stay within 1 ps and fb - ref dithers
    between -2 and +6 ps at the same point (deck rerun in its run folder).
+
+pfd_tb and steer_tb, no operating point at the slow and cold crossing
+   Both testbenches held their supply at full voltage from time 0, and at
+   ss devices, 1.14 V and -40 C ngspice found no operating point (make
+   crossings). The supply now ramps from 0 V over 0.5 ns, as the core's
+   benches do, 1 ns before reset is released; pfd_tb then gives an offset of
+   2.9 ps at that crossing.

@@ -29,42 +29,48 @@ interpolates over half a coarse step, 32 fine codes a step.
 ## 2 Results
 
 The table below gives the figures of the revision-2 design from the
-sign-off run of `.ci/run` on a clean clone (SIGNOFF OPEN, 2662 s on eight
-cores, 251.5 core-minutes by its own CPU line). Transistor figures are from the schematic (junction areas and
-estimated wire loads), and each names its bench. Rows that are not met and
-every part of the specification that is not built yet are listed in
-signoff/pending with their reasons, and CI prints that list. Only SIGNOFF
-PASS is signed off; this design ends SIGNOFF OPEN.
+sign-off run of `.ci/run` on a clean clone (SIGNOFF OPEN, exit 0, 3454 s on
+eight cores, 231.6 core-minutes by its own CPU line). Transistor figures are
+from the schematic (junction areas and estimated wire loads), and each names
+its bench. Rows that are not met and every part of the specification that
+is not built yet are listed in signoff/pending with their reasons, and CI
+prints that list. Only SIGNOFF PASS is signed off; this design ends SIGNOFF
+OPEN.
 
 | Row | Limit | Typical | Slow | Fast | Bench and source |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners (locked, 300 / 500 MHz) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, behavioural settling runs and ten transistor cycles |
 | missing output pulses (300 / 500 MHz) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | loop, transistor cycles |
-| duty (300 / 500 MHz) | 48 to 52 % | 50.64 / 51.03 % | 50.62 / 51.26 % | 50.45 / 50.69 % | loop, transistor cycles, started four fine codes long |
-| wander (300 / 500 MHz) | at most 25 ps | 0.64 / 0.66 ps | 5.75 / 8.62 ps | 0.43 / 0.25 ps | loop, transistor cycles |
-| insertion (300 / 500 MHz) | at most 1.0 ns | 0.641 / 0.640 ns | 0.910 / 0.906 ns | 0.465 / 0.465 ns | loop, transistor cycles |
-| power (500 MHz) | at most 5 mW | 2.43 mW | | | loop, transistor cycles |
+| duty (300 / 500 MHz) | 48 to 52 % | 50.38 / 51.08 % | 50.25 / 51.55 % | 49.89 / 50.42 % | loop, transistor cycles, started four fine codes long |
+| wander (300 / 500 MHz) | at most 25 ps | 5.09 / 2.39 ps | 6.17 / 7.96 ps | 7.08 / 3.82 ps | loop, transistor cycles (includes up to 13 ps of numerical spread, datasheet section 7) |
+| insertion (300 / 500 MHz) | at most 1.0 ns | 0.646 / 0.646 ns | 0.917 / 0.911 ns | 0.470 / 0.469 ns | loop, transistor cycles |
+| power (500 MHz) | at most 5 mW | 2.44 mW | | | loop, transistor cycles |
 | pass_min, pass_max | 1.0 ns, 1.667 ns | 0.628, 3.451 ns | 0.905, 4.767 ns | 0.455, 2.655 ns | line, transistors |
-| fine_split, monotonic | 8, 1 | 15.0, 1 | 19.1, 1 | 12.6, 1 | line, transistors |
-| idle_pulses, flight_loads, flight_pulses | 0, 0, 0 | 0, 0, 0 | 0, 2, 2 | 0, 0, 0 | line and line_flight, transistors |
-| tdc_positions | 0 | 6 | 2 | 3 | line_tdc, transistors |
-| carry_lock, carry_wander (400 MHz) | 1, 25 ps | 1, 1.08 ps | | | loop_carry |
+| fine_split, monotonic | 8, 1 | 15.2, 1 | 19.0, 1 | 12.5, 1 | line, transistors |
+| idle_pulses, flight_loads, flight_pulses | 0, 0, 0 | 0, 0, 0 | 0, 2, 2 | 0, 0, 0 | line, transistors |
+| tdc_positions | 0 | 3 | 7 | 2 | line, transistors |
+| carry_lock, carry_wander (400 MHz) | 1, 25 ps | 1, 2.68 ps | | | loop_carry |
 | acquire_pulses, bias_startup (500 MHz) | 2, 10 ns | | 2, 5.09 ns | | loop_acquire, from reset, bias from 0 V |
 | stuck_start, stuck_recovery (500 MHz) | 1, 12 cycles | 1, 0 cycles | | | loop_stuck |
 | lock_time_d25, lock_time_d75 | at most 64 cycles | 37, 37 | 38, 38 | 33, 33 | model bench, model on the blocks measured at the corner |
-| relock | at most 32 cycles | 30 | 30 | 33 | model bench, model |
+| relock | at most 32 cycles | 33 | 30 | 33 | model bench, model |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic bench, RTL in Icarus against the model |
-| CI time | 200 core-minutes | 251.5 core-minutes, 2662 s on 8 cores | | | .ci/run on a clean clone, SIGNOFF OPEN |
+| faults caught | 3 of 3 | | | | signoff's faults check: logic_hold (logic bench), pfd_ref_stack (model bench lock rows read 400 cycles), bias_boost_gate (bias_startup 12.6 ns) |
+| CI time | 200 core-minutes | 231.6 core-minutes, 3454 s on 8 cores | | | .ci/run on a clean clone, SIGNOFF OPEN |
 
-The loop locks on transistors at all six points. The revision-2 core first
-did not: the recirculated pulse reached the lattice's output as a runt and
-its second pass ran up to 200 ps slow, and at coarse code 0 the fine line was
-still in its precharge when the second pass arrived. The fine line's output
-and precharge now run apart, its latches regenerate, x has full edges, the
-code latch no longer loads a, and steer routes by the second-pass-due bit
-(doc/failures.rst). The ten transistor cycles below start four fine codes
-long: at the slow corner fb - ref stays between 55 and 75 ps over the ten
-cycles while the logic takes the code down one fine step a decision.
+The loop locks on transistors at all six points. The loop's transistor runs
+and its line measurement now integrate at trtol 3 instead of the 1 that
+ngspice forces on decks with the logic's bridges, for half the CPU time; the
+datasheet (section 7) compares four points at both settings. The ten
+transistor cycles start four fine codes long: at the slow corner and
+500 MHz fb - ref is 75 ps before the first move, and the logic takes the
+code down one fine step at 13.5 and at 29.5 ns, holding one decision after
+each move.
+
+The CI time is over its limit and stays on the pending list with its
+breakdown: the line bench takes 41 core-minutes a corner (the plan gave it
+5), because a run's time follows the pulses through the core's 2,450 devices
+rather than the simulated time.
 
 ![Ten transistor cycles, loop bench, typical, 500 MHz, schematic](doc/plots/lock_typical_500.png)
 
@@ -97,7 +103,7 @@ targets whose results are recorded in the datasheet, failures too:
 `make line-full CORNER=...` (every fine code at every coarse code),
 `make compare CORNER=...` (model against the transistor loop after a 5 %
 step), and `make crossings` (every block testbench at the crossings of the
-ranges). A block testbench alone runs with
+ranges; `JOBS=N` runs N at once). A block testbench alone runs with
 `signoff sim benches/blocks/blocks.toml BENCH --corner NAME`.
 
 ## 4 Files
