@@ -131,7 +131,8 @@ acquisition pulses, no pass state in reset). Both were run again with the
 ramp at the other three crossings: pfd_tb's offset and gate error moved by
 at most 0.02 ps, steer_tb's counts are the same, and at the typical corner
 steer_tb gives the same clear width (260.0 ps) and pass (1014.2 ps) as
-before; the table gives the ramped runs for pfd_tb.
+before and pfd_tb an offset of -0.055 ps and a gate error of 6.86 ps
+(-0.05 and 6.9 before); the table gives the ramped runs for pfd_tb.
 
 .. list-table::
    :header-rows: 1
