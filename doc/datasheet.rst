@@ -644,3 +644,15 @@ high time at one code varies from cycle to cycle by up to 13 ps (1664 to
 at trtol 1), so the wander figures of the loop bench carry a numerical
 spread of that size on top of the dither. They stay within the 25 ps limit
 at every point, as upper bounds.
+
+Two runs of .ci/run on clean clones of this design gave the same figures and
+took 3454 and 3357 s on eight cores and 231.6 and 209.9 core-minutes by their
+own CPU lines, against 200; the CPU time moves with what else the machine
+runs. By ngspice's own times in the first run the line bench took 122.7
+core-minutes (passes 21 to 24, loads in flight 9.4 to 10.6 and the TDC 7 to
+10 a corner), the loop 56.1 for six points, the model bench 16.3, loop_carry,
+loop_stuck and loop_acquire 22.6, and the reruns of the three faults 18.0.
+A run's time follows the pulses that pass through the core's 2,450 devices
+rather than its simulated time: the line's passes decks, 5 to 7 % shorter,
+took 1 to 11 % less, and a 60 or 80 ps step limit cut the typical passes deck
+by 3 to 4 %. The CI time stays on the pending list.

@@ -386,7 +386,8 @@ open stands on the pending list with its best figure.
        loop's transistor runs integrate at trtol 3 instead of the 1 that
        ngspice forces with the logic's bridges (half the time, passes
        within 5 ps), and the line's three cases share one run of the
-       passes: .ci/run took 231.6 core-minutes against 200 (251.5 before).
+       passes: .ci/run took 231.6 and 209.9 core-minutes in two runs against
+       200 (251.5 before).
        The line bench alone takes 41 a corner.
      - .ci/run's printed CPU time.
    * - G4

@@ -30,7 +30,9 @@ interpolates over half a coarse step, 32 fine codes a step.
 
 The table below gives the figures of the revision-2 design from the
 sign-off run of `.ci/run` on a clean clone (SIGNOFF OPEN, exit 0, 3454 s on
-eight cores, 231.6 core-minutes by its own CPU line). Transistor figures are
+eight cores, 231.6 core-minutes by its own CPU line; a second run on a clean
+clone of the commit with the crossings tool and the ramped block testbenches
+gave the same figures in 3357 s and 209.9 core-minutes). Transistor figures are
 from the schematic (junction areas and estimated wire loads), and each names
 its bench. Rows that are not met and every part of the specification that
 is not built yet are listed in signoff/pending with their reasons, and CI
@@ -56,7 +58,7 @@ OPEN.
 | relock | at most 32 cycles | 33 | 30 | 33 | model bench, model |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic bench, RTL in Icarus against the model |
 | faults caught | 3 of 3 | | | | signoff's faults check: logic_hold (logic bench), pfd_ref_stack (model bench lock rows read 400 cycles), bias_boost_gate (bias_startup 12.6 ns) |
-| CI time | 200 core-minutes | 231.6 core-minutes, 3454 s on 8 cores | | | .ci/run on a clean clone, SIGNOFF OPEN |
+| CI time | 200 core-minutes | 231.6 and 209.9 core-minutes, 3454 and 3357 s on 8 cores | | | two runs of .ci/run on clean clones of this design, SIGNOFF OPEN both, same figures |
 
 The loop locks on transistors at all six points. The loop's transistor runs
 and its line measurement now integrate at trtol 3 instead of the 1 that
