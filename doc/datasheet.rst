@@ -600,7 +600,12 @@ reads duty from one pass against half a period, and at trtol 7 (line
 measurement and transistor cycles alike) it read 47.9 % at the fast corner
 and 300 MHz against 50.5 % at trtol 1, so the loop's transistor runs set
 ``xtrtol=3`` and its line measurement ``trtol=3``. At four loop points the
-figures at trtol 3 against those of the sign-off run at trtol 1 were:
+figures at trtol 3 against those of the sign-off run at trtol 1 (251.5
+core-minutes) were as below. The trtol 3 runs were single runs of the loop
+bench by ``signoff sim`` outside CI, still with the line measured at five
+codes and reset at 3 ns; the sign-off runs named in section 3 add the later
+changes. Core-minutes are the line measurement and the transistor cycles by
+ngspice's own times, with other runs sharing the machine.
 
 .. list-table::
    :header-rows: 1
