@@ -6,7 +6,7 @@
 Lock from reset runs over 300 to 500 MHz, at 25 and 75 % input duty (the
 pulse width of each), and over FIXED errors of -8 to +8 fine steps. Relock
 locks at one end of the drift, enters standby, and leaves it at the other
-end, both ways, over 300 to 500 MHz. A case that does not lock within its run
+end, both ways, over 300 to 500 MHz, counted from the exit request. A case that does not lock within its run
 counts as the run's length, so that it fails its limit.
 """
 
@@ -30,6 +30,10 @@ ROWS = ("lock_cycles_d25", "lock_cycles_d75", "relock_cycles")
 
 def counted(run_lock):
     return CYCLES if run_lock is None else run_lock
+
+
+def latest(runs):
+    return max(counted(run.lock_cycle) for run in runs)
 
 
 def lock_rows(corner, frequencies=FREQUENCIES, errors=FIXED_ERRORS, code_latency=None):
@@ -60,6 +64,8 @@ def relock_rows(corner, frequencies=RELOCK_FREQUENCIES):
     FIXED set again at the drift temperature. In a case of G1 the kept code
     (from LOCKED) is on the target's coarse code with its fine code at the
     other end of the range (0 or 2 against 29 to 31, 31 or 29 against 0 to 2).
+    Every case counts from the exit request, worst over the request's phase
+    within the logic cycle.
     """
     encoder = corner.encoder(0)
     rewritten = corner.encoder(0, drifted=True)
@@ -70,9 +76,9 @@ def relock_rows(corner, frequencies=RELOCK_FREQUENCIES):
         for before, after, after_encoder in ((near, far, rewritten), (far, near, encoder)):
             for frequency in frequencies:
                 for use, name in ((encoder, "kept"), (after_encoder, "rewritten")):
-                    first, second = relock(before, after, encoder, use, 1 / frequency,
-                                           CYCLES, corner.timing())
-                    cycles = counted(second.lock_cycle) if first.logic.locked else CYCLES
+                    first, exits = relock(before, after, encoder, use, 1 / frequency,
+                                          CYCLES, corner.timing())
+                    cycles = latest(exits) if first.locked[-1] else CYCLES
                     if name == "kept":
                         worst = max(worst, cycles)
                     else:
@@ -91,9 +97,9 @@ def relock_rows(corner, frequencies=RELOCK_FREQUENCIES):
                     continue
                 for kept_fine in kept_fines:
                     kept = min(coarse * 32 + kept_fine, CODE_TOP)
-                    run = relock_from(plant, use, 1 / frequency, kept, CYCLES, corner.timing())
+                    exits = relock_from(plant, use, 1 / frequency, kept, CYCLES, corner.timing())
                     ends += 1
-                    worst_ends = max(worst_ends, counted(run.lock_cycle))
+                    worst_ends = max(worst_ends, latest(exits))
     return {"relock_cycles": max(worst, worst_ends), "relock_cycles_drift": worst,
             "relock_cycles_g1": worst_ends, "relock_g1_cases": ends,
             "relock_cycles_fixed_rewritten": worst_rewritten}

@@ -5,13 +5,13 @@
 
 Input cycle n carries the pass error e_n (the first pass less half the
 period, in any unit) and the logic's lock flag after the last logic edge at
-or before it. Cycle 0 is the first input cycle after reset release, or
-after the standby exit request, and it starts with the logic edge that first
-samples the release or the request. A release later in the logic cycle adds
-up to three input cycles, which the logic bench's own timing includes. The
-lock count is the first cycle from which
-|e_n| stays within the band to the end of the run, with the lock flag set at
-the end and never dropped from that cycle on. A run that ends outside the
+or before it. After reset release, cycle 0 starts with the logic edge that
+first samples the release; a release later in the logic cycle adds up to
+three input cycles, which the logic bench's own timing includes. After a
+standby exit request, cycle 0 is the cycle in which the request falls, one
+to four input cycles before the edge that samples it. The lock count is the
+first cycle from which |e_n| stays within the band to the end of the run,
+with the lock flag set at the end and never dropped from that cycle on. A run that ends outside the
 band or unlocked has no count (None).
 """
 

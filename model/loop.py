@@ -33,10 +33,13 @@ the first pass, e_n = L1_n - T_n / 2, within two fine steps.
 Start. After reset release the first SYNC_CYCLES logic edges are taken by
 the reset synchroniser. After a standby exit request the logic runs on, and
 sees standby cleared only after SYNC_CYCLES edges of the register block's
-synchroniser. A preset run starts in LOCKED at once, as the loop wrapper
-starts the RTL.
+synchroniser. The request falls in input cycle 0, and the first logic edge,
+which samples it, comes phase input cycles later (1 to 4 over a logic cycle),
+so a standby exit counts from the request. A preset run starts in LOCKED at
+once, as the loop wrapper starts the RTL.
 """
 
+import copy
 from typing import NamedTuple
 
 import numpy as np
@@ -46,6 +49,7 @@ from model.logic import FAIL, Logic
 
 SYNC_CYCLES = 2
 DECISION_AGE = 2
+REQUEST_PHASES = (1, 2, 3, 4)   # input cycles from a standby exit request to its sampling edge
 RESET_START, STANDBY_EXIT, PRESET = "reset", "standby", "preset"
 
 
@@ -75,13 +79,14 @@ class Loop:
         self.timing = timing
 
     def run(self, periods, logic=None, code_in_line=0, events=None, plant_at=None,
-            start=RESET_START):
+            start=RESET_START, phase=0):
         """Run len(periods) input cycles.
 
         logic is a fresh Logic when None (a reset release at cycle 0).
         events maps an input cycle to a callable applied to the logic before
         that cycle's edge (standby requests). plant_at maps a cycle to the
-        plant in force from it (a drift or a step of the line).
+        plant in force from it (a drift or a step of the line). phase places
+        the first logic edge at that input cycle.
         """
         timing = self.timing
         logic = logic or Logic(self.encoder)
@@ -114,7 +119,7 @@ class Loop:
             load_now_code = None
 
             # logic edge
-            if n % 4 == 0:
+            if n >= phase and (n - phase) % 4 == 0:
                 edges += 1
                 if start == STANDBY_EXIT and edges > SYNC_CYCLES:
                     logic.standby = False
@@ -182,19 +187,19 @@ def lock_from_reset(plant, encoder, period, cycles=400, timing=Timing()):
 
 
 def relock(plant_before, plant_after, encoder_before, encoder_after, period,
-           cycles=400, timing=Timing()):
+           cycles=400, timing=Timing(), phases=REQUEST_PHASES):
     """Lock with plant_before, enter standby, then leave it with plant_after.
 
-    Returns (first run, relock run); the relock run counts from the exit request.
+    Returns the first run and one relock run for each request phase (input
+    cycles from the exit request to the edge that samples it), each counted
+    from the request.
     """
     first = lock_from_reset(plant_before, encoder_before, period, cycles, timing)
-    logic = first.logic
+    logic = copy.deepcopy(first.logic)
     enter_standby(logic)
     logic.encoder = encoder_after
-    logic.standby = True
-    second = Loop(plant_after, encoder_after, timing).run(
-        np.full(cycles, period), logic=logic, code_in_line=first.code_in_line, start=STANDBY_EXIT)
-    return first, second
+    return first, exits(Loop(plant_after, encoder_after, timing), logic, period, cycles,
+                        first.code_in_line, phases)
 
 
 def enter_standby(logic):
@@ -203,12 +208,16 @@ def enter_standby(logic):
     logic.edge(seen=False)
 
 
-def relock_from(plant, encoder, period, kept, cycles=400, timing=Timing()):
-    """Leave standby with a kept code from LOCKED, the line empty at that code."""
+def exits(loop, logic, period, cycles, code, phases):
+    return [loop.run(np.full(cycles, period), logic=copy.deepcopy(logic), code_in_line=code,
+                     start=STANDBY_EXIT, phase=phase) for phase in phases]
+
+
+def relock_from(plant, encoder, period, kept, cycles=400, timing=Timing(), phases=REQUEST_PHASES):
+    """Leave standby with a kept code from LOCKED, the line empty at that code; a run a phase."""
     logic = locked_logic(encoder, kept)
     enter_standby(logic)
-    return Loop(plant, encoder, timing).run(np.full(cycles, period), logic=logic, code_in_line=kept,
-                                            start=STANDBY_EXIT)
+    return exits(Loop(plant, encoder, timing), logic, period, cycles, kept, phases)
 
 
 def locked_logic(encoder, code):
