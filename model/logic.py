@@ -30,6 +30,7 @@ RELOCK_STEP  = 4
 RELOCK_ABOVE = 4
 KEPT_WINDOW  = 4
 LOSS_MOVES   = 6
+LOCK_LOSS_MOVES = 3
 END_HOLDS    = 4
 COARSE_TOP   = UNITS - 1
 FIXED_DEFAULT = 104
@@ -41,6 +42,7 @@ REQUEST, WAIT = "REQUEST", "WAIT"
 
 TAPS = 40
 MASK12 = 0xFFF
+WIDE_BIN = 24               # fine steps of elapsed time; only the return from x is wider
 
 
 # ---------------------------------------------------------------------------
@@ -85,6 +87,10 @@ class Encoder:
 
     def encode(self, tdc, acq_coarse):
         """(found, elapsed, start code D) of one TDC word at an acquisition code."""
+        return self.bin(tdc, acq_coarse)[:3]
+
+    def bin(self, tdc, acq_coarse):
+        """(found, elapsed, start code D, wide) with wide set for a bin over WIDE_BIN steps."""
         position, valid, head, length = self.positions(acq_coarse)
         high = [bool((tdc >> i) & 1) and valid[i] for i in range(38)] + [False, False]
         found = any(high[:38])
@@ -110,7 +116,7 @@ class Encoder:
         elapsed = (middle + (length if second_pass else 0)) & MASK12
         target = (elapsed >> 1) - self.fixed
         start = min(max(target, 0), CODE_TOP)
-        return found, elapsed, start
+        return found, elapsed, start, upper - lead > WIDE_BIN
 
 
 # ---------------------------------------------------------------------------
@@ -210,9 +216,9 @@ class Logic:
 
         start_full = start_resume = no_pulse = fail_now = go_standby = decide = False
         up = not late
-        moved = False
+        moved = losing = False
         delay = 32 * now["coarse_code"] + now["fine_code"]
-        found, elapsed, start = self.encoder.encode(tdc, now["acq_coarse"])
+        found, elapsed, start, wide = self.encoder.bin(tdc, now["acq_coarse"])
         fine_found = start % 32
         coarse_found = start // 32
         kept_near = abs(now["kept_fine"] - fine_found) <= KEPT_WINDOW
@@ -241,9 +247,9 @@ class Logic:
                     nxt["tdc_position"] = 255 if elapsed > 2047 else elapsed >> 3
                     load_now_next = True
                     nxt["run"] = True
-                    if now["resume"] and coarse_found == now["kept_coarse"]:
+                    if now["resume"] and not wide:
                         nxt["step"] = RELOCK_STEP
-                        if kept_near:
+                        if coarse_found == now["kept_coarse"] and kept_near:
                             nxt["fine_code"] = now["kept_fine"]
                 else:
                     no_pulse = True
@@ -296,7 +302,11 @@ class Logic:
                 nxt["end_count"] = 0
                 moved = True
                 load_next = True
-                moved_to = min(delay + now["step"], CODE_TOP) if up else max(delay - now["step"], 0)
+                # the third move one way in LOCKED is the first of a search from 8
+                losing = (state == LOCKED and now["have_direction"] and up == now["last_up"]
+                          and now["run_length"] == LOCK_LOSS_MOVES - 1)
+                size = SEARCH_STEP if losing else now["step"]
+                moved_to = min(delay + size, CODE_TOP) if up else max(delay - size, 0)
                 nxt["coarse_code"], nxt["fine_code"] = divmod(moved_to, 32)
 
             # steps 8, 4, 2, 1, then tracking
@@ -315,10 +325,20 @@ class Logic:
                 nxt["last_up"] = up
                 nxt["have_direction"] = True
 
-                # six moves one way restart the search, paced by a held decision
-                if nxt["run_length"] == LOSS_MOVES:
-                    if state == LOCKED:
-                        nxt["lock_lost_toggle"] = not now["lock_lost_toggle"]
+                # three moves one way end a lock, and the search goes on at once
+                if losing:
+                    nxt["lock_lost_toggle"] = not now["lock_lost_toggle"]
+                    nxt["state"] = SEARCH
+                    nxt["step"] = SEARCH_STEP >> 1
+                    nxt["tracking"] = False
+                    nxt["paced"] = False
+                    nxt["hold"] = False
+                    nxt["have_direction"] = False
+                    nxt["reversals"] = 0
+                    nxt["run_length"] = 0
+
+                # six moves one way before lock restart a paced search
+                elif nxt["run_length"] == LOSS_MOVES:
                     nxt["state"] = SEARCH
                     nxt["step"] = SEARCH_STEP
                     nxt["tracking"] = False
@@ -357,6 +377,12 @@ class Logic:
             nxt["resume"] = start_resume
             nxt["fail_timer"] = 0
             nxt["end_count"] = 0
+
+            # the line is empty in standby: load_now and acquire on the exit edge
+            if state == STANDBY:
+                acquire_next = True
+                nxt["acq_timer"] = 0
+                nxt["acq_phase"] = WAIT
 
         if fail_now:
             nxt["state"] = FAIL

@@ -85,6 +85,7 @@ module dcc_control
   // -------------------------------------------------------------------------
 
   logic        found;
+  logic        wide;
   logic [11:0] elapsed;
   logic [3:0]  coarse_found;
   logic [4:0]  fine_found;
@@ -94,6 +95,7 @@ module dcc_control
     .acq_coarse (acq_coarse),
     .fixed      (fixed),
     .found      (found),
+    .wide       (wide),
     .elapsed    (elapsed),
     .coarse     (coarse_found),
     .fine       (fine_found)
@@ -120,7 +122,9 @@ module dcc_control
   logic       up;
   logic       at_end;
   logic       moved;
+  logic       losing;
   logic       changed;
+  logic [3:0] move_step;
   logic [8:0] delay;
   logic [9:0] delay_moved;
 
@@ -164,7 +168,9 @@ module dcc_control
     up           = !late;
     at_end       = 1'b0;
     moved        = 1'b0;
+    losing       = 1'b0;
     changed      = 1'b0;
+    move_step    = step;
     delay        = {coarse_code, fine_code};
     delay_moved  = '0;
 
@@ -202,13 +208,16 @@ module dcc_control
                   load_now_next     = 1'b1;
                   run_next          = 1'b1;
 
-                  // Relock at an unchanged coarse code searches from a step
-                  // of 4, and from the kept fine code only while it lies near
-                  // the remainder, because a drift of one coarse step moves
-                  // the fine target by a whole step.
-                  if (resume && coarse_found == kept_coarse) begin
+                  // Relock searches from a step of 4, because its start
+                  // lies within six fine steps of the target over a drift,
+                  // unless the pulse was in the wide bin of the return from
+                  // x. The kept fine code serves only at an unchanged coarse
+                  // code and near the remainder, because a drift of one
+                  // coarse step moves the fine target by a whole step.
+                  if (resume && !wide) begin
                     step_next = 4'd4;
-                    if (kept_fine_near) fine_code_next = kept_fine;
+                    if (coarse_found == kept_coarse && kept_fine_near)
+                      fine_code_next = kept_fine;
                   end
                 end else begin
                   no_pulse = 1'b1;
@@ -277,13 +286,19 @@ module dcc_control
         end_count_next = '0;
         moved          = 1'b1;
         load_next      = 1'b1;
+
+        // The third move one way in LOCKED is the first of a search from 8
+        losing = state == LOCKED && have_direction && up == last_up &&
+                 run_length == 3'(LOCK_LOSS_MOVES - 1);
+        if (losing) move_step = 4'd8;
+
         if (up)
-          delay_moved = {1'b0, delay} + {6'd0, step};
+          delay_moved = {1'b0, delay} + {6'd0, move_step};
         else
-          delay_moved = {1'b0, delay} - {6'd0, step};
+          delay_moved = {1'b0, delay} - {6'd0, move_step};
         if (up && delay_moved > 10'(DELAY_TOP))
           delay_moved = 10'(DELAY_TOP);
-        if (!up && {1'b0, delay} < {6'd0, step})
+        if (!up && {1'b0, delay} < {6'd0, move_step})
           delay_moved = '0;
         {coarse_code_next, fine_code_next} = 9'(delay_moved);
       end
@@ -301,11 +316,24 @@ module dcc_control
         last_up_next        = up;
         have_direction_next = 1'b1;
 
-        // Six moves one way: the search restarts, holding a decision after
-        // each move, because a code that acts a cycle late has already
-        // misled the first search.
-        if (run_length_next == 3'(LOSS_MOVES)) begin
-          if (state == LOCKED) lock_lost_next = !lock_lost_toggle;
+        // Three moves one way end a lock, because a locked loop's dither and
+        // drift make at most two. The search goes on at once, unpaced, from
+        // a step of 4.
+        if (losing) begin
+          lock_lost_next      = !lock_lost_toggle;
+          state_next          = SEARCH;
+          step_next           = 4'd4;
+          tracking_next       = 1'b0;
+          paced_next          = 1'b0;
+          hold_next           = 1'b0;
+          have_direction_next = 1'b0;
+          reversals_next      = '0;
+          run_length_next     = '0;
+
+        // Six moves one way before lock restart the search, which holds a
+        // decision after each move, because a code that acts a cycle late
+        // has already misled the first search.
+        end else if (run_length_next == 3'(LOSS_MOVES)) begin
           state_next          = SEARCH;
           step_next           = 4'd8;
           tracking_next       = 1'b0;
@@ -351,6 +379,14 @@ module dcc_control
       resume_next      = start_resume;
       fail_timer_next  = '0;
       end_count_next   = '0;
+
+      // The line is empty in standby, and the admitted pulse comes a period
+      // less the logic path after load_now, so both go out on the exit edge
+      if (state == STANDBY) begin
+        acquire_next   = 1'b1;
+        acq_timer_next = '0;
+        acq_phase_next = ACQ_WAIT;
+      end
     end
 
     if (fail_now) begin

@@ -9,6 +9,7 @@ module dcc_encoder
   input  logic [3:0]  acq_coarse,
   input  logic [7:0]  fixed,
   output logic        found,
+  output logic        wide,
   output logic [11:0] elapsed,
   output logic [3:0]  coarse,
   output logic [4:0]  fine
@@ -107,8 +108,10 @@ module dcc_encoder
     for (int i = 1; i < 39; i++)
       if (valid[i] && position[i] > lead && position[i] < next) next = position[i];
 
-    // Period estimate at the middle of that bin
+    // Period estimate at the middle of that bin. Only the return from x,
+    // where no tap follows the pulse, is wider than WIDE_BIN.
     middle  = (lead + next) >> 1;
+    wide    = (next - lead) > 12'(WIDE_BIN);
     elapsed = middle + (second_pass ? pass_length : 12'd0);
 
     // Lock wants 2 (FIXED + D) = T, so D = T / 2 - FIXED. The coarse code

@@ -25,8 +25,13 @@ package dcc_pkg;
   localparam int unsigned RELOCK_ABOVE = 4;
   localparam int unsigned KEPT_WINDOW  = 4;
 
-  // Tracking
-  localparam int unsigned LOSS_MOVES   = 6;
-  localparam int unsigned END_HOLDS    = 4;
+  // Encoder bin, in fine steps of elapsed time, above which a relock
+  // searches from 8
+  localparam int unsigned WIDE_BIN     = 24;
+
+  // Tracking: moves one way that end a lock, or restart a search before it
+  localparam int unsigned LOCK_LOSS_MOVES = 3;
+  localparam int unsigned LOSS_MOVES      = 6;
+  localparam int unsigned END_HOLDS       = 4;
 
 endpackage

@@ -378,15 +378,104 @@ def test_logic_reset_timeline():
     assert [b - a for a, b in zip([out["code"]] + codes, codes)] == [8, -4, -2, 1]
 
 
-def test_logic_six_moves_one_way_restart_the_search():
+def test_logic_three_moves_one_way_lose_lock():
     from model.logic import LOCKED, SEARCH, Encoder, Logic
+    for late, sign in ((True, -1), (False, 1)):
+        logic = Logic(Encoder(104))
+        logic.preset_locked(200)
+        outs = [logic.edge(late=late) for _ in range(5)]
+        assert [out["state"] for out in outs] == [LOCKED] * 4 + [SEARCH]
+        assert [out["code"] - 200 for out in outs] == [sign, sign, 2 * sign, 2 * sign, 10 * sign]
+        assert logic.lock_lost_toggle and logic.step == 4 and not logic.hold
+        # the search goes on without a held decision: 4, 2, 1
+        codes = [logic.edge(late=value)["code"] for value in (not late, late, not late)]
+        assert [code - 200 for code in codes] == [6 * sign, 8 * sign, 7 * sign]
+
+
+def test_logic_six_moves_before_lock_restart_a_paced_search():
+    from model.logic import SEARCH, Encoder, Logic
     logic = Logic(Encoder(104))
     logic.preset_locked(200)
-    states = []
-    for _ in range(12):
-        states.append(logic.edge(late=True)["state"])
-    assert states[:10].count(LOCKED) == 10 and states[10] == SEARCH
-    assert logic.code == 200 - 6
+    logic.state, logic.reversals = SEARCH, 0
+    codes = [logic.edge(late=True)["code"] for _ in range(14)]
+    assert codes[:11] == [199, 199, 198, 198, 197, 197, 196, 196, 195, 195, 194]
+    assert logic.state == SEARCH and not logic.lock_lost_toggle
+    assert codes[11:] == [194, 186, 186]
+
+
+def test_encoder_wide_bin_only_on_the_return_from_x():
+    from model.logic import Encoder
+    encoder = Encoder(104)
+    # x and the pass bit at acquisition code 7: x at 328 - 32, the pass ends at 328
+    assert encoder.bin((1 << 37) | (1 << 38), 7) == (True, 312, 52, True)
+    assert encoder.bin(1 << (1 + 5), 7) == (True, 422, 107, False)
+    assert encoder.bin((1 << 19) | (1 << 38), 7) == (True, 219, 5, False)
+    with pytest.raises(TypeError):
+        encoder.bin(None, 7)
+
+
+def standby_logic(kept):
+    from model.logic import STANDBY, Encoder, Logic
+    logic = Logic(Encoder(104))
+    logic.preset_locked(kept)
+    logic.standby = True
+    assert logic.edge(seen=False)["state"] == STANDBY
+    logic.standby = False
+    return logic
+
+
+def test_standby_exit_loads_and_acquires_on_one_edge():
+    from model.logic import ACQUIRE, SEARCH
+    logic = standby_logic(3 * 32 + 10)
+    out = logic.edge(seen=False)
+    assert out["state"] == ACQUIRE and out["load_now"] and out["acquire"]
+    assert out["code"] == 7 * 32 and not out["run"]
+    # the encoded code goes out on the edge that first sees done: 107, kept fine 10
+    out = logic.edge(seen=False, done=True, tdc=1 << (1 + 5))
+    assert out["state"] == SEARCH and out["load_now"] and out["code"] == 3 * 32 + 10
+    assert [logic.edge(late=True)["code"] for _ in range(2)] == [102, 100]
+
+
+@pytest.mark.parametrize("word, start, step", [((1 << 19) | (1 << 38), 5, 4),
+                                               ((1 << 37) | (1 << 38), 52, 8)])
+def test_relock_step_follows_the_encoder_bin(word, start, step):
+    logic = standby_logic(3 * 32 + 10)
+    logic.edge(seen=False)
+    assert logic.edge(seen=False, done=True, tdc=word)["code"] == start
+    assert logic.edge(late=False)["code"] == start + step
+
+
+def test_relock_counts_from_the_request():
+    from model.loop import relock_from
+    line = known_line()
+    step = line.fine_step_s()
+    plant = Plant(line, pulse_s=250 * PS)
+    period = 2 * line.pass_delay(5, 16)
+    runs = relock_from(plant, Encoder(round(0.8 * NS / step)), period, 5 * 32 + 16, cycles=120,
+                       phases=(1, 2, 4))
+    counts = [run.lock_cycle for run in runs]
+    assert None not in counts and counts[0] <= 32
+    assert [count - counts[0] for count in counts] == [0, 1, 3]
+    assert all(state == "STANDBY" for state in runs[2].states[:12])
+
+
+@pytest.mark.parametrize("exits", [(20, 31, 25), (31, 25, 20), (25, None, 31)])
+def test_relock_rows_take_the_worst_phase(tmp_path, monkeypatch, exits):
+    from types import SimpleNamespace
+    from model import cases
+    path = tmp_path / "measured.txt"
+    write_measured(path, measured_values(), measured_rows(), measured_rows(scale=1.2))
+    corner = Corner.from_file(path)
+    runs = [SimpleNamespace(lock_cycle=value) for value in exits]
+    monkeypatch.setattr(cases, "relock",
+                        lambda *args, **kwargs: (SimpleNamespace(locked=[True]), runs))
+    monkeypatch.setattr(cases, "relock_from", lambda *args, **kwargs: runs[:1])
+    result = cases.relock_rows(corner, frequencies=[300e6, 400e6])
+    expected = cases.CYCLES if None in exits else max(exits)
+    assert result["relock_cycles"] == result["relock_cycles_drift"] == expected
+    monkeypatch.setattr(cases, "relock",
+                        lambda *args, **kwargs: (SimpleNamespace(locked=[False]), runs))
+    assert cases.relock_rows(corner, frequencies=[300e6])["relock_cycles_drift"] == cases.CYCLES
 
 
 # ---------------------------------------------------------------------------

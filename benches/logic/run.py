@@ -69,7 +69,7 @@ def main():
         print(f"FAIL {line}")
     for line in unknown:
         print(f"UNKNOWN {line}")
-    for name in ("lock_cycles_max", "relock_cycles_max", "start_error_min", "start_error_max",
+    for name in ("lock_cycles_max", "relock_cycles_max", "step_cycles_max", "start_error_min", "start_error_max",
                  "lockstep_edges", "lockstep_misses"):
         if cases.get(name) is not None:
             print(f"{name} = {cases[name]}")

@@ -37,7 +37,10 @@ CORNERS = {
 FREQUENCIES = [300e6, 327e6, 354e6, 381e6, 408e6, 435e6, 462e6, 473e6, 500e6]
 
 LOCK_BOUND     = 64      # input cycles from reset release
-RELOCK_BOUND   = 32      # input cycles from standby exit
+RELOCK_BOUND   = 32      # input cycles from the standby exit request, 8 logic cycles
+STEP_BOUND     = 36      # input cycles from a 5% frequency step, 9 logic cycles
+LOCK_LOSS      = 3       # moves one way that end a lock
+PHASES         = (0.0, 0.25, 0.5, 0.75)   # standby exit request after a logic edge, in logic cycles
 ERROR_BOUND    = 2       # fine steps of pass error
 BUS_PERIOD_PS  = 1666    # fastest bus clock, 600 MHz
 DONE_DELAY_S   = 0.2e-9  # sequencer, from the pulse leaving to done
@@ -72,6 +75,7 @@ class Bench:
         self.start_errors = []
         self.lock_times = []
         self.relock_times = []
+        self.step_times = []
         self.edge = 0
         self.trace = []
         self.stopped = False
@@ -385,7 +389,7 @@ class Bench:
         self.expect(case, held, "LOCKED not held after it was declared")
         codes = [32 * entry["applied"][0] + entry["applied"][1] for entry in entries[locked_at:]]
         self.expect(case, code_span(codes) <= 1, f"dither over {code_span(codes) + 1} codes after lock")
-        self.expect(case, moves_in_a_row(codes) < 6, "six moves in one direction after lock")
+        self.expect(case, moves_in_a_row(codes) < LOCK_LOSS, "three moves in one direction after lock")
         self.expect(case, all(entry["state"] != STATE_FAIL for entry in entries), "entered FAIL")
         return cycles
 
@@ -411,8 +415,12 @@ async def case_lock(bench, case, line, period, latency=1, offset=0.0, bound=LOCK
     return cycles
 
 
-async def case_relock(bench, case, line, period, scale, kept_check=None, latency=1):
-    """Lock, standby, drift, exit; relock counted from the exit write."""
+async def case_relock(bench, case, line, period, scale, kept_check=None, latency=1, phase=0.0):
+    """Lock, standby, drift, exit; relock counted from the exit write.
+
+    The write comes phase logic cycles after a logic edge, plus up to one bus
+    clock period.
+    """
     bench.begin(case)
     bench.configure(line, period, latency)
     await bench.reset()
@@ -434,6 +442,8 @@ async def case_relock(bench, case, line, period, scale, kept_check=None, latency
     if kept_check:
         kept_check(kept)
 
+    if phase > 0:
+        await Timer(round(phase * 4 * period * 1e12), unit="ps")
     written = await bench.write(ADDR_CTRL, ENABLE)
     start = bench.after(written)
     bench.origin = written
@@ -533,8 +543,10 @@ async def cases_drift(bench):
     for corner in CORNERS:
         for frequency in FREQUENCIES:
             for scale in (1.2, 1.1, 0.9, 0.85):
-                await case_relock(bench, f"relock x{scale} {corner} {frequency / 1e6:.0f} MHz",
-                                  corner_line(corner), 1 / frequency, scale)
+                for phase in PHASES:
+                    await case_relock(bench, f"relock x{scale} {corner} {frequency / 1e6:.0f} MHz "
+                                             f"request {phase} cycle after an edge",
+                                      corner_line(corner), 1 / frequency, scale, phase=phase)
 
     # Kept fine code at one end of its coarse step and the target at the other
     line = corner_line("slow")
@@ -622,21 +634,27 @@ async def cases_loss(bench):
     bench.expect(case, status is not None and status & LOCKED_BIT and not status & LOST_BIT,
                  f"STATUS {status} before the step")
     start = len(bench.trace)
+    step_at = get_sim_time("ps") * 1e-12
     bench.configure(corner_line("typical"), 2.5e-9 / 1.05)
     await bench.cycles(60)
     entries = bench.trace[start:]
     lost = next((i for i, entry in enumerate(entries) if not entry["locked"]), None)
     bench.expect(case, lost is not None, "lock not lost after the step")
     if lost is not None:
-        # The last move before the step may already point the same way
+        # The last move before the step may already point the same way, and
+        # the move that loses lock is the first of a search from 8
         before = bench.trace[start - 8:start]
-        codes = [32 * entry["applied"][0] + entry["applied"][1] for entry in before + entries[:lost + 2]]
-        bench.expect(case, moves_in_a_row(codes) == 6,
-                     f"lock lost after {moves_in_a_row(codes)} moves in one direction, expected 6")
+        codes = [32 * entry["applied"][0] + entry["applied"][1] for entry in before + entries[:lost + 1]]
+        bench.expect(case, moves_in_a_row(codes) == LOCK_LOSS,
+                     f"lock lost after {moves_in_a_row(codes)} moves in one direction, expected {LOCK_LOSS}")
+        bench.expect(case, codes[-1] - codes[-2] == -8,
+                     f"the move that lost lock is {codes[-1] - codes[-2]}, expected -8")
         back_to_back = [entries[i]["edge"] for i in range(lost)
                         if entries[i]["load"] and entries[i + 1]["load"]]
         bench.expect(case, not back_to_back, f"tracking moves without a held decision at edges {back_to_back}")
-    bench.lock_figures(case, start + (lost or 0) + 1, None)
+    cycles = bench.lock_figures(case, start, STEP_BOUND, origin=step_at)
+    if cycles is not None:
+        bench.step_times.append(cycles)
     status = await bench.read(ADDR_STATUS)
     bench.expect(case, status is not None and status & LOST_BIT and status & LOCKED_BIT,
                  f"STATUS {status}: lock_lost sticky and locked again")
@@ -644,6 +662,27 @@ async def cases_loss(bench):
     await bench.cycles(2)
     status = await bench.read(ADDR_STATUS)
     bench.expect(case, status is not None and not status & LOST_BIT, "lock_lost not cleared by writing 1")
+
+
+async def cases_step(bench):
+    """Locked at 300 MHz, then the input at 315 MHz: input cycles from the step to lock."""
+    for corner in CORNERS:
+        case = f"5% step 300 to 315 MHz {corner}"
+        bench.begin(case)
+        line = corner_line(corner)
+        bench.configure(line, 1 / 300e6)
+        await bench.reset()
+        await bench.cycles(40)
+        bench.expect(case, bench.trace[-1]["locked"], "not locked before the step")
+        start = len(bench.trace)
+        step_at = get_sim_time("ps") * 1e-12
+        bench.configure(line, 1 / 315e6)
+        await bench.cycles(40)
+        bench.check_trace(case, start)
+        cycles = bench.lock_figures(case, start, STEP_BOUND, origin=step_at)
+        if cycles is not None:
+            bench.step_times.append(cycles)
+        bench.dut._log.info("%s: lock after %s input cycles, code %s", case, cycles, bench.applied)
 
 
 async def cases_failure(bench):
@@ -826,6 +865,7 @@ async def run_cases(dut, groups):
               "start_error_min": min(known, default=None), "start_error_max": max(known, default=None),
               "lock_cycles_max": max(bench.lock_times, default=None),
               "relock_cycles_max": max(bench.relock_times, default=None),
+              "step_cycles_max": max(bench.step_times, default=None),
               "lockstep_edges": bench.lockstep_edges, "lockstep_misses": bench.lockstep_misses}
     folder = pathlib.Path(os.environ.get("LOGIC_BENCH_DIR", "."))
     (folder / "logic_cases.json").write_text(json.dumps(result, indent=1))
@@ -845,6 +885,7 @@ GROUPS = {
     "lockstep":  cases_lockstep,
     "standby":   cases_standby,
     "loss":      cases_loss,
+    "step":      cases_step,
     "failure":   cases_failure,
     "registers": cases_registers,
 }

@@ -367,8 +367,8 @@ module tb_logic;
   endtask
 
   task automatic loss_of_lock();
-    int cycles, locked_after, run, longest;
-    int eights;
+    int cycles, locked_after;
+    int first_eight, ones;
     logic [7:0] status;
     restart(2500, 570.0, 177.0);
     measure_lock(release_cycle, cycles, locked_after);
@@ -376,21 +376,20 @@ module tb_logic;
     bus_read_reg(3'd1, status);
     check(status[0] && !status[1], "loss: STATUS locked, no lock_lost");
 
-    // 5% frequency step up: six moves down with a held decision between them
+    // 5% frequency step up: two moves down with a held decision between
+    // them (the last move before the step may be one), then a step of 8
     clear_log();
     period = 2381;
     repeat (40) @(posedge clk_div4);
     #2;
     $display("INFO loss: moves after the step %s, code %0d/%0d", move_list(), applied_coarse, applied_fine);
-    run = 0;
-    longest = 0;
-    eights = 0;
-    for (int i = 0; i < moves.size(); i++) begin
-      run = (moves[i] == -1) ? run + 1 : 0;
-      if (run > longest) longest = run;
-      if (moves[i] == 8 || moves[i] == -8) eights++;
-    end
-    check(longest >= 5 && longest <= 6 && eights >= 1, "loss: tracking steps then a step of 8");
+    first_eight = -1;
+    for (int i = 0; i < moves.size() && first_eight < 0; i++)
+      if (moves[i] == -8) first_eight = i;
+    ones = 0;
+    for (int i = 0; i < first_eight; i++)
+      if (moves[i] == -1) ones++;
+    check(first_eight >= 1 && first_eight <= 2 && ones == first_eight, "loss: tracking steps then a step of 8");
     check(dut.u_control.locked, "loss: locked again");
     check(settled(), "loss: pass error within two fine steps after relock");
     bus_read_reg(3'd1, status);
