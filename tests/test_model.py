@@ -392,6 +392,24 @@ def test_logic_three_moves_one_way_lose_lock():
         assert [code - 200 for code in codes] == [6 * sign, 8 * sign, 7 * sign]
 
 
+@pytest.mark.parametrize("latency", [1, 2])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_holds_through_a_slow_drift(latency, sign):
+    from model.loop import PRESET, Loop, locked_logic
+    line = known_line()
+    period = 2 * line.pass_delay(5, 16)
+    code = 5 * 32 + 16
+    # the pass at the lock code moves a tenth of a fine step a logic cycle
+    rate = sign * 0.1 * line.fine_step_s() / line.pass_delay(5, 16)
+    plants = {n: Plant(line.scaled(1 + rate * (n // 4)), pulse_s=250 * PS, code_latency=latency)
+              for n in range(0, 320, 4)}
+    encoder = Encoder(round(0.8 * NS / line.fine_step_s()))
+    run = Loop(plants[0], encoder).run(np.full(320, period), logic=locked_logic(encoder, code),
+                                      code_in_line=code, start=PRESET, plant_at=plants)
+    assert all(run.locked) and not run.logic.lock_lost_toggle
+    assert sign * (run.codes[-1] - code) <= -6                      # it tracked about 8 codes
+
+
 def test_logic_six_moves_before_lock_restart_a_paced_search():
     from model.logic import SEARCH, Encoder, Logic
     logic = Logic(Encoder(104))
