@@ -22,7 +22,7 @@ from marten.deck import (EDGE, bias_point, code_sources, core_instance,  # noqa:
 from marten.waveform import edge_times, read_wrdata                      # noqa: E402
 
 UNCERTAIN = 25e-12        # a TDC node this close to its sampling edge may read either way
-TREE_LIMIT = 1.0e-9       # longest clock tree delay from tdc_clk to a flop
+TREE_LIMIT = judge.TREE_LIMIT
 MAX_STEP = "40p"
 WINDOW_SHIFT = 0.1e-9
 
@@ -154,8 +154,7 @@ def tdc_case(setup, bias, table_ns, coarse_step_ns, core=CORE):
             rows.append((sample, None, "", f"{clocks.size} tdc_clk edges"))
             continue
         instant = clocks[0]
-        if not sample.sampling < instant < sample.sampling + TREE_LIMIT:
-            # a clock from another edge means the sequence ran off its edges
+        if not judge.clock_follows(sample.sampling, instant):
             bad += 1
             rows.append((sample, instant - rises[0] if rises.size else None, "",
                          f"tdc_clk {(instant - sample.sampling) * 1e9:+.3f} ns from its sampling edge"))

@@ -289,3 +289,18 @@ def expected_pass(instant, m_rises, m_falls):
     if instant > m_falls[1]:
         return 1 - FIRST_PASS
     return None
+
+
+TREE_LIMIT = 1.0e-9       # longest clock tree delay from tdc_clk to a flop
+
+
+def clock_follows(sampling, instant, limit=TREE_LIMIT):
+    """Whether tdc_clk at instant is the clock of its own sampling edge.
+
+    It must come after that edge and within the clock tree's delay of it; a
+    clock from another edge means the sequence ran off its edges.
+    """
+    for name, value in (("sampling edge", sampling), ("tdc_clk edge", instant)):
+        if value is None or not math.isfinite(value):
+            raise JudgeError(f"{name} missing: {value!r}")
+    return sampling < instant < sampling + limit
