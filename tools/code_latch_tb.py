@@ -3,8 +3,6 @@
 # code_latch_tb.py  Writes the code latch load window testbench
 # ---------------------------------------------------------------------------
 
-# python3 tools/code_latch_tb.py > benches/blocks/code_latch_tb.sp
-
 import sys
 
 COMMAND = "python3 tools/code_latch_tb.py > benches/blocks/code_latch_tb.sp"
@@ -67,6 +65,7 @@ def periods(all_cases):
     for number in range(WARMUP_PERIODS):
         time = START + number * first["period"]
         result.append((time, (first["period"] + first["difference"]) / 2, None))
+    # P1 of a case's second period is the first pass that may run on its new code
     for case in all_cases:
         passes = (case["period"] + case["difference"]) / 2
         for number in range(PERIODS_A_CASE):
