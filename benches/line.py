@@ -15,10 +15,10 @@ import numpy as np                                                       # noqa:
 
 from marten import line_judge as judge                                   # noqa: E402
 from marten import line_plan as plan                                     # noqa: E402
+from marten import reduced                                               # noqa: E402
 from marten.bench import ROOT, BenchError, Setup                         # noqa: E402
 from marten.core import CORE, REVISION                                   # noqa: E402
-from marten.deck import (EDGE, bias_point, code_sources, core_instance,  # noqa: E402
-                         fixture, preset_bias)
+from marten.deck import EDGE, bias_point, code_sources, fixture, preset_bias  # noqa: E402
 from marten.waveform import edge_times, read_wrdata                      # noqa: E402
 
 UNCERTAIN = 25e-12        # a TDC node this close to its sampling edge may read either way
@@ -43,13 +43,14 @@ def input_clock(vdd, edges, highs):
             "cw_clk clk_in 0 10f\n")
 
 
-def run_deck(setup, bias, name, title, timing, vectors):
+def run_deck(setup, bias, name, title, timing, vectors, core="dcc_core"):
     vdd = setup.vdd
     deck = "\n".join([
         title,
-        setup.header(), setup.cells(), fixture(vdd),
+        setup.header(), reduced.deck_cells(setup.cells(), core), fixture(vdd),
         input_clock(vdd, timing.edges, timing.highs),
-        core_instance(), code_sources(vdd, timing.codes, timing.controls), preset_bias(vdd, *bias),
+        reduced.deck_cores(core, bias, vdd), code_sources(vdd, timing.codes, timing.controls),
+        preset_bias(vdd, *bias),
         ".option method=trap klu",
         f".tran 2p {timing.stop:.4e} 0 {MAX_STEP}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -71,10 +72,10 @@ def _ngspice_seconds(log):
 # Static passes and idle steps
 # ---------------------------------------------------------------------------
 
-def static_case(setup, bias, order, idle=True, name="passes"):
+def static_case(setup, bias, order, idle=True, name="passes", core="dcc_line"):
     timing = plan.static_timing(setup.corner, order, idle=idle)
     wave, seconds = run_deck(setup, bias, name, "delay line at isolated codes, then code steps at idle",
-                             timing, ["v(xdut.m)", "v(xdut.x)"])
+                             timing, ["v(xdut.m)", "v(xdut.x)"], core)
     rises = edge_times(wave["time"], wave["v(xdut.m)"], setup.vdd / 2, "rise")
     delays = judge.window_passes(rises, timing.windows[:len(order)])
     lost = [code for code, delay in zip(order, delays) if not np.isfinite(delay)]
@@ -86,6 +87,30 @@ def static_case(setup, bias, order, idle=True, name="passes"):
         start, stop = timing.windows[-1]
         idle_pulses = int(edge_times(wave["time"], wave["v(xdut.x)"], setup.vdd / 2, "rise", start, stop).size)
     return table, idle_pulses, seconds
+
+
+# ---------------------------------------------------------------------------
+# Reduced deck against the whole core
+# ---------------------------------------------------------------------------
+
+def agreement_case(setup, bias):
+    """Two pulses on the whole core and the reduced deck side by side; the largest difference.
+
+    Both cores run in one deck, so that they share one time grid: at the
+    line's step limit a change anywhere in a deck moves the grid, and with
+    it the passes, by several ps.
+    """
+    order = plan.agreement_codes()
+    timing = plan.static_timing(setup.corner, order, idle=False)
+    wave, seconds = run_deck(setup, bias, "agreement", "whole core and reduced deck side by side", timing,
+                             ["v(xdut.m)", "v(xred.m)"], core="twin")
+    windows = [(code, start, stop) for code, (start, stop) in zip(order, timing.windows)]
+    try:
+        tables = reduced.twin_passes(wave, setup.vdd, windows)
+        worst, code = reduced.agreement(tables["dcc_line"], tables["dcc_core"])
+    except reduced.ReducedError as error:
+        raise BenchError(str(error)) from error
+    return worst, code, tables, seconds
 
 
 # ---------------------------------------------------------------------------
@@ -271,6 +296,11 @@ def main():
             "coarse_step_ps": figures["coarse_step"] * 1e3,
             "idle_pulses": idle_pulses,
         }
+        worst, code, agreeing, spent_agreement = agreement_case(setup, bias)
+        printed["agreement_ps"] = abs(worst)
+        extra.append(f"agreement {worst:+.3f} ps at {code}, reduced against whole: "
+                     + ", ".join(f"{c} {agreeing['dcc_line'][c]:.5f} {agreeing['dcc_core'][c]:.5f} ns"
+                                 for c in plan.agreement_codes()))
     else:
         # the passes that the other cases need, measured in this run
         order = {(1, 0), (2, 0)}
@@ -282,9 +312,15 @@ def main():
         figures = {"coarse_step": table[(2, 0)] - table[(1, 0)]}
         printed, extra = {}, [f"coarse_step {figures['coarse_step'] * 1e3:.2f} ps"]
     spent = {"passes": seconds}
+    pulses = {"passes": len(plan.static_timing(setup.corner, plan.pass_codes()).edges) if "passes" in cases
+              else len(order)}
+    if "passes" in cases:
+        spent["agreement"] = spent_agreement
+        pulses["agreement"] = 2 * len(plan.agreement_codes())
 
     if "flight" in cases:
         bad, lost, rows, spent["flight"] = flight_case(setup, bias, table)
+        pulses["flight"] = len(plan.flight_timing({c: v * 1e-9 for c, v in table.items()})[0].edges)
         printed["bad_loads"], printed["lost_pulses"] = bad, lost
         for load, offset, verdict in rows:
             extra.append(f"load {load.old}->{load.new} offset {load.offset * 1e9:+.2f} "
@@ -292,12 +328,17 @@ def main():
                          f"{verdict.labels} {'ok' if verdict.good else verdict.reason}")
     if "tdc" in cases:
         bad, rows, spent["tdc"] = tdc_case(setup, bias, table, figures["coarse_step"])
+        pulses["tdc"] = len(plan.tdc_timing({c: v * 1e-9 for c, v in table.items()},
+                                            figures["coarse_step"] * 1e-9)[0].edges)
         printed["tdc_bad_samples"] = bad
         for sample, position, word, reason in rows:
             where = f"{position * 1e9:.3f}" if position is not None else "-"
             extra.append(f"tdc at {where} ns {word} {reason or 'ok'}")
 
-    extra += [f"seconds {name} {value:.0f}" for name, value in spent.items()]
+    devices = reduced.core_devices(setup.cells())
+    extra.append("devices " + " ".join(f"{name} {count}" for name, count in devices.items()))
+    decks = {"passes": "dcc_line", "agreement": "twin", "flight": "dcc_core", "tdc": "dcc_core"}
+    extra += [f"seconds {name} {value:.0f} pulses {pulses[name]} deck {decks[name]}" for name, value in spent.items()]
     if "passes" in cases:
         write_table(setup.folder / "line_table.txt", setup.corner, table,
                     {k: v for k, v in figures.items() if k != "shortest"}, extra)

@@ -15,8 +15,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import numpy as np                                                       # noqa: E402
 
+from marten import reduced                                               # noqa: E402
 from marten.bench import ROOT, BenchError, Setup                         # noqa: E402
-from marten.deck import EDGE, RESET as CORE_RESET, bias_point, fixture  # noqa: E402
+from marten.deck import (EDGE, RESET as CORE_RESET, bias_point,          # noqa: E402
+                         code_sources, fixture, preset_bias)
+from marten.line_plan import agreement_codes, latch_loads               # noqa: E402
 from marten.waveform import WaveformError, edge_times, read_wrdata      # noqa: E402
 from model import cases                                                  # noqa: E402
 from model.compare import CompareError, compare, parse_trace, settling  # noqa: E402
@@ -149,57 +152,9 @@ def instance(name, cell, ports):
     return f"{name} " + " ".join(nets) + f" {cell}\n"
 
 
-def line_circuit(core, leaves):
-    """dcc_core without the code latch and the divider; codes come from sources.
-
-    The code latch's inputs on a, x and first are estimated loads.
-    """
-    lines = [
-        instance("xpulse", "pulse_gen", subckt_ports(leaves, "pulse_gen")),
-        instance("xsteer", "steer", subckt_ports(leaves, "steer")),
-        instance("xcoarse", "coarse_line", core.coarse_ports),
-        instance("xfine", "fine_line", core.fine_ports),
-        instance("xbias", "bias_ref", subckt_ports(leaves, "bias_ref")),
-        instance("xpfd", "pfd", subckt_ports(leaves, "pfd")),
-        instance("xtoggle", "toggle_flop", subckt_ports(leaves, "toggle_flop")),
-        instance("xout", "out_buffer", subckt_ports(leaves, "out_buffer")),
-        "* code latch inputs, output pin",
-        "clat_a a 0 2f", "clat_x x 0 2f", "clat_first first 0 2f",
-        "rwire clk_out out_far 100", "cwire clk_out 0 20f", "cload out_far 0 300f",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def pwl(points, vdd):
-    out, level = [], None
-    for when, bit in points:
-        value = vdd if bit else 0.0
-        if level is None:
-            out.append(f"0 {value}")
-        elif value != level:
-            out += [f"{when:.5e} {level}", f"{when + EDGE:.5e} {value}"]
-        level = value
-    return " ".join(out)
-
-
-def sources(core, vdd, codes, levels):
-    """Codes and controls from pwl sources through kit buffers.
-
-    codes is [(time, coarse, fine)], levels maps a control to [(time, bit)].
-    """
-    lines = []
-    for bit in range(core.coarse_bits):
-        points = [(when, core.coarse_bits_of(c)[bit]) for when, c, _ in codes]
-        lines.append(f"vs_sel{bit} s_sel{bit} 0 pwl({pwl(points, vdd)})")
-    for bit in range(core.fine_bits):
-        points = [(when, core.fine_bits_of(f)[bit]) for when, _, f in codes]
-        lines.append(f"vs_en{bit} s_en{bit} 0 pwl({pwl(points, vdd)})")
-    for name, points in levels.items():
-        lines.append(f"vs_{name} s_{name} 0 pwl({pwl(points, vdd)})")
-    for name in core.code_nets() + list(levels):
-        target = NETS.get(name, name)
-        lines.append(f"xb_{name} {target} s_{name} vddl 0 sg13g2_buf_1")
-    return "\n".join(lines) + "\n"
+def line_circuit(vdd, bias, core="dcc_line"):
+    """The line's core, from marten.reduced: the reduced core, the whole one, or both side by side."""
+    return reduced.pin_load(fixture(vdd)) + reduced.deck_cores(core, bias, vdd) + preset_bias(vdd, *bias)
 
 
 def clock_edges(vdd, edges):
@@ -259,20 +214,26 @@ def supplies(vdd):
     ]) + "\n"
 
 
-def line_deck(setup, core, leaves, header, bias, codes_to_measure, upper, output):
+def line_deck(setup, header, bias, codes_to_measure, upper, output, core="dcc_line"):
     vdd = setup.vdd
-    edges, windows, codes, levels, stop = line_plan(codes_to_measure, upper)
+    edges, windows, _, levels, stop = line_plan(codes_to_measure, upper)
+    # each code goes in through the code latch while the line is empty, the
+    # first one before the warm-up pulses
+    starts = [edges[0][0]] + [start for _, start, _ in windows[1:]]
+    codes, load_now = latch_loads(starts, [code for code, _, _ in windows])
+    controls = {name: levels[name] for name in ("run", "acquire", "bias_en")}
+    controls.update({"load": [(0.0, 0)], "load_now": load_now})
+    vectors = "v(xdut.m) v(xred.m)" if core == "twin" else "v(clk_in) v(xdut.m) v(xdut.a) v(xdut.x)"
     deck = "\n".join([
         "model bench: pass of the line at a few codes, one input pulse a code",
-        header, setup.cells(), supplies(vdd), clock_edges(vdd, edges),
-        line_circuit(core, leaves), sources(core, vdd, codes, levels),
-        f".ic v(vbn)={bias[0]:.4f} v(vbp)={bias[1] - vdd:.4f}",
+        header, reduced.deck_cells(setup.cells(), core), supplies(vdd), clock_edges(vdd, edges),
+        line_circuit(vdd, bias, core), code_sources(vdd, codes, controls),
         ".option method=trap klu",
         # 40 ps as in the line and loop benches: with 100 ps the trapezoidal
         # steps failed (timestep too small) as x rose at the typical corner
         f".tran 2p {stop:.4e} 0 40p",
         ".control", "run", "rusage time", "set wr_singlescale", "set wr_vecnames",
-        f"wrdata {output} v(clk_in) v(m) v(a) v(x)",
+        f"wrdata {output} {vectors}",
         ".endc", ".end", ""])
     return deck, windows
 
@@ -637,10 +598,11 @@ def measure(setup, profile):
         upper = pass_upper(setup.corner, hotter)
         # the bias starts at its own operating point at each temperature
         bias = bias_point(setup, header_at(header, temp))
-        deck, windows = line_deck(setup, core, leaves, header_at(header, temp), bias,
-                                  codes_to_measure, upper, f"line_{prefix or 'corner'}.txt")
+        deck, windows = line_deck(setup, header_at(header, temp), bias, codes_to_measure, upper,
+                                  f"line_{prefix or 'corner'}.txt")
         setup.run(f"line_{prefix or 'corner'}", deck)
         wave = read_wrdata(setup.folder / f"line_{prefix or 'corner'}.txt")
+        wave = {name.replace("xdut.", ""): trace for name, trace in wave.items()}
         rows, figures = line_figures(wave, setup.vdd, windows)
         values[f"{prefix}rows"] = rows
         for name, value in figures.items():
@@ -648,6 +610,21 @@ def measure(setup, profile):
                 continue
             values[f"{prefix}{name}"] = value
         profile.append((f"line at {temp:g} C", cpu() - started))
+
+    # the reduced core beside the whole one at the corner's temperature
+    started = cpu()
+    bias = bias_point(setup, header)
+    deck, windows = line_deck(setup, header, bias, agreement_codes(), pass_upper(setup.corner, False),
+                              "line_agreement.txt", core="twin")
+    setup.run("line_agreement", deck)
+    try:
+        tables = reduced.twin_passes(read_wrdata(setup.folder / "line_agreement.txt"), setup.vdd, windows)
+        worst, code = reduced.agreement(tables["dcc_line"], tables["dcc_core"])
+    except reduced.ReducedError as error:
+        raise BenchError(f"line agreement: {error}") from error
+    print(f"line_agreement_ps = {abs(worst):.6g}")
+    print(f"model bench: reduced line {worst:+.3f} ps from the whole core at {code}", file=sys.stderr)
+    profile.append(("line agreement, whole core and reduced", cpu() - started))
 
     started = cpu()
     deck, windows = pulse_deck(setup, header, subckt_ports(leaves, "steer"))

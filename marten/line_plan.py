@@ -8,6 +8,7 @@ from marten.core import CORE
 from marten.line import estimate
 
 START = 3.5e-9                     # first input edge of a run, 2 ns after reset release
+STATIC_START = 2.5e-9              # first edge of the passes, 1 ns after reset release
 CODE_LEAD = 0.9e-9                 # code bus set this long before its pulse
 NOW_DELAY = 0.1e-9                 # load_now after the code bus
 # load_now pulse: the code latch takes 0.49 ns from load_now to the fine
@@ -15,6 +16,9 @@ NOW_DELAY = 0.1e-9                 # load_now after the code bus
 # fine codes and the coarse codes above 8 unloaded (line bench, typical)
 NOW_WIDTH = 0.65e-9
 GAP = 0.3e-9                       # idle after a pulse's second pass
+# The passes' pulses are spaced by the upper estimate below, which already
+# leaves a tenth of the pass after the second pass has left x
+STATIC_GAP = 0.1e-9
 MARGIN = 1.1                       # on the upper pass estimates of marten.line
 
 # Pass at code 0 and coarse step of a straight line through every pass that
@@ -102,6 +106,11 @@ def pass_codes(core=CORE):
     return sorted(codes)
 
 
+def agreement_codes(core=CORE):
+    """Codes at which the reduced deck is run against the whole core: both ends."""
+    return [(0, 0), top_code(core)]
+
+
 def top_code(core=CORE):
     return core.units - 1, core.fine_codes - 1
 
@@ -122,6 +131,15 @@ def upper_pass(corner, coarse, fine, core=CORE):
     return LINE_MARGIN * (offset + (coarse + fine / core.fine_codes) * step)
 
 
+def latch_loads(edges, order):
+    """Code bus and load_now placing each code through the code latch, CODE_LEAD before its edge."""
+    codes, now = [], [(0.0, 0)]
+    for edge, (coarse, fine) in zip(edges, order):
+        codes.append((edge - CODE_LEAD, coarse, fine))
+        now += [(edge - CODE_LEAD + NOW_DELAY, 1), (edge - CODE_LEAD + NOW_DELAY + NOW_WIDTH, 0)]
+    return codes, now
+
+
 class Timing(NamedTuple):
     edges: list            # input rising edges
     highs: list            # input high time of each edge
@@ -131,7 +149,7 @@ class Timing(NamedTuple):
     stop: float
 
 
-def static_timing(corner, order, idle=True, start=START, core=CORE):
+def static_timing(corner, order, idle=True, start=STATIC_START, core=CORE):
     """One isolated pulse a code, each code loaded by load_now while the line is empty.
 
     Then run falls, and every coarse code is stepped up and back down at
@@ -139,13 +157,12 @@ def static_timing(corner, order, idle=True, start=START, core=CORE):
     pulse at code 0 follows the fall of run, and the steps start once it has
     left the line.
     """
-    edges, codes, now = [], [], [(0.0, 0)]
+    edges = []
     when = start
     for coarse, fine in order:
-        codes.append((when - CODE_LEAD, coarse, fine))
-        now += [(when - CODE_LEAD + NOW_DELAY, 1), (when - CODE_LEAD + NOW_DELAY + NOW_WIDTH, 0)]
         edges.append(when)
-        when += 2 * upper_pass(corner, coarse, fine, core) + GAP + CODE_LEAD
+        when += 2 * upper_pass(corner, coarse, fine, core) + STATIC_GAP + CODE_LEAD
+    codes, now = latch_loads(edges, order)
     windows = list(zip(edges, edges[1:] + [when]))
     running_end = when
 
@@ -157,14 +174,18 @@ def static_timing(corner, order, idle=True, start=START, core=CORE):
         codes.append((running_end - CODE_LEAD, 0, 0))
         now += [(running_end - CODE_LEAD + NOW_DELAY, 1), (running_end - CODE_LEAD + NOW_DELAY + NOW_WIDTH, 0)]
         edges.append(running_end)
-        idle_start = running_end + 2 * upper_pass(corner, 0, 0, core) + GAP
+        idle_start = running_end + 2 * upper_pass(corner, 0, 0, core) + STATIC_GAP
     # load_now is held high over the whole stepping, so each step reaches the
-    # line as soon as the latch passes it
+    # line as soon as the latch passes it. A pulse made by a step would reach
+    # x within a pass at the longer of its two codes, so the run ends when
+    # the last of those has passed.
+    stop = idle_start
+    previous = 0
     for index, (coarse, fine) in enumerate(steps):
         at = idle_start + index * IDLE_STEP
         codes.append((at, coarse, fine))
-    tail = upper_pass(corner, core.units - 1, 0, core)
-    stop = idle_start + len(steps) * IDLE_STEP + tail
+        stop = max(stop, at + upper_pass(corner, max(coarse, previous), 0, core))
+        previous = coarse
     if steps:
         now += [(idle_start - NOW_DELAY, 1), (stop - NOW_DELAY, 0)]
     windows.append((idle_start - 0.05e-9, stop))
