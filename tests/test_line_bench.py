@@ -286,6 +286,35 @@ def test_static_timing_idle_after_the_run_pulse():
         assert edge - when == pytest.approx(plan.CODE_LEAD)
 
 
+def test_static_timing_tail_covers_every_idle_step():
+    order = [(0, 0), (15, 31)]
+    timing = plan.static_timing("typical", order, core=REV2)
+    idle_start, stop = timing.windows[-1]
+    steps = [(when, code) for when, code, _ in timing.codes if when > idle_start]
+    # a pulse made by the top step (14 to 15) needs a pass at code 15, the last
+    # step (1 to 0) one at code 1
+    top = next(when for when, code in steps if code == 15)
+    assert stop >= top + plan.upper_pass("typical", 15, 0, REV2)
+    assert stop >= steps[-1][0] + plan.upper_pass("typical", 1, 0, REV2)
+    assert stop == pytest.approx(max(top + plan.upper_pass("typical", 15, 0, REV2),
+                                     steps[-1][0] + plan.upper_pass("typical", 1, 0, REV2)))
+    # without the idle steps the run ends with the last pulse's window
+    bare = plan.static_timing("typical", order, idle=False, core=REV2)
+    assert bare.stop == pytest.approx(bare.windows[len(order) - 1][1])
+    assert bare.edges[0] == pytest.approx(plan.STATIC_START)
+
+
+def test_latch_loads_place_each_code_before_its_edge():
+    codes, now = plan.latch_loads([2e-9, 6e-9], [(0, 0), (15, 31)])
+    assert codes == [(pytest.approx(2e-9 - plan.CODE_LEAD), 0, 0), (pytest.approx(6e-9 - plan.CODE_LEAD), 15, 31)]
+    rises = [when for when, bit in now if bit]
+    falls = [when for when, bit in now[1:] if not bit]
+    assert len(rises) == len(falls) == 2
+    for rise, fall, edge in zip(rises, falls, (2e-9, 6e-9)):
+        assert fall - rise == pytest.approx(plan.NOW_WIDTH)
+        assert edge - plan.CODE_LEAD < rise < fall < edge
+
+
 def flop_netlist(bits=39, skip=None):
     lines = [".subckt coarse_line m x pass tdc_clk la lh lb a h b vdd vss"]
     for bit in range(bits):

@@ -81,7 +81,7 @@ def test_missing_block_fails():
         reduced.load_subckt(LEAF_TEXT, reduced.Load("no_such_block", ["x1"]))
 
 
-def test_reduced_core_has_the_core_ports_and_no_output_buffer():
+def test_reduced_core_has_the_core_ports_and_the_loads():
     text = reduced.reduced_cells(LEAF_TEXT)
     ports, body = reduced.subckt(text, "dcc_line")
     assert ports == reduced.subckt(PARENT_TEXT, "dcc_core")[0]
