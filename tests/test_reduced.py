@@ -184,3 +184,40 @@ def test_twin_deck_runs_the_reduced_core_on_its_own_nets():
 def test_pin_load_taken_from_the_fixture():
     fixture = "vdd vdd 0 1.2\nrwire clk_out out_far 100\ncwire clk_out 0 20f\ncload out_far 0 300f\n"
     assert reduced.pin_load(fixture) == "rwire clk_out out_far 100\ncwire clk_out 0 20f\ncload out_far 0 300f\n"
+
+
+# ---------------------------------------------------------------------------
+# Model bench line deck
+# ---------------------------------------------------------------------------
+
+def model_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_model_bench_line_runs_on_the_reduced_deck(tmp_path):
+    from marten.bench import Setup
+    module = model_bench()
+    setup = Setup("typical", tmp_path)
+    upper = module.pass_upper("typical", False)
+    deck, windows = module.line_deck(setup, setup.header(), (0.9, 1.1), [(0, 0), (2, 0)], upper, "line.txt")
+    instances = [line for line in deck.replace("\n+", " ").splitlines() if line.startswith("xdut ")]
+    assert len(instances) == 1 and instances[0].split()[-1] == "dcc_line"
+    assert ".subckt dcc_line" in deck and "xred" not in deck
+    assert "wrdata line.txt v(clk_in) v(xdut.m) v(xdut.a) v(xdut.x)" in deck
+    # the second code goes in by load_now before its window, with the line empty
+    now = next(line for line in deck.splitlines() if line.startswith("v_load_now "))
+    values = [float(word) for word in now.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(values[::2], values[1::2]))
+    rises = [when for (_, before), (when, level) in zip(points, points[1:]) if level > before]
+    falls = [when for (_, before), (when, level) in zip(points, points[1:]) if level < before]
+    assert len(rises) == len(falls) == 2
+    assert [code for code, _, _ in windows] == [(0, 0), (2, 0)]
+    assert windows[0][2] - 0.5e-9 < rises[1] < falls[1] < windows[1][1]
+    twin, _ = module.line_deck(setup, setup.header(), (0.9, 1.1), [(0, 0), (15, 31)], upper, "agree.txt",
+                               core="twin")
+    assert "xred " in twin and "wrdata agree.txt v(xdut.m) v(xred.m)" in twin
+    assert ".ic v(xred.vbn)=0.9000" in twin and ".ic v(xdut.vbn)=0.9000" in twin
