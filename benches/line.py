@@ -316,7 +316,7 @@ def main():
               else len(order)}
     if "passes" in cases:
         spent["agreement"] = spent_agreement
-        pulses["agreement"] = 2 * len(plan.agreement_codes())
+        pulses["agreement"] = len(plan.agreement_codes())
 
     if "flight" in cases:
         bad, lost, rows, spent["flight"] = flight_case(setup, bias, table)
