@@ -416,17 +416,23 @@ table below.
    * - ACQUIRE
      - loads the top coarse code (after reset) or four codes above the kept
        code (on relock) with load_now, raises acquire for one cycle and waits
-       for done for up to eight cycles. Two acquisitions without a pulse, or
-       with too many passes, enter FAIL.
+       for done for up to eight cycles. On leaving standby, load_now and
+       acquire go out on the same edge, because the line is empty there.
+       Two acquisitions without a pulse, or with too many passes, enter
+       FAIL.
    * - SEARCH
      - loads the encoded coarse code with the fine start taken from the
-       encoder's remainder, raises run and searches with steps 8, 4, 2, 1
-       (4 when the coarse code is unchanged on relock), carrying into the
-       coarse code at either end.
+       encoder's remainder on the edge that first sees done, raises run and
+       searches with steps 8, 4, 2, 1, carrying into the coarse code at
+       either end. A relock searches from 4, unless the pulse was found in
+       the wide bin of the return from x (over 24 fine steps), where it
+       keeps 8. Six moves in one direction before lock restart the search,
+       holding a decision after each move.
    * - LOCKED
-     - tracks by one fine step, holding one decision after every move. Six
-       moves in one direction set lock_lost and restart the search with a
-       step of 8.
+     - tracks by one fine step, holding one decision after every move. The
+       third move in one direction is made as a step of 8, sets lock_lost
+       and goes on as an unpaced search from a step of 4, because the
+       dither and drift of a locked loop make at most two moves one way.
    * - STANDBY
      - run low, codes kept, bias on. The codes are kept for relock only if
        they came from LOCKED, and the kept fine code is used only within four
