@@ -11,7 +11,7 @@ VVP      := $(BUILD)/rtl/loop_logic.vvp
 CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all demo check test test-python test-rtl signoff tables rtl line line-full compare loop behav settle-full crossings clean
+.PHONY: all demo check test test-python test-rtl signoff tables rtl line line-full compare compare-down loop behav settle-full crossings clean
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -74,10 +74,13 @@ line:
 # Every fine code at every coarse code, one deck a coarse code
 LINE_FULL := $(BUILD)/line-full
 
-# Model against the whole transistor loop after a 5 % step, one corner; kept
-# out of the sign-off run until it fits the CI time
-compare: rtl
+# Model against the whole transistor loop after a 5 % step, one corner: the
+# sign-off bench's step from 300 to 315 MHz, and the step back outside CI
+compare:
 	$(PYTHON) benches/model.py --compare --corner $(CORNER) --folder $(BUILD)/compare/$(CORNER)
+
+compare-down:
+	$(PYTHON) benches/model.py --compare --down --corner $(CORNER) --folder $(BUILD)/compare-down/$(CORNER)
 
 line-full:
 	mkdir -p $(LINE_FULL)

@@ -16,10 +16,14 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import numpy as np                                                       # noqa: E402
 
 from marten.bench import ROOT, BenchError, Setup                         # noqa: E402
-from marten.deck import EDGE, RESET as CORE_RESET, bias_point, fixture  # noqa: E402
+from marten.calibrate import profile as profile_of                        # noqa: E402
+from marten.core import split_code                                       # noqa: E402
+from marten.deck import (EDGE, RESET as CORE_RESET, bias_point, clock_source,  # noqa: E402
+                         compile_logic, core_instance, fixture, logic_instance, preset_bias)
 from marten.waveform import WaveformError, edge_times, read_wrdata      # noqa: E402
 from model import cases                                                  # noqa: E402
-from model.compare import CompareError, compare, parse_trace, settling  # noqa: E402
+from model.compare import (DECISIONS, PER_DECISION, CompareError, compare,  # noqa: E402
+                           counted_cycles, cycle_pulses, parse_trace, transistor_settling)
 from model.corner import Corner, CornerError                             # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -54,15 +58,16 @@ BURST_DUTIES = (0.25, 0.75)
 BURST_PULSES = 3
 DRIFT = 100.0                                  # degrees
 
-# Compare run: lock at 500 MHz, then the input 5 % slower. The highest
-# frequency has the shortest cycle to simulate and the smallest error in fine
-# steps, and the step down stays inside 300 to 500 MHz.
-COMPARE_FREQUENCY = 500e6
-COMPARE_STEP = -0.05
+# Compare run: the logic in LOCKED at the lock code for 300 MHz, the input at
+# 315 MHz from the first cycle. The 5 % step needs 10 to 19 fine steps at every
+# corner, well past the loss of lock at six moves, so the model and the
+# transistors both take the path through the search (design review, K3).
+COMPARE_STEP = (300e6, 315e6)                  # lock code's input, then the input run
 COMPARE_DUTY = 0.25
-COMPARE_BEFORE = 8                             # input cycles before the step
-COMPARE_MARGIN = (1.25, 16)                    # times the prediction, plus cycles
-COMPARE_TMAX = "20p"
+COMPARE_LIMIT = (1.25, 4)                      # times the model's count, plus input cycles
+COMPARE_LEAD = 6                               # input cycles before the first decision
+COMPARE_TRTOL = 3
+COMPARE_STEPS = 50                             # time steps an input cycle, at least
 TEMP_RANGE = (-40.0, 125.0)
 
 # detector sweep: fb minus ref, one a cycle, in ps; the half picoseconds keep
@@ -460,135 +465,96 @@ def logic_delay(wave, vdd):
 # Compare run: the whole core with the logic, through a frequency step
 # ---------------------------------------------------------------------------
 
-def stepped_clock(vdd, start, before, after, period_before, period_after, duty):
-    """Input clock whose period changes after before cycles, from one pwl source."""
-    points, edges, when = ["0 0"], [], start
-    for index in range(before + after):
-        period = period_before if index < before else period_after
-        high = duty * period
-        points += [f"{when:.6e} 0", f"{when + EDGE:.6e} {vdd}",
-                   f"{when + high:.6e} {vdd}", f"{when + high + EDGE:.6e} 0"]
-        edges.append(when)
-        when += period
-    return (f"vclk clk_src 0 pwl({' '.join(points)})\n"
-            "rclk clk_src clk_drv 100\n"
-            "xclkbuf clk_in clk_drv vddl 0 sg13g2_buf_8\n"
-            "cw_clk clk_in 0 10f\n"), edges, when
-
-
-def core_logic(core_ports, plusargs):
-    """dcc_core with dcc_logic in d_cosim through the loop wrapper.
-
-    The wrapper's ports are clk_div4, rst_n, late, seen, done, tdc_high[6:0]
-    and tdc_low[31:0] in, coarse[15:0], fine[15:0], load, load_now, acquire,
-    run and bias_en out; vectors go most significant bit first.
-    """
-    coarse = [p for p in core_ports if p.startswith("coarse")]
-    fine = [p for p in core_ports if p.startswith("fine")]
-    tdc = [p for p in core_ports if p.startswith("tdc")]
-    if (len(coarse), len(fine), len(tdc)) != (16, 16, 39):
-        raise BenchError(f"dcc_core has {len(coarse)} coarse, {len(fine)} fine and {len(tdc)} TDC ports, "
-                         "the revision-2 core has 16, 16 and 39")
-    controls = ["load", "load_now", "acquire", "run", "bias_en"]
-    outputs = [f"coarse{i}" for i in reversed(range(16))] + [f"fine{i}" for i in reversed(range(16))] + controls
-    inputs = ["clk_div4", "rst_n", "late", "seen", "done"] + [f"tdc{i}" for i in reversed(range(39))]
-    nets = {port: port for port in core_ports}
-    nets.update({name: f"k_{name}" for name in outputs})
-    nets["vss"] = "0"
-    lines = ["xdut " + " ".join(nets[p] for p in core_ports) + " dcc_core",
-             f"aadc [{' '.join(inputs)}] [{' '.join('d_' + n for n in inputs)}] to_logic",
-             f"alogic [{' '.join('d_' + n for n in inputs)}] [{' '.join('q_' + n for n in outputs)}] logic",
-             f"adac [{' '.join('q_' + n for n in outputs)}] [{' '.join('l_' + n for n in outputs)}] to_block"]
-    lines += [f"xb_{name} k_{name} l_{name} vddl 0 sg13g2_buf_1" for name in outputs]
-    vvp = ROOT / "build" / "rtl" / "loop_logic.vvp"
-    extra = "".join(f', "{arg}"' for arg in plusargs)
-    lines.append(f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"{extra}]')
-    return "\n".join(lines) + "\n"
-
-
-def compare_deck(setup, core_ports, bias, code, before, after):
+def compare_deck(setup, bias, vvp, code, fin, cycles, numerics):
+    """Whole core with the logic in d_cosim, preset in LOCKED at code, input at fin."""
     vdd = setup.vdd
-    period_before = 1 / COMPARE_FREQUENCY
-    period_after = 1 / (COMPARE_FREQUENCY * (1 + COMPARE_STEP))
-    start = CORE_RESET + 0.5 * period_before
-    clock, edges, stop = stepped_clock(vdd, start, before, after, period_before, period_after, COMPARE_DUTY)
-    plusargs = [f"+preset_coarse={code // 32}", f"+preset_fine={code % 32}", "+preset_locked=1",
-                "+trace_logic=1"]
-    deck = "\n".join([
-        "compare bench: whole core from lock through a 5 percent input frequency step",
-        setup.header(), setup.cells(), fixture(vdd), clock,
-        core_logic(core_ports, plusargs),
-        f".ic v(xdut.vbn)={bias[0]:.4f} v(xdut.vbp)={bias[1] - vdd:.4f}",
+    coarse, fine = split_code(code)
+    plusargs = [f"+preset_coarse={coarse}", f"+preset_fine={fine}", "+preset_locked=1", "+trace_logic=1"]
+    logic, _ = logic_instance(vvp.name, plusargs)
+    trtol, steps = numerics
+    stop = CORE_RESET + (COMPARE_LEAD + cycles + 0.5) / fin
+    return "\n".join([
+        "compare bench: whole core from a lock code, the input at another frequency",
+        setup.header(), setup.cells(), fixture(vdd),
+        clock_source(vdd, fin, COMPARE_DUTY, CORE_RESET),
+        core_instance(), logic, preset_bias(vdd, *bias),
         ".option method=trap klu",
-        f".tran 2p {stop:.4e} 0 {COMPARE_TMAX}",
-        ".control", "run", "rusage time", "set wr_singlescale", "set wr_vecnames",
-        "wrdata compare.txt v(clk_in) v(xdut.q) v(clk_div4)",
+        f".tran 2p {stop:.4e} 0 {1e12 / (steps * fin):.0f}p",
+        ".control", f"set xtrtol={trtol:g}", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+        "wrdata compare.txt v(clk_in) v(xdut.m) v(clk_out) v(clk_div4)",
         ".endc", ".end", ""])
-    return deck, edges[before], stop
 
 
-def transistor_step(setup, corner, code, before, after):
-    """Lock cycles after the step and the final code of the transistor run."""
-    core_ports = subckt_ports((ROOT / "analog" / "dcc_core.sp").read_text(), "dcc_core")
-    vvp = ROOT / "build" / "rtl" / "loop_logic.vvp"
-    if not vvp.is_file():
-        raise BenchError(f"{vvp} is not built (make rtl)")
-    bias = bias_point(setup, setup.header())
-    deck, step_at, stop = compare_deck(setup, core_ports, bias, code, before, after)
-    text = setup.run("compare", deck)
-    wave = read_wrdata(setup.folder / "compare.txt")
-    return step_figures(text, wave, setup.vdd, step_at, 2 * corner.fine_step_s)
-
-
-def step_figures(text, wave, vdd, step_at, band):
-    """Lock cycles after the step and final code from the run's log and waveform."""
+def step_figures(text, wave, vdd, fin, start_code, cycles, band, fine_step):
+    """Lock count, final code and first move of the transistor run, from its log and waveform."""
     records = parse_trace(text)
     t, half = wave["time"], vdd / 2
-    clk = edge_times(t, wave["v(clk_in)"], half, "rise", CORE_RESET)
-    rises = edge_times(t, wave["v(xdut.q)"], half, "rise", CORE_RESET)
-    falls = edge_times(t, wave["v(xdut.q)"], half, "fall", CORE_RESET)
+    clock = edge_times(t, wave["v(clk_in)"], half, "rise", CORE_RESET)
+    m = edge_times(t, wave["v(xdut.m)"], half, "rise", CORE_RESET)
+    out = edge_times(t, wave["v(clk_out)"], half, "rise", CORE_RESET)
     logic = edge_times(t, wave["v(clk_div4)"], half, "rise")
-
-    # one output pulse an input cycle from the step on, the last cycle left
-    # out as it may be cut
-    cycle_starts, highs = [], []
-    period_after = 1 / (COMPARE_FREQUENCY * (1 + COMPARE_STEP))
-    for index, edge in enumerate(clk[:-1]):
-        if edge < step_at - 0.01 * period_after:
-            continue
-        rise = rises[(rises > edge) & (rises < clk[index + 1])]
-        if rise.size != 1:
-            raise BenchError(f"input cycle at {edge * 1e9:.2f} ns has {rise.size} output pulses")
-        fall = falls[falls > rise[0]]
-        if not fall.size:
-            raise BenchError(f"output pulse at {rise[0] * 1e9:.2f} ns does not end")
-        cycle_starts.append(edge)
-        highs.append(fall[0] - rise[0])
-    cycles, final = settling(records, logic, cycle_starts, highs, period_after, step_at, band)
-    return {"transistor_cycles": cycles, "transistor_code": final, "records": len(records)}
+    passes, outputs = cycle_pulses(clock, m, out)
+    return transistor_settling(records, logic, clock, passes, outputs, 1 / fin, band, fine_step,
+                               start_code, cycles)
 
 
-def compare_run(setup, corner, profile):
+def run_length(model_cycles):
+    """Count limit of the transistor run, and its input cycles with the confirming decisions."""
+    scale, extra = COMPARE_LIMIT
+    limit = math.ceil(scale * model_cycles) + extra
+    return limit, limit + DECISIONS * PER_DECISION
+
+
+def compare_run(setup, corner, profile, args):
+    """Model and whole transistor loop through the same step; figures and notes."""
+    before, after = reversed(COMPARE_STEP) if args.down else COMPARE_STEP
     started = cpu()
-    predicted = cases.step_prediction(corner, COMPARE_FREQUENCY, COMPARE_STEP, COMPARE_DUTY, COMPARE_BEFORE)
-    if predicted["model_cycles"] is None:
-        raise BenchError("the model does not settle after the step, so the run has no length")
-    scale, extra = COMPARE_MARGIN
-    after = math.ceil(scale * predicted["model_cycles"]) + extra
+    predicted = cases.step_prediction(corner, before, after, COMPARE_DUTY)
+    model_cycles = predicted["model_cycles"]
+    if model_cycles is None:
+        raise BenchError("the model does not lock after the step, so the run has no length")
+    limit, cycles = run_length(model_cycles)
+    cycles = args.cycles or cycles
     profile.append(("compare model", cpu() - started))
 
+    # transistors, the logic built in the run folder
     started = cpu()
-    measured = transistor_step(setup, corner, predicted["start_code"], COMPARE_BEFORE, after)
-    profile.append((f"compare transistors, {COMPARE_BEFORE + after} cycles", cpu() - started))
-    result = {"start_code": predicted["start_code"], "model_cycles": predicted["model_cycles"],
-              "model_code": predicted["model_code"], "run_cycles": after,
-              "transistor_code": measured["transistor_code"]}
-    if measured["transistor_cycles"] is not None:
-        result["transistor_cycles"] = measured["transistor_cycles"]
-    result.update(compare({"cycles": predicted["model_cycles"], "code": predicted["model_code"]},
-                          {"cycles": measured["transistor_cycles"], "code": measured["transistor_code"]},
-                          predicted["start_code"]))
-    return result
+    numerics = (args.trtol, args.steps)
+    bias = bias_point(setup)
+    vvp = compile_logic(setup.folder)
+    deck = compare_deck(setup, bias, vvp, predicted["start_code"], after, cycles, numerics)
+    log = setup.run("compare", deck)
+    wave = read_wrdata(setup.folder / "compare.txt")
+    measured = step_figures(log, wave, setup.vdd, after, predicted["start_code"], cycles,
+                            predicted["band_s"], predicted["fine_step_s"])
+    used = profile_of(log)
+    profile.append((f"compare transistors, {cycles} cycles", cpu() - started))
+
+    # A lock later than the run can confirm counts past the limit, so that it
+    # fails the row with a figure rather than without one.
+    counted = counted_cycles(measured["cycles"], cycles, limit)
+    figures = compare({"cycles": model_cycles, "code": predicted["model_code"]},
+                      {"cycles": counted, "code": measured["code"]}, predicted["start_code"])
+    figures["first_move_right"] = measured["first_move_right"]
+
+    model_move = predicted["model_first_move"]
+    notes = [
+        f"step {before / 1e6:.0f} to {after / 1e6:.0f} MHz  duty {COMPARE_DUTY}  start_code "
+        f"{predicted['start_code']} {split_code(predicted['start_code'])}  band_ps {predicted['band_s'] * 1e12:.2f}",
+        f"model  cycles {model_cycles}  final_code {predicted['model_code']:.2f}  "
+        f"error_start_ps {predicted['model_error_start_s'] * 1e12:.1f}  first_move "
+        f"{'none' if model_move is None else f'cycle {model_move[0]} sign {model_move[1]:+d}'}",
+        f"transistor  cycles {measured['cycles'] if measured['cycles'] is not None else 'not locked'}  "
+        f"counted {counted}  limit {limit}  run_cycles {cycles}{'  shortened by --cycles' if args.cycles else ''}  "
+        f"final_code {measured['code']:.2f}",
+        f"transistor  first_move_edge {measured['first_move_edge']}  error_before_ps "
+        f"{measured['error_before_s'] * 1e12:.1f}  first_move_right {measured['first_move_right']}  "
+        f"missing {measured['missing']}  doubled {measured['doubled']}  cycles_without_pass {measured['no_pass']}",
+        f"numerics  xtrtol {args.trtol:g}  steps_a_cycle {args.steps}  transient_s "
+        f"{used.get('transient_s', math.nan):.1f}  points {used.get('points', math.nan):.0f}  "
+        f"iterations {used.get('iterations', math.nan):.0f}  rejected {used.get('rejected', math.nan):.0f}",
+    ]
+    return figures, notes
 
 
 # ---------------------------------------------------------------------------
@@ -679,42 +645,58 @@ def main():
     parser = argparse.ArgumentParser(description="model bench")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--folder", default=None)
-    parser.add_argument("--measured", default=None, help="reuse a measured file, no simulation")
+    parser.add_argument("--measured", default=None, help="reuse a measured file, no block simulation")
     parser.add_argument("--compare", action="store_true",
                         help="compare bench: then the whole core through a 5 %% step, against the model")
+    parser.add_argument("--down", action="store_true", help="compare the step from 315 to 300 MHz")
+    parser.add_argument("--trtol", type=float, default=COMPARE_TRTOL, help="xtrtol of the compare run")
+    parser.add_argument("--steps", type=int, default=COMPARE_STEPS,
+                        help="time steps an input cycle, at least, in the compare run")
+    parser.add_argument("--cycles", type=int, default=None,
+                        help="input cycles of the compare run in place of the model's count, for trials")
     args = parser.parse_args()
 
     profile = []
     started = cpu()
-    compared = None
+    compared, notes = None, []
     try:
         if args.measured:
             path = pathlib.Path(args.measured)
             folder = path.parent
             if args.compare:
-                raise BenchError("the compare run needs the corner's simulations, not a measured file")
+                setup = Setup(args.corner, args.folder or folder)
+                folder = setup.folder
+                notes.append(f"blocks from {path}, not measured in this run")
         else:
             setup = Setup(args.corner, args.folder)
             folder = setup.folder
             path = folder / "model_measured.txt"
             write_measured(path, measure(setup, profile))
         corner = Corner.from_file(path)
-        model_started = cpu()
-        result = cases.all_cases(corner)
-        profile.append(("model", cpu() - model_started))
         if args.compare:
-            compared = compare_run(setup, corner, profile)
+            compared, run_notes = compare_run(setup, corner, profile, args)
+            notes += run_notes
+        else:
+            model_started = cpu()
+            result = cases.all_cases(corner)
+            profile.append(("model", cpu() - model_started))
     except (BenchError, WaveformError, CornerError, CompareError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         write_profile(folder if "folder" in locals() else None, profile, started, args)
         sys.exit(1)
 
     write_profile(folder, profile, started, args)
+    if args.compare:
+        notes.append(f"cpu_s {cpu() - started:.1f} (this script and its ngspice runs)")
+        (folder / "compare_notes.txt").write_text("\n".join(notes) + "\n")
+        for line in notes:
+            print(f"compare: {line}", file=sys.stderr)
+        for name, value in compared.items():
+            print(f"{name} = {value:.6g}")
+        return
     for name, value in corner.figures().items():
         print(f"{name} = {value:.6g}")
     for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    for name, value in (compared or {}).items():
         print(f"{name} = {value:.6g}")
     missing = [name for name in cases.ROWS if name not in result]
     if missing:

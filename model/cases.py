@@ -120,30 +120,29 @@ def top_pass_rows(corner):
     return {"s3_lock_cycles": worst, "s3_period_ns": length * 1e9}
 
 
-def step_prediction(corner, frequency, step=-0.05, duty=0.25, before=8, after=CYCLES):
-    """Model side of the compare bench: from lock at frequency, a step of the input.
+def step_prediction(corner, frequency_before, frequency_after, duty=0.25, cycles=CYCLES):
+    """Model side of the compare bench: from lock at one frequency, the input at another.
 
-    The logic starts in LOCKED at the lock code, as the transistor run does,
-    sees before input cycles at frequency and then the step. Returns the
-    start code, the input cycles from the step to lock, and the final code
-    (the mean over the last four logic cycles).
+    The logic starts in LOCKED at the code whose pass is nearest half the
+    period before the step, and the input runs at the frequency after it
+    from the first cycle, as in the transistor run. The count is the
+    compare's own (model.compare.lock_cycles), and the final code is the
+    line's mean over the last four logic cycles.
     """
+    from model.compare import FINAL_CYCLES, PER_DECISION, first_move, lock_cycles
+
     plant = corner.plant(duty)
-    code = nearest_code(plant.line, 1 / frequency)
-    periods = np.concatenate((np.full(before, 1 / frequency), np.full(after, 1 / (frequency * (1 + step)))))
+    code = nearest_code(plant.line, 1 / frequency_before)
+    periods = np.full(cycles, 1 / frequency_after)
     run = Loop(plant, corner.encoder(0), corner.timing()).run(
         periods, logic=locked_logic(corner.encoder(0), code), code_in_line=code, start=PRESET)
     band = LOCK_BAND_STEPS * plant.line.fine_step_s() * (1 + 1e-9)
-    cycles = lock_count(run.errors_s[before:], run.locked[before:], band)
-    return {"start_code": code, "model_cycles": cycles,
-            "model_code": float(np.mean(run.codes[-16:]))}
-
-
-def percent_error(model, transistor):
-    """|model - transistor| in percent of the transistor figure."""
-    if not (np.isfinite(model) and np.isfinite(transistor)) or transistor <= 0:
-        raise ValueError(f"no error of {model!r} against {transistor!r}")
-    return 100.0 * abs(model - transistor) / transistor
+    moved = first_move(run.codes, code)
+    return {"start_code": code, "band_s": band, "fine_step_s": plant.line.fine_step_s(),
+            "model_cycles": lock_cycles(run.errors_s, run.locked, band),
+            "model_code": float(np.mean(run.codes[-FINAL_CYCLES * PER_DECISION:])),
+            "model_error_start_s": run.errors_s[0],
+            "model_first_move": (moved[0], moved[1]) if moved else None}
 
 
 def all_cases(corner):

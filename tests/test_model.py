@@ -2,6 +2,7 @@
 # test_model.py  short tests of the loop model and the model bench
 # ---------------------------------------------------------------------------
 import importlib.util
+import math
 import sys
 from pathlib import Path
 
@@ -191,7 +192,7 @@ def test_lock_rows_take_the_worst(tmp_path, monkeypatch, counts):
 
 
 def test_percent_error_against_transistors():
-    from model.cases import percent_error
+    from model.compare import percent_error
     assert percent_error(48, 40) == pytest.approx(20.0)
     assert percent_error(40, 48) == pytest.approx(100 * 8 / 48)
     with pytest.raises(ValueError):
@@ -423,46 +424,119 @@ def test_trace_refuses_damage(damage):
         parse_trace(damage(TRACE))
 
 
-def settle_case(errors_steps, locked_edges, step=5 * PS, period=2 * NS, first=4):
-    """A run of input cycles with known pass errors and a lock flag a logic edge."""
-    edges = np.arange(len(errors_steps)) * period
-    highs = period / 2 + np.asarray(errors_steps) * step
-    logic = edges[::4] + 0.3 * NS
-    records = [{"cycle": k + 1, "locked": flag, "code": 200 + k, "state": "LOCKED", "load": False}
-               for k, flag in enumerate(locked_edges)]
-    return records, logic[:len(records)], edges, highs, period, first * period, 2 * step
+# A transistor run of the compare: input cycles of PERIOD_STEP, logic edge k
+# 0.3 ns into cycle 1 + 4k, record 0 the preset, so cycle 0 of the count is
+# cycle 5. The pass errors are in fine steps of 5 ps, the band two steps.
+PERIOD_STEP = 3.2 * NS
+FINE = 5 * PS
+BEFORE = [14] * 5
+AFTER = [14, 14, 14, 14, 12, 12, 10, 10, 8, 6, 4, 3, 1, 1, 0, 0,
+         -1, 0, 1, 0, 0, 0, 1, 0, 0, 0, 0, 0]
+STEP_CODES = [200, 199, 199, 198, 190, 186, 187, 186, 187]
+FLAGS = [True, True, False, False, True, True, True, True, True]
+
+
+def settle_case(errors=None, codes=None, flags=None, cycles=len(AFTER)):
+    errors = BEFORE + AFTER if errors is None else errors
+    edges = np.arange(len(errors) + 1) * PERIOD_STEP
+    passes = [PERIOD_STEP / 2 + e * FINE if e is not None else None for e in errors]
+    logic = edges[1::4] + 0.3 * NS
+    codes = STEP_CODES if codes is None else codes
+    flags = FLAGS if flags is None else flags
+    records = [{"cycle": k + 1, "state": "LOCKED" if f else "SEARCH", "locked": f, "code": c, "load": False}
+               for k, (c, f) in enumerate(zip(codes, flags))]
+    return dict(records=records, logic_edges_s=logic[:len(records)], input_edges_s=edges, passes=passes,
+                outputs=[1] * len(passes), period_s=PERIOD_STEP, band_s=2 * FINE, fine_step_s=FINE,
+                start_code=200, cycles=cycles)
+
+
+def test_lock_cycles_needs_four_confirming_decisions():
+    from model.compare import lock_cycles
+    errors = [9, 7, 5] + [0] * 16
+    assert lock_cycles(errors, [True] * 19, 2) == 3
+    assert lock_cycles(errors[:-1], [True] * 18, 2) is None        # 15 cycles after the lock
+    assert lock_cycles(errors, [True] * 4 + [False] + [True] * 14, 2) is None
+    assert lock_cycles([0] * 20, [False] * 20, 2) is None
+
+
+def test_cycle_pulses_known_answer():
+    from model.compare import cycle_pulses
+    edges = [0.0, 3.0, 6.0, 9.0, 12.0]
+    m = [0.3, 1.9, 3.3, 6.3, 7.8, 8.0, 8.5, 9.3, 10.9]
+    out = [0.5, 3.5, 3.6, 9.5]
+    passes, outputs = cycle_pulses(edges, m, out)
+    assert passes[0] == pytest.approx(1.6) and passes[3] == pytest.approx(1.6)
+    assert passes[1] is None and passes[2] is None          # one rise, then four
+    assert outputs == [1, 2, 0, 1]
+
+
+@pytest.mark.parametrize("damage", [
+    lambda e, m, o: (e, m[::-1], o),
+    lambda e, m, o: (e, m, [o[0], float("nan")]),
+    lambda e, m, o: ([0.0], m, o),
+])
+def test_cycle_pulses_refuse_garbled_edges(damage):
+    from model.compare import CompareError, cycle_pulses
+    with pytest.raises(CompareError):
+        cycle_pulses(*damage([0.0, 3.0, 6.0], [0.3, 1.9, 3.3, 4.9], [0.5, 3.5]))
 
 
 def test_settling_known_answer():
-    from model.compare import settling
-    errors = [0] * 4 + [9, 7, 5, 3, 3, 3, 1, 1, 1, 0, -1, 0, 1, 0, -1, 0]
-    locked = [True, False, False, True, True]
-    cycles, code = settling(*settle_case(errors, locked))
-    assert cycles == 6                        # error within 2 steps from input cycle 10
-    assert code == np.mean([201, 202, 203, 204])
+    from model.compare import transistor_settling
+    result = transistor_settling(**settle_case())
+    assert result["origin"] == 5
+    assert result["cycles"] == 12                  # within two steps from cycle 12, locked from 12
+    assert result["code"] == pytest.approx(np.mean([190, 186, 187, 186]))
+    assert result["first_move_right"] == 1 and result["first_move_edge"] == 1
+    assert result["error_before_s"] == pytest.approx(14 * FINE)
+    assert (result["missing"], result["doubled"], result["no_pass"]) == (0, 0, 0)
 
 
-def test_settling_needs_a_held_lock_flag():
-    from model.compare import settling
-    errors = [0] * 4 + [1] * 16
-    assert settling(*settle_case(errors, [True, True, True, True, False]))[0] is None
+def test_settling_first_move_the_wrong_way():
+    from model.compare import transistor_settling
+    wrong = transistor_settling(**settle_case(codes=[200, 201] + STEP_CODES[2:]))
+    assert wrong["first_move_right"] == 0
+    short = transistor_settling(**settle_case(errors=[-14] * 6 + AFTER[1:]))
+    assert short["first_move_right"] == 0          # the line was short, and the code went down
+    tiny = transistor_settling(**settle_case(errors=[0.5] * 9 + AFTER[4:]))
+    assert tiny["first_move_right"] == 0           # half a step before the move judges no sign
+    still = transistor_settling(**settle_case(codes=[200] * 9))
+    assert still["first_move_right"] == 0 and still["first_move_edge"] is None
 
 
-def test_settling_refuses_short_or_garbled_runs():
-    from model.compare import CompareError, settling
-    args = list(settle_case([0] * 20, [True] * 5))
-    bad = list(args)
-    bad[3] = bad[3][:-1]                       # a high time missing
+def test_settling_late_lock_has_no_count():
+    from model.compare import transistor_settling
+    late = transistor_settling(**settle_case(flags=FLAGS[:4] + [False, True, True, True, True]))
+    assert late["cycles"] is None                  # locked for three decisions only
+    drop = transistor_settling(**settle_case(errors=BEFORE + AFTER[:-3] + [4, 0, 0]))
+    assert drop["cycles"] is None
+
+
+def test_settling_counts_lost_and_doubled_pulses():
+    from model.compare import transistor_settling
+    case = settle_case()
+    case["outputs"] = [1] * 9 + [0, 2, 3] + [1] * 21
+    case["passes"][12] = None
+    result = transistor_settling(**case)
+    assert (result["missing"], result["doubled"], result["no_pass"]) == (1, 2, 1)
+    assert result["cycles"] == 12
+
+
+@pytest.mark.parametrize("damage", [
+    lambda c: c.update(records=[dict(c["records"][0], code=199)] + c["records"][1:]),
+    lambda c: c.update(records=[dict(c["records"][0], state="SEARCH")] + c["records"][1:]),
+    lambda c: c.update(records=c["records"][:6]),
+    lambda c: c.update(cycles=40),
+    lambda c: c.update(passes=c["passes"][:-1]),
+    lambda c: c.update(passes=c["passes"][:7] + [float("nan")] + c["passes"][8:]),
+    lambda c: c.update(band_s=0.0),
+])
+def test_settling_refuses_garbled_runs(damage):
+    from model.compare import CompareError, transistor_settling
+    case = settle_case()
+    damage(case)
     with pytest.raises(CompareError):
-        settling(*bad)
-    bad = list(args)
-    bad[0] = bad[0][:2]                        # trace ends early
-    with pytest.raises(CompareError):
-        settling(*bad)
-    bad = list(args)
-    bad[3] = np.where(np.arange(20) == 7, np.nan, bad[3])
-    with pytest.raises(CompareError):
-        settling(*bad)
+        transistor_settling(**case)
 
 
 def test_compare_known_answer_both_orders():
@@ -474,6 +548,8 @@ def test_compare_known_answer_both_orders():
     other = compare({"cycles": 40, "code": 210.0}, {"cycles": 44, "code": 209.0}, 200)
     assert other["cycles_error_pct"] == pytest.approx(100 * 4 / 44)
     assert other["code_error_pct"] == pytest.approx(100 / 9)
+    down = compare({"cycles": 40, "code": 191.0}, {"cycles": 40, "code": 190.0}, 200)
+    assert down["code_error_pct"] == pytest.approx(10.0)
 
 
 def test_compare_refuses_unlocked_runs():
@@ -484,50 +560,72 @@ def test_compare_refuses_unlocked_runs():
         compare({"cycles": 40, "code": 209.0}, {"cycles": 40, "code": 200.0}, 200)
 
 
-def step_wave(module, errors_steps, step=5 * PS, vdd=1.2, drop=None):
-    """Input, toggle-flop output and clk_div4 around a step, with known high times."""
-    period = 1 / (module.COMPARE_FREQUENCY * (1 + module.COMPARE_STEP))
-    start = module.CORE_RESET + 1 * NS
-    edges = start + period * np.arange(len(errors_steps) + 1)
-    times, clk, q, div = [], [], [], []
-    rises, falls = [], []
-    for n, edge in enumerate(edges[:-1]):
-        if n == drop:
-            continue
-        rises.append(edge + 0.4 * NS)
-        falls.append(edge + 0.4 * NS + period / 2 + errors_steps[n] * step)
-    grid = np.arange(module.CORE_RESET, edges[-1] + period, 2 * PS)
-    clk = np.zeros_like(grid)
-    for edge in edges:
-        clk[(grid >= edge) & (grid < edge + period / 2)] = vdd
-    q = np.zeros_like(grid)
-    for rise, fall in zip(rises, falls):
-        q[(grid >= rise) & (grid < fall)] = vdd
-    div = np.zeros_like(grid)
-    for edge in edges[::4]:
-        div[(grid >= edge + 0.15 * NS) & (grid < edge + 0.15 * NS + 2 * period)] = vdd
-    wave = {"time": grid, "v(clk_in)": clk, "v(xdut.q)": q, "v(clk_div4)": div}
-    logic_edges = len(edges[::4])
-    return wave, edges[0], logic_edges
+@pytest.mark.parametrize("model_cycles", [5, 30, 100, 400])
+def test_unconfirmed_lock_is_counted_past_the_limit(model_cycles):
+    from model.compare import compare, counted_cycles
+    module = bench()
+    limit, cycles = module.run_length(model_cycles)
+    for run in (cycles, limit - 10):
+        late = counted_cycles(None, run, limit)
+        error = compare({"cycles": model_cycles, "code": 190.0}, {"cycles": late, "code": 190.0}, 200)
+        assert error["cycles_error_pct"] > 20
+    assert counted_cycles(37, cycles, limit) == 37
+    at_limit = compare({"cycles": model_cycles, "code": 190.0},
+                       {"cycles": math.floor(1.25 * model_cycles), "code": 190.0}, 200)
+    assert at_limit["cycles_error_pct"] <= 20
+
+
+def step_wave(case, vdd=1.2, entry=0.3 * NS, drop=None):
+    """clk_in, m, clk_out and clk_div4 of a settle_case, from the bench's reset on."""
+    module = bench()
+    shift = module.CORE_RESET + 1 * NS
+    edges = case["input_edges_s"] + shift
+    grid = np.arange(module.CORE_RESET, edges[-1] + PERIOD_STEP, 2 * PS)
+    waves = {name: np.zeros_like(grid) for name in ("v(clk_in)", "v(xdut.m)", "v(clk_out)", "v(clk_div4)")}
+
+    def pulse(name, begin, width):
+        waves[name][(grid >= begin) & (grid < begin + width)] = vdd
+
+    for n, edge in enumerate(edges):
+        pulse("v(clk_in)", edge, 0.25 * PERIOD_STEP)
+        if n < len(case["passes"]) and n != drop:
+            pulse("v(xdut.m)", edge + entry, 0.2 * NS)
+            pulse("v(xdut.m)", edge + entry + case["passes"][n], 0.2 * NS)
+            pulse("v(clk_out)", edge + 0.6 * NS, case["passes"][n])
+    for edge in case["logic_edges_s"] + shift:
+        pulse("v(clk_div4)", edge, 2 * PERIOD_STEP)
+    waves["time"] = grid
+    text = "ngspice 12%" + "\n".join(
+        f"loop_logic: cycle {r['cycle']} state {r['state']} locked {int(r['locked'])} "
+        f"coarse {r['code'] // 32} fine {r['code'] % 32} load 0" for r in case["records"])
+    return module, waves, text
 
 
 def test_step_figures_known_answer():
-    module = bench()
-    errors = [6, 6, 6, 6, 5, 5, 3, 3, 1, 1, 1, 1, 0, 0, -1, -1, 0, 0, 1, 1]
-    wave, step_at, logic_edges = step_wave(module, errors)
-    flags = [1, 0, 0, 1, 1, 1]
-    text = "\n".join(f"loop_logic: cycle {k + 1} state {'LOCKED' if f else 'SEARCH'} locked {f} "
-                     f"coarse 4 fine {10 + k} load 0" for k, f in zip(range(logic_edges), flags))
-    result = module.step_figures(text, wave, 1.2, step_at, 10 * PS)
-    assert result["transistor_cycles"] == 8
-    assert result["transistor_code"] == pytest.approx(128 + np.mean([12, 13, 14, 15]))
+    case = settle_case()
+    module, wave, text = step_wave(case)
+    result = module.step_figures(text, wave, 1.2, 1 / PERIOD_STEP, 200, len(AFTER), 2 * FINE, FINE)
+    assert result["cycles"] == 12 and result["first_move_right"] == 1
+    assert result["code"] == pytest.approx(np.mean([190, 186, 187, 186]))
 
 
-def test_step_figures_missing_pulse_fails():
-    module = bench()
-    errors = [0] * 20
-    wave, step_at, logic_edges = step_wave(module, errors, drop=9)
-    text = "\n".join(f"loop_logic: cycle {k + 1} state LOCKED locked 1 coarse 4 fine 10 load 0"
-                     for k in range(logic_edges))
-    with pytest.raises(module.BenchError):
-        module.step_figures(text, wave, 1.2, step_at, 10 * PS)
+def test_step_figures_count_a_lost_pulse():
+    case = settle_case()
+    module, wave, text = step_wave(case, drop=12)
+    result = module.step_figures(text, wave, 1.2, 1 / PERIOD_STEP, 200, len(AFTER), 2 * FINE, FINE)
+    assert (result["missing"], result["no_pass"], result["cycles"]) == (1, 1, 12)
+    module, wave, text = step_wave(case, drop=22)
+    result = module.step_figures(text, wave, 1.2, 1 / PERIOD_STEP, 200, len(AFTER), 2 * FINE, FINE)
+    assert (result["missing"], result["no_pass"], result["cycles"]) == (1, 1, None)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("coarse 6 fine 6", "coarse 6 fine ?"),
+    lambda text: text.replace("loop_logic", "other"),
+    lambda text: text.replace("cycle 4 ", "cycle 7 "),
+])
+def test_step_figures_refuse_a_garbled_trace(damage):
+    case = settle_case()
+    module, wave, text = step_wave(case)
+    with pytest.raises(module.CompareError):
+        module.step_figures(damage(text), wave, 1.2, 1 / PERIOD_STEP, 200, len(AFTER), 2 * FINE, FINE)
