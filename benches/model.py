@@ -485,6 +485,18 @@ def compare_deck(setup, bias, vvp, code, fin, cycles, numerics):
         ".endc", ".end", ""])
 
 
+def transistor_step(setup, predicted, fin, cycles, numerics):
+    """The transistor run, the logic built in the run folder; its figures and ngspice's profile."""
+    bias = bias_point(setup)
+    vvp = compile_logic(setup.folder)
+    deck = compare_deck(setup, bias, vvp, predicted["start_code"], fin, cycles, numerics)
+    log = setup.run("compare", deck)
+    wave = read_wrdata(setup.folder / "compare.txt")
+    measured = step_figures(log, wave, setup.vdd, fin, predicted["start_code"], cycles,
+                            predicted["band_s"], predicted["fine_step_s"])
+    return measured, profile_of(log)
+
+
 def step_figures(text, wave, vdd, fin, start_code, cycles, band, fine_step):
     """Lock count, final code and first move of the transistor run, from its log and waveform."""
     records = parse_trace(text)
@@ -517,17 +529,8 @@ def compare_run(setup, corner, profile, args):
     cycles = args.cycles or cycles
     profile.append(("compare model", cpu() - started))
 
-    # transistors, the logic built in the run folder
     started = cpu()
-    numerics = (args.trtol, args.steps)
-    bias = bias_point(setup)
-    vvp = compile_logic(setup.folder)
-    deck = compare_deck(setup, bias, vvp, predicted["start_code"], after, cycles, numerics)
-    log = setup.run("compare", deck)
-    wave = read_wrdata(setup.folder / "compare.txt")
-    measured = step_figures(log, wave, setup.vdd, after, predicted["start_code"], cycles,
-                            predicted["band_s"], predicted["fine_step_s"])
-    used = profile_of(log)
+    measured, used = transistor_step(setup, predicted, after, cycles, (args.trtol, args.steps))
     profile.append((f"compare transistors, {cycles} cycles", cpu() - started))
 
     # A lock later than the run can confirm counts past the limit, so that it
