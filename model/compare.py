@@ -60,15 +60,18 @@ def parse_trace(text):
 # ---------------------------------------------------------------------------
 
 def lock_cycles(errors, locked, band):
-    """The shared lock count, confirmed by DECISIONS logic cycles locked and within band.
+    """First input cycle from which the logic is LOCKED and the pass error within band to the end.
 
-    A lock found too near the end of the run to be confirmed has no count
-    (None), as has a run that never locks.
+    This is the shared count with the lock flag held from the count on,
+    confirmed by DECISIONS logic cycles before the end of the run. A lock
+    too near the end to be confirmed has no count (None), as has a run that
+    never locks.
     """
-    count = lock_count(errors, locked, band)
+    errors, locked = list(errors), list(locked)
+    if len(errors) != len(locked):
+        raise CompareError(f"{len(errors)} errors against {len(locked)} lock flags")
+    count = lock_count([error if flag else None for error, flag in zip(errors, locked)], locked, band)
     if count is None or len(errors) - count < DECISIONS * PER_DECISION:
-        return None
-    if not all(locked[-DECISIONS * PER_DECISION:]):
         return None
     return count
 

@@ -451,12 +451,16 @@ def settle_case(errors=None, codes=None, flags=None, cycles=len(AFTER)):
 
 
 def test_lock_cycles_needs_four_confirming_decisions():
-    from model.compare import lock_cycles
-    errors = [9, 7, 5] + [0] * 16
-    assert lock_cycles(errors, [True] * 19, 2) == 3
-    assert lock_cycles(errors[:-1], [True] * 18, 2) is None        # 15 cycles after the lock
-    assert lock_cycles(errors, [True] * 4 + [False] + [True] * 14, 2) is None
-    assert lock_cycles([0] * 20, [False] * 20, 2) is None
+    from model.compare import CompareError, lock_cycles
+    errors = [9, 7, 5] + [0] * 20
+    assert lock_cycles(errors, [True] * 23, 2) == 3
+    assert lock_cycles(errors[:18], [True] * 18, 2) is None          # 15 cycles after the lock
+    assert lock_cycles(errors, [True] * 4 + [False] + [True] * 18, 2) == 5
+    assert lock_cycles(errors, [True] * 2 + [False] * 3 + [True] * 18, 2) == 5     # LOCKED after the band
+    assert lock_cycles(errors, [True] * 4 + [False] * 8 + [True] * 11, 2) is None
+    assert lock_cycles(errors, [False] * 23, 2) is None
+    with pytest.raises(CompareError):
+        lock_cycles(errors, [True] * 22, 2)
 
 
 def test_cycle_pulses_known_answer():
