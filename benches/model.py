@@ -66,7 +66,10 @@ COMPARE_STEP = (300e6, 315e6)                  # lock code's input, then the inp
 COMPARE_DUTY = 0.25
 COMPARE_LIMIT = (1.25, 4)                      # times the model's count, plus input cycles
 COMPARE_LEAD = 6                               # input cycles before the first decision
-COMPARE_TRTOL = 3
+# xtrtol 2, not the loop bench's 3: at the slow corner the loop settled two
+# codes lower at 3 (90.5 against 92.5) for the same lock count, and 2 took
+# 3 % more CPU there
+COMPARE_TRTOL = 2
 COMPARE_STEPS = 50                             # time steps an input cycle, at least
 TEMP_RANGE = (-40.0, 125.0)
 
