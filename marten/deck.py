@@ -141,7 +141,8 @@ def logic_instance(vvp, plusargs, ports=None):
         f"adac [{' '.join('q_' + n for n in outputs)}] [{' '.join('l_' + n for n in outputs)}] to_block",
     ]
     arguments = "".join(f', "{arg}"' for arg in plusargs)
-    lines.append(f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"{arguments}]')
+    # d_cosim delays every output change by 1 ns unless told otherwise
+    lines.append(f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"{arguments}] delay=1e-12')
     lines += [f"c_{name} l_{name} 0 5f" for name in extra]
     return "\n".join(lines) + "\n" + buffers(), extra
 
