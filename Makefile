@@ -11,7 +11,7 @@ VVP      := $(BUILD)/rtl/loop_logic.vvp
 CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all demo check test test-python test-rtl signoff tables rtl line line-full compare loop behav settle-full crossings clean
+.PHONY: all demo check test test-python test-rtl signoff tables rtl line line-full compare loop loop-integration behav settle-full crossings clean
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -49,6 +49,14 @@ demo:
 
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --fin $(FIN) --folder $(BUILD)/loop/$(CORNER)_$(FIN)
+
+# The transistor cycles of a finished make loop rerun at another setting
+XTRTOL ?= 1
+STEPS  ?= 50
+
+loop-integration:
+	$(PYTHON) benches/loop/integration.py $(BUILD)/loop/$(CORNER)_$(FIN) --corner $(CORNER) --fin $(FIN) \
+	    --xtrtol $(XTRTOL) --steps $(STEPS)
 
 # Whole settling run on transistors at the six loop points, two at a time
 SETTLE := $(BUILD)/settle-full

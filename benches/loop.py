@@ -27,16 +27,16 @@ SETTLE_CYCLES = 120       # input cycles of each behavioural settling run
 LEAD_CYCLES = 3           # input cycles before the first whole cycle at the preset code
 DECISIONS = 4             # logic cycles held within bound after LOCKED
 
+# adc_bridge, d_cosim and half the dac_bridge's 40 ps edge (marten/deck.py)
+BRIDGES = 1e-12 + 100e-12 + 0.5 * 40e-12
+
 
 # ngspice lowers trtol from its default of 7 to 1 in any deck with XSPICE
-# devices (the logic's bridges), which takes 2.2 times the time points of
-# the default. At 7 the passes came out 5 to 13 ps long, and the loop read
-# 47.9 % duty against 50.5 % at the fast corner and 300 MHz. At 3 the passes
-# lie within 5 ps of those at 1 for 0.61 of the time points, and the high
-# time at one code varies by up to 13 ps from cycle to cycle, which the
-# wander figure includes. The line measurement of this bench runs at the
-# same setting (datasheet, section Numerical settings and CI time).
-XTRTOL = f"set xtrtol={TRTOL}"
+# devices (the logic's bridges). The transistor cycles and this bench's line
+# runs integrate alike, at trtol 1 and 50 steps an input cycle at most: at
+# trtol 3 the high time at one code of the fast corner at 300 MHz lay 35 ps
+# above that at trtol 1 and moved by 6 ps from cycle to cycle (datasheet,
+# section Numerical settings and CI time).
 
 
 def step_limit(fin):
@@ -48,13 +48,15 @@ def step_limit(fin):
 # Transistor cycles
 # ---------------------------------------------------------------------------
 
-def transistor_deck(setup, bias, fin, duty, cycles, plusargs, vvp, extra_lines="", with_bias=True):
+def transistor_deck(setup, bias, fin, duty, cycles, plusargs, vvp, extra_lines="", with_bias=True,
+                    trtol=TRTOL):
     vdd = setup.vdd
     stop = RESET + (cycles + 1) / fin
     logic, extra = logic_instance(vvp.name, plusargs)
     probes = ["v(clk_in)", "v(clk_out)", "v(clk_div4)", "v(xdut.ref)", "v(xdut.fb)", "v(xdut.m)", "v(vdd)", "i(vdd)",
               "v(l_load_now)", "v(l_acquire)", "v(l_run)", "v(l_bias_en)", "v(done)", "v(xdut.vbn)"]
     probes += [f"v(l_coarse{i})" for i in range(CORE.units)] + [f"v(l_fine{i})" for i in range(CORE.fine_bits)]
+    probes += [f"v(coarse{i})" for i in range(CORE.units)] + [f"v(fine{i})" for i in range(CORE.fine_bits)]
     probes += [f"v(l_{name})" for name in extra]
     deck = "\n".join([
         "closed loop on transistors, logic in d_cosim",
@@ -63,23 +65,39 @@ def transistor_deck(setup, bias, fin, duty, cycles, plusargs, vvp, extra_lines="
         core_instance(), logic, preset_bias(vdd, *bias) if with_bias else "", extra_lines,
         ".option method=trap klu",
         f".tran 2p {stop:.4e} 0 {step_limit(fin)}",
-        ".control", XTRTOL, "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+        ".control", f"set xtrtol={trtol:g}", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
         "wrdata transistor.txt " + " ".join(probes),
         ".endc", ".end", ""])
     return deck, extra
 
 
-def decode_codes(wave, vdd):
-    """Total delay code on the logic's output lines at every time point."""
+def wrapper_delay_ps(path):
+    """The wrapper's transport delay: clk_div4 to the flop's output, less the bridges it passes."""
+    delay = (path.div4_to_flop - BRIDGES) * 1e12
+    if not delay > 0:
+        raise BenchError(f"logic path: clk_div4 to the flop's output is {path.div4_to_flop * 1e12:.1f} ps, "
+                         "no longer than the bridges")
+    return round(delay)
+
+
+def format_path(path):
+    return (f"logic_path  clk_in to code at the blocks {path.clock_to_code * 1e12:.1f} ps "
+            f"(rise {path.code_rise * 1e12:.1f} fall {path.code_fall * 1e12:.1f})  "
+            f"clk_in to clk_div4 {path.clock_to_div4 * 1e12:.1f} ps  "
+            f"clk_div4 to flop {path.div4_to_flop * 1e12:.1f} ps  wrapper_delay_ps {wrapper_delay_ps(path)}")
+
+
+def decode_codes(wave, vdd, prefix="l_"):
+    """Total delay code on the logic's output lines (or, with no prefix, at the blocks) at every time point."""
     level = vdd / 2
-    coarse = np.sum([wave[f"v(l_coarse{i})"] > level for i in range(CORE.units)], axis=0)
-    fine_lines = np.array([wave[f"v(l_fine{i})"] > level for i in range(CORE.fine_bits)])
+    coarse = np.sum([wave[f"v({prefix}coarse{i})"] > level for i in range(CORE.units)], axis=0)
+    fine_lines = np.array([wave[f"v({prefix}fine{i})"] > level for i in range(CORE.fine_bits)])
     fine = np.array([decode_fine(column) for column in fine_lines.T])
     return coarse * CORE.fine_codes + fine
 
 
-def transistor_cycles(wave, vdd, fin, cycles, extra):
-    """Verdict and figures of the transistor cycles started in lock."""
+def transistor_cycles(wave, vdd, fin, cycles, extra, toward=-1, min_error=1e-12):
+    """Verdict and figures of the transistor cycles started off the lock code."""
     period = 1.0 / fin
     level = vdd / 2
     t = wave["time"]
@@ -97,10 +115,13 @@ def transistor_cycles(wave, vdd, fin, cycles, extra):
                          f"{cycles} needed")
     start, stop = after[0], after[cycles]
 
+    # output pulses, one an input cycle
     out_rise = edge_times(t, wave["v(clk_out)"], level, "rise")
     missing = measure.missing_pulses(clock, out_rise, start, stop - 0.5 * period)
-    # The first decision may already judge the cycle in which the preset was
-    # loaded, so the error before the first move is taken from there.
+    doubled = measure.doubled_pulses(clock, out_rise, start, stop - 0.5 * period)
+
+    # first move against fb - ref, which may already judge the cycle in
+    # which the preset was loaded
     ref = edge_times(t, wave["v(xdut.ref)"], level, "rise", loaded[0], stop)
     fb = edge_times(t, wave["v(xdut.fb)"], level, "rise", loaded[0] - 0.5 * period, stop + 0.5 * period)
     errors = measure.phase_errors(ref, fb, period)
@@ -108,22 +129,38 @@ def transistor_cycles(wave, vdd, fin, cycles, extra):
     moves = [move for move in measure.code_moves(t, codes) if move[0] > start]
     first_move = moves[0][0] if moves else stop
     before = errors[ref < first_move - 0.5 * period]
-    correction = measure.correction_check(moves, before, missing, start)
+    correction = measure.correction_check(moves, before, missing, start, toward, min_error, doubled)
 
-    flag_low = 0
+    flag_low = 1
     if "locked" in extra:
         inside = (t >= start) & (t <= stop)
         flag_low = int(np.any(wave["v(l_locked)"][inside] < level))
 
-    result = {"correction": correction, "flag_low": flag_low, "window": (start, stop),
+    result = {"correction": correction, "flag_low": flag_low, "window": (start, stop), "doubled": doubled,
               "start_code": int(codes[np.searchsorted(t, start)]), "moves": moves, "errors": errors}
     clk_out = wave["v(clk_out)"]
     try:
-        result["duty_pct"] = measure.duty_cycle(t, clk_out, level, start, stop).mean_pct
-        # Wander is taken once the first correction has reached the line, so
-        # that it holds the dither alone and not the offset placed on purpose.
-        steady = first_move + period if moves else start
-        result["wander_ps"] = measure.high_time_wander_ps(t, clk_out, level, min(steady, stop - 3 * period), stop)
+        # the logic path as the run has it, from each move at the blocks
+        result["logic_path_s"] = logic_path_in_run(wave, vdd, clock, start)
+
+        # after calibration: from the cycle after the first move reached the line
+        steady = first_move + period
+        if not moves or steady > stop - 2 * period:
+            raise WaveformError("fewer than two whole cycles after the first move")
+        result["duty_pct"] = measure.duty_cycle(t, clk_out, level, steady, stop).mean_pct
+        result["cycle_spread_ps"] = measure.high_time_wander_ps(t, clk_out, level, steady, stop)
+
+        # high time at one code, between moves
+        rises = edge_times(t, clk_out, level, "rise", start, stop)
+        falls = edge_times(t, clk_out, level, "fall", start)
+        position = np.searchsorted(falls, rises)
+        whole = position < falls.size
+        rises, falls = rises[whole], falls[position[whole]]
+        stretches = measure.pulses_between_moves(rises, falls, [move[0] for move in moves], period)
+        result["numerical_spread_ps"] = measure.numerical_spread_ps(falls - rises, stretches)
+        result["high_after_move"] = {int(codes[np.searchsorted(t, rises[index[0]])]): float(np.mean(falls[index] - rises[index]))
+                                     for index in stretches if len(index)}
+
         # cycles without an output pulse are counted as missing, not timed
         inputs = clock[(clock >= start) & (clock < stop - 0.5 * period)]
         following = out_rise[np.minimum(np.searchsorted(out_rise, inputs), out_rise.size - 1)]
@@ -135,6 +172,26 @@ def transistor_cycles(wave, vdd, fin, cycles, extra):
         result["shape_error"] = str(error)
     result["power_mw"] = measure.supply_power_mw(t, wave["v(vdd)"], wave["i(vdd)"], period, start, stop)
     return result
+
+
+def logic_path_in_run(wave, vdd, clock, start):
+    """Longest clk_in to code change at the blocks over the logic's moves after start."""
+    t = wave["time"]
+    level = vdd / 2
+    divider = edge_times(t, wave["v(clk_div4)"], level, "rise")
+    moves = [move for move in measure.code_moves(t, decode_codes(wave, vdd, prefix="")) if move[0] > start]
+    paths = []
+    for when, _, _ in moves:
+        tick = divider[divider < when]
+        if tick.size == 0:
+            raise WaveformError("a code move before the first clk_div4 edge")
+        edge = clock[clock < tick[-1]]
+        if edge.size == 0:
+            raise WaveformError("a clk_div4 edge before the first input edge")
+        paths.append(when - edge[-1])
+    if not paths:
+        raise WaveformError("no code move at the blocks to time the logic path")
+    return max(paths)
 
 
 # ---------------------------------------------------------------------------
@@ -151,11 +208,13 @@ def carry_frequency(fit, fin):
 def lock_case(setup, fin, args, notes, carry=False):
     bias = bias_point(setup)
 
-    # line at the corner
-    pulses, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias)
+    # line at the corner, with the logic path
+    pulses, path, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias,
+                                               trtol=args.trtol, tmax=step_limit(fin))
     fit = LineFit(pulses)
     bound = 4 * fit.fine_step()
     notes.append(fit.notes().rstrip())
+    notes.append(format_path(path))
     notes.append(f"run line  transistors, open loop  {len(pulses)} codes  {format_profile(line_profile)}")
     if carry:
         fin, boundary = carry_frequency(fit, fin)
@@ -163,50 +222,90 @@ def lock_case(setup, fin, args, notes, carry=False):
     period = 1.0 / fin
 
     # behavioural settling, long and short
-    settled = {}
+    settled, steady = {}, []
     for side, sign in (("long", 1), ("short", -1)):
         code = fit.preset(period, sign * 2 * bound)
-        (edges, samples), log = settling_run(setup, fit, fin, args.duty, SETTLE_CYCLES,
+        (edges, samples), log = settling_run(setup, fit, path, fin, args.duty, SETTLE_CYCLES,
                                              split_code(code), f"settle_{side}")
         verdict = measure.settling_check(edges["ref"], edges["fb"], samples, period, bound, DECISIONS)
         settled[side] = verdict
+        if verdict.locked:
+            steady += measure.steady_codes(samples, DECISIONS)
         predicted = fit.fb_minus_ref(code, period)
         notes.append(f"run settle_{side}  behavioural fit, logic in d_cosim  preset {split_code(code)} "
                      f"predicted_fb_ref_ps {predicted * 1e12:.1f} bound_ps {bound * 1e12:.1f}  "
                      f"locked {verdict.locked} lock_ns {verdict.lock_time * 1e9:.1f} "
                      f"restart {verdict.restart} worst_ps {verdict.worst_error_s * 1e12:.1f} "
                      f"lock_code {verdict.lock_code} {verdict.reason}  {format_profile(profile(log))}")
+    if not steady:
+        raise BenchError("neither settling run locked, so there is no lock code to start from")
 
-    # Transistor cycles from the fit's lock code, a few fine steps long on
-    # purpose. The behavioural blocks take both passes alike, so the fit,
-    # which holds the measured second pass, gives the start.
-    lock = fit.lock_code(period)
+    # Lock code and dither of the settling runs. A dither of two codes held
+    # alike has its lock between them, and the longer one is taken, so that
+    # the start lies two codes beyond both.
+    held = sorted(set(steady))
+    lock = total_code(*max(reversed(held), key=steady.count))
+    dither = [total_code(*code) for code in held]
+    notes.append(f"settled  lock_code {split_code(lock)}  dither_codes {held}  "
+                 f"fit_lock_code {split_code(fit.lock_code(period))}")
+
+    # dither codes on transistors, open loop
+    dither_pulses, _, dither_profile = measure_line(setup, [split_code(code) for code in dither], bias,
+                                                    name="dither", with_path=False, trtol=args.trtol,
+                                                    tmax=step_limit(fin))
+    high_by_code = {total_code(pulse.coarse, pulse.fine): pulse.high for pulse in dither_pulses}
+    dither_spread = measure.dither_spread_ps(high_by_code, dither)
+    notes.append("run dither  transistors, open loop  high_ps " +
+                 " ".join(f"{split_code(code)} {high * 1e12:.1f}" for code, high in sorted(high_by_code.items())) +
+                 f"  spread_ps {dither_spread:.2f}  {format_profile(dither_profile)}")
+
+    # Transistor cycles from the settled lock code, a few fine codes long on
+    # purpose, so that the first move is a decision the logic must get right
+    if args.offset == 0:
+        raise BenchError("the transistor cycles need a start off the lock code")
     start_code = split_code(lock + args.offset)
-    plusargs = [f"+preset_coarse={start_code[0]}", f"+preset_fine={start_code[1]}",
-                "+preset_locked=1", "+preset_step=1", "+trace_logic=1"]
+    toward = -1 if args.offset > 0 else 1
+    plusargs = [f"+out_delay_ps={wrapper_delay_ps(path)}", f"+preset_coarse={start_code[0]}",
+                f"+preset_fine={start_code[1]}", "+preset_locked=1", "+preset_step=1", "+trace_logic=1"]
     vvp = compile_logic(setup.folder)
-    deck, extra = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp)
+    deck, extra = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp,
+                                  trtol=args.trtol)
     log = setup.run("transistor", deck)
     wave = read_wrdata(setup.folder / "transistor.txt")
-    cycles = transistor_cycles(wave, setup.vdd, fin, args.cycles, extra)
+    cycles = transistor_cycles(wave, setup.vdd, fin, args.cycles, extra, toward, fit.fine_step())
     correction = cycles["correction"]
-    passed = correction.passed and not cycles["flag_low"] and "shape_error" not in cycles
+    start_ok = cycles["start_code"] == total_code(*start_code)
+    passed = (correction.passed and start_ok and not cycles["flag_low"] and "shape_error" not in cycles)
+    cross = {split_code(code): f"{(high - high_by_code[code]) * 1e12:+.1f}"
+             for code, high in cycles.get("high_after_move", {}).items() if code in high_by_code}
     notes.append(f"run transistor  every block on transistors, logic in d_cosim  start {start_code} "
-                 f"(lock {split_code(lock)} + {args.offset})  cycles {args.cycles}  "
-                 f"fb_ref_before_ps {correction.start_error_s * 1e12:.1f} first_move {correction.first_move} "
-                 f"expected {correction.expected} missing {correction.missing_pulses} "
-                 f"locked_flag_low {cycles['flag_low'] if 'locked' in extra else 'not brought out'} "
+                 f"(settled lock {split_code(lock)} + {args.offset})  "
+                 f"start_on_lines {split_code(cycles['start_code'])} start_ok {int(start_ok)}  "
+                 f"cycles {args.cycles}  fb_ref_before_ps {correction.start_error_s * 1e12:.1f} "
+                 f"min_ps {fit.fine_step() * 1e12:.1f} first_move {correction.first_move} "
+                 f"toward {correction.expected} missing {correction.missing_pulses} doubled {cycles['doubled']} "
+                 f"locked_flag_low {cycles['flag_low']}  "
+                 f"logic_path_in_run_ps {cycles.get('logic_path_s', math.nan) * 1e12:.1f}  "
+                 f"cycle_spread_ps {cycles.get('cycle_spread_ps', math.nan):.2f}  "
+                 f"high_against_dither_run_ps {cross}  "
                  f"{correction.reason} {cycles.get('shape_error', '')}  {format_profile(profile(log))}")
 
+    try:
+        wander = measure.wander_ps(cycles.get("cycle_spread_ps", math.nan), dither_spread)
+    except WaveformError:
+        wander = math.nan
     locked = int(settled["long"].locked and settled["short"].locked and passed)
     figures = {
-        "locked":         (locked, "settle_long, settle_short and transistor"),
-        "missing_pulses": (correction.missing_pulses, "transistor"),
+        "locked":              (locked, "settle_long, settle_short and transistor"),
+        "missing_pulses":      (correction.missing_pulses, "transistor"),
+        "doubled_pulses":      (cycles["doubled"], "transistor"),
+        "duty_pct":            (cycles.get("duty_pct", math.nan), "transistor, cycles after the first move"),
+        "wander_ps":           (wander, "transistor cycles after the first move and the dither codes"),
+        "numerical_spread_ps": (cycles.get("numerical_spread_ps", math.nan), "transistor, between moves"),
+        "insertion_ns":        (cycles.get("insertion_ns", math.nan), "transistor, cycles with their output pulse"),
+        "power_mw":            (cycles.get("power_mw", math.nan), "transistor, all ten cycles"),
+        "logic_path_ns":       (path.clock_to_code * 1e9, "line"),
     }
-    windows = {"duty_pct": "all ten cycles", "wander_ps": "cycles after the first correction",
-               "insertion_ns": "cycles with their output pulse", "power_mw": "all ten cycles"}
-    for name, window in windows.items():
-        figures[name] = (cycles.get(name, math.nan), f"transistor, {window}")
     if carry:
         return {name: figures[name] for name in ("locked", "wander_ps")}
     return figures
@@ -215,9 +314,17 @@ def lock_case(setup, fin, args, notes, carry=False):
 def acquire_case(setup, fin, args, notes):
     """From reset, with the bias starting from 0 V: acquisition pulses and the bias start-up."""
     vdd = setup.vdd
-    vbn_final, _ = bias_point(setup)
+    bias = bias_point(setup)
+    vbn_final, _ = bias
+
+    # The logic path from two pulses of the line, the fewest after which clk_div4 rises
+    _, path, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin)[:2], bias, name="logic_path",
+                                         trtol=args.trtol, tmax=step_limit(fin))
+    notes.append(format_path(path))
+    notes.append(f"run logic_path  transistors, open loop  2 codes  {format_profile(line_profile)}")
     vvp = compile_logic(setup.folder)
-    deck, _ = transistor_deck(setup, None, fin, args.duty, args.cycles, [], vvp, with_bias=False)
+    deck, _ = transistor_deck(setup, None, fin, args.duty, args.cycles, [f"+out_delay_ps={wrapper_delay_ps(path)}"],
+                              vvp, with_bias=False, trtol=args.trtol)
     log = setup.run("transistor", deck)
     wave = read_wrdata(setup.folder / "transistor.txt")
     t = wave["time"]
@@ -260,11 +367,14 @@ def stuck_case(setup, fin, args, notes):
     vdd = setup.vdd
     period = 1.0 / fin
     bias = bias_point(setup)
-    pulses, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias)
+    pulses, path, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias,
+                                               trtol=args.trtol, tmax=step_limit(fin))
+    notes.append(format_path(path))
     notes.append(f"run line  transistors, open loop  {len(pulses)} codes  {format_profile(line_profile)}")
     fit = LineFit(pulses)
     lock = split_code(fit.lock_code(period))
-    plusargs = [f"+preset_coarse={lock[0]}", f"+preset_fine={lock[1]}", "+preset_locked=1", "+preset_step=1"]
+    plusargs = [f"+out_delay_ps={wrapper_delay_ps(path)}", f"+preset_coarse={lock[0]}", f"+preset_fine={lock[1]}",
+                "+preset_locked=1", "+preset_step=1"]
 
     # The push starts as an input pulse leaves m, which opens the
     # recirculation gate, and lasts one and a half passes, so that x is high
@@ -278,7 +388,8 @@ def stuck_case(setup, fin, args, notes):
             f"ipush 0 xdut.m pwl(0 0 {begin:.4e} 0 {begin + 50e-12:.4e} 1m {end:.4e} 1m "
             f"{end + 50e-12:.4e} 0)\n")
     vvp = compile_logic(setup.folder)
-    deck, _ = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp, push)
+    deck, _ = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp, push,
+                              trtol=args.trtol)
     log = setup.run("transistor", deck)
     wave = read_wrdata(setup.folder / "transistor.txt")
     t = wave["time"]
@@ -309,14 +420,18 @@ def settle_case(setup, fin, args, notes):
     vdd = setup.vdd
     period = 1.0 / fin
     bias = bias_point(setup)
-    pulses, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias)
+    pulses, path, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias,
+                                               trtol=args.trtol, tmax=step_limit(fin))
+    notes.append(format_path(path))
     notes.append(f"run line  transistors, open loop  {len(pulses)} codes  {format_profile(line_profile)}")
     fit = LineFit(pulses)
     bound = 4 * fit.fine_step()
     code = split_code(fit.preset(period, 2 * bound))
-    plusargs = [f"+preset_coarse={code[0]}", f"+preset_fine={code[1]}", f"+preset_step={CORE.search_step}"]
+    plusargs = [f"+out_delay_ps={wrapper_delay_ps(path)}", f"+preset_coarse={code[0]}", f"+preset_fine={code[1]}",
+                f"+preset_step={CORE.search_step}"]
     vvp = compile_logic(setup.folder)
-    deck, extra = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp)
+    deck, extra = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp,
+                                  trtol=args.trtol)
     log = setup.run("transistor", deck)
     wave = read_wrdata(setup.folder / "transistor.txt")
     t = wave["time"]
@@ -375,8 +490,10 @@ def main():
     parser.add_argument("--fin", type=float, default=None)
     parser.add_argument("--duty", type=float, default=0.30)
     parser.add_argument("--cycles", type=int, default=10, help="transistor input cycles from lock")
-    parser.add_argument("--offset", type=int, default=CORE.fine_codes // 8,
-                        help="fine codes the transistor run starts long of the settled code")
+    parser.add_argument("--offset", type=int, default=2,
+                        help="fine codes the transistor run starts long of the settled lock code")
+    parser.add_argument("--trtol", type=float, default=TRTOL,
+                        help="truncation-error tolerance of every transistor run")
     parser.add_argument("--case", choices=["lock", "carry", "acquire", "stuck", "settle"], default="lock")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--results", default=None, help="table to which the settling run adds its row")

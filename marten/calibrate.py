@@ -2,6 +2,7 @@
 # calibrate.py  Line measured at a few codes, and its fit
 # ---------------------------------------------------------------------------
 
+import math
 from typing import NamedTuple
 
 import numpy as np
@@ -12,8 +13,8 @@ from marten.deck import bias_point, code_sources, core_instance, fixture, preset
 from marten.line import EMPTY_LEAD, GAP, PASS_ESTIMATE, input_clock, plan, pulse_windows, schedule
 from marten.waveform import WaveformError, edge_times, read_wrdata
 
-# Open loop, so the step only needs to resolve the edges, which the truncation
-# error control does by itself. The first pulse enters once reset has been
+# The step limit and trtol are those of the loop's transistor runs, so that
+# the fit and the loop agree on a pass. The first pulse enters once reset has been
 # released, because steer holds the recirculation gate shut in reset and
 # would send that pulse to fb. The pulses follow each other with a smaller
 # margin on the pass estimate than the line bench's, because these codes lie
@@ -23,9 +24,7 @@ from marten.waveform import WaveformError, edge_times, read_wrdata
 # latch loads on load once a load pulse, so a load held high would keep the
 # first code for the whole run.
 TMAX = "80p"
-# Truncation-error tolerance of the loop's transistor runs and of this line
-# measurement (see benches/loop.py)
-TRTOL = 3
+TRTOL = 1
 START = 2.3e-9                 # 0.8 ns after reset release
 MARGIN = 1.15
 PROBES = ["clk_in", "clk_out", "clk_div4", "xdut.p_in", "xdut.m", "xdut.a", "xdut.x",
@@ -44,6 +43,33 @@ class Pulse(NamedTuple):
     a_to_x: float
     segments: dict
     second_excess: float = 0.0   # m to x of the second pass less that of the first
+    high: float = math.nan       # output high time
+
+
+class LogicPath(NamedTuple):
+    clock_to_code: float         # clk_in to the later code edge at the blocks
+    clock_to_div4: float
+    div4_to_flop: float          # clk_div4 to the flop output of that edge
+    code_rise: float             # clk_in to each code edge
+    code_fall: float
+
+
+# The logic's clock tree, flop and output buffer, hung on the core's
+# clk_div4. The flop's D is tied high, so that the one divider edge of the
+# run gives a rising edge at Q and a falling one at Q_N, each through its own
+# kit buffer into a code input.
+LOGIC_REPLICA = """* logic path: clock tree, kit flop, kit buffer into a code input
+xtree tree clk_div4 vddl 0 sg13g2_buf_4
+* the logic's clock tree, as the model bench takes it
+ctree tree 0 30f
+xflop flop_q flop_qn tree vddl rst_n vddl 0 sg13g2_dfrbp_1
+xcode_rise code_rise flop_q vddl 0 sg13g2_buf_1
+xcode_fall code_fall flop_qn vddl 0 sg13g2_buf_1
+* code_latch input and its wire
+ccode_rise code_rise 0 20f
+ccode_fall code_fall 0 20f
+"""
+LOGIC_PROBES = ["flop_q", "flop_qn", "code_rise", "code_fall"]
 
 
 # ---------------------------------------------------------------------------
@@ -100,6 +126,8 @@ def pulses(wave, vdd, order, edges, running_end):
         p_fall = _first(fall["xdut.p_in"], p_rise, "p_in", code)
         q_rise = _first(rise["xdut.q"], p0, "q", code)
         q_fall = _first(fall["xdut.q"], p1, "q", code)
+        out_rise = _first(rise["clk_out"], q_rise, "clk_out", code)
+        out_fall = _first(fall["clk_out"], q_fall, "clk_out", code)
         segments = {
             "clk_to_m":      p0 - clock,
             "clk_to_ref":    _first(rise["xdut.ref"], clock, "ref", code) - clock,
@@ -108,14 +136,41 @@ def pulses(wave, vdd, order, edges, running_end):
             "pulse_width":   p_fall - p_rise,
             "m_to_q_rise":   q_rise - p0,
             "m_to_q_fall":   q_fall - p1,
-            "q_to_out_rise": _first(rise["clk_out"], q_rise, "clk_out", code) - q_rise,
-            "q_to_out_fall": _first(fall["clk_out"], q_fall, "clk_out", code) - q_fall,
+            "q_to_out_rise": out_rise - q_rise,
+            "q_to_out_fall": out_fall - q_fall,
         }
         divider = rise["clk_div4"][(rise["clk_div4"] > clock) & (rise["clk_div4"] < clock + 1.5e-9)]
         if divider.size:
             segments["clk_to_div4"] = float(divider[0]) - clock
-        result.append(Pulse(code[0], code[1], p1 - p0, a1 - p0, x1 - a1, segments, (x2 - p1) - (x1 - p0)))
+        result.append(Pulse(code[0], code[1], p1 - p0, a1 - p0, x1 - a1, segments, (x2 - p1) - (x1 - p0),
+                            out_fall - out_rise))
     return result
+
+
+def logic_path(wave, vdd):
+    """clk_in to the code at the blocks through the divider and the logic replica.
+
+    The first rise of clk_div4 clocks the replica's flop once; each code
+    edge is timed from the input edge that made that divider edge.
+    """
+    level = vdd / 2
+    t = wave["time"]
+    divider = edge_times(t, wave["v(clk_div4)"], level, "rise")
+    if divider.size == 0:
+        raise WaveformError("logic path: clk_div4 never rises")
+    div4 = float(divider[0])
+    clock = edge_times(t, wave["v(clk_in)"], level, "rise")
+    clock = clock[clock < div4]
+    if clock.size == 0:
+        raise WaveformError("logic path: no input edge before clk_div4 rises")
+    start = float(clock[-1])
+    flop = {"rise": _first(edge_times(t, wave["v(flop_q)"], level, "rise"), div4, "flop Q", "replica"),
+            "fall": _first(edge_times(t, wave["v(flop_qn)"], level, "fall"), div4, "flop Q_N", "replica")}
+    code = {"rise": _first(edge_times(t, wave["v(code_rise)"], level, "rise"), flop["rise"], "code", "replica"),
+            "fall": _first(edge_times(t, wave["v(code_fall)"], level, "fall"), flop["fall"], "code", "replica")}
+    later = max(code, key=lambda edge: code[edge])
+    return LogicPath(code[later] - start, div4 - start, flop[later] - div4,
+                     code["rise"] - start, code["fall"] - start)
 
 
 # ---------------------------------------------------------------------------
@@ -269,8 +324,13 @@ class LineFit:
 # Transistor run
 # ---------------------------------------------------------------------------
 
-def measure_line(setup, order, bias=None, name="calibrate", start=START):
-    """Open-loop run of the whole core at the given codes; returns the pulses and the run's profile."""
+def measure_line(setup, order, bias=None, name="calibrate", start=START, trtol=TRTOL, tmax=TMAX,
+                 with_path=True):
+    """Open-loop run of the whole core at the given codes.
+
+    Returns the pulses, the logic path (None without the replica) and the
+    run's profile.
+    """
     vdd = setup.vdd
     bias = bias or bias_point(setup)
     _, edges, running_end = plan(setup.corner, order, start=start, margin=MARGIN, gap=GAP + EMPTY_LEAD)
@@ -280,17 +340,18 @@ def measure_line(setup, order, bias=None, name="calibrate", start=START):
         setup.header(), setup.cells(), fixture(vdd),
         input_clock(vdd, edges),
         core_instance(), code_sources(vdd, code_times, controls), preset_bias(vdd, *bias),
-        "* trtol as the loop's transistor runs set it through xtrtol: with the line",
-        "* at one setting and the loop at another, the loop's fb - ref came out",
-        "* 40 ps away from the fit's at the same code",
-        f".option method=trap klu trtol={TRTOL}",
-        f".tran 2p {running_end:.4e} 0 {TMAX}",
+        LOGIC_REPLICA if with_path else "",
+        "* integration as the loop's transistor runs set it: with the line at trtol 3",
+        "* and the loop at 1, fb - ref at one code came out 70 ps apart",
+        f".option method=trap klu trtol={trtol:g}",
+        f".tran 2p {running_end:.4e} 0 {tmax}",
         ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
-        f"wrdata {name}.txt " + " ".join(f"v({probe})" for probe in PROBES),
+        f"wrdata {name}.txt " + " ".join(f"v({probe})" for probe in PROBES + (LOGIC_PROBES if with_path else [])),
         ".endc", ".end", ""])
     log = setup.run(name, deck)
     wave = read_wrdata(setup.folder / f"{name}.txt")
-    return pulses(wave, vdd, order, edges, running_end), profile(log)
+    path = logic_path(wave, vdd) if with_path else None
+    return pulses(wave, vdd, order, edges, running_end), path, profile(log)
 
 
 def profile(log):

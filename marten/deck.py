@@ -141,8 +141,12 @@ def logic_instance(vvp, plusargs, ports=None):
         f"adac [{' '.join('q_' + n for n in outputs)}] [{' '.join('l_' + n for n in outputs)}] to_block",
     ]
     arguments = "".join(f', "{arg}"' for arg in plusargs)
-    # d_cosim delays every output change by 1 ns unless told otherwise
-    lines.append(f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"{arguments}] delay=1e-12')
+    # d_cosim delays every output change by 1 ns unless told otherwise. At
+    # 1 ps the outputs' edges start in the step after the Icarus shim has
+    # advanced, and a rejected step then takes ngspice back behind it (time
+    # reversal), so the outputs leave 100 ps late and the wrapper takes the
+    # rest of the logic path.
+    lines.append(f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"{arguments}] delay=100e-12')
     lines += [f"c_{name} l_{name} 0 5f" for name in extra]
     return "\n".join(lines) + "\n" + buffers(), extra
 

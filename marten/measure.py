@@ -290,16 +290,24 @@ def settling_check(ref_edges, fb_edges, samples, period, bound, decisions=4):
     return Settling(int(within and not restart), times[first], restart, errors, worst, lock_code, reason)
 
 
-def missing_pulses(input_rises, output_rises, start=None, stop=None):
-    """Input cycles in the window (rise to next rise) with no output rising edge."""
+def _pulses_per_cycle(input_rises, output_rises, start, stop):
     input_rises = check_edges(input_rises, "input edges")
     output_rises = check_edges(output_rises, "output edges")
     index = np.flatnonzero(in_window(input_rises[:-1], start, stop))
     if index.size == 0:
         raise WaveformError("no whole input cycle in the window")
     begin, end = input_rises[index], input_rises[index + 1]
-    counts = np.searchsorted(output_rises, end) - np.searchsorted(output_rises, begin)
-    return int(np.sum(counts == 0))
+    return np.searchsorted(output_rises, end) - np.searchsorted(output_rises, begin)
+
+
+def missing_pulses(input_rises, output_rises, start=None, stop=None):
+    """Input cycles in the window (rise to next rise) with no output rising edge."""
+    return int(np.sum(_pulses_per_cycle(input_rises, output_rises, start, stop) == 0))
+
+
+def doubled_pulses(input_rises, output_rises, start=None, stop=None):
+    """Input cycles in the window (rise to next rise) with more than one output rising edge."""
+    return int(np.sum(_pulses_per_cycle(input_rises, output_rises, start, stop) > 1))
 
 
 def code_moves(time, codes):
@@ -312,27 +320,102 @@ def code_moves(time, codes):
     return [(float(time[i]), int(codes[i - 1]), int(codes[i])) for i in change]
 
 
-def correction_check(moves, errors_before, missing, start):
-    """Verdict of the transistor cycles: every output pulse there, first move against the error.
+def correction_check(moves, errors_before, missing, start, toward, min_error, doubled=0):
+    """Verdict of the transistor cycles started off the lock code.
 
     moves are the code changes of the run, errors_before the fb - ref values
-    measured from start until the first move. A line that is long (fb after
-    ref) must be shortened, so the first move after start must have the
-    opposite sign of the error.
+    measured from start until the first move, and toward the sign of the
+    move that leads back to the lock code (-1 from a long start). The first
+    move after start must go that way, and fb - ref before it must ask for
+    it by at least min_error (a long line has fb after ref), so that the
+    move is a decision and not noise. Every output pulse must be there once.
     """
+    if toward not in (-1, 1):
+        raise ValueError(f"toward is {toward!r}, not -1 or 1")
+    if not min_error > 0:
+        raise ValueError("min_error must be positive")
     moves = [move for move in moves if move[0] > start]
     errors = np.asarray(errors_before, dtype=float)
     errors = errors[np.isfinite(errors)]
     if errors.size == 0:
-        return Correction(0, missing, 0, 0, math.nan, "no fb - ref measured before the first move")
+        return Correction(0, missing, 0, toward, math.nan, "no fb - ref measured before the first move")
     error = float(np.mean(errors))
-    expected = -1 if error > 0 else 1
-    if not moves:
-        return Correction(0, missing, 0, expected, error, "the code never moved")
-    first = 1 if moves[0][2] > moves[0][1] else -1
     reasons = []
-    if first != expected:
-        reasons.append("first correction of the wrong sign")
+    if -toward * error < min_error:
+        reasons.append(f"fb - ref before the first move is {error * TO_PS:.1f} ps, not "
+                       f"{-toward * min_error * TO_PS:.1f} ps or beyond")
+    if not moves:
+        reasons.append("the code never moved")
+        return Correction(0, missing, 0, toward, error, "; ".join(reasons))
+    first = 1 if moves[0][2] > moves[0][1] else -1
+    if first != toward:
+        reasons.append("first move away from the lock code")
     if missing:
         reasons.append(f"{missing} output pulses missing")
-    return Correction(int(not reasons), missing, first, expected, error, "; ".join(reasons))
+    if doubled:
+        reasons.append(f"{doubled} input cycles with a doubled output pulse")
+    return Correction(int(not reasons), missing, first, toward, error, "; ".join(reasons))
+
+
+# ---------------------------------------------------------------------------
+# high time at one code and over the dither
+# ---------------------------------------------------------------------------
+
+def pulses_between_moves(rises, falls, move_times, settle):
+    """Indices of the pulses in each stretch between code moves.
+
+    A pulse that is high across a move, or rises within settle after it,
+    belongs to no stretch.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.shape != falls.shape or np.any(falls <= rises):
+        raise WaveformError("pulse rises and falls do not pair up")
+    bounds = np.concatenate(([-np.inf], np.sort(np.asarray(move_times, dtype=float)), [np.inf]))
+    stretches = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        inside = (rises > begin + settle) & (falls < end)
+        stretches.append(np.flatnonzero(inside))
+    return stretches
+
+
+def numerical_spread_ps(highs, stretches):
+    """Largest peak-to-peak high time at one code, over stretches of two pulses or more."""
+    highs = np.asarray(highs, dtype=float)
+    spreads = [float(np.ptp(highs[index])) for index in stretches if len(index) >= 2]
+    if not spreads or not np.all(np.isfinite(spreads)):
+        raise WaveformError("no two pulses at one code to compare")
+    return max(spreads) * TO_PS
+
+
+def steady_codes(samples, decisions):
+    """Codes the logic holds from `decisions` logic cycles after LOCKED first rose."""
+    flags = [sample.locked for sample in samples]
+    if 1 not in flags:
+        raise WaveformError("LOCKED never set, so there is no dither")
+    first = flags.index(1) + decisions
+    if first >= len(samples):
+        raise WaveformError("the run ends before the dither settles")
+    return [(sample.coarse, sample.fine) for sample in samples[first:]]
+
+
+def dither_spread_ps(high_by_code, codes):
+    """Peak-to-peak of the measured high times over the codes of the dither."""
+    codes = sorted(set(codes))
+    if not codes:
+        raise WaveformError("no dither code")
+    missing = [code for code in codes if code not in high_by_code]
+    if missing:
+        raise WaveformError(f"dither codes without a measured high time: {missing}")
+    highs = np.array([high_by_code[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(highs)):
+        raise WaveformError("a dither code's high time is not a number")
+    return float(np.ptp(highs)) * TO_PS
+
+
+def wander_ps(cycle_spread, dither_spread):
+    """Wander: the larger of the transistor cycles' spread and the dither's."""
+    values = [float(cycle_spread), float(dither_spread)]
+    if not all(math.isfinite(value) and value >= 0 for value in values):
+        raise WaveformError(f"wander from {values}: both parts must be measured")
+    return max(values)

@@ -13,10 +13,6 @@ from marten.waveform import WaveformError
 BEHAV = ROOT / "benches" / "behav"
 LOGIC_FILES = ROOT / "rtl" / "dcc_logic.f"
 
-# Logic outputs reach the blocks through the wrapper's transport delay and a
-# kit buffer in the transistor bench.
-OUTPUT_DELAY_PS = 650.0
-
 # The clock runs through reset, because the logic's reset synchroniser and
 # the bus-side enable need clock edges before the preset is placed.
 CLOCK_START = 1e-9
@@ -27,8 +23,11 @@ RESET = 20e-9
 # Fit to behavioural parameters
 # ---------------------------------------------------------------------------
 
-def behav_parameters(fit):
+def behav_parameters(fit, path):
     """Gate delays of the behavioural clock path, in ps, from the measured segments.
+
+    The logic's outputs reach the blocks the measured logic path after the
+    input edge, of which the behavioural divider takes clk_in to clk_div4.
 
     The recirculation gate and the merge split the measured x to m in
     half. The feedback and reference inverters then take what is left of
@@ -49,6 +48,7 @@ def behav_parameters(fit):
         "OUT_FALL":    s["q_to_out_fall"],
         "DIV_DELAY":   s["clk_to_div4"] / 2,
         "STEP":        fit.coarse_step(fit.shape_coarse) * 1e12,
+        "OUTPUT_DELAY": (path.clock_to_code - fit.segments["clk_to_div4"]) * 1e12,
     }
     params["T_GREF"] = s["clk_to_ref"] - params["PULSE_DELAY"] - params["T_INVX"]
     bad = [name for name, value in params.items() if not value > 0]
@@ -67,8 +67,7 @@ def line_table(fit, core=CORE):
 
 def compile_behav(folder, params, core=CORE):
     target = folder / "behav_dut.vvp"
-    overrides = {**verilog_parameters(core), "FINE_BITS": core.fine_bits,
-                 "OUTPUT_DELAY": OUTPUT_DELAY_PS, **params}
+    overrides = {**verilog_parameters(core), "FINE_BITS": core.fine_bits, **params}
     flags = []
     for name, value in overrides.items():
         text = f"{value:.3f}" if isinstance(value, float) else str(value)
@@ -153,11 +152,11 @@ def read_events(path):
     return edges, samples
 
 
-def settling_run(setup, fit, fin, duty, cycles, preset, name):
+def settling_run(setup, fit, path, fin, duty, cycles, preset, name):
     """One behavioural run from a preset code; returns the events and the run's log."""
     folder = setup.folder
     (folder / "behav_line.txt").write_text(line_table(fit))
-    vvp = compile_behav(folder, behav_parameters(fit))
+    vvp = compile_behav(folder, behav_parameters(fit, path))
     events = folder / "behav_events.txt"
     if events.exists():
         events.unlink()

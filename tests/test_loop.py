@@ -14,12 +14,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop                                                        # noqa: E402
 from marten import WaveformError                                   # noqa: E402
-from marten.calibrate import LineFit, Pulse                        # noqa: E402
+from marten.bench import BenchError                                # noqa: E402
+from marten.calibrate import LineFit, LogicPath, Pulse, logic_path, pulses  # noqa: E402
 from marten.core import CORE, REVISIONS, coarse_bits, decode_fine, fine_bits, split_code, total_code  # noqa: E402
-from marten.deck import logic_nets                                 # noqa: E402
-from marten.measure import (LogicSample, correction_check, missing_pulses,  # noqa: E402
-                            settling_check)
-from marten.settle import read_events                              # noqa: E402
+from marten.deck import logic_nets, wrapper_ports                  # noqa: E402
+from marten.measure import (LogicSample, correction_check, dither_spread_ps, doubled_pulses,  # noqa: E402
+                            missing_pulses, numerical_spread_ps, pulses_between_moves, settling_check,
+                            steady_codes, wander_ps)
+from marten.settle import behav_parameters, read_events            # noqa: E402
 
 NS = 1e-9
 PS = 1e-12
@@ -56,17 +58,21 @@ def test_codes_revision_1():
 # wrapper ports
 # ---------------------------------------------------------------------------
 
-def test_wrapper_ports_revision_2():
-    ports = [("input", "clk_div4", 1), ("input", "rst_n", 1), ("input", "late", 1), ("input", "seen", 1),
-             ("input", "done", 1), ("input", "tdc_high", 7), ("input", "tdc_low", 32),
-             ("output", "coarse", 16), ("output", "fine", 16), ("output", "load", 1),
-             ("output", "load_now", 1), ("output", "acquire", 1), ("output", "run", 1),
-             ("output", "bias_en", 1), ("output", "locked", 1)]
+def test_wrapper_ports_of_the_wrapper():
+    ports = wrapper_ports()
+    assert ("output", "locked", 1) in ports
     inputs, outputs, extra = logic_nets(ports, REVISIONS[2])
     assert inputs[:6] == ["clk_div4", "rst_n", "late", "seen", "done", "tdc38"]
     assert inputs[-1] == "tdc0" and len(inputs) == 5 + 39
     assert outputs[0] == "coarse15" and outputs[16] == "fine15" and outputs[-1] == "locked"
     assert extra == ["locked"]
+
+
+def test_wrapper_ports_garbled(tmp_path):
+    path = tmp_path / "loop_logic.sv"
+    path.write_text("module other (input logic a);\nendmodule\n")
+    with pytest.raises(BenchError, match="port list"):
+        wrapper_ports(path)
 
 
 def test_wrapper_ports_wrong_width():
@@ -222,86 +228,132 @@ def test_events_file(tmp_path):
         read_events(tmp_path / "absent.txt")
 
 
-# ---------------------------------------------------------------------------
-# transistor cycles on a synthetic waveform
-# ---------------------------------------------------------------------------
-
-def square(t, rises, width, ramp=30 * PS):
-    """Trapezoid pulses of the given width at the given rising edges."""
-    level = np.zeros_like(t)
-    for rise in rises:
-        up = np.clip((t - rise + ramp / 2) / ramp, 0, 1)
-        down = np.clip((t - rise - width + ramp / 2) / ramp, 0, 1)
-        level = np.maximum(level, up - down)
-    return VDD * level
-
-
-def synthetic_run(move=-1, skip_output=None, error_ps=40.0):
-    """Ten cycles from a preset code two steps long; the logic moves the code once at 25 ns.
-
-    move is the code step the logic makes (0 for a frozen logic).
-    """
-    t = np.arange(0, 40 * NS, 5 * PS) + 1.3 * PS
-    clock = 3 * NS + PERIOD * np.arange(19)
+def one_code_wave(out_fall_ns=2.58):
+    """Open-loop line run of one code: m at 1.3 and 2.3 ns, q and the output high across the pass."""
+    t = np.arange(0, 4 * NS, 2 * PS) + 0.7 * PS
+    edges = {"clk_in": [(1.0, 0.4)], "xdut.p_in": [(1.05, 0.2)], "xdut.ref": [(1.2, 0.2)],
+             "xdut.m": [(1.3, 0.2), (2.3, 0.2)], "xdut.a": [(1.5, 0.2), (2.5, 0.2)],
+             "xdut.x": [(2.0, 0.2), (3.05, 0.2)], "xdut.fb": [(3.15, 0.2)], "xdut.q": [(1.4, 1.02)],
+             "clk_out": [(1.55, out_fall_ns - 1.55)], "clk_div4": []}
     wave = {"time": t}
-    wave["v(clk_in)"] = square(t, clock, 0.3 * PERIOD)
-    outputs = [edge + 0.8 * NS for edge in clock if skip_output is None or abs(edge - skip_output) > 1e-12]
-    wave["v(clk_out)"] = square(t, outputs, PERIOD / 2)
-    wave["v(xdut.ref)"] = square(t, clock + 0.25 * NS, 0.2 * NS)
-    fb = clock + 0.25 * NS + np.where(clock < 25 * NS, error_ps * PS, (error_ps - 11) * PS)
-    wave["v(xdut.fb)"] = square(t, fb, 0.2 * NS)
-    wave["v(l_load_now)"] = np.where((t > 3.5 * NS) & (t < 7.5 * NS), VDD, 0.0)
-    wave["v(vdd)"] = np.full_like(t, VDD)
-    wave["i(vdd)"] = np.full_like(t, -1e-3)
-    code = np.where(t < 25 * NS, 200, 200 + move)
-    code = np.where(t < 4 * NS, 0, code)
-    coarse, fine = np.divmod(code, CORE.fine_codes)
-    for bit in range(CORE.units):
-        wave[f"v(l_coarse{bit})"] = np.where(coarse > bit, VDD, 0.0)
-    for bit in range(CORE.fine_bits):
-        lines = np.array([fine_bits(int(f))[bit] for f in fine])
-        wave[f"v(l_fine{bit})"] = np.where(lines, VDD, 0.0)
+    for name, pulses_ns in edges.items():
+        wave[f"v({name})"] = square(t, [rise * NS for rise, _ in pulses_ns], [width * NS for _, width in pulses_ns])
     return wave
 
 
-def test_transistor_cycles_healthy_logic_passes():
-    result = loop.transistor_cycles(synthetic_run(move=-1), VDD, FIN, 10, [])
-    correction = result["correction"]
-    assert correction.passed == 1 and correction.missing_pulses == 0
-    assert correction.first_move == -1 and correction.expected == -1
-    assert correction.start_error_s == pytest.approx(40 * PS, abs=1 * PS)
-    assert result["duty_pct"] == pytest.approx(50.0, abs=0.5)
-    assert result["insertion_ns"] == pytest.approx(0.8, abs=0.01)
-    assert result["power_mw"] == pytest.approx(1.2, rel=1e-3)
+def test_line_pulse_high_time():
+    pulse, = pulses(one_code_wave(), VDD, [(5, 16)], [0.9 * NS], 4 * NS)
+    assert pulse.passes == pytest.approx(1.0 * NS, abs=1 * PS)
+    assert pulse.high == pytest.approx(1.03 * NS, abs=1 * PS)
+    assert pulses(one_code_wave(2.60), VDD, [(5, 16)], [0.9 * NS], 4 * NS)[0].high == pytest.approx(1.05 * NS, abs=1 * PS)
+    with pytest.raises(WaveformError, match="clk_out"):
+        pulses(one_code_wave(4.5), VDD, [(5, 16)], [0.9 * NS], 4 * NS)
 
 
-def test_transistor_cycles_frozen_logic_fails():
-    correction = loop.transistor_cycles(synthetic_run(move=0), VDD, FIN, 10, [])["correction"]
-    assert correction.passed == 0 and "never moved" in correction.reason
+# ---------------------------------------------------------------------------
+# logic path
+# ---------------------------------------------------------------------------
+
+def replica_wave(clock_ns=(3.0, 5.0), div4_ns=5.25, q_ns=5.60, qn_ns=5.62, rise_ns=5.66, fall_ns=5.70):
+    """Line run with the logic replica: one clk_div4 rise, Q up and Q_N down, each through a buffer."""
+    t = np.arange(0, 8 * NS, 2 * PS) + 0.5 * PS
+    wave = {"time": t}
+    wave["v(clk_in)"] = square(t, np.array(clock_ns) * NS, 0.5 * NS)
+    wave["v(clk_div4)"] = square(t, [div4_ns * NS], 2 * NS)
+    wave["v(flop_q)"] = square(t, [q_ns * NS], 10 * NS)
+    wave["v(flop_qn)"] = VDD - square(t, [qn_ns * NS], 10 * NS)
+    wave["v(code_rise)"] = square(t, [rise_ns * NS], 10 * NS)
+    wave["v(code_fall)"] = VDD - square(t, [fall_ns * NS], 10 * NS)
+    return wave
 
 
-def test_transistor_cycles_wrong_sign_fails():
-    correction = loop.transistor_cycles(synthetic_run(move=+1), VDD, FIN, 10, [])["correction"]
-    assert correction.passed == 0 and correction.first_move == 1
+def test_logic_path_known_answer():
+    path = logic_path(replica_wave(), VDD)
+    # from the input edge at 5 ns, the later code edge (the fall, through Q_N)
+    assert path.clock_to_code == pytest.approx(700 * PS, abs=1 * PS)
+    assert path.clock_to_div4 == pytest.approx(250 * PS, abs=1 * PS)
+    assert path.div4_to_flop == pytest.approx(370 * PS, abs=1 * PS)
+    assert path.code_rise == pytest.approx(660 * PS, abs=1 * PS)
 
 
-def test_transistor_cycles_short_line_expects_up():
-    correction = loop.transistor_cycles(synthetic_run(move=+1, error_ps=-40), VDD, FIN, 10, [])["correction"]
-    assert correction.passed == 1 and correction.expected == 1
+@pytest.mark.parametrize("rise_ns, fall_ns, later", [(5.66, 5.70, 700), (5.74, 5.70, 740)])
+def test_logic_path_takes_the_later_edge_in_either_order(rise_ns, fall_ns, later):
+    path = logic_path(replica_wave(rise_ns=rise_ns, fall_ns=fall_ns), VDD)
+    assert path.clock_to_code == pytest.approx(later * PS, abs=1 * PS)
+    flop = 370 if later == 700 else 350
+    assert path.div4_to_flop == pytest.approx(flop * PS, abs=1 * PS)
 
 
-def test_transistor_cycles_missing_pulse_counted():
-    wave = synthetic_run(move=-1, skip_output=3 * NS + 6 * PERIOD)
-    result = loop.transistor_cycles(wave, VDD, FIN, 10, [])
-    assert result["correction"].missing_pulses == 1 and result["correction"].passed == 0
-    assert result["insertion_ns"] == pytest.approx(0.8, abs=0.01)
+def test_logic_path_missing_edges_fail():
+    wave = replica_wave()
+    wave["v(clk_div4)"] = np.zeros_like(wave["time"])
+    with pytest.raises(WaveformError, match="clk_div4"):
+        logic_path(wave, VDD)
+    wave = replica_wave()
+    wave["v(code_fall)"] = np.full_like(wave["time"], VDD)
+    with pytest.raises(WaveformError):
+        logic_path(wave, VDD)
+    with pytest.raises(KeyError):
+        logic_path({key: value for key, value in replica_wave().items() if key != "v(flop_qn)"}, VDD)
 
 
-def test_transistor_cycles_without_preset_fails():
-    wave = synthetic_run()
-    wave["v(l_load_now)"] = np.zeros_like(wave["time"])
-    with pytest.raises(Exception, match="preset"):
-        loop.transistor_cycles(wave, VDD, FIN, 10, [])
+def test_wrapper_delay_from_the_path():
+    path = LogicPath(700 * PS, 250 * PS, 370 * PS, 660 * PS, 700 * PS)
+    # clk_div4 to the flop less the adc, d_cosim and half the dac edge
+    assert loop.wrapper_delay_ps(path) == 249
+    with pytest.raises(BenchError):
+        loop.wrapper_delay_ps(path._replace(div4_to_flop=110 * PS))
+
+
+def test_behavioural_output_delay_from_the_path():
+    path = LogicPath(700 * PS, 250 * PS, 370 * PS, 660 * PS, 700 * PS)
+    params = behav_parameters(line(), path)
+    # clk_in to the code less the behavioural divider's clk_in to clk_div4
+    assert params["OUTPUT_DELAY"] == pytest.approx(700 - 224)
+    with pytest.raises(BenchError, match="OUTPUT_DELAY"):
+        behav_parameters(line(), path._replace(clock_to_code=200 * PS))
+
+
+# ---------------------------------------------------------------------------
+# first move, pulses, spreads
+# ---------------------------------------------------------------------------
+
+MOVE_DOWN = [(20 * NS, 201, 200)]
+
+
+def test_correction_first_move_towards_lock():
+    verdict = correction_check(MOVE_DOWN, [12 * PS, 14 * PS], 0, 0.0, -1, 5 * PS)
+    assert verdict.passed == 1 and verdict.first_move == -1
+    assert verdict.start_error_s == pytest.approx(13 * PS)
+
+
+def test_correction_error_below_one_fine_step_fails():
+    verdict = correction_check(MOVE_DOWN, [4 * PS, 4.5 * PS], 0, 0.0, -1, 5 * PS)
+    assert verdict.passed == 0 and "not 5.0 ps" in verdict.reason
+
+
+def test_correction_swapped_sign_fails():
+    # the move goes down, but fb - ref asks for up: the start was short, not long
+    assert correction_check(MOVE_DOWN, [-13 * PS], 0, 0.0, -1, 5 * PS).passed == 0
+    # the error asks for down but the logic went up
+    verdict = correction_check([(20 * NS, 201, 202)], [13 * PS], 0, 0.0, -1, 5 * PS)
+    assert verdict.passed == 0 and "away from the lock code" in verdict.reason
+    # from a short start the first move must go up
+    assert correction_check([(20 * NS, 199, 200)], [-13 * PS], 0, 0.0, 1, 5 * PS).passed == 1
+
+
+def test_correction_needs_an_error():
+    assert correction_check([(1.0, 5, 4)], [math.nan], 0, 0.0, -1, 5 * PS).passed == 0
+    assert correction_check([], [13 * PS], 0, 0.0, -1, 5 * PS).passed == 0
+    with pytest.raises(ValueError):
+        correction_check(MOVE_DOWN, [13 * PS], 0, 0.0, 0, 5 * PS)
+    with pytest.raises(ValueError):
+        correction_check(MOVE_DOWN, [13 * PS], 0, 0.0, -1, 0.0)
+
+
+def test_correction_counts_doubled_pulses():
+    verdict = correction_check(MOVE_DOWN, [13 * PS], 0, 0.0, -1, 5 * PS, doubled=1)
+    assert verdict.passed == 0 and "doubled" in verdict.reason
 
 
 def test_missing_pulses_known_answer():
@@ -311,5 +363,198 @@ def test_missing_pulses_known_answer():
     assert missing_pulses(inputs, outputs, 0, 16) == 4
 
 
-def test_correction_needs_an_error():
-    assert correction_check([(1.0, 5, 4)], [math.nan], 0, 0.0).passed == 0
+def test_doubled_pulses_known_answer():
+    inputs = np.arange(10) * 2.0
+    outputs = np.array([0.5, 2.5, 6.5, 8.5, 8.7, 12.5, 12.6, 12.7])
+    assert doubled_pulses(inputs, outputs, 0, 12) == 2     # the cycles from 8 and from 12
+    assert doubled_pulses(inputs, outputs, 0, 6) == 0
+    with pytest.raises(WaveformError):
+        doubled_pulses(inputs, outputs, 30, 40)
+    with pytest.raises(WaveformError):
+        doubled_pulses(inputs, outputs[::-1], 0, 12)
+
+
+def test_pulses_between_moves():
+    rises = np.arange(8) * 2.0
+    falls = rises + 1.0
+    # a move at 6.5 (pulse 3 is high across it) and one at 11.2
+    stretches = pulses_between_moves(rises, falls, [6.5, 11.2], 2.0)
+    assert [list(index) for index in stretches] == [[0, 1, 2], [5], [7]]
+    with pytest.raises(WaveformError):
+        pulses_between_moves(rises, rises - 1.0, [6.5], 2.0)
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 0.5), (0.5, 3.0)])
+def test_numerical_spread_worst_stretch_in_either_order(first, second):
+    base = 1000 * PS
+    highs = np.array([base, base + first * PS, base, base + 50 * PS, base + 50 * PS + second * PS])
+    stretches = [np.array([0, 1, 2]), np.array([3, 4])]
+    assert numerical_spread_ps(highs, stretches) == pytest.approx(max(first, second))
+
+
+def test_numerical_spread_needs_two_pulses_at_one_code():
+    with pytest.raises(WaveformError):
+        numerical_spread_ps(np.array([1e-9, 1.1e-9]), [np.array([0]), np.array([1])])
+    with pytest.raises(WaveformError):
+        numerical_spread_ps(np.array([1e-9, math.nan]), [np.array([0, 1])])
+
+
+def test_steady_codes_after_lock():
+    samples = [LogicSample(float(k), 3, 5, 10 - min(k, 6) + (k % 2), int(k >= 3)) for k in range(12)]
+    assert steady_codes(samples, 4) == [(5, 4 + (k % 2)) for k in range(7, 12)]
+    with pytest.raises(WaveformError):
+        steady_codes([sample._replace(locked=0) for sample in samples], 4)
+    with pytest.raises(WaveformError):
+        steady_codes(samples, 9)
+
+
+def test_dither_spread_known_answer():
+    highs = {164: 1000 * PS, 165: 1006 * PS, 166: 1011 * PS}
+    assert dither_spread_ps(highs, [165, 164, 165, 166]) == pytest.approx(11.0)
+    assert dither_spread_ps(highs, [165]) == pytest.approx(0.0)
+    with pytest.raises(WaveformError, match="167"):
+        dither_spread_ps(highs, [165, 167])
+    with pytest.raises(WaveformError):
+        dither_spread_ps({165: math.nan, 166: 1e-9}, [165, 166])
+    with pytest.raises(WaveformError):
+        dither_spread_ps(highs, [])
+
+
+@pytest.mark.parametrize("cycle, dither", [(1.5, 11.0), (11.0, 1.5)])
+def test_wander_takes_the_larger_part_in_either_order(cycle, dither):
+    assert wander_ps(cycle, dither) == pytest.approx(11.0)
+
+
+def test_wander_needs_both_parts():
+    with pytest.raises(WaveformError):
+        wander_ps(math.nan, 3.0)
+    with pytest.raises(WaveformError):
+        wander_ps(3.0, -1.0)
+
+
+# ---------------------------------------------------------------------------
+# transistor cycles on a synthetic waveform
+# ---------------------------------------------------------------------------
+
+def square(t, rises, width, ramp=30 * PS):
+    """Trapezoid pulses of the given width (one for all, or one each) at the given rising edges."""
+    level = np.zeros_like(t)
+    widths = np.broadcast_to(np.asarray(width, dtype=float), np.shape(rises))
+    for rise, high in zip(rises, widths):
+        up = np.clip((t - rise + ramp / 2) / ramp, 0, 1)
+        down = np.clip((t - rise - high + ramp / 2) / ramp, 0, 1)
+        level = np.maximum(level, up - down)
+    return VDD * level
+
+
+def synthetic_run(move=-1, skip_output=None, double_output=None, error_ps=40.0, highs_ps=None,
+                  locked_low=None):
+    """Ten cycles from a preset code two steps long; the logic moves the code once at 17 ns.
+
+    move is the code step the logic makes (0 for a frozen logic).
+    """
+    t = np.arange(0, 40 * NS, 5 * PS) + 1.3 * PS
+    clock = 3 * NS + PERIOD * np.arange(19)
+    wave = {"time": t}
+    wave["v(clk_in)"] = square(t, clock, 0.3 * PERIOD)
+    wave["v(clk_div4)"] = square(t, [16.2 * NS], 4 * PERIOD)
+    outputs = [edge + 0.8 * NS for edge in clock if skip_output is None or abs(edge - skip_output) > 1e-12]
+    highs = np.full(len(outputs), PERIOD / 2) if highs_ps is None else np.asarray(highs_ps)[:len(outputs)] * PS
+    out = square(t, outputs, highs)
+    if double_output is not None:
+        out = np.maximum(out, square(t, [double_output + 1.88 * NS], 0.08 * NS))
+    wave["v(clk_out)"] = out
+    wave["v(xdut.ref)"] = square(t, clock + 0.25 * NS, 0.2 * NS)
+    fb = clock + 0.25 * NS + np.where(clock < 17 * NS, error_ps * PS, (error_ps - 11) * PS)
+    wave["v(xdut.fb)"] = square(t, fb, 0.2 * NS)
+    wave["v(l_load_now)"] = np.where((t > 3.5 * NS) & (t < 7.5 * NS), VDD, 0.0)
+    wave["v(l_locked)"] = np.where((t > 3.5 * NS) & ((locked_low is None) | (t < (locked_low or 0))), VDD, 0.0)
+    wave["v(vdd)"] = np.full_like(t, VDD)
+    wave["i(vdd)"] = np.full_like(t, -1e-3)
+    for prefix, at in (("l_", 17 * NS), ("", 17.03 * NS)):
+        code = np.where(t < at, 200, 200 + move)
+        code = np.where(t < 4 * NS, 0, code)
+        coarse, fine = np.divmod(code, CORE.fine_codes)
+        for bit in range(CORE.units):
+            wave[f"v({prefix}coarse{bit})"] = np.where(coarse > bit, VDD, 0.0)
+        for bit in range(CORE.fine_bits):
+            lines = np.array([fine_bits(int(f))[bit] for f in fine])
+            wave[f"v({prefix}fine{bit})"] = np.where(lines, VDD, 0.0)
+    return wave
+
+
+def cycles_of(wave, toward=-1, extra=("locked",)):
+    return loop.transistor_cycles(wave, VDD, FIN, 10, list(extra), toward, 5 * PS)
+
+
+def test_transistor_cycles_healthy_logic_passes():
+    result = cycles_of(synthetic_run(move=-1))
+    correction = result["correction"]
+    assert correction.passed == 1 and correction.missing_pulses == 0 and result["doubled"] == 0
+    assert correction.first_move == -1 and correction.expected == -1
+    assert correction.start_error_s == pytest.approx(40 * PS, abs=1 * PS)
+    assert result["flag_low"] == 0 and result["start_code"] == 200
+    assert result["duty_pct"] == pytest.approx(50.0, abs=0.5)
+    assert result["insertion_ns"] == pytest.approx(0.8, abs=0.01)
+    assert result["power_mw"] == pytest.approx(1.2, rel=1e-3)
+    # from the input edge at 15 ns before the clk_div4 edge at 16.2 ns to the move at the blocks
+    assert result["logic_path_s"] == pytest.approx(2.03 * NS, abs=10 * PS)
+    assert result["numerical_spread_ps"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_transistor_cycles_duty_and_spreads_after_the_first_move():
+    # The window holds the pulses rising at 11.8 to 29.8 ns: 1100 ps (one of
+    # them 1103) before the move at 17 ns, then a pulse in flight, then 1000
+    # and 1004 ps from 19.8 ns.
+    highs = [1100, 1100, 1100, 1100, 1100, 1103, 1100, 1100] + [1000, 1004] * 6
+    result = cycles_of(synthetic_run(move=-1, highs_ps=highs))
+    assert result["duty_pct"] == pytest.approx(100 * 5008 / 10000, abs=0.05)
+    assert result["cycle_spread_ps"] == pytest.approx(4.0, abs=0.3)
+    assert result["numerical_spread_ps"] == pytest.approx(4.0, abs=0.3)
+
+
+def test_transistor_cycles_frozen_logic_fails():
+    result = cycles_of(synthetic_run(move=0))
+    assert result["correction"].passed == 0 and "never moved" in result["correction"].reason
+    assert "shape_error" in result
+
+
+def test_transistor_cycles_wrong_sign_fails():
+    correction = cycles_of(synthetic_run(move=+1))["correction"]
+    assert correction.passed == 0 and correction.first_move == 1
+
+
+def test_transistor_cycles_short_start_expects_up():
+    correction = cycles_of(synthetic_run(move=+1, error_ps=-40), toward=1)["correction"]
+    assert correction.passed == 1 and correction.expected == 1
+
+
+def test_transistor_cycles_small_error_fails():
+    correction = cycles_of(synthetic_run(move=-1, error_ps=3))["correction"]
+    assert correction.passed == 0
+
+
+def test_transistor_cycles_missing_pulse_counted():
+    wave = synthetic_run(move=-1, skip_output=3 * NS + 6 * PERIOD)
+    result = cycles_of(wave)
+    assert result["correction"].missing_pulses == 1 and result["correction"].passed == 0
+    assert result["insertion_ns"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_transistor_cycles_doubled_pulse_counted():
+    result = cycles_of(synthetic_run(move=-1, double_output=3 * NS + 6 * PERIOD))
+    assert result["doubled"] == 1 and result["correction"].passed == 0
+    assert result["correction"].missing_pulses == 0
+
+
+def test_transistor_cycles_locked_flag():
+    assert cycles_of(synthetic_run(locked_low=20 * NS))["flag_low"] == 1
+    # a wrapper that does not bring LOCKED out cannot pass
+    assert cycles_of(synthetic_run(), extra=())["flag_low"] == 1
+
+
+def test_transistor_cycles_without_preset_fails():
+    wave = synthetic_run()
+    wave["v(l_load_now)"] = np.zeros_like(wave["time"])
+    with pytest.raises(Exception, match="preset"):
+        cycles_of(wave)

@@ -28,7 +28,7 @@ vzero  zero     0 0
 .model to_analog  dac_bridge out_low=0 out_high={vsupply} out_undef=0.6
 + input_load=1f t_rise=20p t_fall=20p
 .model logic_model d_cosim simulation="ivlng" delay=1p
-+ sim_args=["loop_logic.vvp" "+preset_coarse=9" "+preset_fine=12" "+preset_locked=1" "+trace_logic=1"]
++ sim_args=["loop_logic.vvp" "+out_delay_ps=600" "+preset_coarse=9" "+preset_fine=12" "+preset_locked=1" "+trace_logic=1"]
 
 ain [clk_div4 rst_n late seen done zero]
 + [d_clk_div4 d_rst_n d_late d_seen d_done d_zero] to_digital
@@ -43,7 +43,7 @@ alogic [d_clk_div4 d_rst_n d_late d_seen d_done
 + d_coarse7 d_coarse6 d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0
 + d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8
 + d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
-+ d_load d_load_now d_acquire d_run d_bias_en]
++ d_load d_load_now d_acquire d_run d_bias_en d_locked]
 + logic_model
 
 aout [
@@ -51,13 +51,13 @@ aout [
 + d_coarse7 d_coarse6 d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0
 + d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8
 + d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
-+ d_load d_load_now d_acquire d_run d_bias_en]
++ d_load d_load_now d_acquire d_run d_bias_en d_locked]
 + [
 + coarse15 coarse14 coarse13 coarse12 coarse11 coarse10 coarse9 coarse8
 + coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ load load_now acquire run bias_en]
++ load load_now acquire run bias_en locked]
 + to_analog
 
 * Codes as numbers: fine15 picks the pair, 16 codes apart
@@ -90,6 +90,7 @@ bfine   fine_code   0 V = (v(fine0) + v(fine1) + v(fine2) + v(fine3) + v(fine4) 
 .meas tran decided_load   find v(load)        at=15n
 .meas tran held_fine      find v(fine_code)   at=23n
 .meas tran decided_run    find v(run)         at=15n
+.meas tran locked_low     min v(locked)       from=4n to=36n
 
 .tran 5p 36n
 

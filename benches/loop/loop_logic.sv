@@ -4,9 +4,7 @@
 
 `timescale 1ps/1ps
 
-module loop_logic #(
-  parameter int OUT_DELAY_PS = 600
-) (
+module loop_logic (
   input  logic        clk_div4,
   input  logic        rst_n,
   input  logic        late,
@@ -20,7 +18,8 @@ module loop_logic #(
   output logic        load_now = 1'b0,
   output logic        acquire  = 1'b0,
   output logic        run      = 1'b0,
-  output logic        bias_en  = 1'b0
+  output logic        bias_en  = 1'b0,
+  output logic        locked   = 1'b0
 );
 
   // The ngspice Icarus shim keeps 32 bits a port, so the TDC arrives in
@@ -65,16 +64,34 @@ module loop_logic #(
     .bias_en   (core_bias_en)
   );
 
-  // Clock tree, flop and kit buffer as one transport delay. Every output
-  // starts at 0, because d_cosim passes on changes only: an output that
-  // starts at 1 and stays there reads as 0 on the analog side.
-  always @(core_coarse)   coarse   <= #(OUT_DELAY_PS) core_coarse;
-  always @(core_fine)     fine     <= #(OUT_DELAY_PS) core_fine;
-  always @(core_load)     load     <= #(OUT_DELAY_PS) core_load;
-  always @(core_load_now) load_now <= #(OUT_DELAY_PS) core_load_now;
-  always @(core_acquire)  acquire  <= #(OUT_DELAY_PS) core_acquire;
-  always @(core_run)      run      <= #(OUT_DELAY_PS) core_run;
-  always @(core_bias_en)  bias_en  <= #(OUT_DELAY_PS) core_bias_en;
+  // -------------------------------------------------------------------------
+  // Outputs
+  // -------------------------------------------------------------------------
+
+  // Clock tree and flop as one transport delay, which the bench measures on
+  // transistors at its corner and passes as +out_delay_ps (clk_div4 to the
+  // flop's output, less the bridges). There is no default, so a bench that
+  // does not measure it stops here.
+  int out_delay_ps = -1;
+
+  initial begin
+    if (!$value$plusargs("out_delay_ps=%d", out_delay_ps) || out_delay_ps < 0)
+      $fatal(1, "loop_logic: no +out_delay_ps, the logic path must be measured at the corner");
+    $display("loop_logic: out_delay_ps %0d", out_delay_ps);
+  end
+
+  // Every output starts at 0, because d_cosim passes on changes only: an
+  // output that starts at 1 and stays there reads as 0 on the analog side.
+  always @(core_coarse)   coarse   <= #(out_delay_ps) core_coarse;
+  always @(core_fine)     fine     <= #(out_delay_ps) core_fine;
+  always @(core_load)     load     <= #(out_delay_ps) core_load;
+  always @(core_load_now) load_now <= #(out_delay_ps) core_load_now;
+  always @(core_acquire)  acquire  <= #(out_delay_ps) core_acquire;
+  always @(core_run)      run      <= #(out_delay_ps) core_run;
+  always @(core_bias_en)  bias_en  <= #(out_delay_ps) core_bias_en;
+
+  // LOCKED as the status register's flag would see it, bench only
+  always @(u_logic.u_control.locked) locked = u_logic.u_control.locked;
 
   // -------------------------------------------------------------------------
   // State trace, bench only
