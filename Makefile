@@ -53,10 +53,11 @@ loop:
 # The transistor cycles of a finished make loop rerun at another setting
 XTRTOL ?= 1
 STEPS  ?= 50
+RELTOL ?= 1e-3
 
 loop-integration:
 	$(PYTHON) benches/loop/integration.py $(BUILD)/loop/$(CORNER)_$(FIN) --corner $(CORNER) --fin $(FIN) \
-	    --xtrtol $(XTRTOL) --steps $(STEPS)
+	    --xtrtol $(XTRTOL) --steps $(STEPS) --reltol $(RELTOL)
 
 # Whole settling run on transistors at the six loop points, two at a time
 SETTLE := $(BUILD)/settle-full

@@ -150,13 +150,16 @@ def transistor_cycles(wave, vdd, fin, cycles, extra, toward=-1, min_error=1e-12)
         result["duty_pct"] = measure.duty_cycle(t, clk_out, level, steady, stop).mean_pct
         result["cycle_spread_ps"] = measure.high_time_wander_ps(t, clk_out, level, steady, stop)
 
-        # high time at one code, between moves
+        # High time at one code, between moves. The first whole pulse after a
+        # move still settles from the code load (at the fast corner and
+        # 300 MHz it lay 2.5 ps short at trtol 1 with 50 and with 100 steps a
+        # cycle alike), so a stretch starts with the pulse after it.
         rises = edge_times(t, clk_out, level, "rise", start, stop)
         falls = edge_times(t, clk_out, level, "fall", start)
         position = np.searchsorted(falls, rises)
         whole = position < falls.size
         rises, falls = rises[whole], falls[position[whole]]
-        stretches = measure.pulses_between_moves(rises, falls, [move[0] for move in moves], period)
+        stretches = measure.pulses_between_moves(rises, falls, [move[0] for move in moves], 2 * period)
         result["numerical_spread_ps"] = measure.numerical_spread_ps(falls - rises, stretches)
         result["high_after_move"] = {int(codes[np.searchsorted(t, rises[index[0]])]): float(np.mean(falls[index] - rises[index]))
                                      for index in stretches if len(index)}

@@ -21,14 +21,16 @@ from marten.waveform import read_wrdata                                     # no
 
 CONTROL = re.compile(r"^set xtrtol=\S+$", re.M)
 TRAN = re.compile(r"^\.tran (\S+) (\S+) 0 (\S+)$", re.M)
+OPTION = re.compile(r"^\.option method=trap klu$", re.M)
 
 
-def variant(deck, xtrtol, steps):
-    """The run's own deck at another xtrtol and step limit (input cycles a step)."""
-    if len(CONTROL.findall(deck)) != 1 or len(TRAN.findall(deck)) != 1:
-        raise BenchError("transistor.sp: no single xtrtol line and .tran line to change")
-    deck = CONTROL.sub(f"set xtrtol={xtrtol}", deck)
-    return TRAN.sub(lambda match: f".tran {match.group(1)} {match.group(2)} 0 {steps}", deck)
+def variant(deck, xtrtol, step, reltol):
+    """The run's own deck at another xtrtol, step limit and reltol."""
+    if len(CONTROL.findall(deck)) != 1 or len(TRAN.findall(deck)) != 1 or len(OPTION.findall(deck)) != 1:
+        raise BenchError("transistor.sp: no single xtrtol, .option and .tran line to change")
+    deck = CONTROL.sub(f"set xtrtol={xtrtol:g}", deck)
+    deck = OPTION.sub(f".option method=trap klu reltol={reltol:g}", deck)
+    return TRAN.sub(lambda match: f".tran {match.group(1)} {match.group(2)} 0 {step}", deck)
 
 
 def main():
@@ -38,16 +40,18 @@ def main():
     parser.add_argument("--fin", type=float, required=True)
     parser.add_argument("--xtrtol", type=float, required=True)
     parser.add_argument("--steps", type=int, default=50, help="time steps an input cycle at most")
+    parser.add_argument("--reltol", type=float, default=1e-3)
     args = parser.parse_args()
 
     source = pathlib.Path(args.folder)
-    name = f"xtrtol{args.xtrtol:g}_steps{args.steps}"
+    name = f"xtrtol{args.xtrtol:g}_steps{args.steps}_reltol{args.reltol:g}"
     target = source / "integration" / name
     target.mkdir(parents=True, exist_ok=True)
     for file in (".spiceinit", "loop_logic.vvp"):
         shutil.copy(source / file, target / file)
     step = f"{1e12 / (args.steps * args.fin):.0f}p"
-    (target / "transistor.sp").write_text(variant((source / "transistor.sp").read_text(), args.xtrtol, step))
+    (target / "transistor.sp").write_text(variant((source / "transistor.sp").read_text(), args.xtrtol, step,
+                                                  args.reltol))
     with open(target / "transistor.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "transistor.sp"], cwd=target, stdout=log, stderr=subprocess.STDOUT)
     text = (target / "transistor.log").read_text(errors="replace")
