@@ -16,7 +16,7 @@ import numpy as np                                                          # no
 
 from marten import measure                                                  # noqa: E402
 from marten.bench import BenchError, Setup                                  # noqa: E402
-from marten.calibrate import TRTOL, LineFit, codes_near_lock, measure_line, profile  # noqa: E402
+from marten.calibrate import RELTOL, TRTOL, LineFit, codes_near_lock, measure_line, profile  # noqa: E402
 from marten.core import CORE, decode_fine, split_code, total_code           # noqa: E402
 from marten.deck import (RESET, bias_point, clock_source, compile_logic,    # noqa: E402
                          core_instance, fixture, logic_instance, preset_bias)
@@ -49,7 +49,7 @@ def step_limit(fin):
 # ---------------------------------------------------------------------------
 
 def transistor_deck(setup, bias, fin, duty, cycles, plusargs, vvp, extra_lines="", with_bias=True,
-                    trtol=TRTOL):
+                    trtol=TRTOL, reltol=RELTOL):
     vdd = setup.vdd
     stop = RESET + (cycles + 1) / fin
     logic, extra = logic_instance(vvp.name, plusargs)
@@ -63,7 +63,7 @@ def transistor_deck(setup, bias, fin, duty, cycles, plusargs, vvp, extra_lines="
         setup.header(), setup.cells(), fixture(vdd),
         clock_source(vdd, fin, duty, RESET),
         core_instance(), logic, preset_bias(vdd, *bias) if with_bias else "", extra_lines,
-        ".option method=trap klu",
+        f".option method=trap klu reltol={reltol:g}",
         f".tran 2p {stop:.4e} 0 {step_limit(fin)}",
         ".control", f"set xtrtol={trtol:g}", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
         "wrdata transistor.txt " + " ".join(probes),
@@ -213,7 +213,8 @@ def lock_case(setup, fin, args, notes, carry=False):
 
     # line at the corner, with the logic path
     pulses, path, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias,
-                                               trtol=args.trtol, tmax=step_limit(fin))
+                                               trtol=args.trtol, reltol=args.reltol,
+                                               tmax=step_limit(fin))
     fit = LineFit(pulses)
     bound = 4 * fit.fine_step()
     notes.append(fit.notes().rstrip())
@@ -255,7 +256,7 @@ def lock_case(setup, fin, args, notes, carry=False):
     # dither codes on transistors, open loop
     dither_pulses, _, dither_profile = measure_line(setup, [split_code(code) for code in dither], bias,
                                                     name="dither", with_path=False, trtol=args.trtol,
-                                                    tmax=step_limit(fin))
+                                                    reltol=args.reltol, tmax=step_limit(fin))
     high_by_code = {total_code(pulse.coarse, pulse.fine): pulse.high for pulse in dither_pulses}
     dither_spread = measure.dither_spread_ps(high_by_code, dither)
     notes.append("run dither  transistors, open loop  high_ps " +
@@ -272,7 +273,7 @@ def lock_case(setup, fin, args, notes, carry=False):
                 f"+preset_fine={start_code[1]}", "+preset_locked=1", "+preset_step=1", "+trace_logic=1"]
     vvp = compile_logic(setup.folder)
     deck, extra = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp,
-                                  trtol=args.trtol)
+                                  trtol=args.trtol, reltol=args.reltol)
     log = setup.run("transistor", deck)
     wave = read_wrdata(setup.folder / "transistor.txt")
     cycles = transistor_cycles(wave, setup.vdd, fin, args.cycles, extra, toward, fit.fine_step())
@@ -322,12 +323,13 @@ def acquire_case(setup, fin, args, notes):
 
     # The logic path from two pulses of the line, the fewest after which clk_div4 rises
     _, path, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin)[:2], bias, name="logic_path",
-                                         trtol=args.trtol, tmax=step_limit(fin))
+                                         trtol=args.trtol, reltol=args.reltol,
+                                               tmax=step_limit(fin))
     notes.append(format_path(path))
     notes.append(f"run logic_path  transistors, open loop  2 codes  {format_profile(line_profile)}")
     vvp = compile_logic(setup.folder)
     deck, _ = transistor_deck(setup, None, fin, args.duty, args.cycles, [f"+out_delay_ps={wrapper_delay_ps(path)}"],
-                              vvp, with_bias=False, trtol=args.trtol)
+                              vvp, with_bias=False, trtol=args.trtol, reltol=args.reltol)
     log = setup.run("transistor", deck)
     wave = read_wrdata(setup.folder / "transistor.txt")
     t = wave["time"]
@@ -371,7 +373,8 @@ def stuck_case(setup, fin, args, notes):
     period = 1.0 / fin
     bias = bias_point(setup)
     pulses, path, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias,
-                                               trtol=args.trtol, tmax=step_limit(fin))
+                                               trtol=args.trtol, reltol=args.reltol,
+                                               tmax=step_limit(fin))
     notes.append(format_path(path))
     notes.append(f"run line  transistors, open loop  {len(pulses)} codes  {format_profile(line_profile)}")
     fit = LineFit(pulses)
@@ -392,7 +395,7 @@ def stuck_case(setup, fin, args, notes):
             f"{end + 50e-12:.4e} 0)\n")
     vvp = compile_logic(setup.folder)
     deck, _ = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp, push,
-                              trtol=args.trtol)
+                              trtol=args.trtol, reltol=args.reltol)
     log = setup.run("transistor", deck)
     wave = read_wrdata(setup.folder / "transistor.txt")
     t = wave["time"]
@@ -424,7 +427,8 @@ def settle_case(setup, fin, args, notes):
     period = 1.0 / fin
     bias = bias_point(setup)
     pulses, path, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias,
-                                               trtol=args.trtol, tmax=step_limit(fin))
+                                               trtol=args.trtol, reltol=args.reltol,
+                                               tmax=step_limit(fin))
     notes.append(format_path(path))
     notes.append(f"run line  transistors, open loop  {len(pulses)} codes  {format_profile(line_profile)}")
     fit = LineFit(pulses)
@@ -434,7 +438,7 @@ def settle_case(setup, fin, args, notes):
                 f"+preset_step={CORE.search_step}"]
     vvp = compile_logic(setup.folder)
     deck, extra = transistor_deck(setup, bias, fin, args.duty, LEAD_CYCLES + args.cycles, plusargs, vvp,
-                                  trtol=args.trtol)
+                                  trtol=args.trtol, reltol=args.reltol)
     log = setup.run("transistor", deck)
     wave = read_wrdata(setup.folder / "transistor.txt")
     t = wave["time"]
@@ -497,6 +501,7 @@ def main():
                         help="fine codes the transistor run starts long of the settled lock code")
     parser.add_argument("--trtol", type=float, default=TRTOL,
                         help="truncation-error tolerance of every transistor run")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help="reltol of every transistor run")
     parser.add_argument("--case", choices=["lock", "carry", "acquire", "stuck", "settle"], default="lock")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--results", default=None, help="table to which the settling run adds its row")

@@ -25,6 +25,7 @@ from marten.waveform import WaveformError, edge_times, read_wrdata
 # first code for the whole run.
 TMAX = "80p"
 TRTOL = 1
+RELTOL = 1e-3                  # ngspice's default
 START = 2.3e-9                 # 0.8 ns after reset release
 MARGIN = 1.15
 PROBES = ["clk_in", "clk_out", "clk_div4", "xdut.p_in", "xdut.m", "xdut.a", "xdut.x",
@@ -324,8 +325,8 @@ class LineFit:
 # Transistor run
 # ---------------------------------------------------------------------------
 
-def measure_line(setup, order, bias=None, name="calibrate", start=START, trtol=TRTOL, tmax=TMAX,
-                 with_path=True):
+def measure_line(setup, order, bias=None, name="calibrate", start=START, trtol=TRTOL, reltol=RELTOL,
+                 tmax=TMAX, with_path=True):
     """Open-loop run of the whole core at the given codes.
 
     Returns the pulses, the logic path (None without the replica) and the
@@ -343,7 +344,7 @@ def measure_line(setup, order, bias=None, name="calibrate", start=START, trtol=T
         LOGIC_REPLICA if with_path else "",
         "* integration as the loop's transistor runs set it: with the line at trtol 3",
         "* and the loop at 1, fb - ref at one code came out 70 ps apart",
-        f".option method=trap klu trtol={trtol:g}",
+        f".option method=trap klu trtol={trtol:g} reltol={reltol:g}",
         f".tran 2p {running_end:.4e} 0 {tmax}",
         ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
         f"wrdata {name}.txt " + " ".join(f"v({probe})" for probe in PROBES + (LOGIC_PROBES if with_path else [])),

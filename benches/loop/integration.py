@@ -21,7 +21,7 @@ from marten.waveform import read_wrdata                                     # no
 
 CONTROL = re.compile(r"^set xtrtol=\S+$", re.M)
 TRAN = re.compile(r"^\.tran (\S+) (\S+) 0 (\S+)$", re.M)
-OPTION = re.compile(r"^\.option method=trap klu$", re.M)
+OPTION = re.compile(r"^\.option method=trap klu(?: reltol=\S+)?$", re.M)
 
 
 def variant(deck, xtrtol, step, reltol):
