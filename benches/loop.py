@@ -26,6 +26,7 @@ from marten.waveform import WaveformError, edge_times, read_wrdata          # no
 SETTLE_CYCLES = 120       # input cycles of each behavioural settling run
 LEAD_CYCLES = 3           # input cycles before the first whole cycle at the preset code
 DECISIONS = 4             # logic cycles held within bound after LOCKED
+SETTLE_AFTER_CHANGE = 3   # input cycles after a code change before its high time counts
 
 # adc_bridge, d_cosim and half the dac_bridge's 40 ps edge (marten/deck.py)
 BRIDGES = 1e-12 + 100e-12 + 0.5 * 40e-12
@@ -150,16 +151,21 @@ def transistor_cycles(wave, vdd, fin, cycles, extra, toward=-1, min_error=1e-12)
         result["duty_pct"] = measure.duty_cycle(t, clk_out, level, steady, stop).mean_pct
         result["cycle_spread_ps"] = measure.high_time_wander_ps(t, clk_out, level, steady, stop)
 
-        # High time at one code, between moves. The first whole pulse after a
-        # move still settles from the code load (at the fast corner and
-        # 300 MHz it lay 2.5 ps short at trtol 1 with 50 and with 100 steps a
-        # cycle alike), so a stretch starts with the pulse after it.
+        # High time at one code, between code changes (the preset and each
+        # move). A new code is not settled in the pulses that follow it: at
+        # the slow corner and 500 MHz the high time reached the new code's
+        # only in the fourth pulse after the move, the two before it 14 and
+        # 8 ps above, and at the fast corner and 300 MHz the first whole pulse
+        # lay 2.5 ps short at 50 and at 100 steps a cycle alike. A stretch
+        # starts three cycles after the change, and the pulses before it
+        # count in the wander.
         rises = edge_times(t, clk_out, level, "rise", start, stop)
         falls = edge_times(t, clk_out, level, "fall", start)
         position = np.searchsorted(falls, rises)
         whole = position < falls.size
         rises, falls = rises[whole], falls[position[whole]]
-        stretches = measure.pulses_between_moves(rises, falls, [move[0] for move in moves], 2 * period)
+        changes = [loaded[0]] + [move[0] for move in moves]
+        stretches = measure.pulses_between_moves(rises, falls, changes, SETTLE_AFTER_CHANGE * period)
         result["numerical_spread_ps"] = measure.numerical_spread_ps(falls - rises, stretches)
         result["high_after_move"] = {int(codes[np.searchsorted(t, rises[index[0]])]): float(np.mean(falls[index] - rises[index]))
                                      for index in stretches if len(index)}
