@@ -32,7 +32,7 @@ case "$1" in
       benches/loop/loop_logic.sv
     cd build/rtl
     ngspice -b ../../benches/loop/cosim_smoke.sp > cosim_smoke.log 2>&1
-    grep -E "^(preset|decided|held)_[a-z]+ +=" cosim_smoke.log
+    grep -E "^(preset|decided|held|locked)_[a-z]+ +=" cosim_smoke.log
     grep -o -m 3 "loop_logic: cycle .*" cosim_smoke.log
     awk '/^preset_bias /    { ok += ($3 > 1.0) }
          /^preset_coarse /  { ok += ($3 == 9) }
@@ -41,8 +41,9 @@ case "$1" in
          /^decided_fine /   { ok += ($3 == 13) }
          /^decided_load /   { ok += ($3 > 1.0) }
          /^held_fine /      { ok += ($3 == 13) }
+         /^locked_low /     { ok += ($3 > 1.0) }
          /loop_logic: cycle 2 state LOCKED locked 1 / { ok += 1 }
-         END { printf "%d passed, %d failed\n", ok, 8 - ok; exit (ok != 8) }' cosim_smoke.log
+         END { printf "%d passed, %d failed\n", ok, 9 - ok; exit (ok != 9) }' cosim_smoke.log
     ;;
 
   *)
