@@ -36,8 +36,10 @@ BRIDGES = 1e-12 + 100e-12 + 0.5 * 40e-12
 # devices (the logic's bridges). The transistor cycles and this bench's line
 # runs integrate alike, at trtol 1 and 50 steps an input cycle at most: at
 # trtol 3 the high time at one code of the fast corner at 300 MHz lay 35 ps
-# above that at trtol 1 and moved by 6 ps from cycle to cycle (datasheet,
-# section Numerical settings and CI time).
+# above that at trtol 1 and moved by 6 ps from cycle to cycle. reltol 1e-4
+# took it 10.6 ps lower still, but moved the closed loop's duty by 0.07 %
+# only, for three times the CPU time (datasheet, section Numerical settings
+# and CI time).
 
 
 def step_limit(fin):
