@@ -20,6 +20,7 @@ from marten.calibrate import RELTOL, TRTOL, LineFit, codes_near_lock, measure_li
 from marten.core import CORE, decode_fine, split_code, total_code           # noqa: E402
 from marten.deck import (RESET, bias_point, clock_source, compile_logic,    # noqa: E402
                          core_instance, fixture, logic_instance, preset_bias)
+from marten.deck import wrapper_delay_ps as deck_wrapper_delay_ps           # noqa: E402
 from marten.settle import settling_run                                      # noqa: E402
 from marten.waveform import WaveformError, edge_times, read_wrdata          # noqa: E402
 
@@ -27,9 +28,6 @@ SETTLE_CYCLES = 120       # input cycles of each behavioural settling run
 LEAD_CYCLES = 3           # input cycles before the first whole cycle at the preset code
 DECISIONS = 4             # logic cycles held within bound after LOCKED
 SETTLE_AFTER_CHANGE = 3   # input cycles after a code change before its high time counts
-
-# adc_bridge, d_cosim and half the dac_bridge's 40 ps edge (marten/deck.py)
-BRIDGES = 1e-12 + 100e-12 + 0.5 * 40e-12
 
 
 # ngspice lowers trtol from its default of 7 to 1 in any deck with XSPICE
@@ -75,12 +73,8 @@ def transistor_deck(setup, bias, fin, duty, cycles, plusargs, vvp, extra_lines="
 
 
 def wrapper_delay_ps(path):
-    """The wrapper's transport delay: clk_div4 to the flop's output, less the bridges it passes."""
-    delay = (path.div4_to_flop - BRIDGES) * 1e12
-    if not delay > 0:
-        raise BenchError(f"logic path: clk_div4 to the flop's output is {path.div4_to_flop * 1e12:.1f} ps, "
-                         "no longer than the bridges")
-    return round(delay)
+    """The wrapper's transport delay for a measured logic path."""
+    return deck_wrapper_delay_ps(path.div4_to_flop)
 
 
 def format_path(path):

@@ -21,7 +21,7 @@ from marten.calibrate import profile as profile_of                        # noqa
 from marten.core import split_code                                       # noqa: E402
 from marten.deck import (EDGE, RESET as CORE_RESET, bias_point, clock_source,  # noqa: E402
                          code_sources, compile_logic, core_instance, fixture, logic_instance,
-                         preset_bias)
+                         preset_bias, wrapper_delay_ps)
 from marten.line_plan import agreement_codes, latch_loads               # noqa: E402
 from marten.waveform import WaveformError, edge_times, read_wrdata      # noqa: E402
 from model import cases                                                  # noqa: E402
@@ -63,16 +63,17 @@ DRIFT = 100.0                                  # degrees
 
 # Compare run: the logic in LOCKED at the lock code for 300 MHz, the input at
 # 315 MHz from the first cycle. The 5 % step needs 10 to 19 fine steps at every
-# corner, well past the loss of lock at six moves, so the model and the
+# corner, well past the loss of lock at three moves, so the model and the
 # transistors both take the path through the search (design review, K3).
 COMPARE_STEP = (300e6, 315e6)                  # lock code's input, then the input run
 COMPARE_DUTY = 0.25
 COMPARE_LIMIT = (1.25, 4)                      # times the model's count, plus input cycles
 COMPARE_LEAD = 6                               # input cycles before the first decision
-# xtrtol 2, not the loop bench's 3: at the slow corner the loop settled two
-# codes lower at 3 (90.5 against 92.5) for the same lock count, and 2 took
-# 3 % more CPU there
-COMPARE_TRTOL = 2
+# xtrtol 1, as the loop bench's transistor cycles and this bench's line
+# runs: at the slow corner the loop settled two codes lower at 3 than at 2
+# (90.5 against 92.5) for the same lock count, and at the fast corner the
+# loop bench's high time at one code lay 12 ps above trtol 1 at 2
+COMPARE_TRTOL = 1
 COMPARE_STEPS = 50                             # time steps an input cycle, at least
 TEMP_RANGE = (-40.0, 125.0)
 
@@ -236,9 +237,13 @@ def line_deck(setup, header, bias, codes_to_measure, upper, output, core="dcc_li
         "model bench: pass of the line at a few codes, one input pulse a code",
         header, reduced.deck_cells(setup.cells(), core), supplies(vdd), clock_edges(vdd, edges),
         line_circuit(vdd, bias, core), code_sources(vdd, codes, controls),
-        ".option method=trap klu",
-        # 40 ps as in the line and loop benches: with 100 ps the trapezoidal
-        # steps failed (timestep too small) as x rose at the typical corner
+        # trtol 1, as the compare's and the loop's transistor runs: at the
+        # default of 7 the pass at (8, 0) read 1.543 ns at the fast corner
+        # against 1.468 ns in the loop bench's line run at trtol 3, and the
+        # model's lock code moved with it. 40 ps as in the line and loop
+        # benches: with 100 ps the trapezoidal steps failed (timestep too
+        # small) as x rose at the typical corner
+        ".option method=trap klu trtol=1",
         f".tran 2p {stop:.4e} 0 40p",
         ".control", "run", "rusage time", "set wr_singlescale", "set wr_vecnames",
         f"wrdata {output} {vectors}",
@@ -385,7 +390,7 @@ def detector_deck(setup, header, pfd_ports):
         ".option method=trap klu",
         f".tran 1p {stop:.4e} 0 20p",
         ".control", "run", "rusage time", "set wr_singlescale", "set wr_vecnames",
-        "wrdata detector.txt v(late) v(clk_in) v(code)",
+        "wrdata detector.txt v(late) v(clk_in) v(code) v(clk_div4) v(flop_q)",
         ".endc", ".end", ""])
     return deck
 
@@ -425,15 +430,33 @@ def logic_delay(wave, vdd):
     return float(max(delays))
 
 
+def divider_to_flop(wave, vdd):
+    """Worst clk_div4 rise to the logic flop's output edge, over the flop's toggles."""
+    t = wave["time"]
+    divider = edge_times(t, wave["v(clk_div4)"], vdd / 2, "rise")
+    flop = np.sort(np.concatenate([edge_times(t, wave["v(flop_q)"], vdd / 2, "rise"),
+                                   edge_times(t, wave["v(flop_q)"], vdd / 2, "fall")]))
+    if flop.size < 2:
+        raise BenchError(f"logic path: {flop.size} edges at the flop, a rise and a fall expected")
+    delays = []
+    for edge in flop:
+        before = divider[divider < edge]
+        if not before.size:
+            raise BenchError("logic path: a flop edge before the first divider edge")
+        delays.append(edge - before[-1])
+    return float(max(delays))
+
+
 # ---------------------------------------------------------------------------
 # Compare run: the whole core with the logic, through a frequency step
 # ---------------------------------------------------------------------------
 
-def compare_deck(setup, bias, vvp, code, fin, cycles, numerics):
+def compare_deck(setup, bias, vvp, code, fin, cycles, numerics, out_delay_ps):
     """Whole core with the logic in d_cosim, preset in LOCKED at code, input at fin."""
     vdd = setup.vdd
     coarse, fine = split_code(code)
-    plusargs = [f"+preset_coarse={coarse}", f"+preset_fine={fine}", "+preset_locked=1", "+trace_logic=1"]
+    plusargs = [f"+out_delay_ps={out_delay_ps}", f"+preset_coarse={coarse}", f"+preset_fine={fine}",
+                "+preset_locked=1", "+trace_logic=1"]
     logic, _ = logic_instance(vvp.name, plusargs)
     trtol, steps = numerics
     stop = CORE_RESET + (COMPARE_LEAD + cycles + 0.5) / fin
@@ -449,11 +472,11 @@ def compare_deck(setup, bias, vvp, code, fin, cycles, numerics):
         ".endc", ".end", ""])
 
 
-def transistor_step(setup, predicted, fin, cycles, numerics):
+def transistor_step(setup, predicted, fin, cycles, numerics, out_delay_ps):
     """The transistor run, the logic built in the run folder; its figures and ngspice's profile."""
     bias = bias_point(setup)
     vvp = compile_logic(setup.folder)
-    deck = compare_deck(setup, bias, vvp, predicted["start_code"], fin, cycles, numerics)
+    deck = compare_deck(setup, bias, vvp, predicted["start_code"], fin, cycles, numerics, out_delay_ps)
     log = setup.run("compare", deck)
     wave = read_wrdata(setup.folder / "compare.txt")
     measured = step_figures(log, wave, setup.vdd, fin, predicted["start_code"], cycles,
@@ -494,7 +517,11 @@ def compare_run(setup, corner, profile, args):
     profile.append(("compare model", cpu() - started))
 
     started = cpu()
-    measured, used = transistor_step(setup, predicted, after, cycles, (args.trtol, args.steps))
+    # the logic path of the wrapper, from the divider and flop measured in this run
+    if "div4_to_flop_s" not in corner.values:
+        raise BenchError("the measured blocks hold no clk_div4 to flop delay for the wrapper")
+    out_delay_ps = wrapper_delay_ps(corner.values["div4_to_flop_s"])
+    measured, used = transistor_step(setup, predicted, after, cycles, (args.trtol, args.steps), out_delay_ps)
     profile.append((f"compare transistors, {cycles} cycles", cpu() - started))
 
     # A lock later than the run can confirm counts past the limit, so that it
@@ -517,7 +544,7 @@ def compare_run(setup, corner, profile, args):
         f"transistor  first_move_edge {measured['first_move_edge']}  error_before_ps "
         f"{measured['error_before_s'] * 1e12:.1f}  first_move_right {measured['first_move_right']}  "
         f"missing {measured['missing']}  doubled {measured['doubled']}  cycles_without_pass {measured['no_pass']}",
-        f"numerics  xtrtol {args.trtol:g}  steps_a_cycle {args.steps}  transient_s "
+        f"numerics  xtrtol {args.trtol:g}  out_delay_ps {out_delay_ps}  steps_a_cycle {args.steps}  transient_s "
         f"{used.get('transient_s', math.nan):.1f}  points {used.get('points', math.nan):.0f}  "
         f"iterations {used.get('iterations', math.nan):.0f}  rejected {used.get('rejected', math.nan):.0f}",
     ]
@@ -609,6 +636,7 @@ def measure(setup, profile):
     wave = read_wrdata(setup.folder / "detector.txt")
     values["detector_offset_s"] = detector_offset(wave, setup.vdd)
     values["logic_s"] = logic_delay(wave, setup.vdd)
+    values["div4_to_flop_s"] = divider_to_flop(wave, setup.vdd)
     profile.append(("detector and logic path", cpu() - started))
     return values
 

@@ -413,3 +413,147 @@ detector's clear (pfd_tb, short start). L2 is the short-code margin of F3 and
 stays open with it. L3 is fixed, because the code latch no longer depends on
 the strobe's width. L4 is replaced by the tracking hold of F8. S1 is fixed by
 steer's second-pass-due bit (steer_tb, seven of seven due passes sent to fb).
+
+5 Review after the corners
+==========================
+
+The revision-2 core was reviewed again once it locked at every corner. The
+review reran the sign-off run of .ci/run, read every netlist, bench and the
+waveforms of the ten transistor cycles, and profiled the line bench. Its
+findings are H1 to H12, and a second reading of the revised plan added K1
+to K5. The table below gives each finding with its fix and cover. Figures
+name their run; "sign-off run" is the run of .ci/run named in the README.
+H1 to H5 and K5 belong to the rework of the fine line, the TDC, the detector
+and the bias that follows, and stand on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - H1
+     - The fine line's ramp is about twice its span, so a to x at code 0
+       is 0.454 ns at the slow corner against 0.31 ns, and a drawn line
+       would leave no code short enough at the slow corner and 500 MHz.
+     - serious
+     - Open, listed as drawn_pass_budget. The pass at code 0 is 0.905 ns
+       at the slow corner on the schematic (line bench).
+     - fine_line_tb; line bench pass_min_ns.
+   * - H2
+     - The fine span is fixed while the lattice's units differ, so the
+       carry into coarse 15 is the largest step at the typical and fast
+       corners, and the first step after the pair switch at the slow
+       corner.
+     - margin
+     - Open, listed as largest_fine_step. The split of 8 is met at every
+       corner.
+     - line bench largest step and where.
+   * - H3
+     - A lost second pass also takes the next cycle's recirculation, so
+       one lost pulse corrupts two decisions.
+     - serious
+     - Open, listed as lost_pulse_decisions.
+     - pfd_tb and steer_tb lost-pulse cases.
+   * - H4
+     - Under mismatch the bias start-up boost hands its own offset to the
+       0.6 pF nodes (vbp settled in up to 42 ns), and the boost draws up to
+       659 uA.
+     - serious
+     - Open, listed as bias_mismatch.
+     - bias_ref_tb with mismatch samples.
+   * - H5
+     - The TDC is blind through the fine line's ramp and the return, and
+       its pass bit, clocked on m's falling edge, reads 1 while the second
+       pass is at the first forward taps.
+     - serious
+     - Open, listed as tdc_positions and encoder_start.
+     - line bench tdc_positions.
+   * - H6
+     - The ten transistor cycles started four fine codes long, so their
+       duty was not the duty after calibration; the right-sign check had no
+       minimum size; LOCKED was not brought out; the start code was not
+       checked; doubled output pulses were not counted.
+     - serious
+     - Fixed. The cycles start two fine codes long of the lock code that the
+       settling runs found, in LOCKED. The first move must go towards lock
+       with fb - ref at least one fine step before it; LOCKED comes out of
+       the wrapper and must stay high; the start code must equal the
+       preset; duty is taken after the first move; doubled output pulses
+       are a row of their own (doubled_pulses).
+     - loop bench at every point; tests/test_loop.py on the wrapper's own
+       ports.
+   * - H7
+     - At trtol 3 the high time at one code moved by up to 13 ps from cycle
+       to cycle, so the wander figure measured the integrator.
+     - serious
+     - Fixed in the spread, open in the convergence. The loop's line runs
+       and transistor cycles integrate at trtol 1 (at the fast corner and
+       300 MHz the high time at one code was 1668.7, 1646.3 and 1634.1 ps at
+       trtol 3, 2 and 1, and 1634.0 ps at 100 steps a cycle). The numerical
+       spread is a row of its own, at most 2 ps. A third tightening, reltol
+       1e-4, moved that high time by 10.6 ps at three times the cost, so
+       two tightenings within 1 ps are not shown (listed as
+       loop_integration). The line bench's 40 ps step limit is stated as
+       its accuracy setting (datasheet, section 7).
+     - loop bench numerical_spread at every point.
+   * - H8
+     - The logic path's delay was assumed (600 ps in the wrapper, 650 ps in
+       the settling run) at every corner.
+     - serious
+     - Fixed. The loop's own line run carries a copy of the logic's clock
+       tree, flop and output buffer on the core's divider and times it; the
+       wrapper and the behavioural core take their delays from it. The run
+       found that d_cosim's own default output delay of 1 ns had sat on top
+       of the wrapper's 600 ps; it is now 100 ps, taken off the wrapper's
+       share. The compare bench takes the divider-to-flop delay from the
+       model bench's logic path deck in the same run.
+     - loop bench logic_path notes; compare bench notes.
+   * - H9
+     - Relock had no margin: the worst drift case needed 33 input cycles
+       against 32, counted from the edge that samples the request.
+     - serious
+     - Fixed. load_now and acquire leave standby on the same edge, the
+       encoded code loads on the edge that first sees done (as it already
+       did), and a relock searches from a step of 4 unless the pulse was
+       found in the wide bin of the return from x. Relock is counted from
+       the request at its worst phase in the model bench and the logic
+       bench. The aim of 28 input cycles is not reached.
+     - model bench relock at every corner; logic bench relock bound.
+   * - H10
+     - CI cost 210 to 232 core-minutes before the compare, mismatch,
+       jitter, flow, extracted line and standby cases.
+     - serious
+     - Open, listed as ci_budget. The line bench's passes and idle steps
+       and the model bench's line runs take a reduced deck (the pass path
+       on transistors, every other block as the devices that it puts on
+       the path's nets), shown equal to the whole core within 0.5 ps in
+       the same run (rows line_agreement and model_line_agreement); the
+       passes deck's quiet time is trimmed. The compare bench adds its
+       three corners to CI. The datasheet's section 7 gives the cost by
+       bench.
+     - .ci/run's printed CPU time.
+   * - H11
+     - Every bench feeds the core from an ideal supply.
+     - later work
+     - Listed as supply_network.
+     - pending list.
+   * - H12
+     - code_latch_tb was 4,000 lines of generated PWL with no generator and
+       included the kit by an absolute path; the pfd_ref_stack patch said
+       that the detector reads fb late.
+     - minor
+     - Fixed. tools/code_latch_tb.py writes the deck, which says so, and a
+       test fails when the two differ; the deck takes the kit's cells by
+       name; the patch's comment says that a slow ref-side set reads fb
+       early.
+     - tests/test_code_latch_tb.py; reading.
+
+The second reading's findings close as follows. K1 is fixed with H6. K2 is
+fixed with H9 (the request's phase is swept). K3 is fixed: the compare steps
+from 300 to 315 MHz at every corner, and the step the other way is the make
+target compare-down. K4 stays open with H10. K5 belongs to the rework of
+the fine line with H1.

@@ -132,6 +132,19 @@ def compile_logic(folder):
     return target
 
 
+# adc_bridge, d_cosim and half the dac_bridge's 40 ps edge, as logic_instance sets them
+BRIDGES = 1e-12 + 100e-12 + 0.5 * 40e-12
+
+
+def wrapper_delay_ps(div4_to_flop):
+    """The wrapper's transport delay: clk_div4 to the logic flop's output, less the bridges."""
+    delay = (div4_to_flop - BRIDGES) * 1e12
+    if not delay > 0:
+        raise BenchError(f"logic path: clk_div4 to the flop's output is {div4_to_flop * 1e12:.1f} ps, "
+                         "no longer than the bridges")
+    return round(delay)
+
+
 def logic_instance(vvp, plusargs, ports=None):
     """The logic in d_cosim with its bridges; returns the deck lines and the extra outputs."""
     inputs, outputs, extra = logic_nets(ports)

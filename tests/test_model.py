@@ -313,6 +313,40 @@ def test_logic_delay_needs_edges():
         module.logic_delay(wave, 1.2)
 
 
+def divider_wave(delays, vdd=1.2):
+    """clk_div4 rising every 8 ns, the flop toggling the given delay after each rise."""
+    time = np.arange(0.0, 40 * NS, 1 * PS)
+    rises = [2 * NS + 8 * NS * k for k in range(len(delays))]
+    divider = np.zeros_like(time)
+    for rise in rises:
+        divider[(time >= rise) & (time < rise + 4 * NS)] = vdd
+    _, flop = staircase([rise + delay for rise, delay in zip(rises, delays)],
+                        [vdd * ((k + 1) % 2) for k in range(len(delays))], 40 * NS)
+    return {"time": time, "v(clk_div4)": divider, "v(flop_q)": flop}
+
+
+@pytest.mark.parametrize("delays", [(0.30 * NS, 0.15 * NS), (0.15 * NS, 0.30 * NS)])
+def test_divider_to_flop_takes_the_worst(delays):
+    module = bench()
+    wave = divider_wave(list(delays) + [0.2 * NS])
+    assert module.divider_to_flop(wave, 1.2) == pytest.approx(0.30 * NS, abs=2 * PS)
+
+
+def test_divider_to_flop_needs_edges():
+    module = bench()
+    with pytest.raises(module.BenchError):
+        module.divider_to_flop(divider_wave([0.2 * NS]), 1.2)
+
+
+def test_wrapper_delay_takes_off_the_bridges():
+    from marten.bench import BenchError
+    from marten.deck import BRIDGES, wrapper_delay_ps
+    assert wrapper_delay_ps(400 * PS) == round((400 * PS - BRIDGES) * 1e12)
+    assert 270 < wrapper_delay_ps(400 * PS) < 290
+    with pytest.raises(BenchError):
+        wrapper_delay_ps(BRIDGES)
+
+
 def test_core_ports_and_codes():
     module = bench()
     ports = (["m", "x", "pass", "tdc_clk"] + [f"sel{j}" for j in range(16)]
