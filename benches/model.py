@@ -413,38 +413,33 @@ def detector_offset(wave, vdd):
     return -flip
 
 
+def worst_delay(wave, vdd, clock, output, names):
+    """Worst delay from a rise of clock to the next edge of output, over the output's toggles.
+
+    An output edge before the first clock edge is the flop settling as the
+    supplies ramp (seen at the slow corner), not a toggle, and is left out.
+    """
+    t = wave["time"]
+    starts = edge_times(t, wave[f"v({clock})"], vdd / 2, "rise")
+    if starts.size == 0:
+        raise BenchError(f"logic path: no {names[0]} edge")
+    edges = np.sort(np.concatenate([edge_times(t, wave[f"v({output})"], vdd / 2, "rise"),
+                                    edge_times(t, wave[f"v({output})"], vdd / 2, "fall")]))
+    edges = edges[edges > starts[0]]
+    if edges.size < 2:
+        raise BenchError(f"logic path: {edges.size} edges at {names[1]} after the first {names[0]} edge, "
+                         "a rise and a fall expected")
+    return float(max(edge - starts[starts < edge][-1] for edge in edges))
+
+
 def logic_delay(wave, vdd):
     """Worst clk_in rise to code edge over the flop's toggles."""
-    t = wave["time"]
-    clk = edge_times(t, wave["v(clk_in)"], vdd / 2, "rise")
-    code = np.sort(np.concatenate([edge_times(t, wave["v(code)"], vdd / 2, "rise"),
-                                   edge_times(t, wave["v(code)"], vdd / 2, "fall")]))
-    if code.size < 2:
-        raise BenchError(f"logic path: {code.size} edges at the flop's buffer, a rise and a fall expected")
-    delays = []
-    for edge in code:
-        before = clk[clk < edge]
-        if not before.size:
-            raise BenchError("logic path: an output edge before the first input edge")
-        delays.append(edge - before[-1])
-    return float(max(delays))
+    return worst_delay(wave, vdd, "clk_in", "code", ("input", "the flop's buffer"))
 
 
 def divider_to_flop(wave, vdd):
     """Worst clk_div4 rise to the logic flop's output edge, over the flop's toggles."""
-    t = wave["time"]
-    divider = edge_times(t, wave["v(clk_div4)"], vdd / 2, "rise")
-    flop = np.sort(np.concatenate([edge_times(t, wave["v(flop_q)"], vdd / 2, "rise"),
-                                   edge_times(t, wave["v(flop_q)"], vdd / 2, "fall")]))
-    if flop.size < 2:
-        raise BenchError(f"logic path: {flop.size} edges at the flop, a rise and a fall expected")
-    delays = []
-    for edge in flop:
-        before = divider[divider < edge]
-        if not before.size:
-            raise BenchError("logic path: a flop edge before the first divider edge")
-        delays.append(edge - before[-1])
-    return float(max(delays))
+    return worst_delay(wave, vdd, "clk_div4", "flop_q", ("divider", "the flop"))
 
 
 # ---------------------------------------------------------------------------

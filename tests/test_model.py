@@ -338,6 +338,24 @@ def test_divider_to_flop_needs_edges():
         module.divider_to_flop(divider_wave([0.2 * NS]), 1.2)
 
 
+def test_divider_to_flop_leaves_out_the_power_up_edge():
+    module = bench()
+    wave = divider_wave([0.2 * NS, 0.25 * NS])
+    # the flop settles high as the supplies ramp, long before the first divider edge
+    wave["v(flop_q)"] = wave["v(flop_q)"].copy()
+    early = (wave["time"] > 0.2 * NS) & (wave["time"] < 0.6 * NS)
+    wave["v(flop_q)"][early] = 1.2
+    assert module.divider_to_flop(wave, 1.2) == pytest.approx(0.25 * NS, abs=2 * PS)
+
+
+def test_divider_to_flop_needs_a_divider_edge():
+    module = bench()
+    wave = divider_wave([0.2 * NS, 0.25 * NS])
+    wave["v(clk_div4)"] = np.zeros_like(wave["time"])
+    with pytest.raises(module.BenchError):
+        module.divider_to_flop(wave, 1.2)
+
+
 def test_wrapper_delay_takes_off_the_bridges():
     from marten.bench import BenchError
     from marten.deck import BRIDGES, wrapper_delay_ps
