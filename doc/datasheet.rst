@@ -203,17 +203,28 @@ ss with bcs passives, as at the slow corner). The detector's offset reaches
 
 The loop bench takes the specification's two-run form at every corner. It
 measures the line at the corner in the same run (four codes, open loop,
-transistors), runs a settling run with behavioural blocks fitted to that line
-and the logic in d_cosim from preset codes at least twice the lock bound away
-(a long and a short start), and then runs ten input cycles on transistors
-alone, started in lock a few fine steps off with the logic acting. Locked
-means the logic's own LOCKED flag with the pass error within bound over four
-decisions after lock and no restart, and, on transistors, one output pulse an
-input cycle and a first correction of the right sign. Duty, wander,
-insertion and power come from the transistor cycles. The table below gives
-the figures of the sign-off run of .ci/run on a clean clone (SIGNOFF OPEN,
-3454 s on eight cores, 231.6 core-minutes; schematic, 30 % input duty). The
-transistor cycles and the line measurement run at trtol 3 (section 7).
+transistors), together with a copy of the logic's clock tree, flop and
+output buffer hung on the core's divider, which gives the logic path's delay
+at the corner. A settling run with behavioural blocks fitted to that line and
+the logic in d_cosim then starts from preset codes at least twice the lock
+bound away (a long and a short start). A short open-loop run measures the
+output high time at each of the settling runs' steady dither codes on
+transistors. Last, ten input cycles run on transistors alone, started in
+LOCKED two fine codes long of the lock code that the settling runs found,
+with the logic acting.
+
+Locked means the logic's own LOCKED flag with the pass error within bound
+over four decisions after lock and no restart in both settling runs, and, on
+transistors, the start code equal to the preset, LOCKED high over the whole
+window, one output pulse an input cycle (none missing, none doubled), and a
+first move towards lock with fb - ref before it at least one fine step.
+Duty is taken over the cycles after that first move, so it is the duty after
+calibration. Wander is the larger of the high-time spread of the transistor
+cycles after the first move and the spread of the dither codes' high times.
+The numerical spread is the high time's spread over cycles at one code, taken
+three cycles after each code change. The table below gives the figures of the
+sign-off run of .ci/run on a clean clone named in the README (schematic, 30 %
+input duty, trtol 1 for the line runs and the transistor cycles, section 7).
 
 .. list-table::
    :header-rows: 1
@@ -233,65 +244,104 @@ transistor cycles and the line measurement run at trtol 3 (section 7).
      - 1
      - 1
      - 1
-   * - missing output pulses
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - duty (%)
+   * - missing, doubled output pulses
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - duty after the first move (%)
+     - 50.18
+     - 50.56
+     - 50.09
+     - 50.86
+     - 50.12
      - 50.38
-     - 51.08
-     - 50.25
-     - 51.55
-     - 49.89
-     - 50.42
-   * - wander (ps)
-     - 5.09
-     - 2.39
-     - 6.17
-     - 7.96
-     - 7.08
-     - 3.82
+   * - wander (ps): cycles, dither codes
+     - 4.17, 6.93
+     - 1.95, 5.60
+     - 19.31, 6.93
+     - 14.48, 5.30
+     - 2.22, 6.45
+     - 1.17, 1.76
+   * - numerical spread (ps)
+     - 0.49
+     - 0.41
+     - 0.70
+     - 0.54
+     - 0.16
+     - 0.34
    * - insertion (ns)
-     - 0.646
-     - 0.646
-     - 0.917
-     - 0.911
-     - 0.470
-     - 0.469
+     - 0.641
+     - 0.640
+     - 0.909
+     - 0.906
+     - 0.465
+     - 0.465
    * - power (mW)
-     - 1.74
+     - 1.69
      - 2.44
-     - 1.36
-     - 1.77
-     - 2.16
-     - 3.22
+     - 1.34
+     - 1.76
+     - 2.15
+     - 3.19
+   * - logic path, clk_in to code at the blocks (ns)
+     - 0.574
+     - 0.574
+     - 0.806
+     - 0.807
+     - 0.413
+     - 0.414
+   * - settled lock code, start code
+     - (6, 6), (6, 8)
+     - (2, 9), (2, 11)
+     - (3, 8), (3, 10)
+     - (0, 15), (0, 17)
+     - (9, 27), (9, 29)
+     - (4, 16), (4, 18)
+   * - fb - ref before the first move (ps), one fine step (ps)
+     - 26.4, 5.4
+     - 33.4, 5.3
+     - 31.6, 7.5
+     - 50.7, 7.5
+     - 14.1, 3.9
+     - 21.7, 3.9
 
-The loop locks at all six points on transistors. The ten transistor cycles
-start four fine codes long, so the duty above carries that start: fb - ref
-before the first move is 54.9 / 53.4 ps (typical, 300 / 500 MHz), 50.5 /
-75.1 ps (slow) and 7.9 / 30.1 ps (fast), and at the slow corner and 500 MHz
-the code comes down one fine step at 13.5 and at 29.5 ns. The lock codes
-fitted from the line are (6, 0) and (2, 7) at the typical corner, (3, 4) and
-(0, 14) at the slow corner and (9, 14) and (4, 11) at the fast corner (300
-and 500 MHz); at the slow corner and 500 MHz the loop runs at coarse code 0.
-The wander includes up to 13 ps of numerical spread from the integration
-setting (section 7). The other loop cases of the same run: the lock with the
-code on a coarse boundary at 400 MHz (loop_carry, typical) holds with
-2.68 ps of wander; the acquisition from reset with the bias from 0 V
-(loop_acquire, slow, 500 MHz) sees two pulses at m and the bias settles in
-5.09 ns; with m pushed high behind an open recirculation gate (loop_stuck,
+The loop locks at all six points on transistors and its first move goes
+down, towards lock, at every point. The wander at the slow corner comes from
+the transistor cycles: after each tracking move the new code shows only in
+the fourth output pulse, and the two pulses before it run 7 to 14 ps long
+(high times of 1027.8 and 1021.7 ps against 1013.5 ps at 500 MHz in a single
+run of the loop bench by signoff sim outside CI, the same at 100 steps a
+cycle). This is the late code load that the pending list holds as
+code_load_margin, not the integration, and it stays within the 25 ps limit.
+At the slow corner and 500 MHz the loop runs at coarse code 0.
+
+The other loop cases of the same run hold as well. With the lock code on a
+coarse boundary (loop_carry, typical, near 400 MHz) the loop locks with the
+dither across the carry, and with the bias from 0 V (loop_acquire, slow,
+500 MHz) the acquisition admits two pulses and the bias settles within its
+limit. With m pushed high behind an open recirculation gate (loop_stuck,
 typical, 500 MHz) the output has its pulse in every cycle from the first
-after the push.
+after the push. Their figures are in the README's table.
 
-The line bench runs once a corner in the same sign-off run, on the whole
-core with code sources in place of the logic (trtol 7, section 7): every
-coarse code, the fine codes across the pair switch and each carry at coarse
-0, 7 and 15, every coarse code stepped up and down at idle, eight loads in
-flight at coarse 0 to 2 over 2L - T of -0.6 to +0.6 ns, and the TDC sampled
-every half coarse step over both passes of one pulse at code (2, 31).
+The line bench runs once a corner in the same sign-off run with code sources
+in place of the logic (trtol 7 and a 40 ps step limit, section 7). Its
+passes run on a reduced deck: every coarse code, the fine codes across the
+pair switch and each carry at coarse 0, 7 and 15, and every coarse code
+stepped up and down at idle. The reduced deck (1,770 devices against the
+core's 2,291) holds the pass path on transistors and keeps, of every other
+block, the devices that it puts on the path's nets: the TDC flops' first two
+stages, the detector's gates on ref, fb and clear, the divider's clock
+stages, and the code latch's register bits with their enable gates. The
+toggle flop and the output buffer stay whole. The same run places the
+reduced deck and the whole core side by side in one deck, on one time grid,
+and compares their passes at (0, 0) and (15, 31) (row line_agreement, at most
+0.5 ps). The loads in flight (eight loads at coarse 0 to 2 over 2L - T of
+-0.6 to +0.6 ns) and the TDC samples (every half coarse step over both passes
+of one pulse at code (2, 31)) run on the whole core, because the code latch
+and the TDC act there.
 
 .. list-table::
    :header-rows: 1
@@ -302,33 +352,41 @@ every half coarse step over both passes of one pulse at code (2, 31).
      - slow
      - fast
    * - pass at code 0, pass at the top code (ns)
-     - 0.628, 3.451
+     - 0.628, 3.445
      - 0.905, 4.767
-     - 0.455, 2.655
-   * - coarse step (ps), split
-     - 176.8, 15.2
-     - 241.7, 19.0
-     - 137.8, 12.5
+     - 0.454, 2.653
+   * - split, monotonic
+     - 19.3, 1
+     - 19.0, 1
+     - 12.3, 1
    * - largest fine step (ps) and where
-     - 11.6, carry (14, 31) to (15, 0)
-     - 12.7, (7, 16) to (7, 17)
-     - 11.0, carry (14, 31) to (15, 0)
-   * - monotonic, pulses at x over the idle code steps
-     - 1, 0
-     - 1, 0
-     - 1, 0
+     - 9.16, (14, 30) to (14, 31)
+     - 12.75, (0, 16) to (0, 17)
+     - 11.17, (14, 31) to (15, 0)
+   * - pulses at x over the idle code steps
+     - 0
+     - 0
+     - 0
+   * - reduced deck against the whole core (ps)
+     - 0.046
+     - 0.093
+     - 0.155
    * - loads in flight: bad loads, lost pulses (of 8 loads)
      - 0, 0
      - 2, 2
      - 0, 0
-   * - TDC over two passes: bad samples (of 16 / 20 / 12)
-     - 3
+   * - TDC over two passes: bad samples
+     - 4
      - 7
      - 2
-   * - core-minutes (passes, loads in flight, TDC)
-     - 22.6, 9.4, 8.6
-     - 23.8, 9.4, 10.2
-     - 21.2, 10.6, 7.0
+
+The largest fine step moves between runs by a few picoseconds with the time
+grid of the deck, not with the circuit: the carry (14, 31) to (15, 0) at the
+typical corner read 11.6 ps on the whole core in the earlier sign-off run,
+3.2 ps on the reduced deck and 18.1 ps on the whole core inside the side by
+side deck, in runs of the line bench by signoff sim outside CI. The line bench
+integrates at trtol 7, which is not converged at the long codes
+(section 7).
 
 The slow corner's two bad loads are the load from (2, 0) to (0, 31) at
 2L - T of +0.6 ns, which left a cycle without a pass, and the load from
@@ -483,13 +541,14 @@ The edge-by-edge model (model/) computes each input cycle's two passes from
 the line's delay table, the detector's decision with its offset, the toggle
 flop and the TDC's reading, and runs the logic as model/logic.py states it,
 register for register with rtl/. The model bench measures the blocks at the
-corner (line delay at a few codes, at the corner's temperature and 100 C
-towards the other end of the range, pulse widths, the detector's offset and
-the logic path) and runs the model. The table below gives its figures from
-the sign-off run of .ci/run (SIGNOFF OPEN, 231.6 core-minutes; model on the
-schematic's measured blocks). Lock counts input cycles from reset release
-(or standby exit) until the logic is LOCKED and the pass error stays within
-two fine steps.
+corner: the line on the reduced deck at a few codes, at the corner's
+temperature and 100 C towards the other end of the range (trtol 1, with its
+own agreement against the whole core), the pulse widths, the detector's
+offset and the logic path. It then runs the model. The table below gives its
+figures from the sign-off run named in the README (model on the schematic's
+measured blocks). Lock counts input cycles from reset release, and relock
+from the standby exit request at its worst phase within the logic cycle,
+until the logic is LOCKED and the pass error stays within two fine steps.
 
 .. list-table::
    :header-rows: 1
@@ -500,170 +559,279 @@ two fine steps.
      - slow
      - fast
    * - pass at code 0 (ns), top pass (ns)
-     - 0.613, 3.431
-     - 0.883, 4.743
-     - 0.441, 2.638
+     - 0.623, 3.328
+     - 0.900, 4.709
+     - 0.447, 2.430
    * - coarse step, mean fine step, largest fine step (ps)
-     - 176.8, 5.51, 5.80
-     - 241.9, 7.55, 7.74
-     - 138.0, 4.30, 4.95
+     - 169.6, 5.29, 5.49
+     - 238.7, 7.45, 7.62
+     - 124.3, 3.88, 3.96
+   * - reduced line against the whole core (ps)
+     - 0.029
+     - 0.233
+     - 0.021
    * - detector offset (ps), logic path (ns)
-     - 0, 0.567
+     - -0, 0.567
      - -1, 0.792
-     - 0, 0.413
+     - -0, 0.413
    * - lock from reset at 25 % and 75 % duty, worst over 300 to 500 MHz and the FIXED error (cycles, limit 64)
-     - 37, 37
+     - 33, 33
      - 38, 38
      - 33, 33
-   * - relock after a 100 C drift, worst case (cycles, limit 32)
-     - 33
+   * - relock after a 100 C drift, worst case and request phase (cycles, limit 32)
+     - 25
      - 30
-     - 33
-   * - relock, kept fine code at one end and target at the other (cycles)
      - 29
-     - 26
+   * - relock, kept fine code at one end and target at the other (cycles)
+     - 25
+     - 30
      - 25
    * - lock from reset with a code latency of two logic cycles (cycles)
-     - 121
+     - 113
      - 114
      - 109
    * - step from 300 to 360 MHz, cycles to lock again (no FAIL)
-     - 225
-     - 153
-     - 241
+     - 177
+     - 97
+     - 257
    * - just above one top-code pass, lock (cycles)
-     - 29
+     - 33
      - 29
      - 29
 
-Relock misses its limit by one input cycle at the typical and fast corners:
-the worst drift case needs one input cycle beyond the eight logic cycles of
-the budget. At the typical corner it read 30 in the run before, when the
-bench spaced its line pulses wider; the measured passes moved by under 1 ps,
-so the count sits on the edge of its budget. The mean fine step in this
-table is the line's own (fine codes 0 to 24 at coarse 1); the largest step of
-the whole line is the line bench's (section 3).
+Relock meets its limit at every corner (25, 30 and 29 input cycles at the
+typical, slow and fast corners); the aim of 28 is met at the typical corner
+only. From a start within about six fine steps, the search from a step of 4
+needs three decisions, so the lock comes after the move on the seventh logic
+edge from the sampling edge. A
+locked loop now leaves LOCKED on its third move in one direction, made as a
+search step of 8, and the search goes on at once, unpaced, from 4. In the
+model a lock holds through a drift of up to 0.125 to 0.15 fine steps a logic
+cycle against over 0.25 before, which is still several hundred times the
+thermal drift. The step from 300 to 360 MHz, which no search from 8 covers,
+still ends in the paced walk and is slower at the fast corner.
 
 The logic bench runs dcc_logic in Icarus under cocotb, with the model's
 plant closing its loops and model/logic.py run in lockstep. In the sign-off
-run it passed 189 cases with no failure and no unknown output after reset,
-and compared 15,001 logic edges with the model without a difference. The
-worst lock took 35 input cycles from reset release and the worst relock 32
-from standby exit, over sweeps of frequency, corner lines, drift and a code
-latency of one and two logic cycles, with calibration cases that cannot
-succeed (an input too slow for the line, a stopped clock, no pulse returned)
-and register accesses. Its planted tracking-hold fault is caught (205
-failures).
+run it passed 516 cases with no failure and no unknown output
+after reset, and compared every logic edge with the model without a
+difference. It covers sweeps of frequency, corner lines and drift, relock
+requests at four phases of the logic cycle, the step from 300 to 315 MHz at
+each corner line, a code latency of one and two logic cycles, calibration
+cases that cannot succeed (an input too slow for the line, a stopped clock,
+no pulse returned) and register accesses. Its planted tracking-hold fault is
+caught.
 
-The compare bench (model against the whole transistor loop after a 5 %
-step) is built as ``make compare`` and has not been run; it is out of the
-sign-off run until it fits the CI time.
+The compare bench is the model bench's second run. It measures the blocks
+at the corner as above, runs the model from the lock code for 300 MHz with
+the input at 315 MHz from the first cycle, then runs the corner's whole
+transistor deck with the logic in d_cosim through the same step (xtrtol 1,
+50 steps an input cycle), started in LOCKED at the model's 300 MHz code. The
+wrapper's output delay is the divider-to-flop delay measured in the same
+run. The transistor run stops by count, at 1.25 times the model's count plus
+four input cycles and the cycles that confirm four decisions. A lock is
+counted from the cycle from which the logic stays LOCKED with the pass error
+within band. The table below gives its figures from the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - start code (300 MHz lock code of the model)
+     - 197, (6, 5)
+     - 103, (3, 7)
+     - running
+   * - lock after the step, model and transistors (input cycles)
+     - 48, 48
+     - 48, 48
+     - running
+   * - final code, model and transistors
+     - 182.5, 182.5
+     - 92.5, 93.5
+     - running
+   * - cycles_error_pct, code_error_pct (limit 20 %)
+     - 0, 0
+     - 0, 10.5
+     - running
+   * - first move towards lock, pass error before it (ps)
+     - 1, 80.9
+     - 1, 74.7
+     - running
+   * - missing, doubled output pulses
+     - 0, 0
+     - 0, 0
+     - running
+
+The step the other way (315 to 300 MHz, which exercises the second-pass-due
+memory) is the make target compare-down and has not been run.
 
 7 Numerical settings and CI time
 ================================
 
 Every transistor run integrates with the trapezoidal rule and KLU, one
 thread, at a maximum step of 40 ps for the line, 50 steps an input cycle for
-the loop (40 or 67 ps), and 20 ps for the small block decks. ngspice cuts
-trtol from its default of 7 to 1 in any deck with XSPICE devices, which
-here are the logic's bridges in the loop's transistor runs. The line deck of
-the line bench (typical corner, its first eight codes, 25 ns) was run at
-four settings, with these passes against trtol 1:
+the loop and the compare (40 or 67 ps), and 20 ps for the small block decks.
+ngspice cuts trtol from its default of 7 to 1 in any deck with XSPICE
+devices, which here are the logic's bridges. The settings in use are given
+in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 25 25
+   :widths: 30 20 50
+
+   * - Run
+     - trtol
+     - Reason
+   * - loop bench: line runs, dither codes, transistor cycles
+     - 1
+     - the high time at one code is converged within 0.2 ps against 100 steps a cycle
+   * - compare bench: transistor run
+     - 1
+     - as the loop; at 3 the slow corner settled two codes lower than at 2
+   * - model and compare benches: line runs
+     - 1
+     - at 7 the fast corner's pass at (8, 0) read 105 ps long
+   * - line bench: passes, loads in flight, TDC
+     - 7
+     - CI time; the 40 ps step limit is its accuracy setting (80 ps moved passes by up to 335 ps)
+
+The transistor deck of one loop point (fast corner, 300 MHz, start code
+(9, 17)) was run again at several settings by benches/loop/integration.py,
+outside CI, with these high times at one code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 18 16 16
 
    * - Setting
      - time points
-     - passes against trtol 1 (ps)
-     - fine steps against trtol 1 (ps)
-   * - trtol 1
-     - 2268
-     - 0
-     - 0
-   * - trtol 1 by chgtol 1e-15 at trtol 7
-     - 2068
-     - -0.1 to +0.8
-     - -0.9 to +0.7
-   * - trtol 2
-     - 1683
-     - +0.1 to +2.2
-     - -0.7 to +1.3
+     - high time (ps)
+     - spread (ps)
+     - core-minutes
    * - trtol 3
-     - 1392
-     - +2.3 to +4.8
-     - -0.7 to +1.4
-   * - trtol 7 (default)
-     - 1015
-     - +5.3 to +12.7
-     - -0.7 to +1.3
+     - 2929
+     - 1668.7
+     - 6.37
+     - 5.8
+   * - trtol 2
+     - 3674
+     - 1646.3
+     - 3.42
+     - 6.4
+   * - trtol 1 (in use)
+     - 5382
+     - 1634.1
+     - 0.92
+     - 8.7
+   * - trtol 1, 100 steps a cycle
+     - 5448
+     - 1634.0
+     - 1.08
+     - 9.1
+   * - trtol 1, reltol 1e-4
+     - 12595
+     - 1623.4
+     - 1.01
+     - 17.7
 
-Two different tightenings agree with trtol 1 within 0.8 ps, so trtol 1 is
-taken as converged. The line bench runs at the default: its rows are passes
-in nanoseconds and fine steps, whose errors stay within 1.4 ps. The loop
-reads duty from one pass against half a period, and at trtol 7 (line
-measurement and transistor cycles alike) it read 47.9 % at the fast corner
-and 300 MHz against 50.5 % at trtol 1, so the loop's transistor runs set
-``xtrtol=3`` and its line measurement ``trtol=3``. At four loop points the
-figures at trtol 3 against those of the sign-off run at trtol 1 (251.5
-core-minutes) were as below. The trtol 3 runs were single runs of the loop
-bench by ``signoff sim`` outside CI, still with the line measured at five
-codes and reset at 3 ns; the sign-off runs named in section 3 add the later
-changes. Core-minutes are the line measurement and the transistor cycles by
-ngspice's own times, with other runs sharing the machine.
+Two tightenings of the step agree within 0.2 ps, but reltol 1e-4 moves the
+high time by 10.6 ps at three times the cost, so the loop's integration is
+not shown converged in the sense of two tightenings within 1 ps (pending,
+loop_integration). The whole loop point at reltol 1e-4 locked three codes
+longer, with the dither codes' high times within 0.9 ps of each other, duty
+50.19 % against 50.12 %, wander 7.33 ps and numerical spread 0.06 ps
+(28.7 core-minutes). trtol 0.5 stopped at the first step (timestep too
+small).
+
+The line bench keeps trtol 7 for its CI time. On its first eight codes at
+the typical corner its passes lie 5.3 to 12.7 ps above trtol 1 and its fine
+steps within 1.4 ps, but the error grows along the line: on the reduced
+deck at the fast corner the pass at (8, 0) is 1.543 ns at trtol 7 and
+1.438 ns at trtol 1, and at (15, 0) 2.519 against 2.311 ns (model bench by
+signoff sim outside CI). The line bench's long passes and coarse step at the
+fast corner are therefore up to 9 % long. pass_max has a wide margin
+(limit 1.667 ns), and pass_min at code 0 moves by about 5 ps; the item is
+pending as line_numerics.
+
+The table below gives each bench's cost in the sign-off run named in the
+README, by ngspice's own times, with its device count and its pulses or
+input cycles. The plan's budgets assume a core of 1,700 devices or fewer.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 26 30 14 18 12
 
-   * - Point
-     - duty (%)
-     - wander (ps)
-     - insertion (ns)
-     - core-minutes
-   * - typical 500 MHz
-     - 51.14 / 51.03
-     - 4.16 / 0.66
-     - 0.646 / 0.640
-     - 7.2 / 14.1
-   * - slow 300 MHz
-     - 50.24 / 50.62
-     - 6.17 / 5.75
-     - 0.917 / 0.910
-     - 7.8 / 14.8
-   * - slow 500 MHz
-     - 51.54 / 51.26
-     - 7.58 / 8.62
-     - 0.911 / 0.906
-     - 5.5 / 11.4
-   * - fast 300 MHz
-     - 49.96 / 50.45
-     - 8.07 / 0.43
-     - 0.470 / 0.465
-     - 11.7 / 20.8
+   * - Bench
+     - Pulses or cycles
+     - Devices
+     - Core-minutes (typical / slow / fast, or by point)
+     - Total
+   * - loop, six points
+     - 4 line pulses, 2 dither pulses, 13 input cycles a point
+     - 2,291
+     - 13.4 / 9.1 / 8.0 / 6.0 / 10.4 / 7.7
+     - 54.6
+   * - loop_carry
+     - one point
+     - 2,291
+     - 9.8
+     - 9.8
+   * - loop_acquire
+     - one point
+     - 2,291
+     - 5.3
+     - 5.3
+   * - loop_stuck
+     - one point
+     - 2,291
+     - 8.5
+     - 8.5
+   * - line passes and idle steps
+     - 38 pulses
+     - 1,770
+     - 10.0 / 10.8 / 10.2
+     - 31.0
+   * - line agreement
+     - 2 pulses
+     - 4,061
+     - 1.7 / 1.7 / 1.7
+     - 5.2
+   * - line loads in flight
+     - 35 pulses
+     - 2,291
+     - 6.4 / 6.3 / 7.8
+     - 20.6
+   * - line TDC samples
+     - 65 / 81 / 49 pulses
+     - 2,291
+     - 6.6 / 7.8 / 5.4
+     - 19.9
+   * - model
+     - 10 line pulses, 4 agreement pulses, detector and pulse decks
+     - 1,770 and 4,061
+     - 9.4 / 9.2 / 10.2
+     - 28.9
+   * - compare, block measurements
+     - as the model bench
+     - 1,770 and 4,061
+     - 9.9 / 9.3 / 10.7
+     - 29.9
+   * - compare, transistor loop
+     - 80 / 80 / 110 input cycles
+     - 2,291
+     - 38.0 / 28.3 / running
+     - 66.3 and the fast corner
 
-Each run starts four fine codes long of the lock code that its own line
-measurement gives, and the two settings' lines put that code up to 13 fine
-codes apart at the fast corner and 300 MHz, so the ten cycles start from
-different errors (fb - ref before the first move 12.9 against 29.4 ps
-there). The duty follows that start: half of fb - ref over the period
-predicts 50.2 against 50.4 %, and the runs read 49.96 and 50.45 %. The
-wander differs more (8.07 against 0.43 ps at that point): at trtol 3 the
-high time at one code varies from cycle to cycle by up to 13 ps (1664 to
-1677 ps between the moves at 21.5 and 48.2 ns, against 1684.6 to 1685.0 ps
-at trtol 1), so the wander figures of the loop bench carry a numerical
-spread of that size on top of the dither. They stay within the 25 ps limit
-at every point, as upper bounds.
-
-Two runs of .ci/run on clean clones of this design gave the same figures and
-took 3454 and 3357 s on eight cores and 231.6 and 209.9 core-minutes by their
-own CPU lines, against 200; the CPU time moves with what else the machine
-runs. By ngspice's own times in the first run the line bench took 122.7
-core-minutes (passes 21 to 24, loads in flight 9.4 to 10.6 and the TDC 7 to
-10 a corner), the loop 56.1 for six points, the model bench 16.3, loop_carry,
-loop_stuck and loop_acquire 22.6, and the reruns of the three faults 18.0.
-A run's time follows the pulses that pass through the core's 2,450 devices
-rather than its simulated time: the line's passes decks, 5 to 7 % shorter,
-took 1 to 11 % less, and a 60 or 80 ps step limit cut the typical passes deck
-by 3 to 4 %. The CI time stays on the pending list.
+These figures were read from the run while its compare at the fast corner
+and the faults' reruns were still going, so its own CPU line is not given.
+The benches read above already take 280 core-minutes by ngspice's own times
+against 200, and the fast corner's compare runs 110 input cycles against
+80. On a machine of two cores the run would need more than the 120 minutes
+that CI allows, so the CI time stays on the pending list (ci_budget). The
+largest shares are the compare bench, whose transistor run follows the
+logic's recovery from the step, and the benches on the whole core; both
+follow the core's device count.

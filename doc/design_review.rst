@@ -521,7 +521,9 @@ and the bias that follows, and stand on the pending list until then.
        did), and a relock searches from a step of 4 unless the pulse was
        found in the wide bin of the return from x. Relock is counted from
        the request at its worst phase in the model bench and the logic
-       bench. The aim of 28 input cycles is not reached.
+       bench: 25, 30 and 29 input cycles (typical, slow, fast; model
+       bench of the sign-off run), so the aim of 28 is reached at the
+       typical corner only.
      - model bench relock at every corner; logic bench relock bound.
    * - H10
      - CI cost 210 to 232 core-minutes before the compare, mismatch,

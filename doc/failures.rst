@@ -420,3 +420,77 @@ pfd_tb and steer_tb, no operating point at the slow and cold crossing
    crossings). The supply now ramps from 0 V over 0.5 ns, as the core's
    benches do, 1 ns before reset is released; pfd_tb then gives an offset of
    2.9 ps at that crossing.
+
+4 Calibrated loop, relock and compare
+=====================================
+
+Logic, relock searched from 8 after a coarse change
+   A relock at a changed coarse code searched from a step of 8, so even an
+   exact encoder start was walked out of band by the moves of 8, 4 and 2,
+   and the worst drift case took 33 input cycles from the sampling edge (37
+   from the request; model bench). A relock now searches from 4 and leaves
+   standby with load_now and acquire on one edge: 29 / 30 / 29.
+
+Logic, relock start in the return from x
+   With a step of 4 on every relock, the logic bench's case of the slow line
+   scaled by 1.2 at 473 MHz took 32 cycles: the TDC found the pulse in the
+   return from x, where no tap follows it, and the start was 9.3 fine steps
+   off. The encoder flags a bin wider than 24 fine steps, and such a relock
+   keeps the step of 8.
+
+Model, lock of the first run read after the relock
+   The relock case checked the first run's lock on the logic object after
+   the relock run had changed it. It now reads the first run's own flags.
+
+Compare bench, lock counted from the band
+   The first version counted lock from the cycle at which the pass error
+   entered the band. The model reaches the band 30 to 40 cycles before it
+   shows LOCKED, so a run sized from that count could never confirm a lock.
+   Both sides now count from the cycle from which the logic stays LOCKED with
+   the error in band.
+
+Model bench, line integrated at trtol 7
+   At the fast corner the model bench's line gave the pass at (8, 0) as
+   1.543 ns, while the whole core's line run of the loop bench gave 1.468 ns
+   at trtol 3 and 1.438 ns at trtol 1, so the model's 300 MHz lock code was
+   the core's 315 MHz code and the compare's first move could not be judged
+   (compare bench by signoff sim, earlier logic). The model bench's line runs
+   now integrate at trtol 1 (1.438 ns).
+
+Loop bench, logic path 1 ns long
+   d_cosim delays every output change by 1 ns unless told otherwise, and that
+   sat on top of the wrapper's 600 ps, so the codes reached the blocks about
+   1.8 ns after clk_in against a measured path of 0.41 to 0.81 ns. The
+   d_cosim delay is set, and the wrapper takes the rest from the path
+   measured in the loop's own line run.
+
+Loop bench, time reversal at a 1 ps d_cosim delay
+   At 1 ps the Icarus shim reported time reversal four times and the run
+   failed: the outputs' edges began just after the shim had advanced, and a
+   rejected step took ngspice behind it. At 100 ps no reversal was seen at
+   any point.
+
+Loop bench, trtol 3 not accurate enough
+   At the fast corner and 300 MHz trtol 3 put the high time at one code
+   35 ps above trtol 1, and the fitted lock code 11 codes lower. A trtol 3
+   fit with trtol 1 cycles started 65 ps short and the first move went up.
+   The line runs and the cycles now integrate alike, at trtol 1.
+
+Reduced line deck, toggle flop as a load
+   With the toggle flop cut to its clock and pass gates and no output
+   buffer, the reduced deck's pass at code 0 came out 0.57 ps long beside
+   the whole core (typical). The toggle flop and the output buffer stay
+   whole: 0.05 to 0.16 ps.
+
+Reduced line deck, agreement across decks
+   Two separate decks cannot be compared to 0.5 ps at a 40 ps step limit,
+   because any change to a deck moves its time grid: removing only the
+   output pin's 320 fF moved the pass at (15, 31) by 8.0 ps at trtol 7. The
+   reduced deck and the whole core run side by side in one deck instead.
+
+Model bench, flop edge at power-up
+   At the slow corner the logic path's kit flop settled with an edge while
+   the supplies ramped, before the first divider edge, and the new
+   divider-to-flop measurement stopped the model and compare benches (first
+   run of .ci/run on this revision, stopped). An output edge before the
+   first clock edge is now left out.

@@ -28,51 +28,54 @@ interpolates over half a coarse step, 32 fine codes a step.
 
 ## 2 Results
 
-The table below gives the figures of the revision-2 design from the
-sign-off run of `.ci/run` on a clean clone (SIGNOFF OPEN, exit 0, 3454 s on
-eight cores, 231.6 core-minutes by its own CPU line; a second run on a clean
-clone of the commit with the crossings tool and the ramped block testbenches
-gave the same figures in 3357 s and 209.9 core-minutes). Transistor figures are
-from the schematic (junction areas and estimated wire loads), and each names
-its bench. Rows that are not met and every part of the specification that
-is not built yet are listed in signoff/pending with their reasons, and CI
+The table below gives the figures of the sign-off run of `.ci/run` on a
+clean clone of 4d30080 (empty HOME, eight cores), read from its run folders
+while its compare at the fast corner and the faults' reruns were still
+going; that run's verdict and CPU line were not read. Transistor figures are from the
+schematic (junction areas and estimated wire loads), and each names its
+bench. Rows that are not met and every part of the specification that is
+not built yet are listed in signoff/pending with their reasons, and CI
 prints that list. Only SIGNOFF PASS is signed off; this design ends SIGNOFF
 OPEN.
 
 | Row | Limit | Typical | Slow | Fast | Bench and source |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners (locked, 300 / 500 MHz) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, behavioural settling runs and ten transistor cycles |
-| missing output pulses (300 / 500 MHz) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | loop, transistor cycles |
-| duty (300 / 500 MHz) | 48 to 52 % | 50.38 / 51.08 % | 50.25 / 51.55 % | 49.89 / 50.42 % | loop, transistor cycles, started four fine codes long |
-| wander (300 / 500 MHz) | at most 25 ps | 5.09 / 2.39 ps | 6.17 / 7.96 ps | 7.08 / 3.82 ps | loop, transistor cycles (includes up to 13 ps of numerical spread, datasheet section 7) |
-| insertion (300 / 500 MHz) | at most 1.0 ns | 0.646 / 0.646 ns | 0.917 / 0.911 ns | 0.470 / 0.469 ns | loop, transistor cycles |
+| missing_pulses, doubled_pulses (300 / 500 MHz) | 0, 0 | 0, 0 / 0, 0 | 0, 0 / 0, 0 | 0, 0 / 0, 0 | loop, transistor cycles |
+| duty (300 / 500 MHz) | 48 to 52 % | 50.18 / 50.56 % | 50.09 / 50.86 % | 50.12 / 50.38 % | loop, transistor cycles after the first move |
+| wander (300 / 500 MHz) | at most 25 ps | 6.93 / 5.60 ps | 19.31 / 14.48 ps | 6.45 / 1.76 ps | loop, transistor cycles and dither codes on transistors |
+| numerical_spread (300 / 500 MHz) | at most 2 ps | 0.49 / 0.41 ps | 0.70 / 0.54 ps | 0.16 / 0.34 ps | loop, transistor cycles at one code |
+| insertion (300 / 500 MHz) | at most 1.0 ns | 0.641 / 0.640 ns | 0.909 / 0.906 ns | 0.465 / 0.465 ns | loop, transistor cycles |
 | power (500 MHz) | at most 5 mW | 2.44 mW | | | loop, transistor cycles |
-| pass_min, pass_max | 1.0 ns, 1.667 ns | 0.628, 3.451 ns | 0.905, 4.767 ns | 0.455, 2.655 ns | line, transistors |
-| fine_split, monotonic | 8, 1 | 15.2, 1 | 19.0, 1 | 12.5, 1 | line, transistors |
-| idle_pulses, flight_loads, flight_pulses | 0, 0, 0 | 0, 0, 0 | 0, 2, 2 | 0, 0, 0 | line, transistors |
-| tdc_positions | 0 | 3 | 7 | 2 | line, transistors |
-| carry_lock, carry_wander (400 MHz) | 1, 25 ps | 1, 2.68 ps | | | loop_carry |
-| acquire_pulses, bias_startup (500 MHz) | 2, 10 ns | | 2, 5.09 ns | | loop_acquire, from reset, bias from 0 V |
+| pass_min, pass_max | 1.0 ns, 1.667 ns | 0.628, 3.445 ns | 0.905, 4.767 ns | 0.454, 2.653 ns | line, reduced deck, transistors |
+| fine_split, monotonic | 8, 1 | 19.3, 1 | 19.0, 1 | 12.3, 1 | line, reduced deck, transistors |
+| line_agreement, model_line_agreement | 0.5 ps | 0.046, 0.029 ps | 0.093, 0.233 ps | 0.155, 0.021 ps | line and model, reduced deck against the whole core in one deck |
+| idle_pulses, flight_loads, flight_pulses | 0, 0, 0 | 0, 0, 0 | 0, 2, 2 | 0, 0, 0 | line, whole core for the loads in flight |
+| tdc_positions | 0 | 4 | 7 | 2 | line, whole core |
+| carry_lock, carry_wander (400 MHz) | 1, 25 ps | 1, 8.15 ps | | | loop_carry |
+| acquire_pulses, bias_startup (500 MHz) | 2, 10 ns | | 2, 4.98 ns | | loop_acquire, from reset, bias from 0 V |
 | stuck_start, stuck_recovery (500 MHz) | 1, 12 cycles | 1, 0 cycles | | | loop_stuck |
-| lock_time_d25, lock_time_d75 | at most 64 cycles | 37, 37 | 38, 38 | 33, 33 | model bench, model on the blocks measured at the corner |
-| relock | at most 32 cycles | 33 | 30 | 33 | model bench, model |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic bench, RTL in Icarus against the model |
-| faults caught | 3 of 3 | | | | signoff's faults check: logic_hold (logic bench), pfd_ref_stack (model bench lock rows read 400 cycles), bias_boost_gate (bias_startup 12.6 ns) |
-| CI time | 200 core-minutes | 231.6 and 209.9 core-minutes, 3454 and 3357 s on 8 cores | | | two runs of .ci/run on clean clones of this design, SIGNOFF OPEN both, same figures |
+| lock_time_d25, lock_time_d75 | at most 64 cycles | 33, 33 | 38, 38 | 33, 33 | model bench, model on the blocks measured at the corner |
+| relock | at most 32 cycles | 25 | 30 | 29 | model bench, model, from the request at its worst phase |
+| model_cycles, model_code | 20 %, 20 % | 0, 0 % | 0, 10.5 % | running | compare, model against the whole transistor loop after a 300 to 315 MHz step |
+| compare_first_move | 1 | 1 | 1 | running | compare, whole transistor loop |
+| logic_bench, logic_reset | 0, 0 | 0, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
+| faults caught | 3 of 3 | | | | signoff's faults check; not read in this run. On patched copies outside CI, pfd_ref_stack read 400 cycles for the lock and relock rows (typical) and bias_boost_gate 12.5 ns for bias_startup (slow) |
+| CI time | 200 core-minutes | over 280 core-minutes by ngspice's own times, fast compare not counted | | | by bench in the datasheet, section 7 |
 
-The loop locks on transistors at all six points. The loop's transistor runs
-and its line measurement now integrate at trtol 3 instead of the 1 that
-ngspice forces on decks with the logic's bridges, for half the CPU time; the
-datasheet (section 7) compares four points at both settings. The ten
-transistor cycles start four fine codes long: at the slow corner and
-500 MHz fb - ref is 75 ps before the first move, and the logic takes the
-code down one fine step at 13.5 and at 29.5 ns, holding one decision after
-each move.
+The loop locks on transistors at all six points. Its ten transistor cycles
+start in LOCKED two fine codes long of the lock code that its settling runs
+found, and at every point the first move goes towards lock and LOCKED stays
+high. Its line runs and transistor cycles integrate at trtol 1, where the high
+time at one code varies by under 1 ps from cycle to cycle. The wander at the
+slow corner is the late code load after each tracking move (datasheet,
+section 3).
 
 The CI time is over its limit and stays on the pending list with its
-breakdown: the line bench takes 41 core-minutes a corner (the plan gave it
-5), because a run's time follows the pulses through the core's 2,450 devices
-rather than the simulated time.
+breakdown by bench (datasheet, section 7). The line bench's passes and the
+model bench's line now run on a reduced deck, but the compare bench adds
+three whole-core runs, and a two-core machine would need more than the 120
+minutes that CI allows.
 
 ![Ten transistor cycles, loop bench, typical, 500 MHz, schematic](doc/plots/lock_typical_500.png)
 
@@ -103,9 +106,11 @@ delay tables), `make test` (Python and logic tests). The longer runs are make
 targets whose results are recorded in the datasheet, failures too:
 `make settle-full` (the full transistor settling run at all six points),
 `make line-full CORNER=...` (every fine code at every coarse code),
-`make compare CORNER=...` (model against the transistor loop after a 5 %
-step), and `make crossings` (every block testbench at the crossings of the
-ranges; `JOBS=N` runs N at once). A block testbench alone runs with
+`make compare-down CORNER=...` (the compare bench's step the other way, 315
+to 300 MHz), `make loop-integration` (a finished loop point's transistor
+cycles again at another integration setting), and `make crossings` (every
+block testbench at the crossings of the ranges; `JOBS=N` runs N at once).
+`make compare CORNER=...` runs the compare bench of CI at one corner. A block testbench alone runs with
 `signoff sim benches/blocks/blocks.toml BENCH --corner NAME`.
 
 ## 4 Files
