@@ -644,27 +644,27 @@ within band. The table below gives its figures from the sign-off run.
    * - start code (300 MHz lock code of the model)
      - 197, (6, 5)
      - 103, (3, 7)
-     - running
+     - 314, (9, 26)
    * - lock after the step, model and transistors (input cycles)
      - 48, 48
      - 48, 48
-     - running
+     - 72, 64
    * - final code, model and transistors
      - 182.5, 182.5
      - 92.5, 93.5
-     - running
+     - 293.5, 294.5
    * - cycles_error_pct, code_error_pct (limit 20 %)
      - 0, 0
      - 0, 10.5
-     - running
+     - 12.5, 5.1
    * - first move towards lock, pass error before it (ps)
      - 1, 80.9
      - 1, 74.7
-     - running
+     - 1, 80.8
    * - missing, doubled output pulses
      - 0, 0
      - 0, 0
-     - running
+     - 0, 0
 
 The step the other way (315 to 300 MHz, which exercises the second-pass-due
 memory) is the make target compare-down and has not been run.
@@ -823,14 +823,12 @@ input cycles. The plan's budgets assume a core of 1,700 devices or fewer.
    * - compare, transistor loop
      - 80 / 80 / 110 input cycles
      - 2,291
-     - 38.0 / 28.3 / running
-     - 66.3 and the fast corner
+     - 38.0 / 28.3 / 68.6
+     - 134.9
 
-These figures were read from the run while its compare at the fast corner
-and the faults' reruns were still going, so its own CPU line is not given.
-The benches read above already take 280 core-minutes by ngspice's own times
-against 200, and the fast corner's compare runs 110 input cycles against
-80. On a machine of two cores the run would need more than the 120 minutes
+These figures were read from the run while the faults' reruns were still
+going, so its own CPU line is not given. The benches above take 349
+core-minutes by ngspice's own times, against 200. On a machine of two cores the run would need more than the 120 minutes
 that CI allows, so the CI time stays on the pending list (ci_budget). The
 largest shares are the compare bench, whose transistor run follows the
 logic's recovery from the step, and the benches on the whole core; both

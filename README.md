@@ -30,8 +30,7 @@ interpolates over half a coarse step, 32 fine codes a step.
 
 The table below gives the figures of the sign-off run of `.ci/run` on a
 clean clone of 4d30080 (empty HOME, eight cores), read from its run folders
-while its compare at the fast corner and the faults' reruns were still
-going; that run's verdict and CPU line were not read. Transistor figures are from the
+while the faults' reruns were still going; that run's verdict and CPU line were not read. Transistor figures are from the
 schematic (junction areas and estimated wire loads), and each names its
 bench. Rows that are not met and every part of the specification that is
 not built yet are listed in signoff/pending with their reasons, and CI
@@ -57,11 +56,11 @@ OPEN.
 | stuck_start, stuck_recovery (500 MHz) | 1, 12 cycles | 1, 0 cycles | | | loop_stuck |
 | lock_time_d25, lock_time_d75 | at most 64 cycles | 33, 33 | 38, 38 | 33, 33 | model bench, model on the blocks measured at the corner |
 | relock | at most 32 cycles | 25 | 30 | 29 | model bench, model, from the request at its worst phase |
-| model_cycles, model_code | 20 %, 20 % | 0, 0 % | 0, 10.5 % | running | compare, model against the whole transistor loop after a 300 to 315 MHz step |
-| compare_first_move | 1 | 1 | 1 | running | compare, whole transistor loop |
+| model_cycles, model_code | 20 %, 20 % | 0, 0 % | 0, 10.5 % | 12.5, 5.1 % | compare, model against the whole transistor loop after a 300 to 315 MHz step |
+| compare_first_move | 1 | 1 | 1 | 1 | compare, whole transistor loop |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
 | faults caught | 3 of 3 | | | | signoff's faults check; not read in this run. On patched copies outside CI, pfd_ref_stack read 400 cycles for the lock and relock rows (typical) and bias_boost_gate 12.5 ns for bias_startup (slow) |
-| CI time | 200 core-minutes | over 280 core-minutes by ngspice's own times, fast compare not counted | | | by bench in the datasheet, section 7 |
+| CI time | 200 core-minutes | 349 core-minutes by ngspice's own times, faults' reruns not counted | | | by bench in the datasheet, section 7 |
 
 The loop locks on transistors at all six points. Its ten transistor cycles
 start in LOCKED two fine codes long of the lock code that its settling runs
