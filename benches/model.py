@@ -69,6 +69,11 @@ COMPARE_STEP = (300e6, 315e6)                  # lock code's input, then the inp
 COMPARE_DUTY = 0.25
 COMPARE_LIMIT = (1.25, 4)                      # times the model's count, plus input cycles
 COMPARE_LEAD = 6                               # input cycles before the first decision
+# The run ends once LOCKED, after it has been lost, has held for the four
+# confirming decisions and one more, which leaves a logic cycle for the pass
+# error to enter its band after the flag. In the sign-off runs the count
+# began with the flag at every corner.
+STOP_RELOCKED = DECISIONS + 2
 # xtrtol 1, as the loop bench's transistor cycles and this bench's line
 # runs: at the slow corner the loop settled two codes lower at 3 than at 2
 # (90.5 against 92.5) for the same lock count, and at the fast corner the
@@ -451,7 +456,7 @@ def compare_deck(setup, bias, vvp, code, fin, cycles, numerics, out_delay_ps):
     vdd = setup.vdd
     coarse, fine = split_code(code)
     plusargs = [f"+out_delay_ps={out_delay_ps}", f"+preset_coarse={coarse}", f"+preset_fine={fine}",
-                "+preset_locked=1", "+trace_logic=1"]
+                "+preset_locked=1", "+trace_logic=1", f"+stop_relocked={STOP_RELOCKED}"]
     logic, _ = logic_instance(vvp.name, plusargs)
     trtol, steps = numerics
     stop = CORE_RESET + (COMPARE_LEAD + cycles + 0.5) / fin
@@ -462,7 +467,8 @@ def compare_deck(setup, bias, vvp, code, fin, cycles, numerics, out_delay_ps):
         core_instance(), logic, preset_bias(vdd, *bias),
         ".option method=trap klu",
         f".tran 2p {stop:.4e} 0 {1e12 / (steps * fin):.0f}p",
-        ".control", f"set xtrtol={trtol:g}", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+        ".control", f"set xtrtol={trtol:g}", f"stop when v(l_relocked) > {vdd / 2:.3f}", "run",
+        "rusage all", "set wr_singlescale", "set wr_vecnames",
         "wrdata compare.txt v(clk_in) v(xdut.m) v(clk_out) v(clk_div4)",
         ".endc", ".end", ""])
 
@@ -472,14 +478,16 @@ def transistor_step(setup, predicted, fin, cycles, numerics, out_delay_ps):
     bias = bias_point(setup)
     vvp = compile_logic(setup.folder)
     deck = compare_deck(setup, bias, vvp, predicted["start_code"], fin, cycles, numerics, out_delay_ps)
-    log = setup.run("compare", deck)
+    log = setup.run("compare", deck, stop_when=True)
+    stopped = "condition met: stop" in log
     wave = read_wrdata(setup.folder / "compare.txt")
     measured = step_figures(log, wave, setup.vdd, fin, predicted["start_code"], cycles,
-                            predicted["band_s"], predicted["fine_step_s"])
+                            predicted["band_s"], predicted["fine_step_s"], stopped)
+    measured["stopped"] = stopped
     return measured, profile_of(log)
 
 
-def step_figures(text, wave, vdd, fin, start_code, cycles, band, fine_step):
+def step_figures(text, wave, vdd, fin, start_code, cycles, band, fine_step, stopped=False):
     """Lock count, final code and first move of the transistor run, from its log and waveform."""
     records = parse_trace(text)
     t, half = wave["time"], vdd / 2
@@ -489,7 +497,7 @@ def step_figures(text, wave, vdd, fin, start_code, cycles, band, fine_step):
     logic = edge_times(t, wave["v(clk_div4)"], half, "rise")
     passes, outputs = cycle_pulses(clock, m, out)
     return transistor_settling(records, logic, clock, passes, outputs, 1 / fin, band, fine_step,
-                               start_code, cycles)
+                               start_code, cycles, stopped)
 
 
 def run_length(model_cycles):
@@ -535,7 +543,8 @@ def compare_run(setup, corner, profile, args):
         f"{'none' if model_move is None else f'cycle {model_move[0]} sign {model_move[1]:+d}'}",
         f"transistor  cycles {measured['cycles'] if measured['cycles'] is not None else 'not locked'}  "
         f"counted {counted}  limit {limit}  run_cycles {cycles}{'  shortened by --cycles' if args.cycles else ''}  "
-        f"final_code {measured['code']:.2f}",
+        f"judged_cycles {measured['judged']}  "
+        f"{'stopped on relock' if measured['stopped'] else 'ran to its count'}  final_code {measured['code']:.2f}",
         f"transistor  first_move_edge {measured['first_move_edge']}  error_before_ps "
         f"{measured['error_before_s'] * 1e12:.1f}  first_move_right {measured['first_move_right']}  "
         f"missing {measured['missing']}  doubled {measured['doubled']}  cycles_without_pass {measured['no_pass']}",
@@ -577,16 +586,25 @@ def cpu():
     return sum(own) + sum(children)
 
 
-def measure(setup, profile):
+def measure(setup, profile, drift=True):
+    """The blocks of the model at the corner; without drift, the corner's alone.
+
+    The compare bench takes drift=False: its case runs at the corner's
+    temperature, so the line after a drift and the side by side run of the
+    reduced and whole line are the model bench's, in the same run of CI.
+    """
     leaves = setup.cells()
     core = Core(subckt_ports((ROOT / "analog" / "coarse_line.sp").read_text(), "coarse_line"),
                 subckt_ports(leaves, "fine_line"))
     header = setup.header()
     other = drift_temperature(setup.temp)
 
-    values = {"temp": setup.temp, "drift_temp": other}
+    values = {"temp": setup.temp}
     line_codes = LINE_CODES if core.paired else FIRST_LOOP_CODES
-    runs = (("", setup.temp, line_codes, False), ("drift_", other, DRIFT_CODES, other > setup.temp))
+    runs = [("", setup.temp, line_codes, False)]
+    if drift:
+        values["drift_temp"] = other
+        runs.append(("drift_", other, DRIFT_CODES, other > setup.temp))
     for prefix, temp, codes_to_measure, hotter in runs:
         started = cpu()
         upper = pass_upper(setup.corner, hotter)
@@ -605,20 +623,8 @@ def measure(setup, profile):
             values[f"{prefix}{name}"] = value
         profile.append((f"line at {temp:g} C", cpu() - started))
 
-    # the reduced core beside the whole one at the corner's temperature
-    started = cpu()
-    bias = bias_point(setup, header)
-    deck, windows = line_deck(setup, header, bias, agreement_codes(), pass_upper(setup.corner, False),
-                              "line_agreement.txt", core="twin")
-    setup.run("line_agreement", deck)
-    try:
-        tables = reduced.twin_passes(read_wrdata(setup.folder / "line_agreement.txt"), setup.vdd, windows)
-        worst, code = reduced.agreement(tables["dcc_line"], tables["dcc_core"])
-    except reduced.ReducedError as error:
-        raise BenchError(f"line agreement: {error}") from error
-    print(f"line_agreement_ps = {abs(worst):.6g}")
-    print(f"model bench: reduced line {worst:+.3f} ps from the whole core at {code}", file=sys.stderr)
-    profile.append(("line agreement, whole core and reduced", cpu() - started))
+    if drift:
+        line_agreement(setup, header, profile)
 
     started = cpu()
     deck, windows = pulse_deck(setup, header, subckt_ports(leaves, "steer"))
@@ -634,6 +640,23 @@ def measure(setup, profile):
     values["div4_to_flop_s"] = divider_to_flop(wave, setup.vdd)
     profile.append(("detector and logic path", cpu() - started))
     return values
+
+
+def line_agreement(setup, header, profile):
+    """The reduced core beside the whole one at the corner's temperature; prints the row."""
+    started = cpu()
+    bias = bias_point(setup, header)
+    deck, windows = line_deck(setup, header, bias, agreement_codes(), pass_upper(setup.corner, False),
+                              "line_agreement.txt", core="twin")
+    setup.run("line_agreement", deck)
+    try:
+        tables = reduced.twin_passes(read_wrdata(setup.folder / "line_agreement.txt"), setup.vdd, windows)
+        worst, code = reduced.agreement(tables["dcc_line"], tables["dcc_core"])
+    except reduced.ReducedError as error:
+        raise BenchError(f"line agreement: {error}") from error
+    print(f"line_agreement_ps = {abs(worst):.6g}")
+    print(f"model bench: reduced line {worst:+.3f} ps from the whole core at {code}", file=sys.stderr)
+    profile.append(("line agreement, whole core and reduced", cpu() - started))
 
 
 def write_measured(path, values):
@@ -677,7 +700,10 @@ def main():
             setup = Setup(args.corner, args.folder)
             folder = setup.folder
             path = folder / "model_measured.txt"
-            write_measured(path, measure(setup, profile))
+            write_measured(path, measure(setup, profile, drift=not args.compare))
+            if args.compare:
+                notes.append("blocks measured at the corner's temperature only: the line after a drift "
+                             "and the reduced line's agreement with the whole core are the model bench's")
         corner = Corner.from_file(path)
         if args.compare:
             compared, run_notes = compare_run(setup, corner, profile, args)

@@ -84,8 +84,13 @@ class Setup:
         parents = "".join(f".include {ROOT / 'analog' / parent}.sp\n" for parent in PARENTS)
         return text + "\n" + f".include {STDCELLS}\n" + parents
 
-    def run(self, name, deck, timeout_steps=None):
-        """Run one deck in the bench folder; raise on any simulator error."""
+    def run(self, name, deck, timeout_steps=None, stop_when=False):
+        """Run one deck in the bench folder; raise on any simulator error.
+
+        With stop_when, the deck may end early on its own stop condition:
+        ngspice then reports the run as interrupted, which is taken as the
+        deck's end only after the line that says the condition was met.
+        """
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         log = self.folder / f"{name}.log"
@@ -94,12 +99,30 @@ class Setup:
                                     stdout=handle, stderr=subprocess.STDOUT,
                                     env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT)))
         text = log.read_text(errors="replace")
-        bad = [line for line in text.splitlines()
-               if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
-               or "timestep too small" in line.lower()]
+        bad = run_errors(text, stop_when)
         if result.returncode != 0 or bad:
             raise BenchError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(bad[:5]))
         return text
+
+
+def run_errors(text, stop_when=False):
+    """Lines of an ngspice log that make the run a failure.
+
+    An interrupted run is a failure, except the one interruption that
+    follows a met stop condition in a deck that sets one.
+    """
+    stopped = False
+    bad = []
+    for line in text.splitlines():
+        lower = line.lower()
+        if stop_when and "condition met: stop" in lower:
+            stopped = True
+        elif "simulation interrupted" in lower and stopped:
+            stopped = False
+        elif (lower.startswith(("error", "fatal")) or "simulation interrupted" in lower
+              or "timestep too small" in lower):
+            bad.append(line)
+    return bad
 
 
 def bus(name, width):

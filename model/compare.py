@@ -109,7 +109,7 @@ def cycle_pulses(input_edges_s, m_rises_s, out_rises_s):
 
 
 def transistor_settling(records, logic_edges_s, input_edges_s, passes, outputs, period_s,
-                        band_s, fine_step_s, start_code, cycles):
+                        band_s, fine_step_s, start_code, cycles, stopped=False):
     """Lock count, final code and first move of a transistor run started in LOCKED.
 
     Record k of the trace is taken at logic_edges_s[k]. The wrapper holds
@@ -121,7 +121,8 @@ def transistor_settling(records, logic_edges_s, input_edges_s, passes, outputs, 
     the run's slack. The first move is right when its sign is against the
     mean pass error of the cycles before it (the first whole cycle after
     the preset is loaded is left out), and that error is at least one fine
-    step.
+    step. A run that the bench stopped on the logic's relock (stopped) is
+    judged over the whole cycles it holds, up to cycles.
     """
     edges = _increasing(input_edges_s, "input edges")
     logic = _increasing(logic_edges_s, "logic edges")
@@ -148,6 +149,10 @@ def transistor_settling(records, logic_edges_s, input_edges_s, passes, outputs, 
     origin = int(np.searchsorted(edges, logic[1], side="right")) - 1
     if origin < 0:
         raise CompareError("logic edge 1 comes before the first input edge")
+    if stopped:
+        cycles = min(cycles, len(passes) - origin)
+        if cycles <= DECISIONS * PER_DECISION:
+            raise CompareError(f"the run stopped {cycles} whole input cycles after the step")
     if origin + cycles > len(passes):
         raise CompareError(f"{len(passes) - origin} whole input cycles after the step, {cycles} needed")
     end = edges[origin + cycles]
@@ -180,7 +185,8 @@ def transistor_settling(records, logic_edges_s, input_edges_s, passes, outputs, 
             "first_move_right": right, "error_before_s": error_before,
             "first_move_edge": moved[0] + 1 if moved else None,
             "missing": sum(1 for n in window if n == 0), "doubled": sum(1 for n in window if n > 1),
-            "no_pass": sum(1 for value in errors if value is None), "origin": origin}
+            "no_pass": sum(1 for value in errors if value is None), "origin": origin,
+            "judged": cycles}
 
 
 def _increasing(values, name):

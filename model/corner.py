@@ -14,6 +14,10 @@ x_pulse_s (widths at m and x), pulse_d25_s and pulse_d75_s (width at m at
 x_to_m_s (split of the pass at code 0), the same five with the prefix drift_
 where measured, detector_offset_s and logic_s (clk_in to the logic's outputs).
 
+A file without drift (no drift_ names and no drift_pass rows) gives the
+corner alone, as the compare bench measures it: its cases after a drift
+fail. A file with part of the drift fails.
+
 The encoder's FIXED register is the pass at code (0, 0) in fine steps of the
 corner's line, rounded, as a characterisation would set it. It is not changed
 by a drift.
@@ -27,10 +31,10 @@ from model.logic import Encoder
 from model.loop import Timing
 from model.plant import Plant
 
-REQUIRED = ("temp", "drift_temp", "pulse_s", "x_pulse_s", "pulse_d25_s", "pulse_d75_s",
-            "entry_s", "m_to_a_s", "x_to_m_s", "drift_pulse_s", "drift_x_pulse_s",
-            "drift_m_to_a_s", "drift_x_to_m_s", "detector_offset_s", "logic_s")
-TIMES = {name for name in REQUIRED if name.endswith("_s")}
+REQUIRED = ("temp", "pulse_s", "x_pulse_s", "pulse_d25_s", "pulse_d75_s",
+            "entry_s", "m_to_a_s", "x_to_m_s", "detector_offset_s", "logic_s")
+DRIFT_REQUIRED = ("drift_temp", "drift_pulse_s", "drift_x_pulse_s", "drift_m_to_a_s", "drift_x_to_m_s")
+TIMES = {name for name in REQUIRED + DRIFT_REQUIRED if name.endswith("_s")}
 LIMITS = {"detector_offset_s": 100e-12}
 
 
@@ -45,11 +49,13 @@ class Corner:
         self.values = dict(values)
         try:
             self.line = Line.from_table(rows, self._segments(""))
-            drift = Line.from_table(drift_rows, self._segments("drift_"))
-            if all(fine == 0 for _, fine, _ in drift_rows):
-                # the fine shape is taken as the corner's, scaled with the step
-                drift = Line(drift.coarse_step_s, drift.offset_s, self.line.fine_shape,
-                             drift.code_delays, self._segments("drift_"))
+            drift = None
+            if drift_rows:
+                drift = Line.from_table(drift_rows, self._segments("drift_"))
+                if all(fine == 0 for _, fine, _ in drift_rows):
+                    # the fine shape is taken as the corner's, scaled with the step
+                    drift = Line(drift.coarse_step_s, drift.offset_s, self.line.fine_shape,
+                                 drift.code_delays, self._segments("drift_"))
             self.drift_line = drift
         except LineError as error:
             raise CornerError(str(error)) from None
@@ -89,7 +95,8 @@ class Corner:
 
     @classmethod
     def checked(cls, values, rows, drift_rows, code_latency=1):
-        missing = [name for name in REQUIRED if name not in values]
+        drifted = bool(drift_rows) or any(name.startswith("drift_") for name in values)
+        missing = [name for name in REQUIRED + (DRIFT_REQUIRED if drifted else ()) if name not in values]
         if missing:
             raise CornerError(f"measured figures missing: {', '.join(missing)}")
         for name, value in values.items():
@@ -99,7 +106,7 @@ class Corner:
                 raise CornerError(f"{name} = {value!r} is not a positive time in seconds")
         if abs(values["detector_offset_s"]) > LIMITS["detector_offset_s"]:
             raise CornerError(f"detector offset {values['detector_offset_s']!r} s is not a detector's")
-        if not rows or not drift_rows:
+        if not rows or (drifted and not drift_rows):
             raise CornerError("pass rows missing at the corner or after the drift")
         return cls(values, rows, drift_rows, code_latency)
 
@@ -110,8 +117,15 @@ class Corner:
     def pulse(self, duty):
         return self.values[f"pulse_d{round(duty * 100)}_s"]
 
+    def _drift(self):
+        if self.drift_line is None:
+            raise CornerError("no drift was measured at this corner")
+        return self.drift_line
+
     def plant(self, duty, drifted=False, code_latency=None):
         prefix = "drift_" if drifted else ""
+        if drifted:
+            self._drift()
         line = self.drift_line if drifted else self.line
         # the duty's own width, scaled with the line after a drift
         width = self.pulse(duty) * self.values[prefix + "pulse_s"] / self.values["pulse_s"]
@@ -123,7 +137,8 @@ class Corner:
         """The logic's encoder; drifted sets FIXED again from the line after the drift."""
         fixed = self.fixed
         if drifted:
-            fixed = round(self.drift_line.pass_delay(0, 0) / self.drift_line.fine_step_s())
+            drift = self._drift()
+            fixed = round(drift.pass_delay(0, 0) / drift.fine_step_s())
         return Encoder(fixed + fixed_error)
 
     def timing(self):
@@ -131,15 +146,13 @@ class Corner:
 
     def figures(self):
         line, drift = self.line, self.drift_line
-        return {
+        figures = {
             "pass_code0_ns":        line.pass_delay(0, 0) * 1e9,
             "pass_top_ns":          line.pass_delay(15, 31) * 1e9,
             "coarse_step_ps":       line.coarse_step_s * 1e12,
             "fine_step_ps":         self.fine_step_s * 1e12,
             "fine_step_max_ps":     max(line.step_at(0) * (b - a) for a, b in
                                         zip(line.fine_shape[:-1], line.fine_shape[1:])) * 1e12,
-            "drift_pass_code0_ns":  drift.pass_delay(0, 0) * 1e9,
-            "drift_coarse_step_ps": drift.coarse_step_s * 1e12,
             "pulse_d25_ps":         self.values["pulse_d25_s"] * 1e12,
             "pulse_d75_ps":         self.values["pulse_d75_s"] * 1e12,
             "x_pulse_ps":           self.values["x_pulse_s"] * 1e12,
@@ -147,3 +160,7 @@ class Corner:
             "logic_path_ns":        self.values["logic_s"] * 1e9,
             "fixed":                float(self.fixed),
         }
+        if drift is not None:
+            figures["drift_pass_code0_ns"] = drift.pass_delay(0, 0) * 1e9
+            figures["drift_coarse_step_ps"] = drift.coarse_step_s * 1e12
+        return figures

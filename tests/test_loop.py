@@ -64,8 +64,8 @@ def test_wrapper_ports_of_the_wrapper():
     inputs, outputs, extra = logic_nets(ports, REVISIONS[2])
     assert inputs[:6] == ["clk_div4", "rst_n", "late", "seen", "done", "tdc38"]
     assert inputs[-1] == "tdc0" and len(inputs) == 5 + 39
-    assert outputs[0] == "coarse15" and outputs[16] == "fine15" and outputs[-1] == "locked"
-    assert extra == ["locked"]
+    assert outputs[0] == "coarse15" and outputs[16] == "fine15" and outputs[-2:] == ["locked", "relocked"]
+    assert extra == ["locked", "relocked"]
 
 
 def test_wrapper_ports_garbled(tmp_path):

@@ -244,6 +244,35 @@ def test_measured_file_refuses_damage(tmp_path, damage):
         Corner.from_file(path)
 
 
+def test_measured_file_without_drift(tmp_path):
+    """The compare bench's file: the corner alone, whose drift cases fail."""
+    values = {name: value for name, value in measured_values().items() if not name.startswith("drift_")}
+    path = tmp_path / "measured.txt"
+    write_measured(path, values, measured_rows(), [])
+    corner = Corner.from_file(path)
+    assert corner.drift_line is None
+    assert corner.line.coarse_step_s == pytest.approx(200 * PS, rel=1e-6)
+    assert "drift_pass_code0_ns" not in corner.figures()
+    corner.plant(0.25)
+    with pytest.raises(CornerError):
+        corner.plant(0.25, drifted=True)
+    with pytest.raises(CornerError):
+        corner.encoder(drifted=True)
+
+
+@pytest.mark.parametrize("part", ["rows_only", "one_name"])
+def test_measured_file_refuses_part_of_the_drift(tmp_path, part):
+    values = {name: value for name, value in measured_values().items() if not name.startswith("drift_")}
+    drift_rows = measured_rows(scale=1.2)
+    if part == "one_name":
+        values["drift_pulse_s"] = 250 * PS
+        drift_rows = []
+    path = tmp_path / "measured.txt"
+    write_measured(path, values, measured_rows(), drift_rows)
+    with pytest.raises(CornerError):
+        Corner.from_file(path)
+
+
 def test_measured_file_missing(tmp_path):
     with pytest.raises(CornerError):
         Corner.from_file(tmp_path / "absent.txt")
@@ -675,6 +704,22 @@ def test_settling_late_lock_has_no_count():
     assert drop["cycles"] is None
 
 
+def test_settling_of_a_stopped_run():
+    from model.compare import CompareError, transistor_settling
+    case = settle_case()
+    whole = len(case["passes"]) - 5
+    stopped = transistor_settling(**dict(case, cycles=whole + 10), stopped=True)
+    assert stopped["judged"] == whole and stopped["cycles"] == 12
+    cut = dict(case, passes=case["passes"][:5 + 28], outputs=case["outputs"][:5 + 28],
+               input_edges_s=case["input_edges_s"][:5 + 29])
+    assert transistor_settling(**cut, stopped=True)["cycles"] == 12       # cycles 12 to 27 confirm
+    early = dict(case, passes=case["passes"][:5 + 27], outputs=case["outputs"][:5 + 27],
+                 input_edges_s=case["input_edges_s"][:5 + 28])
+    assert transistor_settling(**early, stopped=True)["cycles"] is None    # 15 cycles do not
+    with pytest.raises(CompareError):
+        transistor_settling(**dict(case, cycles=whole + 10))               # not stopped: too few cycles
+
+
 def test_settling_counts_lost_and_doubled_pulses():
     from model.compare import transistor_settling
     case = settle_case()
@@ -792,3 +837,31 @@ def test_step_figures_refuse_a_garbled_trace(damage):
     module, wave, text = step_wave(case)
     with pytest.raises(module.CompareError):
         module.step_figures(damage(text), wave, 1.2, 1 / PERIOD_STEP, 200, len(AFTER), 2 * FINE, FINE)
+
+
+# ---------------------------------------------------------------------------
+# ngspice logs
+# ---------------------------------------------------------------------------
+
+STOPPED_LOG = """Note: ngspice ready
+1 : condition met: stop  when v(l_relocked) > 0.6
+doAnalyses: pause requested
+
+run simulation interrupted
+Total analysis time (seconds) = 1.5
+"""
+
+
+def test_run_errors_take_a_met_stop_as_the_end():
+    from marten.bench import run_errors
+    assert run_errors(STOPPED_LOG, stop_when=True) == []
+    assert run_errors(STOPPED_LOG) == ["run simulation interrupted"]
+
+
+def test_run_errors_refuse_other_interruptions():
+    from marten.bench import run_errors
+    assert run_errors("run simulation interrupted\n", stop_when=True) == ["run simulation interrupted"]
+    twice = STOPPED_LOG + "tran simulation interrupted\n"
+    assert run_errors(twice, stop_when=True) == ["tran simulation interrupted"]
+    assert run_errors("doAnalyses: TRAN:  Timestep too small\n", stop_when=True) != []
+    assert run_errors("Error: no such vector v(x)\n", stop_when=True) != []

@@ -19,7 +19,8 @@ module loop_logic (
   output logic        acquire  = 1'b0,
   output logic        run      = 1'b0,
   output logic        bias_en  = 1'b0,
-  output logic        locked   = 1'b0
+  output logic        locked   = 1'b0,
+  output logic        relocked = 1'b0
 );
 
   // The ngspice Icarus shim keeps 32 bits a port, so the TDC arrives in
@@ -92,6 +93,29 @@ module loop_logic (
 
   // LOCKED as the status register's flag would see it, bench only
   always @(u_logic.u_control.locked) locked = u_logic.u_control.locked;
+
+  // With +stop_relocked=N, relocked rises once LOCKED, after it has been
+  // low, has held for N logic cycles, so that a bench can end its run there
+  // (ngspice's stop when). 0 leaves it low. Edges while rst_n is low are
+  // left out, because the divider can toggle as the supplies ramp.
+  int stop_relocked = 0;
+  int held          = 0;
+  bit lost          = 1'b0;
+
+  initial void'($value$plusargs("stop_relocked=%d", stop_relocked));
+
+  always @(posedge clk_div4) begin
+    #1;
+    if (!rst_n) begin
+      held = 0;
+    end else if (!u_logic.u_control.locked) begin
+      lost = 1'b1;
+      held = 0;
+    end else if (lost) begin
+      held = held + 1;
+    end
+    if (stop_relocked > 0 && held >= stop_relocked) relocked = 1'b1;
+  end
 
   // -------------------------------------------------------------------------
   // State trace, bench only
