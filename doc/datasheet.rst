@@ -601,7 +601,11 @@ until the logic is LOCKED and the pass error stays within two fine steps.
 
 Relock meets its limit at every corner (25, 30 and 29 input cycles at the
 typical, slow and fast corners); the aim of 28 is met at the typical corner
-only. From a start within about six fine steps, the search from a step of 4
+only. On leaving standby, load_now and acquire go out on the same logic
+edge. At the slow corner and 500 MHz the code latch takes 678 ps from
+load_now to the last unit's code (code_latch_tb), while the pulse that
+acquire admits comes no earlier than the period less the logic path
+(2.0 - 0.792 = 1.21 ns) after load_now, and reaches m 0.42 ns after that. From a start within about six fine steps, the search from a step of 4
 needs three decisions, so the lock comes after the move on the seventh logic
 edge from the sampling edge. A
 locked loop now leaves LOCKED on its third move in one direction, made as a
@@ -623,15 +627,22 @@ no pulse returned) and register accesses. Its planted tracking-hold fault is
 caught.
 
 The compare bench is the model bench's second run. It measures the blocks
-at the corner as above, runs the model from the lock code for 300 MHz with
-the input at 315 MHz from the first cycle, then runs the corner's whole
-transistor deck with the logic in d_cosim through the same step (xtrtol 1,
-50 steps an input cycle), started in LOCKED at the model's 300 MHz code. The
-wrapper's output delay is the divider-to-flop delay measured in the same
-run. The transistor run stops by count, at 1.25 times the model's count plus
-four input cycles and the cycles that confirm four decisions. A lock is
-counted from the cycle from which the logic stays LOCKED with the pass error
-within band. The table below gives its figures from the sign-off run.
+at the corner's temperature as above (the line, pulse widths, detector and
+logic path; the line after a drift and the reduced line's agreement with
+the whole core are the model bench's, at the same corner in the same run),
+runs the model from the lock code for 300 MHz with the input at 315 MHz
+from the first cycle, then runs the corner's whole transistor deck with the
+logic in d_cosim through the same step (xtrtol 1, 50 steps an input cycle),
+started in LOCKED at the model's 300 MHz code. The wrapper's output delay is
+the divider-to-flop delay measured in the same run. The transistor run ends
+when LOCKED, after its loss, has held for six logic cycles (the four that
+confirm a lock and one more for the pass error to enter its band after the
+flag), by ngspice's stop condition on a flag of the wrapper. At the latest
+it stops by count, at 1.25 times the model's count plus four input cycles
+and the cycles that confirm four decisions. A lock is counted from the
+cycle from which the logic stays LOCKED with the pass error within band to
+the end of the run. The table below gives its figures from the sign-off
+run.
 
 .. list-table::
    :header-rows: 1

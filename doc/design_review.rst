@@ -523,8 +523,14 @@ and the bias that follows, and stand on the pending list until then.
        the request at its worst phase in the model bench and the logic
        bench: 25, 30 and 29 input cycles (typical, slow, fast; model
        bench of the sign-off run), so the aim of 28 is reached at the
-       typical corner only.
-     - model bench relock at every corner; logic bench relock bound.
+       typical corner only. At the slow corner code_latch_tb takes 678 ps
+       from load_now to the last unit's code (sel14 and en15), and the
+       admitted pulse comes no earlier than the period less the logic
+       path, 2.0 - 0.792 = 1.21 ns after load_now, and then takes the
+       0.42 ns entry to m (signoff sim of code_latch_tb at the slow
+       corner, outside CI; logic path from the model bench).
+     - model bench relock at every corner; logic bench relock bound;
+       code_latch_tb's load_now_to_code_ps.
    * - H10
      - CI cost 210 to 232 core-minutes before the compare, mismatch,
        jitter, flow, extracted line and standby cases.
