@@ -769,8 +769,9 @@ fast corner are therefore up to 9 % long. pass_max has a wide margin
 pending as line_numerics.
 
 The table below gives each bench's cost in the sign-off run named in the
-README, by ngspice's own times, with its device count and its pulses or
-input cycles. The plan's budgets assume a core of 1,700 devices or fewer.
+README, by ngspice's own times (elapsed time of each single-threaded run),
+with its device count and its pulses or input cycles. The plan's budgets
+assume a core of 1,700 devices or fewer.
 
 .. list-table::
    :header-rows: 1
@@ -779,68 +780,92 @@ input cycles. The plan's budgets assume a core of 1,700 devices or fewer.
    * - Bench
      - Pulses or cycles
      - Devices
-     - Core-minutes (typical / slow / fast, or by point)
+     - Minutes (typical / slow / fast, or by point)
      - Total
    * - loop, six points
      - 4 line pulses, 2 dither pulses, 13 input cycles a point
      - 2,291
-     - 13.4 / 9.1 / 8.0 / 6.0 / 10.4 / 7.7
-     - 54.6
+     - 13.2 / 11.1 / 11.4 / 9.0 / 15.0 / 12.2
+     - 72.0
    * - loop_carry
      - one point
      - 2,291
-     - 9.8
-     - 9.8
+     - 6.5
+     - 6.5
    * - loop_acquire
      - one point
      - 2,291
-     - 5.3
-     - 5.3
+     - 3.4
+     - 3.4
    * - loop_stuck
      - one point
      - 2,291
-     - 8.5
-     - 8.5
+     - 5.7
+     - 5.7
    * - line passes and idle steps
      - 38 pulses
      - 1,770
-     - 10.0 / 10.8 / 10.2
-     - 31.0
+     - 12.8 / 13.3 / 8.2
+     - 34.3
    * - line agreement
      - 2 pulses
      - 4,061
-     - 1.7 / 1.7 / 1.7
-     - 5.2
+     - 1.1 / 1.1 / 1.1
+     - 3.3
    * - line loads in flight
      - 35 pulses
      - 2,291
-     - 6.4 / 6.3 / 7.8
-     - 20.6
+     - 4.7 / 4.6 / 5.1
+     - 14.4
    * - line TDC samples
      - 65 / 81 / 49 pulses
      - 2,291
-     - 6.6 / 7.8 / 5.4
-     - 19.9
+     - 4.4 / 5.0 / 3.4
+     - 12.8
    * - model
      - 10 line pulses, 4 agreement pulses, detector and pulse decks
      - 1,770 and 4,061
-     - 9.4 / 9.2 / 10.2
-     - 28.9
+     - 6.8 / 6.7 / 7.2
+     - 20.6
    * - compare, block measurements
+     - 8 line pulses, detector and pulse decks
+     - 1,770
+     - 3.2 / 3.1 / 3.1
+     - 9.4
+   * - compare, transistor loop
+     - about 76 / 76 / 92 input cycles, to the stop on relock
+     - 2,291
+     - 21.4 / 16.8 / 33.2
+     - 71.5
+   * - fault pfd_ref_stack, model bench again
      - as the model bench
      - 1,770 and 4,061
-     - 9.9 / 9.3 / 10.7
-     - 29.9
-   * - compare, transistor loop
-     - 80 / 80 / 110 input cycles
+     - 6.5 / 6.0 / 6.3
+     - 18.8
+   * - fault bias_boost_gate, loop_acquire again
+     - one point
      - 2,291
-     - 38.0 / 28.3 / 68.6
-     - 134.9
+     - 3.4
+     - 3.4
 
-These figures were read from the run while the faults' reruns were still
-going, so its own CPU line is not given. The benches above take 349
-core-minutes by ngspice's own times, against 200. On a machine of two cores the run would need more than the 120 minutes
-that CI allows, so the CI time stays on the pending list (ci_budget). The
-largest shares are the compare bench, whose transistor run follows the
-logic's recovery from the step, and the benches on the whole core; both
-follow the core's device count.
+The run's own CPU line reads 13,990 s, 233.2 core-minutes, for the whole of
+.ci/run (4,147 s on eight cores), against 200. ngspice's times above add up
+to 276 minutes because they are elapsed times, and for the first quarter
+of an hour the run shared the machine with other work: the loop's six
+points and the line bench ran then, and their figures are the previous
+run's to the last digit while their times are up to 30 % longer. The
+compare bench now takes the blocks at the corner's temperature only, and
+its transistor run ends on the relock, which took it from 134.9 to 71.5
+minutes with the same figures. A machine of two cores would need close to
+the 120 minutes that CI allows, so the CI time stays on the pending list
+(ci_budget). The largest shares are the compare and loop benches on the
+whole core, whose cost follows the core's device count and, for the
+compare, the logic's recovery from the step.
+
+As a budget, the whole-core runs cost about 17 s of ngspice time an input
+cycle (the compare's 71.5 minutes over 244 input cycles) and the reduced
+line about 18 s a pulse of the passes deck (34.3 minutes over 114 pulses
+with their idle steps). With 10 % margin the run needs 1.1 x 233 = 257
+core-minutes, so at the same pulses and cycles each must cost about a
+quarter less to fit 200, which is the ratio of the plan's 1,700 devices to
+today's 2,291 (0.74).

@@ -535,14 +535,16 @@ and the bias that follows, and stand on the pending list until then.
      - CI cost 210 to 232 core-minutes before the compare, mismatch,
        jitter, flow, extracted line and standby cases.
      - serious
-     - Open, listed as ci_budget. The line bench's passes and idle steps
-       and the model bench's line runs take a reduced deck (the pass path
-       on transistors, every other block as the devices that it puts on
-       the path's nets), shown equal to the whole core within 0.5 ps in
-       the same run (rows line_agreement and model_line_agreement); the
-       passes deck's quiet time is trimmed. The compare bench adds its
-       three corners to CI. The datasheet's section 7 gives the cost by
-       bench.
+     - Open, listed as ci_budget: 233.2 core-minutes by the CPU line of
+       the sign-off run. The line bench's passes and idle steps and the
+       model bench's line runs take a reduced deck (the pass path on
+       transistors, every other block as the devices that it puts on the
+       path's nets), shown equal to the whole core within 0.5 ps in the
+       same run (rows line_agreement and model_line_agreement); the
+       passes deck's quiet time is trimmed. The compare bench measures
+       only the blocks at its corner's temperature and ends its
+       transistor run on the relock, about half its earlier cost. The
+       datasheet's section 7 gives the cost by bench.
      - .ci/run's printed CPU time.
    * - H11
      - Every bench feeds the core from an ideal supply.

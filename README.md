@@ -29,8 +29,8 @@ interpolates over half a coarse step, 32 fine codes a step.
 ## 2 Results
 
 The table below gives the figures of the sign-off run of `.ci/run` on a
-clean clone of 4d30080 (empty HOME, eight cores), read from its run folders
-while the faults' reruns were still going; that run's verdict and CPU line were not read. Transistor figures are from the
+clean clone of 69b7840 (empty HOME, eight cores): SIGNOFF OPEN, exit 0,
+4,147 s, 233.2 core-minutes by its own CPU line. Transistor figures are from the
 schematic (junction areas and estimated wire loads), and each names its
 bench. Rows that are not met and every part of the specification that is
 not built yet are listed in signoff/pending with their reasons, and CI
@@ -59,8 +59,8 @@ OPEN.
 | model_cycles, model_code | 20 %, 20 % | 0, 0 % | 0, 10.5 % | 12.5, 5.1 % | compare, model against the whole transistor loop after a 300 to 315 MHz step |
 | compare_first_move | 1 | 1 | 1 | 1 | compare, whole transistor loop |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
-| faults caught | 3 of 3 | | | | signoff's faults check; not read in this run. On patched copies outside CI, pfd_ref_stack read 400 cycles for the lock and relock rows (typical) and bias_boost_gate 12.5 ns for bias_startup (slow) |
-| CI time | 200 core-minutes | 349 core-minutes by ngspice's own times, faults' reruns not counted | | | by bench in the datasheet, section 7 |
+| faults caught | 3 of 3 | 3 of 3 | | | signoff's faults check: pfd_ref_stack reads 400 cycles for lock_time_d25 and relock at every corner, bias_boost_gate 12.5 ns for bias_startup (slow), logic_hold 542 failures in the logic bench |
+| CI time | 200 core-minutes | 233.2 core-minutes by the run's CPU line (4,147 s on eight cores) | | | by bench in the datasheet, section 7 |
 
 The loop locks on transistors at all six points. Its ten transistor cycles
 start in LOCKED two fine codes long of the lock code that its settling runs
@@ -71,10 +71,11 @@ slow corner is the late code load after each tracking move (datasheet,
 section 3).
 
 The CI time is over its limit and stays on the pending list with its
-breakdown by bench (datasheet, section 7). The line bench's passes and the
-model bench's line now run on a reduced deck, but the compare bench adds
-three whole-core runs, and a two-core machine would need more than the 120
-minutes that CI allows.
+breakdown by bench (datasheet, section 7). The compare bench measures only
+the blocks its case needs and ends its transistor run once the logic has
+relocked, which halved its cost with the same figures, but a two-core
+machine would still need close to the 120 minutes that CI allows. The
+core's device count (2,291 against 1,700) sets most of what remains.
 
 ![Ten transistor cycles, loop bench, typical, 500 MHz, schematic](doc/plots/lock_typical_500.png)
 
