@@ -678,7 +678,43 @@ run.
      - 0, 0
 
 The step the other way (315 to 300 MHz, which exercises the second-pass-due
-memory) is the make target compare-down and has not been run.
+memory) is the make target compare-down, run outside CI on the revision of
+the sign-off run (make compare-down CORNER=typical, slow and fast; 25.0 /
+18.7 / 40.9 core-minutes by the bench's own CPU time). The table below
+gives its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - start code (315 MHz lock code of the model)
+     - 182, (5, 22)
+     - 92, (2, 28)
+     - 294, (9, 6)
+   * - lock after the step, model and transistors (input cycles)
+     - 48, 48
+     - 48, 48
+     - 72, 72
+   * - final code, model and transistors
+     - 197.5, 197.5
+     - 103.5, 103.5
+     - 314.5, 314.5
+   * - cycles_error_pct, code_error_pct (limit 20 %)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - first move towards lock, pass error before it (ps)
+     - 1, -72.1
+     - 1, -86.1
+     - 1, -74.4
+   * - missing, doubled output pulses
+     - 0, 0
+     - 0, 0
+     - 0, 0
 
 7 Numerical settings and CI time
 ================================

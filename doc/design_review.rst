@@ -565,5 +565,6 @@ and the bias that follows, and stand on the pending list until then.
 The second reading's findings close as follows. K1 is fixed with H6. K2 is
 fixed with H9 (the request's phase is swept). K3 is fixed: the compare steps
 from 300 to 315 MHz at every corner, and the step the other way is the make
-target compare-down. K4 stays open with H10. K5 belongs to the rework of
+target compare-down (0 % in cycles and code at every corner, run outside
+CI and recorded in the datasheet, section 6). K4 stays open with H10. K5 belongs to the rework of
 the fine line with H1.
