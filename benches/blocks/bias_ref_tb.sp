@@ -22,12 +22,11 @@ Xen        en en_in sup 0 sg13g2_buf_1
 * ---------------------------------------------------------------------------
 * Devices under test
 * ---------------------------------------------------------------------------
-* The present fine line loads vbn with 32 starve gates and vbp with the keeper gate,
-* about 20 fF and 2 fF with their wires. A line with starved PMOS as well may reach
-* 60 fF and 30 fF.
+* The fine line loads vbp with its 16 current-source gates, about 5 fF with the
+* wire, and vbn with nothing. The heavy copy carries 60 fF and 30 fF as margin.
 Xlight     en vbp_l vbn_l vdd_l 0 bias_ref
-Cload_nl   vbn_l    0        20f
-Cload_pl   vbp_l    0        2f
+Cload_nl   vbn_l    0        2f
+Cload_pl   vbp_l    0        5f
 
 Xheavy     en vbp_h vbn_h vdd_h 0 bias_ref
 Cload_nh   vbn_h    0        60f
@@ -47,8 +46,8 @@ meas tran vbp_hfinal find v(vbp_h) at=195n
 meas tran i_on avg i(Vlight) from=190n to=195n
 meas tran i_off avg i(Vlight) from=25n to=29n
 meas tran i_peak max i(Vlight) from=29n to=195n
-meas tran i_boost avg i(Vlight) from=30n to=40n
-meas tran t_cut when v(xlight.cut)=0.6 rise=last from=30n to=195n
+meas tran t_cut when v(xlight.boost)=0.6 fall=last from=30n to=195n
+meas tran i_boost avg i(Vlight) from=$&t_en to=$&t_cut
 
 * ---------------------------------------------------------------------------
 * Start-up
