@@ -25,8 +25,8 @@ XMN_e1     e0      pb      vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.
 XMN_e2     sen     h       e2      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_e3     e2      ps      vss     vss  sg13_lv_nmos w=1.8u l=0.13u ad=0.612p as=0.612p pd=4.28u ps=4.28u
 * reset; 3u clears sen sooner in the precharge (2u took 58 ps, typical).
-* Every input has fallen before rstn ends, which is at least 0.2 ns after
-* the detector fires, so the set stack need not win against it.
+* Every input has fallen before rstn ends, 0.23 to 0.42 ns after x rises
+* (fine_line_tb, fast to slow), so the set stack need not win against it.
 XMP_er     sen     rstn    vdd     vdd  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * keeper. The nmos half regenerates: a narrow input that takes sen only
 * part way down (0.4 V at the typical corner with 0.15/0.5 keepers) is
@@ -36,10 +36,13 @@ XMN_ef     eq      sen     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p a
 XMP_ek     sen     eq      vdd     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_ek     sen     eq      vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * l: set by h with en15 low, by b with en15 high
+* The selects are wider than the e latch's, so the late edge from h and b
+* latches as soon as the early one and the pair switch and the carry stay
+* about one fine step (fine_line_tb, slow and fast).
 XMN_l0     sln     h       l0      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMN_l1     l0      pb      vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMN_l1     l0      pb      vss     vss  sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMN_l2     sln     b       l2      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMN_l3     l2      ps      vss     vss  sg13_lv_nmos w=2.3u l=0.13u ad=0.782p as=0.782p pd=5.28u ps=5.28u
+XMN_l3     l2      ps      vss     vss  sg13_lv_nmos w=3.5u l=0.13u ad=1.19p as=1.19p pd=7.68u ps=7.68u
 * reset, as the e latch's
 XMP_lr     sln     rstn    vdd     vdd  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * keeper, regenerating as the e latch's
@@ -86,220 +89,190 @@ XMN_tbk    tbn     lb      vss     vss  sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as
 * Slices
 * ---------------------------------------------------------------------------
 * Every slice charges sum from one path at a time (early or late), so the
-* late edge adds exactly the current of the slices it moves. The 0.15u switches
-* set most of the current, and the 0.6u bias device keeps vbp in control.
-* Slice 15 always follows the early edge.
+* late edge adds exactly the current of the slices it moves. The 0.15u
+* switches set most of the current, and the current source, at vbp from the
+* lattice replica, trims it. At 0.75u the ramp is 1.13 to 1.34 times the
+* span at the corners and crossings (fine_line_tb). The 31 switch drains are
+* most of sum's capacitance.
 * slice 0
-XMP_u0     pu0     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_u0     pu0     vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_i0     enb0    en0     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i0     enb0    en0     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c0     pe0     en0     pu0     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v0     sum     sen     pe0     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b0     pl0     enb0    pu0     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w0     sum     sln     pl0     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d0     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 1
-XMP_u1     pu1     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_u1     pu1     vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_i1     enb1    en1     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i1     enb1    en1     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c1     pe1     en1     pu1     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v1     sum     sen     pe1     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b1     pl1     enb1    pu1     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w1     sum     sln     pl1     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d1     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 2
-XMP_u2     pu2     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_u2     pu2     vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_i2     enb2    en2     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i2     enb2    en2     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c2     pe2     en2     pu2     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v2     sum     sen     pe2     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b2     pl2     enb2    pu2     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w2     sum     sln     pl2     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d2     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 3
-XMP_u3     pu3     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_u3     pu3     vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_i3     enb3    en3     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i3     enb3    en3     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c3     pe3     en3     pu3     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v3     sum     sen     pe3     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b3     pl3     enb3    pu3     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w3     sum     sln     pl3     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d3     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 4
-XMP_u4     pu4     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_u4     pu4     vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_i4     enb4    en4     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i4     enb4    en4     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c4     pe4     en4     pu4     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v4     sum     sen     pe4     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b4     pl4     enb4    pu4     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w4     sum     sln     pl4     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d4     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 5
-XMP_u5     pu5     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_u5     pu5     vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_i5     enb5    en5     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i5     enb5    en5     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c5     pe5     en5     pu5     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v5     sum     sen     pe5     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b5     pl5     enb5    pu5     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w5     sum     sln     pl5     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d5     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 6
-XMP_u6     pu6     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_u6     pu6     vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_i6     enb6    en6     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i6     enb6    en6     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c6     pe6     en6     pu6     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v6     sum     sen     pe6     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b6     pl6     enb6    pu6     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w6     sum     sln     pl6     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d6     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 7
-XMP_u7     pu7     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_u7     pu7     vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_i7     enb7    en7     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i7     enb7    en7     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c7     pe7     en7     pu7     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v7     sum     sen     pe7     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b7     pl7     enb7    pu7     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w7     sum     sln     pl7     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d7     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 8
-XMP_u8     pu8     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_u8     pu8     vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_i8     enb8    en8     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i8     enb8    en8     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c8     pe8     en8     pu8     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v8     sum     sen     pe8     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b8     pl8     enb8    pu8     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w8     sum     sln     pl8     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d8     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 9
-XMP_u9     pu9     vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_u9     pu9     vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_i9     enb9    en9     vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i9     enb9    en9     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c9     pe9     en9     pu9     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v9     sum     sen     pe9     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b9     pl9     enb9    pu9     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w9     sum     sln     pl9     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d9     sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 10
-XMP_u10    pu10    vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_u10    pu10    vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_i10    enb10   en10    vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i10    enb10   en10    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c10    pe10    en10    pu10    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v10    sum     sen     pe10    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b10    pl10    enb10   pu10    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w10    sum     sln     pl10    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d10    sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 11
-XMP_u11    pu11    vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_u11    pu11    vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_i11    enb11   en11    vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i11    enb11   en11    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c11    pe11    en11    pu11    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v11    sum     sen     pe11    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b11    pl11    enb11   pu11    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w11    sum     sln     pl11    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d11    sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 12
-XMP_u12    pu12    vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_u12    pu12    vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_i12    enb12   en12    vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i12    enb12   en12    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c12    pe12    en12    pu12    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v12    sum     sen     pe12    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b12    pl12    enb12   pu12    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w12    sum     sln     pl12    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d12    sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 13
-XMP_u13    pu13    vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_u13    pu13    vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_i13    enb13   en13    vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i13    enb13   en13    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c13    pe13    en13    pu13    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v13    sum     sen     pe13    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b13    pl13    enb13   pu13    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w13    sum     sln     pl13    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d13    sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * slice 14
-XMP_u14    pu14    vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_u14    pu14    vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_i14    enb14   en14    vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_i14    enb14   en14    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_c14    pe14    en14    pu14    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v14    sum     sen     pe14    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_b14    pl14    enb14   pu14    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_w14    sum     sln     pl14    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d14    sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* slice 15
-XMP_u15    pu15    vbp     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* slice 15 follows the early edge at every code, so it has no late path
+XMP_u15    pu15    vbp     vdd     vdd  sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMP_c15    pe15    vss     pu15    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP_v15    sum     sen     pe15    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMP_b15    pl15    vdd     pu15    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMP_w15    sum     sln     pl15    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN_d15    sum     vbn     pd      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* restore switch, off from the first latched edge until both latches clear, so
-* sum is only pulled low once the whole pass has left the line
-XMN_ra     pd      sen     pr      vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
+* restore, on only while both latches are clear, so sum is pulled low once
+* the whole pass has left the line and is held low at idle. The sen device
+* sits on sum at 1.5u, because its gate kicks sum down as sen falls.
+XMN_ra     sum     sen     pr      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_rb     pr      sln     vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* discharge past the starved slices while wide is high, through the restore
-* switch, so that sum falls only once both latches have cleared and rstn
-* ends no sooner: through the slices alone sum took 115 ps to fall (line at
-* coarse 2, typical), and the recovery from x (0.42 ns typical) outlasted the
-* return from x to a at coarse code 0. While a latch is still set, pd only
-* shares charge with sum, which has already tripped the detector.
-XMN_rs     sum     wide    pd      vss  sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---------------------------------------------------------------------------
 * Output pulse and precharge
 * ---------------------------------------------------------------------------
 * The output x and the precharge run apart. x rises as the detector fires
 * and falls a fixed width later, so that every pass leaves as a full pulse.
-* The precharge (rstn low) starts two stages after the detector fires. sum
-* drains only once both input latches have cleared, and rstn ends three
-* stages after sum is low, so the precharge ends as soon as the inputs
-* allow, and a TDC copy clears within it. With the precharge started from
-* the end of x, the line needed 0.42 ns after x to take a new edge
-* (typical), longer than the return from x to a at coarse code 0 (about
-* 0.32 ns); now 0.27 ns (fine_line_tb, typical).
+* The precharge (rstn low) starts three stages after sum crosses the second
+* detector. sum drains only once both input latches have cleared, and rstn
+* ends three stages after sum is low, so the precharge ends as soon as the
+* inputs allow, and a TDC copy clears within it.
 
-* detector, trips near half supply; drives x's gates, the width delay and
-* the wide inverter, about 12 um. 2.4u for the rise as sum is discharged.
-XMP_f      fire    sum     vdd     vdd  sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XMN_f      fire    sum     vss     vss  sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* ---- detector and x --------------------------------------------------------
+* The detector is a NAND of sum and wn, which falls a fixed width after the
+* decision, and x is a single inverter on it, so x rises two stages after sum
+* with one pull-up device. With x = NOR(detector, width) its series pull-ups
+* took 0.1 ns at the slow corner.
+XMP_f      dn      sum     vdd     vdd  sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMP_fw     dn      wn      vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMN_f      dn      sum     fm      vss  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMN_fw     fm      wn      vss     vss  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* x into two NAND2 inputs, an inverter, code_latch's x gate, a tap and 5 fF,
+* about 15 fF. The NAND's series pull-down is 1u so that it trips near half
+* supply beside the 0.8u pull-up.
+XMP_x      x       dn      vdd     vdd  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMN_x      x       dn      vss     vss  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* ---- x and its width ---------------------------------------------------------
-* x = NOR(fire, lt) into two NAND2 inputs, an inverter, code_latch's x gate,
-* a tap and 5 fF, about 15 fF. With 2u series pull-ups x peaked at 1.12 V and
-* rose 100 ps late at steer's gates (typical), so the recirculated pulse
-* reached a as a runt (second pass 117 ps slow at fine code 0); 4u series
-* pull-ups give full edges at the slow corner too.
-XMP_xa     xp      lt      vdd     vdd  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMP_xb     x       fire    xp      vdd  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMN_xa     x       fire    vss     vss  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XMN_xb     x       lt      vss     vss  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-* width delay, started by the detector and ended with it. The pull-up runs
-* through rppd, whose corner spread partly offsets the transistors, so x is at
-* least 1.2 coarse steps and at most 320 ps wide at every corner (212 / 297 /
-* 158 ps, typical / slow / fast, fine_line_tb); l = 16u sets it. The
-* pull-down bypasses it, so the delay is ready again as soon as sum is low.
-* Two inverters square the ramp: with late on x's gate directly, its slow
-* rise starved x's pull-up and x peaked at 0.9 V at the slow corner, and the
-* second pass was lost.
-XMP_d      lr      fire    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XR_w       lr      late    vss     rppd w=0.5u l=16u
-XMN_d      late    fire    vss     vss  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XMP_li     li      late    vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMN_li     li      late    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMP_lt     lt      li      vdd     vdd  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMN_lt     lt      li      vss     vss  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* ---- precharge -------------------------------------------------------------
-* wide is high from the detector's decision until sum is low again. It drives
-* the sum discharge (4u) and rstn's inverter, about 11 um.
-XMP_w      wide    fire    vdd     vdd  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMN_w      wide    fire    vss     vss  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* ---- precharge and width ---------------------------------------------------
+* A second detector starts the precharge and the width delay, so that dn
+* rising at the end of x cannot end them. wide is high from the decision
+* until sum is low again.
+XMP_s      sn      sum     vdd     vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMN_s      sn      sum     vss     vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMP_w      wide    sn      vdd     vdd  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN_w      wide    sn      vss     vss  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * rstn clears both latches and the TDC copies, about 9 um of gate and 2 fF
 XMP_r      rstn    wide    vdd     vdd  sg13_lv_pmos w=4.5u l=0.13u ad=1.53p as=1.53p pd=9.68u ps=9.68u
 XMN_r      rstn    wide    vss     vss  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
-* MIM capacitor, about 1.2 fF, sets the ramp with the slice current and the
-* devices on sum. 1.65 um square (4 fF) gave a ramp of 2.2 times the span and
-* 11 ps more delay at code 0 (typical); 1.1 times is the floor.
-XC_sum     sum     vss     cap_cmim w=0.9u l=0.9u
+* width delay, started by the second detector and ended with it. The pull-up
+* runs through rppd, whose corner spread partly offsets the transistors, so
+* that x is at least 1.2 coarse steps and at most 320 ps wide at every corner.
+* The pull-down bypasses it, so the delay is ready again as soon as sum is
+* low. One inverter squares the ramp before wn, because every stage in this
+* chain costs about 50 ps at the slow corner. l = 8u gives 305 to 319 ps at
+* the slow corner and 156 to 167 ps at the fast (fine_line_tb).
+XMP_d      lr      sn      vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR_w       lr      late    vss     rppd w=0.5u l=8u
+XMN_d      late    sn      vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP_wn     wn      late    vdd     vdd  sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMN_wn     wn      late    vss     vss  sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
 * estimated wire loads, sum runs 40 um of Metal2 across the slices
 CW_sum     sum     vss     4f

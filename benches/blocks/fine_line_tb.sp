@@ -189,14 +189,14 @@ while run < runs
 
   * ramp at code 0
   * The ramp runs from the early edge at the slices (sen) to the detector's
-  * decision (fire), because the late slices must join before that instant.
+  * decision (dn), because the late slices must join before that instant.
   * The time to half supply on sum is printed as well.
   meas tran th when v(h)=$&half rise=2
   meas tran tb when v(b)=$&half rise=2
   meas tran ta when v(a)=$&half rise=2
   meas tran te when v(xdut.sen)=$&half fall=2
   meas tran tsum when v(xdut.sum)=$&half rise=2
-  meas tran tfire when v(xdut.fire)=$&half fall=2
+  meas tran tdecide when v(xdut.dn)=$&half fall=2
   * The lattice's next unit adds one coarse step to a, so the carry and the
   * split are taken against step, and the span against the delay that the
   * first pair interpolates. h and b are placed by their replicas where the
@@ -207,7 +207,7 @@ while run < runs
   let span = delay[16] - delay[0]
   let th_ps = (th - ta)*1e12
   let tb_ps = (tb - ta)*1e12
-  let ramp = (tfire - te)*1e12
+  let ramp = (tdecide - te)*1e12
   let ramp_ratio = ramp/span
   let half_ramp = (tsum - te)*1e12
 
