@@ -36,13 +36,15 @@ XMN_ef     eq      sen     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p a
 XMP_ek     sen     eq      vdd     vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN_ek     sen     eq      vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * l: set by h with en15 low, by b with en15 high
-* The selects are wider than the e latch's, so the late edge from h and b
-* latches as soon as the early one and the pair switch and the carry stay
-* about one fine step (fine_line_tb, slow and fast).
+* The selects are wider than the e latch's, so that the late edge from h and
+* b latches sooner. On the core the pair switch and the carry came 3 to 6 ps
+* under fine_line_tb's, and at 4u and 3.5u the carry was -2.7 to -0.4 ps at
+* the typical corner (line bench); 5.5u and 5u raise both by about 3 ps at
+* the typical corner and 4 to 5 ps at the slow.
 XMN_l0     sln     h       l0      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMN_l1     l0      pb      vss     vss  sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMN_l1     l0      pb      vss     vss  sg13_lv_nmos w=5.5u l=0.13u ad=1.87p as=1.87p pd=11.68u ps=11.68u
 XMN_l2     sln     b       l2      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMN_l3     l2      ps      vss     vss  sg13_lv_nmos w=3.5u l=0.13u ad=1.19p as=1.19p pd=7.68u ps=7.68u
+XMN_l3     l2      ps      vss     vss  sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
 * reset, as the e latch's
 XMP_lr     sln     rstn    vdd     vdd  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * keeper, regenerating as the e latch's
