@@ -34,6 +34,7 @@ Cload_ph   vbp_h    0        30f
 
 .control
 tran 10p 560n 0 100p
+rusage time
 
 * ---------------------------------------------------------------------------
 * Levels and current
