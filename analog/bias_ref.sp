@@ -19,11 +19,11 @@ XMN_inv    enb      en       vss      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051
 * Nothing here has a second operating point, so the boost is for speed only.
 
 * lattice pull-down stack, the NAND's two series devices at four times the
-* minimum area, so that the hand-off step stays a few mV. l = 0.34u holds the
-* boost, which triples this current, under 150 uA at the fast corner.
+* minimum area, so that the hand-off step stays a few mV. With l = 0.34u the
+* mean current during the boost is 130 uA at the fast corner.
 XMN_rt     vbp      en       rm       vss  sg13_lv_nmos w=0.3u l=0.34u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN_rb     rm       en       vss      vss  sg13_lv_nmos w=0.3u l=0.34u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* PMOS diode; 0.6u puts vbp near 0.23 V at the typical and slow corners
+* PMOS diode; 0.6u puts vbp at 0.28 to 0.30 V over the corners
 XMP_dp     vbp      vbp      vdd      vdd  sg13_lv_pmos w=0.6u l=0.26u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * vbn, the same current at an eighth into an NMOS diode. The fine line leaves
@@ -55,7 +55,7 @@ XMP_bg     vbp      boostb   bq       vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p
 * ---- boost timer -----------------------------------------------------------
 * boost = en and not done, where done follows en through an RC of about
 * 11 ns. The boost must outlast vbp's slew, so that turning it off moves vbp
-* only by the legs' mismatch: at 3.8 ns, vbp at the slow corner was still
+* only by the leg's mismatch: at 3.8 ns, vbp at the slow corner was still
 * 10 % off when it ended.
 * The timer has its own driver, because the replica stack's gates sit on en:
 * with the resistor on en, en crept up by 30 mV over 30 ns through its
@@ -86,9 +86,10 @@ XMN_gb     boost    boostb   vss      vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051
 XMN_off    vbn      enb      vss      vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMP_off    vbp      en       vdd      vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * MOS capacitor on vbp to vdd, about 0.1 pF. The slices' current-source drains
-* kick vbp on every pass, but their switches set most of the current, so a
-* kick of several mV moves the line by well under a picosecond. More
-* capacitance would add to the charge that the boost must bring at enable.
+* kick vbp by about 6 mV on every pass, but their switches set most of the
+* current: moving vbp by 46 mV moved the ramp by 0.3 ps at the slow corner
+* (fine_line_tb). More capacitance would add to the charge that the boost
+* must bring at enable.
 XMC_p      vdd      vbp      vdd      vdd  sg13_lv_pmos w=5u l=2u ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 .ends bias_ref
