@@ -163,7 +163,7 @@ XMTDP slave retime_n slave_fb vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2
 
 * ---- feedback seen latch --------------------------------------------------
 * Set by fb while clk_div4 is low. The clear path is three inverters long
-* so that seen falls about four gate delays after clk_div4 rises, which
+* so that seen falls about five gate delays after clk_div4 rises, which
 * gives the sampling flop its hold time.
 XMS1P div_n clk_div4 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMS1N div_n clk_div4 vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
@@ -175,9 +175,9 @@ XMSSP1 seen_set_n fb vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p 
 XMSSP2 seen_set_n div_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMSSN1 seen_set_n fb ss_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMSSN2 ss_x div_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMSQP1 seen seen_set_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMSQP2 seen seen_hold vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMSQN1 seen seen_set_n sq_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMSQP1 seen_q seen_set_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMSQP2 seen_q seen_hold vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMSQN1 seen_q seen_set_n sq_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMSQN2 sq_x seen_hold vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 * Dummy of the set gate on ref, loaded like seen_set_n, so that ref and fb
 * carry the same gates and the same Miller charge
@@ -189,12 +189,62 @@ XMSLP dummy_q dummy_set_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2
 XMSLN dummy_q dummy_set_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 
 * holds seen while clk_div4 is low, cleared by rst_n as well
-XMSHP1 seen_hold seen vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMSHP1 seen_hold seen_q vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMSHP2 seen_hold div_late_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMSHP3 seen_hold rst_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMSHN1 seen_hold seen sh_x vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+XMSHN1 seen_hold seen_q sh_x vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
 XMSHN2 sh_x div_late_n sh_y vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
 XMSHN3 sh_y rst_n vss vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+
+* ---- pairing flag ---------------------------------------------------------
+* A decision is paired when both flops have been set and cleared again by
+* the time the cycle clear arrives. A flop still set then had no partner (a
+* lost or an extra pulse), so its decision is dropped: paired is taken on the
+* rising edge of the clear and gates seen until the next clear. It changes
+* about 0.2 ns before late is retimed, far from the logic's sampling edge, so
+* the logic reads the two of one decision.
+
+* idle, neither flop set; both inputs alike, so up and dn stay equally loaded
+XMPIP1 pi_x up vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMPIP2 idle dn pi_x vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMPIN1 idle up vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMPIN2 idle dn vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+
+* clear again, from clear_b, so the clear input keeps its one inverter load
+XMPCP clear_d clear_b vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMPCN clear_d clear_b vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+* Master, open while clear is low. It closes as clear_b falls, four gates
+* before the flops are cleared, so it holds idle from before the clear.
+XMPMN idle clear_b pm vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMPMP idle clear_d pm vdd sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMPMIP pm_n pm vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMPMIN pm_n pm vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+* keeper of minimum devices, on only while the master is closed; an
+* unclocked one held pm at mid-rail against the NOR
+XMPMK1 pmk_p clear_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPMK2 pm pm_n pmk_p vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPMK3 pm pm_n pmk_n vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPMK4 pmk_n clear_d vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* slave, open while clear is high
+XMPSN pm_n clear_d ps_n vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMPSP pm_n clear_b ps_n vdd sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMPRP paired ps_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMPRN paired ps_n vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMPSK1 psk_p clear_d vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPSK2 ps_n paired psk_p vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPSK3 ps_n paired psk_n vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPSK4 psk_n clear_b vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPUP unpaired paired vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMPUN unpaired paired vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+
+* Seen output: the latch and the flag. In reset seen_hold is high, so seen
+* is low whatever the flag holds. NOR with its pmos stack at 1.68u, for the
+* logic input and 5 fF of wire.
+XMSOP1 so_x seen_hold vdd vdd sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+XMSOP2 seen unpaired so_x vdd sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+XMSON1 seen seen_hold vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMSON2 seen unpaired vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 
 * ---- estimated wire loads -------------------------------------------------
 * flop_clear_n runs to both flops, about 20 um

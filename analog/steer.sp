@@ -13,10 +13,17 @@ xn y a vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.
 .ends steer_inv
 
 .subckt steer_invx a y vdd vss
-* matched ref and fb drivers: four times minimum area, drive the pfd and 3 fF of wire
+* TDC clock driver, into the coarse line's clock buffer and 3 fF of wire
 xp y a vdd vdd sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 xn y a vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 .ends steer_invx
+
+.subckt steer_invr a y vdd vss
+* matched ref and fb drivers: 3.36u of gate, the load of one merge input,
+* so that ref_b and fb_b fall like gin_b and xr_b
+xp y a vdd vdd sg13_lv_pmos w=2.24u l=0.13u ad=0.7616p as=0.7616p pd=5.16u ps=5.16u
+xn y a vss vss sg13_lv_nmos w=1.12u l=0.13u ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
+.ends steer_invr
 
 .subckt steer_nand2 a b y vdd vss
 * stacked nmos at 2x for equal edges; 0.84u keeps matched gate pairs at four times minimum area
@@ -61,13 +68,51 @@ xnb2 y b n2 vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2
 xna2 n2 a vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 .ends steer_merge
 
+.subckt steer_aoi21 a b c y vdd vss
+* y = !(a b + c), off the timing path: the NAND2 sizes, c at 0.84u
+xpa y  a p1  vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpb y  b p1  vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpc p1 c vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xna y  a n1  vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xnb n1 b vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xnc y  c vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+.ends steer_aoi21
+
 * ---------------------------------------------------------------------------
-* Steering
+* Flops
 * ---------------------------------------------------------------------------
 
-.subckt steer_flop d clk reset q vdd vss
-* the project dflop with an active-high clear
+.subckt steer_seqflop d clk clkb q vdd vss
+* Sequencer flop on the shared clock pair of p_in: the dflop without its
+* local clock inverter
 
+* master, transparent while clk is low
+* the dflop's input and master sizes
+XMNI     d      clkb   mb     vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMPI     d      clk    mb     vdd  sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMPM     m      mb     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ad=0.34p   as=0.34p   pd=2.68u ps=2.68u
+XMNM     m      mb     vss    vss  sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p   as=0.17p   pd=1.68u ps=1.68u
+
+* clocked keeper, because the master is written within the p_in pulse
+XMPK1    mkp    clkb   vdd    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPK2    mb     m      mkp    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMNK2    mb     m      mkn    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMNK1    mkn    clk    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+
+* slave, transparent while clk is high
+XMNT     m      clk    s      vss  sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p   as=0.17p   pd=1.68u ps=1.68u
+XMPT     m      clkb   s      vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMPQ     q      s      vdd    vdd  sg13_lv_pmos w=0.74u l=0.13u ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
+XMNQ     q      s      vss    vss  sg13_lv_nmos w=0.74u l=0.13u ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
+
+* Unclocked keeper at twice the minimum length: the slave is written for
+* most of the period, so the pass gate has time to overdrive it.
+XMPS     s      q      vdd    vdd  sg13_lv_pmos w=0.15u l=0.26u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMNS     s      q      vss    vss  sg13_lv_nmos w=0.15u l=0.26u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+.ends steer_seqflop
+
+.subckt steer_flop d clk reset reset_b q vdd vss
+* the dflop with an active-high clear and its complement
 
 * local clock
 * five gates on each phase, about 35 ps at the slow corner
@@ -111,8 +156,6 @@ XMNS1    skn    clkb   vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0
 * minimum keepers, so q falls at once even while the slave is closed.
 * Callers hold d low in reset, so the input gate never fights it.
 XMNR     mb     reset  vss    vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMPRI    reset_b reset vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNRI    reset_b reset vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
 XMPR     s      reset_b vdd   vdd  sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 .ends steer_flop
 
@@ -125,12 +168,15 @@ XMPR     s      reset_b vdd   vdd  sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.
 * a is not used inside steer since code_latch makes its own strobe. The port
 * stays so that the core netlist keeps one form.
 
-* control sampled on the falling edge of p_in, so the gates change between pulses
+* ---- sequencer -------------------------------------------------------------
+* control sampled on the falling edge of p_in, so the gates change between
+* pulses; the four flops share one clock pair
 xpinv   p_in p_inb vdd vss steer_inv
-xrunq   run p_inb run_q vdd vss dflop
-xacq1   acquire p_inb acq1 vdd vss dflop
-xacq2   acq1 p_inb acq2 vdd vss dflop
-xacq3   acq2 p_inb acq3 vdd vss dflop
+xpclk   p_inb p_inbb vdd vss steer_invx
+xrunq   run p_inb p_inbb run_q vdd vss steer_seqflop
+xacq1   acquire p_inb p_inbb acq1 vdd vss steer_seqflop
+xacq2   acq1 p_inb p_inbb acq2 vdd vss steer_seqflop
+xacq3   acq2 p_inb p_inbb acq3 vdd vss steer_seqflop
 xacq2i  acq2 acq2b vdd vss steer_inv
 xacq3i  acq3 acq3b vdd vss steer_inv
 xrunqi  run_q run_qb vdd vss steer_inv
@@ -140,11 +186,11 @@ xrsti   rst_n rst vdd vss steer_inv
 xreq    acq1 acq2b req_b vdd vss steer_nand2
 xadmit  run_qb req_b admit vdd vss steer_nand2
 
-* busy from request until done
+* Busy from request until done. The latches' second outputs stand in for
+* inverters: busy_r is the complement of busy and done_r that of done
+* except while request or reset holds both latches.
 xbusy   req_b busy_r busy vdd vss steer_nand2
-xbusyr  busy done_b rst_n busy_r vdd vss steer_nand3
-xbusyi  busy busy_b vdd vss steer_inv
-xdonei  done done_b vdd vss steer_inv
+xbusyr  busy done_r rst_n busy_r vdd vss steer_nand3
 
 * TDC sampled: the TDC pulse has been sent since the request
 xtaken  tdc_b taken_r taken vdd vss steer_nand2
@@ -160,63 +206,64 @@ xdoner  done req_b rst_n done_r vdd vss steer_nand3
 xrefdum ref busy taken refdum_b vdd vss steer_nand3
 
 * line enabled while running or acquiring, never in reset
-xenl    run_qb busy_b en_line vdd vss steer_nand2
-xenr    en_line rst_n en_b vdd vss steer_nand2
-xenri   en_b en_ok vdd vss steer_inv
+xen     run_qb busy_r rst en_ok vdd vss steer_aoi21
 
-* ---- input, reference and TDC gates, matched --------------------------------
+* ---- input, reference and TDC gates ----------------------------------------
+* Each of gin_b, ref_b, xr_b and fb_b drives the gate load of one merge
+* input and nothing else, so that the slower edge of x delays the two x
+* paths alike. The first-pass latch and the clear take their own gates.
 xgin    p_in admit gin_b vdd vss steer_nand2
+xgin2   p_in admit gin2_b vdd vss steer_nand2
 xgref   p_in vdd ref_b vdd vss steer_nand2
-xref    ref_b ref vdd vss steer_invx
+xref    ref_b ref vdd vss steer_invr
 
 * TDC clock: the reference pulse after the admitted one
-xtdce   acq2 acq3b tdce_b vdd vss steer_nand2
-xtdcei  tdce_b tdc_en vdd vss steer_inv
-xgtdc   p_in tdc_en tdc_b vdd vss steer_nand2
+xgtdc   p_in acq2 acq3b tdc_b vdd vss steer_nand3x
 xtdc    tdc_b tdc_clk vdd vss steer_invx
 
 * ---- first pass ------------------------------------------------------------
 * Set by an input pulse entering m, cleared by its recirculated copy. first
-* is taken straight from gin_b as well as from the latch, so that it rises
-* with m rather than two gates later. gin_b and xr_b drive the same gates
-* (merge, NAND3 and NAND2), so the merge stays symmetric.
-xsrc    gin_b src_r vdd src vdd vss steer_nand3x
-xsrcr   xr_b src rst_n src_r vdd vss steer_nand3x
-xfirst  gin_b src_r first vdd vss steer_nand2
+* is taken from gin2_b as well as from the latch, so that it rises with m
+* rather than two gates later.
+xsrc    gin2_b src_r vdd src vdd vss steer_nand3x
+xsrcr   xr2_b src rst_n src_r vdd vss steer_nand3x
+xfirst  gin2_b src_r first vdd vss steer_nand2
 
 * detector clear, the recirculated pulse entering m
-xclear  xr_b vdd clear vdd vss steer_nand2
+xclear  xr2_b vdd clear vdd vss steer_nand2
 
 * ---- pass state ------------------------------------------------------------
 * taken on the falling edge of each pulse at m
 xmi     m m_b vdd vss steer_inv
 xpd     src en_ok passd_b vdd vss steer_nand2
 xpdi    passd_b passd vdd vss steer_inv
-xpass   passd m_b rst pass vdd vss steer_flop
+xpass   passd m_b rst rst_n pass vdd vss steer_flop
 
 * Second pass due: set as the recirculated pulse leaves x, cleared as the
 * feedback pulse leaves x. It is clocked on the falling edge of x so that the
 * route never changes under a pulse. While it is set, x goes to fb even when
 * the next input pulse has already entered m, which happens when 2L > T.
 xxi     x x_b vdd vss steer_inv
-xdue    rc_en x_b rst due vdd vss steer_flop
+xdue    rc_en x_b rst rst_n due vdd vss steer_flop
 xduei   due due_b vdd vss steer_inv
 
 * Route: recirculate unless a second pass is due, so the pulses at x take
 * turns. The route settles about 0.2 ns after x falls (typical), and the next
 * pulse at x comes no sooner than T - L less its width, 0.4 ns at 500 MHz with
 * 2L - T at +0.6 ns. A lost second pass leaves due set, so the next first
-* pass goes to fb and the line stays empty for one cycle. The pass state is
-* not in the route: it settles about 0.28 ns after P0 leaves m (typical), and
-* at coarse code 0 the first pass reached x before it, so P1 entered m late
-* and narrow and was lost.
+* pass goes to fb and the line stays empty for one cycle; the detector drops
+* the decision that this leaves unpaired. The pass state is not in the route:
+* it settles about 0.28 ns after P0 leaves m (typical), and at coarse code 0
+* the first pass reached x before it, so P1 entered m late and narrow and
+* was lost.
 xrce    due_b en_ok rce_b vdd vss steer_nand2
 xrcei   rce_b rc_en vdd vss steer_inv
 
-* ---- recirculation and feedback gates, matched -----------------------------
+* ---- recirculation and feedback gates --------------------------------------
 xgrc    x rc_en xr_b vdd vss steer_nand2
+xgrc2   x rc_en xr2_b vdd vss steer_nand2
 xgfb    x rce_b fb_b vdd vss steer_nand2
-xfb     fb_b fb vdd vss steer_invx
+xfb     fb_b fb vdd vss steer_invr
 
 * symmetric merge into the line
 xmerge  gin_b xr_b m vdd vss steer_merge

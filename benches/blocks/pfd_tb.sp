@@ -247,7 +247,10 @@ tran 5p 85n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 * Decision j is retimed as P1 of cycle j enters m, up to 1.0 ns after L at the
 * slow corner, and read 2.7 ns after ref j (3.2 ns in the 360 MHz cycles).
+* paired is taken at the cycle clear of the same decision, so it is read with
+* late; a decision that is not paired is dropped from seen.
 let decisions = vector(39)
+let paired = vector(39)
 let index = 0
 while index < 39
   let sample = 3e-9 + 2e-9 * index + 2.7e-9
@@ -255,10 +258,12 @@ while index < 39
     let sample = 73e-9 + 2.78e-9 * (index - 35) + 3.2e-9
   end
   meas tran late_now find v(late) at=$&sample
+  meas tran paired_now find v(xpfd.paired) at=$&sample
   let decisions[index] = late_now gt half
+  let paired[index] = paired_now gt half
   let index = index + 1
 end
-print decisions
+print decisions paired
 
 * ---- offset -----------------------------------------------------------------
 * Decision j compares ref j with the second pass of cycle j - 1. Sweep
@@ -326,13 +331,30 @@ end
 let early_600ps = 1 - decisions[28]
 let late_600ps = decisions[36] * decisions[37] * decisions[38]
 * Lost pulse: decision 31 has no feedback pulse, 32 to 35 should read early.
-* Count the decisions from 31 to 35 that read late.
+* Count the decisions from 31 to 35 that read late, and those of them that
+* stay paired and so reach the logic.
 let lost_wrong = 0
+let lost_counted = 0
 let index = 31
 while index < 36
   let lost_wrong = lost_wrong + decisions[index]
+  let lost_counted = lost_counted + decisions[index] * paired[index]
   let index = index + 1
 end
+* every decision of the sweep, the short start after its first and the late
+* cycles has its feedback pulse, so none may be dropped
+let dropped_good = 0
+let index = 1
+while index < 39
+  if index lt 31
+    let dropped_good = dropped_good + 1 - paired[index]
+  end
+  if index ge 36
+    let dropped_good = dropped_good + 1 - paired[index]
+  end
+  let index = index + 1
+end
+let first_dropped = 1 - paired[0]
 
 * pulses in the 360 MHz cycles, P2 0.6 ns after the next P0 has entered m
 let points = length(time)
@@ -359,6 +381,9 @@ echo "late_case_m_pulses = $&late_m"
 echo "late_case_fb_pulses = $&late_fb"
 echo "early_fb_600ps_before = $&early_600ps"
 echo "lost_pulse_wrong_decisions = $&lost_wrong"
+echo "lost_pulse_counted_decisions = $&lost_counted"
+echo "paired_decisions_dropped = $&dropped_good"
+echo "unpaired_start_dropped = $&first_dropped"
 .endc
 
 .end

@@ -71,6 +71,9 @@ XPG   clk_in  p_in vdd 0 pulse_gen
 * 43 to 47 ns: running again, x sticks high at 47.95 ns, run drops at 50 ns.
 * 55 to 57 ns: x sticks high at 57.95 ns, rst_n low from 59.6 to 60.6 ns.
 * 61 to 67 ns: recovery.
+* 69 to 79 ns: passes of 0.95 ns with the second pass of cycle 71 lost. steer
+*   then sends the first pass of cycle 73 to fb, so that pulse has no second
+*   pass either.
 * Every pulse moves with shift, which lines x up with p_in at the pins.
 VX    x_src 0 PWL(
 + 0 0
@@ -113,7 +116,17 @@ VX    x_src 0 PWL(
 + {6.59500e-08+shift} 0 {6.59900e-08+shift} {vdd} {6.59900e-08+xwidth+shift} {vdd} {6.59900e-08+4e-11+xwidth+shift} 0
 + {6.69000e-08+shift} 0 {6.69400e-08+shift} {vdd} {6.69400e-08+xwidth+shift} {vdd} {6.69400e-08+4e-11+xwidth+shift} 0
 + {6.79500e-08+shift} 0 {6.79900e-08+shift} {vdd} {6.79900e-08+xwidth+shift} {vdd} {6.79900e-08+4e-11+xwidth+shift} 0
-+ {6.89000e-08+shift} 0 {6.89400e-08+shift} {vdd} {6.89400e-08+xwidth+shift} {vdd} {6.89400e-08+4e-11+xwidth+shift} 0 )
++ {6.89000e-08+shift} 0 {6.89400e-08+shift} {vdd} {6.89400e-08+xwidth+shift} {vdd} {6.89400e-08+4e-11+xwidth+shift} 0
++ {6.99500e-08+shift} 0 {6.99900e-08+shift} {vdd} {6.99900e-08+xwidth+shift} {vdd} {6.99900e-08+4e-11+xwidth+shift} 0
++ {7.09000e-08+shift} 0 {7.09400e-08+shift} {vdd} {7.09400e-08+xwidth+shift} {vdd} {7.09400e-08+4e-11+xwidth+shift} 0
++ {7.19500e-08+shift} 0 {7.19900e-08+shift} {vdd} {7.19900e-08+xwidth+shift} {vdd} {7.19900e-08+4e-11+xwidth+shift} 0
++ {7.39500e-08+shift} 0 {7.39900e-08+shift} {vdd} {7.39900e-08+xwidth+shift} {vdd} {7.39900e-08+4e-11+xwidth+shift} 0
++ {7.59500e-08+shift} 0 {7.59900e-08+shift} {vdd} {7.59900e-08+xwidth+shift} {vdd} {7.59900e-08+4e-11+xwidth+shift} 0
++ {7.69000e-08+shift} 0 {7.69400e-08+shift} {vdd} {7.69400e-08+xwidth+shift} {vdd} {7.69400e-08+4e-11+xwidth+shift} 0
++ {7.79500e-08+shift} 0 {7.79900e-08+shift} {vdd} {7.79900e-08+xwidth+shift} {vdd} {7.79900e-08+4e-11+xwidth+shift} 0
++ {7.89000e-08+shift} 0 {7.89400e-08+shift} {vdd} {7.89400e-08+xwidth+shift} {vdd} {7.89400e-08+4e-11+xwidth+shift} 0
++ {7.99500e-08+shift} 0 {7.99900e-08+shift} {vdd} {7.99900e-08+xwidth+shift} {vdd} {7.99900e-08+4e-11+xwidth+shift} 0
++ {8.09000e-08+shift} 0 {8.09400e-08+shift} {vdd} {8.09400e-08+xwidth+shift} {vdd} {8.09400e-08+4e-11+xwidth+shift} 0 )
 VA    a_src 0 PWL(
 + 0 0
 + {3.70000e-09+shift} 0 {3.74000e-09+shift} {vdd} {3.74000e-09+xwidth+shift} {vdd} {3.74000e-09+4e-11+xwidth+shift} 0
@@ -155,7 +168,17 @@ VA    a_src 0 PWL(
 + {6.57000e-08+shift} 0 {6.57400e-08+shift} {vdd} {6.57400e-08+xwidth+shift} {vdd} {6.57400e-08+4e-11+xwidth+shift} 0
 + {6.66500e-08+shift} 0 {6.66900e-08+shift} {vdd} {6.66900e-08+xwidth+shift} {vdd} {6.66900e-08+4e-11+xwidth+shift} 0
 + {6.77000e-08+shift} 0 {6.77400e-08+shift} {vdd} {6.77400e-08+xwidth+shift} {vdd} {6.77400e-08+4e-11+xwidth+shift} 0
-+ {6.86500e-08+shift} 0 {6.86900e-08+shift} {vdd} {6.86900e-08+xwidth+shift} {vdd} {6.86900e-08+4e-11+xwidth+shift} 0 )
++ {6.86500e-08+shift} 0 {6.86900e-08+shift} {vdd} {6.86900e-08+xwidth+shift} {vdd} {6.86900e-08+4e-11+xwidth+shift} 0
++ {6.97000e-08+shift} 0 {6.97400e-08+shift} {vdd} {6.97400e-08+xwidth+shift} {vdd} {6.97400e-08+4e-11+xwidth+shift} 0
++ {7.06500e-08+shift} 0 {7.06900e-08+shift} {vdd} {7.06900e-08+xwidth+shift} {vdd} {7.06900e-08+4e-11+xwidth+shift} 0
++ {7.17000e-08+shift} 0 {7.17400e-08+shift} {vdd} {7.17400e-08+xwidth+shift} {vdd} {7.17400e-08+4e-11+xwidth+shift} 0
++ {7.37000e-08+shift} 0 {7.37400e-08+shift} {vdd} {7.37400e-08+xwidth+shift} {vdd} {7.37400e-08+4e-11+xwidth+shift} 0
++ {7.57000e-08+shift} 0 {7.57400e-08+shift} {vdd} {7.57400e-08+xwidth+shift} {vdd} {7.57400e-08+4e-11+xwidth+shift} 0
++ {7.66500e-08+shift} 0 {7.66900e-08+shift} {vdd} {7.66900e-08+xwidth+shift} {vdd} {7.66900e-08+4e-11+xwidth+shift} 0
++ {7.77000e-08+shift} 0 {7.77400e-08+shift} {vdd} {7.77400e-08+xwidth+shift} {vdd} {7.77400e-08+4e-11+xwidth+shift} 0
++ {7.86500e-08+shift} 0 {7.86900e-08+shift} {vdd} {7.86900e-08+xwidth+shift} {vdd} {7.86900e-08+4e-11+xwidth+shift} 0
++ {7.97000e-08+shift} 0 {7.97400e-08+shift} {vdd} {7.97400e-08+xwidth+shift} {vdd} {7.97400e-08+4e-11+xwidth+shift} 0
++ {8.06500e-08+shift} 0 {8.06900e-08+shift} {vdd} {8.06900e-08+xwidth+shift} {vdd} {8.06900e-08+4e-11+xwidth+shift} 0 )
 RX    x_src x_s 100
 XX1   x_s   x_b vdd 0 tb_inv wp=0.6u wn=0.3u
 XX2   x_b   x   vdd 0 tb_xdriver
@@ -209,7 +232,7 @@ let centre = 0.95e-9 - (cal_x - cal_pin)
 alterparam shift = $&centre
 reset
 
-tran 10p 70n
+tran 10p 82n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * ---- rising edges -----------------------------------------------------------
@@ -326,6 +349,23 @@ let after_m = floor(mean(m_up * window) * length(window) + 0.5)
 let window = (later ge 62.5e-9) * (later lt 68.5e-9)
 let after_fb = floor(mean(fb_up * window) * length(window) + 0.5)
 
+* ---- lost second pass -------------------------------------------------------
+* Decision j pairs ref j with the second pass of cycle j - 1 and is read 2.7 ns
+* after cycle j starts. Decisions at 71 to 79 ns should read early. The one at
+* 73 ns has lost its feedback pulse and may read late; every other wrong one
+* must be dropped (paired low).
+let lost_wrong = 0
+let lost_counted = 0
+let index = 0
+while index < 5
+  let sample = 71e-9 + 2e-9 * index + 2.7e-9
+  meas tran late_now find v(late) at=$&sample
+  meas tran paired_now find v(xpfd.paired) at=$&sample
+  let lost_wrong = lost_wrong + (late_now gt half)
+  let lost_counted = lost_counted + (late_now gt half) * (paired_now gt half)
+  let index = index + 1
+end
+
 echo "first_rise_ps = $&first_rise_ps"
 echo "first_fall_ps = $&first_fall_ps"
 echo "clear_after_m_ps = $&clear_ps"
@@ -359,6 +399,8 @@ echo "pass_in_reset = $&pass_in_reset"
 echo "first_in_reset = $&first_in_reset"
 echo "recovery_m_pulses = $&after_m"
 echo "recovery_fb_pulses = $&after_fb"
+echo "lost_pulse_wrong_decisions = $&lost_wrong"
+echo "lost_pulse_counted_decisions = $&lost_counted"
 .endc
 
 .end
