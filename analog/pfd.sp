@@ -60,21 +60,18 @@ XMRBP1 both_n up vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2
 XMRBP2 both_n dn vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMRBN1 both_n up rb_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMRBN2 rb_x dn vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-* Six inverters of reset delay let the later flop fire for small phase
-* errors and hold the decision latch open until the arbiter has resolved.
-* Two were too few: the latch closed before a 5 ps decision settled.
-XMRD1P both_d1 both_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMRD1N both_d1 both_n vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMRD2P both_d2 both_d1 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMRD2N both_d2 both_d1 vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMRD3P both_d3 both_d2 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMRD3N both_d3 both_d2 vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMRD4P both_d4 both_d3 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMRD4N both_d4 both_d3 vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMRD5P both_d5 both_d4 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMRD5N both_d5 both_d4 vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMRD6P both_dn both_d5 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMRD6N both_dn both_d5 vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+* Reset delay, about six inverter delays, lets the later flop fire for small
+* phase errors and holds the decision latch open until the arbiter has
+* resolved. Two inverters were too few: the latch closed before a 5 ps
+* decision settled. Four at 0.16u length give the delay of six at 0.13u.
+XMRD1P both_d1 both_n vdd vdd sg13_lv_pmos w=0.84u l=0.16u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMRD1N both_d1 both_n vss vss sg13_lv_nmos w=0.42u l=0.16u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMRD2P both_d2 both_d1 vdd vdd sg13_lv_pmos w=0.84u l=0.16u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMRD2N both_d2 both_d1 vss vss sg13_lv_nmos w=0.42u l=0.16u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMRD3P both_d3 both_d2 vdd vdd sg13_lv_pmos w=0.84u l=0.16u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMRD3N both_d3 both_d2 vss vss sg13_lv_nmos w=0.42u l=0.16u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMRD4P both_dn both_d3 vdd vdd sg13_lv_pmos w=0.84u l=0.16u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMRD4N both_dn both_d3 vss vss sg13_lv_nmos w=0.42u l=0.16u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 * External reset
 XMRNP rst rst_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMRNN rst rst_n vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
@@ -197,26 +194,31 @@ XMSHN2 sh_x div_late_n sh_y vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.428
 XMSHN3 sh_y rst_n vss vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
 
 * ---- pairing flag ---------------------------------------------------------
-* A decision is paired when both flops have been set and cleared again by
-* the time the cycle clear arrives. A flop still set then had no partner (a
-* lost or an extra pulse), so its decision is dropped: paired is taken on the
+* A decision is paired when both flops have been set by the time the cycle
+* clear arrives. One flop set alone then had no partner (a lost or an extra
+* pulse), so its decision is dropped: paired is taken on the
 * rising edge of the clear and gates seen until the next clear. It changes
 * about 0.2 ns before late is retimed, far from the logic's sampling edge, so
 * the logic reads the two of one decision.
 
-* idle, neither flop set; both inputs alike, so up and dn stay equally loaded
+* Even: neither flop set, or both (OAI21 of up, dn and both_n). Counting
+* both as even keeps a decision whose flop reset is still under way at the
+* clear, which at the slow corner ends about 0.55 ns after the later input.
+* up and dn see the same gates.
 XMPIP1 pi_x up vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMPIP2 idle dn pi_x vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMPIN1 idle up vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMPIN2 idle dn vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMPIP2 even dn pi_x vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMPIP3 even both_n vdd vdd sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMPIN1 even up pi_y vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMPIN2 even dn pi_y vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMPIN3 pi_y both_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 
 * clear again, from clear_b, so the clear input keeps its one inverter load
 XMPCP clear_d clear_b vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMPCN clear_d clear_b vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 * Master, open while clear is low. It closes as clear_b falls, four gates
-* before the flops are cleared, so it holds idle from before the clear.
-XMPMN idle clear_b pm vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMPMP idle clear_d pm vdd sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+* before the flops are cleared, so it holds even from before the clear.
+XMPMN even clear_b pm vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMPMP even clear_d pm vdd sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 XMPMIP pm_n pm vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMPMIN pm_n pm vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 * keeper of minimum devices, on only while the master is closed; an
