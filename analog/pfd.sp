@@ -60,18 +60,21 @@ XMRBP1 both_n up vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2
 XMRBP2 both_n dn vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMRBN1 both_n up rb_x vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMRBN2 rb_x dn vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-* Reset delay, about six inverter delays, lets the later flop fire for small
-* phase errors and holds the decision latch open until the arbiter has
-* resolved. Two inverters were too few: the latch closed before a 5 ps
-* decision settled. Four at 0.16u length give the delay of six at 0.13u.
-XMRD1P both_d1 both_n vdd vdd sg13_lv_pmos w=0.84u l=0.16u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMRD1N both_d1 both_n vss vss sg13_lv_nmos w=0.42u l=0.16u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMRD2P both_d2 both_d1 vdd vdd sg13_lv_pmos w=0.84u l=0.16u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMRD2N both_d2 both_d1 vss vss sg13_lv_nmos w=0.42u l=0.16u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMRD3P both_d3 both_d2 vdd vdd sg13_lv_pmos w=0.84u l=0.16u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMRD3N both_d3 both_d2 vss vss sg13_lv_nmos w=0.42u l=0.16u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMRD4P both_dn both_d3 vdd vdd sg13_lv_pmos w=0.84u l=0.16u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMRD4N both_dn both_d3 vss vss sg13_lv_nmos w=0.42u l=0.16u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+* Six inverters of reset delay let the later flop fire for small phase
+* errors and hold the decision latch open until the arbiter has resolved.
+* Two were too few: the latch closed before a 5 ps decision settled.
+XMRD1P both_d1 both_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMRD1N both_d1 both_n vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMRD2P both_d2 both_d1 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMRD2N both_d2 both_d1 vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMRD3P both_d3 both_d2 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMRD3N both_d3 both_d2 vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMRD4P both_d4 both_d3 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMRD4N both_d4 both_d3 vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMRD5P both_d5 both_d4 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMRD5N both_d5 both_d4 vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMRD6P both_dn both_d5 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMRD6N both_dn both_d5 vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 * External reset
 XMRNP rst rst_n vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMRNN rst rst_n vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
@@ -204,13 +207,17 @@ XMSHN3 sh_y rst_n vss vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=
 * Even: neither flop set, or both (OAI21 of up, dn and both_n). Counting
 * both as even keeps a decision whose flop reset is still under way at the
 * clear, which at the slow corner ends about 0.55 ns after the later input.
-* up and dn see the same gates.
-XMPIP1 pi_x up vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMPIP2 even dn pi_x vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMPIP3 even both_n vdd vdd sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMPIN1 even up pi_y vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMPIN2 even dn pi_y vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMPIN3 pi_y both_n vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+* Minimum devices, with the pmos stack split in two of opposite order, so
+* that up and dn carry the same small load. With one stack of 0.84u devices,
+* swapping its order moved the offset at the slow and cold crossing by 1.5 ps.
+XMPIP1 pi_x up vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPIP2 even dn pi_x vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPIP4 pi_z dn vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPIP5 even up pi_z vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPIP3 even both_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPIN1 even up pi_y vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPIN2 even dn pi_y vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPIN3 pi_y both_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * clear again, from clear_b, so the clear input keeps its one inverter load
 XMPCP clear_d clear_b vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
