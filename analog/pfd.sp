@@ -199,10 +199,10 @@ XMSHN3 sh_y rst_n vss vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=
 * ---- pairing flag ---------------------------------------------------------
 * A decision is paired when both flops have been set by the time the cycle
 * clear arrives. One flop set alone then had no partner (a lost or an extra
-* pulse), so its decision is dropped: paired is taken on the
-* rising edge of the clear and gates seen until the next clear. It changes
-* about 0.2 ns before late is retimed, far from the logic's sampling edge, so
-* the logic reads the two of one decision.
+* pulse), so its decision is dropped: paired is taken on the rising edge of
+* the clear and gates seen until the next clear. It changes about 0.2 ns
+* before late is retimed, far from the logic's sampling edge, so the logic
+* reads the two of one decision.
 
 * Even: neither flop set, or both (OAI21 of up, dn and both_n). Counting
 * both as even keeps a decision whose flop reset is still under way at the
@@ -228,8 +228,8 @@ XMPMN even clear_b pm vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=
 XMPMP even clear_d pm vdd sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 XMPMIP pm_n pm vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XMPMIN pm_n pm vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-* keeper of minimum devices, on only while the master is closed; an
-* unclocked one held pm at mid-rail against the NOR
+* Keeper of minimum devices, on only while the master is closed. An
+* unclocked one held pm at mid-rail against the pairing gate.
 XMPMK1 pmk_p clear_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMPMK2 pm pm_n pmk_p vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMPMK3 pm pm_n pmk_n vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u

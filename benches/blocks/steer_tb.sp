@@ -1,4 +1,4 @@
-steer signoff testbench: first, clear, second pass due, acquisition, run and rst_n
+steer signoff testbench: first, clear, second pass due, acquisition, run, rst_n and a lost second pass
 * ---------------------------------------------------------------------------
 * steer_tb.sp  Steering cases with the real next stages
 * ---------------------------------------------------------------------------
