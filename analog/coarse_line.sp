@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * coarse_line.sp  16-unit NAND lattice, replica points and TDC
 * ---------------------------------------------------------------------------
-.subckt coarse_line m x pass tdc_clk
+.subckt coarse_line m x first tdc_clk
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + la lh lb a h b
 + tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 tdc8 tdc9
@@ -73,41 +73,38 @@ XMNR4B    nr4   vdd   vss   vss  sg13_lv_nmos w=1.2u  l=0.13u ad=0.408p  as=0.40
 * ---------------------------------------------------------------------------
 
 * ---- taps off the lattice ---------------------------------------------------
-* Two minimum inverters on every other sampled node, as on a return tap, so
-* that each bit reaches its flop through a like delay and no flop loads the
-* pulse path. a gets its own tap beside the return tap of unit 0, so that no
-* tap drives two flops.
+* Two inverters on m and x, as on a return tap, so that no flop loads the
+* pulse path. The first is minimum, beside the node, and the second drives
+* the flop and 20 um of wire with an edge of about one gate delay. a itself
+* is sampled by the return tap of unit 0, and la, lh and lb are the fine
+* line's own TDC copies, so those flops take them directly.
 XMPM1     mtb      m       vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
 XMNM1     mtb      m       vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPM2     mtap     mtb     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNM2     mtap     mtb     vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPA1     atb      a       vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNA1     atb      a       vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPA2     atap     atb     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNA2     atap     atb     vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPLA1    latb     la      vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNLA1    latb     la      vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPLA2    latap    latb    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNLA2    latap    latb    vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPLH1    lhtb     lh      vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNLH1    lhtb     lh      vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPLH2    lhtap    lhtb    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNLH2    lhtap    lhtb    vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPLB1    lbtb     lb      vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNLB1    lbtb     lb      vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPLB2    lbtap    lbtb    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNLB2    lbtap    lbtb    vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPM2     mtap     mtb     vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMNM2     mtap     mtb     vss  vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 XMPX1     xtb      x       vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
 XMNX1     xtb      x       vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPX2     xtap     xtb     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNX2     xtap     xtb     vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPPASS1  passtb   pass    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNPASS1  passtb   pass    vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPPASS2  passtap  passtb  vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNPASS2  passtap  passtb  vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPX2     xtap     xtb     vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMNX2     xtap     xtb     vss  vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+* Steer's first-pass state, high from P0 entering m to P1 entering m, through
+* the same two inverters as m: first falls a gate after m rises, so its bit
+* turns after the m bit has seen P1 and never before.
+XMPF1     firsttb  first   vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNF1     firsttb  first   vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPF2     firsttap firsttb vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMNF2     firsttap firsttb vss  vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+
+* ---- delayed copy of x through the return ------------------------------------
+* Nothing on the pulse path moves between x and m (0.15 to 0.21 ns between
+* their taps, typical and slow), so two minimum inverters continue x about
+* 1.2 half steps. xa clears as x does, that much later.
+XMPXA1    xab      xtap    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNXA1    xab      xtap    vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPXA2    xatap    xab     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNXA2    xatap    xab     vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
 
 * ---- clock tree -------------------------------------------------------------
-* One driver feeds four branch inverters of at most 10 flops each (about 34 fF
+* One driver feeds four branch inverters of 9 or 10 flops each (about 34 fF
 * of clock pins and 6 fF of wire). Two inversions keep the sampling edge on
 * the rising edge of tdc_clk. Its pulse is only as wide as an input pulse, and
 * with three branches and a driver of half this width it reached the flops
@@ -125,46 +122,48 @@ XMNCK3   ck3    ckb    vss    vss  sg13_lv_nmos w=2.5u  l=0.13u ad=0.85p   as=0.
 
 * ---- flops, bit = 1 where the pulse was high ----------------------------------
 * Branch 0 serves the nodes beside the line's input and output and unit 0,
-* branches 1 to 3 units 1 to 5, 6 to 10 and 11 to 15.
-XTDC0   mtap    ck0  tdc0   vdd vss tdc_flop
-XTDC1   tapf0   ck0  tdc1   vdd vss tdc_flop
-XTDC2   tapf1   ck1  tdc2   vdd vss tdc_flop
-XTDC3   tapf2   ck1  tdc3   vdd vss tdc_flop
-XTDC4   tapf3   ck1  tdc4   vdd vss tdc_flop
-XTDC5   tapf4   ck1  tdc5   vdd vss tdc_flop
-XTDC6   tapf5   ck1  tdc6   vdd vss tdc_flop
-XTDC7   tapf6   ck2  tdc7   vdd vss tdc_flop
-XTDC8   tapf7   ck2  tdc8   vdd vss tdc_flop
-XTDC9   tapf8   ck2  tdc9   vdd vss tdc_flop
-XTDC10  tapf9   ck2  tdc10  vdd vss tdc_flop
-XTDC11  tapf10  ck2  tdc11  vdd vss tdc_flop
-XTDC12  tapf11  ck3  tdc12  vdd vss tdc_flop
-XTDC13  tapf12  ck3  tdc13  vdd vss tdc_flop
-XTDC14  tapf13  ck3  tdc14  vdd vss tdc_flop
-XTDC15  tapf14  ck3  tdc15  vdd vss tdc_flop
-XTDC16  tapf15  ck3  tdc16  vdd vss tdc_flop
-XTDC17  tapr0   ck0  tdc17  vdd vss tdc_flop
-XTDC18  tapr1   ck1  tdc18  vdd vss tdc_flop
-XTDC19  tapr2   ck1  tdc19  vdd vss tdc_flop
-XTDC20  tapr3   ck1  tdc20  vdd vss tdc_flop
-XTDC21  tapr4   ck1  tdc21  vdd vss tdc_flop
-XTDC22  tapr5   ck1  tdc22  vdd vss tdc_flop
-XTDC23  tapr6   ck2  tdc23  vdd vss tdc_flop
-XTDC24  tapr7   ck2  tdc24  vdd vss tdc_flop
-XTDC25  tapr8   ck2  tdc25  vdd vss tdc_flop
-XTDC26  tapr9   ck2  tdc26  vdd vss tdc_flop
-XTDC27  tapr10  ck2  tdc27  vdd vss tdc_flop
-XTDC28  tapr11  ck3  tdc28  vdd vss tdc_flop
-XTDC29  tapr12  ck3  tdc29  vdd vss tdc_flop
-XTDC30  tapr13  ck3  tdc30  vdd vss tdc_flop
-XTDC31  tapr14  ck3  tdc31  vdd vss tdc_flop
-XTDC32  tapr15  ck3  tdc32  vdd vss tdc_flop
-XTDC33  atap    ck0  tdc33  vdd vss tdc_flop
-XTDC34  latap   ck0  tdc34  vdd vss tdc_flop
-XTDC35  lhtap   ck0  tdc35  vdd vss tdc_flop
-XTDC36  lbtap   ck0  tdc36  vdd vss tdc_flop
-XTDC37  xtap    ck0  tdc37  vdd vss tdc_flop
-XTDC38  passtap ck0  tdc38  vdd vss tdc_flop
+* branches 1 to 3 units 1 to 5, 6 to 10 and 11 to 15. The word runs m, the
+* forward taps, the return taps (17 is a), la, lh, lb, x, xa and the
+* first-pass state.
+XTDC0   mtap     ck0  tdc0   vdd vss tdc_flop
+XTDC1   tapf0    ck0  tdc1   vdd vss tdc_flop
+XTDC2   tapf1    ck1  tdc2   vdd vss tdc_flop
+XTDC3   tapf2    ck1  tdc3   vdd vss tdc_flop
+XTDC4   tapf3    ck1  tdc4   vdd vss tdc_flop
+XTDC5   tapf4    ck1  tdc5   vdd vss tdc_flop
+XTDC6   tapf5    ck1  tdc6   vdd vss tdc_flop
+XTDC7   tapf6    ck2  tdc7   vdd vss tdc_flop
+XTDC8   tapf7    ck2  tdc8   vdd vss tdc_flop
+XTDC9   tapf8    ck2  tdc9   vdd vss tdc_flop
+XTDC10  tapf9    ck2  tdc10  vdd vss tdc_flop
+XTDC11  tapf10   ck2  tdc11  vdd vss tdc_flop
+XTDC12  tapf11   ck3  tdc12  vdd vss tdc_flop
+XTDC13  tapf12   ck3  tdc13  vdd vss tdc_flop
+XTDC14  tapf13   ck3  tdc14  vdd vss tdc_flop
+XTDC15  tapf14   ck3  tdc15  vdd vss tdc_flop
+XTDC16  tapf15   ck3  tdc16  vdd vss tdc_flop
+XTDC17  tapr0    ck0  tdc17  vdd vss tdc_flop
+XTDC18  tapr1    ck1  tdc18  vdd vss tdc_flop
+XTDC19  tapr2    ck1  tdc19  vdd vss tdc_flop
+XTDC20  tapr3    ck1  tdc20  vdd vss tdc_flop
+XTDC21  tapr4    ck1  tdc21  vdd vss tdc_flop
+XTDC22  tapr5    ck1  tdc22  vdd vss tdc_flop
+XTDC23  tapr6    ck2  tdc23  vdd vss tdc_flop
+XTDC24  tapr7    ck2  tdc24  vdd vss tdc_flop
+XTDC25  tapr8    ck2  tdc25  vdd vss tdc_flop
+XTDC26  tapr9    ck2  tdc26  vdd vss tdc_flop
+XTDC27  tapr10   ck2  tdc27  vdd vss tdc_flop
+XTDC28  tapr11   ck3  tdc28  vdd vss tdc_flop
+XTDC29  tapr12   ck3  tdc29  vdd vss tdc_flop
+XTDC30  tapr13   ck3  tdc30  vdd vss tdc_flop
+XTDC31  tapr14   ck3  tdc31  vdd vss tdc_flop
+XTDC32  tapr15   ck3  tdc32  vdd vss tdc_flop
+XTDC33  la       ck0  tdc33  vdd vss tdc_flop
+XTDC34  lh       ck0  tdc34  vdd vss tdc_flop
+XTDC35  lb       ck0  tdc35  vdd vss tdc_flop
+XTDC36  xtap     ck0  tdc36  vdd vss tdc_flop
+XTDC37  xatap    ck0  tdc37  vdd vss tdc_flop
+XTDC38  firsttap ck0  tdc38  vdd vss tdc_flop
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
@@ -219,11 +218,14 @@ CW_ck3   ck3    vss 6f
 
 * taps near the input and output, about 20 um from their nodes to the flops
 CW_mtap  mtap   vss 2f
-CW_atap  atap   vss 2f
-CW_latap latap  vss 2f
-CW_lhtap lhtap  vss 2f
-CW_lbtap lbtap  vss 2f
 CW_xtap  xtap   vss 2f
-CW_ptap  passtap vss 2f
+CW_xatap xatap  vss 2f
+
+* la, lh and lb about 20 um on to their flops, first about 20 um to its tap
+CW_la    la     vss 2f
+CW_lh    lh     vss 2f
+CW_lb    lb     vss 2f
+CW_first first  vss 2f
+CW_ftap  firsttap vss 2f
 
 .ends coarse_line

@@ -21,8 +21,8 @@
 xpulse  clk_in p_in vdd vss pulse_gen
 xsteer  p_in x a acquire run rst_n m ref fb pass first clear tdc_clk done vdd vss steer
 
-* coarse lattice with its TDC
-xcoarse m x pass tdc_clk
+* coarse lattice with its TDC, whose pass bit is steer's first-pass state
+xcoarse m x first tdc_clk
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + la lh lb a h b
