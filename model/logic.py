@@ -41,8 +41,18 @@ STATE_CODES = {RESET: 0, ACQUIRE: 1, SEARCH: 2, LOCKED: 3, STANDBY: 4, FAIL: 5}
 REQUEST, WAIT = "REQUEST", "WAIT"
 
 TAPS = 40
+TDC_BITS = 39
 MASK12 = 0xFFF
-WIDE_BIN = 24               # fine steps of elapsed time; only the return from x is wider
+WIDE_BIN = 24               # fine steps of elapsed time above which a relock searches from 8
+XA_DELAY = 19               # fine steps from x to its copy xa
+
+# word layout: m, forward taps, return taps (the last is a), la, lh, lb, x,
+# xa, first-pass state
+BIT_FORWARD = 1
+BIT_RETURN = 1 + UNITS
+BIT_LA = 1 + 2 * UNITS
+BIT_X = BIT_LA + 3
+BIT_PASS = TDC_BITS - 1
 
 
 # ---------------------------------------------------------------------------
@@ -59,7 +69,10 @@ class Encoder:
         self.fixed = fixed
 
     def positions(self, acq_coarse):
-        """Tap positions (fine steps from m) and their valid flags."""
+        """Tap positions (fine steps from m) and their valid flags.
+
+        Index i < 38 is TDC bit i, index 38 the pulse back at m.
+        """
         fixed = self.fixed
         entry = fixed >> 4
         turn = fixed >> 3
@@ -71,18 +84,17 @@ class Encoder:
         head = [False] * TAPS
         valid[0] = head[0] = True
         for j in range(UNITS):
-            valid[1 + j] = valid[17 + j] = j <= acq_coarse
-            head[1 + j] = True
-            position[1 + j] = (entry + 16 * j) & MASK12
-            position[17 + j] = (entry + turn + 32 * acq_coarse - 16 * j) & MASK12
-        position[33] = (a_offset + 32 * acq_coarse) & MASK12
-        position[34] = position[33]
-        position[35] = (position[33] + 16) & MASK12
-        position[36] = (position[33] + 32) & MASK12
-        position[37] = (length - x_return) & MASK12
-        position[38] = length & MASK12
-        for i in range(33, 39):
-            valid[i] = True
+            valid[BIT_FORWARD + j] = valid[BIT_RETURN + j] = j <= acq_coarse
+            head[BIT_FORWARD + j] = True
+            position[BIT_FORWARD + j] = (entry + 16 * j) & MASK12
+            position[BIT_RETURN + j] = (entry + turn + 32 * acq_coarse - 16 * j) & MASK12
+        for k in range(3):
+            position[BIT_LA + k] = (a_offset + 32 * acq_coarse + 16 * k) & MASK12
+        position[BIT_X] = (length - x_return) & MASK12
+        position[BIT_X + 1] = (length - x_return + XA_DELAY) & MASK12
+        position[TAPS - 2] = length & MASK12
+        for i in range(BIT_LA, TAPS - 1):
+            valid[i] = position[i] < length or i == TAPS - 2
         return position, valid, head, length
 
     def encode(self, tdc, acq_coarse):
@@ -92,23 +104,23 @@ class Encoder:
     def bin(self, tdc, acq_coarse):
         """(found, elapsed, start code D, wide) with wide set for a bin over WIDE_BIN steps."""
         position, valid, head, length = self.positions(acq_coarse)
-        high = [bool((tdc >> i) & 1) and valid[i] for i in range(38)] + [False, False]
-        found = any(high[:38])
+        high = [bool((tdc >> i) & 1) and valid[i] for i in range(BIT_PASS)] + [False, False]
+        found = any(high[:BIT_PASS])
 
         tap_m = tdc & 1
-        forward = (tdc >> 1) & 0xFFFF
-        tail = (tdc >> 34) & 0xF
-        tap_pass = (tdc >> 38) & 1
+        forward = (tdc >> BIT_FORWARD) & 0xFFFF
+        tail = (tdc >> BIT_LA) & 0x1F
+        tap_pass = (tdc >> BIT_PASS) & 1
         head_seen = bool(tap_m or forward)
         wrap = bool(tap_m or (head_seen and tail))
         second_pass = wrap or not tap_pass
 
         lead = 0
-        for i in range(38):
+        for i in range(BIT_PASS):
             if high[i] and (head[i] or not wrap) and position[i] > lead:
                 lead = position[i]
         upper = length
-        for i in range(1, 39):
+        for i in range(1, TAPS - 1):
             if valid[i] and lead < position[i] < upper:
                 upper = position[i]
 

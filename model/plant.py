@@ -29,14 +29,15 @@ loaded code and is sampled once, at t_s = T + t_clk (t_clk is the delay of the
 tdc_clk path against the pulse path to m). A node is read high when a pass k
 (k = 0, 1, starting at k L) covers it:
 
-    m, taps, a      k L + t_node <= t_s < k L + t_node + w
+    m, taps         k L + t_node <= t_s < k L + t_node + w
     x               k L + t_x    <= t_s < k L + t_x + w_x
     la, lh, lb      k L + t_node <= t_s < k L + t_x + w_x   (latched until the precharge)
-    pass            w <= t_s < L + w                          (first pass in the line)
+    xa              the same as x, xa_delay later
+    first pass      0 <= t_s < L                              (set by P0, cleared by P1 at m)
 
 with the node arrival times of the line (Line.node_times). The word has the
-bit order of the TDC table: m, forward taps 0..15, return taps 0..15, a, la,
-lh, lb, x, pass state.
+bit order of the TDC table: m, forward taps 0..15, return taps 0..15 (the
+last is a), la, lh, lb, x, xa, first-pass state.
 
 The constructor's signature and the methods late, tdc_word and passes_in_window
 are the interface used by the logic testbench. They will not change.
@@ -54,10 +55,11 @@ TDC_BITS = 39
 BIT_M = 0
 BIT_FORWARD = 1
 BIT_RETURN = 1 + UNITS
-BIT_A = 1 + 2 * UNITS
-BIT_LA, BIT_LH, BIT_LB = BIT_A + 1, BIT_A + 2, BIT_A + 3
-BIT_X = BIT_A + 4
-BIT_PASS = BIT_A + 5
+BIT_LA = 1 + 2 * UNITS
+BIT_LH, BIT_LB = BIT_LA + 1, BIT_LA + 2
+BIT_X, BIT_XA = BIT_LA + 3, BIT_LA + 4
+BIT_PASS = BIT_LA + 5
+XA_DELAY_STEPS = 19 / 32          # xa after x, in coarse steps
 assert BIT_PASS == TDC_BITS - 1
 
 
@@ -136,15 +138,14 @@ class Plant:
                 word |= 1 << (BIT_FORWARD + j)
             if covered(times["return"][j]):
                 word |= 1 << (BIT_RETURN + j)
-        if covered(times["a"]):
-            word |= 1 << BIT_A
+        later = XA_DELAY_STEPS * self.line.coarse_step_s
         clear = times["x"] + x_width
-        for bit, name in ((BIT_LA, "a"), (BIT_LH, "h"), (BIT_LB, "b")):
-            if covered(times[name], clear):
+        for bit, start, stop in ((BIT_LA, times["a"], clear), (BIT_LH, times["h"], clear),
+                                 (BIT_LB, times["b"], clear), (BIT_X, times["x"], clear),
+                                 (BIT_XA, times["x"] + later, clear + later)):
+            if covered(start, stop):
                 word |= 1 << bit
-        if covered(times["x"], times["x"] + x_width):
-            word |= 1 << BIT_X
-        if width <= instant < length + width:
+        if 0 <= instant < length:
             word |= 1 << BIT_PASS
         return word
 
@@ -155,11 +156,11 @@ def word_bits(word):
         "m": (word >> BIT_M) & 1,
         "forward": [(word >> (BIT_FORWARD + j)) & 1 for j in range(UNITS)],
         "return": [(word >> (BIT_RETURN + j)) & 1 for j in range(UNITS)],
-        "a": (word >> BIT_A) & 1,
         "la": (word >> BIT_LA) & 1,
         "lh": (word >> BIT_LH) & 1,
         "lb": (word >> BIT_LB) & 1,
         "x": (word >> BIT_X) & 1,
+        "xa": (word >> BIT_XA) & 1,
         "pass": (word >> BIT_PASS) & 1,
     }
 

@@ -14,7 +14,7 @@ module dcc_control
   input  logic        late,
   input  logic        seen,
   input  logic        done,
-  input  logic [38:0] tdc,
+  input  logic [TDC_BITS-1:0] tdc,
 
   input  logic        cfg_enable,
   input  logic        cfg_standby,

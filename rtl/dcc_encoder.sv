@@ -5,39 +5,41 @@
 module dcc_encoder
   import dcc_pkg::*;
 (
-  input  logic [38:0] tdc,
-  input  logic [3:0]  acq_coarse,
-  input  logic [7:0]  fixed,
-  output logic        found,
-  output logic        wide,
-  output logic [11:0] elapsed,
-  output logic [3:0]  coarse,
-  output logic [4:0]  fine
+  input  logic [TDC_BITS-1:0] tdc,
+  input  logic [3:0]          acq_coarse,
+  input  logic [7:0]          fixed,
+  output logic                found,
+  output logic                wide,
+  output logic [11:0]         elapsed,
+  output logic [3:0]          coarse,
+  output logic [4:0]          fine
 );
 
   // Positions are in fine steps (1/32 of a coarse step) from the pulse's
   // leading edge entering m, with FIXED the pass at code 0. A lattice unit
   // adds half a step out and half a step back, so at acquisition code c the
   // forward tap j lies at ENTRY + 16 j, the return tap j at ENTRY + TURN +
-  // 16 (2 c - j), a at A0 + 32 c, h and b 16 and 32 after a, and x a return
-  // of X_RETURN before the pass ends at FIXED + 32 c. The fixed segments are
-  // fractions of FIXED, because each is gate delay and scales with it: A0
-  // (m to a) a quarter and X_RETURN five sixteenths, near the split measured
-  // in the first loop (0.237 and 0.321 of the pass), with ENTRY and TURN a
-  // quarter and a half of A0.
-  localparam int TAPS = 40;
+  // 16 (2 c - j), la at A0 + 32 c, and lh and lb 16 and 32 after it. x lies
+  // a return of X_RETURN before the pass ends at FIXED + 32 c, and xa
+  // XA_DELAY after x. The fixed segments are fractions of FIXED, because
+  // each is gate delay and scales with it: A0 (m to a) a quarter and
+  // X_RETURN five sixteenths, near the split measured in the first loop
+  // (0.237 and 0.321 of the pass), with ENTRY and TURN a quarter and a half
+  // of A0. A copy that would lie past the pass's end is ignored.
+  localparam int LAST = TDC_BITS - 1;       // pass bit
+  localparam int TAPS = TDC_BITS + 1;       // taps, then the pulse back at m
+  localparam int LA   = 1 + 2 * 16;
+  localparam int X    = LA + 3;
 
   logic        tap_m;
   logic [15:0] tap_forward;
-  logic [3:0]  tap_tail;
+  logic [4:0]  tap_tail;
   logic        tap_pass;
-  logic [37:0] taps;
 
   assign tap_m       = tdc[0];
   assign tap_forward = tdc[16:1];
-  assign tap_tail    = tdc[37:34];
-  assign tap_pass    = tdc[38];
-  assign taps        = tdc[37:0];
+  assign tap_tail    = tdc[LAST-1:LA];
+  assign tap_pass    = tdc[LAST];
 
   logic [11:0] entry, turn, a_offset, x_return;
   logic [11:0] pass_length;
@@ -62,10 +64,11 @@ module dcc_encoder
   logic signed [12:0] target;
 
   always_comb begin
-    // Tap list: m, forward, return, a, la, lh, lb, x, and m of the next pass
+    // Tap list: m, forward, return, la, lh, lb, x, xa, and m of the next
+    // pass
     for (int i = 0; i < TAPS; i++) begin
       position[i] = '0;
-      high[i]     = (i < 38) ? taps[i] : 1'b0;
+      high[i]     = (i < LAST) ? tdc[i] : 1'b0;
       head[i]     = 1'b0;
       valid[i]    = 1'b0;
     end
@@ -81,35 +84,39 @@ module dcc_encoder
       position[17 + j] = entry + turn + {3'd0, acq_coarse, 5'd0} - 12'(16 * j);
       high[17 + j]     = high[17 + j] && valid[17 + j];
     end
-    position[33] = a_offset + {3'd0, acq_coarse, 5'd0};
-    position[34] = position[33];
-    position[35] = position[33] + 12'd16;
-    position[36] = position[33] + 12'd32;
-    position[37] = pass_length - x_return;
-    position[38] = pass_length;
-    for (int i = 33; i < 39; i++) valid[i] = 1'b1;
+    for (int k = 0; k < 3; k++)
+      position[LA + k] = a_offset + {3'd0, acq_coarse, 5'd0} + 12'(16 * k);
+    position[X]     = pass_length - x_return;
+    position[X + 1] = pass_length - x_return + 12'(XA_DELAY);
+    position[LAST] = pass_length;
+    for (int i = LA; i < LAST; i++) begin
+      valid[i] = position[i] < pass_length;
+      high[i]  = high[i] && valid[i];
+    end
+    valid[LAST] = 1'b1;
 
     found = 1'b0;
-    for (int i = 0; i < 38; i++) found |= high[i];
+    for (int i = 0; i < LAST; i++) found |= high[i];
 
-    // la, lh and lb stay high until the precharge after x, so a pulse back
-    // at the head of the line can still show its tail at the far end. Its
-    // lead is then the furthest head tap, and it is on its second pass
-    // although the pass bit toggles only on the fall at m.
+    // The tail stays high until the precharge after x, or until x's delayed
+    // copy clears, so a pulse back at the head of the line can still show
+    // its tail at the far end. Its lead is then the furthest head tap, and
+    // it is on its second pass, which the first-pass state also says once
+    // the pulse has entered m again.
     head_seen   = tap_m || (|tap_forward);
     wrap        = tap_m || (head_seen && (|tap_tail));
     second_pass = wrap || !tap_pass;
 
     // Leading edge lies between the furthest tap reached and the next one
     lead = '0;
-    for (int i = 0; i < 38; i++)
+    for (int i = 0; i < LAST; i++)
       if (high[i] && (head[i] || !wrap) && position[i] > lead) lead = position[i];
     next = pass_length;
-    for (int i = 1; i < 39; i++)
+    for (int i = 1; i < TAPS - 1; i++)
       if (valid[i] && position[i] > lead && position[i] < next) next = position[i];
 
-    // Period estimate at the middle of that bin. Only the return from x,
-    // where no tap follows the pulse, is wider than WIDE_BIN.
+    // Period estimate at the middle of that bin. A bin wider than WIDE_BIN
+    // sends a relock back to the search step of 8.
     middle  = (lead + next) >> 1;
     wide    = (next - lead) > 12'(WIDE_BIN);
     elapsed = middle + (second_pass ? pass_length : 12'd0);

@@ -13,7 +13,7 @@ module dcc_logic #(
   input  logic        late,
   input  logic        seen,
   input  logic        done,
-  input  logic [38:0] tdc,
+  input  logic [dcc_pkg::TDC_BITS-1:0] tdc,
   input  logic        bus_clk,
   input  logic        bus_write,
   input  logic [2:0]  bus_addr,

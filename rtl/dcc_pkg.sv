@@ -25,6 +25,13 @@ package dcc_pkg;
   localparam int unsigned RELOCK_ABOVE = 4;
   localparam int unsigned KEPT_WINDOW  = 4;
 
+  // TDC word: m, 16 forward and 16 return taps, la, lh, lb, x, xa and the
+  // first-pass state
+  localparam int unsigned TDC_BITS     = 39;
+
+  // Delay of x's copy xa, in fine steps
+  localparam int unsigned XA_DELAY     = 19;
+
   // Encoder bin, in fine steps of elapsed time, above which a relock
   // searches from 8
   localparam int unsigned WIDE_BIN     = 24;

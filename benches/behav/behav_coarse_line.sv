@@ -5,8 +5,8 @@
 `timescale 1ps/1ps
 
 module behav_coarse_line #(
-  parameter int  COARSE_UNITS = 32,
-  parameter int  TDC_BITS     = 68,
+  parameter int  COARSE_UNITS = 16,
+  parameter int  TDC_BITS     = 39,
   parameter real HALF_STEP    = 52.5,
   parameter real MIN_WIDTH    = 52.5,
   parameter real CLK_TO_Q     = 112.0
@@ -14,6 +14,7 @@ module behav_coarse_line #(
   input  logic                    m,
   input  logic                    x,
   input  logic                    pass,
+  input  logic                    first,
   input  logic                    tdc_clk,
   input  logic [COARSE_UNITS-1:0] sel,
   output logic                    a,
@@ -24,10 +25,16 @@ module behav_coarse_line #(
   localparam int  HISTORY = 16;
   localparam real NEVER   = 1.0e30;
 
-  // Bits after the taps: a, then the fine line's latched edges where the
-  // word has room for them, then x and the pass state.
-  localparam int  A_BIT     = 1 + 2 * COARSE_UNITS;
-  localparam int  EDGE_BITS = TDC_BITS - A_BIT - 3;
+  // Bits after the taps: the fine line's latched edges la, lh and lb, then
+  // x and its copy xa, then the first-pass state.
+  localparam int  LA_BIT    = 1 + 2 * COARSE_UNITS;
+  localparam int  EDGE_BITS = 3;
+  localparam int  X_BIT     = LA_BIT + EDGE_BITS;
+  localparam real XA_DELAY  = 19.0 / 16.0 * HALF_STEP;
+
+  initial
+    if (TDC_BITS != X_BIT + 3)
+      $fatal(1, "behav_coarse_line: %0d TDC bits, the word needs %0d", TDC_BITS, X_BIT + 3);
 
   // ---------------------------------------------------------------------------
   // Delay table
@@ -150,6 +157,10 @@ module behav_coarse_line #(
     return kept(newest) && now >= rise_time[newest] + offset && (x || !pass);
   endfunction
 
+  // x's copy, XA_DELAY later
+  logic x_late = 1'b0;
+  always @(x) x_late <= #(XA_DELAY) x;
+
   always @(posedge tdc_clk) begin
     logic [TDC_BITS-1:0] sample;
     sample[0] = m;
@@ -157,10 +168,10 @@ module behav_coarse_line #(
       sample[1 + j]                = tap_high(j, 1'b0);
       sample[1 + COARSE_UNITS + j] = tap_high(j, 1'b1);
     end
-    sample[A_BIT] = a;
-    for (int k = 0; k < EDGE_BITS; k++) sample[A_BIT + 1 + k] = edge_high(k);
-    sample[TDC_BITS - 2] = x;
-    sample[TDC_BITS - 1] = pass;
+    for (int k = 0; k < EDGE_BITS; k++) sample[LA_BIT + k] = edge_high(k);
+    sample[X_BIT]        = x;
+    sample[X_BIT + 1]    = x_late;
+    sample[TDC_BITS - 1] = first;
     tdc <= #(CLK_TO_Q) sample;
   end
 

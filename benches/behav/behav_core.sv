@@ -111,6 +111,7 @@ module behav_core #(
     .m       (m),
     .x       (x),
     .pass    (pass),
+    .first   (first),
     .tdc_clk (tdc_clk),
     .sel     (sel),
     .a       (a),

@@ -466,11 +466,10 @@ async def case_relock(bench, case, line, period, scale, kept_check=None, latency
 async def cases_encoder(bench):
     """Encoder alone: TDC words of the plant over a period sweep, logic held in reset.
 
-    A lattice or fine-line bin is half a coarse step of the period, so the
-    start lies within 4 fine steps of the target plus the error of FIXED
-    against the line's own pass at code 0, and 1 for the rounding of the
-    segment split. From x back to m there is no tap, so that bin is the whole
-    return and its allowance is 8.5 fine steps.
+    A lattice or fine-line bin is half a coarse step of the period, and x's
+    copy xa splits the return from x to m, so the start lies within 4 fine
+    steps of the target plus the error of FIXED against the line's own pass
+    at code 0, and 1 for the rounding of the segment split.
     """
     dut = bench.dut
     bench.stopped = True
@@ -499,8 +498,8 @@ async def cases_encoder(bench):
                 dut.tdc.value = word
                 await Timer(1, unit="ps")
                 found = 32 * int(dut.u_control.coarse_found.value) + int(dut.u_control.fine_found.value)
-                returning = (word >> 37) & 1 and not word & 1
-                allowance = (8.5 if returning else 4.0) + fixed_error + 1.0
+                returning = (word >> 36) & 1 and not word & 1
+                allowance = 4.0 + fixed_error + 1.0
                 errors.append(found - target)
                 if not returning:
                     inside.append(found - target)

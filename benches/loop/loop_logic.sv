@@ -25,7 +25,7 @@ module loop_logic (
 
   // The ngspice Icarus shim keeps 32 bits a port, so the TDC arrives in
   // two ports. Their bits are in the same order as tdc[38:0].
-  logic [38:0] tdc;
+  logic [dcc_pkg::TDC_BITS-1:0] tdc;
   assign tdc = {tdc_high, tdc_low};
 
   logic [15:0] core_coarse;

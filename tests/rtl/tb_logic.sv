@@ -39,7 +39,7 @@ module tb_logic;
   logic        late      = 1'b0;
   logic        seen      = 1'b0;
   logic        done      = 1'b0;
-  logic [38:0] tdc       = '0;
+  logic [dcc_pkg::TDC_BITS-1:0] tdc = '0;
   logic        bus_write = 1'b0;
   logic [2:0]  bus_addr  = '0;
   logic [7:0]  bus_wdata = '0;
@@ -106,8 +106,8 @@ module tb_logic;
 
   // TDC sampled one input period after the admitted pulse entered m, with
   // the split of the code-0 pass used by the model
-  function automatic logic [38:0] tdc_pattern(input real ts, input int c, input int f);
-    logic [38:0] bits;
+  function automatic logic [dcc_pkg::TDC_BITS-1:0] tdc_pattern(input real ts, input int c, input int f);
+    logic [dcc_pkg::TDC_BITS-1:0] bits;
     real half, loop, width, entry, turn, a, x;
     half  = coarse_ps / 2.0;
     width = 1.3 * coarse_ps;
@@ -125,12 +125,12 @@ module tb_logic;
                            entry + turn + (2 * c - j) * half + width, loop);
       end
     end
-    bits[33] = hit(ts, a, a + width, loop);
-    bits[34] = hit(ts, a, x + width, loop);
-    bits[35] = hit(ts, a + half, x + width, loop);
-    bits[36] = hit(ts, a + coarse_ps, x + width, loop);
-    bits[37] = hit(ts, x, x + width, loop);
-    bits[38] = (ts >= width) && (ts < loop + width);
+    bits[33] = hit(ts, a, x + width, loop);
+    bits[34] = hit(ts, a + half, x + width, loop);
+    bits[35] = hit(ts, a + coarse_ps, x + width, loop);
+    bits[36] = hit(ts, x, x + width, loop);
+    bits[37] = hit(ts, x + 19.0 / 32.0 * coarse_ps, x + width + 19.0 / 32.0 * coarse_ps, loop);
+    bits[38] = (ts >= 0.0) && (ts < loop);
     return bits;
   endfunction
 
@@ -469,12 +469,12 @@ module tb_logic;
     int target;
     logic [7:0] value;
     // Fast corner at 393 MHz: the sample finds the pulse back at m with the
-    // pass bit still set and the latched edges of its first pass high
+    // first-pass state clear and the latched edges of its first pass high
     restart(2545, 450.0, 139.0);
     wait (acquisitions == 1);
     @(posedge done);
     #2;
-    check(tdc[0] && tdc[38] && tdc[34], "near m: m, pass bit and la high together");
+    check(tdc[0] && !tdc[38] && tdc[33], "near m: m and la high, first-pass state clear");
     @(posedge clk_div4);
     #2;
     target = int'((period / 2.0 - pass_zero) / (coarse_ps / 32.0));

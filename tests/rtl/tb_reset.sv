@@ -15,7 +15,7 @@ module tb_reset;
   logic        late      = 1'b0;
   logic        seen      = 1'b0;
   logic        done      = 1'b0;
-  logic [38:0] tdc       = '0;
+  logic [dcc_pkg::TDC_BITS-1:0] tdc = '0;
   logic        bus_write = 1'b0;
   logic [2:0]  bus_addr  = '0;
   logic [7:0]  bus_wdata = '0;
