@@ -54,15 +54,10 @@ XMNROA   ro     r1     nro    vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.
 XMNROB   nro    t      vss    vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u  ps=3.2u
 
 * ---- forward tap ------------------------------------------------------------
-* nand(f1, t) is fi two gates late in every unit: f1 carries the pulse where
-* sel is high, t where the unit turns it, so the turning unit's tap fires too
-* (an inverter on f1 alone left a bin of a whole step there). It gives fo's
-* polarity at fo's time and never loads fo itself. Minimum devices, f1 next
-* to the output because it switches in every passing unit.
-XMPTFA   tap_f  f1     vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMPTFB   tap_f  t      vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNTFA   tap_f  f1     ntf    vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNTFB   ntf    t      vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+* One minimum inverter on f1 gives fo's polarity at fo's time and never loads
+* fo itself. It also brings the load on f1 close to the load on fo.
+XMPTF    tap_f  f1     vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+XMNTF    tap_f  f1     vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
 
 * ---- return tap -------------------------------------------------------------
 * Two minimum inverters keep ro's polarity, so the flop holds 1 for a high

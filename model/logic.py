@@ -84,7 +84,9 @@ class Encoder:
         head = [False] * TAPS
         valid[0] = head[0] = True
         for j in range(UNITS):
-            valid[BIT_FORWARD + j] = valid[BIT_RETURN + j] = j <= acq_coarse
+            # the turning unit's forward tap never fires
+            valid[BIT_FORWARD + j] = j < acq_coarse
+            valid[BIT_RETURN + j] = j <= acq_coarse
             head[BIT_FORWARD + j] = True
             position[BIT_FORWARD + j] = (entry + 16 * j) & MASK12
             position[BIT_RETURN + j] = (entry + turn + 32 * acq_coarse - 16 * j) & MASK12

@@ -29,7 +29,7 @@ loaded code and is sampled once, at t_s = T + t_clk (t_clk is the delay of the
 tdc_clk path against the pulse path to m). A node is read high when a pass k
 (k = 0, 1, starting at k L) covers it:
 
-    m, taps         k L + t_node <= t_s < k L + t_node + w
+    m, taps         k L + t_node <= t_s < k L + t_node + w    (no forward tap at the turn)
     x               k L + t_x    <= t_s < k L + t_x + w_x
     la, lh, lb      k L + t_node <= t_s < k L + t_x + w_x   (latched until the precharge)
     xa              the same as x, xa_delay later
@@ -134,7 +134,8 @@ class Plant:
         if covered(0.0):
             word |= 1 << BIT_M
         for j in range(coarse_loaded + 1):
-            if covered(times["forward"][j]):
+            # the turning unit's forward tap never fires, its sel being low
+            if j < coarse_loaded and covered(times["forward"][j]):
                 word |= 1 << (BIT_FORWARD + j)
             if covered(times["return"][j]):
                 word |= 1 << (BIT_RETURN + j)

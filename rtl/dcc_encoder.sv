@@ -18,7 +18,8 @@ module dcc_encoder
   // Positions are in fine steps (1/32 of a coarse step) from the pulse's
   // leading edge entering m, with FIXED the pass at code 0. A lattice unit
   // adds half a step out and half a step back, so at acquisition code c the
-  // forward tap j lies at ENTRY + 16 j, the return tap j at ENTRY + TURN +
+  // forward tap j < c lies at ENTRY + 16 j (the turning unit's own forward
+  // tap never fires, its sel being low), the return tap j at ENTRY + TURN +
   // 16 (2 c - j), la at A0 + 32 c, and lh and lb 16 and 32 after it. x lies
   // a return of X_RETURN before the pass ends at FIXED + 32 c, and xa
   // XA_DELAY after x. The fixed segments are fractions of FIXED, because
@@ -76,7 +77,7 @@ module dcc_encoder
     head[0]     = 1'b1;
     valid[0]    = 1'b1;
     for (int j = 0; j < 16; j++) begin
-      valid[1 + j]     = (j <= int'(acq_coarse));
+      valid[1 + j]     = (j < int'(acq_coarse));
       position[1 + j]  = entry + 12'(16 * j);
       high[1 + j]      = high[1 + j] && valid[1 + j];
       head[1 + j]      = 1'b1;

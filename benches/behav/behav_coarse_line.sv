@@ -133,7 +133,8 @@ module behav_coarse_line #(
   // TDC
   // ---------------------------------------------------------------------------
 
-  // forward tap of unit j after j+1 half steps, return tap back from the turn
+  // forward tap of unit j after j+1 half steps (none at the turning unit,
+  // whose sel is low), return tap back from the turn
   function automatic logic tap_high(input int unit, input bit back);
     real now;
     real offset;
@@ -141,7 +142,7 @@ module behav_coarse_line #(
     for (int k = 0; k < HISTORY; k++) begin
       offset = back ? (2 * code_used[k] + 1 - unit) * HALF_STEP
                     : (unit + 1) * HALF_STEP;
-      if (unit <= code_used[k] && kept(k) &&
+      if ((back ? unit <= code_used[k] : unit < code_used[k]) && kept(k) &&
           now >= rise_time[k] + offset && now < fall_time[k] + offset)
         return 1'b1;
     end

@@ -469,7 +469,10 @@ async def cases_encoder(bench):
     A lattice or fine-line bin is half a coarse step of the period, and x's
     copy xa splits the return from x to m, so the start lies within 4 fine
     steps of the target plus the error of FIXED against the line's own pass
-    at code 0, and 1 for the rounding of the segment split.
+    at code 0, and 1 for the rounding of the segment split. The turning
+    unit's own forward tap never fires, so the pulse there lies in a bin of
+    about a whole step, which the encoder flags as wide; its allowance is
+    8.5 fine steps.
     """
     dut = bench.dut
     bench.stopped = True
@@ -498,17 +501,17 @@ async def cases_encoder(bench):
                 dut.tdc.value = word
                 await Timer(1, unit="ps")
                 found = 32 * int(dut.u_control.coarse_found.value) + int(dut.u_control.fine_found.value)
-                returning = (word >> 36) & 1 and not word & 1
-                allowance = 4.0 + fixed_error + 1.0
+                wide = int(dut.u_control.wide.value)
+                allowance = (8.5 if wide else 4.0) + fixed_error + 1.0
                 errors.append(found - target)
-                if not returning:
+                if not wide:
                     inside.append(found - target)
                 if abs(found - target) > allowance:
                     bench.fail(case, f"start {found - target:.1f} fine steps off at {period * 1e9:.3f} ns, "
                                      f"acquisition code {acquisition}, allowance {allowance:.1f}")
         bench.start_errors += [(case, round(min(errors), 1)), (case, round(max(errors), 1))]
-        dut._log.info("%s: start error %.1f to %.1f fine steps over %d words (%.1f to %.1f outside "
-                      "the return from x), FIXED off by %.1f", case, min(errors), max(errors), len(errors),
+        dut._log.info("%s: start error %.1f to %.1f fine steps over %d words (%.1f to %.1f in narrow "
+                      "bins), FIXED off by %.1f", case, min(errors), max(errors), len(errors),
                       min(inside), max(inside), fixed_error)
     dut.tdc.value = 0
     bench.stopped = False

@@ -119,8 +119,9 @@ module tb_logic;
     bits  = '0;
     bits[0] = hit(ts, 0.0, width, loop);
     for (int j = 0; j < 16; j++) begin
-      if (j <= c) begin
+      if (j < c)
         bits[1 + j]  = hit(ts, entry + j * half, entry + j * half + width, loop);
+      if (j <= c) begin
         bits[17 + j] = hit(ts, entry + turn + (2 * c - j) * half,
                            entry + turn + (2 * c - j) * half + width, loop);
       end
@@ -159,6 +160,7 @@ module tb_logic;
   // steer: admit the next pulse, clock the TDC a period later, then done
   int acquisitions = 0;
   int acquired_coarse [$];
+  bit acquired_wide [$];
   always @(posedge acquire) begin
     real loop;
     int  c, k;
@@ -173,6 +175,7 @@ module tb_logic;
     tdc = no_pulse ? '0 : tdc_pattern(real'(period), c, k);
     if (2.0 * loop > period) #(2.0 * loop - period);
     #100;
+    acquired_wide.push_back(dut.u_control.wide);
     if (!no_done) done = 1'b1;
   end
 
@@ -298,6 +301,7 @@ module tb_logic;
     applied_coarse = 0;
     applied_fine   = 0;
     acquired_coarse.delete();
+    acquired_wide.delete();
     acquisitions = 0;
     repeat (3) @(posedge clk_div4);
     @(negedge clk_div4);
@@ -487,7 +491,7 @@ module tb_logic;
   endtask
 
   task automatic standby_exit();
-    int cycles, locked_after, exit_cycle;
+    int cycles, locked_after, exit_cycle, step;
     int kept_coarse, kept_fine;
     logic [7:0] status;
     restart(2500, 570.0, 177.0);
@@ -513,7 +517,13 @@ module tb_logic;
              kept_coarse, kept_fine, move_list(), cycles, locked_after);
     check(acquired_coarse.size() == 2 && acquired_coarse[1] == kept_coarse + 4,
           "standby: one acquisition on exit, four codes above the kept code");
-    check(moves.size() > 0 && (moves[0] == 4 || moves[0] == -4), "standby: unchanged coarse searches from 4");
+    // The turning unit's own forward tap never fires, so a pulse in that
+    // unit lies in a bin of about a whole step, which the encoder flags as
+    // wide, and the search then keeps its step of 8.
+    step = (acquired_wide.size() == 2 && acquired_wide[1]) ? 8 : 4;
+    $display("INFO standby exit: encoder bin %s", step == 8 ? "wide" : "narrow");
+    check(moves.size() > 0 && (moves[0] == step || moves[0] == -step),
+          "standby: unchanged coarse searches from 4, or from 8 after a wide bin");
     check(cycles >= 0 && cycles <= RELOCK_BUDGET, "standby: relock within 8 cycles");
     check(locked_after >= 0, "standby: LOCKED again");
   endtask
