@@ -20,6 +20,7 @@ from marten.bench import ROOT, BenchError, Setup                         # noqa:
 from marten.core import CORE, REVISION                                   # noqa: E402
 from marten.deck import EDGE, bias_point, code_sources, fixture, preset_bias  # noqa: E402
 from marten.waveform import edge_times, read_wrdata                      # noqa: E402
+from model.logic import Encoder                                          # noqa: E402
 
 UNCERTAIN = 25e-12        # a TDC node this close to its sampling edge may read either way
 TREE_LIMIT = judge.TREE_LIMIT
@@ -162,18 +163,21 @@ def tdc_case(setup, bias, table_ns, coarse_step_ns, core=CORE):
         raise BenchError(str(error)) from error
     timing, samples, code = plan.tdc_timing(table, coarse_step_ns * 1e-9)
     vectors = ["v(xdut.m)", "v(xdut.tdc_clk)"] + [f"v(tdc{bit})" for bit in range(core.tdc_bits)]
-    vectors += [f"v({nodes[bit][0]})" for bit in range(core.tdc_bits - 1)]
+    vectors += [f"v({nodes[bit][0]})" for bit in range(core.tdc_bits)]
     vectors += [f"v({nodes[bit][1]})" for bit in range(core.tdc_bits)]
     vectors = list(dict.fromkeys(vectors))
     wave, seconds = run_deck(setup, bias, "tdc", "TDC sampled over both passes of one pulse", timing, vectors)
     t, level = wave["time"], setup.vdd / 2
 
-    bad, rows = 0, []
+    bad, rows, readings = 0, [], []
     for sample in samples:
         start, stop = sample.window
         clocks = edge_times(t, wave["v(xdut.tdc_clk)"], level, "rise", start, stop)
         rises = edge_times(t, wave["v(xdut.m)"], level, "rise", start, stop)
-        falls = edge_times(t, wave["v(xdut.m)"], level, "fall", start, stop)
+        # the pass bit is judged against the pulse's visits to the m bit's node
+        tap = wave[f"v({nodes[0][0]})"]
+        tap_rises = edge_times(t, tap, level, "rise", start, stop + TREE_LIMIT)
+        tap_falls = edge_times(t, tap, level, "fall", start, stop + TREE_LIMIT)
         if clocks.size != 1:
             bad += 1
             rows.append((sample, None, "", f"{clocks.size} tdc_clk edges"))
@@ -184,36 +188,45 @@ def tdc_case(setup, bias, table_ns, coarse_step_ns, core=CORE):
             rows.append((sample, instant - rises[0] if rises.size else None, "",
                          f"tdc_clk {(instant - sample.sampling) * 1e9:+.3f} ns from its sampling edge"))
             continue
-        try:
-            passing = judge.expected_pass(instant, rises, falls)
-        except judge.JudgeError as error:
-            bad += 1
-            rows.append((sample, instant - rises[0] if rises.size else None, "", str(error)))
-            continue
         at = np.searchsorted(t, sample.read)
         word = [int(wave[f"v(tdc{bit})"][at] > level) for bit in range(core.tdc_bits)]
-        # each bit is judged at the clock edge of its own flop, behind the clock tree
-        levels, uncertain = [], []
+        # each bit, the pass bit too, is judged at the clock edge of its own
+        # flop, behind the clock tree
+        levels, uncertain, edges = [], [], []
         for bit in range(core.tdc_bits):
-            if bit == core.tdc_bits - 1:
-                levels.append(0)
-                uncertain.append(True)
-                continue
             # the flop's clock follows tdc_clk through the tree, which may end after the window
             edge = edge_times(t, wave[f"v({nodes[bit][1]})"], level, "rise", instant - 0.05e-9,
                               instant + TREE_LIMIT)
             if edge.size == 0:
                 raise BenchError(f"TDC bit {bit}: its flop clock never rose after tdc_clk")
             trace = wave[f"v({nodes[bit][0]})"]
+            edges.append(edge[0])
             levels.append(int(np.interp(edge[0], t, trace) > level))
             near = np.concatenate([edge_times(t, trace, level, "rise", edge[0] - UNCERTAIN, edge[0] + UNCERTAIN),
                                    edge_times(t, trace, level, "fall", edge[0] - UNCERTAIN, edge[0] + UNCERTAIN)])
             uncertain.append(bool(near.size))
+        try:
+            passing = judge.expected_pass(edges[-1], tap_rises, tap_falls)
+        except judge.JudgeError as error:
+            bad += 1
+            rows.append((sample, instant - rises[0] if rises.size else None, "", str(error)))
+            continue
         reading = judge.judge_word(word, levels, uncertain, passing, code[0], core)
         bad += not reading.good
+        readings.append((sample.sampling - sample.admitted, word))
         text = "".join(str(bit) for bit in reversed(word))
         rows.append((sample, instant - rises[0], text, reading.reason))
-    return bad, rows, seconds
+    return bad, rows, readings, seconds
+
+
+def encoder_start(readings, table_ns, coarse_step_ns, core=CORE):
+    """Worst start error in fine steps of the encoder on the TDC words, and every error."""
+    try:
+        errors = judge.encoder_errors(readings, plan.TDC_CODE_COARSE, table_ns[(0, 0)] * 1e-9,
+                                      coarse_step_ns * 1e-9, Encoder, core)
+        return judge.worst_error(errors), errors
+    except (judge.JudgeError, KeyError) as error:
+        raise BenchError(f"encoder start: {error}") from error
 
 
 # ---------------------------------------------------------------------------
@@ -306,7 +319,7 @@ def main():
         if "flight" in cases:
             order |= {code for coarse in plan.FLIGHT_CODES for code in plan.flight_pair(coarse)}
         if "tdc" in cases:
-            order.add((plan.TDC_CODE_COARSE, CORE.fine_codes - 1))
+            order |= {(0, 0), plan.tdc_code()}
         table, _, seconds = static_case(setup, bias, sorted(order), idle=False)
         figures = {"coarse_step": table[(2, 0)] - table[(1, 0)]}
         printed, extra = {}, [f"coarse_step {figures['coarse_step'] * 1e3:.2f} ps"]
@@ -326,13 +339,16 @@ def main():
                          f"(2L-T {offset * 1e9:+.3f}) delay {load.delay * 1e9:.1f} ns "
                          f"{verdict.labels} {'ok' if verdict.good else verdict.reason}")
     if "tdc" in cases:
-        bad, rows, spent["tdc"] = tdc_case(setup, bias, table, figures["coarse_step"])
+        bad, rows, readings, spent["tdc"] = tdc_case(setup, bias, table, figures["coarse_step"])
         pulses["tdc"] = len(plan.tdc_timing({c: v * 1e-9 for c, v in table.items()},
                                             figures["coarse_step"] * 1e-9)[0].edges)
         printed["tdc_bad_samples"] = bad
+        worst, errors = encoder_start(readings, table, figures["coarse_step"])
+        printed["encoder_start_steps"] = abs(worst)
         for sample, position, word, reason in rows:
             where = f"{position * 1e9:.3f}" if position is not None else "-"
             extra.append(f"tdc at {where} ns {word} {reason or 'ok'}")
+        extra += [f"encoder start at period {period * 1e9:.3f} ns {error:+.1f} fine steps" for period, error in errors]
 
     devices = reduced.core_devices(setup.cells())
     extra.append("devices " + " ".join(f"{name} {count}" for name, count in devices.items()))

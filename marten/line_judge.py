@@ -155,19 +155,27 @@ def pulse_errors(rises_per_cycle, expected=2):
 # ---------------------------------------------------------------------------
 
 FIRST_PASS = 1            # pass bit while the pulse is on its first pass
+TAIL = ("la", "lh", "lb", "x", "xa")
+PASS_GUARD = 25e-12       # the pass state may change this close to P1 at the m bit's node
+
+
+def tail_bits(core=CORE):
+    """Bit numbers of the bits after the return taps, by name."""
+    return {name: 2 * core.units + 1 + k for k, name in enumerate(TAIL)}
 
 
 def tdc_path(coarse, core=CORE):
     """Bits of the TDC word in the order the pulse meets them, at coarse code c.
 
-    m, the forward taps up to the turning unit, the return taps back, a,
-    the latched edges la, lh, lb, and x, after which the pulse is back at m.
+    m, the forward taps before the turning unit (whose own forward tap
+    never fires, because its sel is low), the return taps back (the last is
+    a), the latched edges la, lh and lb, then x and its delayed copy xa,
+    after which the pulse is back at m.
     """
     units = core.units
-    forward = [1 + j for j in range(coarse + 1)]
+    forward = [1 + j for j in range(coarse)]
     back = [1 + units + j for j in range(coarse, -1, -1)]
-    tail = [2 * units + 1 + k for k in range(5)]
-    return [0] + forward + back + tail
+    return [0] + forward + back + list(tail_bits(core).values())
 
 
 def word_bits(word, core=CORE):
@@ -208,34 +216,35 @@ class Reading(NamedTuple):
 def judge_word(word, levels, uncertain, expected_pass, coarse, core=CORE):
     """One TDC word against the nodes it sampled.
 
-    levels are the node levels at the sampling instant and uncertain marks
-    nodes with an edge too close to it to be judged, both by bit number.
-    The word must show one covered segment (a stale run of the latched
-    edges is allowed beside a pulse back at the head of the line, as the
-    encoder reads it), agree with every node that was settled, and carry
-    the pass bit of the pulse's pass. expected_pass is None while the
-    pulse is at m, where the pass state changes by design.
+    levels are the node levels at each flop's sampling edge and uncertain
+    marks nodes with an edge too close to it to be judged, both by bit
+    number, the pass bit included. The word must show one covered segment
+    (a stale run of the tail beside a pulse back at the head of the line is
+    allowed, as the encoder reads it), agree with every node that was
+    settled, and carry the pass bit of the pulse's pass. expected_pass is
+    None while the pulse enters m for the second time, where the pass state
+    changes by design.
     """
     bits = word_bits(word, core)
     if len(levels) != core.tdc_bits or len(uncertain) != core.tdc_bits:
         raise JudgeError("levels or uncertain marks do not cover the word")
     units = core.units
     path = tdc_path(coarse, core)
-    latched = {2 * units + 2, 2 * units + 3, 2 * units + 4}
+    stale = set(tail_bits(core).values())
     head = {0} | {1 + j for j in range(units)}
 
-    outside = [bit for bit in range(2 * units + 6) if bits[bit] and bit not in path]
+    outside = [bit for bit in range(core.tdc_bits - 1) if bits[bit] and bit not in path]
     if outside:
         return Reading(False, f"bits {outside} beyond the turning unit")
     runs = segments(bits, path)
     if not runs:
         return Reading(False, "blind")
     if len(runs) > 1:
-        live = [run for run in runs if not set(run) <= latched]
-        stale = [run for run in runs if set(run) <= latched]
-        if not (len(live) == 1 and len(stale) == 1 and set(live[0]) & head):
+        live = [run for run in runs if not set(run) <= stale]
+        old = [run for run in runs if set(run) <= stale]
+        if not (len(live) == 1 and len(old) == 1 and set(live[0]) & head):
             return Reading(False, f"{len(runs)} covered segments")
-    wrong = [bit for bit in range(core.tdc_bits - 1)
+    wrong = [bit for bit in range(core.tdc_bits)
              if not uncertain[bit] and bits[bit] != int(bool(levels[bit]))]
     if wrong:
         return Reading(False, f"bits {wrong} differ from their nodes")
@@ -274,21 +283,69 @@ def tdc_nodes(netlist, core=CORE):
     return {bit: (vector(d), vector(clock)) for bit, (d, clock) in nodes.items()}
 
 
-def expected_pass(instant, m_rises, m_falls):
-    """Pass bit of the admitted pulse at an instant, from its two visits to m.
+def expected_pass(instant, m_rises, m_falls, guard=PASS_GUARD):
+    """Pass bit of the admitted pulse at an instant, from its two visits to the m bit's node.
 
-    None before the first fall at m and during the second visit, where the
-    pass state is changing.
+    The first-pass state is cleared as P1 enters m, and its bit follows the
+    m bit. While the m bit is high the encoder takes the pulse as on its
+    second pass whatever the pass bit says, so the bit is judged outside
+    those visits only: FIRST_PASS between them, the other value after the
+    second, each from guard beyond its edge. None elsewhere.
     """
     if len(m_rises) < 2 or len(m_falls) < 2:
         raise JudgeError(f"{len(m_rises)} rises and {len(m_falls)} falls at m, two of each expected")
     if not m_rises[0] < m_falls[0] < m_rises[1] < m_falls[1]:
         raise JudgeError("edges at m out of order")
-    if m_falls[0] < instant < m_rises[1]:
+    if m_falls[0] + guard < instant < m_rises[1] - guard:
         return FIRST_PASS
-    if instant > m_falls[1]:
+    if instant > m_falls[1] + guard:
         return 1 - FIRST_PASS
     return None
+
+
+# ---------------------------------------------------------------------------
+# Encoder start
+# ---------------------------------------------------------------------------
+
+def word_value(bits):
+    """The TDC word as a number, bit 0 first."""
+    return sum(int(bit) << index for index, bit in enumerate(bits))
+
+
+def encoder_errors(readings, coarse, pass_zero, coarse_step, encoder_class, core=CORE):
+    """Start code error of each TDC word through the encoder, in fine steps.
+
+    readings holds (period, bits): the input period that the acquisition
+    stood for (the admitted input edge to the sampling one) and the word
+    read. FIXED is the pass at code 0 in fine steps of the mean coarse step,
+    rounded as its register holds it, and the target is the code whose pass
+    is half the period. Words that found nothing and targets outside the
+    code range are left out; if none is left the check cannot run.
+    """
+    for name, value in (("pass at code 0", pass_zero), ("coarse step", coarse_step)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise JudgeError(f"{name} is {value!r}")
+    step = coarse_step / core.fine_codes
+    encoder = encoder_class(round(pass_zero / step))
+    top = core.units * core.fine_codes - 1
+    errors = []
+    for period, bits in readings:
+        if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
+            raise JudgeError(f"period {period!r}")
+        target = (period / 2 - pass_zero) / step
+        found, _, start = encoder.encode(word_value(word_bits(bits, core)), coarse)
+        if found and 0 <= target <= top:
+            errors.append((period, start - target))
+    if not errors:
+        raise JudgeError("no TDC word with a target inside the code range")
+    return errors
+
+
+def worst_error(errors):
+    """The error of largest size, with its sign."""
+    if not errors:
+        raise JudgeError("no start error to judge")
+    return max((error for _, error in errors), key=abs)
 
 
 TREE_LIMIT = 1.0e-9       # longest clock tree delay from tdc_clk to a flop

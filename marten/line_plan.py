@@ -47,6 +47,8 @@ MERGE_CLEARANCE = 0.45e-9
 # taken only as far as this period allows. The table gives what was reached.
 PERIOD_MIN = 1.9e-9
 
+# The logic reads the TDC only after a load_now of fine code 0, so the
+# samples are taken at that code.
 TDC_CODE_COARSE = 2
 TDC_STEP_FRACTION = 0.5            # sample spacing, in coarse steps
 TDC_FIRST = 0.8e-9                 # earliest sample after the admitted edge
@@ -290,6 +292,11 @@ def period(pass_s, offset, longest=0.0):
 # TDC samples
 # ---------------------------------------------------------------------------
 
+def tdc_code():
+    """Code of the TDC samples, as an acquisition loads it."""
+    return (TDC_CODE_COARSE, 0)
+
+
 class Sample(NamedTuple):
     admitted: float        # input edge of the pulse let into the line
     sampling: float        # input edge that clocks the TDC
@@ -306,7 +313,7 @@ def tdc_timing(passes, coarse_step, start=START, core=CORE):
     one clocks the TDC. The TDC clock cannot follow the admitted pulse by
     less than about two flop delays, so the sweep starts at TDC_FIRST.
     """
-    code = (TDC_CODE_COARSE, core.fine_codes - 1)
+    code = tdc_code()
     journey = 2 * passes[code]
     spacing = TDC_STEP_FRACTION * coarse_step
     offsets = []

@@ -61,10 +61,10 @@ def test_flight_periods_and_load_pulses():
 
 
 def test_tdc_samples_cover_two_passes():
-    passes = {(2, 31): 0.9e-9}
+    passes = {(2, 0): 0.9e-9}
     timing, samples, code = plan.tdc_timing(passes, 0.18e-9, core=REV2)
     offsets = [s.sampling - s.admitted for s in samples]
-    assert code == (2, 31)
+    assert code == (2, 0)
     assert offsets[0] == pytest.approx(plan.TDC_FIRST)
     limit = 1.8e-9 - plan.TDC_LAST_CLEAR
     assert limit - 0.5 * 0.18e-9 - 1e-15 <= offsets[-1] <= limit + 1e-15
@@ -78,7 +78,7 @@ def test_tdc_acquire_changes_between_pulses():
     # acquire must not change while steer's sequencer is open (p_in high, up
     # to 0.55 ns after an edge at the slow corner) nor just before the next
     # edge, including after a sampling edge late in the second pass
-    passes = {(2, 31): 1.6e-9}
+    passes = {(2, 0): 1.6e-9}
     timing, samples, _ = plan.tdc_timing(passes, 0.24e-9, core=REV2)
     edges = sorted(timing.edges)
     changes = [when for when, _ in timing.controls["acquire"][1:]]
@@ -197,78 +197,151 @@ def test_pulse_errors():
 # TDC words
 # ---------------------------------------------------------------------------
 
+BITS = 39
+PASS = BITS - 1
+LA, LH, LB, X, XA = range(33, 38)
+
+
 def word(*high):
-    bits = [0] * 39
+    bits = [0] * BITS
     for bit in high:
         bits[bit] = 1
     return bits
 
 
 def settled(bits):
-    return bits, [False] * 39
+    return bits, [False] * BITS
 
 
 def test_tdc_path_order():
-    assert judge.tdc_path(1, REV2) == [0, 1, 2, 18, 17, 33, 34, 35, 36, 37]
+    # the turning unit's forward tap (2 at code 1) never fires
+    assert judge.tdc_path(1, REV2) == [0, 1, 18, 17, LA, LH, LB, X, XA]
+    assert judge.tdc_path(2, REV2) == [0, 1, 2, 19, 18, 17, LA, LH, LB, X, XA]
+
+
+def test_pulse_round_the_turn_is_one_segment():
+    bits = word(2, 19, PASS)
+    assert judge.judge_word(bits, *settled(bits), 1, 2, REV2).good
+    assert "beyond" in judge.judge_word(word(3, 19), *settled(word(3, 19)), 1, 2, REV2).reason
 
 
 def test_word_in_the_return_row():
-    bits = word(18, 17, 38)
+    bits = word(18, 17, PASS)
     levels, uncertain = settled(bits)
-    assert judge.judge_word(bits, levels, uncertain, 1, 1, REV2).good
+    assert judge.judge_word(bits, levels, uncertain, 1, 2, REV2).good
 
 
 def test_word_wrapping_round_x_and_m():
-    bits = word(36, 37, 0)
+    bits = word(X, XA, 0)
     levels, uncertain = settled(bits)
-    assert judge.judge_word(bits, levels, uncertain, None, 1, REV2).good
+    assert judge.judge_word(bits, levels, uncertain, None, 2, REV2).good
 
 
-def test_stale_latched_edges_beside_the_head():
-    bits = word(34, 35, 36, 1, 2)
+def test_stale_tail_beside_the_head():
+    bits = word(LA, LH, LB, 1, 2)
     levels, uncertain = settled(bits)
-    assert judge.judge_word(bits, levels, uncertain, 0, 1, REV2).good
-    bits = word(34, 35, 36, 17)
+    assert judge.judge_word(bits, levels, uncertain, 0, 2, REV2).good
+    # x's copy outlasts x and the pulse has left m
+    bits = word(XA, 1, 2)
+    assert judge.judge_word(bits, *settled(bits), 0, 2, REV2).good
+    # a stale tail beside a pulse that is not at the head
+    bits = word(LA, LH, LB, 18)
     levels, uncertain = settled(bits)
-    assert judge.judge_word(bits, levels, uncertain, 0, 1, REV2).reason == "2 covered segments"
+    assert judge.judge_word(bits, levels, uncertain, 0, 2, REV2).reason == "2 covered segments"
 
 
 def test_blind_and_split_words():
-    bits = word(38)
-    assert judge.judge_word(bits, *settled(bits), 1, 1, REV2).reason == "blind"
-    bits = word(1, 33)
-    assert not judge.judge_word(bits, *settled(bits), 1, 1, REV2).good
+    bits = word(PASS)
+    assert judge.judge_word(bits, *settled(bits), 1, 2, REV2).reason == "blind"
+    bits = word(1, LA)
+    assert not judge.judge_word(bits, *settled(bits), 1, 2, REV2).good
 
 
 def test_word_against_nodes_and_pass():
-    bits = word(2, 18)
+    bits = word(19, 18)
     levels = word(18, 17)
-    uncertain = [False] * 39
-    assert "differ" in judge.judge_word(bits, levels, uncertain, 0, 1, REV2).reason
-    uncertain[2] = uncertain[17] = True
-    assert judge.judge_word(bits, levels, uncertain, 0, 1, REV2).good
-    assert judge.judge_word(bits, levels, uncertain, 1, 1, REV2).reason == "pass bit wrong"
+    uncertain = [False] * BITS
+    assert judge.judge_word(bits, levels, uncertain, 0, 2, REV2).reason == "bits [17, 19] differ from their nodes"
+    uncertain[19] = uncertain[17] = True
+    assert judge.judge_word(bits, levels, uncertain, 0, 2, REV2).good
+    assert judge.judge_word(bits, levels, uncertain, 1, 2, REV2).reason == "pass bit wrong"
+    # the pass bit is judged against its own node as well
+    bits = word(18, 17, PASS)
+    levels = word(18, 17)
+    assert judge.judge_word(bits, levels, [False] * BITS, 1, 2, REV2).reason == f"bits [{PASS}] differ from their nodes"
     bits = word(5)
-    assert "beyond" in judge.judge_word(bits, *settled(bits), 1, 1, REV2).reason
+    assert "beyond" in judge.judge_word(bits, *settled(bits), 1, 2, REV2).reason
 
 
 def test_word_garbled_fails():
     with pytest.raises(judge.JudgeError):
         judge.word_bits("0101", REV2)
     with pytest.raises(judge.JudgeError):
-        judge.word_bits([0, 2] + [0] * 37, REV2)
-    assert judge.word_bits("1" + "0" * 38, REV2)[38] == 1
+        judge.word_bits([0, 2] + [0] * (BITS - 2), REV2)
+    with pytest.raises(judge.JudgeError):
+        judge.word_bits([0] * 41, REV2)
+    assert judge.word_bits("1" + "0" * PASS, REV2)[PASS] == 1
 
 
-def test_expected_pass():
-    rises, falls = [1.0, 2.0], [1.2, 2.2]
-    assert judge.expected_pass(1.5, rises, falls) == judge.FIRST_PASS
-    assert judge.expected_pass(2.5, rises, falls) == 1 - judge.FIRST_PASS
-    assert judge.expected_pass(2.1, rises, falls) is None
+def test_expected_pass_outside_the_visits_to_m():
+    rises, falls = [1.0e-9, 2.0e-9], [1.2e-9, 2.2e-9]
+    assert judge.expected_pass(1.5e-9, rises, falls) == judge.FIRST_PASS
+    assert judge.expected_pass(2.5e-9, rises, falls) == 1 - judge.FIRST_PASS
+    # while P1 is at the m bit's node, and within the guard of its edges
+    assert judge.expected_pass(2.1e-9, rises, falls) is None
+    assert judge.expected_pass(1.99e-9, rises, falls) is None
+    assert judge.expected_pass(2.21e-9, rises, falls) is None
+    assert judge.expected_pass(1.1e-9, rises, falls) is None
     with pytest.raises(judge.JudgeError):
-        judge.expected_pass(1.5, [1.0], [1.2])
+        judge.expected_pass(1.5e-9, [1.0e-9], [1.2e-9])
     with pytest.raises(judge.JudgeError):
-        judge.expected_pass(1.5, rises, [2.2, 1.2])
+        judge.expected_pass(1.5e-9, rises, [2.2e-9, 1.2e-9])
+
+
+class StubEncoder:
+    """Reads bit 1 as a pulse at 0.4 ns and bit 2 at 0.6 ns past a known line."""
+
+    def __init__(self, fixed):
+        self.fixed = fixed
+
+    def encode(self, value, coarse):
+        if value & 4:
+            return True, 0, 60
+        if value & 2:
+            return True, 0, 40
+        return False, 0, 0
+
+
+def test_encoder_errors_known_answer():
+    # fine step 5 ps, pass at code 0 0.5 ns: FIXED 100, a period of 1.4 ns
+    # wants code 40, 1.6 ns code 60
+    readings = [(1.4e-9, word(1)), (1.6e-9, word(2)), (1.5e-9, word(1))]
+    errors = judge.encoder_errors(readings, 2, 0.5e-9, 160e-12, StubEncoder, REV2)
+    assert [round(error, 6) for _, error in errors] == [0.0, 0.0, -10.0]
+    assert judge.worst_error(errors) == pytest.approx(-10.0)
+    # a factor of 2 in the step doubles the target's distance from FIXED
+    errors = judge.encoder_errors([(1.6e-9, word(2))], 2, 0.5e-9, 320e-12, StubEncoder, REV2)
+    assert errors[0][1] == pytest.approx(30.0)
+
+
+def test_encoder_errors_worst_in_either_order():
+    first = [(1.0, 2.0), (1.1, -3.5), (1.2, 1.0)]
+    assert judge.worst_error(first) == -3.5
+    assert judge.worst_error(list(reversed(first))) == -3.5
+    assert judge.worst_error([(1.0, 3.5), (1.1, -2.0)]) == 3.5
+
+
+def test_encoder_errors_missing_input_fails():
+    with pytest.raises(judge.JudgeError):
+        judge.encoder_errors([(1.4e-9, word())], 2, 0.5e-9, 160e-12, StubEncoder, REV2)
+    with pytest.raises(judge.JudgeError):
+        judge.encoder_errors([(1.4e-9, word(1))], 2, float("nan"), 160e-12, StubEncoder, REV2)
+    with pytest.raises(judge.JudgeError):
+        judge.encoder_errors([(float("nan"), word(1))], 2, 0.5e-9, 160e-12, StubEncoder, REV2)
+    with pytest.raises(judge.JudgeError):
+        judge.encoder_errors([(1.4e-9, [1, 0])], 2, 0.5e-9, 160e-12, StubEncoder, REV2)
+    with pytest.raises(judge.JudgeError):
+        judge.worst_error([])
 
 
 def test_static_timing_idle_after_the_run_pulse():
@@ -315,18 +388,19 @@ def test_latch_loads_place_each_code_before_its_edge():
         assert edge - plan.CODE_LEAD < rise < fall < edge
 
 
-def flop_netlist(bits=39, skip=None):
-    lines = [".subckt coarse_line m x pass tdc_clk la lh lb a h b vdd vss"]
+def flop_netlist(bits=BITS, skip=None):
+    lines = [".subckt coarse_line m x first tdc_clk la lh lb a h b vdd vss"]
     for bit in range(bits):
         if bit != skip:
-            d = {0: "m", 37: "x", 38: "pass"}.get(bit, f"tap{bit}")
+            d = {0: "m", X: "x", PASS: "first"}.get(bit, f"tap{bit}")
             lines.append(f"xq{bit} {d} ck{bit % 2} tdc{bit}\n+ vdd vss tdc_flop")
     return "\n".join(lines + [".ends coarse_line", "xq99 m tdc_clk tdc7 vdd vss tdc_flop"])
 
 
 def test_tdc_nodes_from_the_flops():
     nodes = judge.tdc_nodes(flop_netlist(), REV2)
-    assert nodes[0] == ("xdut.m", "xdut.xcoarse.ck0") and nodes[37][0] == "xdut.x"
+    assert nodes[0] == ("xdut.m", "xdut.xcoarse.ck0") and nodes[X][0] == "xdut.x"
+    assert nodes[PASS][0] == "xdut.first"
     assert nodes[7] == ("xdut.xcoarse.tap7", "xdut.xcoarse.ck1")
 
 

@@ -80,7 +80,7 @@ def test_wrapper_ports_wrong_width():
     with pytest.raises(Exception, match="coarse"):
         logic_nets(ports, REVISIONS[2])
     with pytest.raises(Exception, match="TDC"):
-        logic_nets([("input", "tdc", 38), ("output", "coarse", 16)], REVISIONS[2])
+        logic_nets([("input", "tdc", 41), ("output", "coarse", 16)], REVISIONS[2])
 
 
 # ---------------------------------------------------------------------------

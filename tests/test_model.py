@@ -116,7 +116,7 @@ def test_tdc_word_second_pass_at_m():
     early = word_bits(plant.tdc_word(0.1 * NS, 15))
     again = word_bits(plant.tdc_word(length + 0.1 * NS, 15))
     assert early["m"] == again["m"] == 1
-    assert early["pass"] == 0 and again["pass"] == 1
+    assert early["pass"] == 1 and again["pass"] == 0
     assert plant.passes_in_window(length + 0.1 * NS, 15) == 2
     assert plant.tdc_word(2 * length + 0.5 * NS, 15) == 0
 
@@ -503,20 +503,28 @@ def test_logic_six_moves_before_lock_restart_a_paced_search():
     assert codes[11:] == [194, 186, 186]
 
 
-def test_encoder_wide_bin_only_on_the_return_from_x():
+def test_encoder_bins_through_the_return_from_x():
     from model.logic import Encoder
     encoder = Encoder(104)
-    # x and the pass bit at acquisition code 7: x at 328 - 32, the pass ends at 328
-    assert encoder.bin((1 << 37) | (1 << 38), 7) == (True, 312, 52, True)
+    # x and the pass bit at acquisition code 7: x at 328 - 32, xa 19 later,
+    # the pass's end at 328
+    assert encoder.bin((1 << 36) | (1 << 38), 7) == (True, 305, 48, False)
+    assert encoder.bin((1 << 36) | (1 << 37) | (1 << 38), 7) == (True, 321, 56, False)
     assert encoder.bin(1 << (1 + 5), 7) == (True, 422, 107, False)
     assert encoder.bin((1 << 19) | (1 << 38), 7) == (True, 219, 5, False)
     with pytest.raises(TypeError):
         encoder.bin(None, 7)
 
 
-def standby_logic(kept):
+def test_encoder_wide_bin_between_lb_and_x():
+    from model.logic import Encoder
+    # with FIXED 200 at code 7, lb lies at 50 + 224 + 32 and x at 424 - 62
+    assert Encoder(200).bin((1 << 35) | (1 << 38), 7) == (True, 334, 0, True)
+
+
+def standby_logic(kept, fixed=104):
     from model.logic import STANDBY, Encoder, Logic
-    logic = Logic(Encoder(104))
+    logic = Logic(Encoder(fixed))
     logic.preset_locked(kept)
     logic.standby = True
     assert logic.edge(seen=False)["state"] == STANDBY
@@ -536,10 +544,10 @@ def test_standby_exit_loads_and_acquires_on_one_edge():
     assert [logic.edge(late=True)["code"] for _ in range(2)] == [102, 100]
 
 
-@pytest.mark.parametrize("word, start, step", [((1 << 19) | (1 << 38), 5, 4),
-                                               ((1 << 37) | (1 << 38), 52, 8)])
-def test_relock_step_follows_the_encoder_bin(word, start, step):
-    logic = standby_logic(3 * 32 + 10)
+@pytest.mark.parametrize("word, fixed, start, step", [((1 << 19) | (1 << 38), 104, 5, 4),
+                                                      ((1 << 35) | (1 << 38), 200, 0, 8)])
+def test_relock_step_follows_the_encoder_bin(word, fixed, start, step):
+    logic = standby_logic(3 * 32 + 10, fixed)
     logic.edge(seen=False)
     assert logic.edge(seen=False, done=True, tdc=word)["code"] == start
     assert logic.edge(late=False)["code"] == start + step

@@ -217,7 +217,7 @@ CW_ck    tdc_clk vss   3f
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-Xdut     m x pass tdc_clk
+Xdut     m x first tdc_clk
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + la lh lb a h b
 + tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 tdc8 tdc9
@@ -355,15 +355,17 @@ end
 * Sampled nodes in the order the pulse reaches them on each pass. The overlap
 * of two neighbours is the time both are high, so a negative one is a blind
 * segment.
-set sequence = ( mtap tapf0 tapf1 tapf2 tapf3 tapf4 tapf5 tapf6 tapf7 tapr8 tapr7 tapr6 tapr5 tapr4 tapr3 tapr2 tapr1 tapr0 atap latap xtap )
+* la is the fine line's own TDC copy, sampled directly, so it is the bench's
+* net; the turning unit's forward tap (tapf8) never fires.
+set sequence = ( xdut.mtap xdut.tapf0 xdut.tapf1 xdut.tapf2 xdut.tapf3 xdut.tapf4 xdut.tapf5 xdut.tapf6 xdut.tapf7 xdut.tapr8 xdut.tapr7 xdut.tapr6 xdut.tapr5 xdut.tapr4 xdut.tapr3 xdut.tapr2 xdut.tapr1 xdut.tapr0 la xdut.xtap xdut.xatap )
 let overlap_min = 1
 let first_rise = 0
 let last_fall = 0
 let index = 0
 foreach round 1 2
   foreach node $sequence
-    meas tran trise when v(xdut.$node)=$&vmid rise=$round from=1.9n to=10.5n
-    meas tran tfall when v(xdut.$node)=$&vmid fall=$round from=1.9n to=10.5n
+    meas tran trise when v($node)=$&vmid rise=$round from=1.9n to=10.5n
+    meas tran tfall when v($node)=$&vmid fall=$round from=1.9n to=10.5n
     if index gt 0
       let gap = tlast - trise
       if gap lt overlap_min
@@ -385,7 +387,7 @@ echo "tdc_min_overlap_ps = $&tdc_min_overlap_ps"
 echo "tightest overlap: $worst"
 
 * 10 words, each read 0.25 ns after its sampling edge at the flops, printed as
-* m | forward 0-15 | return 0-15 | a la lh lb x pass
+* m | forward 0-15 | return 0-15 | la lh lb x xa first
 let empty = 0
 let sampled = 0
 foreach k 0 1 2 3 4 5 6 7 8 9
