@@ -250,6 +250,27 @@ def test_stale_tail_beside_the_head():
     assert judge.judge_word(bits, levels, uncertain, 0, 2, REV2).reason == "2 covered segments"
 
 
+def test_run_of_uncertain_bits_may_read_either_way():
+    # the m bit's node fell within the window, so its 1 is allowed beside f1
+    bits = word(0, 2, PASS)
+    levels = word(2, PASS)
+    uncertain = [False] * BITS
+    assert judge.judge_word(bits, levels, uncertain, 1, 2, REV2).reason == "2 covered segments"
+    uncertain[0] = True
+    assert judge.judge_word(bits, levels, uncertain, 1, 2, REV2).good
+    # a settled bit in the run keeps it counted
+    bits = word(0, 1, 19, PASS)
+    levels = word(1, 19, PASS)
+    uncertain = [False] * BITS
+    uncertain[0] = True
+    assert judge.judge_word(bits, levels, uncertain, 1, 2, REV2).reason == "2 covered segments"
+    # a word of uncertain bits alone is blind
+    bits = word(2, PASS)
+    uncertain = [False] * BITS
+    uncertain[2] = True
+    assert judge.judge_word(bits, word(PASS), uncertain, 1, 2, REV2).reason == "blind"
+
+
 def test_blind_and_split_words():
     bits = word(PASS)
     assert judge.judge_word(bits, *settled(bits), 1, 2, REV2).reason == "blind"
