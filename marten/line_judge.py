@@ -237,9 +237,10 @@ def judge_word(word, levels, uncertain, expected_pass, coarse, core=CORE):
     outside = [bit for bit in range(core.tdc_bits - 1) if bits[bit] and bit not in path]
     if outside:
         return Reading(False, f"bits {outside} beyond the turning unit")
-    runs = [run for run in segments(bits, path) if not all(uncertain[bit] for bit in run)]
+    runs = segments(bits, path)
     if not runs:
         return Reading(False, "blind")
+    runs = [run for run in runs if not all(uncertain[bit] for bit in run)]
     if len(runs) > 1:
         live = [run for run in runs if not set(run) <= stale]
         old = [run for run in runs if set(run) <= stale]
