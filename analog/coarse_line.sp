@@ -104,21 +104,30 @@ XMPXA2    xatap    xab     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=
 XMNXA2    xatap    xab     vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
 
 * ---- clock tree -------------------------------------------------------------
-* One driver feeds four branch inverters of 9 or 10 flops each (about 34 fF
-* of clock pins and 6 fF of wire). Two inversions keep the sampling edge on
-* the rising edge of tdc_clk. Its pulse is only as wide as an input pulse, and
-* with three branches and a driver of half this width it reached the flops
-* as a 0.9 V runt.
-XMPCK    ckb    tdc_clk vdd   vdd  sg13_lv_pmos w=6.72u l=0.13u ad=2.285p  as=2.285p  pd=14.12u ps=14.12u
-XMNCK    ckb    tdc_clk vss   vss  sg13_lv_nmos w=3.36u l=0.13u ad=1.142p  as=1.142p  pd=7.4u  ps=7.4u
-XMPCK0   ck0    ckb    vdd    vdd  sg13_lv_pmos w=5u    l=0.13u ad=1.7p    as=1.7p    pd=10.68u ps=10.68u
-XMNCK0   ck0    ckb    vss    vss  sg13_lv_nmos w=2.5u  l=0.13u ad=0.85p   as=0.85p   pd=5.68u ps=5.68u
-XMPCK1   ck1    ckb    vdd    vdd  sg13_lv_pmos w=5u    l=0.13u ad=1.7p    as=1.7p    pd=10.68u ps=10.68u
-XMNCK1   ck1    ckb    vss    vss  sg13_lv_nmos w=2.5u  l=0.13u ad=0.85p   as=0.85p   pd=5.68u ps=5.68u
-XMPCK2   ck2    ckb    vdd    vdd  sg13_lv_pmos w=5u    l=0.13u ad=1.7p    as=1.7p    pd=10.68u ps=10.68u
-XMNCK2   ck2    ckb    vss    vss  sg13_lv_nmos w=2.5u  l=0.13u ad=0.85p   as=0.85p   pd=5.68u ps=5.68u
-XMPCK3   ck3    ckb    vdd    vdd  sg13_lv_pmos w=5u    l=0.13u ad=1.7p    as=1.7p    pd=10.68u ps=10.68u
-XMNCK3   ck3    ckb    vss    vss  sg13_lv_nmos w=2.5u  l=0.13u ad=0.85p   as=0.85p   pd=5.68u ps=5.68u
+* Four inversions, about three times wider each, from steer's tdc_clk driver
+* to four branches of 9 or 10 flops each (about 34 fF of clock pins and 6 fF
+* of wire), so that the sampling edge stays on the rising edge of tdc_clk and
+* is sharp at every flop. The flop's second stage starts to evaluate when
+* its clock is near 0.4 V, so a slow edge brings its sampling ahead of the
+* edge's middle: with two inversions (6.72u first) the branches rose in 88 ps
+* (20 to 80 %, slow corner) and tdc_clk itself, loaded by 10 um of gate, in
+* 98 ps. tdc_clk's pulse is only as wide as an input pulse; with three
+* branches and a driver of half the two-stage width it reached the flops as
+* a 0.9 V runt.
+XMPCKA   cka    tdc_clk vdd   vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+XMNCKA   cka    tdc_clk vss   vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMPCKB   ckc    cka    vdd    vdd  sg13_lv_pmos w=5u    l=0.13u ad=1.7p    as=1.7p    pd=10.68u ps=10.68u
+XMNCKB   ckc    cka    vss    vss  sg13_lv_nmos w=2.5u  l=0.13u ad=0.85p   as=0.85p   pd=5.68u ps=5.68u
+XMPCK    ckb    ckc    vdd    vdd  sg13_lv_pmos w=16u   l=0.13u ad=5.44p   as=5.44p   pd=32.68u ps=32.68u
+XMNCK    ckb    ckc    vss    vss  sg13_lv_nmos w=8u    l=0.13u ad=2.72p   as=2.72p   pd=16.68u ps=16.68u
+XMPCK0   ck0    ckb    vdd    vdd  sg13_lv_pmos w=12u   l=0.13u ad=4.08p   as=4.08p   pd=24.68u ps=24.68u
+XMNCK0   ck0    ckb    vss    vss  sg13_lv_nmos w=6u    l=0.13u ad=2.04p   as=2.04p   pd=12.68u ps=12.68u
+XMPCK1   ck1    ckb    vdd    vdd  sg13_lv_pmos w=12u   l=0.13u ad=4.08p   as=4.08p   pd=24.68u ps=24.68u
+XMNCK1   ck1    ckb    vss    vss  sg13_lv_nmos w=6u    l=0.13u ad=2.04p   as=2.04p   pd=12.68u ps=12.68u
+XMPCK2   ck2    ckb    vdd    vdd  sg13_lv_pmos w=12u   l=0.13u ad=4.08p   as=4.08p   pd=24.68u ps=24.68u
+XMNCK2   ck2    ckb    vss    vss  sg13_lv_nmos w=6u    l=0.13u ad=2.04p   as=2.04p   pd=12.68u ps=12.68u
+XMPCK3   ck3    ckb    vdd    vdd  sg13_lv_pmos w=12u   l=0.13u ad=4.08p   as=4.08p   pd=24.68u ps=24.68u
+XMNCK3   ck3    ckb    vss    vss  sg13_lv_nmos w=6u    l=0.13u ad=2.04p   as=2.04p   pd=12.68u ps=12.68u
 
 * ---- flops, bit = 1 where the pulse was high ----------------------------------
 * Branch 0 serves the nodes beside the line's input and output and unit 0,
@@ -209,7 +218,10 @@ CW_b     b      vss 1f
 CW_hf    hf     vss 1f
 CW_bf    bf     vss 1f
 
-* clock spine along the line, about 150 um, and four branches of about 60 um
+* clock spine along the line, about 150 um, and four branches of about 60 um;
+* the first two stages sit beside steer
+CW_cka   cka    vss 1f
+CW_ckc   ckc    vss 1f
 CW_ckb   ckb    vss 15f
 CW_ck0   ck0    vss 6f
 CW_ck1   ck1    vss 6f
