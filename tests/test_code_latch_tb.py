@@ -5,27 +5,84 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-import code_latch_tb  # noqa: E402
+import code_latch_tb as tb  # noqa: E402
 
 
 def test_deck_is_the_generated_one():
-    assert (ROOT / "benches" / "blocks" / "code_latch_tb.sp").read_text() == code_latch_tb.deck()
+    assert (ROOT / "benches" / "blocks" / "code_latch_tb.sp").read_text() == tb.deck()
 
 
-def test_cases_and_windows():
-    cases = code_latch_tb.cases()
-    assert len(cases) == 40
-    assert cases[0]["start"] == 29.0 and cases[19]["end"] == 229.0
-    assert abs(cases[-1]["end"] - 562.3333) < 1e-3
-    delays = [case["load"] - case["start"] for case in cases[:3]]
-    assert all(abs(delay - want) < 1e-9 for delay, want in zip(delays, (0.2, 0.5, 0.75)))
+def test_passes_follow_the_measured_line():
+    # measured codes come back exactly, the rest lie between their neighbours
+    assert tb.pass_ns("slow", 0) == pytest.approx(0.8998544)
+    assert tb.pass_ns("slow", 8) == pytest.approx(2.804617)
+    assert tb.pass_ns("typical", 1, 16) == pytest.approx(0.8726332)
+    assert tb.pass_ns("fast", 4) == pytest.approx(0.6930298 + 2 * (1.438165 - 0.6930298) / 6)
+    assert tb.pass_ns("slow", 1, 31) < tb.pass_ns("slow", 2, 0) < tb.pass_ns("slow", 2, 1)
+    with pytest.raises(ValueError):
+        tb.pass_ns("slow", 16)
+    with pytest.raises(KeyError):
+        tb.pass_ns("nominal", 0)
+
+
+def test_line_timing_adds_up_to_the_pass():
+    timing = tb.line_timing("slow", (2, 16))
+    assert timing["m_to_a"] == pytest.approx(0.2053584 + 1.372388 - 0.8998544)
+    assert timing["m_to_a"] + timing["a_to_x"] + 0.2356120 == pytest.approx(tb.pass_ns("slow", 2, 16))
+    # a to x at code 0 is the fine line with its latch, about 0.46 ns at the slow corner
+    assert tb.line_timing("slow", (0, 0))["a_to_x"] == pytest.approx(0.4588840, abs=1e-6)
+
+
+def test_cases_cover_the_range_at_every_corner():
+    for corner in tb.MEASURED:
+        cases = tb.cases(corner)
+        assert len(cases) == 20
+        assert sorted({case["difference"] for case in cases}) == [-0.6, -0.3, 0.0, 0.3, 0.6]
+        for case in cases:
+            old = tb.pass_ns(corner, *case["old"])
+            assert 2 * old - case["period"] == pytest.approx(case["difference"])
+            assert tb.PERIOD_RANGE[0] <= case["period"] <= tb.PERIOD_RANGE[1]
+            # a carry: one coarse step up or down, fine 31 against 0
+            low, high = sorted((case["old"], case["new"]))
+            assert high == (low[0] + 1, 0) and low[1] == 31
+            assert (case["new"] > case["old"]) == case["up"]
+        assert {case["up"] for case in cases} == {True, False}
+
+
+def test_load_follows_the_logic_path():
+    figures = tb.MEASURED["slow"]
+    delays = {round(case["delay"], 6) for case in tb.cases("slow")}
+    assert delays == {round(figures["logic"] - figures["entry"], 6), round(1.0 - figures["entry"], 6)}
+
+
+def test_schedule_takes_the_load_with_the_next_p0():
+    for corner in tb.MEASURED:
+        for case in tb.schedule(corner):
+            edges = case["edges"]
+            assert edges[tb.LOAD_PERIOD] < case["load"] < edges[tb.LOAD_PERIOD + 1]
+            assert case["codes"][tb.LOAD_PERIOD] == (case["old"], case["old"])
+            assert case["codes"][tb.LOAD_PERIOD + 1] == (case["old"], case["new"])
+            assert case["codes"][-1] == (case["new"], case["new"])
+            assert case["now"] + tb.CASE_NOW < edges[0]
+
+
+def test_trains_never_overlap():
+    for corner in tb.MEASURED:
+        trains = tb.trains(corner)
+        for name, pulses in trains.items():
+            pulses = sorted(pulses)
+            assert all(fall < rise for (_, fall), (rise, _) in zip(pulses, pulses[1:])), (corner, name)
+    with pytest.raises(ValueError):
+        tb.pwl("Vbad", "bad", [(1.0, 2.0), (1.5, 2.5)])
 
 
 def test_code_buses():
-    assert code_latch_tb.word(code_latch_tb.coarse_bus(5)) == 31
-    assert code_latch_tb.word(code_latch_tb.coarse_bus(15)) == 32767
-    assert code_latch_tb.word(code_latch_tb.fine_bus(12)) == 4095
-    assert code_latch_tb.word(code_latch_tb.fine_bus(31)) == 65535
-    assert code_latch_tb.word(code_latch_tb.fine_bus(16)) == 32768
+    assert tb.word(tb.coarse_bus(5)) == 31
+    assert tb.word(tb.coarse_bus(15)) == 32767
+    assert tb.word(tb.fine_bus(12)) == 4095
+    assert tb.word(tb.fine_bus(31)) == 65535
+    assert tb.word(tb.fine_bus(16)) == 32768

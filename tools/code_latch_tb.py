@@ -8,20 +8,153 @@ import sys
 COMMAND = "python3 tools/code_latch_tb.py > benches/blocks/code_latch_tb.sp"
 
 # ---------------------------------------------------------------------------
+# Line timing at each corner
+# ---------------------------------------------------------------------------
+
+# model_measured.txt of the model bench, sign-off run of .ci/run on 4d30080
+# (build/signoff/dcc/spec/model/CORNER), in ns. pass is m to m at a code,
+# entry the input edge to P0 at m, logic the input edge to a logic output.
+MEASURED = {
+    "slow": {
+        "pass": {(0, 0): 0.8998544, (1, 0): 1.133349, (1, 8): 1.195329, (1, 16): 1.253530,
+                 (1, 24): 1.315897, (2, 0): 1.372388, (8, 0): 2.804617, (15, 0): 4.477973},
+        "m_to_a": 0.2053584, "x_to_m": 0.2356120, "pulse": 0.2728700, "x_pulse": 0.2982410,
+        "entry": 0.4198546, "logic": 0.7922016,
+    },
+    "typical": {
+        "pass": {(0, 0): 0.6226565, (1, 0): 0.7887645, (1, 8): 0.8318576, (1, 16): 0.8726332,
+                 (1, 24): 0.9175524, (2, 0): 0.9587222, (8, 0): 1.975681, (15, 0): 3.164543},
+        "m_to_a": 0.1452818, "x_to_m": 0.1690755, "pulse": 0.1909981, "x_pulse": 0.2137362,
+        "entry": 0.3002556, "logic": 0.5669769,
+    },
+    "fast": {
+        "pass": {(0, 0): 0.4473444, (1, 0): 0.5688957, (1, 8): 0.6008242, (1, 16): 0.6316127,
+                 (1, 24): 0.6639405, (2, 0): 0.6930298, (8, 0): 1.438165, (15, 0): 2.310628},
+        "m_to_a": 0.1067809, "x_to_m": 0.1253481, "pulse": 0.1351367, "x_pulse": 0.1596817,
+        "entry": 0.2221062, "logic": 0.4128172,
+    },
+}
+
+# the sign-off header's supply tells the corner, as in the other block testbenches
+CORNER_CODES = {"slow": 1, "typical": 2, "fast": 3}
+FINE_CODES = 32
+
+# steer clears first from the recirculation gate, a gate into the return
+FIRST_SHARE = 0.47
+
+
+def pass_ns(corner, coarse, fine=0):
+    """Pass at a code: coarse by straight lines between the measured codes, fine by code 1's shape."""
+    table = MEASURED[corner]["pass"]
+    known = sorted(c for c, f in table if f == 0)
+    if not 0 <= coarse <= 15 or not 0 <= fine < FINE_CODES:
+        raise ValueError(f"code ({coarse}, {fine}) out of range")
+    low = max(c for c in known if c <= coarse)
+    high = min((c for c in known if c > coarse), default=None)
+    if high is None:
+        low, high = known[-2], known[-1]
+    step = (table[(high, 0)] - table[(low, 0)]) / (high - low)
+    base = table[(low, 0)] + (coarse - low) * step
+    shape = sorted((f, table[(1, f)]) for c, f in table if c == 1) + [(FINE_CODES, table[(2, 0)])]
+    for (f0, p0), (f1, p1) in zip(shape, shape[1:]):
+        if f0 <= fine <= f1:
+            share = (p0 + (fine - f0) * (p1 - p0) / (f1 - f0) - table[(1, 0)]) / (table[(2, 0)] - table[(1, 0)])
+            return base + share * step
+    raise ValueError(f"fine code {fine} not in the measured shape")
+
+
+def coarse_step_ns(corner, coarse):
+    return pass_ns(corner, min(coarse + 1, 15)) - pass_ns(corner, min(coarse + 1, 15) - 1)
+
+
+def line_timing(corner, code):
+    """m to a, a to x and the pass at a code, in ns."""
+    figures = MEASURED[corner]
+    coarse, fine = code
+    lattice = figures["m_to_a"] + pass_ns(corner, coarse) - pass_ns(corner, 0)
+    whole = pass_ns(corner, coarse, fine)
+    return {"m_to_a": lattice, "a_to_x": whole - lattice - figures["x_to_m"], "pass": whole}
+
+
+# ---------------------------------------------------------------------------
 # Cases
 # ---------------------------------------------------------------------------
 
-FREQUENCIES = (500, 300)                       # MHz
-DIFFERENCES = (-0.6, -0.3, 0.0, 0.3, 0.6)      # 2L - T, ns
-STEPS = ((15, 0, 0), (0, 1, 31), (1, 2, 0), (2, 15, 31))   # coarse from, to, fine
-LOAD_DELAYS = (0.2, 0.5, 0.75)                 # load after P0 enters m, ns
-PERIODS_A_CASE = 5
-LOAD_PERIODS = 4
-START = 25.0                                   # first pulse, ns
-WARMUP_PERIODS = 2
-NOW_CODES = ((3.0, 5, 12), (13.0, 15, 31))     # load_now time, coarse, fine
+FREQUENCIES = (500, 300)                       # MHz, before the code is picked
+DIFFERENCES = (-0.6, -0.3, 0.0, 0.3, 0.6)      # 2L - T at the old code, ns
+PERIOD_RANGE = (1.9, 3.5)                      # 500 MHz + 5 % to 300 MHz - 5 %, ns
+WARM_PERIODS = 2
+PERIODS_A_CASE = 6                             # load rises in period 2, P0 of period 3 takes it
+LOAD_PERIOD = 2
+LOAD_HIGH = 2                                  # periods; half a logic cycle, as the logic drives it
+ARCHITECTURE_LOGIC = 1.0                       # ns, latest logic output after an input edge
+START = 22.0                                   # first case's load_now, ns
+NOW_CODES = ((3.0, (5, 12)), (13.0, (15, 31)))  # load_now time, code
 NOW_WIDTH = 8.0
-TAIL = 2.0
+CASE_NOW = 1.2                                 # load_now before each case, ns
+CASE_GAP = 0.3                                 # after load_now falls, ns
+CLEAR = 0.3                                    # after the last pass has left x, ns
+TAIL = 1.0
+
+
+def carry_pair(coarse, up):
+    """The tracking carry: one sel bit and every fine bit change."""
+    low, high = (coarse, FINE_CODES - 1), (coarse + 1, 0)
+    return (low, high) if up else (high, low)
+
+
+def pick_codes(corner, frequency, difference, up):
+    """Old and new code and the period: the old code's pass nearest (T + 2L - T) / 2."""
+    wanted = (1e3 / frequency + difference) / 2
+    best = None
+    for coarse in range(15):
+        old, new = carry_pair(coarse, up)
+        period = 2 * pass_ns(corner, *old) - difference
+        if not PERIOD_RANGE[0] <= period <= PERIOD_RANGE[1]:
+            continue
+        miss = abs(pass_ns(corner, *old) - wanted)
+        if best is None or miss < best[0]:
+            best = (miss, old, new, period)
+    if best is None:
+        raise ValueError(f"no carry at {corner} for {frequency} MHz and {difference:+.1f} ns")
+    return best[1:]
+
+
+def cases(corner):
+    figures = MEASURED[corner]
+    delays = (figures["logic"] - figures["entry"], ARCHITECTURE_LOGIC - figures["entry"])
+    result = []
+    for frequency in FREQUENCIES:
+        for difference in DIFFERENCES:
+            for up in (True, False):
+                old, new, period = pick_codes(corner, frequency, difference, up)
+                result.append(dict(index=len(result), frequency=frequency, difference=difference, up=up,
+                                   old=old, new=new, period=period,
+                                   delay=delays[(len(result) + len(result) // 2) % 2]))
+    return result
+
+
+def schedule(corner):
+    """Cases with their times: load_now, input periods and the load, in ns."""
+    figures = MEASURED[corner]
+    when = START
+    result = []
+    for case in cases(corner):
+        case = dict(case)
+        case["now"] = when
+        first = when + CASE_NOW + CASE_GAP
+        case["edges"] = [first + number * case["period"] for number in range(PERIODS_A_CASE)]
+        case["load"] = case["edges"][LOAD_PERIOD] + case["delay"]
+        case["load_end"] = case["edges"][LOAD_PERIOD + LOAD_HIGH] + case["delay"]
+        # codes of the first and second pass in each period
+        taken = LOAD_PERIOD + 1
+        case["codes"] = [(case["old"] if n <= taken else case["new"], case["old"] if n < taken else case["new"])
+                         for n in range(PERIODS_A_CASE)]
+        last = case["edges"][-1]
+        case["end"] = last + 2 * line_timing(corner, case["new"])["pass"] + figures["x_pulse"]
+        when = case["end"] + CLEAR
+        result.append(case)
+    return result
 
 
 def coarse_bus(code):
@@ -37,223 +170,200 @@ def word(bits):
     return sum(bit << i for i, bit in enumerate(bits))
 
 
-def ns(value):
-    return f"{value:.4f}n"
-
-
-def cases():
-    result = []
-    start = START + WARMUP_PERIODS * 1e3 / FREQUENCIES[0]
-    for frequency in FREQUENCIES:
-        period = 1e3 / frequency
-        for difference in DIFFERENCES:
-            for old, new, fine in STEPS:
-                index = len(result)
-                result.append(dict(
-                    index=index, frequency=frequency, period=period,
-                    difference=difference, old=old, new=new, fine=fine,
-                    start=start, end=start + PERIODS_A_CASE * period,
-                    load=start + LOAD_DELAYS[index % len(LOAD_DELAYS)]))
-                start += PERIODS_A_CASE * period
-    return result
-
-
-def periods(all_cases):
-    """Start, pass and the new coarse code where P1 may take it, a period each."""
-    first = all_cases[0]
-    result = []
-    for number in range(WARMUP_PERIODS):
-        time = START + number * first["period"]
-        result.append((time, (first["period"] + first["difference"]) / 2, None))
-    # P1 of a case's second period is the first pass that may run on its new code
-    for case in all_cases:
-        passes = (case["period"] + case["difference"]) / 2
-        for number in range(PERIODS_A_CASE):
-            time = case["start"] + number * case["period"]
-            result.append((time, passes, case["new"] if number == 1 else None))
-    return result
+def label(case):
+    sign = "dm" if case["difference"] < 0 else "dp"
+    return f"f{case['frequency']}_{sign}{round(abs(case['difference']) * 10)}_{'up' if case['up'] else 'dn'}"
 
 
 # ---------------------------------------------------------------------------
-# PWL text
+# Sources
 # ---------------------------------------------------------------------------
 
-def source(name, node, points, per_line):
-    lines = [f"{name:<8} {node:<9} 0 PWL("]
-    for first in range(0, len(points), per_line):
-        chunk = points[first:first + per_line]
-        lines.append("+ " + " ".join(f"{time} {level}" for time, level in chunk))
+EDGE = 0.03                                    # ns
+
+
+def pwl(name, node, pulses, per_line=4):
+    points = [(0.0, 0)]
+    for rise, fall in sorted(pulses):
+        if rise <= points[-1][0]:
+            raise ValueError(f"{name}: pulse at {rise:.4f} ns overlaps the one before")
+        points += [(rise, 0), (rise + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
+    text = [f"{t:.4f}n {'{vdd}' if level else '0'}" for t, level in points]
+    lines = [f"{name:<9} {node:<8} 0 PWL("]
+    lines += ["+ " + " ".join(text[i:i + per_line]) for i in range(0, len(text), per_line)]
     lines[-1] += ")"
     return lines
 
 
-def pulse(rise, fall):
-    return [(f"{{{rise}}}", "0"), (f"{{{rise}+ledge}}", "{vdd}"),
-            (f"{{{fall}}}", "{vdd}"), (f"{{{fall}+ledge}}", "0")]
-
-
-def level(bit):
-    return "{vdd}" if bit else "0"
-
-
-def code_source(name, node, changes):
-    points = [("0", level(changes[0][1]))]
-    held = changes[0][1]
+def levels(name, node, changes):
+    """A code bit from (time, level) changes, the first at time 0."""
+    points = [(0.0, changes[0][1])]
     for time, bit in changes[1:]:
-        if bit != held:
-            points += [(ns(time), level(held)), (f"{{{ns(time)}+ledge}}", level(bit))]
-            held = bit
-    return source(name, node, points, 8)
-
-
-def code_sources(all_cases):
-    coarse = [(None, coarse_bus(NOW_CODES[0][1]))]
-    fine = [(None, fine_bus(NOW_CODES[0][2]))]
-    for time, coarse_code, fine_code in NOW_CODES[1:]:
-        coarse.append((time, coarse_bus(coarse_code)))
-        fine.append((time, fine_bus(fine_code)))
-    for case in all_cases:
-        coarse.append((case["load"], coarse_bus(case["new"])))
-        fine.append((case["load"], fine_bus(case["fine"])))
-    lines = []
-    for bit in range(16):
-        lines += code_source(f"Vcoarse{bit}", f"lc{bit}",
-                             [(time, bits[bit]) for time, bits in coarse])
-    for bit in range(16):
-        lines += code_source(f"Vfine{bit}", f"lf{bit}",
-                             [(time, bits[bit]) for time, bits in fine])
+        if bit != points[-1][1]:
+            points += [(time, points[-1][1]), (time + EDGE, bit)]
+    text = [f"{t:.4f}n {'{vdd}' if level else '0'}" for t, level in points]
+    lines = [f"{name:<9} {node:<8} 0 PWL("]
+    lines += ["+ " + " ".join(text[i:i + 8]) for i in range(0, len(text), 8)]
+    lines[-1] += ")"
     return lines
 
 
-def plain_pulse(rise, fall):
-    return [(ns(rise), "0"), (f"{{{ns(rise)}+ledge}}", "{vdd}"),
-            (ns(fall), "{vdd}"), (f"{{{ns(fall)}+ledge}}", "0")]
+def trains(corner):
+    """Pulse trains of the line and the markers for one corner."""
+    figures = MEASURED[corner]
+    width, x_width, back = figures["pulse"], figures["x_pulse"], figures["x_to_m"]
+    names = ("m", "a", "x", "first", "lat0", "lat1", "fin0", "fin1")
+    result = {name: [] for name in names}
+    for case in schedule(corner):
+        for edge, (one, two) in zip(case["edges"], case["codes"]):
+            first, second = line_timing(corner, one), line_timing(corner, two)
+            a0 = edge + first["m_to_a"]
+            x0 = a0 + first["a_to_x"]
+            m1 = x0 + back
+            a1 = m1 + second["m_to_a"]
+            x1 = a1 + second["a_to_x"]
+            result["m"] += [(edge, edge + width), (m1, m1 + width)]
+            result["a"] += [(a0, a0 + width), (a1, a1 + width)]
+            result["x"] += [(x0, x0 + x_width), (x1, x1 + x_width)]
+            result["first"].append((edge, x0 + FIRST_SHARE * back))
+            result["lat0"].append((edge, a0 + width))
+            result["lat1"].append((m1, a1 + width))
+            result["fin0"].append((a0, x0))
+            result["fin1"].append((a1, x1))
+    return result
 
 
-def strobe_sources(all_cases):
-    points = [("0", "0")]
-    for case in all_cases:
-        points += plain_pulse(case["load"], case["load"] + LOAD_PERIODS * case["period"])
-    lines = source("Vload", "lload", points, 4)
-    now = []
-    for time, _, _ in NOW_CODES:
-        now += plain_pulse(time, time + NOW_WIDTH)
-    return lines + source("Vnow", "lnow", now, 4)
+def controls(corner):
+    """load, load_now and the code bus for one corner."""
+    now = [(time, time + NOW_WIDTH) for time, _ in NOW_CODES]
+    code_changes = [(0.0, NOW_CODES[0][1])] + [(time, code) for time, code in NOW_CODES[1:]]
+    load = []
+    for case in schedule(corner):
+        now.append((case["now"], case["now"] + CASE_NOW))
+        code_changes += [(case["now"] - 0.1, case["old"]), (case["load"], case["new"])]
+        load.append((case["load"], case["load_end"]))
+    return now, load, code_changes
 
 
-def pass_sources(all_cases):
-    trains = {name: [("0", "0")] for name in
-              ("m", "a", "x", "first", "lat0", "lat1", "fin0", "fin1")}
-    for time, passes, new in periods(all_cases):
-        t, length = ns(time), ns(passes)
-        first_pass = f"{length}-lfine-lxm"
-        second_pass = first_pass if new is None else \
-            f"min({length}-lfine-lxm,lma0+{new}*lstep)"
-        p0_a = f"{t}+{first_pass}"
-        p1_m = f"{t}+{length}"
-        p1_a = f"{p1_m}+{second_pass}"
-        trains["m"] += pulse(t, f"{t}+lw") + pulse(p1_m, f"{p1_m}+lw")
-        trains["a"] += pulse(p0_a, f"{p0_a}+lw") + pulse(p1_a, f"{p1_a}+lw")
-        trains["x"] += pulse(f"{t}+{length}-lxm", f"{t}+{length}-lxm+lw") + \
-            pulse(f"{p1_a}+lfine", f"{p1_a}+lfine+lw")
-        trains["first"] += pulse(t, f"{t}+{length}-lxm+lfx")
-        trains["lat0"] += pulse(t, f"{p0_a}+lw")
-        trains["lat1"] += pulse(p1_m, f"{p1_a}+lw")
-        trains["fin0"] += pulse(p0_a, f"{t}+{length}-lxm")
-        trains["fin1"] += pulse(p1_a, f"{p1_a}+lfine")
-    return {name: source(f"V{tag}", f"s{name}", trains[name], 4)
-            for name, tag in (("m", "pm"), ("a", "pa"), ("x", "px"),
-                              ("first", "pfirst"), ("lat0", "lat0"),
-                              ("lat1", "lat1"), ("fin0", "fin0"), ("fin1", "fin1"))}
+def corner_sources(corner):
+    lines = []
+    pulses = trains(corner)
+    for name in ("m", "a", "x", "first"):
+        lines += pwl(f"Vp{name}", f"s{name}", pulses[name])
+    for name in ("lat0", "lat1", "fin0", "fin1"):
+        lines += pwl(f"V{name}", f"s{name}", pulses[name])
+    now, load, code_changes = controls(corner)
+    lines += pwl("Vload", "lload", load)
+    lines += pwl("Vnow", "lnow", now)
+    for bit in range(16):
+        lines += levels(f"Vcoarse{bit}", f"lc{bit}",
+                        [(time, coarse_bus(code[0])[bit]) for time, code in code_changes])
+    for bit in range(16):
+        lines += levels(f"Vfine{bit}", f"lf{bit}",
+                        [(time, fine_bus(code[1])[bit]) for time, code in code_changes])
+    return lines
 
 
 # ---------------------------------------------------------------------------
 # Measurements
 # ---------------------------------------------------------------------------
 
-def case_label(case):
-    sign = "dm" if case["difference"] < 0 else "dp"
-    return f"f{case['frequency']}_{sign}{round(abs(case['difference']) * 10)}_c{case['new']}"
-
-
-def case_lines(case):
+def case_lines(corner, case):
     k = case["index"]
-    unit = min(case["old"], case["new"])
-    window = f"from={ns(case['start'])} to={ns(case['end'])}"
-    sample = ns(case["end"] - 0.1)
+    unit = case["old"][0] if case["up"] else case["new"][0]
+    start, end = case["edges"][0], case["end"]
+    window = f"from={start:.4f}n to={end:.4f}n"
+    sample = f"{end:.4f}n"
     sel = f"v(sel{unit})"
-    if case["new"] > case["old"]:
+    if case["up"]:
         sel_start, sel_end = f"{sel}=lo rise=1", f"{sel}=hi rise=last"
+        en_start, en_end, en_far = "v(en0)=hi fall=1", "v(en0)=lo fall=last", "v(en15)=lo fall=last"
     else:
         sel_start, sel_end = f"{sel}=hi fall=1", f"{sel}=lo fall=last"
-    if case["fine"]:
         en_start, en_end, en_far = "v(en0)=lo rise=1", "v(en0)=hi rise=last", "v(en15)=hi rise=last"
-    else:
-        en_start, en_end, en_far = "v(en0)=hi fall=1", "v(en0)=lo fall=last", "v(en15)=lo fall=last"
-    label = case_label(case)
-    once, sel_margin, sel_clear = f"once_{label}", f"sel_margin_ps_{label}", f"sel_clear_ps_{label}"
-    en_margin, en_clear = f"en_margin_ps_{label}", f"en_clear_ps_{label}"
-    forward = f"{unit} * fwd_ns * 1e-9"
+    forward = coarse_step_ns(corner, unit) / 2 * unit
+    name = label(case)
+    once, sel_margin, sel_clear = f"once_{name}", f"sel_margin_ps_{name}", f"sel_clear_ps_{name}"
+    en_margin, en_clear = f"en_margin_ps_{name}", f"en_clear_ps_{name}"
+    measured = [f"ss{k}", f"se{k}", f"sc1_{k}", f"scl_{k}", f"es{k}", f"ee{k}", f"ef{k}", f"ec1_{k}",
+                f"ecl_{k}", f"fc1_{k}", f"fcl_{k}", f"llast{k}", f"lnext{k}", f"flast{k}", f"fnext{k}",
+                f"sw{k}", f"ew{k}"]
     lines = [
-        f"* case {k}: {case['frequency']} MHz, 2L - T = {case['difference']:+.1f} ns, "
-        f"coarse {case['old']} to {case['new']}, fine to {case['fine']}; unit {unit} first to move",
-        f"meas tran ss{k} when {sel_start} {window}",
-        f"meas tran se{k} when {sel_end} {window}",
-        f"meas tran sc1_{k} when {sel}=half cross=1 {window}",
-        f"meas tran scl_{k} when {sel}=half cross=last {window}",
-        f"meas tran es{k} when {en_start} {window}",
-        f"meas tran ee{k} when {en_end} {window}",
-        f"meas tran ef{k} when {en_far} {window}",
-        f"meas tran ec1_{k} when v(en0)=half cross=1 {window}",
-        f"meas tran ecl_{k} when v(en0)=half cross=last {window}",
-        f"meas tran llast{k} when lattice=half fall=last from={ns(case['start'])} to=ss{k}",
-        f"meas tran lnext{k} when lattice=half rise=1 from=llast{k} to={ns(case['end'])}",
-        f"meas tran flast{k} when fineline=half fall=last from={ns(case['start'])} to=es{k}",
-        f"meas tran fnext{k} when fineline=half rise=1 from=flast{k} to={ns(case['end'])}",
-        f"meas tran sw{k} find selword at={sample}",
-        f"meas tran ew{k} find enword at={sample}",
-        f"let {once} = (abs(sc1_{k} - scl_{k}) lt 1e-13) * (abs(ec1_{k} - ecl_{k}) lt 1e-13)"
-        f" * (abs(sw{k} - {word(coarse_bus(case['new']))}) lt 0.5)"
-        f" * (abs(ew{k} - {word(fine_bus(case['fine']))}) lt 0.5)",
-        f"let {sel_margin} = (lnext{k} + {forward} - se{k}) * 1e12",
-        f"let {sel_clear} = (ss{k} - llast{k} + {forward}) * 1e12",
-        f"let {en_margin} = (fnext{k} - max(ee{k}, ef{k})) * 1e12",
-        f"let {en_clear} = (es{k} - flast{k}) * 1e12",
-        f"echo {once} = $&{once}",
-        f"echo {sel_margin} = $&{sel_margin}",
-        f"echo {en_margin} = $&{en_margin}",
-        f"let loads_once = loads_once + {once}",
-        f"let min_sel_margin_ps = min(min_sel_margin_ps, {sel_margin})",
-        f"let min_en_margin_ps = min(min_en_margin_ps, {en_margin})",
+        f"  * case {k}: {1e3 / case['period']:.0f} MHz, 2L - T = {case['difference']:+.1f} ns, "
+        f"{case['old']} to {case['new']}, unit {unit}",
+        "  let " + " = -1\n  let ".join(measured) + " = -1",
+        f"  meas tran ss{k} when {sel_start} {window}",
+        f"  meas tran se{k} when {sel_end} {window}",
+        f"  meas tran sc1_{k} when {sel}=half cross=1 {window}",
+        f"  meas tran scl_{k} when {sel}=half cross=last {window}",
+        f"  meas tran es{k} when {en_start} {window}",
+        f"  meas tran ee{k} when {en_end} {window}",
+        f"  meas tran ef{k} when {en_far} {window}",
+        f"  meas tran ec1_{k} when v(en0)=half cross=1 {window}",
+        f"  meas tran ecl_{k} when v(en0)=half cross=last {window}",
+        f"  meas tran fc1_{k} when v(en15)=half cross=1 {window}",
+        f"  meas tran fcl_{k} when v(en15)=half cross=last {window}",
+        f"  meas tran llast{k} when lattice=half fall=last from={start:.4f}n to=ss{k}",
+        f"  meas tran lnext{k} when lattice=half rise=1 from=llast{k} to={end:.4f}n",
+        f"  meas tran flast{k} when fineline=half fall=last from={start:.4f}n to=es{k}",
+        f"  meas tran fnext{k} when fineline=half rise=1 from=flast{k} to={end:.4f}n",
+        f"  meas tran sw{k} find selword at={sample}",
+        f"  meas tran ew{k} find enword at={sample}",
+        # a measurement that failed keeps the -1 set above, which no case can reach
+        f"  let found{k} = (ss{k} gt 0) * (se{k} gt 0) * (es{k} gt 0) * (ee{k} gt 0) * (ef{k} gt 0)"
+        f" * (llast{k} gt 0) * (lnext{k} gt 0) * (flast{k} gt 0) * (fnext{k} gt 0)"
+        f" * (sc1_{k} gt 0) * (ec1_{k} gt 0) * (fc1_{k} gt 0) * (sw{k} ge 0) * (ew{k} ge 0)",
+        f"  let {once} = found{k} * (abs(sc1_{k} - scl_{k}) lt 1e-13) * (abs(ec1_{k} - ecl_{k}) lt 1e-13)"
+        f" * (abs(fc1_{k} - fcl_{k}) lt 1e-13)"
+        f" * (abs(sw{k} - {word(coarse_bus(case['new'][0]))}) lt 0.5)"
+        f" * (abs(ew{k} - {word(fine_bus(case['new'][1]))}) lt 0.5)",
+        f"  let {sel_margin} = found{k} * (lnext{k} + {forward:.4f}e-9 - se{k}) * 1e12 - (1 - found{k}) * 1e6",
+        f"  let {sel_clear} = found{k} * (ss{k} - llast{k} + {forward:.4f}e-9) * 1e12 - (1 - found{k}) * 1e6",
+        f"  let {en_margin} = found{k} * (fnext{k} - max(ee{k}, ef{k})) * 1e12 - (1 - found{k}) * 1e6",
+        f"  let {en_clear} = found{k} * (es{k} - flast{k}) * 1e12 - (1 - found{k}) * 1e6",
+        f"  echo {once} = $&{once}",
+        f"  echo {sel_margin} = $&{sel_margin}",
+        f"  echo {sel_clear} = $&{sel_clear}",
+        f"  echo {en_margin} = $&{en_margin}",
+        f"  echo {en_clear} = $&{en_clear}",
+        f"  let loads_once = loads_once + {once}",
+        f"  let min_sel_margin_ps = min(min_sel_margin_ps, {sel_margin})",
+        f"  let min_en_margin_ps = min(min_en_margin_ps, {en_margin})",
+        f"  let min_sel_clear_ps = min(min_sel_clear_ps, {sel_clear})",
+        f"  let min_en_clear_ps = min(min_en_clear_ps, {en_clear})",
+        "",
     ]
-    if k == 0:
-        lines += [f"let min_sel_clear_ps = {sel_clear}", f"let min_en_clear_ps = {en_clear}"]
-    else:
-        lines += [f"let min_sel_clear_ps = min(min_sel_clear_ps, {sel_clear})",
-                  f"let min_en_clear_ps = min(min_en_clear_ps, {en_clear})"]
-    return lines + [""]
+    return lines
 
 
 def load_now_lines():
-    (first, coarse1, fine1), (second, coarse2, fine2) = NOW_CODES
-    sample1, sample2 = ns(first + NOW_WIDTH + 0.5), ns(second + NOW_WIDTH + 0.5)
+    (first, code1), (second, code2) = NOW_CODES
+    sample1, sample2 = f"{first + NOW_WIDTH + 0.5:.4f}n", f"{second + NOW_WIDTH + 0.5:.4f}n"
     return [
-        f"* load_now: ({coarse1}, {fine1}) with the line empty, then ({coarse2}, {fine2}), and its delay",
+        f"* load_now: {code1} with the line empty, then {code2}, and its delay",
+        "let now1_sel = -1",
+        "let now1_en = -1",
+        "let now2_sel = -1",
+        "let now2_en = -1",
+        "let now_rise = -1",
+        "let now_sel14 = -1",
+        "let now_en15 = -1",
         f"meas tran now1_sel find selword at={sample1}",
         f"meas tran now1_en find enword at={sample1}",
         f"meas tran now2_sel find selword at={sample2}",
         f"meas tran now2_en find enword at={sample2}",
-        f"let load_now_errors = (abs(now1_sel - {word(coarse_bus(coarse1))}) gt 0.5)"
-        f" + (abs(now1_en - {word(fine_bus(fine1))}) gt 0.5)"
-        f" + (abs(now2_sel - {word(coarse_bus(coarse2))}) gt 0.5)"
-        f" + (abs(now2_en - {word(fine_bus(fine2))}) gt 0.5)",
+        f"let load_now_errors = (abs(now1_sel - {word(coarse_bus(code1[0]))}) gt 0.5)"
+        f" + (abs(now1_en - {word(fine_bus(code1[1]))}) gt 0.5)"
+        f" + (abs(now2_sel - {word(coarse_bus(code2[0]))}) gt 0.5)"
+        f" + (abs(now2_en - {word(fine_bus(code2[1]))}) gt 0.5)",
         "echo load_now_errors = $&load_now_errors",
         "meas tran now_rise when v(load_now)=half rise=2",
-        f"meas tran now_sel14 when v(sel14)=hi rise=1 from={ns(second)}",
-        f"meas tran now_en15 when v(en15)=hi rise=1 from={ns(second)}",
-        "let load_now_to_code_ps = (max(now_sel14, now_en15) - now_rise) * 1e12",
+        f"meas tran now_sel14 when v(sel14)=hi rise=1 from={second:.4f}n",
+        f"meas tran now_en15 when v(en15)=hi rise=1 from={second:.4f}n",
+        "let now_found = (now_rise gt 0) * (now_sel14 gt 0) * (now_en15 gt 0)",
+        "let load_now_to_code_ps = now_found * (max(now_sel14, now_en15) - now_rise) * 1e12"
+        " + (1 - now_found) * 1e6",
         "echo load_now_to_code_ps = $&load_now_to_code_ps",
-        "",
         "",
     ]
 
@@ -274,26 +384,8 @@ code_latch load window, once per load, load_now
 .include ../../analog/code_latch.sp
 .include sg13g2_stdcell.spice
 
-* ---------------------------------------------------------------------------
-* Loop timing at the corner
-* ---------------------------------------------------------------------------
-
-* The corner is told by the supply of the sign-off header. First-pass width
-* at a, m to a at code 0 and the coarse step are the measured
-* figures of the first loop. a to x is the revised fine line's schematic
-* budget at code 0, x to m the measured return at the slow corner, scaled to
-* the others as the pulse width scales.
 .param corner_slow = {{vdd < 1.17}}
 .param corner_fast = {{vdd > 1.23}}
-.param lw    = {{corner_slow ? 301p : (corner_fast ? 155p : 214p)}}
-.param lma0  = {{corner_slow ? 174p : (corner_fast ?  97p : 132p)}}
-.param lstep = {{corner_slow ? 243p : (corner_fast ? 139p : 177p)}}
-.param lfine = {{corner_slow ? 310p : (corner_fast ? 159p : 220p)}}
-.param lxm   = {{corner_slow ? 236p : (corner_fast ? 122p : 168p)}}
-.param lfx   = {{corner_slow ? 110p : (corner_fast ?  56p :  80p)}}
-.param lfwd  = {{lstep / 2}}
-.param ledge = 30p
-
 .option method=trap
 
 * ---------------------------------------------------------------------------
@@ -305,36 +397,33 @@ code_latch load window, once per load, load_now
 Vdd      vdd       0 PWL(0 0 1n {{vdd}})
 Vlogic   vlogic    0 PWL(0 0 1n {{vdd}})
 Vss      vss       0 0
-
-* ---------------------------------------------------------------------------
-* Codes, load and load_now from the logic
-* ---------------------------------------------------------------------------
-
-* Each case raises load 0.2, 0.5 or 0.75 ns after P0 has entered m (0.45 to
-* 1.0 ns after the input edge), with its new code, and holds it for four
-* periods. load_now loads (5, 12) from 3 ns and (15, 31) from 13 ns with the
-* line empty.
+Vcorner  pcorner   0 {{corner_slow ? 1 : (corner_fast ? 3 : 2)}}
+Rcorner  pcorner   0 1k
 """
 
-PULSES = """\
+TIMING = """\
 * ---------------------------------------------------------------------------
-* Pulses of the line
+* Line, load and codes at the corner
 * ---------------------------------------------------------------------------
 
-* A loop with pass L = (T + 2L - T) / 2. P0 enters m at the start of each
-* period and first rises with it. The first pass leaves a at L - (a to x)
-* - (x to m), so that the window after a is the real one whatever L is, and
-* first falls as the recirculation gate fires. In the period that loads, P1
-* reaches a after the new code's m to a time if that is shorter.
-"""
-
-MARKERS = """\
-* ---- markers, not connected to the latch ------------------------------------
-* lat0 and lat1: the first and second pass in the lattice (m rise to a fall),
-* fin0 and fin1: in the fine line (a rise to x rise), through like buffers
+* The pulses at m, a and x follow the model bench's measured line at the
+* corner (m to a, a to x, x to m and the pass at each code). Each case loads
+* the old code with load_now into an empty line, then runs six input periods
+* at T = 2L - (2L - T) of the old code, so that T stays put over the load as
+* the loop's input does. load rises in period 2 as long after P0 entered m
+* as the measured logic path, or as the 1.0 ns that the logic is allowed,
+* and stays high for two periods. P0 of period 3 takes it: its first pass
+* runs at the old code, its second pass and the later periods at the new.
+* first falls a share of the return after x, where steer's recirculation
+* gate clears it. lat0 and lat1 mark the first and second pass in the
+* lattice (m rise to a fall), fin0 and fin1 in the fine line (a rise to x).
 """
 
 LATCH = """\
+Xbm      m        sm      vlogic vss sg13g2_buf_1
+Xba      a        sa      vlogic vss sg13g2_buf_1
+Xbx      x        sx      vlogic vss sg13g2_buf_1
+Xbfirst  first    sfirst  vlogic vss sg13g2_buf_1
 Xblat0   lat0     slat0   vlogic vss sg13g2_buf_1
 Xblat1   lat1     slat1   vlogic vss sg13g2_buf_1
 Xbfin0   fin0     sfin0   vlogic vss sg13g2_buf_1
@@ -343,6 +432,8 @@ Cmk0     lat0     vss 5f
 Cmk1     lat1     vss 5f
 Cmk2     fin0     vss 5f
 Cmk3     fin1     vss 5f
+Xbload   load     lload   vlogic vss sg13g2_buf_1
+Xbnow    load_now lnow    vlogic vss sg13g2_buf_1
 
 * ---------------------------------------------------------------------------
 * Latch and its loads
@@ -372,38 +463,25 @@ Ca       a        vss 5f
 Cx       x        vss 3f
 Cm       m        vss 8f
 Cfirst   first    vss 2f
-
-* ---- corner figures, read back by the measurements ---------------------------
-Vpfwd    pfwd     0 {lfwd*1e9}
-Vpstep   pstep    0 {lstep*1e9}
-Vpma0    pma0     0 {lma0*1e9}
-Rpfwd    pfwd     0 1k
-Rpstep   pstep    0 1k
-Rpma0    pma0     0 1k
 """
 
-SAVED = ("v(vdd) v(pfwd) v(pstep) v(pma0) v(xdut.open_sel0) v(xdut.open_sel) v(xdut.open_en) "
-         "v(xdut.arm) v(xdut.done) v(xdut.due) v(xdut.take) v(xdut.lq) v(xdut.passed) "
-         "v(xdut.exit) v(xdut.take_b) v(xdut.open_sel0_b) v(xdut.open_sel_b) v(xdut.open_en_b) "
-         "v(xdut.take_b) v(m) v(a) v(x) v(first) v(load) v(load_now) v(lat0) v(lat1) v(fin0) v(fin1)")
+SAVED = ("v(vdd) v(pcorner) v(m) v(a) v(x) v(first) v(load) v(load_now) v(lat0) v(lat1) v(fin0) v(fin1)")
 
 CONTROL_START = """\
 run
+rusage time
 meas tran vdd_level find v(vdd) at=2n
+meas tran corner_code find v(pcorner) at=2n
 let half = vdd_level / 2
 let lo = 0.1 * vdd_level
 let hi = 0.9 * vdd_level
 let lattice = v(lat0) + v(lat1)
 let fineline = v(fin0) + v(fin1)
+let loads_once = 0
 let min_sel_margin_ps = 1e6
 let min_en_margin_ps = 1e6
-let loads_once = 0
-"""
-
-CONTROL_CORNER = """\
-meas tran fwd_ns find v(pfwd) at=2n
-meas tran step_ns find v(pstep) at=2n
-meas tran ma0_ns find v(pma0) at=2n
+let min_sel_clear_ps = 1e6
+let min_en_clear_ps = 1e6
 """
 
 
@@ -411,59 +489,53 @@ meas tran ma0_ns find v(pma0) at=2n
 # Deck
 # ---------------------------------------------------------------------------
 
-def buffer(instance, output, node):
-    return f"{instance:<6} {output:<9} {node:<5} vlogic vss sg13g2_buf_1"
-
-
 def deck():
-    all_cases = cases()
-    lines = HEADER.splitlines() + [""]
-    lines += code_sources(all_cases)
-    lines += strobe_sources(all_cases)
-    lines.append("")
-    lines += [buffer(f"Xbc{bit}", f"coarse{bit}", f"lc{bit}") for bit in range(16)]
-    lines += [buffer(f"Xbf{bit}", f"fine{bit}", f"lf{bit}") for bit in range(16)]
-    lines += ["Xbload  load      lload  vlogic vss sg13g2_buf_1",
-              "Xbnow   load_now  lnow   vlogic vss sg13g2_buf_1", ""]
-
-    trains = pass_sources(all_cases)
-    lines += PULSES.splitlines() + [""]
-    for name in ("m", "a", "x", "first"):
-        lines += trains[name]
-    lines += ["",
-              "Xbm      m        sm      vlogic vss sg13g2_buf_1",
-              "Xba      a        sa      vlogic vss sg13g2_buf_1",
-              "Xbx      x        sx      vlogic vss sg13g2_buf_1",
-              "Xbfirst  first    sfirst  vlogic vss sg13g2_buf_1", ""]
-    lines += MARKERS.splitlines() + [""]
-    for name in ("lat0", "lat1", "fin0", "fin1"):
-        lines += trains[name]
-    lines.append("")
+    lines = HEADER.splitlines() + [""] + TIMING.splitlines() + [""]
+    for number, corner in enumerate(("slow", "fast", "typical")):
+        lines.append(".if (corner_slow)" if corner == "slow" else
+                     ".elseif (corner_fast)" if corner == "fast" else ".else")
+        lines += corner_sources(corner)
+    lines += [".endif", ""]
+    lines += [f"Xbc{bit:<6} coarse{bit:<3} lc{bit:<5} vlogic vss sg13g2_buf_1" for bit in range(16)]
+    lines += [f"Xbf{bit:<6} fine{bit:<5} lf{bit:<5} vlogic vss sg13g2_buf_1" for bit in range(16)]
     lines += LATCH.splitlines()
-    lines += [f"{f'Csel{bit}':<7} {f'sel{bit}':<7} vss 6.5f" for bit in range(1, 16)]
+    lines += [f"{f'Csel{bit}':<8} {f'sel{bit}':<8} vss 6.5f" for bit in range(1, 16)]
     lines.append("* each en drives the fine line's slice inputs, taken as 4 fF of gate")
-    lines += [f"{f'Cen{bit}':<7} {f'en{bit}':<6} vss 4f" for bit in range(16)]
+    lines += [f"{f'Cen{bit}':<8} {f'en{bit}':<8} vss 4f" for bit in range(16)]
     lines += LINE_LOADS.splitlines() + [""]
 
-    lines += [f".tran 50p {ns(all_cases[-1]['end'] + TAIL)}", "", ".control", "set num_threads=1"]
+    stop = max(schedule(corner)[-1]["end"] for corner in MEASURED) + TAIL
+    lines += [f".tran 50p {stop:.4f}n", "", ".control", "set num_threads=1"]
     lines.append("save " + SAVED + " " + " ".join(f"v(sel{bit})" for bit in range(16)) + " "
                  + " ".join(f"v(en{bit})" for bit in range(16)))
     lines += CONTROL_START.splitlines()
     for bus, name in (("sel", "selword"), ("en", "enword")):
         lines.append(f"let {name} = " + " + ".join(
             f"(v({bus}{bit}) gt half)*{1 << bit}" for bit in range(16)))
-    lines += CONTROL_CORNER.splitlines() + [""]
+    lines.append("")
     lines += load_now_lines()
-    for case in all_cases:
-        lines += case_lines(case)
-
-    lines += [f"let cases = {len(all_cases)}", "echo cases = $&cases"]
+    for corner in ("slow", "typical", "fast"):
+        lines.append(f"if corner_code eq {CORNER_CODES[corner]}")
+        lines.append(f"  let cases = {len(cases(corner))}")
+        for case in schedule(corner):
+            lines += case_lines(corner, case)
+        lines.append("end")
+    lines += ["echo cases = $&cases"]
     lines += [f"echo {name} = $&{name}" for name in
-              ("loads_once", "min_sel_margin_ps", "min_en_margin_ps",
-               "min_sel_clear_ps", "min_en_clear_ps")]
+              ("loads_once", "min_sel_margin_ps", "min_en_margin_ps", "min_sel_clear_ps", "min_en_clear_ps")]
     lines += [".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def summary():
+    """Cases of each corner, one a line."""
+    rows = []
+    for corner in MEASURED:
+        for case in schedule(corner):
+            rows.append(f"{corner:8s} {label(case):16s} {1e3 / case['period']:4.0f} MHz "
+                        f"{case['old']} -> {case['new']}  load {case['delay']:.3f} ns after P0")
+    return "\n".join(rows) + "\n"
+
+
 if __name__ == "__main__":
-    sys.stdout.write(deck())
+    sys.stdout.write(summary() if sys.argv[1:] == ["--cases"] else deck())
