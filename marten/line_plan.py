@@ -38,6 +38,11 @@ FLIGHT_CODES = (0, 1, 2)
 # ends and the middle are met in both directions
 FLIGHT_OFFSETS = (-0.6e-9, 0.6e-9, -0.3e-9, 0.3e-9, 0.0, -0.6e-9, 0.6e-9, 0.0)
 LOAD_DELAYS = (0.1e-9, 0.5e-9, 0.9e-9)     # load after the input edge, up to the logic's 1.0 ns
+# P0 reaches m 0.30 / 0.39 / 0.53 ns after the input edge (fast / typical /
+# slow, flight case of the sign-off run), and the code latch closes its load
+# input as first rises just after. A load that rises inside this window may
+# be taken by that P0 or by the next one.
+TAKE_WINDOW = (0.25e-9, 0.7e-9)
 
 # P1 of a cycle must have left m before P0 of the next one enters, so a
 # period is never shorter than the longer pass of a load plus this.
@@ -232,10 +237,13 @@ def flight_events(codes=FLIGHT_CODES, offsets=FLIGHT_OFFSETS):
 def flight_timing(passes, start=START, core=CORE):
     """Bursts of input cycles at each short code with loads in flight.
 
-    passes maps codes to their measured pass in seconds. The period of
-    each cycle is 2L - offset for the code expected in the line, held
-    above the merge clearance. Each request is a load pulse of its own,
-    high for the first half of a logic cycle.
+    passes maps codes to their measured pass in seconds. The period of a
+    cycle is the sum of its two passes less the offset, so that the second
+    pass comes back the offset after the next input edge, whichever codes
+    the two passes run at. A P0 entering m after load has risen takes the
+    load, so its first pass runs at the old code and its second at the new.
+    Each request is a load pulse of its own, high for the first half of a
+    logic cycle.
     """
     edges, codes, loads = [], [], []
     load_points, now = [(0.0, 0)], [(0.0, 0)]
@@ -251,24 +259,28 @@ def flight_timing(passes, start=START, core=CORE):
         first = len(edges)
         burst_start = when
 
-        # one cycle at the loaded code, then the loads
-        edges.append(when)
-        when += period(passes[line], mine[0][1])
-        for index, (_, offset, up) in enumerate(mine):
+        # one cycle at the loaded code, then the loads; each cycle is
+        # (first pass, second pass, offset) and gets its period at the end
+        cycles = [[passes[line], passes[line], mine[0][1]]]
+        for _, offset, up in mine:
             old, new = line, (high if up else low)
             delay = LOAD_DELAYS[len(loads) % len(LOAD_DELAYS)]
-            loads.append(Load(coarse, offset, delay, old, new, len(edges)))
-            codes.append((when + delay, *new))
-            load_points.append((when + delay, 1))
-            longer = max(passes[old], passes[new])
-            for step in range(LOAD_CYCLES + LOAD_GAP):
-                if step == LOAD_CYCLES:
-                    load_points.append((when + delay, 0))
-                edges.append(when)
-                # the new code is expected from the cycle after load rises,
-                # but either code may be in the line until it has loaded
-                when += period(passes[old if step == 0 else new], offset, longer)
+            cycle = first + len(cycles)
+            loads.append(Load(coarse, offset, delay, old, new, cycle))
+            cycles[-1][2] = offset
+            cycles += load_cycles(passes[old], passes[new], offset, delay)
             line = new
+        for number, (one, two, offset) in enumerate(cycles):
+            edges.append(when)
+            cycle = first + number
+            for load in loads:
+                if 0 <= cycle - load.cycle < LOAD_CYCLES:
+                    if cycle == load.cycle:
+                        codes.append((when + load.delay, *load.new))
+                        load_points.append((when + load.delay, 1))
+                elif cycle - load.cycle == LOAD_CYCLES:
+                    load_points.append((when + load.delay, 0))
+            when += period(one, two, offset)
         when += 2 * passes[line] + GAP + CODE_LEAD
         windows.append((burst_start, when - CODE_LEAD, first, len(edges)))
 
@@ -282,8 +294,25 @@ def flight_timing(passes, start=START, core=CORE):
     return Timing(edges, [0.4e-9] * len(edges), codes, controls, windows, when), loads
 
 
-def period(pass_s, offset, longest=0.0):
-    return max(2 * pass_s - offset, max(pass_s, longest) + MERGE_CLEARANCE, PERIOD_MIN)
+def load_cycles(old, new, offset, delay):
+    """(first pass, second pass, offset) of the cycles from the one in which load rises.
+
+    A load that rises before the cycle's P0 reaches m is taken by that P0,
+    one that rises well after it by the next. Inside TAKE_WINDOW either may
+    take it, so those two cycles get the longer of their two periods: the
+    second pass then never comes back later than the offset.
+    """
+    steady = [[new, new, offset]] * (LOAD_CYCLES + LOAD_GAP - 2)
+    if delay < TAKE_WINDOW[0]:
+        return [[old, new, offset], [new, new, offset]] + steady
+    if delay > TAKE_WINDOW[1]:
+        return [[old, old, offset], [old, new, offset]] + steady
+    return [[old, max(old, new), offset], [old, new, offset] if old > new else [new, new, offset]] + steady
+
+
+def period(first, second, offset):
+    """Input period for two passes and 2L - T, held above the merge clearance and PERIOD_MIN."""
+    return max(first + second - offset, max(first, second) + MERGE_CLEARANCE, PERIOD_MIN)
 
 
 # ---------------------------------------------------------------------------

@@ -49,15 +49,24 @@ def test_flight_periods_and_load_pulses():
     assert len(rises) == len(loads) == 8
     first = loads[0]
     assert timing.edges[first.cycle] + first.delay == pytest.approx(rises[0])
-    # 2L - T at the cycle of the first load, where the period allows it
-    reached = 2 * passes[first.old] - gaps[first.cycle]
-    assert reached == pytest.approx(min(first.offset, 2 * passes[first.old] - plan.PERIOD_MIN))
     assert min(gaps) >= plan.PERIOD_MIN - 1e-15
+    # the second pass comes back 2L - T after the next edge, whichever P0 takes the load
     long = {code: 1.3e-9 + 0.18e-9 * (code[0] + code[1] / 32) for code in plan.pass_codes(REV2)}
     timing, loads = plan.flight_timing(long, core=REV2)
-    load = loads[0]
-    assert 2 * long[load.old] - (timing.edges[load.cycle + 1] - timing.edges[load.cycle]) \
-        == pytest.approx(load.offset)
+    gaps = [b - a for a, b in zip(timing.edges, timing.edges[1:])]
+    early, late, either = [next(load for load in loads if check(load.delay)) for check in (
+        lambda d: d < plan.TAKE_WINDOW[0], lambda d: d > plan.TAKE_WINDOW[1],
+        lambda d: plan.TAKE_WINDOW[0] <= d <= plan.TAKE_WINDOW[1])]
+    old, new, n = long[early.old], long[early.new], early.cycle
+    assert old + new - gaps[n] == pytest.approx(early.offset)
+    assert 2 * old - gaps[n - 1] == pytest.approx(early.offset)
+    assert 2 * new - gaps[n + 1] == pytest.approx(early.offset)
+    old, new, n = long[late.old], long[late.new], late.cycle
+    assert 2 * old - gaps[n] == pytest.approx(late.offset)
+    assert old + new - gaps[n + 1] == pytest.approx(late.offset)
+    old, new, n = long[either.old], long[either.new], either.cycle
+    for cycle, candidates in ((n, (2 * old, old + new)), (n + 1, (old + new, 2 * new))):
+        assert max(candidates) - gaps[cycle] == pytest.approx(either.offset)
 
 
 def test_tdc_samples_cover_two_passes():
