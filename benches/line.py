@@ -145,8 +145,8 @@ def flight_case(setup, bias, table_ns):
                   for cycle in range(load.cycle - 1, load.cycle + plan.LOAD_CYCLES + plan.LOAD_GAP)]
         verdict = judge.judge_load(around, table[load.old], table[load.new], high_cycles=plan.LOAD_CYCLES)
         bad += not verdict.good
-        first, second, _ = plan.load_cycles(table[load.old], table[load.new], load.offset, load.delay)[0]
-        offset = first + second - (timing.edges[load.cycle + 1] - timing.edges[load.cycle])
+        stress = plan.stress_cycle(load)
+        offset = 2 * table[load.old] - (timing.edges[stress + 1] - timing.edges[stress])
         rows.append((load, offset, verdict))
     return bad, lost, rows, seconds
 

@@ -237,13 +237,11 @@ def flight_events(codes=FLIGHT_CODES, offsets=FLIGHT_OFFSETS):
 def flight_timing(passes, start=START, core=CORE):
     """Bursts of input cycles at each short code with loads in flight.
 
-    passes maps codes to their measured pass in seconds. The period of a
-    cycle is the sum of its two passes less the offset, so that the second
-    pass comes back the offset after the next input edge, whichever codes
-    the two passes run at. A P0 entering m after load has risen takes the
-    load, so its first pass runs at the old code and its second at the new.
-    Each request is a load pulse of its own, high for the first half of a
-    logic cycle.
+    passes maps codes to their measured pass in seconds. A cycle's period
+    is its two passes less the offset, held above the merge clearance and
+    PERIOD_MIN. A P0 entering m after load has risen takes the load, so its
+    first pass runs at the old code and its second at the new. Each request
+    is a load pulse of its own, high for the first half of a logic cycle.
     """
     edges, codes, loads = [], [], []
     load_points, now = [(0.0, 0)], [(0.0, 0)]
@@ -295,19 +293,28 @@ def flight_timing(passes, start=START, core=CORE):
 
 
 def load_cycles(old, new, offset, delay):
-    """(first pass, second pass, offset) of the cycles from the one in which load rises.
+    """(first pass, second pass, offset) that set the periods from the cycle in which load rises.
 
-    A load that rises before the cycle's P0 reaches m is taken by that P0,
-    one that rises well after it by the next. Inside TAKE_WINDOW either may
-    take it, so those two cycles get the longer of their two periods: the
-    second pass then never comes back later than the offset.
+    The cycle before the one whose P0 takes the load runs at the old code
+    and 2L - T of offset, which sets the window in which the code latch
+    must find that P0's first pass. The loop's input period does not move
+    as a code loads, so it is held over the cycle that takes the load and
+    follows the new code from the next one. A load that rises before its
+    cycle's P0 reaches m is taken by that P0, one that rises well after by
+    the next. Inside TAKE_WINDOW either may take it, and the second cycle
+    gets the longer of its two periods.
     """
     steady = [[new, new, offset]] * (LOAD_CYCLES + LOAD_GAP - 2)
     if delay < TAKE_WINDOW[0]:
-        return [[old, new, offset], [new, new, offset]] + steady
+        return [[old, old, offset], [new, new, offset]] + steady
     if delay > TAKE_WINDOW[1]:
-        return [[old, old, offset], [old, new, offset]] + steady
-    return [[old, max(old, new), offset], [old, new, offset] if old > new else [new, new, offset]] + steady
+        return [[old, old, offset], [old, old, offset]] + steady
+    return [[old, old, offset], [max(old, new), max(old, new), offset]] + steady
+
+
+def stress_cycle(load):
+    """The cycle before the one whose P0 takes the load, or may take it."""
+    return load.cycle - 1 if load.delay < TAKE_WINDOW[0] else load.cycle
 
 
 def period(first, second, offset):

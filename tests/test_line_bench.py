@@ -50,7 +50,7 @@ def test_flight_periods_and_load_pulses():
     first = loads[0]
     assert timing.edges[first.cycle] + first.delay == pytest.approx(rises[0])
     assert min(gaps) >= plan.PERIOD_MIN - 1e-15
-    # the second pass comes back 2L - T after the next edge, whichever P0 takes the load
+    # 2L - T of the offset before the P0 that takes the load, the period held over that P0's cycle
     long = {code: 1.3e-9 + 0.18e-9 * (code[0] + code[1] / 32) for code in plan.pass_codes(REV2)}
     timing, loads = plan.flight_timing(long, core=REV2)
     gaps = [b - a for a, b in zip(timing.edges, timing.edges[1:])]
@@ -58,15 +58,17 @@ def test_flight_periods_and_load_pulses():
         lambda d: d < plan.TAKE_WINDOW[0], lambda d: d > plan.TAKE_WINDOW[1],
         lambda d: plan.TAKE_WINDOW[0] <= d <= plan.TAKE_WINDOW[1])]
     old, new, n = long[early.old], long[early.new], early.cycle
-    assert old + new - gaps[n] == pytest.approx(early.offset)
+    assert plan.stress_cycle(early) == n - 1
     assert 2 * old - gaps[n - 1] == pytest.approx(early.offset)
+    assert 2 * old - gaps[n] == pytest.approx(early.offset)
     assert 2 * new - gaps[n + 1] == pytest.approx(early.offset)
     old, new, n = long[late.old], long[late.new], late.cycle
-    assert 2 * old - gaps[n] == pytest.approx(late.offset)
-    assert old + new - gaps[n + 1] == pytest.approx(late.offset)
+    assert plan.stress_cycle(late) == n
+    assert gaps[n] == pytest.approx(gaps[n + 1]) and 2 * old - gaps[n] == pytest.approx(late.offset)
+    assert 2 * new - gaps[n + 2] == pytest.approx(late.offset)
     old, new, n = long[either.old], long[either.new], either.cycle
-    for cycle, candidates in ((n, (2 * old, old + new)), (n + 1, (old + new, 2 * new))):
-        assert max(candidates) - gaps[cycle] == pytest.approx(either.offset)
+    assert 2 * old - gaps[n] == pytest.approx(either.offset)
+    assert 2 * max(old, new) - gaps[n + 1] == pytest.approx(either.offset)
 
 
 def test_tdc_samples_cover_two_passes():
