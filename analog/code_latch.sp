@@ -13,7 +13,8 @@ xn    y    a      vss  vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p p
 .ends code_latch_inv
 
 .subckt code_latch_ina a y vdd vss
-* the only load that code_latch puts on a; fanout of three into a_p's driver
+* the only load that code_latch puts on a; into a_p's driver and unit 0's
+* enable
 xp    y    a      vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xn    y    a      vss  vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 .ends code_latch_ina
@@ -25,7 +26,8 @@ xn    y    a      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p p
 .ends code_latch_inv2
 
 .subckt code_latch_inv4 a y vdd vss
-* nmos enable into twelve or sixteen bits and their wire, about 30 fF
+* a_p and a_b, about 15 um of gate each; open_en into sixteen bits' nmos
+* enables and their wire, about 30 fF
 xp    y    a      vdd  vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
 xn    y    a      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 .ends code_latch_inv4
@@ -38,16 +40,8 @@ xna   y    a      n1   vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p p
 xnb   n1   b      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 .ends code_latch_nand2
 
-.subckt code_latch_nand2x a b y vdd vss
-* on the loading edge from x, twice the table width
-xpa   y    a      vdd  vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-xpb   y    b      vdd  vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-xnb   n1   b      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-.ends code_latch_nand2x
-
 .subckt code_latch_nand3 a b c y vdd vss
-* state gate, off the loading edges
+* state gate; a sits next to the output
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xpc   y    c      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
@@ -56,18 +50,8 @@ xnb   n1   b      n2   vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p p
 xnc   n2   c      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
 .ends code_latch_nand3
 
-.subckt code_latch_nand3x a b c y vdd vss
-* en enable into sixteen bits and their wire, about 30 fF; a is the fast input
-xpa   y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xpb   y    b      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xpc   y    c      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xna   y    a      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xnb   n1   b      n2   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xnc   n2   c      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-.ends code_latch_nand3x
-
 .subckt code_latch_nand4 a b c d y vdd vss
-* arming gate, off the loading edges
+* take gate; a sits next to the output
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xpc   y    c      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
@@ -77,25 +61,6 @@ xnb   n1   b      n2   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p p
 xnc   n2   c      n3   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 xnd   n3   d      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 .ends code_latch_nand4
-
-.subckt code_latch_nor2 a b y vdd vss
-* stacked pmos at four times the nmos, into up to 12 um of gate
-xpa   y    a      p1   vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
-xpb   p1   b      vdd  vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
-xna   y    a      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-xnb   y    b      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-.ends code_latch_nor2
-
-.subckt code_latch_aoi21 a b c y vdd vss
-* y = not (a and b or c); a sits next to the output. Drives four nor2
-* inputs and the unit 0 enable, about 20 fF
-xpa   y    a      p1   vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xpb   y    b      p1   vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xpc   p1   c      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xna   y    a      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xnb   n1   b      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xnc   y    c      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-.ends code_latch_aoi21
 
 .subckt code_latch_aoi21s a b c y vdd vss
 * as code_latch_aoi21, into the pmos enables of unit 0's three bits
@@ -107,26 +72,62 @@ xnb   n1   b      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p p
 xnc   y    c      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 .ends code_latch_aoi21s
 
-.subckt code_latch_aoi21x a b c y vdd vss
-* as code_latch_aoi21, into the pmos enables of twelve bits and their wire,
-* about 35 fF
-xpa   y    a      p1   vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
-xpb   y    b      p1   vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
-xpc   p1   c      vdd  vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+.subckt code_latch_nand2s a b y vdd vss
+* unit 0's nmos enable, three bits and a short wire, about 8 fF
+xpa   y    a      vdd  vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xpb   y    b      vdd  vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+.ends code_latch_nand2s
+
+.subckt code_latch_nand2x a b y vdd vss
+* take, into both sel groups' pmos enables and the en and sel decodes,
+* about 17 um of gate
+xpa   y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xpb   y    b      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+.ends code_latch_nand2x
+
+.subckt code_latch_nand2xx a b y vdd vss
+* enable of units 4 to 14, eleven bits and their wire, about 35 fF
+xpa   y    a      vdd  vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+xpb   y    b      vdd  vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
 xna   y    a      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xnb   n1   b      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xnc   y    c      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
-.ends code_latch_aoi21x
+.ends code_latch_nand2xx
 
-.subckt code_latch_oai21 a b c y vdd vss
-* y = not ((a or b) and c); a sits next to the output in the pmos stack
-xpa   y    a      p1   vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
-xpb   p1   b      vdd  vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
-xpc   y    c      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-xna   y    a      n1   vss  sg13_lv_nmos w=0.63u l=0.13u ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
-xnb   y    b      n1   vss  sg13_lv_nmos w=0.63u l=0.13u ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
-xnc   n1   c      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-.ends code_latch_oai21
+.subckt code_latch_oai211 a b c d y vdd vss
+* y = not ((a or b) and c or d): pmos enable of the sixteen fine bits and
+* open_en's driver, about 50 fF, with x on a (4.2 um of gate, as the
+* earlier gate on x). Only the fall (a with c) is timed.
+xpa   y    a      p1   vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xpb   p1   b      p2   vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xpc   y    c      p2   vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xpd   p2   d      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xna   y    a      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xnb   y    b      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xnc   n1   c      vss  vss  sg13_lv_nmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+xnd   y    d      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+.ends code_latch_oai211
+
+.subckt code_latch_bit d e q vdd vss
+* Register bit on a single enable, for units 4 to 14 and load, whose windows
+* are a coarse step or more longer than unit 0's. d goes into q and its
+* complement into qb through two nmos gates while e is high; the side that
+* falls is pulled down and the pair finishes the other, one enable line and
+* eight devices against the clocked bit's two lines and ten.
+xpd   db   d      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xnd   db   d      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+* write gates: into q against its 0.84 um pmos, into qb against a minimum one
+xwq   q    e      d    vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+xwb   qb   e      db   vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+* q drives one lattice select input and its wire, about 10 fF
+xpq   q    qb     vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xnq   q    qb     vss  vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xpb   qb   q      vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+xnb   qb   q      vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
+.ends code_latch_bit
 
 * ---------------------------------------------------------------------------
 * Code latch
@@ -145,91 +146,74 @@ xnc   n1   c      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p p
 + vdd vss
 
 * The lattice is free from the moment the first pass has left a until P1
-* enters m, whatever the period, and the fine line from the first pass at x
-* until P1 reaches a. sel is written on the falling edge of the first pass
-* at a, en on its rising edge at x. A second pass still in the line when P0
-* enters (2L above T) is tracked by due and never taken for a first pass.
+* enters m, and the fine line from the first pass at x until P1 reaches a.
+* sel is written as the first pass leaves a, en as it reaches x, and both
+* close as P1 reaches a. A pulse at a is a first pass when first is high and
+* no P1 is due in the lattice. When 2L is well above T the last P1 is still
+* at a as the next P0 enters m; due clears three stages after it has left,
+* well inside the gap of L - (2L - T) before that P0 reaches a.
 
 * ---- inputs -----------------------------------------------------------------
-* a is the lattice's output and carries the fine line, the replicas and a TDC
-* tap. Taken straight onto take_b, open_sel0 and a_b (12.8 um of gate) it
-* slowed a so much that the fine line's latch on a fired 55 ps late against h
-* (half the fine codes spanned 21 ps, the carry 89 ps) and the pass at code 0
-* grew by 66 ps (fine_line_tb, typical). a now sees one 1.8 um inverter; the
-* positive copy a_p and a_b follow it, and a's own edge comes earlier by
-* about as much as the two stages add.
+* a is the lattice's output and carries the fine line, the replicas and a
+* TDC tap, so it sees one 1.8 um inverter and a_p is taken behind it
+xai      a          a_b0       vdd vss code_latch_ina
+xap      a_b0       a_p        vdd vss code_latch_inv4
+xab      a_p        a_b        vdd vss code_latch_inv4
 xfirsti  first      first_b    vdd vss code_latch_inv
 xnowi    load_now   now_b      vdd vss code_latch_inv
-xai      a          a_b0       vdd vss code_latch_ina
-* a_p drives take_b's AOI21, open_sel0's OAI21 and a_b's driver, about 14 um
-* of gate; a_b drives the pmos enables of units 0 and 1 and a_d, about 11 um.
-* Both take the 3.36/1.68 inverter, so that each of the two stages added on
-* a's path stays near a fanout of three.
-xap      a_b0       a_p        vdd vss code_latch_inv4
-xabn     a_p        a_b        vdd vss code_latch_inv4
-xad      a_b        a_d        vdd vss code_latch_inv
-xabb     a_d        a_bb       vdd vss code_latch_inv2
 
-* ---- load taken as P0 enters m ----------------------------------------------
-xlq      load first_b first lq  vdd vss code_bit
+* ---- load, taken as P0 enters m -----------------------------------------------
+xlq      load first_b lq                vdd vss code_latch_bit
+xarms    lq done_b armed_b              vdd vss code_latch_nand2
+xarm     armed_b armed                  vdd vss code_latch_inv
 
-* ---- first pass past a, every cycle -----------------------------------------
-xpas     a_d first due_b pass_set_b   vdd vss code_latch_nand3
-xpa      pass_set_b passed_b passed   vdd vss code_latch_nand2
-xpab     passed due_b passed_b        vdd vss code_latch_nand2
+* ---- first pass at a --------------------------------------------------------
+xpas     a_p first due_b pass_set_b     vdd vss code_latch_nand3
+xpa      pass_set_b passed_b passed     vdd vss code_latch_nand2
+xpab     passed due_b passed_b          vdd vss code_latch_nand2
 
-* ---- P1 in the lattice ------------------------------------------------------
+* ---- P1 due in the lattice ----------------------------------------------------
 * set as first falls (P1 enters m), cleared once P1 has left a
-xdues    first_b passed due_set_b     vdd vss code_latch_nand2
-xdue     due_set_b due_b due          vdd vss code_latch_nand2
-xdueb    due due_clear_b due_b        vdd vss code_latch_nand2
-xduec    exit a_bb due_clear_b        vdd vss code_latch_nand2
+xdues    first_b passed due_set_b       vdd vss code_latch_nand2
+xdue     due_set_b due_b due            vdd vss code_latch_nand2
+xdueb    due due_clear_b due_b          vdd vss code_latch_nand2
+xduec    exit a_b due_clear_b           vdd vss code_latch_nand2
 
 * ---- P1 at a ----------------------------------------------------------------
-xexs     a_d due exit_set_b           vdd vss code_latch_nand2
-xex      exit_set_b exit_b exit       vdd vss code_latch_nand2
-xexb     exit due exit_b              vdd vss code_latch_nand2
+xexs     a_p due exit_set_b             vdd vss code_latch_nand2
+xex      exit_set_b exit_b exit         vdd vss code_latch_nand2
+xexb     exit due exit_b                vdd vss code_latch_nand2
 
-* ---- armed: load seen as P0 entered, no P1 left in the lattice --------------
-xarms    first lq due_b done_b arm_set_b  vdd vss code_latch_nand4
-xarm     arm_set_b arm_b arm          vdd vss code_latch_nand2
-xarmb    arm done_b arm_b             vdd vss code_latch_nand2
+* ---- take: a first pass at a with a load pending -----------------------------
+xtks     a_p first due_b armed take_set_b  vdd vss code_latch_nand4
+xtk      take_set_b take_b take         vdd vss code_latch_nand2x
+xtkb     take done_b take_b             vdd vss code_latch_nand2
 
-* ---- armed first pass at a --------------------------------------------------
-* take_b falls three stages after a rises, well before the first pass has left
-xtakeb   a_p arm take take_b            vdd vss code_latch_aoi21
-xtake    take_b arm_b take            vdd vss code_latch_nor2
-* copies for the enables of units 0 to 3 and for the x gate, each of which
-* must be ready before the first pass leaves a or reaches x
-xtake0   take_b arm_b take0           vdd vss code_latch_nor2
-xtake1   take_b arm_b take1           vdd vss code_latch_nor2
-xtakex   take_b arm_b take_x          vdd vss code_latch_nor2
-
-* ---- armed first pass past x ------------------------------------------------
-xtxs     x take_x takex_set_b         vdd vss code_latch_nand2x
-xtx      takex_set_b takex_b takex    vdd vss code_latch_nand2
-xtxb     takex arm takex_b            vdd vss code_latch_nand2
-
-* ---- loaded: P1 reached a after an armed first pass -------------------------
+* ---- done: P1 at a after a take -----------------------------------------------
 * cleared only once load has been seen low as a P0 entered
-xdones   exit take done_set_b         vdd vss code_latch_nand2
-xdone    done_set_b done_b done       vdd vss code_latch_nand2
-xdoneb   done lq done_b               vdd vss code_latch_nand2
+xdns     exit take done_set_b           vdd vss code_latch_nand2
+xdn      done_set_b done_b done         vdd vss code_latch_nand2
+xdnb     done lq done_b                 vdd vss code_latch_nand2
 
 * ---- enables ----------------------------------------------------------------
-* Unit 0's nmos enable follows a in three stages, its pmos enable in four.
-* Each further unit empties one return step earlier and fills one forward
-* step later, so units 1 to 3 share a lighter pair and units 4 to 15 a
-* slower one. en opens as the armed first pass reaches x. Every enable stays
-* open until the load is done, while the codes cannot move.
-xen0n    a_p take_b now_b open_sel0     vdd vss code_latch_oai21
-xen0p    a_b take0 load_now open_sel0_b vdd vss code_latch_aoi21s
-xen1p    a_b take1 load_now open_sel1_b vdd vss code_latch_aoi21s
-xen1n    open_sel1_b open_sel1        vdd vss code_latch_inv2
-xenrp    a_bb take load_now open_sel_b  vdd vss code_latch_aoi21x
-xenrn    open_sel_b open_sel          vdd vss code_latch_inv4
-xenen    takex_set_b takex_b now_b open_en  vdd vss code_latch_nand3x
-xenep    open_en open_en_b            vdd vss code_latch_inv4
+* Unit 0's nmos enable follows a in three stages from a_b0, through nands
+* (an OAI from a_p took 170 ps more at the slow corner), its pmos enable in
+* four. Each further unit empties one return step earlier and fills one forward
+* step later, so units 1 to 3 share a lighter pair and units 4 to 14 a
+* single enable a stage later. en opens as the armed first pass reaches x
+* and stays open as first falls. Units 4 to 14 and en hold shut from P1's
+* arrival at a (exit) while take is being cleared.
+xen0d    a_b0 take open0_b              vdd vss code_latch_nand2
+xen0n    open0_b now_b open_sel0        vdd vss code_latch_nand2s
+xen0p    open_sel0 open_sel0_b          vdd vss code_latch_inv2
+xen1p    a_b take load_now open_sel1_b  vdd vss code_latch_aoi21s
+xen1n    open_sel1_b open_sel1          vdd vss code_latch_inv2
+xens0    a_b take exit_b open_sel_b     vdd vss code_latch_nand3
+xens     open_sel_b now_b open_sel      vdd vss code_latch_nand2xx
+xtxs     take exit_b take_x_b           vdd vss code_latch_nand2
+xtx      take_x_b take_x                vdd vss code_latch_inv
+xenep    x first_b take_x load_now open_en_b  vdd vss code_latch_oai211
+xenen    open_en_b open_en              vdd vss code_latch_inv4
 
 * ---------------------------------------------------------------------------
 * Register
@@ -242,18 +226,19 @@ xsel0c   coarse0  open_sel0 open_sel0_b sel0  vdd vss code_bit
 xsel1    coarse1  open_sel1 open_sel1_b sel1  vdd vss code_bit
 xsel2    coarse2  open_sel1 open_sel1_b sel2  vdd vss code_bit
 xsel3    coarse3  open_sel1 open_sel1_b sel3  vdd vss code_bit
-xsel4    coarse4  open_sel  open_sel_b  sel4  vdd vss code_bit
-xsel5    coarse5  open_sel  open_sel_b  sel5  vdd vss code_bit
-xsel6    coarse6  open_sel  open_sel_b  sel6  vdd vss code_bit
-xsel7    coarse7  open_sel  open_sel_b  sel7  vdd vss code_bit
-xsel8    coarse8  open_sel  open_sel_b  sel8  vdd vss code_bit
-xsel9    coarse9  open_sel  open_sel_b  sel9  vdd vss code_bit
-xsel10   coarse10 open_sel  open_sel_b  sel10 vdd vss code_bit
-xsel11   coarse11 open_sel  open_sel_b  sel11 vdd vss code_bit
-xsel12   coarse12 open_sel  open_sel_b  sel12 vdd vss code_bit
-xsel13   coarse13 open_sel  open_sel_b  sel13 vdd vss code_bit
-xsel14   coarse14 open_sel  open_sel_b  sel14 vdd vss code_bit
-xsel15   coarse15 open_sel  open_sel_b  sel15 vdd vss code_bit
+xsel4    coarse4  open_sel  sel4  vdd vss code_latch_bit
+xsel5    coarse5  open_sel  sel5  vdd vss code_latch_bit
+xsel6    coarse6  open_sel  sel6  vdd vss code_latch_bit
+xsel7    coarse7  open_sel  sel7  vdd vss code_latch_bit
+xsel8    coarse8  open_sel  sel8  vdd vss code_latch_bit
+xsel9    coarse9  open_sel  sel9  vdd vss code_latch_bit
+xsel10   coarse10 open_sel  sel10 vdd vss code_latch_bit
+xsel11   coarse11 open_sel  sel11 vdd vss code_latch_bit
+xsel12   coarse12 open_sel  sel12 vdd vss code_latch_bit
+xsel13   coarse13 open_sel  sel13 vdd vss code_latch_bit
+xsel14   coarse14 open_sel  sel14 vdd vss code_latch_bit
+* coarse[15] is always 0 (the last unit always turns), so sel15 is tied low
+XMT15    sel15    vdd       vss   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 xen0     fine0    open_en   open_en_b   en0   vdd vss code_bit
 xen1     fine1    open_en   open_en_b   en1   vdd vss code_bit
@@ -282,7 +267,6 @@ cw_en0p    open_sel0_b  vss 2f
 cw_en1n    open_sel1    vss 3f
 cw_en1p    open_sel1_b  vss 3f
 cw_enrn    open_sel     vss 12f
-cw_enrp    open_sel_b   vss 12f
 cw_enen    open_en      vss 5f
 cw_enep    open_en_b    vss 5f
 * stubs of a, x and first to the taps here
