@@ -13,21 +13,21 @@ xn    y    a      vss  vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p p
 .ends code_latch_inv
 
 .subckt code_latch_ina a y vdd vss
-* the only load that code_latch puts on a; into a_p's driver and unit 0's
-* enable
-xp    y    a      vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xn    y    a      vss  vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* the only load that code_latch puts on a, 1.8 um as before; its rise (a
+* falling) opens unit 0, so its pmos takes the larger share
+xp    y    a      vdd  vdd  sg13_lv_pmos w=1.32u l=0.13u ad=0.4488p as=0.4488p pd=3.32u ps=3.32u
+xn    y    a      vss  vss  sg13_lv_nmos w=0.48u l=0.13u ad=0.1632p as=0.1632p pd=1.64u ps=1.64u
 .ends code_latch_ina
 
 .subckt code_latch_inv2 a y vdd vss
-* enable of three bits and a short wire
+* a_p (about 10 um of gate), and the enables of three bits and a short wire
 xp    y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xn    y    a      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
 .ends code_latch_inv2
 
 .subckt code_latch_inv4 a y vdd vss
-* a_p and a_b, about 15 um of gate each; open_en into sixteen bits' nmos
-* enables and their wire, about 30 fF
+* a_b, about 14 um of gate; open_en into sixteen bits' nmos enables and
+* their wire, about 30 fF
 xp    y    a      vdd  vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
 xn    y    a      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 .ends code_latch_inv4
@@ -72,17 +72,26 @@ xnb   n1   b      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p p
 xnc   y    c      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 .ends code_latch_aoi21s
 
+.subckt code_latch_nand2a a b y vdd vss
+* unit 0's decode; a (a_b0) next to the output, into the 4.2 um of unit 0's
+* enable
+xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpb   y    b      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xna   y    a      n1   vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+.ends code_latch_nand2a
+
 .subckt code_latch_nand2s a b y vdd vss
-* unit 0's nmos enable, three bits and a short wire, about 8 fF
-xpa   y    a      vdd  vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-xpb   y    b      vdd  vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+* unit 0's nmos enable, three bits, the pmos enable's inverter and a short
+* wire, about 10 fF
+xpa   y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xpb   y    b      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 xnb   n1   b      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 .ends code_latch_nand2s
 
 .subckt code_latch_nand2x a b y vdd vss
-* take, into both sel groups' pmos enables and the en and sel decodes,
-* about 17 um of gate
+* take and its copy, about 9 um of gate each
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
@@ -157,7 +166,7 @@ xnb   qb   q      vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  p
 * a is the lattice's output and carries the fine line, the replicas and a
 * TDC tap, so it sees one 1.8 um inverter and a_p is taken behind it
 xai      a          a_b0       vdd vss code_latch_ina
-xap      a_b0       a_p        vdd vss code_latch_inv4
+xap      a_b0       a_p        vdd vss code_latch_inv2
 xab      a_p        a_b        vdd vss code_latch_inv4
 xfirsti  first      first_b    vdd vss code_latch_inv
 xnowi    load_now   now_b      vdd vss code_latch_inv
@@ -188,6 +197,9 @@ xexb     exit due exit_b                vdd vss code_latch_nand2
 xtks     a_p first due_b armed take_set_b  vdd vss code_latch_nand4
 xtk      take_set_b take_b take         vdd vss code_latch_nand2x
 xtkb     take done_b take_b             vdd vss code_latch_nand2
+* a copy for units 1 to 14 and en, whose windows are longer, so that take
+* itself, which must be up before a falls, drives little more than unit 0
+xtk2     take_set_b take_b take2        vdd vss code_latch_nand2x
 
 * ---- done: P1 at a after a take -----------------------------------------------
 * cleared only once load has been seen low as a P0 entered
@@ -201,18 +213,16 @@ xdnb     done lq done_b                 vdd vss code_latch_nand2
 * four. Each further unit empties one return step earlier and fills one forward
 * step later, so units 1 to 3 share a lighter pair and units 4 to 14 a
 * single enable a stage later. en opens as the armed first pass reaches x
-* and stays open as first falls. Units 4 to 14 and en hold shut from P1's
-* arrival at a (exit) while take is being cleared.
-xen0d    a_b0 take open0_b              vdd vss code_latch_nand2
+* and stays open as first falls, until done clears take. Units 4 to 14 hold
+* shut from P1's arrival at a (exit) while take is being cleared.
+xen0d    a_b0 take open0_b              vdd vss code_latch_nand2a
 xen0n    open0_b now_b open_sel0        vdd vss code_latch_nand2s
 xen0p    open_sel0 open_sel0_b          vdd vss code_latch_inv2
-xen1p    a_b take load_now open_sel1_b  vdd vss code_latch_aoi21s
+xen1p    a_b take2 load_now open_sel1_b  vdd vss code_latch_aoi21s
 xen1n    open_sel1_b open_sel1          vdd vss code_latch_inv2
-xens0    a_b take exit_b open_sel_b     vdd vss code_latch_nand3
+xens0    a_b take2 exit_b open_sel_b     vdd vss code_latch_nand3
 xens     open_sel_b now_b open_sel      vdd vss code_latch_nand2xx
-xtxs     take exit_b take_x_b           vdd vss code_latch_nand2
-xtx      take_x_b take_x                vdd vss code_latch_inv
-xenep    x first_b take_x load_now open_en_b  vdd vss code_latch_oai211
+xenep    x first_b take2 load_now open_en_b  vdd vss code_latch_oai211
 xenen    open_en_b open_en              vdd vss code_latch_inv4
 
 * ---------------------------------------------------------------------------
