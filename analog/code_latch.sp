@@ -20,14 +20,15 @@ xn    y    a      vss  vss  sg13_lv_nmos w=0.48u l=0.13u ad=0.1632p as=0.1632p p
 .ends code_latch_ina
 
 .subckt code_latch_inv2 a y vdd vss
-* a_p (about 10 um of gate), and the enables of three bits and a short wire
+* a_p (about 10 um of gate), and the pmos enables of units 0 to 3
 xp    y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xn    y    a      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
 .ends code_latch_inv2
 
 .subckt code_latch_inv4 a y vdd vss
-* a_b, about 14 um of gate; open_en into sixteen bits' nmos enables and
-* their wire, about 30 fF
+* a_b, about 4 um of gate, where its input is part of a_p's load as timed
+* in code_latch_tb; open_en into sixteen bits' nmos enables and their
+* wire, about 30 fF
 xp    y    a      vdd  vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
 xn    y    a      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 .ends code_latch_inv4
@@ -62,28 +63,18 @@ xnc   n2   c      n3   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p p
 xnd   n3   d      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 .ends code_latch_nand4
 
-.subckt code_latch_aoi21s a b c y vdd vss
-* as code_latch_aoi21, into the pmos enables of unit 0's three bits
-xpa   y    a      p1   vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xpb   y    b      p1   vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xpc   p1   c      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xna   y    a      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xnb   n1   b      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xnc   y    c      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-.ends code_latch_aoi21s
-
 .subckt code_latch_nand2a a b y vdd vss
-* unit 0's decode; a (a_b0) next to the output, into the 4.2 um of unit 0's
-* enable
+* decode of units 0 to 3; a (a_b0) next to the output, into their two
+* nmos enables' nands, 8.4 um of gate
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-xna   y    a      n1   vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
-xnb   n1   b      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 .ends code_latch_nand2a
 
 .subckt code_latch_nand2s a b y vdd vss
-* unit 0's nmos enable, three bits, the pmos enable's inverter and a short
-* wire, about 10 fF
+* nmos enable of unit 0 or units 1 to 3, with the pmos
+* enable's inverter and a short wire, about 10 fF
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
@@ -91,7 +82,7 @@ xnb   n1   b      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p p
 .ends code_latch_nand2s
 
 .subckt code_latch_nand2x a b y vdd vss
-* take and its copy, about 9 um of gate each
+* take and its copy, about 6 and 7 um of gate
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
@@ -119,6 +110,23 @@ xnb   y    b      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p p
 xnc   n1   c      vss  vss  sg13_lv_nmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
 xnd   y    d      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
 .ends code_latch_oai211
+
+.subckt code_latch_bit0 d wn wp q vdd vss
+* Unit 0's bit, whose window is the shortest: code_bit's clocked inverter at
+* three times its width, in place of three bits in parallel with their own
+* data inverters and keepers on sel0
+xpd   db   d      vdd  vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xnd   db   d      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpw   q    wp     pq   vdd  sg13_lv_pmos w=7.56u l=0.13u ad=2.57p as=2.57p pd=15.8u ps=15.8u
+xpd2  pq   db     vdd  vdd  sg13_lv_pmos w=7.56u l=0.13u ad=2.57p as=2.57p pd=15.8u ps=15.8u
+xnw   q    wn     nq   vss  sg13_lv_nmos w=3.78u l=0.13u ad=1.285p as=1.285p pd=8.24u ps=8.24u
+xnd2  nq   db     vss  vss  sg13_lv_nmos w=3.78u l=0.13u ad=1.285p as=1.285p pd=8.24u ps=8.24u
+* hold, as code_bit's
+xpk   qk   q      vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnk   qk   q      vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xph   q    qk     vdd  vdd  sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xnh   q    qk     vss  vss  sg13_lv_nmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
+.ends code_latch_bit0
 
 .subckt code_latch_bit d e q vdd vss
 * Register bit on a single enable, for units 4 to 14 and load, whose windows
@@ -197,8 +205,9 @@ xexb     exit due exit_b                vdd vss code_latch_nand2
 xtks     a_p first due_b armed take_set_b  vdd vss code_latch_nand4
 xtk      take_set_b take_b take         vdd vss code_latch_nand2x
 xtkb     take done_b take_b             vdd vss code_latch_nand2
-* a copy for units 1 to 14 and en, whose windows are longer, so that take
-* itself, which must be up before a falls, drives little more than unit 0
+* a copy for units 4 to 14 and en, whose windows are longer, so that take
+* itself, which must be up before a falls, drives little more than the
+* decode of units 0 to 3
 xtk2     take_set_b take_b take2        vdd vss code_latch_nand2x
 
 * ---- done: P1 at a after a take -----------------------------------------------
@@ -208,18 +217,18 @@ xdn      done_set_b done_b done         vdd vss code_latch_nand2
 xdnb     done lq done_b                 vdd vss code_latch_nand2
 
 * ---- enables ----------------------------------------------------------------
-* Unit 0's nmos enable follows a in three stages from a_b0, through nands
-* (an OAI from a_p took 170 ps more at the slow corner), its pmos enable in
-* four. Each further unit empties one return step earlier and fills one forward
-* step later, so units 1 to 3 share a lighter pair and units 4 to 14 a
+* Units 0 to 3 share one decode from a_b0: their nmos enables follow a in
+* three stages through nands (an OAI from a_p took 170 ps more at the slow
+* corner), their pmos enables in four. Each further unit empties one return
+* step earlier and fills one forward step later, so units 4 to 14 take a
 * single enable a stage later. en opens as the armed first pass reaches x
 * and stays open as first falls, until done clears take. Units 4 to 14 hold
 * shut from P1's arrival at a (exit) while take is being cleared.
 xen0d    a_b0 take open0_b              vdd vss code_latch_nand2a
 xen0n    open0_b now_b open_sel0        vdd vss code_latch_nand2s
 xen0p    open_sel0 open_sel0_b          vdd vss code_latch_inv2
-xen1p    a_b take2 load_now open_sel1_b  vdd vss code_latch_aoi21s
-xen1n    open_sel1_b open_sel1          vdd vss code_latch_inv2
+xen1n    open0_b now_b open_sel1        vdd vss code_latch_nand2s
+xen1p    open_sel1 open_sel1_b          vdd vss code_latch_inv2
 xens0    a_b take2 exit_b open_sel_b     vdd vss code_latch_nand3
 xens     open_sel_b now_b open_sel      vdd vss code_latch_nand2xx
 xenep    x first_b take2 load_now open_en_b  vdd vss code_latch_oai211
@@ -229,10 +238,7 @@ xenen    open_en_b open_en              vdd vss code_latch_inv4
 * Register
 * ---------------------------------------------------------------------------
 
-* three bits in parallel drive unit 0, whose window is the shortest
-xsel0a   coarse0  open_sel0 open_sel0_b sel0  vdd vss code_bit
-xsel0b   coarse0  open_sel0 open_sel0_b sel0  vdd vss code_bit
-xsel0c   coarse0  open_sel0 open_sel0_b sel0  vdd vss code_bit
+xsel0    coarse0  open_sel0 open_sel0_b sel0  vdd vss code_latch_bit0
 xsel1    coarse1  open_sel1 open_sel1_b sel1  vdd vss code_bit
 xsel2    coarse2  open_sel1 open_sel1_b sel2  vdd vss code_bit
 xsel3    coarse3  open_sel1 open_sel1_b sel3  vdd vss code_bit
