@@ -13,22 +13,23 @@ xn    y    a      vss  vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p p
 .ends code_latch_inv
 
 .subckt code_latch_ina a y vdd vss
-* the only load that code_latch puts on a, 1.8 um as before; its rise (a
-* falling) opens unit 0, so its pmos takes the larger share
-xp    y    a      vdd  vdd  sg13_lv_pmos w=1.32u l=0.13u ad=0.4488p as=0.4488p pd=3.32u ps=3.32u
-xn    y    a      vss  vss  sg13_lv_nmos w=0.48u l=0.13u ad=0.1632p as=0.1632p pd=1.64u ps=1.64u
+* the only load that code_latch puts on a; into a_p's driver and the decode
+* of units 0 to 3. Weighted to its rise, it left a_p a runt on P1's 229 ps
+* at a at the slow corner (line bench, loads in flight).
+xp    y    a      vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xn    y    a      vss  vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 .ends code_latch_ina
 
 .subckt code_latch_inv2 a y vdd vss
-* a_p (about 10 um of gate), and the pmos enables of units 0 to 3
+* pmos enables of units 0 to 3, three bits and a short wire
 xp    y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xn    y    a      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
 .ends code_latch_inv2
 
 .subckt code_latch_inv4 a y vdd vss
-* a_b, about 4 um of gate, where its input is part of a_p's load as timed
-* in code_latch_tb; open_en into sixteen bits' nmos enables and their
-* wire, about 30 fF
+* a_p, about 11 um of gate; a_b, about 4 um, where its input is part of
+* a_p's load; open_en into sixteen bits' nmos enables and their wire,
+* about 30 fF
 xp    y    a      vdd  vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
 xn    y    a      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 .ends code_latch_inv4
@@ -73,7 +74,7 @@ xnb   n1   b      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p p
 .ends code_latch_nand2a
 
 .subckt code_latch_nand2s a b y vdd vss
-* nmos enable of unit 0 or units 1 to 3, with the pmos
+* nmos enable of unit 0 (three bits) or units 1 to 3, with the pmos
 * enable's inverter and a short wire, about 10 fF
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
@@ -110,23 +111,6 @@ xnb   y    b      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p p
 xnc   n1   c      vss  vss  sg13_lv_nmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
 xnd   y    d      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
 .ends code_latch_oai211
-
-.subckt code_latch_bit0 d wn wp q vdd vss
-* Unit 0's bit, whose window is the shortest: code_bit's clocked inverter at
-* three times its width, in place of three bits in parallel with their own
-* data inverters and keepers on sel0
-xpd   db   d      vdd  vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-xnd   db   d      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-xpw   q    wp     pq   vdd  sg13_lv_pmos w=7.56u l=0.13u ad=2.57p as=2.57p pd=15.8u ps=15.8u
-xpd2  pq   db     vdd  vdd  sg13_lv_pmos w=7.56u l=0.13u ad=2.57p as=2.57p pd=15.8u ps=15.8u
-xnw   q    wn     nq   vss  sg13_lv_nmos w=3.78u l=0.13u ad=1.285p as=1.285p pd=8.24u ps=8.24u
-xnd2  nq   db     vss  vss  sg13_lv_nmos w=3.78u l=0.13u ad=1.285p as=1.285p pd=8.24u ps=8.24u
-* hold, as code_bit's
-xpk   qk   q      vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xnk   qk   q      vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xph   q    qk     vdd  vdd  sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xnh   q    qk     vss  vss  sg13_lv_nmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
-.ends code_latch_bit0
 
 .subckt code_latch_bit d e q vdd vss
 * Register bit on a single enable, for units 4 to 14 and load, whose windows
@@ -174,7 +158,7 @@ xnb   qb   q      vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  p
 * a is the lattice's output and carries the fine line, the replicas and a
 * TDC tap, so it sees one 1.8 um inverter and a_p is taken behind it
 xai      a          a_b0       vdd vss code_latch_ina
-xap      a_b0       a_p        vdd vss code_latch_inv2
+xap      a_b0       a_p        vdd vss code_latch_inv4
 xab      a_p        a_b        vdd vss code_latch_inv4
 xfirsti  first      first_b    vdd vss code_latch_inv
 xnowi    load_now   now_b      vdd vss code_latch_inv
@@ -204,7 +188,9 @@ xexb     exit due exit_b                vdd vss code_latch_nand2
 * ---- take: a first pass at a with a load pending -----------------------------
 xtks     a_p first due_b armed take_set_b  vdd vss code_latch_nand4
 xtk      take_set_b take_b take         vdd vss code_latch_nand2x
-xtkb     take done_b take_b             vdd vss code_latch_nand2
+* also cleared as load is seen low, so that a P1 missed at a leaves the
+* register open for two cycles at most, not until the next load
+xtkb     take done_b lq take_b          vdd vss code_latch_nand3
 * a copy for units 4 to 14 and en, whose windows are longer, so that take
 * itself, which must be up before a falls, drives little more than the
 * decode of units 0 to 3
@@ -238,7 +224,13 @@ xenen    open_en_b open_en              vdd vss code_latch_inv4
 * Register
 * ---------------------------------------------------------------------------
 
-xsel0    coarse0  open_sel0 open_sel0_b sel0  vdd vss code_latch_bit0
+* three bits in parallel on unit 0, whose window is the shortest. One bit at
+* three times the width holds sel0 more softly against the pulse through
+* unit 0's nands, and the carry from (0, 31) to (1, 0) came out 0.9 to 2.9 ps
+* short at the slow corner (line bench).
+xsel0a   coarse0  open_sel0 open_sel0_b sel0  vdd vss code_bit
+xsel0b   coarse0  open_sel0 open_sel0_b sel0  vdd vss code_bit
+xsel0c   coarse0  open_sel0 open_sel0_b sel0  vdd vss code_bit
 xsel1    coarse1  open_sel1 open_sel1_b sel1  vdd vss code_bit
 xsel2    coarse2  open_sel1 open_sel1_b sel2  vdd vss code_bit
 xsel3    coarse3  open_sel1 open_sel1_b sel3  vdd vss code_bit
