@@ -69,10 +69,10 @@ COMPARE_STEP = (300e6, 315e6)                  # lock code's input, then the inp
 COMPARE_DUTY = 0.25
 COMPARE_LIMIT = (1.25, 4)                      # times the model's count, plus input cycles
 COMPARE_LEAD = 6                               # input cycles before the first decision
-# The run ends once LOCKED, after it has been lost, has held for the four
-# confirming decisions and one more, which leaves a logic cycle for the pass
-# error to enter its band after the flag. In the sign-off runs the count
-# began with the flag at every corner.
+# The run ends at the sixth logic edge that sees LOCKED after its loss: the
+# edge that raises it, the four confirming decisions and one more, which
+# leaves a logic cycle for the pass error to enter its band after the flag.
+# In the sign-off runs the count began with the flag at every corner.
 STOP_RELOCKED = DECISIONS + 2
 # xtrtol 1, as the loop bench's transistor cycles and this bench's line
 # runs: at the slow corner the loop settled two codes lower at 3 than at 2
