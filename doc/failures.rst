@@ -494,3 +494,76 @@ Model bench, flop edge at power-up
    divider-to-flop measurement stopped the model and compare benches (first
    run of .ci/run on this revision, stopped). An output edge before the
    first clock edge is now left out.
+
+5 Fine line, TDC, detector and bias
+===================================
+
+Bias reference, current sources fed from above
+   With the slices' current sources fed from the reference's upper node, a
+   switching bank kicked vbp by 33 mV, a 27 ps step in the line
+   (fine_line_tb). The sources are fed as before.
+
+Bias reference, boost hand-off under mismatch
+   A boost leg that shared the reference's nodes handed its own offset to
+   vbp on release, 20 to 24 mV in the mismatch samples of bias_ref_tb. The
+   boost is now a whole copy of the reference on its own node, joined to
+   vbp by a transmission gate while it runs.
+
+Bias reference, timer resistor on en
+   A resistor in the start-up timer's path let en creep, so the boost ended
+   at no defined time. The timer's inverter was restored.
+
+Fine line, narrow late-edge selects
+   Selects of 4 um and 3.5 um on h and b gave carries of -2.7 to -0.4 ps at
+   the typical corner on the core (line bench passes). They are 5.5 um and
+   5 um (1.9 to 4.1 ps).
+
+Detector, weak keeper in the pairing flag's latch
+   An unclocked weak keeper in the flag's master latch held its node at
+   0.5 V (pfd_tb). The keeper is switched off while the latch is open.
+
+Detector, good decision dropped at the slow corner
+   A flag set on "no flop set" dropped a good decision at the slow corner,
+   because the cycle clear fell inside the detector's reset. Both flops set
+   now counts as paired.
+
+Detector, longer reset inverters
+   Four longer inverters in the reset delay raised the offset at the slow
+   and cold crossing from 2.9 to 3.4 ps, and the stack order moved it by
+   1.5 ps. The six-inverter delay was restored, with a pairing gate of
+   minimum devices and a split pmos stack.
+
+TDC, pulsed latches sampled early
+   Pulsed latches in place of flops sampled 75 to 150 ps before the clock
+   edge (line bench tdc case). The TDC keeps edge-triggered flops, now of
+   11 devices without a keeper.
+
+TDC, forward tap from a NAND of the lattice
+   A forward tap taken as nand(f1, t) loaded the lattice's node and broke
+   the carry's monotonic order. The taps stay on their own inverters.
+
+TDC, long-channel copies of lb and x
+   Long-channel inverters used as copies of lb and x never rose at the slow
+   corner. They are minimum-length inverters.
+
+TDC, first-pass bit sampled directly
+   Sampled directly, the first-pass bit turned too early for the pass it
+   marks. It is taken through m's two inverters.
+
+TDC, two-stage clock tree
+   A two-stage clock tree gave 88 ps edges at the flops, wider than their
+   setup window. It is four stages, each about three times wider.
+
+Code latch, arm waited for due
+   The latch's arm waited for the due bit, which cleared 0.8 ns late, so a
+   load in flight was taken one pass late. The first-pass test is one NAND.
+
+Code latch, five-device bit
+   A five-device bit was slow to write 0 against its keeper at the slow
+   corner (code_latch_tb). The bit has eight devices.
+
+Code latch, weighted a_b0 inverter
+   An a_b0 inverter weighted to a's fall left a_p a runt on the first pass's
+   229 ps at a at the slow corner, so exit was never set and take stayed
+   high (line bench, loads in flight). The sizes were restored, and take
+   also clears once load is seen low.
