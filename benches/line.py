@@ -206,6 +206,9 @@ def tdc_case(setup, bias, table_ns, coarse_step_ns, core=CORE):
             near = np.concatenate([edge_times(t, trace, level, "rise", edge[0] - UNCERTAIN, edge[0] + UNCERTAIN),
                                    edge_times(t, trace, level, "fall", edge[0] - UNCERTAIN, edge[0] + UNCERTAIN)])
             uncertain.append(bool(near.size))
+        if not judge.read_settled(sample.read, edges):
+            raise BenchError(f"TDC word read {(sample.read - max(edges)) * 1e9:+.3f} ns from its last "
+                             "flop clock, before q settled")
         try:
             passing = judge.expected_pass(edges[-1], tap_rises, tap_falls)
         except judge.JudgeError as error:

@@ -351,6 +351,17 @@ def worst_error(errors):
 
 
 TREE_LIMIT = 1.0e-9       # longest clock tree delay from tdc_clk to a flop
+Q_SETTLE = 0.2e-9         # a flop's q is read no sooner than this after its clock edge
+
+
+def read_settled(read, clock_edges, settle=Q_SETTLE):
+    """Whether the word read at read comes after every flop's clock edge and q's settling."""
+    edges = list(clock_edges)
+    if not edges or any(edge is None or not math.isfinite(edge) for edge in edges):
+        raise JudgeError(f"flop clock edges missing: {edges[:4]!r}")
+    if read is None or not math.isfinite(read):
+        raise JudgeError(f"read instant {read!r}")
+    return read >= max(edges) + settle
 
 
 def clock_follows(sampling, instant, limit=TREE_LIMIT):

@@ -62,6 +62,11 @@ TDC_FIRST = 0.8e-9                 # earliest sample after the admitted edge
 TDC_HIGH = 0.4e-9
 SEQUENCE = 0.8e-9                  # input edges of the acquisition sequence
 TDC_LAST_CLEAR = 0.1e-9            # last sample this far before the second pass ends at m
+# The word is read at least this long after its sampling edge. At the slow
+# corner the flops are clocked 0.76 ns after the input edge (steer's tdc_clk
+# and the tree) and q settles about 0.15 ns later; read at SEQUENCE, the late
+# samples gave the word from before their own clock.
+TDC_READ = 1.2e-9
 # steer's sequencer takes acquire while p_in is high: 0.10 to 0.26 ns (fast),
 # 0.14 to 0.36 ns (typical) and 0.20 to 0.50 ns (slow) after clk_in, which
 # follows the source edge through the clock buffer (the loop bench's line
@@ -344,10 +349,17 @@ def tdc_timing(passes, coarse_step, start=START, core=CORE):
     """One acquisition a sample, the sampling edge swept over both passes.
 
     steer samples acquire on the falling edge of each input pulse. With run
-    low, a pulse with acquire low clears the request, the next one (acquire
-    high) arms it, the one after is let into the line, and the following
-    one clocks the TDC. The TDC clock cannot follow the admitted pulse by
-    less than about two flop delays, so the sweep starts at TDC_FIRST.
+    low, two pulses with acquire low clear the request, the next one
+    (acquire high) arms it, the one after is let into the line, and the
+    following one clocks the TDC. The TDC clock cannot follow the admitted
+    pulse by less than about two flop delays, so the sweep starts at
+    TDC_FIRST.
+
+    The logic holds acquire low for a logic cycle or more between two
+    acquisitions, and so does the sweep: after a single clear edge, steer's
+    second request flop was still set from the last acquisition when the
+    arm edge came, and at the slow corner admit rose 72 ps after the
+    admitted pulse had, which cut 81 ps off its start at m.
     """
     code = tdc_code()
     journey = 2 * passes[code]
@@ -362,13 +374,13 @@ def tdc_timing(passes, coarse_step, start=START, core=CORE):
     acquire = [(0.0, 0)]
     when = start
     for offset in offsets:
-        clear, arm, admitted = when, when + SEQUENCE, when + 2 * SEQUENCE
+        clear, arm, admitted = when + SEQUENCE, when + 2 * SEQUENCE, when + 3 * SEQUENCE
         sampling = admitted + offset
-        edges += [clear, arm, admitted, sampling]
+        edges += [when, clear, arm, admitted, sampling]
         acquire += [(clear + ACQUIRE_SHIFT, 1), (sampling + ACQUIRE_SHIFT, 0)]
         # the next clear edge waits for the second pass, and for acquire to
         # fall after the sampling edge's own p_in
-        finish = max(admitted + max(offset, journey) + GAP, sampling + SEQUENCE)
+        finish = max(admitted + max(offset, journey) + GAP, sampling + SEQUENCE, sampling + TDC_READ)
         samples.append(Sample(admitted, sampling, finish - 0.05e-9, (arm, finish)))
         when = finish
 

@@ -79,8 +79,18 @@ def test_tdc_samples_cover_two_passes():
     assert offsets[0] == pytest.approx(plan.TDC_FIRST)
     limit = 1.8e-9 - plan.TDC_LAST_CLEAR
     assert limit - 0.5 * 0.18e-9 - 1e-15 <= offsets[-1] <= limit + 1e-15
-    # clear, arm, admit, sample: four input edges an acquisition after the first clear
-    assert len(timing.edges) == 1 + 4 * len(samples)
+    # clear twice, arm, admit, sample: five input edges an acquisition after the first clear
+    assert len(timing.edges) == 1 + 5 * len(samples)
+    edges = sorted(timing.edges)
+    for sample in samples:
+        index = edges.index(sample.admitted)
+        assert edges[index - 1] == pytest.approx(sample.admitted - plan.SEQUENCE)
+        # acquire low at the two edges before the arm edge, high at the arm edge
+        def acquire_at(instant):
+            return [value for when, value in timing.controls["acquire"] if when <= instant][-1]
+        assert [acquire_at(edge) for edge in edges[index - 3:index]] == [0, 0, 1]
+        # the word is read after the flops have been clocked
+        assert sample.read >= sample.sampling + plan.TDC_READ - 0.05e-9 - 1e-15
     assert timing.controls["run"] == [(0.0, 0)]
     assert max(b - a for a, b in zip(offsets, offsets[1:])) == pytest.approx(0.5 * 0.18e-9)
 
@@ -464,3 +474,15 @@ def test_upper_pass_known_answer_and_fallback():
     # a corner not in the table takes marten.line's wider estimate
     from marten.line import estimate
     assert plan.upper_pass("nocorner", 2, 0, REV2) == pytest.approx(estimate("nocorner", 2, 0, plan.MARGIN, REV2))
+
+
+def test_read_settled_after_the_last_flop():
+    edges = [1.0e-9, 1.3e-9, 1.1e-9]
+    assert judge.read_settled(1.5e-9, edges)
+    assert not judge.read_settled(1.45e-9, edges)              # 0.15 ns after the last clock
+    assert not judge.read_settled(1.5e-9, list(reversed(edges)) + [1.35e-9])
+    for bad in ([], [1.0e-9, math.nan]):
+        with pytest.raises(judge.JudgeError):
+            judge.read_settled(1.5e-9, bad)
+    with pytest.raises(judge.JudgeError):
+        judge.read_settled(None, edges)
