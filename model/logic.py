@@ -11,10 +11,11 @@ logic bench runs this class in lockstep with dcc_logic and counts any
 difference in state, codes or outputs as a failure.
 
 The encoder is the RTL's integer arithmetic in fine steps. It places the TDC
-taps on a nominal line whose segments are fractions of FIXED (the pass at
-code 0), takes the middle of the bin between the furthest tap reached and
-the next one as the pulse's position, and starts the search at
-D = elapsed / 2 - FIXED.
+taps where their flops see the pulse against the sampling edge, as fixed
+numbers of fine steps from the line bench's TDC case, with only the pass
+FIXED + 32 c taken from FIXED (the pass at code 0). It takes the middle of
+the bin between the furthest tap reached and the next one as the pulse's
+position, and starts the search at D = elapsed / 2 - FIXED.
 """
 
 from model.line import CODE_TOP, UNITS
@@ -43,8 +44,22 @@ REQUEST, WAIT = "REQUEST", "WAIT"
 TAPS = 40
 TDC_BITS = 39
 MASK12 = 0xFFF
-WIDE_BIN = 24               # fine steps of elapsed time above which a relock searches from 8
-XA_DELAY = 19               # fine steps from x to its copy xa
+WIDE_BIN = 28               # fine steps of elapsed time above which a relock searches from 8
+
+# Tap timing in fine steps from the pulse entering m, as each flop sees it
+# against the sampling edge (line bench, tdc case: the typical and fast
+# corners agree within 2.5 steps)
+BASE       = 32             # keeps every position positive
+M_TAP      = -19            # m bit
+ENTRY      = -15            # forward tap of unit 0
+TURN       = 16             # return tap of the turning unit c, less ENTRY + 16 c
+A_LATE     = 6              # return tap of unit 0, on a
+LA_OFFSET  = 12             # la after 32 c
+LH_STEP    = 18
+LB_STEP    = 35
+X_RETURN   = 41             # x bit before the pass ends
+XA_DELAY   = 18             # xa bit after the x bit
+TURN_SPLIT = 26             # turning bin, split where the forward tap behind it clears
 
 # word layout: m, forward taps, return taps (the last is a), la, lh, lb, x,
 # xa, first-pass state
@@ -69,34 +84,32 @@ class Encoder:
         self.fixed = fixed
 
     def positions(self, acq_coarse):
-        """Tap positions (fine steps from m) and their valid flags.
+        """Tap positions (fine steps, BASE added) and their valid flags.
 
-        Index i < 38 is TDC bit i, index 38 the pulse back at m.
+        Index i < 38 is TDC bit i, index 38 the m bit of the next pass.
         """
-        fixed = self.fixed
-        entry = fixed >> 4
-        turn = fixed >> 3
-        a_offset = fixed >> 2
-        x_return = (fixed >> 2) + (fixed >> 4)
-        length = fixed + 32 * acq_coarse
+        length = self.fixed + 32 * acq_coarse
+        turn_at = 32 * acq_coarse
         position = [0] * TAPS
         valid = [False] * TAPS
         head = [False] * TAPS
+        position[0] = BASE + M_TAP
         valid[0] = head[0] = True
         for j in range(UNITS):
             # the turning unit's forward tap never fires
             valid[BIT_FORWARD + j] = j < acq_coarse
             valid[BIT_RETURN + j] = j <= acq_coarse
             head[BIT_FORWARD + j] = True
-            position[BIT_FORWARD + j] = (entry + 16 * j) & MASK12
-            position[BIT_RETURN + j] = (entry + turn + 32 * acq_coarse - 16 * j) & MASK12
-        for k in range(3):
-            position[BIT_LA + k] = (a_offset + 32 * acq_coarse + 16 * k) & MASK12
-        position[BIT_X] = (length - x_return) & MASK12
-        position[BIT_X + 1] = (length - x_return + XA_DELAY) & MASK12
-        position[TAPS - 2] = length & MASK12
+            position[BIT_FORWARD + j] = (BASE + ENTRY + 16 * j) & MASK12
+            position[BIT_RETURN + j] = (BASE + ENTRY + TURN + turn_at - 16 * j
+                                        + (A_LATE if j == 0 else 0)) & MASK12
+        for k, step in enumerate((0, LH_STEP, LB_STEP)):
+            position[BIT_LA + k] = (BASE + LA_OFFSET + turn_at + step) & MASK12
+        position[BIT_X] = (BASE + length - X_RETURN) & MASK12
+        position[BIT_X + 1] = (BASE + length - X_RETURN + XA_DELAY) & MASK12
+        position[TAPS - 2] = (BASE + length + M_TAP) & MASK12
         for i in range(BIT_LA, TAPS - 1):
-            valid[i] = position[i] < length or i == TAPS - 2
+            valid[i] = position[i] < position[TAPS - 2] or i == TAPS - 2
         return position, valid, head, length
 
     def encode(self, tdc, acq_coarse):
@@ -121,13 +134,26 @@ class Encoder:
         for i in range(BIT_PASS):
             if high[i] and (head[i] or not wrap) and position[i] > lead:
                 lead = position[i]
-        upper = length
-        for i in range(1, TAPS - 1):
+        # the bin after the last tap ends at the next pass's m bit, or where
+        # the second pass leaves the line
+        upper = (BASE + length) & MASK12 if second_pass else position[TAPS - 2]
+        for i in range(1, TAPS - 2):
             if valid[i] and lead < position[i] < upper:
                 upper = position[i]
 
+        # The turning unit's own forward tap never fires, so the bin from the
+        # last forward tap to the first return tap is two half steps wide. On
+        # the second pass the pulse is wider than a half step, and the forward
+        # tap behind the last one clears about TURN_SPLIT into that bin.
+        last = BIT_FORWARD + acq_coarse - 1
+        if acq_coarse >= 2 and high[last] and lead == position[last]:
+            if high[last - 1]:
+                upper = lead + TURN_SPLIT
+            else:
+                lead = lead + TURN_SPLIT
+
         middle = ((lead + upper) & MASK12) >> 1
-        elapsed = (middle + (length if second_pass else 0)) & MASK12
+        elapsed = (middle - BASE + (length if second_pass else 0)) & MASK12
         target = (elapsed >> 1) - self.fixed
         start = min(max(target, 0), CODE_TOP)
         return found, elapsed, start, upper - lead > WIDE_BIN

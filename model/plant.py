@@ -25,19 +25,25 @@ way. Two further cases read late, as the steer and the detector are built:
 Both follow from the equation above, so the decision is the one sign test.
 
 TDC, one acquisition: a single pulse enters m at t = 0 with the line at the
-loaded code and is sampled once, at t_s = T + t_clk (t_clk is the delay of the
-tdc_clk path against the pulse path to m). A node is read high when a pass k
-(k = 0, 1, starting at k L) covers it:
+loaded code, and the next input edge, one period T later, clocks the TDC.
+Each node is placed where its flop sees it against that edge, in fine steps
+f of the line (a coarse step over 32), as the line bench's tdc case measures
+the transistor TDC at code (2, 0): the taps, their buffers and the clock tree
+are gate delays, which scale with the lattice. At code c, in units of f,
 
-    m, taps         k L + t_node <= t_s < k L + t_node + w    (no forward tap at the turn)
-    x               k L + t_x    <= t_s < k L + t_x + w_x
-    la, lh, lb      k L + t_node <= t_s < k L + t_x + w_x   (latched until the precharge)
-    xa              the same as x, xa_delay later
-    first pass      0 <= t_s < L                              (set by P0, cleared by P1 at m)
+    m               M_TAP
+    forward tap j   ENTRY + 16 j                   j < c (none at the turn)
+    return tap j    ENTRY + TURN + 32 c - 16 j     j <= c, A_LATE more on a
+    la, lh, lb      LA_OFFSET + 32 c, then LH_STEP and LB_STEP after it
+    x, xa           L - X_RETURN, then XA_DELAY after it
 
-with the node arrival times of the line (Line.node_times). The word has the
-bit order of the TDC table: m, forward taps 0..15, return taps 0..15 (the
-last is a), la, lh, lb, x, xa, first-pass state.
+with L the pass. A node is read high when pass k (k = 0, 1, starting at
+k L) covers it at T: from its arrival for the pulse's width at m on the
+first pass and x's on the second, la, lh and lb until x's pulse has passed
+(they are latched until the precharge). The first-pass state is high for
+0 <= T < L. The word has the bit order of the TDC table: m, forward taps
+0..15, return taps 0..15 (the last is a), la, lh, lb, x, xa, first-pass
+state.
 
 The constructor's signature and the methods late, tdc_word and passes_in_window
 are the interface used by the logic testbench. They will not change.
@@ -59,8 +65,19 @@ BIT_LA = 1 + 2 * UNITS
 BIT_LH, BIT_LB = BIT_LA + 1, BIT_LA + 2
 BIT_X, BIT_XA = BIT_LA + 3, BIT_LA + 4
 BIT_PASS = BIT_LA + 5
-XA_DELAY_STEPS = 19 / 32          # xa after x, in coarse steps
 assert BIT_PASS == TDC_BITS - 1
+
+# arrival at the flops against the sampling edge, fine steps (line bench,
+# tdc case, typical and fast corners within 2.5 steps)
+M_TAP     = -18.8
+ENTRY     = -15.5
+TURN      = 16.5
+A_LATE    = 6.0
+LA_OFFSET = 11.5
+LH_STEP   = 18.2
+LB_STEP   = 35.5
+X_RETURN  = 40.8
+XA_DELAY  = 18.0
 
 
 class Plant:
@@ -117,35 +134,41 @@ class Plant:
 
     def tdc_word(self, period_s, coarse_loaded, fine_loaded=0):
         """The 39-bit word after one acquisition at the loaded code."""
-        times = self.line.node_times(coarse_loaded, fine_loaded)
-        length = times["pass"]
+        line = self.line
+        fine = line.coarse_step_s / FINE_CODES
+        length = line.pass_delay(coarse_loaded, fine_loaded)
         instant = self.sample_time(period_s)
-        width, x_width = self.pulse_s, self.x_pulse_s
+        widths = (self.pulse_s, self.x_pulse_s)
 
         def covered(arrival, until=None):
             for k in (0, 1):
                 start = k * length + arrival
-                stop = k * length + (arrival + width if until is None else until)
+                stop = k * length + (arrival + widths[k] if until is None else until)
                 if start <= instant < stop:
                     return True
             return False
 
+        turn = 32 * coarse_loaded
         word = 0
-        if covered(0.0):
+        if covered(M_TAP * fine):
             word |= 1 << BIT_M
         for j in range(coarse_loaded + 1):
             # the turning unit's forward tap never fires, its sel being low
-            if j < coarse_loaded and covered(times["forward"][j]):
+            if j < coarse_loaded and covered((ENTRY + 16 * j) * fine):
                 word |= 1 << (BIT_FORWARD + j)
-            if covered(times["return"][j]):
+            back = ENTRY + TURN + turn - 16 * j + (A_LATE if j == 0 else 0)
+            if covered(back * fine):
                 word |= 1 << (BIT_RETURN + j)
-        later = XA_DELAY_STEPS * self.line.coarse_step_s
-        clear = times["x"] + x_width
-        for bit, start, stop in ((BIT_LA, times["a"], clear), (BIT_LH, times["h"], clear),
-                                 (BIT_LB, times["b"], clear), (BIT_X, times["x"], clear),
-                                 (BIT_XA, times["x"] + later, clear + later)):
-            if covered(start, stop):
+        x = length - X_RETURN * fine
+        clear = x + self.x_pulse_s
+        for bit, start, stop in ((BIT_LA, LA_OFFSET, None), (BIT_LH, LA_OFFSET + LH_STEP, None),
+                                 (BIT_LB, LA_OFFSET + LB_STEP, None)):
+            if covered((start + turn) * fine, clear):
                 word |= 1 << bit
+        if covered(x, clear):
+            word |= 1 << BIT_X
+        if covered(x + XA_DELAY * fine, clear + XA_DELAY * fine):
+            word |= 1 << BIT_XA
         if 0 <= instant < length:
             word |= 1 << BIT_PASS
         return word

@@ -16,19 +16,19 @@ module dcc_encoder
 );
 
   // Positions are in fine steps (1/32 of a coarse step) from the pulse's
-  // leading edge entering m, with FIXED the pass at code 0. A lattice unit
-  // adds half a step out and half a step back, so at acquisition code c the
-  // forward tap j < c lies at ENTRY + 16 j (the turning unit's own forward
-  // tap never fires, its sel being low), the return tap j at ENTRY + TURN +
-  // 16 (2 c - j), la at A0 + 32 c, and lh and lb 16 and 32 after it. x lies
-  // a return of X_RETURN before the pass ends at FIXED + 32 c, and xa
-  // XA_DELAY after x. The fixed segments are fractions of FIXED, because
-  // each is gate delay and scales with it: A0 (m to a) a quarter and
-  // X_RETURN five sixteenths, near the split measured in the first loop
-  // (0.237 and 0.321 of the pass), with ENTRY and TURN a quarter and a half
-  // of A0. A copy that would lie past the pass's end is ignored.
+  // leading edge entering m, each as its flop sees it against the sampling
+  // edge, with BASE added so that none is negative. The taps, their buffers
+  // and the TDC clock tree are gate delays and scale with the lattice, so the
+  // segments are constants from the line bench's TDC case (typical and fast
+  // corners within 2.5 steps), and only the pass FIXED + 32 c comes from the
+  // register. At acquisition code c the forward tap j < c lies at ENTRY +
+  // 16 j (the turning unit's own forward tap never fires, its sel being low),
+  // the return tap j at ENTRY + TURN + 32 c - 16 j (A_LATE later on a), la
+  // at LA_OFFSET + 32 c with lh and lb after it, x X_RETURN before the pass
+  // ends and xa XA_DELAY after x. A copy that would lie past the m bit of
+  // the next pass is ignored.
   localparam int LAST = TDC_BITS - 1;       // pass bit
-  localparam int TAPS = TDC_BITS + 1;       // taps, then the pulse back at m
+  localparam int TAPS = TDC_BITS + 1;       // taps, then the m bit of the next pass
   localparam int LA   = 1 + 2 * 16;
   localparam int X    = LA + 3;
 
@@ -42,14 +42,11 @@ module dcc_encoder
   assign tap_tail    = tdc[LAST-1:LA];
   assign tap_pass    = tdc[LAST];
 
-  logic [11:0] entry, turn, a_offset, x_return;
   logic [11:0] pass_length;
+  logic [11:0] turn_at;
 
-  assign entry       = {8'd0, fixed[7:4]};
-  assign turn        = {7'd0, fixed[7:3]};
-  assign a_offset    = {6'd0, fixed[7:2]};
-  assign x_return    = {6'd0, fixed[7:2]} + {8'd0, fixed[7:4]};
   assign pass_length = {4'd0, fixed} + {3'd0, acq_coarse, 5'd0};
+  assign turn_at     = {3'd0, acq_coarse, 5'd0};
 
   logic [11:0] position [TAPS];
   logic        high     [TAPS];
@@ -73,25 +70,27 @@ module dcc_encoder
       head[i]     = 1'b0;
       valid[i]    = 1'b0;
     end
-    position[0] = '0;
+    position[0] = 12'(TDC_BASE + TDC_M_TAP);
     head[0]     = 1'b1;
     valid[0]    = 1'b1;
     for (int j = 0; j < 16; j++) begin
       valid[1 + j]     = (j < int'(acq_coarse));
-      position[1 + j]  = entry + 12'(16 * j);
+      position[1 + j]  = 12'(TDC_BASE + TDC_ENTRY + 16 * j);
       high[1 + j]      = high[1 + j] && valid[1 + j];
       head[1 + j]      = 1'b1;
       valid[17 + j]    = (j <= int'(acq_coarse));
-      position[17 + j] = entry + turn + {3'd0, acq_coarse, 5'd0} - 12'(16 * j);
+      position[17 + j] = 12'(TDC_BASE + TDC_ENTRY + TDC_TURN - 16 * j + (j == 0 ? TDC_A_LATE : 0))
+                         + turn_at;
       high[17 + j]     = high[17 + j] && valid[17 + j];
     end
-    for (int k = 0; k < 3; k++)
-      position[LA + k] = a_offset + {3'd0, acq_coarse, 5'd0} + 12'(16 * k);
-    position[X]     = pass_length - x_return;
-    position[X + 1] = pass_length - x_return + 12'(XA_DELAY);
-    position[LAST] = pass_length;
+    position[LA]     = 12'(TDC_BASE + TDC_LA_OFFSET) + turn_at;
+    position[LA + 1] = 12'(TDC_BASE + TDC_LA_OFFSET + TDC_LH_STEP) + turn_at;
+    position[LA + 2] = 12'(TDC_BASE + TDC_LA_OFFSET + TDC_LB_STEP) + turn_at;
+    position[X]      = pass_length + 12'(TDC_BASE - TDC_X_RETURN);
+    position[X + 1]  = pass_length + 12'(TDC_BASE - TDC_X_RETURN + XA_DELAY);
+    position[LAST]   = pass_length + 12'(TDC_BASE + TDC_M_TAP);
     for (int i = LA; i < LAST; i++) begin
-      valid[i] = position[i] < pass_length;
+      valid[i] = position[i] < position[LAST];
       high[i]  = high[i] && valid[i];
     end
     valid[LAST] = 1'b1;
@@ -112,15 +111,28 @@ module dcc_encoder
     lead = '0;
     for (int i = 0; i < LAST; i++)
       if (high[i] && (head[i] || !wrap) && position[i] > lead) lead = position[i];
-    next = pass_length;
-    for (int i = 1; i < TAPS - 1; i++)
+    // The bin after the last tap ends at the next pass's m bit, or where
+    // the second pass leaves the line
+    next = second_pass ? pass_length + 12'(TDC_BASE) : position[LAST];
+    for (int i = 1; i < LAST; i++)
       if (valid[i] && position[i] > lead && position[i] < next) next = position[i];
+
+    // The turning unit's own forward tap never fires, so the bin from the
+    // last forward tap to the first return tap is two half steps wide. On
+    // the second pass the pulse is wider than a half step, and the forward
+    // tap behind the last one clears about TURN_SPLIT into that bin.
+    if (acq_coarse >= 4'd2 && high[acq_coarse] && lead == position[acq_coarse]) begin
+      if (high[acq_coarse - 4'd1])
+        next = lead + 12'(TURN_SPLIT);
+      else
+        lead = lead + 12'(TURN_SPLIT);
+    end
 
     // Period estimate at the middle of that bin. A bin wider than WIDE_BIN
     // sends a relock back to the search step of 8.
     middle  = (lead + next) >> 1;
     wide    = (next - lead) > 12'(WIDE_BIN);
-    elapsed = middle + (second_pass ? pass_length : 12'd0);
+    elapsed = middle - 12'(TDC_BASE) + (second_pass ? pass_length : 12'd0);
 
     // Lock wants 2 (FIXED + D) = T, so D = T / 2 - FIXED. The coarse code
     // and the fine start are the quotient and remainder of D by 32.

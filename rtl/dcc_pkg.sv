@@ -29,12 +29,23 @@ package dcc_pkg;
   // first-pass state
   localparam int unsigned TDC_BITS     = 39;
 
-  // Delay of x's copy xa, in fine steps
-  localparam int unsigned XA_DELAY     = 19;
+  // TDC tap timing in fine steps, as each flop sees the pulse against the
+  // sampling edge (line bench, TDC case)
+  localparam int          TDC_BASE      = 32;
+  localparam int          TDC_M_TAP     = -19;
+  localparam int          TDC_ENTRY     = -15;
+  localparam int          TDC_TURN      = 16;
+  localparam int          TDC_A_LATE    = 6;
+  localparam int          TDC_LA_OFFSET = 12;
+  localparam int          TDC_LH_STEP   = 18;
+  localparam int          TDC_LB_STEP   = 35;
+  localparam int          TDC_X_RETURN  = 41;
+  localparam int unsigned XA_DELAY      = 18;
+  localparam int unsigned TURN_SPLIT    = 26;
 
   // Encoder bin, in fine steps of elapsed time, above which a relock
   // searches from 8
-  localparam int unsigned WIDE_BIN     = 24;
+  localparam int unsigned WIDE_BIN     = 28;
 
   // Tracking: moves one way that end a lock, or restart a search before it
   localparam int unsigned LOCK_LOSS_MOVES = 3;

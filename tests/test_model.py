@@ -100,13 +100,29 @@ def test_detector_sign_and_offset():
 
 
 def test_tdc_word_of_a_known_position():
-    # forward tap j at 50 + 100 j ps, pulse 250 ps, sample at 1.02 ns: taps 8 and 9
-    plant = Plant(known_line(), pulse_s=250 * PS)
+    # fine step 6.25 ps: forward tap j at -96.9 + 100 j ps, pulse 180 ps,
+    # sample at 1.02 ns: taps 10 and 11
+    plant = Plant(known_line(), pulse_s=180 * PS)
     word = plant.tdc_word(1.02 * NS, 15)
-    assert word == (1 << 9) | (1 << 10) | (1 << (TDC_BITS - 1))
+    assert word == (1 << 11) | (1 << 12) | (1 << (TDC_BITS - 1))
     bits = word_bits(word)
-    assert bits["forward"][8] == 1 and bits["forward"][9] == 1 and sum(bits["forward"]) == 2
+    assert bits["forward"][10] == 1 and bits["forward"][11] == 1 and sum(bits["forward"]) == 2
     assert bits["pass"] == 1 and bits["m"] == 0
+    # return tap 15 - k of the turn at 15 lies at 1506 + 100 k ps, a 37.5 ps later
+    word = plant.tdc_word(1.55 * NS, 15)
+    assert word == (1 << (1 + 16 + 15)) | (1 << (TDC_BITS - 1))
+    bits = word_bits(plant.tdc_word(3.1 * NS, 15))
+    assert bits["return"][0] == 1 and bits["return"][1] == 0
+
+
+def test_tdc_word_second_pass_takes_the_x_pulse_width():
+    line = known_line()
+    plant = Plant(line, pulse_s=150 * PS, x_pulse_s=300 * PS)
+    length = line.pass_delay(15, 0)
+    # forward tap 5 arrives at 403 ps: 250 ps later it is low on the first
+    # pass and still high on the second
+    assert word_bits(plant.tdc_word(653 * PS, 15))["forward"][5] == 0
+    assert word_bits(plant.tdc_word(length + 653 * PS, 15))["forward"][5] == 1
 
 
 def test_tdc_word_second_pass_at_m():
@@ -436,14 +452,15 @@ def test_input_cycles_expand_logic_edges():
 def test_encoder_known_forward_tap():
     from model.logic import Encoder
     encoder = Encoder(104)
-    # forward tap 5 high, pass bit set: lead 6 + 80, next tap 6 + 96, middle 94
+    # forward tap 5 high, pass bit set: lead 32 - 15 + 80, next tap 16
+    # later, middle 105 less BASE
     word = (1 << (1 + 5)) | (1 << 38)
     found, elapsed, start = encoder.encode(word, 15)
-    assert found and elapsed == 94
-    assert start == 0                       # 47 - 104 clamps at 0
+    assert found and elapsed == 73
+    assert start == 0                       # 36 - 104 clamps at 0
     # the same tap on the second pass adds the pass at code 15
     found, elapsed, start = encoder.encode(1 << (1 + 5), 15)
-    assert elapsed == 94 + 104 + 480 and start == (elapsed >> 1) - 104
+    assert elapsed == 73 + 104 + 480 and start == (elapsed >> 1) - 104 == 224
 
 
 def test_logic_reset_timeline():
@@ -455,7 +472,7 @@ def test_logic_reset_timeline():
     word = (1 << (1 + 5))                                       # second pass, forward tap 5
     out = logic.edge(done=True, tdc=word)
     assert out["state"] == SEARCH and out["load_now"] and out["run"]
-    assert out["code"] == ((94 + 584) >> 1) - 104
+    assert out["code"] == ((73 + 584) >> 1) - 104
     codes = [logic.edge(late=late)["code"] for late in (False, True, True, False)]
     assert [b - a for a, b in zip([out["code"]] + codes, codes)] == [8, -4, -2, 1]
 
@@ -506,20 +523,35 @@ def test_logic_six_moves_before_lock_restart_a_paced_search():
 def test_encoder_bins_through_the_return_from_x():
     from model.logic import Encoder
     encoder = Encoder(104)
-    # x and the pass bit at acquisition code 7: x at 328 - 32, xa 19 later,
-    # the pass's end at 328
-    assert encoder.bin((1 << 36) | (1 << 38), 7) == (True, 305, 48, False)
-    assert encoder.bin((1 << 36) | (1 << 37) | (1 << 38), 7) == (True, 321, 56, False)
-    assert encoder.bin(1 << (1 + 5), 7) == (True, 422, 107, False)
-    assert encoder.bin((1 << 19) | (1 << 38), 7) == (True, 219, 5, False)
+    # x and the pass bit at acquisition code 7, BASE 32 added: x at
+    # 32 + 328 - 41, xa 18 later, the next pass's m bit at 32 + 328 - 19
+    assert encoder.bin((1 << 36) | (1 << 38), 7) == (True, 296, 44, False)
+    assert encoder.bin((1 << 36) | (1 << 37) | (1 << 38), 7) == (True, 307, 49, False)
+    # on the second pass no m bit follows, and xa's bin ends where the pass leaves the line
+    assert encoder.bin(1 << 37, 7) == (True, 644, 218, False)
+    assert encoder.bin(1 << (1 + 5), 7) == (True, 401, 96, False)
+    # return tap 1 at 32 - 15 + 16 + 224 - 16, a 22 later, on the first pass
+    assert encoder.bin((1 << 18) | (1 << 38), 7) == (True, 220, 6, False)
     with pytest.raises(TypeError):
         encoder.bin(None, 7)
 
 
 def test_encoder_wide_bin_between_lb_and_x():
     from model.logic import Encoder
-    # with FIXED 200 at code 7, lb lies at 50 + 224 + 32 and x at 424 - 62
-    assert Encoder(200).bin((1 << 35) | (1 << 38), 7) == (True, 334, 0, True)
+    # with FIXED 200 at code 7, lb lies at 32 + 12 + 224 + 35 and x at
+    # 32 + 424 - 41, 112 apart
+    assert Encoder(200).bin((1 << 35) | (1 << 38), 7) == (True, 327, 0, True)
+
+
+def test_encoder_turning_bin_split_by_the_tap_behind():
+    from model.logic import Encoder
+    encoder = Encoder(104)
+    # at code 7 the last forward tap lies at 113 and return tap 7 at 145;
+    # with forward tap 5 still high the pulse lies in the first 26 of them
+    assert encoder.bin((1 << 7) | (1 << 6), 7) == (True, 422, 107, False)
+    assert encoder.bin(1 << 7, 7) == (True, 438, 115, False)
+    # at code 1 no tap lies behind, and the bin of 32 is wide
+    assert encoder.bin(1 << 1, 1)[3]
 
 
 def standby_logic(kept, fixed=104):
@@ -539,12 +571,12 @@ def test_standby_exit_loads_and_acquires_on_one_edge():
     assert out["state"] == ACQUIRE and out["load_now"] and out["acquire"]
     assert out["code"] == 7 * 32 and not out["run"]
     # the encoded code goes out on the edge that first sees done: 107, kept fine 10
-    out = logic.edge(seen=False, done=True, tdc=1 << (1 + 5))
+    out = logic.edge(seen=False, done=True, tdc=(1 << (1 + 6)) | (1 << (1 + 5)))
     assert out["state"] == SEARCH and out["load_now"] and out["code"] == 3 * 32 + 10
     assert [logic.edge(late=True)["code"] for _ in range(2)] == [102, 100]
 
 
-@pytest.mark.parametrize("word, fixed, start, step", [((1 << 19) | (1 << 38), 104, 5, 4),
+@pytest.mark.parametrize("word, fixed, start, step", [(1 << (1 + 5), 104, 96, 4),
                                                       ((1 << 35) | (1 << 38), 200, 0, 8)])
 def test_relock_step_follows_the_encoder_bin(word, fixed, start, step):
     logic = standby_logic(3 * 32 + 10, fixed)

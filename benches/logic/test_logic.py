@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from measure import code_span, decode, moves_in_a_row  # noqa: E402
 from model.count import input_cycles, lock_count  # noqa: E402
 from model.line import Line  # noqa: E402
-from model.logic import STATE_CODES, Encoder, Logic  # noqa: E402
+from model.logic import STATE_CODES, WIDE_BIN, Encoder, Logic  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -466,13 +466,14 @@ async def case_relock(bench, case, line, period, scale, kept_check=None, latency
 async def cases_encoder(bench):
     """Encoder alone: TDC words of the plant over a period sweep, logic held in reset.
 
-    A lattice or fine-line bin is half a coarse step of the period, and x's
-    copy xa splits the return from x to m, so the start lies within 4 fine
-    steps of the target plus the error of FIXED against the line's own pass
-    at code 0, and 1 for the rounding of the segment split. The turning
-    unit's own forward tap never fires, so the pulse there lies in a bin of
-    about a whole step, which the encoder flags as wide; its allowance is
-    8.5 fine steps.
+    The pulse lies in the bin from the furthest tap reached to the next one,
+    and the start is taken at the bin's middle, so it lies within a quarter
+    of the bin (half the bin in elapsed time is a quarter in the code) of
+    the target, plus the error of FIXED against the line's own pass at code
+    0, and 1 for the rounding of the tap timing. The bin is read from the
+    encoder. The bins are half a coarse step along the lattice and up to 28
+    fine steps of elapsed time at the turn and at a, and a bin wider than
+    WIDE_BIN also sends a relock back to the search step of 8.
     """
     dut = bench.dut
     bench.stopped = True
@@ -502,7 +503,10 @@ async def cases_encoder(bench):
                 await Timer(1, unit="ps")
                 found = 32 * int(dut.u_control.coarse_found.value) + int(dut.u_control.fine_found.value)
                 wide = int(dut.u_control.wide.value)
-                allowance = (8.5 if wide else 4.0) + fixed_error + 1.0
+                width = int(dut.u_control.u_encoder.next.value) - int(dut.u_control.u_encoder.lead.value)
+                allowance = width / 4 + fixed_error + 1.0
+                if (width > WIDE_BIN) != bool(wide):
+                    bench.fail(case, f"bin of {width} fine steps with wide {wide} at {period * 1e9:.3f} ns")
                 errors.append(found - target)
                 if not wide:
                     inside.append(found - target)

@@ -99,38 +99,46 @@ module tb_logic;
     return pass_zero + c * coarse_ps + f * coarse_ps / 32.0;
   endfunction
 
-  // A node is high from arrival to leave on either pass on both passes
-  function automatic logic hit(input real ts, input real arrival, input real leave, input real loop);
+  // A node is high from arrival for the first pass's width on that pass,
+  // and for the second pass's width (x's pulse) one loop later
+  function automatic logic hit(input real ts, input real arrival, input real first_width,
+                               input real second_width, input real loop);
+    return (ts >= arrival && ts < arrival + first_width) ||
+           (ts >= arrival + loop && ts < arrival + loop + second_width);
+  endfunction
+
+  // la, lh and lb are latched until x's pulse has passed
+  function automatic logic held(input real ts, input real arrival, input real leave, input real loop);
     return (ts >= arrival && ts < leave) || (ts >= arrival + loop && ts < leave + loop);
   endfunction
 
-  // TDC sampled one input period after the admitted pulse entered m, with
-  // the split of the code-0 pass used by the model
+  // TDC sampled one input period after the admitted pulse entered m, each
+  // node where its flop sees it (the model plant's timing in fine steps)
   function automatic logic [dcc_pkg::TDC_BITS-1:0] tdc_pattern(input real ts, input int c, input int f);
     logic [dcc_pkg::TDC_BITS-1:0] bits;
-    real half, loop, width, entry, turn, a, x;
-    half  = coarse_ps / 2.0;
-    width = 1.3 * coarse_ps;
-    loop  = pass_ps(c, f);
-    entry = 0.25 * 0.237 * pass_zero;
-    turn  = 0.5 * 0.237 * pass_zero;
-    a     = 0.237 * pass_zero + c * coarse_ps;
-    x     = loop - 0.321 * pass_zero;
-    bits  = '0;
-    bits[0] = hit(ts, 0.0, width, loop);
+    real step, loop, width, width_x, back, la, x, clear;
+    step    = coarse_ps / 32.0;
+    width   = 1.3 * coarse_ps;
+    width_x = 1.4 * coarse_ps;
+    loop    = pass_ps(c, f);
+    la      = (11.5 + 32 * c) * step;
+    x       = loop - 40.8 * step;
+    clear   = x + width_x;
+    bits    = '0;
+    bits[0] = hit(ts, -18.8 * step, width, width_x, loop);
     for (int j = 0; j < 16; j++) begin
       if (j < c)
-        bits[1 + j]  = hit(ts, entry + j * half, entry + j * half + width, loop);
+        bits[1 + j] = hit(ts, (-15.5 + 16 * j) * step, width, width_x, loop);
       if (j <= c) begin
-        bits[17 + j] = hit(ts, entry + turn + (2 * c - j) * half,
-                           entry + turn + (2 * c - j) * half + width, loop);
+        back = (1.0 + 32 * c - 16 * j + (j == 0 ? 6.0 : 0.0)) * step;
+        bits[17 + j] = hit(ts, back, width, width_x, loop);
       end
     end
-    bits[33] = hit(ts, a, x + width, loop);
-    bits[34] = hit(ts, a + half, x + width, loop);
-    bits[35] = hit(ts, a + coarse_ps, x + width, loop);
-    bits[36] = hit(ts, x, x + width, loop);
-    bits[37] = hit(ts, x + 19.0 / 32.0 * coarse_ps, x + width + 19.0 / 32.0 * coarse_ps, loop);
+    bits[33] = held(ts, la, clear, loop);
+    bits[34] = held(ts, la + 18.2 * step, clear, loop);
+    bits[35] = held(ts, la + 35.5 * step, clear, loop);
+    bits[36] = held(ts, x, clear, loop);
+    bits[37] = held(ts, x + 18.0 * step, clear + 18.0 * step, loop);
     bits[38] = (ts >= 0.0) && (ts < loop);
     return bits;
   endfunction
