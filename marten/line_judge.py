@@ -220,8 +220,10 @@ def judge_word(word, levels, uncertain, expected_pass, coarse, core=CORE):
     marks nodes with an edge too close to it to be judged, both by bit
     number, the pass bit included. The word must show one covered segment
     (a stale run of the tail beside a pulse back at the head of the line is
-    allowed, as the encoder reads it, and a run made only of uncertain bits
-    may read either way, so it is not counted), agree with every node that
+    allowed, as the encoder reads it). A run made only of uncertain bits may
+    read either way, so it is not counted: beside a settled run it does not
+    split the word, and alone it leaves the word blind, because the same
+    sample may read all zero. The word must also agree with every node that
     was settled, and carry the pass bit of the pulse's pass. expected_pass is
     None while the pulse enters m for the second time, where the pass state
     changes by design.
@@ -237,10 +239,9 @@ def judge_word(word, levels, uncertain, expected_pass, coarse, core=CORE):
     outside = [bit for bit in range(core.tdc_bits - 1) if bits[bit] and bit not in path]
     if outside:
         return Reading(False, f"bits {outside} beyond the turning unit")
-    runs = segments(bits, path)
+    runs = [run for run in segments(bits, path) if not all(uncertain[bit] for bit in run)]
     if not runs:
         return Reading(False, "blind")
-    runs = [run for run in runs if not all(uncertain[bit] for bit in run)]
     if len(runs) > 1:
         live = [run for run in runs if not set(run) <= stale]
         old = [run for run in runs if set(run) <= stale]

@@ -285,12 +285,14 @@ def test_run_of_uncertain_bits_may_read_either_way():
     uncertain = [False] * BITS
     uncertain[0] = True
     assert judge.judge_word(bits, levels, uncertain, 1, 2, REV2).reason == "2 covered segments"
-    # a word of uncertain bits alone is not blind
+    # a word of uncertain bits alone is blind, as it may read all zero
     bits = word(2, PASS)
     uncertain = [False] * BITS
     uncertain[2] = True
-    assert judge.judge_word(bits, word(PASS), uncertain, 1, 2, REV2).good
+    assert judge.judge_word(bits, word(PASS), uncertain, 1, 2, REV2).reason == "blind"
     assert judge.judge_word(word(PASS), word(PASS), uncertain, 1, 2, REV2).reason == "blind"
+    # with its node settled high the same word is a reading
+    assert judge.judge_word(bits, word(2, PASS), [False] * BITS, 1, 2, REV2).good
 
 
 def test_blind_and_split_words():
