@@ -96,12 +96,14 @@ XMNF2     firsttap firsttb vss  vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=
 
 * ---- delayed copy of x through the return ------------------------------------
 * Nothing on the pulse path moves between x and m (0.15 to 0.21 ns between
-* their taps, typical and slow), so two minimum inverters continue x about
-* 1.2 half steps. xa clears as x does, that much later.
+* their taps, typical and slow), so two inverters continue x into that gap.
+* xa clears as x does, that much later. The second drives the flop like the
+* m and x taps: at minimum size its falling edge took 120 ps at the slow
+* corner and the flop still read 1 with xa 32 ps past mid-supply.
 XMPXA1    xab      xtap    vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
 XMNXA1    xab      xtap    vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
-XMPXA2    xatap    xab     vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
-XMNXA2    xatap    xab     vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p  as=0.051p  pd=0.98u ps=0.98u
+XMPXA2    xatap    xab     vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMNXA2    xatap    xab     vss  vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 
 * ---- clock tree -------------------------------------------------------------
 * Four inversions, about three times wider each, from steer's tdc_clk driver
