@@ -47,18 +47,18 @@ MASK12 = 0xFFF
 WIDE_BIN = 28               # fine steps of elapsed time above which a relock searches from 8
 
 # Tap timing in fine steps from the pulse entering m, as each flop sees it
-# against the sampling edge (line bench, tdc case: the typical and fast
-# corners agree within 2.5 steps)
+# against the sampling edge: the mean of the line bench's TDC case at the
+# three corners, each within 3.5 steps of it
 BASE       = 32             # keeps every position positive
-M_TAP      = -19            # m bit
+M_TAP      = -18            # m bit
 ENTRY      = -15            # forward tap of unit 0
-TURN       = 16             # return tap of the turning unit c, less ENTRY + 16 c
+TURN       = 17             # return tap of the turning unit c, less ENTRY + 16 c
 A_LATE     = 6              # return tap of unit 0, on a
-LA_OFFSET  = 12             # la after 32 c
+LA_OFFSET  = 13             # la after 32 c
 LH_STEP    = 18
 LB_STEP    = 35
-X_RETURN   = 41             # x bit before the pass ends
-XA_DELAY   = 18             # xa bit after the x bit
+X_RETURN   = 39             # x bit before the pass ends
+XA_DELAY   = 16             # xa bit after the x bit
 TURN_SPLIT = 26             # turning bin, split where the forward tap behind it clears
 
 # word layout: m, forward taps, return taps (the last is a), la, lh, lb, x,

@@ -67,17 +67,18 @@ BIT_X, BIT_XA = BIT_LA + 3, BIT_LA + 4
 BIT_PASS = BIT_LA + 5
 assert BIT_PASS == TDC_BITS - 1
 
-# arrival at the flops against the sampling edge, fine steps (line bench,
-# tdc case, typical and fast corners within 2.5 steps)
-M_TAP     = -18.8
-ENTRY     = -15.5
-TURN      = 16.5
-A_LATE    = 6.0
-LA_OFFSET = 11.5
-LH_STEP   = 18.2
-LB_STEP   = 35.5
-X_RETURN  = 40.8
-XA_DELAY  = 18.0
+# arrival at the flops against the sampling edge, fine steps: mean of the
+# line bench's TDC case at the three corners (rising edges, with the slow
+# corner's flop setup of 2.5 steps)
+M_TAP     = -17.6
+ENTRY     = -14.5
+TURN      = 16.7
+A_LATE    = 6.2
+LA_OFFSET = 12.7
+LH_STEP   = 17.8
+LB_STEP   = 35.1
+X_RETURN  = 39.3
+XA_DELAY  = 16.5
 
 
 class Plant:

@@ -30,17 +30,17 @@ package dcc_pkg;
   localparam int unsigned TDC_BITS     = 39;
 
   // TDC tap timing in fine steps, as each flop sees the pulse against the
-  // sampling edge (line bench, TDC case)
+  // sampling edge (line bench, TDC case, mean of the three corners)
   localparam int          TDC_BASE      = 32;
-  localparam int          TDC_M_TAP     = -19;
+  localparam int          TDC_M_TAP     = -18;
   localparam int          TDC_ENTRY     = -15;
-  localparam int          TDC_TURN      = 16;
+  localparam int          TDC_TURN      = 17;
   localparam int          TDC_A_LATE    = 6;
-  localparam int          TDC_LA_OFFSET = 12;
+  localparam int          TDC_LA_OFFSET = 13;
   localparam int          TDC_LH_STEP   = 18;
   localparam int          TDC_LB_STEP   = 35;
-  localparam int          TDC_X_RETURN  = 41;
-  localparam int unsigned XA_DELAY      = 18;
+  localparam int          TDC_X_RETURN  = 39;
+  localparam int unsigned XA_DELAY      = 16;
   localparam int unsigned TURN_SPLIT    = 26;
 
   // Encoder bin, in fine steps of elapsed time, above which a relock

@@ -524,29 +524,29 @@ def test_encoder_bins_through_the_return_from_x():
     from model.logic import Encoder
     encoder = Encoder(104)
     # x and the pass bit at acquisition code 7, BASE 32 added: x at
-    # 32 + 328 - 41, xa 18 later, the next pass's m bit at 32 + 328 - 19
-    assert encoder.bin((1 << 36) | (1 << 38), 7) == (True, 296, 44, False)
+    # 32 + 328 - 39, xa 16 later, the next pass's m bit at 32 + 328 - 18
+    assert encoder.bin((1 << 36) | (1 << 38), 7) == (True, 297, 44, False)
     assert encoder.bin((1 << 36) | (1 << 37) | (1 << 38), 7) == (True, 307, 49, False)
     # on the second pass no m bit follows, and xa's bin ends where the pass leaves the line
     assert encoder.bin(1 << 37, 7) == (True, 644, 218, False)
     assert encoder.bin(1 << (1 + 5), 7) == (True, 401, 96, False)
-    # return tap 1 at 32 - 15 + 16 + 224 - 16, a 22 later, on the first pass
-    assert encoder.bin((1 << 18) | (1 << 38), 7) == (True, 220, 6, False)
+    # return tap 1 at 32 - 15 + 17 + 224 - 16, a 22 later, on the first pass
+    assert encoder.bin((1 << 18) | (1 << 38), 7) == (True, 221, 6, False)
     with pytest.raises(TypeError):
         encoder.bin(None, 7)
 
 
 def test_encoder_wide_bin_between_lb_and_x():
     from model.logic import Encoder
-    # with FIXED 200 at code 7, lb lies at 32 + 12 + 224 + 35 and x at
-    # 32 + 424 - 41, 112 apart
-    assert Encoder(200).bin((1 << 35) | (1 << 38), 7) == (True, 327, 0, True)
+    # with FIXED 200 at code 7, lb lies at 32 + 13 + 224 + 35 and x at
+    # 32 + 424 - 39, 113 apart
+    assert Encoder(200).bin((1 << 35) | (1 << 38), 7) == (True, 328, 0, True)
 
 
 def test_encoder_turning_bin_split_by_the_tap_behind():
     from model.logic import Encoder
     encoder = Encoder(104)
-    # at code 7 the last forward tap lies at 113 and return tap 7 at 145;
+    # at code 7 the last forward tap lies at 113 and return tap 7 at 146;
     # with forward tap 5 still high the pulse lies in the first 26 of them
     assert encoder.bin((1 << 7) | (1 << 6), 7) == (True, 422, 107, False)
     assert encoder.bin(1 << 7, 7) == (True, 438, 115, False)

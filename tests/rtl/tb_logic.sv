@@ -121,24 +121,24 @@ module tb_logic;
     width   = 1.3 * coarse_ps;
     width_x = 1.4 * coarse_ps;
     loop    = pass_ps(c, f);
-    la      = (11.5 + 32 * c) * step;
-    x       = loop - 40.8 * step;
+    la      = (12.7 + 32 * c) * step;
+    x       = loop - 39.3 * step;
     clear   = x + width_x;
     bits    = '0;
-    bits[0] = hit(ts, -18.8 * step, width, width_x, loop);
+    bits[0] = hit(ts, -17.6 * step, width, width_x, loop);
     for (int j = 0; j < 16; j++) begin
       if (j < c)
-        bits[1 + j] = hit(ts, (-15.5 + 16 * j) * step, width, width_x, loop);
+        bits[1 + j] = hit(ts, (-14.5 + 16 * j) * step, width, width_x, loop);
       if (j <= c) begin
-        back = (1.0 + 32 * c - 16 * j + (j == 0 ? 6.0 : 0.0)) * step;
+        back = (2.2 + 32 * c - 16 * j + (j == 0 ? 6.2 : 0.0)) * step;
         bits[17 + j] = hit(ts, back, width, width_x, loop);
       end
     end
     bits[33] = held(ts, la, clear, loop);
-    bits[34] = held(ts, la + 18.2 * step, clear, loop);
-    bits[35] = held(ts, la + 35.5 * step, clear, loop);
+    bits[34] = held(ts, la + 17.8 * step, clear, loop);
+    bits[35] = held(ts, la + 35.1 * step, clear, loop);
     bits[36] = held(ts, x, clear, loop);
-    bits[37] = held(ts, x + 18.0 * step, clear + 18.0 * step, loop);
+    bits[37] = held(ts, x + 16.5 * step, clear + 16.5 * step, loop);
     bits[38] = (ts >= 0.0) && (ts < loop);
     return bits;
   endfunction
