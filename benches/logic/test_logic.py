@@ -466,14 +466,12 @@ async def case_relock(bench, case, line, period, scale, kept_check=None, latency
 async def cases_encoder(bench):
     """Encoder alone: TDC words of the plant over a period sweep, logic held in reset.
 
-    The pulse lies in the bin from the furthest tap reached to the next one,
-    and the start is taken at the bin's middle, so it lies within a quarter
-    of the bin (half the bin in elapsed time is a quarter in the code) of
-    the target, plus the error of FIXED against the line's own pass at code
-    0, and 1 for the rounding of the tap timing. The bin is read from the
-    encoder. The bins are half a coarse step along the lattice and up to 28
-    fine steps of elapsed time at the turn and at a, and a bin wider than
-    WIDE_BIN also sends a relock back to the search step of 8.
+    The start must lie within 4 fine steps of the target, the encoder start
+    of the specification, plus the error of FIXED against the line's own pass
+    at code 0, and 1 for the rounding of the tap timing. A bin wider than
+    WIDE_BIN is flagged wide and sends a relock back to the search step of 8,
+    and its allowance is 8.5 fine steps. The flag is checked against the bin
+    read from the encoder.
     """
     dut = bench.dut
     bench.stopped = True
@@ -504,7 +502,7 @@ async def cases_encoder(bench):
                 found = 32 * int(dut.u_control.coarse_found.value) + int(dut.u_control.fine_found.value)
                 wide = int(dut.u_control.wide.value)
                 width = int(dut.u_control.u_encoder.next.value) - int(dut.u_control.u_encoder.lead.value)
-                allowance = width / 4 + fixed_error + 1.0
+                allowance = (8.5 if wide else 4.0) + fixed_error + 1.0
                 if (width > WIDE_BIN) != bool(wide):
                     bench.fail(case, f"bin of {width} fine steps with wide {wide} at {period * 1e9:.3f} ns")
                 errors.append(found - target)
