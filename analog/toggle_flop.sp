@@ -15,22 +15,15 @@ XMNC2    cn1    rst_n  vss    vss  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p p
 XMPC3    clk    clkb   vdd    vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMNC3    clk    clkb   vss    vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* ---- master, transparent while m is low -----------------------------------
-* minimum devices, because pass is settled 150 ps before m rises and
-* nothing here is on the q path
-XMPI1    mip    clk    vdd    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMPI2    mn1    pass   mip    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMNI2    mn1    pass   min    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMNI1    min    clkb   vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-
-XMPM     mn2    mn1    vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMNM     mn2    mn1    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-
-* keeper, clock devices at the rails for a clean operating point
-XMPK1    mkp    clkb   vdd    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMPK2    mn1    mn2    mkp    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMNK2    mn1    mn2    mkn    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMNK1    mkn    clk    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* ---- pass inverter -------------------------------------------------------
+* Unclocked, because steer's pass flop changes only while m is low and then
+* reaches mn1 57 ps (fast) to 114 ps (slow) after the slave has closed, so
+* pass itself serves as the master. The clocked master of minimum devices
+* that stood here settled 0.25 to 0.4 ns after pass at the slow corner, and
+* q rose up to 68 ps late.
+* 2:1 for equal edges, mn1 within 10 % of its rail 0.1 ns after pass (slow)
+XMPI     mn1    pass   vdd    vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMNI     mn1    pass   vss    vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 
 * ---- slave, transparent while m is high -----------------------------------
 * The q fall path (s rising) is one stage shorter than the q rise path,
