@@ -15,22 +15,32 @@ XMNC2    cn1    rst_n  vss    vss  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p p
 XMPC3    clk    clkb   vdd    vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMNC3    clk    clkb   vss    vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* ---- pass inverter -------------------------------------------------------
-* Unclocked, because steer's pass flop changes only while m is low and then
-* reaches mn1 57 ps (fast) to 114 ps (slow) after the slave has closed, so
-* pass itself serves as the master. The clocked master of minimum devices
-* that stood here settled 0.25 to 0.4 ns after pass at the slow corner, and
-* q rose up to 68 ps late.
-* 2:1 for equal edges, mn1 within 10 % of its rail 0.1 ns after pass (slow)
-XMPI     mn1    pass   vdd    vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-XMNI     mn1    pass   vss    vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+* ---- master, transparent while m is low -----------------------------------
+* Input stack at 0.84u/0.42u. pass settles only 0.25 to 0.45 ns before the
+* next P0 at the slow corner and 500 MHz, and with minimum devices mn1 had
+* reached 0.6 V of 1.14 V when m rose 0.27 ns after pass fell, so q rose up to
+* 68 ps late. The master stays clocked because clock_div4 feeds q back to pass.
+XMPI1    mip    clk    vdd    vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMPI2    mn1    pass   mip    vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XMNI2    mn1    pass   min    vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XMNI1    min    clkb   vss    vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+
+XMPM     mn2    mn1    vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMNM     mn2    mn1    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* keeper, clock devices at the rails for a clean operating point
+XMPK1    mkp    clkb   vdd    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPK2    mn1    mn2    mkp    vdd  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMNK2    mn1    mn2    mkn    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMNK1    mkn    clk    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ---- slave, transparent while m is high -----------------------------------
 * The q fall path (s rising) is one stage shorter than the q rise path,
 * because it starts from clkb. The pmos stack width trims the two to match
-* (1.5u puts rise minus fall under 0.1 ps at the typical corner).
-XMPS1    sp1    clkb   vdd    vdd  sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMPS2    s      mn1    sp1    vdd  sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* in steer_tb: 1.5u left the high time up to 4.1 ps short at the slow corner
+* after the master was widened, 1.4u up to 3.7 ps long at the typical corner.
+XMPS1    sp1    clkb   vdd    vdd  sg13_lv_pmos w=1.45u l=0.13u ad=0.493p as=0.493p pd=3.58u ps=3.58u
+XMPS2    s      mn1    sp1    vdd  sg13_lv_pmos w=1.45u l=0.13u ad=0.493p as=0.493p pd=3.58u ps=3.58u
 XMNS2    s      mn1    sn1    vss  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMNS1    sn1    clk    vss    vss  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
