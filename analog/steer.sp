@@ -19,10 +19,10 @@ xn y a vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.
 .ends steer_invx
 
 .subckt steer_invr a y vdd vss
-* matched ref and fb drivers: 4.2u of gate, the load of one merge input,
+* matched ref and fb drivers: 3.36u of gate, the load of one merge input,
 * so that ref_b and fb_b fall like gin_b and xr_b
-xp y a vdd vdd sg13_lv_pmos w=2.8u l=0.13u ad=0.952p as=0.952p pd=6.28u ps=6.28u
-xn y a vss vss sg13_lv_nmos w=1.4u l=0.13u ad=0.476p as=0.476p pd=3.48u ps=3.48u
+xp y a vdd vdd sg13_lv_pmos w=2.24u l=0.13u ad=0.7616p as=0.7616p pd=5.16u ps=5.16u
+xn y a vss vss sg13_lv_nmos w=1.12u l=0.13u ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
 .ends steer_invr
 
 .subckt steer_nand2 a b y vdd vss
@@ -32,15 +32,6 @@ xpb y b vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2
 xna y a n1 vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xnb n1 b vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 .ends steer_nand2
-
-.subckt steer_gate a b y vdd vss
-* input, reference, recirculation and feedback gates: the NAND2 with a 1.26u
-* stack, because its falling edge starts every pulse at m, ref and fb
-xpa y a vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-xpb y b vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-xna y a n1 vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
-xnb n1 b vss vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
-.ends steer_gate
 
 .subckt steer_nand3 a b c y vdd vss
 * latch reset gates, off the timing path: minimum stack at 3x for a fair pull-down
@@ -67,11 +58,10 @@ xnc n2 c vss vss sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3
 * Two half stacks with the input order swapped, so that P0 (on a) and P1 (on b)
 * see the same delay through the merge. Each half is 0.84u, twice the 0.42u
 * minimum of a matched pair, and drives m: lattice unit 0, toggle flop, TDC tap.
-* The pmos at 1.26u for a faster rise of m, which starts every pass.
-xpa1 y a vdd vdd sg13_lv_pmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
-xpa2 y a vdd vdd sg13_lv_pmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
-xpb1 y b vdd vdd sg13_lv_pmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
-xpb2 y b vdd vdd sg13_lv_pmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+xpa1 y a vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpa2 y a vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpb1 y b vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpb2 y b vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xna1 y a n1 vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xnb1 n1 b vss vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xnb2 y b n2 vss sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
@@ -221,11 +211,10 @@ xen     run_qb busy_r rst en_ok vdd vss steer_aoi21
 * ---- input, reference and TDC gates ----------------------------------------
 * Each of gin_b, ref_b, xr_b and fb_b drives the gate load of one merge
 * input and nothing else, so that the slower edge of x delays the two x
-* paths alike. The first-pass latch and the clear take their own gates, of
-* the same size, so that first and clear keep their timing against m.
-xgin    p_in admit gin_b vdd vss steer_gate
-xgin2   p_in admit gin2_b vdd vss steer_gate
-xgref   p_in vdd ref_b vdd vss steer_gate
+* paths alike. The first-pass latch and the clear take their own gates.
+xgin    p_in admit gin_b vdd vss steer_nand2
+xgin2   p_in admit gin2_b vdd vss steer_nand2
+xgref   p_in vdd ref_b vdd vss steer_nand2
 xref    ref_b ref vdd vss steer_invr
 
 * TDC clock: the reference pulse after the admitted one
@@ -271,9 +260,9 @@ xrce    due_b en_ok rce_b vdd vss steer_nand2
 xrcei   rce_b rc_en vdd vss steer_inv
 
 * ---- recirculation and feedback gates --------------------------------------
-xgrc    x rc_en xr_b vdd vss steer_gate
-xgrc2   x rc_en xr2_b vdd vss steer_gate
-xgfb    x rce_b fb_b vdd vss steer_gate
+xgrc    x rc_en xr_b vdd vss steer_nand2
+xgrc2   x rc_en xr2_b vdd vss steer_nand2
+xgfb    x rce_b fb_b vdd vss steer_nand2
 xfb     fb_b fb vdd vss steer_invr
 
 * symmetric merge into the line
