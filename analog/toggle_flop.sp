@@ -37,8 +37,8 @@ XMNK1    mkn    clk    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0
 * ---- slave, transparent while m is high -----------------------------------
 * The q fall path (s rising) is one stage shorter than the q rise path,
 * because it starts from clkb. The pmos stack width trims the two to match
-* in steer_tb: 1.5u left the high time up to 4.1 ps short at the slow corner
-* after the master was widened, 1.4u up to 3.7 ps long at the typical corner.
+* in steer_tb: at 1.45u the high time lies within 2.4 ps of the pass at every
+* corner, with the second pass on time or 0.3 ns late.
 XMPS1    sp1    clkb   vdd    vdd  sg13_lv_pmos w=1.45u l=0.13u ad=0.493p as=0.493p pd=3.58u ps=3.58u
 XMPS2    s      mn1    sp1    vdd  sg13_lv_pmos w=1.45u l=0.13u ad=0.493p as=0.493p pd=3.58u ps=3.58u
 XMNS2    s      mn1    sn1    vss  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
