@@ -567,3 +567,59 @@ Code latch, weighted a_b0 inverter
    229 ps at a at the slow corner, so exit was never set and take stayed
    high (line bench, loads in flight). The sizes were restored, and take
    also clears once load is seen low.
+
+Encoder, relock searched from 8 on the merged core
+   The turning unit's own forward tap never fires, so the bin from the last
+   forward tap to the first return tap was two half steps wide, the encoder
+   flagged it wide, and relock searched from a step of 8: 33 input cycles at
+   the typical corner (model bench). The bin is split 26 fine steps in,
+   where the forward tap behind the turning unit clears: 29 cycles.
+
+Encoder, taps placed from fractions of FIXED
+   The encoder took the sampling instant as one period after P0 and placed
+   the taps at fixed fractions of FIXED, while the flops sample 35.5 fine
+   steps after that at every corner and each tap arrives through its own
+   buffer (start 8.3 / 10.6 / 6.3 fine steps off, typical / slow / fast). The
+   taps are placed where their flops see the pulse, in fine steps measured
+   on the transistor TDC: 2.3 / 3.6 / 5.7.
+
+Line bench, TDC word read before its last flops were clocked
+   The TDC case read the word 8 to 9 ps before the last four flops were
+   clocked, which made five of the six bad samples at the slow corner. The
+   word is read 1.2 ns after its sampling edge, and the case fails if a flop
+   was clocked less than 0.2 ns before the read.
+
+Line bench, one clear edge between acquisitions
+   With acquire low for one edge, steer's second request flop was still set
+   at the next arm, so admit rose 72 ps after the admitted pulse and cut
+   81 ps off P0, which moved the slow corner's sample by 11 fine steps. The
+   logic never arms twice in one logic cycle, and acquire is now held low
+   for two edges before each arm.
+
+TDC, xa's copy at minimum size
+   xa's second inverter at minimum size gave a 120 ps falling edge at the
+   slow corner, and its flop read 1 with xa 32 ps past mid-supply. The
+   inverter is at the size of the m and x taps.
+
+Line judge, a word of uncertain bits only
+   Counting a word whose only runs are bits inside their flops' window as a
+   reading let a sample that could read all zero pass as covered. Such a
+   word is blind again. No recorded sample changed with it.
+
+toggle_flop, master too slow at the slow corner
+   The master's minimum input devices left its node at 0.6 V when m rose
+   0.27 ns after pass fell, so q rose up to 68 ps late and the output's high
+   time fell 13 to 68 ps short of the pass (steer_tb, slow). The master's
+   input stack is 0.84 um and 0.42 um and the slave's pmos 1.45 um: within
+   2.4 ps of the pass at every corner.
+
+toggle_flop, unclocked master
+   An unclocked master served the output, because pass only changes while m
+   is low, but clock_div4 feeds q back to pass and would oscillate. The
+   master stays clocked.
+
+steer, shorter return from x to m
+   Wider steering gates and merge took the return from x to m from 168 to
+   135 ps at the slow corner with no added device, but the slow loop then
+   locked on a larger fine step and its wander reached 25.7 ps against 25
+   (loop bench, slow, 500 MHz). The sizes went back.
