@@ -3,13 +3,7 @@ clock_div4 characterisation: division ratio at 500 MHz, 25% duty
 * clock_div4_tb.sp  clock_div4 ratio and output period testbench
 * ---------------------------------------------------------------------------
 
-.lib cornerMOSlv.lib mos_tt
-.option temp=25
-.include sg13g2_stdcell.spice
-.include ../../analog/toggle_flop.sp
-.include ../../analog/clock_div4.sp
-
-.param vsupply = 1.2
+.param vsupply = {vdd}
 .param period  = 2n
 .param duty    = 0.25
 .param tedge   = 50p

@@ -3,13 +3,7 @@ toggle_flop characterisation: clock-to-q rise and fall match
 * toggle_flop_tb.sp  toggle_flop clock-to-q match testbench
 * ---------------------------------------------------------------------------
 
-.lib cornerMOSlv.lib mos_tt
-.option temp=25
-.include sg13g2_stdcell.spice
-.include ../../analog/toggle_flop.sp
-.include ../../analog/out_buffer.sp
-
-.param vsupply = 1.2
+.param vsupply = {vdd}
 .param tedge   = 50p
 .param width   = 200p
 .param period  = 1.2n
