@@ -13,9 +13,9 @@ xn    y    a      vss  vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p p
 .ends code_latch_inv
 
 .subckt code_latch_ina a y vdd vss
-* the only load that code_latch puts on a; into a_p's driver and the decode
-* of units 0 to 3. Weighted to its rise, it left a_p a runt on P1's 229 ps
-* at a at the slow corner (line bench, loads in flight).
+* the only load that code_latch puts on a, into a_p's driver. Weighted to
+* its rise, it left a_p a runt on P1's 229 ps at a at the slow corner (line
+* bench, loads in flight).
 xp    y    a      vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xn    y    a      vss  vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 .ends code_latch_ina
@@ -53,7 +53,7 @@ xnc   n2   c      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p p
 .ends code_latch_nand3
 
 .subckt code_latch_nand4 a b c d y vdd vss
-* take gate; a sits next to the output
+* arm gate; static while a pulse is at a
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xpc   y    c      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
@@ -64,26 +64,30 @@ xnc   n2   c      n3   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p p
 xnd   n3   d      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 .ends code_latch_nand4
 
-.subckt code_latch_nand2a a b y vdd vss
-* decode of units 0 to 3; a (a_b0) next to the output, into their two
-* nmos enables' nands, 8.4 um of gate
+.subckt code_latch_nand2t a b y vdd vss
+* take's set, a_p next to the output; into take and the two enables of
+* units 0 to 3, about 15 um of gate. Only the fall is timed.
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-xnb   n1   b      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-.ends code_latch_nand2a
+xna   y    a      n1   vss  sg13_lv_nmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+.ends code_latch_nand2t
 
-.subckt code_latch_nand2s a b y vdd vss
+.subckt code_latch_nand3s a b c y vdd vss
 * nmos enable of unit 0 (three bits) or units 1 to 3, with the pmos
-* enable's inverter and a short wire, about 10 fF
+* enable's inverter and a short wire, about 10 fF. Only the rise on a is
+* timed, so the pull-ups carry the width.
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xpc   y    c      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-xnb   n1   b      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-.ends code_latch_nand2s
+xnb   n1   b      n2   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xnc   n2   c      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+.ends code_latch_nand3s
 
 .subckt code_latch_nand2x a b y vdd vss
-* take and its copy, about 6 and 7 um of gate
+* take, into its own latch, done, the enable of units 4 to 14 and en,
+* about 13 um of gate
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
@@ -146,13 +150,19 @@ xnb   qb   q      vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  p
 + en8 en9 en10 en11 en12 en13 en14 en15
 + vdd vss
 
-* The lattice is free from the moment the first pass has left a until P1
-* enters m, and the fine line from the first pass at x until P1 reaches a.
-* sel is written as the first pass leaves a, en as it reaches x, and both
-* close as P1 reaches a. A pulse at a is a first pass when first is high and
-* no P1 is due in the lattice. When 2L is well above T the last P1 is still
-* at a as the next P0 enters m; due clears three stages after it has left,
-* well inside the gap of L - (2L - T) before that P0 reaches a.
+* The fine line is free from the first pass at x until P1 reaches a, and
+* the lattice from the first pass at a until P1 enters m. Units 0 to 3 are
+* written while the first pass is still at a, because on this line P1
+* enters m only 73 to 108 ps after the first pass has left a (fast and
+* typical corners), less than the register needs. A unit that stops
+* passing then cuts the tail of the pulse at a, which the fine line does
+* not see, since it takes a's rising edge. A unit that starts passing is
+* written only after m has fallen. Units 4 to 14 are written once a has
+* fallen, en as the first pass reaches x, and all close as P1 reaches a.
+* A pulse at a is a first pass when first is high and no P1 is due in the
+* lattice. When 2L is well above T the last P1 is still at a as the next
+* P0 enters m; due clears three stages after it has left, well inside the
+* gap of L - (2L - T) before that P0 reaches a.
 
 * ---- inputs -----------------------------------------------------------------
 * a is the lattice's output and carries the fine line, the replicas and a
@@ -164,8 +174,10 @@ xfirsti  first      first_b    vdd vss code_latch_inv
 xnowi    load_now   now_b      vdd vss code_latch_inv
 
 * ---- load, taken as P0 enters m -----------------------------------------------
+* armed also holds first and no P1 due, so that it has settled before the
+* first pass reaches a and take's set is a single nand on a_p
 xlq      load first_b lq                vdd vss code_latch_bit
-xarms    lq done_b armed_b              vdd vss code_latch_nand2
+xarms    lq done_b first due_b armed_b  vdd vss code_latch_nand4
 xarm     armed_b armed                  vdd vss code_latch_inv
 
 * ---- first pass at a --------------------------------------------------------
@@ -174,11 +186,14 @@ xpa      pass_set_b passed_b passed     vdd vss code_latch_nand2
 xpab     passed due_b passed_b          vdd vss code_latch_nand2
 
 * ---- P1 due in the lattice ----------------------------------------------------
-* set as first falls (P1 enters m), cleared once P1 has left a
+* Set as first falls (P1 enters m), cleared once P1 has left a. The clear is
+* taken from a_b0, two stages ahead of a_b: from a_b, due fell 0.53 ns after
+* P1 had left a at the slow corner with 2L - T at +0.45 ns, after the next
+* first pass had reached a (line bench, loads in flight).
 xdues    first_b passed due_set_b       vdd vss code_latch_nand2
 xdue     due_set_b due_b due            vdd vss code_latch_nand2
 xdueb    due due_clear_b due_b          vdd vss code_latch_nand2
-xduec    exit a_b due_clear_b           vdd vss code_latch_nand2
+xduec    exit a_b0 due_clear_b          vdd vss code_latch_nand2
 
 * ---- P1 at a ----------------------------------------------------------------
 xexs     a_p due exit_set_b             vdd vss code_latch_nand2
@@ -186,15 +201,11 @@ xex      exit_set_b exit_b exit         vdd vss code_latch_nand2
 xexb     exit due exit_b                vdd vss code_latch_nand2
 
 * ---- take: a first pass at a with a load pending -----------------------------
-xtks     a_p first due_b armed take_set_b  vdd vss code_latch_nand4
+xtks     a_p armed take_set_b           vdd vss code_latch_nand2t
 xtk      take_set_b take_b take         vdd vss code_latch_nand2x
 * also cleared as load is seen low, so that a P1 missed at a leaves the
 * register open for two cycles at most, not until the next load
 xtkb     take done_b lq take_b          vdd vss code_latch_nand3
-* a copy for units 4 to 14 and en, whose windows are longer, so that take
-* itself, which must be up before a falls, drives little more than the
-* decode of units 0 to 3
-xtk2     take_set_b take_b take2        vdd vss code_latch_nand2x
 
 * ---- done: P1 at a after a take -----------------------------------------------
 * cleared only once load has been seen low as a P0 entered
@@ -203,21 +214,20 @@ xdn      done_set_b done_b done         vdd vss code_latch_nand2
 xdnb     done lq done_b                 vdd vss code_latch_nand2
 
 * ---- enables ----------------------------------------------------------------
-* Units 0 to 3 share one decode from a_b0: their nmos enables follow a in
-* three stages through nands (an OAI from a_p took 170 ps more at the slow
-* corner), their pmos enables in four. Each further unit empties one return
-* step earlier and fills one forward step later, so units 4 to 14 take a
-* single enable a stage later. en opens as the armed first pass reaches x
-* and stays open as first falls, until done clears take. Units 4 to 14 hold
-* shut from P1's arrival at a (exit) while take is being cleared.
-xen0d    a_b0 take open0_b              vdd vss code_latch_nand2a
-xen0n    open0_b now_b open_sel0        vdd vss code_latch_nand2s
+* Units 0 to 3 open one stage after take's set, in parallel with take's own
+* latch gate, whose two inputs they repeat, and their pmos enables a stage
+* later. Each further unit empties one return step earlier and fills one
+* forward step later, so units 4 to 14 take a single enable after a has
+* fallen. en opens as the armed first pass reaches x and stays open as
+* first falls, until done clears take. Units 4 to 14 hold shut from P1's
+* arrival at a (exit) while take is being cleared.
+xen0n    take_set_b take_b now_b open_sel0  vdd vss code_latch_nand3s
 xen0p    open_sel0 open_sel0_b          vdd vss code_latch_inv2
-xen1n    open0_b now_b open_sel1        vdd vss code_latch_nand2s
+xen1n    take_set_b take_b now_b open_sel1  vdd vss code_latch_nand3s
 xen1p    open_sel1 open_sel1_b          vdd vss code_latch_inv2
-xens0    a_b take2 exit_b open_sel_b     vdd vss code_latch_nand3
+xens0    a_b take exit_b open_sel_b     vdd vss code_latch_nand3
 xens     open_sel_b now_b open_sel      vdd vss code_latch_nand2xx
-xenep    x first_b take2 load_now open_en_b  vdd vss code_latch_oai211
+xenep    x first_b take load_now open_en_b  vdd vss code_latch_oai211
 xenen    open_en_b open_en              vdd vss code_latch_inv4
 
 * ---------------------------------------------------------------------------

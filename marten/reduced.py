@@ -59,12 +59,12 @@ LOADS = [
     # Nothing is armed (load low), so take and the states behind it idle.
     Load("code_latch",
          ["xfirsti", "xnowi", "xai", "xap", "xab", "xlq", "xarms", "xpas", "xdues", "xduec", "xexs", "xtks",
-          "xen0d", "xen0n", "xen0p", "xen1n", "xen1p", "xens0", "xens", "xenep", "xenen",
+          "xen0n", "xen0p", "xen1n", "xen1p", "xens0", "xens", "xenep", "xenen",
           "xsel0a", "xsel0b", "xsel0c", "XMT15"] + [f"xsel{j}" for j in range(1, 15)] + [f"xen{j}" for j in range(16)]
          + ["cw_en0n", "cw_en0p", "cw_en1n", "cw_en1p", "cw_enrn", "cw_enen", "cw_enep",
             "cw_a", "cw_ap", "cw_x", "cw_first"] + [f"cw_sel{j}" for j in range(16)] + [f"cw_en{j}" for j in range(16)],
          ties={"due_b": "vdd", "due": "vss", "done_b": "vdd", "armed": "vss", "passed": "vss", "exit": "vss",
-               "exit_b": "vdd", "take": "vss", "take2": "vss"}),
+               "exit_b": "vdd", "take": "vss", "take_b": "vdd"}),
 ]
 
 # models that the reduced core gives the core's instances. The toggle flop
