@@ -53,7 +53,8 @@ xnc   n2   c      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p p
 .ends code_latch_nand3
 
 .subckt code_latch_nand4 a b c d y vdd vss
-* arm gate; static while a pulse is at a
+* arm gate, static while a pulse is at a; due_b and first, the late
+* inputs, nearest the output
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xpc   y    c      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
@@ -63,6 +64,23 @@ xnb   n1   b      n2   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p p
 xnc   n2   c      n3   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 xnd   n3   d      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 .ends code_latch_nand4
+
+.subckt code_latch_nand2r a b y vdd vss
+* due's complement: its rise on b, into the arm, pass and due gates, about
+* 9 um of gate; b next to the output
+xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpb   y    b      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xna   y    a      n1   vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+.ends code_latch_nand2r
+
+.subckt code_latch_nand2f a b y vdd vss
+* due: its fall on b, into the exit and due gates, about 5 um of gate
+xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpb   y    b      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+.ends code_latch_nand2f
 
 .subckt code_latch_nand2t a b y vdd vss
 * take's set, a_p next to the output; into take and the two enables of
@@ -177,7 +195,7 @@ xnowi    load_now   now_b      vdd vss code_latch_inv
 * armed also holds first and no P1 due, so that it has settled before the
 * first pass reaches a and take's set is a single nand on a_p
 xlq      load first_b lq                vdd vss code_latch_bit
-xarms    lq done_b first due_b armed_b  vdd vss code_latch_nand4
+xarms    due_b first lq done_b armed_b  vdd vss code_latch_nand4
 xarm     armed_b armed                  vdd vss code_latch_inv
 
 * ---- first pass at a --------------------------------------------------------
@@ -187,12 +205,13 @@ xpab     passed due_b passed_b          vdd vss code_latch_nand2
 
 * ---- P1 due in the lattice ----------------------------------------------------
 * Set as first falls (P1 enters m), cleared once P1 has left a. The clear is
-* taken from a_b0, two stages ahead of a_b: from a_b, due fell 0.53 ns after
-* P1 had left a at the slow corner with 2L - T at +0.45 ns, after the next
-* first pass had reached a (line bench, loads in flight).
+* taken from a_b0, two stages ahead of a_b, and the latch is weighted to the
+* clear: from a_b through minimum gates, due fell 0.53 ns after P1 had left
+* a at the slow corner with 2L - T at +0.45 ns, after the next first pass
+* had reached a, and from a_b0 0.43 ns after (line bench, loads in flight).
 xdues    first_b passed due_set_b       vdd vss code_latch_nand2
-xdue     due_set_b due_b due            vdd vss code_latch_nand2
-xdueb    due due_clear_b due_b          vdd vss code_latch_nand2
+xdue     due_set_b due_b due            vdd vss code_latch_nand2f
+xdueb    due due_clear_b due_b          vdd vss code_latch_nand2r
 xduec    exit a_b0 due_clear_b          vdd vss code_latch_nand2
 
 * ---- P1 at a ----------------------------------------------------------------
