@@ -169,18 +169,19 @@ xnb   qb   q      vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  p
 + vdd vss
 
 * The fine line is free from the first pass at x until P1 reaches a, and
-* the lattice from the first pass at a until P1 enters m. Units 0 to 3 are
-* written while the first pass is still at a, because on this line P1
+* the lattice from the first pass at a until P1 enters m. On this line P1
 * enters m only 73 to 108 ps after the first pass has left a (fast and
-* typical corners), less than the register needs. A unit that stops
-* passing then cuts the tail of the pulse at a, which the fine line does
-* not see, since it takes a's rising edge. A unit that starts passing is
-* written only after m has fallen. Units 4 to 14 are written once a has
-* fallen, en as the first pass reaches x, and all close as P1 reaches a.
-* A pulse at a is a first pass when first is high and no P1 is due in the
-* lattice. When 2L is well above T the last P1 is still at a as the next
-* P0 enters m; due clears three stages after it has left, well inside the
-* gap of L - (2L - T) before that P0 reaches a.
+* typical corners), less than the register needs, so units 0 to 3 are
+* opened from the first pass's arrival at a, not from its departure. They
+* change 0.19 to 0.39 ns after a rises (fast to slow), after m has fallen,
+* so no forward gate sees the change. A unit that stops passing may then
+* cut the tail of the pulse at a, which the fine line does not see, since
+* it takes a's rising edge. Units 4 to 14 are written once a has fallen,
+* en as the first pass reaches x, and all close as P1 reaches a. A pulse at
+* a is a first pass when first is high and no P1 is due in the lattice.
+* When 2L is well above T the last P1 is still at a as the next P0 enters
+* m; due clears four stages after it has left, inside the gap of
+* L - (2L - T) before that P0 reaches a.
 
 * ---- inputs -----------------------------------------------------------------
 * a is the lattice's output and carries the fine line, the replicas and a

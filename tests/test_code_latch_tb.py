@@ -18,10 +18,10 @@ def test_deck_is_the_generated_one():
 
 def test_passes_follow_the_measured_line():
     # measured codes come back exactly, the rest lie between their neighbours
-    assert tb.pass_ns("slow", 0) == pytest.approx(0.8998544)
-    assert tb.pass_ns("slow", 8) == pytest.approx(2.804617)
-    assert tb.pass_ns("typical", 1, 16) == pytest.approx(0.8726332)
-    assert tb.pass_ns("fast", 4) == pytest.approx(0.6930298 + 2 * (1.438165 - 0.6930298) / 6)
+    assert tb.pass_ns("slow", 0) == pytest.approx(0.6993712)
+    assert tb.pass_ns("slow", 8) == pytest.approx(2.590476)
+    assert tb.pass_ns("typical", 1, 16) == pytest.approx(0.7418207)
+    assert tb.pass_ns("fast", 4) == pytest.approx(0.5951935 + 2 * (1.340674 - 0.5951935) / 6)
     assert tb.pass_ns("slow", 1, 31) < tb.pass_ns("slow", 2, 0) < tb.pass_ns("slow", 2, 1)
     with pytest.raises(ValueError):
         tb.pass_ns("slow", 16)
@@ -31,26 +31,67 @@ def test_passes_follow_the_measured_line():
 
 def test_line_timing_adds_up_to_the_pass():
     timing = tb.line_timing("slow", (2, 16))
-    assert timing["m_to_a"] == pytest.approx(0.2053584 + 1.372388 - 0.8998544)
-    assert timing["m_to_a"] + timing["a_to_x"] + 0.2356120 == pytest.approx(tb.pass_ns("slow", 2, 16))
-    # a to x at code 0 is the fine line with its latch, about 0.46 ns at the slow corner
-    assert tb.line_timing("slow", (0, 0))["a_to_x"] == pytest.approx(0.4588840, abs=1e-6)
+    assert timing["m_to_a"] == pytest.approx(0.1998884 + 1.162632 - 0.6993712)
+    assert timing["m_to_a"] + timing["a_to_x"] + 0.1678882 == pytest.approx(tb.pass_ns("slow", 2, 16))
+    # a to x at code 0 is the fine line with its latch, about 0.33 ns at the slow corner
+    assert tb.line_timing("slow", (0, 0))["a_to_x"] == pytest.approx(0.3315946, abs=1e-6)
 
 
 def test_cases_cover_the_range_at_every_corner():
     for corner in tb.MEASURED:
         cases = tb.cases(corner)
-        assert len(cases) == 20
-        assert sorted({case["difference"] for case in cases}) == [-0.6, -0.3, 0.0, 0.3, 0.6]
+        carries = [case for case in cases if not case["short"]]
+        assert len(carries) == 20
+        assert sorted({case["difference"] for case in carries}) == [-0.6, -0.3, 0.0, 0.3, 0.6]
         for case in cases:
             old = tb.pass_ns(corner, *case["old"])
             assert 2 * old - case["period"] == pytest.approx(case["difference"])
             assert tb.PERIOD_RANGE[0] <= case["period"] <= tb.PERIOD_RANGE[1]
+            assert (case["new"] > case["old"]) == case["up"]
+        for case in carries:
             # a carry: one coarse step up or down, fine 31 against 0
             low, high = sorted((case["old"], case["new"]))
             assert high == (low[0] + 1, 0) and low[1] == 31
-            assert (case["new"] > case["old"]) == case["up"]
-        assert {case["up"] for case in cases} == {True, False}
+        assert {case["up"] for case in carries} == {True, False}
+
+
+def test_short_codes_load_units_0_and_1_both_ways():
+    # the line bench's loads in flight that the merged core missed, (2, 0) to
+    # (0, 31) and (3, 0) to (1, 31), and the same pairs upwards
+    for corner in tb.MEASURED:
+        short = {(case["old"], case["new"]) for case in tb.cases(corner) if case["short"]}
+        assert short == {((2, 0), (0, 31)), ((0, 31), (2, 0)), ((3, 0), (1, 31)), ((1, 31), (3, 0))}
+        for case in tb.schedule(corner):
+            if case["short"]:
+                # P1 of one period has left m before the next P0 enters
+                passes = [tb.pass_ns(corner, *code) for code in (case["old"], case["new"])]
+                assert case["period"] >= max(passes) + tb.MERGE_CLEARANCE - 1e-12
+    assert tb.label(tb.cases("fast")[-1]) == "short1_dn"
+
+
+def test_judging_times_follow_the_taking_period():
+    case = tb.schedule("typical")[0]
+    edge = case["edges"][tb.LOAD_PERIOD + 1]
+    figures = tb.MEASURED["typical"]
+    old = tb.line_timing("typical", case["old"])
+    times = case["times"]
+    assert times["m0_fall"] == pytest.approx(edge + figures["pulse"])
+    assert times["a0"] == pytest.approx(edge + old["m_to_a"])
+    assert times["x0"] - times["a0"] == pytest.approx(old["a_to_x"])
+    assert times["m1"] - times["x0"] == pytest.approx(figures["x_to_m"])
+    # P1 runs at the new code
+    assert times["a1"] - times["m1"] == pytest.approx(tb.line_timing("typical", case["new"])["m_to_a"])
+    for case in tb.schedule("slow"):
+        times = case["times"]
+        assert case["edges"][tb.LOAD_PERIOD] < case["load"] < times["a0"] < times["x0"] < times["m1"] < times["a1"]
+
+
+def test_first_falls_once_p1_has_entered_m():
+    trains = tb.trains("fast")
+    back = tb.MEASURED["fast"]["x_to_m"]
+    for (rise, fall), (x_rise, _) in zip(trains["first"], trains["x"][::2]):
+        assert fall == pytest.approx(x_rise + 2.0 * back)
+        assert rise < x_rise < fall
 
 
 def test_load_follows_the_logic_path():

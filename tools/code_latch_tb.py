@@ -11,27 +11,28 @@ COMMAND = "python3 tools/code_latch_tb.py > benches/blocks/code_latch_tb.sp"
 # Line timing at each corner
 # ---------------------------------------------------------------------------
 
-# model_measured.txt of the model bench, sign-off run of .ci/run on 4d30080
-# (build/signoff/dcc/spec/model/CORNER), in ns. pass is m to m at a code,
-# entry the input edge to P0 at m, logic the input edge to a logic output.
+# model_measured.txt of the model bench on the merged core, one run a corner
+# (signoff sim signoff/dcc.toml model --corner CORNER), in ns. pass is m to
+# m at a code, entry the input edge to P0 at m, logic the input edge to a
+# logic output.
 MEASURED = {
     "slow": {
-        "pass": {(0, 0): 0.8998544, (1, 0): 1.133349, (1, 8): 1.195329, (1, 16): 1.253530,
-                 (1, 24): 1.315897, (2, 0): 1.372388, (8, 0): 2.804617, (15, 0): 4.477973},
-        "m_to_a": 0.2053584, "x_to_m": 0.2356120, "pulse": 0.2728700, "x_pulse": 0.2982410,
-        "entry": 0.4198546, "logic": 0.7922016,
+        "pass": {(0, 0): 0.6993712, (1, 0): 0.9283317, (1, 8): 0.9856049, (1, 16): 1.054186,
+                 (1, 24): 1.10399, (2, 0): 1.162632, (8, 0): 2.590476, (15, 0): 4.26543},
+        "m_to_a": 0.1998884, "x_to_m": 0.1678882, "pulse": 0.3027493, "x_pulse": 0.3239786,
+        "entry": 0.3812084, "logic": 0.7921911,
     },
     "typical": {
-        "pass": {(0, 0): 0.6226565, (1, 0): 0.7887645, (1, 8): 0.8318576, (1, 16): 0.8726332,
-                 (1, 24): 0.9175524, (2, 0): 0.9587222, (8, 0): 1.975681, (15, 0): 3.164543},
-        "m_to_a": 0.1452818, "x_to_m": 0.1690755, "pulse": 0.1909981, "x_pulse": 0.2137362,
-        "entry": 0.3002556, "logic": 0.5669769,
+        "pass": {(0, 0): 0.4880692, (1, 0): 0.6519526, (1, 8): 0.6931948, (1, 16): 0.7418207,
+                 (1, 24): 0.7771301, (2, 0): 0.8189786, (8, 0): 1.838183, (15, 0): 3.030163},
+        "m_to_a": 0.14204, "x_to_m": 0.1196836, "pulse": 0.2116489, "x_pulse": 0.231438,
+        "entry": 0.2725751, "logic": 0.5669404,
     },
     "fast": {
-        "pass": {(0, 0): 0.4473444, (1, 0): 0.5688957, (1, 8): 0.6008242, (1, 16): 0.6316127,
-                 (1, 24): 0.6639405, (2, 0): 0.6930298, (8, 0): 1.438165, (15, 0): 2.310628},
-        "m_to_a": 0.1067809, "x_to_m": 0.1253481, "pulse": 0.1351367, "x_pulse": 0.1596817,
-        "entry": 0.2221062, "logic": 0.4128172,
+        "pass": {(0, 0): 0.3513839, (1, 0): 0.4725278, (1, 8): 0.5018507, (1, 16): 0.539271,
+                 (1, 24): 0.564985, (2, 0): 0.5951935, (8, 0): 1.340674, (15, 0): 2.212795},
+        "m_to_a": 0.1040831, "x_to_m": 0.08788935, "pulse": 0.1538382, "x_pulse": 0.1676869,
+        "entry": 0.2003711, "logic": 0.4128168,
     },
 }
 
@@ -39,8 +40,9 @@ MEASURED = {
 CORNER_CODES = {"slow": 1, "typical": 2, "fast": 3}
 FINE_CODES = 32
 
-# steer clears first from the recirculation gate, a gate into the return
-FIRST_SHARE = 0.47
+# first falls about two returns after x, once P1 has entered m (line bench,
+# loads in flight, every corner)
+FIRST_AFTER_X = 2.0
 
 
 def pass_ns(corner, coarse, fine=0):
@@ -83,6 +85,12 @@ def line_timing(corner, code):
 FREQUENCIES = (500, 300)                       # MHz, before the code is picked
 DIFFERENCES = (-0.6, -0.3, 0.0, 0.3, 0.6)      # 2L - T at the old code, ns
 PERIOD_RANGE = (1.9, 3.5)                      # 500 MHz + 5 % to 300 MHz - 5 %, ns
+# The carries above pick codes of 2 and more, where P1 reaches the changed
+# unit a few forward steps after m. Units 0 and 1 have the shortest windows,
+# so the line bench's loads in flight at the short codes are run as well, at
+# the shortest period; their 2L - T is below -0.5 ns.
+SHORT_PAIRS = (((0, 31), (2, 0)), ((1, 31), (3, 0)))
+MERGE_CLEARANCE = 0.45                         # P1 leaves m before the next P0, as in the line bench, ns
 WARM_PERIODS = 2
 PERIODS_A_CASE = 6                             # load rises in period 2, P0 of period 3 takes it
 LOAD_PERIOD = 2
@@ -129,8 +137,16 @@ def cases(corner):
             for up in (True, False):
                 old, new, period = pick_codes(corner, frequency, difference, up)
                 result.append(dict(index=len(result), frequency=frequency, difference=difference, up=up,
-                                   old=old, new=new, period=period,
+                                   old=old, new=new, period=period, short=False,
                                    delay=delays[(len(result) + len(result) // 2) % 2]))
+    for low, high in SHORT_PAIRS:
+        for up in (True, False):
+            old, new = (low, high) if up else (high, low)
+            period = max(PERIOD_RANGE[0], max(pass_ns(corner, *old), pass_ns(corner, *new)) + MERGE_CLEARANCE)
+            result.append(dict(index=len(result), frequency=1e3 / period,
+                               difference=2 * pass_ns(corner, *old) - period, up=up,
+                               old=old, new=new, period=period, short=True,
+                               delay=delays[(len(result) + len(result) // 2) % 2]))
     return result
 
 
@@ -150,6 +166,14 @@ def schedule(corner):
         taken = LOAD_PERIOD + 1
         case["codes"] = [(case["old"] if n <= taken else case["new"], case["old"] if n < taken else case["new"])
                          for n in range(PERIODS_A_CASE)]
+        # the taking period's first pass and P1, against which the load is judged
+        edge = case["edges"][taken]
+        first, second = line_timing(corner, case["old"]), line_timing(corner, case["new"])
+        a0 = edge + first["m_to_a"]
+        x0 = a0 + first["a_to_x"]
+        m1 = x0 + figures["x_to_m"]
+        case["times"] = {"m0_fall": edge + figures["pulse"], "a0": a0, "x0": x0, "m1": m1,
+                         "a1": m1 + second["m_to_a"]}
         last = case["edges"][-1]
         case["end"] = last + 2 * line_timing(corner, case["new"])["pass"] + figures["x_pulse"]
         when = case["end"] + CLEAR
@@ -171,8 +195,11 @@ def word(bits):
 
 
 def label(case):
+    direction = "up" if case["up"] else "dn"
+    if case["short"]:
+        return f"short{min(case['old'], case['new'])[0]}_{direction}"
     sign = "dm" if case["difference"] < 0 else "dp"
-    return f"f{case['frequency']}_{sign}{round(abs(case['difference']) * 10)}_{'up' if case['up'] else 'dn'}"
+    return f"f{case['frequency']}_{sign}{round(abs(case['difference']) * 10)}_{direction}"
 
 
 # ---------------------------------------------------------------------------
@@ -209,10 +236,10 @@ def levels(name, node, changes):
 
 
 def trains(corner):
-    """Pulse trains of the line and the markers for one corner."""
+    """Pulse trains of the line for one corner."""
     figures = MEASURED[corner]
     width, x_width, back = figures["pulse"], figures["x_pulse"], figures["x_to_m"]
-    names = ("m", "a", "x", "first", "lat0", "lat1", "fin0", "fin1")
+    names = ("m", "a", "x", "first")
     result = {name: [] for name in names}
     for case in schedule(corner):
         for edge, (one, two) in zip(case["edges"], case["codes"]):
@@ -225,11 +252,7 @@ def trains(corner):
             result["m"] += [(edge, edge + width), (m1, m1 + width)]
             result["a"] += [(a0, a0 + width), (a1, a1 + width)]
             result["x"] += [(x0, x0 + x_width), (x1, x1 + x_width)]
-            result["first"].append((edge, x0 + FIRST_SHARE * back))
-            result["lat0"].append((edge, a0 + width))
-            result["lat1"].append((m1, a1 + width))
-            result["fin0"].append((a0, x0))
-            result["fin1"].append((a1, x1))
+            result["first"].append((edge, x0 + FIRST_AFTER_X * back))
     return result
 
 
@@ -250,8 +273,6 @@ def corner_sources(corner):
     pulses = trains(corner)
     for name in ("m", "a", "x", "first"):
         lines += pwl(f"Vp{name}", f"s{name}", pulses[name])
-    for name in ("lat0", "lat1", "fin0", "fin1"):
-        lines += pwl(f"V{name}", f"s{name}", pulses[name])
     now, load, code_changes = controls(corner)
     lines += pwl("Vload", "lload", load)
     lines += pwl("Vnow", "lnow", now)
@@ -272,6 +293,7 @@ def case_lines(corner, case):
     k = case["index"]
     unit = case["old"][0] if case["up"] else case["new"][0]
     start, end = case["edges"][0], case["end"]
+    times = case["times"]
     window = f"from={start:.4f}n to={end:.4f}n"
     sample = f"{end:.4f}n"
     sel = f"v(sel{unit})"
@@ -281,15 +303,17 @@ def case_lines(corner, case):
     else:
         sel_start, sel_end = f"{sel}=hi fall=1", f"{sel}=lo fall=last"
         en_start, en_end, en_far = "v(en0)=lo rise=1", "v(en0)=hi rise=last", "v(en15)=hi rise=last"
+    # P0 leaves the unit's forward gates and P1 reaches them this much after m
     forward = coarse_step_ns(corner, unit) / 2 * unit
+    cleared = max(times["m0_fall"] + forward, times["a0"])
     name = label(case)
     once, sel_margin, sel_clear = f"once_{name}", f"sel_margin_ps_{name}", f"sel_clear_ps_{name}"
     en_margin, en_clear = f"en_margin_ps_{name}", f"en_clear_ps_{name}"
     measured = [f"ss{k}", f"se{k}", f"sc1_{k}", f"scl_{k}", f"es{k}", f"ee{k}", f"ef{k}", f"ec1_{k}",
-                f"ecl_{k}", f"fc1_{k}", f"fcl_{k}", f"llast{k}", f"lnext{k}", f"flast{k}", f"fnext{k}",
-                f"sw{k}", f"ew{k}"]
+                f"ecl_{k}", f"fc1_{k}", f"fcl_{k}", f"sw{k}", f"ew{k}"]
+    kind = "shortest period" if case["short"] else f"{1e3 / case['period']:.0f} MHz"
     lines = [
-        f"  * case {k}: {1e3 / case['period']:.0f} MHz, 2L - T = {case['difference']:+.1f} ns, "
+        f"  * case {k}: {kind}, 2L - T = {case['difference']:+.2f} ns, "
         f"{case['old']} to {case['new']}, unit {unit}",
         "  let " + " = -1\n  let ".join(measured) + " = -1",
         f"  meas tran ss{k} when {sel_start} {window}",
@@ -303,24 +327,19 @@ def case_lines(corner, case):
         f"  meas tran ecl_{k} when v(en0)=half cross=last {window}",
         f"  meas tran fc1_{k} when v(en15)=half cross=1 {window}",
         f"  meas tran fcl_{k} when v(en15)=half cross=last {window}",
-        f"  meas tran llast{k} when lattice=half fall=last from={start:.4f}n to=ss{k}",
-        f"  meas tran lnext{k} when lattice=half rise=1 from=llast{k} to={end:.4f}n",
-        f"  meas tran flast{k} when fineline=half fall=last from={start:.4f}n to=es{k}",
-        f"  meas tran fnext{k} when fineline=half rise=1 from=flast{k} to={end:.4f}n",
         f"  meas tran sw{k} find selword at={sample}",
         f"  meas tran ew{k} find enword at={sample}",
         # a measurement that failed keeps the -1 set above, which no case can reach
         f"  let found{k} = (ss{k} gt 0) * (se{k} gt 0) * (es{k} gt 0) * (ee{k} gt 0) * (ef{k} gt 0)"
-        f" * (llast{k} gt 0) * (lnext{k} gt 0) * (flast{k} gt 0) * (fnext{k} gt 0)"
         f" * (sc1_{k} gt 0) * (ec1_{k} gt 0) * (fc1_{k} gt 0) * (sw{k} ge 0) * (ew{k} ge 0)",
         f"  let {once} = found{k} * (abs(sc1_{k} - scl_{k}) lt 1e-13) * (abs(ec1_{k} - ecl_{k}) lt 1e-13)"
         f" * (abs(fc1_{k} - fcl_{k}) lt 1e-13)"
         f" * (abs(sw{k} - {word(coarse_bus(case['new'][0]))}) lt 0.5)"
         f" * (abs(ew{k} - {word(fine_bus(case['new'][1]))}) lt 0.5)",
-        f"  let {sel_margin} = found{k} * (lnext{k} + {forward:.4f}e-9 - se{k}) * 1e12 - (1 - found{k}) * 1e6",
-        f"  let {sel_clear} = found{k} * (ss{k} - llast{k} + {forward:.4f}e-9) * 1e12 - (1 - found{k}) * 1e6",
-        f"  let {en_margin} = found{k} * (fnext{k} - max(ee{k}, ef{k})) * 1e12 - (1 - found{k}) * 1e6",
-        f"  let {en_clear} = found{k} * (es{k} - flast{k}) * 1e12 - (1 - found{k}) * 1e6",
+        f"  let {sel_margin} = found{k} * ({times['m1'] + forward:.4f}e-9 - se{k}) * 1e12 - (1 - found{k}) * 1e6",
+        f"  let {sel_clear} = found{k} * (ss{k} - {cleared:.4f}e-9) * 1e12 - (1 - found{k}) * 1e6",
+        f"  let {en_margin} = found{k} * ({times['a1']:.4f}e-9 - max(ee{k}, ef{k})) * 1e12 - (1 - found{k}) * 1e6",
+        f"  let {en_clear} = found{k} * (es{k} - {times['x0']:.4f}e-9) * 1e12 - (1 - found{k}) * 1e6",
         f"  echo {once} = $&{once}",
         f"  echo {sel_margin} = $&{sel_margin}",
         f"  echo {sel_clear} = $&{sel_clear}",
@@ -414,9 +433,8 @@ TIMING = """\
 * as the measured logic path, or as the 1.0 ns that the logic is allowed,
 * and stays high for two periods. P0 of period 3 takes it: its first pass
 * runs at the old code, its second pass and the later periods at the new.
-* first falls a share of the return after x, where steer's recirculation
-* gate clears it. lat0 and lat1 mark the first and second pass in the
-* lattice (m rise to a fall), fin0 and fin1 in the fine line (a rise to x).
+* first falls two returns after x, once P1 has entered m, as on the core.
+* Each load is judged against the times of that first pass and its P1.
 """
 
 LATCH = """\
@@ -424,14 +442,6 @@ Xbm      m        sm      vlogic vss sg13g2_buf_1
 Xba      a        sa      vlogic vss sg13g2_buf_1
 Xbx      x        sx      vlogic vss sg13g2_buf_1
 Xbfirst  first    sfirst  vlogic vss sg13g2_buf_1
-Xblat0   lat0     slat0   vlogic vss sg13g2_buf_1
-Xblat1   lat1     slat1   vlogic vss sg13g2_buf_1
-Xbfin0   fin0     sfin0   vlogic vss sg13g2_buf_1
-Xbfin1   fin1     sfin1   vlogic vss sg13g2_buf_1
-Cmk0     lat0     vss 5f
-Cmk1     lat1     vss 5f
-Cmk2     fin0     vss 5f
-Cmk3     fin1     vss 5f
 Xbload   load     lload   vlogic vss sg13g2_buf_1
 Xbnow    load_now lnow    vlogic vss sg13g2_buf_1
 
@@ -465,7 +475,7 @@ Cm       m        vss 8f
 Cfirst   first    vss 2f
 """
 
-SAVED = ("v(vdd) v(pcorner) v(m) v(a) v(x) v(first) v(load) v(load_now) v(lat0) v(lat1) v(fin0) v(fin1)")
+SAVED = "v(vdd) v(pcorner) v(m) v(a) v(x) v(first) v(load) v(load_now)"
 
 CONTROL_START = """\
 run
@@ -475,8 +485,6 @@ meas tran corner_code find v(pcorner) at=2n
 let half = vdd_level / 2
 let lo = 0.1 * vdd_level
 let hi = 0.9 * vdd_level
-let lattice = v(lat0) + v(lat1)
-let fineline = v(fin0) + v(fin1)
 let loads_once = 0
 let min_sel_margin_ps = 1e6
 let min_en_margin_ps = 1e6
