@@ -127,3 +127,17 @@ def test_code_buses():
     assert tb.word(tb.fine_bus(12)) == 4095
     assert tb.word(tb.fine_bus(31)) == 65535
     assert tb.word(tb.fine_bus(16)) == 32768
+
+
+def test_reference_windows_hold_one_edge_each():
+    # each judging edge is found on the driven node within its window, and
+    # no other pulse on that node starts or ends there
+    for corner in tb.MEASURED:
+        trains = tb.trains(corner)
+        for case in tb.schedule(corner):
+            times = case["times"]
+            for node, kind, at in (("a", 0, times["a0"]), ("m", 1, times["m0_fall"]), ("x", 0, times["x0"]),
+                                   ("m", 0, times["m1"]), ("a", 0, times["a1"])):
+                edges = [pulse[kind] for pulse in trains[node]]
+                inside = [t for t in edges if at - 0.02 <= t <= at + tb.REFERENCE_WINDOW]
+                assert inside == [pytest.approx(at)], (corner, tb.label(case), node)

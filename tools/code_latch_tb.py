@@ -91,6 +91,7 @@ PERIOD_RANGE = (1.9, 3.5)                      # 500 MHz + 5 % to 300 MHz - 5 %,
 # the shortest period; their 2L - T is below -0.5 ns.
 SHORT_PAIRS = (((0, 31), (2, 0)), ((1, 31), (3, 0)))
 MERGE_CLEARANCE = 0.45                         # P1 leaves m before the next P0, as in the line bench, ns
+REFERENCE_WINDOW = 0.2                         # a node follows its source edge within this, ns
 WARM_PERIODS = 2
 PERIODS_A_CASE = 6                             # load rises in period 2, P0 of period 3 takes it
 LOAD_PERIOD = 2
@@ -305,12 +306,17 @@ def case_lines(corner, case):
         en_start, en_end, en_far = "v(en0)=lo rise=1", "v(en0)=hi rise=last", "v(en15)=hi rise=last"
     # P0 leaves the unit's forward gates and P1 reaches them this much after m
     forward = coarse_step_ns(corner, unit) / 2 * unit
-    cleared = max(times["m0_fall"] + forward, times["a0"])
     name = label(case)
     once, sel_margin, sel_clear = f"once_{name}", f"sel_margin_ps_{name}", f"sel_clear_ps_{name}"
     en_margin, en_clear = f"en_margin_ps_{name}", f"en_clear_ps_{name}"
     measured = [f"ss{k}", f"se{k}", f"sc1_{k}", f"scl_{k}", f"es{k}", f"ee{k}", f"ef{k}", f"ec1_{k}",
-                f"ecl_{k}", f"fc1_{k}", f"fcl_{k}", f"sw{k}", f"ew{k}"]
+                f"ecl_{k}", f"fc1_{k}", f"fcl_{k}", f"sw{k}", f"ew{k}", f"ra{k}", f"rm0_{k}", f"rx{k}",
+                f"rm1_{k}", f"ra1_{k}"]
+    # the first pass and P1 as the latch sees them, behind the drivers of m,
+    # a and x, each found within a window that opens just before its source
+    # edge and closes before the next pulse on that node
+    def edge(name, node, kind, at):
+        return f"  meas tran {name} when v({node})=half {kind}=1 from={at - 0.02:.4f}n to={at + REFERENCE_WINDOW:.4f}n"
     kind = "shortest period" if case["short"] else f"{1e3 / case['period']:.0f} MHz"
     lines = [
         f"  * case {k}: {kind}, 2L - T = {case['difference']:+.2f} ns, "
@@ -329,17 +335,24 @@ def case_lines(corner, case):
         f"  meas tran fcl_{k} when v(en15)=half cross=last {window}",
         f"  meas tran sw{k} find selword at={sample}",
         f"  meas tran ew{k} find enword at={sample}",
+        edge(f"ra{k}", "a", "rise", times["a0"]),
+        edge(f"rm0_{k}", "m", "fall", times["m0_fall"]),
+        edge(f"rx{k}", "x", "rise", times["x0"]),
+        edge(f"rm1_{k}", "m", "rise", times["m1"]),
+        edge(f"ra1_{k}", "a", "rise", times["a1"]),
         # a measurement that failed keeps the -1 set above, which no case can reach
         f"  let found{k} = (ss{k} gt 0) * (se{k} gt 0) * (es{k} gt 0) * (ee{k} gt 0) * (ef{k} gt 0)"
-        f" * (sc1_{k} gt 0) * (ec1_{k} gt 0) * (fc1_{k} gt 0) * (sw{k} ge 0) * (ew{k} ge 0)",
+        f" * (sc1_{k} gt 0) * (ec1_{k} gt 0) * (fc1_{k} gt 0) * (sw{k} ge 0) * (ew{k} ge 0)"
+        f" * (ra{k} gt 0) * (rm0_{k} gt 0) * (rx{k} gt 0) * (rm1_{k} gt 0) * (ra1_{k} gt 0)",
         f"  let {once} = found{k} * (abs(sc1_{k} - scl_{k}) lt 1e-13) * (abs(ec1_{k} - ecl_{k}) lt 1e-13)"
         f" * (abs(fc1_{k} - fcl_{k}) lt 1e-13)"
         f" * (abs(sw{k} - {word(coarse_bus(case['new'][0]))}) lt 0.5)"
         f" * (abs(ew{k} - {word(fine_bus(case['new'][1]))}) lt 0.5)",
-        f"  let {sel_margin} = found{k} * ({times['m1'] + forward:.4f}e-9 - se{k}) * 1e12 - (1 - found{k}) * 1e6",
-        f"  let {sel_clear} = found{k} * (ss{k} - {cleared:.4f}e-9) * 1e12 - (1 - found{k}) * 1e6",
-        f"  let {en_margin} = found{k} * ({times['a1']:.4f}e-9 - max(ee{k}, ef{k})) * 1e12 - (1 - found{k}) * 1e6",
-        f"  let {en_clear} = found{k} * (es{k} - {times['x0']:.4f}e-9) * 1e12 - (1 - found{k}) * 1e6",
+        f"  let {sel_margin} = found{k} * (rm1_{k} + {forward:.4f}e-9 - se{k}) * 1e12 - (1 - found{k}) * 1e6",
+        f"  let {sel_clear} = found{k} * (ss{k} - max(rm0_{k} + {forward:.4f}e-9, ra{k})) * 1e12"
+        f" - (1 - found{k}) * 1e6",
+        f"  let {en_margin} = found{k} * (ra1_{k} - max(ee{k}, ef{k})) * 1e12 - (1 - found{k}) * 1e6",
+        f"  let {en_clear} = found{k} * (es{k} - rx{k}) * 1e12 - (1 - found{k}) * 1e6",
         f"  echo {once} = $&{once}",
         f"  echo {sel_margin} = $&{sel_margin}",
         f"  echo {sel_clear} = $&{sel_clear}",
