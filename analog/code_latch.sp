@@ -27,9 +27,8 @@ xn    y    a      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p p
 .ends code_latch_inv2
 
 .subckt code_latch_inv4 a y vdd vss
-* a_p, about 11 um of gate; a_b, about 4 um, where its input is part of
-* a_p's load; open_en into sixteen bits' nmos enables and their wire,
-* about 30 fF
+* a_p, about 8 um of gate; open_en into sixteen bits' nmos enables and
+* their wire, about 30 fF
 xp    y    a      vdd  vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
 xn    y    a      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 .ends code_latch_inv4
@@ -105,7 +104,7 @@ xnc   n2   c      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p p
 
 .subckt code_latch_nand2x a b y vdd vss
 * take, into its own latch, done, the enable of units 4 to 14 and en,
-* about 13 um of gate
+* about 12 um of gate
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
@@ -123,14 +122,16 @@ xnb   n1   b      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p p
 .subckt code_latch_oai211 a b c d y vdd vss
 * y = not ((a or b) and c or d): pmos enable of the sixteen fine bits and
 * open_en's driver, about 50 fF, with x on a (4.2 um of gate, as the
-* earlier gate on x). Only the fall (a with c) is timed.
+* earlier gate on x). Only the fall (a with c) is timed. At short fine codes
+* take (c) comes last, just after x, so it sits next to the output and is
+* wider: its fall took 106 ps at the typical corner with c at the bottom.
 xpa   y    a      p1   vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 xpb   p1   b      p2   vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 xpc   y    c      p2   vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 xpd   p2   d      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xna   y    a      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xnb   y    b      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xnc   n1   c      vss  vss  sg13_lv_nmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+xnc   y    c      n1   vss  sg13_lv_nmos w=5.04u l=0.13u ad=1.714p as=1.714p pd=10.76u ps=10.76u
+xna   n1   a      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xnd   y    d      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
 .ends code_latch_oai211
 
@@ -188,7 +189,6 @@ xnb   qb   q      vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  p
 * TDC tap, so it sees one 1.8 um inverter and a_p is taken behind it
 xai      a          a_b0       vdd vss code_latch_ina
 xap      a_b0       a_p        vdd vss code_latch_inv4
-xab      a_p        a_b        vdd vss code_latch_inv4
 xfirsti  first      first_b    vdd vss code_latch_inv
 xnowi    load_now   now_b      vdd vss code_latch_inv
 
@@ -206,10 +206,11 @@ xpab     passed due_b passed_b          vdd vss code_latch_nand2
 
 * ---- P1 due in the lattice ----------------------------------------------------
 * Set as first falls (P1 enters m), cleared once P1 has left a. The clear is
-* taken from a_b0, two stages ahead of a_b, and the latch is weighted to the
-* clear: from a_b through minimum gates, due fell 0.53 ns after P1 had left
-* a at the slow corner with 2L - T at +0.45 ns, after the next first pass
-* had reached a, and from a_b0 0.43 ns after (line bench, loads in flight).
+* taken from a_b0, a stage after a, and the latch is weighted to the clear:
+* three stages later through minimum gates, due fell 0.53 ns after P1 had
+* left a at the slow corner with 2L - T at +0.45 ns, after the next first
+* pass had reached a, and from a_b0 0.43 ns after (line bench, loads in
+* flight).
 xdues    first_b passed due_set_b       vdd vss code_latch_nand2
 xdue     due_set_b due_b due            vdd vss code_latch_nand2f
 xdueb    due due_clear_b due_b          vdd vss code_latch_nand2r
@@ -236,16 +237,17 @@ xdnb     done lq done_b                 vdd vss code_latch_nand2
 * ---- enables ----------------------------------------------------------------
 * Units 0 to 3 open one stage after take's set, in parallel with take's own
 * latch gate, whose two inputs they repeat, and their pmos enables a stage
-* later. Each further unit empties one return step earlier and fills one
-* forward step later, so units 4 to 14 take a single enable after a has
-* fallen. en opens as the armed first pass reaches x and stays open as
-* first falls, until done clears take. Units 4 to 14 hold shut from P1's
-* arrival at a (exit) while take is being cleared.
+* later. Each further unit fills one forward step later, so units 4 to 14
+* take a single enable from take itself; from a's fall, unit 4 settled only
+* 4 ps before P1 reached it at the fast corner (code_latch_tb). en opens as
+* the armed first pass reaches x and stays open as first falls, until done
+* clears take. Units 4 to 14 hold shut from P1's arrival at a (exit) while
+* take is being cleared.
 xen0n    take_set_b take_b now_b open_sel0  vdd vss code_latch_nand3s
 xen0p    open_sel0 open_sel0_b          vdd vss code_latch_inv2
 xen1n    take_set_b take_b now_b open_sel1  vdd vss code_latch_nand3s
 xen1p    open_sel1 open_sel1_b          vdd vss code_latch_inv2
-xens0    a_b take exit_b open_sel_b     vdd vss code_latch_nand3
+xens0    take exit_b open_sel_b         vdd vss code_latch_nand2
 xens     open_sel_b now_b open_sel      vdd vss code_latch_nand2xx
 xenep    x first_b take load_now open_en_b  vdd vss code_latch_oai211
 xenen    open_en_b open_en              vdd vss code_latch_inv4

@@ -58,7 +58,7 @@ LOADS = [
     # by load_now as in the core, and the latch's inputs on a, x and first.
     # Nothing is armed (load low), so take and the states behind it idle.
     Load("code_latch",
-         ["xfirsti", "xnowi", "xai", "xap", "xab", "xlq", "xarms", "xpas", "xdues", "xduec", "xexs", "xtks",
+         ["xfirsti", "xnowi", "xai", "xap", "xlq", "xarms", "xpas", "xdues", "xduec", "xexs", "xtks",
           "xen0n", "xen0p", "xen1n", "xen1p", "xens0", "xens", "xenep", "xenen",
           "xsel0a", "xsel0b", "xsel0c", "XMT15"] + [f"xsel{j}" for j in range(1, 15)] + [f"xen{j}" for j in range(16)]
          + ["cw_en0n", "cw_en0p", "cw_en1n", "cw_en1p", "cw_enrn", "cw_enen", "cw_enep",

@@ -141,3 +141,15 @@ def test_reference_windows_hold_one_edge_each():
                 edges = [pulse[kind] for pulse in trains[node]]
                 inside = [t for t in edges if at - 0.02 <= t <= at + tb.REFERENCE_WINDOW]
                 assert inside == [pytest.approx(at)], (corner, tb.label(case), node)
+
+
+def test_a_load_counts_once_only_if_settled_before_p1():
+    case = tb.schedule("fast")[-1]
+    lines = tb.case_lines("fast", case)
+    once = [line for line in lines if line.strip().startswith(f"let once_{tb.label(case)}")]
+    assert len(once) == 1
+    assert f"(sel_margin_ps_{tb.label(case)} gt 0)" in once[0]
+    assert f"(en_margin_ps_{tb.label(case)} gt 0)" in once[0]
+    # the margins are set before once reads them
+    names = [line.split("=")[0].split()[-1] for line in lines if line.strip().startswith("let ")]
+    assert names.index(f"sel_margin_ps_{tb.label(case)}") < names.index(f"once_{tb.label(case)}")

@@ -344,15 +344,17 @@ def case_lines(corner, case):
         f"  let found{k} = (ss{k} gt 0) * (se{k} gt 0) * (es{k} gt 0) * (ee{k} gt 0) * (ef{k} gt 0)"
         f" * (sc1_{k} gt 0) * (ec1_{k} gt 0) * (fc1_{k} gt 0) * (sw{k} ge 0) * (ew{k} ge 0)"
         f" * (ra{k} gt 0) * (rm0_{k} gt 0) * (rx{k} gt 0) * (rm1_{k} gt 0) * (ra1_{k} gt 0)",
-        f"  let {once} = found{k} * (abs(sc1_{k} - scl_{k}) lt 1e-13) * (abs(ec1_{k} - ecl_{k}) lt 1e-13)"
-        f" * (abs(fc1_{k} - fcl_{k}) lt 1e-13)"
-        f" * (abs(sw{k} - {word(coarse_bus(case['new'][0]))}) lt 0.5)"
-        f" * (abs(ew{k} - {word(fine_bus(case['new'][1]))}) lt 0.5)",
         f"  let {sel_margin} = found{k} * (rm1_{k} + {forward:.4f}e-9 - se{k}) * 1e12 - (1 - found{k}) * 1e6",
         f"  let {sel_clear} = found{k} * (ss{k} - max(rm0_{k} + {forward:.4f}e-9, ra{k})) * 1e12"
         f" - (1 - found{k}) * 1e6",
         f"  let {en_margin} = found{k} * (ra1_{k} - max(ee{k}, ef{k})) * 1e12 - (1 - found{k}) * 1e6",
         f"  let {en_clear} = found{k} * (es{k} - rx{k}) * 1e12 - (1 - found{k}) * 1e6",
+        # once: each bit moves once, to the new code, and has settled before P1 reaches it
+        f"  let {once} = found{k} * (abs(sc1_{k} - scl_{k}) lt 1e-13) * (abs(ec1_{k} - ecl_{k}) lt 1e-13)"
+        f" * (abs(fc1_{k} - fcl_{k}) lt 1e-13)"
+        f" * (abs(sw{k} - {word(coarse_bus(case['new'][0]))}) lt 0.5)"
+        f" * (abs(ew{k} - {word(fine_bus(case['new'][1]))}) lt 0.5)"
+        f" * ({sel_margin} gt 0) * ({en_margin} gt 0)",
         f"  echo {once} = $&{once}",
         f"  echo {sel_margin} = $&{sel_margin}",
         f"  echo {sel_clear} = $&{sel_clear}",
