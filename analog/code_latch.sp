@@ -13,9 +13,9 @@ xn    y    a      vss  vss  sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p p
 .ends code_latch_inv
 
 .subckt code_latch_ina a y vdd vss
-* the only load that code_latch puts on a; into a_p's driver and the decode
-* of units 0 to 3. Weighted to its rise, it left a_p a runt on P1's 229 ps
-* at a at the slow corner (line bench, loads in flight).
+* the only load that code_latch puts on a, into a_p's driver. Weighted to
+* its rise, it left a_p a runt on P1's 229 ps at a at the slow corner (line
+* bench, loads in flight).
 xp    y    a      vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xn    y    a      vss  vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 .ends code_latch_ina
@@ -27,9 +27,8 @@ xn    y    a      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p p
 .ends code_latch_inv2
 
 .subckt code_latch_inv4 a y vdd vss
-* a_p, about 11 um of gate; a_b, about 4 um, where its input is part of
-* a_p's load; open_en into sixteen bits' nmos enables and their wire,
-* about 30 fF
+* a_p, about 8 um of gate; open_en into sixteen bits' nmos enables and
+* their wire, about 30 fF
 xp    y    a      vdd  vdd  sg13_lv_pmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
 xn    y    a      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 .ends code_latch_inv4
@@ -53,7 +52,8 @@ xnc   n2   c      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p p
 .ends code_latch_nand3
 
 .subckt code_latch_nand4 a b c d y vdd vss
-* take gate; a sits next to the output
+* arm gate, static while a pulse is at a; due_b and first, the late
+* inputs, nearest the output
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xpc   y    c      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
@@ -64,26 +64,47 @@ xnc   n2   c      n3   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p p
 xnd   n3   d      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 .ends code_latch_nand4
 
-.subckt code_latch_nand2a a b y vdd vss
-* decode of units 0 to 3; a (a_b0) next to the output, into their two
-* nmos enables' nands, 8.4 um of gate
+.subckt code_latch_nand2r a b y vdd vss
+* due's complement: its rise on b, into the arm, pass and due gates, about
+* 9 um of gate; b next to the output
+xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpb   y    b      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xna   y    a      n1   vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+.ends code_latch_nand2r
+
+.subckt code_latch_nand2f a b y vdd vss
+* due: its fall on b, into the exit and due gates, about 5 um of gate
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 xnb   n1   b      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-.ends code_latch_nand2a
+.ends code_latch_nand2f
 
-.subckt code_latch_nand2s a b y vdd vss
+.subckt code_latch_nand2t a b y vdd vss
+* take's set, a_p next to the output; into take and the two enables of
+* units 0 to 3, about 15 um of gate. Only the fall is timed.
+xpa   y    a      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xpb   y    b      vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xna   y    a      n1   vss  sg13_lv_nmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+.ends code_latch_nand2t
+
+.subckt code_latch_nand3s a b c y vdd vss
 * nmos enable of unit 0 (three bits) or units 1 to 3, with the pmos
-* enable's inverter and a short wire, about 10 fF
+* enable's inverter and a short wire, about 10 fF. Only the rise on a is
+* timed, so the pull-ups carry the width.
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xpc   y    c      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-xnb   n1   b      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
-.ends code_latch_nand2s
+xnb   n1   b      n2   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xnc   n2   c      vss  vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+.ends code_latch_nand3s
 
 .subckt code_latch_nand2x a b y vdd vss
-* take and its copy, about 6 and 7 um of gate
+* take, into its own latch, done, the enable of units 4 to 14 and en,
+* about 12 um of gate
 xpa   y    a      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xpb   y    b      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xna   y    a      n1   vss  sg13_lv_nmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
@@ -101,14 +122,16 @@ xnb   n1   b      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p p
 .subckt code_latch_oai211 a b c d y vdd vss
 * y = not ((a or b) and c or d): pmos enable of the sixteen fine bits and
 * open_en's driver, about 50 fF, with x on a (4.2 um of gate, as the
-* earlier gate on x). Only the fall (a with c) is timed.
+* earlier gate on x). Only the fall (a with c) is timed. At short fine codes
+* take (c) comes last, just after x, so it sits next to the output and is
+* wider: its fall took 106 ps at the typical corner with c at the bottom.
 xpa   y    a      p1   vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 xpb   p1   b      p2   vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 xpc   y    c      p2   vdd  sg13_lv_pmos w=1.68u l=0.13u ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
 xpd   p2   d      vdd  vdd  sg13_lv_pmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xna   y    a      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xnb   y    b      n1   vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
-xnc   n1   c      vss  vss  sg13_lv_nmos w=3.36u l=0.13u ad=1.142p as=1.142p pd=7.4u ps=7.4u
+xnc   y    c      n1   vss  sg13_lv_nmos w=5.04u l=0.13u ad=1.714p as=1.714p pd=10.76u ps=10.76u
+xna   n1   a      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
+xnb   n1   b      vss  vss  sg13_lv_nmos w=2.52u l=0.13u ad=0.8568p as=0.8568p pd=5.72u ps=5.72u
 xnd   y    d      vss  vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
 .ends code_latch_oai211
 
@@ -146,26 +169,34 @@ xnb   qb   q      vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p  as=0.102p  p
 + en8 en9 en10 en11 en12 en13 en14 en15
 + vdd vss
 
-* The lattice is free from the moment the first pass has left a until P1
-* enters m, and the fine line from the first pass at x until P1 reaches a.
-* sel is written as the first pass leaves a, en as it reaches x, and both
-* close as P1 reaches a. A pulse at a is a first pass when first is high and
-* no P1 is due in the lattice. When 2L is well above T the last P1 is still
-* at a as the next P0 enters m; due clears three stages after it has left,
-* well inside the gap of L - (2L - T) before that P0 reaches a.
+* The fine line is free from the first pass at x until P1 reaches a, and
+* the lattice from the first pass at a until P1 enters m. On this line P1
+* enters m only 73 to 108 ps after the first pass has left a (fast and
+* typical corners), less than the register needs, so units 0 to 3 are
+* opened from the first pass's arrival at a, not from its departure. They
+* change 0.19 to 0.39 ns after a rises (fast to slow), after m has fallen,
+* so no forward gate sees the change. A unit that stops passing may then
+* cut the tail of the pulse at a, which the fine line does not see, since
+* it takes a's rising edge. Units 4 to 14 are written once a has fallen,
+* en as the first pass reaches x, and all close as P1 reaches a. A pulse at
+* a is a first pass when first is high and no P1 is due in the lattice.
+* When 2L is well above T the last P1 is still at a as the next P0 enters
+* m; due clears four stages after it has left, inside the gap of
+* L - (2L - T) before that P0 reaches a.
 
 * ---- inputs -----------------------------------------------------------------
 * a is the lattice's output and carries the fine line, the replicas and a
 * TDC tap, so it sees one 1.8 um inverter and a_p is taken behind it
 xai      a          a_b0       vdd vss code_latch_ina
 xap      a_b0       a_p        vdd vss code_latch_inv4
-xab      a_p        a_b        vdd vss code_latch_inv4
 xfirsti  first      first_b    vdd vss code_latch_inv
 xnowi    load_now   now_b      vdd vss code_latch_inv
 
 * ---- load, taken as P0 enters m -----------------------------------------------
+* armed also holds first and no P1 due, so that it has settled before the
+* first pass reaches a and take's set is a single nand on a_p
 xlq      load first_b lq                vdd vss code_latch_bit
-xarms    lq done_b armed_b              vdd vss code_latch_nand2
+xarms    due_b first lq done_b armed_b  vdd vss code_latch_nand4
 xarm     armed_b armed                  vdd vss code_latch_inv
 
 * ---- first pass at a --------------------------------------------------------
@@ -174,11 +205,16 @@ xpa      pass_set_b passed_b passed     vdd vss code_latch_nand2
 xpab     passed due_b passed_b          vdd vss code_latch_nand2
 
 * ---- P1 due in the lattice ----------------------------------------------------
-* set as first falls (P1 enters m), cleared once P1 has left a
+* Set as first falls (P1 enters m), cleared once P1 has left a. The clear is
+* taken from a_b0, a stage after a, and the latch is weighted to the clear:
+* three stages later through minimum gates, due fell 0.53 ns after P1 had
+* left a at the slow corner with 2L - T at +0.45 ns, after the next first
+* pass had reached a, and from a_b0 0.43 ns after (line bench, loads in
+* flight).
 xdues    first_b passed due_set_b       vdd vss code_latch_nand2
-xdue     due_set_b due_b due            vdd vss code_latch_nand2
-xdueb    due due_clear_b due_b          vdd vss code_latch_nand2
-xduec    exit a_b due_clear_b           vdd vss code_latch_nand2
+xdue     due_set_b due_b due            vdd vss code_latch_nand2f
+xdueb    due due_clear_b due_b          vdd vss code_latch_nand2r
+xduec    exit a_b0 due_clear_b          vdd vss code_latch_nand2
 
 * ---- P1 at a ----------------------------------------------------------------
 xexs     a_p due exit_set_b             vdd vss code_latch_nand2
@@ -186,15 +222,11 @@ xex      exit_set_b exit_b exit         vdd vss code_latch_nand2
 xexb     exit due exit_b                vdd vss code_latch_nand2
 
 * ---- take: a first pass at a with a load pending -----------------------------
-xtks     a_p first due_b armed take_set_b  vdd vss code_latch_nand4
+xtks     a_p armed take_set_b           vdd vss code_latch_nand2t
 xtk      take_set_b take_b take         vdd vss code_latch_nand2x
 * also cleared as load is seen low, so that a P1 missed at a leaves the
 * register open for two cycles at most, not until the next load
 xtkb     take done_b lq take_b          vdd vss code_latch_nand3
-* a copy for units 4 to 14 and en, whose windows are longer, so that take
-* itself, which must be up before a falls, drives little more than the
-* decode of units 0 to 3
-xtk2     take_set_b take_b take2        vdd vss code_latch_nand2x
 
 * ---- done: P1 at a after a take -----------------------------------------------
 * cleared only once load has been seen low as a P0 entered
@@ -203,21 +235,21 @@ xdn      done_set_b done_b done         vdd vss code_latch_nand2
 xdnb     done lq done_b                 vdd vss code_latch_nand2
 
 * ---- enables ----------------------------------------------------------------
-* Units 0 to 3 share one decode from a_b0: their nmos enables follow a in
-* three stages through nands (an OAI from a_p took 170 ps more at the slow
-* corner), their pmos enables in four. Each further unit empties one return
-* step earlier and fills one forward step later, so units 4 to 14 take a
-* single enable a stage later. en opens as the armed first pass reaches x
-* and stays open as first falls, until done clears take. Units 4 to 14 hold
-* shut from P1's arrival at a (exit) while take is being cleared.
-xen0d    a_b0 take open0_b              vdd vss code_latch_nand2a
-xen0n    open0_b now_b open_sel0        vdd vss code_latch_nand2s
+* Units 0 to 3 open one stage after take's set, in parallel with take's own
+* latch gate, whose two inputs they repeat, and their pmos enables a stage
+* later. Each further unit fills one forward step later, so units 4 to 14
+* take a single enable from take itself; from a's fall, unit 4 settled only
+* 4 ps before P1 reached it at the fast corner (code_latch_tb). en opens as
+* the armed first pass reaches x and stays open as first falls, until done
+* clears take. Units 4 to 14 hold shut from P1's arrival at a (exit) while
+* take is being cleared.
+xen0n    take_set_b take_b now_b open_sel0  vdd vss code_latch_nand3s
 xen0p    open_sel0 open_sel0_b          vdd vss code_latch_inv2
-xen1n    open0_b now_b open_sel1        vdd vss code_latch_nand2s
+xen1n    take_set_b take_b now_b open_sel1  vdd vss code_latch_nand3s
 xen1p    open_sel1 open_sel1_b          vdd vss code_latch_inv2
-xens0    a_b take2 exit_b open_sel_b     vdd vss code_latch_nand3
+xens0    take exit_b open_sel_b         vdd vss code_latch_nand2
 xens     open_sel_b now_b open_sel      vdd vss code_latch_nand2xx
-xenep    x first_b take2 load_now open_en_b  vdd vss code_latch_oai211
+xenep    x first_b take load_now open_en_b  vdd vss code_latch_oai211
 xenen    open_en_b open_en              vdd vss code_latch_inv4
 
 * ---------------------------------------------------------------------------
