@@ -623,3 +623,23 @@ steer, shorter return from x to m
    135 ps at the slow corner with no added device, but the slow loop then
    locked on a larger fine step and its wander reached 25.7 ps against 25
    (loop bench, slow, 500 MHz). The sizes went back.
+
+Code latch, loads at the short codes late on the merged line
+   The latch opened units 0 to 3 once the first pass had left a, through a
+   four-input gate, but on the merged line the second pass enters m 108 ps
+   (typical) and 73 ps (fast) after that, so sel0 changed 131 and 106 ps
+   after the second pass had entered unit 0 and the pass was lost (line
+   bench, loads in flight from (2, 0) to (0, 31) and (3, 0) to (1, 31)). The
+   units now open on the first pass's arrival at a, from take's set on one
+   two-input gate.
+
+Code latch, due cleared late at the slow corner
+   Three stages of minimum gates after a_b cleared the due flag 0.53 ns
+   after the second pass had left a, once the next first pass had arrived,
+   so take came late. The flag clears from a_b0 through wider gates.
+
+code_latch_tb, judged against its sources
+   The testbench's margins were taken from its ideal sources, which lead the
+   driven nodes by about 80 ps, so short loads read as good. The margins are
+   taken on the driven m, a and x, and a load counts as once only if sel and
+   en settle before the second pass reaches them.
