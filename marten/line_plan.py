@@ -181,7 +181,11 @@ def static_timing(corner, order, idle=True, start=STATIC_START, core=CORE):
         codes.append((running_end - CODE_LEAD, 0, 0))
         now += [(running_end - CODE_LEAD + NOW_DELAY, 1), (running_end - CODE_LEAD + NOW_DELAY + NOW_WIDTH, 0)]
         edges.append(running_end)
-        idle_start = running_end + 2 * upper_pass(corner, 0, 0, core) + STATIC_GAP
+        # The fall of run can cut this pulse's P1 short at m, and the runt
+        # takes longer through the fine line: at the slow corner its x came
+        # 0.56 ns after a, 1.95 ns after the edge (line bench, idle steps).
+        # The steps therefore wait a whole pulse slot, as the next code would.
+        idle_start = running_end + 2 * upper_pass(corner, 0, 0, core) + STATIC_GAP + CODE_LEAD
     # load_now is held high over the whole stepping, so each step reaches the
     # line as soon as the latch passes it. A pulse made by a step would reach
     # x within a pass at the longer of its two codes, so the run ends when

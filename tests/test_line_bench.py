@@ -385,6 +385,9 @@ def test_static_timing_idle_after_the_run_pulse():
     assert timing.edges[len(order) - 1] < run_falls < timing.edges[-1]
     idle_start, stop = timing.windows[-1]
     assert idle_start > timing.edges[-1] + 2 * 0.55e-9
+    # the steps wait as long after the last pulse as a next code would
+    slot = 2 * plan.upper_pass("typical", 0, 0, REV2) + plan.STATIC_GAP + plan.CODE_LEAD
+    assert idle_start == pytest.approx(timing.edges[-1] + slot - 0.05e-9)
     steps = [code for when, *code in timing.codes if when > idle_start]
     assert steps[0] == [1, 0] and steps[14] == [15, 0] and steps[-1] == [0, 0] and len(steps) == 30
     # every code loaded once the line is empty, before its pulse
