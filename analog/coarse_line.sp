@@ -46,22 +46,23 @@ XU15  f14  vss  sel15  f15  r15  tapf15  tapr15  vdd vss lattice_unit
 * and 194 ps after a's crossing at the typical corner. The falling edges set
 * how soon the fine line can clear its latches: with 0.7u on the falling
 * side of hf and h, h and b stayed high 100 to 140 ps longer than a.
-* rising a, 1.3u; 1.8u put h 30 ps early at the latches (first pair 52 ps
-* against 82, carry 33 ps, typical)
+* rising a, 2u, so that h comes as much earlier as the fine line's wider
+* latch on a fires (th 130 against 151 ps at the slow corner, fine_line_tb)
 XMPR1A    hf    a     vdd   vdd  sg13_lv_pmos w=1.4u  l=0.13u ad=0.476p  as=0.476p  pd=3.48u ps=3.48u
 XMPR1B    hf    vdd   vdd   vdd  sg13_lv_pmos w=1.4u  l=0.13u ad=0.476p  as=0.476p  pd=3.48u ps=3.48u
-XMNR1A    hf    a     nr1   vss  sg13_lv_nmos w=1.3u  l=0.13u ad=0.442p  as=0.442p  pd=3.28u ps=3.28u
-XMNR1B    nr1   vdd   vss   vss  sg13_lv_nmos w=1.3u  l=0.13u ad=0.442p  as=0.442p  pd=3.28u ps=3.28u
+XMNR1A    hf    a     nr1   vss  sg13_lv_nmos w=2u    l=0.13u ad=0.68p   as=0.68p   pd=4.68u ps=4.68u
+XMNR1B    nr1   vdd   vss   vss  sg13_lv_nmos w=2u    l=0.13u ad=0.68p   as=0.68p   pd=4.68u ps=4.68u
 * falling hf, strong pmos; 1.4u nmos for h's falling edge
 XMPR2A    h     hf    vdd   vdd  sg13_lv_pmos w=2.8u  l=0.13u ad=0.952p  as=0.952p  pd=6.28u ps=6.28u
 XMPR2B    h     vdd   vdd   vdd  sg13_lv_pmos w=2.8u  l=0.13u ad=0.952p  as=0.952p  pd=6.28u ps=6.28u
 XMNR2A    h     hf    nr2   vss  sg13_lv_nmos w=1.4u  l=0.13u ad=0.476p  as=0.476p  pd=3.48u ps=3.48u
 XMNR2B    nr2   vdd   vss   vss  sg13_lv_nmos w=1.4u  l=0.13u ad=0.476p  as=0.476p  pd=3.48u ps=3.48u
-* lattice f1 with a lighter pull-up
+* lattice f1 with a lighter pull-up; 1.05u sets b back against the earlier
+* h (carry 17.0 ps at 1.26u, 7.7 ps now, slow corner, fine_line_tb)
 XMPR3A    bf    h     vdd   vdd  sg13_lv_pmos w=1.3u  l=0.13u ad=0.442p  as=0.442p  pd=3.28u ps=3.28u
 XMPR3B    bf    vdd   vdd   vdd  sg13_lv_pmos w=1.3u  l=0.13u ad=0.442p  as=0.442p  pd=3.28u ps=3.28u
-XMNR3A    bf    h     nr3   vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
-XMNR3B    nr3   vdd   vss   vss  sg13_lv_nmos w=1.26u l=0.13u ad=0.4284p as=0.4284p pd=3.2u ps=3.2u
+XMNR3A    bf    h     nr3   vss  sg13_lv_nmos w=1.05u l=0.13u ad=0.357p  as=0.357p  pd=2.78u ps=2.78u
+XMNR3B    nr3   vdd   vss   vss  sg13_lv_nmos w=1.05u l=0.13u ad=0.357p  as=0.357p  pd=2.78u ps=2.78u
 * drives the fine line's latch on b
 XMPR4A    b     bf    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ad=0.544p  as=0.544p  pd=3.88u ps=3.88u
 XMPR4B    b     vdd   vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ad=0.544p  as=0.544p  pd=3.88u ps=3.88u

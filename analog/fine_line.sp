@@ -16,14 +16,16 @@ XMN_ps     ps      pb      vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as
 XMP_ps     ps      pb      vdd     vdd  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 * e: set by a with en15 low, by h with en15 high
 * The select device sits at vss, so its gate is not kicked when the latch falls.
-* The en15 branch is narrower because h reaches it with the lighter load.
-* With 2.3u, code 16 came 1 to 3.5 ps before code 15 on the core (line bench,
-* typical and fast) once a was lightened; 1.8u moves code 16 later by 3.6 to
-* 4.6 ps (fine_line_tb, fast and typical).
-XMN_e0     sen     a       e0      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMN_e1     e0      pb      vss     vss  sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* The a branch at 2.2u and 4.5u takes 26 ps off a to x at code 0 at the slow
+* corner (1.5u and 3u gave 0.322 ns) and widens the first pair by 29 ps, which
+* the replica's first stage gives back by placing h earlier.
+* The en15 branch sets code 16 against code 15 (all slices from h, through
+* this latch or the l latch): at 1.8u the step was 13.2 ps at the slow
+* corner, at 2.4u 1.6 ps at the fast (fine_line_tb).
+XMN_e0     sen     a       e0      vss  sg13_lv_nmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u
+XMN_e1     e0      pb      vss     vss  sg13_lv_nmos w=4.5u l=0.13u ad=1.53p as=1.53p pd=9.68u ps=9.68u
 XMN_e2     sen     h       e2      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMN_e3     e2      ps      vss     vss  sg13_lv_nmos w=1.8u l=0.13u ad=0.612p as=0.612p pd=4.28u ps=4.28u
+XMN_e3     e2      ps      vss     vss  sg13_lv_nmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u
 * reset; 3u clears sen sooner in the precharge (2u took 58 ps, typical).
 * Every input has fallen before rstn ends, 0.23 to 0.42 ns after x rises
 * (fine_line_tb, fast to slow), so the set stack need not win against it.
@@ -268,10 +270,11 @@ XMN_r      rstn    wide    vss     vss  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.
 * that x is at least 1.2 coarse steps and at most 320 ps wide at every corner.
 * The pull-down bypasses it, so the delay is ready again as soon as sum is
 * low. One inverter squares the ramp before wn, because every stage in this
-* chain costs about 50 ps at the slow corner. l = 8u gives 305 to 319 ps at
-* the slow corner and 156 to 167 ps at the fast (fine_line_tb).
+* chain costs about 50 ps at the slow corner. l = 5u gives 300 to 318 ps at
+* the slow corner and 152 to 162 ps at the fast (fine_line_tb); with the
+* faster a latch, 8u gave up to 327 ps at the slow corner.
 XMP_d      lr      sn      vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XR_w       lr      late    vss     rppd w=0.5u l=8u
+XR_w       lr      late    vss     rppd w=0.5u l=5u
 XMN_d      late    sn      vss     vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP_wn     wn      late    vdd     vdd  sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XMN_wn     wn      late    vss     vss  sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
