@@ -57,12 +57,15 @@ XMPR2A    h     hf    vdd   vdd  sg13_lv_pmos w=2.8u  l=0.13u ad=0.952p  as=0.95
 XMPR2B    h     vdd   vdd   vdd  sg13_lv_pmos w=2.8u  l=0.13u ad=0.952p  as=0.952p  pd=6.28u ps=6.28u
 XMNR2A    h     hf    nr2   vss  sg13_lv_nmos w=1.4u  l=0.13u ad=0.476p  as=0.476p  pd=3.48u ps=3.48u
 XMNR2B    nr2   vdd   vss   vss  sg13_lv_nmos w=1.4u  l=0.13u ad=0.476p  as=0.476p  pd=3.48u ps=3.48u
-* lattice f1 with a lighter pull-up; 1.05u sets b back against the earlier
-* h (carry 17.0 ps at 1.26u, 7.7 ps now, slow corner, fine_line_tb)
+* lattice f1 with a lighter pull-up. At 1.05u the second pair spanned 31/32
+* of the mean unit at the slow and typical corners, but the unit from code
+* 0 to 1 is 5 to 7 ps short of the mean on the core and the carry (0, 31)
+* to (1, 0) read -1.08 / -0.45 ps (line bench, slow / typical). 1.12u puts b
+* about half a fine step earlier, so every carry is near 1.5 fine steps.
 XMPR3A    bf    h     vdd   vdd  sg13_lv_pmos w=1.3u  l=0.13u ad=0.442p  as=0.442p  pd=3.28u ps=3.28u
 XMPR3B    bf    vdd   vdd   vdd  sg13_lv_pmos w=1.3u  l=0.13u ad=0.442p  as=0.442p  pd=3.28u ps=3.28u
-XMNR3A    bf    h     nr3   vss  sg13_lv_nmos w=1.05u l=0.13u ad=0.357p  as=0.357p  pd=2.78u ps=2.78u
-XMNR3B    nr3   vdd   vss   vss  sg13_lv_nmos w=1.05u l=0.13u ad=0.357p  as=0.357p  pd=2.78u ps=2.78u
+XMNR3A    bf    h     nr3   vss  sg13_lv_nmos w=1.12u l=0.13u ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
+XMNR3B    nr3   vdd   vss   vss  sg13_lv_nmos w=1.12u l=0.13u ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
 * drives the fine line's latch on b
 XMPR4A    b     bf    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ad=0.544p  as=0.544p  pd=3.88u ps=3.88u
 XMPR4B    b     vdd   vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ad=0.544p  as=0.544p  pd=3.88u ps=3.88u

@@ -67,7 +67,7 @@ Rpa pa ia 1k
 Xga a  ia vdd 0 nand_high
 Xr1 hf a  vdd 0 nand_high wp=1.4u wn=2u
 Xr2 h  hf vdd 0 nand_high wp=2.8u wn=1.4u
-Xr3 bf h  vdd 0 nand_high wp=1.3u wn=1.05u
+Xr3 bf h  vdd 0 nand_high wp=1.3u wn=1.12u
 Xr4 b  bf vdd 0 nand_high wp=1.6u wn=1.2u
 
 * ---------------------------------------------------------------------------
