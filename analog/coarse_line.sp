@@ -42,8 +42,8 @@ XU15  f14  vss  sel15  f15  r15  tapf15  tapr15  vdd vss lattice_unit
 * crossing than the latches on h and b after theirs. The rising edges set
 * the fine line's steps: the replicas are sized by fine_line_tb so that the
 * first pair interpolates as far as the second and the carry from code 31 to
-* the next unit's code 0 is about one fine step, which puts h and b about 108
-* and 194 ps after a's crossing at the typical corner. The falling edges set
+* the next unit's code 0 is about 1.5 fine steps, which puts h and b about 94
+* and 184 ps after a's crossing at the typical corner. The falling edges set
 * how soon the fine line can clear its latches: with 0.7u on the falling
 * side of hf and h, h and b stayed high 100 to 140 ps longer than a.
 * rising a, 2u, so that h comes as much earlier as the fine line's wider
