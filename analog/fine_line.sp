@@ -27,7 +27,7 @@ XMN_e1     e0      pb      vss     vss  sg13_lv_nmos w=4.5u l=0.13u ad=1.53p as=
 XMN_e2     sen     h       e2      vss  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMN_e3     e2      ps      vss     vss  sg13_lv_nmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u
 * reset; 3u clears sen sooner in the precharge (2u took 58 ps, typical).
-* Every input has fallen before rstn ends, 0.23 to 0.42 ns after x rises
+* Every input has fallen before rstn ends, 0.24 to 0.45 ns after x rises
 * (fine_line_tb, fast to slow), so the set stack need not win against it.
 XMP_er     sen     rstn    vdd     vdd  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * keeper. The nmos half regenerates: a narrow input that takes sen only
