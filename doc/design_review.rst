@@ -338,10 +338,10 @@ open stands on the pending list with its best figure.
        reference settles vbn and vbp in 6.5, 8.7 and 5.1 ns (typical, slow,
        fast); from reset on the whole loop the bias settles in 5.09 ns and
        the acquisition sees two pulses (loop_acquire, slow, 500 MHz). Under
-       mismatch vbp took up to 42 ns in 12 of 16 samples (open).
+       mismatch vbp took up to 42 ns in 12 of 16 samples, fixed with H4.
      - bias_ref_tb; loop bench case acquire from reset without the bias
-       preset; the transistor fault bias_boost_gate (the boost gate on vbn
-       at 0.6 um) moves bias_startup to 12.6 ns.
+       preset; the transistor fault bias_decap (vbp's decoupling drawn ten
+       times larger) moves bias_startup to 38.7 ns.
    * - F12
      - The clock monitor's time-out equalled a heartbeat at 300 MHz, and
        codes were overwritten while disabled.
@@ -423,8 +423,8 @@ waveforms of the ten transistor cycles, and profiled the line bench. Its
 findings are H1 to H12, and a second reading of the revised plan added K1
 to K5. The table below gives each finding with its fix and cover. Figures
 name their run; "sign-off run" is the run of .ci/run named in the README.
-H1 to H5 and K5 belong to the rework of the fine line, the TDC, the detector
-and the bias that follows, and stand on the pending list until then.
+H1 to H5 and K5 were taken up in the rework of the fine line, the TDC, the
+detector and the bias, whose block figures are in the datasheet, section 2.
 
 .. list-table::
    :header-rows: 1
@@ -440,38 +440,67 @@ and the bias that follows, and stand on the pending list until then.
        is 0.454 ns at the slow corner against 0.31 ns, and a drawn line
        would leave no code short enough at the slow corner and 500 MHz.
      - serious
-     - Open, listed as drawn_pass_budget. The pass at code 0 is 0.905 ns
-       at the slow corner on the schematic (line bench).
-     - fine_line_tb; line bench pass_min_ns.
+     - Fixed on the schematic. The slices are biased from a reference of
+       the lattice's own NAND stack, and the summing node carries only the
+       detector's gate, the restore switch and the slice drains. The ramp
+       is 1.40 / 1.28 / 1.19 times the span (slow / typical / fast) and
+       1.32 and 1.15 at the crossings of devices and passives; a to x at
+       code 0 is 0.305 ns at the slow corner (fine_line_tb) and the pass at
+       code 0 0.683 ns (line bench). The return from x to m was not
+       shortened, because the shorter return moved the slow loop onto a
+       larger fine step and its wander over its limit.
+     - fine_line_tb; line bench pass_min_ns; the drawn line in the layout.
    * - H2
      - The fine span is fixed while the lattice's units differ, so the
        carry into coarse 15 is the largest step at the typical and fast
        corners, and the first step after the pair switch at the slow
        corner.
      - margin
-     - Open, listed as largest_fine_step. The split of 8 is met at every
-       corner.
-     - line bench largest step and where.
+     - Fixed. The replica that places b is set so that the span is 31/32
+       of the mean unit less about half a fine step at every corner (226.0
+       against 229.1 ps at the slow corner), which keeps the carries
+       positive where the code latch lengthens coarse code 0. The passes
+       run at trtol 1 with a 20 ps step, because at trtol 7 single coarse
+       steps of one run spread by 19 ps and turned fine steps negative.
+       Largest step 9.97 / 8.55 / 5.01 ps, split 23.7 / 19.8 / 24.8.
+     - line bench largest step, split and monotonic.
    * - H3
      - A lost second pass also takes the next cycle's recirculation, so
        one lost pulse corrupts two decisions.
      - serious
-     - Open, listed as lost_pulse_decisions.
-     - pfd_tb and steer_tb lost-pulse cases.
+     - Fixed. A flag that the cycle clear sets and each decision resets
+       gates seen, so an unpaired decision is dropped. One wrong decision
+       reaches the logic for each lost pulse at every corner, and no
+       paired decision is dropped.
+     - pfd_tb and steer_tb lost-pulse cases at every corner and at the
+       crossings.
    * - H4
      - Under mismatch the bias start-up boost hands its own offset to the
        0.6 pF nodes (vbp settled in up to 42 ns), and the boost draws up to
        659 uA.
      - serious
-     - Open, listed as bias_mismatch.
-     - bias_ref_tb with mismatch samples.
+     - Fixed. The boost is a whole copy of the reference on its own node,
+       joined to vbp by a transmission gate while it runs. In 16 fixed-seed
+       mismatch samples vbp settles within 6.56 / 5.58 / 4.58 ns and vbn
+       within 3.58 / 2.24 / 1.64 ns (slow / typical / fast), and the boost
+       draws at most 55 / 87 / 132 uA.
+     - bias_ref_tb with mismatch samples; the loop bench's acquisition from
+       reset; the transistor fault bias_decap.
    * - H5
      - The TDC is blind through the fine line's ramp and the return, and
        its pass bit, clocked on m's falling edge, reads 1 while the second
        pass is at the first forward taps.
      - serious
-     - Open, listed as tdc_positions and encoder_start.
-     - line bench tdc_positions.
+     - Fixed in coverage, open in the encoder's start. Taps on la, lh, lb,
+       x and x's copy xa and 16 return taps cover the ramp and the return,
+       and the pass bit is taken from the first-pass state through m's two
+       inverters: no bad sample at any corner. The encoder places each tap
+       where its flop sees the pulse: start 3.6 / 2.3 / 5.7 fine steps off
+       (slow / typical / fast) against 4, because the bins from la to lh
+       and from the first return tap to a are 18 and 22 fine steps wide.
+       Listed as encoder_start, and in the logic bench's encoder cases.
+     - line bench tdc_positions and encoder_start; logic bench encoder
+       cases.
    * - H6
      - The ten transistor cycles started four fine codes long, so their
        duty was not the duty after calibration; the right-sign check had no
@@ -566,5 +595,5 @@ The second reading's findings close as follows. K1 is fixed with H6. K2 is
 fixed with H9 (the request's phase is swept). K3 is fixed: the compare steps
 from 300 to 315 MHz at every corner, and the step the other way is the make
 target compare-down (0 % in cycles and code at every corner, run outside
-CI and recorded in the datasheet, section 6). K4 stays open with H10. K5 belongs to the rework of
-the fine line with H1.
+CI and recorded in the datasheet, section 6). K4 stays open with H10. K5 is
+fixed with H1.
