@@ -643,3 +643,34 @@ code_latch_tb, judged against its sources
    driven nodes by about 80 ps, so short loads read as good. The margins are
    taken on the driven m, a and x, and a load counts as once only if sel and
    en settle before the second pass reaches them.
+
+Line bench, monotonic breaks from integration
+   On the merged core the passes read a carry of -0.16 ps at the typical
+   corner and a switch of -2.49 ps at the fast corner, at trtol 7 with a
+   40 ps step, where the coarse steps of one run spread from 165 to 184 ps
+   (typical) and 126 to 152 ps (fast). At trtol 1 the same line was
+   monotonic, and a 20 ps step limit moved no step by more than 1.5 ps
+   against 40 ps. The passes and their agreement run at trtol 1 with a 20 ps
+   step limit.
+
+Line bench, idle pulse at the slow corner
+   The one x pulse in the idle steps was no code step's: the fall of run cut
+   the last pulse's second pass into a 209 ps runt at m, which reached x
+   0.56 ns after a and 5 ps inside the idle window. The idle steps start a
+   pulse slot after the last pulse. What such a runt does at the output is
+   on the pending list (run_fall_runt).
+
+Fine line, carry into coarse 1 after the faster latch on a
+   With the latch on a made faster for H1, the carry from (0, 31) to (1, 0)
+   went to -1.08 ps (slow) and -0.45 ps (typical), because the code latch
+   lengthens the passes at coarse code 0 and the step from code 0 to code 1
+   is 5 to 7 ps shorter than the mean unit. b is placed about half a fine
+   step earlier by the replica's third stage, so the carries are about 1.5
+   fine steps.
+
+Fine line, attempts at a to x
+   A stronger detector took the fast corner's ramp to 1.06 times the span,
+   under its floor of 1.1, a smaller restore switch slowed the recovery,
+   and a larger x driver saved 1.8 ps. The latch on a at 2.2 um and 4.5 um
+   with the replica's first stage at 2 um gave a to x at code 0 of 0.305 ns
+   at the slow corner.
