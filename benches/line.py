@@ -25,7 +25,8 @@ from model.logic import Encoder                                          # noqa:
 UNCERTAIN = 25e-12        # a TDC node this close to its sampling edge may read either way
 TREE_LIMIT = judge.TREE_LIMIT
 MAX_STEP = "40p"
-# The passes and their agreement run at trtol 1 with a 20 ps step limit. At
+# Every case runs at trtol 1 with a 20 ps step limit, the loads in flight and
+# the TDC samples too, because they are judged against the passes. At
 # trtol 7 and 40 ps the coarse steps of one run read 165 to 184 ps (typical)
 # and 126 to 152 ps (fast), enough to turn a fine step negative; at trtol 1
 # a 40 ps and a 20 ps limit gave the same steps within 1.5 ps.
@@ -130,7 +131,7 @@ def flight_case(setup, bias, table_ns):
     table = {code: value * 1e-9 for code, value in table_ns.items()}
     timing, loads = plan.flight_timing(table)
     wave, seconds = run_deck(setup, bias, "flight", "delay line with loads in flight at the short codes",
-                             timing, ["v(xdut.m)", "v(xdut.fb)"])
+                             timing, ["v(xdut.m)", "v(xdut.fb)"], integration=PASS_INTEGRATION)
     t, level = wave["time"], setup.vdd / 2
     m_rises = edge_times(t, wave["v(xdut.m)"], level, "rise")
     fb_rises = edge_times(t, wave["v(xdut.fb)"], level, "rise")
@@ -175,7 +176,8 @@ def tdc_case(setup, bias, table_ns, coarse_step_ns, core=CORE):
     vectors += [f"v({nodes[bit][0]})" for bit in range(core.tdc_bits)]
     vectors += [f"v({nodes[bit][1]})" for bit in range(core.tdc_bits)]
     vectors = list(dict.fromkeys(vectors))
-    wave, seconds = run_deck(setup, bias, "tdc", "TDC sampled over both passes of one pulse", timing, vectors)
+    wave, seconds = run_deck(setup, bias, "tdc", "TDC sampled over both passes of one pulse", timing, vectors,
+                             integration=PASS_INTEGRATION)
     t, level = wave["time"], setup.vdd / 2
 
     bad, rows, readings = 0, [], []

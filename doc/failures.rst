@@ -674,3 +674,12 @@ Fine line, attempts at a to x
    and a larger x driver saved 1.8 ps. The latch on a at 2.2 um and 4.5 um
    with the replica's first stage at 2 um gave a to x at code 0 of 0.305 ns
    at the slow corner.
+
+Line bench, loads in flight and TDC against passes of another integration
+   Once the passes ran at trtol 1, the loads in flight and the TDC samples,
+   still at trtol 7 with a 40 ps step, were judged against passes of
+   another integration. The sign-off run of .ci/run on the merged core read
+   5 bad loads at the fast corner and 1 at the slow corner, and encoder
+   starts of 7.83 / 5.32 / 7.75 fine steps, every one negative. Every case
+   of the line bench now integrates at trtol 1 with a 20 ps step: 0 bad
+   loads at the slow and fast corners, starts within -4.9 to +3.9.
