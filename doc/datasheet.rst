@@ -47,11 +47,12 @@ typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast
        139 / 192 / 106 ps (first closed loop, unchanged block)
      - pulse_gen_tb
    * - steer
-     - 270 with its dflops
-     - first rises with m within 1.2 ps; clear 260 / 345 / 201 ps wide;
-       seven of seven second passes due after the next input pulse sent to
-       fb (route by the due bit alone); pass at 2L = T 1014.2 / 1019.7 /
-       1010.3 ps
+     - 246 with its dflops
+     - first rises 7.3 / 10.1 / 5.6 ps after m; clear 265 / 356 / 206 ps
+       wide; seven of seven second passes due after the next input pulse
+       sent to fb; output high time less the pass +1.7 / +0.5 / -1.1 ps
+       at 2L = T and +2.4 / +1.0 / -0.1 ps with the second pass 0.3 ns
+       late; one decision counted for a lost pulse
      - steer_tb
    * - lattice_unit
      - 28
@@ -59,52 +60,56 @@ typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast
        unchanged block)
      - lattice_unit_tb
    * - coarse_line
-     - 1009 with 39 tdc_flops
-     - m to a at code 0 144 / 201 / 105 ps, at code 15 2668 / 3739 /
-       1953 ps; coarse step 168 / 236 / 123 ps; m to b at code 15 at the
-       fast corner 2096 ps; h and b 26 to 31 / 35 to 42 / 18 to 22 ps past
-       a half and a whole step from a's crossing, where the fine line's
-       latches need them; narrowest overlap of neighbouring TDC taps 19.9 /
-       28.8 / 13.4 ps
+     - 923 with 39 tdc_flops
+     - m to a at code 0 144 / 202 / 106 ps, at code 15 2666 / 3737 /
+       1952 ps; coarse step 168.1 / 235.7 / 123.1 ps; m to b at code 15
+       2847 / 3989 / 2084 ps; h 7.5 to 10.2 / 9.2 to 13.0 / 4.9 to 6.7 ps
+       and b 11.4 to 15.5 / 15.1 to 21.0 / 8.0 to 10.8 ps past a half and
+       a whole step from a's crossing; narrowest overlap of neighbouring
+       TDC taps 18.1 / 27.6 / 12.4 ps, no empty word
      - coarse_line_tb
    * - tdc_flop
-     - 13
-     - setup plus clock to q 170 / 242 / 123 ps; holds both values over
-       30 ns at 125 C
+     - 11
+     - setup plus clock to q 161 / 229 / 117 ps (setup 30 and 56 / 42 and
+       81 / 21 and 40 ps for a rising and a falling input); holds both
+       values
      - tdc_flop_tb
    * - code_latch
-     - 504 with 35 code_bits
-     - loads exactly once in 40 / 39 / 40 of 40 cases over 2L - T from
-       -0.6 to +0.6 ns; at the slow corner and 500 MHz with 2L - T of +0.3
-       and +0.6 ns the loads come a period late; sel settles after the next
-       pass reaches its unit (worst -135 / -1320 / -93 ps) and the fine
-       enables after the next pass reaches the fine line (worst -161 / -294
-       / +5 ps), with a and x placed by the first loop's timing (open);
-       load_now to code 487 / 678 / 359 ps
+     - 437
+     - loads exactly once in 24 of 24 cases (2L - T from -0.6 to +0.6 ns
+       at 300 and 500 MHz, and the short codes (2, 0) and (3, 0) to
+       (0, 31) and (1, 31) and back), with a, m and x placed by the model
+       bench's figures of the merged core; sel settles at least 65 / 105
+       / 38 ps and the fine enables 22 / 36 / 18 ps before the next pass
+       reaches them; load_now to code 449 / 625 / 333 ps
      - code_latch_tb
    * - fine_line
-     - 189, one rppd, one MIM
-     - largest step 6.53 / 10.96 / 4.85 ps against the lattice's step;
-       split 25.7 / 21.5 / 25.4; monotonic; a to x at code 0 0.304 / 0.454 /
-       0.213 ns with code_latch's and the replicas' loads on a; ramp 1.93 /
-       2.13 / 1.77 times the first pair's span; x 212 / 297 / 158 ps wide;
-       ready for the next edge 0.267 / 0.373 / 0.198 ns after x
+     - 170, one rppd
+     - largest step 7.30 / 11.50 / 4.47 ps against the testbench's coarse
+       step; split 23.0 / 20.5 / 27.5; monotonic; a to x at code 0 0.208 /
+       0.304 / 0.147 ns with code_latch's and the replicas' loads on a;
+       ramp 1.28 / 1.40 / 1.19 times the span; x 212 to 227 / 300 to 318 /
+       152 to 162 ps wide; ready for the next edge 0.325 / 0.447 / 0.241
+       ns after x at code 0
      - fine_line_tb
    * - bias_ref
-     - 45 and 11 rppd, one rhigh
-     - vbn 0.900 / 0.919 / 0.882 V; vbn and vbp within 1 % in 6.5 / 8.7 /
-       5.1 ns after enable; 30.6 / 19.3 / 45.4 uA settled, 442 / 285 /
-       659 uA on average over the start-up boost
-     - bias_ref_tb
+     - 27, one rhigh
+     - vbn 0.511 / 0.470 / 0.518 V; vbn and vbp settled 2.1 and 2.5 / 3.3
+       and 3.8 / 1.5 and 1.9 ns after enable; 32.5 / 19.3 / 50.5 uA
+       settled, 86 / 54 / 130 uA on average over the start-up boost; in 16
+       fixed-seed mismatch samples vbp settled within 5.58 / 6.56 / 4.58
+       ns and the boost drew at most 87 / 55 / 132 uA
+     - bias_ref_tb, and bias_mismatch.toml for the samples
    * - pfd
-     - 144
-     - offset -0.05 / 0.89 / 0.02 ps with steer's drivers; steering-gate
-       error 6.9 / 11.0 / 5.0 ps (open, 4 ps budgeted)
+     - 176
+     - offset -0.015 / -0.13 / +0.04 ps with steer's drivers;
+       steering-gate error 2.37 / 3.20 / 1.71 ps (4 ps budgeted); one
+       decision counted for a lost pulse, no paired decision dropped
      - pfd_tb
    * - toggle_flop
      - 28
-     - rise and fall differ by 0.08 / 1.37 / 1.17 ps (first closed loop,
-       unchanged block)
+     - rise and fall differ by 1.61 / 1.27 / 0.70 ps, clock to q 165 / 228
+       / 125 ps
      - toggle_flop_tb
    * - out_buffer
      - 4
@@ -113,26 +118,21 @@ typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast
      - out_buffer_tb
    * - clock_div4
      - 66
-     - input to output 180 / 250 / 135 ps (first closed loop, unchanged
-       block)
+     - input to output 177 / 245 / 134 ps, ratio 4
      - clock_div4_tb
 
-The block testbenches were run once at the crossings of the ranges,
-outside CI (``make crossings JOBS=6``: slow devices at 1.14 V and -40 C, fast
-devices at 1.14 V and 125 C, ss devices with bcs passives at 125 C and ff
-devices with wcs passives at -40 C; every result is in
-build/crossings/results.md of that run, and the figures below are read from
-it). All 28 runs but two ran; pfd_tb and steer_tb found no operating point
-at the slow and cold crossing because they held their supply at full voltage
-from time 0, and with the supply ramped from 0 V, as the core's benches do,
-both ran there (pfd offset 2.9 ps, gate error 9.56 ps, one wrong decision
-after a lost pulse; steer 20 running pulses at m, 7 due passes sent to fb, 2
-acquisition pulses, no pass state in reset). Both were run again with the
-ramp at the other three crossings: pfd_tb's offset and gate error moved by
-at most 0.02 ps, steer_tb's counts are the same, and at the typical corner
-steer_tb gives the same clear width (260.0 ps) and pass (1014.2 ps) as
-before and pfd_tb an offset of -0.055 ps and a gate error of 6.86 ps
-(-0.05 and 6.9 before); the table gives the ramped runs for pfd_tb.
+The whole core holds 2,111 MOS devices by the line bench's count, against
+2,291 before this revision and the plan's 1,700 or fewer. Of these the
+coarse line holds 923 (its 16 lattice units 448 and its 39 TDC flops 429),
+the code latch 437, steer 246, the detector 176 and the fine line 170.
+
+The block testbenches were run once again at the crossings of the ranges
+for this revision, outside CI (``make crossings JOBS=2``: slow devices at
+1.14 V and -40 C, fast devices at 1.14 V and 125 C, ss devices with bcs
+passives at 125 C and ff devices with wcs passives at -40 C). All 36 runs
+ran, toggle_flop_tb and clock_div4_tb among them now that they take the
+corner's supply. Every result is in build/crossings/results.md of that run,
+and the table below is read from it.
 
 .. list-table::
    :header-rows: 1
@@ -144,59 +144,67 @@ before and pfd_tb an offset of -0.055 ps and a gate error of 6.86 ps
      - ss, bcs
      - ff, wcs
    * - fine_line_tb: a to x at code 0 (ns), monotonic
-     - 0.423, 1
-     - 0.285, 1
-     - 0.453, 1
-     - 0.213, 1
-   * - fine_line_tb: largest step inside the 32 codes, pair switch (ps)
-     - 9.37
-     - 9.69
-     - 9.36
-     - 4.86
-   * - fine_line_tb: carry step against the testbench's coarse step (ps)
-     - 16.59
-     - 82.69 (see below)
-     - 11.01
-     - 2.67
-   * - bias_ref_tb: vbn, vbp settled after enable (ns); boost current (mA)
-     - 6.5, 7.7; 0.36
-     - 5.2, 6.7; 0.40
-     - 6.3, 8.2; 0.30
-     - 4.6, 5.5; 0.61
+     - 0.293, 1
+     - 0.189, 1
+     - 0.304, 1
+     - 0.147, 1
+   * - fine_line_tb: ramp against the span
+     - 1.37
+     - 1.21
+     - 1.40
+     - 1.19
+   * - fine_line_tb: ready after x at code 0 (ns)
+     - 0.447
+     - 2.781 (see below)
+     - 0.447
+     - 0.241
+   * - bias_ref_tb: vbn, vbp settled after enable (ns); boost (uA)
+     - 2.2, 7.0; 70
+     - 2.7, 3.2; 79
+     - 3.3, 3.8; 58
+     - 1.5, 1.9; 125
    * - tdc_flop_tb: setup plus clock to q (ps)
-     - 236.4
-     - 154.6
-     - 242.1
-     - 122.6
+     - 225.5
+     - 146.6
+     - 229.4
+     - 116.9
    * - coarse_line_tb: coarse step (ps), narrowest TDC tap overlap (ps)
-     - 228.5, 23.8
-     - 157.0, 15.5
-     - 235.8, 28.8
-     - 123.2, 13.4
+     - 228.4, 19.2
+     - 156.9, 14.5
+     - 235.7, 27.7
+     - 123.1, 12.4
    * - pfd_tb: offset (ps), steering-gate error (ps)
-     - 2.9, 9.56
-     - 0.005, 6.26
-     - -0.08, 9.34
-     - -0.005, 5.01
-   * - code_latch_tb: cases loaded exactly once (of 40)
-     - 40
-     - 40
-     - 39
-     - 40
+     - 2.7, 3.5
+     - 0.02, 2.0
+     - -0.13, 3.2
+     - 0.04, 1.71
+   * - steer_tb: high time less the pass at 2L = T, 0.3 ns late (ps)
+     - +5, +6
+     - -4, -4
+     - +1, +1
+     - -1, 0
+   * - toggle_flop_tb: rise and fall differ (ps)
+     - 4.46
+     - 3.71
+     - 1.27
+     - 0.70
+   * - code_latch_tb: cases loaded exactly once (of 24)
+     - 24
+     - 24
+     - 24
+     - 24
 
-The fine line's testbench places h and b by the sign-off corner that its
-supply names, so at 1.14 V it takes the slow corner's 236 ps coarse step. At
-the fast and hot crossing, whose lattice step is 157 ps, its carry step of
-82.7 ps is that mismatch and not a step of the line; at the slow and cold
-crossing the 7.5 ps between 236 ps and the lattice's own 228.5 ps is part of
-its 16.6 ps. Inside the 32 codes every crossing stays within 9.7 ps and
-monotonic. The crossings show no block that stops working. They repeat the
-open rows of the corners: the fine line's a to x at code 0 (0.42 to 0.45 ns
-against 0.31, finding G2), the steering gates (5 to 9.6 ps against 4), the
-bias boost's current (0.30 to 0.61 mA against 150 uA), and the code
-latch's late loads with the testbench's first-loop timing (one case of 40 at
-ss with bcs passives, as at the slow corner). The detector's offset reaches
-2.9 ps at the slow and cold crossing, within its budget of 3 ps.
+Every crossing keeps the line monotonic, the ramp between 1.1 and 1.5 times
+the span, the detector within its 3 ps offset and 4 ps gate budget, one
+decision for each lost pulse and every load exactly once. The fine line's
+testbench places h and b by the sign-off corner that its supply names, so
+at 1.14 V it takes the slow corner's 236 ps step against the fast and hot
+lattice's 157 ps. There lb's first latch comes 2.6 ns late and the line
+reads ready 2.781 ns after x at code 0; that the testbench's placing of b
+is the cause is suspected and not shown, and the case stays on the pending
+list (crossing_recovery). At the slow and cold crossing the toggle flop's
+edges differ by 4.46 ps and the output's high time is 5 to 6 ps long of the
+pass (steer_tb), also listed (crossing_output_high).
 
 3 Closed loop
 =============
