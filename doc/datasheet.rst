@@ -435,9 +435,14 @@ latched into edges (la, lh, lb), so its delay does not follow the pulse width.
 The top fine bit picks the pair (a, h) or (h, b), and the other fifteen bits
 set how many of the 16 starved slices are driven by the later edge of the
 pair. The slices charge one summing node whose ramp lasts longer than the
-span, so both edges conduct together and the steps stay in order. The coarse
-line's TDC samples la, lh and lb as well as its own taps, so no part of a
-pass is blind.
+span, so both edges conduct together and the steps stay in order. The slices are
+biased from a reference built on the lattice's own NAND stack, so the ramp
+follows the span from corner to corner (1.19 to 1.40 times it at the
+sign-off corners and the crossings), and the summing node carries only the
+detector's gate, the restore switch and the slice drains. The coarse line's
+TDC samples la, lh, lb, x and x's copy xa as well as its forward and return
+taps, and its pass bit is the first-pass state taken through m's two
+inverters, so no part of a pass is blind.
 
 The fine line's output and its precharge run apart. x rises as the detector
 fires and falls a fixed width later (a rppd delay squared by two inverters),
@@ -445,9 +450,14 @@ so every pass leaves as a full pulse. The precharge starts two stages after
 the detector fires, drains the summing node through the restore switch once
 both input latches have cleared, and ends three stages after the node is
 low (the detector and two inverters).
-The line can therefore take the next edge about 0.27 / 0.37 / 0.20 ns after x
-rises (typical / slow / fast, fine_line_tb), less than the return from x to a
-at coarse code 0, and both passes of a pulse at coarse 0 are whole.
+The line can take the next edge 0.325 / 0.447 / 0.241 ns after x rises at
+code 0 (typical / slow / fast, fine_line_tb). The return from x to a at
+coarse code 0 is shorter (0.263 / 0.368 / 0.191 ns on the line bench), so
+the second pass at (0, 0) runs 21 to 33 ps longer than the first and 5 to
+9 ps longer at (0, 16) and (0, 17), while at (0, 30), (0, 31) and coarse
+code 1 the two agree within 3 ps. Coarse code 0 lies below the shortest half
+period of 0.95 ns at every corner, so no lock code is affected, and the
+case stays on the pending list (fine_recovery_margin).
 
 a is the lattice's output and carries the fine line, the replica chain, a TDC
 tap and the code latch. The code latch takes it through one small inverter,
@@ -625,14 +635,22 @@ still ends in the paced walk and is slower at the fast corner.
 
 The logic bench runs dcc_logic in Icarus under cocotb, with the model's
 plant closing its loops and model/logic.py run in lockstep. In the sign-off
-run it passed 516 cases with no failure and no unknown output
-after reset, and compared every logic edge with the model without a
-difference. It covers sweeps of frequency, corner lines and drift, relock
+run it ran 516 cases with 31 failures and no unknown output after reset, and
+compared every logic edge with the model without a difference. Thirty
+failures are encoder cases whose start lies 5.5 to 7.0 fine steps off
+against an allowance of 4 plus the error of FIXED and 1: the plant's TDC
+now takes its tap timing from the transistor TDC, whose bins from la to lh
+and from the first return tap to a are 18 and 22 fine steps wide. The
+thirty-first is the step from 300 to 315 MHz at the fast corner line, which
+locks after 41 input cycles against the bench's 36; over 16 phases of the
+step against the tracking dither the model gives 27 to 42 with the earlier
+encoder too. Both are on the pending list (logic_bench), and because the
+bench fails without it, the planted tracking-hold fault can no longer be
+shown caught (dcc:faults:logic_hold). It covers sweeps of frequency, corner lines and drift, relock
 requests at four phases of the logic cycle, the step from 300 to 315 MHz at
 each corner line, a code latency of one and two logic cycles, calibration
 cases that cannot succeed (an input too slow for the line, a stopped clock,
-no pulse returned) and register accesses. Its planted tracking-hold fault is
-caught.
+no pulse returned) and register accesses.
 
 The compare bench is the model bench's second run. It measures the blocks
 at the corner's temperature as above (the line, pulse widths, detector and
@@ -686,10 +704,11 @@ run.
      - 0, 0
 
 The step the other way (315 to 300 MHz, which exercises the second-pass-due
-memory) is the make target compare-down, run outside CI on the revision of
-the sign-off run (make compare-down CORNER=typical, slow and fast; 25.0 /
-18.7 / 40.9 core-minutes by the bench's own CPU time). The table below
-gives its figures.
+memory) is the make target compare-down, run outside CI on the previous
+revision, the core before the rework of the fine line, TDC, detector and
+bias (make compare-down CORNER=typical, slow and fast; 25.0 / 18.7 / 40.9
+core-minutes by the bench's own CPU time). It has not been run on this
+revision. The table below gives its figures.
 
 .. list-table::
    :header-rows: 1
