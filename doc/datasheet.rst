@@ -260,71 +260,71 @@ input duty, trtol 1 for the line runs and the transistor cycles, section 7).
      - 0, 0
      - 0, 0
    * - duty after the first move (%)
-     - 50.18
-     - 50.56
-     - 50.09
-     - 50.86
-     - 50.12
-     - 50.38
+     - 50.24
+     - 50.48
+     - 50.33
+     - 50.33
+     - 50.05
+     - 50.28
    * - wander (ps): cycles, dither codes
-     - 4.17, 6.93
-     - 1.95, 5.60
-     - 19.31, 6.93
-     - 14.48, 5.30
-     - 2.22, 6.45
-     - 1.17, 1.76
+     - 4.80, 4.67
+     - 10.10, 5.43
+     - 13.46, 8.77
+     - 8.91, 8.28
+     - 4.73, 4.61
+     - 5.41, 4.88
    * - numerical spread (ps)
-     - 0.49
-     - 0.41
-     - 0.70
-     - 0.54
-     - 0.16
-     - 0.34
+     - 0.26
+     - 0.47
+     - 0.93
+     - 1.05
+     - 0.33
+     - 0.35
    * - insertion (ns)
-     - 0.641
-     - 0.640
-     - 0.909
-     - 0.906
-     - 0.465
-     - 0.465
+     - 0.609
+     - 0.608
+     - 0.863
+     - 0.860
+     - 0.440
+     - 0.440
    * - power (mW)
-     - 1.69
-     - 2.44
-     - 1.34
-     - 1.76
-     - 2.15
-     - 3.19
+     - 1.66
+     - 2.20
+     - 1.19
+     - 1.61
+     - 2.49
+     - 3.14
    * - logic path, clk_in to code at the blocks (ns)
-     - 0.574
-     - 0.574
-     - 0.806
-     - 0.807
-     - 0.413
-     - 0.414
+     - 0.571
+     - 0.571
+     - 0.802
+     - 0.801
+     - 0.412
+     - 0.412
    * - settled lock code, start code
-     - (6, 6), (6, 8)
-     - (2, 9), (2, 11)
-     - (3, 8), (3, 10)
-     - (0, 15), (0, 17)
-     - (9, 27), (9, 29)
-     - (4, 16), (4, 18)
+     - (7, 1), (7, 3)
+     - (3, 4), (3, 6)
+     - (4, 6), (4, 8)
+     - (1, 11), (1, 13)
+     - (10, 21), (10, 23)
+     - (5, 10), (5, 12)
    * - fb - ref before the first move (ps), one fine step (ps)
-     - 26.4, 5.4
-     - 33.4, 5.3
-     - 31.6, 7.5
-     - 50.7, 7.5
-     - 14.1, 3.9
-     - 21.7, 3.9
+     - 26.1, 5.3
+     - 30.0, 5.3
+     - 48.6, 7.3
+     - 33.5, 7.4
+     - 12.8, 3.9
+     - 23.6, 3.9
 
 The loop locks at all six points on transistors and its first move goes
-down, towards lock, at every point. The wander at the slow corner comes from
-the transistor cycles: after each tracking move the new code shows only in
-the fourth output pulse, and the two pulses before it run 7 to 14 ps long
-(high times of 1027.8 and 1021.7 ps against 1013.5 ps at 500 MHz in a single
-run of the loop bench by signoff sim outside CI, the same at 100 steps a
-cycle). This is the late code load that the pending list holds as
-code_load_margin, not the integration, and it stays within the 25 ps limit.
-At the slow corner and 500 MHz the loop runs at coarse code 0.
+down, towards lock, at every point. Against the previous revision (duty
+50.09 to 50.86 %, wander up to 19.31 ps, insertion up to 0.909 ns, power
+2.44 mW at typical and 500 MHz) the duty after the first move is 50.05 to
+50.48 %, the wander at most 13.46 ps (slow, 300 MHz, the transistor
+cycles), the insertion at most 0.863 ns, and the power 2.20 mW at typical
+and 500 MHz. At the slow corner and 500 MHz the loop now runs at coarse code
+1, because the faster fine line moved the pass at code 0 from 0.905 to
+0.686 ns.
 
 The other loop cases of the same run hold as well. With the lock code on a
 coarse boundary (loop_carry, typical, near 400 MHz) the loop locks with the
@@ -577,53 +577,57 @@ until the logic is LOCKED and the pass error stays within two fine steps.
      - slow
      - fast
    * - pass at code 0 (ns), top pass (ns)
-     - 0.623, 3.328
-     - 0.900, 4.709
-     - 0.447, 2.430
+     - 0.482, 3.185
+     - 0.689, 4.494
+     - 0.347, 2.328
    * - coarse step, mean fine step, largest fine step (ps)
-     - 169.6, 5.29, 5.49
-     - 238.7, 7.45, 7.62
-     - 124.3, 3.88, 3.96
+     - 169.6, 5.29, 5.46
+     - 238.8, 7.45, 7.60
+     - 124.3, 3.88, 4.12
    * - reduced line against the whole core (ps)
-     - 0.029
-     - 0.233
-     - 0.021
+     - 0.148
+     - 0.215
+     - 0.115
    * - detector offset (ps), logic path (ns)
-     - -0, 0.567
-     - -1, 0.792
-     - -0, 0.413
+     - -0, 0.564
+     - -0, 0.788
+     - -0, 0.412
    * - lock from reset at 25 % and 75 % duty, worst over 300 to 500 MHz and the FIXED error (cycles, limit 64)
      - 33, 33
-     - 38, 38
+     - 37, 37
      - 33, 33
    * - relock after a 100 C drift, worst case and request phase (cycles, limit 32)
-     - 25
+     - 33
      - 30
      - 29
    * - relock, kept fine code at one end and target at the other (cycles)
-     - 25
-     - 30
-     - 25
+     - 29
+     - 26
+     - 29
    * - lock from reset with a code latency of two logic cycles (cycles)
      - 113
-     - 114
-     - 109
+     - 121
+     - 117
    * - step from 300 to 360 MHz, cycles to lock again (no FAIL)
      - 177
-     - 97
+     - 105
      - 257
    * - just above one top-code pass, lock (cycles)
+     - 29
      - 33
      - 29
-     - 29
 
-Relock meets its limit at every corner (25, 30 and 29 input cycles at the
-typical, slow and fast corners); the aim of 28 is met at the typical corner
-only. On leaving standby, load_now and acquire go out on the same logic
-edge. At the slow corner and 500 MHz the code latch takes 678 ps from
+Relock misses its limit at the typical corner on this revision (33, 30 and
+29 input cycles at the typical, slow and fast corners, against 25, 30 and
+29 before). The worst case is the drift from the far line to the near one at
+448 and 452 MHz: the kept code (3, 14) lies inside the TDC bin that the
+encoder reports, so the logic resumes from it while the near line's target
+is (3, 23), and the search from a step of 4 takes five moves. It is on the
+pending list (relock). On leaving standby, load_now and acquire go out on the same logic
+edge. At the slow corner and 500 MHz the code latch takes 625 ps from
 load_now to the last unit's code (code_latch_tb), while the pulse that
 acquire admits comes no earlier than the period less the logic path
-(2.0 - 0.792 = 1.21 ns) after load_now, and reaches m 0.42 ns after that. From a start within about six fine steps, the search from a step of 4
+(2.0 - 0.788 = 1.21 ns) after load_now, and reaches m 0.42 ns after that. From a start within about six fine steps, the search from a step of 4
 needs three decisions, so the lock comes after the move on the seventh logic
 edge from the sampling edge. A
 locked loop now leaves LOCKED on its third move in one direction, made as a
@@ -747,7 +751,7 @@ revision. The table below gives its figures.
 ================================
 
 Every transistor run integrates with the trapezoidal rule and KLU, one
-thread, at a maximum step of 40 ps for the line, 50 steps an input cycle for
+thread, at a maximum step of 20 ps for the line, 50 steps an input cycle for
 the loop and the compare (40 or 67 ps), and 20 ps for the small block decks.
 ngspice cuts trtol from its default of 7 to 1 in any deck with XSPICE
 devices, which here are the logic's bridges. The settings in use are given
@@ -769,9 +773,9 @@ in the table below.
    * - model and compare benches: line runs
      - 1
      - at 7 the fast corner's pass at (8, 0) read 105 ps long
-   * - line bench: passes, loads in flight, TDC
-     - 7
-     - CI time; the 40 ps step limit is its accuracy setting (80 ps moved passes by up to 335 ps)
+   * - line bench: passes, agreement, loads in flight, TDC
+     - 1
+     - at 7 with a 40 ps step the coarse steps of one run spread by 19 ps and turned fine steps negative; the loads in flight and the TDC are judged against the passes, so they integrate alike
 
 The transistor deck of one loop point (fast corner, 300 MHz, start code
 (9, 17)) was run again at several settings by benches/loop/integration.py,
@@ -821,15 +825,15 @@ longer, with the dither codes' high times within 0.9 ps of each other, duty
 (28.7 core-minutes). trtol 0.5 stopped at the first step (timestep too
 small).
 
-The line bench keeps trtol 7 for its CI time. On its first eight codes at
-the typical corner its passes lie 5.3 to 12.7 ps above trtol 1 and its fine
-steps within 1.4 ps, but the error grows along the line: on the reduced
-deck at the fast corner the pass at (8, 0) is 1.543 ns at trtol 7 and
-1.438 ns at trtol 1, and at (15, 0) 2.519 against 2.311 ns (model bench by
-signoff sim outside CI). The line bench's long passes and coarse step at the
-fast corner are therefore up to 9 % long. pass_max has a wide margin
-(limit 1.667 ns), and pass_min at code 0 moves by about 5 ps; the item is
-pending as line_numerics.
+The line bench integrated at trtol 7 with a 40 ps step until this revision.
+There the coarse steps of one run read 165 to 184 ps at the typical corner
+and 126 to 152 ps at the fast corner, and two breaks of monotonic (-0.16 and
+-2.49 ps) came from the integration, not the line. At trtol 1 a 40 ps and a
+20 ps step gave the same steps within 1.5 ps. Once the passes ran at trtol
+1, the loads in flight and the TDC samples at trtol 7 were judged against
+passes of another integration (5 bad loads at the fast corner, encoder
+starts up to 7.8 fine steps off, every one negative), so every case of the
+line bench now integrates at trtol 1 with a 20 ps step.
 
 The table below gives each bench's cost in the sign-off run named in the
 README, by ngspice's own times (elapsed time of each single-threaded run),
