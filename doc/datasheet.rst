@@ -335,21 +335,22 @@ typical, 500 MHz) the output has its pulse in every cycle from the first
 after the push. Their figures are in the README's table.
 
 The line bench runs once a corner in the same sign-off run with code sources
-in place of the logic (trtol 7 and a 40 ps step limit, section 7). Its
+in place of the logic (trtol 1 and a 20 ps step limit, section 7). Its
 passes run on a reduced deck: every coarse code, the fine codes across the
 pair switch and each carry at coarse 0, 7 and 15, and every coarse code
-stepped up and down at idle. The reduced deck (1,770 devices against the
-core's 2,291) holds the pass path on transistors and keeps, of every other
-block, the devices that it puts on the path's nets: the TDC flops' first two
-stages, the detector's gates on ref, fb and clear, the divider's clock
-stages, and the code latch's register bits with their enable gates. The
-toggle flop and the output buffer stay whole. The same run places the
-reduced deck and the whole core side by side in one deck, on one time grid,
-and compares their passes at (0, 0) and (15, 31) (row line_agreement, at most
-0.5 ps). The loads in flight (eight loads at coarse 0 to 2 over 2L - T of
--0.6 to +0.6 ns) and the TDC samples (every half coarse step over both passes
-of one pulse at code (2, 31)) run on the whole core, because the code latch
-and the TDC act there.
+stepped up and down at idle, from a pulse slot after the last pulse. The
+reduced deck (1,674 devices against the core's 2,111) holds the pass path on
+transistors and keeps, of every other block, the devices that it puts on the
+path's nets: the TDC flops' first two stages, the detector's gates on ref,
+fb and clear, the divider's clock stages, and the code latch's register bits
+with their enable gates. The toggle flop and the output buffer stay whole.
+The same run places the reduced deck and the whole core side by side in one
+deck, on one time grid, and compares their passes at (0, 0) and (15, 31)
+(row line_agreement, at most 0.5 ps). The loads in flight (eight loads at
+coarse 0 to 4 over 2L - T of -0.6 to +0.6 ns) and the TDC samples (every
+half coarse step over both passes of one pulse at code (2, 0), with the
+encoder's start for each word) run on the whole core, because the code
+latch and the TDC act there.
 
 .. list-table::
    :header-rows: 1
