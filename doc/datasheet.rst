@@ -361,52 +361,47 @@ latch and the TDC act there.
      - slow
      - fast
    * - pass at code 0, pass at the top code (ns)
-     - 0.628, 3.445
-     - 0.905, 4.767
-     - 0.454, 2.653
+     - 0.480, 3.187
+     - 0.686, 4.462
+     - 0.347, 2.331
    * - split, monotonic
-     - 19.3, 1
-     - 19.0, 1
-     - 12.3, 1
+     - 19.9, 1
+     - 22.9, 1
+     - 23.9, 1
    * - largest fine step (ps) and where
-     - 9.16, (14, 30) to (14, 31)
-     - 12.75, (0, 16) to (0, 17)
-     - 11.17, (14, 31) to (15, 0)
+     - 8.53, (7, 31) to (8, 0)
+     - 10.31, (7, 31) to (8, 0)
+     - 5.20, (14, 30) to (14, 31)
    * - pulses at x over the idle code steps
      - 0
      - 0
      - 0
    * - reduced deck against the whole core (ps)
-     - 0.046
-     - 0.093
-     - 0.155
+     - 0.045
+     - 0.025
+     - 0.040
    * - loads in flight: bad loads, lost pulses (of 8 loads)
      - 0, 0
-     - 2, 2
+     - 0, 0
      - 0, 0
    * - TDC over two passes: bad samples
+     - 0
      - 4
-     - 7
-     - 2
+     - 0
+   * - encoder start, worst (fine steps, limit 4)
+     - 3.83
+     - 3.68
+     - 4.25
 
-The largest fine step moves between runs by a few picoseconds with the time
-grid of the deck, not with the circuit: the carry (14, 31) to (15, 0) at the
-typical corner read 11.6 ps on the whole core in the earlier sign-off run,
-3.2 ps on the reduced deck and 18.1 ps on the whole core inside the side by
-side deck, in runs of the line bench by signoff sim outside CI. The line bench
-integrates at trtol 7, which is not converged at the long codes
-(section 7).
-
-The slow corner's two bad loads are the load from (2, 0) to (0, 31) at
-2L - T of +0.6 ns, which left a cycle without a pass, and the load from
-(0, 31) to (2, 0) at -0.3 ns, which found the cycle before it off the old
-code. The TDC's bad samples are two words with two covered segments and one
-word whose first taps read against their nodes (typical), seven words with
-one or two bits against their node at the first forward taps, x, la, lb and
-the return (slow), and two words whose pass bit still reads 1 while the
-second pass is at the first forward taps (fast). Before this run the slow
-corner's TDC case sampled one position only, because its sequence ran one
-input edge early (doc/failures.rst).
+The line's figures hold at every corner: the pass at code 0 is at most
+0.686 ns at the slow corner, the top pass at least 2.331 ns at the fast
+corner, the split at least 19.9 and the line monotonic, and every load in
+flight is taken exactly once. The TDC reads 4 bad samples at the slow
+corner, where single bits of la, x's copy, the first forward taps and the
+first-pass tap read against their nodes at their flops' edges. The
+encoder's start is within 4 fine steps at the typical and slow corners and
+4.25 off at its worst at the fast corner, because its widest bins hold 18
+and 22 fine steps. Both are on the pending list.
 
 The revision-2 core first locked only at the fast corner and 500 MHz (duty
 50.91 %): the recirculated pulse reached a as a runt (0.86 V) and its second
