@@ -444,9 +444,9 @@ detector and the bias, whose block figures are in the datasheet, section 2.
        the lattice's own NAND stack, and the summing node carries only the
        detector's gate, the restore switch and the slice drains. The ramp
        is 1.40 / 1.28 / 1.19 times the span (slow / typical / fast) and
-       1.32 and 1.15 at the crossings of devices and passives; a to x at
-       code 0 is 0.305 ns at the slow corner (fine_line_tb) and the pass at
-       code 0 0.683 ns (line bench). The return from x to m was not
+       1.40 and 1.19 at the crossings of devices and passives; a to x at
+       code 0 is 0.304 ns at the slow corner (fine_line_tb) and the pass at
+       code 0 0.686 ns (line bench). The return from x to m was not
        shortened, because the shorter return moved the slow loop onto a
        larger fine step and its wander over its limit.
      - fine_line_tb; line bench pass_min_ns; the drawn line in the layout.
@@ -462,7 +462,8 @@ detector and the bias, whose block figures are in the datasheet, section 2.
        positive where the code latch lengthens coarse code 0. The passes
        run at trtol 1 with a 20 ps step, because at trtol 7 single coarse
        steps of one run spread by 19 ps and turned fine steps negative.
-       Largest step 9.97 / 8.55 / 5.01 ps, split 23.7 / 19.8 / 24.8.
+       Largest step 8.53 / 10.31 / 5.20 ps and split 19.9 / 22.9 / 23.9
+       (typical / slow / fast, line bench).
      - line bench largest step, split and monotonic.
    * - H3
      - A lost second pass also takes the next cycle's recirculation, so
@@ -491,14 +492,17 @@ detector and the bias, whose block figures are in the datasheet, section 2.
        its pass bit, clocked on m's falling edge, reads 1 while the second
        pass is at the first forward taps.
      - serious
-     - Fixed in coverage, open in the encoder's start. Taps on la, lh, lb,
-       x and x's copy xa and 16 return taps cover the ramp and the return,
-       and the pass bit is taken from the first-pass state through m's two
-       inverters: no bad sample at any corner. The encoder places each tap
-       where its flop sees the pulse: start 3.6 / 2.3 / 5.7 fine steps off
-       (slow / typical / fast) against 4, because the bins from la to lh
-       and from the first return tap to a are 18 and 22 fine steps wide.
-       Listed as encoder_start, and in the logic bench's encoder cases.
+     - Open. Taps on la, lh, lb, x and x's copy xa and 16 return taps
+       cover the ramp and the return, and the pass bit is taken from the
+       first-pass state through m's two inverters: no blind word, and no
+       bad sample at the typical and fast corners, 4 at the slow corner
+       (single bits against their nodes at their flops' edges). The
+       encoder places each tap where its flop sees the pulse: start 3.83 /
+       3.68 / 4.25 fine steps off (typical / slow / fast) against 4,
+       because the bins from la to lh and from the first return tap to a
+       are 18 and 22 fine steps wide. Listed as tdc_positions and
+       encoder_start, and in the logic bench's encoder cases, with relock
+       at the typical corner (33 input cycles against 32).
      - line bench tdc_positions and encoder_start; logic bench encoder
        cases.
    * - H6

@@ -29,60 +29,66 @@ interpolates over half a coarse step, 32 fine codes a step.
 ## 2 Results
 
 The table below gives the figures of the sign-off run of `.ci/run` on a
-clean clone of 69b7840 (empty HOME, eight cores): SIGNOFF OPEN, exit 0,
-4,147 s, 233.2 core-minutes by its own CPU line. Transistor figures are from the
-schematic (junction areas and estimated wire loads), and each names its
-bench. Rows that are not met and every part of the specification that is
-not built yet are listed in signoff/pending with their reasons, and CI
-prints that list. Only SIGNOFF PASS is signed off; this design ends SIGNOFF
-OPEN.
+clean clone of f5d1396 (empty HOME, eight cores): CIRESULT. Transistor
+figures are from the schematic (junction areas and estimated wire loads),
+and each names its bench. Rows that are not met and every part of the
+specification that is not built yet are listed in signoff/pending with
+their reasons, and CI prints that list. Only SIGNOFF PASS is signed off;
+this design ends SIGNOFF OPEN.
 
 | Row | Limit | Typical | Slow | Fast | Bench and source |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners (locked, 300 / 500 MHz) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, behavioural settling runs and ten transistor cycles |
 | missing_pulses, doubled_pulses (300 / 500 MHz) | 0, 0 | 0, 0 / 0, 0 | 0, 0 / 0, 0 | 0, 0 / 0, 0 | loop, transistor cycles |
-| duty (300 / 500 MHz) | 48 to 52 % | 50.18 / 50.56 % | 50.09 / 50.86 % | 50.12 / 50.38 % | loop, transistor cycles after the first move |
-| wander (300 / 500 MHz) | at most 25 ps | 6.93 / 5.60 ps | 19.31 / 14.48 ps | 6.45 / 1.76 ps | loop, transistor cycles and dither codes on transistors |
-| numerical_spread (300 / 500 MHz) | at most 2 ps | 0.49 / 0.41 ps | 0.70 / 0.54 ps | 0.16 / 0.34 ps | loop, transistor cycles at one code |
-| insertion (300 / 500 MHz) | at most 1.0 ns | 0.641 / 0.640 ns | 0.909 / 0.906 ns | 0.465 / 0.465 ns | loop, transistor cycles |
-| power (500 MHz) | at most 5 mW | 2.44 mW | | | loop, transistor cycles |
-| pass_min, pass_max | 1.0 ns, 1.667 ns | 0.628, 3.445 ns | 0.905, 4.767 ns | 0.454, 2.653 ns | line, reduced deck, transistors |
-| fine_split, monotonic | 8, 1 | 19.3, 1 | 19.0, 1 | 12.3, 1 | line, reduced deck, transistors |
-| line_agreement, model_line_agreement | 0.5 ps | 0.046, 0.029 ps | 0.093, 0.233 ps | 0.155, 0.021 ps | line and model, reduced deck against the whole core in one deck |
-| idle_pulses, flight_loads, flight_pulses | 0, 0, 0 | 0, 0, 0 | 0, 2, 2 | 0, 0, 0 | line, whole core for the loads in flight |
-| tdc_positions | 0 | 4 | 7 | 2 | line, whole core |
-| carry_lock, carry_wander (400 MHz) | 1, 25 ps | 1, 8.15 ps | | | loop_carry |
-| acquire_pulses, bias_startup (500 MHz) | 2, 10 ns | | 2, 4.98 ns | | loop_acquire, from reset, bias from 0 V |
-| stuck_start, stuck_recovery (500 MHz) | 1, 12 cycles | 1, 0 cycles | | | loop_stuck |
-| lock_time_d25, lock_time_d75 | at most 64 cycles | 33, 33 | 38, 38 | 33, 33 | model bench, model on the blocks measured at the corner |
-| relock | at most 32 cycles | 25 | 30 | 29 | model bench, model, from the request at its worst phase |
-| model_cycles, model_code | 20 %, 20 % | 0, 0 % | 0, 10.5 % | 12.5, 5.1 % | compare, model against the whole transistor loop after a 300 to 315 MHz step |
-| compare_first_move | 1 | 1 | 1 | 1 | compare, whole transistor loop |
-| logic_bench, logic_reset | 0, 0 | 0, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
-| faults caught | 3 of 3 | 3 of 3 | | | signoff's faults check: pfd_ref_stack reads 400 cycles for lock_time_d25 and relock at every corner, bias_boost_gate 12.5 ns for bias_startup (slow), logic_hold 542 failures in the logic bench |
-| CI time | 200 core-minutes | 233.2 core-minutes by the run's CPU line (4,147 s on eight cores) | | | by bench in the datasheet, section 7 |
+| duty (300 / 500 MHz) | 48 to 52 % | 50.24 / 50.48 % | 50.33 / 50.33 % | 50.05 / 50.28 % | loop, transistor cycles after the first move |
+| wander (300 / 500 MHz) | at most 25 ps | 4.80 / 10.10 ps | 13.46 / 8.91 ps | 4.73 / 5.41 ps | loop, transistor cycles and dither codes on transistors |
+| numerical_spread (300 / 500 MHz) | at most 2 ps | 0.26 / 0.47 ps | 0.93 / 1.05 ps | 0.33 / 0.35 ps | loop, transistor cycles at one code |
+| insertion (300 / 500 MHz) | at most 1.0 ns | 0.609 / 0.608 ns | 0.863 / 0.860 ns | 0.440 / 0.440 ns | loop, transistor cycles |
+| power (500 MHz) | at most 5 mW | 2.20 mW | | | loop, transistor cycles |
+| pass_min, pass_max | 1.0 ns, 1.667 ns | 0.480, 3.187 ns | 0.686, 4.462 ns | 0.347, 2.331 ns | line, reduced deck, transistors |
+| fine_split, monotonic | 8, 1 | 19.9, 1 | 22.9, 1 | 23.9, 1 | line, reduced deck, transistors |
+| line_agreement, model_line_agreement | 0.5 ps | 0.045, 0.148 ps | 0.025, 0.215 ps | 0.040, 0.115 ps | line and model, reduced deck against the whole core in one deck |
+| idle_pulses, flight_loads, flight_pulses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | line, whole core for the loads in flight |
+| tdc_positions, encoder_start | 0, 4 fine steps | 0, 3.83 | 4, 3.68 | 0, 4.25 | line, whole core |
+| carry_lock, carry_wander (400 MHz) | 1, 25 ps | 1, 6.30 ps | | | loop_carry |
+| acquire_pulses, bias_startup (500 MHz) | 2, 10 ns | | 2, 3.19 ns | | loop_acquire, from reset, bias from 0 V |
+| stuck_start, stuck_recovery (500 MHz) | 1, 12 cycles | 1, 2 cycles | | | loop_stuck |
+| lock_time_d25, lock_time_d75 | at most 64 cycles | 33, 33 | 37, 37 | 33, 33 | model bench, model on the blocks measured at the corner |
+| relock | at most 32 cycles | 33 | 30 | 29 | model bench, model, from the request at its worst phase |
+| model_cycles, model_code | 20 %, 20 % | 14.3, 0 % | 0, 10.5 % | FASTCMP | compare, model against the whole transistor loop after a 300 to 315 MHz step |
+| compare_first_move | 1 | 1 | 1 | FASTMOVE | compare, whole transistor loop |
+| logic_bench, logic_reset | 0, 0 | 31, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
+| faults caught | 3 of 3 | FAULTS | | | signoff's faults check |
+| CI time | 200 core-minutes | CITIME | | | by bench in the datasheet, section 7 |
 
 The loop locks on transistors at all six points. Its ten transistor cycles
 start in LOCKED two fine codes long of the lock code that its settling runs
 found, and at every point the first move goes towards lock and LOCKED stays
 high. Its line runs and transistor cycles integrate at trtol 1, where the high
-time at one code varies by under 1 ps from cycle to cycle. The wander at the
-slow corner is the late code load after each tracking move (datasheet,
-section 3).
+time at one code varies by about 1 ps or less from cycle to cycle.
+
+This revision reworks the fine line, the TDC, the detector and the bias
+reference (design review, section 5, findings H1 to H5). The fine line's
+slices are biased from a reference that tracks the lattice, so a to x at
+code 0 is 0.304 ns at the slow corner, and the line bench now integrates
+every case at trtol 1. The missed rows are the relock at the typical corner
+(33 input cycles against 32), the encoder's start at the fast corner and the
+TDC's bad samples at the slow corner, and with them the logic bench's
+encoder cases, so the logic bench's planted fault can no longer be shown
+caught. The core holds 2,111 devices against the plan's 1,700.
 
 The CI time is over its limit and stays on the pending list with its
-breakdown by bench (datasheet, section 7). The compare bench measures only
-the blocks its case needs and ends its transistor run once the logic has
-relocked, which halved its cost with the same figures, but a two-core
-machine would still need close to the 120 minutes that CI allows. The
-core's device count (2,291 against 1,700) sets most of what remains.
+breakdown by bench (datasheet, section 7). A two-core machine would need
+about CIHOURS of the 120 minutes that CI allows. The core's device count
+and the line bench's integration at trtol 1 set most of it.
 
 ![Ten transistor cycles, loop bench, typical, 500 MHz, schematic](doc/plots/lock_typical_500.png)
 
 ![Ten transistor cycles, loop bench, slow, 500 MHz, schematic](doc/plots/lock_slow_500.png)
 
 Both plots are generated by tools/plot_loop.py (matplotlib) from the run
-folders of that sign-off run. The other figures of the corners and of the
+folders of the sign-off run of 69b7840, the revision before this one; they
+have not been drawn again for this revision. The other figures of the corners and of the
 blocks are in the datasheet, doc/datasheet.rst, each with the bench and
 corner that made it.
 
