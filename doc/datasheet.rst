@@ -679,25 +679,25 @@ run.
      - slow
      - fast
    * - start code (300 MHz lock code of the model)
-     - 197, (6, 5)
-     - 103, (3, 7)
-     - 314, (9, 26)
+     - 225, (7, 1)
+     - 132, (4, 4)
+     - 341, (10, 21)
    * - lock after the step, model and transistors (input cycles)
+     - 48, 56
      - 48, 48
-     - 48, 48
-     - 72, 64
+     - 72, 80
    * - final code, model and transistors
-     - 182.5, 182.5
-     - 92.5, 93.5
-     - 293.5, 294.5
+     - 209.5, 209.5
+     - 121.5, 122.5
+     - 320.5, 319.5
    * - cycles_error_pct, code_error_pct (limit 20 %)
-     - 0, 0
-     - 0, 10.5
-     - 12.5, 5.1
+     - 14.3, 0.0
+     - 0.0, 10.5
+     - 10.0, 4.7
    * - first move towards lock, pass error before it (ps)
-     - 1, 80.9
-     - 1, 74.7
-     - 1, 80.8
+     - 1, 81.6
+     - 1, 75.1
+     - 1, 77.5
    * - missing, doubled output pulses
      - 0, 0
      - 0, 0
@@ -847,88 +847,86 @@ assume a core of 1,700 devices or fewer.
      - Total
    * - loop, six points
      - 4 line pulses, 2 dither pulses, 13 input cycles a point
-     - 2,291
-     - 13.2 / 11.1 / 11.4 / 9.0 / 15.0 / 12.2
-     - 72.0
+     - 2,111
+     - 6.4 / 5.2 / 5.3 / 4.1 / 8.2 / 6.0
+     - 35.3
    * - loop_carry
      - one point
-     - 2,291
-     - 6.5
-     - 6.5
+     - 2,111
+     - 6.4
+     - 6.4
    * - loop_acquire
      - one point
-     - 2,291
-     - 3.4
-     - 3.4
+     - 2,111
+     - 3.3
+     - 3.3
    * - loop_stuck
      - one point
-     - 2,291
-     - 5.7
-     - 5.7
+     - 2,111
+     - 5.9
+     - 5.9
    * - line passes and idle steps
      - 38 pulses
-     - 1,770
-     - 12.8 / 13.3 / 8.2
-     - 34.3
+     - 1,674
+     - 11.4 / 12.0 / 13.6
+     - 37.0
    * - line agreement
      - 2 pulses
-     - 4,061
-     - 1.1 / 1.1 / 1.1
-     - 3.3
+     - 3,785
+     - 1.7 / 1.7 / 2.2
+     - 5.6
    * - line loads in flight
      - 35 pulses
-     - 2,291
-     - 4.7 / 4.6 / 5.1
-     - 14.4
+     - 2,111
+     - 8.1 / 7.2 / 9.1
+     - 24.4
    * - line TDC samples
-     - 65 / 81 / 49 pulses
-     - 2,291
-     - 4.4 / 5.0 / 3.4
-     - 12.8
+     - 46 / 61 / 26 pulses
+     - 2,111
+     - 5.1 / 5.7 / 3.4
+     - 14.2
    * - model
      - 10 line pulses, 4 agreement pulses, detector and pulse decks
-     - 1,770 and 4,061
-     - 6.8 / 6.7 / 7.2
-     - 20.6
+     - 1,674 and 3,785
+     - 6.1 / 5.9 / 6.4
+     - 18.4
    * - compare, block measurements
      - 8 line pulses, detector and pulse decks
-     - 1,770
-     - 3.2 / 3.1 / 3.1
-     - 9.4
+     - 1,674
+     - 2.7 / 2.7 / 3.2
+     - 8.7
    * - compare, transistor loop
-     - about 76 / 76 / 92 input cycles, to the stop on relock
-     - 2,291
-     - 21.4 / 16.8 / 33.2
-     - 71.5
+     - 80 / 80 / 110 input cycles, to the stop on relock
+     - 2,111
+     - 23.7 / 16.4 / 41.8
+     - 81.9
    * - fault pfd_ref_stack, model bench again
      - as the model bench
-     - 1,770 and 4,061
-     - 6.5 / 6.0 / 6.3
-     - 18.8
-   * - fault bias_boost_gate, loop_acquire again
+     - 1,674 and 3,785
+     - 7.1 / 7.0 / 6.6
+     - 20.7
+   * - fault bias_decap, loop_acquire again
      - one point
-     - 2,291
-     - 3.4
-     - 3.4
+     - 2,111
+     - 3.3
+     - 3.3
 
-The run's own CPU line reads 13,990 s, 233.2 core-minutes, for the whole of
-.ci/run (4,147 s on eight cores), against 200. ngspice's times above add up
-to 276 minutes because they are elapsed times, and for the first quarter
-of an hour the run shared the machine with other work: the loop's six
-points and the line bench ran then, and their figures are the previous
-run's to the last digit while their times are up to 30 % longer. The
-compare bench now takes the blocks at the corner's temperature only, and
-its transistor run ends on the relock, which took it from 134.9 to 71.5
-minutes with the same figures. A machine of two cores would need close to
-the 120 minutes that CI allows, so the CI time stays on the pending list
-(ci_budget). The largest shares are the compare and loop benches on the
-whole core, whose cost follows the core's device count and, for the
-compare, the logic's recovery from the step.
+The run's own CPU line reads 16,416 s, 273.6 core-minutes, for the whole of
+.ci/run (4,344 s on eight cores), against 200; ngspice's times above add up
+to 265 minutes. A machine of two cores would need about 137 minutes, more
+than the 120 that CI allows, so the CI time stays on the pending list
+(ci_budget). Against the previous revision's run (233.2 core-minutes, a
+core of 2,291 devices), the line bench's four cases rose from 64.8 to 81.2
+minutes, because every case now integrates at trtol 1 with a 20 ps step,
+and the compare's transistor run from 71.5 to 81.9 minutes, because its
+relock at the fast corner took 110 input cycles against 92. The loop's six
+points took 35.3 minutes; the previous run's 72.0 were elapsed times on a
+shared machine and are not comparable.
 
-As a budget, the whole-core runs cost about 17 s of ngspice time an input
-cycle (the compare's 71.5 minutes over 244 input cycles) and the reduced
-line about 18 s a pulse of the passes deck (34.3 minutes over 114 pulses
-with their idle steps). With 10 % margin the run needs 1.1 x 233 = 257
-core-minutes, so at the same pulses and cycles each must cost about a
-quarter less to fit 200, which is the ratio of the plan's 1,700 devices to
-today's 2,291 (0.74).
+As a budget, the whole-core runs cost about 16 s of ngspice time an input
+cycle (the compare's 81.9 minutes over 270 input cycles) and the reduced
+line about 19 s a pulse of the passes deck (37.0 minutes over 114 pulses
+with their idle steps). With 10 % margin the run needs 1.1 x 274 = 301
+core-minutes, so at the same pulses and cycles each must cost about a third
+less to fit 200, more than the ratio of the plan's 1,700 devices to
+today's 2,111 (0.81) gives.

@@ -265,12 +265,12 @@ open stands on the pending list with its best figure.
      - The code loaded on the strobe's trailing edge, after the next P0 had
        entered, and P1 was lost at the first coarse change.
      - serious
-     - Partly fixed. code_latch loads both codes once per request, sel on
-       the first pass leaving a and en on it reaching x. On the core the
-       loads in flight pass at the typical and fast corners and miss twice
-       at the slow corner (line bench); code_latch_tb, whose a and x are
-       placed by the first loop's timing, still shows sel0 settling after
-       P1 reaches unit 0 (open).
+     - Fixed. code_latch loads both codes once per request, opening on the
+       first pass's arrival at a, with sel and en settled at least 38 and
+       18 ps before the next pass reaches them at every corner
+       (code_latch_tb, placed by the merged core's timing). The line
+       bench's loads in flight read no bad load and no lost pulse at any
+       corner.
      - code_latch_tb margins; line bench loads in flight; the loop's
        missing output pulses.
    * - F4
@@ -279,16 +279,16 @@ open stands on the pending list with its best figure.
      - serious
      - Fixed for pairing and sign: steer's clear resets the detector as P1
        enters m, and a feedback pulse after its reference reads late. A lost
-       second pass still corrupts two decisions at the typical and fast
-       corners (open).
+       second pass corrupted two decisions until H3 was fixed; one decision
+       for each lost pulse now.
      - pfd_tb short start, late feedback by 0.6 ns and lost pulse cases.
    * - F5
      - fb carried more gates than ref, a systematic 8.5 to 23 ps of high
        time.
      - serious
-     - Detector fixed: dummy gates on ref, offset 0.05, 0.89 and 0.02 ps
-       (typical, slow, fast). The steering gates still differ by 5 to 11 ps
-       against 4 ps (open).
+     - Fixed: dummy gates on ref, and the steering gates loaded alike,
+       offset -0.015, -0.13 and 0.04 ps and gate error 2.37, 3.20 and
+       1.71 ps against 4 ps (typical, slow, fast).
      - pfd_tb offset_ps and gate_error_ps; duty at every loop point; the
        model fault pfd_ref_stack (the ref-side set stack at 0.42 um, offset
        38 / 53 / 25.5 ps) moves every model lock row to 400 cycles.
@@ -394,9 +394,9 @@ open stands on the pending list with its best figure.
      - After an upward frequency step the strobe vanished and no code
        loaded.
      - serious
-     - Fixed at the typical and fast corners: the code loads once over 2L - T
-       from -0.6 to +0.6 ns. At the slow corner and 500 MHz with 2L - T of
-       +0.3 and +0.6 ns the load came one period late (open).
+     - Fixed: the code loads once over 2L - T from -0.6 to +0.6 ns at every
+       corner (code_latch_tb, 24 of 24 cases), and the line bench's eight
+       loads in flight are each taken exactly once with no pulse lost.
      - code_latch_tb; line bench loads in flight; model case of the step
        from 300 to 360 MHz.
    * - G5
@@ -404,13 +404,14 @@ open stands on the pending list with its best figure.
      - serious
      - Fixed in the block: TDC flops on the fine line's latched edges la,
        lh and lb, which stay high until its precharge. Neighbouring taps
-       overlap by at least 13.4 ps at every corner. On the core 3, 7 and 2
-       samples over two passes read a wrong bit or word (line bench; open).
+       overlap by at least 12.4 ps at every corner. On the core 0, 4 and 0
+       samples over two passes read a wrong bit (typical, slow, fast; line
+       bench; open with H5).
      - coarse_line_tb TDC scan; line bench TDC case over two passes.
 
 The project's own findings L1 to L4 close as follows. L1 is fixed by the
 detector's clear (pfd_tb, short start). L2 is the short-code margin of F3 and
-stays open with it. L3 is fixed, because the code latch no longer depends on
+is fixed with it. L3 is fixed, because the code latch no longer depends on
 the strobe's width. L4 is replaced by the tracking hold of F8. S1 is fixed by
 steer's second-pass-due bit (steer_tb, seven of seven due passes sent to fb).
 
@@ -568,8 +569,8 @@ detector and the bias, whose block figures are in the datasheet, section 2.
      - CI cost 210 to 232 core-minutes before the compare, mismatch,
        jitter, flow, extracted line and standby cases.
      - serious
-     - Open, listed as ci_budget: 233.2 core-minutes by the CPU line of
-       the sign-off run. The line bench's passes and idle steps and the
+     - Open, listed as ci_budget: 273.6 core-minutes by the CPU line of
+       the sign-off run, with the line bench at trtol 1. The line bench's passes and idle steps and the
        model bench's line runs take a reduced deck (the pass path on
        transistors, every other block as the devices that it puts on the
        path's nets), shown equal to the whole core within 0.5 ps in the

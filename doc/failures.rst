@@ -573,7 +573,10 @@ Encoder, relock searched from 8 on the merged core
    forward tap to the first return tap was two half steps wide, the encoder
    flagged it wide, and relock searched from a step of 8: 33 input cycles at
    the typical corner (model bench). The bin is split 26 fine steps in,
-   where the forward tap behind the turning unit clears: 29 cycles.
+   where the forward tap behind the turning unit clears: 29 cycles on the
+   TDC's own revision. On the merged core relock reads 33 again at the
+   typical corner, from a resume at a kept code nine fine steps off, and is
+   on the pending list.
 
 Encoder, taps placed from fractions of FIXED
    The encoder took the sampling instant as one period after P0 and placed

@@ -29,7 +29,7 @@ interpolates over half a coarse step, 32 fine codes a step.
 ## 2 Results
 
 The table below gives the figures of the sign-off run of `.ci/run` on a
-clean clone of f5d1396 (empty HOME, eight cores): CIRESULT. Transistor
+clean clone of f5d1396 (empty HOME, eight cores): SIGNOFF OPEN, exit 0, 4,344 s, 273.6 core-minutes by its own CPU line. Transistor
 figures are from the schematic (junction areas and estimated wire loads),
 and each names its bench. Rows that are not met and every part of the
 specification that is not built yet are listed in signoff/pending with
@@ -55,11 +55,11 @@ this design ends SIGNOFF OPEN.
 | stuck_start, stuck_recovery (500 MHz) | 1, 12 cycles | 1, 2 cycles | | | loop_stuck |
 | lock_time_d25, lock_time_d75 | at most 64 cycles | 33, 33 | 37, 37 | 33, 33 | model bench, model on the blocks measured at the corner |
 | relock | at most 32 cycles | 33 | 30 | 29 | model bench, model, from the request at its worst phase |
-| model_cycles, model_code | 20 %, 20 % | 14.3, 0 % | 0, 10.5 % | FASTCMP | compare, model against the whole transistor loop after a 300 to 315 MHz step |
-| compare_first_move | 1 | 1 | 1 | FASTMOVE | compare, whole transistor loop |
+| model_cycles, model_code | 20 %, 20 % | 14.3, 0 % | 0, 10.5 % | 10.0, 4.7 % | compare, model against the whole transistor loop after a 300 to 315 MHz step |
+| compare_first_move | 1 | 1 | 1 | 1 | compare, whole transistor loop |
 | logic_bench, logic_reset | 0, 0 | 31, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
-| faults caught | 3 of 3 | FAULTS | | | signoff's faults check |
-| CI time | 200 core-minutes | CITIME | | | by bench in the datasheet, section 7 |
+| faults caught | 3 of 3 | 2 of 3 | | | signoff's faults check: pfd_ref_stack reads 400 cycles for lock_time_d25 at every corner, bias_decap 38.7 ns for bias_startup (slow); logic_hold is listed, because the logic bench fails without it |
+| CI time | 200 core-minutes | 273.6 core-minutes by the run's CPU line (4,344 s on eight cores) | | | by bench in the datasheet, section 7 |
 
 The loop locks on transistors at all six points. Its ten transistor cycles
 start in LOCKED two fine codes long of the lock code that its settling runs
@@ -79,7 +79,7 @@ caught. The core holds 2,111 devices against the plan's 1,700.
 
 The CI time is over its limit and stays on the pending list with its
 breakdown by bench (datasheet, section 7). A two-core machine would need
-about CIHOURS of the 120 minutes that CI allows. The core's device count
+about 137 minutes, more than the 120 minutes that CI allows. The core's device count
 and the line bench's integration at trtol 1 set most of it.
 
 ![Ten transistor cycles, loop bench, typical, 500 MHz, schematic](doc/plots/lock_typical_500.png)
