@@ -79,7 +79,7 @@ typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast
      - loads exactly once in 24 of 24 cases (2L - T from -0.6 to +0.6 ns
        at 300 and 500 MHz, and the short codes (2, 0) and (3, 0) to
        (0, 31) and (1, 31) and back), with a, m and x placed by the model
-       bench's figures of the merged core; sel settles at least 65 / 105
+       bench's figures of the revised core; sel settles at least 65 / 105
        / 38 ps and the fine enables 22 / 36 / 18 ps before the next pass
        reaches them; load_now to code 449 / 625 / 333 ps
      - code_latch_tb

@@ -268,7 +268,7 @@ open stands on the pending list with its best figure.
      - Fixed. code_latch loads both codes once per request, opening on the
        first pass's arrival at a, with sel and en settled at least 38 and
        18 ps before the next pass reaches them at every corner
-       (code_latch_tb, placed by the merged core's timing). The line
+       (code_latch_tb, placed by the revised core's timing). The line
        bench's loads in flight read no bad load and no lost pulse at any
        corner.
      - code_latch_tb margins; line bench loads in flight; the loop's

@@ -568,13 +568,13 @@ Code latch, weighted a_b0 inverter
    high (line bench, loads in flight). The sizes were restored, and take
    also clears once load is seen low.
 
-Encoder, relock searched from 8 on the merged core
+Encoder, relock searched from 8 on the revised core
    The turning unit's own forward tap never fires, so the bin from the last
    forward tap to the first return tap was two half steps wide, the encoder
    flagged it wide, and relock searched from a step of 8: 33 input cycles at
    the typical corner (model bench). The bin is split 26 fine steps in,
    where the forward tap behind the turning unit clears: 29 cycles on the
-   TDC's own revision. On the merged core relock reads 33 again at the
+   TDC's own revision. On the revised core relock reads 33 again at the
    typical corner, from a resume at a kept code nine fine steps off, and is
    on the pending list.
 
@@ -627,9 +627,9 @@ steer, shorter return from x to m
    locked on a larger fine step and its wander reached 25.7 ps against 25
    (loop bench, slow, 500 MHz). The sizes went back.
 
-Code latch, loads at the short codes late on the merged line
+Code latch, loads at the short codes late on the revised line
    The latch opened units 0 to 3 once the first pass had left a, through a
-   four-input gate, but on the merged line the second pass enters m 108 ps
+   four-input gate, but on the revised line the second pass enters m 108 ps
    (typical) and 73 ps (fast) after that, so sel0 changed 131 and 106 ps
    after the second pass had entered unit 0 and the pass was lost (line
    bench, loads in flight from (2, 0) to (0, 31) and (3, 0) to (1, 31)). The
@@ -648,7 +648,7 @@ code_latch_tb, judged against its sources
    en settle before the second pass reaches them.
 
 Line bench, monotonic breaks from integration
-   On the merged core the passes read a carry of -0.16 ps at the typical
+   On the revised core the passes read a carry of -0.16 ps at the typical
    corner and a switch of -2.49 ps at the fast corner, at trtol 7 with a
    40 ps step, where the coarse steps of one run spread from 165 to 184 ps
    (typical) and 126 to 152 ps (fast). At trtol 1 the same line was
@@ -681,7 +681,7 @@ Fine line, attempts at a to x
 Line bench, loads in flight and TDC against passes of another integration
    Once the passes ran at trtol 1, the loads in flight and the TDC samples,
    still at trtol 7 with a 40 ps step, were judged against passes of
-   another integration. The sign-off run of .ci/run on the merged core read
+   another integration. The sign-off run of .ci/run on the revised core read
    5 bad loads at the fast corner and 1 at the slow corner, and encoder
    starts of 7.83 / 5.32 / 7.75 fine steps, every one negative. Every case
    of the line bench now integrates at trtol 1 with a 20 ps step: 0 bad
