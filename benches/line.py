@@ -24,13 +24,13 @@ from model.logic import Encoder                                          # noqa:
 
 UNCERTAIN = 25e-12        # a TDC node this close to its sampling edge may read either way
 TREE_LIMIT = judge.TREE_LIMIT
-MAX_STEP = "40p"
 # Every case runs at trtol 1 with a 20 ps step limit, the loads in flight and
 # the TDC samples too, because they are judged against the passes. At
 # trtol 7 and 40 ps the coarse steps of one run read 165 to 184 ps (typical)
 # and 126 to 152 ps (fast), enough to turn a fine step negative; at trtol 1
 # a 40 ps and a 20 ps limit gave the same steps within 1.5 ps.
-PASS_INTEGRATION = ("1", "20p")
+TRTOL = 1
+MAX_STEP = "20p"
 WINDOW_SHIFT = 0.1e-9
 # fine line nodes written beside m and x in the passes, to find a step's cause
 TRACE = [f"v(xdut.{node})" for node in ("a", "h", "b", "sel0", "en15", "xfine.sen", "xfine.sln", "xfine.sum")]
@@ -52,17 +52,16 @@ def input_clock(vdd, edges, highs):
             "cw_clk clk_in 0 10f\n")
 
 
-def run_deck(setup, bias, name, title, timing, vectors, core="dcc_core", integration=("7", MAX_STEP)):
+def run_deck(setup, bias, name, title, timing, vectors, core="dcc_core"):
     vdd = setup.vdd
-    trtol, step = integration
     deck = "\n".join([
         title,
         setup.header(), reduced.deck_cells(setup.cells(), core), fixture(vdd),
         input_clock(vdd, timing.edges, timing.highs),
         reduced.deck_cores(core, bias, vdd), code_sources(vdd, timing.codes, timing.controls),
         preset_bias(vdd, *bias),
-        f".option method=trap klu trtol={trtol}",
-        f".tran 2p {timing.stop:.4e} 0 {step}",
+        f".option method=trap klu trtol={TRTOL}",
+        f".tran 2p {timing.stop:.4e} 0 {MAX_STEP}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
         f"wrdata {name}.txt " + " ".join(vectors),
         "rusage time", ".endc", ".end", ""])
@@ -85,7 +84,7 @@ def _ngspice_seconds(log):
 def static_case(setup, bias, order, idle=True, name="passes", core="dcc_line"):
     timing = plan.static_timing(setup.corner, order, idle=idle)
     wave, seconds = run_deck(setup, bias, name, "delay line at isolated codes, then code steps at idle",
-                             timing, ["v(xdut.m)", "v(xdut.x)"] + TRACE, core, PASS_INTEGRATION)
+                             timing, ["v(xdut.m)", "v(xdut.x)"] + TRACE, core)
     rises = edge_times(wave["time"], wave["v(xdut.m)"], setup.vdd / 2, "rise")
     delays = judge.window_passes(rises, timing.windows[:len(order)])
     lost = [code for code, delay in zip(order, delays) if not np.isfinite(delay)]
@@ -113,7 +112,7 @@ def agreement_case(setup, bias):
     order = plan.agreement_codes()
     timing = plan.static_timing(setup.corner, order, idle=False)
     wave, seconds = run_deck(setup, bias, "agreement", "whole core and reduced deck side by side", timing,
-                             ["v(xdut.m)", "v(xred.m)"], core="twin", integration=PASS_INTEGRATION)
+                             ["v(xdut.m)", "v(xred.m)"], core="twin")
     windows = [(code, start, stop) for code, (start, stop) in zip(order, timing.windows)]
     try:
         tables = reduced.twin_passes(wave, setup.vdd, windows)
@@ -131,7 +130,7 @@ def flight_case(setup, bias, table_ns):
     table = {code: value * 1e-9 for code, value in table_ns.items()}
     timing, loads = plan.flight_timing(table)
     wave, seconds = run_deck(setup, bias, "flight", "delay line with loads in flight at the short codes",
-                             timing, ["v(xdut.m)", "v(xdut.fb)"], integration=PASS_INTEGRATION)
+                             timing, ["v(xdut.m)", "v(xdut.fb)"])
     t, level = wave["time"], setup.vdd / 2
     m_rises = edge_times(t, wave["v(xdut.m)"], level, "rise")
     fb_rises = edge_times(t, wave["v(xdut.fb)"], level, "rise")
@@ -176,8 +175,7 @@ def tdc_case(setup, bias, table_ns, coarse_step_ns, core=CORE):
     vectors += [f"v({nodes[bit][0]})" for bit in range(core.tdc_bits)]
     vectors += [f"v({nodes[bit][1]})" for bit in range(core.tdc_bits)]
     vectors = list(dict.fromkeys(vectors))
-    wave, seconds = run_deck(setup, bias, "tdc", "TDC sampled over both passes of one pulse", timing, vectors,
-                             integration=PASS_INTEGRATION)
+    wave, seconds = run_deck(setup, bias, "tdc", "TDC sampled over both passes of one pulse", timing, vectors)
     t, level = wave["time"], setup.vdd / 2
 
     bad, rows, readings = 0, [], []
