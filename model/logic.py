@@ -14,8 +14,9 @@ The encoder is the RTL's integer arithmetic in fine steps. It places the TDC
 taps where their flops see the pulse against the sampling edge, as fixed
 numbers of fine steps from the line bench's TDC case, with only the pass
 FIXED + 32 c taken from FIXED (the pass at code 0). It takes the middle of
-the bin between the furthest tap reached and the next one as the pulse's
-position, and starts the search at D = elapsed / 2 - FIXED.
+the bin between the furthest tap reached and the next one, split where a
+pulse tap behind the lead clears, as the pulse's position, and starts the
+search at D = elapsed / 2 - FIXED.
 """
 
 from model.line import CODE_TOP, UNITS
@@ -44,7 +45,7 @@ REQUEST, WAIT = "REQUEST", "WAIT"
 TAPS = 40
 TDC_BITS = 39
 MASK12 = 0xFFF
-WIDE_BIN = 28               # fine steps of elapsed time above which a relock searches from 8
+WIDE_BIN = 20               # fine steps of elapsed time above which a relock searches from 8
 
 # Tap timing in fine steps from the pulse entering m, as each flop sees it
 # against the sampling edge: the mean of the line bench's TDC case at the
@@ -59,7 +60,10 @@ LH_STEP    = 18
 LB_STEP    = 35
 X_RETURN   = 39             # x bit before the pass ends
 XA_DELAY   = 16             # xa bit after the x bit
-TURN_SPLIT = 26             # turning bin, split where the forward tap behind it clears
+# A pulse tap reads high this long after the pulse reached it. The pulse at
+# m is 38 to 41 fine steps wide and x's 42 to 43 (model bench), and on the
+# line bench's TDC words a tap's flop reads it high a few steps longer.
+PULSE_WIDTH = 44
 
 # word layout: m, forward taps, return taps (the last is a), la, lh, lb, x,
 # xa, first-pass state
@@ -134,23 +138,28 @@ class Encoder:
         for i in range(BIT_PASS):
             if high[i] and (head[i] or not wrap) and position[i] > lead:
                 lead = position[i]
-        # the bin after the last tap ends at the next pass's m bit, or where
-        # the second pass leaves the line
-        upper = (BASE + length) & MASK12 if second_pass else position[TAPS - 2]
+        # the bin after the last tap ends at the next pass's m bit, or on the
+        # second pass where x clears, which also clears la, lh and lb
+        upper = (position[BIT_X] + PULSE_WIDTH) & MASK12 if second_pass else position[TAPS - 2]
         for i in range(1, TAPS - 2):
             if valid[i] and lead < position[i] < upper:
                 upper = position[i]
 
-        # The turning unit's own forward tap never fires, so the bin from the
-        # last forward tap to the first return tap is two half steps wide. On
-        # the second pass the pulse is wider than a half step, and the forward
-        # tap behind the last one clears about TURN_SPLIT into that bin.
-        last = BIT_FORWARD + acq_coarse - 1
-        if acq_coarse >= 2 and high[last] and lead == position[last]:
-            if high[last - 1]:
-                upper = lead + TURN_SPLIT
-            else:
-                lead = lead + TURN_SPLIT
+        # A pulse tap behind the lead reads high until PULSE_WIDTH after the
+        # pulse reached it, so where that instant falls inside the bin its
+        # level splits the bin. This also splits the turning bin, two half
+        # steps wide because the turning unit's own forward tap never fires.
+        # la, lh and lb are latched, and behind a wrapped pulse only the head
+        # taps belong to its pass.
+        for i in range(BIT_PASS):
+            if not valid[i] or BIT_LA <= i < BIT_X or (wrap and not head[i]):
+                continue
+            clears = (position[i] + PULSE_WIDTH) & MASK12
+            if position[i] < lead < clears < upper:
+                if high[i]:
+                    upper = clears
+                else:
+                    lead = clears
 
         middle = ((lead + upper) & MASK12) >> 1
         elapsed = (middle - BASE + (length if second_pass else 0)) & MASK12

@@ -59,6 +59,7 @@ module dcc_encoder
   logic [11:0] lead;
   logic [11:0] next;
   logic [11:0] middle;
+  logic [11:0] clears;
   logic signed [12:0] target;
 
   always_comb begin
@@ -111,21 +112,25 @@ module dcc_encoder
     lead = '0;
     for (int i = 0; i < LAST; i++)
       if (high[i] && (head[i] || !wrap) && position[i] > lead) lead = position[i];
-    // The bin after the last tap ends at the next pass's m bit, or where
-    // the second pass leaves the line
-    next = second_pass ? pass_length + 12'(TDC_BASE) : position[LAST];
+    // The bin after the last tap ends at the next pass's m bit, or on the
+    // second pass where x clears, which also clears la, lh and lb
+    next = second_pass ? position[X] + 12'(PULSE_WIDTH) : position[LAST];
     for (int i = 1; i < LAST; i++)
       if (valid[i] && position[i] > lead && position[i] < next) next = position[i];
 
-    // The turning unit's own forward tap never fires, so the bin from the
-    // last forward tap to the first return tap is two half steps wide. On
-    // the second pass the pulse is wider than a half step, and the forward
-    // tap behind the last one clears about TURN_SPLIT into that bin.
-    if (acq_coarse >= 4'd2 && high[acq_coarse] && lead == position[acq_coarse]) begin
-      if (high[acq_coarse - 4'd1])
-        next = lead + 12'(TURN_SPLIT);
-      else
-        lead = lead + 12'(TURN_SPLIT);
+    // A pulse tap behind the lead reads high until PULSE_WIDTH after the
+    // pulse reached it, so where that instant falls inside the bin its
+    // level splits the bin. This also splits the turning bin, two half
+    // steps wide because the turning unit's own forward tap never fires.
+    // la, lh and lb are latched, and behind a wrapped pulse only the head
+    // taps belong to its pass.
+    for (int i = 0; i < LAST; i++) begin
+      clears = position[i] + 12'(PULSE_WIDTH);
+      if (valid[i] && !(i >= LA && i < X) && !(wrap && !head[i])
+          && position[i] < lead && lead < clears && clears < next) begin
+        if (high[i]) next = clears;
+        else         lead = clears;
+      end
     end
 
     // Period estimate at the middle of that bin. A bin wider than WIDE_BIN

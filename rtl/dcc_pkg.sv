@@ -41,11 +41,13 @@ package dcc_pkg;
   localparam int          TDC_LB_STEP   = 35;
   localparam int          TDC_X_RETURN  = 39;
   localparam int unsigned XA_DELAY      = 16;
-  localparam int unsigned TURN_SPLIT    = 26;
+  // A pulse tap reads high this long after the pulse reached it, about the
+  // pulse's width plus the flops' aperture
+  localparam int unsigned PULSE_WIDTH   = 44;
 
   // Encoder bin, in fine steps of elapsed time, above which a relock
   // searches from 8
-  localparam int unsigned WIDE_BIN     = 28;
+  localparam int unsigned WIDE_BIN     = 20;
 
   // Tracking: moves one way that end a lock, or restart a search before it
   localparam int unsigned LOCK_LOSS_MOVES = 3;

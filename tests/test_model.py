@@ -452,15 +452,19 @@ def test_input_cycles_expand_logic_edges():
 def test_encoder_known_forward_tap():
     from model.logic import Encoder
     encoder = Encoder(104)
-    # forward tap 5 high, pass bit set: lead 32 - 15 + 80, next tap 16
-    # later, middle 105 less BASE
-    word = (1 << (1 + 5)) | (1 << 38)
+    # forward taps 4 and 5 high, pass bit set: lead 32 - 15 + 80, next tap
+    # 16 later, and tap 3 (at 65) has cleared 44 after it, so the pulse lies
+    # in 109 to 113, middle 111 less BASE
+    word = (1 << (1 + 4)) | (1 << (1 + 5)) | (1 << 38)
     found, elapsed, start = encoder.encode(word, 15)
-    assert found and elapsed == 73
-    assert start == 0                       # 36 - 104 clamps at 0
-    # the same tap on the second pass adds the pass at code 15
-    found, elapsed, start = encoder.encode(1 << (1 + 5), 15)
-    assert elapsed == 73 + 104 + 480 and start == (elapsed >> 1) - 104 == 224
+    assert found and elapsed == 79
+    assert start == 0                       # 39 - 104 clamps at 0
+    # with tap 3 still high the pulse lies in 97 to 109
+    found, elapsed, start = encoder.encode(word | (1 << (1 + 3)), 15)
+    assert elapsed == 71
+    # the same taps on the second pass add the pass at code 15
+    found, elapsed, start = encoder.encode(word & ~(1 << 38), 15)
+    assert elapsed == 79 + 104 + 480 and start == (elapsed >> 1) - 104 == 227
 
 
 def test_logic_reset_timeline():
@@ -469,10 +473,10 @@ def test_logic_reset_timeline():
     out = logic.edge()
     assert out["state"] == ACQUIRE and out["load_now"] and out["code"] == 15 * 32
     assert logic.edge()["acquire"]
-    word = (1 << (1 + 5))                                       # second pass, forward tap 5
+    word = (1 << (1 + 4)) | (1 << (1 + 5))                      # second pass, forward taps 4 and 5
     out = logic.edge(done=True, tdc=word)
     assert out["state"] == SEARCH and out["load_now"] and out["run"]
-    assert out["code"] == ((73 + 584) >> 1) - 104
+    assert out["code"] == ((79 + 584) >> 1) - 104
     codes = [logic.edge(late=late)["code"] for late in (False, True, True, False)]
     assert [b - a for a, b in zip([out["code"]] + codes, codes)] == [8, -4, -2, 1]
 
@@ -527,11 +531,14 @@ def test_encoder_bins_through_the_return_from_x():
     # 32 + 328 - 39, xa 16 later, the next pass's m bit at 32 + 328 - 18
     assert encoder.bin((1 << 36) | (1 << 38), 7) == (True, 297, 44, False)
     assert encoder.bin((1 << 36) | (1 << 37) | (1 << 38), 7) == (True, 307, 49, False)
-    # on the second pass no m bit follows, and xa's bin ends where the pass leaves the line
-    assert encoder.bin(1 << 37, 7) == (True, 644, 218, False)
-    assert encoder.bin(1 << (1 + 5), 7) == (True, 401, 96, False)
-    # return tap 1 at 32 - 15 + 17 + 224 - 16, a 22 later, on the first pass
-    assert encoder.bin((1 << 18) | (1 << 38), 7) == (True, 221, 6, False)
+    # on the second pass no m bit follows, and xa's bin ends where x clears,
+    # 44 after x: 28 wide, so flagged wide
+    assert encoder.bin(1 << 37, 7) == (True, 647, 219, True)
+    assert encoder.bin((1 << (1 + 4)) | (1 << (1 + 5)), 7) == (True, 407, 99, False)
+    # return tap 1 at 32 - 15 + 17 + 224 - 16 and a 22 later, on the first
+    # pass; return tap 3 (at 210) clears at 254 and splits the bin
+    assert encoder.bin((1 << 18) | (1 << 19) | (1 << 38), 7) == (True, 227, 9, False)
+    assert encoder.bin((1 << 18) | (1 << 19) | (1 << 20) | (1 << 38), 7) == (True, 216, 4, False)
     with pytest.raises(TypeError):
         encoder.bin(None, 7)
 
@@ -539,17 +546,19 @@ def test_encoder_bins_through_the_return_from_x():
 def test_encoder_wide_bin_between_lb_and_x():
     from model.logic import Encoder
     # with FIXED 200 at code 7, lb lies at 32 + 13 + 224 + 35 and x at
-    # 32 + 424 - 39, 113 apart
-    assert Encoder(200).bin((1 << 35) | (1 << 38), 7) == (True, 328, 0, True)
+    # 32 + 424 - 39, and a (at 264) clears at 308: 109 apart
+    assert Encoder(200).bin((1 << 33) | (1 << 34) | (1 << 35) | (1 << 38), 7) == (True, 330, 0, True)
 
 
 def test_encoder_turning_bin_split_by_the_tap_behind():
     from model.logic import Encoder
     encoder = Encoder(104)
     # at code 7 the last forward tap lies at 113 and return tap 7 at 146;
-    # with forward tap 5 still high the pulse lies in the first 26 of them
-    assert encoder.bin((1 << 7) | (1 << 6), 7) == (True, 422, 107, False)
-    assert encoder.bin(1 << 7, 7) == (True, 438, 115, False)
+    # forward tap 5 still high puts the pulse before 141, tap 4 low after
+    # 125, and tap 4 high before it
+    assert encoder.bin((1 << 7) | (1 << 6), 7) == (True, 429, 110, False)
+    assert encoder.bin((1 << 7) | (1 << 6) | (1 << 5), 7) == (True, 415, 103, False)
+    assert encoder.bin(1 << 7, 7) == (True, 439, 115, False)
     # at code 1 no tap lies behind, and the bin of 32 is wide
     assert encoder.bin(1 << 1, 1)[3]
 
@@ -576,7 +585,7 @@ def test_standby_exit_loads_and_acquires_on_one_edge():
     assert [logic.edge(late=True)["code"] for _ in range(2)] == [102, 100]
 
 
-@pytest.mark.parametrize("word, fixed, start, step", [(1 << (1 + 5), 104, 96, 4),
+@pytest.mark.parametrize("word, fixed, start, step", [((1 << (1 + 4)) | (1 << (1 + 5)), 104, 99, 4),
                                                       ((1 << 35) | (1 << 38), 200, 0, 8)])
 def test_relock_step_follows_the_encoder_bin(word, fixed, start, step):
     logic = standby_logic(3 * 32 + 10, fixed)
