@@ -501,9 +501,14 @@ detector and the bias, whose block figures are in the datasheet, section 2.
        encoder places each tap where its flop sees the pulse: start 3.83 /
        3.68 / 4.25 fine steps off (typical / slow / fast) against 4,
        because the bins from la to lh and from the first return tap to a
-       are 18 and 22 fine steps wide. Listed as tdc_positions and
-       encoder_start, and in the logic bench's encoder cases, with relock
-       at the typical corner (33 input cycles against 32).
+       are 18 and 22 fine steps wide. A pulse tap behind the lead now
+       splits its bin where the tap clears (J1), which brought the logic
+       bench's encoder cases and relock within their limits, but not the
+       worst transistor words at the TDC case's code (2, 0), whose bin from
+       the first return tap to a has no tap behind it: start 3.71 / 4.07 /
+       4.85 fine steps. The slow corner's bad samples come from the TSPC
+       flop's 81 ps setup for a captured 0. Both stay listed as
+       tdc_positions and encoder_start after three recorded attempts.
      - line bench tdc_positions and encoder_start; logic bench encoder
        cases.
    * - H6
@@ -602,3 +607,73 @@ from 300 to 315 MHz at every corner, and the step the other way is the make
 target compare-down (0 % in cycles and code at every corner, run outside
 CI and recorded in the datasheet, section 6). K4 stays open with H10. K5 is
 fixed with H1.
+
+6 Review after the merged core
+==============================
+
+The merged core of the fine line, TDC, detector and bias was reviewed after
+its sign-off run, and the parts still to be built were read against the
+plan. The findings are J1 to J9. The table below gives each with its status
+on this revision; the figures name their runs in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - J1
+     - Relock read 33 input cycles at the typical corner: the drift to the
+       near line at 448 and 452 MHz resumed at the kept code (3, 14), in
+       the same TDC bin as the encoder's start, while the target was
+       (3, 23).
+     - serious
+     - Fixed in the encoder. A pulse tap behind the lead splits the bin
+       where it clears, 44 fine steps after the pulse reached it, the
+       second pass's last bin ends where x clears, and a bin over 20 fine
+       steps is flagged wide and relocks from a step of 8. Relock 29 / 29 /
+       29 input cycles (typical / slow / fast, model bench).
+     - model bench relock at every corner; the encoder's known-answer
+       tests.
+   * - J2
+     - The logic bench failed 31 of 516 cases, so its planted fault could
+       not be shown caught.
+     - serious
+     - Fixed with J1: 0 failures of 516, and 542 with the logic_hold
+       patch applied.
+     - logic bench; the logic_hold fault.
+   * - J3
+     - CI cost 245.7 core-minutes against 200.
+     - serious
+     - Open, listed as ci_budget with its breakdown by bench.
+     - .ci/run's printed CPU time.
+   * - J4
+     - code_latch_tb.sp is 8,400 generated lines committed beside the
+       hand-written decks.
+     - minor
+     - Open. The deck is still committed with its generator and the test
+       that compares the two.
+     - tests/test_code_latch_tb.py.
+   * - J5
+     - The specification's missing parts were not built while the
+       project's own rows grew.
+     - serious
+     - Taken as the order of work. This revision adds no row of the
+       project's own.
+     - pending list.
+   * - J6 to J8
+     - The drawn line: coarse code 0's recovery, the carry's loads on h
+       and b, and the nets that the benches probe inside the line.
+     - serious
+     - Open, with the layout (fine_line_layout, fault_layout and
+       fine_recovery_margin on the pending list).
+     - the layout's benches, once drawn.
+   * - J9
+     - The mismatch bench as planned leaves out the paths that the two
+       passes do not share.
+     - serious
+     - Open, with the mismatch bench (duty_mismatch).
+     - duty_mismatch, once built.

@@ -586,6 +586,39 @@ Encoder, taps placed from fractions of FIXED
    taps are placed where their flops see the pulse, in fine steps measured
    on the transistor TDC: 2.3 / 3.6 / 5.7.
 
+Encoder, bins wider than a start within 4 allows
+   The encoder took the middle of the bin between the furthest tap reached
+   and the next one, and the bins from la to lh, from the first return tap
+   to a and at the end of the second pass were 18, 22 and 23 fine steps of
+   elapsed time wide. Thirty encoder cases of the logic bench started 5.5
+   to 7.0 fine steps off against their allowance, and relock read 33 input
+   cycles at the typical corner, from a kept code in the same wide bin as
+   the encoder's start and nine fine steps from the target (model bench).
+   Re-measuring the tap constants on the revised line did not help (start
+   3.71 / 5.07 / 4.15 fine steps, logic bench 52 failures). A pulse tap
+   behind the lead now splits the bin where it clears, 44 fine steps after
+   the pulse reached it, and the second pass's last bin ends where x
+   clears. The split also covers the turning bin, which had its own rule.
+   Bins over 20 fine steps are flagged wide, and a relock from one searches
+   from a step of 8. With a width of 42, the pulse's own, the split moved
+   typical and slow transistor words by up to two fine steps the wrong way,
+   because a tap's flop reads a falling tap a few steps late (line bench TDC
+   words, build/tdc0); 44 leaves every transistor word as good as before or
+   better and keeps the logic bench at 0 failures for pulses from 0.95 to
+   1.05 times the plant's width. Logic bench 0 failures of 516 (build/logic2),
+   relock 29 / 29 / 29 input cycles (model bench on the blocks of
+   build/model0).
+
+TDC, setup of a captured 0 at the slow corner
+   At the slow corner three TDC bits read 1 with their node falling 26 to 31
+   ps before their flop's clock edge (line bench, build/tdc0/slow), because
+   the TSPC flop's setup for a captured 0 is 81 ps against 42 ps for a
+   captured 1 (tdc_flop_tb). Wider clock and data devices in the input stage
+   (1.68 and 2.52 um) and a smaller precharge device on n1 (0.5 um) brought
+   it to 64 to 78 ps at best (tdc_flop_tb at the slow corner), far from the
+   25 ps that the line bench's judge allows, so the flop is unchanged and
+   tdc_positions stays on the pending list.
+
 Line bench, TDC word read before its last flops were clocked
    The TDC case read the word 8 to 9 ps before the last four flops were
    clocked, which made five of the six bad samples at the slow corner. The
