@@ -390,7 +390,7 @@ latch and the TDC act there.
      - 0
    * - encoder start, worst (fine steps, limit 4)
      - 3.83
-     - 3.68
+     - 4.32
      - 4.25
 
 The line's figures hold at every corner: the pass at code 0 is at most
@@ -398,10 +398,15 @@ The line's figures hold at every corner: the pass at code 0 is at most
 corner, the split at least 19.9 and the line monotonic, and every load in
 flight is taken exactly once. The TDC reads 4 bad samples at the slow
 corner, where single bits of la, x's copy, the first forward taps and the
-first-pass tap read against their nodes at their flops' edges. The
-encoder's start is within 4 fine steps at the typical and slow corners and
-4.25 off at its worst at the fast corner, because its widest bins hold 18
-and 22 fine steps. Both are on the pending list.
+first-pass tap read against their nodes at their flops' edges, because
+the TSPC flop's setup for a captured 0 is 81 ps there against 42 ps for a
+captured 1 (tdc_flop_tb). The encoder's start is within 4 fine steps at the
+typical corner, 4.25 off at the fast corner, where the worst word lies in
+the bin from the first return tap to a (22 fine steps, with no tap behind
+it at the TDC case's code (2, 0)), and 4.32 off at the slow corner, where a
+second-pass word is split at 44 fine steps while forward tap 1's flop reads
+the wider second-pass pulse high for about 47 (3.68 through the earlier
+encoder). Both are on the pending list.
 
 The revision-2 core first locked only at the fast corner and 500 MHz (duty
 50.91 %): the recirculated pulse reached a as a runt (0.86 V) and its second
@@ -496,9 +501,8 @@ table below.
      - loads the encoded coarse code with the fine start taken from the
        encoder's remainder on the edge that first sees done, raises run and
        searches with steps 8, 4, 2, 1, carrying into the coarse code at
-       either end. A relock searches from 4, unless the pulse was found in
-       the wide bin of the return from x (over 24 fine steps), where it
-       keeps 8. Six moves in one direction before lock restart the search,
+       either end. A relock searches from 4, unless the encoder's bin was
+       wider than 20 fine steps of elapsed time, where it keeps 8. Six moves in one direction before lock restart the search,
        holding a decision after each move.
    * - LOCKED
      - tracks by one fine step, holding one decision after every move. The
@@ -512,6 +516,15 @@ table below.
    * - FAIL
      - codes kept, run low, cal_fail set; acquisition is retried every 64
        cycles.
+
+The encoder takes the pulse's leading edge between the furthest tap that
+reads high and the next one, each placed where its flop sees the pulse
+against the sampling edge. A pulse tap behind the leading edge reads high
+until 44 fine steps after the pulse reached it, so where that instant falls
+inside the bin, the tap's level splits it. la, lh and lb are latched until
+x clears and split nothing, and on the second pass the last bin ends where
+x clears. The start code is half the elapsed time at the middle of the
+bin, less FIXED.
 
 A logic cycle in which no feedback pulse was seen drops run for one cycle, so
 a line latched high is cleared. load is a pulse over the first half of each
@@ -593,8 +606,8 @@ until the logic is LOCKED and the pass error stays within two fine steps.
      - 37, 37
      - 33, 33
    * - relock after a 100 C drift, worst case and request phase (cycles, limit 32)
-     - 33
-     - 30
+     - 29
+     - 29
      - 29
    * - relock, kept fine code at one end and target at the other (cycles)
      - 29
@@ -602,24 +615,24 @@ until the logic is LOCKED and the pass error stays within two fine steps.
      - 29
    * - lock from reset with a code latency of two logic cycles (cycles)
      - 113
-     - 121
-     - 117
+     - 114
+     - 109
    * - step from 300 to 360 MHz, cycles to lock again (no FAIL)
-     - 177
-     - 105
-     - 257
+     - 185
+     - 97
+     - 265
    * - just above one top-code pass, lock (cycles)
      - 29
      - 33
      - 29
 
-Relock misses its limit at the typical corner on this revision (33, 30 and
-29 input cycles at the typical, slow and fast corners, against 25, 30 and
-29 before). The worst case is the drift from the far line to the near one at
-448 and 452 MHz: the kept code (3, 14) lies inside the TDC bin that the
-encoder reports, so the logic resumes from it while the near line's target
-is (3, 23), and the search from a step of 4 takes five moves. It is on the
-pending list (relock). On leaving standby, load_now and acquire go out on the same logic
+Relock takes 29 input cycles at every corner. With the encoder's earlier
+bins it missed at the typical corner (33 cycles): in the drift from the far
+line to the near one at 448 and 452 MHz the kept code (3, 14) lay inside the
+same bin as the encoder's start while the near line's target was (3, 23),
+and the search from a step of 4 took five moves. The encoder now splits a
+bin where a pulse tap behind the lead clears (section 5), and a bin still
+wider than 20 fine steps relocks from a step of 8. On leaving standby, load_now and acquire go out on the same logic
 edge. At the slow corner and 500 MHz the code latch takes 625 ps from
 load_now to the last unit's code (code_latch_tb), while the pulse that
 acquire admits comes no earlier than the period less the logic path
@@ -635,18 +648,15 @@ still ends in the paced walk and is slower at the fast corner.
 
 The logic bench runs dcc_logic in Icarus under cocotb, with the model's
 plant closing its loops and model/logic.py run in lockstep. In the sign-off
-run it ran 516 cases with 31 failures and no unknown output after reset, and
-compared every logic edge with the model without a difference. Thirty
-failures are encoder cases whose start lies 5.5 to 7.0 fine steps off
-against an allowance of 4 plus the error of FIXED and 1: the plant's TDC
-now takes its tap timing from the transistor TDC, whose bins from la to lh
-and from the first return tap to a are 18 and 22 fine steps wide. The
-thirty-first is the step from 300 to 315 MHz at the fast corner line, which
-locks after 41 input cycles against the bench's 36; over 16 phases of the
-step against the tracking dither the model gives 27 to 42 with the earlier
-encoder too. Both are on the pending list (logic_bench), and because the
-bench fails without it, the planted tracking-hold fault can no longer be
-shown caught (dcc:faults:logic_hold). It covers sweeps of frequency, corner lines and drift, relock
+run it ran 516 cases with no failure and no unknown output after reset, and
+compared every logic edge with the model without a difference. The encoder
+cases start within -5.8 to +6.1 fine steps of their targets, each inside
+its allowance of 4 (8.5 in a bin flagged wide) plus the error of FIXED and
+1. The step from 300 to 315 MHz locks after 25, 29 and 33 input cycles on
+the slow, typical and fast corner lines, against the bench's 36 (41 at the
+fast corner line with the earlier encoder, whose start left the lock from
+reset in the other phase of the dither). Relock takes at most 24 input
+cycles, and the planted tracking-hold fault gives 542 failures. It covers sweeps of frequency, corner lines and drift, relock
 requests at four phases of the logic cycle, the step from 300 to 315 MHz at
 each corner line, a code latency of one and two logic cycles, calibration
 cases that cannot succeed (an input too slow for the line, a stopped clock,
@@ -848,13 +858,13 @@ assume a core of 1,700 devices or fewer.
    * - loop, six points
      - 4 line pulses, 2 dither pulses, 13 input cycles a point
      - 2,111
-     - 6.4 / 5.2 / 5.3 / 4.1 / 8.2 / 6.0
-     - 35.3
+     - 7.4 / 5.8 / 6.0 / 4.8 / 9.2 / 6.7
+     - 39.9
    * - loop_carry
      - one point
      - 2,111
-     - 6.4
-     - 6.4
+     - 5.7
+     - 5.7
    * - loop_acquire
      - one point
      - 2,111
@@ -863,70 +873,68 @@ assume a core of 1,700 devices or fewer.
    * - loop_stuck
      - one point
      - 2,111
-     - 5.9
-     - 5.9
+     - 5.3
+     - 5.3
    * - line passes and idle steps
      - 38 pulses
      - 1,674
-     - 11.4 / 12.0 / 13.6
-     - 37.0
+     - 12.6 / 13.0 / 13.8
+     - 39.3
    * - line agreement
      - 2 pulses
      - 3,785
-     - 1.7 / 1.7 / 2.2
-     - 5.6
+     - 1.7 / 1.9 / 1.8
+     - 5.4
    * - line loads in flight
      - 35 pulses
      - 2,111
-     - 8.1 / 7.2 / 9.1
-     - 24.4
+     - 6.9 / 6.5 / 8.8
+     - 22.1
    * - line TDC samples
      - 46 / 61 / 26 pulses
      - 2,111
-     - 5.1 / 5.7 / 3.4
-     - 14.2
+     - 5.4 / 5.6 / 3.1
+     - 14.1
    * - model
      - 10 line pulses, 4 agreement pulses, detector and pulse decks
      - 1,674 and 3,785
-     - 6.1 / 5.9 / 6.4
-     - 18.4
+     - 6.4 / 6.1 / 6.5
+     - 19.1
    * - compare, block measurements
      - 8 line pulses, detector and pulse decks
      - 1,674
-     - 2.7 / 2.7 / 3.2
-     - 8.7
+     - 3.1 / 2.9 / 3.3
+     - 9.3
    * - compare, transistor loop
      - 80 / 80 / 110 input cycles, to the stop on relock
      - 2,111
-     - 23.7 / 16.4 / 41.8
-     - 81.9
+     - 22.1 / 15.4 / 38.5
+     - 76.0
    * - fault pfd_ref_stack, model bench again
      - as the model bench
      - 1,674 and 3,785
-     - 7.1 / 7.0 / 6.6
-     - 20.7
+     - 6.6 / 6.7 / 7.0
+     - 20.4
    * - fault bias_decap, loop_acquire again
      - one point
      - 2,111
      - 3.3
      - 3.3
 
-The run's own CPU line reads 16,416 s, 273.6 core-minutes, for the whole of
-.ci/run (4,344 s on eight cores), against 200; ngspice's times above add up
-to 265 minutes. A machine of two cores would need about 137 minutes, more
+The run's own CPU line reads 15,931 s, 265.5 core-minutes, for the whole of
+.ci/run (4,220 s on eight cores), against 200; ngspice's times above add up
+to 262 minutes. A machine of two cores would need about 133 minutes, more
 than the 120 that CI allows, so the CI time stays on the pending list
-(ci_budget). Against the previous revision's run (233.2 core-minutes, a
-core of 2,291 devices), the line bench's four cases rose from 64.8 to 81.2
-minutes, because every case now integrates at trtol 1 with a 20 ps step,
-and the compare's transistor run from 71.5 to 81.9 minutes, because its
-relock at the fast corner took 110 input cycles against 92. The loop's six
-points took 35.3 minutes; the previous run's 72.0 were elapsed times on a
-shared machine and are not comparable.
+(ci_budget). The blocks and the benches' pulses and cycles are those of the
+previous sign-off run (273.6 core-minutes), and only the logic changed. The
+loop's six points read 39.9 minutes against 35.3 because a make line-full
+run shared the machine during their first quarter hour; ngspice's times
+are elapsed times.
 
-As a budget, the whole-core runs cost about 16 s of ngspice time an input
-cycle (the compare's 81.9 minutes over 270 input cycles) and the reduced
-line about 19 s a pulse of the passes deck (37.0 minutes over 114 pulses
-with their idle steps). With 10 % margin the run needs 1.1 x 274 = 301
+As a budget, the whole-core runs cost about 17 s of ngspice time an input
+cycle (the compare's 76.0 minutes over 270 input cycles) and the reduced
+line about 21 s a pulse of the passes deck (39.3 minutes over 114 pulses
+with their idle steps). With 10 % margin the run needs 1.1 x 266 = 292
 core-minutes, so at the same pulses and cycles each must cost about a third
 less to fit 200, more than the ratio of the plan's 1,700 devices to
 today's 2,111 (0.81) gives.

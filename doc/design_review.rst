@@ -574,7 +574,7 @@ detector and the bias, whose block figures are in the datasheet, section 2.
      - CI cost 210 to 232 core-minutes before the compare, mismatch,
        jitter, flow, extracted line and standby cases.
      - serious
-     - Open, listed as ci_budget: 273.6 core-minutes by the CPU line of
+     - Open, listed as ci_budget: 265.5 core-minutes by the CPU line of
        the sign-off run, with the line bench at trtol 1. The line bench's passes and idle steps and the
        model bench's line runs take a reduced deck (the pass path on
        transistors, every other block as the devices that it puts on the
@@ -648,7 +648,8 @@ on this revision; the figures name their runs in the datasheet.
    * - J3
      - CI cost 245.7 core-minutes against 200.
      - serious
-     - Open, listed as ci_budget with its breakdown by bench.
+     - Open, listed as ci_budget with its breakdown by bench: 265.5
+       core-minutes in the sign-off run of this revision.
      - .ci/run's printed CPU time.
    * - J4
      - code_latch_tb.sp is 8,400 generated lines committed beside the

@@ -607,7 +607,16 @@ Encoder, bins wider than a start within 4 allows
    better and keeps the logic bench at 0 failures for pulses from 0.95 to
    1.05 times the plant's width. Logic bench 0 failures of 516 (build/logic2),
    relock 29 / 29 / 29 input cycles (model bench on the blocks of
-   build/model0).
+   build/model0). In the sign-off run the slow corner's worst start went
+   from 3.68 to 4.32 fine steps: a second-pass word is split where forward
+   tap 1 clears, and that tap's flop reads the second pass's pulse, x's and
+   wider than the first's, high for about 47 steps. Leaving the m bit out of
+   the split did not change that word. A width of its own for the second
+   pass was tried on the words of the sign-off run: 47 fine steps brought
+   the slow corner's worst start to 3.33, but failed 10 encoder cases of the
+   logic bench, whose plant gives x's pulse 1.3 coarse steps and no flop
+   aperture, and 46 passed the bench but left the slow corner at 4.30. The
+   encoder keeps one width until the plant models the flops' aperture.
 
 TDC, setup of a captured 0 at the slow corner
    At the slow corner three TDC bits read 1 with their node falling 26 to 31

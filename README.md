@@ -29,9 +29,11 @@ interpolates over half a coarse step, 32 fine codes a step.
 ## 2 Results
 
 The table below gives the figures of the sign-off run of `.ci/run` on a
-clean clone of f5d1396 (empty HOME, eight cores): SIGNOFF OPEN, exit 0,
-4,344 s, 273.6 core-minutes by its own CPU line. The commits after it change
-only the documents, the plots and the reasons on the pending list. Transistor
+clean clone of 991af68 (empty HOME, eight cores): SIGNOFF OPEN, exit 0,
+4,220 s, 265.5 core-minutes by its own CPU line, with 32 of the
+specification's 41 items passed and every failure on the pending list. The
+commits after it change only the documents and the reasons on the pending
+list. Transistor
 figures are from the schematic (junction areas and estimated wire loads),
 and each names its bench. Rows that are not met and every part of the
 specification that is not built yet are listed in signoff/pending with
@@ -51,17 +53,17 @@ this design ends SIGNOFF OPEN.
 | fine_split, monotonic | 8, 1 | 19.9, 1 | 22.9, 1 | 23.9, 1 | line, reduced deck, transistors |
 | line_agreement, model_line_agreement | 0.5 ps | 0.045, 0.148 ps | 0.025, 0.215 ps | 0.040, 0.115 ps | line and model, reduced deck against the whole core in one deck |
 | idle_pulses, flight_loads, flight_pulses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | line, whole core for the loads in flight |
-| tdc_positions, encoder_start | 0, 4 fine steps | 0, 3.83 | 4, 3.68 | 0, 4.25 | line, whole core |
+| tdc_positions, encoder_start | 0, 4 fine steps | 0, 3.83 | 4, 4.32 | 0, 4.25 | line, whole core |
 | carry_lock, carry_wander (400 MHz) | 1, 25 ps | 1, 6.30 ps | | | loop_carry |
 | acquire_pulses, bias_startup (500 MHz) | 2, 10 ns | | 2, 3.19 ns | | loop_acquire, from reset, bias from 0 V |
 | stuck_start, stuck_recovery (500 MHz) | 1, 12 cycles | 1, 2 cycles | | | loop_stuck |
 | lock_time_d25, lock_time_d75 | at most 64 cycles | 33, 33 | 37, 37 | 33, 33 | model bench, model on the blocks measured at the corner |
-| relock | at most 32 cycles | 33 | 30 | 29 | model bench, model, from the request at its worst phase |
+| relock | at most 32 cycles | 29 | 29 | 29 | model bench, model, from the request at its worst phase |
 | model_cycles, model_code | 20 %, 20 % | 14.3, 0 % | 0, 10.5 % | 10.0, 4.7 % | compare, model against the whole transistor loop after a 300 to 315 MHz step |
 | compare_first_move | 1 | 1 | 1 | 1 | compare, whole transistor loop |
-| logic_bench, logic_reset | 0, 0 | 31, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
-| faults caught | 3 of 3 | 2 of 3 | | | signoff's faults check: pfd_ref_stack reads 400 cycles for lock_time_d25 at every corner, bias_decap 38.7 ns for bias_startup (slow); logic_hold is listed, because the logic bench fails without it |
-| CI time | 200 core-minutes | 273.6 core-minutes by the run's CPU line (4,344 s on eight cores) | | | by bench in the datasheet, section 7 |
+| logic_bench, logic_reset | 0, 0 | 0, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
+| faults caught | 3 of 3 | 3 of 3 | | | signoff's faults check: logic_hold gives 542 logic bench failures, pfd_ref_stack reads 400 cycles for lock_time_d25 at every corner, bias_decap 38.7 ns for bias_startup (slow) |
+| CI time | 200 core-minutes | 265.5 core-minutes by the run's CPU line (4,220 s on eight cores) | | | by bench in the datasheet, section 7 |
 
 The loop locks on transistors at all six points. Its ten transistor cycles
 start in LOCKED two fine codes long of the lock code that its settling runs
@@ -72,16 +74,19 @@ time at one code varies by about 1 ps or less from cycle to cycle.
 This revision reworks the fine line, the TDC, the detector and the bias
 reference (design review, section 5, findings H1 to H5). The fine line's
 slices are biased from a reference that tracks the lattice, so a to x at
-code 0 is 0.304 ns at the slow corner, and the line bench now integrates
-every case at trtol 1. The missed rows are the relock at the typical corner
-(33 input cycles against 32), the encoder's start at the fast corner and the
-TDC's bad samples at the slow corner, and with them the logic bench's
-encoder cases, so the logic bench's planted fault can no longer be shown
-caught. The core holds 2,111 devices against the plan's 1,700.
+code 0 is 0.304 ns at the slow corner, and the line bench integrates every
+case at trtol 1. The TDC encoder splits each bin where a pulse tap behind
+the pulse's leading edge clears, so relock takes 29 input cycles at every
+corner, the logic bench passes and its planted fault is caught again. Two
+rows of the project's own stay listed after three recorded attempts each:
+the encoder's start on the transistor TDC (4.32 and 4.25 fine steps at the
+slow and fast corners against 4) and the TDC's bad samples at the slow
+corner (4, from the TSPC flop's setup for a captured 0). The core holds
+2,111 devices against the plan's 1,700.
 
 The CI time is over its limit and stays on the pending list with its
 breakdown by bench (datasheet, section 7). A two-core machine would need
-about 137 minutes, more than the 120 minutes that CI allows. The core's device count
+about 133 minutes, more than the 120 minutes that CI allows. The core's device count
 and the line bench's integration at trtol 1 set most of it.
 
 ![Ten transistor cycles, loop bench, typical, 500 MHz, schematic](doc/plots/lock_typical_500.png)
