@@ -113,8 +113,13 @@ behav:
 # Block benches at the crossing corners of benches/blocks/blocks.toml, outside CI
 JOBS     ?= 1
 
-crossings:
+crossings: $(BUILD)/blocks/code_latch_tb.sp
 	$(PYTHON) tools/crossings.py --config benches/blocks/blocks.toml --folder $(BUILD)/crossings --jobs $(JOBS)
+
+# code_latch_tb's deck is written by its generator, never committed
+$(BUILD)/blocks/code_latch_tb.sp: tools/code_latch_tb.py
+	mkdir -p $(dir $@)
+	$(PYTHON) tools/code_latch_tb.py > $@
 
 # ---------------------------------------------------------------------------
 # Checks

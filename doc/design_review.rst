@@ -595,8 +595,8 @@ detector and the bias, whose block figures are in the datasheet, section 2.
        included the kit by an absolute path; the pfd_ref_stack patch said
        that the detector reads fb late.
      - minor
-     - Fixed. tools/code_latch_tb.py writes the deck, which says so, and a
-       test fails when the two differ; the deck takes the kit's cells by
+     - Fixed. tools/code_latch_tb.py writes the deck, which says so (since
+       J4 into the build folder, not committed); the deck takes the kit's cells by
        name; the patch's comment says that a slow ref-side set reads fb
        early.
      - tests/test_code_latch_tb.py; reading.
@@ -655,9 +655,10 @@ on this revision; the figures name their runs in the datasheet.
      - code_latch_tb.sp is 8,400 generated lines committed beside the
        hand-written decks.
      - minor
-     - Open. The deck is still committed with its generator and the test
-       that compares the two.
-     - tests/test_code_latch_tb.py.
+     - Fixed. The deck is no longer committed: make writes it from
+       tools/code_latch_tb.py into build/blocks/, where blocks.toml takes
+       it, and make crossings does so first.
+     - tests/test_code_latch_tb.py on the generated deck's parts.
    * - J5
      - The specification's missing parts were not built while the
        project's own rows grew.

@@ -12,8 +12,18 @@ sys.path.insert(0, str(ROOT / "tools"))
 import code_latch_tb as tb  # noqa: E402
 
 
-def test_deck_is_the_generated_one():
-    assert (ROOT / "benches" / "blocks" / "code_latch_tb.sp").read_text() == tb.deck()
+def test_deck_is_whole():
+    # written into the build folder when the testbench runs, so its parts are checked here
+    lines = tb.deck().splitlines()
+    assert lines[0] == "code_latch load window, once per load, load_now"
+    assert ".include ../../analog/code_latch.sp" in lines and lines[-1] == ".end"
+    # a kit buffer for each code bit, as the logic drives them
+    bits = [line.split()[0] for line in lines if line.split()[-1:] == ["sg13g2_buf_1"]]
+    assert sorted(bits) == sorted([f"Xbc{bit}" for bit in range(16)] + [f"Xbf{bit}" for bit in range(16)]
+                                  + ["Xbm", "Xba", "Xbx", "Xbload", "Xbnow", "Xbfirst"])
+    assert [line for line in lines if line.startswith(".tran")] and ".control" in lines and ".endc" in lines
+    for name in ("cases", "loads_once", "min_sel_margin_ps", "min_en_margin_ps"):
+        assert f"echo {name} = $&{name}" in lines
 
 
 def test_passes_follow_the_measured_line():

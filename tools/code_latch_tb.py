@@ -5,7 +5,7 @@
 
 import sys
 
-COMMAND = "python3 tools/code_latch_tb.py > benches/blocks/code_latch_tb.sp"
+COMMAND = "make build/blocks/code_latch_tb.sp"
 
 # ---------------------------------------------------------------------------
 # Line timing at each corner
@@ -412,7 +412,7 @@ code_latch load window, once per load, load_now
 * code_latch_tb.sp  Load window of the code latch over 2L - T
 * ---------------------------------------------------------------------------
 
-* Generated; edit tools/code_latch_tb.py and rerun
+* Generated into the build folder by tools/code_latch_tb.py, never committed:
 *   {COMMAND}
 
 .include ../../analog/code_latch.sp

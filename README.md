@@ -121,7 +121,8 @@ to 300 MHz), `make loop-integration` (a finished loop point's transistor
 cycles again at another integration setting), and `make crossings` (every
 block testbench at the crossings of the ranges; `JOBS=N` runs N at once).
 `make compare CORNER=...` runs the compare bench of CI at one corner. A block testbench alone runs with
-`signoff sim benches/blocks/blocks.toml BENCH --corner NAME`.
+`signoff sim benches/blocks/blocks.toml BENCH --corner NAME`; code_latch_tb's deck is
+generated, so `make build/blocks/code_latch_tb.sp` writes it first.
 
 ## 4 Files
 
