@@ -616,7 +616,10 @@ Encoder, bins wider than a start within 4 allows
    the slow corner's worst start to 3.33, but failed 10 encoder cases of the
    logic bench, whose plant gives x's pulse 1.3 coarse steps and no flop
    aperture, and 46 passed the bench but left the slow corner at 4.30. The
-   encoder keeps one width until the plant models the flops' aperture.
+   flop's setups for a captured 0 and a captured 1 differ by 26 / 39 / 18 ps
+   (tdc_flop_tb, typical / slow / fast), 4.9 / 5.3 / 4.8 fine steps, so a
+   flop reads a falling tap about five fine steps late at every corner. The
+   encoder keeps one width until the plant models that aperture.
 
 TDC, setup of a captured 0 at the slow corner
    At the slow corner three TDC bits read 1 with their node falling 26 to 31
