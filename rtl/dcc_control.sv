@@ -210,10 +210,10 @@ module dcc_control
 
                   // Relock searches from a step of 4, because its start
                   // lies within six fine steps of the target over a drift,
-                  // unless the pulse was in the wide bin of the return from
-                  // x. The kept fine code serves only at an unchanged coarse
-                  // code and near the remainder, because a drift of one
-                  // coarse step moves the fine target by a whole step.
+                  // unless the encoder's bin was wide. The kept fine code
+                  // serves only at an unchanged coarse code and near the
+                  // remainder, because a drift of one coarse step moves the
+                  // fine target by a whole step.
                   if (resume && !wide) begin
                     step_next = 4'd4;
                     if (coarse_found == kept_coarse && kept_fine_near)
