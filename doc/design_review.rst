@@ -649,7 +649,16 @@ on this revision; the figures name their runs in the datasheet.
      - CI cost 245.7 core-minutes against 200.
      - serious
      - Open, listed as ci_budget with its breakdown by bench: 265.5
-       core-minutes in the sign-off run of this revision.
+       core-minutes in the sign-off run of this revision. The three
+       suggested cuts were weighed and not built. The detector fault aimed
+       at a detector-offset row would leave no circuit fault on a row of
+       the model, which the specification asks for. Stopping the compare a
+       logic cycle sooner saves about 3 core-minutes and leaves no margin
+       in the confirmation of its lock count (typical: counted from cycle
+       56, judged to 76, 16 needed). A reduced deck for the loads in flight
+       must keep the code latch whole and needs an agreement run of its
+       own, which costs about what it saves. Fewer devices in the core, or
+       a faster recovery from the step, remain the way.
      - .ci/run's printed CPU time.
    * - J4
      - code_latch_tb.sp is 8,400 generated lines committed beside the
