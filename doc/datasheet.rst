@@ -632,19 +632,20 @@ line to the near one at 448 and 452 MHz the kept code (3, 14) lay inside the
 same bin as the encoder's start while the near line's target was (3, 23),
 and the search from a step of 4 took five moves. The encoder now splits a
 bin where a pulse tap behind the lead clears (section 5), and a bin still
-wider than 20 fine steps relocks from a step of 8. On leaving standby, load_now and acquire go out on the same logic
-edge. At the slow corner and 500 MHz the code latch takes 625 ps from
-load_now to the last unit's code (code_latch_tb), while the pulse that
-acquire admits comes no earlier than the period less the logic path
-(2.0 - 0.788 = 1.21 ns) after load_now, and reaches m 0.42 ns after that. From a start within about six fine steps, the search from a step of 4
-needs three decisions, so the lock comes after the move on the seventh logic
-edge from the sampling edge. A
-locked loop now leaves LOCKED on its third move in one direction, made as a
-search step of 8, and the search goes on at once, unpaced, from 4. In the
-model a lock holds through a drift of up to 0.125 to 0.15 fine steps a logic
-cycle against over 0.25 before, which is still several hundred times the
-thermal drift. The step from 300 to 360 MHz, which no search from 8 covers,
-still ends in the paced walk and is slower at the fast corner.
+wider than 20 fine steps relocks from a step of 8. On leaving standby,
+load_now and acquire go out on the same logic edge. At the slow corner and
+500 MHz the code latch takes 625 ps from load_now to the last unit's code
+(code_latch_tb), while the pulse that acquire admits comes no earlier than
+the period less the logic path (2.0 - 0.788 = 1.21 ns) after load_now, and
+reaches m 0.42 ns after that. From a start within about six fine steps, the
+search from a step of 4 needs three decisions, so the lock comes after the
+move on the seventh logic edge from the sampling edge. A locked loop now
+leaves LOCKED on its third move in one direction, made as a search step of
+8, and the search goes on at once, unpaced, from 4. In the model a lock
+holds through a drift of up to 0.125 to 0.15 fine steps a logic cycle
+against over 0.25 before, which is still several hundred times the thermal
+drift. The step from 300 to 360 MHz, which no search from 8 covers, still
+ends in the paced walk and is slower at the fast corner.
 
 The logic bench runs dcc_logic in Icarus under cocotb, with the model's
 plant closing its loops and model/logic.py run in lockstep. In the sign-off

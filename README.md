@@ -33,12 +33,11 @@ clean clone of 991af68 (empty HOME, eight cores): SIGNOFF OPEN, exit 0,
 4,220 s, 265.5 core-minutes by its own CPU line, with 32 of the
 specification's 41 items passed and every failure on the pending list. The
 commits after it change only the documents and the reasons on the pending
-list. Transistor
-figures are from the schematic (junction areas and estimated wire loads),
-and each names its bench. Rows that are not met and every part of the
-specification that is not built yet are listed in signoff/pending with
-their reasons, and CI prints that list. Only SIGNOFF PASS is signed off;
-this design ends SIGNOFF OPEN.
+list. Transistor figures are from the schematic (junction areas and
+estimated wire loads), and each names its bench. Rows that are not met and
+every part of the specification that is not built yet are listed in
+signoff/pending with their reasons, and CI prints that list. Only SIGNOFF
+PASS is signed off; this design ends SIGNOFF OPEN.
 
 | Row | Limit | Typical | Slow | Fast | Bench and source |
 |---|---|---|---|---|---|
@@ -86,8 +85,8 @@ corner (4, from the TSPC flop's setup for a captured 0). The core holds
 
 The CI time is over its limit and stays on the pending list with its
 breakdown by bench (datasheet, section 7). A two-core machine would need
-about 133 minutes, more than the 120 minutes that CI allows. The core's device count
-and the line bench's integration at trtol 1 set most of it.
+about 133 minutes, more than the 120 minutes that CI allows. The core's
+device count and the line bench's integration at trtol 1 set most of it.
 
 ![Ten transistor cycles, loop bench, typical, 500 MHz, schematic](doc/plots/lock_typical_500.png)
 
