@@ -924,9 +924,10 @@ assume a core of 1,700 devices or fewer.
 
 The run's own CPU line reads 15,931 s, 265.5 core-minutes, for the whole of
 .ci/run (4,220 s on eight cores), against 200; ngspice's times above add up
-to 262 minutes. A machine of two cores would need about 133 minutes, more
-than the 120 that CI allows, so the CI time stays on the pending list
-(ci_budget). The blocks and the benches' pulses and cycles are those of the
+to 262 minutes. A second clean-clone run on e065bc2, with the same benches
+and the same figures, read 16,867 s (281.1 core-minutes, 4,089 s). A machine
+of two cores would need about 133 to 141 minutes, more than the 120 that CI
+allows, so the CI time stays on the pending list (ci_budget). The blocks and the benches' pulses and cycles are those of the
 previous sign-off run (273.6 core-minutes), and only the logic changed. The
 loop's six points read 39.9 minutes against 35.3 because a make line-full
 run shared the machine during their first quarter hour; ngspice's times

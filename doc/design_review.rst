@@ -575,7 +575,7 @@ detector and the bias, whose block figures are in the datasheet, section 2.
        jitter, flow, extracted line and standby cases.
      - serious
      - Open, listed as ci_budget: 265.5 core-minutes by the CPU line of
-       the sign-off run, with the line bench at trtol 1. The line bench's passes and idle steps and the
+       the sign-off run (281.1 in a second run of the same benches), with the line bench at trtol 1. The line bench's passes and idle steps and the
        model bench's line runs take a reduced deck (the pass path on
        transistors, every other block as the devices that it puts on the
        path's nets), shown equal to the whole core within 0.5 ps in the
@@ -648,8 +648,8 @@ on this revision; the figures name their runs in the datasheet.
    * - J3
      - CI cost 245.7 core-minutes against 200.
      - serious
-     - Open, listed as ci_budget with its breakdown by bench: 265.5
-       core-minutes in the sign-off run of this revision. The three
+     - Open, listed as ci_budget with its breakdown by bench: 265.5 and
+       281.1 core-minutes in the two sign-off runs of this revision. The three
        suggested cuts were weighed and not built. The detector fault aimed
        at a detector-offset row would leave no circuit fault on a row of
        the model, which the specification asks for. Stopping the compare a

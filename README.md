@@ -31,8 +31,11 @@ interpolates over half a coarse step, 32 fine codes a step.
 The table below gives the figures of the sign-off run of `.ci/run` on a
 clean clone of 991af68 (empty HOME, eight cores): SIGNOFF OPEN, exit 0,
 4,220 s, 265.5 core-minutes by its own CPU line, with 32 of the
-specification's 41 items passed and every failure on the pending list. The
-commits after it change only the documents and the reasons on the pending
+specification's 41 items passed and every failure on the pending list. A
+second clean-clone run on e065bc2, which writes code_latch_tb's deck into
+the build folder, gave the same figures to the printed digit, SIGNOFF OPEN,
+exit 0, 4,089 s and 281.1 core-minutes. The commits after it change only the
+documents, one comment in the control logic and the reasons on the pending
 list. Transistor figures are from the schematic (junction areas and
 estimated wire loads), and each names its bench. Rows that are not met and
 every part of the specification that is not built yet are listed in
@@ -62,7 +65,7 @@ PASS is signed off; this design ends SIGNOFF OPEN.
 | compare_first_move | 1 | 1 | 1 | 1 | compare, whole transistor loop |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
 | faults caught | 3 of 3 | 3 of 3 | | | signoff's faults check: logic_hold gives 542 logic bench failures, pfd_ref_stack reads 400 cycles for lock_time_d25 at every corner, bias_decap 38.7 ns for bias_startup (slow) |
-| CI time | 200 core-minutes | 265.5 core-minutes by the run's CPU line (4,220 s on eight cores) | | | by bench in the datasheet, section 7 |
+| CI time | 200 core-minutes | 265.5 and 281.1 core-minutes by the CPU lines of the two runs (4,220 and 4,089 s on eight cores) | | | by bench in the datasheet, section 7 |
 
 The loop locks on transistors at all six points. Its ten transistor cycles
 start in LOCKED two fine codes long of the lock code that its settling runs
@@ -84,9 +87,11 @@ corner (4, from the TSPC flop's setup for a captured 0). The core holds
 2,111 devices against the plan's 1,700.
 
 The CI time is over its limit and stays on the pending list with its
-breakdown by bench (datasheet, section 7). A two-core machine would need
-about 133 minutes, more than the 120 minutes that CI allows. The core's
-device count and the line bench's integration at trtol 1 set most of it.
+breakdown by bench (datasheet, section 7). The same benches took 265.5 and
+281.1 core-minutes in two runs, so the CPU line moves by about 6 % with what
+else the machine runs. A two-core machine would need about 133 to 141
+minutes, more than the 120 minutes that CI allows. The core's device count
+and the line bench's integration at trtol 1 set most of it.
 
 ![Ten transistor cycles, loop bench, typical, 500 MHz, schematic](doc/plots/lock_typical_500.png)
 
