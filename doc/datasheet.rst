@@ -631,7 +631,7 @@ bins it missed at the typical corner (33 cycles): in the drift from the far
 line to the near one at 448 and 452 MHz the kept code (3, 14) lay inside the
 same bin as the encoder's start while the near line's target was (3, 23),
 and the search from a step of 4 took five moves. The encoder now splits a
-bin where a pulse tap behind the lead clears (section 5), and a bin still
+bin where a pulse tap behind the leading edge clears (section 5), and a bin still
 wider than 20 fine steps relocks from a step of 8. On leaving standby,
 load_now and acquire go out on the same logic edge. At the slow corner and
 500 MHz the code latch takes 625 ps from load_now to the last unit's code

@@ -501,7 +501,7 @@ detector and the bias, whose block figures are in the datasheet, section 2.
        encoder places each tap where its flop sees the pulse: start 3.83 /
        3.68 / 4.25 fine steps off (typical / slow / fast) against 4,
        because the bins from la to lh and from the first return tap to a
-       are 18 and 22 fine steps wide. A pulse tap behind the lead now
+       are 18 and 22 fine steps wide. A pulse tap behind the leading edge now
        splits its bin where the tap clears (J1), which brought the logic
        bench's encoder cases and relock within their limits, but not the
        worst transistor words at the TDC case's code (2, 0), whose bin from
@@ -631,7 +631,7 @@ on this revision; the figures name their runs in the datasheet.
        the same TDC bin as the encoder's start, while the target was
        (3, 23).
      - serious
-     - Fixed in the encoder. A pulse tap behind the lead splits the bin
+     - Fixed in the encoder. A pulse tap behind the leading edge splits the bin
        where it clears, 44 fine steps after the pulse reached it, the
        second pass's last bin ends where x clears, and a bin over 20 fine
        steps is flagged wide and relocks from a step of 8. Relock 29 / 29 /

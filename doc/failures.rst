@@ -596,7 +596,7 @@ Encoder, bins wider than a start within 4 allows
    the encoder's start and nine fine steps from the target (model bench).
    Re-measuring the tap constants on the revised line did not help (start
    3.71 / 5.07 / 4.15 fine steps, logic bench 52 failures). A pulse tap
-   behind the lead now splits the bin where it clears, 44 fine steps after
+   behind the leading edge now splits the bin where it clears, 44 fine steps after
    the pulse reached it, and the second pass's last bin ends where x
    clears. The split also covers the turning bin, which had its own rule.
    Bins over 20 fine steps are flagged wide, and a relock from one searches

@@ -15,8 +15,8 @@ taps where their flops see the pulse against the sampling edge, as fixed
 numbers of fine steps from the line bench's TDC case, with only the pass
 FIXED + 32 c taken from FIXED (the pass at code 0). It takes the middle of
 the bin between the furthest tap reached and the next one, split where a
-pulse tap behind the lead clears, as the pulse's position, and starts the
-search at D = elapsed / 2 - FIXED.
+pulse tap behind the leading edge clears, as the pulse's position, and
+starts the search at D = elapsed / 2 - FIXED.
 """
 
 from model.line import CODE_TOP, UNITS
@@ -145,12 +145,12 @@ class Encoder:
             if valid[i] and lead < position[i] < upper:
                 upper = position[i]
 
-        # A pulse tap behind the lead reads high until PULSE_WIDTH after the
-        # pulse reached it, so where that instant falls inside the bin its
-        # level splits the bin. This also splits the turning bin, two half
-        # steps wide because the turning unit's own forward tap never fires.
-        # la, lh and lb are latched, and behind a wrapped pulse only the head
-        # taps belong to its pass.
+        # A pulse tap behind the leading edge reads high until PULSE_WIDTH
+        # after the pulse reached it, so where that instant falls inside the
+        # bin its level splits the bin. This also splits the turning bin, two
+        # half steps wide because the turning unit's own forward tap never
+        # fires. la, lh and lb are latched, and behind a wrapped pulse only the
+        # head taps belong to its pass.
         for i in range(BIT_PASS):
             if not valid[i] or BIT_LA <= i < BIT_X or (wrap and not head[i]):
                 continue

@@ -118,12 +118,12 @@ module dcc_encoder
     for (int i = 1; i < LAST; i++)
       if (valid[i] && position[i] > lead && position[i] < next) next = position[i];
 
-    // A pulse tap behind the lead reads high until PULSE_WIDTH after the
-    // pulse reached it, so where that instant falls inside the bin its
-    // level splits the bin. This also splits the turning bin, two half
-    // steps wide because the turning unit's own forward tap never fires.
-    // la, lh and lb are latched, and behind a wrapped pulse only the head
-    // taps belong to its pass.
+    // A pulse tap behind the leading edge reads high until PULSE_WIDTH
+    // after the pulse reached it, so where that instant falls inside the
+    // bin its level splits the bin. This also splits the turning bin, two
+    // half steps wide because the turning unit's own forward tap never
+    // fires. la, lh and lb are latched, and behind a wrapped pulse only the
+    // head taps belong to its pass.
     for (int i = 0; i < LAST; i++) begin
       clears = position[i] + 12'(PULSE_WIDTH);
       if (valid[i] && !(i >= LA && i < X) && !(wrap && !head[i])
