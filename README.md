@@ -35,12 +35,13 @@ specification's 41 items passed and every failure on the pending list. A
 second clean-clone run on e065bc2, which writes code_latch_tb's deck into
 the build folder, gave the same figures to the printed digit, SIGNOFF OPEN,
 exit 0, 4,089 s and 281.1 core-minutes. The commits after it change only the
-documents, one comment in the control logic and the reasons on the pending
-list. Transistor figures are from the schematic (junction areas and
-estimated wire loads), and each names its bench. Rows that are not met and
-every part of the specification that is not built yet are listed in
-signoff/pending with their reasons, and CI prints that list. Only SIGNOFF
-PASS is signed off; this design ends SIGNOFF OPEN.
+documents, comments in the logic and its model, and the reasons on the
+pending list; the logic bench was run again on them (0 failures of 516).
+Transistor figures are from the schematic (junction areas and estimated wire
+loads), and each names its bench. Rows that are not met and every part of
+the specification that is not built yet are listed in signoff/pending with
+their reasons, and CI prints that list. Only SIGNOFF PASS is signed off;
+this design ends SIGNOFF OPEN.
 
 | Row | Limit | Typical | Slow | Fast | Bench and source |
 |---|---|---|---|---|---|
