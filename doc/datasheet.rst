@@ -651,17 +651,23 @@ The logic bench runs dcc_logic in Icarus under cocotb, with the model's
 plant closing its loops and model/logic.py run in lockstep. In the sign-off
 run it ran 516 cases with no failure and no unknown output after reset, and
 compared every logic edge with the model without a difference. The encoder
-cases start within -5.8 to +6.1 fine steps of their targets, each inside
-its allowance of 4 (8.5 in a bin flagged wide) plus the error of FIXED and
-1. The step from 300 to 315 MHz locks after 25, 29 and 33 input cycles on
-the slow, typical and fast corner lines, against the bench's 36 (41 at the
-fast corner line with the earlier encoder, whose start left the lock from
-reset in the other phase of the dither). Relock takes at most 24 input
-cycles, and the planted tracking-hold fault gives 542 failures. It covers sweeps of frequency, corner lines and drift, relock
-requests at four phases of the logic cycle, the step from 300 to 315 MHz at
-each corner line, a code latency of one and two logic cycles, calibration
-cases that cannot succeed (an input too slow for the line, a stopped clock,
-no pulse returned) and register accesses.
+cases start within -5.8 to +6.1 fine steps of their targets, each inside its
+allowance of 4 (8.5 in a bin flagged wide) plus the error of FIXED and 1. In
+narrow bins they lie within -5.8 to +5.8. Of the 71 words in bins over 20
+fine steps (37 on the typical and 34 on the fast corner line, at the end of
+the second pass), three lie beyond the narrow allowance and within the wide
+one (up to +6.1); with the earlier threshold of 28 they were judged as
+narrow, so they pass because the flag now sends such a relock to a search
+from 8, whose cost the relock row includes. The step from 300 to 315 MHz
+locks after 25, 29 and 33 input cycles on the slow, typical and fast corner
+lines, against the bench's 36 (41 at the fast corner line with the earlier
+encoder, whose start left the lock from reset in the other phase of the
+dither). Relock takes at most 24 input cycles, and the planted tracking-hold
+fault gives 542 failures. It covers sweeps of frequency, corner lines and
+drift, relock requests at four phases of the logic cycle, the step from 300
+to 315 MHz at each corner line, a code latency of one and two logic cycles,
+calibration cases that cannot succeed (an input too slow for the line, a
+stopped clock, no pulse returned) and register accesses.
 
 The compare bench is the model bench's second run. It measures the blocks
 at the corner's temperature as above (the line, pulse widths, detector and

@@ -600,7 +600,9 @@ Encoder, bins wider than a start within 4 allows
    the pulse reached it, and the second pass's last bin ends where x
    clears. The split also covers the turning bin, which had its own rule.
    Bins over 20 fine steps are flagged wide, and a relock from one searches
-   from a step of 8. With a width of 42, the pulse's own, the split moved
+   from a step of 8. Three encoder cases of the logic bench, at the end of
+   the second pass, lie beyond the narrow allowance and inside the wide one
+   (up to 6.1 fine steps off), so they pass on that flag. With a width of 42, the pulse's own, the split moved
    typical and slow transistor words by up to two fine steps the wrong way,
    because a tap's flop reads a falling tap a few steps late (line bench TDC
    words, build/tdc0); 44 leaves every transistor word as good as before or

@@ -13,7 +13,7 @@ import code_latch_tb as tb  # noqa: E402
 
 
 def test_deck_is_whole():
-    # written into the build folder when the testbench runs, so its parts are checked here
+    # make writes it into the build folder and it is not committed, so its parts are checked here
     lines = tb.deck().splitlines()
     assert lines[0] == "code_latch load window, once per load, load_now"
     assert ".include ../../analog/code_latch.sp" in lines and lines[-1] == ".end"
