@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 PYTHON   ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER   ?= typical
 FIN      ?= 500e6
 BUILD    := build
@@ -11,7 +12,7 @@ VVP      := $(BUILD)/rtl/loop_logic.vvp
 CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all demo check test test-python test-rtl signoff tables rtl line line-full compare compare-down loop loop-integration behav settle-full crossings clean
+.PHONY: all demo check test test-python test-rtl signoff tables rtl layout layout-png line line-full compare compare-down loop loop-integration behav settle-full crossings clean
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -30,6 +31,15 @@ $(VVP): $(RTL) benches/loop/loop_logic.sv
 
 tables:
 	$(PYTHON) tools/make_tables.py
+
+# The fine line's layout, drawn from its schematic; the GDS is never committed
+layout: $(BUILD)/layout/fine_line.gds
+
+$(BUILD)/layout/fine_line.gds: layout/fine_line.py analog/fine_line.sp
+	$(PYTHON) layout/fine_line.py --schematic analog/fine_line.sp --out $@
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py $(BUILD)/layout/fine_line.gds doc/plots/fine_line_layout.png
 
 # ---------------------------------------------------------------------------
 # Benches
@@ -136,7 +146,7 @@ test-rtl:
 	tests/rtl/run.sh synth
 	tests/rtl/run.sh cosim
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -946,3 +946,130 @@ with their idle steps). With 10 % margin the run needs 1.1 x 266 = 292
 core-minutes, so at the same pulses and cycles each must cost about a third
 less to fit 200, more than the ratio of the plan's 1,700 devices to
 today's 2,111 (0.81) gives.
+
+8 Layout of the fine line
+=========================
+
+The fine line is the one block drawn so far. layout/fine_line.py draws it
+with gdstk from analog/fine_line.sp, so that every device keeps its
+schematic size, and `make layout` writes the GDS into build/layout/ beside
+the netlist that LVS compares it with (the schematic less its estimated wire
+loads). Devices wider than 1.5 um are drawn in fingers. The devices stand in
+one row, with sources and drains rising on Metal2 into an upper channel and
+gates falling into a lower one, one Metal3 track a net. The sixteen slices
+form an array in the row: each slice is a vertical strip (sum, v, c, pu, b,
+w, sum) over its current source, sen, sln and vbp are poly lines across all
+strips, sen and sln are strapped on Metal3 between the slices, and sum is two
+Metal1 lines along the strips' ends. The edge latches and TDC copies lie to
+the left of the array and the restore and detector beside it, and the slice
+inverters to the right. The cell is 196.2 um by 21.6 um (4,244 um2), and
+every port and every inner net that a bench probes is labelled on Metal3 in
+the top cell.
+
+.. image:: plots/fine_line_layout.png
+
+The picture is written by tools/layout_png.py (`make layout-png`).
+
+The sign-off of the drawn line (signoff/fine_line.toml) ends SIGNOFF OPEN:
+the kit's DRC deck finds no error, LVS matches, and the layout fault (slice
+5's enable left without its Via1) fails LVS. Its fine bench runs
+benches/fine/fine.sp on the extracted netlist at every corner, driven
+through the coarse line's replica stages and loaded by the next stages, as
+fine_line_tb is. The whole configuration takes about 2 core-minutes.
+
+The extracted wiring capacitance of the nets that set the line's timing is
+given in the table below, with the schematic's estimate beside it (signoff
+extract, Magic, capacitance only, to ground and to every other net).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Net
+     - Extracted
+     - Schematic estimate
+     - Note
+   * - sum
+     - 23.0 fF
+     - 4 fF
+     - 31 slice drains on two Metal1 lines, the detector and restore
+   * - sen
+     - 38.1 fF
+     - 3 fF
+     - poly line across the slices, Metal3 strap, latch and restore
+   * - sln
+     - 40.1 fF
+     - 3 fF
+     - as sen
+   * - a
+     - 4.7 fF
+     - none
+     - latch and TDC copy inputs
+   * - h
+     - 9.7 fF
+     - none
+     - both latches and the TDC copy
+   * - b
+     - 9.3 fF
+     - none
+     - l latch, dummy and TDC copy
+   * - rstn
+     - 27.9 fF
+     - 2 fF
+     - from the detector past the array to the latches and TDC copies
+   * - dn, sn, wn, wide
+     - 15.0 to 17.5 fF
+     - none
+     - detector and width delay, NMOS and PMOS in separate wells
+
+The fine bench's figures on the extracted line and on the schematic without
+its wire estimates are given in the table below (signoff sim of the fine
+bench on the layout of this revision, every corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - split, extracted (limit at least 8)
+     - 6.64
+     - not measured
+     - 7.26
+   * - split, schematic
+     - 25.2
+     - 27.2
+     - 23.7
+   * - largest step, extracted
+     - 25.3 ps
+     - not measured
+     - 16.9 ps
+   * - a to x at code 0, extracted
+     - 0.420 ns
+     - not measured
+     - 0.288 ns
+   * - a to x at code 0, schematic
+     - 0.184 ns
+     - 0.269 ns
+     - 0.131 ns
+   * - x width, largest, extracted
+     - 543 ps
+     - over 1 ns, pulses merge
+     - 379 ps
+   * - x width, largest, schematic
+     - 214 ps
+     - 300 ps
+     - 153 ps
+
+The drawn line misses fine_split, and the row stays on the pending list. Its
+interpolation inside each half keeps 5.3 to 5.6 ps steps at the typical
+corner, but the pair switch (code 15 to 16) is 21 ps and the carry to
+(c+1, 0) is -25 ps, because the latches' set stacks and the coarse line's
+replicas were sized against the schematic's loads. At the slow corner the
+width delay and precharge, slowed by their wiring, hold x high for over a
+period, so the next pass finds the line not ready and no figure is given.
+The loop, line, model and compare benches therefore still simulate the
+schematic with its estimated wire loads, and the extracted line goes into
+the loop configuration once the row is met.

@@ -614,7 +614,8 @@ fixed with H1.
 The merged core of the fine line, TDC, detector and bias was reviewed after
 its sign-off run, and the parts still to be built were read against the
 plan. The findings are J1 to J9. The table below gives each with its status
-on this revision; the figures name their runs in the datasheet.
+on this revision, with the fine line drawn; the figures name their runs in
+the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -675,13 +676,36 @@ on this revision; the figures name their runs in the datasheet.
      - Taken as the order of work. This revision adds no row of the
        project's own.
      - pending list.
-   * - J6 to J8
-     - The drawn line: coarse code 0's recovery, the carry's loads on h
-       and b, and the nets that the benches probe inside the line.
+   * - J6
+     - Extraction can move the slow corner's lock into coarse code 0,
+       where the fine line is still clearing when the second pass
+       arrives.
      - serious
-     - Open, with the layout (fine_line_layout, fault_layout and
-       fine_recovery_margin on the pending list).
-     - the layout's benches, once drawn.
+     - Open. The drawn line confirms the risk and goes further: at the slow
+       corner its x pulse is held past a period by the wiring on the width
+       delay and precharge, so the fine bench's next pass finds the line
+       not ready. The line bench case of two passes at the loop's spacing
+       and the clear that does not wait for a, h and b are not built
+       (review_j6_recovery and fine_recovery_margin on the pending list).
+     - fine bench on the extracted line; the two-pass case, once built.
+   * - J7
+     - Wiring on h and b shortens the carry.
+     - serious
+     - Open. Extraction gives 9.7 fF on h and 9.3 fF on b against 1 fF
+       estimated, and the fine bench reads the carry to (c+1, 0) at -25 ps
+       (typical) on the drawn line. The replicas are not yet sized from
+       these loads (review_j7_replicas).
+     - fine bench's steps; the line bench's carries once the extracted
+       line is in the loop.
+   * - J8
+     - A layout fault could void its run where a bench probes an
+       unlabelled inner net.
+     - serious
+     - Fixed. The layout labels sen, sln, sum, rstn, dn, tan, thn and tbn
+       on Metal3 in the top cell, every inner net that fine_line_tb, the
+       fine bench and the line bench probe or set. The layout fault (slice
+       5's enable without its Via1) completes and fails LVS.
+     - tests/test_layout.py; the faults check of signoff/fine_line.toml.
    * - J9
      - The mismatch bench as planned leaves out the paths that the two
        passes do not share.

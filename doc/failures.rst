@@ -733,3 +733,25 @@ Line bench, loads in flight and TDC against passes of another integration
    starts of 7.83 / 5.32 / 7.75 fine steps, every one negative. Every case
    of the line bench now integrates at trtol 1 with a 20 ps step: 0 bad
    loads at the slow and fast corners, starts within -4.9 to +3.9.
+
+Drawn fine line, wiring on the latches and the detector
+   The first drawing put every device in one row with a Metal3 track for
+   each net in a channel above and below. Extraction gave 72 fF on sum and
+   over 100 fF on sen and sln, the fine bench's first pass took 1.7 ns at
+   the typical corner, and the e latch did not hold: its keeper's inverter
+   output eq carried 19 fF on 0.3 um and 0.15 um devices, so the keeper's
+   pull-up fought the set stack after a fell. The slices were then drawn as
+   one array with sen, sln and vbp as poly lines across it, the latches'
+   NMOS and PMOS halves were placed side by side, and the nets that set
+   the timing took the tracks nearest the row, every other track. sum came
+   to 23 fF, sen and sln to 38 and 40 fF, eq to 5 fF. Strapping sen and sln
+   on Metal1 beside sum's Metal1 lines coupled 9 and 7 fF into sum, which
+   the falling sen kicked down by a third of the supply; the straps moved
+   to Metal3. The line then interpolates in 5.3 to 5.6 ps steps inside each
+   half at the typical corner, but the pair switch is 21 ps and the carry
+   -25 ps, split 6.64 (typical) and 7.26 (fast) against 8, and at the slow
+   corner x stays high past a period, so the next pass is lost (fine bench,
+   signoff sim on the extracted line). The latch set stacks, the width
+   delay and the coarse line's replicas must be sized again for the
+   extracted loads, and the detector's NMOS and PMOS drawn side by side, so
+   that fine_split can be met and the extracted line put into the loop.
