@@ -249,7 +249,7 @@ def resistor(cell, x, device):
 # ---------------------------------------------------------------------------
 # The slices stand side by side, each a vertical strip (sum, v, c, pu, b, w,
 # sum) over its current source. sen, sln and vbp are poly lines across every
-# strip, sen and sln strapped by Metal1 between the slices, and sum is two
+# strip, sen and sln strapped on Metal3 between the slices, and sum is two
 # Metal1 lines along the strips' ends. en and enb of each slice leave on
 # Metal2 columns beside its strip, and pu reaches the current source on a
 # Metal2 column over the strip.
