@@ -956,13 +956,18 @@ schematic size, and `make layout` writes the GDS into build/layout/ beside
 the netlist that LVS compares it with (the schematic less its estimated wire
 loads). Devices wider than 1.5 um are drawn in fingers. The devices stand in
 one row, with sources and drains rising on Metal2 into an upper channel and
-gates falling into a lower one, one Metal3 track a net. The sixteen slices
+gates falling into a lower one, one Metal3 track a net. The nets that set the
+timing take the tracks nearest the row and keep the tracks beside them
+empty, because Metal3 at the minimum space couples about 0.2 fF/um to each
+neighbour (the kit's Magic extraction rules). The sixteen slices
 form an array in the row: each slice is a vertical strip (sum, v, c, pu, b,
 w, sum) over its current source, sen, sln and vbp are poly lines across all
 strips, sen and sln are strapped on Metal3 between the slices, and sum is two
-Metal1 lines along the strips' ends. The edge latches and TDC copies lie to
-the left of the array and the restore and detector beside it, and the slice
-inverters to the right. The cell is 196.2 um by 21.6 um (4,244 um2), and
+Metal1 lines along the strips' ends. The TDC copies and edge latches lie to
+the left of the array, then the width resistor, the width delay and the
+detector in short runs that keep each stage's NMOS and PMOS close, and the
+restore beside the array; the slice inverters lie to the right. The cell is
+198.7 um by 25.8 um (5,132 um2 by signoff's LVS), and
 every port and every inner net that a bench probes is labelled on Metal3 in
 the top cell.
 
@@ -990,37 +995,41 @@ extract, Magic, capacitance only, to ground and to every other net).
      - Schematic estimate
      - Note
    * - sum
-     - 23.0 fF
+     - 19.7 fF
      - 4 fF
      - 31 slice drains on two Metal1 lines, the detector and restore
    * - sen
-     - 38.1 fF
+     - 32.5 fF
      - 3 fF
      - poly line across the slices, Metal3 strap, latch and restore
    * - sln
-     - 40.1 fF
+     - 37.8 fF
      - 3 fF
      - as sen
    * - a
-     - 4.7 fF
+     - 3.5 fF
      - none
      - latch and TDC copy inputs
    * - h
-     - 9.7 fF
+     - 6.9 fF
      - none
      - both latches and the TDC copy
    * - b
-     - 9.3 fF
+     - 7.3 fF
      - none
      - l latch, dummy and TDC copy
    * - rstn
-     - 27.9 fF
+     - 26.1 fF
      - 2 fF
      - from the detector past the array to the latches and TDC copies
-   * - dn, sn, wn, wide
-     - 15.0 to 17.5 fF
+   * - dn, sn, wn
+     - 12.5 to 14.4 fF
      - none
-     - detector and width delay, NMOS and PMOS in separate wells
+     - detector and width delay
+   * - wide, late, lr
+     - 4.4 to 5.5 fF
+     - 1 fF on late
+     - width delay beside its resistor
 
 The fine bench's figures on the extracted line and on the schematic without
 its wire estimates are given in the table below (signoff sim of the fine
@@ -1035,41 +1044,41 @@ bench on the layout of this revision, every corner).
      - Slow
      - Fast
    * - split, extracted (limit at least 8)
-     - 6.64
-     - not measured
-     - 7.26
+     - 6.29
+     - 6.13
+     - 7.45
    * - split, schematic
      - 25.2
      - 27.2
      - 23.7
    * - largest step, extracted
-     - 25.3 ps
-     - not measured
-     - 16.9 ps
+     - 26.7 ps, carry
+     - 38.5 ps, code 30 to 31
+     - 16.5 ps, carry
    * - a to x at code 0, extracted
-     - 0.420 ns
-     - not measured
-     - 0.288 ns
+     - 0.389 ns
+     - 0.597 ns
+     - 0.269 ns
    * - a to x at code 0, schematic
      - 0.184 ns
      - 0.269 ns
      - 0.131 ns
    * - x width, largest, extracted
-     - 543 ps
-     - over 1 ns, pulses merge
-     - 379 ps
+     - 428 ps
+     - 617 ps
+     - 300 ps
    * - x width, largest, schematic
      - 214 ps
      - 300 ps
      - 153 ps
 
 The drawn line misses fine_split, and the row stays on the pending list. Its
-interpolation inside each half keeps 5.3 to 5.6 ps steps at the typical
-corner, but the pair switch (code 15 to 16) is 21 ps and the carry to
-(c+1, 0) is -25 ps, because the latches' set stacks and the coarse line's
-replicas were sized against the schematic's loads. At the slow corner the
-width delay and precharge, slowed by their wiring, hold x high for over a
-period, so the next pass finds the line not ready and no figure is given.
+interpolation inside each half keeps steps of about 5.5 ps at the typical
+corner, but the carry to (c+1, 0) is -26.7 ps and the pair switch 10 to
+14 ps, and at the slow corner codes 15 and 31 come out earlier than 14 and
+30. The latches' set stacks and the coarse line's replicas were sized
+against the schematic's loads, and the latch on b, with sln's 37.8 fF on a
+1.5 um input, now lags the latch on a by about a sixth of a coarse step.
 The loop, line, model and compare benches therefore still simulate the
 schematic with its estimated wire loads, and the extracted line goes into
 the loop configuration once the row is met.

@@ -681,19 +681,20 @@ the datasheet.
        where the fine line is still clearing when the second pass
        arrives.
      - serious
-     - Open. The drawn line confirms the risk and goes further: at the slow
-       corner its x pulse is held past a period by the wiring on the width
-       delay and precharge, so the fine bench's next pass finds the line
-       not ready. The line bench case of two passes at the loop's spacing
-       and the clear that does not wait for a, h and b are not built
-       (review_j6_recovery and fine_recovery_margin on the pending list).
+     - Open. The drawn line confirms the risk: its a to x at code 0 is
+       0.597 ns at the slow corner against the schematic's 0.269 ns, and its
+       x pulse 617 ps wide against 300 ps, which lengthens the precharge
+       that the return must wait for (fine bench). The line bench case of
+       two passes at the loop's spacing and the clear that does not wait for
+       a, h and b are not built (review_j6_recovery and
+       fine_recovery_margin on the pending list).
      - fine bench on the extracted line; the two-pass case, once built.
    * - J7
      - Wiring on h and b shortens the carry.
      - serious
-     - Open. Extraction gives 9.7 fF on h and 9.3 fF on b against 1 fF
-       estimated, and the fine bench reads the carry to (c+1, 0) at -25 ps
-       (typical) on the drawn line. The replicas are not yet sized from
+     - Open. Extraction gives 6.9 fF on h and 7.3 fF on b against 1 fF
+       estimated, and the fine bench reads the carry to (c+1, 0) at
+       -26.7 ps (typical) on the drawn line. The replicas are not yet sized from
        these loads (review_j7_replicas).
      - fine bench's steps; the line bench's carries once the extracted
        line is in the loop.

@@ -753,5 +753,18 @@ Drawn fine line, wiring on the latches and the detector
    corner x stays high past a period, so the next pass is lost (fine bench,
    signoff sim on the extracted line). The latch set stacks, the width
    delay and the coarse line's replicas must be sized again for the
-   extracted loads, and the detector's NMOS and PMOS drawn side by side, so
-   that fine_split can be met and the extracted line put into the loop.
+   extracted loads, so that fine_split can be met and the extracted line
+   put into the loop.
+
+   Two more changes were then measured. The kit's Magic rules give Metal3
+   about 0.2 fF/um to each neighbour at the minimum space, so the timing
+   nets now keep the tracks beside them empty: sen 31.5 fF, sln 36.3 fF,
+   and the pair switch fell from 21 to 12 ps at the typical corner, while
+   the carry stayed at -25 ps. The width delay and detector were then drawn
+   in short runs beside the width resistor, so that each stage's NMOS and
+   PMOS lie close: sn, wn and wide fell from 18 to 19 fF to 5 to 14 fF, x
+   to 617 ps at the slow corner, and the slow corner measures again. split
+   is 6.29 / 6.13 / 7.45 (typical / slow / fast), limited by the carry
+   (-26.7 ps, typical) and, at the slow corner, by codes 15 and 31 coming
+   out earlier than 14 and 30 (fine bench, signoff sim on the extracted
+   line).

@@ -405,14 +405,17 @@ def plan(devices):
                "XMN_ef", "XMN_ek"]
     p_latch = ["XMP_pb", "XMP_ps", "XMP_er", "XMP_ek", "XMP_ef", "XMP_lf", "XMP_lk", "XMP_lr"]
     n_late = ["XMN_lk", "XMN_lf", "XMN_l1", "XMN_l0", "XMN_l3", "XMN_l2", "XMN_dy", "XMN_db"]
-    n_detector = ["XMN_d", "XMN_wn", "XMN_r", "XMN_w", "XMN_s", "XMN_x", "XMN_fw", "XMN_f",
-                  "XMN_rb", "XMN_ra"]
-    p_slices = ["XMP_d", "XMP_wn", "XMP_r", "XMP_w", "XMP_s", "XMP_x", "XMP_fw", "XMP_f",
-                ("tap",), ("array",), ("tap",)]
+    # the detector and width delay in short runs, each stage's NMOS and PMOS
+    # near each other
+    n_width = ["XMN_d", "XMN_wn", "XMN_w", "XMN_r"]
+    p_width = ["XMP_wn", "XMP_d", "XMP_w", "XMP_r", "XMP_s"]
+    n_detector = ["XMN_s", "XMN_x", "XMN_fw", "XMN_f", "XMN_rb", "XMN_ra"]
+    p_slices = ["XMP_x", "XMP_fw", "XMP_f", ("tap",), ("array",), ("tap",)]
     p_slices += [f"XMP_i{k}" for k in range(15)]
     n_inverters = [f"XMN_i{k}" for k in range(14, -1, -1)]
     runs = [("p", p_tdc), ("n", n_tdc + n_early), ("p", p_latch), ("n", n_late), ("r", ["XR_w"]),
-            ("n", n_detector), ("p", p_slices), ("n", n_inverters)]
+            ("n", n_width), ("p", p_width), ("n", n_detector), ("p", p_slices),
+            ("n", n_inverters)]
 
     placed = {name for _, run in runs for name in run if isinstance(name, str)}
     placed |= {f"XMP_{part}{k}" for k in range(16) for part in "cvbwu"}
@@ -568,26 +571,34 @@ def tracks(columns):
         local = re.fullmatch(r"(pu|pe|pl|enb)[0-9]+", net)
         return (1 if local else 2, 0, spans[net][0])
 
-    # critical nets take every other track, so that two of them never run
-    # side by side
+    # A critical net keeps the tracks on either side of it empty along its
+    # span: Metal3 at the minimum space couples about 0.2 fF/um to each
+    # neighbour, and one empty track cuts that to about a third.
     used, assigned = [], {}
+
+    def free(index, low, high):
+        return all(low > end + 0.6 or high < start - 0.6 for start, end in used[index])
+
     for net in sorted(spans, key=rank):
         low, high = spans[net]
-        step = 2 if net in CRITICAL else 1
-        while len(used) < 2:
-            used.append([])
-        for index, pieces in enumerate(used):
-            if index % step:
-                continue
-            if all(low > end + 0.6 or high < start - 0.6 for start, end in pieces):
-                pieces.append((low, high))
-                assigned[net] = index
-                break
-        else:
-            if (len(used)) % step:
+        critical = net in CRITICAL
+        index = 0
+        while True:
+            while len(used) < index + 2:
                 used.append([])
-            used.append([(low, high)])
-            assigned[net] = len(used) - 1
+            if free(index, low, high) and \
+                    (not critical or ((index == 0 or free(index - 1, low, high))
+                                      and free(index + 1, low, high))):
+                break
+            index += 1
+        used[index].append((low, high))
+        assigned[net] = index
+        if critical:
+            for side in (index - 1, index + 1):
+                if side >= 0:
+                    used[side].append((low, high))
+    while used and not used[-1]:
+        used.pop()
     return spans, assigned, len(used)
 
 

@@ -12,7 +12,9 @@ fine signoff testbench
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 5p 40.2n
+* past fine_line_tb's 40.2 ns, so that the drawn line's last x pulse, 0.6 ns
+* after a and 0.62 ns wide at the slow corner, ends inside the run
+tran 5p 41.5n
   rusage time
 
   * delay and x width of every code

@@ -54,7 +54,7 @@ this design ends SIGNOFF OPEN.
 | power (500 MHz) | at most 5 mW | 2.20 mW | | | loop, transistor cycles |
 | pass_min, pass_max | 1.0 ns, 1.667 ns | 0.480, 3.187 ns | 0.686, 4.462 ns | 0.347, 2.331 ns | line, reduced deck, transistors |
 | fine_split, monotonic | 8, 1 | 19.9, 1 | 22.9, 1 | 23.9, 1 | line, reduced deck, transistors |
-| fine_split of the drawn line | 8 | 6.64 | not measured | 7.26 | fine, extracted layout (signoff/fine_line.toml) |
+| fine_split of the drawn line | 8 | 6.29 | 6.13 | 7.45 | fine, extracted layout (signoff/fine_line.toml) |
 | line_agreement, model_line_agreement | 0.5 ps | 0.045, 0.148 ps | 0.025, 0.215 ps | 0.040, 0.115 ps | line and model, reduced deck against the whole core in one deck |
 | idle_pulses, flight_loads, flight_pulses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | line, whole core for the loads in flight |
 | tdc_positions, encoder_start | 0, 4 fine steps | 0, 3.83 | 4, 4.32 | 0, 4.25 | line, whole core |
@@ -98,9 +98,10 @@ and the line bench's integration at trtol 1 set most of it.
 The fine line is drawn by layout/fine_line.py (datasheet, section 8). Its
 own sign-off, signoff/fine_line.toml, finds no DRC error, matches LVS and
 catches its layout fault, but the extracted line misses fine_split: the
-wiring on sum, sen, sln, the detector and rstn (23 to 40 fF, against 2 to
-4 fF estimated) slows the latches and the width delay, so the pair switch
-and the carry step by 16 to 25 ps and the slow corner loses its next pass.
+wiring on sum, sen, sln, the detector and rstn (13 to 38 fF, against 2 to
+4 fF estimated) slows the latches and the width delay, so the carry to the
+next coarse code steps by -12 to -27 ps, and at the slow corner the last
+code of each half comes out early.
 Until that row is met the loop configuration simulates the schematic with
 its estimated wire loads.
 
