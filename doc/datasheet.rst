@@ -1033,7 +1033,8 @@ extract, Magic, capacitance only, to ground and to every other net).
 
 The fine bench's figures on the extracted line and on the schematic without
 its wire estimates are given in the table below (signoff sim of the fine
-bench on the layout of this revision, every corner).
+bench on the layout of this revision, every corner; the sign-off run of
+.ci/run on 263d179 read the same splits).
 
 .. list-table::
    :header-rows: 1

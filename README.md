@@ -36,7 +36,11 @@ second clean-clone run on e065bc2, which writes code_latch_tb's deck into
 the build folder, gave the same figures to the printed digit, SIGNOFF OPEN,
 exit 0, 4,089 s and 281.1 core-minutes. The commits after it change only the
 documents, comments in the logic and its model, and the reasons on the
-pending list; the logic bench was run again on them (0 failures of 516).
+pending list; the logic bench was run again on them (0 failures of 516). A
+clean-clone run on 263d179, which adds the drawn fine line and its own
+configuration, gave the same figures for signoff/dcc.toml with SIGNOFF OPEN
+on both configurations, exit 0, 3,690 s and 245.8 core-minutes; its fine
+line figures are in the row of the drawn line below.
 Transistor figures are from the schematic (junction areas and estimated wire
 loads), and each names its bench. Rows that are not met and every part of
 the specification that is not built yet are listed in signoff/pending with
@@ -66,8 +70,8 @@ this design ends SIGNOFF OPEN.
 | model_cycles, model_code | 20 %, 20 % | 14.3, 0 % | 0, 10.5 % | 10.0, 4.7 % | compare, model against the whole transistor loop after a 300 to 315 MHz step |
 | compare_first_move | 1 | 1 | 1 | 1 | compare, whole transistor loop |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
-| faults caught | 3 of 3 | 3 of 3 | | | signoff's faults check: logic_hold gives 542 logic bench failures, pfd_ref_stack reads 400 cycles for lock_time_d25 at every corner, bias_decap 38.7 ns for bias_startup (slow) |
-| CI time | 200 core-minutes | 265.5 and 281.1 core-minutes by the CPU lines of the two runs (4,220 and 4,089 s on eight cores) | | | by bench in the datasheet, section 7 |
+| faults caught | 4 of 4 | 4 of 4 | | | signoff's faults check: logic_hold gives 542 logic bench failures, pfd_ref_stack reads 400 cycles for lock_time_d25 at every corner, bias_decap 38.7 ns for bias_startup (slow); slice_enable_via (signoff/fine_line.toml, run on 263d179) fails LVS |
+| CI time | 200 core-minutes | 265.5 and 281.1 core-minutes by the CPU lines of the two runs (4,220 and 4,089 s on eight cores); 245.8 on 263d179 with the drawn line added (3,690 s) | | | by bench in the datasheet, section 7 |
 
 The loop locks on transistors at all six points. Its ten transistor cycles
 start in LOCKED two fine codes long of the lock code that its settling runs
@@ -90,8 +94,9 @@ corner (4, from the TSPC flop's setup for a captured 0). The core holds
 
 The CI time is over its limit and stays on the pending list with its
 breakdown by bench (datasheet, section 7). The same benches took 265.5 and
-281.1 core-minutes in two runs, so the CPU line moves by about 6 % with what
-else the machine runs. A two-core machine would need about 133 to 141
+281.1 core-minutes in two runs, and 245.8 with the drawn line's
+configuration added in a third, so the CPU line moves by up to about 13 %
+with what else the machine runs. A two-core machine would need about 133 to 141
 minutes, more than the 120 minutes that CI allows. The core's device count
 and the line bench's integration at trtol 1 set most of it.
 
