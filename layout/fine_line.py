@@ -287,6 +287,13 @@ def slice_array(cell, x, y0, devices):
                 sys.exit(f"{name} differs in size from the rest of the slices")
         if (devices[f"XMP_u{k}"]["w"], devices[f"XMP_u{k}"]["l"]) != (u["w"], u["l"]):
             sys.exit(f"XMP_u{k} differs in size from the other current sources")
+        # the array draws these nets as its own lines
+        stages, _, _ = slice_stages(devices, k)
+        source = devices[f"XMP_u{k}"]
+        if (stages[0], stages[1], source["g"], source["s"], source["d"]) != \
+                ("sum", "sen", "vbp", "vdd", stages[4]) or \
+                (len(stages) > 5 and (stages[7], stages[8]) != ("sln", "sum")):
+            sys.exit(f"slice {k} is not wired as the array draws it")
     half_u = u["w"] / 2
 
     def box(layer, x0, ya, x1, yb):
@@ -335,7 +342,7 @@ def slice_array(cell, x, y0, devices):
             box(ACTIV, xs - PAD / 2, yc - PAD / 2, xs + PAD / 2, yc + PAD / 2)
             box(CONT, xs - 0.08, yc - 0.08, xs + 0.08, yc + 0.08)
         box(METAL1, xs - 0.16, Y_PU - 0.145, xs + 0.16, Y_PU + 0.145)
-        via1(xs, Y_PU - 0.0)
+        via1(xs, Y_PU)
 
         # en to the right of the strip, enb to the left
         for yc, side, net in ((Y_EN, 1, stages[3]), (Y_ENB, -1, stages[5] if len(stages) > 5 else None)):
@@ -361,7 +368,7 @@ def slice_array(cell, x, y0, devices):
         box(METAL2, xs - M2_WIDTH / 2, Y_DRAIN - VIA / 2 - VIA_END, xs + M2_WIDTH / 2,
             Y_PU + VIA / 2 + VIA_END)
 
-    # ends: sen and sln up on the left, vbp down, sum and vdd up on the right
+    # ends: sen, sln and sum up and vbp down on the left, vdd up on the right
     sen_x, sln_x, vbp_x = first - 1.65, first - 1.2, first - 1.2
     for xc, yc, net in ((sen_x, Y_SEN, "sen"), (sln_x, Y_SLN, "sln")):
         box(VIA2, xc - VIA / 2, yc - VIA / 2, xc + VIA / 2, yc + VIA / 2)
@@ -379,7 +386,6 @@ def slice_array(cell, x, y0, devices):
     via1(vdd_x, Y_SOURCE)
     up.append((vdd_x, "vdd", y0 + Y_SOURCE - VIA / 2 - VIA_END))
 
-
     left, right = first - half_u, last + half_u
     rect(cell, PSD, left - PSD_OVER, y0 + Y_SOURCE - 0.15 - PSD_OVER,
          right + PSD_OVER, y0 + Y_SUM_TOP + PAD / 2 + PSD_OVER)
@@ -393,10 +399,10 @@ def slice_array(cell, x, y0, devices):
 # ---------------------------------------------------------------------------
 
 def plan(devices):
-    """The row from left to right: the edge latches and TDC copies, the width
-    resistor, the restore and detector, the slices with the detector's PMOS
-    on their left and the slice inverters on their right. sum, sen, sln, a,
-    h and b stay within the groups that use them."""
+    """The row from left to right: the TDC copies, the edge latches, the width
+    resistor, the width delay and detector in short runs, the restore, the
+    slice array and the slice inverters. a, h and b stay within the latches
+    and TDC copies, and sum within the restore, detector and array."""
     p_tdc = ["XMP_tar", "XMP_taf", "XMP_tak", "XMP_thr", "XMP_thf", "XMP_thk",
              "XMP_tbr", "XMP_tbf", "XMP_tbk"]
     n_tdc = ["XMN_tas", "XMN_taf", "XMN_tak", "XMN_ths", "XMN_thf", "XMN_thk",
@@ -443,8 +449,10 @@ def nets_of(devices, item):
     if item == ("tap",):
         return [], []
     if item == ("array",):
-        gates = ["sen", "sln", "vbp"] + [f"en{k}" for k in range(16)] + \
-                [f"enb{k}" for k in range(15)]
+        gates = ["vbp"]
+        for k in range(16):
+            stages, _, _ = slice_stages(devices, k)
+            gates += [net for net in stages[1::2] if net not in gates]
         return ["sen", "sln", "sum", "vdd"], gates
     d = devices[item]
     if d["kind"] == "r":
