@@ -165,6 +165,9 @@ def gate_contact(cell, x, length):
 
 def mos(cell, x, device):
     """One transistor, in fingers of at most FINGER_MAX."""
+    # bodies are drawn as the well and the substrate, tied to vdd and vss
+    if device["b"] != ("vdd" if device["kind"] == "p" else "vss"):
+        sys.exit(f"a body on {device['b']} cannot be drawn in the shared well or substrate")
     fingers = max(1, math.ceil(device["w"] / FINGER_MAX - 1e-9))
     width = snap(device["w"] / fingers)
     length = device["l"]
