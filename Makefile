@@ -32,11 +32,16 @@ $(VVP): $(RTL) benches/loop/loop_logic.sv
 tables:
 	$(PYTHON) tools/make_tables.py
 
-# The fine line's layout, drawn from its schematic; the GDS is never committed
-layout: $(BUILD)/layout/fine_line.gds
+# The fine line's layout, drawn from its schematic; the GDS is never committed.
+# The same drawing under the name fine_line_drawn is the one that the loop
+# configuration lists beside the schematic.
+layout: $(BUILD)/layout/fine_line.gds $(BUILD)/layout/fine_line_drawn.gds
 
 $(BUILD)/layout/fine_line.gds: layout/fine_line.py analog/fine_line.sp
 	$(PYTHON) layout/fine_line.py --schematic analog/fine_line.sp --out $@
+
+$(BUILD)/layout/fine_line_drawn.gds: layout/fine_line.py analog/fine_line.sp
+	$(PYTHON) layout/fine_line.py --schematic analog/fine_line.sp --out $@ --name fine_line_drawn
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py $(BUILD)/layout/fine_line.gds doc/plots/fine_line_layout.png

@@ -507,12 +507,14 @@ def main():
     parser.add_argument("--case", choices=["lock", "carry", "acquire", "stuck", "settle"], default="lock")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--results", default=None, help="table to which the settling run adds its row")
+    parser.add_argument("--drawn", action="store_true",
+                        help="the drawn fine line's extraction in place of its schematic")
     args = parser.parse_args()
     fin = args.fin or float(os.environ.get("SIGNOFF_FIN", "0"))
     if not fin:
         raise SystemExit("no input frequency: give --fin or run under signoff")
 
-    setup = Setup(args.corner, args.folder)
+    setup = Setup(args.corner, args.folder, drawn=args.drawn)
     started = time.time()
     notes = [f"case {args.case} corner {setup.corner} fin {fin:.5e} duty {args.duty} core_units {CORE.units} "
              f"fine_codes {CORE.fine_codes}"]

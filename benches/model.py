@@ -51,9 +51,11 @@ WARM_UP = 2                                    # input pulses before the first w
 
 # Pass at code 0 and coarse step, about 1.15 times those measured by this
 # bench in the sign-off run of .ci/run (0.612 / 0.883 / 0.441 ns and 177 /
-# 242 / 138 ps), for spacing the input pulses. A window that is too short
-# shows as a pulse count.
+# 242 / 138 ps), for spacing the input pulses, and the same for the drawn
+# line (0.678 / 0.989 / 0.480 ns and 170 / 239 / 124 ps). A window that is
+# too short shows as a pulse count.
 PASS_UPPER = {"typical": (0.70e-9, 0.20e-9), "slow": (1.0e-9, 0.275e-9), "fast": (0.50e-9, 0.16e-9)}
+PASS_UPPER_DRAWN = {"typical": (0.78e-9, 0.20e-9), "slow": (1.13e-9, 0.275e-9), "fast": (0.55e-9, 0.16e-9)}
 HOT_SCALE = 1.15                               # a drift of 100 degrees upwards (measured 1.035 to 1.06)
 
 BURST_PERIOD = 2e-9                            # 500 MHz
@@ -81,6 +83,13 @@ STOP_RELOCKED = DECISIONS + 2
 COMPARE_TRTOL = 1
 COMPARE_STEPS = 50                             # time steps an input cycle, at least
 TEMP_RANGE = (-40.0, 125.0)
+
+# The drawn fine line's measurement, beside the schematic's. It takes the
+# blocks that hold no fine line from the schematic's run.
+DRAWN_MEASURED = "model_measured_drawn.txt"
+BLOCK_VALUES = ("pulse_d25_s", "pulse_d75_s", "detector_offset_s", "logic_s", "div4_to_flop_s")
+DRAWN_FIGURES = ("pass_code0_ns", "coarse_step_ps", "fine_step_ps", "fine_step_max_ps", "x_pulse_ps",
+                 "fixed", "drift_pass_code0_ns", "drift_coarse_step_ps")
 
 # detector sweep: fb minus ref, one a cycle, in ps; the half picoseconds keep
 # the two edges apart, where a coincidence stops the fast corner. The outer
@@ -211,8 +220,9 @@ def line_plan(codes_to_measure, upper):
     return edges, windows, codes, levels, when
 
 
-def pass_upper(corner, hotter):
-    offset, step = PASS_UPPER.get(corner, PASS_UPPER["slow"])
+def pass_upper(corner, hotter, drawn=False):
+    table = PASS_UPPER_DRAWN if drawn else PASS_UPPER
+    offset, step = table.get(corner, table["slow"])
     scale = HOT_SCALE if hotter else 1.0
     return offset * scale, step * scale
 
@@ -586,12 +596,13 @@ def cpu():
     return sum(own) + sum(children)
 
 
-def measure(setup, profile, drift=True):
+def measure(setup, profile, drift=True, line_only=False, tag=""):
     """The blocks of the model at the corner; without drift, the corner's alone.
 
     The compare bench takes drift=False: its case runs at the corner's
     temperature, so the line after a drift and the side by side run of the
     reduced and whole line are the model bench's, in the same run of CI.
+    With line_only the line runs alone, their decks named with tag first.
     """
     leaves = setup.cells()
     core = Core(subckt_ports((ROOT / "analog" / "coarse_line.sp").read_text(), "coarse_line"),
@@ -607,13 +618,14 @@ def measure(setup, profile, drift=True):
         runs.append(("drift_", other, DRIFT_CODES, other > setup.temp))
     for prefix, temp, codes_to_measure, hotter in runs:
         started = cpu()
-        upper = pass_upper(setup.corner, hotter)
+        upper = pass_upper(setup.corner, hotter, setup.drawn)
         # the bias starts at its own operating point at each temperature
         bias = bias_point(setup, header_at(header, temp))
+        name = f"{tag}line_{prefix or 'corner'}"
         deck, windows = line_deck(setup, header_at(header, temp), bias, codes_to_measure, upper,
-                                  f"line_{prefix or 'corner'}.txt")
-        setup.run(f"line_{prefix or 'corner'}", deck)
-        wave = read_wrdata(setup.folder / f"line_{prefix or 'corner'}.txt")
+                                  f"{name}.txt")
+        setup.run(name, deck)
+        wave = read_wrdata(setup.folder / f"{name}.txt")
         wave = {name.replace("xdut.", ""): trace for name, trace in wave.items()}
         rows, figures = line_figures(wave, setup.vdd, windows)
         values[f"{prefix}rows"] = rows
@@ -621,8 +633,10 @@ def measure(setup, profile, drift=True):
             if prefix and name == "entry_s":
                 continue
             values[f"{prefix}{name}"] = value
-        profile.append((f"line at {temp:g} C", cpu() - started))
+        profile.append((f"{tag.replace('_', ' ')}line at {temp:g} C", cpu() - started))
 
+    if line_only:
+        return values
     if drift:
         line_agreement(setup, header, profile)
 
@@ -675,6 +689,8 @@ def main():
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--measured", default=None, help="reuse a measured file, no block simulation")
+    parser.add_argument("--drawn-measured", default=None,
+                        help=f"the drawn line's measured file with --measured (default: {DRAWN_MEASURED} beside it)")
     parser.add_argument("--compare", action="store_true",
                         help="compare bench: then the whole core through a 5 %% step, against the model")
     parser.add_argument("--down", action="store_true", help="compare the step from 315 to 300 MHz")
@@ -692,6 +708,7 @@ def main():
         if args.measured:
             path = pathlib.Path(args.measured)
             folder = path.parent
+            drawn_path = pathlib.Path(args.drawn_measured) if args.drawn_measured else folder / DRAWN_MEASURED
             if args.compare:
                 setup = Setup(args.corner, args.folder or folder)
                 folder = setup.folder
@@ -700,17 +717,30 @@ def main():
             setup = Setup(args.corner, args.folder)
             folder = setup.folder
             path = folder / "model_measured.txt"
-            write_measured(path, measure(setup, profile, drift=not args.compare))
+            values = measure(setup, profile, drift=not args.compare)
+            write_measured(path, values)
             if args.compare:
                 notes.append("blocks measured at the corner's temperature only: the line after a drift "
                              "and the reduced line's agreement with the whole core are the model bench's")
+            else:
+                # the drawn fine line, which the chip carries, for the logic as it resets
+                drawn = measure(Setup(args.corner, folder, drawn=True), profile, line_only=True, tag="drawn_")
+                drawn.update({name: values[name] for name in BLOCK_VALUES})
+                drawn_path = folder / DRAWN_MEASURED
+                write_measured(drawn_path, drawn)
         corner = Corner.from_file(path)
         if args.compare:
             compared, run_notes = compare_run(setup, corner, profile, args)
             notes += run_notes
         else:
+            drawn_corner = Corner.from_file(drawn_path)
             model_started = cpu()
             result = cases.all_cases(corner)
+            drawn_result = cases.reset_rows(drawn_corner)
+            # with FIXED written from the drawn line's own pass, which tells
+            # the reset value's share from the drawn line's own
+            written = cases.fixed_rows(drawn_corner, drawn_corner.encoder(0), "written")
+            drawn_result.update({f"drawn_{name}": value for name, value in written.items()})
             profile.append(("model", cpu() - model_started))
     except (BenchError, WaveformError, CornerError, CompareError) as error:
         print(f"model bench: {error}", file=sys.stderr)
@@ -730,7 +760,13 @@ def main():
         print(f"{name} = {value:.6g}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    missing = [name for name in cases.ROWS if name not in result]
+    drawn_figures = drawn_corner.figures()
+    for name in DRAWN_FIGURES:
+        print(f"drawn_{name} = {drawn_figures[name]:.6g}")
+    for name, value in drawn_result.items():
+        print(f"{name} = {value:.6g}")
+    result.update(drawn_result)
+    missing = [name for name in cases.ROWS + cases.RESET_ROWS if name not in result]
     if missing:
         print(f"model bench: no figure for {missing}", file=sys.stderr)
         sys.exit(1)

@@ -463,11 +463,11 @@ def nets_of(devices, item):
     return [d["s"], d["d"]], [d["g"]]
 
 
-def build(schematic, out):
+def build(schematic, out, name="fine_line"):
     ports, devices = read_schematic(schematic)
     runs = plan(devices)
     library = gdstk.Library(unit=1e-6, precision=5e-9)
-    cell = library.new_cell("fine_line")
+    cell = library.new_cell(name)
 
     # nets that cross the row: gates that are also sources, drains or ties
     upper, lower = set(), set()
@@ -679,10 +679,11 @@ def route(cell, elements, ports):
                              texttype=METAL3_TEXT[1]))
 
 
-def drawn_netlist(schematic, out):
+def drawn_netlist(schematic, out, name="fine_line"):
     """The schematic without its estimated wire loads, which the drawing
     replaces: the netlist that LVS compares the layout with."""
-    kept = [line for line in Path(schematic).read_text().splitlines()
+    kept = [re.sub(r"^(\.subckt|\.ends)\s+fine_line\b", rf"\1 {name}", line)
+            for line in Path(schematic).read_text().splitlines()
             if not re.match(r"C[WD]_", line)]
     Path(out).write_text(f"* written by layout/fine_line.py from {schematic}" +
                          " without its estimated wire loads\n" + "\n".join(kept) + "\n")
@@ -692,12 +693,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--schematic", default="analog/fine_line.sp")
     parser.add_argument("--out", default="build/layout/fine_line.gds")
+    parser.add_argument("--name", default="fine_line", help="name of the top cell and of its subcircuit")
     args = parser.parse_args()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    cell = build(args.schematic, args.out)
-    drawn_netlist(args.schematic, str(Path(args.out).with_suffix(".sp")))
+    cell = build(args.schematic, args.out, args.name)
+    drawn_netlist(args.schematic, str(Path(args.out).with_suffix(".sp")), args.name)
     (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"fine_line: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {args.out}")
+    print(f"{args.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {args.out}")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -26,16 +27,27 @@ PARENTS = ["coarse_line", "code_latch", "dcc_core"]
 
 PASSIVE = {"typ": ("res_typ", "cap_typ"), "wcs": ("res_wcs", "cap_wcs"), "bcs": ("res_bcs", "cap_bcs")}
 
+# The drawn fine line is listed in the sign-off configuration under its own
+# name, beside the schematic, so that a bench can take either. Outside
+# signoff its extraction is the one that signoff extract writes.
+DRAWN = {"fine_line": "fine_line_drawn"}
+EXTRACTED = ROOT / "build" / "extracted"
+
 
 class BenchError(RuntimeError):
     pass
 
 
 class Setup:
-    """Corner, header and cells of one bench run, from signoff or from a corner name."""
+    """Corner, header and cells of one bench run, from signoff or from a corner name.
 
-    def __init__(self, corner=None, folder=None):
+    With drawn, the cells hold the extracted fine line in place of its
+    schematic.
+    """
+
+    def __init__(self, corner=None, folder=None, drawn=False):
         self.signoff = "SIGNOFF_HEADER" in os.environ
+        self.drawn = drawn
         if self.signoff:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -79,8 +91,12 @@ class Setup:
         """Leaf cells (from signoff when it runs the bench), then the parents."""
         if self.signoff:
             text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            text = with_drawn(text, DRAWN if self.drawn else {})
         else:
             text = "".join((ROOT / "analog" / f"{leaf}.sp").read_text() for leaf in LEAVES)
+            if self.drawn:
+                text += "\n" + extraction("fine_line", DRAWN["fine_line"])
+            text = with_drawn(text, DRAWN if self.drawn else {})
         parents = "".join(f".include {ROOT / 'analog' / parent}.sp\n" for parent in PARENTS)
         return text + "\n" + f".include {STDCELLS}\n" + parents
 
@@ -103,6 +119,52 @@ class Setup:
         if result.returncode != 0 or bad:
             raise BenchError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(bad[:5]))
         return text
+
+
+def extraction(block, name):
+    """signoff extract's netlist of a block, renamed as the configuration lists it."""
+    path = EXTRACTED / f"{block}.spice"
+    if not path.is_file():
+        raise BenchError(f"no extraction at {path}: run signoff extract signoff/{block}.toml {block}")
+    text = path.read_text()
+    renamed = re.sub(rf"(?im)^(\.subckt|\.ends)\s+{block}\b", rf"\1 {name}", text)
+    if renamed.count(f" {name}") < 2:
+        raise BenchError(f"{path} holds no subcircuit {block}")
+    return renamed
+
+
+def with_drawn(text, drawn):
+    """Leaf netlist with each drawn block in place of its schematic.
+
+    drawn maps a block to the name of its extraction. The schematic's
+    subcircuit is dropped and the extraction takes its name; without drawn
+    blocks every extraction is dropped, so that no bench runs one by
+    accident.
+    """
+    blocks = list(re.finditer(r"(?ims)^\.subckt\s+(\S+)\b.*?^\.ends\b[^\n]*\n?", text))
+    names = [match.group(1) for match in blocks]
+    kept, renamed = [], {}
+    for block, extraction in drawn.items():
+        for name in (block, extraction):
+            if names.count(name) != 1:
+                raise BenchError(f"the netlist holds {names.count(name)} subcircuits {name}, one expected")
+        renamed[extraction] = block
+    dropped = set(drawn) | (set(DRAWN.values()) - set(drawn.values()))
+    position = 0
+    for match in blocks:
+        name = match.group(1)
+        kept.append(text[position:match.start()])
+        position = match.end()
+        if name in dropped:
+            continue
+        body = match.group(0)
+        if name in renamed:
+            body = re.sub(rf"(?im)^(\.subckt|\.ends)\s+{name}\b", rf"\1 {renamed[name]}", body)
+            if re.search(rf"\b{name}\b", body):
+                raise BenchError(f"{name} names itself inside its own netlist")
+        kept.append(body)
+    kept.append(text[position:])
+    return "".join(kept)
 
 
 def run_errors(text, stop_when=False):

@@ -13,7 +13,7 @@ counts as the run's length, so that it fails its limit.
 import numpy as np
 
 from model.line import CODE_TOP
-from model.count import LOCK_BAND_STEPS, lock_count
+from model.count import LOCK_BAND_STEPS, flag_rise, lock_count
 from model.loop import PRESET, Loop, frequency_step, lock_from_reset, locked_logic, relock, relock_from
 
 FREQUENCIES = np.arange(300e6, 500e6 + 1, 5e6)
@@ -26,6 +26,7 @@ STEP = (300e6, 360e6)
 S3_POINTS = 9
 
 ROWS = ("lock_cycles_d25", "lock_cycles_d75", "relock_cycles")
+RESET_ROWS = ("lock_cycles_reset", "relock_cycles_reset")
 
 
 def counted(run_lock):
@@ -36,7 +37,24 @@ def latest(runs):
     return max(counted(run.lock_cycle) for run in runs)
 
 
-def lock_rows(corner, frequencies=FREQUENCIES, errors=FIXED_ERRORS, code_latency=None):
+class FlagLag:
+    """Latest rise of LOCKED over a set of runs, and its largest lag behind the count."""
+
+    def __init__(self):
+        self.rise = 0
+        self.lag = 0
+
+    def add(self, run):
+        rise = flag_rise(run.locked)
+        if run.lock_cycle is None or rise is None:
+            rise, lag = CYCLES, CYCLES
+        else:
+            lag = rise - run.lock_cycle
+        self.rise = max(self.rise, rise)
+        self.lag = max(self.lag, lag)
+
+
+def lock_rows(corner, frequencies=FREQUENCIES, errors=FIXED_ERRORS, code_latency=None, flags=None):
     result = {}
     for duty in DUTIES:
         plant = corner.plant(duty, code_latency=code_latency)
@@ -46,6 +64,8 @@ def lock_rows(corner, frequencies=FREQUENCIES, errors=FIXED_ERRORS, code_latency
             for frequency in frequencies:
                 run = lock_from_reset(plant, encoder, 1 / frequency, CYCLES, corner.timing())
                 worst = max(worst, counted(run.lock_cycle))
+                if flags is not None:
+                    flags.add(run)
         result[f"lock_cycles_d{round(duty * 100)}"] = worst
     return result
 
@@ -55,7 +75,7 @@ def nearest_code(line, period):
     return int(np.argmin(np.abs(table - period / 2)))
 
 
-def relock_rows(corner, frequencies=RELOCK_FREQUENCIES):
+def relock_rows(corner, frequencies=RELOCK_FREQUENCIES, flags=None):
     """Relock after the drift both ways, and the cases of G1.
 
     In a drift case the logic locks at one end of the drift, enters standby
@@ -81,6 +101,9 @@ def relock_rows(corner, frequencies=RELOCK_FREQUENCIES):
                     cycles = latest(exits) if first.locked[-1] else CYCLES
                     if name == "kept":
                         worst = max(worst, cycles)
+                        if flags is not None:
+                            for run in exits:
+                                flags.add(run)
                     else:
                         worst_rewritten = max(worst_rewritten, cycles)
 
@@ -103,6 +126,33 @@ def relock_rows(corner, frequencies=RELOCK_FREQUENCIES):
     return {"relock_cycles": max(worst, worst_ends), "relock_cycles_drift": worst,
             "relock_cycles_g1": worst_ends, "relock_g1_cases": ends,
             "relock_cycles_fixed_rewritten": worst_rewritten}
+
+
+def reset_rows(corner, frequencies=FREQUENCIES, relock_frequencies=RELOCK_FREQUENCIES):
+    """Lock from reset and relock after the drift with the logic as it resets.
+
+    FIXED stays at its reset value and no register is written. Lock runs at
+    both duties over 300 to 500 MHz, relock over the drift both ways, counted
+    from the exit request at its worst phase.
+    """
+    return fixed_rows(corner, corner.reset_encoder(), "reset", frequencies, relock_frequencies)
+
+
+def fixed_rows(corner, encoder, name, frequencies=FREQUENCIES, relock_frequencies=RELOCK_FREQUENCIES):
+    """The cases of reset_rows with one encoder, whatever its FIXED."""
+    lock, relocked = 0, 0
+    for duty in DUTIES:
+        near = corner.plant(duty)
+        far = corner.plant(duty, drifted=True)
+        for frequency in frequencies:
+            run = lock_from_reset(near, encoder, 1 / frequency, CYCLES, corner.timing())
+            lock = max(lock, counted(run.lock_cycle))
+        for before, after in ((near, far), (far, near)):
+            for frequency in relock_frequencies:
+                first, exits = relock(before, after, encoder, encoder, 1 / frequency,
+                                      CYCLES, corner.timing())
+                relocked = max(relocked, latest(exits) if first.locked[-1] else CYCLES)
+    return {f"lock_cycles_{name}": lock, f"relock_cycles_{name}": relocked}
 
 
 def step_rows(corner):
@@ -153,8 +203,12 @@ def step_prediction(corner, frequency_before, frequency_after, duty=0.25, cycles
 
 def all_cases(corner):
     result = {}
-    result.update(lock_rows(corner))
-    result.update(relock_rows(corner))
+    lock_flags, relock_flags = FlagLag(), FlagLag()
+    result.update(lock_rows(corner, flags=lock_flags))
+    result.update(relock_rows(corner, flags=relock_flags))
+    # when LOCKED last rises, which the counts above do not wait for
+    result.update({"lock_flag_cycles": lock_flags.rise, "lock_flag_lag_cycles": lock_flags.lag,
+                   "relock_flag_cycles": relock_flags.rise, "relock_flag_lag_cycles": relock_flags.lag})
     result.update(step_rows(corner))
     result.update(top_pass_rows(corner))
     latency = lock_rows(corner, errors=(0,), code_latency=2)

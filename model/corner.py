@@ -20,14 +20,15 @@ fail. A file with part of the drift fails.
 
 The encoder's FIXED register is the pass at code (0, 0) in fine steps of the
 corner's line, rounded, as a characterisation would set it. It is not changed
-by a drift.
+by a drift. reset_encoder gives the encoder as the logic resets, with FIXED at
+its reset value and no register written.
 """
 
 import math
 import pathlib
 
 from model.line import Line, LineError
-from model.logic import Encoder
+from model.logic import FIXED_DEFAULT, Encoder
 from model.loop import Timing
 from model.plant import Plant
 
@@ -141,6 +142,10 @@ class Corner:
             fixed = round(drift.pass_delay(0, 0) / drift.fine_step_s())
         return Encoder(fixed + fixed_error)
 
+    def reset_encoder(self):
+        """The logic's encoder as it resets: FIXED at its reset value."""
+        return Encoder(FIXED_DEFAULT)
+
     def timing(self):
         return Timing(logic_s=self.values["logic_s"], entry_s=self.values["entry_s"])
 
@@ -159,6 +164,7 @@ class Corner:
             "detector_offset_ps":   self.values["detector_offset_s"] * 1e12,
             "logic_path_ns":        self.values["logic_s"] * 1e9,
             "fixed":                float(self.fixed),
+            "fixed_reset":          float(FIXED_DEFAULT),
         }
         if drift is not None:
             figures["drift_pass_code0_ns"] = drift.pass_delay(0, 0) * 1e9

@@ -47,6 +47,23 @@ def lock_count(errors, locked, band):
     return first
 
 
+def flag_rise(locked):
+    """The cycle from which the lock flag stays set to the end of the run, or None.
+
+    This is when STATUS.locked last rises, which may come after the lock
+    count: the count needs the flag set only at the end.
+    """
+    locked = list(locked)
+    if any(not isinstance(flag, (bool, int)) for flag in locked):
+        raise CountError("lock flags must be booleans")
+    if not locked or not locked[-1]:
+        return None
+    rise = len(locked) - 1
+    while rise > 0 and locked[rise - 1]:
+        rise -= 1
+    return rise
+
+
 def input_cycles(entries, offset, per_edge=4):
     """Per-input-cycle errors and lock flags from a per-logic-edge trace.
 

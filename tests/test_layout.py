@@ -63,3 +63,17 @@ def test_drawn_netlist_drops_only_wire_estimates(tmp_path):
     dropped = [line for line in source if line not in kept]
     assert dropped and all(line.startswith(("CW_", "CD_")) for line in dropped)
     assert any(line.startswith("XMP_v15") for line in kept)
+
+
+def test_renamed_drawing_keeps_its_shapes(tmp_path):
+    plain, renamed = tmp_path / "fine_line.gds", tmp_path / "fine_line_drawn.gds"
+    layout.build(SCHEMATIC, plain)
+    layout.build(SCHEMATIC, renamed, "fine_line_drawn")
+    first, = gdstk.read_gds(str(plain)).top_level()
+    second, = gdstk.read_gds(str(renamed)).top_level()
+    assert (first.name, second.name) == ("fine_line", "fine_line_drawn")
+    assert len(first.get_polygons()) == len(second.get_polygons())
+    layout.drawn_netlist(SCHEMATIC, tmp_path / "fine_line_drawn.sp", "fine_line_drawn")
+    text = (tmp_path / "fine_line_drawn.sp").read_text()
+    assert ".subckt fine_line_drawn a h b" in text and ".ends fine_line_drawn" in text
+    assert "fine_line " not in text.replace("fine_line_drawn", "")

@@ -238,6 +238,27 @@ def test_measured_file_round_trip(tmp_path):
     assert corner.figures()["detector_offset_ps"] == pytest.approx(1.0)
 
 
+def test_reset_encoder_ignores_the_measured_pass(tmp_path):
+    from model.logic import FIXED_DEFAULT
+    path = tmp_path / "measured.txt"
+    # pass at code 0 of 0.6 ns in steps of 200 / 32 ps: 96 fine steps
+    write_measured(path, measured_values(), measured_rows(offset=0.6 * NS), measured_rows(offset=0.6 * NS))
+    corner = Corner.from_file(path)
+    assert corner.fixed == 96 != FIXED_DEFAULT
+    assert corner.encoder().fixed == 96 and corner.encoder(-8).fixed == 88
+    assert corner.reset_encoder().fixed == FIXED_DEFAULT
+    assert corner.figures()["fixed_reset"] == FIXED_DEFAULT
+
+
+def test_model_reset_value_is_the_logic_reset_value():
+    import re
+    from model.logic import FIXED_DEFAULT
+    root = Path(__file__).resolve().parents[1]
+    for name in ("dcc_logic.sv", "dcc_regs.sv"):
+        found = re.findall(r"FIXED_DEFAULT\s*=\s*8'd(\d+)", (root / "rtl" / name).read_text())
+        assert found == [str(FIXED_DEFAULT)], name
+
+
 @pytest.mark.parametrize("damage", ["missing", "garbled", "nan", "negative", "no_rows", "extra"])
 def test_measured_file_refuses_damage(tmp_path, damage):
     values = measured_values()
@@ -914,3 +935,59 @@ def test_run_errors_refuse_other_interruptions():
     assert run_errors(twice, stop_when=True) == ["tran simulation interrupted"]
     assert run_errors("doAnalyses: TRAN:  Timestep too small\n", stop_when=True) != []
     assert run_errors("Error: no such vector v(x)\n", stop_when=True) != []
+
+
+# ---------------------------------------------------------------------------
+# the logic as it resets, and when LOCKED rises
+# ---------------------------------------------------------------------------
+
+def test_flag_rise_is_the_last_rise():
+    from model.count import CountError, flag_rise
+    assert flag_rise([False, True, True, False, False, True, True]) == 5
+    assert flag_rise([True, True]) == 0
+    assert flag_rise([False, True, False]) is None
+    assert flag_rise([]) is None
+    with pytest.raises(CountError):
+        flag_rise([False, None, True])
+
+
+@pytest.mark.parametrize("runs", [((20, 9), (12, 12)), ((12, 12), (20, 9))])
+def test_flag_lag_takes_the_latest_rise_and_the_largest_lag(runs):
+    from types import SimpleNamespace
+    from model import cases
+    lag = cases.FlagLag()
+    for count, rise in runs:
+        lag.add(SimpleNamespace(lock_cycle=count, locked=[False] * rise + [True] * 10))
+    # rises at 9 and 12 against counts 20 and 12: latest rise 12, largest lag 0
+    assert (lag.rise, lag.lag) == (12, 0)
+    lag.add(SimpleNamespace(lock_cycle=5, locked=[False] * 30 + [True] * 4))
+    assert (lag.rise, lag.lag) == (30, 25)
+    lag.add(SimpleNamespace(lock_cycle=None, locked=[False] * 40))
+    assert (lag.rise, lag.lag) == (cases.CYCLES, cases.CYCLES)
+
+
+@pytest.mark.parametrize("counts", [(30, 50, None), (None, 50, 30), (50, 30, 41)])
+def test_reset_rows_run_the_reset_value_and_take_the_worst(tmp_path, monkeypatch, counts):
+    from types import SimpleNamespace
+    from model import cases
+    from model.logic import FIXED_DEFAULT
+    path = tmp_path / "measured.txt"
+    write_measured(path, measured_values(), measured_rows(offset=0.6 * NS), measured_rows(scale=1.2))
+    corner = Corner.from_file(path)
+    answers = iter(counts * 2)
+    seen = []
+
+    def lock(plant, encoder, *args, **kwargs):
+        seen.append(encoder.fixed)
+        return SimpleNamespace(lock_cycle=next(answers))
+
+    def relock(before, after, first, then, *args, **kwargs):
+        seen.extend([first.fixed, then.fixed])
+        return SimpleNamespace(locked=[True]), [SimpleNamespace(lock_cycle=value) for value in counts]
+
+    monkeypatch.setattr(cases, "lock_from_reset", lock)
+    monkeypatch.setattr(cases, "relock", relock)
+    result = cases.reset_rows(corner, frequencies=[300e6, 400e6, 500e6], relock_frequencies=[400e6])
+    expected = cases.CYCLES if None in counts else max(counts)
+    assert result == {"lock_cycles_reset": expected, "relock_cycles_reset": expected}
+    assert set(seen) == {FIXED_DEFAULT}
