@@ -559,7 +559,8 @@ The registers are listed in the table below.
      - period estimate of the last acquisition, in quarter coarse steps
    * - 5
      - FIXED
-     - fixed part of a pass in fine steps (reset 104)
+     - fixed part of a pass in fine steps (reset 104, which fits neither the
+       schematic line nor the drawn line of this revision; section 6)
 
 6 Model and logic bench
 =======================
@@ -571,11 +572,19 @@ register for register with rtl/. The model bench measures the blocks at the
 corner: the line on the reduced deck at a few codes, at the corner's
 temperature and 100 C towards the other end of the range (trtol 1, with its
 own agreement against the whole core), the pulse widths, the detector's
-offset and the logic path. It then runs the model. The table below gives its
-figures from the sign-off run named in the README (model on the schematic's
-measured blocks). Lock counts input cycles from reset release, and relock
-from the standby exit request at its worst phase within the logic cycle,
-until the logic is LOCKED and the pass error stays within two fine steps.
+offset and the logic path. It measures the line twice, on the schematic and
+on the drawn line's extraction, and then runs the model. The table below
+gives its figures on the schematic's measured blocks, with FIXED at each
+corner's measured pass, from the sign-off run named in the README.
+
+Lock counts input cycles from reset release, and relock from the standby
+exit request at its worst phase within the logic cycle. The count ends at
+the first cycle from which the pass error stays within two fine steps, with
+LOCKED set by the end of the run and never dropped after that cycle.
+LOCKED itself rises later. In the same cases it last rises up to 56 input
+cycles after reset release and up to 56 after the standby exit request, at
+most 31 cycles after the count ends, so a controller that waits for
+STATUS.locked waits that much longer than the counts below.
 
 .. list-table::
    :header-rows: 1
@@ -613,6 +622,14 @@ until the logic is LOCKED and the pass error stays within two fine steps.
      - 29
      - 26
      - 29
+   * - LOCKED last rises, after reset release and after the exit request (cycles)
+     - 56, 56
+     - 56, 48
+     - 52, 48
+   * - LOCKED after the count ends, at most, lock and relock (cycles)
+     - 27, 27
+     - 27, 27
+     - 31, 31
    * - lock from reset with a code latency of two logic cycles (cycles)
      - 113
      - 114
@@ -646,6 +663,59 @@ holds through a drift of up to 0.125 to 0.15 fine steps a logic cycle
 against over 0.25 before, which is still several hundred times the thermal
 drift. The step from 300 to 360 MHz, which no search from 8 covers, still
 ends in the paced walk and is slower at the fast corner.
+
+FIXED resets to 104, the pass at code (0, 0) of an earlier line, and the
+rows above run with FIXED at each corner's measured pass, a value that no
+register write in this datasheet supplies. The model bench therefore also
+runs the logic as it resets, with FIXED at 104 and no register written, on
+the drawn line's measured blocks (section 8), which is the line that the
+chip carries. The table below gives those figures from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - drawn line: pass at code 0 (ns), coarse step (ps)
+     - 0.678, 169.6
+     - 0.989, 238.8
+     - 0.480, 124.2
+   * - pass at code 0 in fine steps, schematic and drawn
+     - 91, 128
+     - 93, 133
+     - 89, 124
+   * - x pulse, schematic and drawn (ps)
+     - 228, 431
+     - 322, 624
+     - 163, 302
+   * - lock from reset, FIXED at its reset value (reset_lock, limit 64)
+     - 113
+     - 114
+     - 101
+   * - relock after the drift, FIXED at its reset value (reset_relock, limit 32)
+     - 105
+     - 106
+     - 105
+   * - lock from reset and relock with FIXED written from the drawn line's pass
+     - 37, 105
+     - 38, 57
+     - 33, 105
+
+Both rows miss and are on the pending list. The reset value fits neither
+line, and writing FIXED from the drawn line's own pass brings lock from
+reset within its limit, but not relock. The drawn line's x pulse is 81 to
+84 fine steps wide and the second pass carries it, while the encoder takes a
+pulse tap to read high for 44 fine steps after the pulse reaches it, so its
+bins on the second pass are misplaced. A reset value of 128 was tried with
+the logic bench's corner lines moved to the drawn line, and the logic bench
+then failed 296 of its 516 cases, most of them encoder starts in the bin
+from lb to x, which the drawn line's slower fine line widens to 41 fine
+steps. The reset value is therefore kept until the drawn line meets its own
+budgets (x at most 320 ps and the pass at code 0 at most 0.97 ns at the
+slow corner), and the attempts are in the failure record.
 
 The logic bench runs dcc_logic in Icarus under cocotb, with the model's
 plant closing its loops and model/logic.py run in lockstep. In the sign-off
@@ -865,86 +935,83 @@ assume a core of 1,700 devices or fewer.
    * - loop, six points
      - 4 line pulses, 2 dither pulses, 13 input cycles a point
      - 2,111
-     - 7.4 / 5.8 / 6.0 / 4.8 / 9.2 / 6.7
-     - 39.9
+     - 7.5 / 5.5 / 6.0 / 4.4 / 9.3 / 6.6
+     - 39.3
    * - loop_carry
      - one point
      - 2,111
-     - 5.7
-     - 5.7
+     - 5.0
+     - 5.0
    * - loop_acquire
      - one point
      - 2,111
-     - 3.3
-     - 3.3
+     - 2.9
+     - 2.9
    * - loop_stuck
      - one point
      - 2,111
-     - 5.3
-     - 5.3
+     - 4.6
+     - 4.6
    * - line passes and idle steps
      - 38 pulses
      - 1,674
-     - 12.6 / 13.0 / 13.8
+     - 12.6 / 12.7 / 14.0
      - 39.3
    * - line agreement
      - 2 pulses
      - 3,785
-     - 1.7 / 1.9 / 1.8
-     - 5.4
+     - 1.8 / 1.8 / 1.7
+     - 5.3
    * - line loads in flight
      - 35 pulses
      - 2,111
-     - 6.9 / 6.5 / 8.8
-     - 22.1
+     - 6.6 / 5.9 / 7.4
+     - 19.9
    * - line TDC samples
      - 46 / 61 / 26 pulses
      - 2,111
-     - 5.4 / 5.6 / 3.1
-     - 14.1
+     - 4.2 / 4.5 / 3.1
+     - 11.8
    * - model
-     - 10 line pulses, 4 agreement pulses, detector and pulse decks
+     - 10 line pulses on the schematic and 10 on the drawn line, 4 agreement pulses, detector and pulse decks
      - 1,674 and 3,785
-     - 6.4 / 6.1 / 6.5
-     - 19.1
+     - 9.9 / 9.8 / 10.2
+     - 29.9
    * - compare, block measurements
      - 8 line pulses, detector and pulse decks
      - 1,674
-     - 3.1 / 2.9 / 3.3
+     - 3.5 / 3.1 / 2.7
      - 9.3
    * - compare, transistor loop
      - 80 / 80 / 110 input cycles, to the stop on relock
      - 2,111
-     - 22.1 / 15.4 / 38.5
-     - 76.0
+     - 21.4 / 13.8 / 33.7
+     - 68.9
    * - fault pfd_ref_stack, model bench again
      - as the model bench
      - 1,674 and 3,785
-     - 6.6 / 6.7 / 7.0
-     - 20.4
+     - 8.0 / 7.9 / 8.7
+     - 24.6
    * - fault bias_decap, loop_acquire again
      - one point
      - 2,111
-     - 3.3
-     - 3.3
+     - 2.7
+     - 2.7
 
-The run's own CPU line reads 15,931 s, 265.5 core-minutes, for the whole of
-.ci/run (4,220 s on eight cores), against 200; ngspice's times above add up
-to 262 minutes. A second clean-clone run on e065bc2, with the same benches
-and the same figures, read 16,867 s (281.1 core-minutes, 4,089 s). A machine
-of two cores would need about 133 to 141 minutes, more than the 120 that CI
-allows, so the CI time stays on the pending list (ci_budget). The blocks and the benches' pulses and cycles are those of the
-previous sign-off run (273.6 core-minutes), and only the logic changed. The
-loop's six points read 39.9 minutes against 35.3 because a make line-full
-run shared the machine during their first quarter hour; ngspice's times
-are elapsed times.
+The drawn line's two runs in the model bench take 3.1 to 3.3 minutes a
+corner, and the same again in the pfd_ref_stack fault's rerun. The run's own
+CPU line reads 14,968 s, 249.5 core-minutes, for the whole of .ci/run
+(4,330 s on eight cores, two of them taken by runs outside CI for part of
+the time), against 200; ngspice's times above add up to 263 minutes. A
+machine of two cores would need about 125 minutes, more than the 120 that
+CI allows, so the CI time stays on the pending list (ci_budget).
 
-As a budget, the whole-core runs cost about 17 s of ngspice time an input
-cycle (the compare's 76.0 minutes over 270 input cycles) and the reduced
+As a budget, the whole-core runs cost about 15 s of ngspice time an input
+cycle (the compare's 68.9 minutes over 270 input cycles) and the reduced
 line about 21 s a pulse of the passes deck (39.3 minutes over 114 pulses
-with their idle steps). With 10 % margin the run needs 1.1 x 266 = 292
-core-minutes, so at the same pulses and cycles each must cost about a third
-less to fit 200, more than the ratio of the plan's 1,700 devices to
+with their idle steps). With 10 % margin the run needs 1.1 x 249.5 = 274
+core-minutes, so at the same pulses and cycles each must cost about a
+quarter less to fit 200, more than the ratio of the plan's 1,700 devices to
 today's 2,111 (0.81) gives.
 
 8 Layout of the fine line
@@ -1080,6 +1147,10 @@ corner, but the carry to (c+1, 0) is -26.7 ps and the pair switch 10 to
 30. The latches' set stacks and the coarse line's replicas were sized
 against the schematic's loads, and the latch on b, with sln's 37.8 fF on a
 1.5 um input, now lags the latch on a by about a sixth of a coarse step.
-The loop, line, model and compare benches therefore still simulate the
-schematic with its estimated wire loads, and the extracted line goes into
-the loop configuration once the row is met.
+The loop, line and compare benches therefore still simulate the schematic
+with its estimated wire loads, and the extracted line goes into them once
+the row is met. The model bench measures the drawn line as well, listed in
+signoff/dcc.toml a second time as fine_line_drawn (the same drawing under
+that name), and runs the logic as it resets on it (section 6). There the
+pass at code 0 is 0.989 ns at the slow corner, against the budget of
+0.97 ns for the drawn line, and x is 624 ps wide, against at most 320 ps.

@@ -613,7 +613,8 @@ fixed with H1.
 
 The merged core of the fine line, TDC, detector and bias was reviewed after
 its sign-off run, and the parts still to be built were read against the
-plan. The findings are J1 to J9. The table below gives each with its status
+plan. Its findings are J1 to J9, and J10 came from the model bench on the
+drawn line. The table below gives each with its status
 on this revision, with the fine line drawn; the figures name their runs in
 the datasheet.
 
@@ -713,3 +714,9 @@ the datasheet.
      - serious
      - Open, with the mismatch bench (duty_mismatch).
      - duty_mismatch, once built.
+   * - J10
+     - FIXED resets to 104; the drawn line's code-0 pass is 124 to 133 fine
+       steps, so lock takes 101 to 114 and relock 105 to 106 input cycles.
+     - serious
+     - Open until the drawn line meets its budgets.
+     - reset_lock, reset_relock.

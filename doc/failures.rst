@@ -768,3 +768,52 @@ Drawn fine line, wiring on the latches and the detector
    (-26.7 ps, typical) and, at the slow corner, by codes 15 and 31 coming
    out earlier than 14 and 30 (fine bench, signoff sim on the extracted
    line).
+
+6 The logic as it resets
+========================
+
+Logic, FIXED's reset value against the lines of this revision
+   FIXED resets to 104, the pass at code (0, 0) in fine steps of an earlier
+   line. The model bench set FIXED to each corner's measured pass and the
+   logic bench ran lines of that earlier budget, so no bench ran the logic
+   as it resets on a line of this revision. The pass at code (0, 0) is 91 /
+   93 / 89 fine steps on the schematic and 128 / 133 / 124 on the drawn line
+   (typical / slow / fast, model bench, sign-off run of .ci/run on 573a156). With the reset value on the drawn
+   line, lock from reset takes 113 / 114 / 101 input cycles and relock 105 /
+   106 / 105 (reset_lock and reset_relock). With FIXED written from the
+   drawn line's own pass, lock takes 37 / 38 / 33 and relock still 105 / 57 /
+   105, because the drawn line's x pulse is 431 / 624 / 302 ps, 81 to 84
+   fine steps, and the second pass carries it, where the encoder takes a
+   pulse tap to read high for 44.
+
+   Three attempts were made on the drawn line's blocks as the model bench
+   measured them in signoff sim before 573a156 (the same drawing), and none
+   was taken:
+
+   * The reset value at 128, the drawn line's pass at the typical corner:
+     lock 37 / 42 / 53 over FIXED errors of -8 to +8 about it, relock 105 /
+     41 / 105. With the logic bench's corner lines moved to the drawn line
+     (its coarse step, code-0 pass and both pulse widths) the logic bench
+     failed 296 of its 516 cases, 257 of them encoder starts. With FIXED at
+     128 the encoder's bin from lb to x is 41 fine steps wide, because the
+     drawn fine line is twice as slow as the schematic's, and the second
+     pass carries x's width.
+   * The encoder's second-pass width at 80 fine steps, with the reset value
+     at 128: relock 33 / 34 / 29 (model only). At the typical corner a kept
+     fine code inside the encoder's bin holds the start 9 fine steps from
+     the target, and at the slow corner near coarse code 0 a second-pass bin
+     over 20 fine steps sends the relock to the search from 8. The logic
+     bench's encoder cases would still fail in the bin from lb to x.
+   * The width delay's and the detector's drivers sized up two to three
+     times on the extracted netlist (the fine bench's deck of signoff sim,
+     run again outside CI): x fell to 316 ps at the
+     typical corner and 228 ps at the fast, but stayed at 602 ps at the slow
+     corner, where the split fell to 0.2.
+
+   Scaling every extracted wiring capacitance in the same deck shows what
+   the drawing needs. At 0.4 times today's wiring the split is 24.1 / 22.1 / 24.3 (not
+   monotonic at the slow corner), a to x at code 0 0.256 / 0.381 / 0.178 ns
+   and x 270 / 385 / 196 ps; at 0.25 times the split is 22.0 / 25.9 / 26.3,
+   a to x 0.221 / 0.329 / 0.153 ns and x 249 / 348 / 179 ps, close to the
+   schematic. The reset value stays 104 and both rows stay on the pending
+   list until the drawn line meets its budgets.

@@ -29,18 +29,14 @@ interpolates over half a coarse step, 32 fine codes a step.
 ## 2 Results
 
 The table below gives the figures of the sign-off run of `.ci/run` on a
-clean clone of 991af68 (empty HOME, eight cores): SIGNOFF OPEN, exit 0,
-4,220 s, 265.5 core-minutes by its own CPU line, with 32 of the
-specification's 41 items passed and every failure on the pending list. A
-second clean-clone run on e065bc2, which writes code_latch_tb's deck into
-the build folder, gave the same figures to the printed digit, SIGNOFF OPEN,
-exit 0, 4,089 s and 281.1 core-minutes. The commits after it change only the
-documents, comments in the logic and its model, and the reasons on the
-pending list; the logic bench was run again on them (0 failures of 516). A
-clean-clone run on 263d179, which adds the drawn fine line and its own
-configuration, gave the same figures for signoff/dcc.toml with SIGNOFF OPEN
-on both configurations, exit 0, 3,690 s and 245.8 core-minutes; its fine
-line figures are in the row of the drawn line below.
+clean clone of 573a156 (empty HOME, eight cores): SIGNOFF OPEN on both
+configurations, exit 0, 4,330 s, 249.5 core-minutes by its own CPU line.
+signoff/dcc.toml passed 32 of its 43 items, with every failure on the
+pending list, and the specification's figures are the same to the printed
+digit as in the earlier runs on 991af68, e065bc2 and 263d179. The two items
+added in 573a156, reset_lock and reset_relock, run the logic as it resets
+on the drawn line and are listed. The commits after 573a156 change only the
+documents and the reasons on the pending list.
 Transistor figures are from the schematic (junction areas and estimated wire
 loads), and each names its bench. Rows that are not met and every part of
 the specification that is not built yet are listed in signoff/pending with
@@ -65,19 +61,33 @@ this design ends SIGNOFF OPEN.
 | carry_lock, carry_wander (400 MHz) | 1, 25 ps | 1, 6.30 ps | | | loop_carry |
 | acquire_pulses, bias_startup (500 MHz) | 2, 10 ns | | 2, 3.19 ns | | loop_acquire, from reset, bias from 0 V |
 | stuck_start, stuck_recovery (500 MHz) | 1, 12 cycles | 1, 2 cycles | | | loop_stuck |
-| lock_time_d25, lock_time_d75 | at most 64 cycles | 33, 33 | 37, 37 | 33, 33 | model bench, model on the blocks measured at the corner |
-| relock | at most 32 cycles | 29 | 29 | 29 | model bench, model, from the request at its worst phase |
+| lock_time_d25, lock_time_d75 | at most 64 cycles | 33, 33 | 37, 37 | 33, 33 | model bench, model on the schematic's blocks measured at the corner, FIXED at the measured pass; counted to the first cycle from which the pass error stays within two fine steps, with LOCKED set by the end of the run and never dropped after it; LOCKED last rises up to 27 / 27 / 31 cycles later |
+| relock | at most 32 cycles | 29 | 29 | 29 | model bench, from the request at its worst phase; counted to the first cycle from which the pass error stays within two fine steps, with LOCKED set by the end of the run and never dropped after it; LOCKED last rises up to 27 / 27 / 31 cycles later |
+| reset_lock, reset_relock (FIXED at its reset value) | at most 64, 32 cycles | 113, 105 | 114, 106 | 101, 105 | model bench, model on the drawn line's blocks measured at the corner; both listed |
 | model_cycles, model_code | 20 %, 20 % | 14.3, 0 % | 0, 10.5 % | 10.0, 4.7 % | compare, model against the whole transistor loop after a 300 to 315 MHz step |
 | compare_first_move | 1 | 1 | 1 | 1 | compare, whole transistor loop |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
-| faults caught | 4 of 4 | 4 of 4 | | | signoff's faults check: logic_hold gives 542 logic bench failures, pfd_ref_stack reads 400 cycles for lock_time_d25 at every corner, bias_decap 38.7 ns for bias_startup (slow); slice_enable_via (signoff/fine_line.toml, run on 263d179) fails LVS |
-| CI time | 200 core-minutes | 265.5 and 281.1 core-minutes by the CPU lines of the two runs (4,220 and 4,089 s on eight cores); 245.8 on 263d179 with the drawn line added (3,690 s) | | | by bench in the datasheet, section 7 |
+| faults caught | 4 of 4 | 4 of 4 | | | signoff's faults check: logic_hold gives 542 logic bench failures, pfd_ref_stack reads 400 cycles for lock_time_d25 at every corner, bias_decap 38.7 ns for bias_startup (slow); slice_enable_via (signoff/fine_line.toml) fails LVS |
+| CI time | 200 core-minutes | 249.5 core-minutes by the run's CPU line (4,330 s on eight cores); 265.5, 281.1 and 245.8 in the three runs before, which had no drawn line in the model bench | | | by bench in the datasheet, section 7 |
 
-The loop locks on transistors at all six points. Its ten transistor cycles
-start in LOCKED two fine codes long of the lock code that its settling runs
-found, and at every point the first move goes towards lock and LOCKED stays
-high. Its line runs and transistor cycles integrate at trtol 1, where the high
-time at one code varies by about 1 ps or less from cycle to cycle.
+The loop locks on transistors at all six points with the schematic line. Its
+ten transistor cycles start in LOCKED two fine codes long of the lock code
+that its settling runs found, and at every point the first move goes towards
+lock and LOCKED stays high. Its line runs and transistor cycles integrate at
+trtol 1, where the high time at one code varies by about 1 ps or less from
+cycle to cycle.
+
+With the drawn line the loop fails to lock at the slow corner and 500 MHz,
+because the fine line has not recovered at coarse code 0. In a run of the
+whole core from reset with the extracted fine line and the logic in d_cosim
+(`benches/loop.py --case acquire --drawn --corner slow --fin 500e6 --duty
+0.25 --cycles 200`, outside CI, 21.7 core-minutes), LOCKED never rose in 200
+input cycles. The search started at (0, 29) and stayed there, while the
+drawn line's pass at code (0, 0) of 0.989 ns puts the lock code within two
+fine codes of (0, 0). Every other input cycle lost its second pass, so the
+logic saw no feedback, dropped run every other logic cycle and never moved
+the code. The same run on the schematic locked
+at (1, 10), LOCKED rising 66 input cycles after reset (29.8 core-minutes).
 
 This revision reworks the fine line, the TDC, the detector and the bias
 reference (design review, section 5, findings H1 to H5). The fine line's
@@ -107,8 +117,16 @@ wiring on sum, sen, sln, the detector and rstn (13 to 38 fF, against 2 to
 4 fF estimated) slows the latches and the width delay, so the carry to the
 next coarse code steps by -12 to -27 ps, and at the slow corner the last
 code of each half comes out early.
-Until that row is met the loop configuration simulates the schematic with
-its estimated wire loads.
+Until that row is met the loop, line and compare benches simulate the
+schematic with its estimated wire loads, and so do the specification's
+lock and relock rows. The model bench measures the drawn line as well and
+runs the logic as it resets on it. FIXED resets to 104 while the drawn
+line's pass at code (0, 0) is 124 to 133 fine steps, so lock from reset
+takes 101 to 114 input cycles and relock 105 to 106 (reset_lock and
+reset_relock, listed). Written from the drawn line's own pass, FIXED brings
+lock within 64 cycles, but relock still takes up to 105, because the drawn
+line's x pulse, which the second pass carries, is about twice as wide as
+the encoder takes it to be (datasheet, section 6).
 
 ![Fine line layout](doc/plots/fine_line_layout.png)
 
@@ -150,6 +168,9 @@ block testbench at the crossings of the ranges; `JOBS=N` runs N at once).
 `make compare CORNER=...` runs the compare bench of CI at one corner. A block testbench alone runs with
 `signoff sim benches/blocks/blocks.toml BENCH --corner NAME`; code_latch_tb's deck is
 generated, so `make build/blocks/code_latch_tb.sp` writes it first.
+`benches/loop.py --drawn` runs a loop case with the drawn fine line in
+place of its schematic, from the extraction that `signoff extract
+signoff/fine_line.toml fine_line` writes into build/extracted/.
 
 ## 4 Files
 
