@@ -680,42 +680,45 @@ chip carries. The table below gives those figures from the same run.
      - slow
      - fast
    * - drawn line: pass at code 0 (ns), coarse step (ps)
-     - 0.678, 169.6
-     - 0.989, 238.8
-     - 0.480, 124.2
+     - 0.620, 169.7
+     - 0.902, 238.8
+     - 0.441, 124.3
    * - pass at code 0 in fine steps, schematic and drawn
-     - 91, 128
-     - 93, 133
-     - 89, 124
+     - 91, 117
+     - 93, 121
+     - 89, 114
    * - x pulse, schematic and drawn (ps)
-     - 228, 431
-     - 322, 624
-     - 163, 302
+     - 228, 369
+     - 322, 534
+     - 163, 260
    * - lock from reset, FIXED at its reset value (reset_lock, limit 64)
-     - 113
-     - 114
-     - 101
-   * - relock after the drift, FIXED at its reset value (reset_relock, limit 32)
-     - 105
+     - 37
      - 106
-     - 105
+     - 33
+   * - relock after the drift, FIXED at its reset value (reset_relock, limit 32)
+     - 49
+     - 106
+     - 97
    * - lock from reset and relock with FIXED written from the drawn line's pass
-     - 37, 105
-     - 38, 57
-     - 33, 105
+     - 33, 49
+     - 38, 97
+     - 33, 97
 
 Both rows miss and are on the pending list. The reset value fits neither
-line, and writing FIXED from the drawn line's own pass brings lock from
-reset within its limit, but not relock. The drawn line's x pulse is 81 to
-84 fine steps wide and the second pass carries it, while the encoder takes a
-pulse tap to read high for 44 fine steps after the pulse reaches it, so its
-bins on the second pass are misplaced. A reset value of 128 was tried with
-the logic bench's corner lines moved to the drawn line, and the logic bench
-then failed 296 of its 516 cases, most of them encoder starts in the bin
-from lb to x, which the drawn line's slower fine line widens to 41 fine
-steps. The reset value is therefore kept until the drawn line meets its own
-budgets (x at most 320 ps and the pass at code 0 at most 0.97 ns at the
-slow corner), and the attempts are in the failure record.
+line. Lock from reset on the drawn line meets its limit at the typical and
+fast corners, where the reset value is 13 and 10 fine steps short of the
+drawn line's pass, but not at the slow corner, where it is 17 short.
+Writing FIXED from the drawn line's own pass brings lock from reset within
+its limit at every corner, but not relock. The drawn line's x pulse is 67
+to 72 fine steps wide and the second pass carries it, while the encoder
+takes a pulse tap to read high for 44 fine steps after the pulse reaches
+it, so its bins on the second pass are misplaced. A reset value of 128 was
+tried on the drawing before this one, with the logic bench's corner lines
+moved to the drawn line, and the logic bench then failed 296 of its 516
+cases, most of them encoder starts in the bin from lb to x. The reset value
+is therefore kept until the drawn line's x pulse meets its budget of at most
+320 ps at the slow corner. Its pass at code 0 now meets its budget of
+0.97 ns there. The attempts are in the failure record.
 
 The logic bench runs dcc_logic in Icarus under cocotb, with the model's
 plant closing its loops and model/logic.py run in lockstep. In the sign-off
@@ -1029,25 +1032,33 @@ empty, because Metal3 at the minimum space couples about 0.2 fF/um to each
 neighbour (the kit's Magic extraction rules). The sixteen slices
 form an array in the row: each slice is a vertical strip (sum, v, c, pu, b,
 w, sum) over its current source, sen, sln and vbp are poly lines across all
-strips, sen and sln are strapped on Metal3 between the slices, and sum is two
-Metal1 lines along the strips' ends. The TDC copies and edge latches lie to
-the left of the array, then the width resistor, the width delay and the
-detector in short runs that keep each stage's NMOS and PMOS close, and the
-restore beside the array; the slice inverters lie to the right. The cell is
-198.7 um by 25.8 um (5,132 um2 by signoff's LVS), and
-every port and every inner net that a bench probes is labelled on Metal3 in
-the top cell.
+strips, sen and sln are strapped on Metal3 at every fourth gap between the
+slices, and sum is two Metal1 lines along the strips' ends, taken up at both
+ends of the array.
+
+The row is ordered so that each timing net stays on one side of the array.
+From the left, the TDC copies are followed by both latches' set stacks, so
+that a, h and b stay within them, then the latches' reset and keeper devices
+and the restore, then the array. The detector, the width delay, the width
+resistor and the slice inverters lie to the right. sen and sln thus run only
+from the latches into the array, and sum reaches the restore from the
+array's left end and the detector from its right end, each on a track of its
+own. rstn is the one timing net that crosses the array, from its driver
+beside the width delay to the latches and TDC copies. The cell is 202.2 um by
+28.4 um (5,732 um2 by signoff's LVS), and every port and every inner net that
+a bench probes is labelled on Metal3 in the top cell.
 
 .. image:: plots/fine_line_layout.png
 
 The picture is written by tools/layout_png.py (`make layout-png`).
 
-The sign-off of the drawn line (signoff/fine_line.toml) ends SIGNOFF OPEN:
-the kit's DRC deck finds no error, LVS matches, and the layout fault (slice
-5's enable left without its Via1) fails LVS. Its fine bench runs
-benches/fine/fine.sp on the extracted netlist at every corner, driven
-through the coarse line's replica stages and loaded by the next stages, as
-fine_line_tb is. The whole configuration takes about 2 core-minutes.
+The sign-off of the drawn line (signoff/fine_line.toml) ends SIGNOFF PASS:
+the kit's DRC deck finds no error, LVS matches, fine_split is met at every
+corner, and the layout fault (slice 5's enable left without its Via1) fails
+LVS. Its fine bench runs benches/fine/fine.sp on the extracted netlist at
+every corner, driven through the coarse line's replica stages and loaded by
+the next stages, as fine_line_tb is. The whole configuration takes about
+2 core-minutes.
 
 The extracted wiring capacitance of the nets that set the line's timing is
 given in the table below, with the schematic's estimate beside it (signoff
@@ -1062,46 +1073,45 @@ extract, Magic, capacitance only, to ground and to every other net).
      - Schematic estimate
      - Note
    * - sum
-     - 19.7 fF
+     - 17.6 fF
      - 4 fF
      - 31 slice drains on two Metal1 lines, the detector and restore
    * - sen
-     - 32.5 fF
+     - 22.7 fF
      - 3 fF
      - poly line across the slices, Metal3 strap, latch and restore
    * - sln
-     - 37.8 fF
+     - 25.4 fF
      - 3 fF
      - as sen
    * - a
-     - 3.5 fF
+     - 4.0 fF
      - none
      - latch and TDC copy inputs
    * - h
-     - 6.9 fF
+     - 4.8 fF
      - none
      - both latches and the TDC copy
    * - b
-     - 7.3 fF
+     - 5.3 fF
      - none
      - l latch, dummy and TDC copy
    * - rstn
-     - 26.1 fF
+     - 31.1 fF
      - 2 fF
-     - from the detector past the array to the latches and TDC copies
+     - from its driver past the array to the latches and TDC copies
    * - dn, sn, wn
-     - 12.5 to 14.4 fF
+     - 5.5 to 12.7 fF
      - none
      - detector and width delay
    * - wide, late, lr
-     - 4.4 to 5.5 fF
+     - 2.9 to 7.1 fF
      - 1 fF on late
      - width delay beside its resistor
 
 The fine bench's figures on the extracted line and on the schematic without
-its wire estimates are given in the table below (signoff sim of the fine
-bench on the layout of this revision, every corner; the sign-off run of
-.ci/run on 263d179 read the same splits).
+its wire estimates are given in the table below (signoff run of
+signoff/fine_line.toml on the layout of this revision, every corner).
 
 .. list-table::
    :header-rows: 1
@@ -1112,45 +1122,54 @@ bench on the layout of this revision, every corner; the sign-off run of
      - Slow
      - Fast
    * - split, extracted (limit at least 8)
-     - 6.29
-     - 6.13
-     - 7.45
+     - 13.0
+     - 11.3
+     - 13.1
    * - split, schematic
      - 25.2
      - 27.2
      - 23.7
    * - largest step, extracted
-     - 26.7 ps, carry
-     - 38.5 ps, code 30 to 31
-     - 16.5 ps, carry
+     - 12.9 ps, code 16 to 17
+     - 20.9 ps, code 30 to 31
+     - 9.4 ps, code 16 to 17
+   * - carry to (c+1, 0), extracted
+     - -12.3 ps
+     - +6.1 ps
+     - -7.4 ps
    * - a to x at code 0, extracted
-     - 0.389 ns
-     - 0.597 ns
-     - 0.269 ns
+     - 0.335 ns
+     - 0.504 ns
+     - 0.232 ns
    * - a to x at code 0, schematic
      - 0.184 ns
      - 0.269 ns
      - 0.131 ns
    * - x width, largest, extracted
-     - 428 ps
-     - 617 ps
-     - 300 ps
+     - 371 ps
+     - 532 ps
+     - 258 ps
    * - x width, largest, schematic
      - 214 ps
      - 300 ps
      - 153 ps
 
-The drawn line misses fine_split, and the row stays on the pending list. Its
-interpolation inside each half keeps steps of about 5.5 ps at the typical
-corner, but the carry to (c+1, 0) is -26.7 ps and the pair switch 10 to
-14 ps, and at the slow corner codes 15 and 31 come out earlier than 14 and
-30. The latches' set stacks and the coarse line's replicas were sized
-against the schematic's loads, and the latch on b, with sln's 37.8 fF on a
-1.5 um input, now lags the latch on a by about a sixth of a coarse step.
-The loop, line and compare benches therefore still simulate the schematic
-with its estimated wire loads, and the extracted line goes into them once
-the row is met. The model bench measures the drawn line as well, listed in
-signoff/dcc.toml a second time as fine_line_drawn (the same drawing under
-that name), and runs the logic as it resets on it (section 6). There the
-pass at code 0 is 0.989 ns at the slow corner, against the budget of
-0.97 ns for the drawn line, and x is 624 ps wide, against at most 320 ps.
+The drawn line meets fine_split at every corner. Inside each half it
+interpolates in steps of 4.8 to 5.9 ps at the typical corner, and the pair
+switch takes two steps of 8.3 and 12.9 ps. The line is not monotonic: the
+carry to (c+1, 0) is negative at the typical and fast corners, and at the
+slow corner code 31 comes out 20.9 ps before code 30. The coarse line's
+replicas, which place h and b, were sized against the schematic's loads.
+The drawn line is also slower than the schematic: its pass at code 0 is
+0.10 to 0.24 ns longer, and its x pulse about 1.7 times as wide. At the
+typical and slow corners x ends when the restore has pulled sum low, after
+rstn, sen and sln have charged their wiring, and not a fixed width after
+the decision, because wn, driven by a 0.4 um device, falls later still
+(waveforms of the fine bench's deck, outside CI). The
+loop, line and compare benches therefore still simulate the schematic with
+its estimated wire loads. The model bench measures the drawn line as well,
+listed in signoff/dcc.toml a second time as fine_line_drawn (the same
+drawing under that name), and runs the logic as it resets on it
+(section 6). There the pass at code 0 is 0.902 ns at the slow corner,
+within the budget of 0.97 ns for the drawn line, and x is 534 ps wide,
+against at most 320 ps.

@@ -683,8 +683,8 @@ the datasheet.
        arrives.
      - serious
      - Open. The drawn line confirms the risk: its a to x at code 0 is
-       0.597 ns at the slow corner against the schematic's 0.269 ns, and its
-       x pulse 617 ps wide against 300 ps, which lengthens the precharge
+       0.504 ns at the slow corner against the schematic's 0.269 ns, and its
+       x pulse 532 ps wide against 300 ps, which lengthens the precharge
        that the return must wait for (fine bench). The line bench case of
        two passes at the loop's spacing and the clear that does not wait for
        a, h and b are not built (review_j6_recovery and
@@ -693,10 +693,10 @@ the datasheet.
    * - J7
      - Wiring on h and b shortens the carry.
      - serious
-     - Open. Extraction gives 6.9 fF on h and 7.3 fF on b against 1 fF
+     - Open. Extraction gives 4.8 fF on h and 5.3 fF on b against 1 fF
        estimated, and the fine bench reads the carry to (c+1, 0) at
-       -26.7 ps (typical) on the drawn line. The replicas are not yet sized from
-       these loads (review_j7_replicas).
+       -12.3 ps (typical) on the drawn line, which meets fine_split. The
+       replicas are not yet sized from these loads (review_j7_replicas).
      - fine bench's steps; the line bench's carries once the extracted
        line is in the loop.
    * - J8
@@ -715,8 +715,8 @@ the datasheet.
      - Open, with the mismatch bench (duty_mismatch).
      - duty_mismatch, once built.
    * - J10
-     - FIXED resets to 104; the drawn line's code-0 pass is 124 to 133 fine
-       steps, so lock takes 101 to 114 and relock 105 to 106 input cycles.
+     - FIXED resets to 104; the drawn line's code-0 pass is 114 to 121 fine
+       steps, so lock takes 33 to 106 and relock 49 to 106 input cycles.
      - serious
-     - Open until the drawn line meets its budgets.
+     - Open until the drawn line's x pulse meets its budget.
      - reset_lock, reset_relock.

@@ -769,6 +769,29 @@ Drawn fine line, wiring on the latches and the detector
    out earlier than 14 and 30 (fine bench, signoff sim on the extracted
    line).
 
+   The row was then reordered so that the timing nets stay on one side of
+   the array. Both latches' set stacks were placed beside the TDC copies,
+   so that a, h and b stay short, and the latches' reset and keeper devices
+   and the restore beside the array's left end, while the detector, width
+   delay and width resistor moved to its right end, with sum taken up at
+   both ends on separate tracks. sen and sln, which had run across the
+   width delay and detector, then reach only from the latches into the
+   array, and a strap at every fourth gap instead of every gap took about
+   6 fF more off each. sen and sln fell from 32.5 and 37.8 fF to 22.7 and
+   25.4 fF, sum to 17.6 fF, h and b to 4.8 and 5.3 fF, while rstn, which
+   now crosses the array, rose from 26.1 to 31.1 fF. The split is 13.0 /
+   11.3 / 13.1 (typical / slow / fast) and fine_split is met, with a to x
+   at code 0 0.335 / 0.504 / 0.232 ns and x 371 / 532 / 258 ps (signoff run
+   of signoff/fine_line.toml on this drawing). Two other orders were
+   measured and not taken: the TDC copies right of the array, which put
+   15 to 18 fF on a, h and b and split 2.5 to 3.4, and the rstn driver
+   beside the latches, which moved the crossing to wide (17.9 fF) for no
+   gain in x. x stays about 1.7 times the schematic's, because it now ends
+   when the restore has pulled sum low, while wn, whose 0.4 um pull-down
+   carries 10 to 13 fF of wiring, falls later still. Moving the wn inverter
+   beside the detector cut wn to 5.5 fF, but put late at 10.6 fF and made x
+   longer (406 ps at the typical corner).
+
 6 The logic as it resets
 ========================
 
@@ -817,3 +840,13 @@ Logic, FIXED's reset value against the lines of this revision
    a to x 0.221 / 0.329 / 0.153 ns and x 249 / 348 / 179 ps, close to the
    schematic. The reset value stays 104 and both rows stay on the pending
    list until the drawn line meets its budgets.
+
+   The fourth attempt was the drawing itself, reordered as recorded under
+   the drawn fine line above. It cut the drawn line's pass at code (0, 0)
+   to 117 / 121 / 114 fine steps (0.902 ns at the slow corner, within its
+   budget of 0.97 ns) and its x pulse to 369 / 534 / 260 ps, 67 to 72 fine
+   steps (model bench, signoff sim on this drawing). With the reset value,
+   lock from reset now takes 37 / 106 / 33 input cycles and relock 49 / 106
+   / 97. With FIXED written from the drawn line's own pass, lock takes 33 /
+   38 / 33 and relock 49 / 97 / 97. Relock still waits on an x pulse within
+   its budget of 320 ps at the slow corner.

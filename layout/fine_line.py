@@ -8,7 +8,8 @@ Every device keeps its schematic size. Sources and drains rise on Metal2 into
 the upper channel and gates fall into the lower one, each channel holding one
 Metal3 track a net. A net that is both a gate and a source or drain crosses
 the row once, on its own Metal2 column. The sixteen slices form one array in
-the row, wired inside it.
+the row, wired inside it, with the latches at its left end and the detector
+at its right.
 """
 
 import argparse
@@ -252,13 +253,14 @@ def resistor(cell, x, device):
 # ---------------------------------------------------------------------------
 # The slices stand side by side, each a vertical strip (sum, v, c, pu, b, w,
 # sum) over its current source. sen, sln and vbp are poly lines across every
-# strip, sen and sln strapped on Metal3 between the slices, and sum is two
-# Metal1 lines along the strips' ends. en and enb of each slice leave on
-# Metal2 columns beside its strip, and pu reaches the current source on a
-# Metal2 column over the strip.
+# strip, sen and sln strapped on Metal3 at every fourth gap, and sum is two
+# Metal1 lines along the strips' ends, taken up at both ends of the array.
+# en and enb of each slice leave on Metal2 columns beside its strip, and pu
+# reaches the current source on a Metal2 column over the strip.
 
 SLICE_PITCH = 2.35
 SIDE        = 0.725           # en and enb columns beside the strip
+STRAP_EVERY = 4               # slices between straps of sen and sln
 
 # heights below the top of the array
 Y_SUM_TOP = -0.15
@@ -316,18 +318,22 @@ def slice_array(cell, x, y0, devices):
         box(METAL3, first - 1.8, yc - TRACK_WIDTH / 2, line_right, yc + TRACK_WIDTH / 2)
     box(GATPOLY, first - 1.45, Y_VBP - u["l"] / 2, last + half_u + 0.18, Y_VBP + u["l"] / 2)
     for yc in (Y_SUM_TOP, Y_SUM_BOT):
-        box(METAL1, first - 2.25, yc - 0.105, last + 0.3, yc + 0.105)
+        box(METAL1, first - 2.25, yc - 0.105, last + 1.35, yc + 0.105)
     # vdd along the sources, with a well tie under it, so that no PMOS of the
     # array is over 20 um from a tie (LU.a)
-    box(METAL1, first - half_u, Y_TIE - 0.2, last + 1.35, Y_SOURCE + 0.105)
+    box(METAL1, first - half_u, Y_TIE - 0.2, last + 1.8, Y_SOURCE + 0.105)
     box(ACTIV, first - half_u, Y_TIE - 0.15, last + half_u, Y_TIE + 0.15)
     xc = first - half_u + 0.15
     while xc + 0.08 < last + half_u - 0.07:
         box(CONT, xc - 0.08, Y_TIE - 0.08, xc + 0.08, Y_TIE + 0.08)
         xc += 1.0
 
-    # sen and sln strapped on Metal3 between the slices, away from sum's Metal1
-    for xc in [s + SLICE_PITCH / 2 for s in strips[:-1]]:
+    # sen and sln strapped on Metal3, away from sum's Metal1
+    # A strap at every gap put about 6 fF more on each line by extraction.
+    # Every slice is at most three and a half pitches of poly from a strap,
+    # which by an estimate from the poly's sheet resistance adds well under a
+    # picosecond.
+    for xc in [s + SLICE_PITCH / 2 for s in strips[STRAP_EVERY - 1:-1:STRAP_EVERY]]:
         for yc in (Y_SEN, Y_SLN):
             poly_contact(xc, yc)
             box(METAL1, xc - 0.225, yc - 0.105, xc + 0.225, yc + 0.105)
@@ -371,7 +377,8 @@ def slice_array(cell, x, y0, devices):
         box(METAL2, xs - M2_WIDTH / 2, Y_DRAIN - VIA / 2 - VIA_END, xs + M2_WIDTH / 2,
             Y_PU + VIA / 2 + VIA_END)
 
-    # ends: sen, sln and sum up and vbp down on the left, vdd up on the right
+    # ends: sen, sln and sum up and vbp down on the left, sum and vdd up on
+    # the right
     sen_x, sln_x, vbp_x = first - 1.65, first - 1.2, first - 1.2
     for xc, yc, net in ((sen_x, Y_SEN, "sen"), (sln_x, Y_SLN, "sln")):
         box(VIA2, xc - VIA / 2, yc - VIA / 2, xc + VIA / 2, yc + VIA / 2)
@@ -380,12 +387,13 @@ def slice_array(cell, x, y0, devices):
     box(METAL1, vbp_x - 0.105, Y_VBP - 0.225, vbp_x + 0.105, Y_VBP + 0.225)
     via1(vbp_x, Y_VBP)
     down.append((vbp_x, "vbp", y0 + Y_VBP + VIA / 2 + VIA_END))
-    sum_x, vdd_x = first - 2.1, last + 1.2
-    box(METAL2, sum_x - M2_WIDTH / 2, Y_SUM_BOT - VIA / 2 - VIA_END, sum_x + M2_WIDTH / 2,
-        Y_SUM_TOP + VIA / 2 + VIA_END)
-    via1(sum_x, Y_SUM_BOT)
-    via1(sum_x, Y_SUM_TOP)
-    up.append((sum_x, "sum", y0 + Y_SUM_TOP - VIA / 2 - VIA_END))
+    sum_left, sum_right, vdd_x = first - 2.1, last + 1.2, last + 1.65
+    for sum_x in (sum_left, sum_right):
+        box(METAL2, sum_x - M2_WIDTH / 2, Y_SUM_BOT - VIA / 2 - VIA_END, sum_x + M2_WIDTH / 2,
+            Y_SUM_TOP + VIA / 2 + VIA_END)
+        via1(sum_x, Y_SUM_BOT)
+        via1(sum_x, Y_SUM_TOP)
+        up.append((sum_x, "sum", y0 + Y_SUM_TOP - VIA / 2 - VIA_END))
     via1(vdd_x, Y_SOURCE)
     up.append((vdd_x, "vdd", y0 + Y_SOURCE - VIA / 2 - VIA_END))
 
@@ -402,29 +410,29 @@ def slice_array(cell, x, y0, devices):
 # ---------------------------------------------------------------------------
 
 def plan(devices):
-    """The row from left to right: the TDC copies, the edge latches, the width
-    resistor, the width delay and detector in short runs, the restore, the
-    slice array and the slice inverters. a, h and b stay within the latches
-    and TDC copies, and sum within the restore, detector and array."""
+    """The row from left to right: the TDC copies, the edge latches with both
+    set stacks next to the copies, the restore, the slice array, the detector
+    and width delay, the width resistor and the slice inverters. a, h and b
+    stay within the copies and set stacks, sen and sln within the latches,
+    restore and array, and sum reaches the restore and the detector from the
+    two ends of the array."""
     p_tdc = ["XMP_tar", "XMP_taf", "XMP_tak", "XMP_thr", "XMP_thf", "XMP_thk",
              "XMP_tbr", "XMP_tbf", "XMP_tbk"]
     n_tdc = ["XMN_tas", "XMN_taf", "XMN_tak", "XMN_ths", "XMN_thf", "XMN_thk",
              "XMN_tbs", "XMN_tbf", "XMN_tbk"]
-    n_early = ["XMN_dx", "XMN_da", "XMN_pb", "XMN_ps", "XMN_e1", "XMN_e0", "XMN_e3", "XMN_e2",
-               "XMN_ef", "XMN_ek"]
+    n_early = ["XMN_dx", "XMN_da", "XMN_dy", "XMN_db", "XMN_pb", "XMN_ps", "XMN_e1", "XMN_e0",
+               "XMN_e3", "XMN_e2", "XMN_l1", "XMN_l0", "XMN_l3", "XMN_l2", "XMN_ef", "XMN_ek"]
     p_latch = ["XMP_pb", "XMP_ps", "XMP_er", "XMP_ek", "XMP_ef", "XMP_lf", "XMP_lk", "XMP_lr"]
-    n_late = ["XMN_lk", "XMN_lf", "XMN_l1", "XMN_l0", "XMN_l3", "XMN_l2", "XMN_dy", "XMN_db"]
-    # the detector and width delay in short runs, each stage's NMOS and PMOS
-    # near each other
-    n_width = ["XMN_d", "XMN_wn", "XMN_w", "XMN_r"]
-    p_width = ["XMP_wn", "XMP_d", "XMP_w", "XMP_r", "XMP_s"]
-    n_detector = ["XMN_s", "XMN_x", "XMN_fw", "XMN_f", "XMN_rb", "XMN_ra"]
-    p_slices = ["XMP_x", "XMP_fw", "XMP_f", ("tap",), ("array",), ("tap",)]
-    p_slices += [f"XMP_i{k}" for k in range(15)]
+    n_late = ["XMN_lk", "XMN_lf", "XMN_rb", "XMN_ra"]
+    p_slices = [("tap",), ("array",), ("tap",), "XMP_x", "XMP_fw", "XMP_f"]
+    n_detector = ["XMN_f", "XMN_fw", "XMN_x", "XMN_s"]
+    p_width = ["XMP_s", "XMP_r", "XMP_w", "XMP_d", "XMP_wn"]
+    n_width = ["XMN_r", "XMN_w", "XMN_wn", "XMN_d"]
+    p_inverters = [f"XMP_i{k}" for k in range(15)]
     n_inverters = [f"XMN_i{k}" for k in range(14, -1, -1)]
-    runs = [("p", p_tdc), ("n", n_tdc + n_early), ("p", p_latch), ("n", n_late), ("r", ["XR_w"]),
-            ("n", n_width), ("p", p_width), ("n", n_detector), ("p", p_slices),
-            ("n", n_inverters)]
+    runs = [("p", p_tdc), ("n", n_tdc + n_early), ("p", p_latch), ("n", n_late),
+            ("p", p_slices), ("n", n_detector), ("p", p_width), ("n", n_width), ("r", ["XR_w"]),
+            ("p", p_inverters), ("n", n_inverters)]
 
     placed = {name for _, run in runs for name in run if isinstance(name, str)}
     placed |= {f"XMP_{part}{k}" for k in range(16) for part in "cvbwu"}
@@ -512,6 +520,7 @@ def build(schematic, out, name="fine_line"):
                 count = 0
             elif item == ("array",):
                 element = slice_array(cell, start, 1.5, devices)
+                array_right = element.box[2]
             elif devices[item]["kind"] == "r":
                 element = resistor(cell, start, devices[item])
             else:
@@ -551,7 +560,7 @@ def build(schematic, out, name="fine_line"):
             low = min(left.activ[2] or PAD, right.activ[2] or PAD)
             rect(cell, PSD, left.activ[1], -PSD_OVER, right.activ[0], low + PSD_OVER)
 
-    route(cell, elements, ports)
+    route(cell, elements, ports, array_right)
     library.write_gds(out)
     return cell
 
@@ -559,6 +568,10 @@ def build(schematic, out, name="fine_line"):
 # ---------------------------------------------------------------------------
 # Channels
 # ---------------------------------------------------------------------------
+
+# nets that the array carries from end to end, so that a track on each side
+# of it is enough
+SPLIT_NETS = {"sum"}
 
 # nets given the tracks nearest the row, so that their columns stay short
 CRITICAL = ["sum", "sen", "sln", "eq", "lq", "a", "h", "b", "x", "rstn", "dn", "sn", "wide", "wn",
@@ -577,8 +590,9 @@ def tracks(columns):
             spans[net] = (middle - TRACK_MIN / 2, middle + TRACK_MIN / 2)
 
     def rank(net):
-        if net in CRITICAL:
-            return (0, CRITICAL.index(net), 0)
+        base = net.split("/")[0]
+        if base in CRITICAL:
+            return (0, CRITICAL.index(base), 0)
         local = re.fullmatch(r"(pu|pe|pl|enb)[0-9]+", net)
         return (1 if local else 2, 0, spans[net][0])
 
@@ -592,7 +606,7 @@ def tracks(columns):
 
     for net in sorted(spans, key=rank):
         low, high = spans[net]
-        critical = net in CRITICAL
+        critical = net.split("/")[0] in CRITICAL
         index = 0
         while True:
             while len(used) < index + 2:
@@ -613,7 +627,16 @@ def tracks(columns):
     return spans, assigned, len(used)
 
 
-def route(cell, elements, ports):
+def segment(x, net, array_right):
+    """The name of the track that a column of net at x joins."""
+    return f"{net}/right" if net in SPLIT_NETS and x > array_right else net
+
+
+def route(cell, elements, ports, array_right):
+    for e in elements:
+        e.up = [(stub[0], segment(stub[0], stub[1], array_right)) + tuple(stub[2:]) for stub in e.up]
+        e.down = [(stub[0], segment(stub[0], stub[1], array_right)) + tuple(stub[2:])
+                  for stub in e.down]
     up = [stub[:2] for e in elements for stub in e.up]
     down = [stub[:2] for e in elements for stub in e.down]
     top = max(e.top for e in elements)

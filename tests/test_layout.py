@@ -77,3 +77,28 @@ def test_renamed_drawing_keeps_its_shapes(tmp_path):
     text = (tmp_path / "fine_line_drawn.sp").read_text()
     assert ".subckt fine_line_drawn a h b" in text and ".ends fine_line_drawn" in text
     assert "fine_line " not in text.replace("fine_line_drawn", "")
+
+
+def test_sum_takes_a_track_on_each_side_of_the_array():
+    assert layout.segment(10.0, "sum", 50.0) == "sum"
+    assert layout.segment(60.0, "sum", 50.0) == "sum/right"
+    assert layout.segment(60.0, "sen", 50.0) == "sen"
+    spans, assigned, _ = layout.tracks([(10.0, "sum"), (40.0, "sum"), (60.0, "sum/right"),
+                                        (70.0, "sum/right")])
+    assert spans["sum"] == (10.0, 40.0) and spans["sum/right"] == (60.0, 70.0)
+    assert assigned["sum"] == assigned["sum/right"] == 0
+
+
+def test_sen_and_sln_are_strapped_every_fourth_gap():
+    _, devices = layout.read_schematic(SCHEMATIC)
+    cell = gdstk.Cell("array")
+    layout.slice_array(cell, 0.0, 0.0, devices)
+    contacts = [polygon for polygon in cell.polygons
+                if (polygon.layer, polygon.datatype) == layout.CONT]
+    for row in (layout.Y_SEN, layout.Y_SLN):
+        # poly contacts on the line, one a strap
+        on_line = [polygon for polygon in contacts if abs(polygon.points[:, 1].mean() - row) < 0.01]
+        assert len(on_line) == 3
+        xs = sorted(float(polygon.points[:, 0].mean()) for polygon in on_line)
+        gaps = [right - left for left, right in zip(xs, xs[1:])]
+        assert gaps == pytest.approx([layout.SLICE_PITCH * layout.STRAP_EVERY] * 2)

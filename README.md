@@ -54,7 +54,7 @@ this design ends SIGNOFF OPEN.
 | power (500 MHz) | at most 5 mW | 2.20 mW | | | loop, transistor cycles |
 | pass_min, pass_max | 1.0 ns, 1.667 ns | 0.480, 3.187 ns | 0.686, 4.462 ns | 0.347, 2.331 ns | line, reduced deck, transistors |
 | fine_split, monotonic | 8, 1 | 19.9, 1 | 22.9, 1 | 23.9, 1 | line, reduced deck, transistors |
-| fine_split of the drawn line | 8 | 6.29 | 6.13 | 7.45 | fine, extracted layout (signoff/fine_line.toml) |
+| fine_split of the drawn line | 8 | 13.0 | 11.3 | 13.1 | fine, extracted layout (signoff/fine_line.toml) |
 | line_agreement, model_line_agreement | 0.5 ps | 0.045, 0.148 ps | 0.025, 0.215 ps | 0.040, 0.115 ps | line and model, reduced deck against the whole core in one deck |
 | idle_pulses, flight_loads, flight_pulses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | line, whole core for the loads in flight |
 | tdc_positions, encoder_start | 0, 4 fine steps | 0, 3.83 | 4, 4.32 | 0, 4.25 | line, whole core |
@@ -63,7 +63,7 @@ this design ends SIGNOFF OPEN.
 | stuck_start, stuck_recovery (500 MHz) | 1, 12 cycles | 1, 2 cycles | | | loop_stuck |
 | lock_time_d25, lock_time_d75 | at most 64 cycles | 33, 33 | 37, 37 | 33, 33 | model bench, model on the schematic's blocks measured at the corner, FIXED at the measured pass; counted to the first cycle from which the pass error stays within two fine steps, with LOCKED set by the end of the run and never dropped after it; LOCKED last rises up to 27 / 27 / 31 cycles later |
 | relock | at most 32 cycles | 29 | 29 | 29 | model bench, from the request at its worst phase; counted to the first cycle from which the pass error stays within two fine steps, with LOCKED set by the end of the run and never dropped after it; LOCKED last rises up to 27 / 27 / 31 cycles later |
-| reset_lock, reset_relock (FIXED at its reset value) | at most 64, 32 cycles | 113, 105 | 114, 106 | 101, 105 | model bench, model on the drawn line's blocks measured at the corner; both listed |
+| reset_lock, reset_relock (FIXED at its reset value) | at most 64, 32 cycles | 37, 49 | 106, 106 | 33, 97 | model bench, model on the drawn line's blocks measured at the corner; both listed |
 | model_cycles, model_code | 20 %, 20 % | 14.3, 0 % | 0, 10.5 % | 10.0, 4.7 % | compare, model against the whole transistor loop after a 300 to 315 MHz step |
 | compare_first_move | 1 | 1 | 1 | 1 | compare, whole transistor loop |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
@@ -111,22 +111,26 @@ minutes, more than the 120 minutes that CI allows. The core's device count
 and the line bench's integration at trtol 1 set most of it.
 
 The fine line is drawn by layout/fine_line.py (datasheet, section 8). Its
-own sign-off, signoff/fine_line.toml, finds no DRC error, matches LVS and
-catches its layout fault, but the extracted line misses fine_split: the
-wiring on sum, sen, sln, the detector and rstn (13 to 38 fF, against 2 to
-4 fF estimated) slows the latches and the width delay, so the carry to the
-next coarse code steps by -12 to -27 ps, and at the slow corner the last
-code of each half comes out early.
-Until that row is met the loop, line and compare benches simulate the
-schematic with its estimated wire loads, and so do the specification's
-lock and relock rows. The model bench measures the drawn line as well and
-runs the logic as it resets on it. FIXED resets to 104 while the drawn
-line's pass at code (0, 0) is 124 to 133 fine steps, so lock from reset
-takes 101 to 114 input cycles and relock 105 to 106 (reset_lock and
-reset_relock, listed). Written from the drawn line's own pass, FIXED brings
-lock within 64 cycles, but relock still takes up to 105, because the drawn
-line's x pulse, which the second pass carries, is about twice as wide as
-the encoder takes it to be (datasheet, section 6).
+own sign-off, signoff/fine_line.toml, ends SIGNOFF PASS: no DRC error, LVS
+matched, fine_split met at every corner on the extracted line, and its
+layout fault caught. The row is ordered so that sen and sln run only from
+the latches into the slice array and sum leaves the array at both ends, and
+sen and sln are strapped at every fourth slice. The drawn line is still
+slower than the schematic. Its pass at code 0 is 0.10 to 0.24 ns longer,
+its x pulse about 1.7 times as wide, and it is not monotonic across the
+carry, because the wiring on sum, sen, sln, rstn and the width delay (3 to
+31 fF, against 2 to 4 fF estimated) slows the latches, the restore and the
+width delay, and the coarse line's replicas were sized for the schematic.
+The loop, line and compare benches therefore simulate the schematic with
+its estimated wire loads, and so do the specification's lock and relock
+rows. The model bench measures the drawn line as well and runs the logic as
+it resets on it. FIXED resets to 104 while the drawn line's pass at code
+(0, 0) is 114 to 121 fine steps, so lock from reset takes 37 / 106 / 33
+input cycles and relock 49 / 106 / 97 (reset_lock and reset_relock,
+listed). Written from the drawn line's own pass, FIXED brings lock within
+64 cycles at every corner, but relock still takes up to 97, because the
+drawn line's x pulse, which the second pass carries, is 67 to 72 fine steps
+wide against the 44 that the encoder takes it to be (datasheet, section 6).
 
 ![Fine line layout](doc/plots/fine_line_layout.png)
 
