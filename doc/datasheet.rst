@@ -938,83 +938,85 @@ assume a core of 1,700 devices or fewer.
    * - loop, six points
      - 4 line pulses, 2 dither pulses, 13 input cycles a point
      - 2,111
-     - 7.5 / 5.5 / 6.0 / 4.4 / 9.3 / 6.6
-     - 39.3
+     - 7.6 / 5.8 / 6.2 / 4.8 / 9.9 / 7.0
+     - 41.3
    * - loop_carry
      - one point
      - 2,111
-     - 5.0
-     - 5.0
+     - 6.3
+     - 6.3
    * - loop_acquire
      - one point
      - 2,111
-     - 2.9
-     - 2.9
+     - 3.5
+     - 3.5
    * - loop_stuck
      - one point
      - 2,111
-     - 4.6
-     - 4.6
+     - 5.3
+     - 5.3
    * - line passes and idle steps
      - 38 pulses
      - 1,674
-     - 12.6 / 12.7 / 14.0
-     - 39.3
+     - 13.1 / 13.5 / 14.5
+     - 41.1
    * - line agreement
      - 2 pulses
      - 3,785
-     - 1.8 / 1.8 / 1.7
-     - 5.3
+     - 1.9 / 2.0 / 2.1
+     - 6.0
    * - line loads in flight
      - 35 pulses
      - 2,111
-     - 6.6 / 5.9 / 7.4
-     - 19.9
+     - 7.4 / 6.5 / 8.1
+     - 22.0
    * - line TDC samples
      - 46 / 61 / 26 pulses
      - 2,111
-     - 4.2 / 4.5 / 3.1
-     - 11.8
+     - 4.8 / 5.4 / 3.0
+     - 13.2
    * - model
      - 10 line pulses on the schematic and 10 on the drawn line, 4 agreement pulses, detector and pulse decks
      - 1,674 and 3,785
-     - 9.9 / 9.8 / 10.2
-     - 29.9
+     - 10.7 / 10.6 / 10.8
+     - 32.1
    * - compare, block measurements
      - 8 line pulses, detector and pulse decks
      - 1,674
-     - 3.5 / 3.1 / 2.7
-     - 9.3
+     - 3.2 / 3.1 / 3.1
+     - 9.4
    * - compare, transistor loop
      - 80 / 80 / 110 input cycles, to the stop on relock
      - 2,111
-     - 21.4 / 13.8 / 33.7
-     - 68.9
+     - 22.7 / 15.9 / 35.2
+     - 73.8
    * - fault pfd_ref_stack, model bench again
      - as the model bench
      - 1,674 and 3,785
-     - 8.0 / 7.9 / 8.7
-     - 24.6
+     - 7.7 / 7.7 / 8.2
+     - 23.6
    * - fault bias_decap, loop_acquire again
      - one point
      - 2,111
-     - 2.7
-     - 2.7
+     - 2.9
+     - 2.9
 
-The drawn line's two runs in the model bench take 3.1 to 3.3 minutes a
-corner, and the same again in the pfd_ref_stack fault's rerun. The run's own
-CPU line reads 14,968 s, 249.5 core-minutes, for the whole of .ci/run
-(4,330 s on eight cores, two of them taken by runs outside CI for part of
-the time), against 200; ngspice's times above add up to 263 minutes. A
-machine of two cores would need about 125 minutes, more than the 120 that
-CI allows, so the CI time stays on the pending list (ci_budget).
+The drawn line's two runs in the model bench take 3.4 to 3.6 minutes a
+corner, and 2.6 to 2.8 in the pfd_ref_stack fault's rerun. The run's own
+CPU line reads 16,388 s, 273.1 core-minutes, for the whole of .ci/run
+(4,458 s on eight cores), against 200; ngspice's times above add up to 280
+minutes. Two single-threaded runs outside CI shared the machine for most of
+the run, and most benches took 1 to 26 % longer than in the run before on
+the same decks. A machine of two cores would need about 137 minutes,
+more than the 120 that CI allows, so the CI time stays on the pending list
+(ci_budget).
 
-As a budget, the whole-core runs cost about 15 s of ngspice time an input
-cycle (the compare's 68.9 minutes over 270 input cycles) and the reduced
-line about 21 s a pulse of the passes deck (39.3 minutes over 114 pulses
-with their idle steps). With 10 % margin the run needs 1.1 x 249.5 = 274
-core-minutes, so at the same pulses and cycles each must cost about a
-quarter less to fit 200, more than the ratio of the plan's 1,700 devices to
+As a budget, the whole-core runs cost about 16 s of ngspice time an input
+cycle (the compare's 73.8 minutes over 270 input cycles) and the reduced
+line about 22 s a pulse of the passes deck (41.1 minutes over 114 pulses
+with their idle steps). With 10 % margin the run needs 1.1 x 273.1 = 300
+core-minutes, so at the same pulses and cycles each must cost about a third
+less to fit 200, more than the ratio of the plan's 1,700 devices to
 today's 2,111 (0.81) gives.
 
 8 Layout of the fine line

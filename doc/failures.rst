@@ -850,3 +850,17 @@ Logic, FIXED's reset value against the lines of this revision
    / 97. With FIXED written from the drawn line's own pass, lock takes 33 /
    38 / 33 and relock 49 / 97 / 97. Relock still waits on an x pulse within
    its budget of 320 ps at the slow corner.
+
+   Two runs outside CI, on a copy with FIXED_DEFAULT at 117 (the drawn
+   line's pass at the typical corner), show why the reset value was not
+   changed with the drawing. The logic bench, its corner lines unchanged,
+   failed 11 cases besides the register read: lock from the lines of 0.9
+   times the offset took 99 to 107 input cycles, and relock at the typical
+   corner and 473 MHz 45 to 48. The loop from reset at the slow corner and
+   500 MHz with the drawn line (benches/loop.py --case acquire --drawn,
+   25 % duty) started its search at (0, 16) instead of (0, 29) and raised
+   LOCKED 164 ns into the run (input cycle 82), dithering between (0, 5)
+   and (0, 6), but the output still lost about a third of its pulses (33
+   rising edges in the last 50 input cycles). The cause is suspected to be
+   the drawn line's recovery at coarse code 0 (review_j6_recovery) and was
+   not traced.

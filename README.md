@@ -29,13 +29,14 @@ interpolates over half a coarse step, 32 fine codes a step.
 ## 2 Results
 
 The table below gives the figures of the sign-off run of `.ci/run` on a
-clean clone of 573a156 (empty HOME, eight cores): SIGNOFF OPEN on both
-configurations, exit 0, 4,330 s, 249.5 core-minutes by its own CPU line.
-signoff/dcc.toml passed 32 of its 43 items, with every failure on the
-pending list, and the specification's figures are the same to the printed
-digit as in the earlier runs on 991af68, e065bc2 and 263d179. The two items
-added in 573a156, reset_lock and reset_relock, run the logic as it resets
-on the drawn line and are listed. The commits after 573a156 change only the
+clean clone of 54bde4f (empty HOME, eight cores): SIGNOFF OPEN on
+signoff/dcc.toml and SIGNOFF PASS on signoff/fine_line.toml, exit 0,
+4,458 s, 273.1 core-minutes by its own CPU line. signoff/dcc.toml passed 32
+of its 43 items, with every failure on the pending list, and the
+specification's figures are the same to the printed digit as in the earlier
+runs on 573a156, 991af68, e065bc2 and 263d179. 54bde4f redraws the fine
+line, which changes the drawn line's figures (fine_split, reset_lock and
+reset_relock) and no other. The commits after 54bde4f change only the
 documents and the reasons on the pending list.
 Transistor figures are from the schematic (junction areas and estimated wire
 loads), and each names its bench. Rows that are not met and every part of
@@ -68,7 +69,7 @@ this design ends SIGNOFF OPEN.
 | compare_first_move | 1 | 1 | 1 | 1 | compare, whole transistor loop |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
 | faults caught | 4 of 4 | 4 of 4 | | | signoff's faults check: logic_hold gives 542 logic bench failures, pfd_ref_stack reads 400 cycles for lock_time_d25 at every corner, bias_decap 38.7 ns for bias_startup (slow); slice_enable_via (signoff/fine_line.toml) fails LVS |
-| CI time | 200 core-minutes | 249.5 core-minutes by the run's CPU line (4,330 s on eight cores); 265.5, 281.1 and 245.8 in the three runs before, which had no drawn line in the model bench | | | by bench in the datasheet, section 7 |
+| CI time | 200 core-minutes | 273.1 core-minutes by the run's CPU line (4,458 s on eight cores, two runs outside CI sharing the machine); 249.5 in the run before on 573a156 | | | by bench in the datasheet, section 7 |
 
 The loop locks on transistors at all six points with the schematic line. Its
 ten transistor cycles start in LOCKED two fine codes long of the lock code
@@ -77,17 +78,19 @@ lock and LOCKED stays high. Its line runs and transistor cycles integrate at
 trtol 1, where the high time at one code varies by about 1 ps or less from
 cycle to cycle.
 
-With the drawn line the loop fails to lock at the slow corner and 500 MHz,
-because the fine line has not recovered at coarse code 0. In a run of the
-whole core from reset with the extracted fine line and the logic in d_cosim
-(`benches/loop.py --case acquire --drawn --corner slow --fin 500e6 --duty
-0.25 --cycles 200`, outside CI, 21.7 core-minutes), LOCKED never rose in 200
-input cycles. The search started at (0, 29) and stayed there, while the
-drawn line's pass at code (0, 0) of 0.989 ns puts the lock code within two
-fine codes of (0, 0). Every other input cycle lost its second pass, so the
-logic saw no feedback, dropped run every other logic cycle and never moved
-the code. The same run on the schematic locked
-at (1, 10), LOCKED rising 66 input cycles after reset (29.8 core-minutes).
+With the drawn line the loop fails to lock at the slow corner and 500 MHz.
+In a run of the whole core from reset with the extracted fine line and the
+logic in d_cosim (`benches/loop.py --case acquire --drawn --corner slow
+--fin 500e6 --duty 0.25 --cycles 200`, outside CI, 27 minutes on one core),
+LOCKED never rose in 200 input cycles. The search started at (0, 29) and
+stayed there, while the drawn line's pass at code (0, 0) of 0.902 ns puts
+the lock code near (0, 13). FIXED at its reset value is 17 fine steps short
+of the drawn line's pass there, so the line starts 16 fine steps long and
+its two passes take about 0.24 ns more than the period. The second pass is
+then still in the line when the next input pulse arrives, and the output
+gave only 38 rising edges in the run's last 151 input cycles. The same run
+on the schematic locked at (1, 10), LOCKED rising 66 input cycles after
+reset (29.8 core-minutes).
 
 This revision reworks the fine line, the TDC, the detector and the bias
 reference (design review, section 5, findings H1 to H5). The fine line's
@@ -103,12 +106,12 @@ corner (4, from the TSPC flop's setup for a captured 0). The core holds
 2,111 devices against the plan's 1,700.
 
 The CI time is over its limit and stays on the pending list with its
-breakdown by bench (datasheet, section 7). The same benches took 265.5 and
-281.1 core-minutes in two runs, and 245.8 with the drawn line's
-configuration added in a third, so the CPU line moves by up to about 13 %
-with what else the machine runs. A two-core machine would need about 133 to 141
-minutes, more than the 120 minutes that CI allows. The core's device count
-and the line bench's integration at trtol 1 set most of it.
+breakdown by bench (datasheet, section 7). The same benches took 245.8 to
+281.1 core-minutes in the four runs before, so the CPU line moves by up to
+about 14 % with what else the machine runs. A two-core machine would need
+about 123 to 141 minutes, more than the 120 minutes that CI allows. The
+core's device count and the line bench's integration at trtol 1 set most of
+it.
 
 The fine line is drawn by layout/fine_line.py (datasheet, section 8). Its
 own sign-off, signoff/fine_line.toml, ends SIGNOFF PASS: no DRC error, LVS
