@@ -1113,7 +1113,8 @@ extract, Magic, capacitance only, to ground and to every other net).
 
 The fine bench's figures on the extracted line and on the schematic without
 its wire estimates are given in the table below (signoff run of
-signoff/fine_line.toml on the layout of this revision, every corner).
+signoff/fine_line.toml in the sign-off run of .ci/run on 54bde4f, every
+corner).
 
 .. list-table::
    :header-rows: 1

@@ -776,8 +776,8 @@ Drawn fine line, wiring on the latches and the detector
    delay and width resistor moved to its right end, with sum taken up at
    both ends on separate tracks. sen and sln, which had run across the
    width delay and detector, then reach only from the latches into the
-   array, and a strap at every fourth gap instead of every gap took about
-   6 fF more off each. sen and sln fell from 32.5 and 37.8 fF to 22.7 and
+   array, and a strap at every fourth gap instead of every gap took 2.2 fF
+   off sen and 5.3 fF off sln (measured on the earlier order). sen and sln fell from 32.5 and 37.8 fF to 22.7 and
    25.4 fF, sum to 17.6 fF, h and b to 4.8 and 5.3 fF, while rstn, which
    now crosses the array, rose from 26.1 to 31.1 fF. The split is 13.0 /
    11.3 / 13.1 (typical / slow / fast) and fine_split is met, with a to x
@@ -786,8 +786,9 @@ Drawn fine line, wiring on the latches and the detector
    measured and not taken: the TDC copies right of the array, which put
    15 to 18 fF on a, h and b and split 2.5 to 3.4, and the rstn driver
    beside the latches, which moved the crossing to wide (17.9 fF) for no
-   gain in x. x stays about 1.7 times the schematic's, because it now ends
-   when the restore has pulled sum low, while wn, whose 0.4 um pull-down
+   gain in x. x stays about 1.7 times the schematic's, because at the
+   typical and slow corners it ends when the restore has pulled sum low
+   (fine bench waveforms, outside CI), while wn, whose 0.4 um pull-down
    carries 10 to 13 fF of wiring, falls later still. Moving the wn inverter
    beside the detector cut wn to 5.5 fF, but put late at 10.6 fF and made x
    longer (406 ps at the typical corner).

@@ -329,7 +329,8 @@ def slice_array(cell, x, y0, devices):
         xc += 1.0
 
     # sen and sln strapped on Metal3, away from sum's Metal1
-    # A strap at every gap put about 6 fF more on each line by extraction.
+    # A strap at every gap put 2.2 fF more on sen and 5.3 fF on sln by
+    # extraction.
     # Every slice is at most three and a half pitches of poly from a strap,
     # which by an estimate from the poly's sheet resistance adds well under a
     # picosecond.
