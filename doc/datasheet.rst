@@ -1112,9 +1112,10 @@ extract, Magic, capacitance only, to ground and to every other net).
      - width delay beside its resistor
 
 The fine bench's figures on the extracted line and on the schematic without
-its wire estimates are given in the table below (signoff run of
-signoff/fine_line.toml in the sign-off run of .ci/run on 54bde4f, every
-corner).
+its wire estimates are given in the table below, every corner. The
+extracted figures are from signoff/fine_line.toml in the sign-off run of
+.ci/run on 54bde4f, and the schematic figures from `signoff sim
+signoff/fine_line.toml fine --schematic` on the same revision, outside CI.
 
 .. list-table::
    :header-rows: 1
