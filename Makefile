@@ -12,7 +12,7 @@ VVP      := $(BUILD)/rtl/loop_logic.vvp
 CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all demo check test test-python test-rtl signoff tables rtl layout layout-png line line-full compare compare-down loop loop-integration behav settle-full crossings clean
+.PHONY: all demo check test test-python test-rtl signoff tables rtl layout layout-png flow line line-full compare compare-down loop loop-integration behav settle-full crossings clean
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -91,6 +91,10 @@ settle-full:
 	    wait; \
 	done
 	cat $(SETTLE)/results.md
+
+# the logic through the kit's OpenROAD flow, slack at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py --folder $(abspath $(BUILD))/flow
 
 line:
 	$(PYTHON) benches/line.py --corner $(CORNER) --folder $(BUILD)/line/$(CORNER)

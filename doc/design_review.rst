@@ -87,7 +87,7 @@ has its cover on the pending list (signoff/pending).
      - serious
      - Toggle flop q path, matched gate pairs and merge at four times the
        minimum area or more.
-     - Not covered yet: the mismatch bench is still to be built.
+     - The mismatch bench (duty_mismatch at 300 and 500 MHz).
    * - R8
      - Raising the code at idle from an odd to an even unit of a three-NAND
        lattice made the return row dip, and the dip clocked the toggle flop.
@@ -712,8 +712,11 @@ the datasheet.
      - The mismatch bench as planned leaves out the paths that the two
        passes do not share.
      - serious
-     - Open, with the mismatch bench (duty_mismatch).
-     - duty_mismatch, once built.
+     - Fixed. Each sample runs the reduced line deck with steer, detector,
+       toggle flop and output buffer whole at the lock code, takes fb - ref
+       and the high time at clk_out from the same transient, and prints each
+       path's delay.
+     - duty_mismatch at 300 and 500 MHz.
    * - J10
      - FIXED resets to 104; the drawn line's code-0 pass is 114 to 121 fine
        steps, so lock takes 33 to 106 and relock 49 to 106 input cycles.

@@ -865,3 +865,28 @@ Logic, FIXED's reset value against the lines of this revision
    rising edges in the last 50 input cycles). The cause is suspected to be
    the drawn line's recovery at coarse code 0 (review_j6_recovery) and was
    not traced.
+
+   A fifth attempt moved the reset value and the logic bench together to
+   the drawn line: FIXED_DEFAULT at 117 and the bench's corner lines at the
+   drawn line's coarse step and pass at code 0 from the model bench of the
+   sign-off run on 54bde4f (169.5 / 237.7 / 124.5 ps and 0.620 / 0.902 /
+   0.441 ns, typical / slow / fast). The logic bench failed 13 of its 516
+   cases (benches/logic/run.py on a copy, outside CI). Twelve are the relock
+   cases with the line drifted by 1.2 at the slow corner and 462, 473 and
+   500 MHz, where the drifted pass at code (0, 0) is 1.082 ns, at or above
+   the half period, so the target lies at or below (0, 0) and LOCKED never
+   rises. The thirteenth is the 5% step from 300 to 315 MHz at the fast
+   corner, 49 input cycles against 36, with FIXED 3.7 fine steps above the
+   fast line's pass. The planted logic fault is judged on that bench, so the
+   change was not taken.
+
+   On the same extracted line, the wn inverter's pull-down at 1.2 um, the
+   detector's pull-up on wn at 1.5 um and x's pull-down at 2 um made x 239 /
+   335 / 163 ps, 45 / 45 / 42 fine steps, with the split at 13.1 / 10.5 /
+   13.1 and a to x 9 to 18 ps longer (the fine bench's decks of the sign-off
+   run of signoff/fine_line.toml on 54bde4f, with the devices edited in the
+   extracted netlist, outside CI). With those sizes the schematic, whose
+   estimated wiring is lighter, gave x 131 / 182 / 93 ps, under 1.2 coarse
+   steps, so the two lines cannot share one sizing of the width path until
+   the schematic carries the extracted loads. The rows stay on the pending
+   list.

@@ -74,6 +74,11 @@ LOADS = [
 SWAPS = {"coarse_line": "coarse_path", "code_latch": "code_latch_load", "pfd": "pfd_load",
          "clock_div4": "clock_div4_load"}
 
+# The duty core keeps the detector whole as well, because its input paths
+# set what calibration leaves of the duty
+DUTY_SWAPS = {block: model for block, model in SWAPS.items() if block != "pfd"}
+CORES = {"dcc_line": SWAPS, "dcc_duty": DUTY_SWAPS}
+
 
 class ReducedError(ValueError):
     pass
@@ -178,11 +183,11 @@ def swap_models(text, name, new_name, swaps):
     return "\n".join(lines) + "\n"
 
 
-def reduced_cells(leaves, swaps=None):
-    """Subcircuits of the reduced core, dcc_line, after the leaf cells.
+def reduced_cells(leaves, swaps=None, name="dcc_line"):
+    """Subcircuits of a reduced core, dcc_line by default, after the leaf cells.
 
     leaves is the leaf netlist that the deck includes; the parents are read
-    from analog/. dcc_line has the ports of dcc_core.
+    from analog/. The reduced core has the ports of dcc_core.
     """
     parents = {name: (ROOT / "analog" / f"{name}.sp").read_text() for name in ("coarse_line", "code_latch",
                                                                              "dcc_core")}
@@ -190,7 +195,7 @@ def reduced_cells(leaves, swaps=None):
                "code_latch": parents["code_latch"]}
     parts = [load_subckt(sources[load.block], load) for load in LOADS]
     parts.append(swap_models(parents["coarse_line"], "coarse_line", "coarse_path", {"tdc_flop": "tdc_flop_load"}))
-    parts.append(swap_models(parents["dcc_core"], "dcc_core", "dcc_line", SWAPS if swaps is None else swaps))
+    parts.append(swap_models(parents["dcc_core"], "dcc_core", name, CORES[name] if swaps is None else swaps))
     return "\n".join(parts)
 
 
@@ -206,9 +211,9 @@ def deck_cells(cells, core):
     """A deck's cells, with the reduced core's subcircuits after them where it is used."""
     if core == "dcc_core":
         return cells
-    if core not in ("dcc_line", "twin"):
+    if core not in ("dcc_line", "dcc_duty", "twin"):
         raise ReducedError(f"unknown core {core!r}")
-    return cells + "\n" + reduced_cells(cells)
+    return cells + "\n" + reduced_cells(cells, name="dcc_duty" if core == "dcc_duty" else "dcc_line")
 
 
 def pin_load(fixture):
@@ -223,7 +228,7 @@ def deck_cores(core, bias, vdd):
     kit buffers, so that they share one time grid. Its vectors are xdut's
     and xred's.
     """
-    if core in ("dcc_core", "dcc_line"):
+    if core in ("dcc_core", "dcc_line", "dcc_duty"):
         return core_instance().replace(" dcc_core", f" {core}")
     if core != "twin":
         raise ReducedError(f"unknown core {core!r}")

@@ -94,6 +94,24 @@ def test_reduced_core_has_the_core_ports_and_the_loads():
     assert len(flops) == 39 and all(model == "tdc_flop_load" for _, _, model in flops)
 
 
+def test_duty_core_keeps_the_detector_whole():
+    text = reduced.reduced_cells(LEAF_TEXT, name="dcc_duty")
+    ports, body = reduced.subckt(text, "dcc_duty")
+    assert ports == reduced.subckt(PARENT_TEXT, "dcc_core")[0]
+    models = [reduced.element(line)[2] for line in body]
+    assert "pfd" in models and "pfd_load" not in models
+    assert {"coarse_path", "code_latch_load", "clock_div4_load", "toggle_flop", "out_buffer",
+            "steer"} <= set(models)
+    both = LEAF_TEXT + PARENT_TEXT + reduced.reduced_cells(LEAF_TEXT) + text
+    assert (reduced.device_count(both, "dcc_duty") - reduced.device_count(both, "dcc_line")
+            == reduced.device_count(both, "pfd") - reduced.device_count(both, "pfd_load"))
+
+
+def test_unknown_reduced_core_fails():
+    with pytest.raises(reduced.ReducedError):
+        reduced.deck_cells(LEAF_TEXT, "dcc_half")
+
+
 # ---------------------------------------------------------------------------
 # Device counts
 # ---------------------------------------------------------------------------

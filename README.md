@@ -150,7 +150,9 @@ The project needs these tools on the machine: `signoff` (the sign-off
 command; its last line is the verdict, and only SIGNOFF PASS is signed off),
 ngspice 45 with its d_cosim library for Icarus (ivlng.so), Icarus Verilog 13,
 Yosys with read_slang, Magic and Netgen (which signoff runs for LVS and
-extraction), Python 3.11 with numpy, pytest, cocotb and gdstk, `$PYTHON_EXE`
+extraction), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`
+(default /opt/orfs/flow, with its ihp-sg13g2 platform, for the logic's
+flow), Python 3.11 with numpy, pytest, cocotb and gdstk, `$PYTHON_EXE`
 with the klayout module (for the layout picture), and the IHP SG13G2 PDK
 under `$PDK_ROOT`. `.ci/run` installs the Python and Debian
 packages and checks for the rest.
@@ -162,7 +164,8 @@ make check    # tests, then signoff run on every configuration in signoff/
 
 Other targets: `make layout` (the fine line's GDS and its LVS netlist in
 build/layout/), `make layout-png` (its picture), `make line` and `make loop`
-(one bench at `CORNER` and `FIN`),
+(one bench at `CORNER` and `FIN`), `make flow` (the logic through the
+OpenROAD flow, slack at the slow and fast corners),
 `make behav` (the behavioural closed loop), `make tables` (gm/ID and gate
 delay tables), `make test` (Python and logic tests). The longer runs are make
 targets whose results are recorded in the datasheet, failures too:
@@ -175,7 +178,9 @@ block testbench at the crossings of the ranges; `JOBS=N` runs N at once).
 `make compare CORNER=...` runs the compare bench of CI at one corner. A block testbench alone runs with
 `signoff sim benches/blocks/blocks.toml BENCH --corner NAME`; code_latch_tb's deck is
 generated, so `make build/blocks/code_latch_tb.sp` writes it first.
-`benches/loop.py --drawn` runs a loop case with the drawn fine line in
+The mismatch bench's samples run with `signoff sim signoff/dcc.toml mismatch
+--samples N`; `benches/mismatch.py --fin F` alone runs its deck without
+mismatch. `benches/loop.py --drawn` runs a loop case with the drawn fine line in
 place of its schematic, from the extraction that `signoff extract
 signoff/fine_line.toml fine_line` writes into build/extracted/.
 
@@ -185,6 +190,7 @@ signoff/fine_line.toml fine_line` writes into build/extracted/.
 |---|---|
 | analog/ | clock-path blocks, one subcircuit a file, and the parent dcc_core |
 | rtl/ | the control logic, top dcc_logic |
+| flow/ | OpenROAD flow settings, constraints and timing script of the logic |
 | model/ | the edge-by-edge model of the loop (Python) |
 | benches/ | loop, line, model and logic benches, block testbenches, behavioural models |
 | marten/ | measurement and deck code used by the benches |
