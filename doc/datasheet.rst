@@ -408,6 +408,60 @@ second-pass word is split at 44 fine steps while forward tap 1's flop reads
 the wider second-pass pulse high for about 47 (3.68 through the earlier
 encoder). Both are on the pending list.
 
+The duty left by calibration under device mismatch is taken by the
+mismatch bench. Each sample runs the reduced line deck with steer, the
+detector, the toggle flop and the output buffer whole, open loop at the
+typical corner's lock code ((7, 1) at 300 MHz and (3, 4) at 500 MHz, the
+loop bench's settled codes), for three input cycles, and measures the last
+two. The lattice and the fine line carry both passes and cancel, so what
+calibration leaves is set by the paths that the passes do not share. With
+E = fb - ref at the held code, calibration moves each pass by -E/2, and the
+duty is (H - E/2) / T with H the high time at clk_out. The table below
+gives the figures of the sign-off run named in the README (20 samples a
+frequency, fixed seeds, typical corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (mean, 3 sigma over 20 samples)
+     - 300 MHz
+     - 500 MHz
+   * - duty after calibration (%), limit 48 to 52
+     - 50.02, 0.43
+     - 50.03, 0.74
+   * - high time H at the lock code (ps)
+     - 1671.9, 27.3
+     - 1004.9, 19.9
+   * - E = fb - ref at the lock code (ps)
+     - 9.3, 35.2
+     - 8.7, 23.5
+   * - d_in, p_in to m (ps)
+     - 124.7, 6.3
+     - 124.7, 6.2
+   * - d_rec, x to m (ps)
+     - 121.2, 4.8
+     - 121.3, 4.7
+   * - d_fb, x to fb (ps)
+     - 97.1, 6.2
+     - 97.1, 6.1
+   * - d_ref, p_in to ref (ps)
+     - 101.7, 5.5
+     - 101.7, 5.2
+   * - d_set, m to clk_out rising (ps)
+     - 336.8, 10.8
+     - 336.3, 11.0
+   * - d_reset, m to clk_out falling (ps)
+     - 337.0, 15.9
+     - 336.4, 16.0
+
+The duty stays within 49.28 to 50.77 % at 3 sigma, against 48 to 52 %.
+The held code's error E spreads by 23 to 35 ps at 3 sigma, because it
+carries the line's mismatch, which calibration removes. Of the paths that
+stay, the falling path from m to clk_out (toggle flop and output buffer)
+spreads most, 16 ps at 3 sigma, against 11 ps for the rising one, so at
+500 MHz the duty's 3 sigma of 0.74 % is about 15 ps of high time.
+
 The revision-2 core first locked only at the fast corner and 500 MHz (duty
 50.91 %): the recirculated pulse reached a as a runt (0.86 V) and its second
 pass ran up to 125 ps (typical) and 200 ps (slow) long, and at coarse code 0
@@ -561,6 +615,73 @@ The registers are listed in the table below.
      - FIXED
      - fixed part of a pass in fine steps (reset 104, which fits neither the
        schematic line nor the drawn line of this revision; section 6)
+
+The logic is taken through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
+platform ihp-sg13g2) by flow/run.py, on one thread. Synthesis reads the
+SystemVerilog with read_slang, and the flow repairs setup in the floorplan and
+hold once the clock tree is built, at the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners together. The routed design is then timed at
+each corner alone, with the extracted parasitics of the flow and a 5% derate
+on every path. The constraints (flow/constraint.sdc) are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Constraint
+   * - clk_div4
+     - 8.0 ns, the input at 500 MHz divided by four
+   * - bus_clk
+     - 1.666 ns (600 MHz), asynchronous to clk_div4
+   * - late, seen, done, tdc
+     - settled one input period (2.0 ns) before the sampling edge, and may
+       change right after it
+   * - codes and controls to the core
+     - within 0.75 ns of clk_div4 at the output, which with the divider's
+       0.245 ns at the slow corner (clock_div4_tb) gives the 1.0 ns of the
+       logic path
+   * - bus ports
+     - 20 % of the bus period on each side
+   * - rst_n
+     - false path, released through a synchroniser in each domain
+   * - derate
+     - 0.95 early, 1.05 late
+
+The figures of the sign-off run named in the README are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Limit
+     - Slow
+     - Fast
+   * - setup slack (ns)
+     - at least 0
+     - -40.93
+     - -15.77
+   * - hold slack (ns)
+     - at least 0
+     - +0.151
+     - +0.029
+   * - route violations, antenna violations
+     - 0, 0
+     - 0, 0
+     -
+
+The route is clean and hold is met at both corners, while setup fails at
+both by the encoder's path from the TDC word to the fine code register,
+which takes about 43 ns at the slow corner against the 2.0 ns of its
+constraint. The encoder selects its bin tap by tap, and each split of the
+bin depends on the one before. At the slow corner the bus read path from
+bus_addr to bus_rdata also misses, by 0.45 ns. Both setup rows are on the
+pending list, and the encoder's redesign is finding J11 of the design
+review. The flow takes about 30 minutes on one thread, 25 of them in
+detailed routing.
 
 6 Model and logic bench
 =======================
@@ -921,10 +1042,14 @@ passes of another integration (5 bad loads at the fast corner, encoder
 starts up to 7.8 fine steps off, every one negative), so every case of the
 line bench now integrates at trtol 1 with a 20 ps step.
 
-The table below gives each bench's cost in the sign-off run named in the
-README, by ngspice's own times (elapsed time of each single-threaded run),
-with its device count and its pulses or input cycles. The plan's budgets
-assume a core of 1,700 devices or fewer.
+The table below gives each bench's cost by ngspice's own times (elapsed time
+of each single-threaded run), with its device count and its pulses or input
+cycles. The mismatch and flow rows are from the sign-off run named in the
+README, on aa3fc04; the other rows are from the sign-off run of 54bde4f,
+whose decks aa3fc04 does not change. The mismatch row sums ngspice's
+analysis time over the samples, and the flow's row is the CPU time of its
+OpenROAD and Yosys steps. The plan's budgets assume a core of 1,700 devices
+or fewer.
 
 .. list-table::
    :header-rows: 1
@@ -1000,14 +1125,23 @@ assume a core of 1,700 devices or fewer.
      - 2,111
      - 2.9
      - 2.9
+   * - mismatch, 20 samples at 300 and 500 MHz
+     - 3 input cycles a sample
+     - 1,822
+     - 18.5 / 14.6 (300 / 500 MHz, typical)
+     - 33.1
+   * - flow, logic through OpenROAD
+     - 5,861 cells after synthesis
+     -
+     - 28.6 (24.5 of it detailed routing)
+     - 28.6
 
 The drawn line's two runs in the model bench take 3.4 to 3.6 minutes a
-corner, and 2.6 to 2.8 in the pfd_ref_stack fault's rerun. The run's own
-CPU line reads 16,388 s, 273.1 core-minutes, for the whole of .ci/run
-(4,458 s on eight cores), against 200; ngspice's times above add up to 280
-minutes. Two single-threaded runs outside CI shared the machine for most of
-the run, and most benches took 1 to 26 % longer than in the run before on
-the same decks. A machine of two cores would need about 137 minutes,
+corner, and 2.6 to 2.8 in the pfd_ref_stack fault's rerun (run of 54bde4f).
+The run on aa3fc04 reads 19,449 s, 324.2 core-minutes, on its own CPU line
+for the whole of .ci/run (4,502 s on eight cores, no other simulation running),
+against 200, and 273.1 in the run on 54bde4f before the mismatch bench and
+the flow were added. A machine of two cores would need about 162 minutes,
 more than the 120 that CI allows, so the CI time stays on the pending list
 (ci_budget).
 

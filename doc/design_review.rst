@@ -613,8 +613,8 @@ fixed with H1.
 
 The merged core of the fine line, TDC, detector and bias was reviewed after
 its sign-off run, and the parts still to be built were read against the
-plan. Its findings are J1 to J9, and J10 came from the model bench on the
-drawn line. The table below gives each with its status
+plan. Its findings are J1 to J9, J10 came from the model bench on the
+drawn line, and J11 from the logic's first run through the flow. The table below gives each with its status
 on this revision, with the fine line drawn; the figures name their runs in
 the datasheet.
 
@@ -723,3 +723,12 @@ the datasheet.
      - serious
      - Open until the drawn line's x pulse meets its budget.
      - reset_lock, reset_relock.
+   * - J11
+     - The encoder's path from the TDC word to the fine code is about 43 ns
+       at the flow's slow corner against 2.0 ns, because its loops select
+       tap by tap.
+     - serious
+     - Open. Tap positions and their order computed ahead from the
+       acquisition code and FIXED, and a selection from the TDC word whose
+       depth does not grow with the taps.
+     - setup_slow, setup_fast.

@@ -890,3 +890,35 @@ Logic, FIXED's reset value against the lines of this revision
    steps, so the two lines cannot share one sizing of the width path until
    the schematic carries the extracted loads. The rows stay on the pending
    list.
+
+7 The logic through the flow
+============================
+
+Flow, encoder longer than a logic cycle
+   The first run of the logic through the kit's OpenROAD flow gave a setup
+   slack of -39.0 ns at the slow corner after synthesis, on the path from
+   the TDC word through the encoder to the fine code register (flow bench,
+   outside CI). The encoder's loops compare and select 12-bit tap positions
+   one tap after another, and each split of the bin depends on the one
+   before, so its depth grows with the taps, while the constraints give the
+   path one input period (2.0 ns) from the TDC word settling to the edge
+   that first sees done. After routing it is -40.93 ns at the slow corner
+   and -15.77 ns at the fast (sign-off run of .ci/run on aa3fc04). The
+   encoder must compute the tap positions and their order ahead, from the
+   acquisition code and FIXED, and select from the TDC word in a depth that
+   does not grow with the taps. Giving it a logic cycle of its own would add
+   four input cycles to relock, which takes 29 of its 32 today. Both setup
+   rows stay on the pending list.
+
+Flow, setup repair after the clock tree
+   With the stock settings, the setup repair after the clock tree worked on
+   the encoder's paths for over three minutes and moved the worst slack only
+   from -39.3 to -38.3 ns, and was stopped. Setup is now repaired in the
+   floorplan alone, and after the tree a repair of hold only runs, so the
+   flow ends in about 30 minutes on one thread.
+
+Flow, routing tracks
+   With the platform's own tracks the detailed router left 6,912 violations
+   after its first iteration (outside CI). With tracks on the cells' 0.48 um
+   grid it left 2,939, then 42 after the fourth iteration and none after the
+   seventh (sign-off run of .ci/run on aa3fc04).

@@ -25,13 +25,13 @@ export CTS_BUF_DISTANCE  = 100
 # no decap cells in the fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# tracks on the cells' grid, and global routing with a third less capacity
+# tracks on the cells' grid, and global routing with 30 % of each layer held back
 export MAKE_TRACKS   = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
 # Setup is repaired in the floorplan alone, and hold after the clock tree
-export TNS_END_PERCENT        = 5
-export SKIP_LAST_GASP         = 1
-export SKIP_CTS_REPAIR_TIMING = 1
+export TNS_END_PERCENT         = 5
+export SKIP_LAST_GASP          = 1
+export SKIP_CTS_REPAIR_TIMING  = 1
 export SKIP_INCREMENTAL_REPAIR = 1
-export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
+export POST_CTS_TCL            = $(PROJECT_ROOT)/flow/post_cts.tcl

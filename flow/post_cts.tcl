@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 
 # Setup is left to the floorplan's repair. The encoder's paths cannot be
-# brought in by sizing, and a setup repair after the tree made no gain on them
-# in three minutes.
+# brought in by sizing, and a setup repair after the tree moved them by about
+# 1 ns in three minutes.
 repair_timing -hold -hold_margin $::env(HOLD_SLACK_MARGIN) -verbose
 detailed_placement
 check_placement -verbose

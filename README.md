@@ -29,15 +29,12 @@ interpolates over half a coarse step, 32 fine codes a step.
 ## 2 Results
 
 The table below gives the figures of the sign-off run of `.ci/run` on a
-clean clone of 54bde4f (empty HOME, eight cores): SIGNOFF OPEN on
+clean clone of aa3fc04 (empty HOME, eight cores): SIGNOFF OPEN on
 signoff/dcc.toml and SIGNOFF PASS on signoff/fine_line.toml, exit 0,
-4,458 s, 273.1 core-minutes by its own CPU line. signoff/dcc.toml passed 32
-of its 43 items, with every failure on the pending list, and the
-specification's figures are the same to the printed digit as in the earlier
-runs on 573a156, 991af68, e065bc2 and 263d179. 54bde4f redraws the fine
-line, which changes the drawn line's figures (fine_split, reset_lock and
-reset_relock) and no other. The commits after 54bde4f change only the
-documents and the reasons on the pending list.
+4,502 s, 324.2 core-minutes by its own CPU line. signoff/dcc.toml passed 37
+of its 43 items, with every failure on the pending list. aa3fc04 adds the
+logic's OpenROAD flow and the mismatch bench, whose rows are new, and every
+other figure is the same to the printed digit as in the run on 54bde4f.
 Transistor figures are from the schematic (junction areas and estimated wire
 loads), and each names its bench. Rows that are not met and every part of
 the specification that is not built yet are listed in signoff/pending with
@@ -49,6 +46,7 @@ this design ends SIGNOFF OPEN.
 | lock_typical, lock_corners (locked, 300 / 500 MHz) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, behavioural settling runs and ten transistor cycles |
 | missing_pulses, doubled_pulses (300 / 500 MHz) | 0, 0 | 0, 0 / 0, 0 | 0, 0 / 0, 0 | 0, 0 / 0, 0 | loop, transistor cycles |
 | duty (300 / 500 MHz) | 48 to 52 % | 50.24 / 50.48 % | 50.33 / 50.33 % | 50.05 / 50.28 % | loop, transistor cycles after the first move |
+| duty_mismatch (300 / 500 MHz) | 48 to 52 % | 50.02 ± 0.43 / 50.03 ± 0.74 % | | | mismatch, 20 samples, mean and 3 sigma of the duty after calibration |
 | wander (300 / 500 MHz) | at most 25 ps | 4.80 / 10.10 ps | 13.46 / 8.91 ps | 4.73 / 5.41 ps | loop, transistor cycles and dither codes on transistors |
 | numerical_spread (300 / 500 MHz) | at most 2 ps | 0.26 / 0.47 ps | 0.93 / 1.05 ps | 0.33 / 0.35 ps | loop, transistor cycles at one code |
 | insertion (300 / 500 MHz) | at most 1.0 ns | 0.609 / 0.608 ns | 0.863 / 0.860 ns | 0.440 / 0.440 ns | loop, transistor cycles |
@@ -68,8 +66,11 @@ this design ends SIGNOFF OPEN.
 | model_cycles, model_code | 20 %, 20 % | 14.3, 0 % | 0, 10.5 % | 10.0, 4.7 % | compare, model against the whole transistor loop after a 300 to 315 MHz step |
 | compare_first_move | 1 | 1 | 1 | 1 | compare, whole transistor loop |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
+| route_violations, antenna_violations | 0, 0 | 0, 0 | | | flow, the kit's OpenROAD flow on the logic |
+| setup_slow, setup_fast (slack) | at least 0 ns | | -40.93 ns | -15.77 ns | flow, kit's slow and fast Liberty with a 5 % derate; the encoder's path from the TDC word, listed |
+| hold_slow, hold_fast (slack) | at least 0 ns | | +0.151 ns | +0.029 ns | flow, as above |
 | faults caught | 4 of 4 | 4 of 4 | | | signoff's faults check: logic_hold gives 542 logic bench failures, pfd_ref_stack reads 400 cycles for lock_time_d25 at every corner, bias_decap 38.7 ns for bias_startup (slow); slice_enable_via (signoff/fine_line.toml) fails LVS |
-| CI time | 200 core-minutes | 273.1 core-minutes by the run's CPU line (4,458 s on eight cores, two runs outside CI sharing the machine); 249.5 in the run before on 573a156 | | | by bench in the datasheet, section 7 |
+| CI time | 200 core-minutes | 324.2 core-minutes by the run's CPU line (4,502 s on eight cores); 273.1 in the run before on 54bde4f, without the mismatch bench and the flow | | | by bench in the datasheet, section 7 |
 
 The loop locks on transistors at all six points with the schematic line. Its
 ten transistor cycles start in LOCKED two fine codes long of the lock code
