@@ -10,7 +10,7 @@ export VERILOG_FILES      = $(addprefix $(PROJECT_ROOT)/,$(shell sed -n 's/^\(rt
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 
-# floorplan
+# floorplan, at the first values tried (not tuned); the route closes at them
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 

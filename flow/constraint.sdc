@@ -33,9 +33,11 @@ set output_budget 0.75
 set core_outputs [get_ports {coarse* fine* load load_now acquire run bias_en}]
 set_output_delay -max [expr {$logic_period - $output_budget}] -clock clk_div4 $core_outputs
 set_output_delay -min 0.0 -clock clk_div4 $core_outputs
+# an assumed 15 fF of wire and kit buffer input on each, not extracted
 set_load 0.015 $core_outputs
 
-# bus
+# bus, at the flow's customary 20 % of the period on each side, since the
+# SoC's bus timing is not given
 set bus_inputs [get_ports {bus_write bus_addr* bus_wdata*}]
 set_input_delay -max [expr {0.2 * $bus_period}] -clock bus_clk $bus_inputs
 set_input_delay -min 0.0 -clock bus_clk $bus_inputs

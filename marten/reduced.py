@@ -189,7 +189,7 @@ def reduced_cells(leaves, swaps=None, name="dcc_line"):
     leaves is the leaf netlist that the deck includes; the parents are read
     from analog/. The reduced core has the ports of dcc_core.
     """
-    parents = {name: (ROOT / "analog" / f"{name}.sp").read_text() for name in ("coarse_line", "code_latch",
+    parents = {part: (ROOT / "analog" / f"{part}.sp").read_text() for part in ("coarse_line", "code_latch",
                                                                              "dcc_core")}
     sources = {"tdc_flop": leaves, "pfd": leaves, "toggle_flop": leaves, "clock_div4": leaves,
                "code_latch": parents["code_latch"]}
