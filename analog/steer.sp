@@ -170,7 +170,7 @@ XMPR     s      reset_b vdd   vdd  sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.
 
 * ---- sequencer -------------------------------------------------------------
 * control sampled on the falling edge of p_in, so the gates change between
-* pulses; the four flops share one clock pair
+* pulses; the five flops share one clock pair
 xpinv   p_in p_inb vdd vss steer_inv
 xpclk   p_inb p_inbb vdd vss steer_invx
 xrunq   run p_inb p_inbb run_q vdd vss steer_seqflop
@@ -180,6 +180,13 @@ xacq3   acq2 p_inb p_inbb acq3 vdd vss steer_seqflop
 xacq2i  acq2 acq2b vdd vss steer_inv
 xacq3i  acq3 acq3b vdd vss steer_inv
 xrunqi  run_q run_qb vdd vss steer_inv
+
+* The line stays enabled for one input pulse after run is sampled low, so
+* that the last admitted pulse keeps its second pass and the output stops
+* low. With one flop, the fall of run_q closed the recirculation gate under
+* the admitted pulse's first pass, and clk_out stayed high in standby.
+xrunq2  run_q p_inb p_inbb run_q2 vdd vss steer_seqflop
+xrunq2i run_q2 run_q2b vdd vss steer_inv
 xrsti   rst_n rst vdd vss steer_inv
 
 * request: the first cycle after acquire is seen
@@ -206,7 +213,7 @@ xdoner  done req_b rst_n done_r vdd vss steer_nand3
 xrefdum ref busy taken refdum_b vdd vss steer_nand3
 
 * line enabled while running or acquiring, never in reset
-xen     run_qb busy_r rst en_ok vdd vss steer_aoi21
+xen     run_q2b busy_r rst en_ok vdd vss steer_aoi21
 
 * ---- input, reference and TDC gates ----------------------------------------
 * Each of gin_b, ref_b, xr_b and fb_b drives the gate load of one merge

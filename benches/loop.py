@@ -14,7 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import numpy as np                                                          # noqa: E402
 
-from marten import measure                                                  # noqa: E402
+from marten import measure, standby                                         # noqa: E402
 from marten.bench import BenchError, Setup                                  # noqa: E402
 from marten.calibrate import RELTOL, TRTOL, LineFit, codes_near_lock, measure_line, profile  # noqa: E402
 from marten.core import CORE, decode_fine, split_code, total_code           # noqa: E402
@@ -28,6 +28,15 @@ SETTLE_CYCLES = 120       # input cycles of each behavioural settling run
 LEAD_CYCLES = 3           # input cycles before the first whole cycle at the preset code
 DECISIONS = 4             # logic cycles held within bound after LOCKED
 SETTLE_AFTER_CHANGE = 3   # input cycles after a code change before its high time counts
+LOGIC_CYCLES = 4          # input cycles a logic cycle
+
+# Standby case: CTRL writes by logic cycle, as the wrapper's trace numbers them
+ADDR_CTRL = 0
+CTRL_ENABLE = 1
+CTRL_STANDBY = 2
+STANDBY_ENTRY = 2         # the preset lock holds from cycle 1
+STOP_HELD = 2             # logic cycles of LOCKED after relock before the run stops
+RELOCK_BOUND_STEPS = 2    # pass error, in fine steps, that the relock count settles within
 
 
 # ngspice lowers trtol from its default of 7 to 1 in any deck with XSPICE
@@ -50,7 +59,7 @@ def step_limit(fin):
 # ---------------------------------------------------------------------------
 
 def transistor_deck(setup, bias, fin, duty, cycles, plusargs, vvp, extra_lines="", with_bias=True,
-                    trtol=TRTOL, reltol=RELTOL):
+                    trtol=TRTOL, reltol=RELTOL, more_probes=(), stop_when=None):
     vdd = setup.vdd
     stop = RESET + (cycles + 1) / fin
     logic, extra = logic_instance(vvp.name, plusargs)
@@ -58,7 +67,8 @@ def transistor_deck(setup, bias, fin, duty, cycles, plusargs, vvp, extra_lines="
               "v(l_load_now)", "v(l_acquire)", "v(l_run)", "v(l_bias_en)", "v(done)", "v(xdut.vbn)"]
     probes += [f"v(l_coarse{i})" for i in range(CORE.units)] + [f"v(l_fine{i})" for i in range(CORE.fine_bits)]
     probes += [f"v(coarse{i})" for i in range(CORE.units)] + [f"v(fine{i})" for i in range(CORE.fine_bits)]
-    probes += [f"v(l_{name})" for name in extra]
+    probes += [f"v(l_{name})" for name in extra] + list(more_probes)
+    control = [".control", f"set xtrtol={trtol:g}"] + ([f"stop when {stop_when}"] if stop_when else [])
     deck = "\n".join([
         "closed loop on transistors, logic in d_cosim",
         setup.header(), setup.cells(), fixture(vdd),
@@ -66,7 +76,7 @@ def transistor_deck(setup, bias, fin, duty, cycles, plusargs, vvp, extra_lines="
         core_instance(), logic, preset_bias(vdd, *bias) if with_bias else "", extra_lines,
         f".option method=trap klu reltol={reltol:g}",
         f".tran 2p {stop:.4e} 0 {step_limit(fin)}",
-        ".control", f"set xtrtol={trtol:g}", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+        *control, "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
         "wrdata transistor.txt " + " ".join(probes),
         ".endc", ".end", ""])
     return deck, extra
@@ -84,11 +94,15 @@ def format_path(path):
             f"clk_div4 to flop {path.div4_to_flop * 1e12:.1f} ps  wrapper_delay_ps {wrapper_delay_ps(path)}")
 
 
-def decode_codes(wave, vdd, prefix="l_"):
-    """Total delay code on the logic's output lines (or, with no prefix, at the blocks) at every time point."""
+def decode_codes(wave, vdd, prefix="l_", coarse_bus="coarse", fine_bus="fine"):
+    """Total delay code on the logic's output lines (or, with no prefix, at the blocks) at every time point.
+
+    With prefix "xdut." and the buses "sel" and "en" it reads the code
+    latch's own bits.
+    """
     level = vdd / 2
-    coarse = np.sum([wave[f"v({prefix}coarse{i})"] > level for i in range(CORE.units)], axis=0)
-    fine_lines = np.array([wave[f"v({prefix}fine{i})"] > level for i in range(CORE.fine_bits)])
+    coarse = np.sum([wave[f"v({prefix}{coarse_bus}{i})"] > level for i in range(CORE.units)], axis=0)
+    fine_lines = np.array([wave[f"v({prefix}{fine_bus}{i})"] > level for i in range(CORE.fine_bits)])
     fine = np.array([decode_fine(column) for column in fine_lines.T])
     return coarse * CORE.fine_codes + fine
 
@@ -423,6 +437,123 @@ def stuck_case(setup, fin, args, notes):
     }
 
 
+def standby_case(setup, fin, args, notes):
+    """From lock into standby by a register write, held, then out again until LOCKED."""
+    vdd = setup.vdd
+    period = 1.0 / fin
+    level = vdd / 2
+    bias = bias_point(setup)
+    pulses, path, line_profile = measure_line(setup, codes_near_lock(setup.corner, fin), bias,
+                                               trtol=args.trtol, reltol=args.reltol,
+                                               tmax=step_limit(fin))
+    notes.append(format_path(path))
+    notes.append(f"run line  transistors, open loop  {len(pulses)} codes  {format_profile(line_profile)}")
+    fit = LineFit(pulses)
+    notes.append(fit.notes().rstrip())
+    lock = split_code(fit.lock_code(period))
+
+    # FIXED as a controller writes it after calibration, the pass at code
+    # (0, 0) in fine steps, as the specification's relock row has it. With
+    # the reset value (104) at the slow corner, where the pass is 92 fine
+    # steps, the encoder started 11 fine steps short of the kept code.
+    fixed = round(fit.passes(0, 0) / fit.fine_step())
+    exit_cycle = STANDBY_ENTRY + args.hold
+    plusargs = [f"+out_delay_ps={wrapper_delay_ps(path)}", f"+preset_coarse={lock[0]}", f"+preset_fine={lock[1]}",
+                "+preset_locked=1", "+preset_step=1", "+trace_logic=1", f"+stop_relocked={STOP_HELD}",
+                f"+preset_fixed={fixed}",
+                f"+bus_write0={STANDBY_ENTRY}:{ADDR_CTRL}:{CTRL_ENABLE | CTRL_STANDBY}",
+                f"+bus_write1={exit_cycle}:{ADDR_CTRL}:{CTRL_ENABLE}"]
+    probes = (["v(xdut.x)", "v(run)", "v(acquire)", "v(load_now)"]
+              + [f"v(xdut.sel{i})" for i in range(CORE.units)] + [f"v(xdut.en{i})" for i in range(CORE.fine_bits)])
+    vvp = compile_logic(setup.folder)
+    deck, extra = transistor_deck(setup, bias, fin, args.duty, LOGIC_CYCLES * (exit_cycle + 3) + args.cycles,
+                                  plusargs, vvp, trtol=args.trtol, reltol=args.reltol, more_probes=probes,
+                                  stop_when=f"v(l_relocked) > {level:.3f}")
+    log = setup.run("transistor", deck, stop_when=True)
+    wave = read_wrdata(setup.folder / "transistor.txt")
+    t = wave["time"]
+
+    # the two writes and where they reach the line
+    writes = standby.bus_writes(log)
+    if len(writes) != 2:
+        raise BenchError(f"standby: {len(writes)} register writes in the log, 2 expected")
+    entry_request, exit_request = writes[0][3], writes[1][3]
+    clock = edge_times(t, wave["v(clk_in)"], level, "rise", RESET)
+    run_falls = edge_times(t, wave["v(run)"], level, "fall", entry_request)
+    acquires = edge_times(t, wave["v(acquire)"], level, "rise", exit_request)
+    loaded = edge_times(t, wave["v(l_load_now)"], level, "fall", RESET)
+    if run_falls.size == 0 or acquires.size == 0 or loaded.size == 0:
+        raise BenchError("standby: run never fell, the exit raised no acquire, or the preset was never loaded")
+    run_fall = run_falls[0]
+    start, stop = standby.standby_window(clock, run_fall, acquires[0])
+    cycles_held = standby.cycles_in(clock, start, stop)
+
+    # pulses on the line and at the output while standby holds; a runt
+    # counts from a quarter of the supply. The last admitted pulse's second
+    # pass leaves x just after the window opens.
+    quarter = vdd / 4
+    counts = {"m": measure.count_pulses(t, wave["v(xdut.m)"], quarter, start, stop),
+              "x": measure.count_pulses(t, wave["v(xdut.x)"], quarter, start + period / 4, stop),
+              "clk_out": measure.count_pulses(t, wave["v(clk_out)"], quarter, start, stop)}
+    peaks = {name: float(np.max(wave[f"v({net})"][(t >= start) & (t <= stop)]))
+             for name, net in (("m", "xdut.m"), ("x", "xdut.x"), ("clk_out", "clk_out"))}
+
+    # the last admitted pulse against the locked ones before it
+    reference = (clock[clock > loaded[0]][1], run_fall)
+    out_rises = edge_times(t, wave["v(clk_out)"], level, "rise")
+    out_falls = edge_times(t, wave["v(clk_out)"], level, "fall")
+    last_error = standby.last_high_error_ps(out_rises, out_falls, reference, (start, stop))
+
+    # codes at entry, in the code latch through standby, and after relock
+    logic_codes = decode_codes(wave, vdd)
+    latched = decode_codes(wave, vdd, "xdut.", "sel", "en")
+    kept = int(logic_codes[np.searchsorted(t, run_fall)])
+    kept_latched = standby.codes_held(t, latched, kept, start, stop)
+    kept_logic = standby.codes_held(t, logic_codes, kept, start, exit_request)
+    final = int(latched[-1])
+    code_steps = abs(fit.passes(*split_code(final)) - fit.passes(*split_code(kept))) / fit.fine_step()
+
+    # relock from the exit request
+    ref = edge_times(t, wave["v(xdut.ref)"], level, "rise", RESET)
+    fb = edge_times(t, wave["v(xdut.fb)"], level, "rise", RESET)
+    errors = measure.phase_errors(ref, fb, period)
+    settled = standby.settled_from(ref, errors, RELOCK_BOUND_STEPS * fit.fine_step(), exit_request)
+    locked_rises = edge_times(t, wave["v(l_locked)"], level, "rise", exit_request)
+    locked_rise = float(locked_rises[0]) if locked_rises.size else math.nan
+    relock = standby.relock_cycles(clock, exit_request, settled, locked_rise)
+    flag = float(standby.cycles_in(clock, exit_request, locked_rise)) if locked_rises.size else math.nan
+
+    # bias and supply
+    vbn = wave["v(xdut.vbn)"]
+    locked_window = (t >= reference[0]) & (t <= reference[1])
+    bias_pct = standby.deviation_pct(t, vbn, float(np.mean(vbn[locked_window])), start, stop)
+    locked_mw = measure.supply_power_mw(t, wave["v(vdd)"], wave["i(vdd)"], period, *reference)
+    standby_mw = measure.supply_power_mw(t, wave["v(vdd)"], wave["i(vdd)"], period, start, stop)
+
+    notes.append(f"run transistor  every block on transistors, logic in d_cosim  lock {lock}  fixed {fixed}  "
+                 f"writes {writes}  run_fall_ns {run_fall * 1e9:.3f}  window_ns {start * 1e9:.3f} to "
+                 f"{stop * 1e9:.3f}  standby_cycles {cycles_held}  pulses {counts}  peaks_v "
+                 f"{ {name: round(value, 3) for name, value in peaks.items()} }  last_high_error_ps {last_error:.1f}  "
+                 f"kept {split_code(kept)} latched_kept {kept_latched} logic_kept {kept_logic}  "
+                 f"final {split_code(final)} code_steps {code_steps:.2f}  "
+                 f"settled_ns {settled * 1e9:.3f} locked_ns {locked_rise * 1e9:.3f}  "
+                 f"relock_cycles {relock} locked_cycles {flag}  bias_pct {bias_pct:.3f}  "
+                 f"power_mw locked {locked_mw:.3f} standby {standby_mw:.3f}  stopped "
+                 f"{int('condition met: stop' in log)}  {format_profile(profile(log))}")
+    return {
+        "standby_pulses":     (sum(counts.values()), "transistor, m, x and clk_out in standby"),
+        "last_high_error_ps": (last_error, "transistor, last admitted pulse against the locked ones"),
+        "codes_kept":         (kept_latched, "transistor, code latch bits in standby"),
+        "relock_cycles":      (relock, "transistor, exit request to settled pass error"),
+        "locked_cycles":      (flag, "transistor, exit request to LOCKED"),
+        "relock_code_steps":  (code_steps, "transistor, latched code after relock against the kept code"),
+        "standby_bias_pct":   (bias_pct, "transistor, vbn in standby against locked"),
+        "standby_cycles":     (cycles_held, "transistor"),
+        "locked_power_mw":    (locked_mw, "transistor, locked before entry"),
+        "standby_power_mw":   (standby_mw, "transistor, standby window"),
+    }
+
+
 def settle_case(setup, fin, args, notes):
     """The whole settling run on transistors, from a preset twice the lock bound long."""
     vdd = setup.vdd
@@ -504,7 +635,11 @@ def main():
     parser.add_argument("--trtol", type=float, default=TRTOL,
                         help="truncation-error tolerance of every transistor run")
     parser.add_argument("--reltol", type=float, default=RELTOL, help="reltol of every transistor run")
-    parser.add_argument("--case", choices=["lock", "carry", "acquire", "stuck", "settle"], default="lock")
+    parser.add_argument("--case", choices=["lock", "carry", "acquire", "stuck", "settle", "standby"],
+                        default="lock")
+    parser.add_argument("--hold", type=int, default=4,
+                        help="logic cycles from the standby write to the exit write, four at least for the "
+                             "register handshake")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--results", default=None, help="table to which the settling run adds its row")
     parser.add_argument("--drawn", action="store_true",
@@ -519,7 +654,7 @@ def main():
     notes = [f"case {args.case} corner {setup.corner} fin {fin:.5e} duty {args.duty} core_units {CORE.units} "
              f"fine_codes {CORE.fine_codes}"]
     case = {"lock": lock_case, "acquire": acquire_case, "stuck": stuck_case, "settle": settle_case,
-            "carry": lambda *rest: lock_case(*rest, carry=True)}[args.case]
+            "standby": standby_case, "carry": lambda *rest: lock_case(*rest, carry=True)}[args.case]
     try:
         figures = case(setup, fin, args, notes)
     except Exception as error:

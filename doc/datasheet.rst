@@ -47,12 +47,13 @@ typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast
        139 / 192 / 106 ps (first closed loop, unchanged block)
      - pulse_gen_tb
    * - steer
-     - 246 with its dflops
+     - 262 with its dflops
      - first rises 7.3 / 10.1 / 5.6 ps after m; clear 265 / 356 / 206 ps
        wide; seven of seven second passes due after the next input pulse
        sent to fb; output high time less the pass +1.7 / +0.5 / -1.1 ps
-       at 2L = T and +2.4 / +1.0 / -0.1 ps with the second pass 0.3 ns
-       late; one decision counted for a lost pulse
+       at 2L = T and +2.4 / +1.0 / -0.2 ps with the second pass 0.3 ns
+       late; one decision counted for a lost pulse; the pulse admitted as
+       run falls recirculates once, and none after it
      - steer_tb
    * - lattice_unit
      - 28
@@ -132,7 +133,9 @@ for this revision, outside CI (``make crossings JOBS=2``: slow devices at
 passives at 125 C and ff devices with wcs passives at -40 C). All 36 runs
 ran, toggle_flop_tb and clock_div4_tb among them now that they take the
 corner's supply. Every result is in build/crossings/results.md of that run,
-and the table below is read from it.
+and the table below is read from it. steer gained its second run flop after
+these runs, and they have not been repeated; its figures at the sign-off
+corners in the table above are from steer_tb on the present steer.
 
 .. list-table::
    :header-rows: 1
@@ -461,6 +464,119 @@ carries the line's mismatch, which calibration removes. Of the paths that
 stay, the falling path from m to clk_out (toggle flop and output buffer)
 spreads most, 16 ps at 3 sigma, against 11 ps for the rising one, so at
 500 MHz the duty's 3 sigma of 0.74 % is about 15 ps of high time.
+
+Standby is run on the whole transistor loop by the loop_standby case, at
+the slow corner and 500 MHz, where load_now leads the admitted pulse by
+least and the code latch is slowest. The logic in d_cosim starts in LOCKED
+at the lock code that the run's own line measurement gives, with FIXED at
+the measured pass. A register write sets standby two logic cycles in, and a
+second write, just after a logic edge, ends it four logic cycles later. The
+run stops two logic cycles after LOCKED is set again. Relock is counted as
+the model counts it, from the exit request to the first input cycle from
+which the pass error (half of fb - ref) stays within two fine steps. The
+table below gives the figures of the run named in the README (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure (slow corner, 500 MHz)
+     - Limit
+     - Value
+   * - pulses at m, x and clk_out in standby
+     - 0
+     - 0
+   * - last output pulse before standby against the locked high time (ps)
+     - 25
+     - 5.5
+   * - code latch bits hold the code through standby
+     - 1
+     - 1
+   * - relock from the exit request (input cycles)
+     - 32
+     - 25
+   * - LOCKED set again after the exit request (input cycles)
+     -
+     - 60
+   * - latched code after relock against the kept code (fine steps)
+     - 2
+     - 0
+   * - largest move of vbn in standby against its locked mean (%)
+     - 2
+     - 0.20
+   * - supply power, locked / standby (mW)
+     -
+     - 1.62 / 0.31
+
+Standby gates the line: the input pulse that first samples run low is
+still admitted, and steer keeps the line enabled for one more input pulse,
+so that pulse makes both its passes and the output stops low. The bias stays
+on in standby.
+
+The random jitter of the output falling edge is an estimate, because ngspice
+has no periodic noise analysis and its devices are silent in a transient.
+The jitter bench takes the white channel noise of the kit's lv devices from
+a .noise analysis at 1 GHz over a grid of bias points, and the sensitivity
+of the falling edge to each node on its path from small charge kicks in a
+transient. The path is traced back from the falling edge at clk_out to the
+input edge on a short deck (pulse generator, steer, five lattice units at
+coarse code 2, the fine line, the toggle flop and the output buffer, the rest
+of the core as its input loads), and the fine line's inner nodes are kicked
+on a deck of their own at fine codes 0 and 16, driven and loaded as in the
+path. Each node gets a kick of 0.2 fC per um of channel on it at the middle
+of its edge, and the shift of a later crossing on the path gives its
+sensitivity G in ps/fC. A node whose conducting devices carry a current
+noise of one-sided density S over its 10 to 90 % transition w adds
+G^2 S w / 2 to the variance of the edge. The lattice's share is scaled to
+the lock code from its first, inner and turning units, and the fine line's
+is interpolated between fine codes 0 and 16. The table below gives the
+figures at the lock codes for 300 and 500 MHz that the deck's own passes
+give (schematic; signoff sim of the jitter bench at each corner, the run
+named in the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - falling edge rms jitter, 300 MHz (ps), stretch limit 3
+     - 0.89
+     - 1.39
+     - 0.59
+   * - falling edge rms jitter, 500 MHz (ps)
+     - 0.78
+     - 1.25
+     - 0.51
+   * - lock code, 300 / 500 MHz
+     - (7, 0) / (3, 3)
+     - (4, 6) / (1, 12)
+     - (10, 19) / (5, 9)
+   * - share of the variance at 300 MHz: lattice, fine line, toggle flop (%)
+     - 46, 20, 16
+     - 34, 26, 20
+     - 56, 17, 13
+   * - share: merge, return, pulse generator, output buffer (%)
+     - 6, 5, 4, 2
+     - 7, 6, 5, 2
+     - 5, 4, 4, 2
+   * - numerical floor, a repeated reference (ps)
+     - 0.13
+     - 0.19
+     - 0.08
+   * - kicks at -1 and 2 times their charge against 1, largest gain change (%)
+     - 9.1
+     - 7.1
+     - 21.2
+
+The lattice sets the largest share, and the jitter falls at 500 MHz because
+fewer units pass. The estimate leaves out flicker noise. At full gate drive
+its corner is 34 to 52 MHz for the nmos and 198 to 487 MHz for the pmos
+(from the noise deck's spectra at 1 kHz and 10 GHz), above the logic's correction,
+which moves the code at most once a logic cycle, so it stays on the pending
+list. Noise of the supply and of the bias reference is not included either.
 
 The revision-2 core first locked only at the fast corner and 500 MHz (duty
 50.91 %): the recirculated pulse reached a as a runt (0.86 V) and its second

@@ -614,7 +614,8 @@ fixed with H1.
 The merged core of the fine line, TDC, detector and bias was reviewed after
 its sign-off run, and the parts still to be built were read against the
 plan. Its findings are J1 to J9, J10 came from the model bench on the
-drawn line, and J11 from the logic's first run through the flow. The table below gives each with its status
+drawn line, J11 from the logic's first run through the flow and J12 from
+the first run of standby on transistors. The table below gives each with its status
 on this revision, with the fine line drawn; the figures name their runs in
 the datasheet.
 
@@ -732,3 +733,11 @@ the datasheet.
        acquisition code and FIXED, and a selection from the TDC word whose
        depth does not grow with the taps.
      - setup_slow, setup_fast.
+   * - J12
+     - At standby entry the pulse that first samples run low lost its
+       second pass, so clk_out stayed high through standby (loop_standby,
+       slow corner).
+     - serious
+     - Fixed. steer drops the line's enable one input pulse after it closes
+       the input gate.
+     - standby_last_pulse; steer_tb's run-low case.

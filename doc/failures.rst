@@ -707,8 +707,8 @@ Line bench, idle pulse at the slow corner
    The one x pulse in the idle steps was no code step's: the fall of run cut
    the last pulse's second pass into a 209 ps runt at m, which reached x
    0.56 ns after a and 5 ps inside the idle window. The idle steps start a
-   pulse slot after the last pulse. What such a runt does at the output is
-   on the pending list (run_fall_runt).
+   pulse slot after the last pulse. The runt came from the fault of standby
+   entry in section 8, and steer now keeps the line enabled for that pulse.
 
 Fine line, carry into coarse 1 after the faster latch on a
    With the latch on a made faster for H1, the carry from (0, 31) to (1, 0)
@@ -891,6 +891,19 @@ Logic, FIXED's reset value against the lines of this revision
    the schematic carries the extracted loads. The rows stay on the pending
    list.
 
+   Carrying the extracted loads into the schematic as lumped estimates does
+   not give the drawn line either. With each inner net's extracted total
+   (coupling included) as one capacitor to vss in place of the schematic's
+   wire estimates, the schematic gave a to x at code 0 of 0.347 ns against
+   the extraction's 0.335 ns, x 405 ps against 368 ps and a split of 6.3
+   against 13.0 at the typical corner. With the three sizes above it gave x
+   271 / 379 / 192 ps and a split of 6.3 / 7.0 / 6.5, against 239 / 335 /
+   163 ps and 13.0 / 10.6 / 13.1 on the extraction (the fine bench's decks
+   of signoff sim of signoff/fine_line.toml on 620a581 at each corner, the
+   netlist substituted, outside CI). The split depends on where the wiring
+   couples, not on its total, so the benches that judge lock and relock must
+   simulate the extraction itself, with the width path sized on it.
+
 7 The logic through the flow
 ============================
 
@@ -922,3 +935,30 @@ Flow, routing tracks
    after its first iteration (outside CI). With tracks on the cells' 0.48 um
    grid it left 2,939, then 42 after the fourth iteration and none after the
    seventh (sign-off run of .ci/run on aa3fc04).
+
+8 Standby on transistors
+========================
+
+Standby entry, last pulse without its second pass
+   The first run of standby on the whole transistor loop (loop_standby,
+   slow corner, 500 MHz, outside CI) left clk_out high through standby:
+   the last output pulse before it read 28.9 ns against the locked high
+   time, with no pulse at m, x or clk_out in standby. run is sampled on the
+   falling edge of p_in, and the same flop both closed the input gate and
+   dropped the line's enable, so the input pulse that first sampled run low
+   was admitted, but the enable fell 0.6 ns after it entered, under its
+   first pass. Its return then went to fb, its second pass never reached m
+   and the toggle flop stayed set. steer_tb had the same pulse return to fb
+   at 23 ns and read it as intended. The fix is a second flop on the same
+   clock pair, so that the line's enable follows run one input pulse later
+   than the input gate. The last pulse then leaves whole, 5.5 ps from the
+   locked high time, and the output stops low (loop_standby at the slow
+   corner, outside CI, and the run named in the datasheet). A run drop of
+   one logic cycle now closes the line one input cycle later, and loop_stuck
+   still recovers in 2 input cycles at the typical corner.
+
+Standby relock, pass error taken as fb - ref
+   The same first run counted relock against fb - ref within two fine
+   steps, and found no settled cycle, while the model bench bounds the pass
+   error, which is half of fb - ref. marten/standby.py now halves it, and
+   its test gives a case that lies inside the band only when halved.

@@ -167,7 +167,9 @@ def static_timing(corner, order, idle=True, start=STATIC_START, core=CORE):
     Then run falls, and every coarse code is stepped up and back down at
     idle. steer takes run on the falling edge of an input pulse, so one more
     pulse at code 0 follows the fall of run, and the steps start once it has
-    left the line.
+    left the line. No input edge follows that pulse, so steer's line enable,
+    which follows run one input pulse later, stays high: the steps are taken
+    with the line empty and its recirculation open.
     """
     edges = []
     when = start
@@ -186,10 +188,7 @@ def static_timing(corner, order, idle=True, start=STATIC_START, core=CORE):
         codes.append((running_end - CODE_LEAD, 0, 0))
         now += [(running_end - CODE_LEAD + NOW_DELAY, 1), (running_end - CODE_LEAD + NOW_DELAY + NOW_WIDTH, 0)]
         edges.append(running_end)
-        # The fall of run can cut this pulse's P1 short at m, and the runt
-        # takes longer through the fine line: at the slow corner its x came
-        # 0.56 ns after a, 1.95 ns after the edge (line bench, idle steps).
-        # The steps therefore wait a whole pulse slot, as the next code would.
+        # the steps wait a whole pulse slot, as the next code would
         idle_start = running_end + 2 * upper_pass(corner, 0, 0, core) + STATIC_GAP + CODE_LEAD
     # load_now is held high over the whole stepping, so each step reaches the
     # line as soon as the latch passes it. A pulse made by a step would reach

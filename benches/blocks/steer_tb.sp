@@ -66,9 +66,11 @@ XPG   clk_in  p_in vdd 0 pulse_gen
 *   The loop reaches +0.6 ns only near 300 to 360 MHz, where the pass state has
 *   T - L = 1.1 ns to settle. At 500 MHz that case leaves 0.36 ns less the pulse,
 *   which the slow corner misses, so pfd_tb runs it at 360 MHz.
-* 23 ns: run is low, the first pass returns to fb, a stray pulse follows at 28.5 ns.
+* 23 ns: run is low. The pulse admitted at 23 ns still recirculates once,
+*   later input pulses are not admitted, and a stray pulse at x at 28.5 ns goes to fb.
 * 33 ns: the pulse admitted by the acquisition, L = 2.2 ns.
-* 43 to 47 ns: running again, x sticks high at 47.95 ns, run drops at 50 ns.
+* 43 to 47 ns: running again, x sticks high at 47.95 ns until 54.5 ns, run drops
+*   from 50 to 53 ns and closes the line two input pulses later.
 * 55 to 57 ns: x sticks high at 57.95 ns, rst_n low from 59.6 to 60.6 ns.
 * 61 to 67 ns: recovery.
 * 69 to 79 ns: passes of 0.95 ns with the second pass of cycle 71 lost. steer
@@ -105,7 +107,7 @@ VX    x_src 0 PWL(
 + {4.49000e-08+shift} 0 {4.49400e-08+shift} {vdd} {4.49400e-08+xwidth+shift} {vdd} {4.49400e-08+4e-11+xwidth+shift} 0
 + {4.59500e-08+shift} 0 {4.59900e-08+shift} {vdd} {4.59900e-08+xwidth+shift} {vdd} {4.59900e-08+4e-11+xwidth+shift} 0
 + {4.69000e-08+shift} 0 {4.69400e-08+shift} {vdd} {4.69400e-08+xwidth+shift} {vdd} {4.69400e-08+4e-11+xwidth+shift} 0
-+ {4.79500e-08+shift} 0 {4.79900e-08+shift} {vdd} {5.25000e-08+shift} {vdd} {5.25400e-08+shift} 0
++ {4.79500e-08+shift} 0 {4.79900e-08+shift} {vdd} {5.45000e-08+shift} {vdd} {5.45400e-08+shift} 0
 + {5.59500e-08+shift} 0 {5.59900e-08+shift} {vdd} {5.59900e-08+xwidth+shift} {vdd} {5.59900e-08+4e-11+xwidth+shift} 0
 + {5.69000e-08+shift} 0 {5.69400e-08+shift} {vdd} {5.69400e-08+xwidth+shift} {vdd} {5.69400e-08+4e-11+xwidth+shift} 0
 + {5.79500e-08+shift} 0 {5.79900e-08+shift} {vdd} {6.03000e-08+shift} {vdd} {6.03400e-08+shift} 0
@@ -309,7 +311,9 @@ let seen_set = seen_low gt half
 let seen_held_clear = 1 - (seen_high gt half)
 
 * ---- run low ----------------------------------------------------------------
-let window = (later ge 24.5e-9) * (later lt 32.9e-9)
+let window = (later ge 24.3e-9) * (later lt 25.0e-9)
+let last_m = floor(mean(m_up * window) * length(window) + 0.5)
+let window = (later ge 25.0e-9) * (later lt 32.9e-9)
 let idle_m = floor(mean(m_up * window) * length(window) + 0.5)
 let window = (later ge 24.2e-9) * (later lt 29.5e-9)
 let idle_fb = floor(mean(fb_up * window) * length(window) + 0.5)
@@ -331,7 +335,7 @@ let done_before_fb = done_early gt half
 
 * ---- run and rst_n close the loop ------------------------------------------
 meas tran stuck_run find v(m) at=50n
-meas tran m_run_fall when v(m)=half fall=1 from=50n to=54n
+meas tran m_run_fall when v(m)=half fall=1 from=50n to=54.6n
 meas tran run_fall when v(run)=half fall=1 from=49.9n to=51n
 let stuck_by_run = stuck_run gt half
 let run_release_ns = (m_run_fall - run_fall) * 1e9
@@ -383,6 +387,7 @@ echo "due_pass_ps = $&pass_ps"
 echo "due_output_high_ps = $&q_high_ps"
 echo "seen_set_by_fb = $&seen_set"
 echo "seen_clear_while_high = $&seen_held_clear"
+echo "run_low_last_second_passes = $&last_m"
 echo "run_low_m_pulses = $&idle_m"
 echo "run_low_fb_pulses = $&idle_fb"
 echo "acquire_m_pulses = $&acq_m"

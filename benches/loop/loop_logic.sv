@@ -32,6 +32,10 @@ module loop_logic (
   logic [15:0] core_fine;
   logic        core_load, core_load_now, core_acquire, core_run, core_bias_en;
   logic [7:0]  bus_rdata;
+  logic        bus_clk   = 1'b0;
+  logic        bus_write = 1'b0;
+  logic [2:0]  bus_addr  = 3'd0;
+  logic [7:0]  bus_wdata = 8'd0;
 
   // d_cosim sets every input to 0 before the processes start, so a reset
   // held low from time 0 gives no falling edge, and the analog divider gives
@@ -51,10 +55,10 @@ module loop_logic (
     .seen      (seen),
     .done      (done),
     .tdc       (tdc),
-    .bus_clk   (1'b0),
-    .bus_write (1'b0),
-    .bus_addr  (3'd0),
-    .bus_wdata (8'd0),
+    .bus_clk   (bus_clk),
+    .bus_write (bus_write),
+    .bus_addr  (bus_addr),
+    .bus_wdata (bus_wdata),
     .bus_rdata (bus_rdata),
     .coarse    (core_coarse),
     .fine      (core_fine),
@@ -139,6 +143,106 @@ module loop_logic (
       $display("loop_logic: cycle %0d state %s locked %0d coarse %0d fine %0d load %0d",
                cycle, u_logic.u_control.state.name(), u_logic.u_control.locked,
                u_logic.u_control.coarse_code, u_logic.u_control.fine_code, u_logic.u_control.load);
+    end
+  end
+
+  // -------------------------------------------------------------------------
+  // Register writes, bench only
+  // -------------------------------------------------------------------------
+
+  // +bus_write0=CYCLE:ADDR:DATA (then bus_write1 and so on, in time order)
+  // writes DATA to ADDR on a bus clock edge bus_phase_ps after the rising
+  // edge of clk_div4 that the trace numbers CYCLE. Just after a logic edge
+  // is the worst phase for a request, because it waits almost a whole logic
+  // cycle more in the synchroniser. The bus clock runs at 600 MHz, the
+  // fastest the registers take, only from reset release for the bus reset
+  // and while a write crosses into the logic clock, and stays low
+  // otherwise, so that a run without writes gets no extra events.
+  //
+  // +preset_fixed=N puts N in FIXED as if it had been written before the
+  // run, without the four logic cycles of a write.
+  localparam int BUS_HALF_PS  = 833;
+  localparam int BUS_RESET_PS = 100;
+  localparam int WRITES_MAX  = 4;
+
+  int bus_phase_ps = 50;
+  int preset_fixed = -1;
+  int writes       = 0;
+  int write_cycle [WRITES_MAX];
+  int write_addr  [WRITES_MAX];
+  int write_data  [WRITES_MAX];
+
+  task automatic bus_cycle();
+    bus_clk = 1'b1;
+    #(BUS_HALF_PS);
+    bus_clk = 1'b0;
+    #(BUS_HALF_PS);
+  endtask
+
+  initial begin
+    string text;
+    string name;
+
+    void'($value$plusargs("bus_phase_ps=%d", bus_phase_ps));
+    for (int i = 0; i < WRITES_MAX; i++) begin
+      name = $sformatf("bus_write%0d=%%s", i);
+      if (!$value$plusargs(name, text)) break;
+      if ($sscanf(text, "%d:%d:%d", write_cycle[i], write_addr[i], write_data[i]) != 3)
+        $fatal(1, "loop_logic: bus_write%0d=%s is not CYCLE:ADDR:DATA", i, text);
+      if (i > 0 && write_cycle[i] <= write_cycle[i - 1])
+        $fatal(1, "loop_logic: bus_write%0d at cycle %0d, not after the write before it", i, write_cycle[i]);
+      writes = i + 1;
+    end
+
+    void'($value$plusargs("preset_fixed=%d", preset_fixed));
+
+    if (writes > 0 || preset_fixed >= 0) begin
+      // Two short bus cycles release the bus reset within the first logic
+      // cycle, so that a write can come in cycle 1
+      @(posedge rst_n);
+      repeat (2) begin
+        #(BUS_RESET_PS) bus_clk = 1'b1;
+        #(BUS_RESET_PS) bus_clk = 1'b0;
+      end
+
+      // after the bus reset, which would load the reset value again
+      if (preset_fixed >= 0) begin
+        logic [21:0] transfer;
+        transfer      = u_logic.u_regs.config_transfer;
+        transfer[7:0] = 8'(preset_fixed);
+        $display("loop_logic: preset fixed %0d", preset_fixed);
+        force u_logic.u_regs.bus_fixed       = 8'(preset_fixed);
+        force u_logic.u_regs.config_transfer = transfer;
+        force u_logic.u_regs.config_logic    = transfer;
+        #1;
+        release u_logic.u_regs.bus_fixed;
+        release u_logic.u_regs.config_transfer;
+        release u_logic.u_regs.config_logic;
+      end
+
+      for (int i = 0; i < writes; i++) begin
+        if (cycle >= write_cycle[i])
+          $fatal(1, "loop_logic: bus_write%0d at cycle %0d, which has passed", i, write_cycle[i]);
+        wait (cycle == write_cycle[i]);
+        #1;
+        bus_addr  = 3'(write_addr[i]);
+        bus_wdata = 8'(write_data[i]);
+        bus_write = 1'b1;
+        #(bus_phase_ps - 1);
+        $display("loop_logic: bus write cycle %0d addr %0d data %0d time_ps %0t",
+                 write_cycle[i], write_addr[i], write_data[i], $time);
+        bus_clk = 1'b1;
+        #(BUS_HALF_PS);
+        bus_clk   = 1'b0;
+        bus_write = 1'b0;
+        #(BUS_HALF_PS);
+
+        // until the logic has taken it and the bus side has its acknowledge,
+        // about three logic cycles, so writes must lie four cycles apart
+        while (u_logic.u_regs.config_pending ||
+               u_logic.u_regs.write_toggle != u_logic.u_regs.write_ack)
+          bus_cycle();
+      end
     end
   end
 
