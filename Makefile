@@ -154,6 +154,7 @@ test-rtl:
 	tests/rtl/run.sh logic
 	tests/rtl/run.sh synth
 	tests/rtl/run.sh cosim
+	tests/rtl/run.sh equiv
 
 signoff: rtl layout
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \

@@ -729,9 +729,11 @@ the datasheet.
        at the flow's slow corner against 2.0 ns, because its loops select
        tap by tap.
      - serious
-     - Open. Tap positions and their order computed ahead from the
-       acquisition code and FIXED, and a selection from the TDC word whose
-       depth does not grow with the taps.
+     - Open. The encoder now computes tap positions and their order ahead
+       from the acquisition code and FIXED and selects from the TDC word,
+       proven equal to the earlier one: -8.52 / -3.74 ns (slow / fast)
+       against -40.93 / -15.77 ns. The control's code path, FIXED's transfer
+       select and the output load's half-cycle launch remain.
      - setup_slow, setup_fast.
    * - J12
      - At standby entry the pulse that first samples run low lost its

@@ -923,6 +923,21 @@ Flow, encoder longer than a logic cycle
    four input cycles to relock, which takes 29 of its 32 today. Both setup
    rows stay on the pending list.
 
+   In the first attempt the encoder works out every tap position, the
+   order of every two taps and which taps can meet from the acquisition
+   code and FIXED, and the TDC word only selects among them before two
+   three-input sums. A Yosys miter proves it equal to the earlier encoder
+   over every input word (tests/rtl/run.sh equiv), and the logic bench gave
+   the same figures with both. The flow then read -8.52 ns at the slow
+   corner and -3.74 ns at the fast corner (flow bench by signoff sim,
+   outside CI). The TDC word's path still crosses 43 cells, about 34 of them
+   the encoder's and the rest the control's comparison with the kept fine
+   code and its code mux. Two misses sit outside the encoder: FIXED comes
+   through the register block's transfer select a few gates after the edge
+   (-3.35 ns through the encoder), and the output load, launched from a
+   falling-edge flop at mid-cycle, is checked against the rising edge's
+   0.75 ns output budget (-4.36 ns slow, the fast corner's worst).
+
 Flow, setup repair after the clock tree
    With the stock settings, the setup repair after the clock tree worked on
    the encoder's paths for over three minutes and moved the worst slack only

@@ -27,20 +27,60 @@ module dcc_encoder
   // at LA_OFFSET + 32 c with lh and lb after it, x X_RETURN before the pass
   // ends and xa XA_DELAY after x. A copy that would lie past the m bit of
   // the next pass is ignored.
-  localparam int LAST = TDC_BITS - 1;       // pass bit
-  localparam int TAPS = TDC_BITS + 1;       // taps, then the m bit of the next pass
+  //
+  // acq_coarse and fixed settle early in the logic cycle, but tdc only one
+  // input period before the sampling edge. Every position, and the order of
+  // every two taps, is therefore worked out from acq_coarse and fixed alone,
+  // and the TDC word only selects among them through AND-OR terms whose
+  // depth does not grow with the taps, ahead of two sums.
+  localparam int LAST = TDC_BITS - 1;       // pass bit, and m of the next pass
+  localparam int TAPS = LAST;               // taps that can fire
+  localparam int HEAD = 16;                 // m and the forward taps
   localparam int LA   = 1 + 2 * 16;
   localparam int X    = LA + 3;
+  localparam int XA   = X + 1;
 
-  logic        tap_m;
-  logic [15:0] tap_forward;
-  logic [4:0]  tap_tail;
-  logic        tap_pass;
+  // -------------------------------------------------------------------------
+  // Tap order
+  // -------------------------------------------------------------------------
 
-  assign tap_m       = tdc[0];
-  assign tap_forward = tdc[16:1];
-  assign tap_tail    = tdc[LAST-1:LA];
-  assign tap_pass    = tdc[LAST];
+  // Position kinds: a constant, plus 32 c, plus the pass
+  localparam int FIXED_KIND  = 0;
+  localparam int COARSE_KIND = 1;
+  localparam int PASS_KIND   = 2;
+
+  // Tap list: m, forward, return, la, lh, lb, x, xa, and m of the next pass
+  function automatic int kind(input int i);
+    if (i <= HEAD)  return FIXED_KIND;
+    else if (i < X) return COARSE_KIND;
+    else            return PASS_KIND;
+  endfunction
+
+  function automatic int offset(input int i);
+    if (i == 0)           return TDC_BASE + TDC_M_TAP;
+    else if (i <= HEAD)   return TDC_BASE + TDC_ENTRY + 16 * (i - 1);
+    else if (i < LA)      return TDC_BASE + TDC_ENTRY + TDC_TURN - 16 * (i - 17)
+                                 + (i == 17 ? TDC_A_LATE : 0);
+    else if (i == LA)     return TDC_BASE + TDC_LA_OFFSET;
+    else if (i == LA + 1) return TDC_BASE + TDC_LA_OFFSET + TDC_LH_STEP;
+    else if (i == LA + 2) return TDC_BASE + TDC_LA_OFFSET + TDC_LB_STEP;
+    else if (i == X)      return TDC_BASE - TDC_X_RETURN;
+    else if (i == XA)     return TDC_BASE - TDC_X_RETURN + XA_DELAY;
+    else                  return TDC_BASE + TDC_M_TAP;
+  endfunction
+
+  // Position of i at least that of k plus extra. Taps of one kind compare
+  // as constants, and taps of two kinds through 32 c, the pass or fixed.
+  function automatic logic at_least(input int i, input int k, input int extra,
+                                    input logic [11:0] turn, input logic [11:0] pass);
+    logic signed [13:0] rise;
+    if (kind(i) == kind(k)) return offset(i) >= offset(k) + extra;
+    rise = kind(i) == PASS_KIND   ? $signed({2'd0, pass}) :
+           kind(i) == COARSE_KIND ? $signed({2'd0, turn}) : 14'sd0;
+    rise -= kind(k) == PASS_KIND   ? $signed({2'd0, pass}) :
+            kind(k) == COARSE_KIND ? $signed({2'd0, turn}) : 14'sd0;
+    return rise >= 14'(offset(k) + extra - offset(i));
+  endfunction
 
   logic [11:0] pass_length;
   logic [11:0] turn_at;
@@ -49,105 +89,414 @@ module dcc_encoder
   assign turn_at     = {3'd0, acq_coarse, 5'd0};
 
   logic [11:0] position [TAPS];
-  logic        high     [TAPS];
-  logic        head     [TAPS];
-  logic        valid    [TAPS];
+  logic [11:0] clears   [TAPS];
+  logic [11:0] pass_end;
+  logic [11:0] x_clears;
+  logic [TAPS-1:0] valid;
 
-  logic        head_seen;
-  logic        wrap;
-  logic        second_pass;
-  logic [11:0] lead;
-  logic [11:0] next;
-  logic [11:0] middle;
-  logic [11:0] clears;
-  logic signed [12:0] target;
+  // ahead: i at or past k; covers: i at or past where k clears;
+  // reaches: i clears at or past k. These compare true positions, which
+  // the 12-bit ones match only on valid taps, so every use is masked by
+  // valid.
+  logic [TAPS:0] ahead   [TAPS+1];
+  logic [TAPS:0] covers  [TAPS+1];
+  logic [TAPS:0] reaches [TAPS+1];
 
   always_comb begin
-    // Tap list: m, forward, return, la, lh, lb, x, xa, and m of the next
-    // pass
-    for (int i = 0; i < TAPS; i++) begin
-      position[i] = '0;
-      high[i]     = (i < LAST) ? tdc[i] : 1'b0;
-      head[i]     = 1'b0;
-      valid[i]    = 1'b0;
-    end
-    position[0] = 12'(TDC_BASE + TDC_M_TAP);
-    head[0]     = 1'b1;
-    valid[0]    = 1'b1;
+    for (int i = 0; i <= TAPS; i++)
+      for (int k = 0; k <= TAPS; k++) begin
+        ahead[i][k]   = at_least(i, k, 0, turn_at, pass_length);
+        covers[i][k]  = at_least(i, k, PULSE_WIDTH, turn_at, pass_length);
+        reaches[i][k] = at_least(i, k, -PULSE_WIDTH, turn_at, pass_length);
+      end
+
+    for (int i = 0; i < TAPS; i++)
+      position[i] = 12'(offset(i)) + (kind(i) == COARSE_KIND ? turn_at :
+                                      kind(i) == PASS_KIND   ? pass_length : 12'd0);
+    for (int i = 0; i < TAPS; i++) clears[i] = position[i] + 12'(PULSE_WIDTH);
+    pass_end = pass_length + 12'(TDC_BASE + TDC_M_TAP);
+    x_clears = clears[X];
+
+    // x wraps below zero on the shortest passes and then lies past the
+    // next pass's m
+    valid[0] = 1'b1;
     for (int j = 0; j < 16; j++) begin
-      valid[1 + j]     = (j < int'(acq_coarse));
-      position[1 + j]  = 12'(TDC_BASE + TDC_ENTRY + 16 * j);
-      high[1 + j]      = high[1 + j] && valid[1 + j];
-      head[1 + j]      = 1'b1;
-      valid[17 + j]    = (j <= int'(acq_coarse));
-      position[17 + j] = 12'(TDC_BASE + TDC_ENTRY + TDC_TURN - 16 * j + (j == 0 ? TDC_A_LATE : 0))
-                         + turn_at;
-      high[17 + j]     = high[17 + j] && valid[17 + j];
+      valid[1 + j]  = j < int'(acq_coarse);
+      valid[17 + j] = j <= int'(acq_coarse);
     end
-    position[LA]     = 12'(TDC_BASE + TDC_LA_OFFSET) + turn_at;
-    position[LA + 1] = 12'(TDC_BASE + TDC_LA_OFFSET + TDC_LH_STEP) + turn_at;
-    position[LA + 2] = 12'(TDC_BASE + TDC_LA_OFFSET + TDC_LB_STEP) + turn_at;
-    position[X]      = pass_length + 12'(TDC_BASE - TDC_X_RETURN);
-    position[X + 1]  = pass_length + 12'(TDC_BASE - TDC_X_RETURN + XA_DELAY);
-    position[LAST]   = pass_length + 12'(TDC_BASE + TDC_M_TAP);
-    for (int i = LA; i < LAST; i++) begin
-      valid[i] = position[i] < position[LAST];
-      high[i]  = high[i] && valid[i];
+    for (int i = LA; i < TAPS; i++)
+      valid[i] = !at_least(i, LAST, 0, turn_at, pass_length)
+                 && (i != X || pass_length >= 12'(-offset(X)));
+  end
+
+  // -------------------------------------------------------------------------
+  // TDC word
+  // -------------------------------------------------------------------------
+
+  logic            tap_m;
+  logic [15:0]     tap_forward;
+  logic [4:0]      tap_tail;
+  logic            tap_pass;
+  logic [TAPS-1:0] high;
+  logic            head_seen;
+  logic            wrap;
+  logic            second_pass;
+
+  assign tap_m       = tdc[0];
+  assign tap_forward = tdc[HEAD:1];
+  assign tap_tail    = tdc[LAST-1:LA];
+  assign tap_pass    = tdc[LAST];
+
+  // The tail stays high until the precharge after x, or until x's delayed
+  // copy clears, so a pulse back at the head of the line can still show
+  // its tail at the far end. Its lead is then the furthest head tap, and
+  // it is on its second pass, which the first-pass state also says once
+  // the pulse has entered m again.
+  assign high        = tdc[TAPS-1:0] & valid;
+  assign found       = |high;
+  assign head_seen   = tap_m || (|tap_forward);
+  assign wrap        = tap_m || (head_seen && (|tap_tail));
+  assign second_pass = wrap || !tap_pass;
+
+  // -------------------------------------------------------------------------
+  // Leading edge
+  // -------------------------------------------------------------------------
+
+  // Leading edge lies between the furthest tap reached and the next one.
+  // wrap drops every tap but the head taps, so it comes in last.
+  logic [TAPS-1:0] lead_pick;
+  logic [TAPS-1:0] reached;
+
+  always_comb begin
+    logic head_clear;
+    logic tail_clear;
+    logic tail_reach;
+
+    // On a tie the tap later in the list is picked
+    for (int i = 0; i < TAPS; i++) begin
+      head_clear = high[i];
+      tail_clear = 1'b1;
+      for (int k = 0; k < TAPS; k++)
+        if (k != i) begin
+          if (k <= HEAD) head_clear &= !(high[k] && (k > i ? ahead[k][i] : !ahead[i][k]));
+          else           tail_clear &= !(high[k] && (k > i ? ahead[k][i] : !ahead[i][k]));
+        end
+      lead_pick[i] = head_clear && (wrap ? i <= HEAD : tail_clear);
     end
-    valid[LAST] = 1'b1;
 
-    found = 1'b0;
-    for (int i = 0; i < LAST; i++) found |= high[i];
+    // Lead at or past k
+    for (int k = 0; k < TAPS; k++) begin
+      reached[k] = position[k] == '0;
+      tail_reach = 1'b0;
+      for (int i = 0; i <= HEAD; i++) reached[k] |= high[i] && ahead[i][k];
+      for (int i = HEAD + 1; i < TAPS; i++) tail_reach |= high[i] && ahead[i][k];
+      reached[k] |= tail_reach && !wrap;
+    end
+  end
 
-    // The tail stays high until the precharge after x, or until x's delayed
-    // copy clears, so a pulse back at the head of the line can still show
-    // its tail at the far end. Its lead is then the furthest head tap, and
-    // it is on its second pass, which the first-pass state also says once
-    // the pulse has entered m again.
-    head_seen   = tap_m || (|tap_forward);
-    wrap        = tap_m || (head_seen && (|tap_tail));
-    second_pass = wrap || !tap_pass;
+  // -------------------------------------------------------------------------
+  // Bin end
+  // -------------------------------------------------------------------------
 
-    // Leading edge lies between the furthest tap reached and the next one
-    lead = '0;
-    for (int i = 0; i < LAST; i++)
-      if (high[i] && (head[i] || !wrap) && position[i] > lead) lead = position[i];
-    // The bin after the last tap ends at the next pass's m bit, or on the
-    // second pass where x clears, which also clears la, lh and lb
-    next = second_pass ? position[X] + 12'(PULSE_WIDTH) : position[LAST];
-    for (int i = 1; i < LAST; i++)
-      if (valid[i] && position[i] > lead && position[i] < next) next = position[i];
+  // The bin after the last tap ends at the next pass's m bit, or on the
+  // second pass where x clears, which also clears la, lh and lb
+  logic [TAPS-1:0] beyond;
+  logic [TAPS-1:0] next_pick;
+  logic [11:0]     next_tap;
 
-    // A pulse tap behind the leading edge reads high until PULSE_WIDTH
-    // after the pulse reached it, so where that instant falls inside the
-    // bin its level splits the bin. This also splits the turning bin, two
-    // half steps wide because the turning unit's own forward tap never
-    // fires. la, lh and lb are latched, and behind a wrapped pulse only the
-    // head taps belong to its pass.
-    for (int i = 0; i < LAST; i++) begin
-      clears = position[i] + 12'(PULSE_WIDTH);
-      if (valid[i] && !(i >= LA && i < X) && !(wrap && !head[i])
-          && position[i] < lead && lead < clears && clears < next) begin
-        if (high[i]) next = clears;
-        else         lead = clears;
+  always_comb begin
+    for (int j = 0; j < TAPS; j++) beyond[j] = j > 0 && valid[j] && !reached[j];
+
+    // Nearest valid tap past the lead, the earlier in the list on a tie
+    next_tap = '0;
+    next_pick[0] = 1'b0;
+    for (int j = 1; j < TAPS; j++) begin
+      next_pick[j] = beyond[j] && (second_pass ? !at_least(j, X, PULSE_WIDTH, turn_at, pass_length)
+                                              : !at_least(j, LAST, 0, turn_at, pass_length));
+      for (int k = 1; k < TAPS; k++)
+        if (k != j)
+          next_pick[j] &= !(beyond[k] && (k < j ? ahead[j][k] : !ahead[k][j]));
+      if (next_pick[j]) next_tap |= position[j];
+    end
+    if (!(|next_pick)) next_tap = second_pass ? x_clears : pass_end;
+  end
+
+  // -------------------------------------------------------------------------
+  // Splits
+  // -------------------------------------------------------------------------
+
+  // A pulse tap behind the leading edge reads high until PULSE_WIDTH
+  // after the pulse reached it, so where that instant falls inside the
+  // bin its level splits the bin. This also splits the turning bin, two
+  // half steps wide because the turning unit's own forward tap never
+  // fires. la, lh and lb are latched, and behind a wrapped pulse only the
+  // head taps belong to its pass.
+  //
+  // The taps are taken in list order and each split moves one end of the
+  // bin, so where the levels disagree the order decides. A tap can split
+  // only if it lies less than PULSE_WIDTH behind the lead (its window), and
+  // a tap level with the lead only once the low end has moved. The head
+  // taps come in rising order, so lows split until the first high. The
+  // return taps come in falling order, so highs split until the first low.
+  // x and xa come last. The splits are worked out for every tap as the
+  // lead at once, and lead_pick selects one set.
+
+  // Pairs that can meet for some c, with x and xa anywhere: k can split
+  // behind lead i (SPLITS), or k can lie above i within PULSE_WIDTH (NEAR)
+  function automatic logic tap_live(input int i, input int c);
+    if (i == 0)         return 1'b1;
+    else if (i <= HEAD) return i - 1 < c;
+    else if (i < LA)    return i - 17 <= c;
+    else                return 1'b1;
+  endfunction
+
+  function automatic logic [TAPS*TAPS-1:0] meet_table(input logic near);
+    logic [TAPS*TAPS-1:0] table_bits;
+    int                   from;
+    int                   to;
+    table_bits = '0;
+    for (int i = 0; i < TAPS; i++)
+      for (int k = 0; k < TAPS; k++) begin
+        if (near ? (k == 0 || k == i) : (k >= LA && k < X))
+          continue;
+        if ((!near && k == i) || kind(i) == PASS_KIND || kind(k) == PASS_KIND) begin
+          table_bits[i * TAPS + k] = 1'b1;
+          continue;
+        end
+        for (int c = 0; c < 16; c++) begin
+          from = offset(i) + (kind(i) == COARSE_KIND ? 32 * c : 0);
+          to   = offset(k) + (kind(k) == COARSE_KIND ? 32 * c : 0);
+          if (tap_live(i, c) && tap_live(k, c) &&
+              (near ? to > from && to <= from + PULSE_WIDTH
+                    : to <= from && to + PULSE_WIDTH > from))
+            table_bits[i * TAPS + k] = 1'b1;
+        end
+      end
+    return table_bits;
+  endfunction
+
+  localparam logic [TAPS*TAPS-1:0] SPLITS = meet_table(1'b0);
+  localparam logic [TAPS*TAPS-1:0] NEAR   = meet_table(1'b1);
+
+  // Per lead: any split of each kind, and the last one
+  wire [TAPS-1:0]      low_split;
+  wire [TAPS-1:0]      high_split;
+  wire [TAPS*TAPS-1:0] last_low;
+  wire [TAPS*TAPS-1:0] last_high;
+
+  for (genvar i = 0; i < TAPS; i++) begin : g_lead
+    logic [TAPS:0]   blockers;
+    logic [TAPS-1:0] lows;
+    logic [TAPS-1:0] highs;
+    logic [TAPS-1:0] lows_last;
+    logic [TAPS-1:0] highs_last;
+    logic [TAPS-1:0] window_first;
+    logic [TAPS-1:0] window_second;
+    logic [TAPS-1:0] window;
+    logic [TAPS-1:0] over_lead;
+    logic [TAPS-1:0] under_next;
+    logic            blocked;
+    logic            lower_seen;
+    logic            raised;
+    logic            stopped;
+    logic            splits;
+    logic            x_split;
+    logic            xa_split;
+
+    // Window on either pass, closed by a tap above the lead that k's
+    // clearing would pass. These blocks use always @* because Icarus warns
+    // on each constant select in an always_comb, hundreds of lines here.
+    assign blockers = {1'b0, valid} & ~ahead[i] & {1'b0, NEAR[i * TAPS +: TAPS]};
+
+    always @*
+      for (int k = 0; k < TAPS; k++)
+        if (SPLITS[i * TAPS + k]) begin
+          window_first[k]  = valid[k] && ahead[i][k] && !covers[i][k] && !reaches[k][LAST]
+                             && !(|(blockers & reaches[k]));
+          window_second[k] = valid[k] && ahead[i][k] && !covers[i][k] && !ahead[k][X]
+                             && !(|(blockers & reaches[k]));
+        end else begin
+          window_first[k]  = 1'b0;
+          window_second[k] = 1'b0;
+        end
+
+    always @* begin
+      for (int k = 0; k < TAPS; k++)
+        window[k] = (second_pass ? window_second[k] : window_first[k]) && (k <= HEAD || !wrap);
+
+      lows    = '0;
+      highs   = '0;
+      over_lead  = '0;
+      under_next = '0;
+
+      // head taps
+      blocked    = 1'b0;
+      lower_seen = 1'b0;
+      for (int k = 0; k <= HEAD; k++)
+        if (SPLITS[i * TAPS + k]) begin
+          if (window[k] && !blocked && (!ahead[k][i] || lower_seen)) begin
+            lows[k]  = !high[k];
+            highs[k] = high[k];
+          end
+          blocked    |= window[k] && !ahead[k][i] && high[k];
+          lower_seen |= window[k] && !ahead[k][i];
+        end
+      raised = |lows;
+
+      // return taps
+      for (int t = HEAD + 1; t < TAPS; t++) begin
+        over_lead[t]  = 1'b1;
+        under_next[t] = 1'b1;
+        for (int k = 0; k <= HEAD; k++)
+          if (SPLITS[i * TAPS + k] && SPLITS[i * TAPS + t]) begin
+            over_lead[t]  &= !(lows[k] && ahead[k][t]);
+            under_next[t] &= !(highs[k] && ahead[t][k]);
+          end
+      end
+
+      stopped = 1'b0;
+      for (int t = HEAD + 1; t < LA; t++)
+        if (SPLITS[i * TAPS + t]) begin
+          splits = window[t] && over_lead[t] && under_next[t] && (!ahead[t][i] || raised);
+          if (splits && !stopped) begin
+            lows[t]  = !high[t];
+            highs[t] = high[t];
+          end
+          stopped |= splits && !high[t];
+        end
+      raised = |lows;
+
+      // x and xa
+      for (int t = X; t < TAPS; t++)
+        for (int k = HEAD + 1; k < LA; k++)
+          if (SPLITS[i * TAPS + k]) begin
+            over_lead[t]  &= !(lows[k] && ahead[k][t]);
+            under_next[t] &= !(highs[k] && ahead[t][k]);
+          end
+
+      x_split = window[X] && over_lead[X] && under_next[X] && (!ahead[X][i] || raised);
+      if (x_split) xa_split = !high[X] && window[XA] && under_next[XA];
+      else         xa_split = window[XA] && over_lead[XA] && under_next[XA]
+                              && (!ahead[XA][i] || raised);
+      lows[X]   = x_split && !high[X];
+      highs[X]  = x_split && high[X];
+      lows[XA]  = xa_split && !high[XA];
+      highs[XA] = xa_split && high[XA];
+
+      // The last split of each kind sets its end of the bin
+      for (int k = 0; k < TAPS; k++) begin
+        lows_last[k]  = lows[k] && !(|(lows >> (k + 1)));
+        highs_last[k] = highs[k] && !(|(highs >> (k + 1)));
       end
     end
 
-    // Period estimate at the middle of that bin. A bin wider than WIDE_BIN
-    // sends a relock back to the search step of 8.
-    middle  = (lead + next) >> 1;
-    wide    = (next - lead) > 12'(WIDE_BIN);
-    elapsed = middle - 12'(TDC_BASE) + (second_pass ? pass_length : 12'd0);
-
-    // Lock wants 2 (FIXED + D) = T, so D = T / 2 - FIXED. The coarse code
-    // and the fine start are the quotient and remainder of D by 32.
-    target = $signed({1'b0, elapsed >> 1}) - $signed({5'd0, fixed});
-    if (target < 0)
-      {coarse, fine} = '0;
-    else if (target > 13'sd511)
-      {coarse, fine} = 9'(DELAY_TOP);
-    else
-      {coarse, fine} = 9'(target);
+    // Each lead's block writes its own signals only, so that no block wakes
+    // another in simulation
+    assign low_split[i]                = |lows;
+    assign high_split[i]               = |highs;
+    assign last_low[i * TAPS +: TAPS]  = lows_last;
+    assign last_high[i * TAPS +: TAPS] = highs_last;
   end
+
+  // -------------------------------------------------------------------------
+  // Bin and code
+  // -------------------------------------------------------------------------
+
+  // Bin of the picked lead: its last low split or the lead itself, and its
+  // last high split or the next tap
+  logic [11:0] lead;
+  logic [11:0] next;
+
+  always_comb begin
+    logic low_pick;
+    logic high_pick;
+
+    lead = '0;
+    next = (|(lead_pick & high_split)) ? 12'd0 : next_tap;
+    for (int i = 0; i < TAPS; i++)
+      if (lead_pick[i] && !low_split[i]) lead |= position[i];
+    for (int k = 0; k < TAPS; k++) begin
+      low_pick  = 1'b0;
+      high_pick = 1'b0;
+      for (int i = 0; i < TAPS; i++)
+        if (SPLITS[i * TAPS + k]) begin
+          low_pick  |= lead_pick[i] && last_low[i * TAPS + k];
+          high_pick |= lead_pick[i] && last_high[i * TAPS + k];
+        end
+      if (low_pick)  lead |= clears[k];
+      if (high_pick) next |= clears[k];
+    end
+  end
+
+  // Period estimate at the middle of that bin. A bin wider than WIDE_BIN
+  // sends a relock back to the search step of 8.
+  //
+  // Lock wants 2 (FIXED + D) = T, so D = T / 2 - FIXED. The coarse code
+  // and the fine start are the quotient and remainder of D by 32. The
+  // halvings and offsets are folded into two sums of the bin ends, taken
+  // side by side: twice elapsed, and four times D, which holds while
+  // elapsed has not wrapped below zero. The sums are written out as a
+  // carry-save stage and a prefix adder, because synthesis would otherwise
+  // put ripple carries on the tdc path.
+  function automatic logic [13:0] prefix_sum(input logic [13:0] a, input logic [13:0] b,
+                                             input logic carry_in);
+    logic [13:0] generate_bits;
+    logic [13:0] propagate_bits;
+    logic [13:0] next_generate;
+    logic [13:0] next_propagate;
+    logic [13:0] carries;
+    generate_bits  = a & b;
+    propagate_bits = a ^ b;
+    for (int span = 1; span < 14; span *= 2) begin
+      for (int i = 0; i < 14; i++)
+        if (i >= span) begin
+          next_generate[i]  = generate_bits[i] | (propagate_bits[i] & generate_bits[i - span]);
+          next_propagate[i] = propagate_bits[i] & propagate_bits[i - span];
+        end else begin
+          next_generate[i]  = generate_bits[i];
+          next_propagate[i] = propagate_bits[i];
+        end
+      generate_bits  = next_generate;
+      propagate_bits = next_propagate;
+    end
+    carries = {generate_bits[12:0] | (propagate_bits[12:0] & {13{carry_in}}), carry_in};
+    return a ^ b ^ carries;
+  endfunction
+
+  function automatic logic [13:0] sum_of_three(input logic [13:0] a, input logic [13:0] b,
+                                               input logic [13:0] c);
+    logic [13:0] carries;
+    carries = {(a[12:0] & b[12:0]) | (a[12:0] & c[12:0]) | (b[12:0] & c[12:0]), 1'b0};
+    return prefix_sum(a ^ b ^ c, carries, 1'b0);
+  endfunction
+
+  logic [13:0] first_offset;
+  logic [13:0] second_offset;
+  logic [13:0] twice_offset;
+  logic [13:0] delay_offset;
+  logic [13:0] twice_elapsed;
+  logic [13:0] four_delay;
+  logic [13:0] width;
+  logic        delay_top;
+  logic        delay_low;
+
+  assign first_offset  = -14'sd64;
+  assign second_offset = {1'b0, pass_length, 1'b0} - 14'd64;
+  assign twice_offset  = second_pass ? second_offset : first_offset;
+  assign delay_offset  = second_pass ? second_offset - {4'd0, fixed, 2'd0}
+                                     : first_offset - {4'd0, fixed, 2'd0};
+
+  assign twice_elapsed = sum_of_three({2'd0, lead}, {2'd0, next}, twice_offset);
+  assign four_delay    = sum_of_three({2'd0, lead}, {2'd0, next}, delay_offset);
+  assign width         = prefix_sum({2'd0, next}, {2'd3, ~lead}, 1'b1);
+
+  assign wide    = width[11:0] > 12'(WIDE_BIN);
+  assign elapsed = twice_elapsed[12:1];
+
+  assign delay_top = twice_elapsed[13] || (!four_delay[13] && four_delay[12:11] != 2'd0);
+  assign delay_low = four_delay[13];
+
+  assign {coarse, fine} = delay_top ? 9'(DELAY_TOP) :
+                          delay_low ? 9'd0          : four_delay[10:2];
 
 endmodule

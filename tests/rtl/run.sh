@@ -3,7 +3,7 @@
 # run.sh  Build and run one logic test from the repository root
 # ---------------------------------------------------------------------------
 #
-# Usage: tests/rtl/run.sh reset|logic|synth|cosim
+# Usage: tests/rtl/run.sh reset|logic|synth|cosim|equiv
 
 set -e
 cd "$(dirname "$0")/../.."
@@ -46,8 +46,26 @@ case "$1" in
          END { printf "%d passed, %d failed\n", ok, 9 - ok; exit (ok != 9) }' cosim_smoke.log
     ;;
 
+  # The encoder against its reference, for every input word. A model is a
+  # counterexample, and anything short of a finished proof fails.
+  equiv)
+    sources="rtl/dcc_pkg.sv rtl/dcc_encoder.sv tests/rtl/dcc_encoder_reference.sv"
+    rm -f build/rtl/equiv.log
+    if yosys -q -l build/rtl/equiv.log -p "read_slang $sources;
+        miter -equiv -flatten -make_assert dcc_encoder_reference dcc_encoder miter;
+        hierarchy -top miter; flatten; opt -fast;
+        sat -verify -prove-asserts -show-ports miter" > /dev/null 2>&1 &&
+       [ "$(grep -c "^SAT proof finished - no model found: SUCCESS!" build/rtl/equiv.log)" = 1 ]; then
+      echo "1 passed, 0 failed"
+    else
+      grep -E "^ +\\\\(in|gold|gate)_|^ +\\\\trigger|^ERROR" build/rtl/equiv.log || tail -20 build/rtl/equiv.log
+      echo "0 passed, 1 failed"
+      exit 1
+    fi
+    ;;
+
   *)
-    echo "usage: $0 reset|logic|synth|cosim" >&2
+    echo "usage: $0 reset|logic|synth|cosim|equiv" >&2
     exit 2
     ;;
 esac
