@@ -181,12 +181,16 @@ xacq2i  acq2 acq2b vdd vss steer_inv
 xacq3i  acq3 acq3b vdd vss steer_inv
 xrunqi  run_q run_qb vdd vss steer_inv
 
-* The line stays enabled for one input pulse after run is sampled low, so
-* that the last admitted pulse keeps its second pass and the output stops
-* low. With one flop, the fall of run_q closed the recirculation gate under
-* the admitted pulse's first pass, and clk_out stayed high in standby.
+* The line is enabled with the input gate but stays enabled for one input
+* pulse after run is sampled low, so that the last admitted pulse keeps its
+* second pass and the output stops low. With run_q alone, its fall closed
+* the recirculation gate under the admitted pulse's first pass, and clk_out
+* stayed high in standby. With run_q2 alone, the first pulse after run rose
+* entered with the pass state disabled and the output missed a cycle.
 xrunq2  run_q p_inb p_inbb run_q2 vdd vss steer_seqflop
 xrunq2i run_q2 run_q2b vdd vss steer_inv
+xrunon  run_qb run_q2b run_on vdd vss steer_nand2
+xrunoff run_on run_off vdd vss steer_inv
 xrsti   rst_n rst vdd vss steer_inv
 
 * request: the first cycle after acquire is seen
@@ -213,7 +217,7 @@ xdoner  done req_b rst_n done_r vdd vss steer_nand3
 xrefdum ref busy taken refdum_b vdd vss steer_nand3
 
 * line enabled while running or acquiring, never in reset
-xen     run_q2b busy_r rst en_ok vdd vss steer_aoi21
+xen     run_off busy_r rst en_ok vdd vss steer_aoi21
 
 * ---- input, reference and TDC gates ----------------------------------------
 * Each of gin_b, ref_b, xr_b and fb_b drives the gate load of one merge

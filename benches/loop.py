@@ -453,9 +453,8 @@ def standby_case(setup, fin, args, notes):
     lock = split_code(fit.lock_code(period))
 
     # FIXED as a controller writes it after calibration, the pass at code
-    # (0, 0) in fine steps, as the specification's relock row has it. With
-    # the reset value (104) at the slow corner, where the pass is 92 fine
-    # steps, the encoder started 11 fine steps short of the kept code.
+    # (0, 0) in fine steps, as the model bench's relock row takes it. The
+    # reset value fits neither line, which reset_relock keeps listed.
     fixed = round(fit.passes(0, 0) / fit.fine_step())
     exit_cycle = STANDBY_ENTRY + args.hold
     plusargs = [f"+out_delay_ps={wrapper_delay_ps(path)}", f"+preset_coarse={lock[0]}", f"+preset_fine={lock[1]}",

@@ -47,7 +47,7 @@ typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast
        139 / 192 / 106 ps (first closed loop, unchanged block)
      - pulse_gen_tb
    * - steer
-     - 262 with its dflops
+     - 268 with its dflops
      - first rises 7.3 / 10.1 / 5.6 ps after m; clear 265 / 356 / 206 ps
        wide; seven of seven second passes due after the next input pulse
        sent to fb; output high time less the pass +1.7 / +0.5 / -1.1 ps
@@ -488,7 +488,7 @@ table below gives the figures of the run named in the README (schematic).
      - 0
    * - last output pulse before standby against the locked high time (ps)
      - 25
-     - 5.5
+     - 5.1
    * - code latch bits hold the code through standby
      - 1
      - 1
@@ -506,11 +506,12 @@ table below gives the figures of the run named in the README (schematic).
      - 0.20
    * - supply power, locked / standby (mW)
      -
-     - 1.62 / 0.31
+     - 1.63 / 0.31
 
 Standby gates the line: the input pulse that first samples run low is
 still admitted, and steer keeps the line enabled for one more input pulse,
-so that pulse makes both its passes and the output stops low. The bias stays
+so that pulse makes both its passes and the output stops low. The enable
+rises with the input gate when run returns. The bias stays
 on in standby.
 
 The random jitter of the output falling edge is an estimate, because ngspice
@@ -694,7 +695,12 @@ until 44 fine steps after the pulse reached it, so where that instant falls
 inside the bin, the tap's level splits it. la, lh and lb are latched until
 x clears and split nothing, and on the second pass the last bin ends where
 x clears. The start code is half the elapsed time at the middle of the
-bin, less FIXED.
+bin, less FIXED. Every tap position and the order of every two taps are
+worked out from the acquisition code and FIXED, which settle early in the
+logic cycle, and the TDC word, which settles one input period before the
+sampling edge, only selects among them ahead of two sums. A Yosys miter
+proves this form equal to the tap-by-tap form that it replaced
+(tests/rtl/run.sh equiv).
 
 A logic cycle in which no feedback pulse was seen drops run for one cycle, so
 a line latched high is cleared. load is a pulse over the first half of each
@@ -790,13 +796,19 @@ below.
      -
 
 The route is clean and hold is met at both corners, while setup fails at
-both by the encoder's path from the TDC word to the fine code register,
-which takes about 43 ns at the slow corner against the 2.0 ns of its
-constraint. The encoder selects its bin tap by tap, and each split of the
-bin depends on the one before. At the slow corner the bus read path from
-bus_addr to bus_rdata also misses, by 0.45 ns. Both setup rows are on the
-pending list, and the encoder's redesign is finding J11 of the design
-review. The flow takes about 30 minutes on one thread, 25 of them in
+both. At the slow corner the worst path runs from the TDC word through 43
+cells to the fine code register, about 34 of them the encoder's selection
+and sums and the rest the control's comparison with the kept fine code and
+its code mux, against the 2.0 ns of its constraint. Paths from the
+acquisition code and from FIXED through the encoder miss as well, because
+FIXED comes through the register block's transfer select a few gates after
+the edge. At the fast corner the worst is the output load, launched from a
+falling-edge flop at mid-cycle and checked against the rising edge's 0.75 ns
+output budget. The bus read path from bus_addr to bus_rdata misses by
+0.28 ns at the slow corner. Both setup rows are on the pending list (finding
+J11 of the design review). Before the encoder was rewritten the slack was
+-40.93 ns at the slow corner and -15.77 ns at the fast corner (sign-off run
+of aa3fc04). The flow takes about 30 minutes on one thread, 25 of them in
 detailed routing.
 
 6 Model and logic bench

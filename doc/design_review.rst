@@ -740,6 +740,6 @@ the datasheet.
        second pass, so clk_out stayed high through standby (loop_standby,
        slow corner).
      - serious
-     - Fixed. steer drops the line's enable one input pulse after it closes
-       the input gate.
+     - Fixed. steer's line enable rises with the input gate and falls one
+       input pulse after it, from a second flop on run.
      - standby_last_pulse; steer_tb's run-low case.

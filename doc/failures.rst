@@ -964,13 +964,23 @@ Standby entry, last pulse without its second pass
    was admitted, but the enable fell 0.6 ns after it entered, under its
    first pass. Its return then went to fb, its second pass never reached m
    and the toggle flop stayed set. steer_tb had the same pulse return to fb
-   at 23 ns and read it as intended. The fix is a second flop on the same
-   clock pair, so that the line's enable follows run one input pulse later
-   than the input gate. The last pulse then leaves whole, 5.5 ps from the
-   locked high time, and the output stops low (loop_standby at the slow
-   corner, outside CI, and the run named in the datasheet). A run drop of
-   one logic cycle now closes the line one input cycle later, and loop_stuck
-   still recovers in 2 input cycles at the typical corner.
+   at 23 ns and read it as intended.
+
+   The first fix took the enable from a second flop alone, run one input
+   pulse later. Standby then passed, but the sign-off run of .ci/run on
+   2e8e8ea, stopped once the loop bench had finished, read one missing
+   output pulse and no lock at all six points: in the transistor cycles
+   run rises two input edges before the first admitted pulse, and the
+   enable came only as that pulse entered m, so its pass state was taken
+   disabled and the output missed a cycle. The enable now follows either
+   flop (run_q or run_q2), so it rises with the input gate and falls one
+   input pulse after it. steer_tb's run drop was widened to two input
+   edges, because a drop of one now leaves the enable high. With this
+   form the last pulse before standby is 5.1 ps from the locked high time,
+   the loop locks with no missing pulse at the typical corner and 500 MHz
+   and the slow corner and 300 MHz, and loop_stuck recovers in 2 input
+   cycles (signoff sim of each, outside CI, and the run named in the
+   datasheet).
 
 Standby relock, pass error taken as fb - ref
    The same first run counted relock against fb - ref within two fine

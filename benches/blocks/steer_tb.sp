@@ -44,7 +44,7 @@ VDD   vdd     0 PWL(0 0 0.5n {vdd})
 VRST  rst_src 0 PWL(0 0 1.5n 0 1.55n {vdd} 59.6n {vdd} 59.65n 0 60.6n 0 60.65n {vdd})
 XRST  rst_src rst_n vdd 0 tb_logic
 VRUN  run_src 0 PWL(0 {vdd} 22.5n {vdd} 22.55n 0 40n 0 40.05n {vdd} 50n {vdd} 50.05n 0
-+                   53n 0 53.05n {vdd})
++                   55n 0 55.05n {vdd})
 XRUN  run_src run vdd 0 tb_logic
 VACQ  acq_src 0 PWL(0 0 29.5n 0 29.55n {vdd} 37.5n {vdd} 37.55n 0)
 XACQ  acq_src acquire vdd 0 tb_logic
@@ -70,7 +70,7 @@ XPG   clk_in  p_in vdd 0 pulse_gen
 *   later input pulses are not admitted, and a stray pulse at x at 28.5 ns goes to fb.
 * 33 ns: the pulse admitted by the acquisition, L = 2.2 ns.
 * 43 to 47 ns: running again, x sticks high at 47.95 ns until 54.5 ns, run drops
-*   from 50 to 53 ns and closes the line two input pulses later.
+*   from 50 to 55 ns and closes the line two input pulses later.
 * 55 to 57 ns: x sticks high at 57.95 ns, rst_n low from 59.6 to 60.6 ns.
 * 61 to 67 ns: recovery.
 * 69 to 79 ns: passes of 0.95 ns with the second pass of cycle 71 lost. steer

@@ -79,6 +79,22 @@ lock and LOCKED stays high. Its line runs and transistor cycles integrate at
 trtol 1, where the high time at one code varies by about 1 ps or less from
 cycle to cycle.
 
+Standby is run on the whole transistor loop at the slow corner and
+500 MHz (loop_standby): from LOCKED into standby and out by register writes,
+with no pulse in standby, the code latch holding the code, and relock
+within 25 input cycles of the exit request. Its first run found the last
+output pulse before standby without its second pass, so clk_out stayed high
+through standby (design review, J12). steer's line enable now rises with
+the input gate and falls one input pulse after it, and the last pulse leaves
+within 5.1 ps of the locked high time. The random jitter of the output falling edge
+is an estimate from the kit's white channel noise and edge sensitivities
+found by charge kicks (jitter bench): at most 1.39 ps rms, at the slow corner
+and 300 MHz, against the stretch limit of 3 ps. Flicker noise is left out and
+listed. The TDC encoder now works out its tap positions and their order from
+the acquisition code and FIXED ahead of the TDC word, proven equal to the
+earlier encoder, which takes the flow's setup slack from -40.93 to -8.52 ns
+at the slow corner; both setup rows stay listed.
+
 With the drawn line the loop fails to lock at the slow corner and 500 MHz.
 In a run of the whole core from reset with the extracted fine line and the
 logic in d_cosim (`benches/loop.py --case acquire --drawn --corner slow
@@ -181,7 +197,9 @@ block testbench at the crossings of the ranges; `JOBS=N` runs N at once).
 generated, so `make build/blocks/code_latch_tb.sp` writes it first.
 The mismatch bench's samples run with `signoff sim signoff/dcc.toml mismatch
 --samples N`; `benches/mismatch.py --fin F` alone runs its deck without
-mismatch. `benches/loop.py --drawn` runs a loop case with the drawn fine line in
+mismatch. `signoff sim signoff/dcc.toml jitter --corner NAME` runs the jitter
+estimate at one corner, and `signoff sim signoff/dcc.toml loop_standby --corner
+slow` the standby case. `benches/loop.py --drawn` runs a loop case with the drawn fine line in
 place of its schematic, from the extraction that `signoff extract
 signoff/fine_line.toml fine_line` writes into build/extracted/.
 
