@@ -122,10 +122,10 @@ typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast
      - input to output 177 / 245 / 134 ps, ratio 4
      - clock_div4_tb
 
-The whole core holds 2,111 MOS devices by the line bench's count, against
+The whole core holds 2,133 MOS devices by the line bench's count, against
 2,291 before this revision and the plan's 1,700 or fewer. Of these the
 coarse line holds 923 (its 16 lattice units 448 and its 39 TDC flops 429),
-the code latch 437, steer 246, the detector 176 and the fine line 170.
+the code latch 437, steer 268, the detector 176 and the fine line 170.
 
 The block testbenches were run once again at the crossings of the ranges
 for this revision, outside CI (``make crossings JOBS=2``: slow devices at
@@ -265,35 +265,35 @@ input duty, trtol 1 for the line runs and the transistor cycles, section 7).
    * - duty after the first move (%)
      - 50.24
      - 50.48
-     - 50.33
-     - 50.33
-     - 50.05
+     - 50.32
+     - 50.32
+     - 50.04
      - 50.28
    * - wander (ps): cycles, dither codes
-     - 4.80, 4.67
-     - 10.10, 5.43
-     - 13.46, 8.77
-     - 8.91, 8.28
-     - 4.73, 4.61
-     - 5.41, 4.88
+     - 4.65, 5.47
+     - 10.20, 5.16
+     - 13.12, 7.03
+     - 8.97, 7.00
+     - 5.22, 4.22
+     - 5.66, 4.67
    * - numerical spread (ps)
-     - 0.26
-     - 0.47
-     - 0.93
      - 1.05
-     - 0.33
-     - 0.35
+     - 0.43
+     - 1.85
+     - 0.92
+     - 0.21
+     - 0.24
    * - insertion (ns)
      - 0.609
      - 0.608
-     - 0.863
+     - 0.864
      - 0.860
      - 0.440
      - 0.440
    * - power (mW)
      - 1.66
      - 2.20
-     - 1.19
+     - 1.20
      - 1.61
      - 2.49
      - 3.14
@@ -312,20 +312,23 @@ input duty, trtol 1 for the line runs and the transistor cycles, section 7).
      - (10, 21), (10, 23)
      - (5, 10), (5, 12)
    * - fb - ref before the first move (ps), one fine step (ps)
-     - 26.1, 5.3
-     - 30.0, 5.3
-     - 48.6, 7.3
-     - 33.5, 7.4
-     - 12.8, 3.9
-     - 23.6, 3.9
+     - 25.1, 5.3
+     - 30.1, 5.3
+     - 49.1, 7.3
+     - 32.8, 7.4
+     - 13.7, 3.9
+     - 23.5, 3.9
 
 The loop locks at all six points on transistors and its first move goes
 down, towards lock, at every point. Against the previous revision (duty
 50.09 to 50.86 %, wander up to 19.31 ps, insertion up to 0.909 ns, power
-2.44 mW at typical and 500 MHz) the duty after the first move is 50.05 to
-50.48 %, the wander at most 13.46 ps (slow, 300 MHz, the transistor
-cycles), the insertion at most 0.863 ns, and the power 2.20 mW at typical
-and 500 MHz. At the slow corner and 500 MHz the loop now runs at coarse code
+2.44 mW at typical and 500 MHz) the duty after the first move is 50.04 to
+50.48 %, the wander at most 13.12 ps (slow, 300 MHz, the transistor
+cycles), the insertion at most 0.864 ns, and the power 2.20 mW at typical
+and 500 MHz. The numerical spread at 300 MHz is 1.05 ps (typical) and 1.85 ps
+(slow) against 0.26 and 0.93 ps before steer's second run flop, within its
+2 ps limit. The flop's input does not change while the loop runs, and the
+cause of the change has not been looked into. At the slow corner and 500 MHz the loop now runs at coarse code
 1, because the faster fine line moved the pass at code 0 from 0.905 to
 0.686 ns.
 
@@ -342,7 +345,7 @@ in place of the logic (trtol 1 and a 20 ps step limit, section 7). Its
 passes run on a reduced deck: every coarse code, the fine codes across the
 pair switch and each carry at coarse 0, 7 and 15, and every coarse code
 stepped up and down at idle, from a pulse slot after the last pulse. The
-reduced deck (1,674 devices against the core's 2,111) holds the pass path on
+reduced deck (1,696 devices against the core's 2,133) holds the pass path on
 transistors and keeps, of every other block, the devices that it puts on the
 path's nets: the TDC flops' first two stages, the detector's gates on ref,
 fb and clear, the divider's clock stages, and the code latch's register bits
@@ -368,48 +371,49 @@ latch and the TDC act there.
      - 0.686, 4.462
      - 0.347, 2.331
    * - split, monotonic
-     - 19.9, 1
-     - 22.9, 1
-     - 23.9, 1
+     - 19.7, 1
+     - 23.0, 1
+     - 24.3, 1
    * - largest fine step (ps) and where
-     - 8.53, (7, 31) to (8, 0)
-     - 10.31, (7, 31) to (8, 0)
-     - 5.20, (14, 30) to (14, 31)
+     - 8.60, (7, 31) to (8, 0)
+     - 10.30, (7, 31) to (8, 0)
+     - 5.11, (14, 30) to (14, 31)
    * - pulses at x over the idle code steps
      - 0
      - 0
      - 0
    * - reduced deck against the whole core (ps)
-     - 0.045
+     - 0.033
      - 0.025
-     - 0.040
+     - 0.058
    * - loads in flight: bad loads, lost pulses (of 8 loads)
      - 0, 0
      - 0, 0
      - 0, 0
    * - TDC over two passes: bad samples
      - 0
-     - 4
+     - 3
      - 0
    * - encoder start, worst (fine steps, limit 4)
-     - 3.83
+     - 5.17
      - 4.32
-     - 4.25
+     - 4.29
 
 The line's figures hold at every corner: the pass at code 0 is at most
 0.686 ns at the slow corner, the top pass at least 2.331 ns at the fast
-corner, the split at least 19.9 and the line monotonic, and every load in
-flight is taken exactly once. The TDC reads 4 bad samples at the slow
-corner, where single bits of la, x's copy, the first forward taps and the
-first-pass tap read against their nodes at their flops' edges, because
-the TSPC flop's setup for a captured 0 is 81 ps there against 42 ps for a
-captured 1 (tdc_flop_tb). The encoder's start is within 4 fine steps at the
-typical corner, 4.25 off at the fast corner, where the worst word lies in
-the bin from the first return tap to a (22 fine steps, with no tap behind
-it at the TDC case's code (2, 0)), and 4.32 off at the slow corner, where a
-second-pass word is split at 44 fine steps while forward tap 1's flop reads
-the wider second-pass pulse high for about 47 (3.68 through the earlier
-encoder). Both are on the pending list.
+corner, the split at least 19.7 and the line monotonic, and every load in
+flight is taken exactly once. The TDC reads 3 bad samples at the slow
+corner, where single bits read against their nodes at their flops' edges,
+because the TSPC flop's setup for a captured 0 is 81 ps there against 42 ps
+for a captured 1 (tdc_flop_tb). The encoder's start is 4.32 fine steps off
+at the slow corner, where a second-pass word is split at 44 fine steps while
+forward tap 1's flop reads the wider second-pass pulse high for about 47,
+4.29 off at the fast corner, where the worst word lies in the bin from the
+first return tap to a, and 5.17 off at the typical corner, on the word
+sampled at 1.290 ns (period 1.309 ns). Before steer's second run flop the
+typical corner read 3.83 and the fast 4.25 (sign-off run of aa3fc04); the
+encoder's function is unchanged, and why the typical word moved has not been
+looked into. Both rows are on the pending list.
 
 The duty left by calibration under device mismatch is taken by the
 mismatch bench. Each sample runs the reduced line deck with steer, the
@@ -420,8 +424,10 @@ two. The lattice and the fine line carry both passes and cancel, so what
 calibration leaves is set by the paths that the passes do not share. With
 E = fb - ref at the held code, calibration moves each pass by -E/2, and the
 duty is (H - E/2) / T with H the high time at clk_out. The table below
-gives the figures of the sign-off run named in the README (20 samples a
-frequency, fixed seeds, typical corner).
+gives the figures of the sign-off run of aa3fc04 (20 samples a frequency,
+fixed seeds, typical corner), except the duty, which is from the sign-off
+run named in the README, after steer gained its second run flop. The path
+rows were not read again from that run.
 
 .. list-table::
    :header-rows: 1
@@ -431,8 +437,8 @@ frequency, fixed seeds, typical corner).
      - 300 MHz
      - 500 MHz
    * - duty after calibration (%), limit 48 to 52
-     - 50.02, 0.43
-     - 50.03, 0.74
+     - 50.07, 0.42
+     - 50.12, 0.71
    * - high time H at the lock code (ps)
      - 1671.9, 27.3
      - 1004.9, 19.9
@@ -458,12 +464,12 @@ frequency, fixed seeds, typical corner).
      - 337.0, 15.9
      - 336.4, 16.0
 
-The duty stays within 49.28 to 50.77 % at 3 sigma, against 48 to 52 %.
+The duty stays within 49.41 to 50.83 % at 3 sigma, against 48 to 52 %.
 The held code's error E spreads by 23 to 35 ps at 3 sigma, because it
 carries the line's mismatch, which calibration removes. Of the paths that
 stay, the falling path from m to clk_out (toggle flop and output buffer)
 spreads most, 16 ps at 3 sigma, against 11 ps for the rising one, so at
-500 MHz the duty's 3 sigma of 0.74 % is about 15 ps of high time.
+500 MHz the duty's 3 sigma of 0.74 % in that run was about 15 ps of high time.
 
 Standby is run on the whole transistor loop by the loop_standby case, at
 the slow corner and 500 MHz, where load_now leads the admitted pulse by
@@ -545,12 +551,12 @@ named in the README).
      - Fast
    * - falling edge rms jitter, 300 MHz (ps), stretch limit 3
      - 0.89
-     - 1.39
+     - 1.38
      - 0.59
    * - falling edge rms jitter, 500 MHz (ps)
      - 0.78
      - 1.25
-     - 0.51
+     - 0.50
    * - lock code, 300 / 500 MHz
      - (7, 0) / (3, 3)
      - (4, 6) / (1, 12)
@@ -558,19 +564,19 @@ named in the README).
    * - share of the variance at 300 MHz: lattice, fine line, toggle flop (%)
      - 46, 20, 16
      - 34, 26, 20
-     - 56, 17, 13
+     - 57, 16, 13
    * - share: merge, return, pulse generator, output buffer (%)
      - 6, 5, 4, 2
      - 7, 6, 5, 2
      - 5, 4, 4, 2
    * - numerical floor, a repeated reference (ps)
-     - 0.13
+     - 0.12
      - 0.19
      - 0.08
    * - kicks at -1 and 2 times their charge against 1, largest gain change (%)
-     - 9.1
-     - 7.1
-     - 21.2
+     - 9.2
+     - 7.0
+     - 21.0
 
 The lattice sets the largest share, and the jitter falls at 500 MHz because
 fewer units pass. The estimate leaves out flicker noise. At full gate drive
@@ -784,20 +790,21 @@ below.
      - Fast
    * - setup slack (ns)
      - at least 0
-     - -40.93
-     - -15.77
+     - -8.52
+     - -3.74
    * - hold slack (ns)
      - at least 0
-     - +0.151
-     - +0.029
+     - +0.230
+     - +0.071
    * - route violations, antenna violations
      - 0, 0
      - 0, 0
      -
 
 The route is clean and hold is met at both corners, while setup fails at
-both. At the slow corner the worst path runs from the TDC word through 43
-cells to the fine code register, about 34 of them the encoder's selection
+both. By the path reports of the same flow run by signoff sim outside CI,
+the worst path at the slow corner runs from the TDC word through 43 cells
+to the fine code register, about 34 of them the encoder's selection
 and sums and the rest the control's comparison with the kept fine code and
 its code mux, against the 2.0 ns of its constraint. Paths from the
 acquisition code and from FIXED through the encoder miss as well, because
@@ -846,15 +853,15 @@ STATUS.locked waits that much longer than the counts below.
    * - pass at code 0 (ns), top pass (ns)
      - 0.482, 3.185
      - 0.689, 4.494
-     - 0.347, 2.328
+     - 0.347, 2.327
    * - coarse step, mean fine step, largest fine step (ps)
-     - 169.6, 5.29, 5.46
-     - 238.8, 7.45, 7.60
-     - 124.3, 3.88, 4.12
+     - 169.7, 5.29, 5.45
+     - 238.8, 7.45, 7.58
+     - 124.2, 3.88, 4.10
    * - reduced line against the whole core (ps)
-     - 0.148
-     - 0.215
-     - 0.115
+     - 0.129
+     - 0.218
+     - 0.110
    * - detector offset (ps), logic path (ns)
      - -0, 0.564
      - -0, 0.788
@@ -868,16 +875,16 @@ STATUS.locked waits that much longer than the counts below.
      - 29
      - 29
    * - relock, kept fine code at one end and target at the other (cycles)
-     - 29
+     - 25
      - 26
-     - 29
+     - 25
    * - LOCKED last rises, after reset release and after the exit request (cycles)
      - 56, 56
      - 56, 48
      - 52, 48
    * - LOCKED after the count ends, at most, lock and relock (cycles)
-     - 27, 27
-     - 27, 27
+     - 27, 31
+     - 27, 31
      - 31, 31
    * - lock from reset with a code latency of two logic cycles (cycles)
      - 113
@@ -935,7 +942,7 @@ chip carries. The table below gives those figures from the same run.
    * - pass at code 0 in fine steps, schematic and drawn
      - 91, 117
      - 93, 121
-     - 89, 114
+     - 90, 114
    * - x pulse, schematic and drawn (ps)
      - 228, 369
      - 322, 534
@@ -949,7 +956,7 @@ chip carries. The table below gives those figures from the same run.
      - 106
      - 97
    * - lock from reset and relock with FIXED written from the drawn line's pass
-     - 33, 49
+     - 37, 49
      - 38, 97
      - 33, 97
 
@@ -1190,67 +1197,67 @@ or fewer.
      - Total
    * - loop, six points
      - 4 line pulses, 2 dither pulses, 13 input cycles a point
-     - 2,111
+     - 2,133
      - 7.6 / 5.8 / 6.2 / 4.8 / 9.9 / 7.0
      - 41.3
    * - loop_carry
      - one point
-     - 2,111
+     - 2,133
      - 6.3
      - 6.3
    * - loop_acquire
      - one point
-     - 2,111
+     - 2,133
      - 3.5
      - 3.5
    * - loop_stuck
      - one point
-     - 2,111
+     - 2,133
      - 5.3
      - 5.3
    * - line passes and idle steps
      - 38 pulses
-     - 1,674
+     - 1,696
      - 13.1 / 13.5 / 14.5
      - 41.1
    * - line agreement
      - 2 pulses
-     - 3,785
+     - 3,829
      - 1.9 / 2.0 / 2.1
      - 6.0
    * - line loads in flight
      - 35 pulses
-     - 2,111
+     - 2,133
      - 7.4 / 6.5 / 8.1
      - 22.0
    * - line TDC samples
      - 46 / 61 / 26 pulses
-     - 2,111
+     - 2,133
      - 4.8 / 5.4 / 3.0
      - 13.2
    * - model
      - 10 line pulses on the schematic and 10 on the drawn line, 4 agreement pulses, detector and pulse decks
-     - 1,674 and 3,785
+     - 1,696 and 3,829
      - 10.7 / 10.6 / 10.8
      - 32.1
    * - compare, block measurements
      - 8 line pulses, detector and pulse decks
-     - 1,674
+     - 1,696
      - 3.2 / 3.1 / 3.1
      - 9.4
    * - compare, transistor loop
      - 80 / 80 / 110 input cycles, to the stop on relock
-     - 2,111
+     - 2,133
      - 22.7 / 15.9 / 35.2
      - 73.8
    * - fault pfd_ref_stack, model bench again
      - as the model bench
-     - 1,674 and 3,785
+     - 1,696 and 3,829
      - 7.7 / 7.7 / 8.2
      - 23.6
    * - fault bias_decap, loop_acquire again
      - one point
-     - 2,111
+     - 2,133
      - 2.9
      - 2.9
    * - mismatch, 20 samples at 300 and 500 MHz
@@ -1266,12 +1273,17 @@ or fewer.
 
 The drawn line's two runs in the model bench take 3.4 to 3.6 minutes a
 corner, and 2.6 to 2.8 in the pfd_ref_stack fault's rerun (run of 54bde4f).
-The run on aa3fc04 reads 19,449 s, 324.2 core-minutes, on its own CPU line
+The run on aa3fc04 read 19,449 s, 324.2 core-minutes, on its own CPU line
 for the whole of .ci/run (4,502 s on eight cores, no other simulation running),
-against 200, and 273.1 in the run on 54bde4f before the mismatch bench and
-the flow were added. A machine of two cores would need about 162 minutes,
-more than the 120 that CI allows, so the CI time stays on the pending list
-(ci_budget).
+and 273.1 in the run on 54bde4f before the mismatch bench and the flow were
+added. The run named in the README, on c14ed82, reads 22,191 s, 369.8
+core-minutes (5,082 s on eight cores), against 200. It adds loop_standby
+(12.6 minutes of ngspice elapsed time at the slow corner), the jitter
+bench (1.9 / 2.0 / 1.7 minutes) and the encoder's equivalence proof in the
+logic tests; the rows of the table above are from the earlier runs named
+and were not read again. A machine of two cores would need about 185
+minutes, more than the 120 that CI allows, so the CI time stays on the
+pending list (ci_budget).
 
 As a budget, the whole-core runs cost about 16 s of ngspice time an input
 cycle (the compare's 73.8 minutes over 270 input cycles) and the reduced
@@ -1279,7 +1291,7 @@ line about 22 s a pulse of the passes deck (41.1 minutes over 114 pulses
 with their idle steps). With 10 % margin the run needs 1.1 x 273.1 = 300
 core-minutes, so at the same pulses and cycles each must cost about a third
 less to fit 200, more than the ratio of the plan's 1,700 devices to
-today's 2,111 (0.81) gives.
+today's 2,133 (0.80) gives.
 
 8 Layout of the fine line
 =========================

@@ -930,7 +930,7 @@ Flow, encoder longer than a logic cycle
    over every input word (tests/rtl/run.sh equiv), and the logic bench gave
    the same figures with both. The flow then read -8.52 ns at the slow
    corner and -3.74 ns at the fast corner (flow bench by signoff sim,
-   outside CI). The TDC word's path still crosses 43 cells, about 34 of them
+   outside CI, and the same in the sign-off run of .ci/run on c14ed82). The TDC word's path still crosses 43 cells, about 34 of them
    the encoder's and the rest the control's comparison with the kept fine
    code and its code mux. Two misses sit outside the encoder: FIXED comes
    through the register block's transfer select a few gates after the edge

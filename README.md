@@ -29,48 +29,52 @@ interpolates over half a coarse step, 32 fine codes a step.
 ## 2 Results
 
 The table below gives the figures of the sign-off run of `.ci/run` on a
-clean clone of aa3fc04 (empty HOME, eight cores): SIGNOFF OPEN on
-signoff/dcc.toml and SIGNOFF PASS on signoff/fine_line.toml, exit 0,
-4,502 s, 324.2 core-minutes by its own CPU line. signoff/dcc.toml passed 37
-of its 43 items, with every failure on the pending list. aa3fc04 adds the
-logic's OpenROAD flow and the mismatch bench, whose rows are new, and every
-other figure is the same to the printed digit as in the run on 54bde4f.
-Transistor figures are from the schematic (junction areas and estimated wire
-loads), and each names its bench. Rows that are not met and every part of
-the specification that is not built yet are listed in signoff/pending with
-their reasons, and CI prints that list. Only SIGNOFF PASS is signed off;
-this design ends SIGNOFF OPEN.
+clean clone of c14ed82 (empty HOME, eight cores, no other simulation
+running): SIGNOFF OPEN on signoff/dcc.toml and SIGNOFF PASS on
+signoff/fine_line.toml, exit 0, 5,082 s, 369.8 core-minutes by its own CPU
+line. signoff/dcc.toml passed 43 of its 49 items, with every failure on the
+pending list, and caught its three planted faults. c14ed82 adds standby on
+transistors, the jitter estimate, steer's second run flop and the rewritten
+encoder, and its other figures moved by steer's added load, so each is read
+from this run. Transistor figures are from the schematic (junction areas and
+estimated wire loads), and each names its bench. Rows that are not met and
+every part of the specification that is not built yet are listed in
+signoff/pending with their reasons, and CI prints that list. Only SIGNOFF
+PASS is signed off; this design ends SIGNOFF OPEN.
 
 | Row | Limit | Typical | Slow | Fast | Bench and source |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners (locked, 300 / 500 MHz) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, behavioural settling runs and ten transistor cycles |
 | missing_pulses, doubled_pulses (300 / 500 MHz) | 0, 0 | 0, 0 / 0, 0 | 0, 0 / 0, 0 | 0, 0 / 0, 0 | loop, transistor cycles |
-| duty (300 / 500 MHz) | 48 to 52 % | 50.24 / 50.48 % | 50.33 / 50.33 % | 50.05 / 50.28 % | loop, transistor cycles after the first move |
-| duty_mismatch (300 / 500 MHz) | 48 to 52 % | 50.02 ± 0.43 / 50.03 ± 0.74 % | | | mismatch, 20 samples, mean and 3 sigma of the duty after calibration |
-| wander (300 / 500 MHz) | at most 25 ps | 4.80 / 10.10 ps | 13.46 / 8.91 ps | 4.73 / 5.41 ps | loop, transistor cycles and dither codes on transistors |
-| numerical_spread (300 / 500 MHz) | at most 2 ps | 0.26 / 0.47 ps | 0.93 / 1.05 ps | 0.33 / 0.35 ps | loop, transistor cycles at one code |
-| insertion (300 / 500 MHz) | at most 1.0 ns | 0.609 / 0.608 ns | 0.863 / 0.860 ns | 0.440 / 0.440 ns | loop, transistor cycles |
+| duty (300 / 500 MHz) | 48 to 52 % | 50.24 / 50.48 % | 50.32 / 50.32 % | 50.04 / 50.28 % | loop, transistor cycles after the first move |
+| duty_mismatch (300 / 500 MHz) | 48 to 52 % | 50.07 ± 0.42 / 50.12 ± 0.71 % | | | mismatch, 20 samples, mean and 3 sigma of the duty after calibration |
+| wander (300 / 500 MHz) | at most 25 ps | 5.47 / 10.20 ps | 13.12 / 8.97 ps | 5.22 / 5.66 ps | loop, transistor cycles and dither codes on transistors |
+| numerical_spread (300 / 500 MHz) | at most 2 ps | 1.05 / 0.43 ps | 1.85 / 0.92 ps | 0.21 / 0.24 ps | loop, transistor cycles at one code |
+| insertion (300 / 500 MHz) | at most 1.0 ns | 0.609 / 0.608 ns | 0.864 / 0.860 ns | 0.440 / 0.440 ns | loop, transistor cycles |
 | power (500 MHz) | at most 5 mW | 2.20 mW | | | loop, transistor cycles |
 | pass_min, pass_max | 1.0 ns, 1.667 ns | 0.480, 3.187 ns | 0.686, 4.462 ns | 0.347, 2.331 ns | line, reduced deck, transistors |
-| fine_split, monotonic | 8, 1 | 19.9, 1 | 22.9, 1 | 23.9, 1 | line, reduced deck, transistors |
+| fine_split, monotonic | 8, 1 | 19.7, 1 | 23.0, 1 | 24.3, 1 | line, reduced deck, transistors |
 | fine_split of the drawn line | 8 | 13.0 | 11.3 | 13.1 | fine, extracted layout (signoff/fine_line.toml) |
-| line_agreement, model_line_agreement | 0.5 ps | 0.045, 0.148 ps | 0.025, 0.215 ps | 0.040, 0.115 ps | line and model, reduced deck against the whole core in one deck |
+| line_agreement, model_line_agreement | 0.5 ps | 0.033, 0.129 ps | 0.025, 0.218 ps | 0.058, 0.110 ps | line and model, reduced deck against the whole core in one deck |
 | idle_pulses, flight_loads, flight_pulses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | line, whole core for the loads in flight |
-| tdc_positions, encoder_start | 0, 4 fine steps | 0, 3.83 | 4, 4.32 | 0, 4.25 | line, whole core |
-| carry_lock, carry_wander (400 MHz) | 1, 25 ps | 1, 6.30 ps | | | loop_carry |
+| tdc_positions, encoder_start | 0, 4 fine steps | 0, 5.17 | 3, 4.32 | 0, 4.29 | line, whole core |
+| carry_lock, carry_wander (400 MHz) | 1, 25 ps | 1, 6.23 ps | | | loop_carry |
 | acquire_pulses, bias_startup (500 MHz) | 2, 10 ns | | 2, 3.19 ns | | loop_acquire, from reset, bias from 0 V |
 | stuck_start, stuck_recovery (500 MHz) | 1, 12 cycles | 1, 2 cycles | | | loop_stuck |
 | lock_time_d25, lock_time_d75 | at most 64 cycles | 33, 33 | 37, 37 | 33, 33 | model bench, model on the schematic's blocks measured at the corner, FIXED at the measured pass; counted to the first cycle from which the pass error stays within two fine steps, with LOCKED set by the end of the run and never dropped after it; LOCKED last rises up to 27 / 27 / 31 cycles later |
-| relock | at most 32 cycles | 29 | 29 | 29 | model bench, from the request at its worst phase; counted to the first cycle from which the pass error stays within two fine steps, with LOCKED set by the end of the run and never dropped after it; LOCKED last rises up to 27 / 27 / 31 cycles later |
+| relock | at most 32 cycles | 29 | 29 | 29 | model bench, from the request at its worst phase; counted to the first cycle from which the pass error stays within two fine steps, with LOCKED set by the end of the run and never dropped after it; LOCKED last rises up to 31 / 31 / 31 cycles later |
 | reset_lock, reset_relock (FIXED at its reset value) | at most 64, 32 cycles | 37, 49 | 106, 106 | 33, 97 | model bench, model on the drawn line's blocks measured at the corner; both listed |
-| model_cycles, model_code | 20 %, 20 % | 14.3, 0 % | 0, 10.5 % | 10.0, 4.7 % | compare, model against the whole transistor loop after a 300 to 315 MHz step |
+| model_cycles, model_code | 20 %, 20 % | 0, 0 % | 0, 10.5 % | 10.0, 4.7 % | compare, model against the whole transistor loop after a 300 to 315 MHz step |
 | compare_first_move | 1 | 1 | 1 | 1 | compare, whole transistor loop |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
 | route_violations, antenna_violations | 0, 0 | 0, 0 | | | flow, the kit's OpenROAD flow on the logic |
-| setup_slow, setup_fast (slack) | at least 0 ns | | -40.93 ns | -15.77 ns | flow, kit's slow and fast Liberty with a 5 % derate; the encoder's path from the TDC word, listed |
-| hold_slow, hold_fast (slack) | at least 0 ns | | +0.151 ns | +0.029 ns | flow, as above |
+| setup_slow, setup_fast (slack) | at least 0 ns | | -8.52 ns | -3.74 ns | flow, kit's slow and fast Liberty with a 5 % derate; the path from the TDC word through the encoder and the control, listed |
+| hold_slow, hold_fast (slack) | at least 0 ns | | +0.230 ns | +0.071 ns | flow, as above |
+| falling_jitter, stretch (300 / 500 MHz) | at most 3 ps rms | 0.89 / 0.78 ps | 1.38 / 1.25 ps | 0.59 / 0.50 ps | jitter, estimate from the kit's white channel noise and charge-kick sensitivities; flicker noise left out, listed |
+| standby_pulses, standby_last_pulse, standby_codes_kept (500 MHz) | 0, 25 ps, 1 | | 0, 5.06 ps, 1 | | loop_standby, whole transistor loop, logic in d_cosim |
+| standby_relock, standby_relock_code, standby_bias (500 MHz) | 32 cycles, 2 steps, 2 % | | 25, 0, 0.20 % | | loop_standby, from the exit request; LOCKED set again after 60 input cycles |
 | faults caught | 4 of 4 | 4 of 4 | | | signoff's faults check: logic_hold gives 542 logic bench failures, pfd_ref_stack reads 400 cycles for lock_time_d25 at every corner, bias_decap 38.7 ns for bias_startup (slow); slice_enable_via (signoff/fine_line.toml) fails LVS |
-| CI time | 200 core-minutes | 324.2 core-minutes by the run's CPU line (4,502 s on eight cores); 273.1 in the run before on 54bde4f, without the mismatch bench and the flow | | | by bench in the datasheet, section 7 |
+| CI time | 200 core-minutes | 369.8 core-minutes by the run's CPU line (5,082 s on eight cores); 324.2 in the run before on aa3fc04, without loop_standby, the jitter bench and the encoder's proof | | | datasheet, section 7; listed |
 
 The loop locks on transistors at all six points with the schematic line. Its
 ten transistor cycles start in LOCKED two fine codes long of the lock code
@@ -88,7 +92,7 @@ through standby (design review, J12). steer's line enable now rises with
 the input gate and falls one input pulse after it, and the last pulse leaves
 within 5.1 ps of the locked high time. The random jitter of the output falling edge
 is an estimate from the kit's white channel noise and edge sensitivities
-found by charge kicks (jitter bench): at most 1.39 ps rms, at the slow corner
+found by charge kicks (jitter bench): at most 1.38 ps rms, at the slow corner
 and 300 MHz, against the stretch limit of 3 ps. Flicker noise is left out and
 listed. The TDC encoder now works out its tap positions and their order from
 the acquisition code and FIXED ahead of the TDC word, proven equal to the
@@ -117,18 +121,16 @@ case at trtol 1. The TDC encoder splits each bin where a pulse tap behind
 the pulse's leading edge clears, so relock takes 29 input cycles at every
 corner, the logic bench passes and its planted fault is caught again. Two
 rows of the project's own stay listed after three recorded attempts each:
-the encoder's start on the transistor TDC (4.32 and 4.25 fine steps at the
-slow and fast corners against 4) and the TDC's bad samples at the slow
-corner (4, from the TSPC flop's setup for a captured 0). The core holds
-2,111 devices against the plan's 1,700.
+the encoder's start on the transistor TDC (5.17 / 4.32 / 4.29 fine steps at
+the typical, slow and fast corners against 4 in this run) and the TDC's bad
+samples at the slow corner (3, from the TSPC flop's setup for a captured 0). The core holds
+2,133 devices against the plan's 1,700.
 
 The CI time is over its limit and stays on the pending list with its
-breakdown by bench (datasheet, section 7). The same benches took 245.8 to
-281.1 core-minutes in the four runs before, so the CPU line moves by up to
-about 14 % with what else the machine runs. A two-core machine would need
-about 123 to 141 minutes, more than the 120 minutes that CI allows. The
-core's device count and the line bench's integration at trtol 1 set most of
-it.
+breakdown by bench (datasheet, section 7): 369.8 core-minutes in this run
+against 200, so a two-core machine would need about 185 minutes, more than
+the 120 minutes that CI allows. The core's device count and the line
+bench's integration at trtol 1 set most of it.
 
 The fine line is drawn by layout/fine_line.py (datasheet, section 8). Its
 own sign-off, signoff/fine_line.toml, ends SIGNOFF PASS: no DRC error, LVS
@@ -160,6 +162,12 @@ wide against the 44 that the encoder takes it to be (datasheet, section 6).
 
 Both plots are generated by tools/plot_loop.py (matplotlib) from the run
 folders of the sign-off run of f5d1396.
+
+![Falling-edge jitter by block, 300 MHz, schematic](doc/plots/jitter_blocks.png)
+
+The jitter plot is generated by tools/plot_jitter.py (matplotlib) from the
+jitter bench's logs in the sign-off run of c14ed82. Each bar is the rms that
+the block alone would give, so the bars add in quadrature to the total.
 
 ## 3 Set-up
 
