@@ -149,7 +149,7 @@ module dcc_encoder
 
   // The tail stays high until the precharge after x, or until x's delayed
   // copy clears, so a pulse back at the head of the line can still show
-  // its tail at the far end. Its lead is then the furthest head tap, and
+  // its tail at the far end. Its leading edge is then the furthest head tap, and
   // it is on its second pass, which the first-pass state also says once
   // the pulse has entered m again.
   assign high        = tdc[TAPS-1:0] & valid;
@@ -184,7 +184,7 @@ module dcc_encoder
       lead_pick[i] = head_clear && (wrap ? i <= HEAD : tail_clear);
     end
 
-    // Lead at or past k
+    // Leading edge at or past k
     for (int k = 0; k < TAPS; k++) begin
       reached[k] = position[k] == '0;
       tail_reach = 1'b0;
@@ -207,7 +207,7 @@ module dcc_encoder
   always_comb begin
     for (int j = 0; j < TAPS; j++) beyond[j] = j > 0 && valid[j] && !reached[j];
 
-    // Nearest valid tap past the lead, the earlier in the list on a tie
+    // Nearest valid tap past the leading edge, the earlier in the list on a tie
     next_tap = '0;
     next_pick[0] = 1'b0;
     for (int j = 1; j < TAPS; j++) begin
@@ -234,15 +234,15 @@ module dcc_encoder
   //
   // The taps are taken in list order and each split moves one end of the
   // bin, so where the levels disagree the order decides. A tap can split
-  // only if it lies less than PULSE_WIDTH behind the lead (its window), and
-  // a tap level with the lead only once the low end has moved. The head
+  // only if it lies less than PULSE_WIDTH behind the leading edge (its window), and
+  // a tap level with the leading edge only once the low end has moved. The head
   // taps come in rising order, so lows split until the first high. The
   // return taps come in falling order, so highs split until the first low.
   // x and xa come last. The splits are worked out for every tap as the
-  // lead at once, and lead_pick selects one set.
+  // leading-edge tap at once, and lead_pick selects one set.
 
   // Pairs that can meet for some c, with x and xa anywhere: k can split
-  // behind lead i (SPLITS), or k can lie above i within PULSE_WIDTH (NEAR)
+  // behind leading-edge tap i (SPLITS), or k can lie above i within PULSE_WIDTH (NEAR)
   function automatic logic tap_live(input int i, input int c);
     if (i == 0)         return 1'b1;
     else if (i <= HEAD) return i - 1 < c;
@@ -278,7 +278,7 @@ module dcc_encoder
   localparam logic [TAPS*TAPS-1:0] SPLITS = meet_table(1'b0);
   localparam logic [TAPS*TAPS-1:0] NEAR   = meet_table(1'b1);
 
-  // Per lead: any split of each kind, and the last one
+  // Per leading-edge tap: any split of each kind, and the last one
   wire [TAPS-1:0]      low_split;
   wire [TAPS-1:0]      high_split;
   wire [TAPS*TAPS-1:0] last_low;
@@ -303,7 +303,7 @@ module dcc_encoder
     logic            x_split;
     logic            xa_split;
 
-    // Window on either pass, closed by a tap above the lead that k's
+    // Window on either pass, closed by a tap above the leading edge that k's
     // clearing would pass. These blocks use always @* because Icarus warns
     // on each constant select in an always_comb, hundreds of lines here.
     assign blockers = {1'b0, valid} & ~ahead[i] & {1'b0, NEAR[i * TAPS +: TAPS]};
@@ -390,7 +390,7 @@ module dcc_encoder
       end
     end
 
-    // Each lead's block writes its own signals only, so that no block wakes
+    // Each leading-edge tap's block writes its own signals only, so that no block wakes
     // another in simulation
     assign low_split[i]                = |lows;
     assign high_split[i]               = |highs;
@@ -402,7 +402,7 @@ module dcc_encoder
   // Bin and code
   // -------------------------------------------------------------------------
 
-  // Bin of the picked lead: its last low split or the lead itself, and its
+  // Bin of the picked leading-edge tap: its last low split or the leading edge itself, and its
   // last high split or the next tap
   logic [11:0] lead;
   logic [11:0] next;
