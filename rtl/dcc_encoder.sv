@@ -69,18 +69,28 @@ module dcc_encoder
     else                  return TDC_BASE + TDC_M_TAP;
   endfunction
 
-  // Position of i at least that of k plus extra. Taps of one kind compare
-  // as constants, and taps of two kinds through 32 c, the pass or fixed.
-  function automatic logic at_least(input int i, input int k, input int extra,
-                                    input logic [11:0] turn, input logic [11:0] pass);
-    logic signed [13:0] rise;
-    if (kind(i) == kind(k)) return offset(i) >= offset(k) + extra;
-    rise = kind(i) == PASS_KIND   ? $signed({2'd0, pass}) :
-           kind(i) == COARSE_KIND ? $signed({2'd0, turn}) : 14'sd0;
-    rise -= kind(k) == PASS_KIND   ? $signed({2'd0, pass}) :
-            kind(k) == COARSE_KIND ? $signed({2'd0, turn}) : 14'sd0;
-    return rise >= 14'(offset(k) + extra - offset(i));
+  // Kinds and offsets as tables, worked out at elaboration, so that the
+  // loops below index constants rather than call the functions above
+  function automatic logic [2*(TAPS+1)-1:0] kind_table();
+    logic [2*(TAPS+1)-1:0] bits;
+    for (int i = 0; i <= TAPS; i++) bits[2 * i +: 2] = 2'(kind(i));
+    return bits;
   endfunction
+
+  function automatic logic [14*(TAPS+1)-1:0] offset_table();
+    logic [14*(TAPS+1)-1:0] bits;
+    for (int i = 0; i <= TAPS; i++) bits[14 * i +: 14] = 14'(offset(i));
+    return bits;
+  endfunction
+
+  localparam logic [2*(TAPS+1)-1:0]  KINDS   = kind_table();
+  localparam logic [14*(TAPS+1)-1:0] OFFSETS = offset_table();
+  localparam logic signed [13:0]     PULSE_GAP = 14'(PULSE_WIDTH);
+
+  // Head taps (m and the forward taps), return taps, and the rest
+  localparam logic [TAPS-1:0] HEAD_TAPS   = TAPS'((64'd1 << (HEAD + 1)) - 1);
+  localparam logic [TAPS-1:0] TAIL_TAPS   = ~HEAD_TAPS;
+  localparam logic [TAPS-1:0] RETURN_TAPS = TAPS'(((64'd1 << LA) - 1) & ~((64'd1 << (HEAD + 1)) - 1));
 
   logic [11:0] pass_length;
   logic [11:0] turn_at;
@@ -97,17 +107,46 @@ module dcc_encoder
   // ahead: i at or past k; covers: i at or past where k clears;
   // reaches: i clears at or past k. These compare true positions, which
   // the 12-bit ones match only on valid taps, so every use is masked by
-  // valid.
-  logic [TAPS:0] ahead   [TAPS+1];
-  logic [TAPS:0] covers  [TAPS+1];
-  logic [TAPS:0] reaches [TAPS+1];
+  // valid. behind is ahead turned over (behind[k][i] = ahead[i][k]); beats
+  // and precedes say which of two taps the leading edge and the next tap
+  // take when both are high, later or earlier in the list on a tie.
+  logic [TAPS:0]   ahead    [TAPS+1];
+  logic [TAPS:0]   covers   [TAPS+1];
+  logic [TAPS:0]   reaches  [TAPS+1];
+  logic [TAPS-1:0] behind   [TAPS];
+  logic [TAPS-1:0] beats    [TAPS];
+  logic [TAPS-1:0] precedes [TAPS];
+  logic [TAPS-1:0] past_next_m;
+  logic [TAPS-1:0] past_x_clear;
 
   always_comb begin
+    logic signed [13:0] rise  [3];
+    logic signed [13:0] place [TAPS+1];
+    logic signed [13:0] gap;
+
+    // True position of each tap: its kind's rise (0, 32 c or the pass, all
+    // below 4096) and its constant offset
+    rise[FIXED_KIND]  = 14'sd0;
+    rise[COARSE_KIND] = $signed({2'd0, turn_at});
+    rise[PASS_KIND]   = $signed({2'd0, pass_length});
+    for (int i = 0; i <= TAPS; i++)
+      place[i] = rise[KINDS[2 * i +: 2]] + $signed(OFFSETS[14 * i +: 14]);
+
     for (int i = 0; i <= TAPS; i++)
       for (int k = 0; k <= TAPS; k++) begin
-        ahead[i][k]   = at_least(i, k, 0, turn_at, pass_length);
-        covers[i][k]  = at_least(i, k, PULSE_WIDTH, turn_at, pass_length);
-        reaches[i][k] = at_least(i, k, -PULSE_WIDTH, turn_at, pass_length);
+        gap = place[i] - place[k];
+        ahead[i][k]   = gap >= 14'sd0;
+        covers[i][k]  = gap >= PULSE_GAP;
+        reaches[i][k] = gap >= -PULSE_GAP;
+        if (i < TAPS && k == LAST) past_next_m[i]  = gap >= 14'sd0;
+        if (i < TAPS && k == X)    past_x_clear[i] = gap >= PULSE_GAP;
+      end
+
+    for (int i = 0; i < TAPS; i++)
+      for (int k = 0; k < TAPS; k++) begin
+        behind[k][i]   = ahead[i][k];
+        beats[i][k]    = k != i && (k > i ? ahead[k][i] : !ahead[i][k]);
+        precedes[i][k] = k != i && (k < i ? ahead[i][k] : !ahead[k][i]);
       end
 
     for (int i = 0; i < TAPS; i++)
@@ -125,8 +164,7 @@ module dcc_encoder
       valid[17 + j] = j <= int'(acq_coarse);
     end
     for (int i = LA; i < TAPS; i++)
-      valid[i] = !at_least(i, LAST, 0, turn_at, pass_length)
-                 && (i != X || pass_length >= 12'(-offset(X)));
+      valid[i] = !past_next_m[i] && (i != X || pass_length >= 12'(-offset(X)));
   end
 
   // -------------------------------------------------------------------------
@@ -168,30 +206,15 @@ module dcc_encoder
   logic [TAPS-1:0] reached;
 
   always_comb begin
-    logic head_clear;
-    logic tail_clear;
-    logic tail_reach;
-
     // On a tie the tap later in the list is picked
-    for (int i = 0; i < TAPS; i++) begin
-      head_clear = high[i];
-      tail_clear = 1'b1;
-      for (int k = 0; k < TAPS; k++)
-        if (k != i) begin
-          if (k <= HEAD) head_clear &= !(high[k] && (k > i ? ahead[k][i] : !ahead[i][k]));
-          else           tail_clear &= !(high[k] && (k > i ? ahead[k][i] : !ahead[i][k]));
-        end
-      lead_pick[i] = head_clear && (wrap ? i <= HEAD : tail_clear);
-    end
+    for (int i = 0; i < TAPS; i++)
+      lead_pick[i] = high[i] && !(|(high & beats[i] & HEAD_TAPS))
+                     && (wrap ? i <= HEAD : !(|(high & beats[i] & TAIL_TAPS)));
 
     // Leading edge at or past k
-    for (int k = 0; k < TAPS; k++) begin
-      reached[k] = position[k] == '0;
-      tail_reach = 1'b0;
-      for (int i = 0; i <= HEAD; i++) reached[k] |= high[i] && ahead[i][k];
-      for (int i = HEAD + 1; i < TAPS; i++) tail_reach |= high[i] && ahead[i][k];
-      reached[k] |= tail_reach && !wrap;
-    end
+    for (int k = 0; k < TAPS; k++)
+      reached[k] = position[k] == '0 || (|(high & behind[k] & HEAD_TAPS))
+                   || (!wrap && (|(high & behind[k] & TAIL_TAPS)));
   end
 
   // -------------------------------------------------------------------------
@@ -205,17 +228,14 @@ module dcc_encoder
   logic [11:0]     next_tap;
 
   always_comb begin
-    for (int j = 0; j < TAPS; j++) beyond[j] = j > 0 && valid[j] && !reached[j];
+    beyond = valid & ~reached & ~TAPS'(1);
 
     // Nearest valid tap past the leading edge, the earlier in the list on a tie
     next_tap = '0;
     next_pick[0] = 1'b0;
     for (int j = 1; j < TAPS; j++) begin
-      next_pick[j] = beyond[j] && (second_pass ? !at_least(j, X, PULSE_WIDTH, turn_at, pass_length)
-                                              : !at_least(j, LAST, 0, turn_at, pass_length));
-      for (int k = 1; k < TAPS; k++)
-        if (k != j)
-          next_pick[j] &= !(beyond[k] && (k < j ? ahead[j][k] : !ahead[k][j]));
+      next_pick[j] = beyond[j] && (second_pass ? !past_x_clear[j] : !past_next_m[j])
+                     && !(|(beyond & precedes[j]));
       if (next_pick[j]) next_tap |= position[j];
     end
     if (!(|next_pick)) next_tap = second_pass ? x_clears : pass_end;
@@ -285,6 +305,8 @@ module dcc_encoder
   wire [TAPS*TAPS-1:0] last_high;
 
   for (genvar i = 0; i < TAPS; i++) begin : g_lead
+    localparam logic [TAPS-1:0] SPLIT_ROW = SPLITS[i * TAPS +: TAPS];
+
     logic [TAPS:0]   blockers;
     logic [TAPS-1:0] lows;
     logic [TAPS-1:0] highs;
@@ -302,6 +324,8 @@ module dcc_encoder
     logic            splits;
     logic            x_split;
     logic            xa_split;
+    logic            lows_above;
+    logic            highs_above;
 
     // Window on either pass, closed by a tap above the leading edge that k's
     // clearing would pass. These blocks use always @* because Icarus warns
@@ -310,7 +334,7 @@ module dcc_encoder
 
     always @*
       for (int k = 0; k < TAPS; k++)
-        if (SPLITS[i * TAPS + k]) begin
+        if (SPLIT_ROW[k]) begin
           window_first[k]  = valid[k] && ahead[i][k] && !covers[i][k] && !reaches[k][LAST]
                              && !(|(blockers & reaches[k]));
           window_second[k] = valid[k] && ahead[i][k] && !covers[i][k] && !ahead[k][X]
@@ -320,20 +344,22 @@ module dcc_encoder
           window_second[k] = 1'b0;
         end
 
+    // The taps' loops below are written as operations on whole rows where
+    // no tap waits on the one before, so that the logic bench's simulator
+    // runs each block in a few dozen steps
     always @* begin
-      for (int k = 0; k < TAPS; k++)
-        window[k] = (second_pass ? window_second[k] : window_first[k]) && (k <= HEAD || !wrap);
+      window = (second_pass ? window_second : window_first) & (wrap ? HEAD_TAPS : '1);
 
       lows    = '0;
       highs   = '0;
-      over_lead  = '0;
-      under_next = '0;
+      over_lead  = '1;
+      under_next = '1;
 
       // head taps
       blocked    = 1'b0;
       lower_seen = 1'b0;
       for (int k = 0; k <= HEAD; k++)
-        if (SPLITS[i * TAPS + k]) begin
+        if (SPLIT_ROW[k]) begin
           if (window[k] && !blocked && (!ahead[k][i] || lower_seen)) begin
             lows[k]  = !high[k];
             highs[k] = high[k];
@@ -344,19 +370,15 @@ module dcc_encoder
       raised = |lows;
 
       // return taps
-      for (int t = HEAD + 1; t < TAPS; t++) begin
-        over_lead[t]  = 1'b1;
-        under_next[t] = 1'b1;
-        for (int k = 0; k <= HEAD; k++)
-          if (SPLITS[i * TAPS + k] && SPLITS[i * TAPS + t]) begin
-            over_lead[t]  &= !(lows[k] && ahead[k][t]);
-            under_next[t] &= !(highs[k] && ahead[t][k]);
-          end
-      end
+      for (int t = HEAD + 1; t < TAPS; t++)
+        if (SPLIT_ROW[t]) begin
+          over_lead[t]  = !(|(lows & SPLIT_ROW & HEAD_TAPS & behind[t]));
+          under_next[t] = !(|(highs & SPLIT_ROW & HEAD_TAPS & ahead[t][TAPS-1:0]));
+        end
 
       stopped = 1'b0;
       for (int t = HEAD + 1; t < LA; t++)
-        if (SPLITS[i * TAPS + t]) begin
+        if (SPLIT_ROW[t]) begin
           splits = window[t] && over_lead[t] && under_next[t] && (!ahead[t][i] || raised);
           if (splits && !stopped) begin
             lows[t]  = !high[t];
@@ -367,12 +389,10 @@ module dcc_encoder
       raised = |lows;
 
       // x and xa
-      for (int t = X; t < TAPS; t++)
-        for (int k = HEAD + 1; k < LA; k++)
-          if (SPLITS[i * TAPS + k]) begin
-            over_lead[t]  &= !(lows[k] && ahead[k][t]);
-            under_next[t] &= !(highs[k] && ahead[t][k]);
-          end
+      for (int t = X; t < TAPS; t++) begin
+        over_lead[t]  &= !(|(lows & SPLIT_ROW & RETURN_TAPS & behind[t]));
+        under_next[t] &= !(|(highs & SPLIT_ROW & RETURN_TAPS & ahead[t][TAPS-1:0]));
+      end
 
       x_split = window[X] && over_lead[X] && under_next[X] && (!ahead[X][i] || raised);
       if (x_split) xa_split = !high[X] && window[XA] && under_next[XA];
@@ -384,9 +404,13 @@ module dcc_encoder
       highs[XA] = xa_split && high[XA];
 
       // The last split of each kind sets its end of the bin
-      for (int k = 0; k < TAPS; k++) begin
-        lows_last[k]  = lows[k] && !(|(lows >> (k + 1)));
-        highs_last[k] = highs[k] && !(|(highs >> (k + 1)));
+      lows_above  = 1'b0;
+      highs_above = 1'b0;
+      for (int k = TAPS - 1; k >= 0; k--) begin
+        lows_last[k]  = lows[k] && !lows_above;
+        highs_last[k] = highs[k] && !highs_above;
+        lows_above  |= lows[k];
+        highs_above |= highs[k];
       end
     end
 
@@ -408,24 +432,16 @@ module dcc_encoder
   logic [11:0] next;
 
   always_comb begin
-    logic low_pick;
-    logic high_pick;
-
     lead = '0;
     next = (|(lead_pick & high_split)) ? 12'd0 : next_tap;
     for (int i = 0; i < TAPS; i++)
-      if (lead_pick[i] && !low_split[i]) lead |= position[i];
-    for (int k = 0; k < TAPS; k++) begin
-      low_pick  = 1'b0;
-      high_pick = 1'b0;
-      for (int i = 0; i < TAPS; i++)
-        if (SPLITS[i * TAPS + k]) begin
-          low_pick  |= lead_pick[i] && last_low[i * TAPS + k];
-          high_pick |= lead_pick[i] && last_high[i * TAPS + k];
+      if (lead_pick[i]) begin
+        if (!low_split[i]) lead |= position[i];
+        for (int k = 0; k < TAPS; k++) begin
+          if (last_low[i * TAPS + k])  lead |= clears[k];
+          if (last_high[i * TAPS + k]) next |= clears[k];
         end
-      if (low_pick)  lead |= clears[k];
-      if (high_pick) next |= clears[k];
-    end
+      end
   end
 
   // Period estimate at the middle of that bin. A bin wider than WIDE_BIN

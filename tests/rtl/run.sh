@@ -46,19 +46,27 @@ case "$1" in
          END { printf "%d passed, %d failed\n", ok, 9 - ok; exit (ok != 9) }' cosim_smoke.log
     ;;
 
-  # The encoder against its reference, for every input word. A model is a
-  # counterexample, and anything short of a finished proof fails.
+  # The encoder against its reference, for every input word. Yosys builds
+  # the miter as an and-inverter graph, with every undefined constant bit
+  # left free, and ABC's iprove proves its one output never rises. Only
+  # UNSATISFIABLE passes: a model is a counterexample, and anything short
+  # of a finished proof fails.
   equiv)
     sources="rtl/dcc_pkg.sv rtl/dcc_encoder.sv tests/rtl/dcc_encoder_reference.sv"
-    rm -f build/rtl/equiv.log
+    rm -f build/rtl/equiv.log build/rtl/equiv_abc.log build/rtl/equiv_miter.aig
     if yosys -q -l build/rtl/equiv.log -p "read_slang $sources;
-        miter -equiv -flatten -make_assert dcc_encoder_reference dcc_encoder miter;
-        hierarchy -top miter; flatten; opt -fast;
-        sat -verify -prove-asserts -show-ports miter" > /dev/null 2>&1 &&
-       [ "$(grep -c "^SAT proof finished - no model found: SUCCESS!" build/rtl/equiv.log)" = 1 ]; then
+        miter -equiv -flatten dcc_encoder_reference dcc_encoder miter;
+        hierarchy -top miter; flatten; opt -fast; techmap; opt -fast;
+        setundef -undriven -anyseq; setundef -anyconst; aigmap; opt_clean;
+        select -assert-count 1 o:*; write_aiger -zinit build/rtl/equiv_miter.aig" > /dev/null 2>&1 &&
+       yosys-abc -c "read_aiger build/rtl/equiv_miter.aig; print_stats; iprove" \
+         > build/rtl/equiv_abc.log 2>&1 &&
+       grep -q "^UNSATISFIABLE" build/rtl/equiv_abc.log &&
+       ! grep -q "^SATISFIABLE\|UNDECIDED" build/rtl/equiv_abc.log; then
       echo "1 passed, 0 failed"
     else
-      grep -E "^ +\\\\(in|gold|gate)_|^ +\\\\trigger|^ERROR" build/rtl/equiv.log || tail -20 build/rtl/equiv.log
+      grep -E "^ERROR" build/rtl/equiv.log || tail -5 build/rtl/equiv.log
+      tail -5 build/rtl/equiv_abc.log 2>/dev/null
       echo "0 passed, 1 failed"
       exit 1
     fi
