@@ -704,9 +704,9 @@ x clears. The start code is half the elapsed time at the middle of the
 bin, less FIXED. Every tap position and the order of every two taps are
 worked out from the acquisition code and FIXED, which settle early in the
 logic cycle, and the TDC word, which settles one input period before the
-sampling edge, only selects among them ahead of two sums. A Yosys miter
-proves this form equal to the tap-by-tap form that it replaced
-(tests/rtl/run.sh equiv).
+sampling edge, only selects among them ahead of two sums. A miter built
+by Yosys and proved by ABC's iprove shows this form equal to the tap-by-tap
+form that it replaced (tests/rtl/run.sh equiv).
 
 A logic cycle in which no feedback pulse was seen drops run for one cycle, so
 a line latched high is cleared. load is a pulse over the first half of each

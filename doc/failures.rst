@@ -938,6 +938,25 @@ Flow, encoder longer than a logic cycle
    falling-edge flop at mid-cycle, is checked against the rising edge's
    0.75 ns output budget (-4.36 ns slow, the fast corner's worst).
 
+Logic bench, the rewritten encoder slow in simulation
+   The rewritten encoder worked out its tap positions and pair orders in
+   loops that called a function for each pair and indexed a 1,444-bit
+   constant of meeting taps in each of its 38 split blocks, so Icarus took
+   about 156 ms for each new TDC word and 286 ms for each new acquisition
+   code (an Icarus bench of the encoder alone, outside CI). The logic bench
+   then ran 8.9 minutes (benches/logic/run.py on 0d20247, outside CI),
+   against the 10-minute time-out that its bench sets in the sign-off
+   configuration. On a slower machine it timed out, so logic_bench failed
+   and signoff could not show the logic_hold fault caught. The positions
+   now come from tables worked out at elaboration, each pair's order from
+   one signed difference, and the leading-edge, next-tap and split loops
+   from operations on whole rows of taps. The bench now takes 1.2 to 1.4
+   minutes with the same 516 cases, 0 failures and the same lock, relock,
+   step and start figures (outside CI, and the sign-off run named in the
+   README). The equivalence proof by Yosys's sat took 13 minutes on this
+   form, so tests/rtl/run.sh equiv now proves the miter with ABC's iprove
+   (about 3 minutes).
+
 Flow, setup repair after the clock tree
    With the stock settings, the setup repair after the clock tree worked on
    the encoder's paths for over three minutes and moved the worst slack only
