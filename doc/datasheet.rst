@@ -790,12 +790,12 @@ below.
      - Fast
    * - setup slack (ns)
      - at least 0
-     - -8.52
-     - -3.74
+     - -10.02
+     - -3.75
    * - hold slack (ns)
      - at least 0
-     - +0.230
-     - +0.071
+     - +0.268
+     - +0.103
    * - route violations, antenna violations
      - 0, 0
      - 0, 0
@@ -1276,14 +1276,19 @@ corner, and 2.6 to 2.8 in the pfd_ref_stack fault's rerun (run of 54bde4f).
 The run on aa3fc04 read 19,449 s, 324.2 core-minutes, on its own CPU line
 for the whole of .ci/run (4,502 s on eight cores, no other simulation running),
 and 273.1 in the run on 54bde4f before the mismatch bench and the flow were
-added. The run named in the README, on c14ed82, reads 22,191 s, 369.8
-core-minutes (5,082 s on eight cores), against 200. It adds loop_standby
-(12.6 minutes of ngspice elapsed time at the slow corner), the jitter
-bench (1.9 / 2.0 / 1.7 minutes) and the encoder's equivalence proof in the
-logic tests; the rows of the table above are from the earlier runs named
-and were not read again. A machine of two cores would need about 185
-minutes, more than the 120 that CI allows, so the CI time stays on the
-pending list (ci_budget).
+added. The run on c14ed82 read 22,191 s, 369.8 core-minutes (5,082 s on
+eight cores, no other simulation running). It added loop_standby (12.6
+minutes of ngspice elapsed time at the slow corner), the jitter bench (1.9 /
+2.0 / 1.7 minutes) and the encoder's equivalence proof in the logic tests;
+the rows of the table above are from the earlier runs named and were not
+read again. The run named in the README, on 0339eb7, reads 26,462 s,
+441.0 core-minutes (6,763 s on eight cores, with a flow run, five synthesis trials, logic bench runs and a second sign-off run beside it for most of its time, so its CPU line is above an idle machine's). Its benches are
+those of c14ed82 but for the logic: the logic bench took 1.2 minutes in
+its spec run (1.2 to 1.4 outside CI) where it took 8.9, and the
+encoder's equivalence proof takes about 3 minutes by ABC where Yosys's sat
+took 5 to 7 on the earlier encoder and 13 on this one. A machine of two cores would need about 220 minutes,
+more than the 120 that CI allows, so the CI time stays on the pending list
+(ci_budget).
 
 As a budget, the whole-core runs cost about 16 s of ngspice time an input
 cycle (the compare's 73.8 minutes over 270 input cycles) and the reduced

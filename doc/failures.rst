@@ -949,13 +949,22 @@ Logic bench, the rewritten encoder slow in simulation
    configuration. On a slower machine it timed out, so logic_bench failed
    and signoff could not show the logic_hold fault caught. The positions
    now come from tables worked out at elaboration, each pair's order from
-   one signed difference, and the leading-edge, next-tap and split loops
-   from operations on whole rows of taps. The bench now takes 1.2 to 1.4
-   minutes with the same 516 cases, 0 failures and the same lock, relock,
-   step and start figures (outside CI, and the sign-off run named in the
-   README). The equivalence proof by Yosys's sat took 13 minutes on this
-   form, so tests/rtl/run.sh equiv now proves the miter with ABC's iprove
-   (about 3 minutes).
+   one signed difference, and the leading-edge, next-tap and window loops
+   from operations on whole rows of taps. The bench takes 1.2 minutes with
+   the same 516 cases, 0 failures and the same lock, relock, step and start
+   figures (outside CI, and the sign-off run named in the README). The equivalence proof by
+   Yosys's sat took 13 minutes on this form, so tests/rtl/run.sh equiv now
+   proves the miter with ABC's iprove (about 3 minutes).
+
+   This form writes the last split of each kind as a scan from the top tap
+   and each bin end as a chain of conditional ORs, and the flow reads
+   -10.02 ns at the slow corner against -8.52 before (sign-off run named in
+   the README). A form that keeps the earlier AND-OR bin ends and the
+   shifts for the last split read -7.01 ns before placement, against -8.56
+   for this form and -6.96 for the earlier encoder (OpenSTA on the flow's
+   synthesis, outside CI), proven equal by tests/rtl/run.sh equiv, with the
+   logic bench unchanged in 1.7 minutes. Its sign-off run was not completed,
+   so it is not taken, and setup_slow stays listed with -10.02 ns.
 
 Flow, setup repair after the clock tree
    With the stock settings, the setup repair after the clock tree worked on
