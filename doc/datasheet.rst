@@ -1282,7 +1282,7 @@ minutes of ngspice elapsed time at the slow corner), the jitter bench (1.9 /
 2.0 / 1.7 minutes) and the encoder's equivalence proof in the logic tests;
 the rows of the table above are from the earlier runs named and were not
 read again. The run named in the README, on 0339eb7, reads 26,462 s,
-441.0 core-minutes (6,763 s on eight cores, with a flow run, five synthesis trials, logic bench runs and a second sign-off run beside it for most of its time, so its CPU line is above an idle machine's). Its benches are
+441.0 core-minutes (6,763 s on eight cores, with a flow run, seven synthesis trials, logic bench and proof runs and a second sign-off run beside it for most of its time, so its CPU line is above an idle machine's). Its benches are
 those of c14ed82 but for the logic: the logic bench took 1.2 minutes in
 its spec run (1.2 to 1.4 outside CI) where it took 8.9, and the
 encoder's equivalence proof takes about 3 minutes by ABC where Yosys's sat

@@ -29,7 +29,7 @@ interpolates over half a coarse step, 32 fine codes a step.
 ## 2 Results
 
 The table below gives the figures of the sign-off run of `.ci/run` on a
-clean clone of 0339eb7 (empty HOME, eight cores, with a flow run, five synthesis trials, logic bench runs and a second sign-off run beside it for most of its time, so its CPU line is above an idle machine's):
+clean clone of 0339eb7 (empty HOME, eight cores, with a flow run, seven synthesis trials, logic bench and proof runs and a second sign-off run beside it for most of its time, so its CPU line is above an idle machine's):
 SIGNOFF OPEN on signoff/dcc.toml and SIGNOFF PASS on signoff/fine_line.toml,
 exit 0, 6,763 s, 441.0 core-minutes by its own CPU line. signoff/dcc.toml
 passed 43 of its 49 items, with every failure on the pending list, and
@@ -74,7 +74,7 @@ Only SIGNOFF PASS is signed off; this design ends SIGNOFF OPEN.
 | standby_pulses, standby_last_pulse, standby_codes_kept (500 MHz) | 0, 25 ps, 1 | | 0, 5.06 ps, 1 | | loop_standby, whole transistor loop, logic in d_cosim |
 | standby_relock, standby_relock_code, standby_bias (500 MHz) | 32 cycles, 2 steps, 2 % | | 25, 0, 0.20 % | | loop_standby, from the exit request; LOCKED set again after 60 input cycles |
 | faults caught | 4 of 4 | 4 of 4 | | | signoff's faults check: logic_hold gives 542 logic bench failures, pfd_ref_stack reads 400 cycles for lock_time_d25 at every corner, bias_decap 38.7 ns for bias_startup (slow); slice_enable_via (signoff/fine_line.toml) fails LVS |
-| CI time | 200 core-minutes | 441.0 core-minutes by the run's CPU line (6,763 s on eight cores, with a flow run, five synthesis trials, logic bench runs and a second sign-off run beside it for most of its time, so its CPU line is above an idle machine's); 369.8 in the run on c14ed82 with no other simulation running | | | datasheet, section 7; listed |
+| CI time | 200 core-minutes | 441.0 core-minutes by the run's CPU line (6,763 s on eight cores, with a flow run, seven synthesis trials, logic bench and proof runs and a second sign-off run beside it for most of its time, so its CPU line is above an idle machine's); 369.8 in the run on c14ed82 with no other simulation running | | | datasheet, section 7; listed |
 
 The loop locks on transistors at all six points with the schematic line. Its
 ten transistor cycles start in LOCKED two fine codes long of the lock code
