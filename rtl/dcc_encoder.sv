@@ -324,8 +324,6 @@ module dcc_encoder
     logic            splits;
     logic            x_split;
     logic            xa_split;
-    logic            lows_above;
-    logic            highs_above;
 
     // Window on either pass, closed by a tap above the leading edge that k's
     // clearing would pass. These blocks use always @* because Icarus warns
@@ -403,14 +401,11 @@ module dcc_encoder
       lows[XA]  = xa_split && !high[XA];
       highs[XA] = xa_split && high[XA];
 
-      // The last split of each kind sets its end of the bin
-      lows_above  = 1'b0;
-      highs_above = 1'b0;
-      for (int k = TAPS - 1; k >= 0; k--) begin
-        lows_last[k]  = lows[k] && !lows_above;
-        highs_last[k] = highs[k] && !highs_above;
-        lows_above  |= lows[k];
-        highs_above |= highs[k];
+      // The last split of each kind sets its end of the bin: no split of
+      // that kind above it, each tap's test one OR of the bits above
+      for (int k = 0; k < TAPS; k++) begin
+        lows_last[k]  = lows[k] && !(|(lows >> (k + 1)));
+        highs_last[k] = highs[k] && !(|(highs >> (k + 1)));
       end
     end
 
@@ -426,8 +421,21 @@ module dcc_encoder
   // Bin and code
   // -------------------------------------------------------------------------
 
-  // Bin of the picked leading-edge tap: its last low split or the leading edge itself, and its
-  // last high split or the next tap
+  // Bin of the picked leading-edge tap: its last low split or the leading
+  // edge itself, and its last high split or the next tap. Each bin end is
+  // one AND-OR: tap k's clearing is taken where the picked leading-edge tap
+  // has k as its last split, so the columns of the last splits (tap k's
+  // bit for every leading-edge tap) are read against lead_pick as a whole.
+  wire [TAPS-1:0] low_column  [TAPS];
+  wire [TAPS-1:0] high_column [TAPS];
+
+  for (genvar k = 0; k < TAPS; k++) begin : g_column
+    for (genvar i = 0; i < TAPS; i++) begin : g_row
+      assign low_column[k][i]  = last_low[i * TAPS + k];
+      assign high_column[k][i] = last_high[i * TAPS + k];
+    end
+  end
+
   logic [11:0] lead;
   logic [11:0] next;
 
@@ -435,13 +443,11 @@ module dcc_encoder
     lead = '0;
     next = (|(lead_pick & high_split)) ? 12'd0 : next_tap;
     for (int i = 0; i < TAPS; i++)
-      if (lead_pick[i]) begin
-        if (!low_split[i]) lead |= position[i];
-        for (int k = 0; k < TAPS; k++) begin
-          if (last_low[i * TAPS + k])  lead |= clears[k];
-          if (last_high[i * TAPS + k]) next |= clears[k];
-        end
-      end
+      if (lead_pick[i] && !low_split[i]) lead |= position[i];
+    for (int k = 0; k < TAPS; k++) begin
+      if (|(lead_pick & low_column[k]))  lead |= clears[k];
+      if (|(lead_pick & high_column[k])) next |= clears[k];
+    end
   end
 
   // Period estimate at the middle of that bin. A bin wider than WIDE_BIN
