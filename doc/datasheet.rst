@@ -790,33 +790,34 @@ below.
      - Fast
    * - setup slack (ns)
      - at least 0
-     - -10.02
-     - -3.75
+     - -8.58
+     - -3.74
    * - hold slack (ns)
      - at least 0
-     - +0.268
-     - +0.103
+     - +0.228
+     - +0.069
    * - route violations, antenna violations
      - 0, 0
      - 0, 0
      -
 
 The route is clean and hold is met at both corners, while setup fails at
-both. By the path reports of the same flow run by signoff sim outside CI,
-the worst path at the slow corner runs from the TDC word through 43 cells
-to the fine code register, about 34 of them the encoder's selection
-and sums and the rest the control's comparison with the kept fine code and
-its code mux, against the 2.0 ns of its constraint. Paths from the
-acquisition code and from FIXED through the encoder miss as well, because
-FIXED comes through the register block's transfer select a few gates after
-the edge. At the fast corner the worst is the output load, launched from a
-falling-edge flop at mid-cycle and checked against the rising edge's 0.75 ns
-output budget. The bus read path from bus_addr to bus_rdata misses by
-0.28 ns at the slow corner. Both setup rows are on the pending list (finding
-J11 of the design review). Before the encoder was rewritten the slack was
--40.93 ns at the slow corner and -15.77 ns at the fast corner (sign-off run
-of aa3fc04). The flow takes about 30 minutes on one thread, 25 of them in
-detailed routing.
+both. By the path reports of the same run, the worst path at the slow
+corner runs from the TDC word (tdc[2]) through 44 cells to the fine code
+register, against the 2.0 ns of its constraint; in the run on c14ed82,
+whose path crossed 43, about 34 of them were the encoder's selection and
+sums and the rest the control's comparison with the kept fine code and its
+code mux. In that run paths from the acquisition code and from FIXED
+through the encoder missed as well, because FIXED comes through the register block's
+transfer select a few gates after the edge. At the fast corner the worst
+is the output load, launched from a falling-edge flop at mid-cycle and
+checked against the rising edge's 0.75 ns output budget. The bus read path
+from bus_addr to bus_rdata misses by 0.335 ns at the slow corner. Both
+setup rows are on the pending list (findings J11 and J13 of the design
+review). Before the encoder worked out its tap positions ahead the slack
+was -40.93 ns at the slow corner and -15.77 ns at the fast corner
+(sign-off run of aa3fc04). The flow takes about 45 minutes on one thread,
+34.9 of them in detailed routing.
 
 6 Model and logic bench
 =======================
@@ -1281,14 +1282,16 @@ eight cores, no other simulation running). It added loop_standby (12.6
 minutes of ngspice elapsed time at the slow corner), the jitter bench (1.9 /
 2.0 / 1.7 minutes) and the encoder's equivalence proof in the logic tests;
 the rows of the table above are from the earlier runs named and were not
-read again. The run named in the README, on 0339eb7, reads 26,462 s,
-441.0 core-minutes (6,763 s on eight cores, with a flow run, seven synthesis trials, logic bench and proof runs and a second sign-off run beside it for most of its time, so its CPU line is above an idle machine's). Its benches are
-those of c14ed82 but for the logic: the logic bench took 1.2 minutes in
-its spec run (1.2 to 1.4 outside CI) where it took 8.9, and the
-encoder's equivalence proof takes about 3 minutes by ABC where Yosys's sat
-took 5 to 7 on the earlier encoder and 13 on this one. A machine of two cores would need about 220 minutes,
-more than the 120 that CI allows, so the CI time stays on the pending list
-(ci_budget).
+read again. The run named in the README, on 622ec5d, reads 31,268 s, 521.1
+core-minutes (6,509 s on eight cores, no other simulation running), on a
+host slower than the earlier runs': the jitter bench's decks, unchanged
+since c14ed82, took 8.1 minutes of ngspice elapsed time against 5.6. Its
+benches are those of c14ed82 but for the encoder's
+form: the logic bench took 2.3 minutes in its spec run where it took 8.9,
+the encoder's equivalence proof takes about 3 minutes by ABC, and the flow
+about 45 minutes, 34.9 of them in detailed routing. A machine of two cores
+would need about 260 minutes, more than the 120 that CI allows, so the CI
+time stays on the pending list (ci_budget).
 
 As a budget, the whole-core runs cost about 16 s of ngspice time an input
 cycle (the compare's 73.8 minutes over 270 input cycles) and the reduced

@@ -731,7 +731,7 @@ the datasheet.
      - serious
      - Open. The encoder now computes tap positions and their order ahead
        from the acquisition code and FIXED and selects from the TDC word,
-       proven equal to the earlier one: -8.52 / -3.74 ns (slow / fast)
+       proven equal to the earlier one: -8.58 / -3.74 ns (slow / fast)
        against -40.93 / -15.77 ns. The control's code path, FIXED's transfer
        select and the output load's half-cycle launch remain.
      - setup_slow, setup_fast.
@@ -743,3 +743,9 @@ the datasheet.
      - Fixed. steer's line enable rises with the input gate and falls one
        input pulse after it, from a second flop on run.
      - standby_last_pulse; steer_tb's run-low case.
+   * - J13
+     - The encoder's form for simulation speed took setup_slow from -8.52
+       to -10.02 ns.
+     - serious
+     - Fixed. AND-OR bin ends and shift-form last splits are back: -8.58 ns.
+     - setup_slow; tests/rtl/run.sh equiv.

@@ -29,14 +29,14 @@ interpolates over half a coarse step, 32 fine codes a step.
 ## 2 Results
 
 The table below gives the figures of the sign-off run of `.ci/run` on a
-clean clone of 0339eb7 (empty HOME, eight cores, with a flow run, seven synthesis trials, logic bench and proof runs and a second sign-off run beside it for most of its time, so its CPU line is above an idle machine's):
+clean clone of 622ec5d (empty HOME, eight cores, no other simulation running):
 SIGNOFF OPEN on signoff/dcc.toml and SIGNOFF PASS on signoff/fine_line.toml,
-exit 0, 6,763 s, 441.0 core-minutes by its own CPU line. signoff/dcc.toml
+exit 0, 6,509 s, 521.1 core-minutes by its own CPU line. signoff/dcc.toml
 passed 43 of its 49 items, with every failure on the pending list, and
-caught its three planted faults. 0339eb7 writes the encoder for simulation
-speed, its function proven unchanged, so the logic bench's and every
-transistor bench's figures are those of the run on c14ed82, and the flow's
-moved with the encoder's synthesis. Transistor figures are from the schematic
+caught its three planted faults. Its logic bench's and transistor benches'
+figures equal those of the run on c14ed82, read row by row: since then only
+the encoder's form has changed, its function proven unchanged, and the
+flow's figures moved with its synthesis. Transistor figures are from the schematic
 (junction areas and estimated wire loads), and each names its bench. Rows
 that are not met and every part of the specification that is not built yet
 are listed in signoff/pending with their reasons, and CI prints that list.
@@ -68,13 +68,13 @@ Only SIGNOFF PASS is signed off; this design ends SIGNOFF OPEN.
 | compare_first_move | 1 | 1 | 1 | 1 | compare, whole transistor loop |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (516 cases) | | | logic bench, RTL in Icarus against the model |
 | route_violations, antenna_violations | 0, 0 | 0, 0 | | | flow, the kit's OpenROAD flow on the logic |
-| setup_slow, setup_fast (slack) | at least 0 ns | | -10.02 ns | -3.75 ns | flow, kit's slow and fast Liberty with a 5 % derate; the path from the TDC word through the encoder and the control, listed |
-| hold_slow, hold_fast (slack) | at least 0 ns | | +0.268 ns | +0.103 ns | flow, as above |
+| setup_slow, setup_fast (slack) | at least 0 ns | | -8.58 ns | -3.74 ns | flow, kit's slow and fast Liberty with a 5 % derate; the path from the TDC word through the encoder and the control, listed |
+| hold_slow, hold_fast (slack) | at least 0 ns | | +0.228 ns | +0.069 ns | flow, as above |
 | falling_jitter, stretch (300 / 500 MHz) | at most 3 ps rms | 0.89 / 0.78 ps | 1.38 / 1.25 ps | 0.59 / 0.50 ps | jitter, estimate from the kit's white channel noise and charge-kick sensitivities; flicker noise left out, listed |
 | standby_pulses, standby_last_pulse, standby_codes_kept (500 MHz) | 0, 25 ps, 1 | | 0, 5.06 ps, 1 | | loop_standby, whole transistor loop, logic in d_cosim |
 | standby_relock, standby_relock_code, standby_bias (500 MHz) | 32 cycles, 2 steps, 2 % | | 25, 0, 0.20 % | | loop_standby, from the exit request; LOCKED set again after 60 input cycles |
 | faults caught | 4 of 4 | 4 of 4 | | | signoff's faults check: logic_hold gives 542 logic bench failures, pfd_ref_stack reads 400 cycles for lock_time_d25 at every corner, bias_decap 38.7 ns for bias_startup (slow); slice_enable_via (signoff/fine_line.toml) fails LVS |
-| CI time | 200 core-minutes | 441.0 core-minutes by the run's CPU line (6,763 s on eight cores, with a flow run, seven synthesis trials, logic bench and proof runs and a second sign-off run beside it for most of its time, so its CPU line is above an idle machine's); 369.8 in the run on c14ed82 with no other simulation running | | | datasheet, section 7; listed |
+| CI time | 200 core-minutes | 521.1 core-minutes by the run's CPU line (6,509 s on eight cores, no other simulation running, on a host slower than the earlier runs'); 369.8 in the run on c14ed82 | | | datasheet, section 7; listed |
 
 The loop locks on transistors at all six points with the schematic line. Its
 ten transistor cycles start in LOCKED two fine codes long of the lock code
@@ -96,7 +96,7 @@ found by charge kicks (jitter bench): at most 1.38 ps rms, at the slow corner
 and 300 MHz, against the stretch limit of 3 ps. Flicker noise is left out and
 listed. The TDC encoder now works out its tap positions and their order from
 the acquisition code and FIXED ahead of the TDC word, proven equal to the
-earlier encoder, which takes the flow's setup slack from -40.93 to -10.02 ns
+earlier encoder, which takes the flow's setup slack from -40.93 to -8.58 ns
 at the slow corner; both setup rows stay listed.
 
 With the drawn line the loop fails to lock at the slow corner and 500 MHz.
@@ -127,13 +127,14 @@ samples at the slow corner (3, from the TSPC flop's setup for a captured 0). The
 2,133 devices against the plan's 1,700.
 
 The CI time is over its limit and stays on the pending list with its
-breakdown by bench (datasheet, section 7): 441.0 core-minutes in this run
-against 200, so a two-core machine would need about 220 minutes, more than
-the 120 minutes that CI allows. The core's device count and the line
-bench's integration at trtol 1 set most of it. The logic bench now takes
-about 1.2 to 1.4 minutes where it took 8.9, and the encoder's equivalence
-proof about 3 where Yosys's sat took 5 to 7 on the earlier encoder and 13
-on this one.
+breakdown by bench (datasheet, section 7): 521.1 core-minutes in this run
+against 200, so a two-core machine would need about 260 minutes, more than
+the 120 minutes that CI allows. This run's host is slower than the earlier
+runs': the jitter bench's decks, unchanged since c14ed82, took 8.1 minutes
+of ngspice time against 5.6, and the run on c14ed82 read 369.8. The core's
+device count and the line bench's integration at trtol 1 set most of it.
+The logic bench takes about 2.3 minutes where it took 8.9, and the
+encoder's equivalence proof about 3.
 
 The fine line is drawn by layout/fine_line.py (datasheet, section 8). Its
 own sign-off, signoff/fine_line.toml, ends SIGNOFF PASS: no DRC error, LVS
