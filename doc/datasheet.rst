@@ -1283,14 +1283,17 @@ minutes of ngspice elapsed time at the slow corner), the jitter bench (1.9 /
 2.0 / 1.7 minutes) and the encoder's equivalence proof in the logic tests;
 the rows of the table above are from the earlier runs named and were not
 read again. The run named in the README, on 622ec5d, reads 31,268 s, 521.1
-core-minutes (6,509 s on eight cores, no other simulation running), on a
-host slower than the earlier runs': the jitter bench's decks, unchanged
-since c14ed82, took 8.1 minutes of ngspice elapsed time against 5.6. Its
-benches are those of c14ed82 but for the encoder's
-form: the logic bench took 2.3 minutes in its spec run where it took 8.9,
-the encoder's equivalence proof takes about 3 minutes by ABC, and the flow
-about 45 minutes, 34.9 of them in detailed routing. A machine of two cores
-would need about 260 minutes, more than the 120 that CI allows, so the CI
+core-minutes (6,509 s on eight cores, no other simulation running). A
+second run on b7aa30a, whose logic and circuits are 622ec5d's, gave the
+same figures in 5,519 s and 411.3 core-minutes: the CPU line moves from
+run to run on this machine, and the jitter bench's decks, unchanged since
+c14ed82, took 8.1 and 6.4 minutes of ngspice elapsed time in the two runs
+against 5.6. Its benches are those of c14ed82 but for the encoder's form:
+the logic bench took 2.3 and 1.7 minutes in the two spec runs where it
+took 8.9, the encoder's equivalence proof takes about 3 minutes by ABC,
+and the flow about 45 and 41 minutes, 34.9 and 32.9 of them in detailed
+routing. A machine of two cores
+would need about 206 to 260 minutes, more than the 120 that CI allows, so the CI
 time stays on the pending list (ci_budget).
 
 As a budget, the whole-core runs cost about 16 s of ngspice time an input

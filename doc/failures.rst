@@ -977,7 +977,8 @@ Flow, the encoder's form for simulation speed
    the fast, hold +0.228 / +0.069 ns, with the worst
    path from tdc[2] through 44 cells to the fine code register, and 34.9 CPU
    minutes of detailed routing against 38 (0339eb7) and 24.5 (aa3fc04). The
-   logic bench took 2.3 minutes there (2.9 outside CI) with the same 516
+   logic bench took 2.3 minutes there (1.7 in a second run on b7aa30a,
+   2.9 outside CI) with the same 516
    cases, 0 failures and the same figures, within its 10-minute time-out,
    and tests/rtl/run.sh equiv proves the encoder equal to its reference.
 

@@ -74,7 +74,7 @@ Only SIGNOFF PASS is signed off; this design ends SIGNOFF OPEN.
 | standby_pulses, standby_last_pulse, standby_codes_kept (500 MHz) | 0, 25 ps, 1 | | 0, 5.06 ps, 1 | | loop_standby, whole transistor loop, logic in d_cosim |
 | standby_relock, standby_relock_code, standby_bias (500 MHz) | 32 cycles, 2 steps, 2 % | | 25, 0, 0.20 % | | loop_standby, from the exit request; LOCKED set again after 60 input cycles |
 | faults caught | 4 of 4 | 4 of 4 | | | signoff's faults check: logic_hold gives 542 logic bench failures, pfd_ref_stack reads 400 cycles for lock_time_d25 at every corner, bias_decap 38.7 ns for bias_startup (slow); slice_enable_via (signoff/fine_line.toml) fails LVS |
-| CI time | 200 core-minutes | 521.1 core-minutes by the run's CPU line (6,509 s on eight cores, no other simulation running, on a host slower than the earlier runs'); 369.8 in the run on c14ed82 | | | datasheet, section 7; listed |
+| CI time | 200 core-minutes | 521.1 core-minutes by the run's CPU line (6,509 s on eight cores, no other simulation running); 411.3 (5,519 s) in a second run of the same logic and circuits on b7aa30a, and 369.8 in the run on c14ed82 | | | datasheet, section 7; listed |
 
 The loop locks on transistors at all six points with the schematic line. Its
 ten transistor cycles start in LOCKED two fine codes long of the lock code
@@ -129,12 +129,14 @@ samples at the slow corner (3, from the TSPC flop's setup for a captured 0). The
 The CI time is over its limit and stays on the pending list with its
 breakdown by bench (datasheet, section 7): 521.1 core-minutes in this run
 against 200, so a two-core machine would need about 260 minutes, more than
-the 120 minutes that CI allows. This run's host is slower than the earlier
-runs': the jitter bench's decks, unchanged since c14ed82, took 8.1 minutes
-of ngspice time against 5.6, and the run on c14ed82 read 369.8. The core's
-device count and the line bench's integration at trtol 1 set most of it.
-The logic bench takes about 2.3 minutes where it took 8.9, and the
-encoder's equivalence proof about 3.
+the 120 minutes that CI allows. The CPU line moves from run to run on this
+machine: a second run on b7aa30a, whose logic and circuits are 622ec5d's,
+read 411.3 with the same figures (about 206 minutes on two cores), and the jitter bench's decks, unchanged
+since c14ed82, took 8.1 and 6.4 minutes of ngspice time in the two runs
+against 5.6 in the run on c14ed82, which read 369.8. The core's device
+count and the line bench's integration at trtol 1 set most of it. The
+logic bench takes 1.7 to 2.3 minutes where it took 8.9, and the encoder's
+equivalence proof about 3.
 
 The fine line is drawn by layout/fine_line.py (datasheet, section 8). Its
 own sign-off, signoff/fine_line.toml, ends SIGNOFF PASS: no DRC error, LVS
