@@ -801,23 +801,22 @@ below.
      - 0, 0
      -
 
-The route is clean and hold is met at both corners, while setup fails at
-both. By the path reports of the same run, the worst path at the slow
-corner runs from the TDC word (tdc[2]) through 44 cells to the fine code
-register, against the 2.0 ns of its constraint; in the run on c14ed82,
-whose path crossed 43, about 34 of them were the encoder's selection and
-sums and the rest the control's comparison with the kept fine code and its
-code mux. In that run paths from the acquisition code and from FIXED
-through the encoder missed as well, because FIXED comes through the register block's
-transfer select a few gates after the edge. At the fast corner the worst
-is the output load, launched from a falling-edge flop at mid-cycle and
-checked against the rising edge's 0.75 ns output budget. The bus read path
-from bus_addr to bus_rdata misses by 0.335 ns at the slow corner. Both
-setup rows are on the pending list (findings J11 and J13 of the design
-review). Before the encoder worked out its tap positions ahead the slack
-was -40.93 ns at the slow corner and -15.77 ns at the fast corner
-(sign-off run of aa3fc04). The flow takes about 45 minutes on one thread,
-34.9 of them in detailed routing.
+The route is clean and hold is met at both corners, while setup fails at both.
+By the path reports of the same run, the worst path at the slow corner runs
+from the TDC word (tdc[2]) through 44 cells to the fine code register, against
+the 2.0 ns of its constraint; in the run on c14ed82, whose path crossed 43,
+about 34 of them were the encoder's selection and sums and the rest the
+control's comparison with the kept fine code and its code mux. In that run
+paths from the acquisition code and from FIXED through the encoder missed as
+well, because FIXED comes through the register block's transfer select a few
+gates after the edge. At the fast corner the worst is the output load,
+launched from a falling-edge flop at mid-cycle and checked against the rising
+edge's 0.75 ns output budget. The bus read path from bus_addr to bus_rdata
+misses by 0.335 ns at the slow corner. Both setup rows are on the pending list
+(findings J11 and J13 of the design review). Before the encoder worked out its
+tap positions ahead the slack was -40.93 ns at the slow corner and -15.77 ns
+at the fast corner (sign-off run of aa3fc04). The flow takes about 45 minutes
+on one thread, 34.9 of them in detailed routing.
 
 6 Model and logic bench
 =======================
@@ -1272,29 +1271,28 @@ or fewer.
      - 28.6 (24.5 of it detailed routing)
      - 28.6
 
-The drawn line's two runs in the model bench take 3.4 to 3.6 minutes a
-corner, and 2.6 to 2.8 in the pfd_ref_stack fault's rerun (run of 54bde4f).
-The run on aa3fc04 read 19,449 s, 324.2 core-minutes, on its own CPU line
-for the whole of .ci/run (4,502 s on eight cores, no other simulation running),
-and 273.1 in the run on 54bde4f before the mismatch bench and the flow were
-added. The run on c14ed82 read 22,191 s, 369.8 core-minutes (5,082 s on
-eight cores, no other simulation running). It added loop_standby (12.6
-minutes of ngspice elapsed time at the slow corner), the jitter bench (1.9 /
-2.0 / 1.7 minutes) and the encoder's equivalence proof in the logic tests;
-the rows of the table above are from the earlier runs named and were not
-read again. The run named in the README, on 622ec5d, reads 31,268 s, 521.1
-core-minutes (6,509 s on eight cores, no other simulation running). A
-second run on b7aa30a, whose logic and circuits are 622ec5d's, gave the
-same figures in 5,519 s and 411.3 core-minutes: the CPU line moves from
-run to run on this machine, and the jitter bench's decks, unchanged since
-c14ed82, took 8.1 and 6.4 minutes of ngspice elapsed time in the two runs
-against 5.6. Its benches are those of c14ed82 but for the encoder's form:
-the logic bench took 2.3 and 1.7 minutes in the two spec runs where it
-took 8.9, the encoder's equivalence proof takes about 3 minutes by ABC,
-and the flow about 45 and 41 minutes, 34.9 and 32.9 of them in detailed
-routing. A machine of two cores
-would need about 206 to 260 minutes, more than the 120 that CI allows, so the CI
-time stays on the pending list (ci_budget).
+The drawn line's two runs in the model bench take 3.4 to 3.6 minutes a corner,
+and 2.6 to 2.8 in the pfd_ref_stack fault's rerun (run of 54bde4f). The run on
+aa3fc04 read 19,449 s, 324.2 core-minutes, on its own CPU line for the whole
+of .ci/run (4,502 s on eight cores, no other simulation running), and 273.1 in
+the run on 54bde4f before the mismatch bench and the flow were added. The run
+on c14ed82 read 22,191 s, 369.8 core-minutes (5,082 s on eight cores, no other
+simulation running). It added loop_standby (12.6 minutes of ngspice elapsed
+time at the slow corner), the jitter bench (1.9 / 2.0 / 1.7 minutes) and the
+encoder's equivalence proof in the logic tests; the rows of the table above
+are from the earlier runs named and were not read again. The run named in the
+README, on 622ec5d, reads 31,268 s, 521.1 core-minutes (6,509 s on eight
+cores, no other simulation running). A second run on b7aa30a, whose logic and
+circuits are 622ec5d's, gave the same figures in 5,519 s and 411.3
+core-minutes: the CPU line moves from run to run on this machine, and the
+jitter bench's decks, unchanged since c14ed82, took 8.1 and 6.4 minutes of
+ngspice elapsed time in the two runs against 5.6. Its benches are those of
+c14ed82 but for the encoder's form: the logic bench took 2.3 and 1.7 minutes
+in the two spec runs where it took 8.9, the encoder's equivalence proof takes
+about 3 minutes by ABC, and the flow about 45 and 41 minutes, 34.9 and 32.9 of
+them in detailed routing. A machine of two cores would need about 206 to 260
+minutes, more than the 120 that CI allows, so the CI time stays on the pending
+list (ci_budget).
 
 As a budget, the whole-core runs cost about 16 s of ngspice time an input
 cycle (the compare's 73.8 minutes over 270 input cycles) and the reduced

@@ -957,30 +957,29 @@ Logic bench, the rewritten encoder slow in simulation
    proves the miter with ABC's iprove (about 3 minutes).
 
 Flow, the encoder's form for simulation speed
-   The same rewrite (a3dd8e3) also wrote the last split of each kind as a
-   scan from the top tap and each bin end as a chain of conditional ORs
-   nested over the picked leading-edge tap. Synthesis kept both chains
-   deep: the flow read -10.02 ns at the slow corner against -8.52 before,
-   and the TDC word's worst path crossed about 48 cells against 43
-   (sign-off runs of .ci/run on 0339eb7 and c14ed82). A listed row's figure
-   is printed but not compared with its earlier figure, so the sign-off did
-   not stop it. The tables and the whole-row operations stay; the last split
-   is again each tap's own OR of the splits above it, by a shift, and each
-   bin end one AND-OR of the last splits' columns (a tap's bit for every
-   leading-edge tap) against the picked leading-edge tap. Before placement
-   this reads -7.01 ns against -8.56 (OpenSTA on the flow's synthesis at the
-   slow Liberty corner, outside CI). A third form, which masks each
-   leading-edge tap's row of last splits into one OR in a loop instead of
-   reading the columns, read -7.28 ns there and was not taken. In the
-   sign-off run of .ci/run on 622ec5d the flow reads -8.58 ns at the slow
-   corner, within a tenth of the -8.52 before the rewrite, and -3.74 ns at
-   the fast, hold +0.228 / +0.069 ns, with the worst
-   path from tdc[2] through 44 cells to the fine code register, and 34.9 CPU
-   minutes of detailed routing against 38 (0339eb7) and 24.5 (aa3fc04). The
-   logic bench took 2.3 minutes there (1.7 in a second run on b7aa30a,
-   2.9 outside CI) with the same 516
-   cases, 0 failures and the same figures, within its 10-minute time-out,
-   and tests/rtl/run.sh equiv proves the encoder equal to its reference.
+   The same rewrite (a3dd8e3) also wrote the last split of each kind as a scan
+   from the top tap and each bin end as a chain of conditional ORs nested over
+   the picked leading-edge tap. Synthesis kept both chains deep: the flow read
+   -10.02 ns at the slow corner against -8.52 before, and the TDC word's worst
+   path crossed about 48 cells against 43 (sign-off runs of .ci/run on 0339eb7
+   and c14ed82). A listed row's figure is printed but not compared with its
+   earlier figure, so the sign-off did not stop it. The tables and the
+   whole-row operations stay; the last split is again each tap's own OR of the
+   splits above it, by a shift, and each bin end one AND-OR of the last
+   splits' columns (a tap's bit for every leading-edge tap) against the picked
+   leading-edge tap. Before placement this reads -7.01 ns against -8.56
+   (OpenSTA on the flow's synthesis at the slow Liberty corner, outside CI). A
+   third form, which masks each leading-edge tap's row of last splits into one
+   OR in a loop instead of reading the columns, read -7.28 ns there and was
+   not taken. In the sign-off run of .ci/run on 622ec5d the flow reads -8.58
+   ns at the slow corner, within a tenth of the -8.52 before the rewrite, and
+   -3.74 ns at the fast, hold +0.228 / +0.069 ns, with the worst path from
+   tdc[2] through 44 cells to the fine code register, and 34.9 CPU minutes of
+   detailed routing against 38 (0339eb7) and 24.5 (aa3fc04). The logic bench
+   took 2.3 minutes there (1.7 in a second run on b7aa30a, 2.9 outside CI)
+   with the same 516 cases, 0 failures and the same figures, within its
+   10-minute time-out, and tests/rtl/run.sh equiv proves the encoder equal to
+   its reference.
 
 Flow, setup repair after the clock tree
    With the stock settings, the setup repair after the clock tree worked on

@@ -28,19 +28,19 @@ interpolates over half a coarse step, 32 fine codes a step.
 
 ## 2 Results
 
-The table below gives the figures of the sign-off run of `.ci/run` on a
-clean clone of 622ec5d (empty HOME, eight cores, no other simulation running):
+The table below gives the figures of the sign-off run of `.ci/run` on a clean
+clone of 622ec5d (empty HOME, eight cores, no other simulation running):
 SIGNOFF OPEN on signoff/dcc.toml and SIGNOFF PASS on signoff/fine_line.toml,
 exit 0, 6,509 s, 521.1 core-minutes by its own CPU line. signoff/dcc.toml
-passed 43 of its 49 items, with every failure on the pending list, and
-caught its three planted faults. Its logic bench's and transistor benches'
-figures equal those of the run on c14ed82, read row by row: since then only
-the encoder's form has changed, its function proven unchanged, and the
-flow's figures moved with its synthesis. Transistor figures are from the schematic
-(junction areas and estimated wire loads), and each names its bench. Rows
-that are not met and every part of the specification that is not built yet
-are listed in signoff/pending with their reasons, and CI prints that list.
-Only SIGNOFF PASS is signed off; this design ends SIGNOFF OPEN.
+passed 43 of its 49 items, with every failure on the pending list, and caught
+its three planted faults. Its logic bench's and transistor benches' figures
+equal those of the run on c14ed82, read row by row: since then only the
+encoder's form has changed, its function proven unchanged, and the flow's
+figures moved with its synthesis. Transistor figures are from the schematic
+(junction areas and estimated wire loads), and each names its bench. Rows that
+are not met and every part of the specification that is not built yet are
+listed in signoff/pending with their reasons, and CI prints that list. Only
+SIGNOFF PASS is signed off; this design ends SIGNOFF OPEN.
 
 | Row | Limit | Typical | Slow | Fast | Bench and source |
 |---|---|---|---|---|---|
@@ -126,16 +126,16 @@ the typical, slow and fast corners against 4 in this run) and the TDC's bad
 samples at the slow corner (3, from the TSPC flop's setup for a captured 0). The core holds
 2,133 devices against the plan's 1,700.
 
-The CI time is over its limit and stays on the pending list with its
-breakdown by bench (datasheet, section 7): 521.1 core-minutes in this run
-against 200, so a two-core machine would need about 260 minutes, more than
-the 120 minutes that CI allows. The CPU line moves from run to run on this
-machine: a second run on b7aa30a, whose logic and circuits are 622ec5d's,
-read 411.3 with the same figures (about 206 minutes on two cores), and the jitter bench's decks, unchanged
-since c14ed82, took 8.1 and 6.4 minutes of ngspice time in the two runs
-against 5.6 in the run on c14ed82, which read 369.8. The core's device
-count and the line bench's integration at trtol 1 set most of it. The
-logic bench takes 1.7 to 2.3 minutes where it took 8.9, and the encoder's
+The CI time is over its limit and stays on the pending list with its breakdown
+by bench (datasheet, section 7): 521.1 core-minutes in this run against 200,
+so a two-core machine would need about 260 minutes, more than the 120 minutes
+that CI allows. The CPU line moves from run to run on this machine: a second
+run on b7aa30a, whose logic and circuits are 622ec5d's, read 411.3 with the
+same figures (about 206 minutes on two cores), and the jitter bench's decks,
+unchanged since c14ed82, took 8.1 and 6.4 minutes of ngspice time in the two
+runs against 5.6 in the run on c14ed82, which read 369.8. The core's device
+count and the line bench's integration at trtol 1 set most of it. The logic
+bench takes 1.7 to 2.3 minutes where it took 8.9, and the encoder's
 equivalence proof about 3.
 
 The fine line is drawn by layout/fine_line.py (datasheet, section 8). Its
